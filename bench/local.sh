@@ -34,6 +34,7 @@ HDR
     cells=${CELLS:-$(sed -n 's/^cells *= *\[\(.*\)\]/\1/p' "$ROOT/signoff/jesspinedll.toml" | tr -d '",')}
     [ -n "$cells" ] || { echo "local.sh: no [library] cells in signoff/jesspinedll.toml" >&2; exit 2; }
     : > "$SIGNOFF_DIR/cells.spice"
+    [ "$cells" = none ] && cells=""
     for cell in $cells; do
         [ -f "$ROOT/spice/$cell.sp" ] || { echo "local.sh: spice/$cell.sp is missing" >&2; exit 2; }
         cat "$ROOT/spice/$cell.sp" >> "$SIGNOFF_DIR/cells.spice"

@@ -1,0 +1,41 @@
+# Measurement tool
+
+CXX ?= g++
+CXXFLAGS ?= -O2 -Wall -Wextra -Wpedantic
+STANDARD = -std=c++17
+DEPFLAGS = -MMD -MP
+
+BUILD = ../build
+OBJECTS_DIR = $(BUILD)/meas
+BIN = $(BUILD)/bin/meas
+TEST_BIN = $(OBJECTS_DIR)/test_meas
+CASES = ../tests/cases/meas
+
+LIBRARY_SOURCES = wrdata.cpp crossing.cpp cli.cpp edges.cpp delay.cpp lock.cpp power.cpp
+LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=$(OBJECTS_DIR)/%.o)
+MAIN_OBJECT = $(OBJECTS_DIR)/main.o
+TEST_OBJECT = $(OBJECTS_DIR)/tests/test_meas.o
+
+.PHONY: all test clean
+
+all: $(BIN)
+
+$(BIN): $(LIBRARY_OBJECTS) $(MAIN_OBJECT)
+	@mkdir -p $(dir $@)
+	$(CXX) $(STANDARD) $(CXXFLAGS) -o $@ $^
+
+$(TEST_BIN): $(LIBRARY_OBJECTS) $(TEST_OBJECT)
+	$(CXX) $(STANDARD) $(CXXFLAGS) -o $@ $^
+
+$(OBJECTS_DIR)/%.o: %.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(STANDARD) $(CXXFLAGS) $(DEPFLAGS) -I. -c -o $@ $<
+
+# Run the unit tests, which also call the built tool
+test: $(BIN) $(TEST_BIN)
+	$(TEST_BIN) $(CASES) $(BIN)
+
+clean:
+	rm -rf $(OBJECTS_DIR) $(BIN)
+
+-include $(LIBRARY_OBJECTS:.o=.d) $(MAIN_OBJECT:.o=.d) $(TEST_OBJECT:.o=.d)

@@ -1,0 +1,11 @@
+// Subcommands
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+void run_edges(const std::vector<std::string>& words, std::ostream& out);
+void run_delay(const std::vector<std::string>& words, std::ostream& out);
+void run_lock(const std::vector<std::string>& words, std::ostream& out);
+void run_power(const std::vector<std::string>& words, std::ostream& out);

@@ -1,0 +1,59 @@
+// Supply power
+#include "cli.hpp"
+#include "commands.hpp"
+
+#include <algorithm>
+#include <ostream>
+
+namespace {
+
+double trapezoid_mean(const std::vector<double>& time, const std::vector<double>& current, double from, double to)
+{
+    double charge = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        const double t0 = time[i - 1], t1 = time[i];
+        const double a = std::max(t0, from), b = std::min(t1, to);
+        if (b <= a)
+            continue;
+
+        // Clip the segment to the window
+        const double slope = (current[i] - current[i - 1]) / (t1 - t0);
+        const double ia = current[i - 1] + slope * (a - t0);
+        const double ib = current[i - 1] + slope * (b - t0);
+        charge += (ia + ib) / 2 * (b - a);
+    }
+    return charge / (to - from);
+}
+
+}
+
+void run_power(const std::vector<std::string>& words, std::ostream& out)
+{
+    const Arguments arguments = parse_arguments(words, {{"FILE", "CURRENT"}, {"--vdd", "--from", "--to"}, {}});
+    const std::string& path = arguments.positional[0];
+    const std::string& signal = arguments.positional[1];
+    const double vdd = arguments.required_number("--vdd");
+    const double from = arguments.required_number("--from");
+    const double to = arguments.required_number("--to");
+    if (vdd <= 0)
+        throw UsageError("--vdd must be positive");
+    if (!(from < to))
+        throw UsageError("empty window: --from must come before --to");
+
+    // Check the window lies inside the data
+    const Waveforms waves = read_wrdata(path, {signal});
+    if (from < waves.time.front() || to > waves.time.back())
+        throw InputError("window " + format_number(from) + " to " + format_number(to) +
+                         " s is not inside the data, which runs from " + format_number(waves.time.front()) +
+                         " to " + format_number(waves.time.back()) + " s");
+
+    // Take the supply power
+    // The source current is positive into its + terminal, so a supply that delivers power reads negative.
+    const double mean_current = trapezoid_mean(waves.time, waves.signals[0], from, to);
+    const double power = -vdd * mean_current;
+    if (power < 0)
+        throw InputError("power of " + signal + " comes out negative (" + format_number(power / milliwatt) +
+                         " mW); check the sign of the current and the source connection");
+
+    print_figure(out, "power_mw", power / milliwatt, 6);
+}

@@ -1,0 +1,624 @@
+// Tests of meas
+#include "cli.hpp"
+#include "crossing.hpp"
+#include "wrdata.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+#include <vector>
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double vdd = 0.7;
+constexpr double pi = 3.14159265358979323846;
+
+int passed = 0;
+int failed = 0;
+std::string cases;
+std::string binary;
+std::filesystem::path folder;
+
+// Record a check
+void check(const std::string& name, bool condition, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+        std::cout << "  ok    " << name << "\n";
+    } else {
+        ++failed;
+        std::cout << "  FAIL  " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+    }
+    std::cout.flush();
+}
+
+void section(const std::string& name)
+{
+    std::cout << name << "\n";
+}
+
+struct Result {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+Result meas(const std::vector<std::string>& words)
+{
+    std::ostringstream out, err;
+    const int status = run(words, out, err);
+    return {status, out.str(), err.str()};
+}
+
+std::map<std::string, double> figures(const std::string& text)
+{
+    std::map<std::string, double> found;
+    std::istringstream lines(text);
+    std::string name, equals;
+    double value;
+    while (lines >> name >> equals >> value)
+        found[name] = value;
+    return found;
+}
+
+std::vector<double> numbers(const std::string& text)
+{
+    std::vector<double> found;
+    std::istringstream lines(text);
+    double value;
+    while (lines >> value)
+        found.push_back(value);
+    return found;
+}
+
+std::string show(const Result& result)
+{
+    return "status " + std::to_string(result.status) + ", out [" + result.out + "], err [" + result.err + "]";
+}
+
+// Check named figures against expected values
+void check_figures(const std::string& name, const Result& result, const std::map<std::string, double>& expected,
+                   double tolerance)
+{
+    const auto found = figures(result.out);
+    std::string detail;
+    for (const auto& [key, value] : expected) {
+        const auto it = found.find(key);
+        if (it == found.end())
+            detail += key + " missing; ";
+        else if (std::fabs(it->second - value) > tolerance)
+            detail += key + " = " + std::to_string(it->second) + " not " + std::to_string(value) + "; ";
+    }
+    check(name, result.status == 0 && detail.empty(), result.status ? show(result) : detail);
+}
+
+void check_times(const std::string& name, const Result& result, const std::vector<double>& expected,
+                 double tolerance)
+{
+    const std::vector<double> found = numbers(result.out);
+    bool same = result.status == 0 && found.size() == expected.size();
+    for (std::size_t i = 0; same && i < found.size(); ++i)
+        same = std::fabs(found[i] - expected[i]) <= tolerance;
+    check(name, same, show(result));
+}
+
+void check_fails(const std::string& name, const std::vector<std::string>& words)
+{
+    const Result result = meas(words);
+    check(name, result.status != 0 && !result.err.empty() && result.out.empty(), show(result));
+}
+
+// Write a table as ngspice wrdata does
+std::string write_table(const std::string& name, const std::vector<std::string>& names,
+                        const std::vector<double>& time, const std::vector<std::vector<double>>& columns)
+{
+    const std::string path = (folder / name).string();
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    for (const std::string& column : names)
+        std::fprintf(file, " %-15s", column.c_str());
+    std::fprintf(file, "\n");
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        std::fprintf(file, " % .12e", time[i]);
+        for (const std::vector<double>& column : columns)
+            std::fprintf(file, " % .12e", column[i]);
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+    return path;
+}
+
+std::string write_text(const std::string& name, const std::string& text)
+{
+    const std::string path = (folder / name).string();
+    std::ofstream(path) << text;
+    return path;
+}
+
+// Lay an uneven time grid
+std::vector<double> uneven_grid(double start, double stop, double step)
+{
+    std::vector<double> time;
+    for (double t = start; t <= stop; t += (time.size() % 2 ? 1.4 : 0.6) * step)
+        time.push_back(t);
+    return time;
+}
+
+std::vector<double> sample(const std::vector<double>& time, const std::function<double(double)>& wave)
+{
+    std::vector<double> values;
+    for (const double t : time)
+        values.push_back(wave(t));
+    return values;
+}
+
+// Build a train of trapezoid pulses that crosses vdd/2 at each rise + ramp/2
+double pulse_train(double t, const std::vector<double>& rises, double high, double ramp)
+{
+    double v = 0.0;
+    for (const double rise : rises) {
+        if (t <= rise || t >= rise + high + ramp)
+            continue;
+        if (t < rise + ramp)
+            v += vdd * (t - rise) / ramp;
+        else if (t <= rise + high)
+            v += vdd;
+        else
+            v += vdd * (rise + high + ramp - t) / ramp;
+    }
+    return v;
+}
+
+// Write eight phases and ph8 of a line with period 200 ps
+constexpr double lock_period = 200 * ps;
+constexpr double lock_start = 50 * ps;
+constexpr int lock_edges = 30;
+
+std::string write_lock(const std::string& name, const std::vector<double>& offsets_ps,
+                       const std::function<double(int)>& ph8_delay_ps)
+{
+    const std::vector<double> time = uneven_grid(0, lock_start + lock_edges * lock_period + 60 * ps, 1 * ps);
+    std::vector<std::string> names = {"time"};
+    std::vector<std::vector<double>> columns;
+    for (int k = 0; k <= 8; ++k) {
+        std::vector<double> rises;
+        for (int n = 0; n < lock_edges; ++n)
+            rises.push_back(lock_start + n * lock_period + (k < 8 ? offsets_ps[k] : ph8_delay_ps(n)) * ps);
+        names.push_back(k < 8 ? "v(xline.ph" + std::to_string(k) + ")" : "v(xreplica.ph8)");
+        columns.push_back(sample(time, [&](double t) { return pulse_train(t, rises, lock_period / 2, 20 * ps); }));
+    }
+    return write_table(name, names, time, columns);
+}
+
+std::vector<std::string> lock_words(const std::string& path, std::vector<std::string> extra = {})
+{
+    std::vector<std::string> words = {"lock", path, "--period", "200", "--vdd", "0.7", "--phases",
+                                      "v(xline.ph0),v(xline.ph1),v(xline.ph2),v(xline.ph3),v(xline.ph4),"
+                                      "v(xline.ph5),v(xline.ph6),v(xline.ph7),v(xreplica.ph8)"};
+    words.insert(words.end(), extra.begin(), extra.end());
+    return words;
+}
+
+const std::vector<double> uneven_offsets = {0, 24, 50, 74, 100, 124, 150, 174};
+
+void test_reader()
+{
+    section("reader");
+    const std::string sample_file = cases + "/ngspice_format.txt";
+
+    // Read a file in ngspice's own layout
+    const Waveforms waves = read_wrdata(sample_file, {"i(vdd)", "v(xcore.ph8)"});
+    check("reads subcircuit names and trailing blanks",
+          waves.time.size() == 5 && waves.signals[1][2] == 0.5 && waves.signals[0][4] == -1e-3 &&
+              waves.time[2] == 2.5e-11);
+
+    // Parse numbers strictly
+    double value = 0;
+    check("number parser takes exponents and signs", to_number("-1.5e-03", value) && value == -1.5e-3 &&
+                                                         to_number("+2e+01", value) && value == 20);
+    check("number parser takes subnormal values", to_number("1e-320", value) && value > 0);
+    check("number parser refuses junk",
+          !to_number("0.35abc", value) && !to_number("nan", value) && !to_number("1e400", value) &&
+              !to_number("", value) && !to_number("--1", value));
+
+    // Refuse missing or garbled files
+    check_fails("missing file", {"edges", (folder / "absent.txt").string(), "v(a)", "--level", "0.35"});
+    check_fails("unknown signal", {"edges", sample_file, "v(ph9)", "--level", "0.35"});
+    check_fails("short row", {"edges", cases + "/short_row.txt", "v(ph0)", "--level", "0.35"});
+    check_fails("non-numeric field", {"edges", cases + "/bad_field.txt", "v(ph0)", "--level", "0.35"});
+    check_fails("long row", {"edges", write_text("long.txt", "time v(a)\n0 0\n1e-9 0.7 0.7\n2e-9 0\n"), "v(a)",
+                             "--level", "0.35"});
+    check_fails("header only", {"edges", write_text("header.txt", "time v(a)\n"), "v(a)", "--level", "0.35"});
+    check_fails("empty file", {"edges", write_text("empty.txt", ""), "v(a)", "--level", "0.35"});
+    check_fails("no header", {"edges", write_text("bare.txt", "0 0\n1e-9 0.7\n"), "v(a)", "--level", "0.35"});
+    check_fails("first column not time",
+                {"edges", write_text("scale.txt", "v(a) v(b)\n0 0\n1 0.7\n"), "v(b)", "--level", "0.35"});
+    check_fails("repeated scale columns",
+                {"edges", write_text("multi.txt", "time v(a) time v(b)\n0 0 0 0\n1e-9 0.7 1e-9 0.7\n"), "v(a)",
+                 "--level", "0.35"});
+    check_fails("time going backwards",
+                {"edges", write_text("back.txt", "time v(a)\n0 0\n2e-9 0.7\n1e-9 0\n"), "v(a)", "--level", "0.35"});
+    check_fails("infinite value",
+                {"edges", write_text("inf.txt", "time v(a)\n0 0\n1e-9 inf\n"), "v(a)", "--level", "0.35"});
+}
+
+void test_crossings()
+{
+    section("crossings");
+
+    // Interpolate on an uneven grid
+    const std::vector<double> time = {0, 1 * ns, 3 * ns, 7 * ns};
+    const auto rising = crossings(time, {0, 0.1, 0.5, 0.9}, 0.35, Edge::rising);
+    check("rising ramp on uneven grid crosses at 2.25 ns",
+          rising.size() == 1 && std::fabs(rising[0] - 2.25 * ns) < 1e-21);
+    const auto falling = crossings({0, 1 * ns, 5 * ns}, {0.7, 0.5, 0.1}, 0.35, Edge::falling);
+    check("falling ramp on uneven grid crosses at 2.5 ns",
+          falling.size() == 1 && std::fabs(falling[0] - 2.5 * ns) < 1e-21);
+    check("rising search ignores a falling ramp",
+          crossings({0, 1 * ns, 5 * ns}, {0.7, 0.5, 0.1}, 0.35, Edge::rising).empty());
+
+    // Count a sample at the level as above it
+    const auto at_level = crossings({0, 1, 2}, {0, 0.35, 0.7}, 0.35, Edge::rising);
+    check("sample at the level is the rising crossing", at_level.size() == 1 && at_level[0] == 1);
+    const auto held = crossings({0, 1, 2, 3}, {0, 0.35, 0.35, 0.7}, 0.35, Edge::rising);
+    check("held at the level counts once", held.size() == 1 && held[0] == 1);
+    const auto leaving = crossings({0, 1, 2, 3}, {0.7, 0.35, 0.35, 0}, 0.35, Edge::falling);
+    check("falling edge leaves the level", leaving.size() == 1 && leaving[0] == 2);
+
+    // Keep only crossings in the window
+    const std::vector<double> square_time = {0, 1, 2, 3, 4, 5, 6};
+    const std::vector<double> square = {0, 1, 0, 1, 0, 1, 0};
+    Window window;
+    window.from = 1.5;
+    window.to = 4.4;
+    const auto inside = crossings(square_time, square, 0.5, Edge::rising, window);
+    check("window keeps crossings inside it", inside.size() == 1 && inside[0] == 2.5);
+
+    // Find the next edge
+    const std::vector<double> edges = {1, 2, 3};
+    check("next edge at or after a time", first_at_or_after(edges, 2) == 2.0 &&
+                                              first_at_or_after(edges, 2.1) == 3.0 &&
+                                              !first_at_or_after(edges, 3.5));
+}
+
+void test_edges()
+{
+    section("edges");
+    const std::string sample_file = cases + "/ngspice_format.txt";
+    check_times("ngspice file rising edge", meas({"edges", sample_file, "v(xcore.ph8)", "--level", "0.35"}),
+                {1.9375e-11}, 1e-22);
+    check_times("ngspice file falling edge", meas({"edges", sample_file, "v(ph0)", "--vdd", "0.7", "--fall"}),
+                {4e-11}, 1e-22);
+
+    // Write a 1 GHz sine on an uneven grid
+    const std::vector<double> time = uneven_grid(0.1 * ns, 3.3 * ns, 1 * ps);
+    const double omega = 2 * pi / ns;
+    const std::string path = write_table(
+        "sine.txt", {"time", "v(sine)"}, time, {sample(time, [&](double t) { return 0.35 + 0.35 * std::sin(omega * t); })});
+
+    check_times("sine rising at mid level", meas({"edges", path, "v(sine)", "--level", "0.35"}),
+                {1 * ns, 2 * ns, 3 * ns}, 0.01 * ps);
+    check_times("sine rising from --vdd", meas({"edges", path, "v(sine)", "--vdd", "0.7"}),
+                {1 * ns, 2 * ns, 3 * ns}, 0.01 * ps);
+    check_times("sine falling at mid level", meas({"edges", path, "v(sine)", "--level", "0.35", "--fall"}),
+                {0.5 * ns, 1.5 * ns, 2.5 * ns}, 0.01 * ps);
+
+    // Cross above mid level, where rise and fall times differ
+    const double shift = std::asin(0.25 / 0.35) / omega;
+    check_times("sine rising at 0.6 V", meas({"edges", path, "v(sine)", "--level", "0.6"}),
+                {shift, 1 * ns + shift, 2 * ns + shift, 3 * ns + shift}, 0.01 * ps);
+    check_times("sine falling at 0.6 V", meas({"edges", path, "v(sine)", "--level", "0.6", "--fall"}),
+                {0.5 * ns - shift, 1.5 * ns - shift, 2.5 * ns - shift}, 0.01 * ps);
+
+    // Limit to a window
+    check_times("window keeps one rising edge",
+                meas({"edges", path, "v(sine)", "--level", "0.35", "--from", "1.2e-9", "--to", "2.6e-9"}), {2 * ns},
+                0.01 * ps);
+    check_times("window keeps two falling edges",
+                meas({"edges", path, "v(sine)", "--level", "0.35", "--fall", "--from", "1.2e-9", "--to", "2.6e-9"}),
+                {1.5 * ns, 2.5 * ns}, 0.01 * ps);
+
+    // Refuse bad requests
+    check_fails("no level", {"edges", path, "v(sine)"});
+    check_fails("both level and vdd", {"edges", path, "v(sine)", "--level", "0.35", "--vdd", "0.7"});
+    check_fails("empty window", {"edges", path, "v(sine)", "--level", "0.35", "--from", "2e-9", "--to", "1e-9"});
+    check_fails("window without crossings",
+                {"edges", path, "v(sine)", "--level", "0.35", "--from", "1.1e-9", "--to", "1.4e-9"});
+    check_fails("window outside the data", {"edges", path, "v(sine)", "--level", "0.35", "--from", "5e-9"});
+    check_fails("level never crossed", {"edges", path, "v(sine)", "--level", "0.8"});
+}
+
+void test_delay()
+{
+    section("delay");
+    check_figures("ngspice file delay",
+                  meas({"delay", cases + "/ngspice_format.txt", "v(ph0)", "v(xcore.ph8)", "--level", "0.35"}),
+                  {{"delay_ps", 4.875}, {"delay_count", 1}}, 1e-4);
+
+    // Write two pulse trains with known delays
+    const std::vector<double> time = uneven_grid(0, 700 * ps, 1 * ps);
+    auto write_pair = [&](const std::string& name, const std::vector<double>& delays_ps) {
+        std::vector<double> first, second;
+        for (std::size_t n = 0; n < delays_ps.size(); ++n) {
+            first.push_back((50 + 200 * n) * ps);
+            second.push_back((50 + 200 * n + delays_ps[n]) * ps);
+        }
+        return write_table(name, {"time", "v(a)", "v(b)"}, time,
+                           {sample(time, [&](double t) { return pulse_train(t, first, 100 * ps, 20 * ps); }),
+                            sample(time, [&](double t) { return pulse_train(t, second, 100 * ps, 20 * ps); })});
+    };
+    const std::string rising_order = write_pair("delay_up.txt", {10, 30, 20});
+    const std::string falling_order = write_pair("delay_down.txt", {30, 10, 20});
+
+    check_figures("delays 10, 30, 20 ps",
+                  meas({"delay", rising_order, "v(a)", "v(b)", "--level", "0.35"}),
+                  {{"delay_ps", 20}, {"delay_min_ps", 10}, {"delay_max_ps", 30}, {"delay_count", 3}}, 1e-4);
+    check_figures("delays 30, 10, 20 ps",
+                  meas({"delay", falling_order, "v(a)", "v(b)", "--vdd", "0.7"}),
+                  {{"delay_ps", 20}, {"delay_min_ps", 10}, {"delay_max_ps", 30}, {"delay_count", 3}}, 1e-4);
+
+    // Pair each edge with the next one of the other signal
+    check_figures("swapped signals pair with the next period",
+                  meas({"delay", rising_order, "v(b)", "v(a)", "--level", "0.35"}),
+                  {{"delay_ps", 180}, {"delay_min_ps", 170}, {"delay_max_ps", 190}, {"delay_count", 2}}, 1e-4);
+    check_figures("window drops the first start edge",
+                  meas({"delay", rising_order, "v(a)", "v(b)", "--level", "0.35", "--from", "100e-12"}),
+                  {{"delay_ps", 25}, {"delay_min_ps", 20}, {"delay_max_ps", 30}, {"delay_count", 2}}, 1e-4);
+    check_figures("window end keeps an end edge past it",
+                  meas({"delay", rising_order, "v(a)", "v(b)", "--level", "0.35", "--to", "265e-12"}),
+                  {{"delay_ps", 20}, {"delay_min_ps", 10}, {"delay_max_ps", 30}, {"delay_count", 2}}, 1e-4);
+    check_figures("signal to itself is zero", meas({"delay", rising_order, "v(a)", "v(a)", "--level", "0.35"}),
+                  {{"delay_ps", 0}, {"delay_count", 3}}, 1e-4);
+
+    // Refuse what cannot be paired
+    const std::string flat = write_table("flat.txt", {"time", "v(a)", "v(b)"}, time,
+                                         {sample(time, [](double t) { return t > 100 * ps ? vdd : 0.0; }),
+                                          sample(time, [](double) { return 0.0; })});
+    check_fails("end signal never rises", {"delay", flat, "v(a)", "v(b)", "--level", "0.35"});
+    check_fails("unknown end signal", {"delay", rising_order, "v(a)", "v(c)", "--level", "0.35"});
+    check_fails("missing end signal", {"delay", rising_order, "v(a)", "--level", "0.35"});
+}
+
+void test_lock()
+{
+    section("lock");
+
+    // Lock ph8 late by 3 ps on uneven spacings
+    const std::string late = write_lock("lock_late.txt", uneven_offsets, [](int) { return 203.0; });
+    check_figures("ph8 late by 3 ps", meas(lock_words(late)),
+                  {{"phase_err_ps", 3},
+                   {"phase_err_mean_ps", 3},
+                   {"err_pp_ps", 0},
+                   {"err_drift_ps", 0},
+                   {"span_ps", 203},
+                   {"spacing_0_ps", 24},
+                   {"spacing_1_ps", 26},
+                   {"spacing_2_ps", 24},
+                   {"spacing_3_ps", 26},
+                   {"spacing_4_ps", 24},
+                   {"spacing_5_ps", 26},
+                   {"spacing_6_ps", 24},
+                   {"spacing_7_ps", 29},
+                   {"ph7_ph0_ps", 26},
+                   {"locked", 1}},
+                  1e-3);
+    const std::string early = write_lock("lock_early.txt", uneven_offsets, [](int) { return 197.0; });
+    check_figures("ph8 early by 3 ps", meas(lock_words(early)),
+                  {{"phase_err_ps", 3}, {"phase_err_mean_ps", -3}, {"span_ps", 197}, {"spacing_7_ps", 23},
+                   {"locked", 1}},
+                  1e-3);
+
+    // Refuse lock to two periods
+    std::vector<double> double_offsets;
+    for (int k = 0; k < 8; ++k)
+        double_offsets.push_back(50.0 * k);
+    const std::string two_periods = write_lock("lock_two.txt", double_offsets, [](int) { return 400.0; });
+    check_figures("span of two periods is not locked",
+                  meas(lock_words(two_periods, {"--window", "1000", "--drift", "100"})),
+                  {{"span_ps", 400}, {"spacing_3_ps", 50}, {"phase_err_mean_ps", 200}, {"locked", 0}}, 1e-3);
+
+    // Hold the span to one period +-12.5%
+    const std::string span_in = write_lock("lock_span_in.txt", uneven_offsets, [](int) { return 220.0; });
+    const std::string span_out = write_lock("lock_span_out.txt", uneven_offsets, [](int) { return 230.0; });
+    check_figures("span 1.10 periods locks", meas(lock_words(span_in, {"--window", "40"})),
+                  {{"span_ps", 220}, {"locked", 1}}, 1e-3);
+    check_figures("span 1.15 periods does not lock", meas(lock_words(span_out, {"--window", "40"})),
+                  {{"span_ps", 230}, {"locked", 0}}, 1e-3);
+
+    // Put one bad cycle first, last or just before the last 20
+    const int first_counted = lock_edges - 1 - 20;
+    const int last_counted = lock_edges - 2;
+    auto one_bad = [&](const std::string& name, int cycle, double error_ps) {
+        return write_lock(name, uneven_offsets, [=](int n) { return 200.0 + (n == cycle ? error_ps : 0.0); });
+    };
+    const std::vector<std::string> loose_drift = {"--drift", "100"};
+    check_figures("9 ps on the first cycle", meas(lock_words(one_bad("bad_first.txt", first_counted, 9), loose_drift)),
+                  {{"err_pp_ps", 9}, {"locked", 0}}, 1e-3);
+    check_figures("9 ps on the last cycle", meas(lock_words(one_bad("bad_last.txt", last_counted, 9), loose_drift)),
+                  {{"err_pp_ps", 9}, {"locked", 0}}, 1e-3);
+    check_figures("-9 ps on the first cycle",
+                  meas(lock_words(one_bad("bad_first_early.txt", first_counted, -9), loose_drift)),
+                  {{"err_pp_ps", 9}, {"phase_err_mean_ps", -0.45}, {"locked", 0}}, 1e-3);
+    check_figures("9 ps just before the last cycles",
+                  meas(lock_words(one_bad("bad_before.txt", first_counted - 1, 9), loose_drift)),
+                  {{"err_pp_ps", 0}, {"locked", 1}}, 1e-3);
+    check_figures("7.9 ps on the first cycle",
+                  meas(lock_words(one_bad("near_first.txt", first_counted, 7.9), loose_drift)),
+                  {{"err_pp_ps", 7.9}, {"locked", 1}}, 1e-3);
+    check_figures("7.9 ps on the last cycle",
+                  meas(lock_words(one_bad("near_last.txt", last_counted, 7.9), loose_drift)),
+                  {{"err_pp_ps", 7.9}, {"locked", 1}}, 1e-3);
+
+    // Ramp the error up and down
+    const std::string ramp_up = write_lock("drift_up.txt", uneven_offsets, [=](int n) {
+        return 200.0 + (n >= first_counted ? 0.1 * (n - first_counted) : 0.0);
+    });
+    const std::string ramp_down = write_lock("drift_down.txt", uneven_offsets, [=](int n) {
+        return 200.0 + (n >= first_counted ? 0.1 * (last_counted - n) : 0.0);
+    });
+    check_figures("rising error drifts +1 ps", meas(lock_words(ramp_up)),
+                  {{"err_drift_ps", 1}, {"err_pp_ps", 1.9}, {"phase_err_mean_ps", 0.95}, {"locked", 0}}, 1e-3);
+    check_figures("falling error drifts -1 ps", meas(lock_words(ramp_down)),
+                  {{"err_drift_ps", -1}, {"err_pp_ps", 1.9}, {"locked", 0}}, 1e-3);
+    check_figures("drift within a wider limit locks", meas(lock_words(ramp_down, {"--drift", "1.5"})),
+                  {{"err_drift_ps", -1}, {"locked", 1}}, 1e-3);
+    check_figures("odd cycle count leaves the middle out", meas(lock_words(ramp_up, {"--cycles", "19"})),
+                  {{"err_drift_ps", 1}, {"phase_err_mean_ps", 1}}, 1e-3);
+
+    // Refuse too few cycles and bad options
+    check_figures("all 29 complete cycles", meas(lock_words(late, {"--cycles", "29"})), {{"locked", 1}}, 1e-3);
+    check_fails("30 cycles from 30 edges", lock_words(late, {"--cycles", "30"}));
+    check_fails("fractional cycle count", lock_words(late, {"--cycles", "2.5"}));
+    check_fails("missing period", {"lock", late, "--vdd", "0.7", "--phases", "a,b,c,d,e,f,g,h,i"});
+    check_fails("eight phases",
+                {"lock", late, "--period", "200", "--vdd", "0.7", "--phases",
+                 "v(xline.ph0),v(xline.ph1),v(xline.ph2),v(xline.ph3),v(xline.ph4),v(xline.ph5),v(xline.ph6),"
+                 "v(xline.ph7)"});
+    check_fails("unknown phase",
+                {"lock", late, "--period", "200", "--vdd", "0.7", "--phases",
+                 "v(xline.ph0),v(xline.ph1),v(xline.ph2),v(xline.ph3),v(xline.ph4),v(xline.ph5),v(xline.ph6),"
+                 "v(xline.ph7),v(ph8)"});
+}
+
+void test_power()
+{
+    section("power");
+    check_figures("ngspice file at 1 mA",
+                  meas({"power", cases + "/ngspice_format.txt", "i(vdd)", "--vdd", "0.7", "--from", "1.2e-11",
+                        "--to", "4.4e-11"}),
+                  {{"power_mw", 0.7}}, 1e-6);
+
+    // Draw a constant 1 mA on an uneven grid
+    const std::vector<double> time = uneven_grid(0, 2 * ns, 1 * ps);
+    const std::string constant = write_table("constant.txt", {"time", "i(vdd)"}, time,
+                                             {sample(time, [](double) { return -1e-3; })});
+    check_figures("constant 1 mA at 0.7 V", meas({"power", constant, "i(vdd)", "--vdd", "0.7", "--from", "0",
+                                                  "--to", "1.9e-9"}),
+                  {{"power_mw", 0.7}}, 1e-6);
+
+    // Weight a ramp by time on a grid dense in its first half
+    std::vector<double> skewed;
+    for (int i = 0; i < 1000; ++i)
+        skewed.push_back(i * ps);
+    for (int i = 0; i <= 20; ++i)
+        skewed.push_back(1 * ns + i * 50 * ps);
+    const std::string ramp = write_table("ramp.txt", {"time", "i(vdd)"}, skewed,
+                                         {sample(skewed, [](double t) { return -1e-3 * (1 + t / ns); })});
+    check_figures("ramp 1 to 3 mA averages 2 mA",
+                  meas({"power", ramp, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "2e-9"}),
+                  {{"power_mw", 1.4}}, 1e-6);
+    check_figures("window between samples",
+                  meas({"power", ramp, "i(vdd)", "--vdd", "0.665", "--from", "0.5003e-9", "--to", "1.9237e-9"}),
+                  {{"power_mw", 0.665 * 2.212}}, 1e-6);
+
+    // Refuse a sign error and bad windows
+    const std::string reversed = write_table("reversed.txt", {"time", "i(vdd)"}, time,
+                                             {sample(time, [](double) { return 1e-3; })});
+    check_fails("positive current", {"power", reversed, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "1e-9"});
+    check_fails("window past the data", {"power", constant, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "3e-9"});
+    check_fails("window before the data",
+                {"power", constant, "i(vdd)", "--vdd", "0.7", "--from", "-1e-9", "--to", "1e-9"});
+    check_fails("empty window", {"power", constant, "i(vdd)", "--vdd", "0.7", "--from", "1e-9", "--to", "1e-9"});
+    check_fails("missing vdd", {"power", constant, "i(vdd)", "--from", "0", "--to", "1e-9"});
+    check_fails("missing window end", {"power", constant, "i(vdd)", "--vdd", "0.7", "--from", "0"});
+}
+
+void test_command_line()
+{
+    section("command line");
+    const std::string sample_file = cases + "/ngspice_format.txt";
+    check_fails("no subcommand", {});
+    check_fails("unknown subcommand", {"measure", sample_file});
+    check_fails("unknown option", {"edges", sample_file, "v(ph0)", "--levle", "0.35"});
+    check_fails("option without value", {"edges", sample_file, "v(ph0)", "--level"});
+    check_fails("non-numeric option", {"edges", sample_file, "v(ph0)", "--level", "half"});
+    check_fails("option given twice", {"edges", sample_file, "v(ph0)", "--level", "0.3", "--level", "0.4"});
+    check_fails("extra argument", {"edges", sample_file, "v(ph0)", "v(xcore.ph8)", "--level", "0.35"});
+}
+
+int run_binary(const std::vector<std::string>& words, const std::string& out, const std::string& err)
+{
+    std::string command = "'" + binary + "'";
+    for (const std::string& word : words)
+        command += " '" + word + "'";
+    command += " >'" + out + "' 2>'" + err + "'";
+    const int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void test_binary()
+{
+    section("built tool");
+    const std::string out = (folder / "out.txt").string();
+    const std::string err = (folder / "err.txt").string();
+    const std::string sample_file = cases + "/ngspice_format.txt";
+
+    int status = run_binary({"edges", sample_file, "v(xcore.ph8)", "--level", "0.35"}, out, err);
+    check("good run exits 0", status == 0 && numbers(read_text(out)) == std::vector<double>{1.9375e-11},
+          "status " + std::to_string(status) + ", " + read_text(out) + read_text(err));
+
+    status = run_binary({"edges", (folder / "absent.txt").string(), "v(a)", "--level", "0.35"}, out, err);
+    check("missing file exits non-zero", status != 0 && read_text(err).find("cannot open") != std::string::npos,
+          "status " + std::to_string(status));
+
+    status = run_binary({"power", sample_file, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "5e-11", "--x"}, out,
+                        err);
+    check("unknown option exits non-zero", status != 0 && read_text(err).find("unknown option") != std::string::npos,
+          "status " + std::to_string(status));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: test_meas CASES_FOLDER MEAS_BINARY\n";
+        return 2;
+    }
+    cases = argv[1];
+    binary = argv[2];
+
+    // Make a scratch folder
+    std::string pattern = (std::filesystem::temp_directory_path() / "meas-test-XXXXXX").string();
+    if (!mkdtemp(pattern.data())) {
+        std::cerr << "test_meas: cannot make a temporary folder\n";
+        return 2;
+    }
+    folder = pattern;
+
+    // Run every group
+    try {
+        test_reader();
+        test_crossings();
+        test_edges();
+        test_delay();
+        test_lock();
+        test_power();
+        test_command_line();
+        test_binary();
+    } catch (const std::exception& error) {
+        ++failed;
+        std::cout << "  FAIL  test stopped: " << error.what() << "\n";
+    }
+
+    std::filesystem::remove_all(folder);
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}
