@@ -1,6 +1,7 @@
 # Measurement tool
 
-CXX ?= g++
+CXX = g++
+MAKEFLAGS += --no-print-directory
 CXXFLAGS ?= -O2 -Wall -Wextra -Wpedantic
 STANDARD = -std=c++17
 DEPFLAGS = -MMD -MP

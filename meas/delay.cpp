@@ -19,9 +19,10 @@ void run_delay(const std::vector<std::string>& words, std::ostream& out)
     const Waveforms waves = read_wrdata(path, {start_signal, end_signal});
     require_overlap(window, waves.time);
 
-    // Find rising edges
-    // The end edge may fall past the window, so it is searched over the whole file.
+    // Find rising edges in the window
     const std::vector<double> starts = crossings(waves.time, waves.signals[0], level, Edge::rising, window);
+
+    // Search the whole file for end edges, since the partner of a late start may lie past the window
     const std::vector<double> ends = crossings(waves.time, waves.signals[1], level, Edge::rising);
 
     // Pair each start with the next end

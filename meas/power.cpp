@@ -3,6 +3,7 @@
 #include "commands.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <ostream>
 
 namespace {
@@ -41,15 +42,22 @@ void run_power(const std::vector<std::string>& words, std::ostream& out)
         throw UsageError("empty window: --from must come before --to");
 
     // Check the window lies inside the data
+    // Allow a rounding slack at the ends, since a stop time given in a script and the last row written with
+    // eight digits can differ in the last place.
     const Waveforms waves = read_wrdata(path, {signal});
-    if (from < waves.time.front() || to > waves.time.back())
+    const double start = waves.time.front(), stop = waves.time.back();
+    const double slack = 1e-8 * std::max(std::fabs(start), std::fabs(stop));
+    if (from < start - slack || to > stop + slack)
         throw InputError("window " + format_number(from) + " to " + format_number(to) +
-                         " s is not inside the data, which runs from " + format_number(waves.time.front()) +
-                         " to " + format_number(waves.time.back()) + " s");
+                         " s is not inside the data, which runs from " + format_number(start) + " to " +
+                         format_number(stop) + " s");
 
     // Take the supply power
     // The source current is positive into its + terminal, so a supply that delivers power reads negative.
-    const double mean_current = trapezoid_mean(waves.time, waves.signals[0], from, to);
+    const double first = std::max(from, start), last = std::min(to, stop);
+    if (!(first < last))
+        throw InputError("window holds no data");
+    const double mean_current = trapezoid_mean(waves.time, waves.signals[0], first, last);
     const double power = -vdd * mean_current;
     if (power < 0)
         throw InputError("power of " + signal + " comes out negative (" + format_number(power / milliwatt) +

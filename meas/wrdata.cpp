@@ -137,16 +137,16 @@ Waveforms read_wrdata(const std::string& path, const std::vector<std::string>& s
         if (fields.empty())
             continue;
 
-        const std::string place = path + ":" + std::to_string(line_number);
+        auto place = [&] { return path + ":" + std::to_string(line_number); };
         if (fields.size() != names.size())
-            throw InputError(place + ": " + std::to_string(fields.size()) + " fields where the header has " +
+            throw InputError(place() + ": " + std::to_string(fields.size()) + " fields where the header has " +
                              std::to_string(names.size()));
         for (std::size_t j = 0; j < fields.size(); ++j)
             if (!to_number(fields[j], row[j]))
-                throw InputError(place + ": '" + std::string(fields[j]) + "' in column " + names[j] +
+                throw InputError(place() + ": '" + std::string(fields[j]) + "' in column " + names[j] +
                                  " is not a number");
         if (!waves.time.empty() && row[0] < waves.time.back())
-            throw InputError(place + ": time goes backwards");
+            throw InputError(place() + ": time goes backwards");
 
         waves.time.push_back(row[0]);
         for (std::size_t i = 0; i < columns.size(); ++i)

@@ -124,6 +124,8 @@ std::string write_table(const std::string& name, const std::vector<std::string>&
 {
     const std::string path = (folder / name).string();
     std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
     for (const std::string& column : names)
         std::fprintf(file, " %-15s", column.c_str());
     std::fprintf(file, "\n");
@@ -497,6 +499,13 @@ void test_power()
                         "--to", "4.4e-11"}),
                   {{"power_mw", 0.7}}, 1e-6);
 
+    check_figures("window end a rounding step past the data",
+                  meas({"power", cases + "/ngspice_format.txt", "i(vdd)", "--vdd", "0.7", "--from", "0", "--to",
+                        "5.0000000001e-11"}),
+                  {{"power_mw", 0.7}}, 1e-6);
+    check_fails("window end 10 fs past the data",
+                {"power", cases + "/ngspice_format.txt", "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "5.001e-11"});
+
     // Draw a constant 1 mA on an uneven grid
     const std::vector<double> time = uneven_grid(0, 2 * ns, 1 * ps);
     const std::string constant = write_table("constant.txt", {"time", "i(vdd)"}, time,
@@ -603,19 +612,16 @@ int main(int argc, char** argv)
     }
     folder = pattern;
 
-    // Run every group
-    try {
-        test_reader();
-        test_crossings();
-        test_edges();
-        test_delay();
-        test_lock();
-        test_power();
-        test_command_line();
-        test_binary();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "  FAIL  test stopped: " << error.what() << "\n";
+    // Run every group, going on past one that throws
+    const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,        test_delay,
+                                            test_lock,   test_power,     test_command_line, test_binary};
+    for (const auto group : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            ++failed;
+            std::cout << "  FAIL  group stopped: " << error.what() << "\n";
+        }
     }
 
     std::filesystem::remove_all(folder);
