@@ -15,6 +15,7 @@ vdd=$SIGNOFF_VDD
 period_ps=$(awk -v f="$freq_ghz" 'BEGIN { printf "%.4f", 1000 / f }')
 vslow=0.30
 log=$SIGNOFF_DIR/lock.log
+rm -f "$SIGNOFF_DIR"/band*_hold.* "$SIGNOFF_DIR"/band*_slow.* "$SIGNOFF_DIR"/lock.*
 : > "$log"
 
 [ -x "$meas" ] || { echo "lock: $meas is missing (make meas)" >&2; exit 2; }
@@ -73,6 +74,7 @@ cwh win_hi 0 0.2f
 cclk clk_lg 0 0.5f
 
 .ic v(vctrl)=$vctrl0
+.option klu
 .tran 1p ${t_stop}n 0 1p
 .meas tran vctrl_avg avg v(vctrl) from=${avg_from}n to=${t_stop}n
 .control
@@ -80,6 +82,66 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata $name.dat v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.rep8) v(vctrl) i(vdd)
+echo "run complete"
+.endc
+.end
+DECK
+    } > "$SIGNOFF_DIR/$name.sp"
+}
+
+# Write a line deck for the band search: input buffer, line, drivers, branches, bias with hold
+write_line_deck() {
+    local name=$1 band=$2 vctrl0=$3 hold=$4 t_stop=$5 avg_from=$6
+    local k phase branch
+    {
+        echo "* lock bench band search $name"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $ROOT/spice/dll_line.sp"
+        cat <<DECK
+.param period=${period_ps}p
+vdd vdd 0 {vdd}
+
+* forwarded clock through a 50 ohm source with 20 ps edges
+vckp srcp 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
+vckn srcn 0 pulse({vdd} 0 0 20p 20p {period/2-20p} {period})
+rckp srcp ckin_p 50
+rckn srcn ckin_n 50
+vhold hold_s 0 {$hold*vdd}
+rhold hold_s hold 1k
+DECK
+        for k in 0 1 2 3; do
+            if (( (band >> k) & 1 )); then echo "rb$k b$k vdd 1k"; else echo "rb$k b$k 0 1k"; fi
+        done
+        cat <<DECK
+
+xrx ckin_p ckin_n ck_p ck_n vdd 0 dll_rx
+xline ck_p ck_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
++ ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n vbn vbp b0 b1 b2 b3 vdd 0 dll_line
+xbias vctrl hold ibias vbn vbp vdd 0 dll_bias
+cloop vctrl 0 {0.5p*cscale}
+cdiv ck_p 0 1f
+DECK
+        # Drive four loaded branches from every phase, as in the core
+        for phase in 0 1 2 3 4 5 6 7 8; do
+            echo "xdrv$phase ph${phase}_p ph${phase}_n sp$phase vdd 0 dll_drv"
+            for branch in a b c d; do
+                echo "xbr$phase$branch sp$phase t$phase$branch vdd 0 dll_branch"
+                echo "xld$phase${branch}1 t$phase$branch vdd 0 dll_load"
+                echo "xld$phase${branch}2 t$phase$branch vdd 0 dll_load"
+            done
+        done
+        cat <<DECK
+
+.ic v(vctrl)=$vctrl0
+.option klu
+.tran 1p ${t_stop}n 0 1p
+.meas tran vctrl_avg avg v(vctrl) from=${avg_from}n to=${t_stop}n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.dat v(t0a) v(t4a) v(t8a) v(vctrl)
 echo "run complete"
 .endc
 .end
@@ -102,28 +164,29 @@ figure() {
 
 # Measure ph0 to ph8 over one edge, through ph4 so that each half is below a period
 line_delay() {
-    local name=$1 from=$2 to=$3 first second
-    first=$("$meas" delay "$SIGNOFF_DIR/$name.dat" "v(xcore.tap0)" "v(xcore.tap4)" --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "${from}e-9" --to "${to}e-9" | figure delay_ps)
-    second=$("$meas" delay "$SIGNOFF_DIR/$name.dat" "v(xcore.tap4)" "v(xcore.rep8)" --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --from "${from}e-9" --to "${to}e-9" | figure delay_ps)
+    local file=$1 ph0=$2 ph4=$3 ph8=$4 from=$5 to=$6 first second
+    first=$("$meas" delay "$file" "$ph0" "$ph4" --vdd "$vdd" --from "${from}e-9" --to "${to}e-9" | figure delay_ps)
+    second=$("$meas" delay "$file" "$ph4" "$ph8" --vdd "$vdd" --from "${from}e-9" --to "${to}e-9" | figure delay_ps)
     awk -v a="$first" -v b="$second" 'BEGIN { printf "%.3f", a + b }'
 }
 
-# Delay of a band at the hold level, as the band search sees it
-band_delay_hold() {
-    local band=$1 name=band$1_hold
-    write_deck "$name" "$band" "$(awk -v v="$vdd" 'BEGIN { print 0.6 * v }')" 1 100 2.5 1.5
+# Delay of a band at a vctrl, or at the hold level as the band search sees it
+band_delay() {
+    local band=$1 vctrl0=$2 hold=$3 name=band$1_$4
+    write_line_deck "$name" "$band" "$vctrl0" "$hold" 1.6 0.8
     run_deck "$name"
-    line_delay "$name" 1.5 2.5
+    line_delay "$SIGNOFF_DIR/$name.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.8 1.6
 }
 
 # Search the bands like the calibration logic
 say "corner $SIGNOFF_CORNER, ${SIGNOFF_TEMP} C, input ${freq_ghz} GHz (period ${period_ps} ps)"
+vhold_guess=$(awk -v v="$vdd" 'BEGIN { print 0.6 * v }')
 low=0
 high=15
 band=0
 while (( low <= high )); do
     mid=$(( (low + high) / 2 ))
-    delay=$(band_delay_hold "$mid")
+    delay=$(band_delay "$mid" "$vhold_guess" 1 hold)
     say "band $mid at hold: ph0 to ph8 ${delay} ps"
     if awk -v d="$delay" -v t="$period_ps" 'BEGIN { exit !(d < t) }'; then
         band=$mid
@@ -132,15 +195,14 @@ while (( low <= high )); do
         high=$(( mid - 1 ))
     fi
 done
-delay_hold=$(band_delay_hold "$band")
+[ -f "$SIGNOFF_DIR/band${band}_hold.log" ] || delay=$(band_delay "$band" "$vhold_guess" 1 hold)
+delay_hold=$(line_delay "$SIGNOFF_DIR/band${band}_hold.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.8 1.6)
 vhold=$(awk '$1 == "vctrl_avg" && $2 == "=" { print $3; exit }' "$SIGNOFF_DIR/band${band}_hold.log")
 [ -n "$vhold" ] || { say "no hold level in band${band}_hold.log"; exit 1; }
 say "band $band chosen, hold level ${vhold} V, delay ${delay_hold} ps"
 
 # Find the delay at the slow end of the control window
-write_deck band${band}_slow "$band" "$vslow" 0 100 2.5 1.5
-run_deck band${band}_slow
-delay_slow=$(line_delay band${band}_slow 1.5 2.5)
+delay_slow=$(band_delay "$band" "$vslow" 0 slow)
 say "band $band at ${vslow} V: ph0 to ph8 ${delay_slow} ps"
 
 # Preset vctrl 30 ps from lock, on the fast side where the band allows
@@ -159,13 +221,13 @@ t_en=1.0
 t_stop=$(awk -v te="$t_en" -v n="$((settle_cycles + window_cycles))" -v p="$period_ps" 'BEGIN { printf "%.3f", te + n * p / 1000 }')
 write_deck lock "$band" "$vctrl0" 0 "$t_en" "$t_stop" "$t_en"
 run_deck lock
-start_delay=$(line_delay lock 0.4 "$t_en")
+start_delay=$(line_delay "$SIGNOFF_DIR/lock.dat" "v(xcore.tap0)" "v(xcore.tap4)" "v(xcore.rep8)" 0.4 "$t_en")
 say "start: ph0 to ph8 ${start_delay} ps, error $(awk -v d="$start_delay" -v t="$period_ps" 'BEGIN { printf "%.2f", d - t }') ps"
 
 # Judge the last cycles
 phases="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(xcore.tap5),v(xcore.tap6),v(xcore.tap7),v(xcore.rep8)"
 "$meas" lock "$SIGNOFF_DIR/lock.dat" --period "$period_ps" --phases "$phases" --cycles "$window_cycles" \
-    --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" > "$SIGNOFF_DIR/lock.meas"
+    --vdd "$vdd" > "$SIGNOFF_DIR/lock.meas"
 cat "$SIGNOFF_DIR/lock.meas" >> "$log"
 "$meas" power "$SIGNOFF_DIR/lock.dat" "i(vdd)" --vdd "$vdd" \
     --from "$(awk -v t="$t_stop" -v n="$window_cycles" -v p="$period_ps" 'BEGIN { printf "%.6e", t * 1e-9 - n * p * 1e-12 }')" \
