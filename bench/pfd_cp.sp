@@ -1,14 +1,16 @@
 * PFD and pump transient bench
 
-* The wrapper deck sets offset (fb edge after ref edge), vstart and cycles, then includes the
-* header, the cells and this file.
-.param period=208.333p
+* The wrapper deck sets period, offset (fb edge after ref edge), vstart, cycles and measured,
+* then includes the header, the cells and this file.
 .param start=100p
 .param edge=20p
 .param enable_at={start+1.75*period}
 .param rref=11.5k
 
+* Give every node a 10 G path to ground and start the bias nodes near their levels: without
+* them the operating point fails at -40 C.
 .option rshunt=1e10
+.nodeset v(ibias)=0.47 v(xcp.source_bias)=0.28 v(xcp.sink_bias)=0.4 v(xcp.idle)={vstart}
 .option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
 
 * supplies, split to read each block's power
@@ -23,21 +25,21 @@ Nref ibias ibias 0 0 nmos_rvt l=20n nfin=2
 
 * clock drivers, the same chain for ref, fb and en_ck
 .subckt bench_driver in out vdd vss
-Nd1_p mid in vdd vdd pmos_rvt l=20n nfin=2
-Nd1_n mid in vss vss nmos_rvt l=20n nfin=2
-Nd2_p out mid vdd vdd pmos_rvt l=20n nfin=4
-Nd2_n out mid vss vss nmos_rvt l=20n nfin=4
+Nfirst_p mid in vdd vdd pmos_rvt l=20n nfin=2
+Nfirst_n mid in vss vss nmos_rvt l=20n nfin=2
+Nsecond_p out mid vdd vdd pmos_rvt l=20n nfin=4    $ a tap's restoring inverter
+Nsecond_n out mid vss vss nmos_rvt l=20n nfin=4
 Cw_mid mid vss {0.15f*cscale*wscale}
 .ends bench_driver
 
 Vref_src ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 Vfb_src fb_src 0 pulse(0 {vdd} {start+offset} {edge} {edge} {period/2-edge} {period})
-Vck_src ck_src 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {period/2-edge} {period})
+Vclock_src clock_src 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {period/2-edge} {period})
 Ven_src en_src 0 pwl(0 0 {enable_at} 0 {enable_at+edge} {vdd})
-Xref_drv ref_src ref vdd 0 bench_driver
-Xfb_drv fb_src fb vdd 0 bench_driver
-Xck_drv ck_src en_ck vdd 0 bench_driver
-Xen_drv en_src en vdd 0 bench_driver
+Xref_driver ref_src ref vdd 0 bench_driver
+Xfb_driver fb_src fb vdd 0 bench_driver
+Xclock_driver clock_src en_ck vdd 0 bench_driver
+Xen_driver en_src en vdd 0 bench_driver
 Cw_ref ref 0 {0.15f*cscale*wscale}
 Cw_fb fb 0 {0.15f*cscale*wscale}
 Cw_en_ck en_ck 0 {0.15f*cscale*wscale}
@@ -59,11 +61,10 @@ Nbias_load1 0 vctrl 0 0 nmos_rvt l=20n nfin=4
 Nbias_load2 0 vctrl 0 0 nmos_rvt l=20n nfin=4
 .ic v(vctrl)={vstart}
 
-.tran 0.25p {start+(cycles+0.5)*period}
+.tran 1p {start+(cycles+0.5)*period}
 
 * enable, the first en_ck edge after en rises
 .param open_at={start+2.5*period}
-.meas tran t_en_rise when v(en)={vdd/2} rise=1
 .meas tran t_open when v(en_ck)={vdd/2} rise=1 td={enable_at}
 .meas tran up_before_open max v(up) from=0 to={open_at}
 .meas tran dn_before_open max v(dn) from=0 to={open_at}
@@ -82,7 +83,6 @@ Nbias_load2 0 vctrl 0 0 nmos_rvt l=20n nfin=4
 .meas tran dn_fall when v(dn)={vdd/2} fall=1 td={last}
 .meas tran dnb_fall when v(dnb)={vdd/2} fall=1 td={last}
 .meas tran dnb_rise when v(dnb)={vdd/2} rise=1 td={last}
-.meas tran ref_rise when v(ref)={vdd/2} rise=1 td={last}
 
 * charge into vctrl over the measured cycles
 .param q_from={start+(cycles-1-measured)*period+period/2}

@@ -3,39 +3,43 @@
 .subckt dll_cp up upb dn dnb vctrl ibias vdd vss
 
 * source bias from ibias
-Nref_n source_bias ibias vss vss nmos_rvt l=20n nfin=2    $ copies the 20 uA reference
-Nref_p source_bias source_bias vdd vdd pmos_rvt l=20n nfin=4
-Cref source_bias vdd {20f*cscale}
+Nbias_n source_bias ibias vss vss nmos_rvt l=20n nfin=2    $ copies the 20 uA reference
+Nbias_p source_bias source_bias vdd vdd pmos_rvt l=20n nfin=4
+Csource_bias source_bias vdd {20f*cscale}
 
 * pump
-Nsource source source_bias vdd vdd pmos_rvt l=20n nfin=20   $ 5x the diode, about 100 uA
-Nup source upb vctrl vdd pmos_slvt l=20n nfin=8
-Nup_idle source up idle vdd pmos_slvt l=20n nfin=8
+Nsource source source_bias vdd vdd pmos_rvt l=20n nfin=24   $ 6x the diode, 100 uA at 0.35 V
+Nup source upb vctrl vdd pmos_slvt l=20n nfin=12    $ wider than the nmos, weak at the top of the window
+Nup_idle source up idle vdd pmos_slvt l=20n nfin=12
 Ndn vctrl dn sink vss nmos_slvt l=20n nfin=8
 Ndn_idle idle dnb sink vss nmos_slvt l=20n nfin=8
-Nsink sink sink_bias vss vss nmos_rvt l=20n nfin=20
+Nsink sink sink_bias vss vss nmos_rvt l=20n nfin=24         $ 4 uA a fin, saturated from 0.15 V
 
 * replica with both switches on
-Nrep_source rep_source source_bias vdd vdd pmos_rvt l=20n nfin=20
-Nrep_up rep_source vss replica vdd pmos_slvt l=20n nfin=8
-Nrep_dn replica vdd rep_sink vss nmos_slvt l=20n nfin=8
-Nrep_sink rep_sink sink_bias vss vss nmos_rvt l=20n nfin=20
+Nreplica_source replica_source source_bias vdd vdd pmos_rvt l=20n nfin=24
+Nreplica_up replica_source vss replica vdd pmos_slvt l=20n nfin=12
+Nreplica_dn replica vdd replica_sink vss nmos_slvt l=20n nfin=8
+Nreplica_sink replica_sink sink_bias vss vss nmos_rvt l=20n nfin=24
 
 * replica amplifier, sets the sink to the source current at vctrl
-Nra_tail ra_tail ibias vss vss nmos_rvt l=20n nfin=1
-Nra_inp ra_mirror replica ra_tail vss nmos_slvt l=20n nfin=4
-Nra_inn sink_bias vctrl ra_tail vss nmos_slvt l=20n nfin=4
-Nra_mirror ra_mirror ra_mirror vdd vdd pmos_slvt l=20n nfin=2
-Nra_load sink_bias ra_mirror vdd vdd pmos_slvt l=20n nfin=2
-Cra sink_bias vss {200f*cscale}
+* The pair folds into an nmos mirror biased to the sink's gate voltage, so the output sits near
+* the mirror voltage and one stage holds the offset near 1 mV.
+Nreplica_tail replica_tail ibias vss vss nmos_rvt l=20n nfin=1
+Nreplica_pair_a replica_fold replica replica_tail vss nmos_slvt l=20n nfin=4  $ slvt, tail alive at 0.25 V
+Nreplica_pair_b sink_bias vctrl replica_tail vss nmos_slvt l=20n nfin=4
+Nreplica_feed_a replica_fold source_bias vdd vdd pmos_rvt l=30n nfin=3  $ 10 uA, long for gain
+Nreplica_feed_b sink_bias source_bias vdd vdd pmos_rvt l=30n nfin=3
+Nreplica_mirror replica_fold replica_fold vss vss nmos_rvt l=30n nfin=2  $ at the sink's gate voltage
+Nreplica_load sink_bias replica_fold vss vss nmos_rvt l=30n nfin=2
+Csink_bias sink_bias vss {200f*cscale}   $ dominant pole of the replica loop
 
 * idle buffer, holds the idle node at vctrl
-Nib_tail ib_tail ibias vss vss nmos_rvt l=20n nfin=1
-Nib_inp ib_mirror vctrl ib_tail vss nmos_slvt l=20n nfin=4
-Nib_inn idle idle ib_tail vss nmos_slvt l=20n nfin=4
-Nib_mirror ib_mirror ib_mirror vdd vdd pmos_slvt l=20n nfin=2
-Nib_load idle ib_mirror vdd vdd pmos_slvt l=20n nfin=2
-Cib idle vss {100f*cscale}
+Nbuffer_tail buffer_tail ibias vss vss nmos_rvt l=20n nfin=1
+Nbuffer_pair_a buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=4
+Nbuffer_pair_b idle idle buffer_tail vss nmos_slvt l=20n nfin=4
+Nbuffer_mirror buffer_mirror buffer_mirror vdd vdd pmos_slvt l=20n nfin=2
+Nbuffer_load idle buffer_mirror vdd vdd pmos_slvt l=20n nfin=2
+Cidle idle vss {100f*cscale}   $ takes the switching kicks the buffer is too slow for
 
 * wire loads
 Cw_source_bias source_bias vss {0.15f*cscale*wscale}
@@ -43,12 +47,12 @@ Cw_source source vss {0.15f*cscale*wscale}
 Cw_sink sink vss {0.15f*cscale*wscale}
 Cw_idle idle vss {0.15f*cscale*wscale}
 Cw_sink_bias sink_bias vss {0.15f*cscale*wscale}
-Cw_rep_source rep_source vss {0.15f*cscale*wscale}
+Cw_replica_source replica_source vss {0.15f*cscale*wscale}
 Cw_replica replica vss {0.15f*cscale*wscale}
-Cw_rep_sink rep_sink vss {0.15f*cscale*wscale}
-Cw_ra_tail ra_tail vss {0.15f*cscale*wscale}
-Cw_ra_mirror ra_mirror vss {0.15f*cscale*wscale}
-Cw_ib_tail ib_tail vss {0.15f*cscale*wscale}
-Cw_ib_mirror ib_mirror vss {0.15f*cscale*wscale}
+Cw_replica_sink replica_sink vss {0.15f*cscale*wscale}
+Cw_replica_tail replica_tail vss {0.15f*cscale*wscale}
+Cw_replica_fold replica_fold vss {0.15f*cscale*wscale}
+Cw_buffer_tail buffer_tail vss {0.15f*cscale*wscale}
+Cw_buffer_mirror buffer_mirror vss {0.15f*cscale*wscale}
 
 .ends dll_cp

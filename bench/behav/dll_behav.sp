@@ -100,7 +100,9 @@ bcp vss vctrl i = 100u*(v(up)-v(dn))/0.7
 bhold vctrl vss i = v(hold)/0.7*(v(vctrl)-0.42)/2k
 bvbn vbn vss v = v(vctrl)
 bvbp vbp vss v = v(vdd)-v(vctrl)
-rib ibias vss 10k
+* pump reference as in the transistor bias, so that the transistor pump can be swapped in
+rref vdd ibias {11.5k*rscale}
+Nibias ibias ibias vss vss nmos_rvt l=20n nfin=2
 rdc vctrl vss 1g
 .ends dll_bias
 
