@@ -7,7 +7,7 @@ ROOT=$(cd "$here/.." && pwd)
 source "$here/local.sh"
 
 freq_ghz=${FREQ_GHZ:-4.8}
-settle_cycles=${SETTLE_CYCLES:-110}
+settle_cycles=${SETTLE_CYCLES:-80}
 window_cycles=20
 meas=$ROOT/build/bin/meas
 parents=${PARENTS:-"$ROOT/spice/dll_line.sp $ROOT/spice/dll_core.sp"}
@@ -74,14 +74,15 @@ cwh win_hi 0 0.2f
 cclk clk_lg 0 0.5f
 
 .ic v(vctrl)=$vctrl0
-.option klu
-.tran 1p ${t_stop}n 0 1p
-.meas tran vctrl_avg avg v(vctrl) from=${avg_from}n to=${t_stop}n
+.option klu rshunt=1e10
+* The analysis runs from the control block alone: a .tran line as well would run it twice in batch mode.
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 1p ${t_stop}n 0 1p
+meas tran vctrl_avg avg v(vctrl) from=${avg_from}n to=${t_stop}n
 wrdata $name.dat v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5) v(xcore.tap6) v(xcore.tap7) v(xcore.rep8) v(vctrl) i(vdd)
+rusage time totiter traniter tranpoints trancuts
 echo "run complete"
 .endc
 .end
@@ -134,14 +135,15 @@ DECK
         cat <<DECK
 
 .ic v(vctrl)=$vctrl0
-.option klu
-.tran 1p ${t_stop}n 0 1p
-.meas tran vctrl_avg avg v(vctrl) from=${avg_from}n to=${t_stop}n
+.option klu rshunt=1e10
+* The analysis runs from the control block alone: a .tran line as well would run it twice in batch mode.
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 1p ${t_stop}n 0 1p
+meas tran vctrl_avg avg v(vctrl) from=${avg_from}n to=${t_stop}n
 wrdata $name.dat v(t0a) v(t4a) v(t8a) v(vctrl)
+rusage time totiter traniter tranpoints trancuts
 echo "run complete"
 .endc
 .end
@@ -173,9 +175,9 @@ line_delay() {
 # Delay of a band at a vctrl, or at the hold level as the band search sees it
 band_delay() {
     local band=$1 vctrl0=$2 hold=$3 name=band$1_$4
-    write_line_deck "$name" "$band" "$vctrl0" "$hold" 1.6 0.8
+    write_line_deck "$name" "$band" "$vctrl0" "$hold" 1.2 0.6
     run_deck "$name"
-    line_delay "$SIGNOFF_DIR/$name.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.8 1.6
+    line_delay "$SIGNOFF_DIR/$name.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.6 1.2
 }
 
 # Search the bands like the calibration logic
@@ -196,7 +198,7 @@ while (( low <= high )); do
     fi
 done
 [ -f "$SIGNOFF_DIR/band${band}_hold.log" ] || delay=$(band_delay "$band" "$vhold_guess" 1 hold)
-delay_hold=$(line_delay "$SIGNOFF_DIR/band${band}_hold.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.8 1.6)
+delay_hold=$(line_delay "$SIGNOFF_DIR/band${band}_hold.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.6 1.2)
 vhold=$(awk '$1 == "vctrl_avg" && $2 == "=" { print $3; exit }' "$SIGNOFF_DIR/band${band}_hold.log")
 [ -n "$vhold" ] || { say "no hold level in band${band}_hold.log"; exit 1; }
 say "band $band chosen, hold level ${vhold} V, delay ${delay_hold} ps"

@@ -3,83 +3,85 @@
 .subckt dll_div8 ck rstb out vdd vss
 
 * input buffer
-Npin ckb ck vdd vdd pmos_rvt l=20n nfin=2      $ small load on the receiver
-Nnin ckb ck vss vss nmos_rvt l=20n nfin=2
+Nck_p ckb ck vdd vdd pmos_rvt l=20n nfin=2               $ 0.22 fF on the receiver
+Nck_n ckb ck vss vss nmos_rvt l=20n nfin=2
 
 * first divide-by-two, clocked by ckb
-Np1a x1a q1 vdd vdd pmos_rvt l=20n nfin=2
-Np1b x1 ckb x1a vdd pmos_rvt l=20n nfin=2
-Nn1a x1 q1 vss vss nmos_rvt l=20n nfin=1
-Np1c y1 ckb vdd vdd pmos_rvt l=20n nfin=2
-Nn1b y1 x1 y1a vss nmos_rvt l=20n nfin=2
-Nn1c y1a ckb vss vss nmos_rvt l=20n nfin=2
-Np1d q1 y1 vdd vdd pmos_rvt l=20n nfin=2
-Np1e q1 rstb vdd vdd pmos_rvt l=20n nfin=1     $ reset holds q1 high
-Nn1d q1 ckb q1a vss nmos_rvt l=20n nfin=3      $ three-high stack
-Nn1e q1a y1 q1b vss nmos_rvt l=20n nfin=3
-Nn1f q1b rstb vss vss nmos_rvt l=20n nfin=3
-Np1f c2 q1 vdd vdd pmos_rvt l=20n nfin=2
-Nn1g c2 q1 vss vss nmos_rvt l=20n nfin=2
+* Reset holds q high through the parallel pmos and opens the pulldown stack, so each stage
+* starts from q high whatever the clock does, and out falls on the first ck edge after release.
+Nfirst1_d_p first1_stack q1 vdd vdd pmos_rvt l=20n nfin=2
+Nfirst1_ck_p first1 ckb first1_stack vdd pmos_rvt l=20n nfin=2
+Nfirst1_d_n first1 q1 vss vss nmos_rvt l=20n nfin=1     $ weak, only discharges during ck high
+Nsecond1_ck_p second1 ckb vdd vdd pmos_rvt l=20n nfin=2
+Nsecond1_d_n second1 first1 second1_stack vss nmos_rvt l=20n nfin=2
+Nsecond1_ck_n second1_stack ckb vss vss nmos_rvt l=20n nfin=2
+Nq1_p q1 second1 vdd vdd pmos_rvt l=20n nfin=2
+Nq1_reset_p q1 rstb vdd vdd pmos_rvt l=20n nfin=1
+Nq1_ck_n q1 ckb q1_stack_a vss nmos_rvt l=20n nfin=3     $ three high, so wider
+Nq1_d_n q1_stack_a second1 q1_stack_b vss nmos_rvt l=20n nfin=3
+Nq1_reset_n q1_stack_b rstb vss vss nmos_rvt l=20n nfin=3
+Nclock2_p clock2 q1 vdd vdd pmos_rvt l=20n nfin=2        $ keeps the next clock off the dynamic node
+Nclock2_n clock2 q1 vss vss nmos_rvt l=20n nfin=2
 
-* second divide-by-two, clocked by c2
-Np2a x2a q2 vdd vdd pmos_rvt l=20n nfin=2
-Np2b x2 c2 x2a vdd pmos_rvt l=20n nfin=2
-Nn2a x2 q2 vss vss nmos_rvt l=20n nfin=1
-Np2c y2 c2 vdd vdd pmos_rvt l=20n nfin=2
-Nn2b y2 x2 y2a vss nmos_rvt l=20n nfin=2
-Nn2c y2a c2 vss vss nmos_rvt l=20n nfin=2
-Np2d q2 y2 vdd vdd pmos_rvt l=20n nfin=2
-Np2e q2 rstb vdd vdd pmos_rvt l=20n nfin=1
-Nn2d q2 c2 q2a vss nmos_rvt l=20n nfin=3
-Nn2e q2a y2 q2b vss nmos_rvt l=20n nfin=3
-Nn2f q2b rstb vss vss nmos_rvt l=20n nfin=3
-Np2f c3 q2 vdd vdd pmos_rvt l=20n nfin=2
-Nn2g c3 q2 vss vss nmos_rvt l=20n nfin=2
+* second divide-by-two, clocked by clock2
+Nfirst2_d_p first2_stack q2 vdd vdd pmos_rvt l=20n nfin=2
+Nfirst2_ck_p first2 clock2 first2_stack vdd pmos_rvt l=20n nfin=2
+Nfirst2_d_n first2 q2 vss vss nmos_rvt l=20n nfin=1
+Nsecond2_ck_p second2 clock2 vdd vdd pmos_rvt l=20n nfin=2
+Nsecond2_d_n second2 first2 second2_stack vss nmos_rvt l=20n nfin=2
+Nsecond2_ck_n second2_stack clock2 vss vss nmos_rvt l=20n nfin=2
+Nq2_p q2 second2 vdd vdd pmos_rvt l=20n nfin=2
+Nq2_reset_p q2 rstb vdd vdd pmos_rvt l=20n nfin=1
+Nq2_ck_n q2 clock2 q2_stack_a vss nmos_rvt l=20n nfin=3
+Nq2_d_n q2_stack_a second2 q2_stack_b vss nmos_rvt l=20n nfin=3
+Nq2_reset_n q2_stack_b rstb vss vss nmos_rvt l=20n nfin=3
+Nclock3_p clock3 q2 vdd vdd pmos_rvt l=20n nfin=2
+Nclock3_n clock3 q2 vss vss nmos_rvt l=20n nfin=2
 
-* third divide-by-two, clocked by c3
-Np3a x3a q3 vdd vdd pmos_rvt l=20n nfin=2
-Np3b x3 c3 x3a vdd pmos_rvt l=20n nfin=2
-Nn3a x3 q3 vss vss nmos_rvt l=20n nfin=1
-Np3c y3 c3 vdd vdd pmos_rvt l=20n nfin=2
-Nn3b y3 x3 y3a vss nmos_rvt l=20n nfin=2
-Nn3c y3a c3 vss vss nmos_rvt l=20n nfin=2
-Np3d q3 y3 vdd vdd pmos_rvt l=20n nfin=2
-Np3e q3 rstb vdd vdd pmos_rvt l=20n nfin=1
-Nn3d q3 c3 q3a vss nmos_rvt l=20n nfin=3
-Nn3e q3a y3 q3b vss nmos_rvt l=20n nfin=3
-Nn3f q3b rstb vss vss nmos_rvt l=20n nfin=3
+* third divide-by-two, clocked by clock3
+Nfirst3_d_p first3_stack q3 vdd vdd pmos_rvt l=20n nfin=2
+Nfirst3_ck_p first3 clock3 first3_stack vdd pmos_rvt l=20n nfin=2
+Nfirst3_d_n first3 q3 vss vss nmos_rvt l=20n nfin=1
+Nsecond3_ck_p second3 clock3 vdd vdd pmos_rvt l=20n nfin=2
+Nsecond3_d_n second3 first3 second3_stack vss nmos_rvt l=20n nfin=2
+Nsecond3_ck_n second3_stack clock3 vss vss nmos_rvt l=20n nfin=2
+Nq3_p q3 second3 vdd vdd pmos_rvt l=20n nfin=2
+Nq3_reset_p q3 rstb vdd vdd pmos_rvt l=20n nfin=1
+Nq3_ck_n q3 clock3 q3_stack_a vss nmos_rvt l=20n nfin=3
+Nq3_d_n q3_stack_a second3 q3_stack_b vss nmos_rvt l=20n nfin=3
+Nq3_reset_n q3_stack_b rstb vss vss nmos_rvt l=20n nfin=3
 
 * output driver
-Np4a o1 q3 vdd vdd pmos_rvt l=20n nfin=2
-Nn4a o1 q3 vss vss nmos_rvt l=20n nfin=2
-Np4b out o1 vdd vdd pmos_rvt l=20n nfin=6      $ sampler clock and logic, about 5 fF
-Nn4b out o1 vss vss nmos_rvt l=20n nfin=6
+Nout1_p out_bar q3 vdd vdd pmos_rvt l=20n nfin=2
+Nout1_n out_bar q3 vss vss nmos_rvt l=20n nfin=2
+Nout2_p out out_bar vdd vdd pmos_rvt l=20n nfin=6         $ sampler clock and logic, about 5 fF
+Nout2_n out out_bar vss vss nmos_rvt l=20n nfin=6
 
 * wire loads
 Cw01 ckb vss {0.15f*cscale*wscale}
-Cw02 x1a vss {0.15f*cscale*wscale}
-Cw03 x1 vss {0.15f*cscale*wscale}
-Cw04 y1 vss {0.15f*cscale*wscale}
-Cw05 y1a vss {0.15f*cscale*wscale}
+Cw02 first1_stack vss {0.15f*cscale*wscale}
+Cw03 first1 vss {0.15f*cscale*wscale}
+Cw04 second1 vss {0.15f*cscale*wscale}
+Cw05 second1_stack vss {0.15f*cscale*wscale}
 Cw06 q1 vss {0.15f*cscale*wscale}
-Cw07 q1a vss {0.15f*cscale*wscale}
-Cw08 q1b vss {0.15f*cscale*wscale}
-Cw09 c2 vss {0.15f*cscale*wscale}
-Cw10 x2a vss {0.15f*cscale*wscale}
-Cw11 x2 vss {0.15f*cscale*wscale}
-Cw12 y2 vss {0.15f*cscale*wscale}
-Cw13 y2a vss {0.15f*cscale*wscale}
+Cw07 q1_stack_a vss {0.15f*cscale*wscale}
+Cw08 q1_stack_b vss {0.15f*cscale*wscale}
+Cw09 clock2 vss {0.15f*cscale*wscale}
+Cw10 first2_stack vss {0.15f*cscale*wscale}
+Cw11 first2 vss {0.15f*cscale*wscale}
+Cw12 second2 vss {0.15f*cscale*wscale}
+Cw13 second2_stack vss {0.15f*cscale*wscale}
 Cw14 q2 vss {0.15f*cscale*wscale}
-Cw15 q2a vss {0.15f*cscale*wscale}
-Cw16 q2b vss {0.15f*cscale*wscale}
-Cw17 c3 vss {0.15f*cscale*wscale}
-Cw18 x3a vss {0.15f*cscale*wscale}
-Cw19 x3 vss {0.15f*cscale*wscale}
-Cw20 y3 vss {0.15f*cscale*wscale}
-Cw21 y3a vss {0.15f*cscale*wscale}
+Cw15 q2_stack_a vss {0.15f*cscale*wscale}
+Cw16 q2_stack_b vss {0.15f*cscale*wscale}
+Cw17 clock3 vss {0.15f*cscale*wscale}
+Cw18 first3_stack vss {0.15f*cscale*wscale}
+Cw19 first3 vss {0.15f*cscale*wscale}
+Cw20 second3 vss {0.15f*cscale*wscale}
+Cw21 second3_stack vss {0.15f*cscale*wscale}
 Cw22 q3 vss {0.15f*cscale*wscale}
-Cw23 q3a vss {0.15f*cscale*wscale}
-Cw24 q3b vss {0.15f*cscale*wscale}
-Cw25 o1 vss {0.15f*cscale*wscale}
+Cw23 q3_stack_a vss {0.15f*cscale*wscale}
+Cw24 q3_stack_b vss {0.15f*cscale*wscale}
+Cw25 out_bar vss {0.15f*cscale*wscale}
 
 .ends dll_div8

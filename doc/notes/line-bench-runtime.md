@@ -1,0 +1,22 @@
+# Line bench: run time
+
+The line bench takes 8 to 14 minutes at one corner and temperature on one thread, where a few
+minutes were planned. The figures below are from bench/line.sh runs on this machine while other
+simulations shared it.
+
+## Why it takes that long
+
+The bench holds about 700 BSIM-CMG instances: ten stages and the dummy driver of dll_line, nine
+phase drivers, eight real branches with two dll_load monitors at every end, the input buffer and
+the bias. One Newton iteration costs about 5 ms, and a time point about four iterations. Steps
+longer than 4 ps abort, and shorter ones are needed in parts of the ff -40 C run, so a band of
+3 to 5 ns of simulated time costs 20 to 50 s. Each band needs three warm-up edges at its first
+point, 500 ps of bias settling after each of the two vctrl steps, and one full ph0-to-ph8 delay
+per point.
+
+## Runs
+
+At tt 25 C the bench took 10.6 minutes and at ss 125 C 8.1 minutes. At ff -40 C it took 13.6
+minutes, because nine bands ran twice after their transients aborted at a 4 ps step. A step that
+had to be shortened now stays short for the later bands of the run, and ff -40 C takes 11.0
+minutes with one band run twice.
