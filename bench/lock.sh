@@ -7,7 +7,7 @@ ROOT=$(cd "$here/.." && pwd)
 source "$here/local.sh"
 
 freq_ghz=${FREQ_GHZ:-4.8}
-settle_cycles=${SETTLE_CYCLES:-80}
+settle_cycles=${SETTLE_CYCLES:-110}
 window_cycles=20
 meas=$ROOT/build/bin/meas
 parents=${PARENTS:-"$ROOT/spice/dll_line.sp $ROOT/spice/dll_core.sp"}

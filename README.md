@@ -24,7 +24,28 @@ ph0..ph7 --> DRV --> four branches (60 ohm, 25 fF, five RC sections) --> tap: re
 ph8      --> DRV --> replica branch + three dummy branches, loaded like the taps
 ```
 
-RESULTS
+## Results
+
+Every figure below is a schematic figure from ngspice on the ASAP7 kit's models, with wire loads
+and ideal scaled passives. Nothing is drawn yet, and no figure comes from the loop model, which
+is not built yet. CI's `signoff run` measures the same rows at tt, ss and ff (with the range
+rows at -40 and 125 C at each corner) and prints its own table.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| lock_typical | 1 | 1 (locked) | lock bench, tt, 25 C, 4.8 GHz, band 3, from 30.4 ps of error (`make lock`) |
+| static_phase_error | 4 ps | 0.03 ps at tt | the same lock run |
+| power | 20 mW | 3.8 mW at tt | the same lock run |
+| range_high | 4.8 GHz | 8.41 GHz at tt 25 C, 6.52 at ss 125 C, 10.27 at ff -40 C | line bench, `bench/line.sh` |
+| range_low | 2.4 GHz | 1.14 GHz at tt 25 C, 0.89 at ss 125 C, 1.54 at ff -40 C | line bench |
+| band_overlap | 10% | 64% at tt 25 C, 47% at ss 125 C, 76% at ff -40 C | line bench |
+| lock_corners | 1 at every corner | 1 at tt, ss and ff in CI | lock bench at each corner, run by `signoff run` |
+
+In the typical lock run the ph7 to ph0 spacing at the far tap came out at 25.77 ps against a
+nominal 26.04 ps, and the eight adjacent spacings lay between 25.61 and 26.39 ps. The rows for
+spacing, skew, ripple and random jitter, the model's rows, the logic's rows and the flow's rows
+have no bench yet and stand on the pending list, `signoff/pending`, with the interpolator and
+the four planted faults.
 
 ## Using it
 
