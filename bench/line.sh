@@ -138,7 +138,7 @@ run_deck() {
     local log=$SIGNOFF_DIR/line_band$band.log data=$SIGNOFF_DIR/line_band$band.txt
     stop=$(awk '/^\* stop/ {print $3}' "$SIGNOFF_DIR/$deck.stimulus")
     rm -f "$data"
-    if ! (cd "$SIGNOFF_DIR" && SPICE_USERINIT_DIR=$SIGNOFF_DIR ngspice -b "$deck" > "$log" 2>&1); then
+    if ! (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1); then
         echo "line: ngspice failed on band $band (see $log)" >&2; return 1
     fi
     if grep -qi 'timestep too small\|aborted' "$log"; then

@@ -87,7 +87,8 @@ not yet built names that part, and the part stands on the pending list.
        slows the line by 3%, so it can no longer reach one period.
      - Drops lock in service
      - The search runs at the hold level, 0.6 vdd, which lies about 30 mV inside the fast end
-       of the control window, so the loop keeps that room for drift after lock.
+       of the control window at tt, so the loop keeps that room for drift after lock. At ff and
+       -40 C the level is 0.446 V, only 4 mV inside, so the case stays open there.
      - Hold level in ``dll_bias``. The model case that drifts supply and temperature after
        lock is not built yet.
    * - R11

@@ -89,3 +89,18 @@ one period to within 12.5%. phase_err_ps is the magnitude of the mean error. pow
 mean power of the main supply over the same cycles. The branches that stand for the other three
 taps and the replica's dummies take their restoring inverters and dummy loads from a supply of
 their own, which is left out, while the drivers that charge their wires stay on the main supply.
+
+## Benches still to be built
+
+The mismatch bench must include all four taps, each with its own independent mismatch on its
+restoring inverters, and report the worst of the 32 adjacent spacings over every seed. The far
+tap alone is the best case, because the loop cancels most of the far ph0 path's error there.
+
+The agreement bench must step the loop's own error, not the input phase. It displaces vctrl so
+that ph8 starts about 20 ps from ph0 in both the transistor loop and the model, and compares
+the decay of the ph8 to ph0 error as a share of that initial error. A step on the input passes
+to every phase at once, and the loop corrects only about 8% of it, so that comparison would
+pass a model with no pump gain.
+
+The model must include a case that drifts supply and temperature after lock, so that the room
+left between the hold level and the fast end of the window is tested.
