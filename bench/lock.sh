@@ -167,8 +167,8 @@ figure() {
 # Measure ph0 to ph8 over one edge, through ph4 so that each half is below a period
 line_delay() {
     local file=$1 ph0=$2 ph4=$3 ph8=$4 from=$5 to=$6 first second
-    first=$("$meas" delay "$file" "$ph0" "$ph4" --vdd "$vdd" --from "${from}e-9" --to "${to}e-9" | figure delay_ps)
-    second=$("$meas" delay "$file" "$ph4" "$ph8" --vdd "$vdd" --from "${from}e-9" --to "${to}e-9" | figure delay_ps)
+    first=$("$meas" delay "$file" "$ph0" "$ph4" --vdd "$vdd" --from "${from}e-9" --to "${to}e-9" | figure delay_ps) || return 3
+    second=$("$meas" delay "$file" "$ph4" "$ph8" --vdd "$vdd" --from "${from}e-9" --to "${to}e-9" | figure delay_ps) || return 3
     awk -v a="$first" -v b="$second" 'BEGIN { printf "%.3f", a + b }'
 }
 
@@ -176,7 +176,7 @@ line_delay() {
 band_delay() {
     local band=$1 vctrl0=$2 hold=$3 name=band$1_$4
     write_line_deck "$name" "$band" "$vctrl0" "$hold" 1.2 0.6
-    run_deck "$name"
+    run_deck "$name" || return 1
     line_delay "$SIGNOFF_DIR/$name.dat" "v(t0a)" "v(t4a)" "v(t8a)" 0.6 1.2
 }
 
@@ -188,7 +188,18 @@ high=15
 band=0
 while (( low <= high )); do
     mid=$(( (low + high) / 2 ))
-    delay=$(band_delay "$mid" "$vhold_guess" 1 hold)
+    # A slow band can swallow the input's pulses at 4.8 GHz, so that no edge reaches ph4. It is
+    # taken as too slow, which is what it is.
+    status=0
+    delay=$(band_delay "$mid" "$vhold_guess" 1 hold) || status=$?
+    if (( status == 3 )); then
+        say "band $mid at hold: no edge reaches ph8, too slow"
+        high=$(( mid - 1 ))
+        continue
+    elif (( status != 0 )); then
+        say "band $mid at hold: the run failed"
+        exit 1
+    fi
     say "band $mid at hold: ph0 to ph8 ${delay} ps"
     if awk -v d="$delay" -v t="$period_ps" 'BEGIN { exit !(d < t) }'; then
         band=$mid

@@ -121,3 +121,12 @@ not yet built names that part, and the part stands on the pending list.
      - The mismatch bench includes all four taps with independent mismatch on each tap's
        restoring inverters and reports the worst of the 32 spacings over all seeds.
      - Mismatch bench, not built yet.
+   * - R15
+     - At ss and 125 C with a 4.8 GHz input, band 7 held at the hold level swallows the input's
+       pulses, so that no edge reaches ph4 and the nine samples would read no edge at all. A rule
+       that reads every pattern without three edges as too fast would move the search toward
+       slower bands, away from lock.
+     - Blocks calibration at ss
+     - The lock bench takes a band with no edge at ph8 as too slow. The logic must read a
+       pattern with no edge the same way.
+     - Band search of the lock bench at ss. The logic bench case is not built yet.
