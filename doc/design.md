@@ -43,8 +43,9 @@ The calibration logic runs on clk_lg, the input divided by eight by `dll_div8`.
 1. Reset asserts hold, selects band 0 and keeps the detector closed. hold pulls vctrl to the
    hold level, 0.6 vdd, which lies about 30 mV inside the fast end of the window.
 2. A binary band search runs with vctrl at the hold level. The line is too slow when the nine
-   samples s0 to s8 show three or more edges, or two edges with el at 0, and too fast
-   otherwise. The search keeps the slowest band that is still too fast. Because the search runs
+   samples s0 to s8 show three or more edges, or two edges with el at 0, or no edge at all, and
+   too fast otherwise. A slow band at a high input frequency can swallow the input's pulses, so
+   that the samples read no edge, and that band is too slow. The search keeps the slowest band that is still too fast. Because the search runs
    inside the fast end, the loop keeps room for supply and temperature drift after lock.
 3. hold is released and the detector is opened on a rising edge of ph4, which lies between ph0
    and ph8 of the same input edge. The first edges the detector sees are ph8(n) and then
@@ -78,9 +79,9 @@ slower than the others.
 | line | input buffer, line, drivers and branches, vctrl swept over the window in all 16 bands | f_high_ghz, f_low_ghz, overlap_pct |
 | lock | whole transistor loop at 4.8 GHz from a preset band and vctrl with a phase error | locked, phase_err_ps, power_mw |
 
-The lock bench finds its own band. It runs the core with hold asserted for each step of a
-binary search, and keeps the slowest band whose ph0 to ph8 delay at the hold level is below one
-period. It measures that band's delay at 0.30 V too, and presets vctrl so that the loop starts
+The lock bench finds its own band. For each step of a binary search it runs the input buffer,
+line, drivers, branches and bias with hold asserted, and it keeps the slowest band whose ph0 to
+ph8 delay at the hold level is below one period. A band that passes no edge to ph8 is too slow. It measures that band's delay at 0.30 V too, and presets vctrl so that the loop starts
 30 ps from lock, on the fast side where the band allows, else on the slow side. It then raises
 en after 1 ns and runs until the error has settled. The figures come from the last 20 input
 cycles: locked is 1 when every ph8 edge stays within 8 ps of the next ph0 edge at the far tap,

@@ -17,5 +17,6 @@ The same corner also needs a time step of 1 ps. With the maximum step at 2.5 ps 
 stopped with "timestep too small" in a driver inverter of the bench after a few nanoseconds at
 ff, -40 C, while tt and ss ran through. All decks of bench/div_sample.sh use 1 ps.
 
-A deck of the integrator that includes dll_div8 and starts from a DC point at ff, -40 C may meet
-the first failure as well, and the supply ramp is the fix there too.
+A loop deck that includes dll_div8 and starts from a DC point at ff, -40 C may meet the first
+failure as well, and the supply ramp is the fix there too. The lock bench's core deck, with
+vctrl set by .ic and rshunt at 1e10, found its operating point at ff, -40 C and at ss, 125 C.

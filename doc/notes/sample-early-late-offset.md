@@ -26,5 +26,17 @@ branch, which made the two window delays differ by up to 1 ps at ss. An even num
 keeps both delays on the same edge. The design keeps two inverters with nfin=3 gate capacitors on
 each (lag1 and lag2 in spice/dll_sample.sp), and the cross-coupled pair of the sense flop was
 widened afterwards (see sample-resolution.md). Because the lag is made of gates like the
-aperture it cancels, the flip point tracks over corners. The final figures come from
-bench/div_sample.sh.
+aperture it cancels, the flip point tracks over corners. Final schematic figures from
+bench/div_sample.sh, window delays taken from the el flip point:
+
+| point | el flip | win_lo flip | win_hi flip | delay lo | delay hi |
+|---|---|---|---|---|---|
+| tt, 25 C | 0.0 ps | -8.0 ps | +8.5 ps | 8.0 ps | 8.5 ps |
+| tt, -40 C | 0.0 ps | -8.0 ps | +9.0 ps | 8.0 ps | 9.0 ps |
+| tt, 125 C | -0.5 ps | -8.0 ps | +8.0 ps | 7.5 ps | 8.5 ps |
+| ss, 125 C | +0.5 ps | -8.5 ps | +10.5 ps | 9.0 ps | 10.0 ps |
+| ss, -40 C | +1.0 ps | -9.0 ps | +11.0 ps | 10.0 ps | 10.0 ps |
+| ff, -40 C | -0.5 ps | -7.0 ps | +6.5 ps | 6.5 ps | 7.0 ps |
+| ff, 125 C | -0.5 ps | -7.5 ps | +6.5 ps | 7.0 ps | 7.0 ps |
+
+The sweep moves ph8 by 0.5 ps a cycle, so each flip point is good to 0.25 ps.
