@@ -27,25 +27,26 @@ ph8      --> DRV --> replica branch + three dummy branches, loaded like the taps
 ## Results
 
 Every figure below is a schematic figure from ngspice on the ASAP7 kit's models, with wire loads
-and ideal scaled passives. Nothing is drawn yet, and no figure comes from the loop model, which
-is not built yet. CI's `signoff run` measures the same rows at tt, ss and ff (with the range
-rows at -40 and 125 C at each corner) and prints its own table.
+and ideal scaled passives, from the `signoff run` of CI on 2026-12-20 (benches `line` and
+`lock`, run folders under `build/signoff/jesspinedll/spec/`). Nothing is drawn yet, and no
+figure comes from the loop model, which is not built yet.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| lock_typical | 1 | 1 (locked) | lock bench, tt, 25 C, 4.8 GHz, band 3, from 30.4 ps of error (`make lock`) |
-| static_phase_error | 4 ps | 0.03 ps at tt | the same lock run |
-| power | 20 mW | 3.8 mW at tt | the same lock run |
-| range_high | 4.8 GHz | 8.41 GHz at tt 25 C, 6.52 at ss 125 C, 10.27 at ff -40 C | line bench, `bench/line.sh` |
-| range_low | 2.4 GHz | 1.14 GHz at tt 25 C, 0.89 at ss 125 C, 1.54 at ff -40 C | line bench |
-| band_overlap | 10% | 64% at tt 25 C, 47% at ss 125 C, 76% at ff -40 C | line bench |
-| lock_corners | 1 at every corner | 1 at tt, ss and ff in CI | lock bench at each corner, run by `signoff run` |
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 |
+| static_phase_error | 4 ps | 0.039 ps | 0.005 ps | 0.098 ps |
+| power (tt only) | 20 mW | 3.82 mW | 3.62 mW | 4.00 mW |
+| range_high, -40 / 125 C | 4.8 GHz | 8.50 / 8.30 GHz | 6.88 / 6.51 GHz | 10.27 / 10.14 GHz |
+| range_low, -40 / 125 C | 2.4 GHz | 1.10 / 1.21 GHz | 0.81 / 0.89 GHz | 1.54 / 1.73 GHz |
+| band_overlap, -40 / 125 C | 10% | 67 / 62% | 55 / 47% | 76 / 73% |
 
-In the typical lock run the ph7 to ph0 spacing at the far tap came out at 25.77 ps against a
-nominal 26.04 ps, and the eight adjacent spacings lay between 25.61 and 26.39 ps. The rows for
-spacing, skew, ripple and random jitter, the model's rows, the logic's rows and the flow's rows
-have no bench yet and stand on the pending list, `signoff/pending`, with the interpolator and
-the four planted faults.
+The lock runs start from the band that each finds for itself (band 3 at tt, 1 at ss, 6 at ff)
+with vctrl preset away from lock, 30.4 ps at tt, 88.2 ps at ss and 28.9 ps at ff, and judge
+the last 20 of 130 input cycles at 4.8 GHz. The whole CI run took 51 minutes on 8 cores, most of
+it in the lock runs of the whole transistor loop. In the typical run the ph7 to ph0 spacing at the far tap came out at
+25.78 ps against a nominal 26.04 ps. The rows for spacing, skew, ripple and random jitter, the
+model's rows, the logic's rows and the flow's rows have no bench yet and stand on the pending
+list, `signoff/pending`, with the interpolator and the four planted faults.
 
 ## Using it
 
