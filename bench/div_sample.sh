@@ -5,21 +5,16 @@ set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 BENCH=$ROOT/bench
-export CELLS="dll_div8 dll_sample dll_load"
 
-# Corner and temperature points, as corner:temp. An empty list skips that bench, and under
-# signoff only its own corner runs.
-if [ -n "${SIGNOFF_HEADER:-}" ]; then
-    POINTS="${SIGNOFF_CORNER:?}:${SIGNOFF_TEMP:?}"
-    PATTERN_POINTS=$POINTS
-    LOAD_POINTS=$POINTS
-    RESOLVE_POINTS=$POINTS
-else
-    POINTS=${POINTS-"tt:25 tt:-40 tt:125 ss:125 ss:-40 ff:-40 ff:125"}
-    PATTERN_POINTS=${PATTERN_POINTS-"tt:25 ss:125 ff:-40"}
-    LOAD_POINTS=${LOAD_POINTS-"tt:25 ss:125 ff:-40"}
-    RESOLVE_POINTS=${RESOLVE_POINTS-"tt:25 ss:125"}
+# Corner set-up comes from signoff sim, one corner and temperature a run
+if [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_DIR:-}" ]; then
+    echo "div_sample: run it through signoff: signoff sim signoff/jesspinedll.toml div_sample --corner tt (or make div_sample CORNER=tt)" >&2
+    exit 2
 fi
+POINTS="${SIGNOFF_CORNER:?}:${SIGNOFF_TEMP:?}"
+PATTERN_POINTS=$POINTS
+LOAD_POINTS=$POINTS
+RESOLVE_POINTS=$POINTS
 DIVIDER_GHZ="2.4 4.8"
 MAX_GHZ_STEPS="6 8 10 12 16 20 25"
 JOBS=2
@@ -34,23 +29,13 @@ say() { echo "div_sample: $*" >&2; }
 
 tag() { local corner=${1%%:*} temp=${1#*:}; echo "${corner}_${temp/-/m}"; }
 
-# Set up a point folder with header, cells and .spiceinit, and remember its supply.
+# Take the point's folder, header, cells and supply from signoff
 prepare() {
-    local point=$1 corner=${1%%:*} temp=${1#*:}
-    if [ -n "${SIGNOFF_HEADER:-}" ]; then
-        POINT_DIR[$point]=$SIGNOFF_DIR
-        POINT_VDD[$point]=${SIGNOFF_VDD:?}
-        POINT_HEADER[$point]=$SIGNOFF_HEADER
-        POINT_NETLIST[$point]=$SIGNOFF_NETLIST
-        return
-    fi
-    local dir=$ROOT/build/run/div_sample/$(tag "$point")
-    ( CORNER=$corner TEMP=$temp SIGNOFF_DIR=$dir ROOT=$ROOT; export CORNER TEMP SIGNOFF_DIR ROOT
-      source "$BENCH/local.sh"; echo "$SIGNOFF_VDD" > "$SIGNOFF_DIR/vdd" ) || { say "set-up of $point failed"; exit 2; }
-    POINT_DIR[$point]=$dir
-    POINT_VDD[$point]=$(cat "$dir/vdd")
-    POINT_HEADER[$point]=$dir/header.spice
-    POINT_NETLIST[$point]=$dir/cells.spice
+    local point=$1
+    POINT_DIR[$point]=$SIGNOFF_DIR
+    POINT_VDD[$point]=${SIGNOFF_VDD:?}
+    POINT_HEADER[$point]=$SIGNOFF_HEADER
+    POINT_NETLIST[$point]=$SIGNOFF_NETLIST
 }
 
 # Write a deck from its template into a run folder: deck point run key=value...

@@ -5,32 +5,13 @@ set -u
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT
-export CELLS="dll_pfd dll_cp"
 
-usage() {
-    echo "usage: bench/pfd_cp.sh [tt|ss|ff [temperature in C]]" >&2
+# Corner set-up comes from signoff sim
+if [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_DIR:-}" ]; then
+    echo "pfd_cp: run it through signoff: signoff sim signoff/jesspinedll.toml pfd_cp --corner tt (or make pfd_cp CORNER=tt)" >&2
     exit 2
-}
-
-# corner and temperature
-if [ -z "${SIGNOFF_HEADER:-}" ]; then
-    [ $# -le 2 ] || usage
-    CORNER=${1:-${CORNER:-tt}}
-    case $CORNER in
-        tt) nominal=25 ;;
-        ss) nominal=125 ;;
-        ff) nominal=-40 ;;
-        *) echo "pfd_cp: unknown corner '$CORNER'" >&2; usage ;;
-    esac
-    TEMP=${2:-${TEMP:-$nominal}}
-    if ! [[ $TEMP =~ ^-?[0-9]+$ ]]; then
-        echo "pfd_cp: temperature '$TEMP' is not a whole number" >&2
-        usage
-    fi
-    export CORNER TEMP
-    export SIGNOFF_DIR=${SIGNOFF_DIR:-$ROOT/build/run/pfd_cp/${CORNER}_${TEMP}}
 fi
-source "$ROOT/bench/local.sh"
+[ $# -eq 0 ] || { echo "pfd_cp: takes no arguments; set the corner with signoff sim --corner and --at temp=T" >&2; exit 2; }
 command -v ngspice > /dev/null || { echo "pfd_cp: ngspice is not on the PATH" >&2; exit 1; }
 cd "$SIGNOFF_DIR" || { echo "pfd_cp: cannot enter $SIGNOFF_DIR" >&2; exit 1; }
 echo "pfd_cp: corner $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $SIGNOFF_VDD V, in $SIGNOFF_DIR"
