@@ -1,0 +1,77 @@
+// DLL register block
+
+module dll_regs
+  (input  logic clk, rst_n,
+   input  logic [2:0] addr,
+   input  logic write,
+   input  logic [7:0] write_data,
+   output logic [7:0] read_data,
+   output logic enable, restart, band_override,
+   output logic [3:0] band_forced,
+   input  logic [3:0] band,
+   input  logic lock, lol, cal_fail,
+   input  logic [1:0] searches,
+   output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
+
+  localparam logic [2:0] AddrCtrl = 3'd0;
+  localparam logic [2:0] AddrBand = 3'd1;
+  localparam logic [2:0] AddrStatus = 3'd2;
+  localparam logic [2:0] AddrLane0 = 3'd3;
+  localparam logic [2:0] AddrLane1 = 3'd4;
+  localparam logic [2:0] AddrLane2 = 3'd5;
+  localparam logic [2:0] AddrLane3 = 3'd6;
+
+  // Bits 7:6 are reserved in every register
+  logic unused_write_bits;
+  assign unused_write_bits = ^write_data[7:6];
+
+  // Write
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable <= 1'b0;
+      restart <= 1'b0;
+      band_override <= 1'b0;
+      band_forced <= '0;
+      lane0_code <= '0;
+      lane1_code <= '0;
+      lane2_code <= '0;
+      lane3_code <= '0;
+    end else begin
+      restart <= 1'b0;
+      if (write) begin
+        case (addr)
+          AddrCtrl: begin
+            enable <= write_data[0];
+            restart <= write_data[1];
+            band_override <= write_data[2];
+          end
+          AddrBand: band_forced <= write_data[3:0];
+          AddrLane0: lane0_code <= write_data[5:0];
+          AddrLane1: lane1_code <= write_data[5:0];
+          AddrLane2: lane2_code <= write_data[5:0];
+          AddrLane3: lane3_code <= write_data[5:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Read, one cycle after the address
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_data <= '0;
+    end else begin
+      case (addr)
+        AddrCtrl: read_data <= {5'd0, band_override, 1'b0, enable};
+        AddrBand: read_data <= {4'd0, band};
+        AddrStatus: read_data <= {3'd0, searches, cal_fail, lol, lock};
+        AddrLane0: read_data <= {2'd0, lane0_code};
+        AddrLane1: read_data <= {2'd0, lane1_code};
+        AddrLane2: read_data <= {2'd0, lane2_code};
+        AddrLane3: read_data <= {2'd0, lane3_code};
+        default: read_data <= '0;
+      endcase
+    end
+  end
+
+endmodule
