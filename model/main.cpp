@@ -1,0 +1,215 @@
+// Loop model program
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "loop.hpp"
+#include "options.hpp"
+#include "tables.hpp"
+
+using namespace dll;
+
+namespace {
+
+constexpr double f_low_ghz = 2.4;
+constexpr double f_high_ghz = 4.8;
+constexpr double settle_end_ps = 10e6;
+
+int usage()
+{
+    std::cerr << "usage: dll_model figures --tables DIR --corner NAME --run RUN_ID --out DIR\n"
+                 "       dll_model step --tables DIR --corner NAME --run RUN_ID --band B --vctrl V --freq-ghz F"
+                 " [--cycles N]\n";
+    return 2;
+}
+
+Tables load_tables(const Options& options)
+{
+    Tables tables;
+    tables.load(options.text("tables"), {options.text("corner"), options.text("run")});
+    return tables;
+}
+
+void write_trace(const std::string& path, const Outcome& outcome)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot write " + path);
+    file << "time_ns vctrl_v band error_ps lock\n";
+    for (const auto& point : outcome.trace) {
+        char row[160];
+        std::snprintf(row, sizeof row, "%.4f %.5f %d %.3f %d\n", point.time_ps * 1e-3, point.vctrl_v, point.band,
+                      point.error_ps, point.lock ? 1 : 0);
+        file << row;
+    }
+}
+
+std::string describe(const Outcome& outcome)
+{
+    char text[200];
+    std::snprintf(text, sizeof text, "lock %d cal_fail %d band %d error %.2f ps vctrl %.3f V searches %d", outcome.lock,
+                  outcome.cal_fail, outcome.band, outcome.error_valid ? outcome.error_ps : NAN, outcome.vctrl_v,
+                  outcome.searches);
+    return text;
+}
+
+Outcome run_case(const Tables& tables, Scenario scenario, const std::string& trace_path)
+{
+    scenario.keep_trace = true;
+    Loop loop(tables, scenario);
+    Outcome outcome = loop.run();
+    if (outcome.events_exhausted)
+        throw std::runtime_error("event bound reached before the end of " + trace_path);
+    write_trace(trace_path, outcome);
+    return outcome;
+}
+
+int figures(const Options& options)
+{
+    const Tables tables = load_tables(options);
+    const std::string out = options.text("out");
+    std::filesystem::create_directories(out);
+    const Blocks& blocks = tables.blocks;
+    bool complete = true;
+
+    // Cold start at 2.4 GHz
+    Scenario cold;
+    cold.period_ps = 1000 / f_low_ghz;
+    cold.vctrl_start_v = 0;
+    cold.end_ps = settle_end_ps;
+    cold.stop_on_lock = true;
+    std::cerr << "cold start at 2.4 GHz\n";
+    const Outcome cold_outcome = run_case(tables, cold, out + "/cold_2.40GHz.trace");
+    std::cerr << "  " << describe(cold_outcome) << "\n";
+
+    // Start in every band as if a search had ended there
+    int rejecting = 0;
+    for (int band = 0; band < band_count; ++band) {
+        bool both = true;
+        for (double f_ghz : {f_high_ghz, f_low_ghz}) {
+            Scenario start;
+            start.period_ps = 1000 / f_ghz;
+            start.start = Start::forced_once;
+            start.band = band;
+            start.vctrl_start_v = window_slow_v;
+            start.end_ps = settle_end_ps;
+            char name[80];
+            std::snprintf(name, sizeof name, "/start_band%02d_%.2fGHz.trace", band, f_ghz);
+            const Outcome outcome = run_case(tables, start, out + name);
+            const bool good = outcome.locked_one_period(blocks);
+            both = both && good;
+            std::cerr << "band " << band << " start at " << f_ghz << " GHz: " << describe(outcome)
+                      << (good ? "" : " (no lock to one period)") << "\n";
+        }
+        rejecting += both;
+    }
+
+    // Cold starts over the range
+    int unlocked = 0;
+    for (int step = 0; step <= 48; ++step) {
+        const double f_ghz = f_low_ghz + 0.05 * step;
+        Scenario sweep;
+        sweep.period_ps = 1000 / f_ghz;
+        sweep.end_ps = settle_end_ps;
+        char name[80];
+        std::snprintf(name, sizeof name, "/sweep_%.2fGHz.trace", f_ghz);
+        const Outcome outcome = run_case(tables, sweep, out + name);
+        const bool good = outcome.locked_one_period(blocks);
+        unlocked += !good;
+        char line[80];
+        std::snprintf(line, sizeof line, "cold start at %.2f GHz: ", f_ghz);
+        std::cerr << line << describe(outcome) << (good ? "" : " (no lock to one period)") << "\n";
+    }
+
+    // Bandwidth at every lock point inside the window
+    double bw_min = INFINITY, bw_max = 0, ratio_max = 0;
+    for (int band = 0; band < band_count; ++band) {
+        for (double vctrl = window_slow_v; vctrl <= window_fast_v + 1e-9; vctrl += 0.001) {
+            const double delay_ps = tables.line.delay(band, vctrl);
+            if (delay_ps <= 0)
+                continue;
+            const double f_in_ghz = 1000 / delay_ps;
+            if (f_in_ghz < f_low_ghz || f_in_ghz > f_high_ghz)
+                continue;
+            const double icp_ua = (tables.pump.up(vctrl) + tables.pump.dn(vctrl)) / 2;
+            const double gain_ps_per_v = std::fabs(tables.line.slope(band, vctrl));
+            const double bw_mhz = icp_ua * 1e-6 * gain_ps_per_v / (2 * M_PI * blocks.cloop_pf * 1e-12 * delay_ps) * 1e-6;
+            bw_min = std::min(bw_min, bw_mhz);
+            bw_max = std::max(bw_max, bw_mhz);
+            ratio_max = std::max(ratio_max, bw_mhz / (f_in_ghz * 1e3));
+        }
+    }
+
+    if (cold_outcome.first_lock_ps >= 0) {
+        std::printf("cold_lock_us = %.4f\n", cold_outcome.first_lock_ps * 1e-6);
+    } else {
+        std::cerr << "error: the cold start at 2.4 GHz did not lock within " << settle_end_ps * 1e-6 << " us\n";
+        complete = false;
+    }
+    std::printf("bands_rejecting_false_lock = %d\n", rejecting);
+    std::printf("unlocked_points = %d\n", unlocked);
+    if (bw_max > 0) {
+        std::printf("bw_min_mhz = %.2f\n", bw_min);
+        std::printf("bw_max_mhz = %.2f\n", bw_max);
+        std::printf("bw_ratio = %.4f\n", ratio_max);
+    } else {
+        std::cerr << "error: no band has a lock point from 2.4 to 4.8 GHz inside the control window\n";
+        complete = false;
+    }
+    return complete ? 0 : 1;
+}
+
+int step(const Options& options)
+{
+    const Tables tables = load_tables(options);
+    const double band = options.number("band");
+    const double f_ghz = options.number("freq-ghz");
+    const long cycles = static_cast<long>(options.number("cycles", 200));
+    if (band < 0 || band > 15 || band != std::floor(band))
+        throw std::invalid_argument("--band must be an integer from 0 to 15");
+    if (f_ghz <= 0 || cycles <= 0)
+        throw std::invalid_argument("--freq-ghz and --cycles must be positive");
+
+    Scenario scenario;
+    scenario.period_ps = 1000 / f_ghz;
+    scenario.start = Start::forced_held;
+    scenario.band = static_cast<int>(band);
+    scenario.vctrl_start_v = options.number("vctrl");
+    scenario.end_ps = (cycles + 1) * scenario.period_ps;
+    scenario.keep_errors = true;
+
+    Loop loop(tables, scenario);
+    const Outcome outcome = loop.run();
+    if (outcome.events_exhausted)
+        throw std::runtime_error("event bound reached before the last cycle");
+    if (outcome.errors.empty())
+        throw std::runtime_error("no edge reached ph8: band " + std::to_string(scenario.band) +
+                                 " passes no edge at this vctrl");
+
+    std::printf("# n error_ps\n");
+    for (const auto& point : outcome.errors)
+        if (point.cycle < cycles)
+            std::printf("%ld %.4f\n", point.cycle, point.error_ps);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2)
+        return usage();
+    const std::string command = argv[1];
+    try {
+        if (command == "figures")
+            return figures(Options(argc, argv, 2, {"tables", "corner", "run", "out"}));
+        if (command == "step")
+            return step(Options(argc, argv, 2, {"tables", "corner", "run", "band", "vctrl", "freq-ghz", "cycles"}));
+    } catch (const std::exception& error) {
+        std::cerr << "dll_model: " << error.what() << "\n";
+        return 1;
+    }
+    return usage();
+}

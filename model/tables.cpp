@@ -1,0 +1,301 @@
+// Loop tables
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace dll {
+
+namespace {
+
+struct TextFile {
+    std::string path;
+    std::vector<std::pair<int, std::string>> lines;
+};
+
+std::string trim(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> split(const std::string& text)
+{
+    std::istringstream stream(text);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
+bool parse_number(const std::string& word, double& value)
+{
+    char* end = nullptr;
+    value = std::strtod(word.c_str(), &end);
+    return end != word.c_str() && *end == '\0' && std::isfinite(value);
+}
+
+[[noreturn]] void fail(const std::string& path, int line, const std::string& message)
+{
+    std::ostringstream text;
+    text << path;
+    if (line > 0)
+        text << ":" << line;
+    text << ": " << message;
+    throw TableError(text.str());
+}
+
+// Read the stamp line and keep the other non-comment lines
+TextFile read_stamped(const std::string& path, const Stamp& expected)
+{
+    std::ifstream input(path);
+    if (!input)
+        fail(path, 0, "cannot open the table");
+
+    TextFile file{path, {}};
+    std::string raw;
+    int number = 0;
+    bool stamped = false;
+    while (std::getline(input, raw)) {
+        ++number;
+        const std::string line = trim(raw);
+        if (line.empty())
+            continue;
+        if (!stamped) {
+            const auto words = split(line);
+            if (words.size() != 7 || words[0] != "#" || words[1] != "corner" || words[3] != "temp" ||
+                words[5] != "run")
+                fail(path, number, "the first line must be '# corner NAME temp T run RUN_ID'");
+            double temp = 0;
+            if (!parse_number(words[4], temp))
+                fail(path, number, "unparsed temperature '" + words[4] + "'");
+            if (words[2] != expected.corner)
+                fail(path, number, "table of corner " + words[2] + ", expected " + expected.corner);
+            if (words[6] != expected.run)
+                fail(path, number, "table of run " + words[6] + ", expected " + expected.run);
+            stamped = true;
+            continue;
+        }
+        if (line[0] == '#')
+            continue;
+        file.lines.emplace_back(number, line);
+    }
+    if (!stamped)
+        fail(path, 0, "empty table");
+    return file;
+}
+
+// Parse a header line and rows of numbers into the wanted columns
+std::vector<std::vector<double>> read_columns(const TextFile& file, const std::vector<std::string>& wanted)
+{
+    if (file.lines.empty())
+        fail(file.path, 0, "no header line");
+    const auto header = split(file.lines.front().second);
+    std::vector<size_t> index;
+    for (const auto& name : wanted) {
+        const auto found = std::find(header.begin(), header.end(), name);
+        if (found == header.end())
+            fail(file.path, file.lines.front().first, "missing column " + name);
+        index.push_back(static_cast<size_t>(found - header.begin()));
+    }
+
+    std::vector<std::vector<double>> rows;
+    for (size_t i = 1; i < file.lines.size(); ++i) {
+        const auto& [number, line] = file.lines[i];
+        const auto words = split(line);
+        if (words.size() != header.size())
+            fail(file.path, number, "expected " + std::to_string(header.size()) + " numbers: '" + line + "'");
+        std::vector<double> row;
+        for (size_t k : index) {
+            double value = 0;
+            if (!parse_number(words[k], value))
+                fail(file.path, number, "unparsed line: '" + line + "'");
+            row.push_back(value);
+        }
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        fail(file.path, 0, "no rows");
+    return rows;
+}
+
+void check_window(const std::string& path, const std::string& what, double low, double high)
+{
+    const double tolerance = 1e-6;
+    if (low > window_slow_v + tolerance || high < window_fast_v - tolerance) {
+        std::ostringstream text;
+        text << what << " grid " << low << " to " << high << " V does not cover the control window "
+             << window_slow_v << " to " << window_fast_v << " V";
+        fail(path, 0, text.str());
+    }
+}
+
+// Locate vctrl on a sorted grid: lower index and weight of the upper point
+template <typename Point>
+std::pair<size_t, double> locate(const std::vector<Point>& grid, double vctrl_v)
+{
+    if (grid.size() == 1 || vctrl_v <= grid.front().vctrl_v)
+        return {0, 0.0};
+    if (vctrl_v >= grid.back().vctrl_v)
+        return {grid.size() - 2, 1.0};
+    const auto upper = std::upper_bound(grid.begin(), grid.end(), vctrl_v,
+                                        [](double v, const Point& point) { return v < point.vctrl_v; });
+    const size_t low = static_cast<size_t>(upper - grid.begin()) - 1;
+    const double span = grid[low + 1].vctrl_v - grid[low].vctrl_v;
+    return {low, (vctrl_v - grid[low].vctrl_v) / span};
+}
+
+}  // namespace
+
+void LineTable::load(const std::string& path, const Stamp& expected)
+{
+    const auto file = read_stamped(path, expected);
+    const auto rows = read_columns(file, {"band", "vctrl_v", "delay_ps", "passes"});
+    for (auto& band : bands_)
+        band.clear();
+
+    for (const auto& row : rows) {
+        const int band = static_cast<int>(std::lround(row[0]));
+        if (band < 0 || band >= band_count || std::fabs(row[0] - band) > 1e-9)
+            fail(path, 0, "band " + std::to_string(row[0]) + " outside 0 to 15");
+        if (row[3] != 0 && row[3] != 1)
+            fail(path, 0, "passes must be 0 or 1");
+        const bool passes = row[3] == 1;
+        if (passes && row[2] <= 0)
+            fail(path, 0, "a passing point needs a positive delay");
+        bands_[band].push_back({row[1], passes ? row[2] : 0.0, passes});
+    }
+
+    for (int band = 0; band < band_count; ++band) {
+        auto& grid = bands_[band];
+        if (grid.empty())
+            fail(path, 0, "band " + std::to_string(band) + " has no rows");
+        std::sort(grid.begin(), grid.end(),
+                  [](const LinePoint& a, const LinePoint& b) { return a.vctrl_v < b.vctrl_v; });
+        for (size_t i = 1; i < grid.size(); ++i)
+            if (grid[i].vctrl_v == grid[i - 1].vctrl_v)
+                fail(path, 0, "band " + std::to_string(band) + " repeats a vctrl point");
+        check_window(path, "band " + std::to_string(band) + " vctrl", grid.front().vctrl_v, grid.back().vctrl_v);
+    }
+}
+
+bool LineTable::passes(int band, double vctrl_v) const
+{
+    const auto& grid = bands_.at(band);
+    const auto [low, weight] = locate(grid, vctrl_v);
+    if (grid.size() == 1)
+        return grid[0].passes;
+    return weight < 0.5 ? grid[low].passes : grid[low + 1].passes;
+}
+
+double LineTable::delay(int band, double vctrl_v) const
+{
+    const auto& grid = bands_.at(band);
+    if (!passes(band, vctrl_v))
+        return -1.0;
+    if (grid.size() == 1)
+        return grid[0].delay_ps;
+    const auto [low, weight] = locate(grid, vctrl_v);
+    const auto& a = grid[low];
+    const auto& b = grid[low + 1];
+
+    // Hold the delay of the passing neighbour where the other passes no edge
+    if (!a.passes)
+        return b.delay_ps;
+    if (!b.passes)
+        return a.delay_ps;
+    return a.delay_ps + weight * (b.delay_ps - a.delay_ps);
+}
+
+double LineTable::slope(int band, double vctrl_v) const
+{
+    const double step = 0.002;
+    const double high = delay(band, vctrl_v + step);
+    const double low = delay(band, vctrl_v - step);
+    if (high < 0 || low < 0)
+        return 0.0;
+    return (high - low) / (2 * step);
+}
+
+void PumpTable::load(const std::string& path, const Stamp& expected)
+{
+    const auto file = read_stamped(path, expected);
+    const auto rows = read_columns(file, {"vctrl_v", "up_ua", "dn_ua"});
+    points_.clear();
+    for (const auto& row : rows) {
+        if (row[1] < 0 || row[2] < 0)
+            fail(path, 0, "pump currents must not be negative");
+        points_.push_back({row[0], row[1], row[2]});
+    }
+    std::sort(points_.begin(), points_.end(),
+              [](const PumpPoint& a, const PumpPoint& b) { return a.vctrl_v < b.vctrl_v; });
+    for (size_t i = 1; i < points_.size(); ++i)
+        if (points_[i].vctrl_v == points_[i - 1].vctrl_v)
+            fail(path, 0, "repeated vctrl point");
+    check_window(path, "vctrl", points_.front().vctrl_v, points_.back().vctrl_v);
+}
+
+double PumpTable::up(double vctrl_v) const
+{
+    if (points_.size() == 1)
+        return points_[0].up_ua;
+    const auto [low, weight] = locate(points_, vctrl_v);
+    return points_[low].up_ua + weight * (points_[low + 1].up_ua - points_[low].up_ua);
+}
+
+double PumpTable::dn(double vctrl_v) const
+{
+    if (points_.size() == 1)
+        return points_[0].dn_ua;
+    const auto [low, weight] = locate(points_, vctrl_v);
+    return points_[low].dn_ua + weight * (points_[low + 1].dn_ua - points_[low].dn_ua);
+}
+
+void Blocks::load(const std::string& path, const Stamp& expected)
+{
+    const auto file = read_stamped(path, expected);
+    std::map<std::string, double*> fields = {
+        {"detector_offset_ps", &detector_offset_ps}, {"reset_pulse_ps", &reset_pulse_ps},
+        {"window_lo_ps", &window_lo_ps},             {"window_hi_ps", &window_hi_ps},
+        {"el_offset_ps", &el_offset_ps},             {"divider_delay_ps", &divider_delay_ps},
+        {"sample_delay_ps", &sample_delay_ps},       {"ph0_latency_ps", &ph0_latency_ps},
+        {"hold_level_v", &hold_level_v},             {"hold_tau_ns", &hold_tau_ns},
+        {"cloop_pf", &cloop_pf},                     {"vdd_v", &vdd_v},
+    };
+    std::map<std::string, bool> seen;
+
+    for (const auto& [number, line] : file.lines) {
+        const auto words = split(line);
+        double value = 0;
+        if (words.size() != 3 || words[1] != "=" || !parse_number(words[2], value))
+            fail(path, number, "unparsed line: '" + line + "'");
+        const auto field = fields.find(words[0]);
+        if (field == fields.end())
+            fail(path, number, "unknown name " + words[0]);
+        *field->second = value;
+        seen[words[0]] = true;
+    }
+    for (const auto& [name, pointer] : fields)
+        if (!seen[name])
+            fail(path, 0, "missing " + name);
+
+    if (reset_pulse_ps <= 0 || hold_tau_ns <= 0 || cloop_pf <= 0 || vdd_v <= 0)
+        fail(path, 0, "reset_pulse_ps, hold_tau_ns, cloop_pf and vdd_v must be positive");
+    if (window_lo_ps >= window_hi_ps)
+        fail(path, 0, "window_lo_ps must lie below window_hi_ps");
+}
+
+void Tables::load(const std::string& folder, const Stamp& expected)
+{
+    line.load(folder + "/line.tab", expected);
+    pump.load(folder + "/pump.tab", expected);
+    blocks.load(folder + "/blocks.txt", expected);
+}
+
+}  // namespace dll

@@ -1,0 +1,90 @@
+// Loop tables
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace dll {
+
+struct TableError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Control window of the pump, in volts
+constexpr double window_slow_v = 0.25;
+constexpr double window_fast_v = 0.45;
+constexpr int band_count = 16;
+
+struct Stamp {
+    std::string corner;
+    std::string run;
+};
+
+struct LinePoint {
+    double vctrl_v;
+    double delay_ps;
+    bool passes;
+};
+
+class LineTable {
+public:
+    void load(const std::string& path, const Stamp& expected);
+
+    // Delay ph0 to ph8 in ps, or a negative value where no edge passes
+    double delay(int band, double vctrl_v) const;
+    double slope(int band, double vctrl_v) const;
+    bool passes(int band, double vctrl_v) const;
+
+    std::vector<LinePoint>& points(int band) { return bands_.at(band); }
+    const std::vector<LinePoint>& points(int band) const { return bands_.at(band); }
+
+private:
+    std::array<std::vector<LinePoint>, band_count> bands_;
+};
+
+struct PumpPoint {
+    double vctrl_v;
+    double up_ua;
+    double dn_ua;
+};
+
+class PumpTable {
+public:
+    void load(const std::string& path, const Stamp& expected);
+    double up(double vctrl_v) const;
+    double dn(double vctrl_v) const;
+    const std::vector<PumpPoint>& points() const { return points_; }
+
+private:
+    std::vector<PumpPoint> points_;
+};
+
+struct Blocks {
+    double detector_offset_ps = 0;
+    double reset_pulse_ps = 0;
+    double window_lo_ps = 0;
+    double window_hi_ps = 0;
+    double el_offset_ps = 0;
+    double divider_delay_ps = 0;
+    double sample_delay_ps = 0;
+    double ph0_latency_ps = 0;
+    double hold_level_v = 0;
+    double hold_tau_ns = 0;
+    double cloop_pf = 0;
+    double vdd_v = 0;
+
+    void load(const std::string& path, const Stamp& expected);
+};
+
+struct Tables {
+    LineTable line;
+    PumpTable pump;
+    Blocks blocks;
+
+    void load(const std::string& folder, const Stamp& expected);
+};
+
+}  // namespace dll
