@@ -1,0 +1,175 @@
+// Loop model unit tests
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+
+#include "loop.hpp"
+#include "tables.hpp"
+
+using namespace dll;
+
+namespace {
+
+const std::string cases = CASES;
+const Stamp stamp{"tt", "hand-written"};
+int passed = 0;
+int failed = 0;
+
+void report(bool good, const std::string& name, const std::string& detail)
+{
+    std::printf("%s %s: %s\n", good ? "PASS" : "FAIL", name.c_str(), detail.c_str());
+    std::fflush(stdout);
+    (good ? passed : failed)++;
+}
+
+Tables load(const std::string& folder, const std::string& line_file = "line.tab")
+{
+    Tables tables;
+    tables.line.load(cases + "/" + folder + "/" + line_file, stamp);
+    tables.pump.load(cases + "/" + folder + "/pump.tab", stamp);
+    tables.blocks.load(cases + "/" + folder + "/blocks.txt", stamp);
+    return tables;
+}
+
+struct Decay {
+    bool good;
+    double measured_ps;
+    double expected_ps;
+};
+
+// Step the loop from a displaced vctrl and compare the decay with Icp, delay gain and C
+Decay check_decay(const Tables& tables)
+{
+    const double lock_v = 0.35;
+    const double period_ps = 300;
+
+    // Expected: the charge of cycle n moves the delay of edge n + 2
+    const double icp_ua = (tables.pump.up(lock_v) + tables.pump.dn(lock_v)) / 2;
+    const double gain = icp_ua * -tables.line.slope(0, lock_v) / tables.blocks.cloop_pf * 1e-6;
+    double expected_ps = -1;
+    if (gain > 0 && gain < 0.25)
+        expected_ps = -period_ps / std::log((1 + std::sqrt(1 - 4 * gain)) / 2);
+
+    Scenario scenario;
+    scenario.period_ps = period_ps;
+    scenario.start = Start::forced_held;
+    scenario.band = 0;
+    scenario.vctrl_start_v = lock_v + 0.05;
+    scenario.end_ps = 600 * period_ps;
+    scenario.keep_errors = true;
+    Loop loop(tables, scenario);
+    const Outcome outcome = loop.run();
+
+    const double measured_ps = fit_decay_ps(outcome.errors, period_ps);
+    const bool good = expected_ps > 0 && measured_ps > 0 && std::fabs(measured_ps / expected_ps - 1) < 0.05;
+    return {good, measured_ps, expected_ps};
+}
+
+std::string decay_text(const Decay& decay)
+{
+    char text[120];
+    std::snprintf(text, sizeof text, "tau %.0f ps against %.0f ps expected", decay.measured_ps, decay.expected_ps);
+    return text;
+}
+
+void expect_refused(const std::string& name, const std::function<void()>& load_table)
+{
+    try {
+        load_table();
+        report(false, name, "loaded without an error");
+    } catch (const TableError& error) {
+        report(true, name, error.what());
+    }
+}
+
+// The slowest band whose delay at the hold level is below one period
+int expected_band(const Tables& tables, double period_ps)
+{
+    int found = 0;
+    for (int band = 0; band < band_count; ++band)
+        if (tables.line.delay(band, tables.blocks.hold_level_v) < period_ps)
+            found = band;
+    return found;
+}
+
+}  // namespace
+
+int main()
+{
+    // Known first-order decay
+    std::printf("decay tests\n");
+    const Decay good = check_decay(load("decay"));
+    report(good.good, "decay follows Icp, gain and C", decay_text(good));
+
+    const Decay wrong_sign = check_decay(load("decay", "line_wrong_sign.tab"));
+    report(!wrong_sign.good, "decay check catches a wrong sign", decay_text(wrong_sign));
+
+    const Decay zero_gain = check_decay(load("decay", "line_zero_gain.tab"));
+    report(!zero_gain.good, "decay check catches zero gain", decay_text(zero_gain));
+
+    // Harmonic start in the slowest band
+    std::printf("harmonic start tests\n");
+    const Tables typical = load("typical");
+    for (double f_ghz : {4.8, 2.4}) {
+        Scenario start;
+        start.period_ps = 1000 / f_ghz;
+        start.start = Start::forced_once;
+        start.band = 15;
+        start.vctrl_start_v = window_slow_v;
+        start.end_ps = 10e6;
+        Loop loop(typical, start);
+        const Outcome outcome = loop.run();
+        const int band = expected_band(typical, start.period_ps);
+        char text[160];
+        std::snprintf(text, sizeof text, "band %d (expected %d), lock %d, error %.2f ps, searches %d", outcome.band,
+                      band, outcome.lock, outcome.error_ps, outcome.searches);
+        report(outcome.locked_one_period(typical.blocks) && outcome.band == band,
+               "band 15 start at " + std::to_string(f_ghz).substr(0, 3) + " GHz ends in the right band", text);
+    }
+
+    // Dead clock
+    {
+        Scenario dead;
+        dead.dead_clock = true;
+        dead.end_ps = 1e6;
+        Loop loop(typical, dead);
+        const Outcome outcome = loop.run();
+        report(outcome.clk_edges == 0 && !outcome.lock && !outcome.events_exhausted, "dead clock runs no logic",
+               std::to_string(outcome.clk_edges) + " clk_lg edges, " + std::to_string(outcome.events) + " events");
+    }
+
+    // Interpolation
+    {
+        const double delay = typical.line.delay(3, 0.2625);
+        const double mean = (typical.line.delay(3, 0.25) + typical.line.delay(3, 0.275)) / 2;
+        report(std::fabs(delay - mean) < 1e-9 && typical.line.slope(3, 0.3) < 0, "line interpolation",
+               std::to_string(delay) + " ps at 0.2625 V");
+    }
+
+    // Garbled and missing tables
+    std::printf("table tests\n");
+    const std::string bad = cases + "/bad/";
+    LineTable line;
+    PumpTable pump;
+    Blocks blocks;
+    expect_refused("wrong corner", [&] { line.load(bad + "line_wrong_corner.tab", stamp); });
+    expect_refused("wrong run", [&] { line.load(bad + "line_wrong_run.tab", stamp); });
+    expect_refused("missing column", [&] { line.load(bad + "line_missing_column.tab", stamp); });
+    expect_refused("unparsed line", [&] { line.load(bad + "line_unparsed.tab", stamp); });
+    expect_refused("line grid short of the window", [&] { line.load(bad + "line_short_grid.tab", stamp); });
+    expect_refused("no corner line", [&] { line.load(bad + "line_no_stamp.tab", stamp); });
+    expect_refused("missing band", [&] { line.load(bad + "line_missing_band.tab", stamp); });
+    expect_refused("missing line table", [&] { line.load(bad + "line.tab", stamp); });
+    expect_refused("pump grid short of the window", [&] { pump.load(bad + "pump_short_grid.tab", stamp); });
+    expect_refused("pump unparsed line", [&] { pump.load(bad + "pump_unparsed.tab", stamp); });
+    expect_refused("blocks missing a value", [&] { blocks.load(bad + "blocks_missing.txt", stamp); });
+    expect_refused("blocks unparsed line", [&] { blocks.load(bad + "blocks_unparsed.txt", stamp); });
+    expect_refused("tables of another corner", [&] {
+        Tables tables;
+        tables.load(cases + "/typical", {"ss", "hand-written"});
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
