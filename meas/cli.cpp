@@ -12,17 +12,76 @@ namespace {
 struct Command {
     const char* name;
     const char* usage;
+    const char* help;
     void (*function)(const std::vector<std::string>&, std::ostream&);
 };
 
 const Command commands[] = {
-    {"edges", "meas edges FILE SIGNAL (--level V | --vdd V) [--fall] [--from T] [--to T]", run_edges},
-    {"delay", "meas delay FILE FROM TO (--level V | --vdd V) [--from T] [--to T]", run_delay},
+    {"edges", "meas edges FILE SIGNAL (--level V | --vdd V) [--fall] [--from T] [--to T]",
+     "Prints the time in seconds of every rising crossing of SIGNAL, one a line.\n"
+     "  --level V         crossing level in volts\n"
+     "  --vdd V           cross at half this supply instead\n"
+     "  --fall            take falling crossings\n"
+     "  --from T --to T   window in seconds\n",
+     run_edges},
+    {"delay",
+     "meas delay FILE FROM TO (--level V | --vdd V) [--input SIGNAL] [--via P1,P2,...] [--from T] [--to T] "
+     "[--spread PS]",
+     "Prints the mean rising-edge delay from FROM to TO, each TO edge from the same input cycle as its FROM edge.\n"
+     "  --input SIGNAL    clock at the line's input, which anchors each cycle\n"
+     "  --via P1,P2,...   phases between FROM and TO, each hop shorter than a period\n"
+     "  --from T --to T   window on the FROM edges, in seconds\n"
+     "  --spread PS       widest spread of the delays in the window (default 3)\n"
+     "The first three cycles that reach TO open the window and are not used. A cycle lost inside the\n"
+     "window, a window with no complete pair and a spread over the limit are errors.\n"
+     "Figures: delay_ps, delay_min_ps, delay_max_ps, delay_count.\n",
+     run_delay},
     {"lock",
      "meas lock FILE --period PS --phases P0,P1,...,P8 (--level V | --vdd V) [--cycles 20] [--window 8] "
      "[--drift 0.5]",
+     "Judges the lock over the last cycles, with the error e(n) = P8(n) - P0(n+1).\n"
+     "  --period PS       input period\n"
+     "  --phases ...      the nine phases from P0 to P8\n"
+     "  --cycles N        cycles judged, at the end of the data (default 20)\n"
+     "  --window PS       largest |e(n)| for a lock (default 8)\n"
+     "  --drift PS        largest change of the mean error between the two halves (default 0.5)\n"
+     "Figures: phase_err_ps, phase_err_mean_ps, err_pp_ps, err_drift_ps, span_ps, spacing_0_ps to\n"
+     "spacing_7_ps, ph7_ph0_ps, locked.\n",
      run_lock},
-    {"power", "meas power FILE CURRENT --vdd V --from T --to T", run_power},
+    {"trace",
+     "meas trace FILE --phases P0,P8 --period PS (--level V | --vdd V) [--input SIGNAL] [--via P1,P2,...] "
+     "[--from T] [--to T]",
+     "Prints the error e(n) = P8(n) - P0(n+1) of every cycle as rows of n, time_ns and error_ps.\n"
+     "  --phases P0,P8    first and last phase of the line\n"
+     "  --period PS       input period, which every P0 edge must follow by half to one and a half\n"
+     "  --input SIGNAL    clock at the line's input, which anchors each cycle\n"
+     "  --via P1,P2,...   phases between P0 and P8, each hop shorter than a period\n"
+     "  --from T --to T   window on the P0(n+1) edges, in seconds\n"
+     "time_ns is the time of P0(n+1) and n counts from 0 at the first cycle in the window. A cycle lost\n"
+     "inside the window is an error.\n",
+     run_trace},
+    {"compare", "meas compare TRANSISTOR MODEL [--cycles N]",
+     "Compares the error trace of the transistor loop (rows n time_ns error_ps, from meas trace) with the\n"
+     "model's (rows n error_ps), both aligned on their first row.\n"
+     "  --cycles N        cycles compared, 10 or more (default all common cycles)\n"
+     "step_err_pct is the largest |e_tr(n) - e_model(n)| as a share of |e_tr(0)|. Fewer than 10 common\n"
+     "cycles and |e_tr(0)| under 5 ps are errors.\n"
+     "Figures: step_err_pct, initial_err_ps, worst_cycle, cycles.\n",
+     run_compare},
+    {"spacing", "meas spacing FILE --phases P0,P1,...,P8 --period PS --cycles N (--level V | --vdd V) [--input SIGNAL]",
+     "Averages the eight adjacent phase spacings over the last N complete cycles.\n"
+     "  --phases ...      the nine phases from P0 to P8\n"
+     "  --period PS       input period, which sets the nominal spacing of period/8\n"
+     "  --cycles N        cycles averaged, at the end of the data\n"
+     "  --input SIGNAL    clock at the line's input, which anchors each cycle\n"
+     "Figures: spacing_0_ps to spacing_7_ps, worst_spacing_err_ps.\n",
+     run_spacing},
+    {"power", "meas power FILE CURRENT --vdd V --from T --to T",
+     "Prints the mean power drawn from the supply, from its source current over the window.\n"
+     "  --vdd V           supply voltage\n"
+     "  --from T --to T   window in seconds, inside the data\n"
+     "Figure: power_mw.\n",
+     run_power},
 };
 
 void print_usage(std::ostream& out)
@@ -30,6 +89,7 @@ void print_usage(std::ostream& out)
     out << "usage:\n";
     for (const Command& command : commands)
         out << "  " << command.usage << "\n";
+    out << "meas SUBCOMMAND --help describes one subcommand.\n";
 }
 
 }
@@ -107,6 +167,32 @@ Arguments parse_arguments(const std::vector<std::string>& words, const Syntax& s
     return arguments;
 }
 
+std::vector<std::string> split_names(const std::string& text, const std::string& option)
+{
+    std::vector<std::string> names;
+    std::size_t start = 0;
+    while (true) {
+        const std::size_t comma = text.find(',', start);
+        names.push_back(text.substr(start, comma - start));
+        if (names.back().empty())
+            throw UsageError(option + " has an empty name in '" + text + "'");
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    return names;
+}
+
+std::optional<std::size_t> whole_number(const Arguments& arguments, const std::string& name, std::size_t least)
+{
+    const auto value = arguments.number(name);
+    if (!value)
+        return std::nullopt;
+    if (*value < least || *value != std::floor(*value) || *value > 1e9)
+        throw UsageError(name + " must be a whole number of " + std::to_string(least) + " or more");
+    return static_cast<std::size_t>(*value);
+}
+
 double crossing_level(const Arguments& arguments)
 {
     const auto level = arguments.number("--level");
@@ -179,8 +265,15 @@ int run(const std::vector<std::string>& words, std::ostream& out, std::ostream& 
         return 2;
     }
 
-    // Run it and turn failures into exit codes
+    // Describe it on request
     const std::vector<std::string> rest(words.begin() + 1, words.end());
+    for (const std::string& word : rest)
+        if (word == "--help" || word == "-h") {
+            out << "usage: " << command->usage << "\n" << command->help;
+            return 0;
+        }
+
+    // Run it and turn failures into exit codes
     try {
         command->function(rest, out);
         return 0;

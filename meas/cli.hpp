@@ -38,6 +38,9 @@ struct Arguments {
 
 Arguments parse_arguments(const std::vector<std::string>& words, const Syntax& syntax);
 
+std::vector<std::string> split_names(const std::string& text, const std::string& option);
+std::optional<std::size_t> whole_number(const Arguments& arguments, const std::string& name, std::size_t least);
+
 double crossing_level(const Arguments& arguments);
 Window time_window(const Arguments& arguments);
 void require_overlap(const Window& window, const std::vector<double>& time);

@@ -8,4 +8,7 @@
 void run_edges(const std::vector<std::string>& words, std::ostream& out);
 void run_delay(const std::vector<std::string>& words, std::ostream& out);
 void run_lock(const std::vector<std::string>& words, std::ostream& out);
+void run_trace(const std::vector<std::string>& words, std::ostream& out);
+void run_compare(const std::vector<std::string>& words, std::ostream& out);
+void run_spacing(const std::vector<std::string>& words, std::ostream& out);
 void run_power(const std::vector<std::string>& words, std::ostream& out);

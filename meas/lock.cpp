@@ -12,20 +12,6 @@ namespace {
 constexpr std::size_t phase_count = 9;
 using Chain = std::array<double, phase_count>;
 
-std::vector<std::string> split_names(const std::string& text)
-{
-    std::vector<std::string> names;
-    std::size_t start = 0;
-    while (true) {
-        const std::size_t comma = text.find(',', start);
-        names.push_back(text.substr(start, comma - start));
-        if (comma == std::string::npos)
-            break;
-        start = comma + 1;
-    }
-    return names;
-}
-
 double mean(const std::vector<double>& values, std::size_t first, std::size_t last)
 {
     double sum = 0.0;
@@ -42,7 +28,7 @@ void run_lock(const std::vector<std::string>& words, std::ostream& out)
         words, {{"FILE"}, {"--period", "--phases", "--cycles", "--level", "--vdd", "--window", "--drift"}, {}});
     const std::string& path = arguments.positional[0];
     const double period = arguments.required_number("--period") * picosecond;
-    const std::vector<std::string> phases = split_names(arguments.required_text("--phases"));
+    const std::vector<std::string> phases = split_names(arguments.required_text("--phases"), "--phases");
     const double cycles_given = arguments.number("--cycles").value_or(20);
     const double window = arguments.number("--window").value_or(8) * picosecond;
     const double drift_limit = arguments.number("--drift").value_or(0.5) * picosecond;
@@ -53,9 +39,6 @@ void run_lock(const std::vector<std::string>& words, std::ostream& out)
         throw UsageError("--period must be positive");
     if (phases.size() != phase_count)
         throw UsageError("--phases needs nine names P0,...,P8, got " + std::to_string(phases.size()));
-    for (const std::string& phase : phases)
-        if (phase.empty())
-            throw UsageError("--phases has an empty name");
     if (cycles_given < 2 || cycles_given != std::floor(cycles_given) || cycles_given > 1e9)
         throw UsageError("--cycles must be a whole number of 2 or more");
     if (window < 0 || drift_limit < 0)

@@ -212,6 +212,63 @@ std::vector<std::string> lock_words(const std::string& path, std::vector<std::st
 
 const std::vector<double> uneven_offsets = {0, 24, 50, 74, 100, 124, 150, 174};
 
+// Write pulse trains of period 200 ps, cycle n of signal k rising at 50 ps + n periods + its offset
+// An offset of NaN drops that pulse, as a line does with a pulse too narrow to pass.
+std::string write_cycles(const std::string& name, const std::vector<std::string>& signals, int cycles,
+                         const std::function<double(int, std::size_t)>& offset_ps)
+{
+    const std::vector<double> time = uneven_grid(0, lock_start + cycles * lock_period + 300 * ps, 1 * ps);
+    std::vector<std::string> names = {"time"};
+    std::vector<std::vector<double>> columns;
+    for (std::size_t k = 0; k < signals.size(); ++k) {
+        std::vector<double> rises;
+        for (int n = 0; n < cycles; ++n) {
+            const double offset = offset_ps(n, k);
+            if (!std::isnan(offset))
+                rises.push_back(lock_start + n * lock_period + offset * ps);
+        }
+        names.push_back(signals[k]);
+        columns.push_back(sample(time, [&](double t) { return pulse_train(t, rises, lock_period / 2, 20 * ps); }));
+    }
+    return write_table(name, names, time, columns);
+}
+
+// Lay out a line from v(in) through v(ph0) and v(ph4) to v(ph8)
+const std::vector<std::string> line_names = {"v(in)", "v(ph0)", "v(ph4)", "v(ph8)"};
+const double lost = std::nan("");
+
+std::string write_line(const std::string& name, int cycles, const std::function<double(int)>& delay_ps,
+                       const std::function<bool(int, std::size_t)>& dropped = {})
+{
+    return write_cycles(name, line_names, cycles, [&](int n, std::size_t k) {
+        if (dropped && dropped(n, k))
+            return lost;
+        const double offsets[] = {0, 20, 20 + delay_ps(n) / 2, 20 + delay_ps(n)};
+        return offsets[k];
+    });
+}
+
+std::vector<std::string> delay_words(const std::string& path, std::vector<std::string> extra = {})
+{
+    std::vector<std::string> words = {"delay", path, "v(ph0)", "v(ph8)", "--vdd", "0.7", "--via", "v(ph4)"};
+    words.insert(words.end(), extra.begin(), extra.end());
+    return words;
+}
+
+// Spoil one field of a file in the middle of its rows
+std::string garble(const std::string& path, const std::string& name)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string content = text.str();
+    std::size_t end = 0;
+    for (int line = 0; line < 200; ++line)
+        end = content.find('\n', end + 1);
+    content.insert(end, "x");
+    return write_text(name, content);
+}
+
 void test_reader()
 {
     section("reader");
@@ -342,52 +399,94 @@ void test_edges()
 void test_delay()
 {
     section("delay");
-    check_figures("ngspice file delay",
-                  meas({"delay", cases + "/ngspice_format.txt", "v(ph0)", "v(xcore.ph8)", "--level", "0.35"}),
-                  {{"delay_ps", 4.875}, {"delay_count", 1}}, 1e-4);
+    check_fails("one edge never opens the window",
+                {"delay", cases + "/ngspice_format.txt", "v(ph0)", "v(xcore.ph8)", "--level", "0.35"});
 
-    // Write two pulse trains with known delays
+    // Read a settled line of 220 ps, longer than the 200 ps period
+    const auto settled = [](int) { return 220.0; };
+    const std::string steady = write_line("line_steady.txt", 12, settled);
+    check_figures("settled line through ph4", meas(delay_words(steady)),
+                  {{"delay_ps", 220}, {"delay_min_ps", 220}, {"delay_max_ps", 220}, {"delay_count", 9}}, 1e-4);
+    check_figures("settled line anchored on the input", meas(delay_words(steady, {"--input", "v(in)"})),
+                  {{"delay_ps", 220}, {"delay_count", 9}}, 1e-4);
+    check_figures("window from 1 ns keeps seven cycles", meas(delay_words(steady, {"--from", "1e-9"})),
+                  {{"delay_ps", 220}, {"delay_count", 7}}, 1e-4);
+    check_figures("half line from ph0 to ph4", meas({"delay", steady, "v(ph0)", "v(ph4)", "--level", "0.35"}),
+                  {{"delay_ps", 110}, {"delay_count", 9}}, 1e-4);
+    check_figures("signal to itself is zero", meas({"delay", steady, "v(ph0)", "v(ph0)", "--level", "0.35"}),
+                  {{"delay_ps", 0}, {"delay_count", 9}}, 1e-4);
+
+    // Lose the first input pulse between ph0 and ph4, as a narrowed pulse at ss is lost
+    const std::string first_lost =
+        write_line("line_first_lost.txt", 12, settled, [](int n, std::size_t k) { return n == 0 && k >= 2; });
+    Result result = meas({"edges", first_lost, "v(ph0)", "--vdd", "0.7"});
+    const std::vector<double> starts = numbers(result.out);
+    result = meas({"edges", first_lost, "v(ph4)", "--vdd", "0.7"});
+    const std::vector<double> middles = numbers(result.out);
+    double old_sum = 0.0;
+    for (const double start : starts)
+        old_sum += first_at_or_after(middles, start).value_or(start) - start;
+    const double old_half = starts.empty() ? 0.0 : old_sum / starts.size() / ps;
+    check("next-edge pairing misreads the lost pulse", starts.size() == 12 && std::fabs(old_half - 126.6667) < 1e-3,
+          "ph0 to ph4 read " + std::to_string(old_half) + " ps over " + std::to_string(starts.size()) + " edges");
+    check_figures("own-cycle pairing reads the settled delay", meas(delay_words(first_lost)),
+                  {{"delay_ps", 220}, {"delay_min_ps", 220}, {"delay_max_ps", 220}, {"delay_count", 8}}, 1e-4);
+    check_figures("own-cycle pairing from ph0 to ph4", meas({"delay", first_lost, "v(ph0)", "v(ph4)", "--vdd", "0.7"}),
+                  {{"delay_ps", 110}, {"delay_count", 8}}, 1e-4);
+    check_fails("window before three edges reach ph8 is refused", delay_words(first_lost, {"--to", "0.7e-9"}));
+
+    // Lose the first two pulses before the taps
+    const std::string two_lost =
+        write_line("line_two_lost.txt", 12, settled, [](int n, std::size_t k) { return n < 2 && k >= 1; });
+    check_figures("two pulses lost before ph0", meas(delay_words(two_lost, {"--input", "v(in)"})),
+                  {{"delay_ps", 220}, {"delay_count", 7}}, 1e-4);
+    check_fails("window up to 1 ns is refused", delay_words(two_lost, {"--input", "v(in)", "--to", "1e-9"}));
+
+    // Refuse a pulse lost inside the window, before or after ph0
+    const std::string middle_lost =
+        write_line("line_middle_lost.txt", 12, settled, [](int n, std::size_t k) { return n == 6 && k >= 2; });
+    check_fails("pulse lost after ph0 inside the window", delay_words(middle_lost));
+    check_figures("pulse lost after the window", meas(delay_words(middle_lost, {"--to", "1.1e-9"})),
+                  {{"delay_ps", 220}, {"delay_count", 3}}, 1e-4);
+    const std::string input_lost =
+        write_line("line_input_lost.txt", 12, settled, [](int n, std::size_t k) { return n == 6 && k >= 1; });
+    check_fails("pulse lost before ph0 inside the window", delay_words(input_lost, {"--input", "v(in)"}));
+
+    // Refuse delays that spread by more than the limit, in both orders
+    const std::vector<double> rising_delays = {221, 221, 221, 221, 222, 223, 224.5};
+    const std::vector<double> falling_delays = {224.5, 224.5, 224.5, 224.5, 223, 222, 221};
+    const std::vector<double> within_delays = {221, 221, 221, 221, 222, 223, 224};
+    const std::string rising_order =
+        write_line("line_rising.txt", 7, [&](int n) { return rising_delays[n]; });
+    const std::string falling_order =
+        write_line("line_falling.txt", 7, [&](int n) { return falling_delays[n]; });
+    const std::string within = write_line("line_within.txt", 7, [&](int n) { return within_delays[n]; });
+    check_fails("rising delays spread 3.5 ps", delay_words(rising_order));
+    check_fails("falling delays spread 3.5 ps", delay_words(falling_order));
+    check_figures("rising delays within --spread 4", meas(delay_words(rising_order, {"--spread", "4"})),
+                  {{"delay_ps", 222.625}, {"delay_min_ps", 221}, {"delay_max_ps", 224.5}, {"delay_count", 4}},
+                  1e-4);
+    check_figures("falling delays within --spread 4", meas(delay_words(falling_order, {"--spread", "4"})),
+                  {{"delay_ps", 222.625}, {"delay_min_ps", 221}, {"delay_max_ps", 224.5}, {"delay_count", 4}},
+                  1e-4);
+    check_figures("delays spread exactly 3 ps", meas(delay_words(within)),
+                  {{"delay_ps", 222.5}, {"delay_min_ps", 221}, {"delay_max_ps", 224}, {"delay_count", 4}}, 1e-4);
+    check_figures("window drops the early delays", meas(delay_words(rising_order, {"--from", "1.0e-9"})),
+                  {{"delay_ps", 223.75}, {"delay_count", 2}}, 1e-4);
+
+    // Refuse missing columns, garbled rows and bad options
+    check_fails("missing via column", {"delay", steady, "v(ph0)", "v(ph8)", "--vdd", "0.7", "--via", "v(ph5)"});
+    check_fails("missing input column", delay_words(steady, {"--input", "v(clk)"}));
+    check_fails("missing end column", {"delay", steady, "v(ph0)", "v(ph9)", "--vdd", "0.7"});
+    check_fails("garbled row", delay_words(garble(steady, "line_garbled.txt")));
+    check_fails("empty via name", {"delay", steady, "v(ph0)", "v(ph8)", "--vdd", "0.7", "--via", "v(ph4),"});
+    check_fails("negative spread", delay_words(steady, {"--spread", "-1"}));
+    check_fails("missing end signal", {"delay", steady, "v(ph0)", "--vdd", "0.7"});
     const std::vector<double> time = uneven_grid(0, 700 * ps, 1 * ps);
-    auto write_pair = [&](const std::string& name, const std::vector<double>& delays_ps) {
-        std::vector<double> first, second;
-        for (std::size_t n = 0; n < delays_ps.size(); ++n) {
-            first.push_back((50 + 200 * n) * ps);
-            second.push_back((50 + 200 * n + delays_ps[n]) * ps);
-        }
-        return write_table(name, {"time", "v(a)", "v(b)"}, time,
-                           {sample(time, [&](double t) { return pulse_train(t, first, 100 * ps, 20 * ps); }),
-                            sample(time, [&](double t) { return pulse_train(t, second, 100 * ps, 20 * ps); })});
-    };
-    const std::string rising_order = write_pair("delay_up.txt", {10, 30, 20});
-    const std::string falling_order = write_pair("delay_down.txt", {30, 10, 20});
-
-    check_figures("delays 10, 30, 20 ps",
-                  meas({"delay", rising_order, "v(a)", "v(b)", "--level", "0.35"}),
-                  {{"delay_ps", 20}, {"delay_min_ps", 10}, {"delay_max_ps", 30}, {"delay_count", 3}}, 1e-4);
-    check_figures("delays 30, 10, 20 ps",
-                  meas({"delay", falling_order, "v(a)", "v(b)", "--vdd", "0.7"}),
-                  {{"delay_ps", 20}, {"delay_min_ps", 10}, {"delay_max_ps", 30}, {"delay_count", 3}}, 1e-4);
-
-    // Pair each edge with the next one of the other signal
-    check_figures("swapped signals pair with the next period",
-                  meas({"delay", rising_order, "v(b)", "v(a)", "--level", "0.35"}),
-                  {{"delay_ps", 180}, {"delay_min_ps", 170}, {"delay_max_ps", 190}, {"delay_count", 2}}, 1e-4);
-    check_figures("window drops the first start edge",
-                  meas({"delay", rising_order, "v(a)", "v(b)", "--level", "0.35", "--from", "100e-12"}),
-                  {{"delay_ps", 25}, {"delay_min_ps", 20}, {"delay_max_ps", 30}, {"delay_count", 2}}, 1e-4);
-    check_figures("window end keeps an end edge past it",
-                  meas({"delay", rising_order, "v(a)", "v(b)", "--level", "0.35", "--to", "265e-12"}),
-                  {{"delay_ps", 20}, {"delay_min_ps", 10}, {"delay_max_ps", 30}, {"delay_count", 2}}, 1e-4);
-    check_figures("signal to itself is zero", meas({"delay", rising_order, "v(a)", "v(a)", "--level", "0.35"}),
-                  {{"delay_ps", 0}, {"delay_count", 3}}, 1e-4);
-
-    // Refuse what cannot be paired
     const std::string flat = write_table("flat.txt", {"time", "v(a)", "v(b)"}, time,
                                          {sample(time, [](double t) { return t > 100 * ps ? vdd : 0.0; }),
                                           sample(time, [](double) { return 0.0; })});
     check_fails("end signal never rises", {"delay", flat, "v(a)", "v(b)", "--level", "0.35"});
-    check_fails("unknown end signal", {"delay", rising_order, "v(a)", "v(c)", "--level", "0.35"});
-    check_fails("missing end signal", {"delay", rising_order, "v(a)", "--level", "0.35"});
 }
 
 void test_lock()
@@ -489,6 +588,229 @@ void test_lock()
                 {"lock", late, "--period", "200", "--vdd", "0.7", "--phases",
                  "v(xline.ph0),v(xline.ph1),v(xline.ph2),v(xline.ph3),v(xline.ph4),v(xline.ph5),v(xline.ph6),"
                  "v(xline.ph7),v(ph8)"});
+}
+
+// Lay a first-order decay of the phase error from 12 ps
+double decay_ps(int n)
+{
+    return 12.0 * std::pow(0.8, n);
+}
+
+std::vector<std::string> trace_words(const std::string& path, std::vector<std::string> extra = {})
+{
+    std::vector<std::string> words = {"trace", path, "--phases", "v(ph0),v(ph8)", "--period", "200",
+                                      "--vdd",  "0.7", "--via",   "v(ph4)"};
+    words.insert(words.end(), extra.begin(), extra.end());
+    return words;
+}
+
+// Read the rows of a trace after its header
+std::vector<std::vector<double>> trace_rows(const Result& result)
+{
+    std::vector<std::vector<double>> rows;
+    std::istringstream lines(result.out);
+    std::string line;
+    std::getline(lines, line);
+    while (std::getline(lines, line))
+        rows.push_back(numbers(line));
+    return rows;
+}
+
+void test_trace()
+{
+    section("trace");
+
+    // Let P8 of cycle n trail P0 of cycle n+1 by the decay
+    const auto line_delay = [](int n) { return 200.0 + decay_ps(n); };
+    const std::string decay = write_line("trace_decay.txt", 16, line_delay);
+    Result result = meas(trace_words(decay));
+    std::vector<std::vector<double>> rows = trace_rows(result);
+    bool right = result.status == 0 && result.out.rfind("n time_ns error_ps\n", 0) == 0 && rows.size() == 15;
+    for (std::size_t n = 0; right && n < rows.size(); ++n)
+        right = rows[n].size() == 3 && rows[n][0] == n && std::fabs(rows[n][1] - (0.08 + 0.2 * (n + 1))) < 1e-6 &&
+                std::fabs(rows[n][2] - decay_ps(n)) < 1e-3;
+    check("decay read cycle by cycle", right, show(result));
+
+    result = meas(trace_words(decay, {"--from", "0.5e-9", "--to", "1.5e-9", "--input", "v(in)"}));
+    rows = trace_rows(result);
+    right = result.status == 0 && rows.size() == 5;
+    for (std::size_t n = 0; right && n < rows.size(); ++n)
+        right = rows[n][0] == n && std::fabs(rows[n][2] - decay_ps(n + 2)) < 1e-3;
+    check("window from 0.5 ns starts at cycle 2", right, show(result));
+
+    // Pass a pulse lost before the window and refuse one inside it
+    const std::string early_lost =
+        write_line("trace_early_lost.txt", 16, line_delay, [](int n, std::size_t k) { return n < 2 && k >= 2; });
+    result = meas(trace_words(early_lost, {"--from", "0.7e-9"}));
+    rows = trace_rows(result);
+    check("pulses lost before the window", result.status == 0 && rows.size() == 12 &&
+                                               std::fabs(rows[0][2] - decay_ps(3)) < 1e-3, show(result));
+    check_fails("pulses lost inside the window", trace_words(early_lost));
+    const std::string ph0_lost =
+        write_line("trace_ph0_lost.txt", 16, line_delay, [](int n, std::size_t k) { return n == 8 && k >= 1; });
+    check_fails("P0 edge lost, caught by the period", trace_words(ph0_lost));
+    check_fails("P0 edge lost, caught by the input", trace_words(ph0_lost, {"--input", "v(in)"}));
+
+    // Refuse bad input
+    check_fails("one phase", {"trace", decay, "--phases", "v(ph0)", "--period", "200", "--vdd", "0.7"});
+    check_fails("missing period", {"trace", decay, "--phases", "v(ph0),v(ph8)", "--vdd", "0.7"});
+    check_fails("missing column", trace_words(decay, {"--input", "v(clk)"}));
+    check_fails("garbled row", trace_words(garble(decay, "trace_garbled.txt")));
+    check_fails("window past the data", trace_words(decay, {"--from", "1e-6"}));
+}
+
+// Write a trace of the transistor loop and one of the model
+std::string transistor_trace(const std::string& name, int cycles, const std::function<double(int)>& error_ps)
+{
+    std::string text = "n time_ns error_ps\n";
+    char row[96];
+    for (int n = 0; n < cycles; ++n) {
+        std::snprintf(row, sizeof row, "%d %.6f %.4f\n", n, 1.0 + 0.2 * n, error_ps(n));
+        text += row;
+    }
+    return write_text(name, text);
+}
+
+std::string model_trace(const std::string& name, int cycles, const std::function<double(int)>& error_ps,
+                        bool header = false)
+{
+    std::string text = header ? "n error_ps\n" : "";
+    char row[64];
+    for (int n = 0; n < cycles; ++n) {
+        std::snprintf(row, sizeof row, "%d %.6f\n", n, error_ps(n));
+        text += row;
+    }
+    return write_text(name, text);
+}
+
+void test_compare()
+{
+    section("compare");
+    const double start = 20.0;
+    const double tau = 5.0;
+    const auto first_order = [=](int n) { return start * std::exp(-n / tau); };
+    const std::string transistor = transistor_trace("loop.txt", 40, first_order);
+
+    // Compare against itself, no pump gain, the wrong sign and a time constant 10% long
+    const std::string same = model_trace("model_same.txt", 40, first_order, true);
+    const std::string no_gain = model_trace("model_flat.txt", 40, [=](int) { return start; });
+    const std::string wrong_sign = model_trace("model_sign.txt", 40, [=](int n) { return start * std::pow(1.2, n); });
+    const std::string slow = model_trace("model_slow.txt", 40, [=](int n) { return start * std::exp(-n / (1.1 * tau)); });
+    double slow_gap = 0.0;
+    int slow_cycle = 0;
+    for (int n = 0; n < 40; ++n) {
+        const double gap = std::fabs(std::exp(-n / tau) - std::exp(-n / (1.1 * tau)));
+        if (gap > slow_gap) {
+            slow_gap = gap;
+            slow_cycle = n;
+        }
+    }
+
+    check_figures("decay against itself", meas({"compare", transistor, same}),
+                  {{"step_err_pct", 0}, {"initial_err_ps", 20}, {"cycles", 40}}, 1e-3);
+    Result result = meas({"compare", transistor, no_gain});
+    check("no pump gain is far over 20%", result.status == 0 && figures(result.out)["step_err_pct"] > 90,
+          show(result));
+    result = meas({"compare", transistor, wrong_sign});
+    check("wrong sign is far over 20%", result.status == 0 && figures(result.out)["step_err_pct"] > 100,
+          show(result));
+    check_figures("time constant 10% long", meas({"compare", transistor, slow}),
+                  {{"step_err_pct", 100 * slow_gap}, {"worst_cycle", slow_cycle}, {"cycles", 40}}, 2e-3);
+    check("time constant 10% long is under 20%", 100 * slow_gap < 20 && 100 * slow_gap > 1,
+          std::to_string(100 * slow_gap) + "%");
+    check_figures("first 10 cycles of no pump gain", meas({"compare", transistor, no_gain, "--cycles", "10"}),
+                  {{"step_err_pct", 100 * (1 - std::exp(-9 / tau))}, {"worst_cycle", 9}, {"cycles", 10}}, 2e-3);
+    check_figures("negative start", meas({"compare", transistor_trace("loop_negative.txt", 12, [](int) { return -8.0; }),
+                                          model_trace("model_negative.txt", 12, [](int) { return -6.0; })}),
+                  {{"step_err_pct", 25}, {"initial_err_ps", -8}, {"cycles", 12}}, 1e-3);
+
+    // Judge a trace written by meas itself
+    const std::string decay = write_line("compare_decay.txt", 16, [](int n) { return 200.0 + decay_ps(n); });
+    const Result traced = meas(trace_words(decay));
+    const std::string traced_path = write_text("traced.txt", traced.out);
+    check_figures("meas trace against its own model",
+                  meas({"compare", traced_path, model_trace("model_decay.txt", 15, decay_ps)}),
+                  {{"step_err_pct", 0}, {"initial_err_ps", 12}, {"cycles", 15}}, 2e-3);
+
+    // Refuse what cannot be judged
+    check_fails("nine common cycles", {"compare", transistor, model_trace("model_short.txt", 9, first_order)});
+    check_fails("start under 5 ps", {"compare", transistor_trace("loop_small.txt", 40, [](int) { return 4.9; }),
+                                     same});
+    check_fails("cycles beyond the traces", {"compare", transistor, same, "--cycles", "41"});
+    check_fails("fewer than 10 cycles asked", {"compare", transistor, same, "--cycles", "9"});
+    check_fails("missing model file", {"compare", transistor, (folder / "absent.txt").string()});
+    check_fails("garbled model row", {"compare", transistor, write_text("model_garbled.txt", "0 20\n1 1x.5\n")});
+    check_fails("model row with a time column", {"compare", transistor, transistor});
+    check_fails("skipped cycle", {"compare", transistor,
+                                  write_text("model_skip.txt", "0 20\n1 18\n3 14\n4 12\n5 10\n6 9\n7 8\n8 7\n9 6\n10 5\n11 4\n")});
+    check_fails("model trace as the transistor's", {"compare", same, same});
+    check_fails("unknown option", {"compare", transistor, same, "--cycle", "10"});
+}
+
+// Write the nine phases of a line, P0 to P7 at the given offsets and P8 a period after P0
+const std::vector<std::string> phase_names = {"v(in)",     "v(tap0)",   "v(tap1)",   "v(tap2)",  "v(tap3)",
+                                              "v(tap4)",   "v(tap5)",   "v(tap6)",   "v(tap7)",  "v(rep8)"};
+const std::string phase_list = "v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(rep8)";
+
+std::string write_phases(const std::string& name, const std::function<bool(int, std::size_t)>& dropped = {})
+{
+    return write_cycles(name, phase_names, 20, [&](int n, std::size_t k) {
+        if (dropped && dropped(n, k))
+            return lost;
+        if (k == 0)
+            return 0.0;
+        return 20 + (k == 9 ? 201.0 : uneven_offsets[k - 1]);
+    });
+}
+
+std::vector<std::string> spacing_words(const std::string& path, std::vector<std::string> extra = {},
+                                       const std::string& cycles = "10")
+{
+    std::vector<std::string> words = {"spacing", path, "--phases", phase_list, "--period", "200",
+                                      "--cycles", cycles, "--vdd", "0.7"};
+    words.insert(words.end(), extra.begin(), extra.end());
+    return words;
+}
+
+void test_spacing()
+{
+    section("spacing");
+    const std::map<std::string, double> expected = {
+        {"spacing_0_ps", 24}, {"spacing_1_ps", 26}, {"spacing_2_ps", 24}, {"spacing_3_ps", 26},
+        {"spacing_4_ps", 24}, {"spacing_5_ps", 26}, {"spacing_6_ps", 24}, {"spacing_7_ps", 27},
+        {"worst_spacing_err_ps", 2}};
+    const std::string uneven = write_phases("spacing_uneven.txt");
+    check_figures("uneven spacings", meas(spacing_words(uneven)), expected, 1e-4);
+    check_figures("uneven spacings anchored on the input", meas(spacing_words(uneven, {"--input", "v(in)"})),
+                  expected, 1e-4);
+    check_figures("all 20 cycles", meas(spacing_words(uneven, {}, "20")), expected, 1e-4);
+
+    // Pass losses outside the last cycles and refuse one inside them
+    const std::string early_lost =
+        write_phases("spacing_early_lost.txt", [](int n, std::size_t k) { return n < 2 && k >= 3; });
+    check_figures("pulses lost before the last 10 cycles", meas(spacing_words(early_lost)), expected, 1e-4);
+    check_fails("pulses lost among all 20 cycles", spacing_words(early_lost, {}, "20"));
+    const std::string late_lost =
+        write_phases("spacing_late_lost.txt", [](int n, std::size_t k) { return n == 15 && k >= 6; });
+    check_fails("pulse lost among the last 10 cycles", spacing_words(late_lost));
+    const std::string tap0_lost =
+        write_phases("spacing_tap0_lost.txt", [](int n, std::size_t k) { return n == 15 && k >= 1; });
+    check_fails("P0 edge lost, caught by the period", spacing_words(tap0_lost));
+    check_fails("P0 edge lost, caught by the input", spacing_words(tap0_lost, {"--input", "v(in)"}));
+    const std::string end_cut =
+        write_phases("spacing_end_cut.txt", [](int n, std::size_t k) { return n == 19 && k == 9; });
+    check_figures("last cycle running off the data", meas(spacing_words(end_cut, {}, "19")), expected,
+                  1e-4);
+
+    // Refuse bad input
+    check_fails("more cycles than the data", spacing_words(uneven, {}, "21"));
+    check_fails("missing cycle count", {"spacing", uneven, "--phases", phase_list, "--period", "200", "--vdd", "0.7"});
+    check_fails("eight phases", {"spacing", uneven, "--phases", "v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),"
+                                 "v(tap6),v(tap7)", "--period", "200", "--cycles", "10", "--vdd", "0.7"});
+    check_fails("missing column", spacing_words(uneven, {"--input", "v(clk)"}));
+    check_fails("garbled row", spacing_words(garble(uneven, "spacing_garbled.txt")));
+    check_fails("fractional cycle count", {"spacing", uneven, "--phases", phase_list, "--period", "200",
+                                           "--cycles", "2.5", "--vdd", "0.7"});
 }
 
 void test_power()
@@ -613,8 +935,9 @@ int main(int argc, char** argv)
     folder = pattern;
 
     // Run every group, going on past one that throws
-    const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,        test_delay,
-                                            test_lock,   test_power,     test_command_line, test_binary};
+    const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,   test_delay,
+                                            test_lock,   test_trace,     test_compare, test_spacing,
+                                            test_power,  test_command_line, test_binary};
     for (const auto group : groups) {
         try {
             group();
