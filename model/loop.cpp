@@ -103,8 +103,15 @@ void Loop::take_outputs()
     }
     en_ = en;
 
-    if (logic_->lock && outcome_.first_lock_ps < 0)
-        outcome_.first_lock_ps = now_;
+    const bool lock = logic_->lock;
+    if (lock && !lock_) {
+        if (outcome_.first_lock_ps < 0)
+            outcome_.first_lock_ps = now_;
+        outcome_.last_lock_ps = now_;
+    } else if (!lock && lock_) {
+        ++outcome_.lock_losses;
+    }
+    lock_ = lock;
 }
 
 void Loop::on_input()

@@ -66,6 +66,8 @@ struct Outcome {
     int band = 0;
     int searches = 0;
     double first_lock_ps = -1;
+    double last_lock_ps = -1;
+    int lock_losses = 0;
     double error_ps = 0;
     bool error_valid = false;
     double vctrl_v = 0;
@@ -164,6 +166,7 @@ private:
     unsigned latched_samples_ = 0;
     std::array<bool, 3> latched_flags_{};
     long clk_count_ = 0;
+    bool lock_ = false;
 };
 
 // Decay fit of a step response: time constant in ps, or a negative value when it does not decay

@@ -1,0 +1,215 @@
+// Logic bench around the loop model
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <string>
+
+#include "loop.hpp"
+#include "options.hpp"
+#include "tables.hpp"
+
+using namespace dll;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void report(bool good, const std::string& name, const std::string& figures)
+{
+    std::printf("%s %s: %s\n", good ? "PASS" : "FAIL", name.c_str(), figures.c_str());
+    std::fflush(stdout);
+    (good ? passed : failed)++;
+}
+
+std::string describe(const Outcome& outcome)
+{
+    char text[240];
+    std::snprintf(text, sizeof text,
+                  "lock %d at %.3f us, losses %d, cal_fail %d, searches %d, band %d, error %.2f ps, vctrl %.3f V",
+                  outcome.lock, outcome.first_lock_ps * 1e-6, outcome.lock_losses, outcome.cal_fail,
+                  outcome.searches, outcome.band, outcome.error_valid ? outcome.error_ps : NAN, outcome.vctrl_v);
+    return text;
+}
+
+std::string ghz(double f_ghz)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f GHz", f_ghz);
+    return text;
+}
+
+Outcome simulate(const Tables& tables, const Scenario& scenario)
+{
+    Loop loop(tables, scenario);
+    const Outcome outcome = loop.run();
+    if (outcome.events_exhausted)
+        throw std::runtime_error("event bound reached before the end of a case");
+    return outcome;
+}
+
+Scenario cold_start(double f_ghz, double end_ps = 10e6)
+{
+    Scenario scenario;
+    scenario.period_ps = 1000 / f_ghz;
+    scenario.end_ps = end_ps;
+    return scenario;
+}
+
+// Must end locked to one period, having locked once and stayed locked
+bool held(const Outcome& outcome, const Blocks& blocks)
+{
+    return outcome.locked_one_period(blocks) && outcome.lock_losses == 0;
+}
+
+// Delay range of the line over every band inside the window
+std::pair<double, double> delay_range(const Tables& tables)
+{
+    double shortest = INFINITY, longest = 0;
+    for (int band = 0; band < band_count; ++band)
+        for (double vctrl = window_slow_v; vctrl <= window_fast_v + 1e-9; vctrl += 0.005) {
+            const double delay = tables.line.delay(band, vctrl);
+            if (delay <= 0)
+                continue;
+            shortest = std::min(shortest, delay);
+            longest = std::max(longest, delay);
+        }
+    return {shortest, longest};
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        const Options options(argc, argv, 1, {"tables", "corner", "run", "supply-factor", "temp-factor"});
+        Tables tables;
+        tables.load(options.text("tables"), {options.text("corner"), options.text("run")});
+        const double supply_factor = options.number("supply-factor");
+        const double temp_factor = options.number("temp-factor");
+        const Blocks& blocks = tables.blocks;
+
+        // Cold starts
+        for (double f_ghz : {2.4, 3.6, 4.8}) {
+            const Outcome outcome = simulate(tables, cold_start(f_ghz));
+            report(held(outcome, blocks), "cold start at " + ghz(f_ghz), describe(outcome));
+        }
+
+        // A start in every band as if a search had ended there
+        for (int band = 0; band < band_count; ++band) {
+            Scenario scenario = cold_start(3.6);
+            scenario.start = Start::forced_once;
+            scenario.band = band;
+            scenario.vctrl_start_v = window_slow_v;
+            const Outcome outcome = simulate(tables, scenario);
+            report(outcome.locked_one_period(blocks), "start in band " + std::to_string(band) + " at 3.60 GHz",
+                   describe(outcome));
+        }
+
+        // Calibration that cannot succeed
+        const auto [shortest_ps, longest_ps] = delay_range(tables);
+        const double below_ghz = 0.8 * 1000 / longest_ps;
+        const double above_ghz = 1.25 * 1000 / shortest_ps;
+        for (double f_ghz : {below_ghz, above_ghz}) {
+            const Outcome outcome = simulate(tables, cold_start(f_ghz, 40e6));
+            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0,
+                   "calibration fails at " + ghz(f_ghz) + (f_ghz < 2.4 ? " (below the line)" : " (above the line)"),
+                   describe(outcome));
+        }
+        {
+            Scenario scenario = cold_start(4.8, 1e6);
+            scenario.dead_clock = true;
+            const Outcome outcome = simulate(tables, scenario);
+            report(outcome.cal_fail && !outcome.lock, "calibration fails with a dead clock",
+                   describe(outcome) + ", " + std::to_string(outcome.clk_edges) + " clk_lg edges");
+        }
+
+        // Relock after a step from 4.8 to 2.4 GHz
+        {
+            Scenario scenario = cold_start(4.8, 15e6);
+            scenario.change_at_ps = 3e6;
+            scenario.new_period_ps = 1000 / 2.4;
+            const Outcome outcome = simulate(tables, scenario);
+            const bool good = outcome.locked_one_period(blocks) && outcome.last_lock_ps > scenario.change_at_ps;
+            char text[80];
+            std::snprintf(text, sizeof text, ", relocked %.3f us after the step",
+                          (outcome.last_lock_ps - scenario.change_at_ps) * 1e-6);
+            report(good, "relock after 4.80 to 2.40 GHz", describe(outcome) + text);
+        }
+
+        // Static error of 2 ps either way
+        for (double offset_ps : {2.0, -2.0}) {
+            Tables offset = tables;
+            offset.blocks.detector_offset_ps = offset_ps;
+            for (double f_ghz : {4.8, 2.4}) {
+                const Outcome outcome = simulate(offset, cold_start(f_ghz));
+                char name[80];
+                std::snprintf(name, sizeof name, "static error of %+.0f ps keeps lock at ", -offset_ps);
+                report(held(outcome, offset.blocks), name + ghz(f_ghz), describe(outcome));
+            }
+        }
+
+        // clk_lg skew over one input period
+        {
+            const double period_ps = 1000 / 4.8;
+            int locked = 0, total = 0;
+            std::string misses;
+            for (double skew_ps = 0; skew_ps < period_ps; skew_ps += 1, ++total) {
+                Scenario scenario = cold_start(4.8);
+                scenario.divider_skew_ps = skew_ps;
+                const Outcome outcome = simulate(tables, scenario);
+                if (outcome.locked_one_period(blocks))
+                    ++locked;
+                else if (misses.size() < 200)
+                    misses += " " + std::to_string(static_cast<int>(skew_ps));
+                if (total % 50 == 49)
+                    std::printf("  clk_lg skew %.0f ps: %d of %d locked\n", skew_ps, locked, total + 1);
+            }
+            report(locked == total, "clk_lg skew sweep at 4.80 GHz",
+                   std::to_string(locked) + " of " + std::to_string(total) + " skews lock to one period" +
+                       (misses.empty() ? "" : ", misses at" + misses + " ps"));
+        }
+
+        // Slow bands that pass no edge
+        for (int first : {8, 2}) {
+            Tables blind = tables;
+            for (int band = first; band < band_count; ++band)
+                for (auto& point : blind.line.points(band)) {
+                    point.passes = false;
+                    point.delay_ps = 0;
+                }
+            const Outcome outcome = simulate(blind, cold_start(4.8));
+            report(held(outcome, blind.blocks),
+                   "bands " + std::to_string(first) + " to 15 pass no edge at 4.80 GHz", describe(outcome));
+        }
+
+        // Supply drop and temperature drift after lock
+        for (double f_ghz : {4.8, 2.4}) {
+            Scenario supply = cold_start(f_ghz, 8e6);
+            supply.supply_factor = supply_factor;
+            supply.supply_at_ps = 3e6;
+            const Outcome outcome = simulate(tables, supply);
+            char name[80];
+            std::snprintf(name, sizeof name, "supply drop (delay x%.3f) after lock at ", supply_factor);
+            report(outcome.locked_one_period(blocks), name + ghz(f_ghz), describe(outcome));
+
+            for (double factor : {temp_factor, 1 / temp_factor}) {
+                Scenario drift = cold_start(f_ghz, 12e6);
+                drift.temp_factor = factor;
+                drift.temp_from_ps = 3e6;
+                drift.temp_to_ps = 8e6;
+                const Outcome drifted = simulate(tables, drift);
+                std::snprintf(name, sizeof name, "temperature drift (delay x%.3f) after lock at ", factor);
+                report(drifted.locked_one_period(blocks), name + ghz(f_ghz), describe(drifted));
+            }
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "logic bench: " << error.what() << "\n";
+        return 1;
+    }
+
+    std::printf("failures = %d\n", failed);
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return 0;
+}
