@@ -874,6 +874,16 @@ void test_command_line()
     check_fails("non-numeric option", {"edges", sample_file, "v(ph0)", "--level", "half"});
     check_fails("option given twice", {"edges", sample_file, "v(ph0)", "--level", "0.3", "--level", "0.4"});
     check_fails("extra argument", {"edges", sample_file, "v(ph0)", "v(xcore.ph8)", "--level", "0.35"});
+
+    // Describe each subcommand's options
+    const std::map<std::string, std::string> options = {
+        {"edges", "--fall"},    {"delay", "--spread"}, {"lock", "--drift"},  {"trace", "--via"},
+        {"compare", "--cycles"}, {"spacing", "--input"}, {"power", "--vdd"}};
+    for (const auto& [command, option] : options) {
+        const Result result = meas({command, "--help"});
+        check(command + " --help names " + option,
+              result.status == 0 && result.out.find(option) != std::string::npos && result.err.empty(), show(result));
+    }
 }
 
 int run_binary(const std::vector<std::string>& words, const std::string& out, const std::string& err)
@@ -907,6 +917,10 @@ void test_binary()
 
     status = run_binary({"edges", (folder / "absent.txt").string(), "v(a)", "--level", "0.35"}, out, err);
     check("missing file exits non-zero", status != 0 && read_text(err).find("cannot open") != std::string::npos,
+          "status " + std::to_string(status));
+
+    status = run_binary({"trace", "--help"}, out, err);
+    check("trace --help exits 0", status == 0 && read_text(out).find("time_ns") != std::string::npos,
           "status " + std::to_string(status));
 
     status = run_binary({"power", sample_file, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "5e-11", "--x"}, out,

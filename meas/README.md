@@ -1,0 +1,55 @@
+# Measurement tool
+
+`meas` reads the tables that ngspice writes with `wrdata` and prints figures as `name = value` lines, which the benches pass on to signoff. The file must be written with `set wr_singlescale` and `set wr_vecnames`, so that it has one time column and a header of names. Edges are rising crossings of a level that you give with `--level V`, or with `--vdd V` for half the supply.
+
+You build it with `make -C meas` (the binary is `build/bin/meas`) and run its unit tests with `make -C meas test`. `meas SUBCOMMAND --help` lists the options of one subcommand.
+
+## Cycles
+
+`delay`, `trace` and `spacing` follow each edge of the first signal down a chain of signals. A hop takes the first edge of the next signal at or after the current one, but only if it comes before the next cycle's edge on the current signal. A pulse that is lost on the way therefore marks its own cycle as lost, and it is never paired with a later cycle's edge. This holds only while each hop is shorter than a period, so you must name intermediate phases with `--via` when the line is longer than a period. When `--input` names the clock at the line's input, every cycle is counted from an input edge, and a pulse lost before the first tap is caught as well.
+
+A cycle whose chain runs off the end of the data is left out quietly. A cycle lost inside the window is an error.
+
+## Subcommands
+
+| subcommand | measures | figures |
+|---|---|---|
+| `edges FILE SIGNAL` | crossing times in seconds, one a line (`--fall` for falling edges) | none |
+| `delay FILE FROM TO` | delay from FROM to TO over the window | `delay_ps`, `delay_min_ps`, `delay_max_ps`, `delay_count` |
+| `lock FILE --period PS --phases P0,...,P8` | phase error and spacings over the last cycles | `phase_err_ps`, `phase_err_mean_ps`, `err_pp_ps`, `err_drift_ps`, `span_ps`, `spacing_0_ps` to `spacing_7_ps`, `ph7_ph0_ps`, `locked` |
+| `trace FILE --phases P0,P8 --period PS` | error of every cycle, e(n) = P8(n) - P0(n+1) | rows of `n time_ns error_ps` |
+| `compare TRANSISTOR MODEL` | agreement of the model's error trace with the transistor loop's | `step_err_pct`, `initial_err_ps`, `worst_cycle`, `cycles` |
+| `spacing FILE --phases P0,...,P8 --period PS --cycles N` | mean adjacent spacings over the last N cycles | `spacing_0_ps` to `spacing_7_ps`, `worst_spacing_err_ps` |
+| `power FILE CURRENT --vdd V --from T --to T` | mean supply power over the window | `power_mw` |
+
+Times on the command line are in seconds and periods in picoseconds.
+
+### delay
+
+The window (`--from`, `--to`) selects cycles by their FROM edge, and a TO edge past the window still counts. The first three cycles that reach TO open the window and are never used, because the first pulses after a start are narrowed. A window with no complete pair is an error, and so is one whose delays spread by more than `--spread` (3 ps by default), since such a window holds no settled delay. `--input` and `--via` work as described under Cycles.
+
+For a line of eight stages longer than a period, you can measure from the first tap to the replica through the middle tap:
+
+```
+meas delay lock.dat 'v(xcore.tap0)' 'v(xcore.rep8)' --via 'v(xcore.tap4)' --vdd 0.7 --from 0.4e-9 --to 1.0e-9
+```
+
+### trace
+
+Each row holds the cycle count n (0 at the first cycle in the window), the time of P0(n+1) in nanoseconds and the error in picoseconds. The window selects cycles by P0(n+1), so you set `--from` to the time at which the detector is enabled. Two P0 edges of consecutive cycles must lie between half and one and a half periods apart, which catches a P0 edge lost when there is no `--input`.
+
+### compare
+
+TRANSISTOR is the output of `trace`. MODEL holds rows of `n error_ps`, with an optional header line. Both are aligned on their first row, and the cycle numbers of each file must rise by one from row to row. `step_err_pct` is the largest |e_tr(n) - e_model(n)| over the compared cycles as a share of |e_tr(0)|, and `worst_cycle` is the row where it occurs. By default every common cycle is compared, and `--cycles N` limits this to the first N. The following are errors:
+
+- fewer than 10 common cycles, or `--cycles` under 10
+- a transistor start error |e_tr(0)| under 5 ps, which is too small to judge
+- a row with the wrong number of fields or a field that is not a number
+
+### spacing
+
+The last N cycles must all be complete, and consecutive P0 edges are checked against the period as in `trace`. `worst_spacing_err_ps` is the largest |spacing_k - period/8|.
+
+## Errors
+
+Every subcommand exits with status 1 and a message on a missing file, a missing column, a garbled row or a measurement that cannot be made, and with status 2 and the usage line on a bad or unknown option. It then prints no figures.
