@@ -144,12 +144,76 @@ module ctrl_tb;
     restart = 1'b0;
   endtask
 
+  // Sample word of an ideal line of delay ratio D / T at instant t / T
+  function automatic logic [8:0] line_word(input real ratio, input real instant);
+    real phase;
+    for (int k = 0; k < 9; k++) begin
+      phase = instant - ratio * k / 8.0;
+      phase = phase - $floor(phase);
+      line_word[k] = phase < 0.5;
+    end
+  endfunction
+
+  // Check whether any phase edge lies within margin of the instant
+  function automatic bit near_edge(input real ratio, input real instant, input real margin);
+    real phase;
+    near_edge = 1'b0;
+    for (int k = 0; k < 9; k++) begin
+      phase = instant - ratio * k / 8.0;
+      phase = phase - $floor(phase);
+      if (phase < margin || phase > 1.0 - margin || (phase > 0.5 - margin && phase < 0.5 + margin))
+        near_edge = 1'b1;
+    end
+  endfunction
+
+  // Sweep the read instant over a period for each line delay
+  task automatic sweep_rules;
+    int wrong_search = 0, wrong_period = 0, wrong_harmonic = 0, blind_short = 0, judged = 0;
+    real ratio, instant, el_phase;
+    for (int d = 50; d <= 260; d++) begin
+      ratio = d / 100.0;
+      if (d >= 98 && d <= 102) continue;
+      for (int i = 0; i < 97; i++) begin
+        instant = (i + 0.37) / 97.0;
+        if (near_edge(ratio, instant, 0.004)) continue;
+        sample = line_word(ratio, instant);
+        el_phase = 1.0 - ratio - $floor(1.0 - ratio);
+        early_late = el_phase < 0.5;
+        #0.01;
+        judged++;
+        if (dut.too_slow != (ratio > 1.0)) wrong_search++;
+        if (ratio >= 0.9 && ratio <= 1.1 && !dut.one_period) wrong_period++;
+        if (ratio >= 1.9 && ratio <= 2.1 && !dut.harmonic) wrong_harmonic++;
+      end
+    end
+    for (int d = 30; d < 50; d++) begin
+      ratio = d / 100.0;
+      for (int i = 0; i < 97; i++) begin
+        instant = (i + 0.37) / 97.0;
+        if (near_edge(ratio, instant, 0.004)) continue;
+        sample = line_word(ratio, instant);
+        #0.01;
+        if (dut.too_slow) blind_short++;
+      end
+    end
+    $display("  %0d reads judged, lines of 0.3 to 0.5 periods read as too slow at %0d instants",
+             judged, blind_short);
+    check("search rule exact over every read instant, 0.5 to 2.6 periods", wrong_search == 0);
+    check("one period read over every instant, 0.9 to 1.1 periods", wrong_period == 0);
+    check("harmonic read over every instant, 1.9 to 2.1 periods", wrong_harmonic == 0);
+  endtask
+
   int cycles;
   int searches_before;
   bit all_found;
 
   initial begin
     $display("dll_ctrl sequencing check");
+
+    // Sweep the read rules with the clock stopped
+    $display("read rules against an ideal line, read instant swept over a period");
+    clock_on = 1'b0;
+    sweep_rules();
 
     // Check the forced band before any clock edge
     $display("band_override before the first clock edge");
