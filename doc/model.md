@@ -1,0 +1,164 @@
+# Loop model
+
+The loop model is an event-driven simulator of the whole DLL around the calibration logic. The
+logic is the real `dll_ctrl`, compiled by Verilator from `rtl/dll_ctrl.sv`, and the analog blocks
+are reduced to the equations below, with their parameters taken from the tables that the block
+benches write at one corner. The model gives the rows that need long runs (cold start, the start
+in every band, the lock sweep and loop bandwidth), and it carries the self-checking logic bench.
+Every figure that it prints is a model figure from the tables of the run named by `--run`.
+
+## Building and running
+
+You build the model and its unit tests with
+
+    make -C model
+    make -C model test
+
+The program is `build/model/dll_model`. Both commands take the table folder, the corner and the
+run, and the model refuses tables whose first line names another corner or run.
+
+    build/model/dll_model figures --tables DIR --corner tt --run RUN_ID --out DIR
+    build/model/dll_model step --tables DIR --corner tt --run RUN_ID --band 3 --vctrl 0.38 --freq-ghz 4.8
+
+`figures` prints `name = number` lines and writes one trace a case into the `--out` folder, with
+the columns `time_ns vctrl_v band error_ps lock`, one row at every rising edge of clk_lg. `step`
+starts the loop in the given band at the given vctrl with band_override held, so that the logic
+opens the detector at once, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
+`n error_ps` rows (200 cycles unless `--cycles` says otherwise). The lock bench compares these
+rows with the transistor loop.
+
+## Tables
+
+The model reads three files from the table folder. Each starts with the line
+`# corner NAME temp T run RUN_ID`, and other lines that begin with `#` are comments.
+
+| file | contents | the model refuses |
+|---|---|---|
+| line.tab | `band vctrl_v delay_ps passes`, ph0 to ph8 at the taps, bands 0 to 15 | a missing column or band, an unparsed row, a band whose grid does not cover 0.25 to 0.45 V |
+| pump.tab | `vctrl_v up_ua dn_ua` | a missing column, an unparsed row, a grid that does not cover 0.25 to 0.45 V, a negative current |
+| blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v | a missing or unknown name, an unparsed line |
+
+The control window is 0.25 V (slow end) to 0.45 V (fast end). Outside a table's grid the model
+holds the delay and the pump currents at the value of the nearest grid point.
+
+## Equations
+
+Time runs in picoseconds. Every step below is an event, and vctrl is integrated exactly between
+events.
+
+**Input.** Rising edges come at t(n+1) = t(n) + T, where T can change once at a given time. A dead
+clock has no edges at all.
+
+**Line.** At each input edge the delay D = D(band, vctrl(t(n))) is interpolated linearly in vctrl
+from line.tab. The phases rise at
+
+    ph_k(n) = t(n) + ph0_latency + k D / 8,   k = 0 .. 8
+
+and each stays high for T/2. Where the nearer grid point of the band has passes = 0, the input
+edge produces no phase edge. A supply step multiplies D by a given factor from a given time, and
+a temperature drift by a factor that ramps linearly between two times.
+
+**Detector.** ref is ph0 and fb is ph8 shifted by detector_offset, so that the pump delivers no
+net charge when ref leads fb by that offset. The detector opens on the first rising edge of ph4
+after en rises and closes at once when en falls. A ref edge sets UP and an fb edge sets DN, and
+when both are set they clear together after reset_pulse.
+
+**Pump and loop capacitor.** With the currents of pump.tab at the present vctrl,
+
+    dvctrl/dt = (UP I_up - DN I_dn) / C
+
+While hold is asserted, vctrl relaxes toward hold_level with the time constant hold_tau, and any
+pump current shifts the level it settles to by I hold_tau / C.
+
+**Divider and sampler.** clk_lg rises divider_delay after every eighth input edge (plus a skew
+that the logic bench sweeps). At clk_lg + sample_delay the latches take s0 to s8 as the levels of
+ph0 to ph8 at that instant, and the flags as they stand. At every ph0 rising edge the flag flops
+take the level of ph8 at ph0 + el_offset (el), ph0 + window_lo (win_lo) and ph0 + window_hi
+(win_hi). el = 1 therefore means that ph8 came first and the line is too fast, and the window
+reads win_lo = 0, win_hi = 1 only while window_lo < ph8 - ph0 < window_hi. At each rising edge of
+clk_lg the logic reads what the latches took at the previous one.
+
+**Logic.** Before time zero `dll_ctrl` is reset by two clock pulses with rst_n low. At time zero
+rst_n is released and enable is raised, with band_override and band_forced as the case needs.
+hold, en and band act on the line, the pump and the detector as soon as the logic changes them.
+
+## Figures
+
+| figure | how it is found |
+|---|---|
+| cold_lock_us | cold start at 2.4 GHz with vctrl at 0 V, time from enable to the rise of lock |
+| bands_rejecting_false_lock | for each band, a start with band_override and band_forced = b at enable, band_override cleared after the first clk_lg edge, vctrl at 0.25 V, at 4.8 and 2.4 GHz; the band counts when both runs end after 10 us with lock set and the error inside the window |
+| unlocked_points | cold starts from 2.4 to 4.8 GHz in 50 MHz steps (49 points) that do not end after 10 us with lock set and the error inside the window |
+| bw_min_mhz, bw_max_mhz | f_bw = Icp (dD/dV) / (2 pi C D) over every band and every vctrl from 0.25 to 0.45 V in 1 mV steps where 1/D lies from 2.4 to 4.8 GHz, with Icp the mean of I_up and I_dn |
+| bw_ratio | the highest f_bw / f_in over the same points, with f_in = 1/D |
+
+The error inside the window (window_lo < e < window_hi, with e = ph8(n) - ph0(n+1)) is what the
+model calls lock to one period. If the cold start at 2.4 GHz does not lock within 10 us, or no band
+has a lock point in the range, `figures` leaves that figure out, says why and exits with 1.
+
+Every run stops at its end time or at a bound on the count of events (16 a shortest input period,
+plus 10,000), and a run that reaches the bound is an error.
+
+## Logic bench
+
+The logic bench (`tests/logic/run.sh`) closes the model around the Verilated logic at the
+typical corner. Under `signoff` it first runs `bench/loop.sh tables` in its own run folder, and you
+can also give it a table folder, a corner and a run:
+
+    bash tests/logic/run.sh tests/cases/model/typical tt hand-written
+
+Each case prints PASS or FAIL with its figures, and the bench ends with `failures = N` and a line
+`N passed, N failed`.
+
+| case | must end with |
+|---|---|
+| cold start at 2.4, 3.6 and 4.8 GHz | lock to one period, lock never lost |
+| start in each of the 16 bands at 3.6 GHz, vctrl at 0.25 V | lock to one period |
+| clock at 0.8 times the line's lowest frequency and 1.25 times its highest, 40 us | cal_fail, lock never set |
+| dead clock, 1 us | cal_fail, lock never set |
+| 4.8 GHz stepped to 2.4 GHz at 3 us | lock to one period again after the step (R11) |
+| detector offset of +2 and -2 ps at 4.8 and 2.4 GHz | lock to one period, lock never lost (R1) |
+| clk_lg skew from 0 to 208 ps in 1 ps steps, cold start at 4.8 GHz | lock to one period at every skew (R12) |
+| bands 8 to 15, then bands 2 to 15, pass no edge, cold start at 4.8 GHz | lock to one period (R15) |
+| delay x1.04 at 3 us (5% supply drop), at 4.8 and 2.4 GHz | lock to one period (R10) |
+| delay x1.10 and x1/1.10 ramped from 3 to 8 us (temperature drift), at 4.8 and 2.4 GHz | lock to one period (R10) |
+
+The supply factor is a 5% drop at 0.78, the worst supply sensitivity that the first line's stage
+showed. The temperature factor is the largest move of the line bench's range figures between -40
+and 125 C at tt.
+
+The dead-clock case fails and is kept as a listed miss. clk_lg is the input divided by eight, so
+with no input edge the logic receives no clock and cannot raise cal_fail.
+
+## Unit tests
+
+`make -C model test` runs the tests in `model/tests/` on the hand-written tables in
+`tests/cases/model/`. They print a line for each test and end with `N passed, N failed`.
+
+| test | passes when |
+|---|---|
+| decay | the step response from 50 mV off lock decays with the time constant that Icp, dD/dV and C give, within 5% |
+| wrong sign, zero gain | the same check rejects a line whose delay rises with vctrl, and one with no delay gain |
+| harmonic start | a start in band 15 at 4.8 and 2.4 GHz ends locked in the slowest band that is too fast at the hold level |
+| dead clock | the logic sees no clk_lg edge and the run ends within its bound |
+| tables | wrong corner, wrong run, missing column, band or file, unparsed lines and short grids are refused |
+
+The expected time constant allows for the loop's one-cycle delay. The charge of cycle n moves the
+delay of input edge n + 2, so e(n+2) = e(n+1) - g e(n) with g = Icp (dD/dV) / C, and the time
+constant is -T / ln z for the larger root z of z^2 - z + g = 0. At g = 0.02 this is 3% shorter
+than T / g.
+
+## What the model leaves out
+
+- The delay of an edge is set by vctrl at its input edge, not while it travels down the line.
+- The pump currents are taken at vctrl at the start of each interval between events, and the
+  charge that the switches inject is left out.
+- Phase edges cannot merge. When the band changes, an edge may overtake the one before it, and
+  the sampler then reads the later of the two.
+- The flag flops and the sampler have no metastability or setup window. A flip within the
+  window_lo, window_hi or el_offset point decides on the exact time.
+- The line has no jitter and the supply no noise. The model's static error comes only from
+  detector_offset and the mismatch of I_up and I_dn.
+- Pass and no-pass are decided by the nearer grid point, so the edge of a band's no-pass region
+  is only as fine as the line table's grid.
+- Supply and temperature act on the line delay alone, through factors that the caller gives.
