@@ -1,0 +1,197 @@
+# Calibration logic
+
+The calibration logic (`dll_logic`) runs on clk_lg, the input clock divided by eight by
+`dll_div8` (300 to 600 MHz). It contains the register block (`dll_regs`) and the controller
+(`dll_ctrl`). The controller holds the line at its minimum delay after reset, finds the band by a
+binary search, hands the line to the loop, and watches the sampler for lock, loss of lock and
+harmonic lock. Every register and every output is cleared by `rst_n`, which is asynchronous and
+active low, so the logic resets even while clk_lg is stopped.
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | in | 1 | clk_lg |
+| rst_n | in | 1 | asynchronous reset, active low |
+| addr | in | 3 | register address |
+| write | in | 1 | write strobe, taken on the rising edge of clk |
+| write_data | in | 8 | write data |
+| read_data | out | 8 | contents of the register addressed at the previous rising edge |
+| sample | in | 9 | s0 to s8 from `dll_sample`, bit k is sk |
+| early_late | in | 1 | el from `dll_sample` |
+| win_lo, win_hi | in | 1 each | window flops from `dll_sample` |
+| hold | out | 1 | pulls vctrl to the hold level |
+| en | out | 1 | enables `dll_pfd`, which opens on the next rising edge of ph4 |
+| band | out | 4 | band of the line, 0 fastest |
+| lane0_code to lane3_code | out | 6 each | interpolator code of each lane |
+
+`dll_ctrl` has the same sampler and line ports, with enable, restart, band_override and
+band_forced as inputs and lock, lol, cal_fail and searches as outputs.
+
+## Registers
+
+All registers reset to 0. A write takes effect on the rising edge of clk that sees `write`.
+Reads have one cycle of latency. Bits 7 and 6 are not used in any register and read 0.
+
+| addr | name | bits | access | function |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable | read and write | runs the calibration while set |
+| | | [1] restart | write only, reads 0 | starts a new calibration, cleared after one cycle |
+| | | [2] band_override | read and write | runs the loop in the BAND register's band with no search |
+| 1 | BAND | [3:0] | read and write | a write sets band_forced, a read returns the band in use |
+| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches | read only | calibration state |
+| 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
+
+## Start-up
+
+1. Hold `rst_n` low while the divider starts. The logic asserts hold, selects band 0 and keeps
+   en low, so the line sits at its minimum delay.
+2. Write 1 to CTRL (enable). The band search begins one cycle after the write, with hold still
+   asserted.
+3. The search tries four bands and ends 4 × TrialCycles cycles after it began (107 ns at
+   300 MHz). hold is then released and en is raised on the same edge.
+4. Poll STATUS until lock reads 1. With every read inside the window, lock is asserted
+   TrialCycles + LockReads − 1 cycles after en rises.
+5. Write the lane codes to LANE0 to LANE3 whenever you need to.
+
+If STATUS shows cal_fail, the line could not be brought to lock in MaxSearches searches. Write 3
+to CTRL (enable and restart) to try again, or clear enable.
+
+## Band search
+
+The search runs with vctrl at the hold level over the bands 0 to an upper bound, which is 15 for
+a new calibration. It keeps two bounds, low and high, and while low < high it sets the band to
+(low + high + 1) / 2, waits TrialCycles cycles and reads the sampler. A band that is too fast
+becomes the new low, and a band that is too slow sets high one below it. The result is low, the
+slowest band that is still too fast.
+
+The read rule counts edges, where an edge is a pair of neighbouring samples that differ (sk and
+sk+1). A read is too slow when s0 to s8 show three or more edges, two edges with el at 0, or no
+edge at all. Every other read is too fast. A band that swallows the input's pulses leaves every
+phase static and reads no edge, so it is taken as too slow.
+
+The sequencing check sweeps the read instant over a whole period against an ideal line. The rule
+is exact for lines of 0.5 to 2.6 periods. A line shorter than half a period can be read at an
+instant where no phase has an edge, and it is then taken as too slow too. The search only tries
+such a band when the band above it was too slow.
+
+## Lock and loss of lock
+
+After the search, and after any other band change, the controller ignores the reads until
+TrialCycles cycles have passed, because the first reads still show the samples of the previous
+band. It then judges every read. A read is good when win_lo is 0, win_hi is 1 and s0 to s7 show
+one period. One or two edges over s0 to s7 mean one period, three or more a harmonic, and none a
+line that passes no edge. s8 is left out because at lock ph8 coincides with ph0, where a sample
+may add an edge. lock is asserted on the LockReads-th good read in a row.
+
+A loss of lock clears lock and asserts lol. lol stays asserted until lock is asserted again or a
+new calibration starts. What follows the loss depends on its cause.
+
+| event | when | next search |
+|---|---|---|
+| harmonic read | any time | bands 0 to one below the failing band |
+| read with no edge over s0 to s7 | any time | all sixteen bands |
+| LossReads reads in a row outside the window | after lock | all sixteen bands |
+| SettleReads reads with no lock | before lock | all sixteen bands |
+
+A loss before lock counts as a failed search and increments searches. A loss after lock starts a
+new search without counting one. When a harmonic is read in band 0 the range is band 0 alone, so
+the loop restarts in band 0 with no trials. On the MaxSearches-th failed search cal_fail is
+asserted, hold stays asserted, en and lock stay low, and the controller waits for a restart, for
+enable to be cleared, or for reset. searches counts the failed searches since the last start and
+is not cleared by lock.
+
+With enable set, a calibration starts when enable rises, when restart is written, and when
+band_override is set while the loop is not already running. Each start clears searches, cal_fail
+and lol. Clearing enable asserts hold, selects band 0, lowers en and clears lock on the next
+rising edge, and leaves lol, cal_fail and searches as they were.
+
+## Forced band
+
+With band_override set, band follows the BAND register, hold is the inverse of enable and en
+follows enable, all combinationally. A bench can therefore start the loop from a preset band and
+vctrl at time zero, before the first clk_lg edge, which comes eight input cycles later. On the
+next rising edge the controller enters its run state with the band register loaded from BAND,
+and it reloads it on every edge while band_override stays set. Lock detection runs as usual, but
+a loss of lock only asserts lol and keeps the band. When band_override is cleared, the loop keeps
+running in the registered band as if a search had ended there, and a later loss of lock searches
+as described above.
+
+## Reading the sampler
+
+`dll_sample` buffers clk_lg through two inverters into its internal clk and one more into clkb.
+Each of s0 to s8 comes from a StrongARM flop clocked by clk and a static latch behind it. The
+StrongARM decides while clk is high and precharges while it is low, and its NAND latch holds the
+decision through the precharge, so a flop output moves only just after a rising edge. The latch
+is open while clk is low and holds while it is high. Each output therefore changes just after
+the falling edge of clk_lg, when the latch opens and passes the decision of the last rising
+edge, and stays constant until the next falling edge. el, win_lo and win_hi are taken by flops
+clocked by ph0 at the far tap and then pass through one more StrongARM on clk and a latch of the
+same kind, so they behave in the same way.
+
+`dll_ctrl` reads these inputs on the rising edge of clk_lg. At that edge they have been stable
+for half a clk_lg period less the latch delay (about 0.8 ns at 600 MHz), and they will not move
+for another half period, which leaves a wide margin on both sides for the clock tree of the
+synthesized logic. The flow can give these inputs an input delay of half a clk_lg period. The
+decision taken at the same edge does not race through the latch, because the latch closes as
+clk rises while the flop output moves only after the StrongARM has regenerated and its NAND
+latch has switched. Note that the NMOS side of the latch input stage is switched by clkb, one
+inverter later than clk, so the race margin is the flop's clock-to-output time less one inverter
+delay.
+
+A read at edge n therefore shows the samples taken at edge n − 1, and a band written at edge n
+is first sampled at edge n + 1 and first read at edge n + 2. Because clk_lg is the input divided
+by eight, every read is taken at the same point of the input cycle, and a steady line gives the
+same word read after read. Where in the word the edges lie depends on the phase at which the
+divider left reset, so the controller uses only the number of edges. With eight phases 45
+degrees apart, a falling edge of one phase coincides with a rising edge of the phase four
+stages later. The sampler's note on reads at coincident edges found that such a pair can read
+00 or 11, so that a run of ones grows or shrinks by one without changing the number of edges.
+
+## Parameters
+
+| parameter | default | function | at 300 MHz |
+|---|---|---|---|
+| TrialCycles | 8 | cycles between a band change and the read that judges it | 27 ns |
+| LockReads | 16 | good reads in a row for lock | 53 ns |
+| LossReads | 64 | reads in a row outside the window for a loss of lock after lock | 213 ns |
+| SettleReads | 256 | reads without lock before a search counts as failed | 853 ns |
+| MaxSearches | 3 | failed searches before cal_fail | |
+
+## Co-simulation
+
+`dll_ctrl_cosim` wraps `dll_ctrl` for the d_cosim model of ngspice, built by Verilator with
+`ngspice vlnggen`. The generated model reorders ports, so the wrapper has one input vector and
+one output vector, and restart is tied low. d_cosim takes the highest bit of each vector first,
+so its node lists read in the order below.
+
+| vector | d_cosim node order |
+|---|---|
+| din[19:0] | clk, rst_n, enable, band_override, band_forced[3] to band_forced[0], s0 to s8, el, win_lo, win_hi |
+| dout[8:0] | hold, en, band[3] to band[0], lock, lol, cal_fail |
+
+vlnggen names the library after the first argument that ends in `.v`, so build it through a link
+of that name:
+
+    mkdir -p build/rtl && cd build/rtl
+    ln -sf ../../rtl/dll_ctrl_cosim.sv dll_ctrl_cosim.v
+    ngspice vlnggen -- -j 1 --top-module dll_ctrl_cosim dll_ctrl_cosim.v ../../rtl/dll_ctrl.sv
+
+This writes `build/rtl/dll_ctrl_cosim.so`, which a deck loads with
+`.model ctrl d_cosim simulation="<path>/dll_ctrl_cosim.so"`.
+
+## Checks
+
+| command | what it runs | passes when |
+|---|---|---|
+| `tests/rtl/run.sh` | the sequencing check of `dll_ctrl` in Icarus with hand-written sample words | the closing line reads 0 failed |
+| `tests/reset/run.sh` | the reset test of `dll_logic` in Icarus | `reset_unknowns = 0` and the planted case is caught |
+| `verilator --lint-only -Wall --top-module dll_logic rtl/dll_logic.sv rtl/dll_regs.sv rtl/dll_ctrl.sv` | lint | no warning |
+| `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
+
+The reset test holds the register port idle and drives the sampler inputs to X, to 0 and to 1 in
+separate runs, each with clk_lg stopped during reset and again with it running. It checks every
+output in reset, just after release and 16 cycles later, then reads all eight addresses, and it
+counts every output bit that is X or Z. Its planted case applies a patch from `tests/cases/` to a
+copy of `dll_regs` that leaves one register out of the reset, and the script fails unless that
+run reports unknown bits.
