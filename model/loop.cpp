@@ -26,9 +26,10 @@ Loop::~Loop()
     logic_->final();
 }
 
+// Queue an event. One that falls before now runs at once but keeps its own time for level queries.
 void Loop::schedule(double time, Kind kind, int detail)
 {
-    queue_.push({std::max(time, now_), order_++, kind, detail});
+    queue_.push({std::max(time, now_), order_++, kind, detail, time});
 }
 
 double Loop::period_at(double time) const
@@ -193,11 +194,11 @@ void Loop::on_clk_fall()
     evaluate();
 }
 
-void Loop::on_sample()
+void Loop::on_sample(double when)
 {
     unsigned samples = 0;
     for (int k = 0; k <= 8; ++k)
-        if (level(k, now_))
+        if (level(k, when))
             samples |= 1u << k;
     latched_samples_ = samples;
     latched_flags_ = flags_;
@@ -241,9 +242,9 @@ void Loop::on_pfd_reset(int generation)
     reset_pending_ = false;
 }
 
-void Loop::on_flag(int flag)
+void Loop::on_flag(int flag, double when)
 {
-    flags_[flag] = level(8, now_);
+    flags_[flag] = level(8, when);
 }
 
 Outcome Loop::run()
@@ -297,12 +298,12 @@ Outcome Loop::run()
         case Kind::input: on_input(); break;
         case Kind::clk_rise: on_clk_rise(); break;
         case Kind::clk_fall: on_clk_fall(); break;
-        case Kind::sample: on_sample(); break;
+        case Kind::sample: on_sample(event.when); break;
         case Kind::ref: on_ref(); break;
         case Kind::fb: on_fb(); break;
         case Kind::en_ck: on_en_ck(); break;
         case Kind::pfd_reset: on_pfd_reset(event.detail); break;
-        case Kind::flag: on_flag(event.detail); break;
+        case Kind::flag: on_flag(event.detail, event.when); break;
         case Kind::stop: break;
         }
     }

@@ -103,6 +103,7 @@ private:
         long order;
         Kind kind;
         int detail;
+        double when;
         bool operator>(const Event& other) const
         {
             return time != other.time ? time > other.time : order > other.order;
@@ -123,12 +124,12 @@ private:
     void on_input();
     void on_clk_rise();
     void on_clk_fall();
-    void on_sample();
+    void on_sample(double when);
     void on_ref();
     void on_fb();
     void on_en_ck();
     void on_pfd_reset(int generation);
-    void on_flag(int flag);
+    void on_flag(int flag, double when);
 
     void evaluate();
     void take_outputs();
