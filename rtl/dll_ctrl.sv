@@ -36,7 +36,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   logic hold_q, hold_d, en_q, en_d;
   logic lock_q, lock_d, lol_q, lol_d, cal_fail_q, cal_fail_d;
 
-  // Count edges in the sample word
+  // Count the edges of the word
   logic [3:0] edges_line, edges_period;
   always_comb begin
     edges_line = '0;
@@ -60,7 +60,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     midpoint = (low >> 1) + (high >> 1) + ((low | high) & 4'd1);
   endfunction
 
-  // Next state
+  // Compute the next state
   logic loss, early_loss, start;
   logic [3:0] upper;
 
@@ -211,7 +211,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     end
   end
 
-  // State registers
+  // Register the state
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q <= Idle;
@@ -246,7 +246,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     end
   end
 
-  // Outputs
+  // Drive the outputs
   // band_override drives hold, en and band straight from the inputs, because the first clk_lg
   // edge comes only after eight input cycles and a registered hold would pull vctrl meanwhile.
   assign hold = band_override ? !enable : hold_q;

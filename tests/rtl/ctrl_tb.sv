@@ -41,7 +41,7 @@ module ctrl_tb;
   bit fast_two = 1'b0;
   run_t run_pattern = Locked;
 
-  // Sample like dll_sample: taken at one clk edge, read by the logic at the next
+  // Sample as dll_sample does, so that a read shows the word of the edge before
   always @(posedge clk) begin
     if (hold) begin
       win_lo <= 1'b1;
@@ -125,12 +125,15 @@ module ctrl_tb;
     end
   endtask
 
-  task automatic wait_for(input int limit, output int cycles, input int which);
+  typedef enum int {Lock, Lol, CalFail, Hold} flag_t;
+
+  // Wait for an output flag, return the cycle count or -1
+  task automatic wait_for(input int limit, output int cycles, input flag_t flag);
     cycles = -1;
     for (int i = 1; i <= limit; i++) begin
       @(negedge clk);
-      if ((which == 0 && lock) || (which == 1 && lol) || (which == 2 && cal_fail)
-          || (which == 3 && hold)) begin
+      if ((flag == Lock && lock) || (flag == Lol && lol) || (flag == CalFail && cal_fail)
+          || (flag == Hold && hold)) begin
         cycles = i;
         return;
       end
@@ -264,17 +267,17 @@ module ctrl_tb;
     pulse_restart();
     wait_search(80, cycles);
     check("search to band 5", band == 4'd5 && !hold && en);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check("lock with s8 apart from s0..s7", lock && cycles > 0);
     run_pattern = Locked;
     repeat (4) @(negedge clk);
     check("lock holds", lock && !lol);
 
-    // Lock after exactly LockReads good reads
+    // Time the lock from the end of the search
     target = 7;
     pulse_restart();
     wait_search(80, cycles);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check($sformatf("lock %0d cycles after the search (%0d expected)", cycles,
                     TrialCycles + LockReads - 1),
           lock && cycles == TrialCycles + LockReads - 1 && good_reads >= LockReads);
@@ -282,7 +285,7 @@ module ctrl_tb;
     // Harmonic after lock bounds the next search
     $display("harmonic after lock");
     run_pattern = Harmonic;
-    wait_for(4, cycles, 1);
+    wait_for(4, cycles, Lol);
     check("harmonic read flags lol and clears lock", lol && !lock && hold && !en);
     run_pattern = Locked;
     target = 2;
@@ -291,14 +294,14 @@ module ctrl_tb;
           first_trial == 3 && highest_trial <= 6);
     check("bounded search ends in band 2", band == 4'd2 && en);
     check("a loss after lock is no failed search", searches == 2'd0);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check("lock again clears lol", lock && !lol);
 
     // Loss of lock from the window searches every band
     $display("loss of lock outside the window");
     target = 9;
     run_pattern = OutOfWindow;
-    wait_for(LossReads + 4, cycles, 1);
+    wait_for(LossReads + 4, cycles, Lol);
     check($sformatf("lol after %0d reads outside the window (%0d cycles)", LossReads, cycles),
           lol && !lock && cycles == LossReads + 1);
     run_pattern = Locked;
@@ -306,7 +309,7 @@ module ctrl_tb;
     check($sformatf("full search after a window loss (first %0d)", first_trial),
           first_trial == 8 && band == 4'd9);
     check("searches still 0", searches == 2'd0);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
 
     // Harmonic before lock counts a failed search
     $display("harmonic before lock");
@@ -314,7 +317,7 @@ module ctrl_tb;
     run_pattern = Harmonic;
     pulse_restart();
     wait_search(80, cycles);
-    wait_for(20, cycles, 1);
+    wait_for(20, cycles, Lol);
     check("pre-lock harmonic flags lol", lol && hold);
     run_pattern = Locked;
     target = 4;
@@ -322,13 +325,13 @@ module ctrl_tb;
     check($sformatf("search bounded to bands 0..8 (first %0d, highest %0d)", first_trial, highest_trial),
           first_trial == 4 && highest_trial <= 8 && band == 4'd4);
     check("searches 1", searches == 2'd1);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check("lock in band 4", lock && band == 4'd4);
 
     // A line with no edge after the search counts as a loss
     $display("no edge after the search");
     run_pattern = Dead;
-    wait_for(4, cycles, 1);
+    wait_for(4, cycles, Lol);
     run_pattern = Locked;
     wait_search(80, cycles);
     check("no-edge read searches every band", lol && first_trial == 8 && band == 4'd4);
@@ -343,7 +346,7 @@ module ctrl_tb;
     for (int n = 0; n < 3; n++) begin
       wait_search(80, cycles);
       if (cycles < 0 || first_trial != 8 || band != 4'd6) all_found = 1'b0;
-      wait_for(SettleReads + TrialCycles + 4, cycles, 3);
+      wait_for(SettleReads + TrialCycles + 4, cycles, Hold);
       if (cycles != SettleReads + TrialCycles - 1) begin
         all_found = 1'b0;
         $display("  search %0d: hold after %0d cycles", n + 1, cycles);
@@ -359,7 +362,7 @@ module ctrl_tb;
     @(negedge clk);
     check("restart clears cal_fail and searches", !cal_fail && searches == 2'd0 && hold);
     wait_search(80, cycles);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check("lock after restart", lock && band == 4'd6);
 
     // Harmonics in band 0 reach cal_fail
@@ -367,7 +370,7 @@ module ctrl_tb;
     target = 0;
     run_pattern = Harmonic;
     pulse_restart();
-    wait_for(200, cycles, 2);
+    wait_for(200, cycles, CalFail);
     check("cal_fail after three harmonic reads in band 0", cal_fail && searches == 2'd3 && band == 4'd0);
 
     // Forced band from the run state
@@ -377,14 +380,14 @@ module ctrl_tb;
     band_override = 1'b1;
     #0.1;
     check("override takes band 11 at once", band == 4'd11 && !hold && en);
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check("lock detection runs with the band forced", lock && !cal_fail);
     run_pattern = OutOfWindow;
-    wait_for(LossReads + 4, cycles, 1);
+    wait_for(LossReads + 4, cycles, Lol);
     repeat (20) @(negedge clk);
     check("loss with the band forced keeps the band", lol && !lock && band == 4'd11 && !hold && en);
     run_pattern = Locked;
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     check("lock again with the band forced", lock);
     band_override = 1'b0;
     band_forced = 4'd0;
@@ -392,7 +395,7 @@ module ctrl_tb;
     check("override cleared: the loop keeps band 11", band == 4'd11 && !hold && en && lock);
     run_pattern = Harmonic;
     target = 3;
-    wait_for(4, cycles, 1);
+    wait_for(4, cycles, Lol);
     run_pattern = Locked;
     wait_search(80, cycles);
     check($sformatf("later harmonic searches bands 0..10 (first %0d)", first_trial),
@@ -400,7 +403,7 @@ module ctrl_tb;
 
     // Enable low
     $display("enable low");
-    wait_for(40, cycles, 0);
+    wait_for(40, cycles, Lock);
     enable = 1'b0;
     @(negedge clk);
     check("enable low: hold 1, band 0, en 0, lock 0", hold && band == 4'd0 && !en && !lock);
