@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 
-build=build/rtl/reset
+build=${SIGNOFF_DIR:-build/rtl}/reset
 design="rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_logic.sv"
 mkdir -p "$build"
 

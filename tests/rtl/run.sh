@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 
-build=build/rtl
+build=${SIGNOFF_DIR:-build/rtl}
 log=$build/ctrl_tb.log
 mkdir -p "$build"
 

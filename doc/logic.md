@@ -178,14 +178,19 @@ of that name:
     ngspice vlnggen -- -j 1 --top-module dll_ctrl_cosim dll_ctrl_cosim.v ../../rtl/dll_ctrl.sv
 
 This writes `build/rtl/dll_ctrl_cosim.so`, which a deck loads with
-`.model ctrl d_cosim simulation="<path>/dll_ctrl_cosim.so"`.
+`.model ctrl d_cosim simulation="<path>/dll_ctrl_cosim.so"`. `tests/rtl/cosim.sh` builds the
+library in the same way and runs a digital deck through it that fails if the pin order is
+wrong.
 
 ## Checks
+
+Each script works in `build/rtl/`, or in `$SIGNOFF_DIR` when that is set.
 
 | command | what it runs | passes when |
 |---|---|---|
 | `tests/rtl/run.sh` | the sequencing check of `dll_ctrl` in Icarus with hand-written sample words | the closing line reads 0 failed |
 | `tests/reset/run.sh` | the reset test of `dll_logic` in Icarus | `reset_unknowns = 0` and the planted case is caught |
+| `tests/rtl/cosim.sh` | the vlnggen build of `dll_ctrl_cosim` and a d_cosim deck in ngspice | every figure matches the search and lock timing |
 | `verilator --lint-only -Wall --top-module dll_logic rtl/dll_logic.sv rtl/dll_regs.sv rtl/dll_ctrl.sv` | lint | no warning |
 | `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
 
