@@ -4,8 +4,8 @@ The calibration logic (`dll_logic`) runs on clk_lg, the input clock divided by e
 `dll_div8` (300 to 600 MHz). It contains the register block (`dll_regs`) and the controller
 (`dll_ctrl`). The controller holds the line at its minimum delay after reset, finds the band by a
 binary search, hands the line to the loop, and watches the sampler for lock, loss of lock and
-harmonic lock. Every register and every output is cleared by `rst_n`, which is asynchronous and
-active low, so the logic resets even while clk_lg is stopped.
+harmonic lock. `rst_n` is asynchronous and active low and resets every register, so the logic
+resets even while clk_lg is stopped.
 
 ## Ports
 
@@ -31,7 +31,7 @@ band_forced as inputs and lock, lol, cal_fail and searches as outputs.
 ## Registers
 
 All registers reset to 0. A write takes effect on the rising edge of clk that sees `write`.
-Reads have one cycle of latency. Bits 7 and 6 are not used in any register and read 0.
+Reads have one cycle of latency. Unused bits read 0.
 
 | addr | name | bits | access | function |
 |---|---|---|---|---|
@@ -44,8 +44,8 @@ Reads have one cycle of latency. Bits 7 and 6 are not used in any register and r
 
 ## Start-up
 
-1. Hold `rst_n` low while the divider starts. The logic asserts hold, selects band 0 and keeps
-   en low, so the line sits at its minimum delay.
+1. Assert `rst_n`. The logic asserts hold, selects band 0 and keeps en low, so the line sits at
+   its minimum delay.
 2. Write 1 to CTRL (enable). The band search begins one cycle after the write, with hold still
    asserted.
 3. The search tries four bands and ends 4 × TrialCycles cycles after it began (107 ns at
