@@ -747,7 +747,7 @@ void test_compare()
     check_fails("unknown option", {"compare", transistor, same, "--cycle", "10"});
 }
 
-// Write the nine phases of a line, P0 to P7 at the given offsets and P8 a period after P0
+// Write the nine phases of a line, P0 to P7 at the uneven offsets and P8 1 ps past a period after P0
 const std::vector<std::string> phase_names = {"v(in)",     "v(tap0)",   "v(tap1)",   "v(tap2)",  "v(tap3)",
                                               "v(tap4)",   "v(tap5)",   "v(tap6)",   "v(tap7)",  "v(rep8)"};
 const std::string phase_list = "v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(rep8)";
