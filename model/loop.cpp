@@ -140,7 +140,7 @@ void Loop::on_input()
         schedule(ph0 + blocks.window_lo_ps, Kind::flag, flag_win_lo);
         schedule(ph0 + blocks.window_hi_ps, Kind::flag, flag_win_hi);
 
-        // Error of the previous edge against this ph0
+        // Compare the previous ph8 with this ph0
         if (last_ph8_valid_) {
             outcome_.error_ps = last_ph8_ - ph0;
             outcome_.error_valid = true;

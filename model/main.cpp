@@ -74,7 +74,7 @@ int figures(const Options& options)
     const Blocks& blocks = tables.blocks;
     bool complete = true;
 
-    // Cold start at 2.4 GHz
+    // Run the cold start at 2.4 GHz
     Scenario cold;
     cold.period_ps = 1000 / f_low_ghz;
     cold.vctrl_start_v = 0;
@@ -106,7 +106,7 @@ int figures(const Options& options)
         rejecting += both;
     }
 
-    // Cold starts over the range
+    // Sweep cold starts over the range
     int unlocked = 0;
     for (int step = 0; step <= 48; ++step) {
         const double f_ghz = f_low_ghz + 0.05 * step;
@@ -123,7 +123,7 @@ int figures(const Options& options)
         std::cerr << line << describe(outcome) << (good ? "" : " (no lock to one period)") << "\n";
     }
 
-    // Bandwidth at every lock point inside the window
+    // Find the bandwidth at every lock point inside the window
     double bw_min = INFINITY, bw_max = 0, ratio_max = 0;
     for (int band = 0; band < band_count; ++band) {
         for (double vctrl = window_slow_v; vctrl <= window_fast_v + 1e-9; vctrl += 0.001) {

@@ -97,7 +97,7 @@ int expected_band(const Tables& tables, double period_ps)
 
 int main()
 {
-    // Known first-order decay
+    // Check the first-order decay
     std::printf("decay tests\n");
     const Decay good = check_decay(load("decay"));
     report(good.good, "decay follows Icp, gain and C", decay_text(good));
@@ -108,7 +108,7 @@ int main()
     const Decay zero_gain = check_decay(load("decay", "line_zero_gain.tab"));
     report(!zero_gain.good, "decay check catches zero gain", decay_text(zero_gain));
 
-    // Harmonic start in the slowest band
+    // Start in the slowest band
     std::printf("harmonic start tests\n");
     const Tables typical = load("typical");
     for (double f_ghz : {4.8, 2.4}) {
@@ -128,7 +128,7 @@ int main()
                "band 15 start at " + std::to_string(f_ghz).substr(0, 3) + " GHz ends in the right band", text);
     }
 
-    // Dead clock
+    // Stop the clock
     {
         Scenario dead;
         dead.dead_clock = true;
@@ -139,7 +139,7 @@ int main()
                std::to_string(outcome.clk_edges) + " clk_lg edges, " + std::to_string(outcome.events) + " events");
     }
 
-    // Interpolation
+    // Interpolate the line
     {
         const double delay = typical.line.delay(3, 0.2625);
         const double mean = (typical.line.delay(3, 0.25) + typical.line.delay(3, 0.275)) / 2;
@@ -147,7 +147,7 @@ int main()
                std::to_string(delay) + " ps at 0.2625 V");
     }
 
-    // Garbled and missing tables
+    // Refuse garbled and missing tables
     std::printf("table tests\n");
     const std::string bad = cases + "/bad/";
     LineTable line;

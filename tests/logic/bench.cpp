@@ -90,13 +90,13 @@ int main(int argc, char** argv)
         const double temp_factor = options.number("temp-factor");
         const Blocks& blocks = tables.blocks;
 
-        // Cold starts
+        // Start cold at three frequencies
         for (double f_ghz : {2.4, 3.6, 4.8}) {
             const Outcome outcome = simulate(tables, cold_start(f_ghz));
             report(held(outcome, blocks), "cold start at " + ghz(f_ghz), describe(outcome));
         }
 
-        // A start in every band as if a search had ended there
+        // Start in every band as if a search had ended there
         for (int band = 0; band < band_count; ++band) {
             Scenario scenario = cold_start(3.6);
             scenario.start = Start::forced_once;
@@ -107,7 +107,7 @@ int main(int argc, char** argv)
                    describe(outcome));
         }
 
-        // Calibration that cannot succeed
+        // Run calibrations that cannot succeed
         const auto [shortest_ps, longest_ps] = delay_range(tables);
         const double below_ghz = 0.8 * 1000 / longest_ps;
         const double above_ghz = 1.25 * 1000 / shortest_ps;
@@ -125,7 +125,7 @@ int main(int argc, char** argv)
                    describe(outcome) + ", " + std::to_string(outcome.clk_edges) + " clk_lg edges");
         }
 
-        // Relock after a step from 4.8 to 2.4 GHz
+        // Step from 4.8 to 2.4 GHz after lock
         {
             Scenario scenario = cold_start(4.8, 15e6);
             scenario.change_at_ps = 3e6;
@@ -138,7 +138,7 @@ int main(int argc, char** argv)
             report(good, "relock after 4.80 to 2.40 GHz", describe(outcome) + text);
         }
 
-        // Static error of 2 ps either way
+        // Hold a static error of 2 ps either way
         for (double offset_ps : {2.0, -2.0}) {
             Tables offset = tables;
             offset.blocks.detector_offset_ps = offset_ps;
@@ -150,7 +150,7 @@ int main(int argc, char** argv)
             }
         }
 
-        // clk_lg skew over one input period
+        // Sweep the clk_lg skew over one input period
         {
             const double period_ps = 1000 / 4.8;
             int locked = 0, total = 0;
@@ -171,7 +171,7 @@ int main(int argc, char** argv)
                        (misses.empty() ? "" : ", misses at" + misses + " ps"));
         }
 
-        // Slow bands that pass no edge
+        // Blind the slow bands
         for (int first : {8, 2}) {
             Tables blind = tables;
             for (int band = first; band < band_count; ++band)
@@ -184,7 +184,7 @@ int main(int argc, char** argv)
                    "bands " + std::to_string(first) + " to 15 pass no edge at 4.80 GHz", describe(outcome));
         }
 
-        // Supply drop and temperature drift after lock
+        // Drop the supply and drift the temperature after lock
         for (double f_ghz : {4.8, 2.4}) {
             Scenario supply = cold_start(f_ghz, 8e6);
             supply.supply_factor = supply_factor;
