@@ -20,7 +20,7 @@ Ndivider_up vdd ck_p vdd vdd pmos_rvt l=20n nfin=4
 Ndivider_down vss ck_p vss vss nmos_rvt l=20n nfin=4
 
 * bias, hold released
-xbias vctrl vss ibias vbn vbp vdd vss dll_bias
+xbias vctrl vss ibias vbn vbp b0 b1 b2 b3 vdd vss dll_bias
 
 * phase drivers
 xdriver0 ph0_p ph0_n spine0 vdd vss dll_drv

@@ -1,6 +1,6 @@
 * dll_bias: line bias, pump reference and hold
 
-.subckt dll_bias vctrl hold ibias vbn vbp vdd vss
+.subckt dll_bias vctrl hold ibias vbn vbp b0 b1 b2 b3 vdd vss
 
 * control current, vctrl less a gate-source drop over the degeneration resistor
 * wide slvt keeps the gate-source drop small at the slow end of the window
