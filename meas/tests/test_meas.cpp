@@ -875,6 +875,26 @@ void test_command_line()
     check_fails("option given twice", {"edges", sample_file, "v(ph0)", "--level", "0.3", "--level", "0.4"});
     check_fails("extra argument", {"edges", sample_file, "v(ph0)", "v(xcore.ph8)", "--level", "0.35"});
 
+    // Refuse a missing file and an unknown option in every subcommand
+    const std::string absent = (folder / "absent.txt").string();
+    const std::vector<std::vector<std::string>> commands = {
+        {"edges", absent, "v(a)", "--vdd", "0.7"},
+        {"delay", absent, "v(a)", "v(b)", "--vdd", "0.7"},
+        {"lock", absent, "--period", "200", "--vdd", "0.7", "--phases", "a,b,c,d,e,f,g,h,i"},
+        {"trace", absent, "--phases", "a,b", "--period", "200", "--vdd", "0.7"},
+        {"compare", absent, absent},
+        {"spacing", absent, "--phases", "a,b,c,d,e,f,g,h,i", "--period", "200", "--cycles", "10", "--vdd", "0.7"},
+        {"power", absent, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "1e-9"}};
+    for (const std::vector<std::string>& words : commands) {
+        check_fails(words[0] + " with a missing file", words);
+        std::vector<std::string> unknown = words;
+        unknown.push_back("--colour");
+        unknown.push_back("1");
+        const Result result = meas(unknown);
+        check(words[0] + " with an unknown option",
+              result.status == 2 && result.err.find("unknown option --colour") != std::string::npos, show(result));
+    }
+
     // Describe each subcommand's options
     const std::map<std::string, std::string> options = {
         {"edges", "--fall"},    {"delay", "--spread"}, {"lock", "--drift"},  {"trace", "--via"},
