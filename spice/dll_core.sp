@@ -132,7 +132,7 @@ xldc8b tc8 vdd_aux vss dll_load
 * pump, loop capacitor, bias and divider
 xcp up upb dn dnb vctrl ibias vdd vss dll_cp
 cloop vctrl vss {cloop*cscale}
-xbias vctrl hold ibias vbn vbp vdd vss dll_bias
+xbias vctrl hold ibias vbn vbp b0 b1 b2 b3 vdd vss dll_bias
 xdiv ck_p rstb clk_lg vdd vss dll_div8
 
 * wire load on the core's local nets

@@ -1,0 +1,543 @@
+#!/bin/bash
+# Loop benches
+
+set -euo pipefail
+shopt -s inherit_errexit
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+MEAS=$ROOT/build/bin/meas
+MODEL=$ROOT/build/model/dll_model
+JOBS=3
+
+mode=${1:-}
+if [ $# -ne 1 ] || [[ ! $mode =~ ^(tables|model|lock)$ ]]; then
+    echo "usage: bash bench/loop.sh tables|model|lock, run through signoff (signoff sim signoff/jesspinedll.toml BENCH --corner tt)" >&2
+    exit 2
+fi
+
+# Check the corner set-up from signoff
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP \
+    SIGNOFF_RSCALE SIGNOFF_CSCALE SIGNOFF_WSCALE; do
+    if [ -z "${!name:-}" ]; then
+        echo "loop: $name is not set; run this through signoff (signoff sim signoff/jesspinedll.toml $mode --corner tt)" >&2
+        exit 2
+    fi
+done
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+    [ -f "$file" ] || { echo "loop: $file is missing" >&2; exit 2; }
+done
+command -v ngspice > /dev/null || { echo "loop: ngspice is not on the PATH" >&2; exit 2; }
+[ -x "$MEAS" ] || { echo "loop: $MEAS is missing (make meas)" >&2; exit 2; }
+for cell in dll_rx dll_stage dll_drv dll_branch dll_pfd dll_cp dll_bias dll_div8 dll_sample dll_load; do
+    grep -qi "^\.subckt  *$cell " "$SIGNOFF_NETLIST" ||
+        { echo "loop: $cell is not in $SIGNOFF_NETLIST; list it in the bench's cells" >&2; exit 2; }
+done
+
+VDD=$SIGNOFF_VDD
+RUN=$SIGNOFF_DIR
+TABLES=$RUN/tables
+LOG=$RUN/loop.log
+STAMP="# corner $SIGNOFF_CORNER temp $SIGNOFF_TEMP run $RUN"
+mkdir -p "$TABLES"
+: > "$LOG"
+
+say() { echo "loop: $*" >&2; echo "$*" >> "$LOG"; }
+fail() { say "$*"; exit 1; }
+calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
+
+# Keep at most JOBS simulations running
+throttle() { while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n || true; done; }
+
+# Run one deck in its folder and check that it reached its end
+run_deck() {
+    local dir=$1 deck=$2 mark=$3
+    rm -f "$dir/failed"
+    if ! (cd "$dir" && ngspice -b "$ROOT/bench/$deck" > run.log 2>&1); then
+        echo "ngspice exited non-zero" > "$dir/failed"; return 1
+    fi
+    if grep -qiE "^error|timestep too small|aborted|interrupted|no such vector|no such variable|cannot open|error on line|measure.*failed" "$dir/run.log"; then
+        grep -iE "^error|timestep too small|aborted|interrupted|no such vector|no such variable|cannot open|error on line|measure.*failed" \
+            "$dir/run.log" | head -n 3 > "$dir/failed"
+        return 1
+    fi
+    grep -q "^$mark run complete" "$dir/run.log" || { echo "no end mark" > "$dir/failed"; return 1; }
+}
+
+# Write the include that sets a deck's operating point
+write_include() {
+    local dir=$1 name=$2; shift 2
+    mkdir -p "$dir"
+    {
+        echo "* $name operating point"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        printf '%s\n' "$@"
+    } > "$dir/$name.inc"
+}
+
+# Rising edges of one signal, one time a line
+edges() { "$MEAS" edges "$1" "$2" --vdd "$VDD" "${@:3}"; }
+
+# --- line table ---
+
+# The grid runs from the fast end and covers the control window 0.25 to 0.45 V with 50 mV spare.
+GRID=(0.50 0.40 0.30 0.20)
+SETTLE=500         # ps for the bias after a vctrl step
+WARM=1             # input edges before the first point
+LINE_STEP=${LINE_STEP:-4}
+
+line_run() {
+    local band=$1 dir=$TABLES/line_band$1 period=$2 max_step=$3
+    shift 3
+    write_include "$dir" table_line \
+        ".include $ROOT/spice/dll_line.sp" \
+        ".param period=${period}p warm=$WARM max_step=${max_step}p" \
+        ".param segment1=${1}p segment2=${2}p segment3=${3}p segment4=${4}p" \
+        ".param v1=${GRID[0]} v2=${GRID[1]} v3=${GRID[2]} v4=${GRID[3]}" \
+        ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
+    echo "$period $*" > "$dir/timing"
+    run_deck "$dir" table_line.sp line
+}
+
+# Chain each input edge of a point through every phase to both taps. Each hop is a stage, well
+# under a period, so the chain stays with its own input cycle and a lost pulse shows as a hop of
+# more than a period. The last complete chain of a point is the most settled one. Prints point,
+# passes, delay, change from the chain before, latency, worst hop in periods, and the counts of
+# complete, incomplete and broken chains and of ph8 edges.
+line_measure() {
+    local band=$1 dir=$TABLES/line_band$1 period segments signal
+    read -r period segments < "$dir/timing"
+    for signal in ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8; do
+        edges "$dir/line.dat" "v($signal)" > "$dir/$signal.edges" || return 1
+    done
+    LINE_DIR=$dir awk -v period="$period" -v segments="$segments" -v settle=$SETTLE -v warm=$WARM -v points=${#GRID[@]} '
+        function load(name, k,   n, t) { n = 0; while ((getline t < (dir name ".edges")) > 0) at[k, ++n] = t * 1e12; count[k] = n }
+        function after(k, t,   i) { for (i = 1; i <= count[k]; i++) if (at[k, i] >= t) return at[k, i]; return 1e99 }
+        BEGIN {
+            dir = ENVIRON["LINE_DIR"] "/"
+            split("ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8", names, " ")
+            for (k = 1; k <= 12; k++) load(names[k], k)
+            split(segments, segment, " ")
+            begin = 20 + warm * period
+            for (p = 1; p <= points; p++) {
+                from = begin + settle; to = begin + segment[p]; begin = to
+                valid = 0; broken = 0; incomplete = 0; delay = 0; spread = 0; latency = 0; worst = 0
+                for (i = 1; i <= count[1]; i++) {
+                    input = at[1, i]
+                    if (input < from || input >= to) continue
+                    chain[2] = after(2, input)
+                    for (k = 3; k <= 10; k++) chain[k] = after(k, chain[k - 1])
+                    tap0 = after(11, chain[2]); tap8 = after(12, chain[10])
+                    if (tap8 >= to) { incomplete++; continue }
+                    hop = 0
+                    for (k = 3; k <= 10; k++) if (chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
+                    if (hop >= period) { broken++; continue }
+                    if (hop / period > worst) worst = hop / period
+                    previous = delay; delay = tap8 - tap0; valid++; latency = tap0 - input
+                    spread = valid > 1 ? delay - previous : 0
+                }
+                through = 0
+                for (i = 1; i <= count[10]; i++) if (at[10, i] >= from && at[10, i] < to) through++
+                if (valid > 0 && broken == 0)
+                    printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", p, delay, spread, latency, worst, valid, incomplete, broken, through
+                else
+                    printf "%d 0 0 0 0 %.3f %d %d %d %d\n", p, worst, valid, incomplete, broken, through
+            }
+        }' > "$dir/points"
+}
+
+# Check one band's points. A point whose line passes edges but has no complete chain before the
+# next step, or whose delay still moves, or whose hops come near a period, needs longer timing.
+# A point that passes no edge, or loses edges on the way, is kept as passes = 0.
+line_check() {
+    local band=$1 dir=$TABLES/line_band$1
+    awk -v band="$band" '
+        $2 == 1 && ($4 > 0.005 * $3 || -$4 > 0.005 * $3) { printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; bad = 1 }
+        $2 == 0 && $9 == 0 && $10 > 0 { printf "band %d point %d: no complete edge before the next step\n", band, $1; bad = 1 }
+        $2 == 0 && !bad { printf "band %d point %d: passes no edge (%d lost, %d at ph8)\n", band, $1, $9, $10 }
+        END { exit bad }' "$dir/points"
+}
+
+# Period and segments for a band, from the delays of bands 0 and 15 at each point. The period is
+# the band's delay in mid-window, as in lock, and never shorter than at 4.8 GHz, so that the
+# pulses are as wide as in use. A segment holds the settling, a period for an input edge to fall
+# in, and that edge's way to tap8.
+line_timing() {
+    local band=$1 scale=$2
+    paste "$TABLES/line_band0/points" "$TABLES/line_band15/points" | awk -v b="$band" -v scale="$scale" -v settle=$SETTLE '
+        # a point that passes no edge takes the delay of the point before it, 40% longer
+        { fast = $2 ? $3 + $5 : 1.4 * fast_before; slow = $12 ? $13 + $15 : 1.4 * slow_before
+          fast_before = fast; slow_before = slow
+          delay[NR] = fast + (slow - fast) * b / 15
+          lat_mid = $5 + ($15 - $5) * b / 15 }
+        END {
+            period = (delay[2] + delay[3]) / 2 - lat_mid; if (period < 208.333) period = 208.333
+            printf "%.3f", period
+            for (k = 1; k <= NR; k++) printf " %d", scale * (settle + 1.1 * (delay[k] + 60 + period))
+            printf "\n"
+        }'
+}
+
+line_table() {
+    local band timing attempt pilot status scale
+    local -A pilot_timing=([0]="208.333 1000 1080 1200 1350" [15]="700 2000 2300 2800 3500")
+
+    # Run bands 0 and 15 first at generous timing, to size the others
+    say "line table: bands 0 and 15 first"
+    for attempt in 1 2; do
+        for pilot in 0 15; do
+            [ -s "$TABLES/line_band$pilot/points" ] && continue
+            timing=${pilot_timing[$pilot]}
+            (( attempt == 1 )) || timing=$(awk '{ for (i = 1; i <= NF; i++) $i = int(1.5 * $i); print }' <<< "$timing")
+            line_run "$pilot" ${timing%% *} "$LINE_STEP" ${timing#* } &
+        done
+        wait || true
+        for pilot in 0 15; do
+            [ -s "$TABLES/line_band$pilot/points" ] && continue
+            [ ! -f "$TABLES/line_band$pilot/failed" ] ||
+                fail "line band $pilot: $(cat "$TABLES/line_band$pilot/failed") (see $TABLES/line_band$pilot/run.log)"
+            if ! line_measure "$pilot" || ! line_check "$pilot" >> "$LOG"; then
+                rm -f "$TABLES/line_band$pilot/points"
+                (( attempt == 1 )) || fail "line band $pilot: timing too short twice (see $LOG)"
+                say "line band $pilot: running again with longer timing"
+            fi
+        done
+    done
+    awk '$2 == 1 { n++ } END { exit !(n >= 2) }' "$TABLES/line_band0/points" "$TABLES/line_band15/points" ||
+        fail "line table: band 0 or 15 passes edges at fewer than two points"
+
+    # Run the other bands, three at a time, and run again with longer timing where needed
+    for attempt in 1 2; do
+        scale=$( (( attempt == 1 )) && echo 1 || echo 1.5 )
+        for band in $(seq 1 14); do
+            [ -s "$TABLES/line_band$band/points" ] && continue
+            timing=$(line_timing "$band" "$scale")
+            throttle
+            say "line table: band $band, period and segments $timing ps"
+            line_run "$band" ${timing%% *} "$LINE_STEP" ${timing#* } &
+        done
+        wait || true
+        for band in $(seq 1 14); do
+            [ -s "$TABLES/line_band$band/points" ] && continue
+            status=0
+            if [ -f "$TABLES/line_band$band/failed" ]; then
+                say "line band $band: $(cat "$TABLES/line_band$band/failed")"; status=1
+            elif ! line_measure "$band" || ! line_check "$band" >> "$LOG"; then
+                say "line band $band: timing too short"; status=1
+            fi
+            if (( status )); then
+                rm -f "$TABLES/line_band$band/points"
+                (( attempt == 1 )) || fail "line band $band failed twice (see $TABLES/line_band$band/run.log and $LOG)"
+            fi
+        done
+    done
+
+    # Write the table
+    {
+        echo "$STAMP"
+        echo "band vctrl_v delay_ps passes"
+        for band in $(seq 0 15); do
+            awk -v band="$band" -v grid="${GRID[*]}" 'BEGIN { split(grid, v, " ") }
+                { printf "%d %.3f %.3f %d\n", band, v[$1], $2 == 1 ? $3 : 0, $2 }' "$TABLES/line_band$band/points"
+        done
+    } > "$RUN/line.tab"
+    awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }
+        END { printf "%.3f %.3f %.3f\n", s / n, low, high }' "$TABLES"/line_band*/points > "$TABLES/latency"
+    say "line table: $(awk 'NR > 2 && $4 == 0' "$RUN/line.tab" | wc -l) points pass no edge"
+}
+
+# --- pump table ---
+
+# The pump's reference follows the band bits, so every band is swept. up_ua and dn_ua hold band 0,
+# and the columns up_ua_bandN and dn_ua_bandN hold every band.
+pump_table() {
+    local dir=$TABLES/pump band file files=()
+    write_include "$dir" table_pump ".csparam vlow=0.15 vhigh=0.55 vstep=0.025" ".param vlow=0.15 bit0=0 bit1=0 bit2=0 bit3=0"
+    run_deck "$dir" table_pump.sp pump || fail "pump: $(cat "$dir/failed") (see $dir/run.log)"
+    for band in $(seq 0 15); do
+        file=$dir/pump_$(( (band >> 3) & 1 ))$(( (band >> 2) & 1 ))$(( (band >> 1) & 1 ))$(( band & 1 ))
+        [ -s "$file" ] || fail "pump: no sweep of band $band ($file)"
+        files+=("$file")
+    done
+    {
+        echo "$STAMP"
+        printf 'vctrl_v up_ua dn_ua'
+        for band in $(seq 0 15); do printf ' up_ua_band%d dn_ua_band%d' "$band" "$band"; done
+        printf '\n'
+        paste "${files[@]}" | awk 'NR > 1 {
+            printf "%.3f %.3f %.3f", $1, $2 * 1e6, $3 * 1e6
+            for (i = 0; i < 16; i++) printf " %.3f %.3f", $(3 * i + 2) * 1e6, $(3 * i + 3) * 1e6
+            printf "\n" }'
+    } > "$RUN/pump.tab"
+    awk 'NR > 2 { for (i = 2; i <= NF; i++) if ($i <= 0) bad = 1 } END { exit bad }' "$RUN/pump.tab" ||
+        fail "pump: a current is not positive (see $RUN/pump.tab)"
+}
+
+# --- detector, sampler and hold ---
+
+CLOOP_PF=$(awk '/^\.param  *cloop *= *[0-9.]+p/ { sub(/.*= */, ""); sub(/p.*/, ""); print; exit }' "$ROOT/spice/dll_core.sp")
+[ -n "$CLOOP_PF" ] || { echo "loop: no .param cloop in spice/dll_core.sp" >&2; exit 2; }
+PERIOD_48=208.333
+
+detector_run() {
+    local dir=$TABLES/detector
+    write_include "$dir" table_detector ".param period=${PERIOD_48}p offset=0 cycles=8 measured=4 vctrl_level=0.35" \
+        ".param bit0=0 bit1=0 bit2=0 bit3=0"
+    run_deck "$dir" table_detector.sp detector
+}
+
+SWEEP_START=-15
+SWEEP_STEP=1.25
+SWEEP_CYCLES=27
+sampler_run() {
+    local dir=$TABLES/sampler
+    write_include "$dir" table_sampler \
+        ".param period=${PERIOD_48}p lead=150p cycles=$SWEEP_CYCLES sweep_start=${SWEEP_START}p sweep_step=${SWEEP_STEP}p"
+    run_deck "$dir" table_sampler.sp sampler
+}
+
+hold_run() {
+    local dir=$TABLES/hold
+    write_include "$dir" table_hold ".param cloop=${CLOOP_PF}p vstart=0.20 bit0=0 bit1=0 bit2=0 bit3=0" \
+        ".csparam vstart=0.20 stop=10n settled=8n"
+    run_deck "$dir" table_hold.sp hold
+}
+
+# Offset where the pump's charge per cycle crosses zero, from a line through the points
+detector_figures() {
+    local dir=$TABLES/detector
+    awk -v measured=4 '$1 == "point" { n++; x[n] = $3 * 1e12; y[n] = $5; up[n] = $7 * 1e12; dn[n] = $9 * 1e12 }
+        END {
+            if (n < 3) exit 1
+            for (i = 1; i <= n; i++) { sx += x[i]; sy += y[i]; sxx += x[i] * x[i]; sxy += x[i] * y[i] }
+            slope = (n * sxy - sx * sy) / (n * sxx - sx * sx); cut = (sy - slope * sx) / n
+            if (slope <= 0) exit 2
+            for (i = 1; i <= n; i++) if (x[i] == 0) pulse = up[i] < dn[i] ? up[i] : dn[i]
+            if (pulse <= 0) exit 3
+            printf "detector_offset_ps = %.3f\nreset_pulse_ps = %.3f\n", cut / slope, pulse
+            printf "# detector and pump gain %.4g uA, charge a cycle over offset\n", slope / measured * 1e18
+        }' "$dir/run.log"
+}
+
+# Flip points of the window and el flops, the divider delay and the sampling instant
+sampler_figures() {
+    local dir=$TABLES/sampler signal
+    for signal in ckin_p clk_lg tap0 xsample.clk xsample.true0 xsample.clock_direct; do
+        edges "$dir/sampler.dat" "v($signal)" > "$dir/$signal.rise" || return 1
+    done
+    for signal in xsample.early xsample.low xsample.high; do
+        { edges "$dir/sampler.dat" "v($signal)"; edges "$dir/sampler.dat" "v($signal)" --fall; } |
+            sort -g > "$dir/$signal.flips" || return 1
+    done
+    SAMPLER_DIR=$dir awk -v period=$PERIOD_48 -v start=$SWEEP_START -v step=$SWEEP_STEP '
+        function load(name, list,   n, t) { n = 0; while ((getline t < (dir name)) > 0) list[++n] = t * 1e12; return n }
+        # The flops decide on clock_direct, so a flip belongs to the last clock edge before it, and the
+        # k-th clock edge after the first tap0 edge to sweep cycle k.
+        function flip(t,   i, n) { n = -1; for (i = 1; i <= nck; i++) if (clock_at[i] > tap[1] && clock_at[i] < t) n++; return start + (n - 0.5) * step }
+        function one(name, key,   list, n, i, count, where) {
+            n = load(name ".flips", list); count = 0
+            for (i = 1; i <= n; i++) if (list[i] > tap[3]) { count++; where = list[i] }
+            if (count != 1) { printf "%s flips %d times during the sweep\n", name, count > "/dev/stderr"; bad = 1; return }
+            printf "%s = %.3f\n", key, flip(where)
+        }
+        BEGIN {
+            dir = ENVIRON["SAMPLER_DIR"] "/"
+            ntap = load("tap0.rise", tap); nck = load("xsample.clock_direct.rise", clock_at)
+            one("xsample.low", "window_lo_ps"); one("xsample.high", "window_hi_ps"); one("xsample.early", "el_offset_ps")
+
+            # divider: clk_lg against the last input edge at least 20 ps before it
+            nin = load("ckin_p.rise", input); nclk = load("clk_lg.rise", clock)
+            if (nclk < 2) { print "clk_lg has fewer than two rising edges" > "/dev/stderr"; exit 1 }
+            for (i = 1; i <= nin; i++) if (input[i] <= clock[nclk] - 20) last = input[i]
+            printf "divider_delay_ps = %.3f\n", clock[nclk] - last
+
+            # sampling instant: clock at the sense flops, less the tap-to-flop delay of a phase
+            nbuf = load("xsample.clk.rise", buffered); ntrue = load("xsample.true0.rise", true0)
+            for (i = 1; i <= nbuf; i++) if (buffered[i] >= clock[nclk]) { tclk = buffered[i]; break }
+            for (i = 1; i <= ntrue; i++) if (true0[i] >= tap[ntap - 1]) { ttrue = true0[i]; break }
+            if (!tclk || !ttrue) { print "no sampler clock or phase input edge" > "/dev/stderr"; exit 1 }
+            printf "sample_delay_ps = %.3f\n", (tclk - clock[nclk]) - (ttrue - tap[ntap - 1])
+            exit bad
+        }'
+}
+
+tables() {
+    local started=$SECONDS
+    say "tables at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, in $RUN"
+
+    # Run the short benches, then the line
+    say "pump, detector, sampler and hold decks"
+    local dir
+    ( pump_table ) &
+    for dir in detector sampler hold; do
+        throttle
+        ( "${dir}_run" ) &
+    done
+    wait || true
+    [ -s "$RUN/pump.tab" ] || fail "pump: no table (see $TABLES/pump/run.log)"
+    for dir in detector sampler hold; do
+        [ ! -f "$TABLES/$dir/failed" ] || fail "$dir: $(cat "$TABLES/$dir/failed") (see $TABLES/$dir/run.log)"
+    done
+    line_table
+
+    # Collect the block figures
+    local detector sampler hold_level hold_tau latency
+    detector=$(detector_figures) || fail "detector: no zero-charge offset or pulse (see $TABLES/detector/run.log)"
+    sampler=$(sampler_figures) || fail "sampler: thresholds not found (see $TABLES/sampler)"
+    hold_level=$(awk '$1 == "hold_level" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
+    hold_tau=$(awk '$1 == "hold_tau" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
+    [ -n "$hold_level" ] && [ -n "$hold_tau" ] || fail "hold: no level or time constant (see $TABLES/hold/run.log)"
+    read -r latency latency_low latency_high < "$TABLES/latency"
+    {
+        echo "$STAMP"
+        echo "$detector"
+        echo "$sampler"
+        echo "ph0_latency_ps = $latency"
+        echo "# ph0 latency $latency_low to $latency_high ps over the line table's passing points"
+        echo "hold_level_v = $(calc "$hold_level")"
+        echo "hold_tau_ns = $(calc "$hold_tau * 1e9")"
+        echo "cloop_pf = $(calc "$CLOOP_PF * $SIGNOFF_CSCALE")"
+        echo "vdd_v = $VDD"
+    } > "$RUN/blocks.txt"
+    say "tables written in $((SECONDS - started)) s: $RUN/line.tab, pump.tab, blocks.txt"
+    grep -v '^#' "$RUN/blocks.txt" >> "$LOG"
+}
+
+# --- model ---
+
+model() {
+    [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
+    say "model figures from the tables of this run"
+    "$MODEL" figures --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --out "$RUN/model" \
+        > "$RUN/model.figures" 2> "$RUN/model.log" || fail "the model failed (see $RUN/model.log)"
+    local name
+    for name in cold_lock_us bands_rejecting_false_lock unlocked_points bw_min_mhz bw_max_mhz bw_ratio; do
+        grep -q "^$name = " "$RUN/model.figures" || fail "the model printed no $name (see $RUN/model.log)"
+    done
+    cat "$RUN/model.figures" >> "$LOG"
+}
+
+# --- whole loop ---
+
+LOCK_GHZ=4.8
+LOCK_CYCLES=${LOCK_CYCLES:-160}
+LOCK_STEP=${LOCK_STEP:-4p}
+START_ERROR=20
+PHASES="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(xcore.tap5),v(xcore.tap6),v(xcore.tap7),v(xcore.rep8)"
+
+# Band of the model's cold start at 4.8 GHz, from the last row of its trace
+model_band() {
+    local trace=$RUN/model/sweep_4.80GHz.trace
+    [ -s "$trace" ] || fail "the model wrote no cold-start trace at 4.8 GHz ($trace)"
+    awk 'NR > 1 { band = $3 } END { if (band == "") exit 1; print band }' "$trace"
+}
+
+# vctrl at which the band's delay is the period plus the wanted error, from line.tab. The fast
+# side (a short delay) is taken where the band reaches it inside the grid, else the slow side.
+start_vctrl() {
+    local band=$1 period=$2
+    awk -v band="$band" -v period="$period" -v error=$START_ERROR '
+        # The stage current, and so the inverse delay, is closer to linear in vctrl than the delay.
+        function cross(target,   i) {
+            for (i = 1; i < n; i++)
+                if ((delay[i] - target) * (delay[i + 1] - target) <= 0 && delay[i] != delay[i + 1])
+                    return v[i] + (1 / target - 1 / delay[i]) * (v[i + 1] - v[i]) / (1 / delay[i + 1] - 1 / delay[i])
+            return ""
+        }
+        $1 == band && $4 == 1 { n++; v[n] = $2; delay[n] = $3 }
+        END {
+            if (n < 2) exit 1
+            # sort by vctrl
+            for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (v[j] < v[i]) {
+                t = v[i]; v[i] = v[j]; v[j] = t; t = delay[i]; delay[i] = delay[j]; delay[j] = t }
+            lock = cross(period); fast = cross(period - error); slow = cross(period + error)
+            if (lock == "") exit 2
+            if (fast != "") printf "%.4f %.4f fast\n", fast, lock
+            else if (slow != "") printf "%.4f %.4f slow\n", slow, lock
+            else exit 3
+        }' "$RUN/line.tab"
+}
+
+build_logic() {
+    local dir=$1
+    [ -f "$ROOT/rtl/dll_ctrl_cosim.sv" ] && [ -f "$ROOT/rtl/dll_ctrl.sv" ] || fail "rtl/dll_ctrl_cosim.sv or rtl/dll_ctrl.sv is missing"
+    command -v verilator > /dev/null || fail "verilator is not on the PATH"
+    # vlnggen names the library after the first .v file it is given
+    ln -sf "$ROOT/rtl/dll_ctrl_cosim.sv" "$dir/dll_ctrl_cosim.v"
+    (cd "$dir" && rm -rf dll_ctrl_cosim.so dll_ctrl_cosim_obj_dir &&
+        ngspice vlnggen -- dll_ctrl_cosim.v "$ROOT/rtl/dll_ctrl.sv" > vlnggen.log 2>&1) || fail "vlnggen failed (see $dir/vlnggen.log)"
+    [ -f "$dir/dll_ctrl_cosim.so" ] || fail "vlnggen made no dll_ctrl_cosim.so (see $dir/vlnggen.log)"
+}
+
+lock() {
+    local dir=$RUN/lock period band start vstart vlock side stop
+    mkdir -p "$dir"
+    period=$(calc "1000 / $LOCK_GHZ")
+    band=$(model_band) || fail "no band in the model's cold-start trace at 4.8 GHz"
+    start=$(start_vctrl "$band" "$period") || fail "band $band of line.tab has no vctrl for a delay of ${period} +/- $START_ERROR ps"
+    read -r vstart vlock side <<< "$start"
+    say "whole loop: band $band from the model's cold start, lock near ${vlock} V in line.tab, start at ${vstart} V on the $side side"
+
+    build_logic "$dir"
+    stop=$(calc "($LOCK_CYCLES + 0.5) * $period * 1e-12")
+    write_include "$dir" loop \
+        ".include $ROOT/spice/dll_line.sp" \
+        ".include $ROOT/spice/dll_core.sp" \
+        ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$LOCK_STEP" \
+        ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
+    say "whole loop: $LOCK_CYCLES input cycles, time step up to $LOCK_STEP"
+    local started=$SECONDS
+    run_deck "$dir" loop.sp loop || fail "whole loop: $(cat "$dir/failed") (see $dir/run.log)"
+    local wall=$((SECONDS - started)) analysis
+    analysis=$(awk '/Total analysis time/ { print $NF; exit }' "$dir/run.log")
+    say "whole loop at $SIGNOFF_CORNER: $wall s wall, ${analysis:-?} s of analysis"
+
+    # Judge the lock over the last cycles, and the power over the same cycles
+    "$MEAS" lock "$dir/loop.dat" --period "$period" --phases "$PHASES" --vdd "$VDD" --cycles 20 > "$dir/lock.meas" ||
+        fail "meas lock failed on $dir/loop.dat"
+    local from to
+    to=$(awk 'END { print $1 }' "$dir/loop.dat")
+    from=$(calc "$to - 20 * $period * 1e-12")
+    "$MEAS" power "$dir/loop.dat" "i(vsupply)" --vdd "$VDD" --from "$from" --to "$to" > "$dir/power.meas" ||
+        fail "meas power failed on $dir/loop.dat"
+
+    # Trace the error of every cycle, and run the model from the same start
+    "$MEAS" trace "$dir/loop.dat" --phases "v(xcore.tap0),v(xcore.rep8)" --via "v(xcore.tap4)" --period "$period" \
+        --vdd "$VDD" > "$dir/transistor.trace" || fail "meas trace failed on $dir/loop.dat"
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$band" --vctrl "$vstart" \
+        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model.trace" 2> "$dir/model.log" ||
+        fail "the model's step run failed (see $dir/model.log)"
+    "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" ||
+        fail "meas compare failed on $dir/transistor.trace and $dir/model.trace"
+    cat "$dir/lock.meas" "$dir/power.meas" "$dir/compare.meas" >> "$LOG"
+
+    # Check the start against the wanted error
+    local initial
+    initial=$(awk '$1 == "initial_err_ps" { print $3 }' "$dir/compare.meas")
+    say "whole loop: start error ${initial} ps measured, $([ "$side" = fast ] && echo -)$START_ERROR ps wanted"
+
+    # The logic's lock bit at the end of the run
+    local logic_lock
+    logic_lock=$(awk -v half="$(calc "$VDD / 2")" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(lock)") column = i; next }
+        END { if (!column) exit 1; print ($column > half) ? 1 : 0 }' "$dir/loop.dat") || fail "no v(lock) in $dir/loop.dat"
+
+    figure() { awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2"; }
+    echo "locked = $(figure locked "$dir/lock.meas")"
+    echo "phase_err_ps = $(figure phase_err_ps "$dir/lock.meas")"
+    echo "power_mw = $(figure power_mw "$dir/power.meas")"
+    echo "logic_lock = $logic_lock"
+    echo "step_err_pct = $(figure step_err_pct "$dir/compare.meas")"
+}
+
+case $mode in
+    tables)
+        tables ;;
+    model)
+        tables
+        model
+        cat "$RUN/model.figures" ;;
+    lock)
+        tables
+        model
+        lock ;;
+esac

@@ -1,0 +1,86 @@
+* whole loop on transistors with the calibration logic
+.include loop.inc
+
+.param edge=20p
+.param release=100p
+.csparam stop={stop_time}
+.csparam max_step={max_step}
+
+* supplies, the other taps' branch ends and dummies on their own
+vsupply vdd 0 {vdd}
+vauxiliary vdd_aux 0 {vdd}
+
+* forwarded clock through the source impedance and pad
+vsource_p source_p 0 pulse(0 {vdd} 20p {edge} {edge} {period/2-edge} {period})
+vsource_n source_n 0 pulse({vdd} 0 20p {edge} {edge} {period/2-edge} {period})
+rsource_p source_p ckin_p {100*rscale}
+rsource_n source_n ckin_n {100*rscale}
+cpad_p ckin_p 0 {5f*cscale*wscale}
+cpad_n ckin_n 0 {5f*cscale*wscale}
+
+* core
+xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi vdd vdd_aux 0 dll_core
+
+* reset of the divider and the logic
+vreset reset_source 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+rreset reset_source rstb {1k*rscale}
+
+* register settings: enabled, band forced
+venable enable 0 {vdd}
+voverride override 0 {vdd}
+vforced3 forced3 0 {forced3*vdd}
+vforced2 forced2 0 {forced2*vdd}
+vforced1 forced1 0 {forced1*vdd}
+vforced0 forced0 0 {forced0*vdd}
+
+* logic inputs, with the input gates of the synthesised logic
+cinput_s0 s0 0 {0.5f*cscale}
+cinput_s1 s1 0 {0.5f*cscale}
+cinput_s2 s2 0 {0.5f*cscale}
+cinput_s3 s3 0 {0.5f*cscale}
+cinput_s4 s4 0 {0.5f*cscale}
+cinput_s5 s5 0 {0.5f*cscale}
+cinput_s6 s6 0 {0.5f*cscale}
+cinput_s7 s7 0 {0.5f*cscale}
+cinput_s8 s8 0 {0.5f*cscale}
+cinput_el el 0 {0.5f*cscale}
+cinput_win_lo win_lo 0 {0.5f*cscale}
+cinput_win_hi win_hi 0 {0.5f*cscale}
+cinput_clk clk_lg 0 {2f*cscale}
+
+* The bridges and the logic get 1 ps delays: their 1 ns defaults would hold the loop open for
+* several input cycles.
+ato_logic [clk_lg rstb enable override forced3 forced2 forced1 forced0 s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi]
++ [d_clk d_rst_n d_enable d_override d_forced3 d_forced2 d_forced1 d_forced0
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_el d_win_lo d_win_hi] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+alogic [d_clk d_rst_n d_enable d_override d_forced3 d_forced2 d_forced1 d_forced0
++ d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_el d_win_lo d_win_hi]
++ [d_hold d_en d_band3 d_band2 d_band1 d_band0 d_lock d_lol d_cal_fail] logic
+.model logic d_cosim simulation="./dll_ctrl_cosim.so" delay=1p
+afrom_logic [d_hold d_en d_band3 d_band2 d_band1 d_band0 d_lock d_lol d_cal_fail]
++ [hold_drive en_drive b3_drive b2_drive b1_drive b0_drive lock lol cal_fail] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+
+* logic outputs through the output resistance of their drivers
+rhold hold_drive hold {1k*rscale}
+ren en_drive en {1k*rscale}
+rband3 b3_drive b3 {1k*rscale}
+rband2 b2_drive b2 {1k*rscale}
+rband1 b1_drive b1 {1k*rscale}
+rband0 b0_drive b0 {1k*rscale}
+
+.ic v(vctrl)={vctrl_start}
+.option method=trap rshunt=1e10
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $&stop 0 $&max_step
+wrdata loop.dat v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5)
++ v(xcore.tap6) v(xcore.tap7) v(xcore.rep8) v(ckin_p) v(vctrl) i(vsupply) v(clk_lg) v(hold) v(en) v(lock) v(lol)
+rusage time totiter traniter tranpoints trancuts
+echo "loop run complete"
+quit
+.endc
+.end

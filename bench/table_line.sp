@@ -1,0 +1,90 @@
+* line table, one band stepped through the vctrl grid
+.include table_line.inc
+.include bench/table_loads.sp
+
+* Every input edge after the warm-up belongs to one vctrl point: the step comes at the start of a
+* segment, the bias settles, and the last edges of the segment reach tap8 before the next step.
+.param start=20p
+.param first={start+warm*period}
+.param edge=20p
+.param step1={first+segment1}
+.param step2={step1+segment2}
+.param step3={step2+segment3}
+.csparam stop={step3+segment4}
+.csparam max_step={max_step}
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* forwarded clock through the source impedance and pad
+vsource_p source_p 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+vsource_n source_n 0 pulse({vdd} 0 {start} {edge} {edge} {period/2-edge} {period})
+rsource_p source_p ckin_p {100*rscale}
+rsource_n source_n ckin_n {100*rscale}
+cpad_p ckin_p vss {5f*cscale*wscale}
+cpad_n ckin_n vss {5f*cscale*wscale}
+
+* control voltage, fast end first
+vcontrol vctrl 0 pwl(0 {v1}
++ {step1} {v1} {step1+10p} {v2}
++ {step2} {v2} {step2+10p} {v3}
++ {step3} {v3} {step3+10p} {v4})
+
+* band bits
+vbit0 b0 vss {bit0*vdd}
+vbit1 b1 vss {bit1*vdd}
+vbit2 b2 vss {bit2*vdd}
+vbit3 b3 vss {bit3*vdd}
+
+* input buffer, line and bias with hold released
+xrx ckin_p ckin_n ck_p ck_n vdd vss dll_rx
+xline ck_p ck_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
++ ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n vbn vbp b0 b1 b2 b3 vdd vss dll_line
+xbias vctrl vss ibias vbn vbp b0 b1 b2 b3 vdd vss dll_bias
+
+* divider input gates on ck_p
+Ndivider_up vdd ck_p vdd vdd pmos_rvt l=20n nfin=4
+Ndivider_down vss ck_p vss vss nmos_rvt l=20n nfin=4
+
+* measured phases, each with its driver, far branch and monitors
+xdriver0 ph0_p ph0_n spine0 vdd vss dll_drv
+xdriver8 ph8_p ph8_n spine8 vdd vss dll_drv
+xbranch0 spine0 tap0 vdd vss dll_branch
+xbranch8 spine8 tap8 vdd vss dll_branch
+xmonitor0 tap0 vdd vss dll_load
+xmonitor8 tap8 vdd vss dll_load
+xdetector0 tap0 vdd vss table_detector_gates
+xdetector8 tap8 vdd vss table_detector_gates
+xother0 spine0 vss table_other_branches
+xother8 spine8 vss table_other_branches
+
+* The phases that are not measured carry only the driver's input gates, to keep the deck small.
+xgates1 ph1_p ph1_n vdd vss table_driver_gates
+xgates2 ph2_p ph2_n vdd vss table_driver_gates
+xgates3 ph3_p ph3_n vdd vss table_driver_gates
+xgates4 ph4_p ph4_n vdd vss table_driver_gates
+xgates5 ph5_p ph5_n vdd vss table_driver_gates
+xgates6 ph6_p ph6_n vdd vss table_driver_gates
+xgates7 ph7_p ph7_n vdd vss table_driver_gates
+
+* wire loads
+cwire_ck_p ck_p vss {0.15f*cscale*wscale}
+cwire_ck_n ck_n vss {0.15f*cscale*wscale}
+cwire_ibias ibias vss {0.15f*cscale*wscale}
+cwire_vbn vbn vss {0.15f*cscale*wscale}
+cwire_vbp vbp vss {0.15f*cscale*wscale}
+cwire_tap0 tap0 vss {0.15f*cscale*wscale}
+cwire_tap8 tap8 vss {0.15f*cscale*wscale}
+
+.option method=trap noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $&stop 0 $&max_step
+wrdata line.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8) v(vctrl)
+rusage time
+echo "line run complete"
+quit
+.endc
+.end
