@@ -26,13 +26,15 @@ Times on the command line are in seconds and periods in picoseconds.
 
 ### delay
 
-The window (`--from`, `--to`) selects cycles by their FROM edge, and a TO edge past the window still counts. The first three cycles that reach TO open the window and are never used, because the first pulses after a start are narrowed. A window with no complete pair is an error, and so is one whose delays spread by more than `--spread` (3 ps by default), since such a window holds no settled delay. `--input` and `--via` work as described under Cycles.
+The window (`--from`, `--to`) selects cycles by their FROM edge, and a TO edge past the window still counts. The first three cycles that reach TO open the window and are never used, because the first pulses after a start can be narrowed. A window with no complete pair is an error, and so is one whose delays spread by more than `--spread` (3 ps by default), since such a window holds no settled delay. `--input` and `--via` work as described under Cycles.
 
-For a line of eight stages longer than a period, you can measure from the first tap to the replica through the middle tap:
+For a line longer than a period, you measure from the first tap to the replica through the taps between them:
 
 ```
-meas delay lock.dat 'v(xcore.tap0)' 'v(xcore.rep8)' --via 'v(xcore.tap4)' --vdd 0.7 --from 0.4e-9 --to 1.0e-9
+meas delay lock.dat 'v(xcore.tap0)' 'v(xcore.rep8)' --via 'v(xcore.tap4)' --vdd 0.7 --from 9e-9 --to 13e-9
 ```
+
+Note that at a slow corner the first pulses after a start can be lost on the way, so the window may open several cycles after the first input edge. A deck that measures the line from its start must run long enough to leave complete cycles after that.
 
 ### trace
 
