@@ -125,6 +125,7 @@ int figures(const Options& options)
 
     // Find the bandwidth at every lock point inside the window
     double bw_min = INFINITY, bw_max = 0, ratio_max = 0;
+    std::string where_min, where_max;
     for (int band = 0; band < band_count; ++band) {
         for (double vctrl = window_slow_v; vctrl <= window_fast_v + 1e-9; vctrl += 0.001) {
             const double delay_ps = tables.line.delay(band, vctrl);
@@ -136,11 +137,22 @@ int figures(const Options& options)
             const double icp_ua = (tables.pump.up(vctrl) + tables.pump.dn(vctrl)) / 2;
             const double gain_ps_per_v = std::fabs(tables.line.slope(band, vctrl));
             const double bw_mhz = icp_ua * 1e-6 * gain_ps_per_v / (2 * M_PI * blocks.cloop_pf * 1e-12 * delay_ps) * 1e-6;
-            bw_min = std::min(bw_min, bw_mhz);
-            bw_max = std::max(bw_max, bw_mhz);
+            char where[80];
+            std::snprintf(where, sizeof where, "band %d at %.3f V (%.2f GHz)", band, vctrl, f_in_ghz);
+            if (bw_mhz < bw_min) {
+                bw_min = bw_mhz;
+                where_min = where;
+            }
+            if (bw_mhz > bw_max) {
+                bw_max = bw_mhz;
+                where_max = where;
+            }
             ratio_max = std::max(ratio_max, bw_mhz / (f_in_ghz * 1e3));
         }
     }
+
+    if (bw_max > 0)
+        std::cerr << "lowest bandwidth in " << where_min << ", highest in " << where_max << "\n";
 
     if (cold_outcome.first_lock_ps >= 0) {
         std::printf("cold_lock_us = %.4f\n", cold_outcome.first_lock_ps * 1e-6);
