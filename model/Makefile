@@ -12,7 +12,7 @@ INCLUDES := -I$(ROOT)/model -I$(BUILD)/vobj -isystem $(VERILATOR_ROOT)/include -
 VLIBS := $(BUILD)/vobj/Vdll_ctrl__ALL.a $(BUILD)/vobj/libverilated.a
 LIBS := -pthread -latomic
 
-MODEL_SOURCES := $(ROOT)/model/tables.cpp $(ROOT)/model/loop.cpp
+MODEL_SOURCES := $(ROOT)/model/tables.cpp $(ROOT)/model/loop.cpp $(ROOT)/model/bandwidth.cpp
 MODEL_HEADERS := $(wildcard $(ROOT)/model/*.hpp)
 
 .PHONY: all test logic clean

@@ -5,6 +5,7 @@
 #include <fstream>
 #include <iostream>
 
+#include "bandwidth.hpp"
 #include "loop.hpp"
 #include "options.hpp"
 #include "tables.hpp"
@@ -124,35 +125,9 @@ int figures(const Options& options)
     }
 
     // Find the bandwidth at every lock point inside the window
-    double bw_min = INFINITY, bw_max = 0, ratio_max = 0;
-    std::string where_min, where_max;
-    for (int band = 0; band < band_count; ++band) {
-        for (double vctrl = window_slow_v; vctrl <= window_fast_v + 1e-9; vctrl += 0.001) {
-            const double delay_ps = tables.line.delay(band, vctrl);
-            if (delay_ps <= 0)
-                continue;
-            const double f_in_ghz = 1000 / delay_ps;
-            if (f_in_ghz < f_low_ghz || f_in_ghz > f_high_ghz)
-                continue;
-            const double icp_ua = (tables.pump.up(vctrl) + tables.pump.dn(vctrl)) / 2;
-            const double gain_ps_per_v = std::fabs(tables.line.slope(band, vctrl));
-            const double bw_mhz = icp_ua * 1e-6 * gain_ps_per_v / (2 * M_PI * blocks.cloop_pf * 1e-12 * delay_ps) * 1e-6;
-            char where[80];
-            std::snprintf(where, sizeof where, "band %d at %.3f V (%.2f GHz)", band, vctrl, f_in_ghz);
-            if (bw_mhz < bw_min) {
-                bw_min = bw_mhz;
-                where_min = where;
-            }
-            if (bw_mhz > bw_max) {
-                bw_max = bw_mhz;
-                where_max = where;
-            }
-            ratio_max = std::max(ratio_max, bw_mhz / (f_in_ghz * 1e3));
-        }
-    }
-
-    if (bw_max > 0)
-        std::cerr << "lowest bandwidth in " << where_min << ", highest in " << where_max << "\n";
+    const Bandwidth bandwidth = loop_bandwidth(tables, f_low_ghz, f_high_ghz);
+    if (bandwidth.points > 0)
+        std::cerr << "lowest bandwidth in " << bandwidth.where_min << ", highest in " << bandwidth.where_max << "\n";
 
     if (cold_outcome.first_lock_ps >= 0) {
         std::printf("cold_lock_us = %.4f\n", cold_outcome.first_lock_ps * 1e-6);
@@ -162,10 +137,10 @@ int figures(const Options& options)
     }
     std::printf("bands_rejecting_false_lock = %d\n", rejecting);
     std::printf("unlocked_points = %d\n", unlocked);
-    if (bw_max > 0) {
-        std::printf("bw_min_mhz = %.2f\n", bw_min);
-        std::printf("bw_max_mhz = %.2f\n", bw_max);
-        std::printf("bw_ratio = %.4f\n", ratio_max);
+    if (bandwidth.points > 0) {
+        std::printf("bw_min_mhz = %.2f\n", bandwidth.min_mhz);
+        std::printf("bw_max_mhz = %.2f\n", bandwidth.max_mhz);
+        std::printf("bw_ratio = %.4f\n", bandwidth.ratio);
     } else {
         std::cerr << "error: no band has a lock point from 2.4 to 4.8 GHz inside the control window\n";
         complete = false;

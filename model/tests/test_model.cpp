@@ -4,6 +4,7 @@
 #include <functional>
 #include <string>
 
+#include "bandwidth.hpp"
 #include "loop.hpp"
 #include "tables.hpp"
 
@@ -107,6 +108,22 @@ int main()
 
     const Decay zero_gain = check_decay(load("decay", "line_zero_gain.tab"));
     report(!zero_gain.good, "decay check catches zero gain", decay_text(zero_gain));
+
+    // Work out the bandwidth by hand: 25 uA, 400 ps/V, 0.5 pF, D from 340 ps (0.25 V) to 260 ps (0.45 V)
+    {
+        const Bandwidth bandwidth = loop_bandwidth(load("decay"), 2.4, 4.8);
+        const double low = 25 * 400 / (2 * M_PI * 0.5 * 340);
+        const double high = 25 * 400 / (2 * M_PI * 0.5 * 260);
+        const double ratio = 25e-6 * 400e-12 / (2 * M_PI * 0.5e-12);
+        char text[200];
+        std::snprintf(text, sizeof text, "%.3f to %.3f MHz, ratio %.5f, against %.3f to %.3f MHz, ratio %.5f",
+                      bandwidth.min_mhz, bandwidth.max_mhz, bandwidth.ratio, low, high, ratio);
+        const bool good = std::fabs(bandwidth.min_mhz / low - 1) < 0.01 && std::fabs(bandwidth.max_mhz / high - 1) < 0.01 &&
+                          std::fabs(bandwidth.ratio / ratio - 1) < 0.01 &&
+                          bandwidth.where_min.find("0.250 V") != std::string::npos &&
+                          bandwidth.where_max.find("0.450 V") != std::string::npos;
+        report(good, "bandwidth from Icp, gain, C and D", text);
+    }
 
     // Start in the slowest band
     std::printf("harmonic start tests\n");

@@ -139,6 +139,7 @@ with no input edge the logic receives no clock and cannot raise cal_fail.
 |---|---|
 | decay | the step response from 50 mV off lock decays with the time constant that Icp, dD/dV and C give, within 5% |
 | wrong sign, zero gain | the same check rejects a line whose delay rises with vctrl, and one with no delay gain |
+| bandwidth | f_bw over the decay table's window matches the figures worked out by hand from 25 uA, 400 ps/V and 0.5 pF within 1%, lowest at the slow end and highest at the fast end |
 | harmonic start | a start in band 15 at 4.8 and 2.4 GHz ends locked in the slowest band that is too fast at the hold level |
 | dead clock | the logic sees no clk_lg edge and the run ends within its bound |
 | tables | wrong corner, wrong run, missing column, band or file, unparsed lines and short grids are refused |
