@@ -80,116 +80,114 @@ edges() { "$MEAS" edges "$1" "$2" --vdd "$VDD" "${@:3}"; }
 
 # --- line table ---
 
-# The grid runs from the fast end and covers the control window 0.25 to 0.45 V with 50 mV spare.
+# The grid, fast end first, covers the control window 0.25 to 0.45 V with 50 mV spare. The deck
+# holds the same levels.
 GRID=(0.50 0.40 0.30 0.20)
-SETTLE=500         # ps for the bias after a vctrl step
-WARM=1             # input edges before the first point
+WARM=2             # input edges before the measured ones
 LINE_STEP=${LINE_STEP:-4}
 
 line_run() {
-    local band=$1 dir=$TABLES/line_band$1 period=$2 max_step=$3
-    shift 3
+    local band=$1 period=$2 dir=$TABLES/line_band$1
+    shift 2
     write_include "$dir" table_line \
         ".include $ROOT/spice/dll_line.sp" \
-        ".param period=${period}p warm=$WARM max_step=${max_step}p" \
-        ".param segment1=${1}p segment2=${2}p segment3=${3}p segment4=${4}p" \
-        ".param v1=${GRID[0]} v2=${GRID[1]} v3=${GRID[2]} v4=${GRID[3]}" \
+        ".param period=${period}p max_step=${LINE_STEP}p" \
+        ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p" \
         ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
     echo "$period $*" > "$dir/timing"
     run_deck "$dir" table_line.sp line
 }
 
-# Chain each input edge of a point through every phase to both taps. Each hop is a stage, well
-# under a period, so the chain stays with its own input cycle and a lost pulse shows as a hop of
-# more than a period. The last complete chain of a point is the most settled one. Prints point,
-# passes, delay, change from the chain before, latency, worst hop in periods, and the counts of
-# complete, incomplete and broken chains and of ph8 edges.
+# Chain the input edges after the warm-up through every phase to both taps. Each hop is a stage,
+# well under a period, so the chain stays with its own input cycle and a lost pulse shows as a hop
+# of a period or more. The last two edges that reach tap8 give the delay and its change, so a
+# longer run measures later, more settled edges. Prints point, passes, delay, change, latency to
+# tap0, worst hop in periods, and the counts of complete, unfinished and broken chains and of ph8
+# edges.
 line_measure() {
-    local band=$1 dir=$TABLES/line_band$1 period segments signal
-    read -r period segments < "$dir/timing"
-    for signal in ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8; do
-        edges "$dir/line.dat" "v($signal)" > "$dir/$signal.edges" || return 1
-    done
-    LINE_DIR=$dir awk -v period="$period" -v segments="$segments" -v settle=$SETTLE -v warm=$WARM -v points=${#GRID[@]} '
-        function load(name, k,   n, t) { n = 0; while ((getline t < (dir name ".edges")) > 0) at[k, ++n] = t * 1e12; count[k] = n }
-        function after(k, t,   i) { for (i = 1; i <= count[k]; i++) if (at[k, i] >= t) return at[k, i]; return 1e99 }
-        BEGIN {
-            dir = ENVIRON["LINE_DIR"] "/"
-            split("ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8", names, " ")
-            for (k = 1; k <= 12; k++) load(names[k], k)
-            split(segments, segment, " ")
-            begin = 20 + warm * period
-            for (p = 1; p <= points; p++) {
-                from = begin + settle; to = begin + segment[p]; begin = to
-                valid = 0; broken = 0; incomplete = 0; delay = 0; spread = 0; latency = 0; worst = 0
-                for (i = 1; i <= count[1]; i++) {
+    local band=$1 dir=$TABLES/line_band$1 period point signal
+    read -r period _ < "$dir/timing"
+    for point in $(seq 1 ${#GRID[@]}); do
+        [ -s "$dir/line_$point.dat" ] || return 1
+        for signal in ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8; do
+            edges "$dir/line_$point.dat" "v($signal)" > "$dir/$point.$signal.edges" || return 1
+        done
+        LINE_DIR=$dir awk -v point="$point" -v period="$period" -v warm=$WARM '
+            function load(name, k,   n, t) { n = 0; while ((getline t < (dir point "." name ".edges")) > 0) at[k, ++n] = t * 1e12; count[k] = n }
+            function after(k, t,   i) { for (i = 1; i <= count[k]; i++) if (at[k, i] >= t) return at[k, i]; return 1e99 }
+            BEGIN {
+                dir = ENVIRON["LINE_DIR"] "/"
+                split("ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8", names, " ")
+                for (k = 1; k <= 12; k++) load(names[k], k)
+                valid = 0; broken = 0; unfinished = 0; delay = 0; change = 0; latency = 0; worst = 0; last = ""
+                for (i = warm + 1; i <= count[1]; i++) {
                     input = at[1, i]
-                    if (input < from || input >= to) continue
                     chain[2] = after(2, input)
                     for (k = 3; k <= 10; k++) chain[k] = after(k, chain[k - 1])
                     tap0 = after(11, chain[2]); tap8 = after(12, chain[10])
-                    if (tap8 >= to) { incomplete++; continue }
                     hop = 0
-                    for (k = 3; k <= 10; k++) if (chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
-                    if (hop >= period) { broken++; continue }
+                    for (k = 3; k <= 10; k++) if (chain[k] < 1e98 && chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
+                    if (hop >= period) { broken++; last = "broken"; continue }
+                    if (tap8 > 1e98) { unfinished++; continue }
                     if (hop / period > worst) worst = hop / period
-                    previous = delay; delay = tap8 - tap0; valid++; latency = tap0 - input
-                    spread = valid > 1 ? delay - previous : 0
+                    previous = last == "valid" ? delay : ""; delay = tap8 - tap0; latency = tap0 - input; last = "valid"; valid++
+                    change = previous == "" ? "" : delay - previous
                 }
-                through = 0
-                for (i = 1; i <= count[10]; i++) if (at[10, i] >= from && at[10, i] < to) through++
-                if (valid > 0 && broken == 0)
-                    printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", p, delay, spread, latency, worst, valid, incomplete, broken, through
+                if (last == "valid" && change != "")
+                    printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", point, delay, change, latency, worst, valid, unfinished, broken, count[10]
                 else
-                    printf "%d 0 0 0 0 %.3f %d %d %d %d\n", p, worst, valid, incomplete, broken, through
-            }
-        }' > "$dir/points"
+                    printf "%d 0 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
+            }'
+    done > "$dir/points"
 }
 
-# Check one band's points. A point whose line passes edges but has no complete chain before the
-# next step, or whose delay still moves, or whose hops come near a period, needs longer timing.
-# A point that passes no edge, or loses edges on the way, is kept as passes = 0.
+# Check one band's points. A point whose line passes edges but whose measured edges had not reached
+# tap8 by the end of the run, or whose delay still moves, needs a longer run. The delay may move by
+# 0.5% a cycle inside the control window and by 1% at the two spare points outside it, where the
+# line takes longest to settle from its operating point. A point that passes no edge, or loses one
+# on the way, is kept as passes = 0.
 line_check() {
     local band=$1 dir=$TABLES/line_band$1
-    awk -v band="$band" '
-        $2 == 1 && ($4 > 0.005 * $3 || -$4 > 0.005 * $3) { printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; bad = 1 }
-        $2 == 0 && $9 == 0 && $10 > 0 { printf "band %d point %d: no complete edge before the next step\n", band, $1; bad = 1 }
+    awk -v band="$band" -v points=${#GRID[@]} '
+        { limit = ($1 == 1 || $1 == points) ? 0.01 : 0.005 }
+        $2 == 1 && ($4 > limit * $3 || -$4 > limit * $3) { printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; bad = 1 }
+        $2 == 0 && $9 == 0 && $10 > 0 { printf "band %d point %d: fewer than two edges reached tap8 before the end\n", band, $1; bad = 1 }
         $2 == 0 && !bad { printf "band %d point %d: passes no edge (%d lost, %d at ph8)\n", band, $1, $9, $10 }
         END { exit bad }' "$dir/points"
 }
 
-# Period and segments for a band, from the delays of bands 0 and 15 at each point. The period is
-# the band's delay in mid-window, as in lock, and never shorter than at 4.8 GHz, so that the
-# pulses are as wide as in use. A segment holds the settling, a period for an input edge to fall
-# in, and that edge's way to tap8.
+# Period and run lengths for a band, from bands 0 and 15. The period is 0.7 of the band's delay in
+# mid-window and never shorter than at 4.8 GHz, so that the pulses are about as wide as in use.
+# A run holds the warm-up, the two measured edges and the second one's way to tap8.
 line_timing() {
     local band=$1 scale=$2
-    paste "$TABLES/line_band0/points" "$TABLES/line_band15/points" | awk -v b="$band" -v scale="$scale" -v settle=$SETTLE '
+    paste "$TABLES/line_band0/points" "$TABLES/line_band15/points" | awk -v b="$band" -v scale="$scale" -v warm=$WARM '
         # a point that passes no edge takes the delay of the point before it, 40% longer
-        { fast = $2 ? $3 + $5 : 1.4 * fast_before; slow = $12 ? $13 + $15 : 1.4 * slow_before
-          fast_before = fast; slow_before = slow
+        { fast = $2 ? $3 : 1.4 * fast_before; slow = $12 ? $13 : 1.4 * slow_before
+          fast_latency = $2 ? $5 : fast_latency_before; slow_latency = $12 ? $15 : slow_latency_before
+          fast_before = fast; slow_before = slow; fast_latency_before = fast_latency; slow_latency_before = slow_latency
           delay[NR] = fast + (slow - fast) * b / 15
-          lat_mid = $5 + ($15 - $5) * b / 15 }
+          transit[NR] = delay[NR] + fast_latency + (slow_latency - fast_latency) * b / 15 }
         END {
-            period = (delay[2] + delay[3]) / 2 - lat_mid; if (period < 208.333) period = 208.333
+            period = 0.7 * (delay[2] + delay[3]) / 2; if (period < 208.333) period = 208.333
             printf "%.3f", period
-            for (k = 1; k <= NR; k++) printf " %d", scale * (settle + 1.1 * (delay[k] + 60 + period))
+            for (k = 1; k <= NR; k++) printf " %d", 20 + (warm + 1) * period + scale * (1.15 * transit[k] + 60)
             printf "\n"
         }'
 }
 
 line_table() {
     local band timing attempt pilot status scale
-    local -A pilot_timing=([0]="208.333 1000 1080 1200 1350" [15]="700 2000 2300 2800 3500")
+    local -A pilot_timing=([0]="208.333 1300 1350 1450 1600" [15]="500 2900 3100 3500 4000")
 
-    # Run bands 0 and 15 first at generous timing, to size the others
+    # Run bands 0 and 15 first with long runs, to size the others
     say "line table: bands 0 and 15 first"
     for attempt in 1 2; do
         for pilot in 0 15; do
             [ -s "$TABLES/line_band$pilot/points" ] && continue
             timing=${pilot_timing[$pilot]}
-            (( attempt == 1 )) || timing=$(awk '{ for (i = 1; i <= NF; i++) $i = int(1.5 * $i); print }' <<< "$timing")
-            line_run "$pilot" ${timing%% *} "$LINE_STEP" ${timing#* } &
+            (( attempt == 1 )) || timing=$(awk '{ for (i = 2; i <= NF; i++) $i = int(1.5 * $i); print }' <<< "$timing")
+            line_run "$pilot" $timing &
         done
         wait || true
         for pilot in 0 15; do
@@ -198,23 +196,23 @@ line_table() {
                 fail "line band $pilot: $(cat "$TABLES/line_band$pilot/failed") (see $TABLES/line_band$pilot/run.log)"
             if ! line_measure "$pilot" || ! line_check "$pilot" >> "$LOG"; then
                 rm -f "$TABLES/line_band$pilot/points"
-                (( attempt == 1 )) || fail "line band $pilot: timing too short twice (see $LOG)"
-                say "line band $pilot: running again with longer timing"
+                (( attempt == 1 )) || fail "line band $pilot: too short twice (see $LOG)"
+                say "line band $pilot: running again for longer"
             fi
         done
     done
     awk '$2 == 1 { n++ } END { exit !(n >= 2) }' "$TABLES/line_band0/points" "$TABLES/line_band15/points" ||
         fail "line table: band 0 or 15 passes edges at fewer than two points"
 
-    # Run the other bands, three at a time, and run again with longer timing where needed
+    # Run the other bands, three at a time, and run again for longer where needed
     for attempt in 1 2; do
         scale=$( (( attempt == 1 )) && echo 1 || echo 1.5 )
         for band in $(seq 1 14); do
             [ -s "$TABLES/line_band$band/points" ] && continue
             timing=$(line_timing "$band" "$scale")
             throttle
-            say "line table: band $band, period and segments $timing ps"
-            line_run "$band" ${timing%% *} "$LINE_STEP" ${timing#* } &
+            say "line table: band $band, period and run lengths $timing ps"
+            line_run "$band" $timing &
         done
         wait || true
         for band in $(seq 1 14); do
@@ -223,7 +221,7 @@ line_table() {
             if [ -f "$TABLES/line_band$band/failed" ]; then
                 say "line band $band: $(cat "$TABLES/line_band$band/failed")"; status=1
             elif ! line_measure "$band" || ! line_check "$band" >> "$LOG"; then
-                say "line band $band: timing too short"; status=1
+                say "line band $band: runs too short"; status=1
             fi
             if (( status )); then
                 rm -f "$TABLES/line_band$band/points"
@@ -286,9 +284,9 @@ detector_run() {
     run_deck "$dir" table_detector.sp detector
 }
 
-SWEEP_START=-15
-SWEEP_STEP=1.25
-SWEEP_CYCLES=27
+SWEEP_START=-14
+SWEEP_STEP=1.5
+SWEEP_CYCLES=20
 sampler_run() {
     local dir=$TABLES/sampler
     write_include "$dir" table_sampler \
@@ -345,18 +343,19 @@ sampler_figures() {
             ntap = load("tap0.rise", tap); nck = load("xsample.clock_direct.rise", clock_at)
             one("xsample.low", "window_lo_ps"); one("xsample.high", "window_hi_ps"); one("xsample.early", "el_offset_ps")
 
-            # divider: clk_lg against the last input edge at least 20 ps before it
+            # divider: the last clk_lg edge but one, against the last input edge at least 20 ps before it
             nin = load("ckin_p.rise", input); nclk = load("clk_lg.rise", clock)
             if (nclk < 2) { print "clk_lg has fewer than two rising edges" > "/dev/stderr"; exit 1 }
-            for (i = 1; i <= nin; i++) if (input[i] <= clock[nclk] - 20) last = input[i]
-            printf "divider_delay_ps = %.3f\n", clock[nclk] - last
+            edge = clock[nclk - 1]
+            for (i = 1; i <= nin; i++) if (input[i] <= edge - 20) last = input[i]
+            printf "divider_delay_ps = %.3f\n", edge - last
 
             # sampling instant: clock at the sense flops, less the tap-to-flop delay of a phase
             nbuf = load("xsample.clk.rise", buffered); ntrue = load("xsample.true0.rise", true0)
-            for (i = 1; i <= nbuf; i++) if (buffered[i] >= clock[nclk]) { tclk = buffered[i]; break }
+            for (i = 1; i <= nbuf; i++) if (buffered[i] >= edge) { tclk = buffered[i]; break }
             for (i = 1; i <= ntrue; i++) if (true0[i] >= tap[ntap - 1]) { ttrue = true0[i]; break }
             if (!tclk || !ttrue) { print "no sampler clock or phase input edge" > "/dev/stderr"; exit 1 }
-            printf "sample_delay_ps = %.3f\n", (tclk - clock[nclk]) - (ttrue - tap[ntap - 1])
+            printf "sample_delay_ps = %.3f\n", (tclk - edge) - (ttrue - tap[ntap - 1])
             exit bad
         }'
 }

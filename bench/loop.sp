@@ -72,7 +72,7 @@ rband1 b1_drive b1 {1k*rscale}
 rband0 b0_drive b0 {1k*rscale}
 
 .ic v(vctrl)={vctrl_start}
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e10 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,17 +1,16 @@
-* line table, one band stepped through the vctrl grid
+* line table, one band over the vctrl grid
 .include table_line.inc
 .include bench/table_loads.sp
 
-* Every input edge after the warm-up belongs to one vctrl point: the step comes at the start of a
-* segment, the bias settles, and the last edges of the segment reach tap8 before the next step.
+* Each vctrl point runs from its own operating point, so that no edge waits for the bias to settle.
 .param start=20p
-.param first={start+warm*period}
 .param edge=20p
-.param step1={first+segment1}
-.param step2={step1+segment2}
-.param step3={step2+segment3}
-.csparam stop={step3+segment4}
+.param vctrl_level=0.5
 .csparam max_step={max_step}
+.csparam stop1={stop1}
+.csparam stop2={stop2}
+.csparam stop3={stop3}
+.csparam stop4={stop4}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -25,11 +24,8 @@ rsource_n source_n ckin_n {100*rscale}
 cpad_p ckin_p vss {5f*cscale*wscale}
 cpad_n ckin_n vss {5f*cscale*wscale}
 
-* control voltage, fast end first
-vcontrol vctrl 0 pwl(0 {v1}
-+ {step1} {v1} {step1+10p} {v2}
-+ {step2} {v2} {step2+10p} {v3}
-+ {step3} {v3} {step3+10p} {v4})
+* control voltage
+vcontrol vctrl 0 {vctrl_level}
 
 * band bits
 vbit0 b0 vss {bit0*vdd}
@@ -77,12 +73,28 @@ cwire_vbp vbp vss {0.15f*cscale*wscale}
 cwire_tap0 tap0 vss {0.15f*cscale*wscale}
 cwire_tap8 tap8 vss {0.15f*cscale*wscale}
 
-.option method=trap noopiter
+.option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&stop 0 $&max_step
-wrdata line.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8) v(vctrl)
+
+* run the grid from the fast end
+alterparam vctrl_level = 0.50
+reset
+tran 1p $&stop1 0 $&max_step
+wrdata line_1.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
+alterparam vctrl_level = 0.40
+reset
+tran 1p $&stop2 0 $&max_step
+wrdata line_2.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
+alterparam vctrl_level = 0.30
+reset
+tran 1p $&stop3 0 $&max_step
+wrdata line_3.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
+alterparam vctrl_level = 0.20
+reset
+tran 1p $&stop4 0 $&max_step
+wrdata line_4.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
 rusage time
 echo "line run complete"
 quit

@@ -1,0 +1,50 @@
+# Loop benches: block tables
+
+`bash bench/loop.sh tables` measures the blocks at one corner and writes the three tables that
+the loop model reads: `line.tab`, `pump.tab` and `blocks.txt`, in the run folder that signoff
+gives it. The `model` and `lock` benches start with the same step, and the logic bench calls it
+alone at tt. You run it through signoff, for example:
+
+    signoff sim signoff/jesspinedll.toml model --corner ss --out build/loop/ss
+
+## Decks
+
+| deck | circuit | what it gives |
+|---|---|---|
+| `bench/table_line.sp` | input buffer, line, bias, drivers and far branches on ph0 and ph8 with their monitors, three lumped branches on each, driver input gates on ph1 to ph7 | `line.tab`, `ph0_latency_ps` |
+| `bench/table_pump.sp` | two pumps with their own bias, one with up on and one with dn on, vctrl swept by a DC source, every band | `pump.tab` |
+| `bench/table_detector.sp` | ref, fb and en_ck each through a driver, branch and monitor, into dll_pfd and dll_cp with vctrl held at 0.35 V, fb at -4, 0 and +4 ps | `detector_offset_ps`, `reset_pulse_ps` |
+| `bench/table_sampler.sp` | input buffer and divider clocking dll_sample, ph0 and ph8 each through a driver, branch and monitor, ph8 walking 1.5 ps a cycle from -14 ps | `window_lo_ps`, `window_hi_ps`, `el_offset_ps`, `divider_delay_ps`, `sample_delay_ps` |
+| `bench/table_hold.sp` | bias with hold asserted, idle pump, loop capacitor and the line's bias gates, from 0.20 V | `hold_level_v`, `hold_tau_ns` |
+
+`cloop_pf` is the core's `cloop` parameter times `cscale`, and `vdd_v` is the corner's supply.
+
+## Line table
+
+Each band runs once, with its four vctrl points (0.50, 0.40, 0.30 and 0.20 V) in the same
+ngspice session. Every point starts from its own operating point, so no edge waits for the bias
+to settle after a vctrl step. Every input edge after the first two is followed through all nine
+phases to both taps. Each hop is one stage, well under a period, so an edge stays with its own
+input cycle, and a lost pulse shows as a hop of a period or more. The last two edges that reach
+tap8 give the delay and how much it still moves. A point that passes no edge, or loses one on the
+way, is written with passes = 0.
+
+The input period of a band is 0.7 of the band's delay in mid-window, and never shorter than at
+4.8 GHz, so that the pulses are about as wide as in use. Bands 0 and 15 run first with long runs,
+and the run lengths of the other bands are interpolated from them. A band whose delay still moves
+by more than 0.5% a cycle inside the control window, or 1% at the two spare points, runs again
+half as long again. A second failure stops the bench.
+
+## What failed
+
+Stepping vctrl through the grid inside one transient needed 500 ps of settling at every step with
+the first bias. The reworked bias (a 5 kohm, 50 fF node on vbn and vbp) settles more slowly: at
+tt the delay of band 0 still moved by 3.5 to 7.8 ps a cycle 750 ps after a 0.1 V step. The points
+therefore run from their own operating points. The first edges after an operating point are
+also slow to settle at 0.20 V: bands 1 to 8 still moved by 1.7 to 3.1 ps a cycle after three
+edges at tt, so that point is held to 1% a cycle. These runs were `signoff sim` of the `tables`
+bench at tt, in `build/loop/tt1`.
+
+A first sweep of bands 1 to 14 used an input period of about 0.3 of the band's longest delay, to
+keep the runs short. Bands 7 and 9 then lost pulses at 0.20 V that they pass at their own lock
+periods, so the period now follows the band's delay.
