@@ -21,7 +21,7 @@ Bandwidth loop_bandwidth(const Tables& tables, double f_low_ghz, double f_high_g
                 continue;
 
             // f_bw = Icp (dD/dV) / (2 pi C D), which comes out in MHz from uA, ps/V, pF and ps
-            const double icp_ua = (tables.pump.up(vctrl) + tables.pump.dn(vctrl)) / 2;
+            const double icp_ua = (tables.pump.up(band, vctrl) + tables.pump.dn(band, vctrl)) / 2;
             const double gain_ps_per_v = std::fabs(tables.line.slope(band, vctrl));
             const double bw_mhz = icp_ua * gain_ps_per_v / (2 * M_PI * tables.blocks.cloop_pf * delay_ps);
 

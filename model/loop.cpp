@@ -68,7 +68,7 @@ void Loop::advance(double time)
     if (step <= 0)
         return;
     const auto& blocks = tables_.blocks;
-    const double current_ua = (up_ ? tables_.pump.up(vctrl_) : 0.0) - (dn_ ? tables_.pump.dn(vctrl_) : 0.0);
+    const double current_ua = (up_ ? tables_.pump.up(band_, vctrl_) : 0.0) - (dn_ ? tables_.pump.dn(band_, vctrl_) : 0.0);
     if (hold_) {
         const double tau_ps = blocks.hold_tau_ns * 1e3;
         const double target = blocks.hold_level_v + current_ua * 1e-6 * tau_ps / blocks.cloop_pf;

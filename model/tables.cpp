@@ -91,6 +91,13 @@ TextFile read_stamped(const std::string& path, const Stamp& expected)
     return file;
 }
 
+std::vector<std::string> header_of(const TextFile& file)
+{
+    if (file.lines.empty())
+        fail(file.path, 0, "no header line");
+    return split(file.lines.front().second);
+}
+
 // Parse a header line and rows of numbers into the wanted columns
 std::vector<std::vector<double>> read_columns(const TextFile& file, const std::vector<std::string>& wanted)
 {
@@ -226,35 +233,62 @@ double LineTable::slope(int band, double vctrl_v) const
 void PumpTable::load(const std::string& path, const Stamp& expected)
 {
     const auto file = read_stamped(path, expected);
-    const auto rows = read_columns(file, {"vctrl_v", "up_ua", "dn_ua"});
-    points_.clear();
+    const auto header = header_of(file);
+    const auto has = [&](const std::string& name) {
+        return std::find(header.begin(), header.end(), name) != header.end();
+    };
+
+    // Take every band's columns, or none of them
+    std::vector<std::string> wanted = {"vctrl_v", "up_ua", "dn_ua"};
+    int banded_columns = 0;
+    for (int band = 0; band < band_count; ++band)
+        banded_columns += has("up_ua_band" + std::to_string(band)) + has("dn_ua_band" + std::to_string(band));
+    banded_ = banded_columns > 0;
+    if (banded_)
+        for (int band = 0; band < band_count; ++band) {
+            wanted.push_back("up_ua_band" + std::to_string(band));
+            wanted.push_back("dn_ua_band" + std::to_string(band));
+        }
+    const auto rows = read_columns(file, wanted);
+
+    for (auto& grid : bands_)
+        grid.clear();
     for (const auto& row : rows) {
-        if (row[1] < 0 || row[2] < 0)
-            fail(path, 0, "pump currents must not be negative");
-        points_.push_back({row[0], row[1], row[2]});
+        for (size_t i = 1; i < row.size(); ++i)
+            if (row[i] < 0)
+                fail(path, 0, "pump currents must not be negative");
+        for (int band = 0; band < band_count; ++band) {
+            const size_t column = banded_ ? 3 + 2 * band : 1;
+            bands_[band].push_back({row[0], row[column], row[column + 1]});
+        }
     }
-    std::sort(points_.begin(), points_.end(),
-              [](const PumpPoint& a, const PumpPoint& b) { return a.vctrl_v < b.vctrl_v; });
-    for (size_t i = 1; i < points_.size(); ++i)
-        if (points_[i].vctrl_v == points_[i - 1].vctrl_v)
-            fail(path, 0, "repeated vctrl point");
-    check_window(path, "vctrl", points_.front().vctrl_v, points_.back().vctrl_v);
+
+    for (auto& grid : bands_) {
+        std::sort(grid.begin(), grid.end(),
+                  [](const PumpPoint& a, const PumpPoint& b) { return a.vctrl_v < b.vctrl_v; });
+        for (size_t i = 1; i < grid.size(); ++i)
+            if (grid[i].vctrl_v == grid[i - 1].vctrl_v)
+                fail(path, 0, "repeated vctrl point");
+    }
+    check_window(path, "vctrl", bands_[0].front().vctrl_v, bands_[0].back().vctrl_v);
 }
 
-double PumpTable::up(double vctrl_v) const
+double PumpTable::up(int band, double vctrl_v) const
 {
-    if (points_.size() == 1)
-        return points_[0].up_ua;
-    const auto [low, weight] = locate(points_, vctrl_v);
-    return points_[low].up_ua + weight * (points_[low + 1].up_ua - points_[low].up_ua);
+    const auto& grid = bands_.at(band);
+    if (grid.size() == 1)
+        return grid[0].up_ua;
+    const auto [low, weight] = locate(grid, vctrl_v);
+    return grid[low].up_ua + weight * (grid[low + 1].up_ua - grid[low].up_ua);
 }
 
-double PumpTable::dn(double vctrl_v) const
+double PumpTable::dn(int band, double vctrl_v) const
 {
-    if (points_.size() == 1)
-        return points_[0].dn_ua;
-    const auto [low, weight] = locate(points_, vctrl_v);
-    return points_[low].dn_ua + weight * (points_[low + 1].dn_ua - points_[low].dn_ua);
+    const auto& grid = bands_.at(band);
+    if (grid.size() == 1)
+        return grid[0].dn_ua;
+    const auto [low, weight] = locate(grid, vctrl_v);
+    return grid[low].dn_ua + weight * (grid[low + 1].dn_ua - grid[low].dn_ua);
 }
 
 void Blocks::load(const std::string& path, const Stamp& expected)

@@ -51,15 +51,18 @@ struct PumpPoint {
     double dn_ua;
 };
 
+// Pump currents of every band, from the up_ua_bandN and dn_ua_bandN columns where the table
+// has them, else from up_ua and dn_ua
 class PumpTable {
 public:
     void load(const std::string& path, const Stamp& expected);
-    double up(double vctrl_v) const;
-    double dn(double vctrl_v) const;
-    const std::vector<PumpPoint>& points() const { return points_; }
+    double up(int band, double vctrl_v) const;
+    double dn(int band, double vctrl_v) const;
+    bool banded() const { return banded_; }
 
 private:
-    std::vector<PumpPoint> points_;
+    std::array<std::vector<PumpPoint>, band_count> bands_;
+    bool banded_ = false;
 };
 
 struct Blocks {

@@ -46,7 +46,7 @@ Decay check_decay(const Tables& tables)
     const double period_ps = 300;
 
     // Expected: the charge of cycle n moves the delay of edge n + 2
-    const double icp_ua = (tables.pump.up(lock_v) + tables.pump.dn(lock_v)) / 2;
+    const double icp_ua = (tables.pump.up(0, lock_v) + tables.pump.dn(0, lock_v)) / 2;
     const double gain = icp_ua * -tables.line.slope(0, lock_v) / tables.blocks.cloop_pf * 1e-6;
     double expected_ps = -1;
     if (gain > 0 && gain < 0.25)
@@ -164,6 +164,18 @@ int main()
                std::to_string(delay) + " ps at 0.2625 V");
     }
 
+    // Read the pump currents of each band
+    {
+        PumpTable banded;
+        banded.load(cases + "/banded/pump.tab", stamp);
+        const bool good = banded.banded() && banded.up(5, 0.3) == 120 && banded.dn(5, 0.3) == 110 &&
+                          banded.up(15, 0.45) == 160 && banded.dn(0, 0.25) == 90;
+        char text[120];
+        std::snprintf(text, sizeof text, "band 5 up %.1f dn %.1f uA, band 15 up %.1f uA", banded.up(5, 0.3),
+                      banded.dn(5, 0.3), banded.up(15, 0.45));
+        report(good, "pump currents by band", text);
+    }
+
     // Refuse garbled and missing tables
     std::printf("table tests\n");
     const std::string bad = cases + "/bad/";
@@ -180,6 +192,7 @@ int main()
     expect_refused("missing line table", [&] { line.load(bad + "line.tab", stamp); });
     expect_refused("pump grid short of the window", [&] { pump.load(bad + "pump_short_grid.tab", stamp); });
     expect_refused("pump unparsed line", [&] { pump.load(bad + "pump_unparsed.tab", stamp); });
+    expect_refused("pump with some bands' columns", [&] { pump.load(bad + "pump_partial_bands.tab", stamp); });
     expect_refused("blocks missing a value", [&] { blocks.load(bad + "blocks_missing.txt", stamp); });
     expect_refused("blocks unparsed line", [&] { blocks.load(bad + "blocks_unparsed.txt", stamp); });
     expect_refused("tables of another corner", [&] {

@@ -35,10 +35,11 @@ The model reads three files from the table folder. Each starts with the line
 | file | contents | the model refuses |
 |---|---|---|
 | line.tab | `band vctrl_v delay_ps passes`, ph0 to ph8 at the taps, bands 0 to 15 | a missing column or band, an unparsed row, a band whose grid does not cover 0.25 to 0.45 V |
-| pump.tab | `vctrl_v up_ua dn_ua` | a missing column, an unparsed row, a grid that does not cover 0.25 to 0.45 V, a negative current |
+| pump.tab | `vctrl_v up_ua dn_ua`, and `up_ua_bandN dn_ua_bandN` for N = 0 to 15 where the pump follows the band | a missing column (some bands' columns without the others), an unparsed row, a grid that does not cover 0.25 to 0.45 V, a negative current |
 | blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v | a missing or unknown name, an unparsed line |
 
-The control window is 0.25 V (slow end) to 0.45 V (fast end). Outside a table's grid the model
+Where pump.tab has the columns of every band, the model takes the currents of the band in use,
+else up_ua and dn_ua for every band. The control window is 0.25 V (slow end) to 0.45 V (fast end). Outside a table's grid the model
 holds the delay and the pump currents at the value of the nearest grid point.
 
 ## Equations
@@ -63,7 +64,7 @@ net charge when ref leads fb by that offset. The detector opens on the first ris
 after en rises and closes at once when en falls. A ref edge sets UP and an fb edge sets DN, and
 when both are set they clear together after reset_pulse.
 
-**Pump and loop capacitor.** With the currents of pump.tab at the present vctrl,
+**Pump and loop capacitor.** With the currents of pump.tab at the present band and vctrl,
 
     dvctrl/dt = (UP I_up - DN I_dn) / C
 
@@ -161,5 +162,6 @@ than T / g.
 - The line has no jitter and the supply no noise. The model's static error comes only from
   detector_offset and the mismatch of I_up and I_dn.
 - Pass and no-pass are decided by the nearer grid point, so the edge of a band's no-pass region
-  is only as fine as the line table's grid.
+  is only as fine as the line table's grid. Next to a point that passes no edge, the delay is
+  held at the passing point's value.
 - Supply and temperature act on the line delay alone, through factors that the caller gives.
