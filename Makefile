@@ -2,19 +2,43 @@
 
 CONFIG := signoff/jesspinedll.toml
 CORNER ?= tt
+TEMP ?=
+SIM = signoff sim $(CONFIG)
+AT = $(if $(TEMP),--at temp=$(TEMP))
+RUNS = build/run
 
-.PHONY: all meas unit test signoff pending lock line clean
+.PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
+	pfd_cp div_sample cosim clean
 
-all: meas
+all: meas model
 
 meas:
 	$(MAKE) -C meas
 
-unit:
+model:
+	$(MAKE) -C model all logic
+
+# Lint, synthesise and check the logic's sequencing
+rtl:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_logic.sv
+	verilator --lint-only -Wall --top-module dll_ctrl_cosim rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
+	yosys -q -l build/rtl/yosys.log -p "read_verilog -sv rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_logic.sv; synth -top dll_logic"
+	bash tests/rtl/run.sh
+
+reset:
+	bash tests/reset/run.sh
+
+cosim:
+	bash tests/rtl/cosim.sh
+
+# Unit tests of the measurement tool, the model and the logic
+unit: all rtl
 	$(MAKE) -C meas test
+	$(MAKE) -C model test
 
 # Unit tests, then the sign-off, then the open items
-test: all unit
+test: unit
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -25,12 +49,26 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# Typical lock bench, the main job
+# Lock bench, the main job: block tables, the model, then the whole transistor loop
 lock: all
-	CORNER=$(CORNER) bash bench/lock.sh
+	$(SIM) lock --corner $(CORNER) $(AT) --out $(RUNS)/lock_$(CORNER)$(TEMP)
+
+model-bench: all
+	$(SIM) model --corner $(CORNER) $(AT) --out $(RUNS)/model_$(CORNER)$(TEMP)
 
 line: all
-	CORNER=$(CORNER) bash bench/line.sh
+	$(SIM) line --corner $(CORNER) $(AT) --out $(RUNS)/line_$(CORNER)$(TEMP)
+
+# Fixed-seed line mismatch run at tt and ss
+line-mismatch: all
+	$(SIM) line_mismatch --corner tt --out $(RUNS)/line_mismatch_tt
+	$(SIM) line_mismatch --corner ss --out $(RUNS)/line_mismatch_ss
+
+logic: all
+	$(SIM) logic --out $(RUNS)/logic
+
+pfd_cp div_sample:
+	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)
 
 clean:
 	rm -rf build
