@@ -1,7 +1,7 @@
 // DLL logic top
 
-module dll_logic
-  (input  logic clk, rst_n,
+module dll_logic #(parameter int ClockTimeout = 256)
+  (input  logic reg_clk, clk, rst_n,
    input  logic [2:0] addr,
    input  logic write,
    input  logic [7:0] write_data,
@@ -12,20 +12,54 @@ module dll_logic
    output logic [3:0] band,
    output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
 
+  // Release reset in each domain
+  logic [1:0] reg_reset_sync, lg_reset_sync;
+  logic reg_rst_n, lg_rst_n;
+
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) reg_reset_sync <= '0;
+    else reg_reset_sync <= {reg_reset_sync[0], 1'b1};
+  end
+  assign reg_rst_n = reg_reset_sync[1];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) lg_reset_sync <= '0;
+    else lg_reset_sync <= {lg_reset_sync[0], 1'b1};
+  end
+  assign lg_rst_n = lg_reset_sync[1];
+
+  // Register side, on reg_clk
   logic enable, restart, band_override;
   logic [3:0] band_forced;
-  logic lock, lol, cal_fail;
+  logic lock, lol, cal_fail, clock_lost;
   logic [1:0] searches;
+  logic [3:0] status_band;
 
   dll_regs regs
-    (.clk, .rst_n, .addr, .write, .write_data, .read_data,
+    (.clk(reg_clk), .rst_n(reg_rst_n), .addr, .write, .write_data, .read_data,
      .enable, .restart, .band_override, .band_forced,
-     .band, .lock, .lol, .cal_fail, .searches,
+     .band(status_band), .lock, .lol, .cal_fail, .clock_lost, .searches,
      .lane0_code, .lane1_code, .lane2_code, .lane3_code);
 
+  // Crossings
+  logic lg_enable, lg_restart, lg_band_override;
+  logic [3:0] lg_band_forced;
+  logic lg_lock, lg_lol, lg_cal_fail;
+  logic [1:0] lg_searches;
+
+  dll_cdc #(.ClockTimeout(ClockTimeout)) cdc
+    (.reg_clk, .reg_rst_n, .lg_clk(clk), .lg_rst_n,
+     .enable, .restart, .band_override, .band_forced,
+     .lg_enable, .lg_restart, .lg_band_override, .lg_band_forced,
+     .lg_lock, .lg_lol, .lg_cal_fail, .lg_searches, .lg_band(band),
+     .lock, .lol, .cal_fail, .clock_lost, .searches, .band(status_band));
+
+  // Controller, on clk_lg
   dll_ctrl ctrl
-    (.clk, .rst_n, .enable, .restart, .band_override, .band_forced,
+    (.clk, .rst_n(lg_rst_n), .enable(lg_enable), .restart(lg_restart),
+     .band_override(lg_band_override), .band_forced(lg_band_forced),
      .sample, .early_late, .win_lo, .win_hi,
-     .hold, .en, .band, .lock, .lol, .cal_fail, .searches);
+     .hold, .en, .band, .lock(lg_lock), .lol(lg_lol), .cal_fail(lg_cal_fail),
+     .searches(lg_searches));
 
 endmodule

@@ -9,7 +9,7 @@ module dll_regs
    output logic enable, restart, band_override,
    output logic [3:0] band_forced,
    input  logic [3:0] band,
-   input  logic lock, lol, cal_fail,
+   input  logic lock, lol, cal_fail, clock_lost,
    input  logic [1:0] searches,
    output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
 
@@ -64,7 +64,7 @@ module dll_regs
       case (addr)
         AddrCtrl: read_data <= {5'd0, band_override, 1'b0, enable};
         AddrBand: read_data <= {4'd0, band};
-        AddrStatus: read_data <= {3'd0, searches, cal_fail, lol, lock};
+        AddrStatus: read_data <= {2'd0, clock_lost, searches, cal_fail, lol, lock};
         AddrLane0: read_data <= {2'd0, lane0_code};
         AddrLane1: read_data <= {2'd0, lane1_code};
         AddrLane2: read_data <= {2'd0, lane2_code};
