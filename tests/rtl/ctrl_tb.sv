@@ -282,6 +282,26 @@ module ctrl_tb;
                     TrialCycles + LockReads - 1),
           lock && cycles == TrialCycles + LockReads - 1 && good_reads >= LockReads);
 
+    // Skip the no-edge read of the last trial band
+    $display("last trial band with no edge");
+    target = 4;
+    slow_kind = 2;
+    fast_two = 1'b0;
+    pulse_restart();
+    wait_search(80, cycles);
+    check($sformatf("search to band 4 after trying band 5 last (%0d trials)", trials),
+          band == 4'd4 && trials == 4 && !lol);
+    wait_for(TrialCycles + 4, cycles, Lol);
+    check("no loss of lock from the reads of band 5", cycles < 0 && !lol);
+    wait_for(40, cycles, Lock);
+    check($sformatf("lock %0d cycles after entering the run state", cycles + TrialCycles + 4),
+          lock && cycles + TrialCycles + 4 == TrialCycles + LockReads - 1);
+    target = 7;
+    slow_kind = 0;
+    pulse_restart();
+    wait_search(80, cycles);
+    wait_for(40, cycles, Lock);
+
     // Harmonic after lock bounds the next search
     $display("harmonic after lock");
     run_pattern = Harmonic;
