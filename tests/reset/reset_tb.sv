@@ -4,6 +4,7 @@
 module reset_tb;
 
   logic clk = 1'b0;
+  logic reg_clk = 1'b0;
   logic rst_n;
   logic [2:0] addr = '0;
   logic write = 1'b0;
@@ -16,12 +17,14 @@ module reset_tb;
   logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code;
 
   bit clock_on = 1'b0;
+  bit reg_clock_on = 1'b0;
   int unknowns = 0;
   int mismatches = 0;
 
   dll_logic dut (.*);
 
   always #1 if (clock_on) clk = !clk;
+  always #2.5 if (reg_clock_on) reg_clk = !reg_clk;
 
   // Count the output bits that are X or Z
   function automatic int unknown_bits(input logic [37:0] word);
@@ -52,7 +55,7 @@ module reset_tb;
   initial begin
     if (!$value$plusargs("samples=%s", samples_mode)) samples_mode = "x";
     if (!$value$plusargs("clock=%s", clock_mode)) clock_mode = "held";
-    $display("reset test, sampler inputs %s, clock %s in reset", samples_mode, clock_mode);
+    $display("reset test, sampler inputs %s, clocks %s", samples_mode, clock_mode);
 
     // Drive the sampler inputs
     case (samples_mode)
@@ -65,25 +68,32 @@ module reset_tb;
       end
     endcase
 
+    if (clock_mode != "held" && clock_mode != "running" && clock_mode != "dead") begin
+      $display("unknown clock mode %s", clock_mode);
+      $finish;
+    end
+
     // Assert reset from an unknown level
     clock_on = (clock_mode == "running");
+    reg_clock_on = (clock_mode == "running");
     #1 rst_n = 1'b0;
     #20;
     check_outputs("in reset");
 
-    // Release reset, then start the clock as the divider does
+    // Release reset, then start reg_clk, and clk_lg as the divider does
     rst_n = 1'b1;
     #0.5;
     check_outputs("after release");
-    clock_on = 1'b1;
-    repeat (16) @(negedge clk);
-    check_outputs("after 16 clocks");
+    reg_clock_on = 1'b1;
+    clock_on = (clock_mode != "dead");
+    repeat (16) @(negedge reg_clk);
+    check_outputs("after 16 register clocks");
 
     // Read every address through the idle port
     for (int a = 0; a < 8; a++) begin
       addr = 3'(a);
-      @(negedge clk);
-      @(negedge clk);
+      @(negedge reg_clk);
+      @(negedge reg_clk);
       if (unknown_bits({30'd0, read_data}) != 0) begin
         unknowns += unknown_bits({30'd0, read_data});
         $display("  address %0d reads %b", a, read_data);

@@ -4,7 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/../.."
 
 build=${SIGNOFF_DIR:-build/rtl}/reset
-design="rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_logic.sv"
+design="rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv"
 mkdir -p "$build"
 
 fail() {
@@ -31,17 +31,17 @@ echo "reset: compiling dll_logic with tests/reset/reset_tb.sv"
 iverilog -g2012 -o "$build/reset_tb.vvp" $design tests/reset/reset_tb.sv \
     || fail "compile failed"
 
-# Run every sampler level with the clock held and running
+# Run every sampler level with both clocks held or running in reset, and with clk_lg never started
 total=0
 mismatches=0
-for clock in held running; do
+for clock in held running dead; do
     for samples in x 0 1; do
         log=$build/samples_${samples}_clock_${clock}.log
         vvp -n "$build/reset_tb.vvp" "+samples=$samples" "+clock=$clock" > "$log" 2>&1 \
             || fail "vvp stopped with an error, see $log"
         unknown=$(figure reset_unknowns "$log") || exit 1
         differ=$(figure reset_mismatches "$log") || exit 1
-        echo "reset: sampler inputs $samples, clock $clock in reset: $unknown unknown bits, $differ checks off the reset values"
+        echo "reset: sampler inputs $samples, clocks $clock: $unknown unknown bits, $differ checks off the reset values"
         total=$((total + unknown))
         mismatches=$((mismatches + differ))
     done
@@ -53,7 +53,7 @@ planted=$build/planted
 mkdir -p "$planted"
 patch --quiet -o "$planted/dll_regs.sv" rtl/dll_regs.sv tests/cases/reset_unreset_flop.patch \
     || fail "the planted patch no longer applies to rtl/dll_regs.sv"
-iverilog -g2012 -o "$planted/reset_tb.vvp" rtl/dll_ctrl.sv "$planted/dll_regs.sv" rtl/dll_logic.sv \
+iverilog -g2012 -o "$planted/reset_tb.vvp" rtl/dll_ctrl.sv "$planted/dll_regs.sv" rtl/dll_cdc.sv rtl/dll_logic.sv \
     tests/reset/reset_tb.sv || fail "compile of the planted case failed"
 vvp -n "$planted/reset_tb.vvp" +samples=0 +clock=held > "$planted/run.log" 2>&1 \
     || fail "vvp stopped with an error in the planted case, see $planted/run.log"
