@@ -21,9 +21,9 @@ model:
 # Lint, synthesise and check the logic's sequencing
 rtl:
 	@mkdir -p build/rtl
-	verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_logic.sv
+	verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv
 	verilator --lint-only -Wall --top-module dll_ctrl_cosim rtl/dll_ctrl.sv rtl/dll_ctrl_cosim.sv
-	yosys -q -l build/rtl/yosys.log -p "read_verilog -sv rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_logic.sv; synth -top dll_logic"
+	yosys -q -l build/rtl/yosys.log -p "read_verilog -sv rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv; synth -top dll_logic"
 	bash tests/rtl/run.sh
 
 reset:
