@@ -7,7 +7,7 @@ shopt -s inherit_errexit
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 MEAS=$ROOT/build/bin/meas
 MODEL=$ROOT/build/model/dll_model
-JOBS=3
+JOBS=${LOOP_JOBS:-3}
 
 mode=${1:-}
 if [ $# -ne 1 ] || [[ ! $mode =~ ^(tables|model|lock)$ ]]; then
@@ -418,9 +418,10 @@ model() {
 
 # --- whole loop ---
 
+# A time step of a fiftieth of the period, with trap and KLU, runs the whole loop 2.6 times faster
+# than 1 ps steps. SPARSE does not find the operating point of the whole loop.
 LOCK_GHZ=4.8
-LOCK_CYCLES=${LOCK_CYCLES:-160}
-LOCK_STEP=${LOCK_STEP:-4p}
+LOCK_CYCLES=${LOCK_CYCLES:-200}
 START_ERROR=20
 PHASES="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(xcore.tap5),v(xcore.tap6),v(xcore.tap7),v(xcore.rep8)"
 
@@ -482,9 +483,9 @@ lock() {
     write_include "$dir" loop \
         ".include $ROOT/spice/dll_line.sp" \
         ".include $ROOT/spice/dll_core.sp" \
-        ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$LOCK_STEP" \
+        ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$(calc "$period / 50")p" \
         ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
-    say "whole loop: $LOCK_CYCLES input cycles, time step up to $LOCK_STEP"
+    say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$period / 50") ps"
     local started=$SECONDS
     run_deck "$dir" loop.sp loop || fail "whole loop: $(cat "$dir/failed") (see $dir/run.log)"
     local wall=$((SECONDS - started)) analysis
@@ -500,20 +501,37 @@ lock() {
     "$MEAS" power "$dir/loop.dat" "i(vsupply)" --vdd "$VDD" --from "$from" --to "$to" > "$dir/power.meas" ||
         fail "meas power failed on $dir/loop.dat"
 
-    # Trace the error of every cycle, and run the model from the same start
+    # Trace the error of every cycle from the fourth input edge on, since the first pulses after
+    # the start can be narrowed and lost
+    local first_input
+    first_input=$(edges "$dir/loop.dat" "v(ckin_p)" | head -n 1)
+    [ -n "$first_input" ] || fail "no input edge in $dir/loop.dat"
     "$MEAS" trace "$dir/loop.dat" --phases "v(xcore.tap0),v(xcore.rep8)" --via "v(xcore.tap4)" --period "$period" \
-        --vdd "$VDD" > "$dir/transistor.trace" || fail "meas trace failed on $dir/loop.dat"
+        --vdd "$VDD" --from "$(calc "$first_input + 3 * $period * 1e-12")" > "$dir/transistor.trace" ||
+        fail "meas trace failed on $dir/loop.dat"
+
+    # Find the input cycle of the first traced error. Its time is that of ph0 of the next cycle,
+    # which comes one ph0 latency (under a period) after its input edge.
+    local first_time first_cycle
+    first_time=$(awk 'NF == 3 && $1 == 0 { print $2 * 1e-9; exit }' "$dir/transistor.trace")
+    [ -n "$first_time" ] || fail "the transistor trace has no first row ($dir/transistor.trace)"
+    first_cycle=$(edges "$dir/loop.dat" "v(ckin_p)" | awk -v t="$first_time" '$1 < t - 20e-12 { n++ } END { print n - 2 }')
+
+    # Run the model from the same band and vctrl, and keep its cycles from the same one on
     "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$band" --vctrl "$vstart" \
-        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model.trace" 2> "$dir/model.log" ||
+        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model_all.trace" 2> "$dir/model.log" ||
         fail "the model's step run failed (see $dir/model.log)"
+    awk -v first="$first_cycle" '/^#/ { print; next } $1 >= first { print $1 - first, $2 }' "$dir/model_all.trace" > "$dir/model.trace"
     "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" ||
         fail "meas compare failed on $dir/transistor.trace and $dir/model.trace"
     cat "$dir/lock.meas" "$dir/power.meas" "$dir/compare.meas" >> "$LOG"
 
     # Check the start against the wanted error
-    local initial
+    local initial model_initial
     initial=$(awk '$1 == "initial_err_ps" { print $3 }' "$dir/compare.meas")
-    say "whole loop: start error ${initial} ps measured, $([ "$side" = fast ] && echo -)$START_ERROR ps wanted"
+    model_initial=$(awk '!/^#/ { print $2; exit }' "$dir/model.trace")
+    say "whole loop: error ${initial} ps on transistors and ${model_initial} ps in the model at input cycle $first_cycle," \
+        "$([ "$side" = fast ] && echo -)$START_ERROR ps wanted at the start"
 
     # The logic's lock bit at the end of the run
     local logic_lock

@@ -73,7 +73,7 @@ cwire_vbp vbp vss {0.15f*cscale*wscale}
 cwire_tap0 tap0 vss {0.15f*cscale*wscale}
 cwire_tap8 tap8 vss {0.15f*cscale*wscale}
 
-.option method=trap
+.option method=trap rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames

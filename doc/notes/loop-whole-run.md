@@ -1,0 +1,39 @@
+# Whole loop on transistors: time step and solver
+
+`bash bench/loop.sh lock` closes the whole transistor loop (`bench/loop.sp`: dll_core with every
+block as transistors, and the Verilated dll_ctrl in it through d_cosim) at 4.8 GHz. The logic
+starts with band_override high and band_forced set to the band of the model's cold start at
+4.8 GHz, so hold is released and en is raised from time zero. vctrl starts from an `.ic` about
+20 ps away from lock, on the fast side where the band reaches it in `line.tab`, else on the slow
+side.
+
+## Logic in the deck
+
+The logic library is built in the run folder with `ngspice vlnggen` from
+`rtl/dll_ctrl_cosim.sv` and `rtl/dll_ctrl.sv`. The bridges and the logic get 1 ps delays, since
+their 1 ns defaults would hold the loop open for several input cycles. An adc_bridge adds up to
+one time step of jitter to the logic's inputs, which is 4.2 ps at most here and well inside the
+half period of clk_lg. The logic's outputs drive the core through 1 kohm.
+
+## Time step, method and solver
+
+Three 5 ns runs of the whole loop at tt, from the same start in band 2, were compared on the
+error of every cycle (scratch runs under `build/loop/scratch/step_A` to `step_C`). Times are the
+whole ngspice run on one thread, with the operating point.
+
+| run | method | largest step | solver | time for 5 ns | largest gap to the 1 ps run |
+|---|---|---|---|---|---|
+| A | trap | 1 ps | KLU | 316 s | reference |
+| B | trap | 4.17 ps (period / 50) | KLU | 120 s | 1.6 ps |
+| C | gear | 4.17 ps | KLU | 193 s | 2.5 ps |
+
+The bench uses B. The gap to the 1 ps run is largest in the first cycles (1.6 ps on a start error
+of 26 ps) and falls under 0.9 ps after ten cycles, because the loop takes the small delay error of
+the longer step out. Gear takes twice as many time points as trap at the same limit. With SPARSE,
+the operating point of the whole loop failed after gmin and source stepping (the first 2 ns test
+run, also at tt), while KLU found it with dynamic gmin stepping, so the deck sets KLU.
+
+At B's rate, the 200 input cycles of the bench (41.7 ns) take about 15 minutes a corner at tt.
+The logic's lock bit needs 16 reads of clk_lg (27 ns) after the error enters the window, and the
+error fell from 25 to 17 ps in 15 cycles in these runs (a time constant of about 40 cycles), so
+fewer cycles would end the run before the logic can assert lock.
