@@ -1,13 +1,16 @@
 // Logic bench around the loop model
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <iostream>
 #include <string>
 
+#include "Vdll_logic.h"
 #include "loop.hpp"
 #include "options.hpp"
 #include "tables.hpp"
+#include "verilated.h"
 
 using namespace dll;
 
@@ -78,6 +81,84 @@ std::pair<double, double> delay_range(const Tables& tables)
     return {shortest, longest};
 }
 
+// Register port of dll_logic
+constexpr std::uint8_t address_ctrl = 0;
+constexpr std::uint8_t address_status = 2;
+constexpr std::uint8_t status_lock = 0x01;
+constexpr std::uint8_t status_cal_fail = 0x04;
+constexpr std::uint8_t status_clock_lost = 0x20;
+
+// ClockTimeout is 256 reg_clk cycles, and the crossings and the poll add a few more
+constexpr int dead_clock_limit = 300;
+
+struct DeadClock {
+    std::uint8_t status = 0;
+    int cycles = -1;
+    bool hold = false;
+    bool en = false;
+};
+
+// Run dll_logic with reg_clk only, enable it through the register port and poll STATUS
+DeadClock dead_clock()
+{
+    // Start every flop at 1 so that rst_n gives each reset synchroniser a falling edge. Verilator
+    // acts on the edge of an asynchronous clear, and a synchroniser that starts at 0 would leave
+    // dll_ctrl out of reset while clk_lg is dead.
+    VerilatedContext context;
+    context.randReset(1);
+    Vdll_logic logic(&context, "dll_logic");
+
+    const auto reg_cycle = [&logic] {
+        logic.reg_clk = 0;
+        logic.eval();
+        logic.reg_clk = 1;
+        logic.eval();
+    };
+
+    // Reset with clk_lg held low
+    logic.clk = 0;
+    logic.reg_clk = 0;
+    logic.addr = 0;
+    logic.write = 0;
+    logic.write_data = 0;
+    logic.sample = 0;
+    logic.early_late = 0;
+    logic.win_lo = 0;
+    logic.win_hi = 0;
+    logic.rst_n = 1;
+    logic.eval();
+    logic.rst_n = 0;
+    logic.eval();
+    for (int n = 0; n < 4; ++n)
+        reg_cycle();
+    logic.rst_n = 1;
+    for (int n = 0; n < 4; ++n)
+        reg_cycle();
+
+    // Write enable
+    logic.addr = address_ctrl;
+    logic.write_data = 1;
+    logic.write = 1;
+    reg_cycle();
+    logic.write = 0;
+
+    // Poll STATUS
+    DeadClock result;
+    logic.addr = address_status;
+    for (int n = 1; n <= dead_clock_limit; ++n) {
+        reg_cycle();
+        result.status = logic.read_data;
+        if ((result.status & status_cal_fail) && (result.status & status_clock_lost)) {
+            result.cycles = n;
+            break;
+        }
+    }
+    result.hold = logic.hold;
+    result.en = logic.en;
+    logic.final();
+    return result;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -118,11 +199,16 @@ int main(int argc, char** argv)
                    describe(outcome));
         }
         {
-            Scenario scenario = cold_start(4.8, 1e6);
-            scenario.dead_clock = true;
-            const Outcome outcome = simulate(tables, scenario);
-            report(outcome.cal_fail && !outcome.lock, "calibration fails with a dead clock",
-                   describe(outcome) + ", " + std::to_string(outcome.clk_edges) + " clk_lg edges");
+            const DeadClock outcome = dead_clock();
+            char text[160];
+            std::snprintf(text, sizeof text,
+                          "STATUS 0x%02x after %d reg_clk cycles (limit %d), cal_fail %d, clock_lost %d, lock %d, "
+                          "hold %d, en %d",
+                          outcome.status, outcome.cycles, dead_clock_limit, (outcome.status & status_cal_fail) != 0,
+                          (outcome.status & status_clock_lost) != 0, (outcome.status & status_lock) != 0,
+                          outcome.hold, outcome.en);
+            report(outcome.cycles > 0 && !(outcome.status & status_lock) && outcome.hold && !outcome.en,
+                   "calibration fails with a dead clock", text);
         }
 
         // Step from 4.8 to 2.4 GHz after lock
