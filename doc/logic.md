@@ -1,20 +1,28 @@
 # Calibration logic
 
-The calibration logic (`dll_logic`) runs on clk_lg, the input clock divided by eight by
-`dll_div8` (300 to 600 MHz). It contains the register block (`dll_regs`) and the controller
-(`dll_ctrl`). The controller holds the line at its minimum delay after reset, finds the band by a
-binary search, hands the line to the loop, and watches the sampler for lock, loss of lock and
-harmonic lock. `rst_n` is asynchronous and active low and resets every register, so the logic
-resets even while clk_lg is stopped.
+The calibration logic (`dll_logic`) contains the controller (`dll_ctrl`), the register block
+(`dll_regs`) and the clock crossings between them (`dll_cdc`). The controller runs on clk_lg, the
+input clock divided by eight by `dll_div8` (300 to 600 MHz). It holds the line at its minimum
+delay after reset, finds the band by a binary search, hands the line to the loop, and watches the
+sampler for lock, loss of lock and harmonic lock. The register block runs on the host's register
+clock reg_clk, which must lie between 25 and 200 MHz and need not be related to clk_lg. The
+register port therefore works while the forwarded clock is absent, and a clock monitor on
+reg_clk reports a clk_lg that has stopped or never started.
+
+`rst_n` is asynchronous and active low. It resets every flop of both domains at once, with or
+without clocks, and its release is synchronised into each domain by two flops. The register
+block leaves reset on the second reg_clk edge after the release and the controller on the second
+clk_lg edge, so the controller stays in reset for as long as clk_lg is absent.
 
 ## Ports
 
 | port | direction | width | function |
 |---|---|---|---|
+| reg_clk | in | 1 | register clock, 25 to 200 MHz |
 | clk | in | 1 | clk_lg |
 | rst_n | in | 1 | asynchronous reset, active low |
-| addr | in | 3 | register address |
-| write | in | 1 | write strobe, taken on the rising edge of clk |
+| addr | in | 3 | register address, on reg_clk |
+| write | in | 1 | write strobe, taken on the rising edge of reg_clk |
 | write_data | in | 8 | write data |
 | read_data | out | 8 | contents of the register addressed at the previous rising edge |
 | sample | in | 9 | s0 to s8 from `dll_sample`, bit k is sk |
@@ -25,37 +33,108 @@ resets even while clk_lg is stopped.
 | band | out | 4 | band of the line, 0 fastest |
 | lane0_code to lane3_code | out | 6 each | interpolator code of each lane |
 
-`dll_ctrl` has the same sampler and line ports, with enable, restart, band_override and
-band_forced as inputs and lock, lol, cal_fail and searches as outputs.
+The register port (addr, write, write_data and read_data) is synchronous to reg_clk. The sampler
+inputs and the line outputs belong to clk_lg.
+
+`dll_ctrl` has the same sampler and line ports on its own clk, with enable, restart,
+band_override and band_forced as inputs and lock, lol, cal_fail and searches as outputs. The loop
+model and the d_cosim wrapper use it without the register block and the crossings.
+
+`dll_logic` has one parameter of its own, ClockTimeout (see Clock monitor). The controller's
+parameters keep their defaults.
 
 ## Registers
 
-All registers reset to 0. A write takes effect on the rising edge of clk that sees `write`.
-Reads have one cycle of latency. Unused bits read 0.
+All registers reset to 0. A write takes effect on the rising edge of reg_clk that sees `write`.
+Reads have one reg_clk cycle of latency. Unused bits read 0.
 
 | addr | name | bits | access | function |
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable | read and write | runs the calibration while set |
-| | | [1] restart | write only, reads 0 | starts a new calibration, cleared after one cycle |
-| | | [2] band_override | read and write | runs the loop in the BAND register's band with no search |
+| | | [1] restart | write only, reads 0 | starts a new calibration, and clears clock_lost |
+| | | [2] band_override | read and write | runs the loop in the BAND register's band with no search. Write BAND first, and leave it alone while band_override is set |
 | 1 | BAND | [3:0] | read and write | a write sets band_forced, a read returns the band in use |
-| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches | read only | calibration state |
+| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost | read only | calibration state |
 | 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
 
 ## Start-up
 
 1. Assert `rst_n`. The logic asserts hold, selects band 0 and keeps en low, so the line sits at
    its minimum delay.
-2. Write 1 to CTRL (enable). The band search begins one cycle after the write, with hold still
-   asserted.
-3. The search tries four bands and ends 4 × TrialCycles cycles after it began (107 ns at
+2. Write 1 to CTRL (enable). enable reaches the controller two or three clk_lg edges after the
+   write, and the band search begins on the next edge, with hold still asserted.
+3. The search tries four bands and ends 4 × TrialCycles clk_lg cycles after it began (107 ns at
    300 MHz). hold is then released and en is raised on the same edge.
 4. Poll STATUS until lock reads 1. With every read inside the window, lock is asserted
-   TrialCycles + LockReads − 1 cycles after en rises.
+   TrialCycles + LockReads − 1 clk_lg cycles after en rises, and STATUS shows it two or three
+   reg_clk cycles later.
 5. Write the lane codes to LANE0 to LANE3 whenever you need to.
 
-If STATUS shows cal_fail, the line could not be brought to lock in MaxSearches searches. Write 3
-to CTRL (enable and restart) to try again, or clear enable.
+If STATUS shows cal_fail with clock_lost at 0, the line could not be brought to lock in
+MaxSearches searches. Write 3 to CTRL (enable and restart) to try again, or clear enable. If
+clock_lost is 1, clk_lg has stopped (see Clock monitor).
+
+## Clock domains
+
+Every signal that passes between reg_clk and clk_lg goes through `dll_cdc`. Each single bit
+crosses through two flops in the receiving domain, and the word of band and searches is captured
+under a handshake.
+
+| signal | direction | crossing |
+|---|---|---|
+| enable, band_override | to clk_lg | two-flop synchroniser |
+| band_forced | to clk_lg | two-flop synchroniser on each bit, safe because BAND is written before band_override is set |
+| restart | to clk_lg | toggle on reg_clk, two-flop synchroniser, then an edge detector that gives one clk_lg pulse |
+| lock, lol, cal_fail | to reg_clk | two-flop synchroniser |
+| band, searches | to reg_clk | one six-bit word with a toggle handshake |
+| restart echo | to reg_clk | three flops, to clear clock_lost |
+| monitor probe and echo | both ways | two-flop synchronisers |
+
+The four bits of band_forced are not gray coded, so a change of BAND while band_override is set
+can present a mixed band to the controller for one clk_lg cycle. Write BAND first, then set
+band_override in CTRL, and clear band_override before you write another band.
+
+band and searches travel as one word. The clk_lg side loads the word and toggles a request only
+while the last request has been acknowledged, and the reg_clk side captures the word once the
+request change has passed its two flops. The word therefore changes only while the handshake is
+idle. Gray code would not do, because each step of the search moves the band by several bits. A
+transfer takes up to about three clk_lg and three reg_clk cycles, so BAND and searches can lag
+the controller by that much, and a band held for a shorter time may not be shown at all. BAND
+never shows a value that the controller did not hold.
+
+Under band_override, `dll_ctrl` drives band, hold and en from its inputs without a clock edge.
+In `dll_logic` those inputs come from the synchronisers, so the forced band reaches the line two
+or three clk_lg edges after the write to CTRL.
+
+## Clock monitor
+
+The monitor runs on reg_clk. It toggles a probe, which passes through two flops on clk_lg into
+an echo flop and back through two flops on reg_clk. When the echo matches the probe, the probe
+toggles again and the wait count restarts. A clk_lg that runs returns the echo within about
+three clk_lg and three reg_clk cycles, which is at most about 25 ns (five reg_clk cycles) with
+clk_lg at 300 MHz and reg_clk at 200 MHz.
+
+The echo flop on clk_lg toggles only when it sees the probe change. A free-running toggle on
+clk_lg would alias to a constant whenever reg_clk is a sub-multiple of clk_lg / 2 (75 MHz
+against a 300 MHz clk_lg, for example), which can happen when both clocks come from one
+reference, and it would then read as a dead clock.
+
+When the echo has not returned for ClockTimeout reg_clk cycles while enable is set, clock_lost
+is set. While clock_lost is set, STATUS reads cal_fail as 1 and lock as 0, and lol, searches and
+band keep the last values that crossed from the controller. The controller itself is frozen
+without a clock, and hold and en keep their last levels. If clk_lg never started, the controller
+is still in reset, so hold is asserted and en is low.
+
+| parameter | default | at 200 MHz | at 25 MHz |
+|---|---|---|---|
+| ClockTimeout | 256 reg_clk cycles | 1.28 µs | 10.2 µs |
+
+clock_lost clears when clk_lg runs again and a restart has been written after the loss. It
+clears only once that restart has passed through clk_lg and its echo has returned, and the echo
+takes one flop more than the status flags, so the stale lock of the frozen controller is never
+shown. A restart written while clock_lost is set and clk_lg is still stopped is kept, and it
+starts the controller and clears clock_lost when clk_lg returns. Clearing enable does not clear
+clock_lost.
 
 ## Band search
 
@@ -108,14 +187,15 @@ rising edge, and leaves lol, cal_fail and searches as they were.
 
 ## Forced band
 
-With band_override set, band follows the BAND register, hold is the inverse of enable and en
-follows enable, all combinationally. A bench can therefore start the loop from a preset band and
-vctrl at time zero, before the first clk_lg edge, which comes eight input cycles later. On the
-next rising edge the controller enters its run state with the band register loaded from BAND,
-and it reloads it on every edge while band_override stays set. Lock detection runs as usual, but
-a loss of lock only asserts lol and keeps the band. When band_override is cleared, the loop keeps
-running in the registered band as if a search had ended there, and a later loss of lock searches
-as described above.
+With band_override set, band follows the BAND register, hold is the inverse of enable and en follows
+enable, all combinationally. A bench can therefore start the loop from a preset band and vctrl at
+time zero, before the first clk_lg edge, which comes eight input cycles later. On the next rising
+edge the controller enters its run state with the band register loaded from BAND, and it reloads it
+on every edge while band_override stays set. Lock detection runs as usual, but a loss of lock only
+asserts lol and keeps the band. A change of band_forced while band_override is held does not restart
+the count of ignored reads, so the first read after it can still show the previous band. When
+band_override is cleared, the loop keeps running in the registered band as if a search had ended
+there, and a later loss of lock searches as described above.
 
 ## Reading the sampler
 
@@ -158,6 +238,9 @@ stages later. The sampler's note on reads at coincident edges found that such a 
 | SettleReads | 256 | reads without lock before a search counts as failed | 853 ns |
 | MaxSearches | 3 | failed searches before cal_fail | |
 
+These are the parameters of `dll_ctrl`, counted in clk_lg cycles. ClockTimeout belongs to
+`dll_logic` and counts reg_clk cycles.
+
 ## Co-simulation
 
 `dll_ctrl_cosim` wraps `dll_ctrl` for the d_cosim model of ngspice, built by Verilator with
@@ -188,15 +271,26 @@ Each script works in `build/rtl/`, or in `$SIGNOFF_DIR` when that is set.
 
 | command | what it runs | passes when |
 |---|---|---|
-| `tests/rtl/run.sh` | the sequencing check of `dll_ctrl` in Icarus with hand-written sample words | the closing line reads 0 failed |
+| `tests/rtl/run.sh` | the sequencing check of `dll_ctrl` and the clock crossing check of `dll_logic` in Icarus | both closing lines read 0 failed |
 | `tests/reset/run.sh` | the reset test of `dll_logic` in Icarus | `reset_unknowns = 0` and the planted case is caught |
+| `tests/logic/run.sh` | the logic bench, with its dead-clock case on a Verilated `dll_logic` | `failures = 0` |
 | `tests/rtl/cosim.sh` | the vlnggen build of `dll_ctrl_cosim` and a d_cosim deck in ngspice | every figure matches the search and lock timing |
-| `verilator --lint-only -Wall --top-module dll_logic rtl/dll_logic.sv rtl/dll_regs.sv rtl/dll_ctrl.sv` | lint | no warning |
+| `verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv` | lint | no warning |
 | `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
 
+The clock crossing check drives reg_clk at 200 MHz and clk_lg at 312.5 MHz against a scripted
+line. It checks a forced band and a restart through the crossing (one clk_lg pulse for one
+write), lock and band as read through STATUS and BAND, and that BAND shows only bands the
+controller held. It then stops clk_lg after lock, brings it back with and without a restart,
+writes a restart while clk_lg is stopped, and resets with clk_lg never started. It ends with
+clk_lg running at reg_clk of 25 MHz, at 78.125 MHz (an exact sub-multiple of clk_lg / 2) and at
+200 MHz with clk_lg at 300 MHz, where clock_lost must stay clear. The logic bench's dead-clock
+case runs `dll_logic` with reg_clk only, writes enable and polls STATUS. It passes when
+cal_fail and clock_lost read 1, lock reads 0, hold is 1 and en is 0 within 300 reg_clk cycles.
+
 The reset test holds the register port idle and drives the sampler inputs to X, to 0 and to 1 in
-separate runs, each with clk_lg stopped during reset and again with it running. It checks every
-output in reset, just after release and 16 cycles later, then reads all eight addresses, and it
-counts every output bit that is X or Z. Its planted case applies a patch from `tests/cases/` to a
-copy of `dll_regs` that leaves one register out of the reset, and the script fails unless that
-run reports unknown bits.
+separate runs. Each runs with both clocks stopped during reset, again with both running, and again
+with reg_clk only, where clk_lg never starts. It checks every output in reset, just after release
+and 16 reg_clk cycles later, then reads all eight addresses, and it counts every output bit that is
+X or Z. Its planted case applies a patch from `tests/cases/` to a copy of `dll_regs` that leaves one
+register out of the reset, and the script fails unless that run reports unknown bits.
