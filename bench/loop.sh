@@ -95,6 +95,7 @@ line_run() {
         ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p" \
         ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
     echo "$period $*" > "$dir/timing"
+    rm -f "$dir/unsettled" "$dir/points"
     run_deck "$dir" table_line.sp line
 }
 
@@ -127,7 +128,8 @@ line_measure() {
                     tap0 = after(11, chain[2]); tap8 = after(12, chain[10])
                     hop = 0
                     for (k = 3; k <= 10; k++) if (chain[k] < 1e98 && chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
-                    if (hop >= period) { broken++; last = "broken"; continue }
+                    if (hop >= period || chain[2] - input >= period || (tap0 < 1e98 && tap0 - chain[2] >= period) ||
+                        (tap8 < 1e98 && tap8 - chain[10] >= period)) { broken++; last = "broken"; continue }
                     if (tap8 > 1e98) { unfinished++; continue }
                     if (hop / period > worst) worst = hop / period
                     previous = last == "valid" ? delay : ""; delay = tap8 - tap0; latency = tap0 - input; last = "valid"; valid++
@@ -148,12 +150,15 @@ line_measure() {
 # on the way, is kept as passes = 0.
 line_check() {
     local band=$1 dir=$TABLES/line_band$1
+    rm -f "$dir/unsettled"
     awk -v band="$band" -v points=${#GRID[@]} '
         { limit = ($1 == 1 || $1 == points) ? 0.01 : 0.005 }
-        $2 == 1 && ($4 > limit * $3 || -$4 > limit * $3) { printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; bad = 1 }
-        $2 == 0 && $9 == 0 && $10 > 0 { printf "band %d point %d: fewer than two edges reached tap8 before the end\n", band, $1; bad = 1 }
-        $2 == 0 && !bad { printf "band %d point %d: passes no edge (%d lost, %d at ph8)\n", band, $1, $9, $10 }
-        END { exit bad }' "$dir/points"
+        $2 == 1 && ($4 > limit * $3 || -$4 > limit * $3) {
+            printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; print $1 > (dir "/unsettled"); bad = 1; next }
+        $2 == 0 && $9 == 0 && $10 > 0 {
+            printf "band %d point %d: fewer than two edges reached tap8 before the end\n", band, $1; print $1 > (dir "/unsettled"); bad = 1; next }
+        $2 == 0 { printf "band %d point %d: passes no edge (%d lost, %d at ph8)\n", band, $1, $9, $10 }
+        END { exit bad }' dir="$dir" "$dir/points"
 }
 
 # Period and run lengths for a band, from bands 0 and 15. The period is 0.7 of the band's delay in
@@ -176,8 +181,20 @@ line_timing() {
         }'
 }
 
+# Write a band's unsettled points as passes = 0, and note them in the table
+line_drop() {
+    local band=$1 dir=$TABLES/line_band$1 point
+    for point in $(sort -u "$dir/unsettled"); do
+        say "line band $band: no steady edge at ${GRID[$((point - 1))]} V in the longer run, written as passes = 0"
+        echo "# band $band at ${GRID[$((point - 1))]} V: no steady edge at tap8 at a period of $(awk '{ print $1 }' "$dir/timing") ps" >> "$TABLES/dropped"
+    done
+    awk 'NR == FNR { drop[$1] = 1; next } ($1 in drop) { print $1, 0, 0, 0, 0, 0, 0, 0, 0, 0; next } { print }' \
+        "$dir/unsettled" "$dir/points" > "$dir/points.kept" && mv "$dir/points.kept" "$dir/points"
+}
+
 line_table() {
     local band timing attempt pilot status scale
+    rm -f "$TABLES/dropped"
     local -A pilot_timing=([0]="208.333 1300 1350 1450 1600" [15]="500 2900 3100 3500 4000")
 
     # Run bands 0 and 15 first with long runs, to size the others
@@ -223,7 +240,10 @@ line_table() {
             elif ! line_measure "$band" || ! line_check "$band" >> "$LOG"; then
                 say "line band $band: runs too short"; status=1
             fi
-            if (( status )); then
+            if (( status )) && (( attempt == 2 )) && [ -s "$TABLES/line_band$band/unsettled" ]; then
+                # A point that has no steady edge at tap8 even in the longer run passes no edge at this period
+                line_drop "$band"
+            elif (( status )); then
                 rm -f "$TABLES/line_band$band/points"
                 (( attempt == 1 )) || fail "line band $band failed twice (see $TABLES/line_band$band/run.log and $LOG)"
             fi
@@ -233,6 +253,7 @@ line_table() {
     # Write the table
     {
         echo "$STAMP"
+        [ ! -f "$TABLES/dropped" ] || cat "$TABLES/dropped"
         echo "band vctrl_v delay_ps passes"
         for band in $(seq 0 15); do
             awk -v band="$band" -v grid="${GRID[*]}" 'BEGIN { split(grid, v, " ") }
@@ -418,8 +439,9 @@ model() {
 
 # --- whole loop ---
 
-# A time step of a fiftieth of the period, with trap and KLU, runs the whole loop 2.6 times faster
-# than 1 ps steps. SPARSE does not find the operating point of the whole loop.
+# A time step of a sixtieth of the period, with trap and KLU, runs the whole loop about twice as
+# fast as 1 ps steps. At a fiftieth, the tt run collapsed its step at one edge of a far tap.
+# SPARSE does not find the operating point of the whole loop.
 LOCK_GHZ=4.8
 LOCK_CYCLES=${LOCK_CYCLES:-200}
 START_ERROR=20
@@ -480,15 +502,27 @@ lock() {
 
     build_logic "$dir"
     stop=$(calc "($LOCK_CYCLES + 0.5) * $period * 1e-12")
-    write_include "$dir" loop \
-        ".include $ROOT/spice/dll_line.sp" \
-        ".include $ROOT/spice/dll_core.sp" \
-        ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$(calc "$period / 50")p" \
-        ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
-    say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$period / 50") ps"
-    local started=$SECONDS
-    run_deck "$dir" loop.sp loop || fail "whole loop: $(cat "$dir/failed") (see $dir/run.log)"
-    local wall=$((SECONDS - started)) analysis
+    local divisor started wall analysis
+    for divisor in 60 120; do
+        write_include "$dir" loop \
+            ".include $ROOT/spice/dll_line.sp" \
+            ".include $ROOT/spice/dll_core.sp" \
+            ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$(calc "$period / $divisor")p" \
+            ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
+        say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$period / $divisor") ps"
+        started=$SECONDS
+        if run_deck "$dir" loop.sp loop; then
+            break
+        fi
+        wall=$((SECONDS - started))
+        # A transient that collapses its time step once runs again with half the step
+        if (( divisor == 60 )) && grep -q "Timestep too small" "$dir/failed"; then
+            say "whole loop: $(cat "$dir/failed") after $wall s; running again with half the time step"
+            continue
+        fi
+        fail "whole loop: $(cat "$dir/failed") (see $dir/run.log)"
+    done
+    wall=$((SECONDS - started))
     analysis=$(awk '/Total analysis time/ { print $NF; exit }' "$dir/run.log")
     say "whole loop at $SIGNOFF_CORNER: $wall s wall, ${analysis:-?} s of analysis"
 
