@@ -86,17 +86,24 @@ GRID=(0.50 0.40 0.30 0.20)
 WARM=2             # input edges before the measured ones
 LINE_STEP=${LINE_STEP:-4}
 
+# Run one band. A transient that collapses its time step runs again with half the step, as the
+# stiff input pad can at -40 C.
 line_run() {
-    local band=$1 period=$2 dir=$TABLES/line_band$1
+    local band=$1 period=$2 dir=$TABLES/line_band$1 step
     shift 2
-    write_include "$dir" table_line \
-        ".include $ROOT/spice/dll_line.sp" \
-        ".param period=${period}p max_step=${LINE_STEP}p" \
-        ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p" \
-        ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
-    echo "$period $*" > "$dir/timing"
     rm -f "$dir/unsettled" "$dir/points"
-    run_deck "$dir" table_line.sp line
+    for step in "$LINE_STEP" "$(calc "$LINE_STEP / 2")"; do
+        write_include "$dir" table_line \
+            ".include $ROOT/spice/dll_line.sp" \
+            ".param period=${period}p max_step=${step}p" \
+            ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p" \
+            ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
+        echo "$period $*" > "$dir/timing"
+        run_deck "$dir" table_line.sp line && return 0
+        grep -q "Timestep too small" "$dir/failed" || return 1
+        say "line band $band: the time step collapsed at ${step} ps, running again with half of it"
+    done
+    return 1
 }
 
 # Chain the input edges after the warm-up through every phase to both taps. Each hop is a stage,
@@ -195,7 +202,7 @@ line_drop() {
 line_table() {
     local band timing attempt pilot status scale
     rm -f "$TABLES/dropped"
-    local -A pilot_timing=([0]="208.333 1300 1350 1450 1600" [15]="500 2900 3100 3500 4000")
+    local -A pilot_timing=([0]="208.333 1300 1350 1450 1600" [15]="700 3300 3500 3900 4400")
 
     # Run bands 0 and 15 first with long runs, to size the others
     say "line table: bands 0 and 15 first"
@@ -204,6 +211,7 @@ line_table() {
             [ -s "$TABLES/line_band$pilot/points" ] && continue
             timing=${pilot_timing[$pilot]}
             (( attempt == 1 )) || timing=$(awk '{ for (i = 2; i <= NF; i++) $i = int(1.5 * $i); print }' <<< "$timing")
+            throttle
             line_run "$pilot" $timing &
         done
         wait || true
@@ -212,9 +220,13 @@ line_table() {
             [ ! -f "$TABLES/line_band$pilot/failed" ] ||
                 fail "line band $pilot: $(cat "$TABLES/line_band$pilot/failed") (see $TABLES/line_band$pilot/run.log)"
             if ! line_measure "$pilot" || ! line_check "$pilot" >> "$LOG"; then
-                rm -f "$TABLES/line_band$pilot/points"
-                (( attempt == 1 )) || fail "line band $pilot: too short twice (see $LOG)"
-                say "line band $pilot: running again for longer"
+                if (( attempt == 2 )) && [ -s "$TABLES/line_band$pilot/unsettled" ]; then
+                    line_drop "$pilot"
+                else
+                    rm -f "$TABLES/line_band$pilot/points"
+                    (( attempt == 1 )) || fail "line band $pilot: too short twice (see $LOG)"
+                    say "line band $pilot: running again for longer"
+                fi
             fi
         done
     done
