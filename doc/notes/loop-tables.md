@@ -48,3 +48,20 @@ bench at tt, in `build/loop/tt1`.
 A first sweep of bands 1 to 14 used an input period of about 0.3 of the band's longest delay, to
 keep the runs short. Bands 7 and 9 then lost pulses at 0.20 V that they pass at their own lock
 periods, so the period now follows the band's delay.
+
+At ss 125 C, bands 1 to 4 at a 208 ps period kept changing their delay by 4 to 33 ps a cycle, and
+by a whole period where a pulse was lost on the way. A point that still has no steady edge in the
+longer run is now written with passes = 0 and named in a comment line of `line.tab`, so that the
+table says what the line does at that period instead of stopping the bench. At ff -40 C the
+transient of band 0 collapsed its time step at the input pad with 4 ps steps, and a band that
+does so runs again with 2 ps steps, as the line bench does.
+
+## Run time
+
+The tables step is meant to take 6 minutes or less on one thread, and it does not. With one
+simulation at a time (`LOOP_JOBS=1`), the step took 760 s at tt (`build/loop/tt_lock2`), on a
+machine shared with other runs. The line table is most of it: the reworked stage is two half
+stages with varactors, so the line deck holds about 550 devices, and each band costs 20 to 70 s
+for four operating points and their transients. The sampler deck takes about 60 s and the other
+decks a few seconds each. With the default of three simulations at a time the step took 447 s of
+wall time at tt (`build/loop/tt_lock`).
