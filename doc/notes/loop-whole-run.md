@@ -27,13 +27,24 @@ whole ngspice run on one thread, with the operating point.
 | B | trap | 4.17 ps (period / 50) | KLU | 120 s | 1.6 ps |
 | C | gear | 4.17 ps | KLU | 193 s | 2.5 ps |
 
-The bench uses B. The gap to the 1 ps run is largest in the first cycles (1.6 ps on a start error
+B is the fastest setting that keeps the error within 2 ps of the 1 ps run. The gap to the 1 ps run is largest in the first cycles (1.6 ps on a start error
 of 26 ps) and falls under 0.9 ps after ten cycles, because the loop takes the small delay error of
 the longer step out. Gear takes twice as many time points as trap at the same limit. With SPARSE,
 the operating point of the whole loop failed after gmin and source stepping (the first 2 ns test
 run, also at tt), while KLU found it with dynamic gmin stepping, so the deck sets KLU.
 
-At B's rate, the 200 input cycles of the bench (41.7 ns) take about 15 minutes a corner at tt.
+At B's rate, the 200 input cycles of the bench (41.7 ns) would take about 15 minutes a corner at
+tt.
+
+## Collapsed time steps
+
+Two tt runs at a fiftieth of the period stopped with "Timestep too small" at 4.3 and 4.5 ns, about
+140 ps after a rising edge of clk_lg, while the detector's pulses of that cycle were ending (the
+second run named the restoring inverter of the ph0 branch). The same start ran past that point
+with 1 ns, 10 ps or 1 ps delays in the bridges alike, so the bridges are not the cause. It also
+ran past it with a sixtieth of the period, and with trap damped to xmu = 0.45. The bench
+therefore runs at a sixtieth of the period (3.47 ps), and a run that still collapses runs again
+at a hundred and twentieth, which doubles its time.
 The logic's lock bit needs 16 reads of clk_lg (27 ns) after the error enters the window, and the
 error fell from 25 to 17 ps in 15 cycles in these runs (a time constant of about 40 cycles), so
 fewer cycles would end the run before the logic can assert lock.
