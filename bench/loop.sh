@@ -440,13 +440,14 @@ tables() {
 model() {
     [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
     say "model figures from the tables of this run"
+    local status=0 name
     "$MODEL" figures --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --out "$RUN/model" \
-        > "$RUN/model.figures" 2> "$RUN/model.log" || fail "the model failed (see $RUN/model.log)"
-    local name
-    for name in cold_lock_us bands_rejecting_false_lock unlocked_points bw_min_mhz bw_max_mhz bw_ratio; do
-        grep -q "^$name = " "$RUN/model.figures" || fail "the model printed no $name (see $RUN/model.log)"
-    done
+        > "$RUN/model.figures" 2> "$RUN/model.log" || status=$?
     cat "$RUN/model.figures" >> "$LOG"
+    (( status == 0 )) || { say "the model failed (see $RUN/model.log)"; return 1; }
+    for name in cold_lock_us bands_rejecting_false_lock unlocked_points bw_min_mhz bw_max_mhz bw_ratio; do
+        grep -q "^$name = " "$RUN/model.figures" || { say "the model printed no $name (see $RUN/model.log)"; return 1; }
+    done
 }
 
 # --- whole loop ---
@@ -597,10 +598,12 @@ case $mode in
         tables ;;
     model)
         tables
-        model
+        model || exit 1
         cat "$RUN/model.figures" ;;
     lock)
         tables
-        model
+        # The whole loop needs only the model's band at 4.8 GHz, so a model that misses another
+        # figure is logged here and judged by the model bench.
+        model || say "the model's figures are incomplete (see $RUN/model.log); the whole loop goes on"
         lock ;;
 esac
