@@ -57,9 +57,11 @@ write_deck() {
         split(p1 " " p2 " " p3, p, " ")
         for (k = 1; k <= 3; k++) period[k] = int(1.15 * p[k] + 0.5)
 
-        # Point 1 starts from the operating point, three warm-up edges then the measured one
-        for (i = 0; i < 3; i++) rise(20 + i * period[1], period[1])
-        measured[1] = 20 + 3 * period[1]
+        # Point 1 starts from the operating point, five warm-up edges then the measured one
+        # The first one or two pulses can be lost in the line, and the delay measurement skips
+        # the first three cycles that reach tap8, so three warm-up edges are not enough.
+        for (i = 0; i < 5; i++) rise(20 + i * period[1], period[1])
+        measured[1] = 20 + 5 * period[1]
         rise(measured[1], period[1])
         step[1] = int(measured[1] + wait(p[1]) + 0.5)
 
@@ -120,12 +122,14 @@ write_deck() {
         echo "* stimulus"
         cat "$deck.stimulus"
         echo ""
-        echo ".option method=trap noopiter"
+        # A 10 Gohm shunt on every node keeps the operating point from ending in NaN at the
+        # cold corners. It leaks at most 70 pA a node, far below anything the line measures.
+        echo ".option method=trap rshunt=1e10"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "tran 1p ${stop}p 0 ${step}p"
-        echo "wrdata line_band$band.txt v(tap0) v(tap8)"
+        echo "wrdata line_band$band.txt v(ck_p) v(tap0) v(tap8)"
         echo "quit"
         echo ".endc"
         echo ".end"
@@ -151,14 +155,14 @@ run_deck() {
     fi
 }
 
-# Measure the ph0-to-ph8 delay of one point, unwrapping a delay longer than the input period
+# Measure the ph0-to-ph8 delay of one point, pairing tap8 with the tap0 edge of its own input cycle
 measure_point() {
     local band=$1 point=$2 data=$SIGNOFF_DIR/line_band$1.txt
     local measured period step from to out delay count edge
     read -r _ _ _ measured period step _ < <(grep "^\* point $point " "$SIGNOFF_DIR/line_band$band.sp.stimulus")
     from=$(awk -v t="$measured" 'BEGIN {printf "%.4e", t * 1e-12}')
     to=$(awk -v t="$measured" -v p="$period" 'BEGIN {printf "%.4e", (t + p) * 1e-12}')
-    out=$("$MEAS" delay "$data" 'v(tap0)' 'v(tap8)' --vdd "$VDD" --from "$from" --to "$to") || return 1
+    out=$("$MEAS" delay "$data" 'v(tap0)' 'v(tap8)' --input 'v(ck_p)' --vdd "$VDD" --from "$from" --to "$to") || return 1
     delay=$(awk '$1 == "delay_ps" {print $3}' <<< "$out")
     count=$(awk '$1 == "delay_count" {print $3}' <<< "$out")
     if [ -z "$delay" ] || [ "$count" != 1 ]; then
@@ -166,8 +170,7 @@ measure_point() {
     fi
     edge=$("$MEAS" edges "$data" 'v(tap0)' --vdd "$VDD" --from "$from" --to "$to" | head -n 1)
     [ -n "$edge" ] || { echo "line: band $band point $point has no ph0 edge" >&2; return 1; }
-    awk -v d="$delay" -v p="$period" -v e="$edge" -v s="$step" -v b="$band" -v k="$point" 'BEGIN {
-        if (d < 0.45 * p) d += p
+    awk -v d="$delay" -v e="$edge" -v s="$step" -v b="$band" -v k="$point" 'BEGIN {
         if (e * 1e12 + d > s - 5) {
             printf "line: band %d point %d: ph8 came at %.1f ps, after the step at %.1f ps\n", b, k, e * 1e12 + d, s > "/dev/stderr"
             exit 1
@@ -189,9 +192,9 @@ for band in $(seq 0 15); do
     high=1; while (( high * 2 <= band )); do high=$((high * 2)); done
     for k in 0 1 2; do
         if (( band == 0 )); then
-            predicted+=("$(awk -v k=$k 'BEGIN {split("120 150 185", p, " "); print p[k + 1]}')")
+            predicted+=("$(awk -v k=$k 'BEGIN {split("170 190 240", p, " "); print p[k + 1]}')")
         elif (( band == 1 )); then
-            predicted+=("$(awk -v z="${delay[0,$k]}" 'BEGIN {print 1.18 * z}')")
+            predicted+=("$(awk -v z="${delay[0,$k]}" 'BEGIN {print 1.4 * z}')")
         elif (( band == high )); then
             predicted+=("$(awk -v a="${delay[$((high / 2)),$k]}" -v z="${delay[0,$k]}" \
                 'BEGIN {print 1.04 * (z + 2 * (a - z))}')")
@@ -202,8 +205,9 @@ for band in $(seq 0 15); do
     done
     margin=1.1; (( band == 0 )) && margin=1.7
 
-    # Simulate and measure, again with a longer wait if ph8 came late, or with a finer
-    # time step if the transient aborted. A finer step, once needed, stays for later bands.
+    # Simulate and measure, again with a longer period and wait if ph8 came late or lost its
+    # pairing, or with a finer time step if the transient aborted. A finer step, once needed,
+    # stays for later bands.
     level=$step_level; done_band=0
     for attempt in 1 2 3; do
         write_deck "$band" "$margin" "${divisors[$level]}" "${predicted[@]}"
@@ -211,7 +215,9 @@ for band in $(seq 0 15); do
             done_band=1
             for k in 0 1 2; do
                 if ! delay[$band,$k]=$(measure_point "$band" $((k + 1))); then
-                    done_band=0; margin=$(awk -v m="$margin" 'BEGIN {print m + 0.4}'); break
+                    done_band=0; margin=$(awk -v m="$margin" 'BEGIN {print m + 0.4}')
+                    for j in 0 1 2; do predicted[$j]=$(awk -v p="${predicted[$j]}" 'BEGIN {print 1.25 * p}'); done
+                    break
                 fi
             done
         else

@@ -15,12 +15,26 @@ xrx ckin_p ckin_n ck_p ck_n vdd vss dll_rx
 xline ck_p ck_n ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n ph4_p ph4_n
 + ph5_p ph5_n ph6_p ph6_n ph7_p ph7_n ph8_p ph8_n vbn vbp b0 b1 b2 b3 vdd vss dll_line
 
-* divider clock load on ck_p, as gates
-Ndivider_up vdd ck_p vdd vdd pmos_rvt l=20n nfin=4
-Ndivider_down vss ck_p vss vss nmos_rvt l=20n nfin=4
+* divider input inverter on ck_p, as in dll_div8
+Ndivider_up divider_b ck_p vdd vdd pmos_rvt l=20n nfin=2
+Ndivider_down divider_b ck_p vss vss nmos_rvt l=20n nfin=2
+Ndivider_gates_p vdd divider_b vdd vdd pmos_rvt l=20n nfin=4   $ the first divide-by-two's clock gates
+Ndivider_gates_n vss divider_b vss vss nmos_rvt l=20n nfin=5
 
 * bias, hold released
 xbias vctrl vss ibias vbn vbp b0 b1 b2 b3 vdd vss dll_bias
+
+* starting guess for the operating point, with the input low every phase is low
+.nodeset v(ph0_p)=0 v(ph0_n)={vdd}
+.nodeset v(ph1_p)=0 v(ph1_n)={vdd}
+.nodeset v(ph2_p)=0 v(ph2_n)={vdd}
+.nodeset v(ph3_p)=0 v(ph3_n)={vdd}
+.nodeset v(ph4_p)=0 v(ph4_n)={vdd}
+.nodeset v(ph5_p)=0 v(ph5_n)={vdd}
+.nodeset v(ph6_p)=0 v(ph6_n)={vdd}
+.nodeset v(ph7_p)=0 v(ph7_n)={vdd}
+.nodeset v(ph8_p)=0 v(ph8_n)={vdd}
+.nodeset v(xline.tail_p)=0 v(xline.tail_n)={vdd}
 
 * phase drivers
 xdriver0 ph0_p ph0_n spine0 vdd vss dll_drv
@@ -49,6 +63,7 @@ xload7 spine7 vss line_spine_load
 * wire loads on the bench's local nets
 cwire_ck_p ck_p vss {0.15f*cscale*wscale}
 cwire_ck_n ck_n vss {0.15f*cscale*wscale}
+cwire_divider_b divider_b vss {0.15f*cscale*wscale}
 cwire_ibias ibias vss {0.15f*cscale*wscale}
 cwire_vbn vbn vss {0.15f*cscale*wscale}
 cwire_vbp vbp vss {0.15f*cscale*wscale}

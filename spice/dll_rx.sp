@@ -20,12 +20,15 @@ Nout_down_p ck_p mid_n vss vss nmos_lvt l=20n nfin=8
 Nout_up_n ck_n mid_p vdd vdd pmos_lvt l=20n nfin=8
 Nout_down_n ck_n mid_p vss vss nmos_lvt l=20n nfin=8
 
-* dummy gates on ck_n, matching the divider clock load on ck_p
-Ndummy_up vdd ck_n vdd vdd pmos_rvt l=20n nfin=4
-Ndummy_down vss ck_n vss vss nmos_rvt l=20n nfin=4
+* dummy inverter on ck_n, the same as the divider's 2-fin input inverter on ck_p
+Ndummy_up dummy_b ck_n vdd vdd pmos_rvt l=20n nfin=2
+Ndummy_down dummy_b ck_n vss vss nmos_rvt l=20n nfin=2
+Ndummy_gates_p vdd dummy_b vdd vdd pmos_rvt l=20n nfin=4   $ the first divide-by-two's clock gates
+Ndummy_gates_n vss dummy_b vss vss nmos_rvt l=20n nfin=5
 
 * wire loads
 Cwire_mid_p mid_p vss {0.15f*cscale*wscale}
 Cwire_mid_n mid_n vss {0.15f*cscale*wscale}
+Cwire_dummy_b dummy_b vss {0.15f*cscale*wscale}
 
 .ends dll_rx
