@@ -568,7 +568,8 @@ lock() {
     "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$band" --vctrl "$vstart" \
         --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model_all.trace" 2> "$dir/model.log" ||
         fail "the model's step run failed (see $dir/model.log)"
-    awk -v first="$first_cycle" '/^#/ { print; next } $1 >= first { print $1 - first, $2 }' "$dir/model_all.trace" > "$dir/model.trace"
+    awk -v first="$first_cycle" 'BEGIN { print "n error_ps" } !/^#/ && $1 >= first { print $1 - first, $2 }' \
+        "$dir/model_all.trace" > "$dir/model.trace"
     "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" ||
         fail "meas compare failed on $dir/transistor.trace and $dir/model.trace"
     cat "$dir/lock.meas" "$dir/power.meas" "$dir/compare.meas" >> "$LOG"
@@ -576,7 +577,7 @@ lock() {
     # Check the start against the wanted error
     local initial model_initial
     initial=$(awk '$1 == "initial_err_ps" { print $3 }' "$dir/compare.meas")
-    model_initial=$(awk '!/^#/ { print $2; exit }' "$dir/model.trace")
+    model_initial=$(awk 'NR == 2 { print $2; exit }' "$dir/model.trace")
     say "whole loop: error ${initial} ps on transistors and ${model_initial} ps in the model at input cycle $first_cycle," \
         "$([ "$side" = fast ] && echo -)$START_ERROR ps wanted at the start"
 

@@ -71,7 +71,10 @@ rband2 b2_drive b2 {1k*rscale}
 rband1 b1_drive b1 {1k*rscale}
 rband0 b0_drive b0 {1k*rscale}
 
-.ic v(vctrl)={vctrl_start}
+* The detector's enable latch has no reset, and en rises before the first en_ck edge here, so
+* start the latch closed as a reset would. Without it the tt run opened the detector at once and
+* pumped vctrl up by 44 mV in the first two cycles.
+.ic v(vctrl)={vctrl_start} v(xcore.xpfd.slave)={vdd}
 .option method=trap rshunt=1e10 klu
 .control
 set wr_singlescale
