@@ -548,28 +548,28 @@ lock() {
     "$MEAS" power "$dir/loop.dat" "i(vsupply)" --vdd "$VDD" --from "$from" --to "$to" > "$dir/power.meas" ||
         fail "meas power failed on $dir/loop.dat"
 
-    # Trace the error of every cycle from the fourth input edge on, since the first pulses after
-    # the start can be narrowed and lost
-    local first_input
-    first_input=$(edges "$dir/loop.dat" "v(ckin_p)" | head -n 1)
-    [ -n "$first_input" ] || fail "no input edge in $dir/loop.dat"
+    # Trace the error of every cycle once three edges have reached ph8, since the first pulses
+    # after the start can be narrowed and lost
+    local opening
+    opening=$(edges "$dir/loop.dat" "v(xcore.rep8)" | awk 'NR == 3 { print $1 + 1e-12; exit }')
+    [ -n "$opening" ] || fail "fewer than three edges reached ph8 in $dir/loop.dat"
     "$MEAS" trace "$dir/loop.dat" --phases "v(xcore.tap0),v(xcore.rep8)" --via "v(xcore.tap4)" --period "$period" \
-        --vdd "$VDD" --from "$(calc "$first_input + 3 * $period * 1e-12")" > "$dir/transistor.trace" ||
-        fail "meas trace failed on $dir/loop.dat"
+        --vdd "$VDD" --from "$opening" > "$dir/transistor.trace" || fail "meas trace failed on $dir/loop.dat"
 
-    # Find the input cycle of the first traced error. Its time is that of ph0 of the next cycle,
-    # which comes one ph0 latency (under a period) after its input edge.
-    local first_time first_cycle
+    # Take vctrl at ph0 of the first traced cycle, one period before the time of its row
+    local first_time model_start
     first_time=$(awk 'NF == 3 && $1 == 0 { print $2 * 1e-9; exit }' "$dir/transistor.trace")
     [ -n "$first_time" ] || fail "the transistor trace has no first row ($dir/transistor.trace)"
-    first_cycle=$(edges "$dir/loop.dat" "v(ckin_p)" | awk -v t="$first_time" '$1 < t - 20e-12 { n++ } END { print n - 2 }')
+    model_start=$(awk -v t="$(calc "$first_time - $period * 1e-12")" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; next }
+        $1 >= t { print $column; found = 1; exit }
+        END { if (!column || !found) exit 1 }' "$dir/loop.dat") || fail "no v(vctrl) in $dir/loop.dat"
 
-    # Run the model from the same band and vctrl, and keep its cycles from the same one on
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$band" --vctrl "$vstart" \
-        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model_all.trace" 2> "$dir/model.log" ||
+    # Run the model in the same band from that vctrl, so that both start from the same state
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$band" --vctrl "$model_start" \
+        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model_step.out" 2> "$dir/model.log" ||
         fail "the model's step run failed (see $dir/model.log)"
-    awk -v first="$first_cycle" 'BEGIN { print "n error_ps" } !/^#/ && $1 >= first { print $1 - first, $2 }' \
-        "$dir/model_all.trace" > "$dir/model.trace"
+    awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$dir/model_step.out" > "$dir/model.trace"
     "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" ||
         fail "meas compare failed on $dir/transistor.trace and $dir/model.trace"
     cat "$dir/lock.meas" "$dir/power.meas" "$dir/compare.meas" >> "$LOG"
@@ -578,8 +578,8 @@ lock() {
     local initial model_initial
     initial=$(awk '$1 == "initial_err_ps" { print $3 }' "$dir/compare.meas")
     model_initial=$(awk 'NR == 2 { print $2; exit }' "$dir/model.trace")
-    say "whole loop: error ${initial} ps on transistors and ${model_initial} ps in the model at input cycle $first_cycle," \
-        "$([ "$side" = fast ] && echo -)$START_ERROR ps wanted at the start"
+    say "whole loop: first traced cycle at $(calc "$first_time * 1e9") ns with vctrl ${model_start} V, error ${initial} ps" \
+        "on transistors and ${model_initial} ps in the model; $([ "$side" = fast ] && echo -)$START_ERROR ps wanted at the start"
 
     # The logic's lock bit at the end of the run
     local logic_lock
