@@ -570,13 +570,17 @@ lock() {
         --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model_step.out" 2> "$dir/model.log" ||
         fail "the model's step run failed (see $dir/model.log)"
     awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$dir/model_step.out" > "$dir/model.trace"
-    "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" ||
-        fail "meas compare failed on $dir/transistor.trace and $dir/model.trace"
+    # A start too close to lock leaves no step to compare. The row then has no figure and fails,
+    # while the lock figures of the run still stand.
+    local compared=1 initial model_initial
+    if ! "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" 2> "$dir/compare.err"; then
+        compared=0
+        say "whole loop: step_err_pct not measured: $(cat "$dir/compare.err")"
+    fi
     cat "$dir/lock.meas" "$dir/power.meas" "$dir/compare.meas" >> "$LOG"
 
     # Check the start against the wanted error
-    local initial model_initial
-    initial=$(awk '$1 == "initial_err_ps" { print $3 }' "$dir/compare.meas")
+    initial=$(awk 'NR == 2 { print $3; exit }' "$dir/transistor.trace")
     model_initial=$(awk 'NR == 2 { print $2; exit }' "$dir/model.trace")
     say "whole loop: first traced cycle at $(calc "$first_time * 1e9") ns with vctrl ${model_start} V, error ${initial} ps" \
         "on transistors and ${model_initial} ps in the model; $([ "$side" = fast ] && echo -)$START_ERROR ps wanted at the start"
@@ -591,7 +595,7 @@ lock() {
     echo "phase_err_ps = $(figure phase_err_ps "$dir/lock.meas")"
     echo "power_mw = $(figure power_mw "$dir/power.meas")"
     echo "logic_lock = $logic_lock"
-    echo "step_err_pct = $(figure step_err_pct "$dir/compare.meas")"
+    (( compared == 0 )) || echo "step_err_pct = $(figure step_err_pct "$dir/compare.meas")"
 }
 
 case $mode in
