@@ -32,33 +32,33 @@ Ntune_n_p out_p vbn tune_n_p vss nmos_slvt l=20n nfin=8
 Ntune_p_p out_p vbp tune_p_p vdd pmos_slvt l=20n nfin=8
 Ntune_n_n out_n vbn tune_n_n vss nmos_slvt l=20n nfin=8
 Ntune_p_n out_n vbp tune_p_n vdd pmos_slvt l=20n nfin=8
-Ctune_n_p tune_n_p vss {1.7f*cscale}
-Ctune_p_p tune_p_p vss {1.7f*cscale}
-Ctune_n_n tune_n_n vss {1.7f*cscale}
-Ctune_p_n tune_p_n vss {1.7f*cscale}
+Ctune_n_p tune_n_p vss {1.8f*cscale}
+Ctune_p_p tune_p_p vss {1.8f*cscale}
+Ctune_n_n tune_n_n vss {1.8f*cscale}
+Ctune_p_n tune_p_n vss {1.8f*cscale}
 
 * fixed load
 Cfixed_p out_p vss {0.1f*cscale}
 Cfixed_n out_n vss {0.1f*cscale}
 
 * band bank on out_p, switch fins scale with the capacitor
-Cbank0_p out_p plate0_p {1.55f*cscale}
+Cbank0_p out_p plate0_p {1.44f*cscale}
 Nswitch0_p plate0_p b0 vss vss nmos_rvt l=20n nfin=3
-Cbank1_p out_p plate1_p {2.7f*cscale}
+Cbank1_p out_p plate1_p {2.62f*cscale}
 Nswitch1_p plate1_p b1 vss vss nmos_rvt l=20n nfin=6
 Cbank2_p out_p plate2_p {5f*cscale}
 Nswitch2_p plate2_p b2 vss vss nmos_rvt l=20n nfin=12
-Cbank3_p out_p plate3_p {9.6f*cscale}
+Cbank3_p out_p plate3_p {9.76f*cscale}
 Nswitch3_p plate3_p b3 vss vss nmos_rvt l=20n nfin=24
 
 * band bank on out_n
-Cbank0_n out_n plate0_n {1.55f*cscale}
+Cbank0_n out_n plate0_n {1.44f*cscale}
 Nswitch0_n plate0_n b0 vss vss nmos_rvt l=20n nfin=3
-Cbank1_n out_n plate1_n {2.7f*cscale}
+Cbank1_n out_n plate1_n {2.62f*cscale}
 Nswitch1_n plate1_n b1 vss vss nmos_rvt l=20n nfin=6
 Cbank2_n out_n plate2_n {5f*cscale}
 Nswitch2_n plate2_n b2 vss vss nmos_rvt l=20n nfin=12
-Cbank3_n out_n plate3_n {9.6f*cscale}
+Cbank3_n out_n plate3_n {9.76f*cscale}
 Nswitch3_n plate3_n b3 vss vss nmos_rvt l=20n nfin=24
 
 * wire loads
