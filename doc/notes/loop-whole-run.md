@@ -48,3 +48,19 @@ at a hundred and twentieth, which doubles its time.
 The logic's lock bit needs 16 reads of clk_lg (27 ns) after the error enters the window, and the
 error fell from 25 to 17 ps in 15 cycles in these runs (a time constant of about 40 cycles), so
 fewer cycles would end the run before the logic can assert lock.
+
+## Runs
+
+All runs are schematic (whole transistor loop) at 4.8 GHz with 200 input cycles, except
+step_err_pct, which compares the model with the schematic. The tables came from the same run's
+`tables` step. The tt row was rerun by hand on its own tables after the enable latch preset was
+added, and the ss row ran before it (see the start-kick note).
+
+| corner | run folder under build/loop | band | preset vctrl | first traced error | locked | phase_err_ps | power_mw | logic_lock | step_err_pct | whole-loop time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt_lock2/spec/lock/tt/lock | 1 | 0.320 V (fast side) | -26.7 ps at 0.95 ns | 1 | 0.018 | 4.21 | 1 | 3.2 | 1207 s at a sixtieth |
+| ss | ss_lock/spec/lock/ss/lock | 0 | 0.311 V (slow side) | -2.9 ps at 1.40 ns | 1 | 0.49 | 4.18 | 1 | not measured | 1077 s at a sixtieth |
+
+At tt the logic asserted lock at 39.4 ns, 2.4 ns before the end of the run, after the error had
+entered the window at 9.1 ns. At ss it asserted lock at 39.4 ns as well. The first tt run at a
+fiftieth of the period collapsed its step and reran at a hundredth, which took 1696 s.
