@@ -60,7 +60,14 @@ added, and the ss row ran before it (see the start-kick note).
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | tt_lock2/spec/lock/tt/lock | 1 | 0.320 V (fast side) | -26.7 ps at 0.95 ns | 1 | 0.018 | 4.21 | 1 | 3.2 | 1207 s at a sixtieth |
 | ss | ss_lock/spec/lock/ss/lock | 0 | 0.311 V (slow side) | -2.9 ps at 1.40 ns | 1 | 0.49 | 4.18 | 1 | not measured | 1077 s at a sixtieth |
+| ff | ff_lock/spec/lock/ff/lock | 5 | 0.306 V (slow side) | +14.1 ps at 0.94 ns | 1 | 0.17 | 5.23 | 1 | 9.5 | 1918 s at a hundred and twentieth |
 
 At tt the logic asserted lock at 39.4 ns, 2.4 ns before the end of the run, after the error had
-entered the window at 9.1 ns. At ss it asserted lock at 39.4 ns as well. The first tt run at a
+entered the window at 9.1 ns. At ss and ff it asserted lock at 39.4 ns as well. The ff row was
+also rerun by hand on its own tables with the latch preset.
+
+The ff run does not fit the 25 minutes a corner that the whole-loop run is allowed. Its transient
+collapsed at 0.135 ns at a sixtieth of the period, twice, and the rerun at a hundred and twentieth
+took 32 minutes. The specification's two stand-in runs (a settling run with a behavioural line
+fitted at the corner, and ten reference cycles on transistors started in lock) are not built. The first tt run at a
 fiftieth of the period collapsed its step and reran at a hundredth, which took 1696 s.
