@@ -35,6 +35,20 @@ and the run lengths of the other bands are interpolated from them. A band whose 
 by more than 0.5% a cycle inside the control window, or 1% at the two spare points, runs again
 half as long again. A second failure stops the bench.
 
+## Pump and sampler figures
+
+dll_bias takes the band bits, because the pump reference is to follow the band bank. The pump
+deck therefore sweeps every band. The columns `up_ua` and `dn_ua` of `pump.tab` hold band 0, and
+`up_ua_bandN` and `dn_ua_bandN` hold band N, so that the model can pick its band's currents once
+it reads them.
+
+The window and el thresholds are the ph8 offsets at which the ph0-clocked flops of dll_sample
+flip, each taken halfway between the two sweep cycles around the flip (1.5 ps apart).
+`sample_delay_ps` is an estimate from the clock path: the delay from clk_lg to the sense flops'
+clock, less the delay from the tap to the flop input. It leaves out the flops' own aperture,
+which is a few ps. `divider_delay_ps` is taken from the last input rising edge at least 20 ps
+before a clk_lg rising edge, at 4.8 GHz.
+
 ## What failed
 
 Stepping vctrl through the grid inside one transient needed 500 ps of settling at every step with
