@@ -22,18 +22,15 @@ Nvbn_sink vbn sink vss vss nmos_slvt l=40n nfin=32
 Rvbn vdd vbn {1.2k*rscale}
 Cvbn vbn vdd {20f*cscale}
 
-* pump reference, a fixed part and a share of the control current
-* The control current's share raises the pump current toward the fast end of the window,
-* where the pass devices give less delay gain.
+* pump reference unit
 Nreference reference reference vdd vdd pmos_slvt l=80n nfin=4
-Rreference reference vss {90k*rscale}
-Nreference_share reference sink vss vss nmos_slvt l=40n nfin=1
+Rreference reference vss {45k*rscale}
 
-* pump reference scaled like the band bank, four units always on
+* pump reference scaled like the band bank, three units always on
 * At lock the band bank sets the capacitance that the delay gain is shared among, so a current
 * with the bank's weights holds the loop gain per cycle across the bands. The switches sit on
 * the supply side, where they have full gate drive and leave the legs their headroom.
-Nunit_fixed ibias reference vdd vdd pmos_slvt l=80n nfin=4
+Nunit_fixed ibias reference vdd vdd pmos_slvt l=80n nfin=3
 Nswitch0 leg0 band0_b vdd vdd pmos_lvt l=20n nfin=2
 Nswitch1 leg1 band1_b vdd vdd pmos_lvt l=20n nfin=2
 Nswitch2 leg2 band2_b vdd vdd pmos_lvt l=20n nfin=4
@@ -55,7 +52,7 @@ Ninvert3_up band3_b b3 vdd vdd pmos_rvt l=20n nfin=1
 Ninvert3_down band3_b b3 vss vss nmos_rvt l=20n nfin=1
 
 * hold level, 0.56 vdd, strong only while hold is high
-* At 0.56 vdd the level stays 38 mV or more inside the fast end of the window at every corner,
+* At 0.56 vdd the level stays about 30 mV or more inside the fast end of the window at every corner,
 * which leaves the loop room for supply and temperature drift after the band search.
 * The weak divider keeps the level defined so that the open switch leaks little.
 Nhold_head hold_top hold_b vdd vdd pmos_lvt l=20n nfin=24

@@ -3,17 +3,17 @@
 .subckt dll_cp up upb dn dnb vctrl ibias vdd vss
 
 * source bias from ibias
-Nbias_n source_bias ibias vss vss nmos_rvt l=20n nfin=2    $ copies the 20 uA reference
+Nbias_n source_bias ibias vss vss nmos_rvt l=20n nfin=2    $ copies the band-scaled reference, 7 to 32 uA at tt
 Nbias_p source_bias source_bias vdd vdd pmos_rvt l=20n nfin=4
 Csource_bias source_bias vdd {20f*cscale}
 
 * pump
-Nsource source source_bias vdd vdd pmos_rvt l=20n nfin=24   $ 6x the diode, 100 uA at 0.35 V
+Nsource source source_bias vdd vdd pmos_rvt l=20n nfin=24   $ 6x the diode by size, 37 uA (band 0) to 140 uA (band 15) at tt, 0.35 V
 Nup source upb vctrl vdd pmos_slvt l=20n nfin=12    $ wider than the nmos, weak at the top of the window
 Nup_idle source up idle vdd pmos_slvt l=20n nfin=12
 Ndn vctrl dn sink vss nmos_slvt l=20n nfin=8
 Ndn_idle idle dnb sink vss nmos_slvt l=20n nfin=8
-Nsink sink sink_bias vss vss nmos_rvt l=20n nfin=24         $ 4 uA a fin, saturated from 0.15 V
+Nsink sink sink_bias vss vss nmos_rvt l=20n nfin=24         $ up to 6 uA a fin at tt
 
 * replica with both switches on
 Nreplica_source replica_source source_bias vdd vdd pmos_rvt l=20n nfin=24
@@ -27,7 +27,7 @@ Nreplica_sink replica_sink sink_bias vss vss nmos_rvt l=20n nfin=24
 Nreplica_tail replica_tail ibias vss vss nmos_rvt l=20n nfin=1
 Nreplica_pair_a replica_fold replica replica_tail vss nmos_slvt l=20n nfin=4  $ slvt, tail alive at 0.25 V
 Nreplica_pair_b sink_bias vctrl replica_tail vss nmos_slvt l=20n nfin=4
-Nreplica_feed_a replica_fold source_bias vdd vdd pmos_rvt l=30n nfin=3  $ 10 uA, long for gain
+Nreplica_feed_a replica_fold source_bias vdd vdd pmos_rvt l=30n nfin=3  $ an eighth of the pump current, long for gain
 Nreplica_feed_b sink_bias source_bias vdd vdd pmos_rvt l=30n nfin=3
 Nreplica_mirror replica_fold replica_fold vss vss nmos_rvt l=30n nfin=2  $ at the sink's gate voltage
 Nreplica_load sink_bias replica_fold vss vss nmos_rvt l=30n nfin=2
