@@ -38,7 +38,7 @@ fi
 
 # Control window, fast end first
 VCTRL=(0.45 0.35 0.25)
-SETTLE=350      # ps for the bias after a 0.1 V step of vctrl
+SETTLE=500      # ps for the bias after a 0.1 V step of vctrl
 EDGE=22         # ps input edges
 LATENCY=120     # ps from the input to the ph0 tap, besides one stage
 
@@ -55,7 +55,7 @@ write_deck() {
     function rise(t, period) { n++; start[n] = int(t + 0.5); width[n] = int(period / 2 + 0.5) }
     BEGIN {
         split(p1 " " p2 " " p3, p, " ")
-        for (k = 1; k <= 3; k++) period[k] = int(1.1 * p[k] + 0.5)
+        for (k = 1; k <= 3; k++) period[k] = int(1.15 * p[k] + 0.5)
 
         # Point 1 starts from the operating point, five warm-up edges then the measured one
         # The first one or two pulses can be lost in the line, and the delay measurement skips
@@ -203,7 +203,7 @@ for band in $(seq 0 15); do
                 -v z="${delay[0,$k]}" 'BEGIN {print 1.01 * (a + b - z)}')")
         fi
     done
-    margin=0.9; (( band == 0 )) && margin=1.5
+    margin=1.1; (( band == 0 )) && margin=1.7
 
     # Simulate and measure, again with a longer period and wait if ph8 came late or lost its
     # pairing, or with a finer time step if the transient aborted. A finer step, once needed,

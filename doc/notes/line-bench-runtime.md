@@ -20,3 +20,15 @@ At tt 25 C the bench took 10.6 minutes and at ss 125 C 8.1 minutes. At ff -40 C 
 minutes, because nine bands ran twice after their transients aborted at a 4 ps step. A step that
 had to be shortened now stays short for the later bands of the run, and ff -40 C takes 11.0
 minutes with one band run twice.
+
+## Capacitor-timed line
+
+The two-half stage doubles the line's transistors (400 in ten stages), and point 1 now has five
+warm-up edges. With 500 ps of settling after each vctrl step, periods 1.15 times the predicted
+delay and a wait of 1.1 periods, the runs took 12.4 minutes at tt -40 C, 12.8 at ff -40 C,
+11.0 at ff 125 C, 13.2 at tt 125 C, 16.2 at ss 125 C and 17.1 at ss -40 C, while other
+simulations shared the machine (folders `build/analog/r2/line2_*`). With
+350 ps of settling, periods 1.1 times the prediction and a wait of 0.9 periods, the ss runs took
+29 and 25 minutes, because the late ph8 edges made most bands run twice (`line3_ss_125`,
+`line3_ss_-40`). The bench is back on the first set of waits, so the ss runs stay above the
+15-minute limit on a loaded machine, and that limit is still open.

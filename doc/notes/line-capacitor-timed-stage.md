@@ -53,6 +53,6 @@ which with varactors fell below zero at ss 125 C.
 |---|---|---|
 | inverters | slvt, 6 fins, l = 20 nm | largest overdrive, 10 mV moves the current least |
 | keeper | rvt, 1 fin | averages the two rails of the edge |
-| tuning | slvt pass devices, 8 fins, 1.7 fF each (four a half) | about 1.3 band steps of tuning over the window at ss 125 C |
-| band bank | 1.55, 2.7, 5 and 9.6 fF a side of each half, rvt switches 3 to 24 fins | less than binary, because the delay grows faster than the capacitance, so the steps at the carries stay equal |
+| tuning | slvt pass devices, 8 fins, 1.8 fF each (four a half) | about 1.3 band steps of tuning over the window at ss 125 C |
+| band bank | 1.44, 2.62, 5 and 9.76 fF a side of each half, rvt switches 3 to 24 fins | not quite binary, because the delay grows faster than the capacitance, so that every band step is about equal |
 | bias gain | 600 ohm degeneration, 1.2 kohm loads | vbn 0.62 to 0.39 V and vbp 0.08 to 0.31 V over the window at tt |
