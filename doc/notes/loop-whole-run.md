@@ -53,11 +53,13 @@ fewer cycles would end the run before the logic can assert lock.
 
 All runs are schematic (whole transistor loop) at 4.8 GHz with 200 input cycles, except
 step_err_pct, which compares the model with the schematic. The tables came from the same run's
-`tables` step. The tt row was rerun by hand on its own tables after the enable latch preset was
+`tables` step. The first row is a whole `signoff sim` of the lock bench as committed, on blocks
+that other work had changed since the other rows. The second tt row was rerun by hand on its own tables after the enable latch preset was
 added, and the ss row ran before it (see the start-kick note).
 
 | corner | run folder under build/loop | band | preset vctrl | first traced error | locked | phase_err_ps | power_mw | logic_lock | step_err_pct | whole-loop time |
 |---|---|---|---|---|---|---|---|---|---|---|
+| tt, whole bench | tt_final/spec/lock/tt/lock | 1 | 0.355 V (fast side) | -25.2 ps at 0.95 ns | 1 | 1.73 | 4.35 | 1 | 6.0 | 1248 s at a sixtieth |
 | tt | tt_lock2/spec/lock/tt/lock | 1 | 0.320 V (fast side) | -26.7 ps at 0.95 ns | 1 | 0.018 | 4.21 | 1 | 3.2 | 1207 s at a sixtieth |
 | ss | ss_lock/spec/lock/ss/lock | 0 | 0.311 V (slow side) | -2.9 ps at 1.40 ns | 1 | 0.49 | 4.18 | 1 | not measured | 1077 s at a sixtieth |
 | ff | ff_lock/spec/lock/ff/lock | 5 | 0.306 V (slow side) | +14.1 ps at 0.94 ns | 1 | 0.17 | 5.23 | 1 | 9.5 | 1918 s at a hundred and twentieth |
