@@ -247,10 +247,12 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   end
 
   // Drive the outputs
-  // band_override drives hold, en and band straight from the inputs, because the first clk_lg
+  // band_override drives hold and band straight from the inputs, because the first clk_lg
   // edge comes only after eight input cycles and a registered hold would pull vctrl meanwhile.
+  // en still waits for that edge, so that the detector never sees the pulses that the line
+  // loses while it starts.
   assign hold = band_override ? !enable : hold_q;
-  assign en = band_override ? enable : en_q;
+  assign en = band_override ? enable && en_q : en_q;
   assign band = band_override ? band_forced : band_q;
   assign lock = lock_q;
   assign lol = lol_q;

@@ -2,7 +2,7 @@
 
 .subckt dll_core ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi vdd vdd_aux vss
-.param cloop=0.5p
+.param cloop=0.2p
 
 * input buffer and line
 xrx ckin_p ckin_n ck_p ck_n vdd vss dll_rx
