@@ -30,7 +30,7 @@ FREQ_GHZ=${FREQ_GHZ:-4.8}
 PERIOD=$(awk -v f="$FREQ_GHZ" 'BEGIN { if (f + 0 <= 0) exit 1; printf "%.3f", 1000 / f }') ||
     fail "FREQ_GHZ must be a positive frequency, not '$FREQ_GHZ'"
 SIGMA=0.01      # V of threshold offset on every transistor
-WARM=4          # input cycles before the measured ones
+WARM=3          # input cycles before the measured ones
 CYCLES=3        # measured cycles
 TOLERANCE=1     # ps between the far tap's span and the period
 LOG=$SIGNOFF_DIR/line_mismatch.log
@@ -55,7 +55,8 @@ devices=$(cat "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" | grep -c '^[Nn]')
 [ "$count" = "$devices" ] || fail "drew offsets for $count of $devices transistor lines"
 
 # Write and run one point: seed 0 is the circuit without offsets
-# Takes the run folder, seed, band and vctrl, and prints the far tap's span and the spacings.
+# Takes the run folder, seed, band and vctrl, and prints the far tap's span. Returns 2 when the
+# simulation ran but the phases did not follow the input cycle by cycle.
 run_point() {
     local dir=$1 seed=$2 band=$3 vctrl=$4 cells line stop end
     mkdir -p "$dir"
@@ -81,9 +82,11 @@ run_point() {
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "tran 1p ${stop}p 0 1p"
-        echo -n "wrdata point.txt v(ck_p)"
-        for k in $(seq 0 8); do echo -n " v(ph${k}_p)"; done
+        echo "tran 1p ${stop}p 0 2p"
+        echo "let input = v(ck_p) - v(ck_n)"
+        for k in $(seq 0 8); do echo "let phase$k = v(ph${k}_p) - v(ph${k}_n)"; done
+        echo -n "wrdata point.txt v(ck_p) input"
+        for k in $(seq 0 8); do echo -n " phase$k v(ph${k}_p)"; done
         for k in $(seq 0 8); do echo -n " v(tap$k)"; done
         echo ""
         echo "quit"
@@ -100,28 +103,44 @@ run_point() {
     end=$(tail -n 1 "$dir/point.txt" | awk '{printf "%.0f", $1 * 1e12}')
     (( end >= stop - 1 )) || { echo "line_mismatch: the transient in $dir ended at $end ps, before $stop ps" >&2; return 1; }
 
-    # Measure the spacings at the line's outputs and at the far taps
-    local phases taps line_out tap_out
-    phases=$(seq 0 8 | sed 's/.*/v(ph&_p)/' | paste -sd,)
+    # Measure the spacings at the line's differential outputs, at ph_p alone and at the far taps
+    local phases single taps line_out single_out tap_out
+    phases=$(seq 0 8 | sed 's/.*/phase&/' | paste -sd,)
+    single=$(seq 0 8 | sed 's/.*/v(ph&_p)/' | paste -sd,)
     taps=$(seq 0 8 | sed 's/.*/v(tap&)/' | paste -sd,)
     line_out=$("$MEAS" spacing "$dir/point.txt" --phases "$phases" --period "$PERIOD" --cycles $CYCLES \
-        --vdd "$VDD" --input 'v(ck_p)') || return 1
+        --level 0 --input input) || return 2
+    single_out=$("$MEAS" spacing "$dir/point.txt" --phases "$single" --period "$PERIOD" --cycles $CYCLES \
+        --vdd "$VDD" --input 'v(ck_p)') || return 2
     tap_out=$("$MEAS" spacing "$dir/point.txt" --phases "$taps" --period "$PERIOD" --cycles $CYCLES \
-        --vdd "$VDD" --input 'v(ck_p)') || return 1
+        --vdd "$VDD" --input 'v(ck_p)') || return 2
     awk '$1 ~ /^spacing_[0-7]_ps$/ {print $3}' <<< "$line_out" > "$dir/line_spacings"
+    awk '$1 ~ /^spacing_[0-7]_ps$/ {print $3}' <<< "$single_out" > "$dir/single_spacings"
     awk '$1 ~ /^spacing_[0-7]_ps$/ {print $3}' <<< "$tap_out" > "$dir/tap_spacings"
-    [ "$(wc -l < "$dir/line_spacings")" = 8 ] && [ "$(wc -l < "$dir/tap_spacings")" = 8 ] ||
-        { echo "line_mismatch: $dir gave no eight spacings" >&2; return 1; }
+    for name in line single tap; do
+        [ "$(wc -l < "$dir/${name}_spacings")" = 8 ] || { echo "line_mismatch: $dir gave no eight $name spacings" >&2; return 1; }
+    done
     awk '{s += $1} END {printf "%.3f\n", s}' "$dir/tap_spacings"
 }
 
 # Bring one seed's far-tap span to the period by a secant search on vctrl
-# Starts from the nominal lock point and gain, and prints the seed's vctrl and span.
+# Starts from the nominal lock point and gain, or from a span already known there, and prints
+# the seed's vctrl and span.
 lock_seed() {
-    local seed=$1 band=$2 start=$3 gain=$4 dir=$SIGNOFF_DIR/seed$1
-    local v0 s0 v1 s1 v2 s2 attempt
+    local seed=$1 band=$2 start=$3 gain=$4 known=${5:-} dir=$SIGNOFF_DIR/seed$1
+    local v0 s0 v1 s1 v2 s2 attempt status
     v0=$start
-    s0=$(run_point "$dir/run1" "$seed" "$band" "$v0") || return 1
+    if [ -n "$known" ]; then
+        s0=$known
+    else
+        # A start whose phases lose their cycles is too slow, so step vctrl up
+        for attempt in 1 2 3 4; do
+            s0=$(run_point "$dir/start$attempt" "$seed" "$band" "$v0"); status=$?
+            (( status == 0 )) && { rm -rf "$dir/run1"; mv "$dir/start$attempt" "$dir/run1"; break; }
+            (( status == 2 && attempt < 4 )) || return 1
+            v0=$(awk -v v="$v0" 'BEGIN {printf "%.5f", v + 0.03}')
+        done
+    fi
     v1=$(awk -v v="$v0" -v s="$s0" -v p="$PERIOD" -v g="$gain" 'BEGIN {printf "%.5f", v + (s - p) / g}')
     s1=$(run_point "$dir/run2" "$seed" "$band" "$v1") || return 1
     for attempt in 3 4 5; do
@@ -149,23 +168,33 @@ lock_seed() {
 note "line mismatch bench at ${SIGNOFF_CORNER:-?}, ${SIGNOFF_TEMP:-?} C, vdd $VDD, $FREQ_GHZ GHz, $SEEDS seeds, $SIGMA V sigma on $devices transistor lines"
 
 # Find the band without offsets, the slowest whose span at vctrl 0.35 is still short of the period
+declare -A spans
 band=0
+# A band whose phases lose their cycles is taken as too slow.
 for bit in 3 2 1 0; do
     trial=$(( band | (1 << bit) ))
-    span=$(run_point "$SIGNOFF_DIR/band$trial" 0 $trial 0.35) || fail "the band search failed at band $trial"
-    note "band $trial: far-tap span $span ps at vctrl 0.35"
-    awk -v s="$span" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' && band=$trial
+    spans[$trial]=$(run_point "$SIGNOFF_DIR/band$trial" 0 $trial 0.35); status=$?
+    if (( status == 2 )); then
+        note "band $trial: phases lose their cycles at vctrl 0.35, too slow"; unset "spans[$trial]"; continue
+    fi
+    (( status == 0 )) || fail "the band search failed at band $trial"
+    note "band $trial: far-tap span ${spans[$trial]} ps at vctrl 0.35"
+    awk -v s="${spans[$trial]}" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' && band=$trial
 done
-span=$(run_point "$SIGNOFF_DIR/band${band}_fast" 0 $band 0.35) || fail "the band search failed at band $band"
+if [ -z "${spans[$band]:-}" ]; then
+    spans[$band]=$(run_point "$SIGNOFF_DIR/band$band" 0 $band 0.35) || fail "the band search failed at band $band"
+fi
+span=${spans[$band]}
 awk -v s="$span" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' || fail "band 0 is too slow for $FREQ_GHZ GHz at vctrl 0.35"
 
 # Measure the nominal gain and lock point
 other=$(run_point "$SIGNOFF_DIR/band${band}_slow" 0 $band 0.30) || fail "the gain run failed"
 gain=$(awk -v a="$span" -v b="$other" 'BEGIN {printf "%.2f", (a - b) / 0.05}')
 awk -v g="$gain" 'BEGIN {exit !(g < 0)}' || fail "the span does not fall as vctrl rises (gain $gain ps/V)"
-read -r nominal_vctrl nominal_span < <(lock_seed 0 $band 0.35 "$gain") || fail "the nominal circuit did not lock"
+read -r nominal_vctrl nominal_span < <(lock_seed 0 $band 0.35 "$gain" "$span") || fail "the nominal circuit did not lock"
 note "band $band, gain $gain ps/V, nominal lock at vctrl $nominal_vctrl (span $nominal_span ps)"
 note "nominal spacings at the line: $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/line_spacings")"
+note "nominal spacings at ph_p:     $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/single_spacings")"
 note "nominal spacings at the tap:  $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/tap_spacings")"
 
 # Lock every seed, JOBS at a time
@@ -188,19 +217,21 @@ done
 # Figures over every seed and stage, each error from the seed's own span over eight
 figures=$(for seed in $(seq 1 "$SEEDS"); do
     read -r _ span < "$SIGNOFF_DIR/seed$seed.lock"
-    paste "$SIGNOFF_DIR/seed$seed/lock/line_spacings" "$SIGNOFF_DIR/seed$seed/lock/tap_spacings" |
-        awk -v s="$span" '{print $1 - s / 8, $2 - s / 8, $2 - $1}'
+    paste "$SIGNOFF_DIR/seed$seed/lock/line_spacings" "$SIGNOFF_DIR/seed$seed/lock/tap_spacings" \
+        "$SIGNOFF_DIR/seed$seed/lock/single_spacings" |
+        awk -v s="$span" '{print $1 - s / 8, $2 - s / 8, $2 - $1, $3 - s / 8}'
 done | awk '
     function magnitude(x) { return x < 0 ? -x : x }
     {
         n++
-        for (k = 1; k <= 3; k++) { sum[k] += $k; square[k] += $k * $k; if (magnitude($k) > worst[k]) worst[k] = magnitude($k) }
+        for (k = 1; k <= 4; k++) { sum[k] += $k; square[k] += $k * $k; if (magnitude($k) > worst[k]) worst[k] = magnitude($k) }
     }
     END {
-        for (k = 1; k <= 3; k++) { mean = sum[k] / n; sigma[k] = sqrt((square[k] - n * mean * mean) / (n - 1)) }
+        for (k = 1; k <= 4; k++) { mean = sum[k] / n; sigma[k] = sqrt((square[k] - n * mean * mean) / (n - 1)) }
         printf "stage_sigma_ps = %.4f\nstage_worst_ps = %.4f\n", sigma[1], worst[1]
+        printf "stage_single_sigma_ps = %.4f\nstage_single_worst_ps = %.4f\n", sigma[4], worst[4]
         printf "tap_sigma_ps = %.4f\ntap_worst_ps = %.4f\n", sigma[2], worst[2]
         printf "branch_sigma_ps = %.4f\nstages = %d\n", sigma[3], n
     }')
-[ "$(grep -c ' = ' <<< "$figures")" = 6 ] || fail "figures are missing"
+[ "$(grep -c ' = ' <<< "$figures")" = 8 ] || fail "figures are missing"
 echo "$figures" | tee -a "$LOG"
