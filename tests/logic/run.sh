@@ -30,6 +30,20 @@ else
     exit 2
 fi
 
+# Run the Icarus reset test, whose figure this bench prints too
+reset_log=${SIGNOFF_DIR:-$ROOT/build/rtl}/reset.log
+mkdir -p "$(dirname "$reset_log")"
+echo "logic: running the reset test, log in $reset_log" >&2
+reset_status=0
+bash "$ROOT/tests/reset/run.sh" > "$reset_log" 2>&1 || reset_status=$?
+unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$reset_log" | tail -n 1)
+[ -n "$unknowns" ] || { echo "logic: the reset test printed no reset_unknowns figure (see $reset_log)" >&2; exit 1; }
+if [ "$reset_status" -ne 0 ] && ! grep -q "unknown outputs after reset" "$reset_log"; then
+    echo "logic: the reset test failed for another reason than unknown outputs (see $reset_log)" >&2
+    exit 1
+fi
+echo "$unknowns"
+
 echo "logic: building the bench" >&2
 make -s -C "$ROOT/model" logic >&2
 
