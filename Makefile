@@ -6,6 +6,7 @@ TEMP ?=
 SIM = signoff sim $(CONFIG)
 AT = $(if $(TEMP),--at temp=$(TEMP))
 RUNS = build/run
+JOBS ?= 3
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
 	pfd_cp div_sample cosim clean
@@ -61,8 +62,8 @@ line: all
 
 # Fixed-seed line mismatch run at tt and ss
 line-mismatch: all
-	$(SIM) line_mismatch --corner tt --out $(RUNS)/line_mismatch_tt
-	$(SIM) line_mismatch --corner ss --out $(RUNS)/line_mismatch_ss
+	JOBS=$(JOBS) $(SIM) line_mismatch --corner tt --out $(RUNS)/line_mismatch_tt
+	JOBS=$(JOBS) $(SIM) line_mismatch --corner ss --out $(RUNS)/line_mismatch_ss
 
 logic: all
 	$(SIM) logic --out $(RUNS)/logic

@@ -5,13 +5,11 @@ set -uo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 ROOT=${ROOT:-$(cd "$here/.." && pwd)}
 
-# Pick the leaf cells for a local run
-if [ -z "${SIGNOFF_HEADER:-}" ] && [ -z "${CELLS:-}" ]; then
-    CELLS="dll_rx dll_stage dll_drv dll_branch dll_bias"
-    [ -f "$ROOT/spice/dll_load.sp" ] && CELLS="$CELLS dll_load"
-    export CELLS
+# Take the corner set-up from signoff
+if [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_NETLIST:-}" ] || [ -z "${SIGNOFF_DIR:-}" ]; then
+    echo "line: run it through signoff: signoff sim signoff/jesspinedll.toml line --corner tt (or make line CORNER=tt)" >&2
+    exit 2
 fi
-source "$ROOT/bench/local.sh"
 
 fail() { echo "line: $*" >&2; exit 1; }
 

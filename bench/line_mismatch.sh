@@ -5,11 +5,11 @@ set -uo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 ROOT=${ROOT:-$(cd "$here/.." && pwd)}
 
-# Pick the leaf cells for a local run
-if [ -z "${SIGNOFF_HEADER:-}" ] && [ -z "${CELLS:-}" ]; then
-    export CELLS="dll_rx dll_stage dll_drv dll_branch dll_bias dll_load"
+# Take the corner set-up from signoff
+if [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_NETLIST:-}" ] || [ -z "${SIGNOFF_DIR:-}" ]; then
+    echo "line_mismatch: run it through signoff: signoff sim signoff/jesspinedll.toml line_mismatch --corner tt (or make line-mismatch CORNER=tt)" >&2
+    exit 2
 fi
-source "$ROOT/bench/local.sh"
 
 fail() { echo "line_mismatch: $*" >&2; exit 1; }
 

@@ -10,11 +10,12 @@ ph(k+1), and its error is taken from the seed's own span over eight.
 
 ## Running it
 
-Run it at one corner with the local corner set-up, three simulations at a time:
+Run it through signoff at tt and ss, three simulations at a time:
 
-    CORNER=tt JOBS=3 bash bench/line_mismatch.sh
+    make line-mismatch
 
-Under `signoff sim` it runs as a command bench. `SEEDS` (default 20) and `FREQ_GHZ` (default
+which calls `signoff sim signoff/jesspinedll.toml line_mismatch --corner tt` and then `--corner
+ss`, with the run folders under `build/run/`. `SEEDS` (default 20) and `FREQ_GHZ` (default
 4.8) can be set. The bench finds its own band first: it takes the slowest band whose span at
 vctrl 0.35 V is still short of the period, and a band whose phases lose their cycles counts as
 too slow. It then measures the gain at 0.30 V and locks the circuit without offsets, and every

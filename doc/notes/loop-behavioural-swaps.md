@@ -1,7 +1,8 @@
 # Closing the loop on behavioural blocks first
 
 The loop was first closed with every block replaced by a behavioural stand-in with the same
-ports (`bench/behav/dll_behav.sp`, run by `bench/behav/loop.sh`, which calls the lock bench).
+ports (`bench/behav/dll_behav.sp`, then run by a driver around the first lock bench; both drivers
+were retired when the loop benches replaced that bench, and the stand-ins are kept).
 Blocks were then swapped for their transistor versions. These runs feed no row. All runs are
 tt, 25 C, 4.8 GHz, schematic or stand-in as named.
 
