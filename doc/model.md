@@ -88,7 +88,7 @@ hold, en and band act on the line, the pump and the detector as soon as the logi
 
 | figure | how it is found |
 |---|---|
-| cold_lock_us | cold start at 2.4 GHz with vctrl at 0 V, time from enable to the rise of lock |
+| cold_lock_us | cold start at 2.4 GHz with vctrl at 0 V, time from enable to the rise of lock; a start that has not locked within the 10 us bound prints the bound, which misses the row |
 | bands_rejecting_false_lock | for each band, a start with band_override and band_forced = b at enable, band_override cleared after the first clk_lg edge, vctrl at 0.25 V, at 4.8 and 2.4 GHz; the band counts when both runs end after 10 us with lock set and the error inside the window |
 | unlocked_points | cold starts from 2.4 to 4.8 GHz in 50 MHz steps (49 points) that do not end after 10 us with lock set and the error inside the window |
 | bw_min_mhz, bw_max_mhz | f_bw = Icp (dD/dV) / (2 pi C D) over every band and every vctrl from 0.25 to 0.45 V in 1 mV steps where 1/D lies from 2.4 to 4.8 GHz, with Icp the mean of I_up and I_dn |
