@@ -22,8 +22,8 @@ not yet built names that part, and the part stands on the pending list.
      - Blocks cold start and calibration
      - Two window flops in ``dll_sample`` read ph8 about 8 ps either side of ph0. Lock is 16
        reads inside the window with a one-period pattern, loss of lock 64 reads outside it.
-     - Window flops in the sampler design bench. The logic bench case with a noiseless 2 ps
-       static error is not built yet.
+     - Window flops in the sampler design bench. Logic bench cases with a noiseless static
+       error of 2 ps either way at 4.8 and 2.4 GHz. The lock bench's ``logic_lock``.
    * - R2
      - The line locks at one period plus the static error e, so the ph7 to ph0 spacing loses
        7e/8. At a 4 ps error that is 3.5 ps of spacing error before any mismatch.
@@ -31,34 +31,37 @@ not yet built names that part, and the part stands on the pending list.
      - The static error is budgeted at 1 ps (pump matched to about 1% at vctrl, symmetric
        detector paths). The mismatch bench re-locks every seed through the transistor
        detector, pump and bias.
-     - Lock bench: ``phase_err_ps`` and the ph7 to ph0 spacing in its log. The mismatch bench
-       is not built yet.
+     - Lock bench: ``phase_err_ps`` and the ph7 to ph0 spacing in its log. The four-tap
+       mismatch bench is not built yet and stands on the pending list.
    * - R3
      - A band search at mid-window picks a band that reaches only half its width past the
        middle, so one target period in three falls outside it and vctrl rails.
      - Blocks range and cold start
      - The search runs with vctrl held near the fast end and keeps the slowest band that is
        still too fast. Adjacent bands overlap, so the period lies inside that band.
-     - Band search of the lock bench. The model's 50 MHz sweep is not built yet.
+     - Model bench: ``unlocked_points``, cold starts from 2.4 to 4.8 GHz in 50 MHz steps at
+       every corner. Logic bench cold starts at 2.4, 3.6 and 4.8 GHz.
    * - R4
      - Eight samples span only 7/8 of the line, so between 1.5 and 1.71 periods some sampling
        phases read one run of ones and the search moves toward the harmonic.
      - Blocks false-lock rejection
      - Nine flops sample ph0 to ph8. The rule reads too slow for three or more edges, or two
        edges with el at 0, and holds from 0.3 to 2.6 periods.
-     - Sampler design bench. The logic bench over every divider phase is not built yet.
+     - Sampler design bench. The sequencing check's sweep of the read instant, the logic
+       bench's clk_lg skew sweep (one period in 1 ps steps) and ``bands_rejecting_false_lock``.
    * - R5
      - After a harmonic lock, single-band retries stop short of the right band and each step
        starts outside the detector's pull-in range.
      - Blocks false-lock rejection
      - A failed check reruns the binary search with the failing band as upper bound, and
        cal_fail follows three failed searches. See R11 for the limit of this rule.
-     - Logic and model, not built yet.
+     - Model bench: ``bands_rejecting_false_lock`` at every corner. Logic bench cases that
+       cannot calibrate (below the line, above it, and a dead clock).
    * - R6
      - ph0's driver drove four branches and ph8's one, so ph8 arrived 3.5 ps early and ph7 to
        ph0 came out 3.1 ps short. ph0 also came from the sharp input buffer edge.
      - Blocks the spacing row
-     - ph8's driver drives the replica branch and three dummy branches. ph0 comes from a starved
+     - ph8's driver drives the replica branch and three dummy branches. ph0 comes from a line
        stage after the input buffer, and stage S9 loads ph8.
      - ``dll_core`` and ``dll_line``. Lock bench log (ph7 to ph0 spacing).
    * - R7
@@ -72,9 +75,10 @@ not yet built names that part, and the part stands on the pending list.
      - Scaling the pump current with the band gives a 7.9:1 bandwidth spread, because the band
        cancels from the bandwidth at lock.
      - Blocks the bandwidth rows
-     - One pump current for every band, from the reference in ``dll_bias``.
-     - ``dll_bias`` and ``dll_cp`` (lock bench). The bandwidth rows of the model are not built
-       yet.
+     - Held for the starved stage of the first loop. The capacitor-timed stage of the second
+       loop changes the case: its delay gain is nearly the same in every band while the delay
+       grows with the band, so the pump current now follows the band bank's weights (R18).
+     - The model bench's ``bw_min_mhz``, ``bw_max_mhz`` and ``bw_ratio`` at every corner.
    * - R9
      - At ss, 20 mV of ripple with a delay sensitivity of 0.75 over seven stages gives 4.1 ps
        against the line's share, and the input buffer had none.
@@ -86,11 +90,11 @@ not yet built names that part, and the part stands on the pending list.
        than 417 ps. The loop locks with 1% of delay left on the fast side, and a 5% supply drop
        slows the line by 3%, so it can no longer reach one period.
      - Drops lock in service
-     - The search runs at the hold level, 0.6 vdd, which lies about 30 mV inside the fast end
-       of the control window at tt, so the loop keeps that room for drift after lock. At ff and
-       -40 C the level is 0.446 V, only 4 mV inside, so the case stays open there.
-     - Hold level in ``dll_bias``. The model case that drifts supply and temperature after
-       lock is not built yet.
+     - The search runs at the hold level, 0.56 vdd since the second loop's bias, which puts it
+       about 30 mV or more inside the fast end of the control window at every corner by the
+       divider ratio (not simulated at ff -40 C), so the loop keeps that room for drift.
+     - Logic bench cases with a supply drop and a temperature drift after lock at 4.8 and
+       2.4 GHz. Their delay factors are assumed, not measured (see the README).
    * - R11
      - A loss of lock after the input moved from 4.8 to 2.4 GHz reruns the search with band 0
        as upper bound, so it can only return band 0 and raises cal_fail on a valid clock.
@@ -98,7 +102,8 @@ not yet built names that part, and the part stands on the pending list.
      - Blocks recovery
      - The failing band bounds the search only when the samples showed a harmonic. Any other
        loss of lock searches all sixteen bands.
-     - Logic, not built yet.
+     - Logic bench case that relocks after 4.8 to 2.4 GHz. The sequencing check's loss of
+       lock that searches all bands.
    * - R12
      - A correctly locked line sampled on its edges reads three edges over s0 to s8 (ph0 and
        ph8 coincide), so a two-edge rule refuses good lock, and a rule that accepts three
@@ -106,14 +111,16 @@ not yet built names that part, and the part stands on the pending list.
      - Blocks lock detection
      - The one-period check counts edges over s0 to s7 only. One or two edges mean one period,
        three or more a harmonic. The logic bench sweeps the skew of clk_lg.
-     - Logic, not built yet.
+     - Logic bench: clk_lg skew swept over one period at 4.8 GHz in 1 ps steps. The
+       sequencing check's one-period reads.
    * - R13
      - A 20 ps step on the input passes to every phase at once, and the loop corrects only 8%
        of it, so a model with no pump gain still agrees with the transistors within 20%.
      - Leaves the model unchecked
      - The agreement bench steps the loop's own error by displacing vctrl so that ph8 starts
        about 20 ps from ph0 in both loops, and compares the decay as a share of that error.
-     - Agreement bench, not built yet.
+     - Lock bench: ``step_err_pct``, the transistor loop against the model from the same
+       displaced vctrl. ``meas compare`` unit tests with no pump gain and the wrong sign.
    * - R14
      - Spacing error measured at the far tap only is the best case, because the loop cancels
        7/8 of the far ph0 path's error there. Other taps see about twice the variance.
@@ -129,4 +136,59 @@ not yet built names that part, and the part stands on the pending list.
      - Blocks calibration at ss
      - The lock bench takes a band with no edge at ph8 as too slow. The logic must read a
        pattern with no edge the same way.
-     - Band search of the lock bench at ss. The logic bench case is not built yet.
+     - Line table of the loop benches (``passes`` = 0). Logic bench cases with bands 8 to 15
+       and 2 to 15 passing no edge, and the sequencing check's no-edge read.
+   * - R16
+     - A delay figure paired each start edge with the next end edge anywhere in its window. At
+       ss the first two input pulses were lost before the taps, so the first loop's band search
+       and its start error read 296.5 ps where the settled line gave 224 ps, and the start
+       reported as 88.2 ps fast was 15.6 ps slow.
+     - Figure untrue
+     - ``meas delay`` chains every edge down the line through its own input cycle, opens its
+       window after three edges have reached the end signal, and refuses a window whose delays
+       spread by more than 3 ps. The lock bench presets vctrl about 20 ps from lock from the
+       line table and logs the start error that it measures.
+     - ``meas`` unit tests with a lost first pulse, two pulses lost before the taps and a pulse
+       lost inside the window. The lock bench's start error at every corner.
+   * - R17
+     - The first loop's starved feet and heads ran near weak inversion, so 10 mV of threshold
+       moved a stage's delay by 9 to 19% of the spacing.
+     - Blocks the spacing row
+     - The stage is two half stages of full-drive slvt inverters whose delay is set by ideal
+       capacitors, tuned by pass devices that connect capacitors. The line's stage sigma fell
+       from 2.23 to 0.43 ps at tt (differential outputs, 20 seeds). The drivers, branches and
+       monitor loads still add 1.36 ps sigma at the taps against the 0.4 ps that the budget
+       leaves them, which the four-tap mismatch bench must judge.
+     - Line mismatch bench (``make line-mismatch``), tt and ss.
+   * - R18
+     - The pump mirrored a resistor reference while the delay gain came from the starving
+       devices, so the bandwidth spread 4.5:1 over the first loop's corners and bands.
+     - Blocks the bandwidth rows
+     - The pump reference follows the band bank's weights and Cloop is 0.2 pF. From block runs
+       the bandwidth spreads 1.2:1 to 1.4:1 within a corner and 31 to 106 MHz over corners. The
+       2:1 over corners is not met, because the bank, the tuning capacitors and Cloop scale
+       with cscale and the reference with 1/rscale.
+     - The model bench's bandwidth rows at every corner.
+   * - R19
+     - A dead input clock stops clk_lg, so the logic that should raise cal_fail has no clock,
+       and the register port on clk_lg cannot even be read.
+     - Blocks the report of a failed calibration
+     - The register block runs on the host's reg_clk. A clk_lg monitor in that domain shows
+       cal_fail and clock_lost and clears lock when clk_lg stops.
+     - Logic bench case with a dead clock. The sequencing check's clock stop, clock that never
+       starts, and return of the clock.
+   * - R20
+     - After a band change the first read still shows the samples of the previous band, so a
+       last trial band that read no edge took the new band out of lock at once.
+     - Drops a good calibration
+     - ``dll_ctrl`` ignores the reads for TrialCycles after every band change.
+     - Sequencing check case with a no-edge read in the last trial band.
+   * - R21
+     - Under band_override the detector's enable rose at time zero, so the detector saw the
+       pulses that the line loses while it starts, and their UP pulses swept the preset start
+       error away at ss before the first clean cycle.
+     - Leaves the model unchecked at ss
+     - en rises at the first clk_lg edge after the start, eight input cycles in, while hold is
+       released at once. The lock bench also starts the detector's enable latch closed, which
+       stands in for a reset that the latch lacks.
+     - Lock bench: start error and ``step_err_pct`` at ss.

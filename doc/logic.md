@@ -187,10 +187,11 @@ rising edge, and leaves lol, cal_fail and searches as they were.
 
 ## Forced band
 
-With band_override set, band follows the BAND register, hold is the inverse of enable and en follows
-enable, all combinationally. A bench can therefore start the loop from a preset band and vctrl at
-time zero, before the first clk_lg edge, which comes eight input cycles later. On the next rising
-edge the controller enters its run state with the band register loaded from BAND, and it reloads it
+With band_override set, band follows the BAND register and hold is the inverse of enable, both
+combinationally. A bench can therefore start the loop from a preset band and vctrl at time zero,
+before the first clk_lg edge, which comes eight input cycles later. en rises only on that edge, so
+that the detector never sees the pulses that the line loses while it starts. On the same edge
+the controller enters its run state with the band register loaded from BAND, and it reloads it
 on every edge while band_override stays set. Lock detection runs as usual, but a loss of lock only
 asserts lol and keeps the band. A change of band_forced while band_override is held does not restart
 the count of ignored reads, so the first read after it can still show the previous band. When

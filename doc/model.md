@@ -23,7 +23,7 @@ run, and the model refuses tables whose first line names another corner or run.
 `figures` prints `name = number` lines and writes one trace a case into the `--out` folder, with
 the columns `time_ns vctrl_v band error_ps lock`, one row at every rising edge of clk_lg. `step`
 starts the loop in the given band at the given vctrl with band_override held, so that the logic
-opens the detector at once, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
+opens the detector at its first clk_lg edge, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
 `n error_ps` rows under the comment line `# n error_ps` (200 cycles unless `--cycles` says
 otherwise). The lock bench compares these
 rows with the transistor loop.
