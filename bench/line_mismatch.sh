@@ -167,31 +167,34 @@ lock_seed() {
 
 note "line mismatch bench at ${SIGNOFF_CORNER:-?}, ${SIGNOFF_TEMP:-?} C, vdd $VDD, $FREQ_GHZ GHz, $SEEDS seeds, $SIGMA V sigma on $devices transistor lines"
 
-# Find the band without offsets, the slowest whose span at vctrl 0.35 is still short of the period
+# Find the band without offsets, the slowest whose span at the window's fast end is still short
+# of the period, as the calibration does, so that slow corners find their band too
+SEARCH_V=0.45
+GAIN_V=0.40
 declare -A spans
 band=0
 # A band whose phases lose their cycles is taken as too slow.
 for bit in 3 2 1 0; do
     trial=$(( band | (1 << bit) ))
-    spans[$trial]=$(run_point "$SIGNOFF_DIR/band$trial" 0 $trial 0.35); status=$?
+    spans[$trial]=$(run_point "$SIGNOFF_DIR/band$trial" 0 $trial $SEARCH_V); status=$?
     if (( status == 2 )); then
-        note "band $trial: phases lose their cycles at vctrl 0.35, too slow"; unset "spans[$trial]"; continue
+        note "band $trial: phases lose their cycles at vctrl $SEARCH_V, too slow"; unset "spans[$trial]"; continue
     fi
     (( status == 0 )) || fail "the band search failed at band $trial"
-    note "band $trial: far-tap span ${spans[$trial]} ps at vctrl 0.35"
+    note "band $trial: far-tap span ${spans[$trial]} ps at vctrl $SEARCH_V"
     awk -v s="${spans[$trial]}" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' && band=$trial
 done
 if [ -z "${spans[$band]:-}" ]; then
-    spans[$band]=$(run_point "$SIGNOFF_DIR/band$band" 0 $band 0.35) || fail "the band search failed at band $band"
+    spans[$band]=$(run_point "$SIGNOFF_DIR/band$band" 0 $band $SEARCH_V) || fail "the band search failed at band $band"
 fi
 span=${spans[$band]}
-awk -v s="$span" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' || fail "band 0 is too slow for $FREQ_GHZ GHz at vctrl 0.35"
+awk -v s="$span" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' || fail "band 0 is too slow for $FREQ_GHZ GHz at vctrl $SEARCH_V"
 
 # Measure the nominal gain and lock point
-other=$(run_point "$SIGNOFF_DIR/band${band}_slow" 0 $band 0.30) || fail "the gain run failed"
-gain=$(awk -v a="$span" -v b="$other" 'BEGIN {printf "%.2f", (a - b) / 0.05}')
+other=$(run_point "$SIGNOFF_DIR/band${band}_slow" 0 $band $GAIN_V) || fail "the gain run failed"
+gain=$(awk -v a="$span" -v b="$other" -v dv="$(awk -v h=$SEARCH_V -v l=$GAIN_V 'BEGIN {print h - l}')" 'BEGIN {printf "%.2f", (a - b) / dv}')
 awk -v g="$gain" 'BEGIN {exit !(g < 0)}' || fail "the span does not fall as vctrl rises (gain $gain ps/V)"
-read -r nominal_vctrl nominal_span < <(lock_seed 0 $band 0.35 "$gain" "$span") || fail "the nominal circuit did not lock"
+read -r nominal_vctrl nominal_span < <(lock_seed 0 $band $SEARCH_V "$gain" "$span") || fail "the nominal circuit did not lock"
 note "band $band, gain $gain ps/V, nominal lock at vctrl $nominal_vctrl (span $nominal_span ps)"
 note "nominal spacings at the line: $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/line_spacings")"
 note "nominal spacings at ph_p:     $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/single_spacings")"
