@@ -5,51 +5,80 @@ The figures that CI measures are in the README's results table, each with the ru
 
 ## The loop
 
-The forwarded clock enters the input buffer (`dll_rx`) and drives ten equal current-starved
-differential stages, S0 to S9. S0 makes ph0 and S8 makes ph8, so that ph0 is a starved-stage
-edge like every other phase, and S9 only loads ph8. Each of ph0 to ph8 has a phase driver
-(`dll_drv`) at the star centre. ph0 to ph7 each drive four equal spine branches (`dll_branch`),
-one to each lane tap. ph8 drives the replica branch and three dummy branches, so that its driver
-sees the same load as the others.
+The forwarded clock enters the input buffer (`dll_rx`) and drives ten equal differential
+stages, S0 to S9. S0 makes ph0 and S8 makes ph8, so that ph0 is a line edge like every other
+phase, and S9 only loads ph8. Each of ph0 to ph8 has a phase driver (`dll_drv`) at the star
+centre. ph0 to ph7 each drive four equal spine branches (`dll_branch`), one to each lane tap.
+ph8 drives the replica branch and three dummy branches, so that its driver sees the same load
+as the others.
 
 The phase detector (`dll_pfd`) compares ph0 at the far lane's tap with ph8 at the end of the
 replica branch. Both have crossed an identical driver and branch, so the loop sets the delay
 that the lanes see, and supply noise or load on the spine moves both inputs alike. A ref edge
 sets UP and an fb edge sets DN. UP raises vctrl through the pump (`dll_cp`), and a higher
-vctrl means less delay, so a late ph8 shortens the line. The loop capacitor is the only filter,
-which makes the loop first order.
+vctrl means less delay, so a late ph8 shortens the line. The loop capacitor (0.2 pF, scaled by
+cscale) is the only filter, which makes the loop first order.
 
-The bias block (`dll_bias`) turns vctrl into vbn and vbp for every stage. It also holds the
-pump's reference current, which is the same in every band, because the band cancels from the
-bandwidth at lock:
+## The stage
 
-    f_bw = Icp * Kd * f_in / (2 pi C)
+Each stage (`dll_stage`) is two half stages in series. A half stage is a differential pair of
+slvt inverters at full gate drive with a weak cross-coupled keeper, and its delay is set by
+ideal capacitors on its outputs: a small fixed load, the band bank, and tuning capacitors behind
+slvt pass devices whose gates sit on vbn and vbp. A pass device connects its capacitor only over
+the part of the swing that its gate leaves it on, so the tuning moves the delay without starving
+any device.
 
-where Kd is the delay gain of the line (ph0 to ph8) in s/V and C the loop capacitor. At lock the
-line delay is one period, and Kd scales with it, so the loop gain per cycle Icp Kd / C and
-f_bw / f_in stay nearly constant across bands.
+This arrangement is chosen for matching. With 10 mV of threshold on every device, a current set
+by a device near weak inversion moves by 11 to 18%, which the first loop's starved stage turned
+into 9 to 19% of the spacing. A device at full drive moves by a few percent, the two halves
+average their errors, and a threshold offset on a pass device only shifts where its capacitor
+connects by 10 mV. The line's stage sigma at tt is 0.43 ps (doc/notes/line-mismatch.md).
+
+The bias (`dll_bias`) turns vctrl into a control current and drops it across two 1.2 kohm
+resistors, so that vbn falls and vbp rises as vctrl rises and the line gets faster. The
+resistor ratio sets the gain from vctrl to the tuning gates, so rscale cancels from it.
+
+## Pump current and bandwidth
+
+The loop bandwidth is
+
+    f_bw = Icp * Kd / (2 pi C T)
+
+where Kd is the delay gain of the line (ph0 to ph8) in s/V, C the loop capacitor and T the
+line delay at lock, which is one input period. The tuning capacitors add nearly the same delay
+gain in every band, while T grows with the band bank's capacitance, so the pump current follows
+the bank. The pump reference in `dll_bias` is a resistor-set unit current copied through legs
+of 3, 1, 2, 4 and 8 fins, the last four switched by the band bits, and `dll_cp` mirrors it six
+times. From block runs the bandwidth then spreads 1.2:1 to 1.4:1 within a corner over bands and
+the window, and 31 to 106 MHz over corners (doc/notes/loop-gain-pump-reference.md). The spread
+over corners comes from the passives: the bank, the tuning capacitors and Cloop scale with
+cscale and the unit current with one over rscale.
 
 ## Control window and bands
 
-The pump is matched only while vctrl lies between 0.25 V (slow end) and 0.45 V (fast end), at
-every corner. The band bits b3 to b0 switch capacitors onto both outputs of every stage. Band 0
-is the fastest and band 15 the slowest. Adjacent bands overlap, so every period from 2.4 to
-4.8 GHz lies inside some band's range within the window.
+The pump is matched while vctrl lies between 0.25 V (slow end) and 0.45 V (fast end), at every
+corner. The band bits b3 to b0 switch capacitors onto both outputs of every half stage. Band 0
+is the fastest and band 15 the slowest. Adjacent bands overlap by 24% or more at every corner
+and temperature end, so every period from 2.4 to 4.8 GHz lies inside some band's range within
+the window.
 
 ## Start-up and calibration
 
-The calibration logic runs on clk_lg, the input divided by eight by `dll_div8`.
+The controller (`dll_ctrl`) runs on clk_lg, the input divided by eight by `dll_div8`. The
+register block runs on the host's register clock, reg_clk, and a monitor in that domain reports
+a stopped clk_lg. doc/logic.md gives the ports, registers and clock crossings.
 
 1. Reset asserts hold, selects band 0 and keeps the detector closed. hold pulls vctrl to the
-   hold level, 0.6 vdd, which lies about 30 mV inside the fast end of the window.
+   hold level, 0.56 vdd, which lies about 30 mV or more inside the fast end of the window.
 2. A binary band search runs with vctrl at the hold level. The line is too slow when the nine
    samples s0 to s8 show three or more edges, or two edges with el at 0, or no edge at all, and
    too fast otherwise. A slow band at a high input frequency can swallow the input's pulses, so
-   that the samples read no edge, and that band is too slow. The search keeps the slowest band that is still too fast. Because the search runs
-   inside the fast end, the loop keeps room for supply and temperature drift after lock.
-3. hold is released and the detector is opened on a rising edge of ph4, which lies between ph0
-   and ph8 of the same input edge. The first edges the detector sees are ph8(n) and then
-   ph0(n+1), so the loop pulls the delay to one period from either side, within a pull-in
+   that the samples read no edge, and that band is too slow. The search keeps the slowest band
+   that is still too fast. Because the search runs inside the fast end, the loop keeps room for
+   supply and temperature drift after lock.
+3. hold is released and en is raised. The detector opens itself on the next rising edge of ph4,
+   which lies between ph0 and ph8 of the same input edge. The first edges it sees are ph8(n) and
+   then ph0(n+1), so the loop pulls the delay to one period from either side, within a pull-in
    range of two periods less the reset pulse and the flop delays.
 4. Lock is 16 consecutive reads with ph8 inside the window flops' window (within about 8 ps of
    ph0) and a one-period pattern. The one-period check counts edges over s0 to s7 only, because
@@ -58,10 +87,12 @@ The calibration logic runs on clk_lg, the input divided by eight by `dll_div8`.
 5. Loss of lock is 64 reads outside the window, or a pattern that is not one period. After a
    harmonic reading the search reruns with the failing band as its upper bound. After any other
    loss of lock it searches all sixteen bands, so that a change of input frequency or a drift
-   toward a slower band can be followed. cal_fail is raised after three failed searches.
+   toward a slower band can be followed. cal_fail is raised after three failed searches, or when
+   clk_lg stops.
 
-The logic itself is not built yet. Until it is, the lock bench performs steps 1 to 3 itself
-(see below).
+With band_override set, the search is skipped: band follows the BAND register and hold is
+released at once, and en rises at the first clk_lg edge. The lock bench starts the whole loop
+this way from a preset vctrl.
 
 ## Monitor loads
 
@@ -77,31 +108,26 @@ slower than the others.
 | bench | circuit | figures |
 |---|---|---|
 | line | input buffer, line, drivers and branches, vctrl swept over the window in all 16 bands | f_high_ghz, f_low_ghz, overlap_pct |
-| lock | whole transistor loop at 4.8 GHz from a preset band and vctrl with a phase error | locked, phase_err_ps, power_mw |
+| model | block tables at the corner (line delay by band and vctrl, pump currents by band, detector, sampler, divider and hold), then the loop model | cold_lock_us, bands_rejecting_false_lock, unlocked_points, bw_min_mhz, bw_max_mhz, bw_ratio |
+| lock | the same tables and model, then the whole transistor loop at 4.8 GHz with the Verilated `dll_ctrl` in it through d_cosim, from the model's band and a vctrl preset about 20 ps from lock | locked, phase_err_ps, power_mw, logic_lock, step_err_pct |
+| logic | tables at tt, then the self-checking logic bench around the model, and the Icarus reset test | failures, reset_unknowns |
+| line_mismatch | line, drivers and taps' branches with 20 fixed seeds of 10 mV, each seed brought to its own lock point (make target, no row) | stage sigma and worst |
 
-The lock bench finds its own band. For each step of a binary search it runs the input buffer,
-line, drivers, branches and bias with hold asserted, and it keeps the slowest band whose ph0 to
-ph8 delay at the hold level is below one period. A band that passes no edge to ph8 is too slow. It measures that band's delay at 0.30 V too, and presets vctrl so that the loop starts
-30 ps from lock, on the fast side where the band allows, else on the slow side. It then raises
-en after 1 ns and runs until the error has settled. The figures come from the last 20 input
-cycles: locked is 1 when every ph8 edge stays within 8 ps of the next ph0 edge at the far tap,
-the error drifts by 0.5 ps or less between the two halves of those cycles, and the line spans
-one period to within 12.5%. phase_err_ps is the magnitude of the mean error. power_mw is the
-mean power of the main supply over the same cycles. The branches that stand for the other three
-taps and the replica's dummies take their restoring inverters and dummy loads from a supply of
-their own, which is left out, while the drivers that charge their wires stay on the main supply.
+The lock bench judges the last 20 of 200 input cycles: locked is 1 when every ph8 edge stays
+within 8 ps of the next ph0 edge at the far tap, the error drifts by 0.5 ps or less between the
+two halves of those cycles, and the line spans one period to within 12.5%. phase_err_ps is the
+magnitude of the mean error, and power_mw the mean power of the main supply over the same
+cycles. The branches that stand for the other three taps and the replica's dummies take their
+restoring inverters and dummy loads from a supply of their own, which is left out of power_mw,
+while the drivers that charge their wires stay on the main supply. step_err_pct compares the
+decay of the ph8 to ph0 error in the transistor loop with the model's from the same vctrl, as a
+share of the initial error. doc/notes/loop-tables.md and doc/notes/loop-whole-run.md give the
+decks, the time step and the run times.
 
 ## Benches still to be built
 
 The mismatch bench must include all four taps, each with its own independent mismatch on its
 restoring inverters, and report the worst of the 32 adjacent spacings over every seed. The far
 tap alone is the best case, because the loop cancels most of the far ph0 path's error there.
-
-The agreement bench must step the loop's own error, not the input phase. It displaces vctrl so
-that ph8 starts about 20 ps from ph0 in both the transistor loop and the model, and compares
-the decay of the ph8 to ph0 error as a share of that initial error. A step on the input passes
-to every phase at once, and the loop corrects only about 8% of it, so that comparison would
-pass a model with no pump gain.
-
-The model must include a case that drifts supply and temperature after lock, so that the room
-left between the hold level and the fast end of the window is tested.
+The line mismatch run shows that the drivers, branches and monitor loads add 1.36 ps sigma at
+the taps, so that path needs its own work before the spacing row can be met.
