@@ -122,7 +122,7 @@ write_deck() {
         echo ""
         # A 10 Gohm shunt on every node keeps the operating point from ending in NaN at the
         # cold corners. It leaks at most 70 pA a node, far below anything the line measures.
-        echo ".option method=trap rshunt=1e10"
+        echo ".option method=trap rshunt=1e9"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"

@@ -78,7 +78,7 @@ run_point() {
         for bit in 0 1 2 3; do echo ".param band$bit=$(( (band >> bit) & 1 ))"; done
         echo ".include $ROOT/bench/line_mismatch.sp"
         # A 10 Gohm shunt on every node keeps the operating point from ending in NaN at the cold corners
-        echo ".option method=trap rshunt=1e10"
+        echo ".option method=trap rshunt=1e9"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"

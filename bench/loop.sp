@@ -75,7 +75,7 @@ rband0 b0_drive b0 {1k*rscale}
 * start the latch closed as a reset would. Without it the tt run opened the detector at once and
 * pumped vctrl up by 44 mV in the first two cycles.
 .ic v(vctrl)={vctrl_start} v(xcore.xpfd.slave)={vdd}
-.option method=trap rshunt=1e10 klu
+.option method=trap rshunt=1e9 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -55,7 +55,7 @@ cwire_dn dn vss {0.15f*cscale*wscale}
 cwire_dnb dnb vss {0.15f*cscale*wscale}
 cwire_ibias ibias vss {0.15f*cscale*wscale}
 
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e9
 .control
 foreach shift -4e-12 0 4e-12
   alterparam offset = $shift

@@ -30,7 +30,7 @@ Nfeet vss vbn vss vss nmos_slvt l=80n nfin=480
 Nheads vdd vbp vdd vdd pmos_slvt l=80n nfin=480
 
 .ic v(vctrl)={vstart}
-.option rshunt=1e10
+.option rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

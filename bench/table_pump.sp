@@ -38,7 +38,7 @@ Nhead_a vdd vbp_a vdd vdd pmos_slvt l=80n nfin=24
 Nfoot_b vss vbn_b vss vss nmos_slvt l=80n nfin=24
 Nhead_b vdd vbp_b vdd vdd pmos_slvt l=80n nfin=24
 
-.option rshunt=1e10
+.option rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

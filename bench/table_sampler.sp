@@ -46,7 +46,7 @@ xdetector0 tap0 vdd vss table_detector_gates
 xdetector8 tap8 vdd vss table_detector_gates
 cwire_clk clk_lg vss {0.15f*cscale*wscale}
 
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

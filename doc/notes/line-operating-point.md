@@ -27,3 +27,11 @@ pump bench already does. It leaks at most 70 pA a node, far below any current th
 measures. With it, every deck above converges and gives the same delay as a run started with
 `uic` (20.25 ps a stage in the ss -40 C chain). Benches that place the line (the core, the lock
 bench and the model's tables) need the same option at cold corners.
+
+## Again at ff -40 C
+
+With the final band bank, band 6 of the line bench at ff -40 C ended in NaN again with
+`rshunt=1e10`, after three tries at finer steps (the first whole CI run of the second loop, in a
+clean clone). The same deck found its operating point with `rshunt=1e9`, `1e8` and `1e7`, so the
+benches now set 1 Gohm, which leaks at most 0.7 nA a node, still far below any current that the
+line or the pump carries.
