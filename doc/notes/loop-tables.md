@@ -79,3 +79,23 @@ stages with varactors, so the line deck holds about 550 devices, and each band c
 for four operating points and their transients. The sampler deck takes about 60 s and the other
 decks a few seconds each. With the default of three simulations at a time the step took 447 s of
 wall time at tt (`build/loop/tt_lock`).
+
+## Still open
+
+Two faults of the table stand as it is committed. A point is written with passes = 0 when an
+edge is lost anywhere after the first two input edges, so a start-up loss (for example "band 7
+point 2: passes no edge (1 lost, 4 at ph8)" at tt, where later edges arrive steadily) reads as
+a line that passes nothing. And the grid of 0.50, 0.40, 0.30 and 0.20 V gives the model only two
+intervals inside the window, so where the delay flattens near the fast end the slope between
+0.40 and 0.50 V reads as nearly zero and the model's bandwidth reads 0 MHz at some lock points
+(run `build/loop/tt_final`: bw_min_mhz 0.00, unlocked_points 5).
+
+A rework was tried: one transient a band with vctrl stepped from 0.50 to 0.20 V in 0.05 V steps,
+each point measured on a window of edges 80 ps after its step, and passes = 0 only where the
+measured edges are lost or never reach tap8 in a longer rerun. At tt it gave steady delays (band
+0 at 0.50 V passes at 117.4 ps where the committed table wrote nothing) and settled within 0.01
+ps one edge after each step. It was not committed, because it had not run to the model's
+figures at ss and ff, and because it costs about the same (a band took 35 to 133 s of analysis
+with seven points, so 15 to 20 CPU minutes a corner at tt and ss). The lever that remains is the
+4 ps step held for every band, which a start-up at a fine step followed by a fiftieth of the
+period would cut.
