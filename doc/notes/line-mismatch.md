@@ -52,8 +52,14 @@ vctrl 0.26 and 0.35 V in band 1, and its worst seed error at the line is 1.18 ps
 The line now meets 0.5 ps sigma at its differential outputs (0.43 ps). At ph_p alone it gives
 0.58 ps, because one rail's crossing also carries that rail's own offsets. The taps add 1.36 ps
 sigma from the drivers, branches and monitor loads, against the 0.4 ps that the spacing budget
-leaves them, so the tap path needs its own rework before the spacing row can be met. The ss
-runs were not made.
+leaves them, so the tap path needs its own rework before the spacing row can be met.
+
+The ss run has not given a figure. Its first try searched the band at vctrl 0.35 V, where every
+band is too slow for 4.8 GHz at ss 125 C, and stopped. The search now runs at the window's fast
+end (0.45 V), as the calibration does, and finds band 0 (band 1 spans 250.7 ps there). The
+nominal circuit then did not reach the period in five secant steps (span 202.97 ps at 0.387 V,
+run `make line-mismatch` in a clean clone), so the lock search near the fast end needs work
+before the ss figures exist.
 
 ## Systematic spacing pattern
 
