@@ -35,7 +35,7 @@ cmonitor out vss 0.3f"
 fi
 
 # Control window, fast end first
-VCTRL=(0.45 0.35 0.25)
+VCTRL=(0.45 0.25)
 SETTLE=500      # ps for the bias after a 0.1 V step of vctrl
 EDGE=22         # ps input edges
 LATENCY=120     # ps from the input to the ph0 tap, besides one stage
@@ -46,14 +46,14 @@ LATENCY=120     # ps from the input to the ph0 tap, besides one stage
 write_deck() {
     local band=$1 margin=$2 split=$3 deck=$SIGNOFF_DIR/line_band$1.sp
     shift 3
-    awk -v p1="$1" -v p2="$2" -v p3="$3" -v margin="$margin" -v settle=$SETTLE \
+    awk -v p1="$1" -v p2="$2" -v margin="$margin" -v settle=$SETTLE \
         -v edge=$EDGE -v latency=$LATENCY -v vdd="$VDD" -v split_step="$split" \
-        -v v1=${VCTRL[0]} -v v2=${VCTRL[1]} -v v3=${VCTRL[2]} '
+        -v v1=${VCTRL[0]} -v v2=${VCTRL[1]} '
     function wait(p) { return latency + p / 8 + margin * p }
     function rise(t, period) { n++; start[n] = int(t + 0.5); width[n] = int(period / 2 + 0.5) }
     BEGIN {
-        split(p1 " " p2 " " p3, p, " ")
-        for (k = 1; k <= 3; k++) period[k] = int(1.15 * p[k] + 0.5)
+        split(p1 " " p2, p, " ")
+        for (k = 1; k <= 2; k++) period[k] = int(1.15 * p[k] + 0.5)
 
         # Point 1 starts from the operating point, five warm-up edges then the measured one
         # The first one or two pulses can be lost in the line, and the delay measurement skips
@@ -63,18 +63,14 @@ write_deck() {
         rise(measured[1], period[1])
         step[1] = int(measured[1] + wait(p[1]) + 0.5)
 
-        # Later points, warm-up edges during the settling, then the measured edge
-        last = measured[1]
-        for (k = 2; k <= 3; k++) {
-            measured[k] = step[k - 1] + settle
-            first = measured[k]
-            period[k] = int(period[k] + 0.5)
-            while (first - period[k] >= last + period[k - 1]) first -= period[k]
-            for (t = first; t <= measured[k] + 1; t += period[k]) rise(t, period[k])
-            last = measured[k]
-            step[k] = int(measured[k] + wait(p[k]) + 0.5)
-        }
-        stop = step[3]
+        # Slow end, warm-up edges during the settling, then the measured edge
+        measured[2] = step[1] + settle
+        first = measured[2]
+        period[2] = int(period[2] + 0.5)
+        while (first - period[2] >= measured[1] + period[1]) first -= period[2]
+        for (t = first; t <= measured[2] + 1; t += period[2]) rise(t, period[2])
+        step[2] = int(measured[2] + wait(p[2]) + 0.5)
+        stop = step[2]
 
         printf "vsource_p source_p 0 pwl(0 0"
         for (i = 1; i <= n; i++)
@@ -86,9 +82,8 @@ write_deck() {
             printf " %dp %s %dp 0 %dp 0 %dp %s", start[i], vdd, start[i] + edge, \
                 start[i] + width[i], start[i] + width[i] + edge, vdd
         printf ")\n"
-        printf "vcontrol vctrl 0 pwl(0 %s %dp %s %dp %s %dp %s %dp %s)\n", v1, \
-            step[1], v1, step[1] + 10, v2, step[2], v2, step[2] + 10, v3
-        for (k = 1; k <= 3; k++)
+        printf "vcontrol vctrl 0 pwl(0 %s %dp %s %dp %s)\n", v1, step[1], v1, step[1] + 10, v2
+        for (k = 1; k <= 2; k++)
             printf "* point %d %.1f %.1f %.1f %.1f\n", k, measured[k], period[k], step[k], p[k]
         printf "* stop %.1f\n", stop
         step_max = period[1] / 50
@@ -178,7 +173,7 @@ measure_point() {
 }
 
 note "line bench at ${SIGNOFF_CORNER:-?}, ${SIGNOFF_TEMP:-?} C, vdd $VDD, wscale ${SIGNOFF_WSCALE:-?}"
-note "band  ph0-to-ph8 delay in ps at vctrl ${VCTRL[*]}  gain in ps/V at ${VCTRL[0]} and ${VCTRL[2]}"
+note "band  ph0-to-ph8 delay in ps at vctrl ${VCTRL[*]}  mean gain in ps/V"
 declare -A delay
 divisors=(1 1.3333 2 2.6667 4)
 step_level=0
@@ -188,9 +183,9 @@ for band in $(seq 0 15); do
     # from their bits, each a few percent short, so both predictions carry a factor.
     predicted=()
     high=1; while (( high * 2 <= band )); do high=$((high * 2)); done
-    for k in 0 1 2; do
+    for k in 0 1; do
         if (( band == 0 )); then
-            predicted+=("$(awk -v k=$k 'BEGIN {split("170 190 240", p, " "); print p[k + 1]}')")
+            predicted+=("$(awk -v k=$k 'BEGIN {split("170 240", p, " "); print p[k + 1]}')")
         elif (( band == 1 )); then
             predicted+=("$(awk -v z="${delay[0,$k]}" 'BEGIN {print 1.4 * z}')")
         elif (( band == high )); then
@@ -211,10 +206,10 @@ for band in $(seq 0 15); do
         write_deck "$band" "$margin" "${divisors[$level]}" "${predicted[@]}"
         if run_deck "$band"; then
             done_band=1
-            for k in 0 1 2; do
+            for k in 0 1; do
                 if ! delay[$band,$k]=$(measure_point "$band" $((k + 1))); then
                     done_band=0; margin=$(awk -v m="$margin" 'BEGIN {print m + 0.4}')
-                    for j in 0 1 2; do predicted[$j]=$(awk -v p="${predicted[$j]}" 'BEGIN {print 1.25 * p}'); done
+                    for j in 0 1; do predicted[$j]=$(awk -v p="${predicted[$j]}" 'BEGIN {print 1.25 * p}'); done
                     break
                 fi
             done
@@ -227,16 +222,15 @@ for band in $(seq 0 15); do
     (( done_band )) || fail "band $band failed three times (see $SIGNOFF_DIR/line_band$band.log)"
     step_level=$(( level < 2 ? level : 2 ))
 
-    # Log the range and the gain at both ends from a parabola through the three points
-    awk -v b="$band" -v f="${delay[$band,0]}" -v m="${delay[$band,1]}" -v s="${delay[$band,2]}" 'BEGIN {
-        h = 0.1
-        slope = (f - s) / (2 * h); curve = (f - 2 * m + s) / (h * h)
-        printf "%4d  %8.2f %8.2f %8.2f  %8.1f %8.1f\n", b, f, m, s, slope + curve * h, slope - curve * h
+    # Log the range and the mean gain over the window
+    awk -v b="$band" -v f="${delay[$band,0]}" -v s="${delay[$band,1]}" -v span="${VCTRL[0]} - ${VCTRL[1]}" 'BEGIN {
+        split(span, v, " - ")
+        printf "%4d  %8.2f %8.2f  %8.1f\n", b, f, s, (f - s) / (v[1] - v[2])
     }' | tee -a "$LOG" >&2
 done
 
 # Figures
-figures=$(for band in $(seq 0 15); do echo "$band ${delay[$band,0]} ${delay[$band,2]}"; done | awk '
+figures=$(for band in $(seq 0 15); do echo "$band ${delay[$band,0]} ${delay[$band,1]}"; done | awk '
     { fast[$1] = $2; slow[$1] = $3; n = $1 }
     END {
         low = fast[0]; high = slow[0]; overlap = 1e9

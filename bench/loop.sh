@@ -80,28 +80,31 @@ edges() { "$MEAS" edges "$1" "$2" --vdd "$VDD" "${@:3}"; }
 
 # --- line table ---
 
-# The grid, fast end first, covers the control window 0.25 to 0.45 V with 50 mV spare. The deck
-# holds the same levels.
-GRID=(0.50 0.40 0.30 0.20)
-WARM=2             # input edges before the measured ones
-LINE_STEP=${LINE_STEP:-4}
+# The grid, fast end first, spans the control window 0.25 to 0.45 V. The deck holds the same
+# levels.
+GRID=(0.45 0.35 0.25)
+WARM=3             # input edges before the measured ones
 
-# Run one band. A transient that collapses its time step runs again with half the step, as the
-# stiff input pad can at -40 C.
+# Run one band. A transient that collapses its time step runs again with a shorter one (4, 3,
+# then 2 ps), as the line's capacitor plates can at ff -40 C. A shorter step, once needed, stays
+# for the bands that start later.
+LINE_STEPS=(4 3 2)
 line_run() {
     local band=$1 period=$2 dir=$TABLES/line_band$1 step
     shift 2
     rm -f "$dir/unsettled" "$dir/points"
-    for step in "$LINE_STEP" "$(calc "$LINE_STEP / 2")"; do
+    for step in "${LINE_STEPS[@]}"; do
+        [ ! -f "$TABLES/step" ] || (( step <= $(cat "$TABLES/step") )) || continue
         write_include "$dir" table_line \
             ".include $ROOT/spice/dll_line.sp" \
             ".param period=${period}p max_step=${step}p" \
-            ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p" \
+            ".param stop1=${1}p stop2=${2}p stop3=${3}p" \
             ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
         echo "$period $*" > "$dir/timing"
         run_deck "$dir" table_line.sp line && return 0
         grep -q "Timestep too small" "$dir/failed" || return 1
-        say "line band $band: the time step collapsed at ${step} ps, running again with half of it"
+        say "line band $band: the time step collapsed at ${step} ps, running again with a shorter one"
+        [ -f "$TABLES/step" ] && (( $(cat "$TABLES/step") < step )) || echo $((step - 1)) > "$TABLES/step"
     done
     return 1
 }
@@ -135,26 +138,30 @@ line_measure() {
                     tap0 = after(11, chain[2]); tap8 = after(12, chain[10])
                     hop = 0
                     for (k = 3; k <= 10; k++) if (chain[k] < 1e98 && chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
-                    if (hop >= period || chain[2] - input >= period || (tap0 < 1e98 && tap0 - chain[2] >= period) ||
+                    if (hop >= period || (chain[2] < 1e98 && chain[2] - input >= period) || (tap0 < 1e98 && tap0 - chain[2] >= period) ||
                         (tap8 < 1e98 && tap8 - chain[10] >= period)) { broken++; last = "broken"; continue }
                     if (tap8 > 1e98) { unfinished++; continue }
                     if (hop / period > worst) worst = hop / period
                     previous = last == "valid" ? delay : ""; delay = tap8 - tap0; latency = tap0 - input; last = "valid"; valid++
                     change = previous == "" ? "" : delay - previous
                 }
+                # passes 1: the last two complete chains arrived; 2: too few arrived yet, so the run
+                # must be longer; 0: the last complete chain lost its pulse
                 if (last == "valid" && change != "")
                     printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", point, delay, change, latency, worst, valid, unfinished, broken, count[10]
+                else if (last == "valid" || (last == "" && unfinished > 0))
+                    printf "%d 2 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
                 else
                     printf "%d 0 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
             }'
     done > "$dir/points"
 }
 
-# Check one band's points. A point whose line passes edges but whose measured edges had not reached
-# tap8 by the end of the run, or whose delay still moves, needs a longer run. The delay may move by
-# 0.5% a cycle inside the control window and by 1% at the two spare points outside it, where the
-# line takes longest to settle from its operating point. A point that passes no edge, or loses one
-# on the way, is kept as passes = 0.
+# Check one band's points. A point whose last two chains had not both reached tap8 by the end of
+# the run, or whose delay still moves, needs a longer run. The delay may move by 0.5% a cycle
+# inside the control window and by 1% at its two ends, where the line takes longest to settle from
+# its operating point. A pulse lost at start-up, before the chains that are measured, is no fault
+# of the line. A point whose last complete chain lost its pulse is kept as passes = 0.
 line_check() {
     local band=$1 dir=$TABLES/line_band$1
     rm -f "$dir/unsettled"
@@ -162,8 +169,8 @@ line_check() {
         { limit = ($1 == 1 || $1 == points) ? 0.01 : 0.005 }
         $2 == 1 && ($4 > limit * $3 || -$4 > limit * $3) {
             printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; print $1 > (dir "/unsettled"); bad = 1; next }
-        $2 == 0 && $9 == 0 && $10 > 0 {
-            printf "band %d point %d: fewer than two edges reached tap8 before the end\n", band, $1; print $1 > (dir "/unsettled"); bad = 1; next }
+        $2 == 2 {
+            printf "band %d point %d: fewer than two chains reached tap8 after the last loss before the end\n", band, $1; print $1 > (dir "/unsettled"); bad = 1; next }
         $2 == 0 { printf "band %d point %d: passes no edge (%d lost, %d at ph8)\n", band, $1, $9, $10 }
         END { exit bad }' dir="$dir" "$dir/points"
 }
@@ -174,14 +181,19 @@ line_check() {
 line_timing() {
     local band=$1 scale=$2
     paste "$TABLES/line_band0/points" "$TABLES/line_band15/points" | awk -v b="$band" -v scale="$scale" -v warm=$WARM '
-        # a point that passes no edge takes the delay of the point before it, 40% longer
-        { fast = $2 ? $3 : 1.4 * fast_before; slow = $12 ? $13 : 1.4 * slow_before
-          fast_latency = $2 ? $5 : fast_latency_before; slow_latency = $12 ? $15 : slow_latency_before
-          fast_before = fast; slow_before = slow; fast_latency_before = fast_latency; slow_latency_before = slow_latency
-          delay[NR] = fast + (slow - fast) * b / 15
-          transit[NR] = delay[NR] + fast_latency + (slow_latency - fast_latency) * b / 15 }
+        { fast[NR] = $2 == 1 ? $3 : 0; slow[NR] = $12 == 1 ? $13 : 0; fast_latency[NR] = $5; slow_latency[NR] = $15 }
+        # A point that passes no edge takes the delay of the next point, 15% longer on the slow side
+        function fill(list,   k) {
+            for (k = 2; k <= NR; k++) if (!list[k] && list[k - 1]) list[k] = 1.15 * list[k - 1]
+            for (k = NR - 1; k >= 1; k--) if (!list[k] && list[k + 1]) list[k] = list[k + 1] / 1.15
+        }
         END {
-            period = 0.7 * (delay[2] + delay[3]) / 2; if (period < 208.333) period = 208.333
+            fill(fast); fill(slow); fill(fast_latency); fill(slow_latency)
+            for (k = 1; k <= NR; k++) {
+                delay[k] = fast[k] + (slow[k] - fast[k]) * b / 15
+                transit[k] = delay[k] + fast_latency[k] + (slow_latency[k] - fast_latency[k]) * b / 15
+            }
+            period = 0.7 * delay[2]; if (period < 208.333) period = 208.333
             printf "%.3f", period
             for (k = 1; k <= NR; k++) printf " %d", 20 + (warm + 1) * period + scale * (1.15 * transit[k] + 60)
             printf "\n"
@@ -201,16 +213,18 @@ line_drop() {
 
 line_table() {
     local band timing attempt pilot status scale
-    rm -f "$TABLES/dropped"
-    local -A pilot_timing=([0]="208.333 1300 1350 1450 1600" [15]="700 3300 3500 3900 4400")
+    rm -f "$TABLES/dropped" "$TABLES/step"
+    local -A pilot_timing=([0]="208.333 1550 1600 1750" [15]="700 4100 4400 4900")
 
-    # Run bands 0 and 15 first with long runs, to size the others
+    # Run bands 0 and 15 first with long runs, to size the others. A run too short to settle runs
+    # again 1.6 and then 2.5 times as long, since the first edges after an operating point can take
+    # five cycles to settle at ss.
+    local -A scales=([1]=1 [2]=1.6 [3]=2.5)
     say "line table: bands 0 and 15 first"
-    for attempt in 1 2; do
+    for attempt in 1 2 3; do
         for pilot in 0 15; do
             [ -s "$TABLES/line_band$pilot/points" ] && continue
-            timing=${pilot_timing[$pilot]}
-            (( attempt == 1 )) || timing=$(awk '{ for (i = 2; i <= NF; i++) $i = int(1.5 * $i); print }' <<< "$timing")
+            timing=$(awk -v scale="${scales[$attempt]}" '{ for (i = 2; i <= NF; i++) $i = int(scale * $i); print }' <<< "${pilot_timing[$pilot]}")
             throttle
             line_run "$pilot" $timing &
         done
@@ -220,11 +234,11 @@ line_table() {
             [ ! -f "$TABLES/line_band$pilot/failed" ] ||
                 fail "line band $pilot: $(cat "$TABLES/line_band$pilot/failed") (see $TABLES/line_band$pilot/run.log)"
             if ! line_measure "$pilot" || ! line_check "$pilot" >> "$LOG"; then
-                if (( attempt == 2 )) && [ -s "$TABLES/line_band$pilot/unsettled" ]; then
+                if (( attempt == 3 )) && [ -s "$TABLES/line_band$pilot/unsettled" ]; then
                     line_drop "$pilot"
                 else
                     rm -f "$TABLES/line_band$pilot/points"
-                    (( attempt == 1 )) || fail "line band $pilot: too short twice (see $LOG)"
+                    (( attempt < 3 )) || fail "line band $pilot: too short three times (see $LOG)"
                     say "line band $pilot: running again for longer"
                 fi
             fi
@@ -234,8 +248,8 @@ line_table() {
         fail "line table: band 0 or 15 passes edges at fewer than two points"
 
     # Run the other bands, three at a time, and run again for longer where needed
-    for attempt in 1 2; do
-        scale=$( (( attempt == 1 )) && echo 1 || echo 1.5 )
+    for attempt in 1 2 3; do
+        scale=${scales[$attempt]}
         for band in $(seq 1 14); do
             [ -s "$TABLES/line_band$band/points" ] && continue
             timing=$(line_timing "$band" "$scale")
@@ -252,12 +266,12 @@ line_table() {
             elif ! line_measure "$band" || ! line_check "$band" >> "$LOG"; then
                 say "line band $band: runs too short"; status=1
             fi
-            if (( status )) && (( attempt == 2 )) && [ -s "$TABLES/line_band$band/unsettled" ]; then
+            if (( status )) && (( attempt == 3 )) && [ -s "$TABLES/line_band$band/unsettled" ]; then
                 # A point that has no steady edge at tap8 even in the longer run passes no edge at this period
                 line_drop "$band"
             elif (( status )); then
                 rm -f "$TABLES/line_band$band/points"
-                (( attempt == 1 )) || fail "line band $band failed twice (see $TABLES/line_band$band/run.log and $LOG)"
+                (( attempt < 3 )) || fail "line band $band failed three times (see $TABLES/line_band$band/run.log and $LOG)"
             fi
         done
     done
@@ -269,7 +283,7 @@ line_table() {
         echo "band vctrl_v delay_ps passes"
         for band in $(seq 0 15); do
             awk -v band="$band" -v grid="${GRID[*]}" 'BEGIN { split(grid, v, " ") }
-                { printf "%d %.3f %.3f %d\n", band, v[$1], $2 == 1 ? $3 : 0, $2 }' "$TABLES/line_band$band/points"
+                { printf "%d %.3f %.3f %d\n", band, v[$1], $2 == 1 ? $3 : 0, $2 == 1 }' "$TABLES/line_band$band/points"
         done
     } > "$RUN/line.tab"
     awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }

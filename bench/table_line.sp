@@ -5,12 +5,11 @@
 * Each vctrl point runs from its own operating point, so that no edge waits for the bias to settle.
 .param start=20p
 .param edge=20p
-.param vctrl_level=0.5
+.param vctrl_level=0.45
 .csparam max_step={max_step}
 .csparam stop1={stop1}
 .csparam stop2={stop2}
 .csparam stop3={stop3}
-.csparam stop4={stop4}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -73,28 +72,24 @@ cwire_vbp vbp vss {0.15f*cscale*wscale}
 cwire_tap0 tap0 vss {0.15f*cscale*wscale}
 cwire_tap8 tap8 vss {0.15f*cscale*wscale}
 
-.option method=trap rshunt=1e10
+.option method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames
 
 * run the grid from the fast end
-alterparam vctrl_level = 0.50
+alterparam vctrl_level = 0.45
 reset
 tran 1p $&stop1 0 $&max_step
 wrdata line_1.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
-alterparam vctrl_level = 0.40
+alterparam vctrl_level = 0.35
 reset
 tran 1p $&stop2 0 $&max_step
 wrdata line_2.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
-alterparam vctrl_level = 0.30
+alterparam vctrl_level = 0.25
 reset
 tran 1p $&stop3 0 $&max_step
 wrdata line_3.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
-alterparam vctrl_level = 0.20
-reset
-tran 1p $&stop4 0 $&max_step
-wrdata line_4.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
 rusage time
 echo "line run complete"
 quit

@@ -217,17 +217,49 @@ double LineTable::delay(int band, double vctrl_v) const
         return b.delay_ps;
     if (!b.passes)
         return a.delay_ps;
+    if (grid.size() < 3 || vctrl_v <= grid.front().vctrl_v || vctrl_v >= grid.back().vctrl_v)
+        return a.delay_ps + weight * (b.delay_ps - a.delay_ps);
+
+    // Blend the parabolas through the points on either side of the interval, so that the delay
+    // and its slope stay continuous on a coarse grid, because the loop gain follows the slope
+    const auto parabola = [&](size_t first, double& value) {
+        const auto& p0 = grid[first];
+        const auto& p1 = grid[first + 1];
+        const auto& p2 = grid[first + 2];
+        if (!p0.passes || !p1.passes || !p2.passes)
+            return false;
+        const double x = vctrl_v, x0 = p0.vctrl_v, x1 = p1.vctrl_v, x2 = p2.vctrl_v;
+        value = p0.delay_ps * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2)) +
+                p1.delay_ps * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2)) +
+                p2.delay_ps * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
+        return true;
+    };
+    double left = 0, right = 0;
+    const bool has_left = low >= 1 && parabola(low - 1, left);
+    const bool has_right = low + 2 < grid.size() && parabola(low, right);
+    if (has_left && has_right)
+        return (1 - weight) * left + weight * right;
+    if (has_left)
+        return left;
+    if (has_right)
+        return right;
     return a.delay_ps + weight * (b.delay_ps - a.delay_ps);
 }
 
 double LineTable::slope(int band, double vctrl_v) const
 {
+    // Difference inside the grid, so that the ends of the table keep their full slope
+    const auto& grid = bands_.at(band);
     const double step = 0.002;
-    const double high = delay(band, vctrl_v + step);
-    const double low = delay(band, vctrl_v - step);
+    const double upper = std::min(vctrl_v + step, grid.back().vctrl_v);
+    const double lower = std::max(vctrl_v - step, grid.front().vctrl_v);
+    if (upper <= lower)
+        return 0.0;
+    const double high = delay(band, upper);
+    const double low = delay(band, lower);
     if (high < 0 || low < 0)
         return 0.0;
-    return (high - low) / (2 * step);
+    return (high - low) / (upper - lower);
 }
 
 void PumpTable::load(const std::string& path, const Stamp& expected)

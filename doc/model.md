@@ -51,8 +51,10 @@ events.
 **Input.** Rising edges come at t(n+1) = t(n) + T, where T can change once at a given time. A dead
 clock has no edges at all.
 
-**Line.** At each input edge the delay D = D(band, vctrl(t(n))) is interpolated linearly in vctrl
-from line.tab. The phases rise at
+**Line.** At each input edge the delay D = D(band, vctrl(t(n))) is taken from line.tab. Between
+grid points it follows the parabolas through each three neighbouring points, blended linearly
+across the interval, so that D and dD/dV are continuous. With the three-point grid of the loop
+benches (0.45, 0.35 and 0.25 V) that is a single parabola a band. The phases rise at
 
     ph_k(n) = t(n) + ph0_latency + k D / 8,   k = 0 .. 8
 
@@ -162,6 +164,10 @@ than T / g.
   window_lo, window_hi or el_offset point decides on the exact time.
 - The line has no jitter and the supply no noise. The model's static error comes only from
   detector_offset and the mismatch of I_up and I_dn.
+- The three-point grid cannot follow the delay's curvature in full. At tt the parabola through
+  three points gave a loop bandwidth of 51.1 to 65.5 MHz where the five-point grid of the same
+  run gave 44.3 to 68.9 MHz (model figures from build/me/model_tt, tt 25 C), so bw_min_mhz reads
+  about 15% high at the fast end of the window.
 - Pass and no-pass are decided by the nearer grid point, so the edge of a band's no-pass region
   is only as fine as the line table's grid. Next to a point that passes no edge, the delay is
   held at the passing point's value.

@@ -32,3 +32,12 @@ simulations shared the machine (folders `build/analog/r2/line2_*`). With
 29 and 25 minutes, because the late ph8 edges made most bands run twice (`line3_ss_125`,
 `line3_ss_-40`). The bench is back on the first set of waits, so the ss runs stay above the
 15-minute limit on a loaded machine, and that limit is still open.
+
+## Two points a band
+
+The rows read only the delays at the two ends of the control window, so each band now runs
+0.45 V and then 0.25 V, and the middle point is gone. The log gives the mean gain over the window
+in its place. At ss the figures stayed within 0.1% of the three-point run (f_high 5.3822 GHz,
+overlap 25.60% at 125 C, 34.17% at -40 C) and both temperatures took 1541 s of CPU, 12.8 minutes
+each, while other runs shared the machine (run `build/me/liness`). The three-point bench took
+10.7 minutes each at tt (`build/me/linett`).

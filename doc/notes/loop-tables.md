@@ -21,19 +21,30 @@ alone at tt. You run it through signoff, for example:
 
 ## Line table
 
-Each band runs once, with its four vctrl points (0.50, 0.40, 0.30 and 0.20 V) in the same
-ngspice session. Every point starts from its own operating point, so no edge waits for the bias
-to settle after a vctrl step. Every input edge after the first two is followed through all nine
-phases to both taps. Each hop is one stage, well under a period, so an edge stays with its own
-input cycle, and a lost pulse shows as a hop of a period or more. The last two edges that reach
-tap8 give the delay and how much it still moves. A point that passes no edge, or loses one on the
-way, is written with passes = 0.
+Each band runs once, with its three vctrl points (0.45, 0.35 and 0.25 V, the ends and the middle
+of the control window) in the same ngspice session. Every point starts from its own operating
+point, so no edge waits for the bias to settle after a vctrl step. Every input edge after the
+first three is followed through all nine phases to both taps. Each hop is one stage, well under a
+period, so an edge stays with its own input cycle, and a lost pulse shows as a hop of a period
+or more. The last two chains that reach tap8 give the delay and how much it still moves.
 
-The input period of a band is 0.7 of the band's delay in mid-window, and never shorter than at
+A point passes when its last two complete chains both arrived. A pulse lost at start-up, before
+those chains, is no fault of the line. A point whose last complete chain arrived alone, or whose
+chains had not reached tap8 by the end, needs a longer run. A point whose last complete chain
+lost its pulse is written with passes = 0.
+
+The input period of a band is 0.7 of the band's delay at 0.35 V, and never shorter than at
 4.8 GHz, so that the pulses are about as wide as in use. Bands 0 and 15 run first with long runs,
 and the run lengths of the other bands are interpolated from them. A band whose delay still moves
-by more than 0.5% a cycle inside the control window, or 1% at the two spare points, runs again
-half as long again. A second failure stops the bench.
+by more than 0.5% a cycle in the middle of the window, or 1% at its ends, runs again 1.6 times
+as long, then 2.5 times as long, because the first edges after an operating point can take five
+cycles to settle at ss. A point that still has no steady edge after the third run is written
+with passes = 0 and named in a comment line of `line.tab`, and a band that fails otherwise stops
+the bench.
+
+The model takes the delay between the points from the parabolas through each three neighbouring
+points, blended across each interval, so that the delay and its slope are continuous. With three
+points that is one parabola a band.
 
 ## Pump and sampler figures
 
@@ -72,30 +83,42 @@ does so runs again with 2 ps steps, as the line bench does.
 
 ## Run time
 
-The tables step is meant to take 6 minutes or less on one thread, and it does not. With one
-simulation at a time (`LOOP_JOBS=1`), the step took 760 s at tt (`build/loop/tt_lock2`), on a
-machine shared with other runs. The line table is most of it: the reworked stage is two half
-stages with varactors, so the line deck holds about 550 devices, and each band costs 20 to 70 s
-for four operating points and their transients. The sampler deck takes about 60 s and the other
-decks a few seconds each. With the default of three simulations at a time the step took 447 s of
-wall time at tt (`build/loop/tt_lock`).
+With one simulation at a time, a line deck of about 550 BSIM-CMG instances costs about 6 ms a
+Newton iteration and four iterations a time point, and the 4 ps step bounds the time points, so
+a band costs 20 to 60 s for its operating points and transients. Steps longer than 4 ps collapse,
+and a looser relative tolerance (2e-3) cut the iterations by 2% only (band 8 at tt, run by hand
+in a scratch folder), so the cost follows the simulated time. The three-point grid is the main
+saving. The tables step took 697 s of CPU at tt, 1014 s at ss and 808 s at ff (user time of
+`signoff sim`, runs `build/me/m3_tt`, `build/me/m4_ss` and `build/me/m4_ff`, on a machine shared
+with other runs). The ss run paid for reruns of bands 1, 2 and 15, and the ff run for its first
+two bands at 4 ps.
+
+At ff -40 C the transients of most bands collapse their time step at 4 ps, at nodes that change
+from run to run (a tuning capacitor's plate, the input buffer, a driver). The gear method, a
+larger itl4, a gmin of 1e-10, a 100 Mohm rshunt and trtol = 1 all collapsed as well, while a
+3 ps step ran through (band 5 at ff, by hand). A band now steps down from 4 to 3 to 2 ps, and a
+shorter step, once needed, stays for the bands that start later.
+
+## Figures of the reworked table
+
+| corner | points with passes = 0 | cold_lock_us | bands_rejecting_false_lock | unlocked_points | bw_min_mhz | bw_max_mhz | bw_ratio |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | 0 | 0.18 | 16 | 0 | 51.08 | 65.50 | 0.025 |
+| ss 125 C | 0 | 0.18 | 16 | 1 | 27.67 | 46.28 | 0.019 |
+| ff -40 C | 0 | 0.18 | 16 | 0 | 91.28 | 104.39 | 0.041 |
+
+These are model figures on the tables of each run (`build/me/m3_tt`, `build/me/m4_ss`,
+`build/me/m4_ff`). At ss the cold start at 3.55 GHz ends in cal_fail. The hold level there is
+0.366 V, 84 mV inside the fast end, and band 1 at that level is slower than band 0 at the
+window's slow end (about 273 ps against 271.6 ps), so the search keeps band 0, which cannot
+reach the period. The same model run with the hold level raised to 0.370 V or more locks every
+point, and a level of about 0.40 V at ss removes the gap with 1% to spare. bw_min_mhz at ss is
+band 3 at the window's fast end (2.53 GHz).
 
 ## Still open
 
-Two faults of the table stand as it is committed. A point is written with passes = 0 when an
-edge is lost anywhere after the first two input edges, so a start-up loss (for example "band 7
-point 2: passes no edge (1 lost, 4 at ph8)" at tt, where later edges arrive steadily) reads as
-a line that passes nothing. And the grid of 0.50, 0.40, 0.30 and 0.20 V gives the model only two
-intervals inside the window, so where the delay flattens near the fast end the slope between
-0.40 and 0.50 V reads as nearly zero and the model's bandwidth reads 0 MHz at some lock points
-(run `build/loop/tt_final`: bw_min_mhz 0.00, unlocked_points 5).
-
-A rework was tried: one transient a band with vctrl stepped from 0.50 to 0.20 V in 0.05 V steps,
-each point measured on a window of edges 80 ps after its step, and passes = 0 only where the
-measured edges are lost or never reach tap8 in a longer rerun. At tt it gave steady delays (band
-0 at 0.50 V passes at 117.4 ps where the committed table wrote nothing) and settled within 0.01
-ps one edge after each step. It was not committed, because it had not run to the model's
-figures at ss and ff, and because it costs about the same (a band took 35 to 133 s of analysis
-with seven points, so 15 to 20 CPU minutes a corner at tt and ss). The lever that remains is the
-4 ps step held for every band, which a start-up at a fine step followed by a fiftieth of the
-period would cut.
+The hold level follows vdd (0.56 of it), so it sits 38 mV inside the fast end at ff and 84 mV at
+ss. Raising it far enough for ss leaves almost no drift room at ff (review R10), and a search
+rule that tries the next band after a failed lock would need its own logic and tests. Neither is
+built, and lock_sweep at ss stays open. The four-point grid of the first table, its passes rule
+and the points that it wrote as passing nothing are replaced by the rework above.
