@@ -33,6 +33,10 @@ SIGMA=0.01      # V of threshold offset on every transistor
 WARM=3          # input cycles before the measured ones
 CYCLES=3        # measured cycles
 TOLERANCE=1     # ps between the far tap's span and the period
+WINDOW_LOW=0.25 # V, the control window's slow end
+WINDOW_HIGH=0.45
+LOST_STEP=0.03  # V up from a run whose phases lose their cycles
+MAX_RUNS=12     # runs a seed may take to lock
 LOG=$SIGNOFF_DIR/line_mismatch.log
 : > "$LOG"
 note() { echo "$*" | tee -a "$LOG" >&2; }
@@ -123,54 +127,92 @@ run_point() {
     awk '{s += $1} END {printf "%.3f\n", s}' "$dir/tap_spacings"
 }
 
-# Bring one seed's far-tap span to the period by a secant search on vctrl
-# Starts from the nominal lock point and gain, or from a span already known there, and prints
-# the seed's vctrl and span.
+# Bring one seed's far-tap span to the period inside the control window
+# Newton steps on the latest slope run until the period is bracketed, then the Illinois form of
+# regula falsi takes over, because the span bends too much over the window for a plain secant
+# to settle in a few runs. A run whose phases lose their cycles counts as too slow.
+# Prints "locked vctrl span slope", or "unreached vctrl span" when the window's end that should
+# reach the period does not. Returns 1 when a simulation fails or the runs are used up.
 lock_seed() {
-    local seed=$1 band=$2 start=$3 gain=$4 known=${5:-} dir=$SIGNOFF_DIR/seed$1
-    local v0 s0 v1 s1 v2 s2 attempt status
-    v0=$start
-    if [ -n "$known" ]; then
-        s0=$known
-    else
-        # A start whose phases lose their cycles is too slow, so step vctrl up
-        for attempt in 1 2 3 4; do
-            s0=$(run_point "$dir/start$attempt" "$seed" "$band" "$v0"); status=$?
-            (( status == 0 )) && { rm -rf "$dir/run1"; mv "$dir/start$attempt" "$dir/run1"; break; }
-            (( status == 2 && attempt < 4 )) || return 1
-            v0=$(awk -v v="$v0" 'BEGIN {printf "%.5f", v + 0.03}')
-        done
-    fi
-    v1=$(awk -v v="$v0" -v s="$s0" -v p="$PERIOD" -v g="$gain" 'BEGIN {printf "%.5f", v + (s - p) / g}')
-    s1=$(run_point "$dir/run2" "$seed" "$band" "$v1") || return 1
-    for attempt in 3 4 5; do
-        if awk -v s="$s1" -v p="$PERIOD" -v t=$TOLERANCE 'BEGIN {exit !((s - p) ^ 2 <= t * t)}'; then
-            rm -rf "$dir/lock"; cp -r "$dir/run$((attempt - 1))" "$dir/lock"
-            echo "$v1 $s1"; return 0
+    local seed=$1 band=$2 vctrl=$3 slope=$4 known=${5:-} dir=$SIGNOFF_DIR/seed$1
+    local run span status result residual next
+    local slow_v="" slow_r="" fast_v="" fast_r="" last_v="" last_s="" last_side=""
+    mkdir -p "$dir"
+    for (( run = 1; run <= MAX_RUNS; run++ )); do
+
+        # Run the point, or take the known one
+        if (( run == 1 )) && [ -n "$known" ]; then
+            rm -rf "$dir/run1"; cp -r "$known" "$dir/run1"
+            span=$(awk '{s += $1} END {printf "%.3f", s}' "$dir/run1/tap_spacings"); status=0
+        else
+            span=$(run_point "$dir/run$run" "$seed" "$band" "$vctrl"); status=$?
+            (( status == 0 || status == 2 )) || return 1
         fi
-        v2=$(awk -v a="$v0" -v sa="$s0" -v b="$v1" -v sb="$s1" -v p="$PERIOD" -v g="$gain" 'BEGIN {
-            slope = (sb - sa) / (b - a)
-            if (b == a || slope >= 0) slope = -g
-            printf "%.5f", b + (p - sb) / slope }')
-        awk -v v="$v2" 'BEGIN {exit !(v > 0.1 && v < 0.6)}' ||
-            { echo "line_mismatch: seed $seed ran out of the control range at vctrl $v2" >&2; return 1; }
-        s2=$(run_point "$dir/run$attempt" "$seed" "$band" "$v2") || return 1
-        v0=$v1; s0=$s1; v1=$v2; s1=$s2
+        if (( status == 0 )); then result="span $span ps"; else result="phases lose their cycles"; fi
+        echo "line_mismatch: seed $seed run $run at vctrl $vctrl: $result" >&2
+
+        # Stop at the period
+        if (( status == 0 )) && awk -v s="$span" -v p="$PERIOD" -v t=$TOLERANCE 'BEGIN {exit !((s - p) ^ 2 <= t * t)}'; then
+            rm -rf "$dir/lock"; cp -r "$dir/run$run" "$dir/lock"
+            echo "locked $vctrl $span $slope"; return 0
+        fi
+
+        # Update the slope and the bracket
+        if (( status == 0 )); then
+            if [ -n "$last_s" ]; then
+                slope=$(awk -v a="$last_v" -v sa="$last_s" -v b="$vctrl" -v sb="$span" -v g="$slope" 'BEGIN {
+                    m = (b != a) ? (sb - sa) / (b - a) : 0
+                    printf "%.2f", (m < 0) ? m : g }')
+            fi
+            last_v=$vctrl; last_s=$span
+            residual=$(awk -v s="$span" -v p="$PERIOD" 'BEGIN {printf "%.4f", s - p}')
+        else
+            residual=""
+        fi
+        if (( status == 2 )) || awk -v r="$residual" 'BEGIN {exit !(r > 0)}'; then
+            slow_v=$vctrl; slow_r=$residual
+            [ "$last_side" = slow ] && [ -n "$fast_r" ] && fast_r=$(awk -v r="$fast_r" 'BEGIN {printf "%.4f", r / 2}')
+            last_side=slow
+        else
+            fast_v=$vctrl; fast_r=$residual
+            [ "$last_side" = fast ] && [ -n "$slow_r" ] && slow_r=$(awk -v r="$slow_r" 'BEGIN {printf "%.4f", r / 2}')
+            last_side=fast
+        fi
+
+        # Choose the next vctrl: inside the bracket, or a step towards it kept inside the window
+        if [ -n "$slow_v" ] && [ -n "$fast_v" ]; then
+            if [ -z "$slow_r" ]; then
+                next=$(awk -v a="$slow_v" -v b="$fast_v" 'BEGIN {printf "%.5f", (a + b) / 2}')
+            else
+                next=$(awk -v a="$slow_v" -v ra="$slow_r" -v b="$fast_v" -v rb="$fast_r" 'BEGIN {
+                    printf "%.5f", b - rb * (a - b) / (ra - rb) }')
+            fi
+        else
+            next=$(awk -v v="$vctrl" -v s="$span" -v p="$PERIOD" -v g="$slope" -v lost=$((status == 2)) \
+                -v low=$WINDOW_LOW -v high=$WINDOW_HIGH -v step=$LOST_STEP 'BEGIN {
+                    n = lost ? v + step : v + (p - s) / g
+                    if (n > high) n = high
+                    if (n < low) n = low
+                    printf "%.5f", n }')
+            if awk -v a="$next" -v b="$vctrl" 'BEGIN {exit !(a == b)}'; then
+                echo "line_mismatch: seed $seed cannot reach the period inside the window ($result at vctrl $vctrl)" >&2
+                echo "unreached $vctrl ${span:-lost}"; return 0
+            fi
+        fi
+        vctrl=$next
     done
-    if awk -v s="$s1" -v p="$PERIOD" -v t=$TOLERANCE 'BEGIN {exit !((s - p) ^ 2 <= t * t)}'; then
-        rm -rf "$dir/lock"; cp -r "$dir/run5" "$dir/lock"
-        echo "$v1 $s1"; return 0
-    fi
-    echo "line_mismatch: seed $seed did not reach the period in five runs (span $s1 ps at vctrl $v1)" >&2
+    echo "line_mismatch: seed $seed did not reach the period in $MAX_RUNS runs ($result at vctrl $vctrl)" >&2
     return 1
 }
 
 note "line mismatch bench at ${SIGNOFF_CORNER:-?}, ${SIGNOFF_TEMP:-?} C, vdd $VDD, $FREQ_GHZ GHz, $SEEDS seeds, $SIGMA V sigma on $devices transistor lines"
 
-# Find the band without offsets, the slowest whose span at the window's fast end is still short
-# of the period, as the calibration does, so that slow corners find their band too
-SEARCH_V=0.45
-GAIN_V=0.40
+# Find the band without offsets as the calibration does: the slowest band whose span at the hold
+# level (0.56 vdd in the bias) is still short of the period, or band 0 when none is
+# The hold level sits inside the window's fast end, so that a slow seed still finds room above
+# its nominal lock point.
+SEARCH_V=$(awk -v v="$VDD" 'BEGIN {printf "%.4f", 0.56 * v}')
+GAIN_V=$(awk -v v="$SEARCH_V" -v h=$WINDOW_HIGH 'BEGIN {v += 0.05; printf "%.4f", (v > h) ? h : v}')
 declare -A spans
 band=0
 # A band whose phases lose their cycles is taken as too slow.
@@ -185,41 +227,66 @@ for bit in 3 2 1 0; do
     awk -v s="${spans[$trial]}" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' && band=$trial
 done
 if [ -z "${spans[$band]:-}" ]; then
-    spans[$band]=$(run_point "$SIGNOFF_DIR/band$band" 0 $band $SEARCH_V) || fail "the band search failed at band $band"
+    spans[$band]=$(run_point "$SIGNOFF_DIR/band$band" 0 $band $SEARCH_V); status=$?
+    if (( status == 2 )); then
+        note "band $band: phases lose their cycles at vctrl $SEARCH_V"; unset "spans[$band]"
+    else
+        (( status == 0 )) || fail "the band search failed at band $band"
+        note "band $band: far-tap span ${spans[$band]} ps at vctrl $SEARCH_V"
+    fi
 fi
-span=${spans[$band]}
-awk -v s="$span" -v p="$PERIOD" 'BEGIN {exit !(s < p)}' || fail "band 0 is too slow for $FREQ_GHZ GHz at vctrl $SEARCH_V"
 
 # Measure the nominal gain and lock point
-other=$(run_point "$SIGNOFF_DIR/band${band}_slow" 0 $band $GAIN_V) || fail "the gain run failed"
-gain=$(awk -v a="$span" -v b="$other" -v dv="$(awk -v h=$SEARCH_V -v l=$GAIN_V 'BEGIN {print h - l}')" 'BEGIN {printf "%.2f", (a - b) / dv}')
-awk -v g="$gain" 'BEGIN {exit !(g < 0)}' || fail "the span does not fall as vctrl rises (gain $gain ps/V)"
-read -r nominal_vctrl nominal_span < <(lock_seed 0 $band $SEARCH_V "$gain" "$span") || fail "the nominal circuit did not lock"
-note "band $band, gain $gain ps/V, nominal lock at vctrl $nominal_vctrl (span $nominal_span ps)"
+# Without a span at the hold level the search starts there with a typical slope.
+other=$(run_point "$SIGNOFF_DIR/band${band}_fast" 0 $band $GAIN_V); status=$?
+(( status == 0 || status == 2 )) || fail "the gain run failed"
+if [ -n "${spans[$band]:-}" ] && (( status == 0 )); then
+    gain=$(awk -v a="${spans[$band]}" -v b="$other" -v va=$SEARCH_V -v vb=$GAIN_V 'BEGIN {printf "%.2f", (b - a) / (vb - va)}')
+    awk -v g="$gain" 'BEGIN {exit !(g < 0)}' || fail "the span does not fall as vctrl rises (gain $gain ps/V)"
+    known=$SIGNOFF_DIR/band$band
+else
+    gain=-300; known=""
+    note "band $band: no gain from vctrl $SEARCH_V and $GAIN_V, the search starts with $gain ps/V"
+fi
+result=$(lock_seed 0 $band $SEARCH_V "$gain" "$known") || fail "the nominal circuit did not lock"
+read -r state nominal_vctrl nominal_span slope <<< "$result"
+[ "$state" = locked ] || fail "the nominal circuit cannot reach the period inside the window (span $nominal_span ps at vctrl $nominal_vctrl)"
+note "band $band, gain $gain ps/V, nominal lock at vctrl $nominal_vctrl (span $nominal_span ps, slope $slope ps/V)"
 note "nominal spacings at the line: $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/line_spacings")"
 note "nominal spacings at ph_p:     $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/single_spacings")"
 note "nominal spacings at the tap:  $(paste -sd' ' "$SIGNOFF_DIR/seed0/lock/tap_spacings")"
 
 # Lock every seed, JOBS at a time
-note "seed  vctrl     span_ps  worst_line_ps  worst_tap_ps"
 for seed in $(seq 1 "$SEEDS"); do
     while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n; done
-    ( lock_seed "$seed" $band "$nominal_vctrl" "$gain" > "$SIGNOFF_DIR/seed$seed.lock" ) &
+    ( lock_seed "$seed" $band "$nominal_vctrl" "$slope" > "$SIGNOFF_DIR/seed$seed.lock" ) &
 done
 wait
+
+# List every seed, and those that cannot reach the period
+note "seed  vctrl     span_ps  worst_line_ps  worst_tap_ps"
+locked=()
 for seed in $(seq 1 "$SEEDS"); do
     [ -s "$SIGNOFF_DIR/seed$seed.lock" ] || fail "seed $seed did not lock (see $SIGNOFF_DIR/seed$seed)"
-    read -r vctrl span < "$SIGNOFF_DIR/seed$seed.lock"
+    read -r state vctrl span _ < "$SIGNOFF_DIR/seed$seed.lock"
+    if [ "$state" = unreached ]; then
+        note "$(printf '%4d  %.4f  %8s  cannot reach the period inside the window' "$seed" "$vctrl" "$span")"
+        continue
+    fi
+    [ "$state" = locked ] || fail "seed $seed gave no lock state (see $SIGNOFF_DIR/seed$seed.lock)"
+    locked+=("$seed")
     awk -v seed="$seed" -v v="$vctrl" -v s="$span" '
         FNR == 1 { file++ }
         { error = $1 - s / 8; if (error < 0) error = -error; if (error > worst[file]) worst[file] = error }
         END { printf "%4d  %.4f  %8.2f  %12.3f  %12.3f\n", seed, v, s, worst[1], worst[2] }' \
         "$SIGNOFF_DIR/seed$seed/lock/line_spacings" "$SIGNOFF_DIR/seed$seed/lock/tap_spacings" | tee -a "$LOG" >&2
 done
+(( ${#locked[@]} >= 2 )) || fail "only ${#locked[@]} of $SEEDS seeds locked, too few for a sigma"
+note "${#locked[@]} of $SEEDS seeds locked"
 
-# Figures over every seed and stage, each error from the seed's own span over eight
-figures=$(for seed in $(seq 1 "$SEEDS"); do
-    read -r _ span < "$SIGNOFF_DIR/seed$seed.lock"
+# Figures over every locked seed and stage, each error from the seed's own span over eight
+figures=$(for seed in "${locked[@]}"; do
+    read -r _ _ span _ < "$SIGNOFF_DIR/seed$seed.lock"
     paste "$SIGNOFF_DIR/seed$seed/lock/line_spacings" "$SIGNOFF_DIR/seed$seed/lock/tap_spacings" \
         "$SIGNOFF_DIR/seed$seed/lock/single_spacings" |
         awk -v s="$span" '{print $1 - s / 8, $2 - s / 8, $2 - $1, $3 - s / 8}'
@@ -236,5 +303,6 @@ done | awk '
         printf "tap_sigma_ps = %.4f\ntap_worst_ps = %.4f\n", sigma[2], worst[2]
         printf "branch_sigma_ps = %.4f\nstages = %d\n", sigma[3], n
     }')
-[ "$(grep -c ' = ' <<< "$figures")" = 8 ] || fail "figures are missing"
+figures+=$'\n'"seeds_locked = ${#locked[@]}"$'\n'"seeds = $SEEDS"
+[ "$(grep -c ' = ' <<< "$figures")" = 10 ] || fail "figures are missing"
 echo "$figures" | tee -a "$LOG"
