@@ -91,8 +91,9 @@ not yet built names that part, and the part stands on the pending list.
        slows the line by 3%, so it can no longer reach one period.
      - Drops lock in service
      - The search runs at the hold level, 0.56 vdd since the second loop's bias, which puts it
-       about 30 mV or more inside the fast end of the control window at every corner by the
-       divider ratio (not simulated at ff -40 C), so the loop keeps that room for drift.
+       38 to 84 mV inside the fast end of the control window (the hold decks of the model
+       bench give 0.411 V at ff, 0.389 V at tt and 0.366 V at ss), so the loop keeps that room
+       for drift. At ss the deep level costs a gap in the search (R22).
      - Logic bench cases with a supply drop and a temperature drift after lock at 4.8 and
        2.4 GHz. Their delay factors are assumed, not measured (see the README).
    * - R11
@@ -165,8 +166,10 @@ not yet built names that part, and the part stands on the pending list.
        devices, so the bandwidth spread 4.5:1 over the first loop's corners and bands.
      - Blocks the bandwidth rows
      - The pump reference follows the band bank's weights and Cloop is 0.2 pF. From block runs
-       the bandwidth spreads 1.2:1 to 1.4:1 within a corner and 31 to 106 MHz over corners. The
-       2:1 over corners is not met, because the bank, the tuning capacitors and Cloop scale
+       the bandwidth spreads 1.2:1 to 1.4:1 within a corner, and the model gives 51 to 66 MHz
+       at tt, 28 to 46 MHz at ss and 91 to 104 MHz at ff on the three-point line tables
+       (runs ``build/me/m3_tt``, ``build/me/m4_ss``, ``build/me/m4_ff``). The 2:1 over corners
+       is not met (3.8:1), and bw_min at ss is under 30 MHz, because the bank, the tuning capacitors and Cloop scale
        with cscale and the reference with 1/rscale.
      - The model bench's bandwidth rows at every corner.
    * - R19
@@ -192,3 +195,13 @@ not yet built names that part, and the part stands on the pending list.
        released at once. The lock bench also starts the detector's enable latch closed, which
        stands in for a reset that the latch lacks.
      - Lock bench: start error and ``step_err_pct`` at ss.
+   * - R22
+     - At ss the hold level (0.366 V) lies 84 mV inside the fast end, and band 1 at that level
+       is slower than band 0 at the window's slow end (about 273 ps against 271.6 ps). A cold
+       start at 3.55 GHz then keeps band 0, which cannot reach the period, and ends in cal_fail.
+     - Blocks lock_sweep at ss
+     - None yet. The model locks every point with the hold level at 0.370 V or more, but a
+       level high enough for ss (about 0.40 V) leaves almost no drift room at ff, where the
+       same ratio of vdd gives 0.44 V. A search that tries the next band after a failed lock
+       is the other fix. lock_sweep at ss stays on the pending list.
+     - The model bench's ``unlocked_points`` at ss.
