@@ -32,7 +32,8 @@ This arrangement is chosen for matching. With 10 mV of threshold on every device
 by a device near weak inversion moves by 11 to 18%, which the first loop's starved stage turned
 into 9 to 19% of the spacing. A device at full drive moves by a few percent, the two halves
 average their errors, and a threshold offset on a pass device only shifts where its capacitor
-connects by 10 mV. The line's stage sigma at tt is 0.43 ps (doc/notes/line-mismatch.md).
+connects by 10 mV. The line's stage sigma is 0.43 ps at tt and 0.49 ps at ss (fixed-seed line mismatch runs,
+schematic, doc/notes/line-mismatch.md).
 
 The bias (`dll_bias`) turns vctrl into a control current and drops it across two 1.2 kohm
 resistors, so that vbn falls and vbp rises as vctrl rises and the line gets faster. The
@@ -49,8 +50,9 @@ line delay at lock, which is one input period. The tuning capacitors add nearly 
 gain in every band, while T grows with the band bank's capacitance, so the pump current follows
 the bank. The pump reference in `dll_bias` is a resistor-set unit current copied through legs
 of 3, 1, 2, 4 and 8 fins, the last four switched by the band bits, and `dll_cp` mirrors it six
-times. From block runs the bandwidth then spreads 1.2:1 to 1.4:1 within a corner over bands and
-the window, and 31 to 106 MHz over corners (doc/notes/loop-gain-pump-reference.md). The spread
+times. On the model bench's tables the bandwidth then spreads 51 to 66 MHz at tt, 28 to 46 MHz
+at ss and 91 to 104 MHz at ff over bands and the window (model figures, doc/notes/loop-tables.md),
+so it holds within 1.3:1 to 1.7:1 at a corner but spreads 3.8:1 over corners. The spread
 over corners comes from the passives: the bank, the tuning capacitors and Cloop scale with
 cscale and the unit current with one over rscale.
 
@@ -69,13 +71,15 @@ register block runs on the host's register clock, reg_clk, and a monitor in that
 a stopped clk_lg. doc/logic.md gives the ports, registers and clock crossings.
 
 1. Reset asserts hold, selects band 0 and keeps the detector closed. hold pulls vctrl to the
-   hold level, 0.56 vdd, which lies about 30 mV or more inside the fast end of the window.
+   hold level, 0.56 vdd, which lies 38 mV (ff) to 84 mV (ss) inside the fast end of the window.
 2. A binary band search runs with vctrl at the hold level. The line is too slow when the nine
    samples s0 to s8 show three or more edges, or two edges with el at 0, or no edge at all, and
    too fast otherwise. A slow band at a high input frequency can swallow the input's pulses, so
    that the samples read no edge, and that band is too slow. The search keeps the slowest band
    that is still too fast. Because the search runs inside the fast end, the loop keeps room for
-   supply and temperature drift after lock.
+   supply and temperature drift after lock. The period lies inside the kept band only while
+   that band's slow end is slower than the next band at the hold level. At ss the deep hold
+   level breaks this between bands 0 and 1 (around 3.55 GHz, review R22).
 3. hold is released and en is raised. The detector opens itself on the next rising edge of ph4,
    which lies between ph0 and ph8 of the same input edge. The first edges it sees are ph8(n) and
    then ph0(n+1), so the loop pulls the delay to one period from either side, within a pull-in
