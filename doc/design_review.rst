@@ -198,10 +198,13 @@ not yet built names that part, and the part stands on the pending list.
    * - R22
      - At ss the hold level (0.366 V) lies 84 mV inside the fast end, and band 1 at that level
        is slower than band 0 at the window's slow end (about 273 ps against 271.6 ps). A cold
-       start at 3.55 GHz then keeps band 0, which cannot reach the period, and ends in cal_fail.
+       start at 3.55 GHz kept band 0, which cannot reach the period, and ended in cal_fail
+       after three identical searches.
      - Blocks lock_sweep at ss
-     - None yet. The model locks every point with the hold level at 0.370 V or more, but a
-       level high enough for ss (about 0.40 V) leaves almost no drift room at ff, where the
-       same ratio of vdd gives 0.44 V. A search that tries the next band after a failed lock
-       is the other fix. lock_sweep at ss stays on the pending list.
-     - The model bench's ``unlocked_points`` at ss.
+     - A search whose band is still too fast (ph8 early) when the settle limit runs out is
+       followed by a search of the bands above it, which ends one band slower. Raising the hold
+       level instead would leave almost no drift room at ff, where the same ratio of vdd gives
+       0.44 V (R10). On the ss tables of run ``build/me/m4_ss`` the model then locks the
+       3.55 GHz start in band 1 after one failed search, and unlocked_points goes from 1 to 0.
+     - The model bench's ``unlocked_points`` at ss; sequencing checks "settle limit with ph8
+       early restarts the search" and "search bounded to bands 6..15".

@@ -62,7 +62,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
 
   // Compute the next state
   logic loss, early_loss, start;
-  logic [3:0] upper;
+  logic [3:0] lower, upper;
 
   always_comb begin
     state_d = state_q;
@@ -81,6 +81,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     cal_fail_d = cal_fail_q;
     loss = 1'b0;
     early_loss = 1'b0;
+    lower = 4'd0;
     upper = 4'd15;
 
     start = enable && (restart || state_q == Idle || (band_override && state_q != Run));
@@ -172,6 +173,12 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
               if (!band_override) begin
                 if (harmonic && band_q != 4'd0) upper = band_q - 4'd1;
                 else if (harmonic) upper = 4'd0;
+
+                // A band still too fast when the settle limit runs out has its period beyond
+                // its slow end, so the search starts one band slower
+                if (!lock_q && settle_count_q == SettleLast && one_period && win_lo && win_hi)
+                  lower = (band_q == 4'd15) ? 4'd15 : band_q + 4'd1;
+
                 if (early_loss && failures_q == SearchLast) begin
                   failures_d = failures_q + 1'b1;
                   cal_fail_d = 1'b1;
@@ -181,15 +188,15 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                 end else begin
                   if (early_loss) failures_d = failures_q + 1'b1;
                   state_d = Search;
-                  low_d = '0;
+                  low_d = lower;
                   high_d = upper;
                   hold_d = 1'b1;
                   en_d = 1'b0;
-                  if (upper != 4'd0) begin
-                    band_d = midpoint(4'd0, upper);
+                  if (upper != lower) begin
+                    band_d = midpoint(lower, upper);
                     trial_d = TrialLast;
                   end else begin
-                    band_d = '0;
+                    band_d = lower;
                     state_d = Run;
                     trial_d = TrialLast;
                     hold_d = 1'b0;

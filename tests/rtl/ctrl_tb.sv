@@ -17,7 +17,7 @@ module ctrl_tb;
   localparam logic [8:0] LockCoincident = 9'b100011110;
   localparam logic [8:0] HarmonicWord = 9'b000110011;
 
-  typedef enum int {Locked, Coincident, OutOfWindow, Harmonic, Dead} run_t;
+  typedef enum int {Locked, Coincident, OutOfWindow, Early, Harmonic, Dead} run_t;
 
   logic clk = 1'b0, rst_n = 1'b1;
   logic enable = 1'b0, restart = 1'b0, band_override = 1'b0;
@@ -64,6 +64,7 @@ module ctrl_tb;
         Locked: sample <= LockWord;
         Coincident: sample <= LockCoincident;
         OutOfWindow: begin sample <= LockWord; win_hi <= 1'b0; end
+        Early: begin sample <= LockWord; win_lo <= 1'b1; end
         Harmonic: sample <= HarmonicWord;
         default: sample <= NoEdge;
       endcase
@@ -384,6 +385,31 @@ module ctrl_tb;
     wait_search(80, cycles);
     wait_for(40, cycles, Lock);
     check("lock after restart", lock && band == 4'd6);
+
+    // A band still too fast at its slow end moves the search one band slower
+    $display("period beyond the kept band's slow end");
+    target = 5;
+    run_pattern = Early;
+    pulse_restart();
+    wait_search(80, cycles);
+    check("search to band 5 with the line too fast at hold", cycles > 0 && band == 4'd5);
+    wait_for(SettleReads + TrialCycles + 4, cycles, Hold);
+    check($sformatf("settle limit with ph8 early restarts the search (%0d cycles)", cycles),
+          cycles == SettleReads + TrialCycles - 1 && lol && searches == 2'd1);
+    run_pattern = Locked;
+    wait_search(80, cycles);
+    check($sformatf("search bounded to bands 6..15 (first %0d)", first_trial),
+          first_trial == 11 && band == 4'd6);
+    wait_for(40, cycles, Lock);
+    check("lock in band 6", lock && band == 4'd6 && !cal_fail);
+
+    // Band 15 too fast at its slow end keeps band 15 and reaches cal_fail
+    target = 15;
+    run_pattern = Early;
+    pulse_restart();
+    wait_for(3 * (SettleReads + 80), cycles, CalFail);
+    check("band 15 too fast reaches cal_fail in band 15", cal_fail && band == 4'd15 && searches == 2'd3);
+    run_pattern = Locked;
 
     // Harmonics in band 0 reach cal_fail
     $display("harmonic in the fastest band");

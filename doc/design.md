@@ -79,7 +79,8 @@ a stopped clk_lg. doc/logic.md gives the ports, registers and clock crossings.
    that is still too fast. Because the search runs inside the fast end, the loop keeps room for
    supply and temperature drift after lock. The period lies inside the kept band only while
    that band's slow end is slower than the next band at the hold level. At ss the deep hold
-   level breaks this between bands 0 and 1 (around 3.55 GHz, review R22).
+   level breaks this between bands 0 and 1 (around 3.55 GHz, review R22), so a band that is
+   still too fast when the settle limit runs out sends the next search one band slower.
 3. hold is released and en is raised. The detector opens itself on the next rising edge of ph4,
    which lies between ph0 and ph8 of the same input edge. The first edges it sees are ph8(n) and
    then ph0(n+1), so the loop pulls the delay to one period from either side, within a pull-in

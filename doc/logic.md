@@ -171,9 +171,16 @@ new calibration starts. What follows the loss depends on its cause.
 | harmonic read | any time | bands 0 to one below the failing band |
 | read with no edge over s0 to s7 | any time | all sixteen bands |
 | LossReads reads in a row outside the window | after lock | all sixteen bands |
-| SettleReads reads with no lock | before lock | all sixteen bands |
+| SettleReads reads with no lock, the last read with ph8 early (win_lo and win_hi at 1) | before lock | one band slower than the failing band, up to band 15 |
+| SettleReads reads with no lock, any other last read | before lock | all sixteen bands |
 
-A loss before lock counts as a failed search and increments searches. A loss after lock starts a
+A band that is still too fast when the settle limit runs out has the period beyond its slow
+end. That happens where the next band is too slow at the hold level and yet reaches the period
+above it, because the hold level lies inside the fast end of the window (at ss, 84 mV inside).
+The next search then keeps the bands above the failing one, and since every one of them read
+too slow before, it ends one band slower, where the loop pulls the delay down to one period. A
+failing band 15 is tried again. A loss before lock counts as a failed search and increments
+searches. A loss after lock starts a
 new search without counting one. When a harmonic is read in band 0 the range is band 0 alone, so
 the loop restarts in band 0 with no trials. On the MaxSearches-th failed search cal_fail is
 asserted, hold stays asserted, en and lock stay low, and the controller waits for a restart, for

@@ -115,10 +115,10 @@ reach the period. The same model run with the hold level raised to 0.370 V or mo
 point, and a level of about 0.40 V at ss removes the gap with 1% to spare. bw_min_mhz at ss is
 band 3 at the window's fast end (2.53 GHz).
 
-## Still open
+## Search gap at ss
 
-The hold level follows vdd (0.56 of it), so it sits 38 mV inside the fast end at ff and 84 mV at
-ss. Raising it far enough for ss leaves almost no drift room at ff (review R10), and a search
-rule that tries the next band after a failed lock would need its own logic and tests. Neither is
-built, and lock_sweep at ss stays open. The four-point grid of the first table, its passes rule
-and the points that it wrote as passing nothing are replaced by the rework above.
+The controller now follows a band that is still too fast when its settle limit runs out with a
+search of the bands above it (doc/logic.md). On the same ss tables the model then locks the
+3.55 GHz cold start in band 1 after one failed search, and unlocked_points is 0 at ss too.
+Raising the hold level was the other fix, but a level high enough for ss (about 0.40 V) leaves
+almost no drift room at ff, where the same ratio of vdd gives 0.44 V.
