@@ -332,8 +332,8 @@ detector_run() {
 }
 
 SWEEP_START=-14
-SWEEP_STEP=1.5
-SWEEP_CYCLES=20
+SWEEP_STEP=2
+SWEEP_CYCLES=15
 sampler_run() {
     local dir=$TABLES/sampler
     write_include "$dir" table_sampler \

@@ -14,7 +14,7 @@ alone at tt. You run it through signoff, for example:
 | `bench/table_line.sp` | input buffer, line, bias, drivers and far branches on ph0 and ph8 with their monitors, three lumped branches on each, driver input gates on ph1 to ph7 | `line.tab`, `ph0_latency_ps` |
 | `bench/table_pump.sp` | two pumps with their own bias, one with up on and one with dn on, vctrl swept by a DC source, every band | `pump.tab` |
 | `bench/table_detector.sp` | ref, fb and en_ck each through a driver, branch and monitor, into dll_pfd and dll_cp with vctrl held at 0.35 V, fb at -4, 0 and +4 ps | `detector_offset_ps`, `reset_pulse_ps` |
-| `bench/table_sampler.sp` | input buffer and divider clocking dll_sample, ph0 and ph8 each through a driver, branch and monitor, ph8 walking 1.5 ps a cycle from -14 ps | `window_lo_ps`, `window_hi_ps`, `el_offset_ps`, `divider_delay_ps`, `sample_delay_ps` |
+| `bench/table_sampler.sp` | input buffer and divider clocking dll_sample, ph0 and ph8 each through a driver, branch and monitor, ph8 walking 2 ps a cycle from -14 ps | `window_lo_ps`, `window_hi_ps`, `el_offset_ps`, `divider_delay_ps`, `sample_delay_ps` |
 | `bench/table_hold.sp` | bias with hold asserted, idle pump, loop capacitor and the line's bias gates, from 0.20 V | `hold_level_v`, `hold_tau_ns` |
 
 `cloop_pf` is the core's `cloop` parameter times `cscale`, and `vdd_v` is the corner's supply.
@@ -54,7 +54,7 @@ deck therefore sweeps every band. The columns `up_ua` and `dn_ua` of `pump.tab` 
 it reads them.
 
 The window and el thresholds are the ph8 offsets at which the ph0-clocked flops of dll_sample
-flip, each taken halfway between the two sweep cycles around the flip (1.5 ps apart).
+flip, each taken halfway between the two sweep cycles around the flip (2 ps apart).
 `sample_delay_ps` is an estimate from the clock path: the delay from clk_lg to the sense flops'
 clock, less the delay from the tap to the flop input. It leaves out the flops' own aperture,
 which is a few ps. `divider_delay_ps` is taken from the last input rising edge at least 20 ps
