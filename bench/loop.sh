@@ -454,8 +454,14 @@ model() {
 
 # A time step of a sixtieth of the period, with trap and KLU, runs the whole loop about twice as
 # fast as 1 ps steps. At a fiftieth, the tt run collapsed its step at one edge of a far tap.
-# SPARSE does not find the operating point of the whole loop.
+# SPARSE does not find the operating point of the whole loop. At ff and -40 C a device evaluation
+# turns NaN at an accepted time point (within 0.2 ns with a sixtieth, at 4.9 ns with a
+# seventy-second and 7.0 ns with a ninetieth), and no shorter retry gets past it, so ff runs at a
+# hundred and twentieth from the start. tt and ss at -40 C ran their first nanosecond at a
+# sixtieth without it.
 LOCK_GHZ=4.8
+LOCK_DIVISOR=60
+LOCK_DIVISOR_FF=120
 LOCK_CYCLES=${LOCK_CYCLES:-200}
 START_ERROR=20
 PHASES="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(xcore.tap5),v(xcore.tap6),v(xcore.tap7),v(xcore.rep8)"
@@ -516,25 +522,19 @@ lock() {
     build_logic "$dir"
     stop=$(calc "($LOCK_CYCLES + 0.5) * $period * 1e-12")
     local divisor started wall analysis
-    for divisor in 60 120; do
-        write_include "$dir" loop \
-            ".include $ROOT/spice/dll_line.sp" \
-            ".include $ROOT/spice/dll_core.sp" \
-            ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$(calc "$period / $divisor")p" \
-            ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
-        say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$period / $divisor") ps"
-        started=$SECONDS
-        if run_deck "$dir" loop.sp loop; then
-            break
-        fi
-        wall=$((SECONDS - started))
-        # A transient that collapses its time step once runs again with half the step
-        if (( divisor == 60 )) && grep -q "Timestep too small" "$dir/failed"; then
-            say "whole loop: $(cat "$dir/failed") after $wall s; running again with half the time step"
-            continue
-        fi
-        fail "whole loop: $(cat "$dir/failed") (see $dir/run.log)"
-    done
+    # Stop at a collapsed step rather than run again, since the printed collapse voids the run
+    divisor=$LOCK_DIVISOR
+    if [ "$SIGNOFF_CORNER" = ff ]; then
+        divisor=$LOCK_DIVISOR_FF
+    fi
+    write_include "$dir" loop \
+        ".include $ROOT/spice/dll_line.sp" \
+        ".include $ROOT/spice/dll_core.sp" \
+        ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$(calc "$period / $divisor")p" \
+        ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
+    say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$period / $divisor") ps"
+    started=$SECONDS
+    run_deck "$dir" loop.sp loop || fail "whole loop: $(cat "$dir/failed") after $((SECONDS - started)) s (see $dir/run.log)"
     wall=$((SECONDS - started))
     analysis=$(awk '/Total analysis time/ { print $NF; exit }' "$dir/run.log")
     say "whole loop at $SIGNOFF_CORNER: $wall s wall, ${analysis:-?} s of analysis"

@@ -11,8 +11,16 @@ vsupply vdd 0 {vdd}
 vauxiliary vdd_aux 0 {vdd}
 
 * forwarded clock through the source impedance and pad
-vsource_p source_p 0 pulse(0 {vdd} 20p {edge} {edge} {period/2-edge} {period})
-vsource_n source_n 0 pulse({vdd} 0 20p {edge} {edge} {period/2-edge} {period})
+* The clock is a smooth wave (tanh edges with the 10 to 90% time of the 20 ps ramps, crossing
+* vdd/2 at 30 ps and every half period after) rather than a pulse source. Each corner of a pulse
+* is a breakpoint, after which the step restarts at a tenth, and the four corners a period cost
+* about a sixth of the run's time points.
+.param wrap={30p-period/4}
+.param width={0.364*edge/period}
+.func cycle_phase(t) {(t+period-wrap)/period-floor((t+period-wrap)/period)}
+.func clock_level(x) {0.5*(tanh((x-0.25)/width)-tanh((x-0.75)/width))}
+bsource_p source_p 0 v={vdd}*clock_level(cycle_phase(time))
+bsource_n source_n 0 v={vdd}*(1-clock_level(cycle_phase(time)))
 rsource_p source_p ckin_p {100*rscale}
 rsource_n source_n ckin_n {100*rscale}
 cpad_p ckin_p 0 {5f*cscale*wscale}

@@ -43,11 +43,61 @@ Two tt runs at a fiftieth of the period stopped with "Timestep too small" at 4.3
 second run named the restoring inverter of the ph0 branch). The same start ran past that point
 with 1 ns, 10 ps or 1 ps delays in the bridges alike, so the bridges are not the cause. It also
 ran past it with a sixtieth of the period, and with trap damped to xmu = 0.45. The bench
-therefore runs at a sixtieth of the period (3.47 ps), and a run that still collapses runs again
-at a hundred and twentieth, which doubles its time.
+therefore runs at a sixtieth of the period (3.47 ps), and ff at a hundred and twentieth (see the
+next section). A run that collapses stops with the simulator's message, since that message voids
+the run and a second attempt would only cost time.
 The logic's lock bit needs 16 reads of clk_lg (27 ns) after the error enters the window, and the
 error fell from 25 to 17 ps in 15 cycles in these runs (a time constant of about 40 cycles), so
 fewer cycles would end the run before the logic can assert lock.
+
+## Collapse at ff
+
+At ff (-40 C, 0.735 V) the run at a sixtieth of the period stops within the first 0.2 ns with
+"Timestep too small". The evidence points to a device evaluation that turns NaN at an accepted
+time point, not to the bench. With `set ngdebug`, KLU reports the matrix singular in each of the
+14 retries at that point, from the full step down to the smallest step the simulator allows, so
+no shorter step recovers. SPARSE, started from the KLU run's operating point through `.nodeset`,
+stops at the same time and reports the node ckin_p as NaN. The node that KLU names changes from
+run to run and is mostly the inner node of a transistor wired as a capacitor, but the collapse
+stays at the same time when the drain of every such transistor is offset by 1 uV.
+
+Each of the following left the collapse within the first 0.6 ns at a sixtieth (hand runs of the
+failing deck of 0.5 to 1 ns, under `build/wholeloop/hand`, `hand_b0` and `hand_b15`): the reset
+released at 200 ps, no `.ic` on vctrl, fixed band bits in place of the logic, band 0 or band 15,
+the clock 1 ps later, -39 C or -41 C, gear, abstol, vntol, gmin, pivrel, pivtol and itl4, shunts
+of 0.1 to 1 Gohm, 10 aF on every circuit node, and a pad capacitance of zero or ten times its
+value. Without the shunt resistors the operating point fails. With the core cut down to the input
+buffer, line, bias and one phase driver with its branch, the run still stops at the first edge
+that reaches the tap, while without the drivers and branches it runs (`build/wholeloop/bis`). A
+driver with four loaded branches on its own, driven through 200 ohm, ran 48 edges without a
+collapse. tt and ss at -40 C, on their own tables, ran their first nanosecond at a sixtieth.
+
+Shorter steps only postpone the collapse:
+
+| time step at ff | collapse | run folder under build/wholeloop |
+|---|---|---|
+| period / 60 (3.47 ps) | 0.11 to 0.14 ns | hand/v_*, ff_rerun_rule |
+| period / 60, chgtol 3e-15 | 2.13 ns | hand/v_chg3e15_4 |
+| period / 72 (2.89 ps) | 4.93 ns | hand/full_d72 |
+| period / 90 (2.31 ps) | 7.01 ns | hand/full_d90 |
+| period / 100 (2.08 ps) | none in 200 cycles | hand/full_n100 |
+| period / 120 (1.74 ps) | none in 200 cycles | ff_rerun_rule, ff |
+
+A reltol of 1e-4 also ran the first 0.5 ns, with 3.4 times the time points. The bench runs ff at
+a hundred and twentieth from the start. The hand run at a hundredth (smooth clock source, loop
+deck only) took 20946 time points and 95067 iterations against 24661 and 106538 at a hundred and
+twentieth, but a ninetieth collapsed at 7 ns, so that margin was not taken. At tt a fiftieth with
+the smooth source collapsed at 0.78 ns (`hand_tt/full_n50`), so a sixtieth stays the step there. The ff run at a sixtieth stays unmet after these
+attempts, and a fix needs the source of the NaN found in the device model or the simulator.
+
+## Clock source
+
+The deck drives the clock from a smooth periodic source (tanh edges with the 10 to 90% time of the
+20 ps ramps, crossing vdd/2 at the same times) instead of a pulse source. Every corner of a pulse
+is a breakpoint, after which the simulator restarts the step at a tenth of its length, so the four
+corners a period added about a sixth of the time points. The vdd/2 crossings at the pad moved by
+0.04 ps or less. Because the step grid no longer repeats exactly every cycle, the phase error over
+the last 20 cycles at tt scatters by 0.24 ps peak to peak where it was 0.04 ps.
 
 ## Runs
 
@@ -73,3 +123,27 @@ collapsed at 0.135 ns at a sixtieth of the period, twice, and the rerun at a hun
 took 32 minutes. The specification's two stand-in runs (a settling run with a behavioural line
 fitted at the corner, and ten reference cycles on transistors started in lock) are not built. The first tt run at a
 fiftieth of the period collapsed its step and reran at a hundredth, which took 1696 s.
+
+## Runs of the second loop
+
+These are whole `signoff sim` runs of the lock bench with the smooth clock source, one a corner,
+each on its own tables. The figures are from the schematic, except step_err_pct, which compares
+the model with the schematic. tt, ss and the ff run with the rerun rule ran at the same time with
+LOOP_JOBS=1, under the script that still ran a collapsed transient again (tt and ss did not need
+it, and their step and deck are the ones the bench uses now). The last ff run is the bench as it
+stands, alone with LOOP_JOBS=3. Other simulations shared the machine (a load of 4 to 12 on the 8
+cores), so the seconds are longer than the time points and iterations suggest.
+Bench CPU is the user and system time of the whole `signoff sim`, tables and model included.
+
+| corner | run folder under build/wholeloop | time step | locked | phase_err_ps | power_mw | logic_lock | step_err_pct | whole-loop analysis | time points | iterations | bench CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | period / 60 | 1 | 0.096 | 4.35 | 1 | 18.0 | 1300 s | 13002 | 63455 | 2525 s |
+| ss | ss | period / 60 | 1 | 0.548 | 4.21 | 1 | 17.5 | 1102 s | 12337 | 52802 | 2851 s |
+| ff, rerun rule | ff_rerun_rule | period / 60, then / 120 | 1 | 0.112 | 5.16 | 1 | 8.1 | 14 s, then 2223 s | 24661 | 106538 | 3467 s |
+| ff | ff | period / 120 | 1 | 0.112 | 5.16 | 1 | 8.1 | 1769 s | 24661 | 106538 | 3213 s |
+
+The earlier whole runs of the pulse deck on the same commit took 15625 time points and 71759
+iterations (1233 s) at tt, and 14766 and 59808 (1015 s) at ss, so the smooth source saves about
+17% of the time points and 12% of the iterations. The ff run with the rerun rule gave figures, but
+signoff voided it because the first attempt's collapse was printed, so the bench now stops at a
+collapse instead of running again.
