@@ -208,3 +208,13 @@ not yet built names that part, and the part stands on the pending list.
        3.55 GHz start in band 1 after one failed search, and unlocked_points goes from 1 to 0.
      - The model bench's ``unlocked_points`` at ss; sequencing checks "settle limit with ph8
        early restarts the search" and "search bounded to bands 6..15".
+   * - R23
+     - At ff (-40 C, 0.735 V) the whole-loop transient collapses at 0.11 to 0.14 ns with a
+       sixtieth of the period, where a device evaluation turns NaN at an accepted time point.
+       The bench ran it again at a hundred and twentieth, but the first attempt's message voided
+       the run, so CI had no ff lock figures.
+     - Leaves the ff lock rows without a figure
+     - The ff run uses a hundred and twentieth from the start, and a collapse stops the run.
+       The NaN's source, in the device model or the simulator, is not found, and the run costs
+       about 15 CPU minutes more than at a sixtieth (doc/notes/loop-whole-run.md).
+     - The lock bench at ff.

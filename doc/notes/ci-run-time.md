@@ -1,0 +1,47 @@
+# CI run time
+
+CI must end within 45 minutes on 8 cores and use at most 200 CPU minutes (user plus system), so
+that it still ends within 100 minutes on 2 cores. It does not yet.
+
+## What failed
+
+A clean-clone run of `.ci/run` on 2026-12-21 (`/tmp/ci3`, started 05:42) took 64 minutes of
+wall time and 263 CPU minutes on a machine where three whole-loop runs of another worktree ran
+at the same time. Its verdict was SIGNOFF FAIL for one cause only: the ff whole loop collapsed at
+a sixtieth of the period, ran again at a hundred and twentieth and locked, but the first
+attempt's "Timestep too small" in the bench's output voided the run, so the four lock rows had
+no value at ff (doc/notes/loop-whole-run.md).
+
+## Where the time goes
+
+| part | runs in CI | CPU a run | source of the figure |
+|---|---|---|---|
+| line bench | 6 (three corners, two temperatures) | 8 to 13 min | `build/me/linett`, `build/me/liness` |
+| block tables | 7 (model and lock at three corners, logic at tt) | 10 to 17 min | `build/me/m3_tt`, `m4_ss`, `m4_ff` |
+| whole loop, tt and ss at a sixtieth | 2 | 17 to 24 min | `/tmp/ci3`, lock tt and ss |
+| whole loop, ff at a hundred and twentieth | 1 | about 30 min | `build/wholeloop/ff` of the whole-loop rework |
+| builds, unit tests, logic cases, model runs | 1 | a few min | |
+
+These are user times on a shared machine with hyperthreads, so each is inflated by the other
+runs beside it. The tables are the largest share. A line deck holds about 550 BSIM-CMG instances,
+costs about 6 ms a Newton iteration and four iterations a time point, and steps longer than 4 ps
+collapse, so a table costs what its simulated time costs (doc/notes/loop-tables.md).
+
+## What was done
+
+- The line table went from four points a band to three, with start-up losses no longer written
+  as points that pass nothing, and the sampler table from 20 sweep cycles to 15.
+- The line bench went from three points a band to two.
+- The whole loop's clock became a smooth source, which saves about 17% of its time points.
+- The lock bench is listed first, so that its whole-loop runs start at once, and the table
+  step runs two simulations at a time.
+
+## Still open
+
+The ff whole loop at a hundred and twentieth costs about 15 CPU minutes more than at a sixtieth,
+and the sixtieth collapses on a NaN that a device evaluation returns at -40 C. The specification
+allows two shorter runs in place of a whole-loop run that takes too long (a settling run with a
+behavioural line fitted at the corner, and ten reference cycles on transistors started in lock),
+and those are not built. The three table steps at tt (model, lock and logic) repeat the same
+simulations, because no bench shares results with another. Until one of these changes, CI stays
+over 200 CPU minutes.
