@@ -37,43 +37,42 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21, run folders
-under `build/signoff/jesspinedll/spec/BENCH/CORNER`. Schematic figures are ngspice on the ASAP7
-kit's models with wire loads and ideal scaled passives. Model figures are the C++ loop model's
-on block tables that the same bench measured at that corner. Nothing is drawn yet.
+Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci4`,
+started 06:55 UTC, commit a8a5f7f), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`. Schematic figures are ngspice on
+the ASAP7 kit's models with wire loads and ideal scaled passives. Model figures are the C++ loop
+model's on block tables that the same bench measured at that corner. Nothing is drawn yet.
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
 | range_high, -40 / 125 C | 4.8 GHz | schematic, line | 8.77 / 7.18 GHz | 6.74 / 5.38 GHz | 11.25 / 9.23 GHz |
 | range_low, -40 / 125 C | 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.84 GHz |
-| band_overlap, -40 / 125 C | 10% | schematic, line | 38 / 31% | 34 / 26% | 44 / 36% |
-| lock_typical, lock_corners | 1 | schematic, whole loop | 1 | 1 | running |
-| static_phase_error | 4 ps | schematic, whole loop | 0.03 ps | 0.81 ps | running |
-| power (tt only) | 20 mW | schematic, whole loop | 4.35 mW | 4.21 mW | running |
-| logic_lock | 1 | schematic with the logic | 1 | 1 | running |
-| model_agreement | 20% | model against schematic | 18.9% | 17.1% | running |
-| cold_start | 1.5 us | model | 0.18 us | not locked in 10 us | not locked in 10 us |
-| false_lock_rejected | 16 bands | model | 16 | 1 | 2 |
-| lock_sweep | 0 points | model | 5 | 17 | 18 |
-| loop_bw_min | 30 MHz | model | 0.00 MHz | 0.00 MHz | 0.00 MHz |
-| loop_bw_max | 120 MHz | model | 68.4 MHz | 42.6 MHz | 109.3 MHz |
-| loop_bw_ratio | 0.1 | model | 0.025 | 0.017 | 0.038 |
-| logic_bench (tt only) | 0 failures | model around the Verilated logic | 3 of 36 cases fail | | |
+| band_overlap, -40 / 125 C | 10% | schematic, line | 38 / 31% | 34 / 26% | 44 / 37% |
+| lock_typical, lock_corners | 1 | schematic, whole loop | 1 | 1 | 1 |
+| static_phase_error | 4 ps | schematic, whole loop | 0.08 ps | 0.54 ps | 0.11 ps |
+| power (tt only) | 20 mW | schematic, whole loop | 4.35 mW | 4.21 mW | 5.16 mW |
+| logic_lock | 1 | schematic with the logic | 1 | 1 | 1 |
+| model_agreement | 20% | model against schematic | 13.9% | 8.1% | 11.5% |
+| cold_start | 1.5 us | model | 0.18 us | 0.18 us | 0.18 us |
+| false_lock_rejected | 16 bands | model | 16 | 16 | 16 |
+| lock_sweep | 0 points | model | 0 | 0 | 0 |
+| loop_bw_min | 30 MHz | model | 51.1 MHz | 27.7 MHz | 91.3 MHz |
+| loop_bw_max | 120 MHz | model | 65.5 MHz | 46.3 MHz | 104.4 MHz |
+| loop_bw_ratio | 0.1 | model | 0.025 | 0.019 | 0.041 |
+| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 36 cases | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
 
-The whole-loop run at ff was still running when this table was written: its transient
-collapses at 0.135 ns at a sixtieth of the period and runs again at a hundred and twentieth, which
-takes over 30 minutes. Its last finished run (`build/loop/ff_lock`, before the loop capacitor went
-to 0.2 pF and en to the first clk_lg edge) gave locked 1, 0.17 ps, 5.23 mW, logic_lock 1 and
-9.5%. The lock runs start about 20 ps from lock (-19.6 ps measured at tt, -22.5 ps at ss).
+loop_bw_min at ss is the one model row missed, and it stands on the pending list. Its lowest
+point is band 3 at the window's fast end (2.53 GHz). The bandwidth holds within 1.3:1 to 1.7:1
+at each corner, but it spreads 3.8:1 over corners, because the loop capacitor and the line's
+capacitors scale with cscale and the pump reference with one over rscale (doc/design.md, review
+R18). The three-point line table reads the fast end's bandwidth about 15% high
+(doc/model.md), so the true figures at the fast end are lower than these.
 
-The model rows that miss stand on the pending list. They share one cause in the bench rather
-than in the loop: the line table marks points where the line lost a pulse while it started as
-points that pass no edge, and its four-point grid (0.20, 0.30, 0.40 and 0.50 V) reads a flat
-slope at the slow end of the window, where the block runs of the line and pump give 31 to
-106 MHz over corners (doc/notes/loop-gain-pump-reference.md). At tt the cold starts at 2.95 to
-3.00 and 4.65 to 4.75 GHz also end in a band that cannot reach the period from the hold level,
-which doc/notes/loop-tables.md records with the table's open faults.
+The lock runs start about 20 ps from lock: -20.1 ps at tt and -20.6 ps at ss on the fast side,
+and +20.6 ps at ff on the slow side, in the band of the model's cold start at 4.8 GHz (band 1
+at tt, band 0 at ss, band 5 at ff). The whole loop runs at a sixtieth of the period at tt and
+ss, and at a hundred and twentieth at ff, where a device evaluation turns NaN at a sixtieth
+(doc/notes/loop-whole-run.md). Its analysis took 1025 s at tt, 877 s at ss and 1711 s at ff.
 
 The power row is the main supply of the locked loop with one branch at 4.8 GHz. The branches
 that stand for the other three taps and the replica's dummies take their restoring inverters
@@ -81,12 +80,16 @@ and dummy loads from a supply of their own, which the row leaves out, while the 
 charge their wires stay on the main supply.
 
 The line's matching comes from the fixed-seed line mismatch run (`make line-mismatch`, 20
-seeds at 4.8 GHz, schematic): the stage sigma at the line's differential outputs is 0.43 ps at
-tt (worst 1.18 ps), against 2.23 ps for the first loop's line. The ss run has not given a
-figure yet. The taps add 1.36 ps sigma, so the spacing row still needs the four-tap mismatch
-bench and work on the tap path. The rows for spacing, skew, ripple, random jitter and the
-logic's flow have no bench yet and stand on the pending list, `signoff/pending`, with the
-interpolator and the four planted faults.
+seeds at 4.8 GHz, schematic, doc/notes/line-mismatch.md): the stage sigma at the line's
+differential outputs is 0.43 ps at tt (worst 1.18 ps) and 0.49 ps at ss (worst 1.41 ps), against
+2.23 ps for the first loop's line at tt. The taps add 1.36 ps sigma at tt and 2.27 ps at ss, so
+the spacing row still needs the four-tap mismatch bench and work on the tap path. The rows for
+spacing, skew, ripple, random jitter and the logic's flow have no bench yet and stand on the
+pending list, `signoff/pending`, with the interpolator and the four planted faults.
+
+CI took 48.8 minutes of wall time on 8 cores and 206 CPU minutes (user plus system), over the
+45 minutes and 200 CPU minutes that it must keep to. doc/notes/ci-run-time.md gives where the
+time goes and what is still open.
 
 ## Logic and model
 

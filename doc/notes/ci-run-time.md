@@ -12,6 +12,12 @@ a sixtieth of the period, ran again at a hundred and twentieth and locked, but t
 attempt's "Timestep too small" in the bench's output voided the run, so the four lock rows had
 no value at ff (doc/notes/loop-whole-run.md).
 
+The run after the fixes below (`/tmp/ci4`, commit a8a5f7f, started 06:55, alone on the machine)
+ended in SIGNOFF OPEN with exit 0, in 48.8 minutes of wall time and 206 CPU minutes (12304 s
+user, 59 s system). The machine was 42% busy on average: signoff started the lock bench after the
+line and model benches, and the ff lock bench then ran its tables (489 s) and its whole loop
+(1711 s) for the last 37 minutes, mostly alone.
+
 ## Where the time goes
 
 | part | runs in CI | CPU a run | source of the figure |
@@ -33,8 +39,8 @@ collapse, so a table costs what its simulated time costs (doc/notes/loop-tables.
   as points that pass nothing, and the sampler table from 20 sweep cycles to 15.
 - The line bench went from three points a band to two.
 - The whole loop's clock became a smooth source, which saves about 17% of its time points.
-- The lock bench is listed first, so that its whole-loop runs start at once, and the table
-  step runs two simulations at a time.
+- The table step runs two simulations at a time. The lock bench is listed first in the
+  configuration, but signoff still started it after the line and model benches.
 
 ## Still open
 
@@ -44,4 +50,5 @@ allows two shorter runs in place of a whole-loop run that takes too long (a sett
 behavioural line fitted at the corner, and ten reference cycles on transistors started in lock),
 and those are not built. The three table steps at tt (model, lock and logic) repeat the same
 simulations, because no bench shares results with another. Until one of these changes, CI stays
-over 200 CPU minutes.
+over 200 CPU minutes and 45 minutes. The wall time is set by the ff lock bench, whose whole loop
+alone takes about 29 minutes.
