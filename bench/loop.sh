@@ -146,10 +146,10 @@ line_measure() {
                     change = previous == "" ? "" : delay - previous
                 }
                 # passes 1: the last two complete chains arrived; 2: too few arrived yet, so the run
-                # must be longer; 0: the last complete chain lost its pulse
+                # must be longer; 0: the last complete chain lost its pulse, or no edge reached ph8
                 if (last == "valid" && change != "")
                     printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", point, delay, change, latency, worst, valid, unfinished, broken, count[10]
-                else if (last == "valid" || (last == "" && unfinished > 0))
+                else if (last == "valid" || (last == "" && unfinished > 0 && count[10] > 0))
                     printf "%d 2 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
                 else
                     printf "%d 0 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
@@ -182,13 +182,14 @@ line_timing() {
     local band=$1 scale=$2
     paste "$TABLES/line_band0/points" "$TABLES/line_band15/points" | awk -v b="$band" -v scale="$scale" -v warm=$WARM '
         { fast[NR] = $2 == 1 ? $3 : 0; slow[NR] = $12 == 1 ? $13 : 0; fast_latency[NR] = $5; slow_latency[NR] = $15 }
-        # A point that passes no edge takes the delay of the next point, 15% longer on the slow side
-        function fill(list,   k) {
-            for (k = 2; k <= NR; k++) if (!list[k] && list[k - 1]) list[k] = 1.15 * list[k - 1]
-            for (k = NR - 1; k >= 1; k--) if (!list[k] && list[k + 1]) list[k] = list[k + 1] / 1.15
+        # A point that passes no edge takes the value of a neighbouring point, scaled by factor
+        # per point toward the slow end
+        function fill(list, factor,   k) {
+            for (k = 2; k <= NR; k++) if (!list[k] && list[k - 1]) list[k] = factor * list[k - 1]
+            for (k = NR - 1; k >= 1; k--) if (!list[k] && list[k + 1]) list[k] = list[k + 1] / factor
         }
         END {
-            fill(fast); fill(slow); fill(fast_latency); fill(slow_latency)
+            fill(fast, 1.15); fill(slow, 1.15); fill(fast_latency, 1); fill(slow_latency, 1)
             for (k = 1; k <= NR; k++) {
                 delay[k] = fast[k] + (slow[k] - fast[k]) * b / 15
                 transit[k] = delay[k] + fast_latency[k] + (slow_latency[k] - fast_latency[k]) * b / 15

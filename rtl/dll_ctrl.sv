@@ -61,7 +61,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   endfunction
 
   // Compute the next state
-  logic loss, early_loss, start;
+  logic loss, early_loss, settle_loss, start;
   logic [3:0] lower, upper;
 
   always_comb begin
@@ -81,6 +81,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     cal_fail_d = cal_fail_q;
     loss = 1'b0;
     early_loss = 1'b0;
+    settle_loss = 1'b0;
     lower = 4'd0;
     upper = 4'd15;
 
@@ -160,7 +161,8 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
             // Detect loss of lock
             if (!one_period) loss = 1'b1;
             if (lock_q && !in_window && loss_count_q == LossLast) loss = 1'b1;
-            if (!lock_q && !lock_d && settle_count_q == SettleLast) loss = 1'b1;
+            settle_loss = !lock_q && !lock_d && settle_count_q == SettleLast;
+            if (settle_loss) loss = 1'b1;
             early_loss = loss && !lock_q;
             if (lock_d && !lock_q) lol_d = 1'b0;
 
@@ -176,7 +178,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
 
                 // A band still too fast when the settle limit runs out has its period beyond
                 // its slow end, so the search starts one band slower
-                if (!lock_q && settle_count_q == SettleLast && one_period && win_lo && win_hi)
+                if (settle_loss && one_period && win_lo && win_hi)
                   lower = (band_q == 4'd15) ? 4'd15 : band_q + 4'd1;
 
                 if (early_loss && failures_q == SearchLast) begin
