@@ -37,8 +37,8 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci4`,
-started 06:55 UTC, commit a8a5f7f), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`. Schematic figures are ngspice on
+Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci5`,
+started 07:47 UTC, commit c6256d0), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`. Schematic figures are ngspice on
 the ASAP7 kit's models with wire loads and ideal scaled passives. Model figures are the C++ loop
 model's on block tables that the same bench measured at that corner. Nothing is drawn yet.
 
@@ -72,7 +72,7 @@ The lock runs start about 20 ps from lock: -20.1 ps at tt and -20.6 ps at ss on 
 and +20.6 ps at ff on the slow side, in the band of the model's cold start at 4.8 GHz (band 1
 at tt, band 0 at ss, band 5 at ff). The whole loop runs at a sixtieth of the period at tt and
 ss, and at a hundred and twentieth at ff, where a device evaluation turns NaN at a sixtieth
-(doc/notes/loop-whole-run.md). Its analysis took 1025 s at tt, 877 s at ss and 1711 s at ff.
+(doc/notes/loop-whole-run.md). Its analysis took 972 s at tt, 854 s at ss and 1637 s at ff.
 
 The power row is the main supply of the locked loop with one branch at 4.8 GHz. The branches
 that stand for the other three taps and the replica's dummies take their restoring inverters
@@ -87,9 +87,9 @@ the spacing row still needs the four-tap mismatch bench and work on the tap path
 spacing, skew, ripple, random jitter and the logic's flow have no bench yet and stand on the
 pending list, `signoff/pending`, with the interpolator and the four planted faults.
 
-CI took 48.8 minutes of wall time on 8 cores and 206 CPU minutes (user plus system), over the
-45 minutes and 200 CPU minutes that it must keep to. doc/notes/ci-run-time.md gives where the
-time goes and what is still open.
+CI took 44.2 minutes of wall time on 8 cores and 180 CPU minutes (user plus system), against
+the 45 minutes and 200 CPU minutes that it must keep to. The margin is small, and
+doc/notes/ci-run-time.md gives where the time goes.
 
 ## Logic and model
 

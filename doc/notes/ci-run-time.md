@@ -1,7 +1,7 @@
 # CI run time
 
 CI must end within 45 minutes on 8 cores and use at most 200 CPU minutes (user plus system), so
-that it still ends within 100 minutes on 2 cores. It does not yet.
+that it still ends within 100 minutes on 2 cores. It now does, with little margin.
 
 ## What failed
 
@@ -17,6 +17,11 @@ ended in SIGNOFF OPEN with exit 0, in 48.8 minutes of wall time and 206 CPU minu
 user, 59 s system). The machine was 42% busy on average: signoff started the lock bench after the
 line and model benches, and the ff lock bench then ran its tables (489 s) and its whole loop
 (1711 s) for the last 37 minutes, mostly alone.
+
+The last clean-clone run (`/tmp/ci5`, commit c6256d0, started 07:47, alone on the machine) ended
+in SIGNOFF OPEN with exit 0, in 44.2 minutes of wall time and 180 CPU minutes (10720 s user,
+53 s system), with the same figures as the run before. signoff started the lock bench earlier
+this time, and the ff whole loop (1637 s) again ran last.
 
 ## Where the time goes
 
@@ -50,5 +55,5 @@ allows two shorter runs in place of a whole-loop run that takes too long (a sett
 behavioural line fitted at the corner, and ten reference cycles on transistors started in lock),
 and those are not built. The three table steps at tt (model, lock and logic) repeat the same
 simulations, because no bench shares results with another. Until one of these changes, CI stays
-over 200 CPU minutes and 45 minutes. The wall time is set by the ff lock bench, whose whole loop
-alone takes about 29 minutes.
+within a few minutes of both limits. The wall time is set by the ff lock bench, whose whole loop
+alone takes about 27 minutes, and a run that starts it late ends over 45 minutes.
