@@ -54,7 +54,7 @@ write_deck() {
 # Run one deck and check that ngspice reached the end.
 simulate() {
     local dir=$1 point=$2
-    if ! (cd "$dir" && SPICE_USERINIT_DIR=${POINT_DIR[$point]} ngspice -b deck.sp > deck.log 2>&1); then
+    if ! (cd "$dir" && ngspice -b deck.sp > deck.log 2>&1); then
         echo "ngspice exited non-zero" > "$dir/failed"; return 1
     fi
     if grep -qiE "timestep too small|simulation\(s\) aborted|simulation interrupted|no such vector|cannot open|error on line" "$dir/deck.log"; then
