@@ -26,9 +26,19 @@ ckin --> RX --> S0 --ph0--> S1 ... S8 --ph8--> S9 (dummy load)     S: two capaci
                                           |  v
                                    dll_regs (reg_clk) <--> register port, clk_lg monitor
 
-ph0..ph7 --> DRV --> four branches (60 ohm, 25 fF, five RC sections) --> tap: restoring inverters
-ph8      --> DRV --> replica branch + three dummy branches, loaded like the taps
+ph0..ph7 --> DRV --+--> branch (60 ohm, 25 fF, five RC sections) --> tap 0 (far): ph0..ph7 --> PI 0 --> lane 0 clock
+                   |                                                 (also PFD ref and SAMPLE)
+                   +--> branch --> tap 1: ph0..ph7 --> PI 1 --> lane 1 clock     PI k: code from LANEk
+                   +--> branch --> tap 2: ph0..ph7 --> PI 2 --> lane 2 clock
+                   +--> branch --> tap 3: ph0..ph7 --> PI 3 --> lane 3 clock
+ph8      --> DRV --+--> replica branch --> rep8 (PFD fb)
+                   +--> three dummy branches, loaded like the taps
 ```
+
+Every tap restores all eight phases with its branches' inverters. Every phase at every tap, and
+the replica and its dummies, carries the same loads: the far tap's detector and sampler inputs
+are real, and the other taps carry dummy copies of them. Each tap's interpolator (dll_pi) moves
+its lane's clock in 64 steps a period, eight between adjacent phases.
 
 The design guide, doc/design.md, explains the loop, the stage, the pump and the calibration.
 doc/logic.md is the user guide of the calibration logic and its registers, and doc/model.md
