@@ -3,7 +3,7 @@
 .subckt dll_pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 code0 code1 code2 code3 code4 code5 out vdd vss
 
 * phase input stages, one per tap phase whatever the code
-Nin0_up buf0 ph0 vdd vdd pmos_lvt l=20n nfin=2
+Nin0_up buf0 ph0 vdd vdd pmos_lvt l=20n nfin=2   $ small, so the tap sees 2 fins whatever the code
 Nin0_down buf0 ph0 vss vss nmos_lvt l=20n nfin=2
 Nin1_up buf1 ph1 vdd vdd pmos_lvt l=20n nfin=2
 Nin1_down buf1 ph1 vss vss nmos_lvt l=20n nfin=2
@@ -21,7 +21,7 @@ Nin7_up buf7 ph7 vdd vdd pmos_lvt l=20n nfin=2
 Nin7_down buf7 ph7 vss vss nmos_lvt l=20n nfin=2
 
 * code complements
-Ninv0_up code0b code0 vdd vdd pmos_rvt l=20n nfin=1
+Ninv0_up code0b code0 vdd vdd pmos_rvt l=20n nfin=1   $ static levels, minimum size
 Ninv0_down code0b code0 vss vss nmos_rvt l=20n nfin=1
 Ninv1_up code1b code1 vdd vdd pmos_rvt l=20n nfin=1
 Ninv1_down code1b code1 vss vss nmos_rvt l=20n nfin=1
@@ -35,7 +35,7 @@ Ninv5_up code5b code5 vdd vdd pmos_rvt l=20n nfin=1
 Ninv5_down code5b code5 vss vss nmos_rvt l=20n nfin=1
 
 * early selector, phase k
-Ne0_n e01 code3b buf0 vss nmos_lvt l=20n nfin=2
+Ne0_n e01 code3b buf0 vss nmos_lvt l=20n nfin=2   $ 2 fins keeps three gates in series under a few ps
 Ne0_p e01 code3 buf0 vdd pmos_lvt l=20n nfin=2
 Ne1_n e01 code3 buf1 vss nmos_lvt l=20n nfin=2
 Ne1_p e01 code3b buf1 vdd pmos_lvt l=20n nfin=2
@@ -95,67 +95,69 @@ Nl47_n late_pick code5 l47 vss nmos_lvt l=20n nfin=2
 Nl47_p late_pick code5b l47 vdd pmos_lvt l=20n nfin=2
 
 * selector outputs to the legs' gates
-Nearly_drive_up early early_pick vdd vdd pmos_lvt l=20n nfin=4
+* The late driver's pull-up is lvt against slvt on early. Its rising edge then lags a little at ss,
+* which cancels the compression that the mix node's slow settling causes there.
+Nearly_drive_up early early_pick vdd vdd pmos_slvt l=20n nfin=6   $ sharp edges into the legs
 Nearly_drive_dn early early_pick vss vss nmos_lvt l=20n nfin=4
-Nlate_drive_up late late_pick vdd vdd pmos_lvt l=20n nfin=4
+Nlate_drive_up late late_pick vdd vdd pmos_lvt l=20n nfin=7
 Nlate_drive_dn late late_pick vss vss nmos_lvt l=20n nfin=4
 
-* early legs, weight 8-w: one unit always on and the binary legs where a step bit is low
-Nearly_unit_hold_up eu_up1 vss vdd vdd pmos_lvt l=20n nfin=1
-Nearly_unit_up eu_up2 early eu_up1 vdd pmos_lvt l=20n nfin=1
-Nearly_unit_pen mix vss eu_up2 vdd pmos_lvt l=20n nfin=1
-Nearly_unit_nen mix vdd eu_dn2 vss nmos_lvt l=20n nfin=1
-Nearly_unit_dn eu_dn2 early eu_dn1 vss nmos_lvt l=20n nfin=1
-Nearly_unit_hold_dn eu_dn1 vdd vss vss nmos_lvt l=20n nfin=1
-Nearly1_hold_up e1_up1 vss vdd vdd pmos_lvt l=20n nfin=1
-Nearly1_up e1_up2 early e1_up1 vdd pmos_lvt l=20n nfin=1
-Nearly1_pen mix code0 e1_up2 vdd pmos_lvt l=20n nfin=1
-Nearly1_nen mix code0b e1_dn2 vss nmos_lvt l=20n nfin=1
-Nearly1_dn e1_dn2 early e1_dn1 vss nmos_lvt l=20n nfin=1
+* early legs, weight 8-w: one unit always on and binary legs where a step bit is low
+Nearly_unit_en_up mix vss eu_up2 vdd pmos_slvt l=20n nfin=1   $ p legs slvt, so the mix settles high at ss
+Nearly_unit_data_up eu_up2 early eu_up1 vdd pmos_slvt l=20n nfin=1
+Nearly_unit_hold_up eu_up1 vss vdd vdd pmos_slvt l=20n nfin=1
+Nearly_unit_en_dn mix vdd eu_dn2 vss nmos_lvt l=20n nfin=1
+Nearly_unit_data_dn eu_dn2 early eu_dn1 vss nmos_lvt l=20n nfin=1   $ unit leg 1 fin, binary legs 1, 2 and 4
+Nearly_unit_hold_dn eu_dn1 vdd vss vss nmos_lvt l=20n nfin=1   $ stands for the late legs' cut device
+Nearly1_en_up mix code0 e1_up2 vdd pmos_slvt l=20n nfin=1
+Nearly1_data_up e1_up2 early e1_up1 vdd pmos_slvt l=20n nfin=1
+Nearly1_hold_up e1_up1 vss vdd vdd pmos_slvt l=20n nfin=1
+Nearly1_en_dn mix code0b e1_dn2 vss nmos_lvt l=20n nfin=1
+Nearly1_data_dn e1_dn2 early e1_dn1 vss nmos_lvt l=20n nfin=1
 Nearly1_hold_dn e1_dn1 vdd vss vss nmos_lvt l=20n nfin=1
-Nearly2_hold_up e2_up1 vss vdd vdd pmos_lvt l=20n nfin=2
-Nearly2_up e2_up2 early e2_up1 vdd pmos_lvt l=20n nfin=2
-Nearly2_pen mix code1 e2_up2 vdd pmos_lvt l=20n nfin=2
-Nearly2_nen mix code1b e2_dn2 vss nmos_lvt l=20n nfin=2
-Nearly2_dn e2_dn2 early e2_dn1 vss nmos_lvt l=20n nfin=2
+Nearly2_en_up mix code1 e2_up2 vdd pmos_slvt l=20n nfin=2
+Nearly2_data_up e2_up2 early e2_up1 vdd pmos_slvt l=20n nfin=2
+Nearly2_hold_up e2_up1 vss vdd vdd pmos_slvt l=20n nfin=2
+Nearly2_en_dn mix code1b e2_dn2 vss nmos_lvt l=20n nfin=2
+Nearly2_data_dn e2_dn2 early e2_dn1 vss nmos_lvt l=20n nfin=2
 Nearly2_hold_dn e2_dn1 vdd vss vss nmos_lvt l=20n nfin=2
-Nearly4_hold_up e4_up1 vss vdd vdd pmos_lvt l=20n nfin=4
-Nearly4_up e4_up2 early e4_up1 vdd pmos_lvt l=20n nfin=4
-Nearly4_pen mix code2 e4_up2 vdd pmos_lvt l=20n nfin=4
-Nearly4_nen mix code2b e4_dn2 vss nmos_lvt l=20n nfin=4
-Nearly4_dn e4_dn2 early e4_dn1 vss nmos_lvt l=20n nfin=4
+Nearly4_en_up mix code2 e4_up2 vdd pmos_slvt l=20n nfin=4
+Nearly4_data_up e4_up2 early e4_up1 vdd pmos_slvt l=20n nfin=4
+Nearly4_hold_up e4_up1 vss vdd vdd pmos_slvt l=20n nfin=4
+Nearly4_en_dn mix code2b e4_dn2 vss nmos_lvt l=20n nfin=4
+Nearly4_data_dn e4_dn2 early e4_dn1 vss nmos_lvt l=20n nfin=4
 Nearly4_hold_dn e4_dn1 vdd vss vss nmos_lvt l=20n nfin=4
 
-* late legs, weight w, cut off by the early edge so that they never fight it
-Nlate1_gate_up l1_up1 early vdd vdd pmos_lvt l=20n nfin=1
-Nlate1_up l1_up2 late l1_up1 vdd pmos_lvt l=20n nfin=1
-Nlate1_pen mix code0b l1_up2 vdd pmos_lvt l=20n nfin=1
-Nlate1_nen mix code0 l1_dn2 vss nmos_lvt l=20n nfin=1
-Nlate1_dn l1_dn2 late l1_dn1 vss nmos_lvt l=20n nfin=1
-Nlate1_gate_dn l1_dn1 early vss vss nmos_lvt l=20n nfin=1
-Nlate2_gate_up l2_up1 early vdd vdd pmos_lvt l=20n nfin=2
-Nlate2_up l2_up2 late l2_up1 vdd pmos_lvt l=20n nfin=2
-Nlate2_pen mix code1b l2_up2 vdd pmos_lvt l=20n nfin=2
-Nlate2_nen mix code1 l2_dn2 vss nmos_lvt l=20n nfin=2
-Nlate2_dn l2_dn2 late l2_dn1 vss nmos_lvt l=20n nfin=2
-Nlate2_gate_dn l2_dn1 early vss vss nmos_lvt l=20n nfin=2
-Nlate4_gate_up l4_up1 early vdd vdd pmos_lvt l=20n nfin=4
-Nlate4_up l4_up2 late l4_up1 vdd pmos_lvt l=20n nfin=4
-Nlate4_pen mix code2b l4_up2 vdd pmos_lvt l=20n nfin=4
-Nlate4_nen mix code2 l4_dn2 vss nmos_lvt l=20n nfin=4
-Nlate4_dn l4_dn2 late l4_dn1 vss nmos_lvt l=20n nfin=4
-Nlate4_gate_dn l4_dn1 early vss vss nmos_lvt l=20n nfin=4
+* late legs, weight w, cut off while early is at its new level and late still at its old one
+Nlate1_en_up mix code0b l1_up2 vdd pmos_slvt l=20n nfin=1
+Nlate1_cut_up l1_up2 early l1_up1 vdd pmos_slvt l=20n nfin=1
+Nlate1_data_up l1_up1 late vdd vdd pmos_slvt l=20n nfin=1
+Nlate1_en_dn mix code0 l1_dn2 vss nmos_lvt l=20n nfin=1
+Nlate1_cut_dn l1_dn2 early l1_dn1 vss nmos_lvt l=20n nfin=1   $ off while early is low, so late never fights early
+Nlate1_data_dn l1_dn1 late vss vss nmos_lvt l=20n nfin=1
+Nlate2_en_up mix code1b l2_up2 vdd pmos_slvt l=20n nfin=2
+Nlate2_cut_up l2_up2 early l2_up1 vdd pmos_slvt l=20n nfin=2
+Nlate2_data_up l2_up1 late vdd vdd pmos_slvt l=20n nfin=2
+Nlate2_en_dn mix code1 l2_dn2 vss nmos_lvt l=20n nfin=2
+Nlate2_cut_dn l2_dn2 early l2_dn1 vss nmos_lvt l=20n nfin=2
+Nlate2_data_dn l2_dn1 late vss vss nmos_lvt l=20n nfin=2
+Nlate4_en_up mix code2b l4_up2 vdd pmos_slvt l=20n nfin=4
+Nlate4_cut_up l4_up2 early l4_up1 vdd pmos_slvt l=20n nfin=4
+Nlate4_data_up l4_up1 late vdd vdd pmos_slvt l=20n nfin=4
+Nlate4_en_dn mix code2 l4_dn2 vss nmos_lvt l=20n nfin=4
+Nlate4_cut_dn l4_dn2 early l4_dn1 vss nmos_lvt l=20n nfin=4
+Nlate4_data_dn l4_dn1 late vss vss nmos_lvt l=20n nfin=4
 
-* gate load on late to match the late legs' gates on early
-Nlate_load_up vdd late vdd vdd pmos_lvt l=20n nfin=8
-Nlate_load_dn vss late vss vss nmos_lvt l=20n nfin=8
+* gate load on late, standing for the cut devices on early
+Nlate_load_up vdd late vdd vdd pmos_lvt l=20n nfin=5   $ 5 fins matched the early and late edges at ss
+Nlate_load_dn vss late vss vss nmos_lvt l=20n nfin=5
 
 * mixing capacitance, slows the node so that the two edges overlap there
-Nmix_cap_n vss mix vss vss nmos_lvt l=20n nfin=40
+Nmix_cap_n vss mix vss vss nmos_lvt l=20n nfin=40   $ about 3.6 fF with its twin, not scaled by cscale
 Nmix_cap_p vdd mix vdd vdd pmos_lvt l=20n nfin=40
 
-* restoring buffer to the lane
-Nout_up out mix vdd vdd pmos_lvt l=20n nfin=4
+* output to the lane
+Nout_up out mix vdd vdd pmos_lvt l=20n nfin=4   $ drives the lane input
 Nout_down out mix vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
