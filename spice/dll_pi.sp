@@ -49,7 +49,7 @@ Nbuf5_up code5t code5b vdd vdd pmos_rvt l=20n nfin=1
 Nbuf5_down code5t code5b vss vss nmos_rvt l=20n nfin=1
 
 * early selector, phase k
-Ne0_n e01 code3b buf0 vss nmos_lvt l=20n nfin=2   $ 2 fins keeps three gates in series under a few ps
+Ne0_n e01 code3b buf0 vss nmos_lvt l=20n nfin=2   $ 2 fins, three in series into one inverter
 Ne0_p e01 code3t buf0 vdd pmos_lvt l=20n nfin=2
 Ne1_n e01 code3t buf1 vss nmos_lvt l=20n nfin=2
 Ne1_p e01 code3b buf1 vdd pmos_lvt l=20n nfin=2
