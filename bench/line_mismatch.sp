@@ -89,5 +89,7 @@ rsection4 node3 node4 {4*rscale*wscale}
 csection4 node4 vss {15f*cscale*wscale}
 rsection5 node4 node5 {4*rscale*wscale}
 csection5 node5 vss {15f*cscale*wscale}
-cgates node5 vss 0.75f
+* the other three branches' restoring inverters, tied as gate capacitors
+Ngates_up vdd node5 vdd vdd pmos_slvt l=20n nfin=12
+Ngates_down vss node5 vss vss nmos_slvt l=20n nfin=12
 .ends mismatch_tap

@@ -14,11 +14,14 @@ Cwire4 wire4 vss {5f*cscale*wscale}
 Rwire5 wire4 wire5 {12*rscale*wscale}
 Cwire5 wire5 vss {5f*cscale*wscale}
 
-* restoring inverters, small first so the spine carries little gate load
-Nrestore_up restore wire5 vdd vdd pmos_lvt l=20n nfin=2
-Nrestore_down restore wire5 vss vss nmos_lvt l=20n nfin=2
-Nout_up out restore vdd vdd pmos_lvt l=20n nfin=6
-Nout_down out restore vss vss nmos_lvt l=20n nfin=6
+* restoring inverters
+* The first decides on the spine's slow edge, so it is slvt and strong for its load: its output
+* then switches while its input is still near the switching point, where one device's threshold
+* counts least.
+Nrestore_up restore wire5 vdd vdd pmos_slvt l=20n nfin=4
+Nrestore_down restore wire5 vss vss nmos_slvt l=20n nfin=4
+Nout_up out restore vdd vdd pmos_slvt l=20n nfin=6
+Nout_down out restore vss vss nmos_slvt l=20n nfin=6
 
 * wire loads
 Cload_wire1 wire1 vss {0.15f*cscale*wscale}
