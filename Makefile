@@ -4,12 +4,13 @@ CONFIG := signoff/jesspinedll.toml
 CORNER ?= tt
 TEMP ?=
 SIM = signoff sim $(CONFIG)
-AT = $(if $(TEMP),--at temp=$(TEMP))
+WSCALE ?=
+AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(WSCALE),--at wscale=$(WSCALE))
 RUNS = build/run
 JOBS ?= 3
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
-	pfd_cp div_sample cosim clean
+	pfd_cp div_sample cosim star pi mismatch-short mismatch clean
 
 all: meas model
 
@@ -64,6 +65,20 @@ line: all
 line-mismatch: all
 	JOBS=$(JOBS) $(SIM) line_mismatch --corner tt --out $(RUNS)/line_mismatch_tt
 	JOBS=$(JOBS) $(SIM) line_mismatch --corner ss --out $(RUNS)/line_mismatch_ss
+
+# Star, interpolator and short mismatch benches at a corner, as CI runs them
+star pi: all
+	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)$(if $(WSCALE),_w$(WSCALE))
+
+mismatch-short: all
+	$(SIM) mismatch --corner $(CORNER) $(AT) --out $(RUNS)/mismatch_short_$(CORNER)$(TEMP)
+
+# Mismatch bench with 20 seeds at tt, ss and ff, JOBS runs at a time; every corner runs even when
+# one fails
+mismatch: all
+	@status=0; for corner in tt ss ff; do \
+		SEEDS=20 JOBS=$(JOBS) $(SIM) mismatch --corner $$corner --out $(RUNS)/mismatch_$$corner || status=1; \
+	done; exit $$status
 
 logic: all
 	$(SIM) logic --out $(RUNS)/logic

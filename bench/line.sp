@@ -68,7 +68,7 @@ cwire_ibias ibias vss {0.15f*cscale*wscale}
 cwire_vbn vbn vss {0.15f*cscale*wscale}
 cwire_vbp vbp vss {0.15f*cscale*wscale}
 
-* four branches from one driver, each end with two monitor loads
+* four branches from one driver, each end with two monitor loads and an interpolator input
 .subckt line_star in tap vdd vss
 xbranch_a in tap vdd vss dll_branch
 xbranch_b in tap_b vdd vss dll_branch
@@ -82,6 +82,10 @@ xmonitor_c1 tap_c vdd vss line_monitor
 xmonitor_c2 tap_c vdd vss line_monitor
 xmonitor_d1 tap_d vdd vss line_monitor
 xmonitor_d2 tap_d vdd vss line_monitor
+xinterpolator_a tap vdd vss dll_pi_load
+xinterpolator_b tap_b vdd vss dll_pi_load
+xinterpolator_c tap_c vdd vss dll_pi_load
+xinterpolator_d tap_d vdd vss dll_pi_load
 cwire_tap tap vss {0.15f*cscale*wscale}
 cwire_tap_b tap_b vss {0.15f*cscale*wscale}
 cwire_tap_c tap_c vss {0.15f*cscale*wscale}

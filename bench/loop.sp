@@ -27,8 +27,46 @@ cpad_p ckin_p 0 {5f*cscale*wscale}
 cpad_n ckin_n 0 {5f*cscale*wscale}
 
 * core
+* The far tap's nets keep the names that the lock script reads, v(xcore.tap0) and on, from
+* before the taps were ports of the core.
 xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi vdd vdd_aux 0 dll_core
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
++ xcore.tap0 xcore.tap1 xcore.tap2 xcore.tap3 xcore.tap4 xcore.tap5 xcore.tap6 xcore.tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 vdd vdd_aux 0 dll_core
+
+* The loop carries each interpolator's input stage alone, which is all that a tap sees of it.
+xinterpolator_tap0 xcore.tap0 vdd 0 dll_pi_load
+xinterpolator_tap1 xcore.tap1 vdd 0 dll_pi_load
+xinterpolator_tap2 xcore.tap2 vdd 0 dll_pi_load
+xinterpolator_tap3 xcore.tap3 vdd 0 dll_pi_load
+xinterpolator_tap4 xcore.tap4 vdd 0 dll_pi_load
+xinterpolator_tap5 xcore.tap5 vdd 0 dll_pi_load
+xinterpolator_tap6 xcore.tap6 vdd 0 dll_pi_load
+xinterpolator_tap7 xcore.tap7 vdd 0 dll_pi_load
+xinterpolator_ta0 ta0 vdd_aux 0 dll_pi_load
+xinterpolator_ta1 ta1 vdd_aux 0 dll_pi_load
+xinterpolator_ta2 ta2 vdd_aux 0 dll_pi_load
+xinterpolator_ta3 ta3 vdd_aux 0 dll_pi_load
+xinterpolator_ta4 ta4 vdd_aux 0 dll_pi_load
+xinterpolator_ta5 ta5 vdd_aux 0 dll_pi_load
+xinterpolator_ta6 ta6 vdd_aux 0 dll_pi_load
+xinterpolator_ta7 ta7 vdd_aux 0 dll_pi_load
+xinterpolator_tb0 tb0 vdd_aux 0 dll_pi_load
+xinterpolator_tb1 tb1 vdd_aux 0 dll_pi_load
+xinterpolator_tb2 tb2 vdd_aux 0 dll_pi_load
+xinterpolator_tb3 tb3 vdd_aux 0 dll_pi_load
+xinterpolator_tb4 tb4 vdd_aux 0 dll_pi_load
+xinterpolator_tb5 tb5 vdd_aux 0 dll_pi_load
+xinterpolator_tb6 tb6 vdd_aux 0 dll_pi_load
+xinterpolator_tb7 tb7 vdd_aux 0 dll_pi_load
+xinterpolator_tc0 tc0 vdd_aux 0 dll_pi_load
+xinterpolator_tc1 tc1 vdd_aux 0 dll_pi_load
+xinterpolator_tc2 tc2 vdd_aux 0 dll_pi_load
+xinterpolator_tc3 tc3 vdd_aux 0 dll_pi_load
+xinterpolator_tc4 tc4 vdd_aux 0 dll_pi_load
+xinterpolator_tc5 tc5 vdd_aux 0 dll_pi_load
+xinterpolator_tc6 tc6 vdd_aux 0 dll_pi_load
+xinterpolator_tc7 tc7 vdd_aux 0 dll_pi_load
 
 * reset of the divider and the logic
 vreset reset_source 0 pwl(0 0 {release} 0 {release+edge} {vdd})

@@ -51,6 +51,8 @@ xmonitor0 tap0 vdd vss dll_load
 xmonitor8 tap8 vdd vss dll_load
 xdetector0 tap0 vdd vss table_detector_gates
 xdetector8 tap8 vdd vss table_detector_gates
+xinterpolator0 tap0 vdd vss dll_pi_load
+xinterpolator8 tap8 vdd vss dll_pi_load
 xother0 spine0 vss table_other_branches
 xother8 spine8 vss table_other_branches
 

@@ -29,12 +29,14 @@ Ngate_p_up vdd in_p vdd vdd pmos_lvt l=20n nfin=3
 Ngate_p_down vss in_p vss vss nmos_lvt l=20n nfin=3
 .ends table_driver_gates
 
-* one phase from a differential source to its far tap: driver, far branch, three other branches
+* one phase from a differential source to its far tap: driver, far branch with the interpolator's
+* input stage, three other branches
 .subckt table_phase source_p source_n tap vdd vss
 rsource_p source_p in_p {100*rscale}
 rsource_n source_n in_n {100*rscale}
 xdriver in_p in_n spine vdd vss dll_drv
 xbranch spine tap vdd vss dll_branch
+xinterpolator tap vdd vss dll_pi_load
 xother spine vss table_other_branches
 cwire_tap tap vss {0.15f*cscale*wscale}
 .ends table_phase

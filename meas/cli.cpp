@@ -82,6 +82,39 @@ const Command commands[] = {
      "  --from T --to T   window in seconds, inside the data\n"
      "Figure: power_mw.\n",
      run_power},
+    {"mean", "meas mean FILE SIGNAL --from T --to T [--snap]",
+     "Prints the mean of SIGNAL over the window, in its own unit.\n"
+     "  --from T --to T   window in seconds, inside the data\n"
+     "  --snap            move the window's ends to the nearest samples\n"
+     "Figure: mean.\n",
+     run_mean},
+    {"skew",
+     "meas skew FILE --signals S1,S2,... --input SIGNAL --period PS --cycles N (--level V | --vdd V) [--via P1,P2,...]",
+     "Prints the worst spread of the signals' edges within one input cycle over the last N cycles, rising and\n"
+     "falling edges each chained from their own input edge.\n"
+     "  --signals ...     the signals compared, two or more\n"
+     "  --input SIGNAL    clock that anchors each cycle\n"
+     "  --via P1,P2,...   phases between the input and the signals, each hop shorter than a period\n"
+     "  --period PS       input period\n"
+     "  --cycles N        cycles judged, the last that reach every signal\n"
+     "A cycle lost among them is an error.\n"
+     "Figures: skew_ps, skew_rise_ps, skew_fall_ps.\n",
+     run_skew},
+    {"steps",
+     "meas steps FILE --outputs O1,O2,... --input SIGNAL --period PS --start T[,T2,...] --hold T --codes N "
+     "(--level V | --vdd V) [--resolution 64]",
+     "Prints the step table of an interpolator whose outputs each step through N codes, one every hold from\n"
+     "their start. Each code's delay is its output's last rising edge in the code's slot, from the input edge\n"
+     "before it, unwrapped from the code before. The steps of all outputs are taken in order.\n"
+     "  --outputs ...     the outputs, in the order of their codes\n"
+     "  --input SIGNAL    clock at the input\n"
+     "  --period PS       input period\n"
+     "  --start T,...     time of each output's first code in seconds, or one time for all\n"
+     "  --hold T          time each code is held in seconds, a period or more\n"
+     "  --codes N         codes each output steps through\n"
+     "  --resolution R    steps in a period, the unit of dnl and inl (default 64)\n"
+     "Figures: step_0_ps and on, step_max_ps, step_min_ps, dnl_steps, inl_steps, steps, monotonic.\n",
+     run_steps},
 };
 
 void print_usage(std::ostream& out)

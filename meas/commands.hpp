@@ -12,3 +12,6 @@ void run_trace(const std::vector<std::string>& words, std::ostream& out);
 void run_compare(const std::vector<std::string>& words, std::ostream& out);
 void run_spacing(const std::vector<std::string>& words, std::ostream& out);
 void run_power(const std::vector<std::string>& words, std::ostream& out);
+void run_mean(const std::vector<std::string>& words, std::ostream& out);
+void run_skew(const std::vector<std::string>& words, std::ostream& out);
+void run_steps(const std::vector<std::string>& words, std::ostream& out);

@@ -1,32 +1,11 @@
 // Supply power
 #include "cli.hpp"
 #include "commands.hpp"
+#include "mean.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <ostream>
-
-namespace {
-
-double trapezoid_mean(const std::vector<double>& time, const std::vector<double>& current, double from, double to)
-{
-    double charge = 0.0;
-    for (std::size_t i = 1; i < time.size(); ++i) {
-        const double t0 = time[i - 1], t1 = time[i];
-        const double a = std::max(t0, from), b = std::min(t1, to);
-        if (b <= a)
-            continue;
-
-        // Clip the segment to the window
-        const double slope = (current[i] - current[i - 1]) / (t1 - t0);
-        const double ia = current[i - 1] + slope * (a - t0);
-        const double ib = current[i - 1] + slope * (b - t0);
-        charge += (ia + ib) / 2 * (b - a);
-    }
-    return charge / (to - from);
-}
-
-}
 
 void run_power(const std::vector<std::string>& words, std::ostream& out)
 {
@@ -57,7 +36,7 @@ void run_power(const std::vector<std::string>& words, std::ostream& out)
     const double first = std::max(from, start), last = std::min(to, stop);
     if (!(first < last))
         throw InputError("window holds no data");
-    const double mean_current = trapezoid_mean(waves.time, waves.signals[0], first, last);
+    const double mean_current = window_mean(waves.time, waves.signals[0], first, last);
     const double power = -vdd * mean_current;
     if (power < 0)
         throw InputError("power of " + signal + " comes out negative (" + format_number(power / milliwatt) +

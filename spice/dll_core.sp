@@ -1,7 +1,9 @@
 * jesspinedll loop core
 
 .subckt dll_core ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi vdd vdd_aux vss
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 vdd vdd_aux vss
 .param cloop=0.2p
 
 * input buffer and line
@@ -128,6 +130,13 @@ xldb8a tb8 vdd_aux vss dll_load
 xldb8b tb8 vdd_aux vss dll_load
 xldc8a tc8 vdd_aux vss dll_load
 xldc8b tc8 vdd_aux vss dll_load
+
+* The ph8 ends carry the interpolator input stage that every tap phase drives, so that the
+* replica and its dummies stay loaded like the taps.
+xpil8r rep8 vdd vss dll_pi_load
+xpil8a ta8 vdd_aux vss dll_pi_load
+xpil8b tb8 vdd_aux vss dll_pi_load
+xpil8c tc8 vdd_aux vss dll_pi_load
 
 * pump, loop capacitor, bias and divider
 xcp up upb dn dnb vctrl ibias vdd vss dll_cp

@@ -863,6 +863,176 @@ void test_power()
     check_fails("missing window end", {"power", constant, "i(vdd)", "--vdd", "0.7", "--from", "0"});
 }
 
+void test_mean()
+{
+    section("mean");
+
+    // Average a ramp and a pulse train
+    const std::vector<double> time = uneven_grid(0, 2 * ns, 1 * ps);
+    const std::string ramp = write_table("ramp.txt", {"time", "v(ramp)"}, time, {sample(time, [](double t) { return t / ns; })});
+    check_figures("ramp from 0.2 to 0.6 ns averages 0.4", meas({"mean", ramp, "v(ramp)", "--from", "0.2e-9", "--to", "0.6e-9"}),
+                  {{"mean", 0.4}}, 1e-6);
+    std::vector<double> rises;
+    for (int n = 0; n < 9; ++n)
+        rises.push_back(n * 200 * ps);
+    const std::string pulses = write_table("pump.txt", {"time", "i(vcontrol)"}, time, {sample(time, [&](double t) {
+        return 8e-6 * pulse_train(t, rises, 50 * ps, 20 * ps) / vdd; })});
+    check_figures("pulses of 8 uA a quarter of each period average 2 uA",
+                  meas({"mean", pulses, "i(vcontrol)", "--from", "0.2e-9", "--to", "1.4e-9"}), {{"mean", 2e-6}}, 1e-9);
+
+    // Average a current that rings from sample to sample about 1 uA, as trap's currents do
+    std::vector<double> ringing;
+    for (std::size_t i = 0; i < time.size(); ++i)
+        ringing.push_back(1e-6 + (i % 2 ? 20e-6 : -20e-6));
+    const std::string ring = write_table("ring.txt", {"time", "i(vcontrol)"}, time, {ringing});
+    const double cut = time[500] + 0.3 * (time[501] - time[500]);
+    char from_text[32];
+    std::snprintf(from_text, sizeof from_text, "%.12e", cut);
+    check_figures("ringing current on whole steps", meas({"mean", ring, "i(vcontrol)", "--from", from_text, "--to", "1.5e-9",
+                                                           "--snap"}),
+                  {{"mean", 1e-6}}, 1e-12);
+    const auto cut_result = figures(meas({"mean", ring, "i(vcontrol)", "--from", from_text, "--to", "1.5e-9"}).out);
+    check("ringing current cut between samples is off", std::fabs(cut_result.at("mean") - 1e-6) > 5e-9,
+          "mean " + std::to_string(cut_result.at("mean")));
+
+    // Refuse a window outside the data or a missing signal
+    check_fails("window past the data", {"mean", ramp, "v(ramp)", "--from", "1e-9", "--to", "3e-9"});
+    check_fails("missing signal", {"mean", ramp, "v(slope)", "--from", "0", "--to", "1e-9"});
+    check_fails("garbled row", {"mean", garble(ramp, "ramp_bad.txt"), "v(ramp)", "--from", "0", "--to", "1e-9"});
+    check_fails("empty window", {"mean", ramp, "v(ramp)", "--from", "1e-9", "--to", "1e-9"});
+}
+
+// Write an input, a via phase and three signals whose pulses are high for their own widths
+// Signal b is 7 ps later at cycle `late`, and signal c's pulses are 5 ps shorter, so its falling
+// edges come early.
+std::string write_skew(const std::string& name, int late, bool lose = false)
+{
+    const int cycles = 14;
+    const std::vector<double> time = uneven_grid(0, lock_start + cycles * lock_period + 300 * ps, 0.5 * ps);
+    const std::vector<std::string> names = {"time", "v(in)", "v(via)", "v(a)", "v(b)", "v(c)"};
+    const double offsets[] = {0, 20, 100, 103, 98};
+    const double highs[] = {100, 100, 100, 100, 95};
+    std::vector<std::vector<double>> columns;
+    for (std::size_t k = 0; k < 5; ++k) {
+        std::vector<double> rises;
+        for (int n = 0; n < cycles; ++n) {
+            if (lose && k == 3 && n == cycles - 3)
+                continue;
+            rises.push_back(lock_start + n * lock_period + (offsets[k] + (k == 3 && n == late ? 7 : 0)) * ps);
+        }
+        columns.push_back(sample(time, [&](double t) { return pulse_train(t, rises, highs[k] * ps, 20 * ps); }));
+    }
+    return write_table(name, names, time, columns);
+}
+
+void test_skew()
+{
+    section("skew");
+    const std::vector<std::string> options = {"--input", "v(in)", "--via", "v(via)", "--period", "200", "--cycles", "6",
+                                              "--vdd", "0.7"};
+    auto words = [&](const std::string& path, const std::string& signals) {
+        std::vector<std::string> list = {"skew", path, "--signals", signals};
+        list.insert(list.end(), options.begin(), options.end());
+        return list;
+    };
+
+    // Rising spread 5 ps, falling 10 ps, and 7 ps more in one cycle
+    const std::string late = write_skew("skew_late.txt", 10);
+    check_figures("late edge in the window", meas(words(late, "v(a),v(b),v(c)")),
+                  {{"skew_rise_ps", 12}, {"skew_fall_ps", 17}, {"skew_ps", 17}}, 0.05);
+    check_figures("signals in the other order", meas(words(late, "v(c),v(b),v(a)")),
+                  {{"skew_rise_ps", 12}, {"skew_fall_ps", 17}, {"skew_ps", 17}}, 0.05);
+    check_figures("late edge before the window is not counted", meas(words(write_skew("skew_early.txt", 3), "v(a),v(b),v(c)")),
+                  {{"skew_rise_ps", 5}, {"skew_fall_ps", 10}, {"skew_ps", 10}}, 0.05);
+    check_figures("two signals", meas(words(late, "v(a),v(c)")), {{"skew_rise_ps", 2}, {"skew_fall_ps", 7}}, 0.05);
+
+    // Refuse a lost pulse, one signal, a missing signal and a garbled file
+    check_fails("pulse lost in the window", words(write_skew("skew_lost.txt", 10, true), "v(a),v(b),v(c)"));
+    check_fails("one signal", words(late, "v(a)"));
+    check_fails("missing signal", words(late, "v(a),v(d)"));
+    check_fails("garbled row", words(garble(late, "skew_bad.txt"), "v(a),v(b),v(c)"));
+    check_fails("more cycles than the data", {"skew", late, "--signals", "v(a),v(b)", "--input", "v(in)", "--period", "200",
+                                              "--cycles", "40", "--vdd", "0.7"});
+}
+
+// Write an input and outputs that step through codes, one every period from start
+// An output's edge in slot k lies delay + the sum of its first k steps after the input edge of its
+// cycle, wrapping into the next cycle past a period.
+std::string write_steps(const std::string& name, const std::vector<std::vector<double>>& steps, double delay,
+                        double start)
+{
+    const int cycles = 24;
+    const std::vector<double> time = uneven_grid(0, lock_start + cycles * lock_period + 400 * ps, 0.5 * ps);
+    std::vector<std::string> names = {"time", "v(in)"};
+    std::vector<double> input;
+    for (int n = 0; n < cycles; ++n)
+        input.push_back(lock_start + n * lock_period);
+    std::vector<std::vector<double>> columns = {
+        sample(time, [&](double t) { return pulse_train(t, input, lock_period / 2, 20 * ps); })};
+    for (std::size_t j = 0; j < steps.size(); ++j) {
+        std::vector<double> rises;
+        double position = delay;
+        for (int n = 0; n < cycles; ++n) {
+            const double slot = std::floor((lock_start + n * lock_period + delay * ps - start) / lock_period);
+            const int k = static_cast<int>(std::min<double>(std::max(slot, 0.0), steps[j].size()));
+            position = delay;
+            for (int i = 0; i < k; ++i)
+                position += steps[j][i];
+            rises.push_back(lock_start + n * lock_period + position * ps);
+        }
+        names.push_back("v(out" + std::to_string(j) + ")");
+        columns.push_back(sample(time, [&](double t) { return pulse_train(t, rises, 60 * ps, 20 * ps); }));
+    }
+    return write_table(name, names, time, columns);
+}
+
+void test_steps()
+{
+    section("steps");
+    // The codes change in the middle of a cycle, two periods after the first input edge
+    const double start = lock_start + 2 * lock_period - lock_period / 2 + 10 * ps;
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6e", start);
+    const std::string first = text;
+    auto words = [&](const std::string& path, const std::string& outputs, int codes) {
+        return std::vector<std::string>{"steps", path, "--outputs", outputs, "--input", "v(in)", "--period", "200",
+                                        "--start", first, "--hold", "200e-12", "--codes", std::to_string(codes),
+                                        "--vdd", "0.7"};
+    };
+
+    // One wide and one narrow step, with the delay wrapping past a period
+    std::vector<double> uneven(16, 3.125);
+    uneven[5] = 6.25;
+    uneven[9] = 1.5625;
+    const std::string wide = write_steps("steps_wide.txt", {uneven}, 170, start);
+    const Result result = meas(words(wide, "v(out0)", 17));
+    check_figures("wide and narrow step across the wrap", result,
+                  {{"step_max_ps", 6.25}, {"step_min_ps", 1.5625}, {"dnl_steps", 1.0}, {"inl_steps", 1.0},
+                   {"monotonic", 1}, {"steps", 16}, {"step_5_ps", 6.25}, {"step_9_ps", 1.5625}},
+                  0.01);
+
+    // Two outputs in order, the first with a step back
+    std::vector<double> back(8, 3.125);
+    back[2] = -1.0;
+    const std::string two = write_steps("steps_two.txt", {back, std::vector<double>(8, 3.125)}, 40, start);
+    check_figures("a step back is not monotonic", meas(words(two, "v(out0),v(out1)", 9)),
+                  {{"monotonic", 0}, {"step_min_ps", -1.0}, {"steps", 16}, {"step_2_ps", -1.0}, {"step_10_ps", 3.125}},
+                  0.01);
+    check_figures("outputs in the other order", meas(words(two, "v(out1),v(out0)", 9)),
+                  {{"monotonic", 0}, {"step_2_ps", 3.125}, {"step_10_ps", -1.0}}, 0.01);
+    const std::string falling = write_steps("steps_falling.txt", {std::vector<double>(8, -3.125)}, 100, start);
+    check_figures("steps that all fall are monotonic", meas(words(falling, "v(out0)", 9)),
+                  {{"monotonic", 1}, {"step_max_ps", -3.125}, {"dnl_steps", 2.0}}, 0.01);
+
+    // Refuse a schedule past the data, a start list of the wrong length, and a garbled file
+    check_fails("schedule past the data", words(wide, "v(out0)", 40));
+    std::vector<std::string> starts = words(two, "v(out0),v(out1)", 9);
+    starts[8] = first + "," + first + "," + first;
+    check_fails("three starts for two outputs", starts);
+    check_fails("missing output", words(wide, "v(out3)", 17));
+    check_fails("garbled row", words(garble(wide, "steps_bad.txt"), "v(out0)", 17));
+}
+
 void test_command_line()
 {
     section("command line");
@@ -884,7 +1054,11 @@ void test_command_line()
         {"trace", absent, "--phases", "a,b", "--period", "200", "--vdd", "0.7"},
         {"compare", absent, absent},
         {"spacing", absent, "--phases", "a,b,c,d,e,f,g,h,i", "--period", "200", "--cycles", "10", "--vdd", "0.7"},
-        {"power", absent, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "1e-9"}};
+        {"power", absent, "i(vdd)", "--vdd", "0.7", "--from", "0", "--to", "1e-9"},
+        {"mean", absent, "i(vdd)", "--from", "0", "--to", "1e-9"},
+        {"skew", absent, "--signals", "a,b", "--input", "c", "--period", "200", "--cycles", "2", "--vdd", "0.7"},
+        {"steps", absent, "--outputs", "a", "--input", "c", "--period", "200", "--start", "0", "--hold", "2e-10",
+         "--codes", "2", "--vdd", "0.7"}};
     for (const std::vector<std::string>& words : commands) {
         check_fails(words[0] + " with a missing file", words);
         std::vector<std::string> unknown = words;
@@ -898,7 +1072,8 @@ void test_command_line()
     // Describe each subcommand's options
     const std::map<std::string, std::string> options = {
         {"edges", "--fall"},    {"delay", "--spread"}, {"lock", "--drift"},  {"trace", "--via"},
-        {"compare", "--cycles"}, {"spacing", "--input"}, {"power", "--vdd"}};
+        {"compare", "--cycles"}, {"spacing", "--input"}, {"power", "--vdd"},
+        {"mean", "--snap"},     {"skew", "--via"},     {"steps", "--resolution"}};
     for (const auto& [command, option] : options) {
         const Result result = meas({command, "--help"});
         check(command + " --help names " + option,
@@ -971,7 +1146,8 @@ int main(int argc, char** argv)
     // Run every group, going on past one that throws
     const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,   test_delay,
                                             test_lock,   test_trace,     test_compare, test_spacing,
-                                            test_power,  test_command_line, test_binary};
+                                            test_power,  test_mean,      test_skew,    test_steps,
+                                            test_command_line, test_binary};
     for (const auto group : groups) {
         try {
             group();

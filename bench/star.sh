@@ -1,0 +1,389 @@
+#!/bin/bash
+# Star, interpolator and mismatch benches
+set -uo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+MEAS=${MEAS:-$ROOT/build/bin/meas}
+
+mode=${1:-}
+if [ $# -ne 1 ] || [[ ! $mode =~ ^(star|pi|mismatch)$ ]]; then
+    echo "usage: bash bench/star.sh star|pi|mismatch, run through signoff (signoff sim signoff/jesspinedll.toml star --corner tt)" >&2
+    exit 2
+fi
+
+# Check the corner set-up from signoff
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP; do
+    if [ -z "${!name:-}" ]; then
+        echo "$mode: $name is not set; run this through signoff (signoff sim signoff/jesspinedll.toml $mode --corner tt)" >&2
+        exit 2
+    fi
+done
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
+    "$ROOT/bench/lane.sp" "$ROOT/bench/star.sp" "$ROOT/bench/draws.sh"; do
+    [ -f "$file" ] || { echo "$mode: $file is missing" >&2; exit 2; }
+done
+command -v ngspice > /dev/null || { echo "$mode: ngspice is not on the PATH" >&2; exit 2; }
+[ -x "$MEAS" ] || { echo "$mode: $MEAS is missing (make meas)" >&2; exit 2; }
+for cell in dll_rx dll_stage dll_drv dll_branch dll_pfd dll_cp dll_bias dll_div8 dll_sample dll_load dll_pi dll_pi_load; do
+    grep -qi "^\.subckt  *$cell " "$SIGNOFF_NETLIST" ||
+        { echo "$mode: $cell is not in $SIGNOFF_NETLIST; list it in the bench's cells" >&2; exit 2; }
+done
+source "$ROOT/bench/draws.sh"
+
+VDD=$SIGNOFF_VDD
+RUN=$SIGNOFF_DIR
+LOG=$RUN/$mode.log
+FREQ_GHZ=4.8
+PERIOD=$(awk -v f=$FREQ_GHZ 'BEGIN { printf "%.3f", 1000 / f }')
+SEEDS=${SEEDS:-2}
+JOBS=${JOBS:-2}
+[[ $SEEDS =~ ^[1-9][0-9]*$ ]] || { echo "$mode: SEEDS must be a positive count, not '$SEEDS'" >&2; exit 2; }
+[[ $JOBS =~ ^[1-9][0-9]*$ ]] || { echo "$mode: JOBS must be a positive count, not '$JOBS'" >&2; exit 2; }
+: > "$LOG"
+
+say() { echo "$mode: $*" >&2; echo "$*" >> "$LOG"; }
+fail() { say "$*"; exit 1; }
+calc() { awk "BEGIN { printf \"%.6g\\n\", ($1) }"; }
+
+# --- runs ---
+
+# The clock crosses vdd/2 rising at 30 ps and every period after. A lock run warms up for four
+# cycles, from which the pump's charge a cycle has settled within 0.1 ps of error, and measures
+# two. A band run reads only the span, after two cycles. With a largest step of a hundred and
+# twentieth of the period, spacings and skews came within 0.05 ps of a step half as long, and
+# absolute edge times 0.2 to 0.35 ps later; a sixtieth collapsed the step at tt.
+CLOCK_AT=30
+WARM=4
+CYCLES=2
+BAND_WARM=2
+DIVISORS=(120 180 240)
+TAIL=1.6            # periods after the last measured input edge, for its edges to reach ph8
+TOLERANCE=0.1       # ps of static error that the residual current may stand for
+WINDOW_LOW=0.25     # V, the control window
+WINDOW_HIGH=0.45
+LOST_STEP=0.03      # V up from a run whose phases lose their cycles
+MAX_RUNS=8
+FAR="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
+
+# Write the include that sets one run's operating point
+# Seed 0 is the circuit without offsets. The seed option goes ahead of the corner header, since
+# ngspice takes the first that it reads.
+write_include() {
+    local dir=$1 seed=$2 band=$3 vctrl=$4 stop=$5 stepping=${6:-0} starts=${7:-}
+    local cells=$SIGNOFF_NETLIST line=$ROOT/spice/dll_line.sp core=$ROOT/spice/dll_core.sp lane=$ROOT/bench/lane.sp
+    local start
+    if (( seed > 0 )); then
+        cells=$RUN/drawn/$(basename "$SIGNOFF_NETLIST"); line=$RUN/drawn/dll_line.sp
+        core=$RUN/drawn/dll_core.sp; lane=$RUN/drawn/lane.sp
+    fi
+    mkdir -p "$dir"
+    # Codes that do not step change after the stop, so that their sources set no breakpoint
+    [ -n "$starts" ] || starts=$(for _ in 1 2 3 4; do calc "$stop + 1000"; done | paste -sd' ')
+    read -r -a start <<< "$starts"
+    {
+        echo "* star operating point, seed $seed"
+        (( seed == 0 )) || echo ".option seed=$seed"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $cells"
+        echo ".include $line"
+        echo ".include $core"
+        echo ".include $lane"
+        echo ".param period=${PERIOD}p vctrl_level=$vctrl"
+        echo ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
+        echo ".param stop_time=${stop}p"
+        echo ".param max_step=$(calc "$PERIOD / ${DIVISORS[0]}")p"
+        echo ".param stepping=$stepping hold=${PERIOD}p"
+        echo ".param code_start0=${start[0]}p code_start1=${start[1]}p code_start2=${start[2]}p code_start3=${start[3]}p"
+    } > "$dir/star.inc"
+}
+
+# Run the deck in its folder and check that it reached its end
+# A transient whose time step collapses runs again with a shorter largest step. A shorter step,
+# once needed, stays for the runs that start later.
+run_deck() {
+    local dir=$1 index pattern="^error|timestep too small|aborted|interrupted|no such vector|cannot open|error on line"
+    for (( index = 0; index < ${#DIVISORS[@]}; index++ )); do
+        [ ! -f "$RUN/divisor_index" ] || (( index >= $(cat "$RUN/divisor_index") )) || continue
+        sed -i "s|^\.param max_step=.*|.param max_step=$(calc "$PERIOD / ${DIVISORS[$index]}")p|" "$dir/star.inc"
+        rm -f "$dir/failed" "$dir/star.dat"
+        if ! (cd "$dir" && ngspice -b "$ROOT/bench/star.sp" > run.log 2>&1); then
+            echo "ngspice exited non-zero" > "$dir/failed"; return 1
+        fi
+        if tr '\r' '\n' < "$dir/run.log" | grep -qiE "$pattern"; then
+            tr '\r' '\n' < "$dir/run.log" | grep -iE "$pattern" | sed 's/.*doAnalyses: *//' | head -n 2 > "$dir/failed"
+            grep -qi "timestep too small" "$dir/failed" || return 1
+            echo "$mode: the time step collapsed in $dir at 1/${DIVISORS[$index]} of the period" >&2
+            echo $((index + 1)) > "$RUN/divisor_index"
+            continue
+        fi
+        grep -q "^star run complete" "$dir/run.log" || { echo "no end mark" > "$dir/failed"; return 1; }
+        [ -s "$dir/star.dat" ] || { echo "no data" > "$dir/failed"; return 1; }
+        return 0
+    done
+    return 1
+}
+
+# Stop time in ps after a number of input cycles
+stop_after() { calc "$CLOCK_AT + ($1 + $TAIL) * $PERIOD"; }
+
+# Span of the far tap, ph0 to ph8, over the last cycles of a run; fails when a cycle is lost
+far_span() {
+    "$MEAS" lock "$1/star.dat" --period "$PERIOD" --phases "$FAR" --vdd "$VDD" --cycles "$2" --window 1000 > "$1/far.meas" \
+        2> "$1/far.err" || return 1
+    awk '$1 == "span_ps" { print $3 }' "$1/far.meas"
+}
+
+# Run one band at the hold level and print the far tap's span, or "lost"
+band_run() {
+    local band=$1 vctrl=$2 dir=$RUN/band$1 span
+    write_include "$dir" 0 "$band" "$vctrl" "$(stop_after $((BAND_WARM + 1)))"
+    run_deck "$dir" || return 1
+    span=$(far_span "$dir" 2) || { echo lost; return 0; }
+    echo "$span"
+}
+
+# Run one lock point and print "current_ua span_ps error_ps", with span and error "lost" when the
+# phases lose their cycles. The pump's current is the holding source's mean over whole input
+# cycles, positive for UP.
+lock_run() {
+    local dir=$1 seed=$2 band=$3 vctrl=$4 current span error
+    write_include "$dir" "$seed" "$band" "$vctrl" "$(stop_after $((WARM + CYCLES)))"
+    run_deck "$dir" || return 1
+    current=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
+        --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
+    [ -n "$current" ] || { echo "no pump current" > "$dir/failed"; return 1; }
+    if span=$(far_span "$dir" "$CYCLES"); then
+        error=$(awk '$1 == "phase_err_mean_ps" { print $3 }' "$dir/far.meas")
+    else
+        span=lost; error=lost
+    fi
+    echo "$current $span $error"
+}
+
+# Bring one seed to the vctrl where the pump's mean current is zero
+# Secant steps on the latest slope run until two runs bracket zero, then the Illinois form of
+# regula falsi takes over. The residual is turned into static error through the current's slope
+# against the span, taken from the last two runs that measured a span. A run whose phases lose
+# their cycles counts as too slow. Prints "vctrl current_ua error_res_ps span_ps error_ps
+# slope_ua_per_v ps_per_ua folder" and returns 1 when a run fails or the runs are used up.
+lock_point() {
+    local seed=$1 band=$2 vctrl=$3 slope=$4 per_ua=$5 base=$6
+    local run dir result current span error residual next
+    local up_v="" up_i="" down_v="" down_i="" last_side="" last_v="" last_i="" last_span=""
+    for (( run = 1; run <= MAX_RUNS; run++ )); do
+        dir=$base/run$run
+        result=$(lock_run "$dir" "$seed" "$band" "$vctrl") || { echo "seed $seed: $(cat "$dir/failed") in $dir" >&2; return 1; }
+        read -r current span error <<< "$result"
+
+        # Update the slopes from the last run
+        if [ -n "$last_v" ] && awk -v a="$last_v" -v b="$vctrl" 'BEGIN { exit !(a != b) }'; then
+            slope=$(awk -v a="$last_v" -v ia="$last_i" -v b="$vctrl" -v ib="$current" -v g="$slope" \
+                'BEGIN { m = (ib - ia) / (b - a); printf "%.4f", (m < 0) ? m : g }')
+            if [ "$span" != lost ] && [ -n "$last_span" ] && [ "$last_span" != lost ]; then
+                per_ua=$(awk -v sa="$last_span" -v sb="$span" -v ia="$last_i" -v ib="$current" -v g="$per_ua" \
+                    'BEGIN { m = (ib != ia) ? (sb - sa) / (ib - ia) : 0; printf "%.5f", (m > 0) ? m : g }')
+            fi
+        fi
+        residual=$(calc "$current * $per_ua")
+        echo "seed $seed run $run: vctrl $vctrl V, pump $current uA, span $span ps, far-tap error $error ps, residual $residual ps" >&2
+
+        # Stop at zero current
+        if [ "$span" != lost ] && awk -v r="$residual" -v t=$TOLERANCE 'BEGIN { exit !(r * r < t * t) }'; then
+            echo "$vctrl $current $residual $span $error $slope $per_ua $dir"
+            return 0
+        fi
+
+        # Keep the bracket; UP current means the line is too slow
+        if awk -v i="$current" 'BEGIN { exit !(i > 0) }'; then
+            up_v=$vctrl; up_i=$current
+            [ "$last_side" = up ] && [ -n "$down_i" ] && down_i=$(calc "$down_i / 2")
+            last_side=up
+        else
+            down_v=$vctrl; down_i=$current
+            [ "$last_side" = down ] && [ -n "$up_i" ] && up_i=$(calc "$up_i / 2")
+            last_side=down
+        fi
+        last_v=$vctrl; last_i=$current; last_span=$span
+
+        # Choose the next vctrl inside the bracket, or a secant step kept inside the window
+        if [ -n "$up_v" ] && [ -n "$down_v" ]; then
+            next=$(awk -v a="$up_v" -v ia="$up_i" -v b="$down_v" -v ib="$down_i" 'BEGIN { printf "%.6f", b - ib * (a - b) / (ia - ib) }')
+        else
+            next=$(awk -v v="$vctrl" -v i="$current" -v g="$slope" -v lost=$([ "$span" = lost ] && echo 1 || echo 0) \
+                -v low=$WINDOW_LOW -v high=$WINDOW_HIGH -v step=$LOST_STEP 'BEGIN {
+                    n = lost ? v + step : v - i / g
+                    if (n > high) n = high
+                    if (n < low) n = low
+                    printf "%.6f", n }')
+            if [ "$next" = "$vctrl" ]; then
+                echo "seed $seed cannot reach zero pump current inside the window (pump $current uA at vctrl $vctrl V)" >&2
+                return 1
+            fi
+        fi
+        vctrl=$next
+    done
+    echo "seed $seed did not reach zero pump current in $MAX_RUNS runs" >&2
+    return 1
+}
+
+# Choose the band as the calibration does and lock the circuit without offsets
+# The calibration keeps the slowest band whose span at the hold level (0.56 vdd in the bias) is
+# still short of the period, or band 0 when none is, and a band whose phases lose their cycles
+# is too slow. The lock search then starts from the hold level with the slopes measured at tt in
+# band 1, -340 ps/V of span, -100 uA/V and 3.3 ps of error a uA of pump current.
+nominal_lock() {
+    local hold bit trial span band=0 start result
+    hold=$(calc "0.56 * $VDD")
+    declare -A spans
+    for bit in 3 2 1 0; do
+        trial=$((band | (1 << bit)))
+        span=$(band_run "$trial" "$hold") || fail "band $trial: $(cat "$RUN/band$trial/failed") (see $RUN/band$trial/run.log)"
+        spans[$trial]=$span
+        say "band $trial: far-tap span $span ps at the hold level, $hold V"
+        [ "$span" != lost ] && awk -v s="$span" -v p="$PERIOD" 'BEGIN { exit !(s < p) }' && band=$trial
+    done
+    if [ -z "${spans[$band]:-}" ]; then
+        span=$(band_run "$band" "$hold") || fail "band $band: $(cat "$RUN/band$band/failed") (see $RUN/band$band/run.log)"
+        spans[$band]=$span
+        say "band $band: far-tap span $span ps at the hold level, $hold V"
+    fi
+    NOMINAL_BAND=$band
+    start=$hold
+    if [ "${spans[$band]}" != lost ]; then
+        start=$(awk -v v="$hold" -v s="${spans[$band]}" -v p="$PERIOD" -v low=$WINDOW_LOW -v high=$WINDOW_HIGH \
+            'BEGIN { n = v + (p - s) / -340; if (n < low) n = low; if (n > high) n = high; printf "%.6f", n }')
+    fi
+    say "band $band chosen; lock search from vctrl $start V"
+    result=$(lock_point 0 "$band" "$start" -100 3.3 "$RUN/nominal" 2> >(tee -a "$LOG" >&2)) || fail "the nominal circuit did not lock (see $LOG)"
+    read -r NOMINAL_VCTRL NOMINAL_CURRENT NOMINAL_RESIDUAL NOMINAL_SPAN NOMINAL_ERROR NOMINAL_SLOPE NOMINAL_PER_UA NOMINAL_DIR <<< "$result"
+    say "nominal lock: band $band, vctrl $NOMINAL_VCTRL V, residual pump current $NOMINAL_CURRENT uA ($NOMINAL_RESIDUAL ps)," \
+        "far-tap span $NOMINAL_SPAN ps, ph0 to ph8 error $NOMINAL_ERROR ps, slopes $NOMINAL_SLOPE uA/V and $NOMINAL_PER_UA ps/uA"
+}
+
+# Log the far tap's spacings at a lock run
+far_spacings() {
+    say "far-tap spacings at lock: $(awk '$1 ~ /^spacing_[0-7]_ps$/ { printf "%s ", $3 }' "$1/far.meas")ps"
+}
+
+# Phases of each tap, in the order of their names
+tap_phases() {
+    local prefix=$1 first=${2:-v(${1}0)}
+    echo "v(${prefix}0),v(${prefix}1),v(${prefix}2),v(${prefix}3),v(${prefix}4),v(${prefix}5),v(${prefix}6),v(${prefix}7),$first"
+}
+
+# --- star: skew of the lane clocks at code 0 ---
+
+star() {
+    nominal_lock
+    local dir=$NOMINAL_DIR k via skew
+    far_spacings "$dir"
+    "$MEAS" skew "$dir/star.dat" --signals "v(lane0),v(lane1),v(lane2),v(lane3)" --input "v(ckin_p)" --via "v(tap0)" \
+        --period "$PERIOD" --cycles "$CYCLES" --vdd "$VDD" > "$dir/skew.meas" || fail "meas skew failed on $dir/star.dat"
+    say "lane clocks: $(paste -sd' ' "$dir/skew.meas")"
+
+    # Skew of each tap phase across the four taps
+    for k in 0 1 2 3 4 5 6 7; do
+        # Chain through earlier far-tap phases, never the same phase, which another tap can lead
+        via=()
+        (( k < 1 )) || via=(--via "v(tap0)")
+        (( k < 5 )) || via=(--via "v(tap0),v(tap4)")
+        "$MEAS" skew "$dir/star.dat" --signals "v(tap$k),v(ta$k),v(tb$k),v(tc$k)" --input "v(ckin_p)" "${via[@]}" \
+            --period "$PERIOD" --cycles "$CYCLES" --vdd "$VDD" > "$dir/skew_ph$k.meas" || fail "meas skew failed on ph$k"
+        skew=$(awk '$1 == "skew_ps" { print $3 }' "$dir/skew_ph$k.meas")
+        say "ph$k across the taps: skew $skew ps"
+    done
+    awk '$1 == "skew_ps"' "$dir/skew.meas"
+}
+
+# --- pi: step table over all 64 codes ---
+
+# Each lane holds a code for one period, and its codes change at the lane's own time, about three
+# eighths of a period before its first code's edge, so that the sixteen steps land between 0.37
+# and 0.63 of a period after each change.
+pi() {
+    nominal_lock
+    local lock=$NOMINAL_DIR dir=$RUN/steps starts="" lane first offset earliest stop residual
+    offset=$("$MEAS" delay "$lock/star.dat" "v(tap0)" "v(lane0)" --vdd "$VDD" | awk '$1 == "delay_ps" { print $3 }') ||
+        fail "no delay from tap0 to lane0 in $lock/star.dat"
+    [ -n "$offset" ] || fail "no delay from tap0 to lane0 in $lock/star.dat"
+    earliest=$(calc "$CLOCK_AT + ($WARM + 1) * $PERIOD")
+    for lane in 0 1 2 3; do
+        first=$("$MEAS" edges "$lock/star.dat" "v(tap$((2 * lane)))" --vdd "$VDD" | awk 'NR == 2 { print $1 * 1e12 }')
+        [ -n "$first" ] || fail "no edge of tap$((2 * lane)) in $lock/star.dat"
+        starts+=" $(awk -v e="$first" -v d="$offset" -v p="$PERIOD" -v t="$earliest" \
+            'BEGIN { s = e + d - 0.375 * p; while (s < t) s += p; printf "%.3f", s }')"
+    done
+    say "code steps from ${starts# } ps, one period a code, tap to lane clock $offset ps"
+
+    read -r -a start_list <<< "$starts"
+    stop=$(calc "${start_list[3]} + 17 * $PERIOD + 2")
+    for lane in 0 1 2; do
+        stop=$(awk -v a="$stop" -v s="${start_list[$lane]}" -v p="$PERIOD" 'BEGIN { b = s + 17 * p + 2; printf "%.3f", (b > a) ? b : a }')
+    done
+    write_include "$dir" 0 "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$stop" 1 "$starts"
+    run_deck "$dir" || fail "steps: $(cat "$dir/failed") (see $dir/run.log)"
+    residual=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
+        --to "$(calc "($CLOCK_AT + ($WARM + 17) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
+    say "steps run: pump $residual uA over 17 cycles while the codes step"
+
+    # Take the 64 steps, lane after lane
+    local start_list_s
+    start_list_s=$(for lane in 0 1 2 3; do calc "${start_list[$lane]} * 1e-12"; done | paste -sd,)
+    "$MEAS" steps "$dir/star.dat" --outputs "v(lane0),v(lane1),v(lane2),v(lane3)" --input "v(ckin_p)" \
+        --period "$PERIOD" --start "$start_list_s" --hold "$(calc "$PERIOD * 1e-12")" --codes 17 --vdd "$VDD" \
+        > "$dir/steps.meas" || fail "meas steps failed on $dir/star.dat"
+    [ "$(awk '$1 == "steps" { print $3 }' "$dir/steps.meas")" = 64 ] || fail "the lanes gave no 64 steps (see $dir/steps.meas)"
+    say "steps in ps from code 0: $(awk '$1 ~ /^step_[0-9]+_ps$/ { printf "%s ", $3 }' "$dir/steps.meas")"
+    grep -E '^(step_max_ps|step_min_ps|dnl_steps|inl_steps|monotonic) = ' "$dir/steps.meas" | tee -a "$LOG"
+}
+
+# --- mismatch: spacing at every tap over fixed seeds ---
+
+mismatch() {
+    local devices seed
+    devices=$(draw_copies "$RUN/drawn" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
+        "$ROOT/bench/lane.sp") || fail "the offsets could not be drawn"
+    say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
+    nominal_lock
+    far_spacings "$NOMINAL_DIR"
+
+    # Lock every seed from the nominal point and slopes
+    for seed in $(seq 1 "$SEEDS"); do
+        while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n; done
+        ( lock_point "$seed" "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$NOMINAL_SLOPE" "$NOMINAL_PER_UA" "$RUN/seed$seed" \
+            > "$RUN/seed$seed.lock" 2> "$RUN/seed$seed.log" ) &
+    done
+    wait
+
+    # Spacings at every tap of every seed
+    local vctrl current residual span error dir tap worst_all=0 worst_seed worst_tap worst_seed_err
+    say "seed  vctrl_v   pump_ua   residual_ps  far_error_ps  worst_ps  tap"
+    for seed in $(seq 1 "$SEEDS"); do
+        cat "$RUN/seed$seed.log" >> "$LOG"
+        [ -s "$RUN/seed$seed.lock" ] || fail "seed $seed did not lock (see $RUN/seed$seed.log)"
+        read -r vctrl current residual span error _ _ dir < "$RUN/seed$seed.lock"
+        worst_seed_err=0; worst_tap=""
+        for tap in tap ta tb tc; do
+            "$MEAS" spacing "$dir/star.dat" --phases "$(tap_phases $tap)" --period "$PERIOD" --cycles "$CYCLES" \
+                --vdd "$VDD" --input "v(ckin_p)" > "$dir/spacing_$tap.meas" || fail "meas spacing failed on seed $seed, tap $tap"
+            read -r worst_tap_err < <(awk '$1 == "worst_spacing_err_ps" { print $3 }' "$dir/spacing_$tap.meas")
+            if awk -v a="$worst_tap_err" -v b="$worst_seed_err" 'BEGIN { exit !(a > b) }'; then
+                worst_seed_err=$worst_tap_err; worst_tap=$tap
+            fi
+        done
+        say "$(printf '%4d  %.5f  %8.4f  %11.4f  %12.4f  %8.4f  %s' "$seed" "$vctrl" "$current" "$residual" "$error" "$worst_seed_err" "$worst_tap")"
+        if awk -v a="$worst_seed_err" -v b="$worst_all" 'BEGIN { exit !(a > b) }'; then
+            worst_all=$worst_seed_err; worst_seed=$seed
+        fi
+    done
+    say "worst spacing error $worst_all ps, seed ${worst_seed:-none}"
+    echo "spacing_err_ps = $worst_all"
+    echo "seeds = $SEEDS"
+}
+
+say "$mode bench at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, $FREQ_GHZ GHz, in $RUN"
+"$mode"
+
+# Report the CPU time of every simulation and measurement of the bench
+times > "$RUN/times"
+say "CPU time of the bench's simulations: $(awk 'NR == 2 { print $1, "user,", $2, "system" }' "$RUN/times")"

@@ -1,0 +1,129 @@
+* four-tap star with the lane interpolators, vctrl held
+.include star.inc
+
+.param edge=20p
+.param release=100p
+.param code_edge=10p
+.csparam stop={stop_time}
+.csparam max_step={max_step}
+
+* supplies, the other lanes' branch ends and interpolators on their own
+vsupply vdd 0 {vdd}
+vauxiliary vdd_aux 0 {vdd}
+
+* forwarded clock through the source impedance and pad, as in the lock bench
+* The clock crosses vdd/2 rising at 30 ps and every period after.
+.param wrap={30p-period/4}
+.param width={0.364*edge/period}
+.func cycle_phase(t) {(t+period-wrap)/period-floor((t+period-wrap)/period)}
+.func clock_level(x) {0.5*(tanh((x-0.25)/width)-tanh((x-0.75)/width))}
+bsource_p source_p 0 v={vdd}*clock_level(cycle_phase(time))
+bsource_n source_n 0 v={vdd}*(1-clock_level(cycle_phase(time)))
+rsource_p source_p ckin_p {100*rscale}
+rsource_n source_n ckin_n {100*rscale}
+cpad_p ckin_p 0 {5f*cscale*wscale}
+cpad_n ckin_n 0 {5f*cscale*wscale}
+
+* core
+xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 vdd vdd_aux 0 dll_core
+
+* vctrl held at the trial level; the source's current is the pump's
+vcontrol vctrl 0 {vctrl_level}
+
+* logic outputs through the output resistance of their drivers: hold released, detector enabled
+vhold hold_drive 0 0
+ven en_drive 0 {vdd}
+vbit3 b3_drive 0 {bit3*vdd}
+vbit2 b2_drive 0 {bit2*vdd}
+vbit1 b1_drive 0 {bit1*vdd}
+vbit0 b0_drive 0 {bit0*vdd}
+rhold hold_drive hold {1k*rscale}
+ren en_drive en {1k*rscale}
+rbit3 b3_drive b3 {1k*rscale}
+rbit2 b2_drive b2 {1k*rscale}
+rbit1 b1_drive b1 {1k*rscale}
+rbit0 b0_drive b0 {1k*rscale}
+
+* divider reset released after the first edges
+vreset reset_source 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+rreset reset_source rstb {1k*rscale}
+
+* logic inputs, with the input gates of the synthesised logic
+cinput_s0 s0 0 {0.5f*cscale}
+cinput_s1 s1 0 {0.5f*cscale}
+cinput_s2 s2 0 {0.5f*cscale}
+cinput_s3 s3 0 {0.5f*cscale}
+cinput_s4 s4 0 {0.5f*cscale}
+cinput_s5 s5 0 {0.5f*cscale}
+cinput_s6 s6 0 {0.5f*cscale}
+cinput_s7 s7 0 {0.5f*cscale}
+cinput_s8 s8 0 {0.5f*cscale}
+cinput_el el 0 {0.5f*cscale}
+cinput_win_lo win_lo 0 {0.5f*cscale}
+cinput_win_hi win_hi 0 {0.5f*cscale}
+cinput_clk clk_lg 0 {2f*cscale}
+
+* lane interpolators, each into its lane's clock input
+xpi0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 c00 c01 c02 c03 c04 c05 lane0 vdd 0 dll_pi
+xpi1 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 c10 c11 c12 c13 c14 c15 lane1 vdd_aux 0 dll_pi
+xpi2 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 c20 c21 c22 c23 c24 c25 lane2 vdd_aux 0 dll_pi
+xpi3 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 c30 c31 c32 c33 c34 c35 lane3 vdd_aux 0 dll_pi
+xclock0 lane0 vdd 0 lane_clock
+xclock1 lane1 vdd_aux 0 lane_clock
+xclock2 lane2 vdd_aux 0 lane_clock
+xclock3 lane3 vdd_aux 0 lane_clock
+
+* LANE registers
+* With stepping at 1, lane L counts from code 16 L through 16 L + 16, one code every hold from its
+* own code_start, and lane 3 ends on code 0, so every step is taken within one lane. With stepping
+* at 0 every code is 0. Bits 0 to 3 count as square waves, and bits 4 and 5 change once, at the
+* carry.
+.param carry0={code_start0+16*hold}
+.param carry1={code_start1+16*hold}
+.param carry2={code_start2+16*hold}
+.param carry3={code_start3+16*hold}
+vcode00 c00 0 pulse(0 {stepping*vdd} {code_start0+hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
+vcode01 c01 0 pulse(0 {stepping*vdd} {code_start0+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
+vcode02 c02 0 pulse(0 {stepping*vdd} {code_start0+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
+vcode03 c03 0 pulse(0 {stepping*vdd} {code_start0+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
+vcode04 c04 0 pwl(0 0 {carry0} 0 {carry0+code_edge} {stepping*vdd})
+vcode05 c05 0 0
+vcode10 c10 0 pulse(0 {stepping*vdd} {code_start1+hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
+vcode11 c11 0 pulse(0 {stepping*vdd} {code_start1+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
+vcode12 c12 0 pulse(0 {stepping*vdd} {code_start1+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
+vcode13 c13 0 pulse(0 {stepping*vdd} {code_start1+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
+vcode14 c14 0 pwl(0 {stepping*vdd} {carry1} {stepping*vdd} {carry1+code_edge} 0)
+vcode15 c15 0 pwl(0 0 {carry1} 0 {carry1+code_edge} {stepping*vdd})
+vcode20 c20 0 pulse(0 {stepping*vdd} {code_start2+hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
+vcode21 c21 0 pulse(0 {stepping*vdd} {code_start2+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
+vcode22 c22 0 pulse(0 {stepping*vdd} {code_start2+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
+vcode23 c23 0 pulse(0 {stepping*vdd} {code_start2+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
+vcode24 c24 0 pwl(0 0 {carry2} 0 {carry2+code_edge} {stepping*vdd})
+vcode25 c25 0 {stepping*vdd}
+vcode30 c30 0 pulse(0 {stepping*vdd} {code_start3+hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
+vcode31 c31 0 pulse(0 {stepping*vdd} {code_start3+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
+vcode32 c32 0 pulse(0 {stepping*vdd} {code_start3+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
+vcode33 c33 0 pulse(0 {stepping*vdd} {code_start3+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
+vcode34 c34 0 pwl(0 {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
+vcode35 c35 0 pwl(0 {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
+
+* The detector's enable latch has no reset, so start it closed as a reset would.
+.ic v(xcore.xpfd.slave)={vdd}
+.option method=trap rshunt=1e9 klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $&stop 0 $&max_step
+wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(lane0) v(lane1) v(lane2) v(lane3)
++ v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
++ v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
++ v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
++ v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tc6) v(tc7)
+rusage time totiter traniter tranpoints trancuts
+echo "star run complete"
+quit
+.endc
+.end

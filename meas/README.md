@@ -21,6 +21,9 @@ A cycle whose chain runs off the end of the data is left out quietly. A cycle lo
 | `compare TRANSISTOR MODEL` | agreement of the model's error trace with the transistor loop's | `step_err_pct`, `initial_err_ps`, `worst_cycle`, `cycles` |
 | `spacing FILE --phases P0,...,P8 --period PS --cycles N` | mean adjacent spacings over the last N cycles | `spacing_0_ps` to `spacing_7_ps`, `worst_spacing_err_ps` |
 | `power FILE CURRENT --vdd V --from T --to T` | mean supply power over the window | `power_mw` |
+| `mean FILE SIGNAL --from T --to T` | mean of a signal over the window, in its own unit | `mean` |
+| `skew FILE --signals S1,S2,... --input SIGNAL --period PS --cycles N` | worst spread of the signals' edges within one input cycle | `skew_ps`, `skew_rise_ps`, `skew_fall_ps` |
+| `steps FILE --outputs O1,... --input SIGNAL --period PS --start T --hold T --codes N` | interpolator step table from a code schedule | `step_0_ps` and on, `step_max_ps`, `step_min_ps`, `dnl_steps`, `inl_steps`, `steps`, `monotonic` |
 
 Times on the command line are in seconds and periods in picoseconds.
 
@@ -51,6 +54,26 @@ TRANSISTOR is the output of `trace`. MODEL holds rows of `n error_ps`, with an o
 ### spacing
 
 The last N cycles must all be complete, and consecutive P0 edges are checked against the period as in `trace`. `worst_spacing_err_ps` is the largest |spacing_k - period/8|.
+
+### mean
+
+The mean is taken by the trapezoid rule over the samples, with the window clipped to the data within a rounding slack. It is printed with six significant digits, since a pump's residual current can be a few nanoamperes. You give a window of whole input cycles when the signal repeats every cycle, so that the mean does not depend on where the window starts.
+
+### skew
+
+Each signal is chained from its own input edge, through the `--via` phases, as described under Cycles, and the spread of one cycle is its latest signal edge less its earliest. Rising and falling edges are chained separately, each from the input's edge of the same kind. The figures are the worst spread over the last N cycles that reach every signal: `skew_rise_ps` over rising edges, `skew_fall_ps` over falling edges and `skew_ps` over both. A cycle lost among them, or consecutive input edges more than half a period off the period, is an error.
+
+For the lane clocks of the star at code 0, you chain through the far tap's ph0:
+
+```
+meas skew star.dat --signals 'v(lane0),v(lane1),v(lane2),v(lane3)' --input 'v(ckin_p)' --via 'v(tap0)' --period 208.333 --cycles 2 --vdd 0.7
+```
+
+### steps
+
+Each output holds a code for `--hold` from its own start (`--start` takes one time for every output, or one for all) and moves to the next code `--codes` times in all. A code's delay is the output's last rising edge in the code's slot, less the last input edge before it. That delay lies within a period and cannot tell its own cycle, so it is unwrapped to lie within half a period of the previous code's delay. A step of more than half a period is therefore read as its wrap. The steps of the outputs are taken in the order given, `codes - 1` from each, and `step_k_ps` lists them in that order.
+
+The unit of `dnl_steps` and `inl_steps` is the period over `--resolution` (64 by default, eight steps for each of eight phases). `dnl_steps` is the largest |step / unit - 1|, and `inl_steps` the largest distance of the running sum of the steps from the ideal position. `monotonic` is 1 when every step has the same sign and none is zero. A slot without a rising edge of its output, or a schedule that runs past the data, is an error. The hold must be a period or more, and the codes must change away from the output's edges, because an edge that starts before a change is counted with the new code.
 
 ## Errors
 
