@@ -149,7 +149,7 @@ lock_run() {
     local dir=$1 seed=$2 band=$3 vctrl=$4 current span error
     write_include "$dir" "$seed" "$band" "$vctrl" "$(stop_after $((WARM + CYCLES)))"
     run_deck "$dir" || return 1
-    current=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
+    current=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --snap --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
         --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
     [ -n "$current" ] || { echo "no pump current" > "$dir/failed"; return 1; }
     if span=$(far_span "$dir" "$CYCLES"); then
@@ -176,16 +176,20 @@ lock_point() {
         read -r current span error <<< "$result"
 
         # Update the slopes from the last run
-        if [ -n "$last_v" ] && awk -v a="$last_v" -v b="$vctrl" 'BEGIN { exit !(a != b) }'; then
+        # Runs closer than 1 mV or 1 ps of span keep the slopes, since the pump current's own
+        # scatter of a few nA would swamp them.
+        if [ -n "$last_v" ] && awk -v a="$last_v" -v b="$vctrl" 'BEGIN { exit !((a - b) ^ 2 >= 1e-6) }'; then
             slope=$(awk -v a="$last_v" -v ia="$last_i" -v b="$vctrl" -v ib="$current" -v g="$slope" \
                 'BEGIN { m = (ib - ia) / (b - a); printf "%.4f", (m < 0) ? m : g }')
-            if [ "$span" != lost ] && [ -n "$last_span" ] && [ "$last_span" != lost ]; then
+            if [ "$span" != lost ] && [ -n "$last_span" ] && [ "$last_span" != lost ] &&
+                awk -v a="$last_span" -v b="$span" 'BEGIN { exit !((a - b) ^ 2 >= 1) }'; then
                 per_ua=$(awk -v sa="$last_span" -v sb="$span" -v ia="$last_i" -v ib="$current" -v g="$per_ua" \
                     'BEGIN { m = (ib != ia) ? (sb - sa) / (ib - ia) : 0; printf "%.5f", (m > 0) ? m : g }')
             fi
         fi
         residual=$(calc "$current * $per_ua")
-        echo "seed $seed run $run: vctrl $vctrl V, pump $current uA, span $span ps, far-tap error $error ps, residual $residual ps" >&2
+        echo "seed $seed run $run: vctrl $vctrl V, pump $current uA, span $span ps, far-tap error $error ps," \
+            "residual $residual ps, $(awk '/Total analysis time/ { print $NF; exit }' "$dir/run.log") s" >&2
 
         # Stop at zero current
         if [ "$span" != lost ] && awk -v r="$residual" -v t=$TOLERANCE 'BEGIN { exit !(r * r < t * t) }'; then
@@ -322,7 +326,7 @@ pi() {
     done
     write_include "$dir" 0 "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$stop" 1 "$starts"
     run_deck "$dir" || fail "steps: $(cat "$dir/failed") (see $dir/run.log)"
-    residual=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
+    residual=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --snap --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
         --to "$(calc "($CLOCK_AT + ($WARM + 17) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
     say "steps run: pump $residual uA over 17 cycles while the codes step"
 
