@@ -59,8 +59,10 @@ BAND_WARM=2
 DIVISORS=(120 180 240)
 TAIL=1.6            # periods after the last measured input edge, for its edges to reach ph8
 TOLERANCE=0.1       # ps of static error that the residual current may stand for
-WINDOW_LOW=0.25     # V, the control window
-WINDOW_HIGH=0.45
+# The search may leave the control window (0.25 to 0.45 V), as the loop's own vctrl can, within
+# the range over which the pump table is measured. A lock point outside the window is logged.
+SEARCH_LOW=0.15     # V
+SEARCH_HIGH=0.55
 LOST_STEP=0.03      # V up from a run whose phases lose their cycles
 MAX_RUNS=8
 FAR="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
@@ -214,13 +216,13 @@ lock_point() {
             next=$(awk -v a="$up_v" -v ia="$up_i" -v b="$down_v" -v ib="$down_i" 'BEGIN { printf "%.6f", b - ib * (a - b) / (ia - ib) }')
         else
             next=$(awk -v v="$vctrl" -v i="$current" -v g="$slope" -v lost=$([ "$span" = lost ] && echo 1 || echo 0) \
-                -v low=$WINDOW_LOW -v high=$WINDOW_HIGH -v step=$LOST_STEP 'BEGIN {
+                -v low=$SEARCH_LOW -v high=$SEARCH_HIGH -v step=$LOST_STEP 'BEGIN {
                     n = lost ? v + step : v - i / g
                     if (n > high) n = high
                     if (n < low) n = low
                     printf "%.6f", n }')
             if [ "$next" = "$vctrl" ]; then
-                echo "seed $seed cannot reach zero pump current inside the window (pump $current uA at vctrl $vctrl V)" >&2
+                echo "seed $seed cannot reach zero pump current between $SEARCH_LOW and $SEARCH_HIGH V (pump $current uA at vctrl $vctrl V)" >&2
                 return 1
             fi
         fi
@@ -254,12 +256,14 @@ nominal_lock() {
     NOMINAL_BAND=$band
     start=$hold
     if [ "${spans[$band]}" != lost ]; then
-        start=$(awk -v v="$hold" -v s="${spans[$band]}" -v p="$PERIOD" -v low=$WINDOW_LOW -v high=$WINDOW_HIGH \
+        start=$(awk -v v="$hold" -v s="${spans[$band]}" -v p="$PERIOD" -v low=$SEARCH_LOW -v high=$SEARCH_HIGH \
             'BEGIN { n = v + (p - s) / -340; if (n < low) n = low; if (n > high) n = high; printf "%.6f", n }')
     fi
     say "band $band chosen; lock search from vctrl $start V"
     result=$(lock_point 0 "$band" "$start" -100 3.3 "$RUN/nominal" 2> >(tee -a "$LOG" >&2)) || fail "the nominal circuit did not lock (see $LOG)"
     read -r NOMINAL_VCTRL NOMINAL_CURRENT NOMINAL_RESIDUAL NOMINAL_SPAN NOMINAL_ERROR NOMINAL_SLOPE NOMINAL_PER_UA NOMINAL_DIR <<< "$result"
+    awk -v v="$NOMINAL_VCTRL" 'BEGIN { exit !(v < 0.25 || v > 0.45) }' &&
+        say "note: the nominal lock point lies outside the control window of 0.25 to 0.45 V"
     say "nominal lock: band $band, vctrl $NOMINAL_VCTRL V, residual pump current $NOMINAL_CURRENT uA ($NOMINAL_RESIDUAL ps)," \
         "far-tap span $NOMINAL_SPAN ps, ph0 to ph8 error $NOMINAL_ERROR ps, slopes $NOMINAL_SLOPE uA/V and $NOMINAL_PER_UA ps/uA"
 }
