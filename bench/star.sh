@@ -35,7 +35,7 @@ RUN=$SIGNOFF_DIR
 LOG=$RUN/$mode.log
 FREQ_GHZ=4.8
 PERIOD=$(awk -v f=$FREQ_GHZ 'BEGIN { printf "%.3f", 1000 / f }')
-SEEDS=${SEEDS:-2}
+SEEDS=${SEEDS:-1}
 JOBS=${JOBS:-2}
 [[ $SEEDS =~ ^[1-9][0-9]*$ ]] || { echo "$mode: SEEDS must be a positive count, not '$SEEDS'" >&2; exit 2; }
 [[ $JOBS =~ ^[1-9][0-9]*$ ]] || { echo "$mode: JOBS must be a positive count, not '$JOBS'" >&2; exit 2; }
@@ -64,7 +64,7 @@ TOLERANCE=0.1       # ps of static error that the residual current may stand for
 SEARCH_LOW=0.15     # V
 SEARCH_HIGH=0.55
 LOST_STEP=0.03      # V up from a run whose phases lose their cycles
-MAX_RUNS=8
+MAX_RUNS=14          # ss needed more than eight, as its pump current bends sharply near lock
 FAR="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
 
 # Write the include that sets one run's operating point

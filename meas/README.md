@@ -53,7 +53,7 @@ TRANSISTOR is the output of `trace`. MODEL holds rows of `n error_ps`, with an o
 
 ### spacing
 
-The last N cycles must all be complete, and consecutive P0 edges are checked against the period as in `trace`. `worst_spacing_err_ps` is the largest |spacing_k - period/8|.
+The last N cycles must all be complete, and consecutive P0 edges are checked against the period as in `trace`. `worst_spacing_err_ps` is the largest |spacing_k - period/8|. To take the spacing from ph7 to the next cycle's ph0 at a tap that has no ph8, you name its ph0 again as P8, since the hop from ph7 takes the first ph0 edge after it.
 
 ### mean
 

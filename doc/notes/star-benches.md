@@ -1,0 +1,128 @@
+# Star, interpolator and mismatch benches
+
+The three benches share one circuit deck, `bench/star.sp`, and one driver, `bench/star.sh`, which
+takes the mode `star`, `pi` or `mismatch`. The deck holds dll_core with hold released, the
+detector enabled and the divider out of reset, and a dll_pi into a lane_clock at each of the four
+taps. The forwarded clock enters through 100 ohm and the pad capacitance with the smooth edges of
+the lock bench. vctrl is held by a source at `vctrl_level`, the band bits come from sources
+through the logic's 1 kohm, and the LANE codes come from sources as a register would drive them.
+For each run the driver writes only `star.inc` in the run's folder: the seed option, the corner
+header, the netlists and a few `.param` lines.
+
+You run a bench at one corner through signoff, for example
+
+    make star CORNER=ss
+    make star CORNER=tt WSCALE=2
+    make pi CORNER=ff
+    make mismatch-short CORNER=tt
+
+and the 20-seed mismatch run at tt, ss and ff with `make mismatch JOBS=2`.
+
+## Lock point
+
+Every run is brought to its lock point on transistors, with the detector and the pump in it.
+
+1. The band is chosen as the calibration chooses it: a binary search keeps the slowest band whose
+   far-tap span (tap0 to rep8) at the hold level, 0.56 vdd, is still short of the period. A band
+   whose phases lose their cycles is too slow. These runs are short (two warm-up cycles and the
+   span over the next two).
+2. vctrl is then moved to the point where the pump's mean current into the held vctrl node is
+   zero. The current is the mean of the holding source's current over two whole input cycles,
+   after four warm-up cycles. The search takes secant steps until two runs bracket zero and then
+   uses the Illinois form of regula falsi, inside the control window (0.25 to 0.45 V).
+3. The search stops when the residual current stands for less than 0.1 ps of static error. The
+   residual is converted through the measured slope of the far-tap span against the pump
+   current, taken from the last two runs that lie at least 1 ps of span apart.
+
+The zero-current point includes that run's own detector and pump offsets, so no static error is
+assumed. The log gives, for every run, vctrl, the pump current, the far-tap span, the ph0 to ph8
+error (ph8 of one cycle less ph0 of the next) and the residual in ps.
+
+The pump's current through the ideal holding source rings from one time point to the next under
+trap, by up to 24 uA at tt. A mean whose window is cut between samples picks up part of one step
+of that ringing, which is up to 0.1 uA (0.3 ps of error) over two cycles. `meas mean --snap`
+moves the window's ends to the nearest time points, where the trapezoid rule gives exactly the
+charge that the simulator integrated.
+
+## Figures
+
+| bench | figure | measured |
+|---|---|---|
+| star | `skew_ps` | worst spread of the four lane clocks' edges within one input cycle, rising and falling edges, over the two measured cycles of the nominal lock run, every lane at code 0 |
+| pi | `step_max_ps`, `step_min_ps`, `dnl_steps`, `inl_steps`, `monotonic` | 64 steps of the interpolators, in units of period/64 |
+| mismatch | `spacing_err_ps`, `seeds` | worst of the 32 adjacent spacings (eight at each tap, ph7 to the next ph0 included) against period/8, over all seeds |
+
+The star bench also logs the skew of every tap phase across the four taps. Each edge is chained
+from its own input edge, through the far tap's ph0 (and ph4 for ph5 to ph7).
+
+In the pi bench, after the nominal lock, one further run at the lock point steps every lane
+through 17 codes, one period a code. Lane L counts from code 16 L to 16 L + 16, and lane 3 ends on
+code 0, so the 64 steps, the wrap from code 63 to code 0 included, are each taken within one
+lane. Each lane's codes change at the lane's own time, three eighths of a period before the edge
+of its first code, so that the lane's edges land between 0.37 and 0.63 of a period after every
+change. `meas steps` takes each code's delay from its input edge and unwraps it from the code
+before.
+
+In the mismatch bench every transistor instance of every cell, of the core and line and of the
+lane loads gets `delvtrand={agauss(0,0.01,1)}` (`bench/draws.sh`), and the bench stops unless
+every transistor line got its draw. Seeds 1 to SEEDS each start from the nominal lock point and
+slopes and are brought to their own lock point in the nominal band. CI runs one seed (SEEDS=1).
+
+## Time step
+
+A hundred and twentieth of the period is the largest step. One band run at tt (band 2, hold
+level) was run at a 90th, 120th and 240th of the period and with gear at a 60th and a 120th. Against
+the 240th, the 120th moved the far-tap spacings by 0.04 ps or less and the absolute edge times
+by 0.19 ps (tap0) to 0.35 ps (tc7, about 400 ps after its input edge). The 90th moved them by
+twice as much, and gear at a 60th by 3 ps. A sixtieth with trap collapsed its step at tt (at
+the receiver and at a phase driver), so the driver retries a collapsed run with a 180th and then
+a 240th. The skews and spacings are differences of like edges and move far less than the
+absolute times.
+
+## Runs
+
+Every figure below comes from the schematic with wire loads, through `signoff sim
+signoff/jesspinedll.toml BENCH --corner X --out build/star/BENCH_X`. A signoff run of the star bench
+also runs the doubled-wire case (`wscale=2`) of its stretch row. CPU times are the bench's own,
+from its log, with other jobs sharing the machine.
+
+### star
+
+| corner | wscale | band | lock vctrl | residual | far-tap error | skew_ps | lock runs | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 0.2935 V | -0.009 uA (-0.03 ps) | 1.51 ps | 0.0097 | 3 | 11.1 min |
+| tt | 2 | 1 | 0.3599 V | -0.0004 uA (0.00 ps) | 0.84 ps | 0.0080 | 3 | 10.6 min |
+| ss | 1 | 0 | 0.3794 V | 0.015 uA (0.06 ps) | -2.53 ps | 0.0147 | 8 | 17.6 min |
+| ss | 2 | 0 | not found | | | no figure | 2 | |
+| ff | 1 | 5 | 0.3947 V | 0.037 uA (0.07 ps) | -0.04 ps | 0.0074 | 3 | 11.3 min |
+| ff | 2 | 4 | 0.3439 V | 0.0001 uA (0.00 ps) | -0.29 ps | 0.0059 | 3 | 10.7 min |
+
+The far-tap error is ph8 of one cycle less ph0 of the next at the lock point. The skew of every
+tap phase across the four taps was 0.0025 ps or less in every run. The four taps are identical
+and their supplies ideal, so these skews show only the difference of load between the far tap
+(detector and sampler) and the dummy monitors at the other taps. Skew from mismatch is not in
+this bench.
+
+At ss with doubled wire loads the first run gave no figure. Band 0 spanned 229.6 ps at 0.45 V,
+21 ps over the period, and the search then stopped at the control window's fast end (run folder
+`build/star/star_ss/spec/star/ss_wscale_2`). The search now follows vctrl up to 0.55 V and logs a
+lock point outside the window. SS_W2
+
+### pi
+
+PI_TABLE
+
+At tt the pump's mean current over the stepping run was 0.23 uA against -0.009 uA at the lock
+point, which stands for about 0.75 ps of far-tap error. The lane 0 interpolator sits on the far
+tap, and the load that it puts on its selected phases follows its code, so the far tap's phases
+move while lane 0 steps. Lane 0's sixteen steps also add up to 49.7 ps, against 52.6 and 52.3 ps
+for lanes 1 and 2. This is why the largest position error (inl_steps) is 0.6 steps while every
+single step stays within 0.22 steps.
+
+### mismatch
+
+See the mismatch note for the seeds.
+
+## CPU time
+
+TIME
