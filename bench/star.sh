@@ -64,7 +64,7 @@ TOLERANCE=0.1       # ps of static error that the residual current may stand for
 SEARCH_LOW=0.15     # V
 SEARCH_HIGH=0.55
 LOST_STEP=0.03      # V up from a run whose phases lose their cycles
-MAX_RUNS=14          # ss needed more than eight, as its pump current bends sharply near lock
+MAX_RUNS=14         # ss took eight, since its pump current bends sharply near lock
 FAR="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
 
 # Write the include that sets one run's operating point
@@ -211,7 +211,7 @@ lock_point() {
         fi
         last_v=$vctrl; last_i=$current; last_span=$span
 
-        # Choose the next vctrl inside the bracket, or a secant step kept inside the window
+        # Choose the next vctrl inside the bracket, or a secant step kept inside the search range
         if [ -n "$up_v" ] && [ -n "$down_v" ]; then
             next=$(awk -v a="$up_v" -v ia="$up_i" -v b="$down_v" -v ib="$down_i" 'BEGIN { printf "%.6f", b - ib * (a - b) / (ia - ib) }')
         else
@@ -291,7 +291,7 @@ star() {
 
     # Skew of each tap phase across the four taps
     for k in 0 1 2 3 4 5 6 7; do
-        # Chain through earlier far-tap phases, never the same phase, which another tap can lead
+        # Chain through earlier far-tap phases, never the same phase, since another tap's edge can come first
         via=()
         (( k < 1 )) || via=(--via "v(tap0)")
         (( k < 5 )) || via=(--via "v(tap0),v(tap4)")
@@ -305,21 +305,27 @@ star() {
 
 # --- pi: step table over all 64 codes ---
 
-# Each lane holds a code for one period, and its codes change at the lane's own time, about three
-# eighths of a period before its first code's edge, so that the sixteen steps land between 0.37
-# and 0.63 of a period after each change.
+# Each lane holds a code for one period, and its codes change at the lane's own time, a quarter
+# period before its first code's phase reaches the lane's tap. The selected phases then reach the
+# interpolator a quarter to a half period after each change, and its output edge
+# comes before the next change while the tap-to-lane delay stays under half a period. Changing
+# three eighths of a period before the first code's output edge instead left too little time for
+# the selectors at ss, where the tap-to-lane delay is 77 ps: the eighth step of every lane read
+# -7 ps and the ninth +13 ps.
 pi() {
     nominal_lock
     local lock=$NOMINAL_DIR dir=$RUN/steps starts="" lane first offset earliest stop residual
     offset=$("$MEAS" delay "$lock/star.dat" "v(tap0)" "v(lane0)" --vdd "$VDD" | awk '$1 == "delay_ps" { print $3 }') ||
         fail "no delay from tap0 to lane0 in $lock/star.dat"
     [ -n "$offset" ] || fail "no delay from tap0 to lane0 in $lock/star.dat"
+    (( $(awk -v d="$offset" -v p="$PERIOD" 'BEGIN { print (d < 0.5 * p) }') )) ||
+        fail "the tap-to-lane delay of $offset ps leaves no time between code changes"
     earliest=$(calc "$CLOCK_AT + ($WARM + 1) * $PERIOD")
     for lane in 0 1 2 3; do
         first=$("$MEAS" edges "$lock/star.dat" "v(tap$((2 * lane)))" --vdd "$VDD" | awk 'NR == 2 { print $1 * 1e12 }')
         [ -n "$first" ] || fail "no edge of tap$((2 * lane)) in $lock/star.dat"
         starts+=" $(awk -v e="$first" -v d="$offset" -v p="$PERIOD" -v t="$earliest" \
-            'BEGIN { s = e + d - 0.375 * p; while (s < t) s += p; printf "%.3f", s }')"
+            'BEGIN { s = e - 0.25 * p; while (s < t) s += p; printf "%.3f", s }')"
     done
     say "code steps from ${starts# } ps, one period a code, tap to lane clock $offset ps"
 
