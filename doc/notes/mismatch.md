@@ -17,4 +17,48 @@ CI runs one seed at each corner. You run 20 seeds at tt, ss and ff with
 
 ## Results
 
-RESULTS
+Every figure comes from the schematic with wire loads, one seed in each run (`SEEDS=1`), through
+`signoff sim signoff/jesspinedll.toml mismatch --corner X --out build/star/mismatch_X`.
+
+| corner | band | nominal lock | seed 1 lock | seed 1 far-tap error | worst spacing error | at | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.2935 V | 0.3552 V | -21.76 ps | 19.02 ps | far tap, ph7 to ph0 | 20.6 min |
+| ss | | | | | not run | | |
+| ff | 5 | not reached | | | stopped | | |
+
+The ss run was not made, and the ff run was stopped during its nominal lock search (third run,
+folder `build/star/mismatch_ff`) to free its core for the interpolator runs. Both still need a
+run.
+
+The specification's 3 ps is missed by a wide margin, and the stretch row's 1.5 ps as well.
+
+### What fails
+
+At tt, seed 1's pump drives 3.23 uA of UP current into vctrl with the far tap's ph0 to ph8 error
+at -0.06 ps, where the circuit without offsets drives none. The search follows it to zero
+current at 0.3552 V, where the line is 21.8 ps short of the period (span 186.6 ps). That shortfall
+lands on the spacing from ph7 to the next cycle's ph0, which reads 45.07 ps at the far tap against
+26.04 ps, and 42.5 to 43.2 ps at the other three taps. The same run's other 28 spacings lie
+between 20.3 and 26.2 ps: the line is locked 2.7 ps a stage short, and the stages and taps
+spread by up to about 3 ps about that. Seed 1's own spacings are in
+`build/star/mismatch_tt/spec/mismatch/tt/seed1/run5/spacing_*.meas`.
+
+The first development run of the bench, with a stand-in interpolator, gave the same picture:
+one of two seeds locked 36.9 ps short (pump 4.9 uA UP at -3.1 ps) and the other 1.6 ps long.
+
+### Cause and what it needs
+
+A pump offset of a few uA is a charge of about 0.7 fC a cycle. The pump's source is mirrored from
+its bias diode and its sink is set by the replica loop, and both switch pairs and the detector's
+two flops carry their own draws, so a 10 mV draw on these devices unbalances the charge of the
+reset overlap. The loop's gain of about 0.15 to 0.3 uA a ps of error then turns it into tens of
+ps of static error. Meeting the row needs the pump and detector offset cut to a few tenths of a
+ps of error at 10 mV sigma, for example longer and larger mirror devices or an offset-cancelling
+replica, and which devices dominate is still to be found from single-device draws. No design
+change was made here.
+
+### 20-seed runs
+
+`make mismatch` (20 seeds at tt, ss and ff) was not run. With every seed locked on transistors,
+a seed takes 3 to 8 lock runs of about 100 s each, so 20 seeds take about 100 CPU minutes a
+corner, which did not fit beside the corner runs above.

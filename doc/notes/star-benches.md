@@ -29,7 +29,9 @@ Every run is brought to its lock point on transistors, with the detector and the
 2. vctrl is then moved to the point where the pump's mean current into the held vctrl node is
    zero. The current is the mean of the holding source's current over two whole input cycles,
    after four warm-up cycles. The search takes secant steps until two runs bracket zero and then
-   uses the Illinois form of regula falsi, inside the control window (0.25 to 0.45 V).
+   uses the Illinois form of regula falsi, between 0.15 and 0.55 V (the pump table's range), since
+   the loop's own vctrl can leave the control window of 0.25 to 0.45 V. A lock point outside the
+   window is logged.
 3. The search stops when the residual current stands for less than 0.1 ps of static error. The
    residual is converted through the measured slope of the far-tap span against the pump
    current, taken from the last two runs that lie at least 1 ps of span apart.
@@ -58,10 +60,11 @@ from its own input edge, through the far tap's ph0 (and ph4 for ph5 to ph7).
 In the pi bench, after the nominal lock, one further run at the lock point steps every lane
 through 17 codes, one period a code. Lane L counts from code 16 L to 16 L + 16, and lane 3 ends on
 code 0, so the 64 steps, the wrap from code 63 to code 0 included, are each taken within one
-lane. Each lane's codes change at the lane's own time, three eighths of a period before the edge
-of its first code, so that the lane's edges land between 0.37 and 0.63 of a period after every
-change. `meas steps` takes each code's delay from its input edge and unwraps it from the code
-before.
+lane. Each lane's codes change at the lane's own time, a quarter period before its first code's
+phase reaches the lane's tap, so that the selected phases reach the interpolator a quarter to a
+half period after every change, and the output edge comes before the next change while the
+delay from tap to lane clock stays under half a period. `meas steps` takes each code's delay
+from its input edge and unwraps it from the code before.
 
 In the mismatch bench every transistor instance of every cell, of the core and line and of the
 lane loads gets `delvtrand={agauss(0,0.01,1)}` (`bench/draws.sh`), and the bench stops unless
@@ -71,13 +74,16 @@ slopes and are brought to their own lock point in the nominal band. CI runs one 
 ## Time step
 
 A hundred and twentieth of the period is the largest step. One band run at tt (band 2, hold
-level) was run at a 90th, 120th and 240th of the period and with gear at a 60th and a 120th. Against
-the 240th, the 120th moved the far-tap spacings by 0.04 ps or less and the absolute edge times
-by 0.19 ps (tap0) to 0.35 ps (tc7, about 400 ps after its input edge). The 90th moved them by
-twice as much, and gear at a 60th by 3 ps. A sixtieth with trap collapsed its step at tt (at
-the receiver and at a phase driver), so the driver retries a collapsed run with a 180th and then
-a 240th. The skews and spacings are differences of like edges and move far less than the
-absolute times.
+level) was run at a 90th, 120th and 240th of the period and with gear at a 60th and a 120th. These
+development runs used a simple stand-in for dll_pi, before the interpolator was merged (folder
+`build/star/stepchk`). Against the 240th, the 120th moved the far-tap spacings by 0.05 ps or less
+and the absolute edge times by 0.19 ps (tap0) to 0.35 ps (tc7, about 400 ps after its input
+edge). The 90th moved the spacings by up to 0.14 ps and the edges by twice as much as the 120th,
+and gear at a 60th moved the edges by 3.4 ps. The edge times therefore stay about 0.2 to 0.35 ps
+from the finer step, which is more than the 0.1 ps that was aimed at, and a 240th would have
+doubled the time of every run. The skews and spacings are differences of like edges and move far
+less. A sixtieth with trap collapsed its step at tt (at the receiver and at a phase driver), so
+the driver retries a collapsed run with a 180th and then a 240th.
 
 ## Runs
 
@@ -106,11 +112,24 @@ this bench.
 At ss with doubled wire loads the first run gave no figure. Band 0 spanned 229.6 ps at 0.45 V,
 21 ps over the period, and the search then stopped at the control window's fast end (run folder
 `build/star/star_ss/spec/star/ss_wscale_2`). The search now follows vctrl up to 0.55 V and logs a
-lock point outside the window. SS_W2
+lock point outside the window. That case was not run again.
 
 ### pi
 
-PI_TABLE
+| corner | band | lock vctrl | step_max_ps | step_min_ps | dnl_steps | inl_steps | monotonic | CPU | run folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.2935 V | 3.6804 | 2.5542 | 0.2154 | 0.6044 | 1 | 16.5 min | `build/star/pi_tt` |
+| ss, first | 0 | 0.3794 V | 13.7272 | -7.0265 | 3.2170 | 3.2946 | 0 | 25.8 min | `build/star/pi_ss_first` |
+PI_ROWS
+
+The tt run and the first ss run changed each lane's codes three eighths of a period before the
+output edge of its first code. At ss the interpolator's delay from tap to lane clock is 77 ps
+(57 ps at tt), so the phases selected at the eighth code of every lane reached the interpolator
+only 27 ps after the change, before the selectors had settled. Every lane read -7.0 ps for its
+eighth step and +13.3 to +13.7 ps for its ninth, while its other steps lay between 2.9 and 3.7 ps.
+The bench now changes the codes a quarter period before the first code's phase reaches the tap,
+which gives the selectors 52 ps or more, and the later ss and ff runs use it. At tt the earlier
+timing gave the selectors 47 ps, and its steps show no such pair.
 
 At tt the pump's mean current over the stepping run was 0.23 uA against -0.009 uA at the lock
 point, which stands for about 0.75 ps of far-tap error. The lane 0 interpolator sits on the far
@@ -125,4 +144,20 @@ See the mismatch note for the seeds.
 
 ## CPU time
 
-TIME
+The CPU time of each run is taken from the bench's own log (the shell's time of its
+simulations and measurements). Other jobs shared the machine's cores, and a lock run took 95 to
+140 s here, against 55 s for the same band run on a quieter machine.
+
+| bench | aim a corner | tt | ss | ff |
+|---|---|---|---|---|
+| star | 6 min | 11.1 min, and 10.6 min with doubled wire | 17.6 min | 11.3 min, and 10.7 min with doubled wire |
+| pi | 6 min | 16.5 min | PI_SS_CPU | PI_FF_CPU |
+| mismatch, one seed | 10 min | 20.6 min | not run | stopped |
+
+Every aim is missed. A bench spends four or five band runs (about a minute each) and three to
+eight lock runs (1.5 to 2.3 minutes each) on its nominal lock point before it measures, and ss
+takes eight lock runs because its pump current bends sharply near lock. The interpolator's
+stepping run adds about six minutes, and each mismatch seed three to five lock runs more. A
+signoff run of the star bench also makes the doubled-wire case, which doubles its time. Since the
+star and pi benches reach the same nominal lock point, one bench that printed the figures of
+both would save a whole lock search a corner.
