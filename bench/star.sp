@@ -79,8 +79,9 @@ xclock3 lane3 vdd_aux 0 lane_clock
 * LANE registers
 * With stepping at 1, lane L counts from code 16 L through 16 L + 16, one code every hold from its
 * own code_start, and lane 3 ends on code 0, so every step is taken within one lane. With stepping
-* at 0 every code is 0. Bits 0 to 3 count as square waves, and bits 4 and 5 change once, at the
-* carry.
+* at 0 every code is 0. Bits 0 to 3 count as square waves, and bits 4 and 5 change at the carry.
+* Every lane starts at code 0 and moves to code 16 L two holds before its first step, because the
+* operating point with lanes 1 to 3 at their first codes failed at ff.
 .param carry0={code_start0+16*hold}
 .param carry1={code_start1+16*hold}
 .param carry2={code_start2+16*hold}
@@ -95,20 +96,20 @@ vcode10 c10 0 pulse(0 {stepping*vdd} {code_start1+hold} {code_edge} {code_edge} 
 vcode11 c11 0 pulse(0 {stepping*vdd} {code_start1+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
 vcode12 c12 0 pulse(0 {stepping*vdd} {code_start1+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
 vcode13 c13 0 pulse(0 {stepping*vdd} {code_start1+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
-vcode14 c14 0 pwl(0 {stepping*vdd} {carry1} {stepping*vdd} {carry1+code_edge} 0)
+vcode14 c14 0 pwl(0 0 {code_start1-2*hold} 0 {code_start1-2*hold+code_edge} {stepping*vdd} {carry1} {stepping*vdd} {carry1+code_edge} 0)
 vcode15 c15 0 pwl(0 0 {carry1} 0 {carry1+code_edge} {stepping*vdd})
 vcode20 c20 0 pulse(0 {stepping*vdd} {code_start2+hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
 vcode21 c21 0 pulse(0 {stepping*vdd} {code_start2+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
 vcode22 c22 0 pulse(0 {stepping*vdd} {code_start2+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
 vcode23 c23 0 pulse(0 {stepping*vdd} {code_start2+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
 vcode24 c24 0 pwl(0 0 {carry2} 0 {carry2+code_edge} {stepping*vdd})
-vcode25 c25 0 {stepping*vdd}
+vcode25 c25 0 pwl(0 0 {code_start2-2*hold} 0 {code_start2-2*hold+code_edge} {stepping*vdd})
 vcode30 c30 0 pulse(0 {stepping*vdd} {code_start3+hold} {code_edge} {code_edge} {hold-code_edge} {2*hold})
 vcode31 c31 0 pulse(0 {stepping*vdd} {code_start3+2*hold} {code_edge} {code_edge} {2*hold-code_edge} {4*hold})
 vcode32 c32 0 pulse(0 {stepping*vdd} {code_start3+4*hold} {code_edge} {code_edge} {4*hold-code_edge} {8*hold})
 vcode33 c33 0 pulse(0 {stepping*vdd} {code_start3+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
-vcode34 c34 0 pwl(0 {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
-vcode35 c35 0 pwl(0 {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
+vcode34 c34 0 pwl(0 0 {code_start3-2*hold} 0 {code_start3-2*hold+code_edge} {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
+vcode35 c35 0 pwl(0 0 {code_start3-2*hold} 0 {code_start3-2*hold+code_edge} {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
 
 * The detector's enable latch has no reset, so start it closed as a reset would.
 .ic v(xcore.xpfd.slave)={vdd}

@@ -120,7 +120,18 @@ lock point outside the window. That case was not run again.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1 | 0.2935 V | 3.6804 | 2.5542 | 0.2154 | 0.6044 | 1 | 16.5 min | `build/star/pi_tt` |
 | ss, first | 0 | 0.3794 V | 13.7272 | -7.0265 | 3.2170 | 3.2946 | 0 | 25.8 min | `build/star/pi_ss_first` |
-PI_ROWS
+| ss | 0 | PI_SS_ROW |
+| ff, first | 5 | 0.3947 V | no figure | | | | | | `build/star/pi_ff_first` |
+| ff | | no figure | | | | | | | `build/star/pi_ff` |
+
+At ff the first run locked in band 5 at 0.3947 V, but the operating point of its stepping run,
+with lanes 1 to 3 starting at codes 16, 32 and 48, failed after gmin and source stepping. The
+deck now starts every lane at code 0, as in the lock runs whose operating point converged, and
+moves lane L to code 16 L two holds before its first step. The next ff run used the reworked
+interpolator, and the operating point of its first band run failed the same way, with ngspice
+naming singular internal nodes of MOS capacitors in the drivers, the sampler and the
+interpolator's mixing node. More gmin and source steps, a smaller rshunt, a larger gmin and
+SPARSE in place of KLU did not help, while the same deck converges at tt. That case is open.
 
 The tt run and the first ss run changed each lane's codes three eighths of a period before the
 output edge of its first code. At ss the interpolator's delay from tap to lane clock is 77 ps
@@ -132,11 +143,16 @@ which gives the selectors 52 ps or more, and the later ss and ff runs use it. At
 timing gave the selectors 47 ps, and its steps show no such pair.
 
 At tt the pump's mean current over the stepping run was 0.23 uA against -0.009 uA at the lock
-point, which stands for about 0.75 ps of far-tap error. The lane 0 interpolator sits on the far
-tap, and the load that it puts on its selected phases follows its code, so the far tap's phases
-move while lane 0 steps. Lane 0's sixteen steps also add up to 49.7 ps, against 52.6 and 52.3 ps
-for lanes 1 and 2. This is why the largest position error (inl_steps) is 0.6 steps while every
-single step stays within 0.22 steps.
+point, which stands for about 0.75 ps of far-tap error, so the far tap's phases moved while the
+codes stepped. Lane 0's sixteen steps also add up to 49.7 ps, against 52.6 and 52.3 ps for lanes
+1 and 2, whose taps carry no detector. This is why inl_steps is 0.6 steps while every single step
+stays within 0.22 steps. The cause was not isolated. Lane 0 sits on the far tap, and a tap's load
+that follows the selected code (through the input inverter's gate-to-drain capacitance, with the
+selector leaves behind it on or off) is one candidate.
+
+Every run in this note used the first interpolator (`spice/dll_pi.sp` as first merged). The cell
+was reworked on its own branch while the runs went on and was merged after them, so the figures
+here need to be made again with the cell now in `spice/`.
 
 ### mismatch
 
@@ -151,7 +167,7 @@ simulations and measurements). Other jobs shared the machine's cores, and a lock
 | bench | aim a corner | tt | ss | ff |
 |---|---|---|---|---|
 | star | 6 min | 11.1 min, and 10.6 min with doubled wire | 17.6 min | 11.3 min, and 10.7 min with doubled wire |
-| pi | 6 min | 16.5 min | PI_SS_CPU | PI_FF_CPU |
+| pi | 6 min | 16.5 min | 25.8 min (first run) PI_SS_CPU | no figure |
 | mismatch, one seed | 10 min | 20.6 min | not run | stopped |
 
 Every aim is missed. A bench spends four or five band runs (about a minute each) and three to
