@@ -120,9 +120,14 @@ lock point outside the window. That case was not run again.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1 | 0.2935 V | 3.6804 | 2.5542 | 0.2154 | 0.6044 | 1 | 16.5 min | `build/star/pi_tt` |
 | ss, first | 0 | 0.3794 V | 13.7272 | -7.0265 | 3.2170 | 3.2946 | 0 | 25.8 min | `build/star/pi_ss_first` |
-| ss | 0 | PI_SS_ROW |
+| ss | 0 | 0.3794 V | 4.8944 | 2.7293 | 0.5036 | 0.7085 | 1 | 19.4 min | `build/star/pi_ss` |
 | ff, first | 5 | 0.3947 V | no figure | | | | | | `build/star/pi_ff_first` |
 | ff | | no figure | | | | | | | `build/star/pi_ff` |
+
+At ss the largest step is the wrap from code 63 to code 0 (4.89 ps, 0.50 steps over), and the
+steps from codes 15 to 16 and 47 to 48 read 4.14 and 4.29 ps. The loop locks ss 2.53 ps short,
+which lengthens the spacing from ph7 to the next ph0 that lane 3 crosses, so the wrap step
+carries part of the static phase error. pi_dnl is missed at ss by 0.004 steps.
 
 At ff the first run locked in band 5 at 0.3947 V, but the operating point of its stepping run,
 with lanes 1 to 3 starting at codes 16, 32 and 48, failed after gmin and source stepping. The
@@ -150,7 +155,7 @@ stays within 0.22 steps. The cause was not isolated. Lane 0 sits on the far tap,
 that follows the selected code (through the input inverter's gate-to-drain capacitance, with the
 selector leaves behind it on or off) is one candidate.
 
-Every run in this note used the first interpolator (`spice/dll_pi.sp` as first merged). The cell
+Every figure in this note comes from the first interpolator (`spice/dll_pi.sp` as first merged). The cell
 was reworked on its own branch while the runs went on and was merged after them, so the figures
 here need to be made again with the cell now in `spice/`.
 
@@ -167,7 +172,7 @@ simulations and measurements). Other jobs shared the machine's cores, and a lock
 | bench | aim a corner | tt | ss | ff |
 |---|---|---|---|---|
 | star | 6 min | 11.1 min, and 10.6 min with doubled wire | 17.6 min | 11.3 min, and 10.7 min with doubled wire |
-| pi | 6 min | 16.5 min | 25.8 min (first run) PI_SS_CPU | no figure |
+| pi | 6 min | 16.5 min | 19.4 min, and 25.8 min for the first run | no figure |
 | mismatch, one seed | 10 min | 20.6 min | not run | stopped |
 
 Every aim is missed. A bench spends four or five band runs (about a minute each) and three to
