@@ -92,7 +92,7 @@ cwire_tap_c tap_c vss {0.15f*cscale*wscale}
 cwire_tap_d tap_d vss {0.15f*cscale*wscale}
 .ends line_star
 
-* four branches in parallel, with the restorer gates as 1 fF
+* four branches in parallel, with the restorer gates as 2 fF
 .subckt line_spine_load in vss
 rsection1 in node1 {3*rscale*wscale}
 csection1 node1 vss {20f*cscale*wscale}
@@ -104,5 +104,5 @@ rsection4 node3 node4 {3*rscale*wscale}
 csection4 node4 vss {20f*cscale*wscale}
 rsection5 node4 node5 {3*rscale*wscale}
 csection5 node5 vss {20f*cscale*wscale}
-cgates node5 vss 1f
+cgates node5 vss 2f
 .ends line_spine_load

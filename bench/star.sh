@@ -58,7 +58,10 @@ CYCLES=2
 BAND_WARM=2
 DIVISORS=(120 180 240)
 TAIL=1.6            # periods after the last measured input edge, for its edges to reach ph8
-TOLERANCE=0.1       # ps of static error that the residual current may stand for
+# ps of static error that the residual current may stand for. The skew and the step table
+# hardly move with a fraction of a ps of lock error, so star and pi stop sooner than mismatch.
+TOLERANCE=0.1
+[ "$mode" = mismatch ] || TOLERANCE=0.5
 # The search may leave the control window (0.25 to 0.45 V), as the loop's own vctrl can, within
 # the range over which the pump table is measured. A lock point outside the window is logged.
 SEARCH_LOW=0.15     # V
@@ -301,6 +304,9 @@ star() {
         say "ph$k across the taps: skew $skew ps"
     done
     awk '$1 == "skew_ps"' "$dir/skew.meas"
+
+    # Take the step table at the same lock point, so that one lock search serves both
+    steps
 }
 
 # --- pi: step table over all 64 codes ---
@@ -314,6 +320,10 @@ star() {
 # -7 ps and the ninth +13 ps.
 pi() {
     nominal_lock
+    steps
+}
+
+steps() {
     local lock=$NOMINAL_DIR dir=$RUN/steps starts="" lane first offset earliest stop residual
     offset=$("$MEAS" delay "$lock/star.dat" "v(tap0)" "v(lane0)" --vdd "$VDD" | awk '$1 == "delay_ps" { print $3 }') ||
         fail "no delay from tap0 to lane0 in $lock/star.dat"

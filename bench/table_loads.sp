@@ -1,6 +1,6 @@
 * table bench loads
 
-* three spine branches in parallel, with their restorer gates lumped
+* three spine branches in parallel, with their restorer gates lumped (about 0.5 fF each)
 .subckt table_other_branches in vss
 rsection1 in node1 {4*rscale*wscale}
 csection1 node1 vss {15f*cscale*wscale}
@@ -12,7 +12,7 @@ rsection4 node3 node4 {4*rscale*wscale}
 csection4 node4 vss {15f*cscale*wscale}
 rsection5 node4 node5 {4*rscale*wscale}
 csection5 node5 vss {15f*cscale*wscale}
-cgates node5 vss 0.75f
+cgates node5 vss 1.5f
 .ends table_other_branches
 
 * input inverter of dll_pfd as gates
@@ -23,10 +23,10 @@ Ngate_down vss in vss vss nmos_rvt l=20n nfin=2
 
 * input gates of dll_drv
 .subckt table_driver_gates in_p in_n vdd vss
-Ngate_n_up vdd in_n vdd vdd pmos_lvt l=20n nfin=3
-Ngate_n_down vss in_n vss vss nmos_lvt l=20n nfin=3
-Ngate_p_up vdd in_p vdd vdd pmos_lvt l=20n nfin=3
-Ngate_p_down vss in_p vss vss nmos_lvt l=20n nfin=3
+Ngate_n_up vdd in_n vdd vdd pmos_slvt l=20n nfin=3
+Ngate_n_down vss in_n vss vss nmos_slvt l=20n nfin=3
+Ngate_p_up vdd in_p vdd vdd pmos_slvt l=20n nfin=3
+Ngate_p_down vss in_p vss vss nmos_slvt l=20n nfin=3
 .ends table_driver_gates
 
 * one phase from a differential source to its far tap: driver, far branch with the interpolator's
