@@ -57,6 +57,8 @@ WARM=4
 CYCLES=2
 BAND_WARM=2
 DIVISORS=(120 180 240)
+SHUNT=1e8           # ohm from every node to ground, for the operating point at the cold corners
+SHUNT_RETRY=1e7
 TAIL=1.6            # periods after the last measured input edge, for its edges to reach ph8
 # ps of static error that the residual current may stand for. The skew and the step table
 # hardly move with a fraction of a ps of lock error, so star and pi stop sooner than mismatch.
@@ -99,13 +101,29 @@ write_include() {
         echo ".param max_step=$(calc "$PERIOD / ${DIVISORS[0]}")p"
         echo ".param stepping=$stepping hold=${PERIOD}p"
         echo ".param code_start0=${start[0]}p code_start1=${start[1]}p code_start2=${start[2]}p code_start3=${start[3]}p"
+        echo ".option rshunt=$SHUNT"
     } > "$dir/star.inc"
 }
 
 # Run the deck in its folder and check that it reached its end
 # A transient whose time step collapses runs again with a shorter largest step. A shorter step,
-# once needed, stays for the runs that start later.
+# once needed, stays for the runs that start later. An operating point that fails runs once
+# more with the shunts at 10 Mohm. At ff, -40 C some vctrl levels leave the transistors wired as
+# capacitors singular at 100 Mohm. The stronger shunt draws 40 nA from the held vctrl, about
+# 0.1 ps of static error, so the log names each run that needed it.
 run_deck() {
+    local dir=$1
+    if ! run_steps "$dir" && grep -qi "operating point could not" "$dir/run.log"; then
+        echo "$mode: the operating point failed in $dir at $SHUNT ohm of shunt, running again at $SHUNT_RETRY ohm" >&2
+        echo "operating point at $SHUNT_RETRY ohm of shunt: $dir" >> "$LOG"
+        sed -i "s|^\.option rshunt=.*|.option rshunt=$SHUNT_RETRY|" "$dir/star.inc"
+        run_steps "$dir"
+        return
+    fi
+    [ ! -f "$dir/failed" ]
+}
+
+run_steps() {
     local dir=$1 index pattern="^error|timestep too small|aborted|interrupted|no such vector|cannot open|error on line"
     for (( index = 0; index < ${#DIVISORS[@]}; index++ )); do
         [ ! -f "$RUN/divisor_index" ] || (( index >= $(cat "$RUN/divisor_index") )) || continue
@@ -113,6 +131,9 @@ run_deck() {
         rm -f "$dir/failed" "$dir/star.dat"
         if ! (cd "$dir" && ngspice -b "$ROOT/bench/star.sp" > run.log 2>&1); then
             echo "ngspice exited non-zero" > "$dir/failed"; return 1
+        fi
+        if grep -qi "operating point could not" "$dir/run.log"; then
+            echo "the operating point failed" > "$dir/failed"; return 1
         fi
         if tr '\r' '\n' < "$dir/run.log" | grep -qiE "$pattern"; then
             tr '\r' '\n' < "$dir/run.log" | grep -iE "$pattern" | sed 's/.*doAnalyses: *//' | head -n 2 > "$dir/failed"

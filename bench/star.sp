@@ -113,7 +113,7 @@ vcode35 c35 0 pwl(0 0 {code_start3-2*hold} 0 {code_start3-2*hold+code_edge} {ste
 
 * The detector's enable latch has no reset, so start it closed as a reset would.
 .ic v(xcore.xpfd.slave)={vdd}
-.option method=trap rshunt=1e8 klu
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
