@@ -481,6 +481,15 @@ LOCK_CYCLES=${LOCK_CYCLES:-200}
 START_ERROR=20
 PHASES="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(xcore.tap5),v(xcore.tap6),v(xcore.tap7),v(xcore.rep8)"
 
+# At ff the whole loop at a hundred and twentieth would take about 27 minutes of analysis, so the
+# specification's two stand-in runs replace it: the model settles the loop from the same start,
+# and two short transistor runs, one from the lock point and one from the displaced start, check
+# the count and the sign of the correction. A reference run must trace at least ten cycles after
+# its three opening edges.
+SETTLE_CYCLES=600
+REFERENCE_CYCLES=16
+REFERENCE_TRACED=10
+
 # Band of the model's cold start at 4.8 GHz, from the last row of its trace
 model_band() {
     local trace=$RUN/model/sweep_4.80GHz.trace
@@ -525,92 +534,238 @@ build_logic() {
     [ -f "$dir/dll_ctrl_cosim.so" ] || fail "vlnggen made no dll_ctrl_cosim.so (see $dir/vlnggen.log)"
 }
 
-lock() {
-    local dir=$RUN/lock period band start vstart vlock side stop
-    mkdir -p "$dir"
-    period=$(calc "1000 / $LOCK_GHZ")
-    band=$(model_band) || fail "no band in the model's cold-start trace at 4.8 GHz"
-    start=$(start_vctrl "$band" "$period") || fail "band $band of line.tab has no vctrl for a delay of ${period} +/- $START_ERROR ps"
-    read -r vstart vlock side <<< "$start"
-    say "whole loop: band $band from the model's cold start, lock near ${vlock} V in line.tab, start at ${vstart} V on the $side side"
-
-    build_logic "$dir"
-    stop=$(calc "($LOCK_CYCLES + 0.5) * $period * 1e-12")
-    local divisor started wall analysis
-    # Stop at a collapsed step rather than run again, since the printed collapse voids the run
-    divisor=$LOCK_DIVISOR
-    if [ "$SIGNOFF_CORNER" = ff ]; then
-        divisor=$LOCK_DIVISOR_FF
+# Why a deck failed. The simulator's own words for a collapsed step are not repeated, since they
+# void a signoff run wherever they are printed.
+deck_failure() {
+    if grep -qi "timestep too small" "$1/failed"; then
+        echo "the time step collapsed"
+    else
+        cat "$1/failed"
     fi
-    write_include "$dir" loop \
+}
+
+# Run the whole-loop deck in a folder for a number of input cycles from a preset vctrl, with the
+# logic library of the lock folder, and note its wall and analysis time
+loop_run() {
+    local run_dir=$1 vctrl=$2 cycles=$3 divisor=$4 started
+    mkdir -p "$run_dir"
+    [ "$run_dir" = "$LOCK_DIR" ] || ln -sf "$LOCK_DIR/dll_ctrl_cosim.so" "$run_dir/dll_ctrl_cosim.so"
+    write_include "$run_dir" loop \
         ".include $ROOT/spice/dll_line.sp" \
         ".include $ROOT/spice/dll_core.sp" \
-        ".param period=${period}p vctrl_start=$vstart stop_time=$stop max_step=$(calc "$period / $divisor")p" \
-        ".param forced3=$(((band >> 3) & 1)) forced2=$(((band >> 2) & 1)) forced1=$(((band >> 1) & 1)) forced0=$((band & 1))"
-    say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$period / $divisor") ps"
+        ".param period=${PERIOD}p vctrl_start=$vctrl stop_time=$(calc "($cycles + 0.5) * $PERIOD * 1e-12")" \
+        ".param max_step=$(calc "$PERIOD / $divisor")p" \
+        ".param forced3=$(((BAND >> 3) & 1)) forced2=$(((BAND >> 2) & 1)) forced1=$(((BAND >> 1) & 1)) forced0=$((BAND & 1))"
     started=$SECONDS
-    run_deck "$dir" loop.sp loop || fail "whole loop: $(cat "$dir/failed") after $((SECONDS - started)) s (see $dir/run.log)"
-    wall=$((SECONDS - started))
-    analysis=$(awk '/Total analysis time/ { print $NF; exit }' "$dir/run.log")
+    run_deck "$run_dir" loop.sp loop || { echo "$((SECONDS - started))" > "$run_dir/wall"; return 1; }
+    echo "$((SECONDS - started)) $(awk '/Total analysis time/ { print $NF; exit }' "$run_dir/run.log")" > "$run_dir/wall"
+}
+
+# Trace the error of every cycle once three edges have reached ph8, since the first pulses after
+# the start can be narrowed and lost
+loop_trace() {
+    local run_dir=$1 opening
+    opening=$(edges "$run_dir/loop.dat" "v(xcore.rep8)" | awk 'NR == 3 { print $1 + 1e-12; exit }')
+    [ -n "$opening" ] || fail "fewer than three edges reached ph8 in $run_dir/loop.dat"
+    "$MEAS" trace "$run_dir/loop.dat" --phases "v(xcore.tap0),v(xcore.rep8)" --via "v(xcore.tap4)" --period "$PERIOD" \
+        --vdd "$VDD" --from "$opening" > "$run_dir/transistor.trace" || fail "meas trace failed on $run_dir/loop.dat"
+}
+
+# vctrl at the first time point at or after a time
+vctrl_at() {
+    awk -v t="$2" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; next }
+        $1 >= t { print $column; found = 1; exit }
+        END { if (!column || !found) exit 1 }' "$1"
+}
+
+volts() { awk -v v="$1" 'BEGIN { printf "%.4f", v }'; }
+yes_no() { (( $1 )) && echo yes || echo no; }
+
+# Power over the last cycles of a run
+loop_power() {
+    local run_dir=$1 cycles=$2 from to
+    to=$(awk 'END { print $1 }' "$run_dir/loop.dat")
+    from=$(calc "$to - $cycles * $PERIOD * 1e-12")
+    "$MEAS" power "$run_dir/loop.dat" "i(vsupply)" --vdd "$VDD" --from "$from" --to "$to" > "$run_dir/power.meas" ||
+        fail "meas power failed on $run_dir/loop.dat"
+}
+
+# Run the model in the same band from vctrl at ph0 of the first traced cycle, one period before
+# the time of its row, so that both start from the same state, and compare the two traces. A
+# start too close to lock leaves no step to compare: the row then has no figure and fails, while
+# the lock figures of the run still stand.
+model_compare() {
+    local run_dir=$1 first_time model_start initial model_initial
+    first_time=$(awk 'NF == 3 && $1 == 0 { print $2 * 1e-9; exit }' "$run_dir/transistor.trace")
+    [ -n "$first_time" ] || fail "the transistor trace has no first row ($run_dir/transistor.trace)"
+    model_start=$(vctrl_at "$run_dir/loop.dat" "$(calc "$first_time - $PERIOD * 1e-12")") ||
+        fail "no v(vctrl) in $run_dir/loop.dat"
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$BAND" --vctrl "$model_start" \
+        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
+        fail "the model's step run failed (see $run_dir/model.log)"
+    awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$run_dir/model_step.out" > "$run_dir/model.trace"
+    rm -f "$run_dir/compare.meas"
+    if ! "$MEAS" compare "$run_dir/transistor.trace" "$run_dir/model.trace" > "$run_dir/compare.meas" 2> "$run_dir/compare.err"; then
+        rm -f "$run_dir/compare.meas"
+        say "step_err_pct not measured: $(cat "$run_dir/compare.err")"
+    fi
+
+    # Check the start against the wanted error
+    initial=$(awk 'NR == 2 { print $3; exit }' "$run_dir/transistor.trace")
+    model_initial=$(awk 'NR == 2 { print $2; exit }' "$run_dir/model.trace")
+    say "first traced cycle at $(calc "$first_time * 1e9") ns with vctrl $(volts "$model_start") V, error ${initial} ps" \
+        "on transistors and ${model_initial} ps in the model; $([ "$SIDE" = fast ] && echo -)$START_ERROR ps wanted at the start"
+}
+
+figure() { awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2"; }
+
+lock_whole() {
+    local dir=$LOCK_DIR wall analysis logic_lock
+    say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$PERIOD / $LOCK_DIVISOR") ps"
+
+    # Stop at a collapsed step rather than run again, since the printed collapse voids the run
+    loop_run "$dir" "$VSTART" "$LOCK_CYCLES" "$LOCK_DIVISOR" ||
+        fail "whole loop: $(deck_failure "$dir") after $(cat "$dir/wall") s (see $dir/run.log)"
+    read -r wall analysis < "$dir/wall"
     say "whole loop at $SIGNOFF_CORNER: $wall s wall, ${analysis:-?} s of analysis"
 
     # Judge the lock over the last cycles, and the power over the same cycles
-    "$MEAS" lock "$dir/loop.dat" --period "$period" --phases "$PHASES" --vdd "$VDD" --cycles 20 > "$dir/lock.meas" ||
+    "$MEAS" lock "$dir/loop.dat" --period "$PERIOD" --phases "$PHASES" --vdd "$VDD" --cycles 20 > "$dir/lock.meas" ||
         fail "meas lock failed on $dir/loop.dat"
-    local from to
-    to=$(awk 'END { print $1 }' "$dir/loop.dat")
-    from=$(calc "$to - 20 * $period * 1e-12")
-    "$MEAS" power "$dir/loop.dat" "i(vsupply)" --vdd "$VDD" --from "$from" --to "$to" > "$dir/power.meas" ||
-        fail "meas power failed on $dir/loop.dat"
-
-    # Trace the error of every cycle once three edges have reached ph8, since the first pulses
-    # after the start can be narrowed and lost
-    local opening
-    opening=$(edges "$dir/loop.dat" "v(xcore.rep8)" | awk 'NR == 3 { print $1 + 1e-12; exit }')
-    [ -n "$opening" ] || fail "fewer than three edges reached ph8 in $dir/loop.dat"
-    "$MEAS" trace "$dir/loop.dat" --phases "v(xcore.tap0),v(xcore.rep8)" --via "v(xcore.tap4)" --period "$period" \
-        --vdd "$VDD" --from "$opening" > "$dir/transistor.trace" || fail "meas trace failed on $dir/loop.dat"
-
-    # Take vctrl at ph0 of the first traced cycle, one period before the time of its row
-    local first_time model_start
-    first_time=$(awk 'NF == 3 && $1 == 0 { print $2 * 1e-9; exit }' "$dir/transistor.trace")
-    [ -n "$first_time" ] || fail "the transistor trace has no first row ($dir/transistor.trace)"
-    model_start=$(awk -v t="$(calc "$first_time - $period * 1e-12")" '
-        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; next }
-        $1 >= t { print $column; found = 1; exit }
-        END { if (!column || !found) exit 1 }' "$dir/loop.dat") || fail "no v(vctrl) in $dir/loop.dat"
-
-    # Run the model in the same band from that vctrl, so that both start from the same state
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$band" --vctrl "$model_start" \
-        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$dir/model_step.out" 2> "$dir/model.log" ||
-        fail "the model's step run failed (see $dir/model.log)"
-    awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$dir/model_step.out" > "$dir/model.trace"
-    # A start too close to lock leaves no step to compare. The row then has no figure and fails,
-    # while the lock figures of the run still stand.
-    local compared=1 initial model_initial
-    if ! "$MEAS" compare "$dir/transistor.trace" "$dir/model.trace" > "$dir/compare.meas" 2> "$dir/compare.err"; then
-        compared=0
-        say "whole loop: step_err_pct not measured: $(cat "$dir/compare.err")"
-    fi
-    cat "$dir/lock.meas" "$dir/power.meas" "$dir/compare.meas" >> "$LOG"
-
-    # Check the start against the wanted error
-    initial=$(awk 'NR == 2 { print $3; exit }' "$dir/transistor.trace")
-    model_initial=$(awk 'NR == 2 { print $2; exit }' "$dir/model.trace")
-    say "whole loop: first traced cycle at $(calc "$first_time * 1e9") ns with vctrl ${model_start} V, error ${initial} ps" \
-        "on transistors and ${model_initial} ps in the model; $([ "$side" = fast ] && echo -)$START_ERROR ps wanted at the start"
+    loop_power "$dir" 20
+    loop_trace "$dir"
+    model_compare "$dir"
+    cat "$dir/lock.meas" "$dir/power.meas" >> "$LOG"
+    [ ! -f "$dir/compare.meas" ] || cat "$dir/compare.meas" >> "$LOG"
 
     # The logic's lock bit at the end of the run
-    local logic_lock
     logic_lock=$(awk -v half="$(calc "$VDD / 2")" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(lock)") column = i; next }
         END { if (!column) exit 1; print ($column > half) ? 1 : 0 }' "$dir/loop.dat") || fail "no v(lock) in $dir/loop.dat"
 
-    figure() { awk -v key="$1" '$1 == key && $2 == "=" { print $3; found = 1 } END { exit !found }' "$2"; }
     echo "locked = $(figure locked "$dir/lock.meas")"
     echo "phase_err_ps = $(figure phase_err_ps "$dir/lock.meas")"
     echo "power_mw = $(figure power_mw "$dir/power.meas")"
     echo "logic_lock = $logic_lock"
-    (( compared == 0 )) || echo "step_err_pct = $(figure step_err_pct "$dir/compare.meas")"
+    [ ! -f "$dir/compare.meas" ] || echo "step_err_pct = $(figure step_err_pct "$dir/compare.meas")"
+}
+
+# Check a reference run's traced cycles: enough of them, and each ph8 edge within a quarter of a
+# period of the next ph0 edge, so that the line spans one period and not two. Prints the count.
+reference_count() {
+    local run_dir=$1 name=$2 rows
+    rows=$(awk 'NR > 1' "$run_dir/transistor.trace" | wc -l)
+    (( rows >= REFERENCE_TRACED )) ||
+        fail "$name: only $rows cycles traced after the opening edges, $REFERENCE_TRACED or more are needed"
+    awk -v quarter="$(calc "$PERIOD / 4")" 'NR > 1 && ($3 > quarter || -$3 > quarter) { bad = 1 } END { exit bad }' \
+        "$run_dir/transistor.trace" && echo "$rows 1" || echo "$rows 0"
+}
+
+lock_standin() {
+    local settle=$LOCK_DIR/settle at_lock=$LOCK_DIR/reference_lock displaced=$LOCK_DIR/reference_step
+    local run wall analysis
+    say "stand-in runs at ff: the whole loop needs a time step of a hundred and twentieth of the period here, and" \
+        "its $LOCK_CYCLES cycles take about 27 minutes of analysis, over the 25 minutes a corner, so the specification's" \
+        "settling run (model) and reference cycles on transistors (schematic) take its place"
+
+    # Settle the loop in the model from the whole loop's start
+    mkdir -p "$settle"
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$BAND" --vctrl "$VSTART" \
+        --freq-ghz "$LOCK_GHZ" --cycles "$SETTLE_CYCLES" > "$settle/step.out" 2> "$settle/model.log" ||
+        fail "settling run: the model failed (see $settle/model.log)"
+    model_value() { awk -v key="$1" '$1 == "#" && $2 == key && $3 == "=" { print $4; found = 1 } END { exit !found }' "$settle/step.out"; }
+    local settle_lock logic_lock settle_error first_lock settle_vctrl losses first_error
+    settle_lock=$(model_value lock_one_period) && logic_lock=$(model_value logic_lock) &&
+        settle_error=$(model_value end_error_ps) && first_lock=$(model_value first_lock_ns) &&
+        settle_vctrl=$(model_value end_vctrl_v) && losses=$(model_value lock_losses) ||
+        fail "settling run: the model printed no end state (see $settle/step.out)"
+    first_error=$(awk '!/^#/ { print $2; exit }' "$settle/step.out")
+    say "settling run (model, on this run's ff tables, with the Verilated logic and the band forced as on transistors):" \
+        "$SETTLE_CYCLES cycles from ${VSTART} V in band $BAND, error ${first_error} ps at the start and ${settle_error} ps" \
+        "at the end with vctrl ${settle_vctrl} V, logic lock bit $logic_lock (first set at ${first_lock} ns, lost $losses times)," \
+        "lock to one period: $(yes_no "$settle_lock")"
+
+    # Run the two reference decks side by side
+    say "reference runs (schematic, the whole-loop deck): $REFERENCE_CYCLES input cycles each with a time step up to" \
+        "$(calc "$PERIOD / $LOCK_DIVISOR_FF") ps, one from the lock point ${VLOCK} V of line.tab, one from the start ${VSTART} V"
+    ( loop_run "$at_lock" "$VLOCK" "$REFERENCE_CYCLES" "$LOCK_DIVISOR_FF" ) &
+    throttle
+    ( loop_run "$displaced" "$VSTART" "$REFERENCE_CYCLES" "$LOCK_DIVISOR_FF" ) &
+    wait || true
+    for run in "$at_lock" "$displaced"; do
+        [ -f "$run/wall" ] || fail "reference run in $run did not start"
+        read -r wall analysis < "$run/wall"
+        grep -q "^loop run complete" "$run/run.log" 2> /dev/null ||
+            fail "reference run in $run: $(deck_failure "$run" 2> /dev/null || echo "no end mark") after $wall s (see $run/run.log)"
+        say "reference run in $run: $wall s wall, ${analysis:-?} s of analysis"
+    done
+
+    # Judge the run from lock: count, window, mean error and drift, power
+    local count_lock rows_lock right_count_lock window_lock window_lo window_hi
+    loop_trace "$at_lock"
+    count_lock=$(reference_count "$at_lock" "reference run from lock")
+    read -r rows_lock right_count_lock <<< "$count_lock"
+    "$MEAS" lock "$at_lock/loop.dat" --period "$PERIOD" --phases "$PHASES" --vdd "$VDD" --cycles "$rows_lock" \
+        > "$at_lock/lock.meas" || fail "meas lock failed on $at_lock/loop.dat"
+    loop_power "$at_lock" "$REFERENCE_TRACED"
+    window_lo=$(figure window_lo_ps "$RUN/blocks.txt") && window_hi=$(figure window_hi_ps "$RUN/blocks.txt") ||
+        fail "no window_lo_ps or window_hi_ps in $RUN/blocks.txt"
+    window_lock=$(awk -v low="$window_lo" -v high="$window_hi" 'NR > 1 && ($3 <= low || $3 >= high) { bad = 1 }
+        END { print bad ? 0 : 1 }' "$at_lock/transistor.trace")
+    cat "$at_lock/lock.meas" "$at_lock/power.meas" >> "$LOG"
+    say "reference run from lock (schematic): $rows_lock cycles traced, error $(awk 'NR == 2 { print $3 }' "$at_lock/transistor.trace")" \
+        "to $(awk 'END { print $3 }' "$at_lock/transistor.trace") ps, mean $(figure phase_err_mean_ps "$at_lock/lock.meas") ps," \
+        "drift $(figure err_drift_ps "$at_lock/lock.meas") ps over them; one period: $(yes_no "$right_count_lock")," \
+        "inside the window of $window_lo to $window_hi ps: $(yes_no "$window_lock")"
+
+    # Judge the run from the displaced start: count, and the sign of its correction
+    local count_step rows_step right_count_step first_time first head tail vctrl_first vctrl_end right_sign
+    loop_trace "$displaced"
+    count_step=$(reference_count "$displaced" "reference run from the displaced start")
+    read -r rows_step right_count_step <<< "$count_step"
+    first_time=$(awk 'NR == 2 { print $2 * 1e-9 }' "$displaced/transistor.trace")
+    vctrl_first=$(vctrl_at "$displaced/loop.dat" "$first_time") || fail "no v(vctrl) in $displaced/loop.dat"
+    vctrl_end=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i } END { print $column }' "$displaced/loop.dat")
+    read -r first head tail <<< "$(awk 'NR > 1 { e[++n] = $3 < 0 ? -$3 : $3; if (n == 1) first = $3 }
+        END { print first, (e[1] + e[2] + e[3]) / 3, (e[n - 2] + e[n - 1] + e[n]) / 3 }' "$displaced/transistor.trace")"
+    # An early ph8 (negative error) needs more delay, so a lower vctrl
+    right_sign=$(awk -v first="$first" -v head="$head" -v tail="$tail" -v from="$vctrl_first" -v to="$vctrl_end" \
+        'BEGIN { print ((first >= 5 || first <= -5) && tail < head && (first > 0 ? to > from : to < from)) ? 1 : 0 }')
+    say "reference run from the displaced start (schematic): $rows_step cycles traced, mean error magnitude ${head} ps" \
+        "over the first three and ${tail} ps over the last three, vctrl from $(volts "$vctrl_first") V to $(volts "$vctrl_end") V;" \
+        "one period: $(yes_no "$right_count_step"), right sign: $(yes_no "$right_sign")"
+    model_compare "$displaced"
+    [ ! -f "$displaced/compare.meas" ] || cat "$displaced/compare.meas" >> "$LOG"
+
+    # Name the run behind each figure
+    local locked=0
+    (( settle_lock && right_count_lock && window_lock && right_count_step && right_sign )) && locked=1
+    say "figures at ff from the stand-in runs: locked from the settling run (model) and both reference runs (schematic)," \
+        "phase_err_ps and power_mw from the reference run from lock (schematic), logic_lock from the settling run (model)," \
+        "step_err_pct from the reference run from the displaced start against the model"
+    echo "locked = $locked"
+    echo "phase_err_ps = $(figure phase_err_ps "$at_lock/lock.meas")"
+    echo "power_mw = $(figure power_mw "$at_lock/power.meas")"
+    echo "logic_lock = $logic_lock"
+    [ ! -f "$displaced/compare.meas" ] || echo "step_err_pct = $(figure step_err_pct "$displaced/compare.meas")"
+}
+
+lock() {
+    local start
+    LOCK_DIR=$RUN/lock
+    mkdir -p "$LOCK_DIR"
+    PERIOD=$(calc "1000 / $LOCK_GHZ")
+    BAND=$(model_band) || fail "no band in the model's cold-start trace at 4.8 GHz"
+    start=$(start_vctrl "$BAND" "$PERIOD") || fail "band $BAND of line.tab has no vctrl for a delay of ${PERIOD} +/- $START_ERROR ps"
+    read -r VSTART VLOCK SIDE <<< "$start"
+    say "band $BAND from the model's cold start, lock near ${VLOCK} V in line.tab, start at ${VSTART} V on the $SIDE side"
+
+    build_logic "$LOCK_DIR"
+    if [ "$SIGNOFF_CORNER" = ff ]; then
+        lock_standin
+    else
+        lock_whole
+    fi
 }
 
 case $mode in

@@ -181,6 +181,15 @@ int step(const Options& options)
     for (const auto& point : outcome.errors)
         if (point.cycle < cycles)
             std::printf("%ld %.4f\n", point.cycle, point.error_ps);
+
+    // State at the end of the run, as comment lines
+    const Blocks& blocks = tables.blocks;
+    std::printf("# logic_lock = %d\n", outcome.lock ? 1 : 0);
+    std::printf("# lock_one_period = %d\n", outcome.locked_one_period(blocks) ? 1 : 0);
+    std::printf("# end_error_ps = %.4f\n", outcome.error_valid ? outcome.error_ps : NAN);
+    std::printf("# end_vctrl_v = %.5f\n", outcome.vctrl_v);
+    std::printf("# first_lock_ns = %.4f\n", outcome.first_lock_ps < 0 ? -1.0 : outcome.first_lock_ps * 1e-3);
+    std::printf("# lock_losses = %d\n", outcome.lock_losses);
     return 0;
 }
 

@@ -26,7 +26,19 @@ starts the loop in the given band at the given vctrl with band_override held, so
 opens the detector at its first clk_lg edge, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
 `n error_ps` rows under the comment line `# n error_ps` (200 cycles unless `--cycles` says
 otherwise). The lock bench compares these
-rows with the transistor loop.
+rows with the transistor loop. After the rows, `step` gives the state at the end of the run as
+comment lines of the form `# name = value`:
+
+| name | meaning |
+|---|---|
+| logic_lock | the logic's lock bit, 1 or 0 |
+| lock_one_period | 1 when the lock bit is set and the last error lies inside the window |
+| end_error_ps | the last error, nan when the last input edge passed no phase edge |
+| end_vctrl_v | vctrl at the end |
+| first_lock_ns | when the lock bit was first set, -1 when never |
+| lock_losses | how often the lock bit fell |
+
+At ff the lock bench takes its settling run from these lines.
 
 ## Tables
 
