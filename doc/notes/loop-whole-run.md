@@ -120,9 +120,9 @@ also rerun by hand on its own tables with the latch preset.
 
 The ff run does not fit the 25 minutes a corner that the whole-loop run is allowed. Its transient
 collapsed at 0.135 ns at a sixtieth of the period, twice, and the rerun at a hundred and twentieth
-took 32 minutes. The specification's two stand-in runs (a settling run with a behavioural line
-fitted at the corner, and ten reference cycles on transistors started in lock) are not built. The first tt run at a
-fiftieth of the period collapsed its step and reran at a hundredth, which took 1696 s.
+took 32 minutes. The bench now runs the specification's two stand-in runs at ff in its place
+(see the last section). The first tt run at a fiftieth of the period collapsed its step and reran
+at a hundredth, which took 1696 s.
 
 ## Runs of the second loop
 
@@ -147,3 +147,68 @@ iterations (1233 s) at tt, and 14766 and 59808 (1015 s) at ss, so the smooth sou
 17% of the time points and 12% of the iterations. The ff run with the rerun rule gave figures, but
 signoff voided it because the first attempt's collapse was printed, so the bench now stops at a
 collapse instead of running again.
+
+## Stand-in runs at ff
+
+At ff the whole loop needs a time step of a hundred and twentieth of the period, and its 200
+cycles took 1637 s of analysis in the last CI run, over the 25 minutes a corner that a whole-loop
+run is allowed. The lock bench therefore runs the specification's two stand-in runs at ff, while
+tt and ss keep the whole loop.
+
+| run | what it is | figures |
+|---|---|---|
+| settling run | the model's `step` mode on the tables that the same bench measured at ff, with the Verilated `dll_ctrl` and the band forced as on transistors, 600 cycles from the whole loop's displaced start | logic_lock, and its lock to one period for locked |
+| reference run from lock | the whole-loop deck at a hundred and twentieth of the period for 16 input cycles, vctrl preset at the lock point of `line.tab` | phase_err_ps (magnitude of the mean error over the traced cycles), power_mw (last ten cycles), count and window for locked |
+| reference run from the displaced start | the same deck and length, vctrl preset as the whole loop would start | step_err_pct against the model from the same vctrl, count and sign for locked |
+
+Each reference run is traced after its three opening edges. The bench fails a reference run that
+traces fewer than ten cycles. A run shows the right count when every ph8 edge lies within a
+quarter of a period of the next ph0 edge, since a line two periods long would put it a whole
+period away. The run from the displaced start shows the right sign when its first error is 5 ps
+or more, the mean error magnitude over its last three cycles is below that over its first three,
+and vctrl has moved the way that shrinks the error (up for a late ph8, down for an early one).
+locked is 1 when the settling run ends with the logic's lock bit set and the error inside the
+window, both reference runs show the right count, every error of the run from lock lies inside
+the window (window_lo_ps to window_hi_ps of the tables), and the run from the displaced start shows
+the right sign.
+
+### Results
+
+The bench was run once with `signoff sim signoff/jesspinedll.toml lock --corner ff --out
+build/ff/lock_ff` (run folder `build/ff/lock_ff/spec/lock/ff`), alone with two simulations at a
+time on a shared machine. The model started in band 5 from 0.3034 V (slow side) with the lock
+point of `line.tab` at 0.3978 V.
+
+| figure | stand-in value | from | last whole-loop value at ff (CI) |
+|---|---|---|---|
+| locked | 1 | settling run (model) and both reference runs (schematic) | 1 |
+| phase_err_ps | 0.44 | reference run from lock (schematic) | 0.11 |
+| power_mw | 5.16 | reference run from lock (schematic) | 5.16 |
+| logic_lock | 1 | settling run (model) | 1 |
+| step_err_pct | 11.5 | reference run from the displaced start (schematic) against the model | 11.5 |
+
+The settling run went from 20.3 ps to -0.72 ps, ended at 0.4029 V and set the lock bit at
+38.5 ns without losing it. The run from lock traced 13 cycles from -0.65 ps to -0.27 ps (mean
+-0.44 ps, drift 0.29 ps between its halves, 0.55 ps peak to peak), so phase_err_ps is read while
+the loop still moves from the table's lock point toward its own, and it reads higher than the
+whole loop's 0.11 ps after 200 cycles. The run from the displaced start traced 13 cycles from
+20.6 ps to 3.3 ps while vctrl rose from 0.3034 V to 0.3807 V. Its comparison with the model
+matches the whole loop's because its worst gap falls in cycle 3, well inside both runs.
+
+| part | wall | analysis | time points | iterations |
+|---|---|---|---|---|
+| whole bench (tables, model and stand-in runs) | 409 s | | | |
+| reference run from lock | 123 s | 115 s | 2042 | 8681 |
+| reference run from the displaced start | 138 s | 129 s | 2051 | 8843 |
+
+The bench took 698 s of user and 4 s of system time, against 3213 s for the last whole-loop
+bench at ff in the table above. The two reference runs ran side by side on two cores.
+
+### A sixtieth of the period
+
+The reference deck from lock (the same include, tables from `build/ff/dev_model`, another run at
+ff with the same blocks) was run once outside the bench at a sixtieth of the period (3.47 ps) in
+`build/ff/sixtieth`. Its transient stopped with a collapsed step at 0.132 ns, in the restoring
+inverter of a branch, as the whole loop did at 0.11 to 0.14 ns. A short run does not get past the
+NaN, so the reference runs stay at a hundred and twentieth.
+
