@@ -484,8 +484,9 @@ PHASES="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(
 # At ff the whole loop at a hundred and twentieth would take about 27 minutes of analysis, so the
 # specification's two stand-in runs replace it: the model settles the loop from the same start,
 # and two short transistor runs, one from the lock point and one from the displaced start, check
-# the count and the sign of the correction. A reference run must trace at least ten cycles after
-# its three opening edges.
+# the count and the sign of the correction. The settling run must outlast the logic's lock, which
+# needs 16 reads of clk_lg (128 input cycles) after the error enters the window. A reference run
+# of 16 cycles traces 12 or 13 after its three opening edges, and must trace at least ten.
 SETTLE_CYCLES=600
 REFERENCE_CYCLES=16
 REFERENCE_TRACED=10
