@@ -204,6 +204,10 @@ matches the whole loop's because its worst gap falls in cycle 3, well inside bot
 The bench took 698 s of user and 4 s of system time, against 3213 s for the last whole-loop
 bench at ff in the table above. The two reference runs ran side by side on two cores.
 
+The lock bench at tt on the same script (`build/ff/lock_tt`) still ran the whole loop and gave
+the figures of the last CI run at tt: locked 1, phase_err_ps 0.080, power_mw 4.35, logic_lock 1
+and step_err_pct 13.9, with 1121 s of analysis and a bench of 1591 s wall and 1947 s of CPU.
+
 ### A sixtieth of the period
 
 The reference deck from lock (the same include, tables from `build/ff/dev_model`, another run at
