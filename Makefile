@@ -10,7 +10,7 @@ RUNS = build/run
 JOBS ?= 3
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
-	pfd_cp div_sample cosim star pi mismatch-short mismatch clean
+	pfd_cp div_sample cosim star pi mismatch-short mismatch wires crossings clean
 
 all: meas model
 
@@ -85,6 +85,25 @@ logic: all
 
 pfd_cp div_sample:
 	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)
+
+# Every analog bench at every corner with doubled wire loads, then doc/wire-loads.md with 1x from
+# the signoff run in BASE (default: the last local signoff run)
+BASE ?= build/signoff/jesspinedll
+wires: all
+	JOBS=$(JOBS) bash bench/wire_loads.sh run
+	bash bench/wire_loads.sh write $(BASE)
+
+# Each block's shortest bench once at the crossings of the specification's ranges; every run
+# goes on when one fails
+CROSSINGS = ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=0.665 \
+	ss_passives_low:ss:rscale=0.8,cscale=0.8 ff_passives_high:ff:rscale=1.2,cscale=1.2
+crossings: all
+	@status=0; for bench in pfd_cp div_sample line star; do for point in $(CROSSINGS); do \
+		name=$${point%%:*}; rest=$${point#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+		at=$$(echo "$$settings" | tr ',' '\n' | sed 's/^/--at /' | tr '\n' ' '); \
+		echo "crossings: $$bench at $$name"; \
+		$(SIM) $$bench --corner $$corner $$at -j 1 --out build/cross/$${bench}_$$name || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
