@@ -70,7 +70,10 @@ not yet built names that part, and the part stands on the pending list.
      - Blocks the skew row
      - Every branch end carries exactly two monitor input inverters, real or ``dll_load``
        dummies, at every tap and at the replica.
-     - ``dll_core`` (lock bench). The star bench is not built yet.
+     - Star bench: the lane clocks' skew at code 0 at every corner (0.0097 ps at tt, 0.0147 ps
+       at ss and 0.0074 ps at ff in runs ``build/star/star_X``, schematic), with the skew of
+       every tap phase across the taps in its log (0.0025 ps or less). The skew row at doubled
+       wire loads is in doc/wire-loads.md.
    * - R8
      - Scaling the pump current with the band gives a 7.9:1 bandwidth spread, because the band
        cancels from the bandwidth at lock.
@@ -128,7 +131,10 @@ not yet built names that part, and the part stands on the pending list.
      - Can pass a failing part
      - The mismatch bench includes all four taps with independent mismatch on each tap's
        restoring inverters and reports the worst of the 32 spacings over all seeds.
-     - Mismatch bench, not built yet.
+     - Mismatch bench (``bench/star.sh mismatch``): every seed is brought to the loop's own
+       equilibrium with its detector and pump offsets, and the worst of the 32 spacings is
+       printed. It found R24 at once: at tt seed 1 locked 21.8 ps short, a spacing error of
+       19.0 ps (``build/star/mismatch_tt``). The row stays on the pending list.
    * - R15
      - At ss and 125 C with a 4.8 GHz input, band 7 held at the hold level swallows the input's
        pulses, so that no edge reaches ph4 and the nine samples would read no edge at all. A rule
@@ -158,9 +164,13 @@ not yet built names that part, and the part stands on the pending list.
      - The stage is two half stages of full-drive slvt inverters whose delay is set by ideal
        capacitors, tuned by pass devices that connect capacitors. The line's stage sigma fell
        from 2.23 to 0.43 ps at tt (differential outputs, 20 seeds). The drivers, branches and
-       monitor loads still add 1.36 ps sigma at the taps against the 0.4 ps that the budget
-       leaves them, which the four-tap mismatch bench must judge.
-     - Line mismatch bench (``make line-mismatch``), tt and ss.
+       monitor loads added 1.36 ps sigma at the taps against the 0.4 ps that the budget
+       leaves them. The phase driver now tapers from its input pair (6, 24 and 96 slvt fins)
+       and the branch restores with slvt inverters, which brought the tap path's share to
+       0.82 ps at tt and 1.24 ps at ss (doc/notes/tap-path-matching.md). That is still twice
+       its budget after the recorded attempts.
+     - Line mismatch bench (``make line-mismatch``), tt and ss, and the four-tap mismatch
+       bench.
    * - R18
      - The pump mirrored a resistor reference while the delay gain came from the starving
        devices, so the bandwidth spread 4.5:1 over the first loop's corners and bands.
@@ -216,5 +226,43 @@ not yet built names that part, and the part stands on the pending list.
      - Leaves the ff lock rows without a figure
      - The ff run uses a hundred and twentieth from the start, and a collapse stops the run.
        The NaN's source, in the device model or the simulator, is not found, and the run costs
-       about 15 CPU minutes more than at a sixtieth (doc/notes/loop-whole-run.md).
-     - The lock bench at ff.
+       about 15 CPU minutes more than at a sixtieth (doc/notes/loop-whole-run.md). Its
+       analysis took 27 minutes, over the 25 that a whole-loop run may take, so ff now runs
+       the specification's two stand-in runs: the model's settling run with the Verilated
+       logic, and 16 input cycles on transistors started in lock and from the displaced
+       start.
+     - The lock bench at ff (stand-in runs, 409 s against 3213 s of CPU before).
+   * - R24
+     - The pump's source and sink are matched by an amplifier around a replica branch, while
+       the output pair is other devices. At about 2 uA a fin those devices sit near weak
+       inversion, so 10 mV of offset moves each by 20 to 40%, and during the reset overlap of
+       the detector's pulses the difference lands on vctrl every cycle. With seed 1's offsets
+       the pump gave a mean 3.2 uA at the nominal lock point, and the loop settled 21.8 ps
+       short, which the ph7 to ph0 spacing takes.
+     - Blocks the spacing row
+     - The match must come from feedback on the devices that deliver the current, not from a
+       replica (doc/notes/pump-mismatch.md).
+     - Mismatch bench at every corner.
+   * - R25
+     - With every wire load doubled, band 0 at ss spans 229.6 ps at 0.45 V, 21 ps over the
+       period at 4.8 GHz, so the star deck found no lock point inside the control window.
+     - Costs the range margin at ss with long wires
+     - The search follows vctrl up to 0.55 V and logs a lock point outside the window. The
+       range rows at doubled loads are in doc/wire-loads.md.
+     - Star bench at ss with ``wscale=2``; line bench with ``wscale=2``.
+   * - R26
+     - The window flops' delays are an RC against a transistor edge, so they leave their 6 to
+       11 ps range with passives against transistors: 5.0 ps with ss transistors and passives at
+       0.8, 11.5 ps with ff transistors and passives at 1.2.
+     - Narrows or widens the lock window
+     - None yet. The lock bit still asserts at the nominal static error. The case stands on
+       the pending list.
+     - Divider and sampler bench at the crossings (doc/notes/corner-crossings.md).
+   * - R27
+     - At ff and -40 C the star deck's operating point failed at some vctrl levels, with the
+       inner nodes of transistors wired as capacitors reported singular.
+     - Leaves the star rows without a figure at ff
+     - The star deck shunts every node to ground through 100 Mohm, and a failed operating point
+       runs once more at 10 Mohm, which draws about 40 nA from the held vctrl (0.1 ps of static
+       error) and is named in the log.
+     - Star, interpolator and mismatch benches at ff.
