@@ -241,7 +241,10 @@ not yet built names that part, and the part stands on the pending list.
        short, which the ph7 to ph0 spacing takes.
      - Blocks the spacing row
      - The match must come from feedback on the devices that deliver the current, not from a
-       replica (doc/notes/pump-mismatch.md).
+       replica. A first servo on the pump's own idle path cut the static error's sigma from
+       9.5 to 0.9 ps in the pump testbench, but in the four-tap deck it locked 5.5 ps early
+       without offsets and it changes the pump table and the gain, so the design keeps the
+       replica pump for now (doc/notes/pump-mismatch.md). Open.
      - Mismatch bench at every corner.
    * - R25
      - With every wire load doubled, band 0 at ss spans 229.6 ps at 0.45 V, 21 ps over the

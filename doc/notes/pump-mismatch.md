@@ -167,3 +167,20 @@ error budget in the architecture (section Budgets: 1 ps, of which the pump takes
 detector paths 0.5 ps). Half of the remaining spread comes from the detector. The four-tap mismatch bench has not
 been run with this pump, and the model's pump table and loop bandwidth rows have not been
 updated for the servo.
+
+## Check in the four-tap deck, and why the design keeps the replica pump
+
+The mismatch bench was started at tt with the servo pump (`signoff sim
+signoff/jesspinedll.toml mismatch --corner tt --out build/check/mismatch_tt`, schematic). Its
+circuit without offsets, in band 1 at 4.8 GHz, reached zero mean pump current at vctrl 0.3170 V
+with ph8 5.53 ps early at the far tap, where the replica pump had locked 1.51 ps late
+(`build/star/mismatch_tt`). The run was stopped there, before its seeds, because that nominal
+offset alone would miss the static phase error budget and move the lock bench's figures. In band
+1 the pump carries about 45 uA against the 103 uA of the pump testbench, so a fixed charge per
+cycle from the switches and the idle node weighs more than twice as much there.
+
+Together with the changed dc and table readings and the higher gain above, the servo pump is
+not in the design yet. It stays on the branch `pump` (commits c6fb0cf, 6963b45, 90dbe02) as the
+first attempt at R24, and the design keeps the replica-matched pump, whose offsets set the
+spacing row's figure (doc/notes/mismatch.md). The next attempt must find the -5.5 ps in band 1,
+follow the pump table, and fit the bandwidth rows to the servo's gain.
