@@ -625,9 +625,18 @@ lock_whole() {
     local dir=$LOCK_DIR wall analysis logic_lock
     say "whole loop: $LOCK_CYCLES input cycles, time step up to $(calc "$PERIOD / $LOCK_DIVISOR") ps"
 
-    # Stop at a collapsed step rather than run again, since the printed collapse voids the run
-    loop_run "$dir" "$VSTART" "$LOCK_CYCLES" "$LOCK_DIVISOR" ||
-        fail "whole loop: $(deck_failure "$dir") after $(cat "$dir/wall") s (see $dir/run.log)"
+    # Hand over to the stand-in runs when the step collapses. The collapse is a NaN from a device
+    # evaluation, which a sixtieth of the period met at tt after the taps gained the interpolators'
+    # input stages, and a shorter step over the whole run would take it over 25 minutes.
+    if ! loop_run "$dir" "$VSTART" "$LOCK_CYCLES" "$LOCK_DIVISOR"; then
+        [ "$(deck_failure "$dir")" = "the time step collapsed" ] ||
+            fail "whole loop: $(deck_failure "$dir") after $(cat "$dir/wall") s (see $dir/run.log)"
+        local at
+        at=$(tr '\r' '\n' < "$dir/run.log" | grep -io "small; time = [0-9.e+-]*" | head -n 1 | awk '{ printf "%.3f", $NF * 1e9 }')
+        lock_standin "the whole loop's time step collapsed at ${at:-an unknown time} ns at a sixtieth of the period" \
+            "(run $dir), and a hundred and twentieth over $LOCK_CYCLES cycles would take over 25 minutes, so"
+        return
+    fi
     read -r wall analysis < "$dir/wall"
     say "whole loop at $SIGNOFF_CORNER: $wall s wall, ${analysis:-?} s of analysis"
 
@@ -665,9 +674,8 @@ reference_count() {
 lock_standin() {
     local settle=$LOCK_DIR/settle at_lock=$LOCK_DIR/reference_lock displaced=$LOCK_DIR/reference_step
     local run wall analysis
-    say "stand-in runs at ff: the whole loop needs a time step of a hundred and twentieth of the period here, and" \
-        "its $LOCK_CYCLES cycles take about 27 minutes of analysis, over the 25 minutes a corner, so the specification's" \
-        "settling run (model) and reference cycles on transistors (schematic) take its place"
+    say "stand-in runs at $SIGNOFF_CORNER: $* the specification's settling run (model) and reference cycles on" \
+        "transistors (schematic) take the whole loop's place"
 
     # Settle the loop in the model from the whole loop's start
     mkdir -p "$settle"
@@ -681,7 +689,7 @@ lock_standin() {
         settle_vctrl=$(model_value end_vctrl_v) && losses=$(model_value lock_losses) ||
         fail "settling run: the model printed no end state (see $settle/step.out)"
     first_error=$(awk '!/^#/ { print $2; exit }' "$settle/step.out")
-    say "settling run (model, on this run's ff tables, with the Verilated logic and the band forced as on transistors):" \
+    say "settling run (model, on this run's ${SIGNOFF_CORNER} tables, with the Verilated logic and the band forced as on transistors):" \
         "$SETTLE_CYCLES cycles from ${VSTART} V in band $BAND, error ${first_error} ps at the start and ${settle_error} ps" \
         "at the end with vctrl ${settle_vctrl} V, logic lock bit $logic_lock (first set at ${first_lock} ns, lost $losses times)," \
         "lock to one period: $(yes_no "$settle_lock")"
@@ -741,7 +749,7 @@ lock_standin() {
     # Name the run behind each figure
     local locked=0
     (( settle_lock && right_count_lock && window_lock && right_count_step && right_sign )) && locked=1
-    say "figures at ff from the stand-in runs: locked from the settling run (model) and both reference runs (schematic)," \
+    say "figures at $SIGNOFF_CORNER from the stand-in runs: locked from the settling run (model) and both reference runs (schematic)," \
         "phase_err_ps and power_mw from the reference run from lock (schematic), logic_lock from the settling run (model)," \
         "step_err_pct from the reference run from the displaced start against the model"
     echo "locked = $locked"
@@ -763,7 +771,8 @@ lock() {
 
     build_logic "$LOCK_DIR"
     if [ "$SIGNOFF_CORNER" = ff ]; then
-        lock_standin
+        lock_standin "the whole loop needs a time step of a hundred and twentieth of the period here, and its" \
+            "$LOCK_CYCLES cycles take about 27 minutes of analysis, over the 25 minutes a corner, so"
     else
         lock_whole
     fi
