@@ -52,4 +52,21 @@ transistors.
 
 ## Line
 
-LINE_TABLE
+The line bench ran at the cells after the tap path's rework (commit 4cddf71 and later, which
+leave the line and bias as they were). Every range and overlap row holds at every crossing. With
+passives against transistors the bench runs both temperature ends, as the rows ask.
+
+| crossing | f_high | f_low | band overlap | CPU |
+|---|---|---|---|---|
+| slow and cold | 6.68 GHz | 0.87 GHz | 34.4% | 760 s |
+| fast and hot at low supply | 8.78 GHz | 1.69 GHz | 35.0% | 524 s |
+| slow transistors, low passives, -40 / 125 C | 7.26 / 5.71 GHz | 1.25 / 1.06 GHz | 30.9 / 16.9% | |
+| fast transistors, high passives, -40 / 125 C | 10.13 / 8.60 GHz | 1.49 / 1.28 GHz | 42.1 / 36.5% | |
+
+The least margin is the band overlap at ss with passives at 0.8 and 125 C (16.9% against 10%):
+the bank's capacitors shrink with cscale while the slow transistors keep each band's tuning range
+narrow, so adjacent bands share less of their ranges.
+
+## Interpolator and star
+
+STAR_TABLE
