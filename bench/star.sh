@@ -60,10 +60,11 @@ DIVISORS=(120 180 240)
 SHUNT=1e8           # ohm from every node to ground, for the operating point at the cold corners
 SHUNT_RETRY=1e7
 TAIL=1.6            # periods after the last measured input edge, for its edges to reach ph8
-# ps of static error that the residual current may stand for. The skew and the step table
-# hardly move with a fraction of a ps of lock error, so star and pi stop sooner than mismatch.
+# ps of static error that the residual current may stand for. The skew, the step table and the
+# start of each seed's search hardly move with a fraction of a ps of lock error, so only the
+# seeds' own lock points take the fine tolerance.
 TOLERANCE=0.1
-[ "$mode" = mismatch ] || TOLERANCE=0.5
+NOMINAL_TOLERANCE=0.5
 # The search may leave the control window (0.25 to 0.45 V), as the loop's own vctrl can, within
 # the range over which the pump table is measured. A lock point outside the window is logged.
 SEARCH_LOW=0.15     # V
@@ -262,7 +263,7 @@ lock_point() {
 # is too slow. The lock search then starts from the hold level with the slopes measured at tt in
 # band 1, -340 ps/V of span, -100 uA/V and 3.3 ps of error a uA of pump current.
 nominal_lock() {
-    local hold bit trial span band=0 start result
+    local hold bit trial span band=0 start result TOLERANCE=$NOMINAL_TOLERANCE
     hold=$(calc "0.56 * $VDD")
     declare -A spans
     for bit in 3 2 1 0; do
@@ -326,8 +327,9 @@ star() {
     done
     awk '$1 == "skew_ps"' "$dir/skew.meas"
 
-    # Take the step table at the same lock point, so that one lock search serves both
-    steps
+    # Take the step table at the same lock point, so that one lock search serves both. A failed
+    # table leaves the interpolator's rows without a figure and keeps the skew.
+    ( steps ) || say "the step table failed; the interpolator rows get no figure from this run"
 }
 
 # --- pi: step table over all 64 codes ---
