@@ -69,4 +69,19 @@ narrow, so adjacent bands share less of their ranges.
 
 ## Interpolator and star
 
-STAR_TABLE
+The star bench (the interpolator's shortest bench with its real phases) ran at two crossings
+with the second interpolator, whose cell CI now carries. The runs at the other two crossings were
+stopped unfinished to free the machine for CI, so the interpolator is not judged there.
+
+| crossing | band, lock vctrl | ph0 to ph8 at lock | skew | step table | run |
+|---|---|---|---|---|---|
+| slow and cold | 0, 0.3022 V | 1.01 ps | 0.0069 ps | not monotonic, DNL 3.42 steps | `build/cross/star_ss_cold` |
+| fast and hot at low supply | 2, 0.2647 V | 1.63 ps | 0.0082 ps | not monotonic, DNL 1.20 steps | `build/cross/star_ff_hot_low` |
+
+The skew holds. The step table fails at both, and only at the steps into codes 16, 32, 48 and 0,
+where the selector trees change more than one level at once: at ss and -40 C the steps into
+codes 32 and 0 read -3.42 and -7.89 ps while every other step lies between 1.9 and 3.8 ps. The
+bench changes each lane's code a quarter of a period (52 ps) before the new phase reaches the
+tap, and these four codes are the ones that need the selectors' full settling time, so the bench's
+timing is the first suspect, ahead of the cell. The row stands on the pending list
+(`pi_monotonic`) until the table is taken with more settling time at these codes.

@@ -182,3 +182,25 @@ stepping run adds about six minutes, and each mismatch seed three to five lock r
 signoff run of the star bench also makes the doubled-wire case, which doubles its time. Since the
 star and pi benches reach the same nominal lock point, one bench that printed the figures of
 both would save a whole lock search a corner.
+
+## Since these runs
+
+The star bench now takes the step table at its own lock point after the skew, and the
+interpolator's rows read the star bench's figures, so that one lock search a corner serves both
+(the `pi` bench stays as a design bench for `make pi`). A failed step table leaves the skew in
+place. The star and interpolator runs lock to 0.5 ps of residual, and the mismatch seeds to
+0.1 ps. The deck shunts every node at 100 Mohm, and an operating point that still fails runs once
+more at 10 Mohm (review R27).
+
+Runs with the second interpolator (`signoff sim ... star --corner X --out build/check/star_X`,
+schematic):
+
+| corner | band, lock vctrl | ph0 to ph8 at lock | skew | step table |
+|---|---|---|---|---|
+| ff | 5, 0.3995 V | -0.12 ps | 0.0049 ps | monotonic, DNL 0.389, INL 0.856 steps, steps 1.99 to 3.97 ps |
+| ss, wscale 2 | 0, 0.55 V (search limit) | 8.26 ps | 0.0074 ps | failed (`meas steps`) |
+
+At ss with doubled wire loads band 0 cannot reach the period inside the control window (review
+R25), so the run stops at the search's upper limit with ph8 8.3 ps late, and its step table
+failed. The ff run needed the 10 Mohm retry for its steps run. The crossings' runs are in the
+corner crossings note.
