@@ -112,6 +112,8 @@ write_doc() {
             while ((getline line < values) > 0) {
                 split(line, f, ",")
                 scale = f[1]; run = f[2]; row = f[3]; where = f[4]; value = f[5]
+                # A row that asks for doubled loads is a 2x figure, whichever run gave it
+                if (where ~ /wscale=2/) scale = "2x"
                 gsub(/ *wscale=2(\.0)?/, "", where)
                 key = row SUBSEP where
                 if (!(key in seen)) { seen[key] = 1; places[row] = places[row] (places[row] == "" ? "" : "\t") where }
@@ -125,17 +127,20 @@ write_doc() {
         {
             name = $1; sense = $2; limit = $3; bound = $4; unit = $5; stretch = $6
             if (!(name in places)) { print "| " name " | " bound " " unit " | not run | | | | |"; next }
-            n = split(places[name], where, "\t")
+            n = split(places[name], spots, "\t")
             for (k = 1; k <= n; k++) {
-                key = name SUBSEP where[k]
-                one = figure["1x", key]; two = figure["2x", key]
-                print "| " name (stretch ? " (stretch)" : "") " | " bound " " unit " | " where[k] " | " \
-                    (("1x", key) in figure ? one " (" margin(one) ")" : "not in the base run") " | " \
-                    (("2x", key) in figure ? two " (" margin(two) ")" : "not run") " | " \
+                key = name SUBSEP spots[k]
+                # Test membership before reading, since reading an element creates it
+                has_one = (("1x", key) in figure); has_two = (("2x", key) in figure)
+                one = has_one ? figure["1x", key] : ""; two = has_two ? figure["2x", key] : ""
+                print "| " name (stretch ? " (stretch)" : "") " | " bound " " unit " | " spots[k] " | " \
+                    (has_one ? one " (" margin(one) ")" : "not in the base run") " | " \
+                    (has_two ? two " (" margin(two) ")" : "not run") " | " \
                     (("1x", key) in origin ? origin["1x", key] : "") " | " \
                     (("2x", key) in origin ? origin["2x", key] : "") " |"
             }
-        }' > "$figures"
+        }' > "$figures" || fail "could not join the figures with the rows' limits"
+    [ -s "$figures" ] || fail "no row of the configuration was found"
 
     # Replace the text between the markers, keeping the rest of the document
     {
