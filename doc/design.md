@@ -108,6 +108,33 @@ input on each of ph0 to ph8. Far-tap phases 1, 2, 3, 5, 6 and 7 get one `dll_loa
 their sampler input, and every other branch end gets two. This keeps the far tap from being
 slower than the others.
 
+## Star, taps and interpolators
+
+Each phase driver (`dll_drv`) turns the line's differential pair into one rail edge with an
+input pair of 3-fin slvt inverters, joined by a weak cross-coupled pair, and then tapers through
+6, 24 and 96 slvt fins into the spine. The taper keeps the input pair's fan-out near two, so the
+devices that decide on the line's slow edge switch a small load, and every later stage switches
+on a fast edge. Each branch ends in two slvt restoring inverters (4 and 6 fins). Under 10 mV of
+threshold offset on every transistor, the tap path (driver, branch and monitor loads) adds
+0.82 ps sigma to an adjacent spacing at tt and 1.24 ps at ss, against the 0.4 ps that the
+spacing budget leaves it (doc/notes/tap-path-matching.md).
+
+Every tap restores all eight phases, and each tap's interpolator (`dll_pi`) takes its lane's
+code from the LANE register: code[5:3] selects phase k and code[2:0] the step w. Every phase
+input sees one 2-fin inverter whatever the code, two transmission-gate trees pick phase k and
+phase k+1, and a mixing node is driven by 8-w units from phase k and w units from phase k+1,
+slowed so that the two edges overlap there. The ends of the ph8 spine (the replica and its three
+dummies) carry `dll_pi_load`, the interpolator's input stage alone, and so do the tap phases of
+the whole-loop and table decks, which leave the interpolators out because a tap sees nothing of
+them beyond that stage (doc/notes/phase-interpolator.md). The lane's clock input that every
+interpolator drives in the benches is an lvt inverter of 4 fins into one of 12 fins, with 1 fF
+of route.
+
+The detector's lock point sets the ph7 to ph0 spacing, and under mismatch it is the largest term
+of the spacing error: the pump's source and sink are matched through a replica branch whose
+devices carry their own offsets, so a seed can lock 20 ps from the circuit without offsets
+(review R24, doc/notes/pump-mismatch.md).
+
 ## Benches
 
 | bench | circuit | figures |
@@ -116,6 +143,8 @@ slower than the others.
 | model | block tables at the corner (line delay by band and vctrl, pump currents by band, detector, sampler, divider and hold), then the loop model | cold_lock_us, bands_rejecting_false_lock, unlocked_points, bw_min_mhz, bw_max_mhz, bw_ratio |
 | lock | the same tables and model, then the whole transistor loop at 4.8 GHz with the Verilated `dll_ctrl` in it through d_cosim, from the model's band and a vctrl preset about 20 ps from lock | locked, phase_err_ps, power_mw, logic_lock, step_err_pct |
 | logic | tables at tt, then the self-checking logic bench around the model, and the Icarus reset test | failures, reset_unknowns |
+| star | line, drivers, the four-tap star with its loads and an interpolator into a lane clock input at each tap, at the pump's zero-current point at 4.8 GHz; the skew at code 0, then the 64-code step table | skew_ps, step_max_ps, step_min_ps, dnl_steps, inl_steps, monotonic |
+| mismatch | the star deck with 10 mV on every transistor, fixed seeds, each brought to its own zero-current point with its own detector and pump offsets | spacing_err_ps, seeds |
 | line_mismatch | line, drivers and taps' branches with 20 fixed seeds of 10 mV, each seed brought to its own lock point (make target, no row) | stage sigma and worst |
 
 The lock bench judges the last 20 of 200 input cycles: locked is 1 when every ph8 edge stays
@@ -131,8 +160,6 @@ decks, the time step and the run times.
 
 ## Benches still to be built
 
-The mismatch bench must include all four taps, each with its own independent mismatch on its
-restoring inverters, and report the worst of the 32 adjacent spacings over every seed. The far
-tap alone is the best case, because the loop cancels most of the far ph0 path's error there.
-The line mismatch run shows that the drivers, branches and monitor loads add 1.36 ps sigma at
-the taps, so that path needs its own work before the spacing row can be met.
+The ripple bench and the noise estimate are not built yet. At ff the lock bench runs the
+specification's two stand-in runs in place of the whole loop, and at tt and ss it hands over to
+them when the whole loop's time step collapses (doc/notes/loop-whole-run.md).
