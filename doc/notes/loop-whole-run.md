@@ -216,3 +216,15 @@ ff with the same blocks) was run once outside the bench at a sixtieth of the per
 inverter of a branch, as the whole loop did at 0.11 to 0.14 ns. A short run does not get past the
 NaN, so the reference runs stay at a hundred and twentieth.
 
+
+## Collapse at tt with the interpolators' input stages
+
+After the tap path's rework and the interpolators' input stages (`dll_pi_load`) on every tap
+phase, a 3 ns run of the whole-loop deck at tt and a sixtieth of the period collapsed its step at
+1.18 ns on a NaN of the same kind (scratch folder `build/optest/lock_tt`, schematic). The same
+deck ran 1.5 ns without a collapse with the old driver, branch and monitor load, and with the new
+cells but without the input stages (`lock_tt_x`, `lock_tt_y`), and ss ran its 3 ns (`lock_ss`).
+These short runs do not show which part sets it, since the collapse moves with any change. The
+lock bench therefore hands a whole loop whose step collapses at tt or ss over to the stand-in
+runs of ff, and its log names the collapse and the runs behind each figure. A whole loop that
+runs to its end keeps its figures.
