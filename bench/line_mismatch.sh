@@ -41,22 +41,12 @@ LOG=$SIGNOFF_DIR/line_mismatch.log
 : > "$LOG"
 note() { echo "$*" | tee -a "$LOG" >&2; }
 
-# Add a threshold offset draw to every transistor instance, in every subcircuit
-# A trailing comment is dropped first, and the draw goes after the last continuation line.
-add_draws() {
-    awk -v sigma=$SIGMA '
-        function flush() { if (held != "") print held " delvtrand={agauss(0," sigma ",1)}"; held = "" }
-        /^\+/ && held != "" { sub(/[ \t]*\$.*$/, ""); held = held "\n" $0; next }
-        { flush() }
-        /^[Nn]/ { line = $0; sub(/[ \t]*\$.*$/, "", line); held = line; next }
-        { print }
-        END { flush() }' "$1"
-}
-add_draws "$SIGNOFF_NETLIST" > "$SIGNOFF_DIR/cells_mismatch.spice"
-add_draws "$ROOT/spice/dll_line.sp" > "$SIGNOFF_DIR/line_mismatch_cells.spice"
-count=$(grep -c 'delvtrand=' "$SIGNOFF_DIR/cells_mismatch.spice" "$SIGNOFF_DIR/line_mismatch_cells.spice" | awk -F: '{n += $2} END {print n}')
-devices=$(cat "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" | grep -c '^[Nn]')
-[ "$count" = "$devices" ] || fail "drew offsets for $count of $devices transistor lines"
+# Draw a threshold offset for every transistor instance, in every subcircuit
+[ -f "$ROOT/bench/draws.sh" ] || fail "$ROOT/bench/draws.sh is missing"
+source "$ROOT/bench/draws.sh"
+DRAW_SIGMA=$SIGMA
+draw_copies "$SIGNOFF_DIR/drawn" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" > /dev/null ||
+    fail "the offsets could not be drawn"
 
 # Write and run one point: seed 0 is the circuit without offsets
 # Takes the run folder, seed, band and vctrl, and prints the far tap's span. Returns 2 when the
@@ -67,7 +57,7 @@ run_point() {
     if (( seed == 0 )); then
         cells=$SIGNOFF_NETLIST; line=$ROOT/spice/dll_line.sp
     else
-        cells=$SIGNOFF_DIR/cells_mismatch.spice; line=$SIGNOFF_DIR/line_mismatch_cells.spice
+        cells=$SIGNOFF_DIR/drawn/$(basename "$SIGNOFF_NETLIST"); line=$SIGNOFF_DIR/drawn/dll_line.sp
     fi
     stop=$(awk -v p="$PERIOD" -v n=$((WARM + CYCLES)) 'BEGIN {printf "%.0f", (n + 2.5) * p}')
 
