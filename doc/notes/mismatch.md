@@ -48,14 +48,13 @@ one of two seeds locked 36.9 ps short (pump 4.9 uA UP at -3.1 ps) and the other 
 
 ### Cause and what it needs
 
-A pump offset of a few uA is a charge of about 0.7 fC a cycle. The pump's source is mirrored from
-its bias diode and its sink is set by the replica loop, and both switch pairs and the detector's
-two flops carry their own draws, so a 10 mV draw on these devices unbalances the charge of the
-reset overlap. The loop's gain of about 0.15 to 0.3 uA a ps of error then turns it into tens of
-ps of static error. Meeting the row needs the pump and detector offset cut to a few tenths of a
-ps of error at 10 mV sigma, for example longer and larger mirror devices or an offset-cancelling
-replica, and which devices dominate is still to be found from single-device draws. No design
-change was made here.
+A pump offset of a few uA is a charge of about 0.7 fC a cycle, and the loop's gain of about 0.15
+to 0.3 uA a ps of error turns it into tens of ps of static error. The pump testbench with the
+same draws traced it to the pump's current sources: they run near weak inversion, and the
+replica loop matches devices that deliver no charge to vctrl, so up and down differ by -25 to
++83% over eight seeds (review R24, doc/notes/pump-mismatch.md). A servo on the pump's own idle
+path cut that testbench's static error sigma from 9.5 to 0.9 ps at tt, but in this deck it moved
+the lock of the circuit without offsets to 5.5 ps early, so it is not in the design yet.
 
 ### 20-seed runs
 
