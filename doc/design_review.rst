@@ -269,3 +269,13 @@ not yet built names that part, and the part stands on the pending list.
        runs once more at 10 Mohm, which draws about 40 nA from the held vctrl (0.1 ps of static
        error) and is named in the log.
      - Star, interpolator and mismatch benches at ff.
+   * - R28
+     - On the ff tables measured after the tap path's rework and the interpolators' input
+       stages, the harmonic start in band 11 at 4.8 GHz rails vctrl at 0.735 V with the line
+       about two periods long, and the searches that the failed check starts go to bands 14, 13
+       and 12, slower instead of faster, so the logic ends in cal_fail.
+     - Blocks false_lock_rejected at ff
+     - None yet. The nine samples' rule is stated for 0.3T to 2.6T, and band 11 at the rail
+       may lie beyond it at ff; the next step is to read the samples of that start in the
+       model's trace (clean-clone CI run, model bench at ff).
+     - The model bench's ``bands_rejecting_false_lock`` at ff.
