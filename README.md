@@ -47,58 +47,65 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci5`,
-started 07:47 UTC, commit c6256d0), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`. Schematic figures are ngspice on
-the ASAP7 kit's models with wire loads and ideal scaled passives. Model figures are the C++ loop
-model's on block tables that the same bench measured at that corner. Nothing is drawn yet.
+Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci6`,
+started 13:00 UTC, commit 9bf21c1), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`,
+unless the row names another run. Schematic figures are ngspice on the ASAP7 kit's models with
+wire loads and ideal scaled passives. Model figures are the C++ loop model's on block tables that
+the same bench measured at that corner. Nothing is drawn yet. That run ended in SIGNOFF FAIL on
+one row, false_lock_rejected at ff, which is now on the pending list (review R28).
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_high, -40 / 125 C | 4.8 GHz | schematic, line | 8.77 / 7.18 GHz | 6.74 / 5.38 GHz | 11.25 / 9.23 GHz |
-| range_low, -40 / 125 C | 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.84 GHz |
-| band_overlap, -40 / 125 C | 10% | schematic, line | 38 / 31% | 34 / 26% | 44 / 37% |
-| lock_typical, lock_corners | 1 | schematic, whole loop | 1 | 1 | 1 |
-| static_phase_error | 4 ps | schematic, whole loop | 0.08 ps | 0.54 ps | 0.11 ps |
-| power (tt only) | 20 mW | schematic, whole loop | 4.35 mW | 4.21 mW | 5.16 mW |
-| logic_lock | 1 | schematic with the logic | 1 | 1 | 1 |
-| model_agreement | 20% | model against schematic | 13.9% | 8.1% | 11.5% |
+| range_high, -40 / 125 C | 4.8 GHz | schematic, line | 8.65 / 7.11 GHz | 6.68 / 5.32 GHz | 11.13 / 9.13 GHz |
+| range_low, -40 / 125 C | 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.83 GHz |
+| band_overlap, -40 / 125 C | 10% | schematic, line | 37 / 31% | 34 / 26% | 43 / 37% |
+| lock_typical, lock_corners | 1 | schematic, whole loop (ff: stand-in runs) | 1 | 1 | 1 |
+| static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.20 ps | 0.46 ps | 0.31 ps |
+| power (tt only) | 20 mW | schematic, whole loop | 4.46 mW | | |
+| logic_lock | 1 | schematic with the logic (ff: model's settling run) | 1 | 1 | 1 |
+| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 12.6% | 6.4% | 9.4% |
 | cold_start | 1.5 us | model | 0.18 us | 0.18 us | 0.18 us |
-| false_lock_rejected | 16 bands | model | 16 | 16 | 16 |
+| false_lock_rejected | 16 bands | model | 16 | 16 | 15 (missed) |
 | lock_sweep | 0 points | model | 0 | 0 | 0 |
-| loop_bw_min | 30 MHz | model | 51.1 MHz | 27.7 MHz | 91.3 MHz |
-| loop_bw_max | 120 MHz | model | 65.5 MHz | 46.3 MHz | 104.4 MHz |
+| loop_bw_min | 30 MHz | model | 51.2 MHz | 27.8 MHz (missed) | 88.4 MHz |
+| loop_bw_max | 120 MHz | model | 65.1 MHz | 46.3 MHz | 103.0 MHz |
 | loop_bw_ratio | 0.1 | model | 0.025 | 0.019 | 0.041 |
+| skew | 2 ps | schematic, star | 0.0070 ps | 0.0094 ps | 0.0049 ps |
+| skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps (lock outside the window) | 0.0042 ps |
+| spacing_error | 3 ps | schematic, mismatch, seed 1 | 9.97 ps (missed) | 6.46 ps (missed) | no figure (seed 1's operating point failed) |
+| pi_monotonic (project) | 1 | schematic, star | 0 (missed) | no figure (step table failed) | 1 |
+| pi_dnl (project) | 0.5 steps | schematic, star | 1.25 (missed) | no figure | 0.39 steps |
 | logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 36 cases | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
 
-loop_bw_min at ss is the one model row missed, and it stands on the pending list. Its lowest
-point is band 3 at the window's fast end (2.53 GHz). The bandwidth holds within 1.3:1 to 1.7:1
-at each corner, but it spreads 3.8:1 over corners, because the loop capacitor and the line's
-capacitors scale with cscale and the pump reference with one over rscale (doc/design.md, review
-R18). The three-point line table reads the fast end's bandwidth about 15% high
-(doc/model.md), so the true figures at the fast end are lower than these.
+The whole loop ran its 200 cycles at tt (1127 s) and ss (898 s) at a sixtieth of the period. At
+ff the lock bench runs the specification's two stand-in runs (the model's settling run with the
+Verilated logic, and 16 input cycles on transistors from the lock point and from the displaced
+start), because the whole loop needs a hundred and twentieth of the period there
+(doc/notes/loop-whole-run.md).
 
-The lock runs start about 20 ps from lock: -20.1 ps at tt and -20.6 ps at ss on the fast side,
-and +20.6 ps at ff on the slow side, in the band of the model's cold start at 4.8 GHz (band 1
-at tt, band 0 at ss, band 5 at ff). The whole loop runs at a sixtieth of the period at tt and
-ss, and at a hundred and twentieth at ff, where a device evaluation turns NaN at a sixtieth
-(doc/notes/loop-whole-run.md). Its analysis took 972 s at tt, 854 s at ss and 1637 s at ff.
+The four-tap star is symmetric: the lane clocks' skew stays under 0.01 ps at every corner, also
+with doubled wire loads. The spacing row is missed by a wide margin. With one seed, the worst
+spacing is 9.97 ps at tt (tap 3) and 6.46 ps at ss (tap 1), and at ff the seed's operating point
+failed. Two causes stand behind it: the pump's up and down currents, matched through a replica,
+carry their own offsets and move the lock point by several ps (review R24, doc/notes/pump-mismatch.md),
+and the tap path adds 0.82 ps sigma at tt and 1.24 ps at ss against the 0.4 ps that the budget
+leaves it (doc/notes/tap-path-matching.md). The interpolator's step table fails at tt and gave no
+figure at ss: the steps into codes 16, 32, 48 and 0, where every selector level changes, read
+short or negative in the bench, while at ff the table is monotonic with 0.39 steps of DNL
+(doc/notes/star-benches.md).
 
-The power row is the main supply of the locked loop with one branch at 4.8 GHz. The branches
-that stand for the other three taps and the replica's dummies take their restoring inverters
-and dummy loads from a supply of their own, which the row leaves out, while the drivers that
-charge their wires stay on the main supply.
+With every wire load doubled, range_high at ss and 125 C falls from 5.32 to 4.31 GHz, under the
+specification's 4.8 GHz, because the off bank capacitors reach their plates' wire loads
+(doc/wire-loads.md). Every block's shortest bench holds its rows at the corner crossings, except
+the window flops' delay and the interpolator's step table (doc/notes/corner-crossings.md).
 
-The line's matching comes from the fixed-seed line mismatch run (`make line-mismatch`, 20
-seeds at 4.8 GHz, schematic, doc/notes/line-mismatch.md): the stage sigma at the line's
-differential outputs is 0.43 ps at tt (worst 1.18 ps) and 0.49 ps at ss (worst 1.41 ps), against
-2.23 ps for the first loop's line at tt. The taps add 1.36 ps sigma at tt and 2.27 ps at ss, so
-the spacing row still needs the four-tap mismatch bench and work on the tap path. The rows for
-spacing, skew, ripple, random jitter and the logic's flow have no bench yet and stand on the
-pending list, `signoff/pending`, with the interpolator and the four planted faults.
+The rows still missed, and the parts not yet built (ripple, noise, the logic's flow and the four
+faults), stand on the pending list, `signoff/pending`, each with its figure or reason.
 
-CI took 44.2 minutes of wall time on 8 cores and 180 CPU minutes (user plus system), against
-the 45 minutes and 200 CPU minutes that it must keep to. The margin is small, and
+CI took 55.5 minutes of wall time on 8 cores and 337 CPU minutes (20116 s user and 77 s system),
+over the 45 minutes and 200 CPU minutes that it must keep to, and it ended in SIGNOFF FAIL on
+false_lock_rejected at ff, the one row that it missed off the pending list (review R28).
 doc/notes/ci-run-time.md gives where the time goes.
 
 ## Logic and model
@@ -141,5 +148,8 @@ logic's checks, run `signoff run` on `signoff/jesspinedll.toml` and print the pe
 
 Every bench runs through `signoff sim`, so the corners come from the locked file alone:
 `make lock CORNER=ss`, `make line CORNER=ff TEMP=125`, `make model-bench CORNER=tt`,
-`make logic`, `make line-mismatch` (20 seeds at tt and ss) and the design benches `make pfd_cp`
-and `make div_sample`. Runs go to `build/run/`.
+`make logic`, `make line-mismatch` (20 seeds at tt and ss), `make star CORNER=ss`,
+`make mismatch-short CORNER=tt`, `make mismatch` (20 seeds at every corner), and the design
+benches `make pi`, `make pfd_cp` and `make div_sample`. Runs go to `build/run/`. `make wires`
+runs every analog bench with doubled wire loads and writes doc/wire-loads.md, and `make
+crossings` runs each block's shortest bench at the crossings of the specification's ranges.

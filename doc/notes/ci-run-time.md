@@ -57,3 +57,27 @@ and those are not built. The three table steps at tt (model, lock and logic) rep
 simulations, because no bench shares results with another. Until one of these changes, CI stays
 within a few minutes of both limits. The wall time is set by the ff lock bench, whose whole loop
 alone takes about 27 minutes, and a run that starts it late ends over 45 minutes.
+
+## Run with the four-tap star
+
+The clean-clone run after the four-tap star, the interpolators and the mismatch bench were added
+(`/tmp/ci6`, commit 9bf21c1, started 13:00 UTC on 2026-12-21, alone on the machine) took 55.5
+minutes of wall time and 337 CPU minutes (20116 s user, 77 s system), and ended in SIGNOFF FAIL
+on false_lock_rejected at ff (review R28). Both limits are missed.
+
+| part | runs in CI | CPU a run, from the benches' logs |
+|---|---|---|
+| star (skew and step table) | 6 (three corners, 1x and 2x) | 11.7 to 15.2 min |
+| mismatch, one seed | 3 | 13.0 to 15.8 min |
+| lock at tt and ss (tables, model, 200-cycle whole loop) | 2 | about 25 min |
+| lock at ff (tables, model, stand-in runs) | 1 | about 12 min |
+
+signoff starts the benches in the order of the rows, so the mismatch and star benches run
+before the lock benches, which started 26 to 30 minutes in and set the end of the run. The
+whole loop at ff no longer does: the stand-in runs replaced its 27 minutes of analysis.
+
+What would bring the run back inside its limits, not done yet: a lock search in one transient
+that steps the held vctrl and resumes instead of restarting each run with a new operating
+point and warm-up cycles (each star and mismatch run spends about two thirds of its time on
+those), fewer lock runs by starting from the band runs' span, and no repeated tables among the
+model, lock and logic benches.
