@@ -78,6 +78,5 @@ whole loop at ff no longer does: the stand-in runs replaced its 27 minutes of an
 
 What would bring the run back inside its limits, not done yet: a lock search in one transient
 that steps the held vctrl and resumes instead of restarting each run with a new operating
-point and warm-up cycles (each star and mismatch run spends about two thirds of its time on
-those), fewer lock runs by starting from the band runs' span, and no repeated tables among the
+point and warm-up cycles (each lock run simulates four warm-up cycles for two measured ones), fewer lock runs by starting from the band runs' span, and no repeated tables among the
 model, lock and logic benches.

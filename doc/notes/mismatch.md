@@ -27,8 +27,19 @@ Every figure comes from the schematic with wire loads, one seed in each run (`SE
 | ff | 5 | not reached | | | stopped | | |
 
 The ss run was not made, and the ff run was stopped during its nominal lock search (third run,
-folder `build/star/mismatch_ff`) to free its core for the interpolator runs. Both still need a
-run.
+folder `build/star/mismatch_ff`) to free its core for the interpolator runs.
+
+The clean-clone CI run (`/tmp/ci6`, commit 9bf21c1, one seed, folders
+`build/signoff/jesspinedll/spec/mismatch/X`) ran every corner:
+
+| corner | band | nominal lock | seed 1 lock | seed 1 far-tap error | worst spacing error | at | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.2976 V | 0.3098 V | 9.33 ps | 9.97 ps | lane 3 | 13.0 min |
+| ss | 0 | 0.3773 V | 0.4108 V | 4.19 ps | 6.46 ps | lane 1 | 15.8 min |
+| ff | 5 | 0.3995 V | operating point failed at 100 and 10 Mohm of shunt | | no figure | | |
+
+Seed 1's lock differs from the first tt run above because the driver, branch and monitor load
+were reworked in between (doc/notes/tap-path-matching.md).
 
 The specification's 3 ps is missed by a wide margin, and the stretch row's 1.5 ps as well.
 
