@@ -39,7 +39,7 @@ The clean-clone CI run (`/tmp/ci6`, commit 9bf21c1, one seed, folders
 | ff | 5 | 0.3995 V | operating point failed at 100 and 10 Mohm of shunt | | no figure | | |
 
 Seed 1's lock differs from the first tt run above because the driver, branch and monitor load
-were reworked in between (doc/notes/tap-path-matching.md).
+were reworked in between (doc/notes/tap-path-matching.md), and with other netlists the same seed draws other offsets.
 
 The specification's 3 ps is missed by a wide margin, and the stretch row's 1.5 ps as well.
 
