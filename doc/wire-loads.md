@@ -15,6 +15,12 @@ limit (positive inside the limit, in the row's unit). The runs are named in the 
 Rows whose figures are schematic say so in the configuration, and the model rows use block
 tables that the same run measured with the doubled loads.
 
+The 1x figures are from the clean-clone CI run `/tmp/ci6` (commit 9bf21c1). signoff writes no
+value for a row whose bench gave no figure at one of its runs, so such a row reads "not run"
+below even where other corners ran: spacing_error (9.97 ps at tt, 6.46 ps at ss, no figure at ff,
+doc/notes/mismatch.md) and the line rows at ss with doubled loads (f_high 4.31 GHz, f_low
+0.73 GHz and overlap 33.4% at 125 C in `build/wires/line_ss`, and no figure at -40 C).
+
 <!-- figures: written by bench/wire_loads.sh, do not edit by hand -->
 | row | limit | where | 1x figure (margin) | 2x figure (margin) | 1x run | 2x run |
 |---|---|---|---|---|---|---|
