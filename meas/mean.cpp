@@ -27,6 +27,16 @@ double window_mean(const std::vector<double>& time, const std::vector<double>& v
     return area / (to - from);
 }
 
+void check_window_inside(const Waveforms& waves, double from, double to)
+{
+    const double start = waves.time.front(), stop = waves.time.back();
+    const double slack = 1e-8 * std::max(std::fabs(start), std::fabs(stop));
+    if (from < start - slack || to > stop + slack)
+        throw InputError("window " + format_number(from) + " to " + format_number(to) +
+                         " s is not inside the data, which runs from " + format_number(start) + " to " +
+                         format_number(stop) + " s");
+}
+
 void run_mean(const std::vector<std::string>& words, std::ostream& out)
 {
     const Arguments arguments = parse_arguments(words, {{"FILE", "SIGNAL"}, {"--from", "--to"}, {"--snap"}});
@@ -37,14 +47,9 @@ void run_mean(const std::vector<std::string>& words, std::ostream& out)
     if (!(from < to))
         throw UsageError("empty window: --from must come before --to");
 
-    // Keep the window inside the data, with a rounding slack at the ends
     const Waveforms waves = read_wrdata(path, {signal});
+    check_window_inside(waves, from, to);
     const double start = waves.time.front(), stop = waves.time.back();
-    const double slack = 1e-8 * std::max(std::fabs(start), std::fabs(stop));
-    if (from < start - slack || to > stop + slack)
-        throw InputError("window " + format_number(from) + " to " + format_number(to) +
-                         " s is not inside the data, which runs from " + format_number(start) + " to " +
-                         format_number(stop) + " s");
 
     // Move the ends to the nearest samples on request
     // The trapezoid rule then integrates exactly the charge that a trapezoidal simulator integrated,

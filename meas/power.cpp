@@ -20,16 +20,9 @@ void run_power(const std::vector<std::string>& words, std::ostream& out)
     if (!(from < to))
         throw UsageError("empty window: --from must come before --to");
 
-    // Check the window lies inside the data
-    // Allow a rounding slack at the ends, since a stop time given in a script and the last row written with
-    // eight digits can differ in the last place.
     const Waveforms waves = read_wrdata(path, {signal});
+    check_window_inside(waves, from, to);
     const double start = waves.time.front(), stop = waves.time.back();
-    const double slack = 1e-8 * std::max(std::fabs(start), std::fabs(stop));
-    if (from < start - slack || to > stop + slack)
-        throw InputError("window " + format_number(from) + " to " + format_number(to) +
-                         " s is not inside the data, which runs from " + format_number(start) + " to " +
-                         format_number(stop) + " s");
 
     // Take the supply power
     // The source current is positive into its + terminal, so a supply that delivers power reads negative.
