@@ -479,7 +479,7 @@ LOCK_DIVISOR=60
 LOCK_DIVISOR_FF=120
 LOCK_CYCLES=${LOCK_CYCLES:-200}
 START_ERROR=20
-PHASES="v(xcore.tap0),v(xcore.tap1),v(xcore.tap2),v(xcore.tap3),v(xcore.tap4),v(xcore.tap5),v(xcore.tap6),v(xcore.tap7),v(xcore.rep8)"
+PHASES="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
 
 # At ff the whole loop at a hundred and twentieth would take about 27 minutes of analysis, so the
 # specification's two stand-in runs replace it: the model settles the loop from the same start,
@@ -568,7 +568,7 @@ loop_trace() {
     local run_dir=$1 opening
     opening=$(edges "$run_dir/loop.dat" "v(xcore.rep8)" | awk 'NR == 3 { print $1 + 1e-12; exit }')
     [ -n "$opening" ] || fail "fewer than three edges reached ph8 in $run_dir/loop.dat"
-    "$MEAS" trace "$run_dir/loop.dat" --phases "v(xcore.tap0),v(xcore.rep8)" --via "v(xcore.tap4)" --period "$PERIOD" \
+    "$MEAS" trace "$run_dir/loop.dat" --phases "v(tap0),v(xcore.rep8)" --via "v(tap4)" --period "$PERIOD" \
         --vdd "$VDD" --from "$opening" > "$run_dir/transistor.trace" || fail "meas trace failed on $run_dir/loop.dat"
 }
 

@@ -27,22 +27,20 @@ cpad_p ckin_p 0 {5f*cscale*wscale}
 cpad_n ckin_n 0 {5f*cscale*wscale}
 
 * core
-* The far tap's nets keep the names that the lock script reads, v(xcore.tap0) and on, from
-* before the taps were ports of the core.
 xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
-+ xcore.tap0 xcore.tap1 xcore.tap2 xcore.tap3 xcore.tap4 xcore.tap5 xcore.tap6 xcore.tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 vdd vdd_aux 0 dll_core
 
 * The loop carries each interpolator's input stage alone, which is all that a tap sees of it.
-xinterpolator_tap0 xcore.tap0 vdd 0 dll_pi_load
-xinterpolator_tap1 xcore.tap1 vdd 0 dll_pi_load
-xinterpolator_tap2 xcore.tap2 vdd 0 dll_pi_load
-xinterpolator_tap3 xcore.tap3 vdd 0 dll_pi_load
-xinterpolator_tap4 xcore.tap4 vdd 0 dll_pi_load
-xinterpolator_tap5 xcore.tap5 vdd 0 dll_pi_load
-xinterpolator_tap6 xcore.tap6 vdd 0 dll_pi_load
-xinterpolator_tap7 xcore.tap7 vdd 0 dll_pi_load
+xinterpolator_tap0 tap0 vdd 0 dll_pi_load
+xinterpolator_tap1 tap1 vdd 0 dll_pi_load
+xinterpolator_tap2 tap2 vdd 0 dll_pi_load
+xinterpolator_tap3 tap3 vdd 0 dll_pi_load
+xinterpolator_tap4 tap4 vdd 0 dll_pi_load
+xinterpolator_tap5 tap5 vdd 0 dll_pi_load
+xinterpolator_tap6 tap6 vdd 0 dll_pi_load
+xinterpolator_tap7 tap7 vdd 0 dll_pi_load
 xinterpolator_ta0 ta0 vdd_aux 0 dll_pi_load
 xinterpolator_ta1 ta1 vdd_aux 0 dll_pi_load
 xinterpolator_ta2 ta2 vdd_aux 0 dll_pi_load
@@ -126,8 +124,8 @@ rband0 b0_drive b0 {1k*rscale}
 set wr_singlescale
 set wr_vecnames
 tran 1p $&stop 0 $&max_step
-wrdata loop.dat v(xcore.tap0) v(xcore.tap1) v(xcore.tap2) v(xcore.tap3) v(xcore.tap4) v(xcore.tap5)
-+ v(xcore.tap6) v(xcore.tap7) v(xcore.rep8) v(ckin_p) v(vctrl) i(vsupply) v(clk_lg) v(hold) v(en) v(lock) v(lol)
+wrdata loop.dat v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5)
++ v(tap6) v(tap7) v(xcore.rep8) v(ckin_p) v(vctrl) i(vsupply) v(clk_lg) v(hold) v(en) v(lock) v(lol)
 rusage time totiter traniter tranpoints trancuts
 echo "loop run complete"
 quit

@@ -34,7 +34,7 @@ The window (`--from`, `--to`) selects cycles by their FROM edge, and a TO edge p
 For a line longer than a period, you measure from the first tap to the replica through the taps between them:
 
 ```
-meas delay lock.dat 'v(xcore.tap0)' 'v(xcore.rep8)' --via 'v(xcore.tap4)' --vdd 0.7 --from 9e-9 --to 13e-9
+meas delay lock.dat 'v(tap0)' 'v(xcore.rep8)' --via 'v(tap4)' --vdd 0.7 --from 9e-9 --to 13e-9
 ```
 
 Note that at a slow corner the first pulses after a start can be lost on the way, so the window may open several cycles after the first input edge. A deck that measures the line from its start must run long enough to leave complete cycles after that.
