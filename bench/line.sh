@@ -122,7 +122,7 @@ write_deck() {
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "tran 1p ${stop}p 0 ${step}p"
-        echo "wrdata line_band$band.txt v(ck_p) v(tap0) v(tap8)"
+        echo "wrdata line_band$band.txt v(ck_p) v(tap0) v(tap8) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p)"
         echo "quit"
         echo ".endc"
         echo ".end"
@@ -148,19 +148,33 @@ run_deck() {
     fi
 }
 
-# Measure the ph0-to-ph8 delay of one point, pairing tap8 with the tap0 edge of its own input cycle
-measure_point() {
-    local band=$1 point=$2 data=$SIGNOFF_DIR/line_band$1.txt
-    local measured period step from to out delay count edge
-    read -r _ _ _ measured period step _ < <(grep "^\* point $point " "$SIGNOFF_DIR/line_band$band.sp.stimulus")
-    from=$(awk -v t="$measured" 'BEGIN {printf "%.4e", t * 1e-12}')
-    to=$(awk -v t="$measured" -v p="$period" 'BEGIN {printf "%.4e", (t + p) * 1e-12}')
-    out=$("$MEAS" delay "$data" 'v(tap0)' 'v(tap8)' --input 'v(ck_p)' --vdd "$VDD" --from "$from" --to "$to") || return 1
+# Delay of one pair in a point's window, from the ph0 edge of the measured input cycle
+single_delay() {
+    local band=$1 point=$2 data=$3 from=$4 to=$5 target=$6 out delay count
+    shift 6
+    out=$("$MEAS" delay "$data" 'v(ph0_p)' "$target" --input 'v(ck_p)' "$@" --vdd "$VDD" --from "$from" --to "$to") || return 1
     delay=$(awk '$1 == "delay_ps" {print $3}' <<< "$out")
     count=$(awk '$1 == "delay_count" {print $3}' <<< "$out")
     if [ -z "$delay" ] || [ "$count" != 1 ]; then
-        echo "line: band $band point $point gave no single delay: $(tr '\n' ' ' <<< "$out")" >&2; return 1
+        echo "line: band $band point $point gave no single delay to $target: $(tr '\n' ' ' <<< "$out")" >&2; return 1
     fi
+    echo "$delay"
+}
+
+# Measure the ph0-to-ph8 delay of one point at the taps
+# tap8 is chained to its own input cycle through every phase of the line, since the line can be
+# longer than the input period when a band is slower than predicted, and the ph0 tap's latency
+# is taken off.
+LINE_PHASES="v(ph1_p),v(ph2_p),v(ph3_p),v(ph4_p),v(ph5_p),v(ph6_p),v(ph7_p),v(ph8_p)"
+measure_point() {
+    local band=$1 point=$2 data=$SIGNOFF_DIR/line_band$1.txt
+    local measured period step from to delay total latency edge
+    read -r _ _ _ measured period step _ < <(grep "^\* point $point " "$SIGNOFF_DIR/line_band$band.sp.stimulus")
+    from=$(awk -v t="$measured" 'BEGIN {printf "%.4e", t * 1e-12}')
+    to=$(awk -v t="$measured" -v p="$period" 'BEGIN {printf "%.4e", (t + p) * 1e-12}')
+    total=$(single_delay "$band" "$point" "$data" "$from" "$to" 'v(tap8)' --via "$LINE_PHASES") || return 1
+    latency=$(single_delay "$band" "$point" "$data" "$from" "$to" 'v(tap0)') || return 1
+    delay=$(awk -v a="$total" -v b="$latency" 'BEGIN { printf "%.4f", a - b }')
     edge=$("$MEAS" edges "$data" 'v(tap0)' --vdd "$VDD" --from "$from" --to "$to" | head -n 1)
     [ -n "$edge" ] || { echo "line: band $band point $point has no ph0 edge" >&2; return 1; }
     awk -v d="$delay" -v e="$edge" -v s="$step" -v b="$band" -v k="$point" 'BEGIN {
