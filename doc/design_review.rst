@@ -275,7 +275,11 @@ not yet built names that part, and the part stands on the pending list.
        about two periods long, and the searches that the failed check starts go to bands 14, 13
        and 12, slower instead of faster, so the logic ends in cal_fail.
      - Blocks false_lock_rejected at ff
-     - None yet. The nine samples' rule is stated for 0.3T to 2.6T, and band 11 at the rail
-       may lie beyond it at ff; the next step is to read the samples of that start in the
-       model's trace (clean-clone CI run, model bench at ff).
-     - The model bench's ``bands_rejecting_false_lock`` at ff.
+     - Fixed in the logic. The loop model holds band 11's delay at the fast rail at 1.6
+       periods, where s0 to s7 count two edges, so the harmonic went unseen, and the settle
+       limit's rule for a band too fast at its slow end sent the search slower. A settle loss
+       with three or more edges over s0 to s8 now searches faster, as a harmonic does, and the
+       slower search needs fewer than three. With the ff tables of run
+       ``build/run/cache_model_ff`` the model rejects false lock from all 16 bands (model).
+     - The model's test "band 11 start at 4.8 GHz on the ff tables", which fails on the earlier
+       logic, and the model bench's ``bands_rejecting_false_lock`` at ff.

@@ -48,9 +48,9 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   end
 
   // Classify the read
-  logic too_slow, one_period, harmonic, in_window;
-  assign too_slow = (edges_line >= 4'd3) || (edges_line == 4'd2 && !early_late)
-                    || (edges_line == 4'd0);
+  logic long_line, too_slow, one_period, harmonic, in_window;
+  assign long_line = edges_line >= 4'd3;
+  assign too_slow = long_line || (edges_line == 4'd2 && !early_late) || (edges_line == 4'd0);
   assign one_period = (edges_period == 4'd1) || (edges_period == 4'd2);
   assign harmonic = edges_period >= 4'd3;
   assign in_window = !win_lo && win_hi;
@@ -173,12 +173,15 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
               loss_count_d = '0;
               settle_count_d = '0;
               if (!band_override) begin
-                if (harmonic && band_q != 4'd0) upper = band_q - 4'd1;
-                else if (harmonic) upper = 4'd0;
+                // A line longer than one period when the settle limit runs out is a harmonic
+                // that the eight period samples can miss (up to 1.7 periods), so the search
+                // goes faster as for a harmonic
+                if ((harmonic || (settle_loss && long_line)) && band_q != 4'd0) upper = band_q - 4'd1;
+                else if (harmonic || (settle_loss && long_line)) upper = 4'd0;
 
                 // A band still too fast when the settle limit runs out has its period beyond
                 // its slow end, so the search starts one band slower
-                if (settle_loss && one_period && win_lo && win_hi)
+                if (settle_loss && one_period && win_lo && win_hi && !long_line)
                   lower = (band_q == 4'd15) ? 4'd15 : band_q + 4'd1;
 
                 if (early_loss && failures_q == SearchLast) begin

@@ -145,6 +145,30 @@ int main()
                "band 15 start at " + std::to_string(f_ghz).substr(0, 3) + " GHz ends in the right band", text);
     }
 
+    // Start on the harmonic that the ff tables once read as one period
+    // Band 11 rails vctrl at 1.6 periods, where the eight period samples can count two edges.
+    {
+        Tables measured;
+        const std::string folder = cases + "/ff_measured/";
+        const Stamp ff{"ff", "ff-measured"};
+        measured.line.load(folder + "line.tab", ff);
+        measured.pump.load(folder + "pump.tab", ff);
+        measured.blocks.load(folder + "blocks.txt", ff);
+        Scenario start;
+        start.period_ps = 1000 / 4.8;
+        start.start = Start::forced_once;
+        start.band = 11;
+        start.vctrl_start_v = window_slow_v;
+        start.end_ps = 10e6;
+        Loop loop(measured, start);
+        const Outcome outcome = loop.run();
+        char text[160];
+        std::snprintf(text, sizeof text, "band %d, lock %d, cal_fail %d, error %.2f ps, searches %d", outcome.band,
+                      outcome.lock, outcome.cal_fail, outcome.error_ps, outcome.searches);
+        report(outcome.locked_one_period(measured.blocks) && !outcome.cal_fail,
+               "band 11 start at 4.8 GHz on the ff tables ends in lock to one period", text);
+    }
+
     // Stop the clock
     {
         Scenario dead;

@@ -188,6 +188,32 @@ int main(int argc, char** argv)
                    describe(outcome));
         }
 
+        // Start on harmonics of 1.55 to 1.65 periods, where the eight period samples may count two edges
+        // Every delay is scaled so that one band's fast end, where the loop rails, sits at the
+        // given multiple of the period.
+        for (double multiple : {1.55, 1.6, 1.65}) {
+            const double period_ps = 1000 / 4.8;
+            int band = 0;
+            for (int trial = 1; trial < band_count; ++trial)
+                if (std::abs(tables.line.delay(trial, window_fast_v) - multiple * period_ps) <
+                    std::abs(tables.line.delay(band, window_fast_v) - multiple * period_ps))
+                    band = trial;
+            const double scale = multiple * period_ps / tables.line.delay(band, window_fast_v);
+            Tables scaled = tables;
+            for (int each = 0; each < band_count; ++each)
+                for (auto& point : scaled.line.points(each))
+                    point.delay_ps *= scale;
+            Scenario scenario = cold_start(4.8);
+            scenario.start = Start::forced_once;
+            scenario.band = band;
+            scenario.vctrl_start_v = window_slow_v;
+            const Outcome outcome = simulate(scaled, scenario);
+            char name[120];
+            std::snprintf(name, sizeof name, "harmonic start in band %d at %.2f periods (delays x%.3f) at 4.80 GHz",
+                          band, multiple, scale);
+            report(outcome.locked_one_period(scaled.blocks), name, describe(outcome));
+        }
+
         // Run calibrations that cannot succeed
         const auto [shortest_ps, longest_ps] = delay_range(tables);
         const double below_ghz = 0.8 * 1000 / longest_ps;

@@ -90,7 +90,10 @@ a stopped clk_lg. doc/logic.md gives the ports, registers and clock crossings.
    at lock ph0 and ph8 coincide and a sample on their edges would read three edges over s0 to
    s8. One or two edges mean one period, three or more a harmonic.
 5. Loss of lock is 64 reads outside the window, or a pattern that is not one period. After a
-   harmonic reading the search reruns with the failing band as its upper bound. After any other
+   harmonic reading the search reruns with the failing band as its upper bound. The same holds
+   when the settle limit runs out with three or more edges over s0 to s8. Such a line spans more
+   than one period, but up to about 1.7 periods the eight samples of s0 to s7 can count only two
+   edges (review R28). After any other
    loss of lock it searches all sixteen bands, so that a change of input frequency or a drift
    toward a slower band can be followed. cal_fail is raised after three failed searches, or when
    clk_lg stops.
