@@ -283,3 +283,13 @@ not yet built names that part, and the part stands on the pending list.
        ``build/run/cache_model_ff`` the model rejects false lock from all 16 bands (model).
      - The model's test "band 11 start at 4.8 GHz on the ff tables", which fails on the earlier
        logic, and the model bench's ``bands_rejecting_false_lock`` at ff.
+   * - R29
+     - The line bench paired each tap8 edge with the tap0 edge just before it. When a band came
+       out slower than the bench predicted, its line was longer than the input period and tap8
+       was paired with the next cycle's tap0: at ss, -40 C with doubled wire loads band 0's
+       slow end read 3.10 ps instead of 279 ps, and band 1 then failed.
+     - Wrong range and overlap figures without an error
+     - The bench writes every line phase and chains tap8 to its own input cycle through ph1 to
+       ph8, then takes off the ph0 tap's latency from the same ph0 edge
+       (doc/notes/line-bench-pairing.md).
+     - Line bench at ss, -40 C, wscale 2 (run ``build/run/line_ss_cold_w2``).
