@@ -41,8 +41,6 @@ STAMP="# corner $SIGNOFF_CORNER temp $SIGNOFF_TEMP run $RUN"
 mkdir -p "$TABLES"
 : > "$LOG"
 
-source "$ROOT/bench/cache.sh"
-
 say() { echo "loop: $*" >&2; echo "$*" >> "$LOG"; }
 fail() { say "$*"; exit 1; }
 calc() { awk "BEGIN { printf \"%.6g\", ($1) }"; }
@@ -410,7 +408,7 @@ sampler_figures() {
         }'
 }
 
-measure_tables() {
+tables() {
     local started=$SECONDS
     say "tables at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, in $RUN"
 
@@ -452,30 +450,13 @@ measure_tables() {
     grep -v '^#' "$RUN/blocks.txt" >> "$LOG"
 }
 
-# Measure the tables once for every bench at this operating point
-# The model, lock and logic benches read the same tables. The first of them to start measures
-# them, and the others wait and copy them, with the stamp of the run that measured them.
-tables() {
-    local key
-    key=$(cache_key "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
-        "$ROOT"/bench/table_*.sp "$ROOT/bench/loop.sh" "$ROOT/bench/cache.sh" "$MEAS")
-    cache_use tables "$key" "$RUN" "line.tab pump.tab blocks.txt" measure_tables
-    TABLES_RUN=$CACHE_ORIGIN
-    echo "$TABLES_RUN" > "$RUN/tables.origin"
-    if [ "$TABLES_RUN" != "$RUN" ]; then
-        say "tables at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, from $TABLES_RUN, which measured them with the same" \
-            "header, cells, decks and scripts"
-        grep -v '^#' "$RUN/blocks.txt" >> "$LOG"
-    fi
-}
-
 # --- model ---
 
 model() {
     [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
     say "model figures from the tables of this run"
     local status=0 name
-    "$MODEL" figures --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$TABLES_RUN" --out "$RUN/model" \
+    "$MODEL" figures --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --out "$RUN/model" \
         > "$RUN/model.figures" 2> "$RUN/model.log" || status=$?
     cat "$RUN/model.figures" >> "$LOG"
     (( status == 0 )) || { say "the model failed (see $RUN/model.log)"; return 1; }
@@ -621,7 +602,7 @@ model_compare() {
     [ -n "$first_time" ] || fail "the transistor trace has no first row ($run_dir/transistor.trace)"
     model_start=$(vctrl_at "$run_dir/loop.dat" "$(calc "$first_time - $PERIOD * 1e-12")") ||
         fail "no v(vctrl) in $run_dir/loop.dat"
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$TABLES_RUN" --band "$BAND" --vctrl "$model_start" \
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$BAND" --vctrl "$model_start" \
         --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
         fail "the model's step run failed (see $run_dir/model.log)"
     awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$run_dir/model_step.out" > "$run_dir/model.trace"
@@ -698,7 +679,7 @@ lock_standin() {
 
     # Settle the loop in the model from the whole loop's start
     mkdir -p "$settle"
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$TABLES_RUN" --band "$BAND" --vctrl "$VSTART" \
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$BAND" --vctrl "$VSTART" \
         --freq-ghz "$LOCK_GHZ" --cycles "$SETTLE_CYCLES" > "$settle/step.out" 2> "$settle/model.log" ||
         fail "settling run: the model failed (see $settle/model.log)"
     model_value() { awk -v key="$1" '$1 == "#" && $2 == key && $3 == "=" { print $4; found = 1 } END { exit !found }' "$settle/step.out"; }

@@ -20,11 +20,11 @@ elif [ -n "${SIGNOFF_DIR:-}" ]; then
     # Measure the tables in this run first
     [ "${SIGNOFF_CORNER:-}" = tt ] ||
         { echo "logic: the bench measures its tables at tt, not at '${SIGNOFF_CORNER:-}'" >&2; exit 2; }
-    echo "logic: taking the tables at tt in $SIGNOFF_DIR" >&2
+    echo "logic: measuring the tables at tt in $SIGNOFF_DIR" >&2
     bash "$ROOT/bench/loop.sh" tables
     TABLES=$SIGNOFF_DIR
     CORNER=$SIGNOFF_CORNER
-    RUN_ID=$(cat "$SIGNOFF_DIR/tables.origin")
+    RUN_ID=$SIGNOFF_DIR
 else
     echo "usage: bash tests/logic/run.sh [TABLES_DIR [CORNER [RUN_ID]]], or through signoff" >&2
     exit 2
