@@ -12,14 +12,16 @@ if [ $# -ne 1 ] || [[ ! $mode =~ ^(star|pi|mismatch)$ ]]; then
 fi
 
 # Check the corner set-up from signoff
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP; do
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_WSCALE; do
     if [ -z "${!name:-}" ]; then
         echo "$mode: $name is not set; run this through signoff (signoff sim signoff/jesspinedll.toml $mode --corner tt)" >&2
         exit 2
     fi
 done
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
-    "$ROOT/bench/lane.sp" "$ROOT/bench/star.sp" "$ROOT/bench/draws.sh"; do
+INPUTS=("$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" "$ROOT/bench/lane.sp"
+    "$ROOT/bench/star.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/star.sh"
+    "$ROOT/bench/draws.sh" "$ROOT/bench/cache.sh")
+for file in "${INPUTS[@]}"; do
     [ -f "$file" ] || { echo "$mode: $file is missing" >&2; exit 2; }
 done
 command -v ngspice > /dev/null || { echo "$mode: ngspice is not on the PATH" >&2; exit 2; }
@@ -29,8 +31,10 @@ for cell in dll_rx dll_stage dll_drv dll_branch dll_pfd dll_cp dll_bias dll_div8
         { echo "$mode: $cell is not in $SIGNOFF_NETLIST; list it in the bench's cells" >&2; exit 2; }
 done
 source "$ROOT/bench/draws.sh"
+source "$ROOT/bench/cache.sh"
 
 VDD=$SIGNOFF_VDD
+WSCALE=$SIGNOFF_WSCALE
 RUN=$SIGNOFF_DIR
 LOG=$RUN/$mode.log
 FREQ_GHZ=4.8
@@ -56,6 +60,7 @@ CLOCK_AT=30
 WARM=4
 CYCLES=2
 BAND_WARM=2
+BAND_CYCLES=2
 DIVISORS=(120 180 240)
 SHUNT=1e8           # ohm from every node to ground, for the operating point at the cold corners
 SHUNT_RETRY=1e7
@@ -72,24 +77,34 @@ SEARCH_HIGH=0.55
 LOST_STEP=0.03      # V up from a run whose phases lose their cycles
 MAX_RUNS=14         # ss took eight, since its pump current bends sharply near lock
 FAR="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
+# Periods that each code of the step table holds. The table reads the last rising edge of each
+# hold, so that a whole cycle of the new code, falling edge included, comes before it.
+HOLD_PERIODS=2
+CODES=17
 
-# Write the include that sets one run's operating point
+# Write the includes that set one run's operating point and its lane set
 # Seed 0 is the circuit without offsets. The seed option goes ahead of the corner header, since
-# ngspice takes the first that it reads.
+# ngspice takes the first that it reads. The lane set comes after the core in the deck, so the
+# core's transistors take the same draws whichever set a run uses.
 write_include() {
-    local dir=$1 seed=$2 band=$3 vctrl=$4 stop=$5 stepping=${6:-0} starts=${7:-}
+    local dir=$1 seed=$2 band=$3 vctrl=$4 stop=$5 deck=$6 starts=${7:-}
     local cells=$SIGNOFF_NETLIST line=$ROOT/spice/dll_line.sp core=$ROOT/spice/dll_core.sp lane=$ROOT/bench/lane.sp
-    local start
+    local start stepping=1 lanes=1 set=$ROOT/bench/star_lanes.sp
     if (( seed > 0 )); then
         cells=$RUN/drawn/$(basename "$SIGNOFF_NETLIST"); line=$RUN/drawn/dll_line.sp
         core=$RUN/drawn/dll_core.sp; lane=$RUN/drawn/lane.sp
     fi
+    [ "$deck" = full ] || { lanes=0; set=$ROOT/bench/star_loads.sp; }
     mkdir -p "$dir"
+
     # Codes that do not step change after the stop, so that their sources set no breakpoint
-    [ -n "$starts" ] || starts=$(for _ in 1 2 3 4; do calc "$stop + 1000"; done | paste -sd' ')
+    if [ -z "$starts" ]; then
+        stepping=0
+        starts=$(for _ in 1 2 3 4; do calc "$stop + 1000"; done | paste -sd' ')
+    fi
     read -r -a start <<< "$starts"
     {
-        echo "* star operating point, seed $seed"
+        echo "* star operating point, seed $seed, $deck lane set"
         (( seed == 0 )) || echo ".option seed=$seed"
         echo ".include $SIGNOFF_HEADER"
         echo ".include $cells"
@@ -100,10 +115,11 @@ write_include() {
         echo ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
         echo ".param stop_time=${stop}p"
         echo ".param max_step=$(calc "$PERIOD / ${DIVISORS[0]}")p"
-        echo ".param stepping=$stepping hold=${PERIOD}p"
+        echo ".param lanes=$lanes stepping=$stepping hold=$(calc "$HOLD_PERIODS * $PERIOD")p"
         echo ".param code_start0=${start[0]}p code_start1=${start[1]}p code_start2=${start[2]}p code_start3=${start[3]}p"
         echo ".option rshunt=$SHUNT"
     } > "$dir/star.inc"
+    echo ".include $set" > "$dir/lanes.inc"
 }
 
 # Run the deck in its folder and check that it reached its end
@@ -138,10 +154,13 @@ run_steps() {
         fi
         if tr '\r' '\n' < "$dir/run.log" | grep -qiE "$pattern"; then
             tr '\r' '\n' < "$dir/run.log" | grep -iE "$pattern" | sed 's/.*doAnalyses: *//' | head -n 2 > "$dir/failed"
-            grep -qi "timestep too small" "$dir/failed" || return 1
-            echo "$mode: the time step collapsed in $dir at 1/${DIVISORS[$index]} of the period" >&2
-            echo $((index + 1)) > "$RUN/divisor_index"
-            continue
+            if grep -qi "timestep too small" "$dir/failed"; then
+                echo "$mode: the time step collapsed in $dir at 1/${DIVISORS[$index]} of the period" >&2
+                echo $((index + 1)) > "$RUN/divisor_index"
+                echo "the time step collapsed at 1/${DIVISORS[$index]} of the period" > "$dir/failed"
+                continue
+            fi
+            return 1
         fi
         grep -q "^star run complete" "$dir/run.log" || { echo "no end mark" > "$dir/failed"; return 1; }
         [ -s "$dir/star.dat" ] || { echo "no data" > "$dir/failed"; return 1; }
@@ -153,9 +172,18 @@ run_steps() {
 # Stop time in ps after a number of input cycles
 stop_after() { calc "$CLOCK_AT + ($1 + $TAIL) * $PERIOD"; }
 
-# Span of the far tap, ph0 to ph8, over the last cycles of a run; fails when a cycle is lost
+# Analysis time of a run, in s
+analysis_time() { awk '/Total analysis time/ { print $NF; exit }' "$1/run.log"; }
+
+# Keep the rows of a run up to a time in ps, so that its lock window is the end of the data
+cut_rows() {
+    awk -v end="$(calc "$2 * 1e-12")" 'NR == 1 || $1 <= end * (1 + 1e-9)' "$1/star.dat" > "$1/lock.dat" &&
+        [ "$(wc -l < "$1/lock.dat")" -gt 2 ]
+}
+
+# Span of the far tap, ph0 to ph8, over the last cycles of a table; fails when a cycle is lost
 far_span() {
-    "$MEAS" lock "$1/star.dat" --period "$PERIOD" --phases "$FAR" --vdd "$VDD" --cycles "$2" --window 1000 > "$1/far.meas" \
+    "$MEAS" lock "$1/$2" --period "$PERIOD" --phases "$FAR" --vdd "$VDD" --cycles "$3" --window 1000 > "$1/far.meas" \
         2> "$1/far.err" || return 1
     awk '$1 == "span_ps" { print $3 }' "$1/far.meas"
 }
@@ -163,23 +191,29 @@ far_span() {
 # Run one band at the hold level and print the far tap's span, or "lost"
 band_run() {
     local band=$1 vctrl=$2 dir=$RUN/band$1 span
-    write_include "$dir" 0 "$band" "$vctrl" "$(stop_after $((BAND_WARM + 1)))"
+    write_include "$dir" 0 "$band" "$vctrl" "$(stop_after $((BAND_WARM + BAND_CYCLES - 1)))" light
     run_deck "$dir" || return 1
-    span=$(far_span "$dir" 2) || { echo lost; return 0; }
+    echo "band $band run: $(analysis_time "$dir") s" >> "$LOG"
+    span=$(far_span "$dir" star.dat "$BAND_CYCLES") || { echo lost; return 0; }
     echo "$span"
 }
 
 # Run one lock point and print "current_ua span_ps error_ps", with span and error "lost" when the
 # phases lose their cycles. The pump's current is the holding source's mean over whole input
-# cycles, positive for UP.
+# cycles, positive for UP. A run with code starts steps the codes after its lock window, and
+# lock.dat keeps the rows up to the window's end for the lock's own figures.
 lock_run() {
-    local dir=$1 seed=$2 band=$3 vctrl=$4 current span error
-    write_include "$dir" "$seed" "$band" "$vctrl" "$(stop_after $((WARM + CYCLES)))"
+    local dir=$1 seed=$2 band=$3 vctrl=$4 deck=$5 starts=${6:-} current span error stop lock_end
+    lock_end=$(stop_after $((WARM + CYCLES)))
+    stop=$lock_end
+    [ -z "$starts" ] || stop=$(steps_stop "$starts")
+    write_include "$dir" "$seed" "$band" "$vctrl" "$stop" "$deck" "$starts"
     run_deck "$dir" || return 1
-    current=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --snap --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
+    cut_rows "$dir" "$lock_end" || { echo "no rows in the lock window" > "$dir/failed"; return 1; }
+    current=$("$MEAS" mean "$dir/lock.dat" "i(vcontrol)" --snap --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
         --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
     [ -n "$current" ] || { echo "no pump current" > "$dir/failed"; return 1; }
-    if span=$(far_span "$dir" "$CYCLES"); then
+    if span=$(far_span "$dir" lock.dat "$CYCLES"); then
         error=$(awk '$1 == "phase_err_mean_ps" { print $3 }' "$dir/far.meas")
     else
         span=lost; error=lost
@@ -187,110 +221,213 @@ lock_run() {
     echo "$current $span $error"
 }
 
-# Bring one seed to the vctrl where the pump's mean current is zero
-# Secant steps on the latest slope run until two runs bracket zero, then the Illinois form of
-# regula falsi takes over. The residual is turned into static error through the current's slope
-# against the span, taken from the last two runs that measured a span. A run whose phases lose
-# their cycles counts as too slow. Prints "vctrl current_ua error_res_ps span_ps error_ps
-# slope_ua_per_v ps_per_ua folder" and returns 1 when a run fails or the runs are used up.
+# Bring one seed to the vctrl where the pump's mean current is the target
+# The target is zero with the interpolators in place, and the nominal offset between the lane
+# sets with their input stages alone. Secant steps on the latest slope run until two runs
+# bracket the target, then the Illinois form of regula falsi takes over. The residual is turned
+# into static error through the current's slope against the span, taken from the last two runs
+# that measured a span. A run whose phases lose their cycles counts as too slow. Prints "vctrl
+# current_ua error_res_ps span_ps error_ps slope_ua_per_v ps_per_ua folder" and returns 1 when a
+# run fails or the runs are used up.
 lock_point() {
-    local seed=$1 band=$2 vctrl=$3 slope=$4 per_ua=$5 base=$6
-    local run dir result current span error residual next
+    local seed=$1 band=$2 vctrl=$3 slope=$4 per_ua=$5 base=$6 deck=$7 target=$8 starts=${9:-}
+    local run dir result current span error residual next offset
     local up_v="" up_i="" down_v="" down_i="" last_side="" last_v="" last_i="" last_span=""
     for (( run = 1; run <= MAX_RUNS; run++ )); do
         dir=$base/run$run
-        result=$(lock_run "$dir" "$seed" "$band" "$vctrl") || { echo "seed $seed: $(cat "$dir/failed") in $dir" >&2; return 1; }
+        result=$(lock_run "$dir" "$seed" "$band" "$vctrl" "$deck" "$starts") ||
+            { echo "seed $seed: $(cat "$dir/failed" 2> /dev/null) in $dir" >&2; return 1; }
         read -r current span error <<< "$result"
+        offset=$(calc "$current - $target")
 
         # Update the slopes from the last run
         # Runs closer than 1 mV or 1 ps of span keep the slopes, since the pump current's own
         # scatter of a few nA would swamp them.
         if [ -n "$last_v" ] && awk -v a="$last_v" -v b="$vctrl" 'BEGIN { exit !((a - b) ^ 2 >= 1e-6) }'; then
-            slope=$(awk -v a="$last_v" -v ia="$last_i" -v b="$vctrl" -v ib="$current" -v g="$slope" \
+            slope=$(awk -v a="$last_v" -v ia="$last_i" -v b="$vctrl" -v ib="$offset" -v g="$slope" \
                 'BEGIN { m = (ib - ia) / (b - a); printf "%.4f", (m < 0) ? m : g }')
             if [ "$span" != lost ] && [ -n "$last_span" ] && [ "$last_span" != lost ] &&
                 awk -v a="$last_span" -v b="$span" 'BEGIN { exit !((a - b) ^ 2 >= 1) }'; then
-                per_ua=$(awk -v sa="$last_span" -v sb="$span" -v ia="$last_i" -v ib="$current" -v g="$per_ua" \
+                per_ua=$(awk -v sa="$last_span" -v sb="$span" -v ia="$last_i" -v ib="$offset" -v g="$per_ua" \
                     'BEGIN { m = (ib != ia) ? (sb - sa) / (ib - ia) : 0; printf "%.5f", (m > 0) ? m : g }')
             fi
         fi
-        residual=$(calc "$current * $per_ua")
-        echo "seed $seed run $run: vctrl $vctrl V, pump $current uA, span $span ps, far-tap error $error ps," \
-            "residual $residual ps, $(awk '/Total analysis time/ { print $NF; exit }' "$dir/run.log") s" >&2
+        residual=$(calc "$offset * $per_ua")
+        echo "seed $seed $deck run $run: vctrl $vctrl V, pump $current uA, span $span ps, far-tap error $error ps," \
+            "residual $residual ps, $(analysis_time "$dir") s" >&2
 
-        # Stop at zero current
+        # Stop at the target current
         if [ "$span" != lost ] && awk -v r="$residual" -v t=$TOLERANCE 'BEGIN { exit !(r * r < t * t) }'; then
             echo "$vctrl $current $residual $span $error $slope $per_ua $dir"
             return 0
         fi
 
         # Keep the bracket; UP current means the line is too slow
-        if awk -v i="$current" 'BEGIN { exit !(i > 0) }'; then
-            up_v=$vctrl; up_i=$current
+        if awk -v i="$offset" 'BEGIN { exit !(i > 0) }'; then
+            up_v=$vctrl; up_i=$offset
             [ "$last_side" = up ] && [ -n "$down_i" ] && down_i=$(calc "$down_i / 2")
             last_side=up
         else
-            down_v=$vctrl; down_i=$current
+            down_v=$vctrl; down_i=$offset
             [ "$last_side" = down ] && [ -n "$up_i" ] && up_i=$(calc "$up_i / 2")
             last_side=down
         fi
-        last_v=$vctrl; last_i=$current; last_span=$span
+        last_v=$vctrl; last_i=$offset; last_span=$span
 
         # Choose the next vctrl inside the bracket, or a secant step kept inside the search range
         if [ -n "$up_v" ] && [ -n "$down_v" ]; then
             next=$(awk -v a="$up_v" -v ia="$up_i" -v b="$down_v" -v ib="$down_i" 'BEGIN { printf "%.6f", b - ib * (a - b) / (ia - ib) }')
         else
-            next=$(awk -v v="$vctrl" -v i="$current" -v g="$slope" -v lost=$([ "$span" = lost ] && echo 1 || echo 0) \
+            next=$(awk -v v="$vctrl" -v i="$offset" -v g="$slope" -v lost=$([ "$span" = lost ] && echo 1 || echo 0) \
                 -v low=$SEARCH_LOW -v high=$SEARCH_HIGH -v step=$LOST_STEP 'BEGIN {
                     n = lost ? v + step : v - i / g
                     if (n > high) n = high
                     if (n < low) n = low
                     printf "%.6f", n }')
             if [ "$next" = "$vctrl" ]; then
-                echo "seed $seed cannot reach zero pump current between $SEARCH_LOW and $SEARCH_HIGH V (pump $current uA at vctrl $vctrl V)" >&2
+                echo "seed $seed cannot reach the target current between $SEARCH_LOW and $SEARCH_HIGH V (pump $current uA at vctrl $vctrl V)" >&2
                 return 1
             fi
         fi
         vctrl=$next
     done
-    echo "seed $seed did not reach zero pump current in $MAX_RUNS runs" >&2
+    echo "seed $seed did not reach the target current in $MAX_RUNS runs" >&2
     return 1
 }
+
+# Code starts of the four lanes, from the tap edges of a lock run
+# Each lane's codes change a quarter period before its first code's phase reaches the lane's
+# tap, after the lock window, so the lock's own figures see every lane at code 0.
+code_starts() {
+    local dir=$1 lane first earliest starts=""
+    earliest=$(calc "$CLOCK_AT + ($WARM + $CYCLES + $TAIL) * $PERIOD")
+    for lane in 0 1 2 3; do
+        first=$("$MEAS" edges "$dir/lock.dat" "v(tap$((2 * lane)))" --vdd "$VDD" | awk 'NR == 2 { print $1 * 1e12 }')
+        [ -n "$first" ] || { echo "no edge of tap$((2 * lane)) in $dir/lock.dat" >&2; return 1; }
+        starts+=" $(awk -v e="$first" -v p="$PERIOD" -v t="$earliest" \
+            'BEGIN { s = e - 0.25 * p; while (s < t) s += p; printf "%.3f", s }')"
+    done
+    echo "${starts# }"
+}
+
+# Stop time in ps of a run that steps every lane through its codes
+steps_stop() {
+    local start stop=0
+    for start in $1; do
+        stop=$(awk -v a="$stop" -v s="$start" -v h="$(calc "$HOLD_PERIODS * $PERIOD")" -v n=$CODES \
+            'BEGIN { b = s + n * h + 2; printf "%.3f", (b > a) ? b : a }')
+    done
+    echo "$stop"
+}
+
+# --- nominal lock, shared by the benches of one corner ---
 
 # Choose the band as the calibration does and lock the circuit without offsets
 # The calibration keeps the slowest band whose span at the hold level (0.56 vdd in the bias) is
 # still short of the period, or band 0 when none is, and a band whose phases lose their cycles
 # is too slow. The lock search then starts from the hold level with the slopes measured at tt in
-# band 1, -340 ps/V of span, -100 uA/V and 3.3 ps of error a uA of pump current.
-nominal_lock() {
-    local hold bit trial span band=0 start result TOLERANCE=$NOMINAL_TOLERANCE
+# band 1, -340 ps/V of span, -100 uA/V and 3.3 ps of error a uA of pump current. The band runs and
+# the search use the interpolators' input stages alone, and one run with the interpolators in
+# place checks the point, or goes on searching from it. At wscale 1 that run also steps the codes
+# for the step table.
+nominal_measure() {
+    local hold bit trial span band=0 start result starts="" light_dir light_current full_current
+    local folder=$RUN/nominal TOLERANCE=$NOMINAL_TOLERANCE
+    local vctrl current residual span_lock error slope per_ua dir
+    rm -rf "$folder/final"
+    mkdir -p "$folder"
+    : > "$folder/nominal.log"
+    note() { say "$*"; echo "$*" >> "$folder/nominal.log"; }
+
+    # Search the band
     hold=$(calc "0.56 * $VDD")
     declare -A spans
     for bit in 3 2 1 0; do
         trial=$((band | (1 << bit)))
         span=$(band_run "$trial" "$hold") || fail "band $trial: $(cat "$RUN/band$trial/failed") (see $RUN/band$trial/run.log)"
         spans[$trial]=$span
-        say "band $trial: far-tap span $span ps at the hold level, $hold V"
+        note "band $trial: far-tap span $span ps at the hold level, $hold V"
         [ "$span" != lost ] && awk -v s="$span" -v p="$PERIOD" 'BEGIN { exit !(s < p) }' && band=$trial
     done
     if [ -z "${spans[$band]:-}" ]; then
         span=$(band_run "$band" "$hold") || fail "band $band: $(cat "$RUN/band$band/failed") (see $RUN/band$band/run.log)"
         spans[$band]=$span
-        say "band $band: far-tap span $span ps at the hold level, $hold V"
+        note "band $band: far-tap span $span ps at the hold level, $hold V"
     fi
-    NOMINAL_BAND=$band
     start=$hold
     if [ "${spans[$band]}" != lost ]; then
         start=$(awk -v v="$hold" -v s="${spans[$band]}" -v p="$PERIOD" -v low=$SEARCH_LOW -v high=$SEARCH_HIGH \
             'BEGIN { n = v + (p - s) / -340; if (n < low) n = low; if (n > high) n = high; printf "%.6f", n }')
     fi
-    say "band $band chosen; lock search from vctrl $start V"
-    result=$(lock_point 0 "$band" "$start" -100 3.3 "$RUN/nominal" 2> >(tee -a "$LOG" >&2)) || fail "the nominal circuit did not lock (see $LOG)"
-    read -r NOMINAL_VCTRL NOMINAL_CURRENT NOMINAL_RESIDUAL NOMINAL_SPAN NOMINAL_ERROR NOMINAL_SLOPE NOMINAL_PER_UA NOMINAL_DIR <<< "$result"
+    note "band $band chosen; lock search from vctrl $start V with the interpolators' input stages alone"
+
+    # Search with the light lane set
+    result=$(lock_point 0 "$band" "$start" -100 3.3 "$folder/light" light 0 2> >(tee -a "$LOG" >&2)) ||
+        fail "the nominal circuit did not lock with the light lane set (see $LOG)"
+    read -r vctrl current residual span_lock error slope per_ua light_dir <<< "$result"
+    light_current=$current
+
+    # Check with the interpolators in place
+    if awk -v w="$WSCALE" 'BEGIN { exit !(w == 1) }'; then
+        starts=$(code_starts "$light_dir") || fail "no code starts from $light_dir"
+        note "the check run steps the codes from $starts ps, $HOLD_PERIODS periods a code"
+    else
+        note "no step table at wscale $WSCALE: no row reads the interpolators at doubled wire loads"
+    fi
+    result=$(lock_point 0 "$band" "$vctrl" "$slope" "$per_ua" "$folder/full" full 0 "$starts" 2> >(tee -a "$LOG" >&2)) ||
+        fail "the nominal circuit did not lock with the interpolators in place (see $LOG)"
+    read -r vctrl current residual span_lock error slope per_ua dir <<< "$result"
+    full_current=$(awk '$1 == "mean" { print $3 * 1e6 }' < <("$MEAS" mean "$folder/full/run1/lock.dat" "i(vcontrol)" --snap \
+        --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")"))
+    [ -n "$full_current" ] || fail "no pump current in $folder/full/run1/lock.dat"
+    note "interpolators in place against their input stages alone at the light lock point:" \
+        "$(calc "$full_current - $light_current") uA of pump current"
+
+    # Keep the results in files, since this runs in a subshell
+    mkdir -p "$folder/final"
+    cp -p "$dir/star.dat" "$dir/lock.dat" "$dir/far.meas" "$dir/star.inc" "$dir/run.log" "$folder/final/" ||
+        fail "cannot copy the lock run from $dir"
+    {
+        echo "NOMINAL_BAND=$band"
+        echo "NOMINAL_VCTRL=$vctrl"
+        echo "NOMINAL_CURRENT=$current"
+        echo "NOMINAL_RESIDUAL=$residual"
+        echo "NOMINAL_SPAN=$span_lock"
+        echo "NOMINAL_ERROR=$error"
+        echo "NOMINAL_SLOPE=$slope"
+        echo "NOMINAL_PER_UA=$per_ua"
+        echo "NOMINAL_OFFSET=$(calc "$full_current - $light_current")"
+        echo "NOMINAL_STARTS=\"$starts\""
+        echo "NOMINAL_HOLD_PERIODS=$HOLD_PERIODS"
+    } > "$folder/lock.env"
+}
+
+# Take the nominal lock from the store, or measure it there
+nominal_lock() {
+    local key name files="lock.env nominal.log final/star.dat final/lock.dat final/far.meas final/star.inc final/run.log"
+    key=$(cache_key "${INPUTS[@]}" "$MEAS") || fail "no key for the nominal lock"
+    CACHE_ORIGIN=""
+    cache_use star-nominal "$key" "$RUN/nominal" "$files" nominal_measure
+    (( $? == 0 )) || fail "the nominal lock failed (see $LOG)"
+    if [ "$CACHE_ORIGIN" != "$RUN/nominal" ]; then
+        say "nominal lock from the store, measured in $CACHE_ORIGIN:"
+        while read -r line; do say "  $line"; done < "$RUN/nominal/nominal.log"
+    else
+        say "nominal lock measured here, in $CACHE_ORIGIN"
+    fi
+
+    # Read the results back
+    source "$RUN/nominal/lock.env" || fail "cannot read $RUN/nominal/lock.env"
+    for name in NOMINAL_BAND NOMINAL_VCTRL NOMINAL_CURRENT NOMINAL_RESIDUAL NOMINAL_SPAN NOMINAL_ERROR NOMINAL_SLOPE \
+        NOMINAL_PER_UA NOMINAL_OFFSET NOMINAL_HOLD_PERIODS; do
+        [[ ${!name:-} =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] || fail "$RUN/nominal/lock.env has no number for $name"
+    done
+    NOMINAL_DIR=$RUN/nominal/final
     awk -v v="$NOMINAL_VCTRL" 'BEGIN { exit !(v < 0.25 || v > 0.45) }' &&
         say "note: the nominal lock point lies outside the control window of 0.25 to 0.45 V"
-    say "nominal lock: band $band, vctrl $NOMINAL_VCTRL V, residual pump current $NOMINAL_CURRENT uA ($NOMINAL_RESIDUAL ps)," \
-        "far-tap span $NOMINAL_SPAN ps, ph0 to ph8 error $NOMINAL_ERROR ps, slopes $NOMINAL_SLOPE uA/V and $NOMINAL_PER_UA ps/uA"
+    say "nominal lock: band $NOMINAL_BAND, vctrl $NOMINAL_VCTRL V, residual pump current $NOMINAL_CURRENT uA" \
+        "($NOMINAL_RESIDUAL ps), far-tap span $NOMINAL_SPAN ps, ph0 to ph8 error $NOMINAL_ERROR ps," \
+        "slopes $NOMINAL_SLOPE uA/V and $NOMINAL_PER_UA ps/uA"
 }
 
 # Log the far tap's spacings at a lock run
@@ -310,8 +447,8 @@ star() {
     nominal_lock
     local dir=$NOMINAL_DIR k via skew
     far_spacings "$dir"
-    "$MEAS" skew "$dir/star.dat" --signals "v(lane0),v(lane1),v(lane2),v(lane3)" --input "v(ckin_p)" --via "v(tap0)" \
-        --period "$PERIOD" --cycles "$CYCLES" --vdd "$VDD" > "$dir/skew.meas" || fail "meas skew failed on $dir/star.dat"
+    "$MEAS" skew "$dir/lock.dat" --signals "v(lane0),v(lane1),v(lane2),v(lane3)" --input "v(ckin_p)" --via "v(tap0)" \
+        --period "$PERIOD" --cycles "$CYCLES" --vdd "$VDD" > "$dir/skew.meas" || fail "meas skew failed on $dir/lock.dat"
     say "lane clocks: $(paste -sd' ' "$dir/skew.meas")"
 
     # Skew of each tap phase across the four taps
@@ -320,71 +457,85 @@ star() {
         via=()
         (( k < 1 )) || via=(--via "v(tap0)")
         (( k < 5 )) || via=(--via "v(tap0),v(tap4)")
-        "$MEAS" skew "$dir/star.dat" --signals "v(tap$k),v(ta$k),v(tb$k),v(tc$k)" --input "v(ckin_p)" "${via[@]}" \
+        "$MEAS" skew "$dir/lock.dat" --signals "v(tap$k),v(ta$k),v(tb$k),v(tc$k)" --input "v(ckin_p)" "${via[@]}" \
             --period "$PERIOD" --cycles "$CYCLES" --vdd "$VDD" > "$dir/skew_ph$k.meas" || fail "meas skew failed on ph$k"
         skew=$(awk '$1 == "skew_ps" { print $3 }' "$dir/skew_ph$k.meas")
         say "ph$k across the taps: skew $skew ps"
     done
     awk '$1 == "skew_ps"' "$dir/skew.meas"
 
-    # Take the step table at the same lock point, so that one lock search serves both. A failed
-    # table leaves the interpolator's rows without a figure and keeps the skew.
-    ( steps ) || say "the step table failed; the interpolator rows get no figure from this run"
+    # Take the step table from the same run, at wscale 1 alone. A failed table leaves the
+    # interpolator's rows without a figure and keeps the skew.
+    if [ -n "$NOMINAL_STARTS" ]; then
+        ( steps ) || say "the step table failed; the interpolator rows get no figure from this run"
+    else
+        say "no step table at wscale $WSCALE: no row reads the interpolators at doubled wire loads"
+    fi
 }
 
 # --- pi: step table over all 64 codes ---
 
-# Each lane holds a code for one period, and its codes change at the lane's own time, a quarter
-# period before its first code's phase reaches the lane's tap. The selected phases then reach the
-# interpolator a quarter to a half period after each change, and its output edge
-# comes before the next change while the tap-to-lane delay stays under half a period. Changing
-# three eighths of a period before the first code's output edge instead left too little time for
-# the selectors at ss, where the tap-to-lane delay is 77 ps: the eighth step of every lane read
-# -7 ps and the ninth +13 ps.
 pi() {
     nominal_lock
+    [ -n "$NOMINAL_STARTS" ] || fail "the step table is taken at wscale 1 alone"
     steps
 }
 
+# Each lane holds a code for HOLD_PERIODS periods, and its codes change at the lane's own time, a
+# quarter period before its first code's phase reaches the lane's tap. The last rising edge of
+# each hold follows the change by a period and a quarter to a period and a half plus the delay
+# from tap to lane clock, so it stays inside its hold while that delay is under half a period.
+# The table is also taken from the first edge after each change, for the log alone, which shows
+# how far an interpolator that has had no whole cycle at its new code is from settled.
 steps() {
-    local lock=$NOMINAL_DIR dir=$RUN/steps starts="" lane first offset earliest stop residual
-    offset=$("$MEAS" delay "$lock/star.dat" "v(tap0)" "v(lane0)" --vdd "$VDD" | awk '$1 == "delay_ps" { print $3 }') ||
-        fail "no delay from tap0 to lane0 in $lock/star.dat"
-    [ -n "$offset" ] || fail "no delay from tap0 to lane0 in $lock/star.dat"
+    local dir=$NOMINAL_DIR offset residual stop starts_s early_s hold_s lane
+    local -a start_list
+    offset=$("$MEAS" delay "$dir/lock.dat" "v(tap0)" "v(lane0)" --vdd "$VDD" | awk '$1 == "delay_ps" { print $3 }') ||
+        fail "no delay from tap0 to lane0 in $dir/lock.dat"
+    [ -n "$offset" ] || fail "no delay from tap0 to lane0 in $dir/lock.dat"
     (( $(awk -v d="$offset" -v p="$PERIOD" 'BEGIN { print (d < 0.5 * p) }') )) ||
         fail "the tap-to-lane delay of $offset ps leaves no time between code changes"
-    earliest=$(calc "$CLOCK_AT + ($WARM + 1) * $PERIOD")
-    for lane in 0 1 2 3; do
-        first=$("$MEAS" edges "$lock/star.dat" "v(tap$((2 * lane)))" --vdd "$VDD" | awk 'NR == 2 { print $1 * 1e12 }')
-        [ -n "$first" ] || fail "no edge of tap$((2 * lane)) in $lock/star.dat"
-        starts+=" $(awk -v e="$first" -v d="$offset" -v p="$PERIOD" -v t="$earliest" \
-            'BEGIN { s = e - 0.25 * p; while (s < t) s += p; printf "%.3f", s }')"
-    done
-    say "code steps from ${starts# } ps, one period a code, tap to lane clock $offset ps"
+    read -r -a start_list <<< "$NOMINAL_STARTS"
+    (( ${#start_list[@]} == 4 )) || fail "the nominal lock has no four code starts"
+    stop=$(steps_stop "$NOMINAL_STARTS")
+    say "code steps from $NOMINAL_STARTS ps, $NOMINAL_HOLD_PERIODS periods a code, tap to lane clock $offset ps"
+    residual=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --snap --from "$(calc "${start_list[0]} * 1e-12")" \
+        --to "$(calc "(${start_list[0]} + 16 * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
+    say "steps run: pump $residual uA over the first 16 cycles while the codes step"
 
-    read -r -a start_list <<< "$starts"
-    stop=$(calc "${start_list[3]} + 17 * $PERIOD + 2")
-    for lane in 0 1 2; do
-        stop=$(awk -v a="$stop" -v s="${start_list[$lane]}" -v p="$PERIOD" 'BEGIN { b = s + 17 * p + 2; printf "%.3f", (b > a) ? b : a }')
-    done
-    write_include "$dir" 0 "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$stop" 1 "$starts"
-    run_deck "$dir" || fail "steps: $(cat "$dir/failed") (see $dir/run.log)"
-    residual=$("$MEAS" mean "$dir/star.dat" "i(vcontrol)" --snap --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" \
-        --to "$(calc "($CLOCK_AT + ($WARM + 17) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { printf "%.5f", $3 * 1e6 }')
-    say "steps run: pump $residual uA over 17 cycles while the codes step"
-
-    # Take the 64 steps, lane after lane
-    local start_list_s
-    start_list_s=$(for lane in 0 1 2 3; do calc "${start_list[$lane]} * 1e-12"; done | paste -sd,)
+    # Take the 64 steps, lane after lane, from the last edge of each hold
+    hold_s=$(calc "$NOMINAL_HOLD_PERIODS * $PERIOD * 1e-12")
+    starts_s=$(for lane in 0 1 2 3; do calc "${start_list[$lane]} * 1e-12"; done | paste -sd,)
     "$MEAS" steps "$dir/star.dat" --outputs "v(lane0),v(lane1),v(lane2),v(lane3)" --input "v(ckin_p)" \
-        --period "$PERIOD" --start "$start_list_s" --hold "$(calc "$PERIOD * 1e-12")" --codes 17 --vdd "$VDD" \
+        --period "$PERIOD" --start "$starts_s" --hold "$hold_s" --codes $CODES --vdd "$VDD" \
         > "$dir/steps.meas" || fail "meas steps failed on $dir/star.dat"
     [ "$(awk '$1 == "steps" { print $3 }' "$dir/steps.meas")" = 64 ] || fail "the lanes gave no 64 steps (see $dir/steps.meas)"
+
+    # Take the same table from the first edge after each change
+    early_s=$(for lane in 0 1 2 3; do calc "(${start_list[$lane]} - ($NOMINAL_HOLD_PERIODS - 1) * $PERIOD) * 1e-12"; done | paste -sd,)
+    if "$MEAS" steps "$dir/star.dat" --outputs "v(lane0),v(lane1),v(lane2),v(lane3)" --input "v(ckin_p)" \
+        --period "$PERIOD" --start "$early_s" --hold "$hold_s" --codes $CODES --vdd "$VDD" > "$dir/steps_first.meas"; then
+        say "first edge after each change, not a figure: $(grep -E '^(step_max_ps|step_min_ps|dnl_steps|monotonic) = ' \
+            "$dir/steps_first.meas" | paste -sd' ')"
+        say "first-edge steps in ps from code 0: $(awk '$1 ~ /^step_[0-9]+_ps$/ { printf "%s ", $3 }' "$dir/steps_first.meas")"
+    else
+        say "the first-edge table could not be taken (see $dir/steps_first.meas)"
+    fi
     say "steps in ps from code 0: $(awk '$1 ~ /^step_[0-9]+_ps$/ { printf "%s ", $3 }' "$dir/steps.meas")"
     grep -E '^(step_max_ps|step_min_ps|dnl_steps|inl_steps|monotonic) = ' "$dir/steps.meas" | tee -a "$LOG"
 }
 
 # --- mismatch: spacing at every tap over fixed seeds ---
+
+# Each seed is searched with the light lane set, aiming at the nominal offset between the lane
+# sets, and then checked, or searched further, with the interpolators in place and their draws.
+seed_lock() {
+    local seed=$1 result vctrl slope per_ua
+    result=$(lock_point "$seed" "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$NOMINAL_SLOPE" "$NOMINAL_PER_UA" "$RUN/seed$seed/light" \
+        light "$(calc "-($NOMINAL_OFFSET)")") || return 1
+    read -r vctrl _ _ _ _ slope per_ua _ <<< "$result"
+    lock_point "$seed" "$NOMINAL_BAND" "$vctrl" "$slope" "$per_ua" "$RUN/seed$seed/full" full 0
+}
 
 mismatch() {
     local devices seed
@@ -393,12 +544,12 @@ mismatch() {
     say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
     nominal_lock
     far_spacings "$NOMINAL_DIR"
+    say "seeds aim at $(calc "-($NOMINAL_OFFSET)") uA with the light lane set, the nominal offset between the sets"
 
     # Lock every seed from the nominal point and slopes
     for seed in $(seq 1 "$SEEDS"); do
         while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n; done
-        ( lock_point "$seed" "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$NOMINAL_SLOPE" "$NOMINAL_PER_UA" "$RUN/seed$seed" \
-            > "$RUN/seed$seed.lock" 2> "$RUN/seed$seed.log" ) &
+        ( seed_lock "$seed" > "$RUN/seed$seed.lock" 2> "$RUN/seed$seed.log" ) &
     done
     wait
 
@@ -411,7 +562,7 @@ mismatch() {
         read -r vctrl current residual span error _ _ dir < "$RUN/seed$seed.lock"
         worst_seed_err=0; worst_tap=""
         for tap in tap ta tb tc; do
-            "$MEAS" spacing "$dir/star.dat" --phases "$(tap_phases $tap)" --period "$PERIOD" --cycles "$CYCLES" \
+            "$MEAS" spacing "$dir/lock.dat" --phases "$(tap_phases $tap)" --period "$PERIOD" --cycles "$CYCLES" \
                 --vdd "$VDD" --input "v(ckin_p)" > "$dir/spacing_$tap.meas" || fail "meas spacing failed on seed $seed, tap $tap"
             read -r worst_tap_err < <(awk '$1 == "worst_spacing_err_ps" { print $3 }' "$dir/spacing_$tap.meas")
             if awk -v a="$worst_tap_err" -v b="$worst_seed_err" 'BEGIN { exit !(a > b) }'; then
@@ -428,7 +579,7 @@ mismatch() {
     echo "seeds = $SEEDS"
 }
 
-say "$mode bench at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, $FREQ_GHZ GHz, in $RUN"
+say "$mode bench at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, wscale $WSCALE, $FREQ_GHZ GHz, in $RUN"
 "$mode"
 
 # Report the CPU time of every simulation and measurement of the bench
