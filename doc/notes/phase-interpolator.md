@@ -91,6 +91,67 @@ cover codes 0 to 8 (one phase and the step into the next), and a step is 6.51 ps
 The runs are in build/pi/explore and are not kept in the repository. No mismatch run has been
 made on the interpolator yet.
 
+## Step table in the star bench
+
+The star bench takes the table at its nominal lock point, in the run that checks that point with
+the interpolators in place. After the lock window every lane steps through 17 codes, two
+periods a code, and the table reads the last rising edge of each hold. Lane L counts from code
+16 L to 16 L + 16, and lane 3 ends on code 0, so the 64 steps and the wrap are each taken within
+one lane.
+
+### Settling after a code change
+
+Until this change the bench held each code for one period and read the first rising edge after
+each change. In the clean-clone CI run the steps into codes 8, 16, 32, 48 and 0 then read short
+or negative (the wrap from code 63 to 0 was -0.81 ps at tt, DNL 1.25 steps). Two runs of the star
+deck with three periods a code show that these steps come from the bench and not from the cell.
+Each run holds vctrl near the first interpolator's lock point (tt band 1 at 0.2935 V, ss band 0
+at 0.3794 V), so the line is not exactly locked and lane 3's steps carry its static error. The
+table is read from the first, second and third rising edge of every hold.
+
+| corner | edge after the change | step_min_ps | step_max_ps | dnl_steps | monotonic | run |
+|---|---|---|---|---|---|---|
+| tt | first | -1.77 | 3.89 | 1.55 | 0 | `build/run_star/probe/settle_tt` |
+| tt | second | 1.49 | 3.88 | 0.54 | 1 | `build/run_star/probe/settle_tt` |
+| tt | third | 1.50 | 3.89 | 0.54 | 1 | `build/run_star/probe/settle_tt` |
+| ss | first | -1.75 | 7.09 | 1.54 | 0 | `build/run_star/probe/settle_ss` |
+| ss | second | 2.42 | 3.62 | 0.26 | 1 | `build/run_star/probe/settle_ss` |
+
+Over the first 15 steps of every lane the second and third edges agree within 0.013 ps at tt
+and 0.089 ps at ss (0.027 steps), while the first edge is up to 0.28 ps off at tt and 4.9 ps at
+ss. The third edge of the last hold at ss fell past the end of that run. The second edge is
+therefore settled, and two periods a code is the shortest hold that gives it. A change within a
+one-period hold cannot avoid the cell's activity, because the output edge of one code (57 ps
+after the tap at tt, 77 ps at ss) comes after the falling edges of the next code's phases have
+entered the cell. The mixing node still remembers that falling edge when the next rising edge
+begins (see the ss rows under Failures and fixes), so the first rising edge after a change
+mixes two codes.
+
+With settled codes the steps into codes 8, 16, 32 and 48 read 1.87 to 1.93 ps at tt (0.57 to
+0.59 steps) and 2.42 to 2.55 ps at ss, the short step from w = 7 into the next phase that the
+exploratory decks found. The cell is not changed. The bench logs the first-edge table next to
+the settled one in every run, as a record of this effect, and the rows read only the settled
+table.
+
+### Bench figures
+
+The star bench's figures at 4.8 GHz come from the schematic at each corner's nominal lock
+point, through `signoff sim signoff/jesspinedll.toml star --corner X`.
+
+| corner | step_min_ps | step_max_ps | dnl_steps | inl_steps | monotonic | smallest step | run folder |
+|---|---|---|---|---|---|---|---|
+| tt | 1.6658 | 3.8433 | 0.4883 | 0.8010 | 1 | 63 to 0 (the wrap) | `build/run_star/t1_star_tt/spec/star/tt` |
+| ss | 2.4442 | 3.5538 | 0.2491 | 0.3163 | 1 | 55 to 56 | `build/run_star/star_ss/spec/star/ss_wscale_1.0` |
+| ff | 2.1779 | 3.9954 | 0.3309 | 0.5543 | 1 | 48 to 49 | `build/run_star/star_ff/spec/star/ff_wscale_1.0` |
+
+pi_monotonic and pi_dnl are met at all three corners. At tt the margin on pi_dnl is 0.012
+steps. The far tap locks there with ph8 1.56 ps late, which shortens the spacing from ph7 to the
+next ph0. The eight steps from code 56 to code 0 add up to 24.72 ps, against 26.32 ps for codes
+0 to 8, and the wrap is the shortest of them. Every other step from w = 7 into the next phase
+reads 1.85 to 1.89 ps (0.57 steps), so the cell alone leaves about 0.07 steps of margin at tt. The corner crossings'
+tables (slow and cold, fast and hot at low supply) were taken with one period a code and have not
+been taken again.
+
 ## Failures and fixes
 
 | what failed | cause | fix | runs |
@@ -101,3 +162,4 @@ made on the interpolator yet.
 | falling wrap step 0.36 at ss | lvt p legs weak at ss | slvt p legs (0.95 to 1.04 after) | y_ss_D, H_ss |
 | rising wrap step 1.7 to 1.8 at ss | the mixing node was still settling high when the next edge began, so at code 7 the early unit started from 0.63 V against 0.66 V at code 8 | late driver's pull-up one flavour slower than early's | I_ss, O7_ss |
 | falling step 31 to 32 of 1.53 steps at ss, tt rising 0.64 there | half the select and enable gates hung on the ideal code sources and half on the cell's own inverters, so gates bounced differently under the edges | both polarities of every code bit come from inverters in the cell | full_ss, chk_ss, full2_ss |
+| steps into codes 8, 16, 32, 48 and 0 short or negative in the star bench (wrap -0.81 ps at tt, DNL 1.25 steps) | the bench held each code one period, so it read the first edge after each change, before the cell had run a whole cycle at the new code | two periods a code, reading the last edge of each hold; the cell is unchanged | settle_tt, settle_ss, star at tt, ss and ff in build/run_star |

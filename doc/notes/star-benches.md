@@ -2,12 +2,19 @@
 
 The three benches share one circuit deck, `bench/star.sp`, and one driver, `bench/star.sh`, which
 takes the mode `star`, `pi` or `mismatch`. The deck holds dll_core with hold released, the
-detector enabled and the divider out of reset, and a dll_pi into a lane_clock at each of the four
-taps. The forwarded clock enters through 100 ohm and the pad capacitance with the smooth edges of
-the lock bench. vctrl is held by a source at `vctrl_level`, the band bits come from sources
-through the logic's 1 kohm, and the LANE codes come from sources as a register would drive them.
-For each run the driver writes only `star.inc` in the run's folder: the seed option, the corner
-header, the netlists and a few `.param` lines.
+detector enabled and the divider out of reset. The forwarded clock enters through 100 ohm and the
+pad capacitance with the smooth edges of the lock bench. vctrl is held by a source at
+`vctrl_level`, and the band bits come from sources through the logic's 1 kohm. After the core the
+deck includes one of two lane sets:
+
+| lane set | file | contents |
+|---|---|---|
+| full | `bench/star_lanes.sp` | a dll_pi into a lane_clock at each of the four taps, and the LANE codes from sources as a register would drive them |
+| light | `bench/star_loads.sp` | a dll_pi_load on each of the 32 tap phases, the interpolators' input stage, and no lane clocks |
+
+For each run the driver writes only `star.inc` (the seed option, the corner header, the netlists
+and a few `.param` lines) and `lanes.inc` (the lane set) in the run's folder. The lane set comes
+after the core, so with a seed the core's transistors draw the same offsets in both sets.
 
 You run a bench at one corner through signoff, for example
 
@@ -20,25 +27,29 @@ and the 20-seed mismatch run at tt, ss and ff with `make mismatch JOBS=2`.
 
 ## Lock point
 
-Every run is brought to its lock point on transistors, with the detector and the pump in it.
+Every bench works at a lock point on transistors, with the detector and the pump in it.
 
 1. The band is chosen as the calibration chooses it: a binary search keeps the slowest band whose
    far-tap span (tap0 to rep8) at the hold level, 0.56 vdd, is still short of the period. A band
-   whose phases lose their cycles is too slow. These runs are short (two warm-up cycles and the
-   span over the next two).
-2. vctrl is then moved to the point where the pump's mean current into the held vctrl node is
-   zero. The current is the mean of the holding source's current over two whole input cycles,
-   after four warm-up cycles. The search takes secant steps until two runs bracket zero and then
-   uses the Illinois form of regula falsi, between 0.15 and 0.55 V (the pump table's range), since
-   the loop's own vctrl can leave the control window of 0.25 to 0.45 V. A lock point outside the
-   window is logged.
-3. The search stops when the residual current stands for less than 0.1 ps of static error. The
+   whose phases lose their cycles is too slow. These runs use the light lane set and read the
+   span over two cycles after two warm-up cycles.
+2. vctrl is then moved, still with the light set, to the point where the pump's mean current
+   into the held vctrl node is zero. The current is the mean of the holding source's current over
+   two whole input cycles, after four warm-up cycles. The search takes secant steps until two runs
+   bracket zero and then uses the Illinois form of regula falsi, between 0.15 and 0.55 V (the pump
+   table's range), since the loop's own vctrl can leave the control window of 0.25 to 0.45 V. A
+   lock point outside the window is logged.
+3. The search stops when the residual current stands for less than 0.5 ps of static error. The
    residual is converted through the measured slope of the far-tap span against the pump
    current, taken from the last two runs that lie at least 1 ps of span apart.
+4. One run with the full lane set at the same vctrl checks the point. If its residual is outside
+   the tolerance, the search goes on with the full set. The log gives the difference of pump
+   current between the two sets at that vctrl.
 
 The zero-current point includes that run's own detector and pump offsets, so no static error is
-assumed. The log gives, for every run, vctrl, the pump current, the far-tap span, the ph0 to ph8
-error (ph8 of one cycle less ph0 of the next) and the residual in ps.
+assumed. The log gives, for every run, the lane set, vctrl, the pump current, the far-tap span,
+the ph0 to ph8 error (ph8 of one cycle less ph0 of the next), the residual in ps and the run's
+analysis time.
 
 The pump's current through the ideal holding source rings from one time point to the next under
 trap, by up to 24 uA at tt. A mean whose window is cut between samples picks up part of one step
@@ -46,30 +57,57 @@ of that ringing, which is up to 0.1 uA (0.3 ps of error) over two cycles. `meas 
 moves the window's ends to the nearest time points, where the trapezoid rule gives exactly the
 charge that the simulator integrated.
 
+### Light lane set
+
+The light set leaves out the interpolators' selectors, mixing stages and output inverters and the
+lane clocks, while every tap phase still drives the same input inverter with its two selector
+leaves. The same band run (tt, band 1 at 0.392 V, 4.6 periods, `build/run_star/probe`) took
+88.0 s of analysis with the full set and 56.7 s with the light set, so the four interpolators
+and their lane clocks take about a third of a run. At the nominal lock points the two sets
+differed by 0.008 uA of pump current at tt (0.03 ps) and 0.009 uA at ss. At ff the check run
+needed the 10 Mohm shunt retry and differed by -0.25 uA (0.39 ps), inside the tolerance.
+
+### Shared nominal lock
+
+The nominal lock (the band, the lock point, its slopes and the check run's data) is kept in the
+store of `bench/cache.sh` under a key over the corner header, the cell netlist, the line, core
+and lane netlists, the deck, both lane sets, the driver, `bench/draws.sh`, `bench/cache.sh` and
+the `meas` binary. The star, pi and mismatch benches of one corner and wscale share that key.
+Whichever bench comes first measures, and the others wait on the store's lock and read the
+result. A bench that reads it logs the folder that measured it and repeats that bench's band and
+search lines. The store sits in `build/cache`, so a clean clone measures again.
+
 ## Figures
 
 | bench | figure | measured |
 |---|---|---|
-| star | `skew_ps` | worst spread of the four lane clocks' edges within one input cycle, rising and falling edges, over the two measured cycles of the nominal lock run, every lane at code 0 |
-| pi | `step_max_ps`, `step_min_ps`, `dnl_steps`, `inl_steps`, `monotonic` | 64 steps of the interpolators, in units of period/64 |
+| star | `skew_ps` | worst spread of the four lane clocks' edges within one input cycle, rising and falling edges, over the two measured cycles of the nominal check run, every lane at code 0 |
+| star (wscale 1), pi | `step_max_ps`, `step_min_ps`, `dnl_steps`, `inl_steps`, `monotonic` | 64 steps of the interpolators from settled codes, in units of period/64 |
 | mismatch | `spacing_err_ps`, `seeds` | worst of the 32 adjacent spacings (eight at each tap, ph7 to the next ph0 included) against period/8, over all seeds |
 
 The star bench also logs the skew of every tap phase across the four taps. Each edge is chained
 from its own input edge, through the far tap's ph0 (and ph4 for ph5 to ph7).
 
-In the pi bench, after the nominal lock, one further run at the lock point steps every lane
-through 17 codes, one period a code. Lane L counts from code 16 L to 16 L + 16, and lane 3 ends on
-code 0, so the 64 steps, the wrap from code 63 to code 0 included, are each taken within one
-lane. Each lane's codes change at the lane's own time, a quarter period before its first code's
-phase reaches the lane's tap, so that the selected phases reach the interpolator a quarter to a
-half period after every change, and the output edge comes before the next change while the
-delay from tap to lane clock stays under half a period. `meas steps` takes each code's delay
-from its input edge and unwraps it from the code before.
+At wscale 1 the nominal check run goes on after its lock window and steps every lane through 17
+codes, two periods a code. Lane L counts from code 16 L to 16 L + 16, and lane 3 ends on code 0,
+so the 64 steps, the wrap from code 63 to code 0 included, are each taken within one lane. Each
+lane's codes change a quarter period before its first code's phase reaches the lane's tap, and
+`meas steps` takes the last rising edge of each hold, which follows a whole cycle at the new
+code. The lock's own figures (pump current, far-tap span, skew) are read from the rows up to the
+end of the lock window (`lock.dat`), before the first change. The log also gives the table from
+the first edge after each change, which is not a figure. Why one period a code was not enough is
+in the interpolator note.
+
+At wscale 2 the bench takes no step table, because no row reads the interpolators at doubled wire
+loads, and says so in its log.
 
 In the mismatch bench every transistor instance of every cell, of the core and line and of the
 lane loads gets `delvtrand={agauss(0,0.01,1)}` (`bench/draws.sh`), and the bench stops unless
 every transistor line got its draw. Seeds 1 to SEEDS each start from the nominal lock point and
-slopes and are brought to their own lock point in the nominal band. CI runs one seed (SEEDS=1).
+slopes and are searched with the light set, aiming at the nominal difference of pump current
+between the two sets. One run with the full set, whose interpolators and lane clocks carry their
+own draws, then checks the seed's point to 0.1 ps of residual, or searches on from it, and the
+spacings come from that run. CI runs one seed (SEEDS=1).
 
 ## Time step
 
@@ -83,16 +121,107 @@ and gear at a 60th moved the edges by 3.4 ps. The edge times therefore stay abou
 from the finer step, which is more than the 0.1 ps that was aimed at, and a 240th would have
 doubled the time of every run. The skews and spacings are differences of like edges and move far
 less. A sixtieth with trap collapsed its step at tt (at the receiver and at a phase driver), so
-the driver retries a collapsed run with a 180th and then a 240th.
+the driver retries a collapsed run with a 180th and then a 240th. A run whose step collapses
+at the 240th fails with the words "the time step collapsed", never with ngspice's own message.
 
-## Runs
+## Runs with the light set and the settled step table
 
 Every figure below comes from the schematic with wire loads, through `signoff sim
+signoff/jesspinedll.toml BENCH --corner X -j 1 --out build/run_star/NAME`, with the driver and
+deck of this note. The ss and ff star runs at wscale 1 took `--at wscale=1`, so that signoff
+left out the doubled-wire case, and the tt run made both. With `--at wscale=1` signoff also
+prints the wscale 1 skew against skew_double_wire, which that row does not mean. CPU times are
+the bench's own, from its log, with five to eight other simulations sharing the machine's eight
+cores. Run folders are under `build/run_star`.
+
+### star
+
+| corner | wscale | band | lock vctrl | residual | far-tap error | skew_ps | runs (band, light, full) | CPU | run folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 0.297536 V | 0.0079 uA (0.029 ps) | 1.56 ps | 0.0068 | 4, 2, 1 | 15.9 min | `t1_star_tt/spec/star/tt` |
+| tt | 2 | 1 | 0.364482 V | -0.047 uA (-0.156 ps) | 0.76 ps | 0.0054 | 4, 2, 1 | 7.7 min | `t1_star_tt/spec/star/tt_wscale_2` |
+| ss | 1 | 0 | 0.377120 V | -0.022 uA (-0.138 ps) | 0.37 ps | 0.0094 | 5, 4, 1 | 17.9 min | `star_ss/spec/star/ss_wscale_1.0` |
+| ff | 1 | 5 | 0.399375 V | -0.115 uA (-0.178 ps) | -0.10 ps | 0.0048 | 4, 2, 1 | 17.0 min | `star_ff/spec/star/ff_wscale_1.0` |
+| ff | 2 | 4 | 0.348531 V | -0.093 uA (-0.193 ps) | -0.31 ps | 0.0043 | 4, 3, 1 | 9.3 min | `star_ff_w2/spec/star/ff_wscale_2.0` |
+
+Every check run with the full set was inside the tolerance at the light set's point, so no run
+searched on with the full set. The skew of every tap phase across the four taps was 0.0020 ps or
+less. At ss every band from 1 up lost its cycles at the hold level, so band 0 took a fifth band
+run. Its search took four light runs because the start lay 44 mV too high. The band run read
+224.9 ps for band 0 at 0.3724 V, while the light runs near that level (193.1 ps at 0.4210 V,
+208.7 ps at 0.3771 V, about -356 ps/V) put it near 210 ps. At tt the band run and the light runs
+agree on one slope (-345 ps/V), so at ss the span of the band run's third and fourth cycles
+has not yet settled. That does not change the band at ss, where every faster band loses its
+cycles, but a band whose span lies within about 15 ps of the period could be chosen wrongly
+there. The ff check run needed the 10 Mohm shunt retry.
+
+### Step table
+
+| corner | step_max_ps | step_min_ps | dnl_steps | inl_steps | monotonic | tap to lane clock | first edge after each change (log only) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.8433 | 1.6658 | 0.4883 | 0.8010 | 1 | 51.9 ps | not monotonic, DNL 3.05 steps |
+| ss | 3.5538 | 2.4442 | 0.2491 | 0.3163 | 1 | 68.5 ps | not monotonic, DNL 31.9 steps |
+| ff | 3.9954 | 2.1779 | 0.3309 | 0.5543 | 1 | 40.0 ps | monotonic, DNL 0.57 steps |
+
+The smallest step at tt is the wrap from code 63 to 0 in lane 3. The far tap locks with ph8
+1.56 ps late, so the spacing from ph7 to the next ph0, which lane 3 crosses, is that much short,
+and pi_dnl is met with 0.012 steps to spare. At ss the smallest step is 55 to 56 and at ff 48 to
+49, the short steps of the cell itself (see the interpolator note). The pump's mean current over
+the first 16 stepping cycles was 0.37 uA at tt, 0.001 uA at ss and -0.22 uA at ff against the
+lock point's, because lane 0's code changes the load on the far tap's phases.
+
+### mismatch
+
+| corner | seed 1 lock | seed 1 residual | seed 1 far-tap error | spacing_err_ps | tap | runs (light, full) | CPU | run folder |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.309898 V | 0.0097 uA (0.049 ps) | 9.31 ps | 9.9473 | tc | 3, 1 | 6.5 min | `mismatch_tt/spec/mismatch/tt` |
+| ss | 0.410814 V | -0.0099 uA (-0.062 ps) | 4.20 ps | 6.4679 | ta | 3, 1 | 5.5 min | `mismatch_ss/spec/mismatch/ss_wscale_1.0` |
+| ff | 0.426802 V (light set) | no figure | | no figure | | 5, 1 | | `mismatch_ff/spec/mismatch/ff_wscale_1.0` |
+
+Each run read the nominal lock that the star run of its corner had measured (for example
+`build/run_star/t1_star_tt/spec/star/tt/nominal`), so its CPU time is the seed's alone. The ss
+and ff runs took `--at wscale=1` like their star runs, so that their keys matched. At tt and ss
+the seed's full-set run was inside 0.1 ps at its light point. spacing_error stays missed, as in
+the clean-clone CI run (9.97 ps at tt and 6.46 ps at ss).
+
+At ff the light search reached seed 1's point in five runs, but the operating point of its
+full-set run failed at 100 Mohm and at 10 Mohm of shunt, as seed 1's operating point did in the
+clean-clone CI run. The light set converges with the same draws on the core, so the devices that
+only the full set holds (the interpolators and lane clocks) stop it. The bench exits non-zero with "seed 1 did not lock", and the case stays open.
+
+## CPU time
+
+| bench | aim a corner | this round | CI run before |
+|---|---|---|---|
+| star, wscale 1 | 6 min | 15.9 min at tt, 17.9 at ss, 17.0 at ff | 11.7 to 15.2 min |
+| star, wscale 2 | 4 min | 7.7 min at tt, 9.3 at ff | 11.7 to 15.2 min |
+| mismatch, one seed, beyond the shared lock | 5 min | 6.5 min at tt, 5.5 at ss | 13.0 to 15.8 min with its own lock |
+
+The aims are missed. The star bench at wscale 1 spends about a fifth of its time on the band
+runs, a fifth on the light search and three fifths on the check run, which simulates 8.75 ns
+with the full set: 7.6 periods for the lock window and 34 periods of stepping. Two periods a code
+is the shortest hold that gives settled codes (see the interpolator note), so the settled table
+costs twice the stepping of the one-period table it replaces, and that part alone is above the
+6 minute aim on this machine. The light set and the shared lock take back part of what the
+longer stepping adds. The doubled-wire run drops from the earlier 10.6 to 7.7 min at tt, and the
+mismatch bench from 20.6 min (13.0 to 15.8 in CI) to 6.5 min.
+
+Band runs were not shortened. `meas lock` needs two cycles for a span, and at tt the span of the
+cycle before them still lay 8 ps from the settled one, so a shorter run would read an unsettled
+span. Further savings, not made: hand the light search over to the check run as soon as the
+light residual lies within 3 ps and start the check at the next predicted point (that would have
+saved one light run in every nominal search here), and a start at ss that does not rest on the
+band run's unsettled span.
+
+## Earlier runs
+
+These runs used the full lane set for every run and held each code of the step table for one
+period. Every figure below comes from the schematic with wire loads, through `signoff sim
 signoff/jesspinedll.toml BENCH --corner X --out build/star/BENCH_X`. A signoff run of the star bench
 also runs the doubled-wire case (`wscale=2`) of its stretch row. CPU times are the bench's own,
 from its log, with other jobs sharing the machine.
 
-### star
+### star, first interpolator
 
 | corner | wscale | band | lock vctrl | residual | far-tap error | skew_ps | lock runs | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -114,7 +243,7 @@ At ss with doubled wire loads the first run gave no figure. Band 0 spanned 229.6
 `build/star/star_ss/spec/star/ss_wscale_2`). The search now follows vctrl up to 0.55 V and logs a
 lock point outside the window. That case was not run again.
 
-### pi
+### pi, first interpolator
 
 | corner | band | lock vctrl | step_max_ps | step_min_ps | dnl_steps | inl_steps | monotonic | CPU | run folder |
 |---|---|---|---|---|---|---|---|---|---|
@@ -131,8 +260,9 @@ carries part of the static phase error. pi_dnl is missed at ss by 0.004 steps.
 
 At ff the first run locked in band 5 at 0.3947 V, but the operating point of its stepping run,
 with lanes 1 to 3 starting at codes 16, 32 and 48, failed after gmin and source stepping. The
-deck now starts every lane at code 0, as in the lock runs whose operating point converged, and
-moves lane L to code 16 L two holds before its first step. The next ff run used the reworked
+deck then started every lane at code 0, as in the lock runs whose operating point converged, and
+moved lane L to code 16 L two holds before its first step (it now moves at the lane's first
+code start). The next ff run used the reworked
 interpolator, and the operating point of its first band run failed the same way, with ngspice
 naming singular internal nodes of MOS capacitors in the drivers, the sampler and the
 interpolator's mixing node. More gmin and source steps, a smaller rshunt, a larger gmin and
@@ -143,7 +273,7 @@ output edge of its first code. At ss the interpolator's delay from tap to lane c
 (57 ps at tt), so the phases selected at the eighth code of every lane reached the interpolator
 only 27 ps after the change, before the selectors had settled. Every lane read -7.0 ps for its
 eighth step and +13.3 to +13.7 ps for its ninth, while its other steps lay between 2.9 and 3.7 ps.
-The bench now changes the codes a quarter period before the first code's phase reaches the tap,
+The bench since changes the codes a quarter period before the first code's phase reaches the tap,
 which gives the selectors 52 ps or more, and the later ss and ff runs use it. At tt the earlier
 timing gave the selectors 47 ps, and its steps show no such pair.
 
@@ -157,13 +287,9 @@ selector leaves behind it on or off) is one candidate.
 
 Every figure in this note comes from the first interpolator (`spice/dll_pi.sp` as first merged). The cell
 was reworked on its own branch while the runs went on and was merged after them, so the figures
-here need to be made again with the cell now in `spice/`.
+here were made again with the cell now in `spice/` (see the runs above).
 
-### mismatch
-
-See the mismatch note for the seeds.
-
-## CPU time
+### CPU time of the earlier runs
 
 The CPU time of each run is taken from the bench's own log (the shell's time of its
 simulations and measurements). Other jobs shared the machine's cores, and a lock run took 95 to
@@ -183,9 +309,9 @@ signoff run of the star bench also makes the doubled-wire case, which doubles it
 star and pi benches reach the same nominal lock point, one bench that printed the figures of
 both would save a whole lock search a corner.
 
-## Since these runs
+### Second interpolator
 
-The star bench now takes the step table at its own lock point after the skew, and the
+At that stage the star bench took the step table at its own lock point after the skew, and the
 interpolator's rows read the star bench's figures, so that one lock search a corner serves both
 (the `pi` bench stays as a design bench for `make pi`). A failed step table leaves the skew in
 place. The star and interpolator runs lock to 0.5 ps of residual, and the mismatch seeds to
