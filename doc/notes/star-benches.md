@@ -273,8 +273,8 @@ output edge of its first code. At ss the interpolator's delay from tap to lane c
 (57 ps at tt), so the phases selected at the eighth code of every lane reached the interpolator
 only 27 ps after the change, before the selectors had settled. Every lane read -7.0 ps for its
 eighth step and +13.3 to +13.7 ps for its ninth, while its other steps lay between 2.9 and 3.7 ps.
-The bench since changes the codes a quarter period before the first code's phase reaches the tap,
-which gives the selectors 52 ps or more, and the later ss and ff runs use it. At tt the earlier
+Since then the bench changes the codes a quarter period before the first code's phase reaches
+the tap, which gives the selectors 52 ps or more, and the later ss and ff runs use it. At tt the earlier
 timing gave the selectors 47 ps, and its steps show no such pair.
 
 At tt the pump's mean current over the stepping run was 0.23 uA against -0.009 uA at the lock
