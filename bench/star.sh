@@ -20,7 +20,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
 done
 INPUTS=("$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" "$ROOT/bench/lane.sp"
     "$ROOT/bench/star.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/star.sh"
-    "$ROOT/bench/draws.sh" "$ROOT/bench/cache.sh")
+    "$ROOT/bench/draws.sh")
 for file in "${INPUTS[@]}"; do
     [ -f "$file" ] || { echo "$mode: $file is missing" >&2; exit 2; }
 done
@@ -31,7 +31,6 @@ for cell in dll_rx dll_stage dll_drv dll_branch dll_pfd dll_cp dll_bias dll_div8
         { echo "$mode: $cell is not in $SIGNOFF_NETLIST; list it in the bench's cells" >&2; exit 2; }
 done
 source "$ROOT/bench/draws.sh"
-source "$ROOT/bench/cache.sh"
 
 VDD=$SIGNOFF_VDD
 WSCALE=$SIGNOFF_WSCALE
@@ -320,7 +319,7 @@ steps_stop() {
     echo "$stop"
 }
 
-# --- nominal lock, shared by the benches of one corner ---
+# --- nominal lock ---
 
 # Choose the band as the calibration does and lock the circuit without offsets
 # The calibration keeps the slowest band whose span at the hold level (0.56 vdd in the bias) is
@@ -368,7 +367,9 @@ nominal_measure() {
     light_current=$current
 
     # Check with the interpolators in place
-    if awk -v w="$WSCALE" 'BEGIN { exit !(w == 1) }'; then
+    if [ "$mode" = mismatch ]; then
+        note "no step table in the mismatch bench"
+    elif awk -v w="$WSCALE" 'BEGIN { exit !(w == 1) }'; then
         starts=$(code_starts "$light_dir") || fail "no code starts from $light_dir"
         note "the check run steps the codes from $starts ps, $HOLD_PERIODS periods a code"
     else
@@ -383,7 +384,7 @@ nominal_measure() {
     note "interpolators in place against their input stages alone at the light lock point:" \
         "$(calc "$full_current - $light_current") uA of pump current"
 
-    # Keep the results in files, since this runs in a subshell
+    # Keep the results in files
     mkdir -p "$folder/final"
     cp -p "$dir/star.dat" "$dir/lock.dat" "$dir/far.meas" "$dir/star.inc" "$dir/run.log" "$folder/final/" ||
         fail "cannot copy the lock run from $dir"
@@ -402,19 +403,10 @@ nominal_measure() {
     } > "$folder/lock.env"
 }
 
-# Take the nominal lock from the store, or measure it there
+# Lock the nominal circuit in this run
 nominal_lock() {
-    local key name files="lock.env nominal.log final/star.dat final/lock.dat final/far.meas final/star.inc final/run.log"
-    key=$(cache_key "${INPUTS[@]}" "$MEAS") || fail "no key for the nominal lock"
-    CACHE_ORIGIN=""
-    cache_use star-nominal "$key" "$RUN/nominal" "$files" nominal_measure
-    (( $? == 0 )) || fail "the nominal lock failed (see $LOG)"
-    if [ "$CACHE_ORIGIN" != "$RUN/nominal" ]; then
-        say "nominal lock from the store, measured in $CACHE_ORIGIN:"
-        while read -r line; do say "  $line"; done < "$RUN/nominal/nominal.log"
-    else
-        say "nominal lock measured here, in $CACHE_ORIGIN"
-    fi
+    local name
+    nominal_measure
 
     # Read the results back
     source "$RUN/nominal/lock.env" || fail "cannot read $RUN/nominal/lock.env"

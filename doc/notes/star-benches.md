@@ -67,15 +67,13 @@ and their lane clocks take about a third of a run. At the nominal lock points th
 differed by 0.008 uA of pump current at tt (0.03 ps) and 0.009 uA at ss. At ff the check run
 needed the 10 Mohm shunt retry and differed by -0.25 uA (0.39 ps), inside the tolerance.
 
-### Shared nominal lock
+### Nominal lock in every run
 
-The nominal lock (the band, the lock point, its slopes and the check run's data) is kept in the
-store of `bench/cache.sh` under a key over the corner header, the cell netlist, the line, core
-and lane netlists, the deck, both lane sets, the driver, `bench/draws.sh`, `bench/cache.sh` and
-the `meas` binary. The star, pi and mismatch benches of one corner and wscale share that key.
-Whichever bench comes first measures, and the others wait on the store's lock and read the
-result. A bench that reads it logs the folder that measured it and repeats that bench's band and
-search lines. The store sits in `build/cache`, so a clean clone measures again.
+Each of the star, pi and mismatch benches finds its own nominal lock in its own run, because
+benches share no results. For a short while the nominal lock was kept in a store shared by the
+benches of one corner and wscale, and the runs in the CPU table below that say "beyond the
+shared lock" were taken then. The store was withdrawn for that rule, so the mismatch bench now
+pays for its own band runs, light search and check run, the last without the step table.
 
 ## Figures
 
