@@ -17,7 +17,7 @@ fail() { echo "line: $*" >&2; exit 1; }
 command -v ngspice > /dev/null || fail "ngspice is not on the path"
 MEAS=${MEAS:-$ROOT/build/bin/meas}
 [ -x "$MEAS" ] || fail "the measurement tool $MEAS is missing (make -C meas)"
-for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/bench/line.sp"; do
+for f in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/bench/line.sp" "$ROOT/bench/table_loads.sp"; do
     [ -f "$f" ] || fail "$f is missing"
 done
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
@@ -101,6 +101,7 @@ write_deck() {
         echo ".include $SIGNOFF_NETLIST"
         echo ".include $ROOT/spice/dll_line.sp"
         echo ".include $ROOT/bench/line.sp"
+        echo ".include $ROOT/bench/table_loads.sp"
         echo ""
         echo "* monitor load"
         echo ".subckt line_monitor in vdd vss"

@@ -47,7 +47,7 @@ xdriver6 ph6_p ph6_n spine6 vdd vss dll_drv
 xdriver7 ph7_p ph7_n spine7 vdd vss dll_drv
 xdriver8 ph8_p ph8_n spine8 vdd vss dll_drv
 
-* four branches and their tap loads on ph0 and ph8
+* far branches and tap loads on ph0 and ph8
 xspine0 spine0 tap0 vdd vss line_star
 xspine8 spine8 tap8 vdd vss line_star
 
@@ -68,28 +68,14 @@ cwire_ibias ibias vss {0.15f*cscale*wscale}
 cwire_vbn vbn vss {0.15f*cscale*wscale}
 cwire_vbp vbp vss {0.15f*cscale*wscale}
 
-* four branches from one driver, each end with two monitor loads and an interpolator input
+* the far branch with its tap loads, and the other three branches lumped as in the model's tables
 .subckt line_star in tap vdd vss
-xbranch_a in tap vdd vss dll_branch
-xbranch_b in tap_b vdd vss dll_branch
-xbranch_c in tap_c vdd vss dll_branch
-xbranch_d in tap_d vdd vss dll_branch
-xmonitor_a1 tap vdd vss line_monitor
-xmonitor_a2 tap vdd vss line_monitor
-xmonitor_b1 tap_b vdd vss line_monitor
-xmonitor_b2 tap_b vdd vss line_monitor
-xmonitor_c1 tap_c vdd vss line_monitor
-xmonitor_c2 tap_c vdd vss line_monitor
-xmonitor_d1 tap_d vdd vss line_monitor
-xmonitor_d2 tap_d vdd vss line_monitor
-xinterpolator_a tap vdd vss dll_pi_load
-xinterpolator_b tap_b vdd vss dll_pi_load
-xinterpolator_c tap_c vdd vss dll_pi_load
-xinterpolator_d tap_d vdd vss dll_pi_load
+xbranch in tap vdd vss dll_branch
+xmonitor1 tap vdd vss line_monitor
+xmonitor2 tap vdd vss line_monitor
+xinterpolator tap vdd vss dll_pi_load
 cwire_tap tap vss {0.15f*cscale*wscale}
-cwire_tap_b tap_b vss {0.15f*cscale*wscale}
-cwire_tap_c tap_c vss {0.15f*cscale*wscale}
-cwire_tap_d tap_d vss {0.15f*cscale*wscale}
+xother in vss table_other_branches
 .ends line_star
 
 * four branches in parallel, with the restorer gates as 2 fF

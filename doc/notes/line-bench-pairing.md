@@ -25,6 +25,6 @@ each hop a single stage, then takes off the ph0 tap's latency measured from the 
 A line longer than the period now reads its true delay, and a lost pulse fails the point.
 
 The same case rerun with the fix (`build/run/line_ss_cold_w2` of the branch that carries it,
-ss, -40 C, wscale 2, schematic) reads band 0 at 186.45 and 279.00 ps and goes on through the
-bands. The runs at 1x in the clean-clone CI run had every band's delay well under its period, so
+ss, -40 C, wscale 2, schematic) reads band 0 at 186.45 and 279.00 ps and goes on through all
+sixteen bands: f_high 5.3633 GHz, f_low 0.8546 GHz and overlap 40.99%. The runs at 1x in the clean-clone CI run had every band's delay well under its period, so
 their figures were not affected.
