@@ -41,8 +41,8 @@ unit: all rtl
 
 # Unit tests, then the sign-off, then the open items
 # signoff starts the benches in the order of the rows, which puts the lock benches, the longest,
-# last. RUNS_AT_ONCE lets every bench start at once, and the line, star and mismatch benches run
-# at a lower priority, so the tables and the whole loop finish first.
+# last. RUNS_AT_ONCE lets every bench start at once, and every other bench runs at a lower
+# priority, so the lock benches' tables and whole loops finish first.
 RUNS_AT_ONCE ?= 24
 test: unit
 	signoff run -j $(RUNS_AT_ONCE) $(CONFIG)
