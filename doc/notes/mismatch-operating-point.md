@@ -123,11 +123,14 @@ start levels by plain Newton in 50.9 s (`tt_s1`).
 | ff | 1 | 0.3995 V | sampler only | 2.771 uA | 217.99 ps | 9.66 ps | 157.6 s | `tr_s1_flops` |
 | ff | 2 | 0.3995 V | all | 11.221 uA | 208.61 ps | 0.27 ps | 133.3 s | `L_s2_ff` |
 | ff | 3 | 0.3995 V | all | -1.581 uA | 200.77 ps | -7.57 ps | 125.2 s | `L_s3_ff` |
+| tt | 0 | 0.2935 V | none | 0.27480 uA | 211.3481 ps | 3.0153 ps | 115.3 s | `L_tt_s0` |
+| tt | 0 | 0.2935 V | all | 0.27480 uA | 211.3481 ps | 3.0153 ps | 131.1 s | `L_tt_s0_ic` |
 | tt | 1 | 0.2935 V | sampler only | 1.046 uA | 222.73 ps | 14.40 ps | 144.5 s | `tr_tt_s1_flops` |
 | tt | 1 | 0.2935 V | all | 1.046 uA | 222.73 ps | 14.40 ps | 132.0 s | `L_s1_tt` |
 
 Both nominal ff runs used the 10 Mohm shunt. With the start levels, the nominal lock run at ff
-gives the CI run's figures exactly, and its eight far-tap spacings match to 0.0001 ps. Seed 1 at
-tt gives the same figures with the sampler alone held as with every start level. The start
-levels therefore change nothing that the bench measures in these runs. The seeds' lock runs are
-first runs at the nominal vctrl, not their lock points.
+gives the CI run's figures exactly, and its eight far-tap spacings match to 0.0001 ps. The same
+holds for the nominal tt run with and without the start levels. Seed 1 at tt gives the same
+figures with the sampler alone held as with every start level. The start levels therefore change
+nothing that the bench measures in these runs. The seeds' lock runs are first runs at the nominal
+vctrl, not their lock points.
