@@ -107,10 +107,17 @@ draw 10 mV sigma with `.option seed=N`.
 | 1 | 10 Mohm | all | dynamic gmin | 35.3 s | `B_s1` |
 | 2 | 10 Mohm | all | dynamic gmin | 25.2 s | `B_s2` |
 | 3 | 10 Mohm | all | dynamic gmin | 20.2 s | `B_s3` |
+| 4 | 10 Mohm | none | plain Newton | 60.9 s | `P_s4` |
+| 5 | 10 Mohm | none | failed | 37.5 s | `P_s5` |
+| 6 | 10 Mohm | none | plain Newton | 72.8 s | `P_s6` |
+| 4 | 10 Mohm | all | dynamic gmin | 43.8 s | `B_s4` |
+| 5 | 10 Mohm | all | dynamic gmin | 32.0 s | `B_s5` |
+| 6 | 10 Mohm | all | dynamic gmin | 20.5 s | `B_s6` |
 | 0 | 100 Mohm | all | dynamic gmin | 19.5 s | `B_s0_1e8` |
 | 1 | 100 Mohm | all | dynamic gmin | 34.0 s | `B_s1_1e8` |
 | 3 | 100 Mohm | all | dynamic gmin | 22.9 s | `B_s3_1e8` |
 
+Without start levels three of the six seeds failed (1, 3 and 5), and with them all six converged.
 At tt (band 1 at 0.2935 V, the star bench's tt lock point, 100 Mohm) seed 1 converged without
 start levels by plain Newton in 50.9 s (`tt_s1`).
 
@@ -134,3 +141,15 @@ holds for the nominal tt run with and without the start levels. Seed 1 at tt giv
 figures with the sampler alone held as with every start level. The start levels therefore change
 nothing that the bench measures in these runs. The seeds' lock runs are first runs at the nominal
 vctrl, not their lock points.
+
+## Shunt retry
+
+With the start levels, the runs made at the bench's first shunt of 100 Mohm all converged there
+(seeds 0, 1 and 3 above and every run of the whole bench below), so the 10 Mohm retry was not
+reached. The retry moves the figures more than assumed. At ff in band 5 and 0.3995 V the nominal
+pump current was -0.12437 uA at 10 Mohm (`L_s0_ff`) and 0.14221 uA at 100 Mohm (the whole
+bench's second nominal run), and seed 1 gave 2.771 uA (`tr_s1_flops`) and 3.035 uA (its first
+run in the whole bench). The 0.26 uA shift stands for about 0.4 ps of static error at the
+measured 1.52 ps/uA, against the 40 nA (0.1 ps) that the shunt on the held vctrl node alone
+draws. The shunts on the pump's other nodes are the likely rest, which was not isolated. A lock
+point found after the retry therefore lies about 0.4 ps from the one at 100 Mohm.
