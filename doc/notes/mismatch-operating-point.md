@@ -142,6 +142,23 @@ figures with the sampler alone held as with every start level. The start levels 
 nothing that the bench measures in these runs. The seeds' lock runs are first runs at the nominal
 vctrl, not their lock points.
 
+### Whole bench
+
+The whole mismatch bench was run once at ff with one seed, on a copy of the project whose
+`bench/star.sp` carries the lines above (`signoff sim signoff/jesspinedll.toml mismatch --corner
+ff -j 1 --out build/run_ffop/mm_ff`, from `build/run_ffop/tree`). Every run converged at
+100 Mohm, and the band spans (bands 8, 4, 6 and 5) came out as in the CI run.
+
+| item | result |
+|---|---|
+| nominal lock | band 5, 0.399464 V, residual 0.14221 uA (0.22 ps), ph0 to ph8 error 0.05 ps, two lock runs |
+| seed 1 lock | 0.42892 V, residual -0.0220 uA (-0.04 ps), far-tap error 3.79 ps, five lock runs |
+| `spacing_err_ps` | 4.629 ps, at lane 3 (tc) |
+| CPU time | 19 min 51 s of simulation and measurement (bench log), 1197 s wall |
+
+The bench now gives a figure at ff, and the specification's spacing error row (3 ps) is missed
+there by 1.63 ps with seed 1.
+
 ## Shunt retry
 
 With the start levels, the runs made at the bench's first shunt of 100 Mohm all converged there
