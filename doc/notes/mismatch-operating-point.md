@@ -25,16 +25,18 @@ points (sb and rb at 0.36 to 0.38 V, q and qb at 0.41 and 0.47 V, spare and spar
 0.356 V). Offsets move those points, and Newton near a regenerating latch sees an almost singular
 Jacobian.
 
-The BSIM-CMG model is compiled for OSDI without `$limit`, so no voltage step is limited. From the
-all-zero start the first iterations give NaN on many nodes. A single dll_drv at a 0.1 V supply
-does this. A DC sweep of the supply over the whole nominal deck needs gmin stepping at every
-point from 0.11 V and fails at 0.14 V, even with 2.5 mV steps. Whether the rescue methods then
-succeed depends on small details. The outcome does not follow any one cell's offsets:
+The BSIM-CMG model is compiled for OSDI without `$limit`, so no Newton step is limited. From the
+all-zero start a single dll_drv at a 0.1 V supply reaches NaN on every node within its first
+iterations, and the failed deck ends with node voltages such as 1e43 V. A DC sweep of the supply
+over the whole nominal deck, in 2.5 mV steps, needs gmin stepping at several points from
+0.105 V on and fails at 0.14 V. Whether the rescue methods succeed then depends on small
+details, and the outcome does not follow any one cell's offsets:
 
-- Seed 3 was narrowed with its sampler held. Devices left out drew with zero sigma, so every
-  other device kept its own draw. The failure needed the offsets of the receiver's four input
-  transistors together with those of the interpolators, and each of the two sets converged on
-  its own. Every other split of the cells also converged on either side.
+- Seed 3 was split with its sampler held. Devices left out drew with zero sigma, so every kept
+  device kept its own draw. The receiver, stages, drivers and branches converged with only their
+  offsets, and so did the rest of the cells. Unrelated pairings failed, for example those four
+  cells with the detector, pump, bias and divider, and the receiver's four input transistors with
+  the interpolators alone.
 - With only those two sets drawn and scaled, 2.5, 5 and 7.5 mV sigma converged and 10 mV
   failed. Without the held sampler (`op`), 1, 2.5, 5 and 7.5 mV failed, converged, failed and
   failed.
