@@ -37,8 +37,8 @@ details, and the outcome does not follow any one cell's offsets:
   offsets, and so did the rest of the cells. Unrelated pairings failed, for example those four
   cells with the detector, pump, bias and divider, and the receiver's four input transistors with
   the interpolators alone.
-- With only those two sets drawn and scaled, 2.5, 5 and 7.5 mV sigma converged and 10 mV
-  failed. Without the held sampler (`op`), 1, 2.5, 5 and 7.5 mV failed, converged, failed and
+- With only the receiver's input transistors and the interpolators drawn, and their draws
+  scaled, 2.5, 5 and 7.5 mV sigma converged and 10 mV failed. Without the held sampler (`op`), 1, 2.5, 5 and 7.5 mV failed, converged, failed and
   failed.
 - Iteration and tolerance options did not help. Seed 1 still failed with `itl1=1000`,
   `gminsteps=100 srcsteps=100`, `vntol=1e-5`, `abstol=1e-10` or `gmin=1e-9`. Seed 3, with its
