@@ -44,3 +44,8 @@ vcode32 c32 0 pulse(0 {stepping*vdd} {code_start3+4*hold} {code_edge} {code_edge
 vcode33 c33 0 pulse(0 {stepping*vdd} {code_start3+8*hold} {code_edge} {code_edge} {8*hold-code_edge} {16*hold})
 vcode34 c34 0 pwl(0 0 {code_start3} 0 {code_start3+code_edge} {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
 vcode35 c35 0 pwl(0 0 {code_start3} 0 {code_start3+code_edge} {stepping*vdd} {carry3} {stepping*vdd} {carry3+code_edge} 0)
+
+* Start the lane clocks at the levels of the clock's low phase
+.ic v(lane0)=0 v(lane1)=0 v(lane2)=0 v(lane3)=0
+.ic v(xclock0.inner)={vdd} v(xclock1.inner)={vdd} v(xclock2.inner)={vdd} v(xclock3.inner)={vdd}
+.ic v(xclock0.clock)=0 v(xclock1.clock)=0 v(xclock2.clock)=0 v(xclock3.clock)=0
