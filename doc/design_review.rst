@@ -266,8 +266,9 @@ not yet built names that part, and the part stands on the pending list.
        inner nodes of transistors wired as capacitors reported singular.
      - Leaves the star rows without a figure at ff
      - The star deck shunts every node to ground through 100 Mohm, and a failed operating point
-       runs once more at 10 Mohm, which draws about 40 nA from the held vctrl (0.1 ps of static
-       error) and is named in the log.
+       runs once more at 10 Mohm and is named in the log. The retry moved the nominal pump
+       current at ff by 0.26 uA, about 0.4 ps of static error. The cause was later found
+       elsewhere (R31): with the start levels of R31 no run at 100 Mohm needed the retry.
      - Star, interpolator and mismatch benches at ff.
    * - R28
      - On the ff tables measured after the tap path's rework and the interpolators' input
@@ -293,3 +294,25 @@ not yet built names that part, and the part stands on the pending list.
        ph8, then takes off the ph0 tap's latency from the same ph0 edge
        (doc/notes/line-bench-pairing.md).
      - Line bench at ss, -40 C, wscale 2 (run ``build/run/line_ss_cold_w2``).
+   * - R30
+     - The star bench took the interpolators' step table with each code held for one period.
+       The first output edge after a code change had not settled, and the steps into codes 8,
+       16, 32, 48 and 0 read short or negative (tt: -0.81 ps into code 0, DNL 1.25 steps).
+     - False misses of pi_monotonic and pi_dnl
+     - Each code is held for two periods and the step is read from the last rising edge of the
+       hold. The second and third edges after a change agree within 0.013 ps at tt and 0.089 ps
+       at ss. The cell was not at fault and did not change (doc/notes/phase-interpolator.md).
+     - Star bench at tt, ss and ff (monotonic, DNL 0.49, 0.25 and 0.33 steps, runs
+       ``build/run_star/t1_star_tt``, ``star_ss`` and ``star_ff`` of the branch that made the
+       change).
+   * - R31
+     - Under offsets the star deck's operating point failed at ff for seeds 1, 3 and 5 of six,
+       at 100 Mohm and at 10 Mohm of shunt. Every sense flop of the sampler starts on its
+       metastable point, because clk_lg is high at time zero, and the transistor model limits
+       no Newton step, so the fallback methods succeed or fail on small details.
+     - Leaves spacing_error without a figure at ff
+     - The deck starts the sampler decided and the taps and lane clocks low, the levels that
+       the nominal operating point reaches, and releases them at the first time point. No cell
+       changed (doc/notes/mismatch-operating-point.md).
+     - Mismatch bench at ff: all six seeds converge, and seed 1 gives 4.63 ps of spacing error
+       (run ``build/run_ffop/mm_ff`` of the branch that found the cause).
