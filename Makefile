@@ -97,10 +97,10 @@ wires: all
 	JOBS=$(JOBS) bash bench/wire_loads.sh run
 	bash bench/wire_loads.sh write $(BASE)
 
-# Each block's shortest bench once at the crossings of the specification's ranges; every run
-# goes on when one fails
-CROSSINGS = ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=0.665 \
-	ss_passives_low:ss:rscale=0.8,cscale=0.8 ff_passives_high:ff:rscale=1.2,cscale=1.2
+# Each block's shortest bench once at the crossings of the specification's ranges, at 1x wire
+# loads; every run goes on when one fails
+CROSSINGS = ss_cold:ss:temp=-40,wscale=1 ff_hot_low:ff:temp=125,vdd=0.665,wscale=1 \
+	ss_passives_low:ss:rscale=0.8,cscale=0.8,wscale=1 ff_passives_high:ff:rscale=1.2,cscale=1.2,wscale=1
 crossings: all
 	@status=0; for bench in pfd_cp div_sample line star; do for point in $(CROSSINGS); do \
 		name=$${point%%:*}; rest=$${point#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \

@@ -69,19 +69,25 @@ narrow, so adjacent bands share less of their ranges.
 
 ## Interpolator and star
 
-The star bench (the interpolator's shortest bench with its real phases) ran at two crossings
-with the second interpolator, whose cell CI now carries. The runs at the other two crossings were
-stopped unfinished to free the machine for CI, so the interpolator is not judged there.
+The star bench (the interpolator's shortest bench with its real phases) ran at all four
+crossings with the settled step table, each code held for two periods (review R30). Each run
+brought the circuit without offsets to its own lock point and took the lane clocks' skew at code 0
+and the 64-code step table there. Runs `build/cross/star_NAME` of the branch that carried the
+settled table (commit e2d33d4), schematic, at wscale 1.
 
-| crossing | band, lock vctrl | ph0 to ph8 at lock | skew | step table | run |
-|---|---|---|---|---|---|
-| slow and cold | 0, 0.3022 V | 1.01 ps | 0.0069 ps | not monotonic, DNL 3.42 steps | `build/cross/star_ss_cold` |
-| fast and hot at low supply | 2, 0.2647 V | 1.63 ps | 0.0082 ps | not monotonic, DNL 1.20 steps | `build/cross/star_ff_hot_low` |
+| crossing | band, lock vctrl | ph0 to ph8 at lock | skew | monotonic | DNL | INL | CPU |
+|---|---|---|---|---|---|---|---|
+| slow and cold | 0, 0.3023 V | 0.95 ps | 0.0069 ps | 1 | 0.67 steps | 0.88 steps | 29.6 min |
+| fast and hot at low supply | 2, 0.2646 V | 1.67 ps | 0.0082 ps | 1 | 0.39 steps | 0.73 steps | 16.6 min |
+| slow transistors, low passives | 0, 0.3197 V | -0.53 ps | 0.0104 ps | 1 | 0.26 steps | 0.26 steps | 16.3 min |
+| fast transistors, high passives | 3, 0.3904 V | 1.08 ps | 0.0060 ps | 1 | 0.33 steps | 0.56 steps | 26.8 min |
 
-The skew holds. The step table fails at both, and only at the steps into codes 16, 32, 48 and 0,
-where the selector trees change more than one level at once: at ss and -40 C the steps into
-codes 32 and 0 read -3.42 and -7.89 ps while every other step lies between 1.9 and 3.8 ps. The
-bench changes each lane's code a quarter of a period (52 ps) before the new phase reaches the
-tap, and these four codes are the ones that need the selectors' full settling time, so the bench's
-timing is the first suspect, ahead of the cell. The row stands on the pending list
-(`pi_monotonic`) until the table is taken with more settling time at these codes.
+The skew holds everywhere, and the table is monotonic at every crossing. DNL misses the project's
+half step at ss and -40 C only, where the smallest step reads 1.07 ps against 3.26 ps. The cold
+slow corner slows the mixing node's edge most against the 26 ps phase spacing, so the step into
+the next phase is compressed there. That case stands on the pending list
+(`crossing_pi_dnl`) with its figure.
+
+The earlier runs at two crossings, with each code held for one period, read the steps into codes
+16, 32, 48 and 0 short or negative (DNL 3.42 and 1.20 steps). That was the bench's timing, not
+the cell: the first edge after a code change had not settled (doc/notes/phase-interpolator.md).
