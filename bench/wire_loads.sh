@@ -77,10 +77,11 @@ row_limits() {
          inspec && /^min *=/ { v = $0; sub(/.*= */, "", v); bound = "at least " v; sense = "min"; limit = v }
          inspec && /^max *=/ { v = $0; sub(/.*= */, "", v); bound = "at most " v; sense = "max"; limit = v }
          inspec && /^unit *=/ { v = $0; gsub(/.*= *"|".*/, "", v); unit = v }
+         inspec && /^figure *=/ { v = $0; gsub(/.*= *"|".*/, "", v); figure = v }
          inspec && /^stretch *= *true/ { stretch = 1 }
          function flush() {
-             if (name != "") print name "|" sense "|" limit "|" bound "|" unit "|" (stretch ? "stretch" : "")
-             name = ""; sense = ""; limit = ""; bound = ""; unit = ""; stretch = 0
+             if (name != "") print name "|" sense "|" limit "|" bound "|" unit "|" (stretch ? "stretch" : "") "|" figure
+             name = ""; sense = ""; limit = ""; bound = ""; unit = ""; stretch = 0; figure = ""
          }
          END { flush() }' "$LIMITS" "$CONFIG"
 }
@@ -104,6 +105,36 @@ write_doc() {
         count=$((count + 1))
     done
     (( count > 0 )) || fail "no 2x run under $OUT (run 'bash bench/wire_loads.sh run' first)"
+
+    # Add each 2x run's own figures from signoff's summary lines, oldest file first, since
+    # values.csv leaves out a row when any of its runs failed. A failed run reads "failed".
+    local outs
+    outs=$(ls -tr "$OUT"/*.out 2>/dev/null) || true
+    if [ -n "$outs" ]; then
+        row_limits | awk -F'|' '{ print $7 "|" $1 }' > "$figures"
+        # shellcheck disable=SC2086
+        awk -v rows="$figures" '
+            BEGIN { while ((getline line < rows) > 0) { split(line, f, "|"); split(f[1], g, "."); n = ++count[g[1]]; row[g[1], n] = f[2]; name[g[1], n] = g[2] } }
+            FNR == 1 { run = FILENAME; sub(/\.out$/, "", run) }
+            /^[a-z_]+ [a-z]+( [a-z_]+=[-0-9.]+)*: / {
+                head = $0; sub(/: .*/, "", head); rest = substr($0, length(head) + 3)
+                n = split(head, words, " "); bench = words[1]; where = words[2]
+                for (k = 3; k <= n; k++) if (words[k] !~ /^wscale=/) { sub(/\.0$/, "", words[k]); where = where " " words[k] }
+                if (!(bench in count)) next
+                failed = (rest ~ /^the command of bench/ || rest !~ /=/)
+                delete pair
+                if (!failed) {
+                    m = split(rest, items, ", ")
+                    for (k = 1; k <= m; k++) if (split(items[k], kv, "=") == 2) pair[kv[1]] = kv[2]
+                }
+                for (k = 1; k <= count[bench]; k++) {
+                    if (failed) value = "failed"
+                    else if (name[bench, k] in pair) value = pair[name[bench, k]]
+                    else continue
+                    print "2x," run "," row[bench, k] "," where "," value
+                }
+            }' $outs >> "$values"
+    fi
     grep -q ',,' "$values" && echo "wire_loads: some figures are empty (runs that gave none are written as such)" >&2
 
     row_limits | awk -F'|' -v values="$values" '
@@ -115,13 +146,16 @@ write_doc() {
                 # A row that asks for doubled loads is a 2x figure, whichever run gave it
                 if (where ~ /wscale=2/) scale = "2x"
                 gsub(/ *wscale=2(\.0)?/, "", where)
+                gsub(/\.0 /, " ", where); sub(/\.0$/, "", where)
                 key = row SUBSEP where
                 if (!(key in seen)) { seen[key] = 1; places[row] = places[row] (places[row] == "" ? "" : "\t") where }
                 figure[scale, key] = value; origin[scale, key] = run
             }
         }
+        function shown(v) { return v == "failed" ? "run failed" : v " (" margin(v) ")" }
         function margin(v) {
             if (v == "") return "no figure"
+            if (v == "failed") return "run failed"
             return sprintf("%+.3g", sense == "max" ? limit - v : v - limit)
         }
         {
@@ -134,8 +168,8 @@ write_doc() {
                 has_one = (("1x", key) in figure); has_two = (("2x", key) in figure)
                 one = has_one ? figure["1x", key] : ""; two = has_two ? figure["2x", key] : ""
                 print "| " name (stretch ? " (stretch)" : "") " | " bound " " unit " | " spots[k] " | " \
-                    (has_one ? one " (" margin(one) ")" : "not in the base run") " | " \
-                    (has_two ? two " (" margin(two) ")" : "not run") " | " \
+                    (has_one ? shown(one) : "not in the base run") " | " \
+                    (has_two ? shown(two) : "not run") " | " \
                     (("1x", key) in origin ? origin["1x", key] : "") " | " \
                     (("2x", key) in origin ? origin["2x", key] : "") " |"
             }
