@@ -5,6 +5,9 @@ any difference between the current of the source and that of the sink leaves net
 every cycle. The loop answers with a static phase error of about the mismatch share times the
 pulse width, and that error lands on the ph7 to ph0 spacing at the far tap.
 
+The pump in the design is the steered-bus servo of attempt 7. The sections before it keep the
+record of the replica pump and of the first servo, whose figures are from its own runs.
+
 ## What failed
 
 In the four-tap mismatch bench (tt, 4.8 GHz, band 1, 10 mV sigma of threshold on every
@@ -74,6 +77,14 @@ With draws on every transistor of both cells, the same seeds give:
 | tt 25 C | 0.88 ps | 1.38 ps (seed 8) | `build/pump/new_tt` |
 | ss 125 C | 1.36 ps | 1.98 ps (seed 8) | `build/pump/new_ss` |
 
+At the top of the window (vctrl 0.45 V) the spread is larger, because the source has little
+headroom there and its current follows the drain voltage that each switch's threshold sets.
+
+| corner, vctrl 0.45 V | sigma before | worst before | sigma after | worst after | runs |
+|---|---|---|---|---|---|
+| tt 25 C | not run | not run | 1.24 ps | 1.75 ps | `build/pump/new_tt_045` |
+| ss 125 C | 9.48 ps | 16.3 ps | 2.40 ps | 3.65 ps | `build/pump/old_ss_045`, `new_ss_045` |
+
 Per seed, static error at vctrl 0.35 V before (replica) and after (servo), with the dc deck's
 up and down mismatch before and the servo's held offset (idle against vctrl) after:
 
@@ -126,7 +137,16 @@ and 6 fins with mirrors of 3 and 4 fins (`cp_f5m3.sp`, `cp_f6m4.sp`) cure the he
 feeds but lose 5 to 10 dB of loop gain and leave up to 6.5 mV of offset at ss 0.45 V, and were
 not run with draws.
 
-## Nominal behaviour
+## Attempt 4: wider up switches
+
+At ss 125 C and vctrl 0.45 V the detector alone gives 0.68 ps sigma and 1.35 ps worst
+(`build/pump/new_ss_045_pfd`), so the pump takes most of the 2.40 ps there. Up switches of 18
+fins instead of 12, for more headroom on the source, gave 2.39 ps sigma and 3.69 ps worst with
+the same seeds (`build/pump/up18_ss_045`) and were not taken. A wider switch lowers its own drop
+but not the difference of the two switch thresholds, which moves the source's drain between the
+up and idle states by the same amount.
+
+## Nominal behaviour of the first servo
 
 The pfd_cp bench (`signoff sim signoff/jesspinedll.toml pfd_cp --corner X`) passes its checks at
 tt, ss and ff with the servo (runs `build/pump/new_nom_tt`, `new_nom_ss`, `new_nom_ff`, against
@@ -142,7 +162,10 @@ tt, ss and ff with the servo (runs `build/pump/new_nom_tt`, `new_nom_ss`, `new_n
 | gain_nonlinearity_pct | 0.83 | 3.31 | 0.90 | 1.56 | 0.82 | 5.72 |
 | power_cp_uw | 176.6 | 98.7 | 122.0 | 68.3 | 261.6 | 146.3 |
 
-static_error_ok, pulse_window_ok, enable_ok and gain_sign_ok are 1 in every run. The pump's power
+static_error_ok, pulse_window_ok, enable_ok and gain_sign_ok are 1 in every run. They are also
+1 at the other temperature ends (`--at temp=-40` at ss and `--at temp=125` at ff, runs
+`build/pump/new_nom_ss_cold` and `new_nom_ff_hot`), with a worst static error of 0.19 ps and
+0.17 ps and a fitted gain of 85.8 uA and 186.6 uA. The pump's power
 falls because the replica branch and the idle buffer are gone.
 
 Some figures of that bench move because of the servo itself.
@@ -160,27 +183,242 @@ Some figures of that bench move because of the servo itself.
   ff. A servo slow against the loop would need tens of pF, so the loop bandwidth figures must
   take this gain from a transient run of the pump rather than from its dc currents.
 
+## The first servo in the four-tap deck
+
+The mismatch bench was started at tt with the first servo (`signoff sim
+signoff/jesspinedll.toml mismatch --corner tt`, schematic). Its circuit without offsets, in band 1
+at 4.8 GHz, reached zero mean pump current at vctrl 0.3170 V with ph8 5.53 ps early at the far
+tap, where the replica pump had locked 1.51 ps late. The run was stopped before its seeds, and
+the design kept the replica pump.
+
+The offset is not a property of the servo at lock. It is the servo's memory of the deck's own
+start. The star and mismatch decks hold vctrl, enable the detector from the start, and read the
+pump's mean current over input cycles 4 and 5. The detector opens on the first ph4 edge, before
+the first ph8 edge has reached it, so UP stays on for about one period (a mean 25.8 uA over
+cycles 1 and 2). The first servo sinks that charge from its idle node, which falls 59 mV below
+vctrl. The servo then lowers the sink to pull the node back, and returns the charge through
+vctrl over the next nanoseconds, a share of t/(T - t) of it, where t is the down pulse and T the
+period.
+
+These runs held vctrl at 0.317 V in band 1 at tt with the four-tap core and its loads (scratch
+deck `star_probe.sp`, a copy of the star deck that also writes the pump's nodes, folders
+`servo_b1`, `replica_b1`, `servo_b1_late`, `replica_b1_late` under `build/run_pump/scratch`).
+
+| pump, start | cycle 3 | cycle 4 | cycle 5 | cycle 10 | cycle 20 |
+|---|---|---|---|---|---|
+| first servo, detector enabled at once | -0.16 uA | 0.02 uA | -0.04 uA | -0.68 uA | -1.53 uA |
+| replica, detector enabled at once | -1.76 uA | -1.65 uA | -1.55 uA | -1.30 uA | -1.21 uA |
+| first servo, en raised at 560 ps | -1.24 uA | -1.28 uA | -1.31 uA | -1.46 uA | not run |
+| replica, en raised at 560 ps | -1.22 uA | -1.22 uA | -1.21 uA | -1.20 uA | not run |
+
+With en raised after the first ph8 edge there is no burst, and the first servo gives the
+replica's current within 0.1 uA (about 0.3 ps) in the cycles that the bench reads. Its current
+still drifts afterwards, because at the -5.5 ps of this vctrl the phase offset's own charge also
+reaches the idle node, which is the fitted gain's rise of the first servo.
+
+A smaller deck shows the same without the line (`build/run_pump/scratch/band.sp`: dll_pfd,
+dll_cp and dll_bias at the band's bits, ref, fb and en_ck each through a driver, branch and
+monitor as in the detector table, vctrl held). Holding fb back by five periods gives two cycles
+of UP after the enable, like the four-tap start. Two cycles after that burst the first servo
+delivers 1.92 uA too much UP (about 9 ps of error at band 1's gain), and the excess decays with
+about 1.8 ns (`sv_b1_burst`). Without the burst the first servo and the replica give 0.081 uA and
+0.074 uA at zero offset, 0.37 ps and 0.34 ps (`sv_b1_0`, `rp_b1_0`), so switch charge and
+feedthrough at band 1's current are not the cause.
+
+## Attempt 5: a faster servo
+
+The servo's amplifier went to four times its tail, feeds and loads, and its compensation to
+smaller capacitors (scratch variants `v1.sp` to `v6.sp`, loop opened at the sink's gate by
+`run_ac.sh`). The best, with 60 fF on the sink's gate, 500 fF and 1.5 kohm on the idle node and
+20 fF of kick capacitor, crossed unity at 515 MHz with 55 degrees in band 1 at tt (the first
+servo: 162 MHz, 58 degrees). After the burst it still delivered 4.7 uA, 3.9 uA and 2.7 uA in
+the three cycles after it, and a version at 1.08 GHz and 44 degrees gave 5.9 uA, 2.5 uA and
+-0.9 uA (`v6_b1_burst`, `v4_b1_burst`). A faster servo returns the same charge sooner, so the
+cycles that the bench reads still carry it. It was not taken.
+
+## Attempt 6: the idle path steered by the other switch
+
+Each idle switch got a second switch in series, to the idle node while the other pump switch is
+off and to a dump node held near vctrl by a buffer while it is on. The charge of a phase offset
+then goes to the dump node and never reaches the servo. With a 100 fF dump capacitor the burst
+still pulled the idle node 2.5 mV down, because the buffer cannot follow a one-sided pulse and
+the collapsed node shares its charge with idle afterwards, so the dump node got 1 pF
+(`cp_dump3.sp`). The series switches also had to carry the pump current, so they doubled the
+idle path's drop. At 12 and 8 fins (`cp_dump.sp`) the source's drain sat 33 mV higher in the
+idle state than at vctrl, and zero offset gave 0.43 uA of UP in band 1. Matching the drop took
+24 and 16 fins, and a dummy gate on each lighter line, which loaded every detector output with
+about three times its former gate and moved the detector's balance (the first servo with the
+same loads gave 0.173 uA against 0.081 uA). This version left 0.265 uA at zero offset in band 1
+(1.2 ps, `dp3_b1_0`) and was not taken.
+
+## Attempt 7: a steered bus (the design)
+
+The source's and the sink's idle switches are the first servo's, of the same size as the main
+switches, and meet at a bus. The bus reaches the servo's idle node through two small series
+switches that are on only while both pump switches are off, and the dump node through one of two
+parallel switches while either is on. Only the difference of the two currents crosses the servo
+path, so the switches are 4 fins, and every detector output carries one of them. The dump node
+has 1 pF and a five-transistor follower of vctrl, as in attempt 6.
+
+Near 0.45 V the bus's nmos switches barely turn on, and the hand-over from the servo path to the
+dump node leaves the bus open for a few ps. The source then charges the bus and its own drain,
+and returns the charge into vctrl when the up switch closes. Without a bus capacitor that gave
+1.97 ps at 0.45 V in band 1 at tt (the first servo: -0.33 ps). 20 fF on the bus removed it (0.00
+ps), but the bus then keeps part of the phase offset's charge and hands it to the idle node, and
+the fitted gain rose to 1.13 and 1.27 times the dc current at tt and ff. Bus switches of 12 fins
+left the error at 0.317 V as it was, and complementary switches (`cp_dump6.sp`, `cp_dump7.sp`)
+left it at 0.45 V (2.02 ps). The design has 5 fF on the bus (`spice/dll_cp.sp`, a copy in
+`build/run_pump/final_cp.sp`).
+
+### Burst and static error
+
+Two cycles after the burst the pump gives 0.08 uA and 0.09 uA, as without a burst (0.07 uA in
+the same cycles, 0.08 uA settled), so the four-tap decks read its settled current
+(`fin_b1_burst`, `fin_tt_b1_o0`). The current then creeps to 0.19 uA over the next 12 cycles
+(about 0.5 ps at band 1's gain) while the dump node recovers from the burst and shares a little
+charge with the bus every cycle.
+
+Static error without offsets in the band deck, from the mean charge of cycles 12 to 15 at zero
+offset and the slope between the -4 and +4 ps runs (band 1 at 4.8 GHz, band 15 at 2.4 GHz;
+scratch drivers `band_matrix.sh`, `matrix_sum.sh` and `eval.sh`, folders `fin_*` and `c5_*`):
+
+| corner | band 1, 0.317 V | band 1, 0.45 V | band 15, 0.35 V |
+|---|---|---|---|
+| tt 25 C | 0.35 ps | 0.41 ps | -0.28 ps |
+| ss 125 C | 0.60 ps | 0.45 ps | -0.22 ps |
+| ff -40 C | -0.02 ps | not run | -0.24 ps |
+
+The same deck gave 0.37 ps (first servo) and 0.34 ps (replica) in band 1 at tt and 0.317 V,
+and 0.48 ps and 0.56 ps at ss.
+
+### pfd_cp bench
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| static_error_ps at 0.25, 0.35, 0.45 V | -0.37, 0.04, 0.14 | -0.19, 0.04, 0.18 | -0.52, 0.01, 0.24 |
+| slow_static_error_ps | 0.01 | 0.04 | -0.02 |
+| icp_ua (fitted gain) | 110.1 | 75.8 | 170.9 |
+| dc_up_current_ua at 0.35 V | 102.7 | 74.2 | 145.2 |
+| gain_nonlinearity_pct | 2.11 | 1.16 | 3.86 |
+| pulse_up_ps, pulse_dn_ps | 30.69, 29.87 | 37.53, 36.04 | 27.28, 26.73 |
+| power_cp_uw | 104.6 | 72.7 | 154.6 |
+
+Runs `build/run_pump/c5_nom_tt`, `c5_nom_ss` and `c5_nom_ff` (schematic). static_error_ok is 0
+at ff, where 0.25 V gives 0.52 ps against the bench's own 0.5 ps check (the replica: 0.16 ps
+worst, the first servo 0.13 ps). pulse_window_ok, enable_ok and gain_sign_ok are 1 in every
+run. The fitted gain is 1.07 times the dc up current at tt, 1.02 times at ss and 1.18
+times at ff (the first servo: 1.23, 1.11 and 1.36 times the replica's gain).
+
+### Servo loop
+
+Opened at the sink's gate with both switches idle, band bits set and vctrl held (`run_ac.sh`,
+folders `acf_*`):
+
+| corner | band 1, 0.25 V | band 1, 0.45 V | band 15, 0.25 V | band 15, 0.45 V |
+|---|---|---|---|---|
+| tt 25 C | 132 MHz, 54 deg | 119 MHz, 55 deg | 144 MHz, 68 deg | 203 MHz, 65 deg |
+| ss 125 C | 64 MHz, 49 deg | 31 MHz, 75 deg | 64 MHz, 69 deg | 61 MHz, 68 deg |
+| ff -40 C | 280 MHz, 57 deg | 290 MHz, 56 deg | 286 MHz, 68 deg | 610 MHz, 58 deg |
+
+### Mismatch
+
+The pump testbench with draws on every transistor of dll_pfd and dll_cp, as for the first servo
+(vctrl 0.35 V, the testbench's reference current, static error from the zero-offset charge and
+the slope of the -10 and +10 ps runs; scratch driver `seeds.sh`, folders `seeds_fin_tt` and
+`seeds_fin_ss`). Seed 0 is the circuit without offsets, and sigma is the sample deviation of
+seeds 1 to 8.
+
+| corner | seed 0 | mean | sigma | worst |
+|---|---|---|---|---|
+| tt 25 C | 0.04 ps | -0.90 ps | 0.77 ps | -2.26 ps (seed 3) |
+| ss 125 C | 0.04 ps | -1.24 ps | 1.06 ps | -3.24 ps (seed 3) |
+
+| seed | tt first servo | tt design | ss first servo | ss design | tt fitted gain |
+|---|---|---|---|---|---|
+| 1 | -0.27 ps | -1.08 ps | -0.69 ps | -1.47 ps | 116.6 uA |
+| 2 | 0.65 ps | -0.45 ps | 1.01 ps | -0.89 ps | 115.6 uA |
+| 3 | -1.29 ps | -2.26 ps | -1.94 ps | -3.24 ps | 140.6 uA |
+| 4 | -0.50 ps | -0.95 ps | -0.58 ps | -1.07 ps | 117.2 uA |
+| 5 | -0.35 ps | -1.44 ps | -0.36 ps | -1.92 ps | 115.8 uA |
+| 6 | 1.04 ps | 0.31 ps | 1.86 ps | 0.42 ps | 112.2 uA |
+| 7 | 0.52 ps | -0.39 ps | 0.60 ps | -0.59 ps | 126.2 uA |
+| 8 | -1.38 ps | -0.91 ps | -1.98 ps | -1.15 ps | 128.1 uA |
+
+The design keeps most of the first servo's gain over the replica (9.5 ps sigma and 16.8 ps
+worst at tt), but against the first servo every seed except seed 8 moves by -0.45 to -1.1 ps at
+tt, while seed 0 stays at 0.04 ps, and the fitted gain spreads from 112 to 141 uA against 110.8
+uA without offsets. Neither new block explains it alone. With draws on the four bus switches
+only, seeds 1 to 8 gave 0.02 to 0.06 ps (seed 7's operating point failed on ibias, as in the first
+servo's runs), and with draws on the five devices of the dump buffer only, -0.03 to 0.17 ps
+(`seeds_bus_tt`, `seeds_buf_tt`, scratch drivers `seeds_bus.sh` and `seeds_buf.sh`). The shift
+therefore comes from the draws of the devices that the first servo also had. With draws on the
+24 devices of dll_cp alone, seeds 1 to 8 gave a mean of 0.16 ps, a sigma of 0.89 ps and -1.66 ps
+worst (seed 7), with fitted gains from 87 to 134 uA (`seeds_cp_tt`, `seeds_cp.sh`). The pump's
+own draws thus spread the error without shifting it, and the shift appears only with the
+detector's draws as well. Which detector devices cause it was not found.
+
+The mismatch bench at tt with one seed (`signoff sim signoff/jesspinedll.toml mismatch --corner
+tt -j 1 --out build/run_pump/mismatch_tt`, schematic, 14.3 CPU minutes) locked its circuit
+without offsets at vctrl 0.3005 V with ph8 0.49 ps late at the far tap, and seed 1 at 0.3427 V
+with ph8 1.22 ps early. Its worst spacing error is 1.86 ps (tap tb), against the specification's
+3 ps. With the replica pump the same seed locked 9.3 ps early and gave 9.97 ps. Seeds 2 to 20
+and the other corners were not run.
+
+### Four-tap deck
+
+The star bench (`signoff sim signoff/jesspinedll.toml star --corner tt -j 1 --out
+build/run_pump/star_final_tt`, schematic) locked the circuit without offsets in band 1 at
+4.8 GHz at vctrl 0.3005 V with ph8 0.49 ps late at the far tap (residual 0.13 uA, within the
+bench's 0.5 ps), and at 0.3669 V and 0.15 ps early with doubled wire loads. The replica pump
+had locked 1.51 ps late and the first servo 5.53 ps early in the same band at tt (above). The
+skew and the interpolator's step table were not compared with the replica pump's. The star bench
+was not run at ss or ff with this pump.
+
+### Pump table and the model
+
+The pump table (`bench/table_pump.sp`) now reads the down current where the servo sets it. Its
+second pump has both switches idle, and each vctrl level is its own operating point, at which
+the sink's drain current is read from the device. The first pump still has up on, and its
+current is read at vctrl. With dn held on alone the idle node floats and the servo rails, which
+is what the table read before (dn 229 to 297 uA for the first servo at tt). The table now gives
+47.57 uA up and 47.55 uA down in band 1 at 0.30 V at tt (scratch check `tabtest`). Because the
+servo holds the sink to the source, the two columns agree within a few tenths of a percent. The
+deck runs 272 operating points, about 100 s at tt.
+
+The model bench with this table (`signoff sim signoff/jesspinedll.toml model --corner X`, runs
+`build/run_pump/model_tt` and `model_ss`, model on the schematic's tables) gives:
+
+| figure | tt | ss |
+|---|---|---|
+| bw_min_mhz | 51.17 | 27.86 |
+| bw_max_mhz | 65.10 | 46.45 |
+| bw_ratio | 0.0249 | 0.0186 |
+| cold_lock_us | 0.1835 | 0.1836 |
+| bands_rejecting_false_lock | 16 | 16 |
+| unlocked_points | 0 | 0 |
+| detector_offset_ps | -0.084 | 0.625 |
+
+Every row holds at tt. At ss bw_min is 27.86 MHz against the specification's 30 MHz, where the
+replica pump's table gave 27.8 MHz, so that row stays unmet. The table holds the pump's dc
+currents, while the transient gain of this pump is 1.04 times its dc current in band 1 at tt
+(49.1 uA against 47.3 uA in the band deck) and 1.07, 1.02 and 1.18 times in the pfd_cp bench at
+tt, ss and ff. The model's bandwidths are low by that share, which matters most for bw_max at
+ff, where the model was not run.
+
 ## Still open
 
-The worst static error under mismatch, 1.4 ps at tt and 2.0 ps at ss, is above the static phase
-error budget in the architecture (section Budgets: 1 ps, of which the pump takes 0.3 ps and the
-detector paths 0.5 ps). Half of the remaining spread comes from the detector. The four-tap mismatch bench has not
-been run with this pump, and the model's pump table and loop bandwidth rows have not been
-updated for the servo.
-
-## Check in the four-tap deck, and why the design keeps the replica pump
-
-The mismatch bench was started at tt with the servo pump (`signoff sim
-signoff/jesspinedll.toml mismatch --corner tt --out build/check/mismatch_tt`, schematic). Its
-circuit without offsets, in band 1 at 4.8 GHz, reached zero mean pump current at vctrl 0.3170 V
-with ph8 5.53 ps early at the far tap, where the replica pump had locked 1.51 ps late
-(`build/star/mismatch_tt`). The run was stopped there, before its seeds, because that nominal
-offset alone would miss the static phase error budget and move the lock bench's figures. In band
-1 the pump carries about 45 uA against the 103 uA of the pump testbench, so a fixed charge per
-cycle from the switches and the idle node weighs more than twice as much there.
-
-Together with the changed dc and table readings and the higher gain above, the servo pump is
-not in the design yet. It stays on the branch `pump` (commits c6fb0cf, 6963b45, 90dbe02) as the
-first attempt at R24, and the design keeps the replica-matched pump, whose offsets set the
-spacing row's figure (doc/notes/mismatch.md). The next attempt must find the -5.5 ps in band 1,
-follow the pump table, and fit the bandwidth rows to the servo's gain.
+- The worst static error under mismatch in the pump testbench is 2.26 ps at tt and 3.24 ps at
+  ss, above the static phase error budget in the architecture (section Budgets: 1 ps), and the
+  draws shift the seeds one way. Draws on the pump alone do not, so the next runs should split
+  the detector's draws. The pump's own draws also spread its fitted gain from 87 to 134 uA.
+- The pfd_cp bench's static_error_ok is 0 at ff (0.52 ps at 0.25 V against its 0.5 ps).
+- The fitted gain is 1.07 to 1.18 times the dc current that the table holds. A transient gain
+  reading in the table, or a pump whose gain equals its dc current, is still needed.
+- After a long one-sided pulse the dump node recovers over nanoseconds and moves the pump's
+  current by about 0.1 uA (0.5 ps in band 1).
+- Not run with this pump: the star bench at ss and ff, the mismatch bench at ss and ff and with
+  20 seeds, the model at ff, and the lock bench.
+- The pfd_cp bench's dc deck still holds dn on alone, where the servo rails, so the bench no
+  longer reports its down current or the dc mismatch. The design guide (the pump and matching
+  sections), the design review's R24 row and the loop tables note still describe the replica
+  pump and the old table.
