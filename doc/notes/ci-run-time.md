@@ -80,3 +80,29 @@ What would bring the run back inside its limits, not done yet: a lock search in 
 that steps the held vctrl and resumes instead of restarting each run with a new operating
 point and warm-up cycles (each lock run simulates four warm-up cycles for two measured ones), fewer lock runs by starting from the band runs' span, and no repeated tables among the
 model, lock and logic benches.
+
+## Cuts after the four-tap run
+
+Every bench still finds its own operating point in its own run, since benches share no results.
+A store that let the model, lock and logic benches of one corner share their block tables, and
+the star and mismatch benches their nominal lock, was built and withdrawn for that rule. What
+was cut instead:
+
+- The star and mismatch benches search their lock point with each interpolator replaced by its
+  input stage (`bench/star_loads.sp`), which takes about a third less time a run, and check the
+  point once with the interpolators in place (doc/notes/star-benches.md).
+- The band search of those benches runs on a small deck of the line and the far tap's two
+  phases (`bench/star_band.sp`), 53 to 80 s a search where the light star deck took 205 to 318 s.
+- The mismatch bench no longer locks the circuit without offsets before its seeds.
+- At doubled wire loads the star bench takes no step table, since no row reads it there.
+- The line bench carries one far branch a measured phase, with the other three lumped as in the
+  model's tables (8.2 CPU minutes at tt and -40 C in `build/run/line_tt_cold`, alone with four
+  other runs on the machine, against about 12 in the clean-clone run before).
+- signoff starts the benches in the order of the rows, which put the lock benches last. The
+  Makefile now lets every bench start at once (`signoff run -j 24`), and every bench but the
+  lock bench runs under `nice -n 10`, so the lock benches' tables and whole loops, the longest
+  chain, take the cores first and the rest fill around them.
+
+The settled step table costs more than the one it replaced: each code is held for two periods,
+so the star bench's check run simulates 8.75 ns with the interpolators in place, about three
+fifths of a star run.
