@@ -19,7 +19,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
     fi
 done
 INPUTS=("$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" "$ROOT/bench/lane.sp"
-    "$ROOT/bench/star.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/star.sh"
+    "$ROOT/bench/star.sp" "$ROOT/bench/star_band.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/star.sh"
     "$ROOT/bench/draws.sh")
 for file in "${INPUTS[@]}"; do
     [ -f "$file" ] || { echo "$mode: $file is missing" >&2; exit 2; }
@@ -52,30 +52,45 @@ calc() { awk "BEGIN { printf \"%.6g\\n\", ($1) }"; }
 
 # The clock crosses vdd/2 rising at 30 ps and every period after. A lock run warms up for four
 # cycles, from which the pump's charge a cycle has settled within 0.1 ps of error, and measures
-# two. A band run reads only the span, after two cycles. With a largest step of a hundred and
+# two. A band run reads only the span, also after four cycles, since at ss the span of the third
+# and fourth still lay 14 ps from its settled value. With a largest step of a hundred and
 # twentieth of the period, spacings and skews came within 0.05 ps of a step half as long, and
 # absolute edge times 0.2 to 0.35 ps later; a sixtieth collapsed the step at tt.
 CLOCK_AT=30
 WARM=4
 CYCLES=2
-BAND_WARM=2
+BAND_WARM=4
 BAND_CYCLES=2
 DIVISORS=(120 180 240)
 SHUNT=1e8           # ohm from every node to ground, for the operating point at the cold corners
 SHUNT_RETRY=1e7
 TAIL=1.6            # periods after the last measured input edge, for its edges to reach ph8
-# ps of static error that the residual current may stand for. The skew, the step table and the
-# start of each seed's search hardly move with a fraction of a ps of lock error, so only the
-# seeds' own lock points take the fine tolerance.
+# ps of static error that the residual current may stand for. The skew hardly moves with a
+# fraction of a ps of lock error, so the nominal lock takes the coarse tolerance. The step table
+# does move with it (at tt 0.32 ps moved dnl_steps from 0.488 to 0.501), so ahead of a step table
+# the light search goes on to the seeds' fine tolerance.
 TOLERANCE=0.1
 NOMINAL_TOLERANCE=0.5
+TABLE_TOLERANCE=$TOLERANCE
+# ps of light-set residual at which the nominal search moves to the full set, where the full set
+# takes no step table. The full set's first run then takes the point that the next light run
+# would have taken.
+HANDOVER=""
+NOMINAL_HANDOVER=3
 # The search may leave the control window (0.25 to 0.45 V), as the loop's own vctrl can, within
 # the range over which the pump table is measured. A lock point outside the window is logged.
 SEARCH_LOW=0.15     # V
 SEARCH_HIGH=0.55
 LOST_STEP=0.03      # V up from a run whose phases lose their cycles
 MAX_RUNS=14         # ss took eight, since its pump current bends sharply near lock
+# Slopes at the start of a search, measured at tt in band 1
+START_SPAN_SLOPE=-340   # ps/V of far-tap span
+START_SLOPE=-100        # uA/V of pump current
+START_PER_UA=3.3        # ps of error a uA
 FAR="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.rep8)"
+# The band deck has no taps between ph0 and ph8, so its chain runs through the line's own later
+# phases. Each hop stays under half a period while the driver and branch take less than that.
+BAND_CHAIN="v(tap0),v(tap0),v(tap0),v(tap0),v(ph4_p),v(ph5_p),v(ph6_p),v(ph7_p),v(rep8)"
 # Periods that each code of the step table holds. The table reads the last rising edge of each
 # hold, so that a whole cycle of the new code, falling edge included, comes before it.
 HOLD_PERIODS=2
@@ -94,6 +109,7 @@ write_include() {
         core=$RUN/drawn/dll_core.sp; lane=$RUN/drawn/lane.sp
     fi
     [ "$deck" = full ] || { lanes=0; set=$ROOT/bench/star_loads.sp; }
+    [ "$deck" != band ] || set=""
     mkdir -p "$dir"
 
     # Codes that do not step change after the stop, so that their sources set no breakpoint
@@ -103,7 +119,7 @@ write_include() {
     fi
     read -r -a start <<< "$starts"
     {
-        echo "* star operating point, seed $seed, $deck lane set"
+        echo "* star operating point, seed $seed, $deck deck"
         (( seed == 0 )) || echo ".option seed=$seed"
         echo ".include $SIGNOFF_HEADER"
         echo ".include $cells"
@@ -118,7 +134,7 @@ write_include() {
         echo ".param code_start0=${start[0]}p code_start1=${start[1]}p code_start2=${start[2]}p code_start3=${start[3]}p"
         echo ".option rshunt=$SHUNT"
     } > "$dir/star.inc"
-    echo ".include $set" > "$dir/lanes.inc"
+    [ -z "$set" ] || echo ".include $set" > "$dir/lanes.inc"
 }
 
 # Run the deck in its folder and check that it reached its end
@@ -128,24 +144,27 @@ write_include() {
 # capacitors singular at 100 Mohm. The stronger shunt draws 40 nA from the held vctrl, about
 # 0.1 ps of static error, so the log names each run that needed it.
 run_deck() {
-    local dir=$1
-    if ! run_steps "$dir" && grep -qi "operating point could not" "$dir/run.log"; then
+    local dir=$1 deck=${2:-star}
+    if ! run_steps "$dir" "$deck" && grep -qi "operating point could not" "$dir/run.log"; then
         echo "$mode: the operating point failed in $dir at $SHUNT ohm of shunt, running again at $SHUNT_RETRY ohm" >&2
         echo "operating point at $SHUNT_RETRY ohm of shunt: $dir" >> "$LOG"
         sed -i "s|^\.option rshunt=.*|.option rshunt=$SHUNT_RETRY|" "$dir/star.inc"
-        run_steps "$dir"
+        run_steps "$dir" "$deck"
         return
     fi
     [ ! -f "$dir/failed" ]
 }
 
+# The star deck writes star.dat and the band deck band.dat, each with its own end mark.
 run_steps() {
-    local dir=$1 index pattern="^error|timestep too small|aborted|interrupted|no such vector|cannot open|error on line"
+    local dir=$1 deck=$2 index pattern="^error|timestep too small|aborted|interrupted|no such vector|cannot open|error on line"
+    local data=star.dat mark="star run complete"
+    [ "$deck" = star ] || { data=band.dat; mark="band run complete"; }
     for (( index = 0; index < ${#DIVISORS[@]}; index++ )); do
         [ ! -f "$RUN/divisor_index" ] || (( index >= $(cat "$RUN/divisor_index") )) || continue
         sed -i "s|^\.param max_step=.*|.param max_step=$(calc "$PERIOD / ${DIVISORS[$index]}")p|" "$dir/star.inc"
-        rm -f "$dir/failed" "$dir/star.dat"
-        if ! (cd "$dir" && ngspice -b "$ROOT/bench/star.sp" > run.log 2>&1); then
+        rm -f "$dir/failed" "$dir/$data"
+        if ! (cd "$dir" && ngspice -b "$ROOT/bench/$deck.sp" > run.log 2>&1); then
             echo "ngspice exited non-zero" > "$dir/failed"; return 1
         fi
         if grep -qi "operating point could not" "$dir/run.log"; then
@@ -161,8 +180,8 @@ run_steps() {
             fi
             return 1
         fi
-        grep -q "^star run complete" "$dir/run.log" || { echo "no end mark" > "$dir/failed"; return 1; }
-        [ -s "$dir/star.dat" ] || { echo "no data" > "$dir/failed"; return 1; }
+        grep -q "^$mark" "$dir/run.log" || { echo "no end mark" > "$dir/failed"; return 1; }
+        [ -s "$dir/$data" ] || { echo "no data" > "$dir/failed"; return 1; }
         return 0
     done
     return 1
@@ -182,18 +201,18 @@ cut_rows() {
 
 # Span of the far tap, ph0 to ph8, over the last cycles of a table; fails when a cycle is lost
 far_span() {
-    "$MEAS" lock "$1/$2" --period "$PERIOD" --phases "$FAR" --vdd "$VDD" --cycles "$3" --window 1000 > "$1/far.meas" \
+    "$MEAS" lock "$1/$2" --period "$PERIOD" --phases "${4:-$FAR}" --vdd "$VDD" --cycles "$3" --window 1000 > "$1/far.meas" \
         2> "$1/far.err" || return 1
     awk '$1 == "span_ps" { print $3 }' "$1/far.meas"
 }
 
-# Run one band at the hold level and print the far tap's span, or "lost"
+# Run one band at the hold level on the band deck and print the far tap's span, or "lost"
 band_run() {
     local band=$1 vctrl=$2 dir=$RUN/band$1 span
-    write_include "$dir" 0 "$band" "$vctrl" "$(stop_after $((BAND_WARM + BAND_CYCLES - 1)))" light
-    run_deck "$dir" || return 1
+    write_include "$dir" 0 "$band" "$vctrl" "$(stop_after $((BAND_WARM + BAND_CYCLES - 1)))" band
+    run_deck "$dir" star_band || return 1
     echo "band $band run: $(analysis_time "$dir") s" >> "$LOG"
-    span=$(far_span "$dir" star.dat "$BAND_CYCLES") || { echo lost; return 0; }
+    span=$(far_span "$dir" band.dat "$BAND_CYCLES" "$BAND_CHAIN") || { echo lost; return 0; }
     echo "$span"
 }
 
@@ -221,13 +240,12 @@ lock_run() {
 }
 
 # Bring one seed to the vctrl where the pump's mean current is the target
-# The target is zero with the interpolators in place, and the nominal offset between the lane
-# sets with their input stages alone. Secant steps on the latest slope run until two runs
-# bracket the target, then the Illinois form of regula falsi takes over. The residual is turned
-# into static error through the current's slope against the span, taken from the last two runs
-# that measured a span. A run whose phases lose their cycles counts as too slow. Prints "vctrl
-# current_ua error_res_ps span_ps error_ps slope_ua_per_v ps_per_ua folder" and returns 1 when a
-# run fails or the runs are used up.
+# Secant steps on the latest slope run until two runs bracket the target, then the Illinois form
+# of regula falsi takes over. The residual is turned into static error through the current's
+# slope against the span, taken from the last two runs that measured a span. A run whose phases
+# lose their cycles counts as too slow. With HANDOVER set, a run within that many ps ends the
+# search and hands on the next point. Prints "vctrl current_ua error_res_ps span_ps error_ps
+# slope_ua_per_v ps_per_ua folder" and returns 1 when a run fails or the runs are used up.
 lock_point() {
     local seed=$1 band=$2 vctrl=$3 slope=$4 per_ua=$5 base=$6 deck=$7 target=$8 starts=${9:-}
     local run dir result current span error residual next offset
@@ -240,13 +258,14 @@ lock_point() {
         offset=$(calc "$current - $target")
 
         # Update the slopes from the last run
-        # Runs closer than 1 mV or 1 ps of span keep the slopes, since the pump current's own
-        # scatter of a few nA would swamp them.
+        # Runs closer than 1 mV or 0.25 ps of span keep the slopes, since the pump current's own
+        # scatter of a few nA would swamp them. At ff the starting 3.3 ps/uA is twice the real
+        # figure, and two runs 0.45 ps apart must correct it.
         if [ -n "$last_v" ] && awk -v a="$last_v" -v b="$vctrl" 'BEGIN { exit !((a - b) ^ 2 >= 1e-6) }'; then
             slope=$(awk -v a="$last_v" -v ia="$last_i" -v b="$vctrl" -v ib="$offset" -v g="$slope" \
                 'BEGIN { m = (ib - ia) / (b - a); printf "%.4f", (m < 0) ? m : g }')
             if [ "$span" != lost ] && [ -n "$last_span" ] && [ "$last_span" != lost ] &&
-                awk -v a="$last_span" -v b="$span" 'BEGIN { exit !((a - b) ^ 2 >= 1) }'; then
+                awk -v a="$last_span" -v b="$span" 'BEGIN { exit !((a - b) ^ 2 >= 0.0625) }'; then
                 per_ua=$(awk -v sa="$last_span" -v sb="$span" -v ia="$last_i" -v ib="$offset" -v g="$per_ua" \
                     'BEGIN { m = (ib != ia) ? (sb - sa) / (ib - ia) : 0; printf "%.5f", (m > 0) ? m : g }')
             fi
@@ -288,6 +307,14 @@ lock_point() {
                 return 1
             fi
         fi
+
+        # Hand the search over to the next lane set at the next point
+        if [ -n "$HANDOVER" ] && [ "$span" != lost ] &&
+            awk -v r="$residual" -v t="$HANDOVER" 'BEGIN { exit !(r * r < t * t) }'; then
+            echo "seed $seed $deck search hands over within $HANDOVER ps: next point $next V" >&2
+            echo "$next $current $residual $span $error $slope $per_ua $dir"
+            return 0
+        fi
         vctrl=$next
     done
     echo "seed $seed did not reach the target current in $MAX_RUNS runs" >&2
@@ -319,18 +346,59 @@ steps_stop() {
     echo "$stop"
 }
 
-# --- nominal lock ---
+# --- band and nominal lock ---
 
-# Choose the band as the calibration does and lock the circuit without offsets
+# Choose the band as the calibration does
 # The calibration keeps the slowest band whose span at the hold level (0.56 vdd in the bias) is
 # still short of the period, or band 0 when none is, and a band whose phases lose their cycles
-# is too slow. The lock search then starts from the hold level with the slopes measured at tt in
-# band 1, -340 ps/V of span, -100 uA/V and 3.3 ps of error a uA of pump current. The band runs and
-# the search use the interpolators' input stages alone, and one run with the interpolators in
-# place checks the point, or goes on searching from it. At wscale 1 that run also steps the codes
-# for the step table.
+# is too slow. The band runs use the band deck. Sets BAND and START, the vctrl at which a lock
+# search begins.
+band_search() {
+    local hold bit trial span slower
+    local -A spans
+    BAND=0
+    hold=$(calc "0.56 * $VDD")
+    for bit in 3 2 1 0; do
+        trial=$((BAND | (1 << bit)))
+        span=$(band_run "$trial" "$hold") || fail "band $trial: $(cat "$RUN/band$trial/failed") (see $RUN/band$trial/run.log)"
+        spans[$trial]=$span
+        say "band $trial: far-tap span $span ps at the hold level, $hold V"
+        [ "$span" != lost ] && awk -v s="$span" -v p="$PERIOD" 'BEGIN { exit !(s < p) }' && BAND=$trial
+    done
+    if [ -z "${spans[$BAND]:-}" ]; then
+        span=$(band_run "$BAND" "$hold") || fail "band $BAND: $(cat "$RUN/band$BAND/failed") (see $RUN/band$BAND/run.log)"
+        spans[$BAND]=$span
+        say "band $BAND: far-tap span $span ps at the hold level, $hold V"
+    fi
+
+    # Log how close the decision came to the period
+    slower=$((BAND + 1))
+    if [ "${spans[$BAND]}" = lost ]; then
+        say "band $BAND chosen, its phases losing their cycles at the hold level"
+    elif awk -v s="${spans[$BAND]}" -v p="$PERIOD" 'BEGIN { exit !(s < p) }'; then
+        say "band $BAND chosen, its span $(calc "$PERIOD - ${spans[$BAND]}") ps short of the period"
+    else
+        say "band $BAND chosen, since no band is short of the period (its span is $(calc "${spans[$BAND]} - $PERIOD") ps over)"
+    fi
+    if [ -n "${spans[$slower]:-}" ] && [ "${spans[$slower]}" != lost ]; then
+        say "band $slower: span $(calc "${spans[$slower]} - $PERIOD") ps over the period"
+    fi
+
+    # Estimate the lock point from the span
+    START=$hold
+    if [ "${spans[$BAND]}" != lost ]; then
+        START=$(awk -v v="$hold" -v s="${spans[$BAND]}" -v p="$PERIOD" -v g=$START_SPAN_SLOPE -v low=$SEARCH_LOW \
+            -v high=$SEARCH_HIGH 'BEGIN { n = v + (p - s) / g; if (n < low) n = low; if (n > high) n = high; printf "%.6f", n }')
+    fi
+}
+
+# Lock the circuit without offsets
+# The search starts from the band search's estimate with the interpolators' input stages alone,
+# and the full lane set's runs check the point or go on searching from it. At wscale 1 those
+# runs also step the codes for the step table, and the light search goes on to 0.1 ps. At
+# wscale 2 the search moves to the full set within a few ps.
 nominal_measure() {
-    local hold bit trial span band=0 start result starts="" light_dir light_current full_current
+    local result starts="" light_dir table=0 handover="" light_tolerance=$NOMINAL_TOLERANCE
     local folder=$RUN/nominal TOLERANCE=$NOMINAL_TOLERANCE
     local vctrl current residual span_lock error slope per_ua dir
     rm -rf "$folder/final"
@@ -338,58 +406,36 @@ nominal_measure() {
     : > "$folder/nominal.log"
     note() { say "$*"; echo "$*" >> "$folder/nominal.log"; }
 
-    # Search the band
-    hold=$(calc "0.56 * $VDD")
-    declare -A spans
-    for bit in 3 2 1 0; do
-        trial=$((band | (1 << bit)))
-        span=$(band_run "$trial" "$hold") || fail "band $trial: $(cat "$RUN/band$trial/failed") (see $RUN/band$trial/run.log)"
-        spans[$trial]=$span
-        note "band $trial: far-tap span $span ps at the hold level, $hold V"
-        [ "$span" != lost ] && awk -v s="$span" -v p="$PERIOD" 'BEGIN { exit !(s < p) }' && band=$trial
-    done
-    if [ -z "${spans[$band]:-}" ]; then
-        span=$(band_run "$band" "$hold") || fail "band $band: $(cat "$RUN/band$band/failed") (see $RUN/band$band/run.log)"
-        spans[$band]=$span
-        note "band $band: far-tap span $span ps at the hold level, $hold V"
-    fi
-    start=$hold
-    if [ "${spans[$band]}" != lost ]; then
-        start=$(awk -v v="$hold" -v s="${spans[$band]}" -v p="$PERIOD" -v low=$SEARCH_LOW -v high=$SEARCH_HIGH \
-            'BEGIN { n = v + (p - s) / -340; if (n < low) n = low; if (n > high) n = high; printf "%.6f", n }')
-    fi
-    note "band $band chosen; lock search from vctrl $start V with the interpolators' input stages alone"
+    band_search
+    note "lock search in band $BAND from vctrl $START V with the interpolators' input stages alone"
 
     # Search with the light lane set
-    result=$(lock_point 0 "$band" "$start" -100 3.3 "$folder/light" light 0 2> >(tee -a "$LOG" >&2)) ||
-        fail "the nominal circuit did not lock with the light lane set (see $LOG)"
+    if awk -v w="$WSCALE" 'BEGIN { exit !(w == 1) }'; then
+        table=1; light_tolerance=$TABLE_TOLERANCE
+    else
+        handover=$NOMINAL_HANDOVER
+    fi
+    result=$(TOLERANCE=$light_tolerance HANDOVER=$handover lock_point 0 "$BAND" "$START" $START_SLOPE $START_PER_UA "$folder/light" light 0 \
+        2> >(tee -a "$LOG" >&2)) || fail "the nominal circuit did not lock with the light lane set (see $LOG)"
     read -r vctrl current residual span_lock error slope per_ua light_dir <<< "$result"
-    light_current=$current
 
-    # Check with the interpolators in place
-    if [ "$mode" = mismatch ]; then
-        note "no step table in the mismatch bench"
-    elif awk -v w="$WSCALE" 'BEGIN { exit !(w == 1) }'; then
+    # Go on with the interpolators in place
+    if (( table )); then
         starts=$(code_starts "$light_dir") || fail "no code starts from $light_dir"
-        note "the check run steps the codes from $starts ps, $HOLD_PERIODS periods a code"
+        note "the full-set runs step the codes from $starts ps, $HOLD_PERIODS periods a code"
     else
         note "no step table at wscale $WSCALE: no row reads the interpolators at doubled wire loads"
     fi
-    result=$(lock_point 0 "$band" "$vctrl" "$slope" "$per_ua" "$folder/full" full 0 "$starts" 2> >(tee -a "$LOG" >&2)) ||
+    result=$(lock_point 0 "$BAND" "$vctrl" "$slope" "$per_ua" "$folder/full" full 0 "$starts" 2> >(tee -a "$LOG" >&2)) ||
         fail "the nominal circuit did not lock with the interpolators in place (see $LOG)"
     read -r vctrl current residual span_lock error slope per_ua dir <<< "$result"
-    full_current=$(awk '$1 == "mean" { print $3 * 1e6 }' < <("$MEAS" mean "$folder/full/run1/lock.dat" "i(vcontrol)" --snap \
-        --from "$(calc "($CLOCK_AT + $WARM * $PERIOD) * 1e-12")" --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")"))
-    [ -n "$full_current" ] || fail "no pump current in $folder/full/run1/lock.dat"
-    note "interpolators in place against their input stages alone at the light lock point:" \
-        "$(calc "$full_current - $light_current") uA of pump current"
 
     # Keep the results in files
     mkdir -p "$folder/final"
     cp -p "$dir/star.dat" "$dir/lock.dat" "$dir/far.meas" "$dir/star.inc" "$dir/run.log" "$folder/final/" ||
         fail "cannot copy the lock run from $dir"
     {
-        echo "NOMINAL_BAND=$band"
+        echo "NOMINAL_BAND=$BAND"
         echo "NOMINAL_VCTRL=$vctrl"
         echo "NOMINAL_CURRENT=$current"
         echo "NOMINAL_RESIDUAL=$residual"
@@ -397,7 +443,6 @@ nominal_measure() {
         echo "NOMINAL_ERROR=$error"
         echo "NOMINAL_SLOPE=$slope"
         echo "NOMINAL_PER_UA=$per_ua"
-        echo "NOMINAL_OFFSET=$(calc "$full_current - $light_current")"
         echo "NOMINAL_STARTS=\"$starts\""
         echo "NOMINAL_HOLD_PERIODS=$HOLD_PERIODS"
     } > "$folder/lock.env"
@@ -411,7 +456,7 @@ nominal_lock() {
     # Read the results back
     source "$RUN/nominal/lock.env" || fail "cannot read $RUN/nominal/lock.env"
     for name in NOMINAL_BAND NOMINAL_VCTRL NOMINAL_CURRENT NOMINAL_RESIDUAL NOMINAL_SPAN NOMINAL_ERROR NOMINAL_SLOPE \
-        NOMINAL_PER_UA NOMINAL_OFFSET NOMINAL_HOLD_PERIODS; do
+        NOMINAL_PER_UA NOMINAL_HOLD_PERIODS; do
         [[ ${!name:-} =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] || fail "$RUN/nominal/lock.env has no number for $name"
     done
     NOMINAL_DIR=$RUN/nominal/final
@@ -519,14 +564,14 @@ steps() {
 
 # --- mismatch: spacing at every tap over fixed seeds ---
 
-# Each seed is searched with the light lane set, aiming at the nominal offset between the lane
-# sets, and then checked, or searched further, with the interpolators in place and their draws.
+# Each seed is searched with the light lane set from the band search's estimate, aiming at zero
+# pump current, and then checked, or searched further, with the interpolators in place and their
+# draws. The offset between the sets is taken as zero, since the full set's runs close the search.
 seed_lock() {
     local seed=$1 result vctrl slope per_ua
-    result=$(lock_point "$seed" "$NOMINAL_BAND" "$NOMINAL_VCTRL" "$NOMINAL_SLOPE" "$NOMINAL_PER_UA" "$RUN/seed$seed/light" \
-        light "$(calc "-($NOMINAL_OFFSET)")") || return 1
+    result=$(lock_point "$seed" "$BAND" "$START" $START_SLOPE $START_PER_UA "$RUN/seed$seed/light" light 0) || return 1
     read -r vctrl _ _ _ _ slope per_ua _ <<< "$result"
-    lock_point "$seed" "$NOMINAL_BAND" "$vctrl" "$slope" "$per_ua" "$RUN/seed$seed/full" full 0
+    lock_point "$seed" "$BAND" "$vctrl" "$slope" "$per_ua" "$RUN/seed$seed/full" full 0
 }
 
 mismatch() {
@@ -534,11 +579,10 @@ mismatch() {
     devices=$(draw_copies "$RUN/drawn" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
         "$ROOT/bench/lane.sp") || fail "the offsets could not be drawn"
     say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
-    nominal_lock
-    far_spacings "$NOMINAL_DIR"
-    say "seeds aim at $(calc "-($NOMINAL_OFFSET)") uA with the light lane set, the nominal offset between the sets"
+    band_search
+    say "every seed searches in band $BAND from vctrl $START V with the light lane set, aiming at zero pump current"
 
-    # Lock every seed from the nominal point and slopes
+    # Lock every seed from the band search's estimate
     for seed in $(seq 1 "$SEEDS"); do
         while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n; done
         ( seed_lock "$seed" > "$RUN/seed$seed.lock" 2> "$RUN/seed$seed.log" ) &

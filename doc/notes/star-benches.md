@@ -12,6 +12,8 @@ deck includes one of two lane sets:
 | full | `bench/star_lanes.sp` | a dll_pi into a lane_clock at each of the four taps, and the LANE codes from sources as a register would drive them |
 | light | `bench/star_loads.sp` | a dll_pi_load on each of the 32 tap phases, the interpolators' input stage, and no lane clocks |
 
+The band search runs on a third, much smaller deck, `bench/star_band.sp` (see "Band deck" below).
+
 For each run the driver writes only `star.inc` (the seed option, the corner header, the netlists
 and a few `.param` lines) and `lanes.inc` (the lane set) in the run's folder. The lane set comes
 after the core, so with a seed the core's transistors draw the same offsets in both sets.
@@ -30,21 +32,25 @@ and the 20-seed mismatch run at tt, ss and ff with `make mismatch JOBS=2`.
 Every bench works at a lock point on transistors, with the detector and the pump in it.
 
 1. The band is chosen as the calibration chooses it: a binary search keeps the slowest band whose
-   far-tap span (tap0 to rep8) at the hold level, 0.56 vdd, is still short of the period. A band
-   whose phases lose their cycles is too slow. These runs use the light lane set and read the
-   span over two cycles after two warm-up cycles.
-2. vctrl is then moved, still with the light set, to the point where the pump's mean current
+   far-tap span (tap0 to rep8) at the hold level, 0.56 vdd, is still short of the period, or
+   band 0 when none is. A band whose phases lose their cycles is too slow. These runs use the
+   band deck and read the span over two cycles after four warm-up cycles. The log says how far
+   the chosen band's span, and the next slower band's, lay from the period. The search starts
+   from the hold level moved by the chosen band's distance from the period at -340 ps/V.
+2. vctrl is then moved with the light set to the point where the pump's mean current
    into the held vctrl node is zero. The current is the mean of the holding source's current over
    two whole input cycles, after four warm-up cycles. The search takes secant steps until two runs
    bracket zero and then uses the Illinois form of regula falsi, between 0.15 and 0.55 V (the pump
    table's range), since the loop's own vctrl can leave the control window of 0.25 to 0.45 V. A
    lock point outside the window is logged.
-3. The search stops when the residual current stands for less than 0.5 ps of static error. The
-   residual is converted through the measured slope of the far-tap span against the pump
-   current, taken from the last two runs that lie at least 1 ps of span apart.
+3. The search stops when the residual current stands for less than 0.5 ps of static error, or
+   0.1 ps when a step table follows (wscale 1). The residual is converted through the measured
+   slope of the far-tap span against the pump current, taken from the last two runs that lie at
+   least 0.25 ps of span apart, and 3.3 ps/uA until two runs do.
 4. One run with the full lane set at the same vctrl checks the point. If its residual is outside
-   the tolerance, the search goes on with the full set. The log gives the difference of pump
-   current between the two sets at that vctrl.
+   0.5 ps, the search goes on with the full set. At wscale 2, where no step table is taken, the
+   search moves to the full set as soon as a light run's residual is within 3 ps, and the first
+   full-set run takes the point that the next light run would have taken.
 
 The zero-current point includes that run's own detector and pump offsets, so no static error is
 assumed. The log gives, for every run, the lane set, vctrl, the pump current, the far-tap span,
@@ -67,13 +73,44 @@ and their lane clocks take about a third of a run. At the nominal lock points th
 differed by 0.008 uA of pump current at tt (0.03 ps) and 0.009 uA at ss. At ff the check run
 needed the 10 Mohm shunt retry and differed by -0.25 uA (0.39 ps), inside the tolerance.
 
+### Band deck
+
+The band decision needs only the far tap's span from ph0 to ph8 at the hold level, so the band
+runs use `bench/star_band.sp`. It holds the receiver with the clock source and pad of the star
+deck, dll_line and dll_bias with vctrl held, and the divider's input inverter on ck_p. ph0 and
+ph8 each drive a dll_drv into its far branch (tap0, and rep8 for ph8), and each far end carries
+two monitor inverters (dll_load, standing for the detector's and the sampler's inputs) and the
+interpolator's input stage. The three other branches of ph0 and of ph8 are lumped into five RC
+sections with their wire loads and the three restoring inverters' input gates. ph1 to ph7 carry
+only their drivers' input gates. The deck runs without offsets and writes `band.dat`.
+
+The deck has no taps between ph0 and ph8, so `meas lock` chains tap0 to rep8 through the line's
+own ph4 to ph7. Each hop stays under a period while the driver and branch take less than half a
+period, and a span that is longer than the period is never read as shorter than it.
+
+The band deck reads 0.5 to 1.4 ps less span than the light set in the same band at the hold
+level: 176.71 against 177.22 ps at tt in band 1, 216.23 against 216.86 ps in band 2, and at
+wscale 2 199.25 against 199.81 ps in band 1 and 238.12 against 238.80 ps in band 2 (the light set's
+figures are those of the earlier runs below). A run of 6.6 periods took 8.5 to 18 s of analysis
+against 46 to 81 s for a light band run of 4.6 periods.
+
+Since the band runs are cheap, they now read the span after four warm-up cycles, as the lock
+runs do. Runs of 11.5 periods on the band deck (`build/run_band/manual_*`, by hand with the
+corner's header, not through signoff) showed how the span settles. At ss in band 0 the span read
+223.49 ps after two warm-up cycles, 209.94 ps after four and 209.75 ps after ten, so the earlier
+reading was 14 ps from settled, which is why the ss lock searches started 44 mV too high. At tt
+in band 1 (176.63 to 176.70 ps) and at ff in bands 5 and 6 (205.38 and 227.34 ps, within 0.003 ps)
+the span had settled after two. In ss band 1 the phases lost their cycles in the first three
+input cycles, and the span then settled at 280 ps, so band 1 stays too slow at ss whichever
+reading is taken.
+
 ### Nominal lock in every run
 
-Each of the star, pi and mismatch benches finds its own nominal lock in its own run, because
-benches share no results. For a short while the nominal lock was kept in a store shared by the
-benches of one corner and wscale, and the runs in the CPU table below that say "beyond the
-shared lock" were taken then. The store was withdrawn for that rule, so the mismatch bench now
-pays for its own band runs, light search and check run, the last without the step table.
+Each of the star and pi benches finds its own nominal lock in its own run, because benches share
+no results. For a short while the nominal lock was kept in a store shared by the benches of one
+corner and wscale, and the runs in the CPU table below that say "beyond the shared lock" were
+taken then. The mismatch bench locks no nominal circuit. It runs the band search and starts
+every seed from the band search's estimate.
 
 ## Figures
 
@@ -101,11 +138,13 @@ loads, and says so in its log.
 
 In the mismatch bench every transistor instance of every cell, of the core and line and of the
 lane loads gets `delvtrand={agauss(0,0.01,1)}` (`bench/draws.sh`), and the bench stops unless
-every transistor line got its draw. Seeds 1 to SEEDS each start from the nominal lock point and
-slopes and are searched with the light set, aiming at the nominal difference of pump current
-between the two sets. One run with the full set, whose interpolators and lane clocks carry their
-own draws, then checks the seed's point to 0.1 ps of residual, or searches on from it, and the
-spacings come from that run. CI runs one seed (SEEDS=1).
+every transistor line got its draw. The bench locks no nominal circuit. After the band search,
+seeds 1 to SEEDS each start from the band search's estimate with the starting slopes and are
+searched with the light set to zero pump current and 0.1 ps of residual. One run with the full
+set, whose interpolators and lane clocks carry their own draws, then checks the seed's point to
+0.1 ps, or searches on from it, and the spacings come from that run. The difference of pump
+current between the sets is taken as zero, so a corner where it exceeds 0.1 ps of error (ff) pays
+for it with full-set runs. CI runs one seed (SEEDS=1).
 
 ## Time step
 
@@ -122,12 +161,104 @@ less. A sixtieth with trap collapsed its step at tt (at the receiver and at a ph
 the driver retries a collapsed run with a 180th and then a 240th. A run whose step collapses
 at the 240th fails with the words "the time step collapsed", never with ngspice's own message.
 
-## Runs with the light set and the settled step table
+## Runs with the band deck
 
 Every figure below comes from the schematic with wire loads, through `signoff sim
-signoff/jesspinedll.toml BENCH --corner X -j 1 --out build/run_star/NAME`, with the driver and
-deck of this note. The ss and ff star runs at wscale 1 took `--at wscale=1`, so that signoff
-left out the doubled-wire case, and the tt run made both. With `--at wscale=1` signoff also
+signoff/jesspinedll.toml BENCH --corner X -j 1 --out build/run_band/NAME`. The star runs at
+wscale 1 took `--at wscale=1`. CPU times are the bench's own, from its log, with six to eight
+other simulations sharing the machine's eight cores. Run folders are under `build/run_band`.
+
+### Band search
+
+| corner | wscale | chosen band, span at the hold level | next slower band | band runs, analysis | light set before (earlier runs) | run folder |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1, 176.71 ps (31.63 ps short of the period) | 2, 216.23 ps (7.90 ps over) | 4, 61 s | band 1, 4 runs, 230 s | `star_tt_w1/spec/star/tt_wscale_1.0` |
+| tt | 2 | 1, 199.28 ps (9.05 ps short) | 2, 238.09 ps (29.76 ps over) | 4, 63 s | band 1, 4 runs, 205 s | `star_tt_handover/spec/star/tt_wscale_2` |
+| ss | 1 | 0, 209.94 ps (1.60 ps over, no band is short) | 1, 288.75 ps (80.41 ps over) | 5, 80 s | band 0, 5 runs, 318 s | `star_ss/spec/star/ss_wscale_1.0` |
+| ff | 1 | 5, 205.38 ps (2.95 ps short) | 6, 227.34 ps (19.01 ps over) | 4, 53 s | band 5, 4 runs, 274 s | `star_ff/spec/star/ff_wscale_1.0` |
+
+Every corner chose the band that the light set chose. The closest decisions are ff, where band 5
+lies 2.95 ps short of the period (2.37 ps on the light set), and ss, where band 0 lies 1.60 ps
+over it and is chosen only because every slower band is further over. At ss the settled span
+also puts the search's start within 0.01 mV of the light-set round's lock point (0.377120 V), so
+the first light run was already inside 0.1 ps. In tt band 8 and ss bands 1 and 2, which lost
+their cycles on the light set after two warm-up cycles, the band deck now reads spans of 289 to
+462 ps, all far over the period. ss bands 4 and 8 still lose their cycles.
+
+### star
+
+| corner | wscale | lock vctrl | residual | far-tap error | skew_ps | runs (band, light, full) | CPU | run folder |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.297409 V | 0.026 uA (0.087 ps) | 1.61 ps | 0.0066 | 4, 3, 1 | 13.0 min | `star_tt_w1/spec/star/tt_wscale_1.0` |
+| tt | 2 | 0.365387 V | -0.114 uA (-0.376 ps) | 0.43 ps | 0.0054 | 4, 1, 1 | 4.1 min | `star_tt_handover/spec/star/tt_wscale_2` |
+| ss | 1 | 0.377112 V | -0.021 uA (-0.070 ps) | 0.38 ps | 0.0094 | 5, 1, 1 | 12.1 min | `star_ss/spec/star/ss_wscale_1.0` |
+| ff | 1 | 0.400463 V | -0.221 uA (-0.382 ps) | -0.30 ps | 0.0050 | 4, 2, 1 | 11.4 min | `star_ff/spec/star/ff_wscale_1.0` |
+
+The skew of every tap phase across the four taps was 0.0020 ps or less. The ss run and the tt
+run at wscale 2 were made before the light search took 0.1 ps ahead of a step table and before
+the 0.25 ps rule for the slope, and the tt run at wscale 1 before the latter. Their light runs
+ended inside 0.1 ps or took no slope from two runs, and at wscale 1 the slope rule changes only
+the residual that the tt log shows in ps, so the final driver takes the same runs at the same
+points. The ff run and both mismatch runs used the final driver. The ff check run needed the
+10 Mohm shunt retry.
+
+### Step table
+
+| corner | step_max_ps | step_min_ps | dnl_steps | inl_steps | monotonic | tap to lane clock |
+|---|---|---|---|---|---|---|
+| tt | 3.8441 | 1.6602 | 0.4900 | 0.8130 | 1 | 51.9 ps |
+| ss | 3.5539 | 2.4443 | 0.2491 | 0.3168 | 1 | 68.5 ps |
+| ff | 4.0630 | 2.1913 | 0.3268 | 0.6288 | 1 | 40.0 ps |
+
+Against the light-set round, tt moved by 0.0017 steps of DNL and 0.012 of INL, and ss by 0.0005
+of INL. At ff DNL fell by 0.004 steps, but INL rose from 0.5543 to 0.6288 steps and step_max_ps
+from 3.9954 to 4.0630. The ff lock now lies 0.20 ps further from zero (far-tap error -0.30
+against -0.10 ps). The light set ended at 0.025 ps, and the full set read 0.236 uA less at the
+same vctrl, where the light-set round's light point had ended 0.21 ps to the other side. Both
+points are inside the 0.5 ps tolerance. inl_steps takes up the far tap's static error almost
+whole (a ps is 0.31 steps, and the dropped tt run below moved it by 0.073 steps for 0.24 ps), so
+the tolerance, not the band deck, sets how well the step table repeats.
+
+### mismatch
+
+| corner | wscale | seed 1 lock | seed 1 residual | seed 1 far-tap error | spacing_err_ps | tap | runs (band, light, full) | CPU | run folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.310103 V | -0.0062 uA (-0.033 ps) | 9.25 ps | 9.8889 | tc | 4, 3, 2 | 7.0 min | `mismatch_tt/spec/mismatch/tt` |
+| tt | 2 | 0.384698 V | -0.0086 uA (-0.038 ps) | 8.02 ps | 9.3622 | ta | 4, 4, 2 | 8.7 min | `mismatch_tt_w2/spec/mismatch/tt_wscale_2.0` |
+
+The seed's light search started from the band search's estimate (0.298984 V) and aimed at zero
+current. At tt and wscale 1 the full set's first run was 0.129 ps out at the light point, so a
+second full run closed the search. spacing_err_ps came out 0.058 ps below the light-set round's
+9.9473 ps, whose seed 1 locked 0.08 ps later (0.049 ps of residual, 9.31 ps of far-tap error).
+The worst spacing at tap tc includes the far-tap error, so the figure moves with the seed's
+residual inside the 0.1 ps tolerance. At wscale 2 the figure came out 0.027 ps
+below the 9.3889 ps of the earlier run with its own nominal lock (seed 1 at 0.384594 V, 8.05 ps
+of far-tap error), and there too the full set's first run was just outside 0.1 ps (0.103 ps).
+
+### Attempts that were dropped
+
+The first tt run (`star_tt_handover/spec/star/tt`) also handed the light search over to the
+full set at wscale 1. Its light run within 3 ps (-0.73 ps) sent the full set to 0.296783 V,
+where the residual was 0.32 ps, inside the tolerance. The step table there gave dnl_steps 0.5008
+against 0.4883 in the light-set round, so pi_dnl failed, with inl_steps 0.8859 and step_min_ps
+1.6252. The step table carries the far tap's static error in the wrap from code 63 to 0, so the
+handover is kept for wscale 2 alone, and the light search runs to 0.1 ps ahead of a step table.
+The handover saves one light run at wscale 2 only when the first light run is outside 0.5 ps,
+which did not happen at tt.
+
+The first ff run (`star_ff_first`) took the slope of span against current only from runs 1 ps of
+span apart. Its two light runs lay 0.45 ps apart, so the search kept the 3.3 ps/uA of tt, about
+twice the ff figure (1.73 ps/uA from those runs). The full set's first run then read -0.22 uA as
+-0.73 ps and started a second run with the step table. That run was stopped and the rule is now
+0.25 ps of span, which at ff still leaves about 0.26 uA between the runs, far above the pump
+current's scatter of a few nA.
+
+## Runs with the light set for the band search
+
+Every figure below comes from the schematic with wire loads, through `signoff sim
+signoff/jesspinedll.toml BENCH --corner X -j 1 --out build/run_star/NAME`, with the band runs
+on the light set and the mismatch seeds aiming at the nominal offset between the sets. The ss
+and ff star runs at wscale 1 took `--at wscale=1`, so that signoff left out the doubled-wire case, and the tt run made both. With `--at wscale=1` signoff also
 prints the wscale 1 skew against skew_double_wire, which that row does not mean. CPU times are
 the bench's own, from its log, with five to eight other simulations sharing the machine's eight
 cores. Run folders are under `build/run_star`.
@@ -189,27 +320,29 @@ only the full set holds (the interpolators and lane clocks) stop it. The bench e
 
 ## CPU time
 
-| bench | aim a corner | this round | CI run before |
+| bench | aim a corner | this round (band deck) | light-set round |
 |---|---|---|---|
-| star, wscale 1 | 6 min | 15.9 min at tt, 17.9 at ss, 17.0 at ff | 11.7 to 15.2 min |
-| star, wscale 2 | 4 min | 7.7 min at tt, 9.3 at ff | 11.7 to 15.2 min |
-| mismatch, one seed, beyond the shared lock | 5 min | 6.5 min at tt, 5.5 at ss | 13.0 to 15.8 min with its own lock |
+| star, wscale 1 | 6 min | 13.0 min at tt, 12.1 at ss, 11.4 at ff | 15.9 min at tt, 17.9 at ss, 17.0 at ff |
+| star, wscale 2 | 4 min | 4.1 min at tt | 7.7 min at tt, 9.3 at ff |
+| mismatch, one seed | 5 min | 7.0 min at tt, 8.7 at tt and wscale 2 | 13.0 to 15.8 min in CI and 16.2 min at tt and wscale 2, each with its own nominal lock |
 
-The aims are missed. The star bench at wscale 1 spends about a fifth of its time on the band
-runs, a fifth on the light search and three fifths on the check run, which simulates 8.75 ns
-with the full set: 7.6 periods for the lock window and 34 periods of stepping. Two periods a code
-is the shortest hold that gives settled codes (see the interpolator note), so the settled table
-costs twice the stepping of the one-period table it replaces, and that part alone is above the
-6 minute aim on this machine. The light set and the shared lock take back part of what the
-longer stepping adds. The doubled-wire run drops from the earlier 10.6 to 7.7 min at tt, and the
-mismatch bench from 20.6 min (13.0 to 15.8 in CI) to 6.5 min.
+The aims are still missed at wscale 1. The band deck cuts the band search from 205 to 318 s of
+analysis to 53 to 80 s. The star bench at wscale 1 now spends 8 % of its time on the band runs,
+29 % on the light search and 63 % on the check run with the step table (tt: 61 s, 229 s and
+490 s), so the stepping itself, 34 periods with the full set, is what keeps it above the aim. At
+tt the three CI cases (star at wscale 1 and 2, mismatch with one seed) took 24.1 min, against
+15.9 and 7.7 min for the two star cases of the light-set round and 13.0 to 15.8 min for the
+mismatch bench in CI. ss and ff were not run at wscale 2, and the mismatch bench
+was not run at ss or ff, in this round.
 
-Band runs were not shortened. `meas lock` needs two cycles for a span, and at tt the span of the
-cycle before them still lay 8 ps from the settled one, so a shorter run would read an unsettled
-span. Further savings, not made: hand the light search over to the check run as soon as the
-light residual lies within 3 ps and start the check at the next predicted point (that would have
-saved one light run in every nominal search here), and a start at ss that does not rest on the
-band run's unsettled span.
+The mismatch bench no longer locks a nominal circuit, which saves the nominal light search and
+its check run (4.8 min at tt and wscale 2 in the earlier run). A seed whose light point is outside 0.1 ps with the full set
+pays for one more full-set run instead (86 s at tt), and at ff, where the two sets differed by
+0.25 uA in the light-set round, that will happen for every seed.
+
+Savings not made: a shorter hold per code, which the interpolator note rules out, and a handover
+from the light to the full set ahead of the step table, which moved dnl_steps (see "Attempts that
+were dropped").
 
 ## Earlier runs
 
