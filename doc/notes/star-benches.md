@@ -176,6 +176,7 @@ other simulations sharing the machine's eight cores. Run folders are under `buil
 | tt | 2 | 1, 199.28 ps (9.05 ps short) | 2, 238.09 ps (29.76 ps over) | 4, 63 s | band 1, 4 runs, 205 s | `star_tt_handover/spec/star/tt_wscale_2` |
 | ss | 1 | 0, 209.94 ps (1.60 ps over, no band is short) | 1, 288.75 ps (80.41 ps over) | 5, 80 s | band 0, 5 runs, 318 s | `star_ss/spec/star/ss_wscale_1.0` |
 | ff | 1 | 5, 205.38 ps (2.95 ps short) | 6, 227.34 ps (19.01 ps over) | 4, 53 s | band 5, 4 runs, 274 s | `star_ff/spec/star/ff_wscale_1.0` |
+| ss | 2 | 0, 258.61 ps (50.27 ps over, no band is short) | 1, 427.70 ps (219.37 ps over) | 5, 62 s | not run | `star_ss_w2/spec/star/ss_wscale_2.0` |
 
 Every corner chose the band that the light set chose. The closest decisions are ff, where band 5
 lies 2.95 ps short of the period (2.37 ps on the light set), and ss, where band 0 lies 1.60 ps
@@ -193,14 +194,22 @@ their cycles on the light set after two warm-up cycles, the band deck now reads 
 | tt | 2 | 0.365387 V | -0.114 uA (-0.376 ps) | 0.43 ps | 0.0054 | 4, 1, 1 | 4.1 min | `star_tt_handover/spec/star/tt_wscale_2` |
 | ss | 1 | 0.377112 V | -0.021 uA (-0.070 ps) | 0.38 ps | 0.0094 | 5, 1, 1 | 12.1 min | `star_ss/spec/star/ss_wscale_1.0` |
 | ff | 1 | 0.400463 V | -0.221 uA (-0.382 ps) | -0.30 ps | 0.0050 | 4, 2, 1 | 11.4 min | `star_ff/spec/star/ff_wscale_1.0` |
+| ss | 2 | 0.548864 V | -0.084 uA (-0.209 ps) | 8.34 ps | 0.0074 | 5, 2, 1 | 4.2 min | `star_ss_w2/spec/star/ss_wscale_2.0` |
 
 The skew of every tap phase across the four taps was 0.0020 ps or less. The ss run and the tt
 run at wscale 2 were made before the light search took 0.1 ps ahead of a step table and before
 the 0.25 ps rule for the slope, and the tt run at wscale 1 before the latter. Their light runs
 ended inside 0.1 ps or took no slope from two runs, and at wscale 1 the slope rule changes only
 the residual that the tt log shows in ps, so the final driver takes the same runs at the same
-points. The ff run and both mismatch runs used the final driver. The ff check run needed the
-10 Mohm shunt retry.
+points. The ff run, the ss run at wscale 2 and both mismatch runs used the final driver, and a
+repeat of the tt case at wscale 2 with it (`star_tt_w2_final`) gave the same figures in 3.2 min.
+The ff check run needed the 10 Mohm shunt retry.
+
+At ss and wscale 2 the light search handed over after two runs (1.63 ps), and the full set's
+first run landed inside 0.5 ps. The lock lies outside the control window with ph8 8.3 ps late,
+as in the second-interpolator runs, because band 0 cannot reach the period there at the hold
+level's side of the window. signoff exits 1 on that run only because `--at wscale=2` also asks
+the interpolator rows, for which the bench takes no table at doubled wire loads.
 
 ### Step table
 
@@ -323,7 +332,7 @@ only the full set holds (the interpolators and lane clocks) stop it. The bench e
 | bench | aim a corner | this round (band deck) | light-set round |
 |---|---|---|---|
 | star, wscale 1 | 6 min | 13.0 min at tt, 12.1 at ss, 11.4 at ff | 15.9 min at tt, 17.9 at ss, 17.0 at ff |
-| star, wscale 2 | 4 min | 4.1 min at tt | 7.7 min at tt, 9.3 at ff |
+| star, wscale 2 | 4 min | 4.1 min at tt (3.2 in a repeat), 4.2 at ss | 7.7 min at tt, 9.3 at ff |
 | mismatch, one seed | 5 min | 7.0 min at tt, 8.7 at tt and wscale 2 | 13.0 to 15.8 min in CI and 16.2 min at tt and wscale 2, each with its own nominal lock |
 
 The aims are still missed at wscale 1. The band deck cuts the band search from 205 to 318 s of
