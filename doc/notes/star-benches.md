@@ -207,8 +207,8 @@ The ff check run needed the 10 Mohm shunt retry.
 
 At ss and wscale 2 the light search handed over after two runs (1.63 ps), and the full set's
 first run landed inside 0.5 ps. The lock lies outside the control window with ph8 8.3 ps late,
-as in the second-interpolator runs, because band 0 cannot reach the period there at the hold
-level's side of the window. signoff exits 1 on that run only because `--at wscale=2` also asks
+as in the second-interpolator runs, since band 0 cannot reach the period inside the window at
+ss with doubled wire loads. signoff exits 1 on that run only because `--at wscale=2` also asks
 the interpolator rows, for which the bench takes no table at doubled wire loads.
 
 ### Step table
