@@ -140,9 +140,9 @@ write_include() {
 # Run the deck in its folder and check that it reached its end
 # A transient whose time step collapses runs again with a shorter largest step. A shorter step,
 # once needed, stays for the runs that start later. An operating point that fails runs once
-# more with the shunts at 10 Mohm. At ff, -40 C some vctrl levels leave the transistors wired as
-# capacitors singular at 100 Mohm. The stronger shunt draws 40 nA from the held vctrl, about
-# 0.1 ps of static error, so the log names each run that needed it.
+# more with the shunts at 10 Mohm, and the log names each run that needed it. At ff the retry
+# moved the nominal pump current by 0.26 uA, about 0.4 ps of static error. The deck's start levels
+# (review R31) let every run of the ff mismatch bench converge at 100 Mohm.
 run_deck() {
     local dir=$1 deck=${2:-star}
     if ! run_steps "$dir" "$deck" && grep -qi "operating point could not" "$dir/run.log"; then
