@@ -297,39 +297,23 @@ line_table() {
 # The pump's reference follows the band bits, so every band is swept. up_ua and dn_ua hold band 0,
 # and the columns up_ua_bandN and dn_ua_bandN hold every band.
 pump_table() {
-    local dir=$TABLES/pump bits band points
+    local dir=$TABLES/pump band file files=()
     write_include "$dir" table_pump ".csparam vlow=0.15 vhigh=0.55 vstep=0.025" ".param vlow=0.15 bit0=0 bit1=0 bit2=0 bit3=0"
     run_deck "$dir" table_pump.sp pump || fail "pump: $(cat "$dir/failed") (see $dir/run.log)"
-
-    # Check that every band has the same levels
-    points=$(awk '$1 == "point" && $2 == "0000"' "$dir/run.log" | wc -l)
-    (( points > 1 )) || fail "pump: no levels for band 0 (see $dir/run.log)"
     for band in $(seq 0 15); do
-        bits=$(( (band >> 3) & 1 ))$(( (band >> 2) & 1 ))$(( (band >> 1) & 1 ))$(( band & 1 ))
-        [ "$(awk -v bits="$bits" '$1 == "point" && $2 == bits' "$dir/run.log" | wc -l)" = "$points" ] ||
-            fail "pump: band $band has not $points levels (see $dir/run.log)"
+        file=$dir/pump_$(( (band >> 3) & 1 ))$(( (band >> 2) & 1 ))$(( (band >> 1) & 1 ))$(( band & 1 ))
+        [ -s "$file" ] || fail "pump: no sweep of band $band ($file)"
+        files+=("$file")
     done
-
-    # Write one row a level, band 0 first, then every band in order
     {
         echo "$STAMP"
         printf 'vctrl_v up_ua dn_ua'
         for band in $(seq 0 15); do printf ' up_ua_band%d dn_ua_band%d' "$band" "$band"; done
         printf '\n'
-        awk '$1 == "point" {
-                band = 0
-                for (i = 1; i <= 4; i++) band = 2 * band + substr($2, i, 1)
-                row = count[band]++
-                level[row] = $3; up[band, row] = $4 * 1e6; dn[band, row] = $5 * 1e6
-                if (band == 0) rows = count[0]
-            }
-            END {
-                for (row = 0; row < rows; row++) {
-                    printf "%.3f %.3f %.3f", level[row], up[0, row], dn[0, row]
-                    for (band = 0; band < 16; band++) printf " %.3f %.3f", up[band, row], dn[band, row]
-                    printf "\n"
-                }
-            }' "$dir/run.log"
+        paste "${files[@]}" | awk 'NR > 1 {
+            printf "%.3f %.3f %.3f", $1, $2 * 1e6, $3 * 1e6
+            for (i = 0; i < 16; i++) printf " %.3f %.3f", $(3 * i + 2) * 1e6, $(3 * i + 3) * 1e6
+            printf "\n" }'
     } > "$RUN/pump.tab"
     awk 'NR > 2 { for (i = 2; i <= NF; i++) if ($i <= 0) bad = 1 } END { exit bad }' "$RUN/pump.tab" ||
         fail "pump: a current is not positive (see $RUN/pump.tab)"

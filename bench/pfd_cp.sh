@@ -127,16 +127,17 @@ echo "pfd_cp: all runs finished"
 
 vdd=$SIGNOFF_VDD
 
-# report the up current and the servo's offsets at three levels
-# The dc deck's down current is not reported. With dn held on alone the servo's idle node floats
-# and its amplifier runs to a rail, so the down current only exists in the transients.
+# report pump currents and amplifier offsets at three levels
 for level in 0.25 0.35 0.45; do
     tag=${level/./p}
-    for key in up_current_ua idle_offset_mv replica_offset_mv; do
+    for key in up_current_ua dn_current_ua idle_offset_mv replica_offset_mv; do
         value=$(awk -v level="v$level" -v key="$key" '$1 == level && $2 == key && $3 == "=" { print $4; exit }' dc.log)
         [ -n "$value" ] || fail "dc: no result '$key' at $level V (see $SIGNOFF_DIR/dc.log)"
+        eval "dc_${key}_$tag=$value"
         echo "dc_${key}_$tag = $value"
     done
+    eval "up=\$dc_up_current_ua_$tag; dn=\$dc_dn_current_ua_$tag"
+    echo "dc_mismatch_pct_$tag = $(calc "100*(($up)-($dn))/($dn)")"
 done
 
 # convert each run's charge to coulombs per cycle

@@ -240,16 +240,15 @@ not yet built names that part, and the part stands on the pending list.
        the pump gave a mean 3.2 uA at the nominal lock point, and the loop settled 21.8 ps
        short, which the ph7 to ph0 spacing takes.
      - Blocks the spacing row
-     - The match comes from feedback on the devices that deliver the current. A servo sets
-       the sink to the source's current on the pump's own idle path, and the idle switches
-       meet at a bus that reaches the servo only while both pump switches are off, so that a
-       one-sided pulse (the detector's first cycle) leaves no memory in it. Without offsets the
-       star deck locks 0.49 ps late at tt. With offsets on the detector and pump the static
-       error in the pump testbench is 0.77 ps sigma and 2.26 ps worst at tt, 3.24 ps worst at
-       ss, over eight seeds, against 16.8 ps worst with the replica (doc/notes/pump-mismatch.md,
-       attempts 1 to 7). The pump table reads the sink's current where the servo sets it.
-     - Mismatch bench at every corner (tt, seed 1: 1.86 ps of spacing error, run
-       ``build/run_pump/mismatch_tt`` of the branch that made the change).
+     - The match must come from feedback on the devices that deliver the current, not from a
+       replica. A first servo on the pump's own idle path cut the static error's sigma from
+       9.5 to 0.9 ps in the pump testbench, but in the four-tap deck it locked 5.5 ps early
+       without offsets and it changes the pump table and the gain. A later servo through a
+       steered idle bus (attempt 7) locked the star deck 0.49 ps late and gave 1.86 ps of
+       spacing error at tt with seed 1, but the whole transistor loop with it did not lock at
+       tt or ss (ph8 63 ps and 27 ps early after 200 cycles), so the design keeps the replica
+       pump (doc/notes/pump-mismatch.md). Open.
+     - Mismatch bench at every corner.
    * - R25
      - With every wire load doubled, band 0 at ss spans 229.6 ps at 0.45 V, 21 ps over the
        period at 4.8 GHz, so the star deck found no lock point inside the control window.

@@ -134,11 +134,9 @@ interpolator drives in the benches is an lvt inverter of 4 fins into one of 12 f
 of route.
 
 The detector's lock point sets the ph7 to ph0 spacing, and under mismatch it is the largest term
-of the spacing error. The pump's sink is therefore set by a servo on the pump's own idle path,
-which compares the idle node with vctrl, rather than by a replica branch whose devices carry
-their own offsets. The idle switches meet at a bus that reaches the servo only while both pump
-switches are off and otherwise goes to a follower of vctrl, so a one-sided pulse leaves no charge
-for the servo to return later (review R24, doc/notes/pump-mismatch.md).
+of the spacing error: the pump's source and sink are matched through a replica branch whose
+devices carry their own offsets, so a seed can lock 20 ps from the circuit without offsets
+(review R24, doc/notes/pump-mismatch.md).
 
 ## Benches
 

@@ -422,3 +422,24 @@ ff, where the model was not run.
   longer reports its down current or the dc mismatch. The design guide (the pump and matching
   sections), the design review's R24 row and the loop tables note still describe the replica
   pump and the old table.
+
+## Attempt 7 in the whole loop, and why the design keeps the replica pump again
+
+The steered-bus servo of attempt 7 was merged for a check with the project's own benches
+(commit d045a1a, schematic). The star, model and mismatch benches ran:
+
+| run | figures |
+|---|---|
+| star at tt (`build/check/star_tt`) | skew 0.0068 ps, monotonic 1, DNL 0.447 steps |
+| model at ff (`build/check/model_ff`) | 16 bands reject false lock, bw 88.43 to 102.98 MHz |
+| mismatch at ss, seed 1 (`build/check/mismatch_ss`) | spacing_err_ps 3.44 |
+| mismatch at ff, seed 1 (`build/check/mismatch_ff`) | spacing_err_ps 1.13 |
+
+The whole transistor loop did not lock with it. From the same start as before (vctrl 0.3595 V,
+ph8 19.7 ps early at tt), the error crossed zero after 15 cycles, overshot to +23 ps by cycle 38,
+and then ran the other way to -63.4 ps, where it stayed for the last 60 cycles (`build/check/lock_tt`:
+locked 0, phase_err_ps 63.36, step_err_pct 324). At ss it ended 27.5 ps early (`build/check/lock_ss`).
+With the replica pump the same runs lock within 0.5 ps. The star deck holds vctrl with a source,
+so it never shows how the servo's idle path and dump follower load the loop capacitor while
+vctrl moves, and that is the first place to look. The servo stays on the branch `servo`
+(commit e283f0e) as attempt 7, and the design keeps the replica pump.
