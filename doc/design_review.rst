@@ -70,10 +70,10 @@ not yet built names that part, and the part stands on the pending list.
      - Blocks the skew row
      - Every branch end carries exactly two monitor input inverters, real or ``dll_load``
        dummies, at every tap and at the replica.
-     - Star bench: the lane clocks' skew at code 0 at every corner (0.0097 ps at tt, 0.0147 ps
-       at ss and 0.0074 ps at ff in runs ``build/star/star_X``, schematic), with the skew of
-       every tap phase across the taps in its log (0.0025 ps or less). The skew row at doubled
-       wire loads is in doc/wire-loads.md.
+     - Star bench: the lane clocks' skew at code 0 at every corner (0.0066 ps at tt, 0.0094 ps
+       at ss and 0.0049 ps at ff in the clean-clone CI run ``/tmp/ci8``, schematic), with the
+       skew of every tap phase across the taps in its log. The skew row at doubled wire loads
+       is in doc/wire-loads.md.
    * - R8
      - Scaling the pump current with the band gives a 7.9:1 bandwidth spread, because the band
        cancels from the bandwidth at lock.
@@ -134,7 +134,8 @@ not yet built names that part, and the part stands on the pending list.
      - Mismatch bench (``bench/star.sh mismatch``): every seed is brought to the loop's own
        equilibrium with its detector and pump offsets, and the worst of the 32 spacings is
        printed. It found R24 at once: at tt seed 1 locked 21.8 ps short, a spacing error of
-       19.0 ps (``build/star/mismatch_tt``). The row stays on the pending list.
+       19.0 ps (``build/star/mismatch_tt``). In the clean-clone CI run ``/tmp/ci8`` seed 1
+       gives 9.89 ps at tt, 6.61 ps at ss and 4.71 ps at ff. The row stays on the pending list.
    * - R15
      - At ss and 125 C with a 4.8 GHz input, band 7 held at the hold level swallows the input's
        pulses, so that no edge reaches ph4 and the nine samples would read no edge at all. A rule

@@ -47,66 +47,67 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci6`,
-started 13:00 UTC, commit 9bf21c1), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`,
+Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci8`,
+started 18:32 UTC, commit 3c0c56f), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`,
 unless the row names another run. Schematic figures are ngspice on the ASAP7 kit's models with
 wire loads and ideal scaled passives. Model figures are the C++ loop model's on block tables that
-the same bench measured at that corner. Nothing is drawn yet. That run ended in SIGNOFF FAIL on
-one row, false_lock_rejected at ff, which is now on the pending list (review R28).
+the same bench measured at that corner. Nothing is drawn yet. The run ended in SIGNOFF OPEN:
+every row that it missed stands on the pending list.
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_high, -40 / 125 C | 4.8 GHz | schematic, line | 8.65 / 7.11 GHz | 6.68 / 5.32 GHz | 11.13 / 9.13 GHz |
+| range_high, -40 / 125 C | 4.8 GHz | schematic, line | 8.66 / 7.11 GHz | 6.68 / 5.35 GHz | 11.13 / 9.13 GHz |
 | range_low, -40 / 125 C | 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.83 GHz |
-| band_overlap, -40 / 125 C | 10% | schematic, line | 37 / 31% | 34 / 26% | 43 / 37% |
+| band_overlap, -40 / 125 C | 10% | schematic, line | 37 / 31% | 34 / 24% | 43 / 37% |
 | lock_typical, lock_corners | 1 | schematic, whole loop (ff: stand-in runs) | 1 | 1 | 1 |
 | static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.20 ps | 0.46 ps | 0.31 ps |
 | power (tt only) | 20 mW | schematic, whole loop | 4.46 mW | | |
 | logic_lock | 1 | schematic with the logic (ff: model's settling run) | 1 | 1 | 1 |
 | model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 12.6% | 6.4% | 9.4% |
 | cold_start | 1.5 us | model | 0.18 us | 0.18 us | 0.18 us |
-| false_lock_rejected | 16 bands | model | 16 | 16 | 15 (missed) |
+| false_lock_rejected | 16 bands | model | 16 | 16 | 16 |
 | lock_sweep | 0 points | model | 0 | 0 | 0 |
 | loop_bw_min | 30 MHz | model | 51.2 MHz | 27.8 MHz (missed) | 88.4 MHz |
 | loop_bw_max | 120 MHz | model | 65.1 MHz | 46.3 MHz | 103.0 MHz |
 | loop_bw_ratio | 0.1 | model | 0.025 | 0.019 | 0.041 |
-| skew | 2 ps | schematic, star | 0.0070 ps | 0.0094 ps | 0.0049 ps |
-| skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps (lock outside the window) | 0.0042 ps |
-| spacing_error | 3 ps | schematic, mismatch, seed 1 | 9.97 ps (missed) | 6.46 ps (missed) | no figure (seed 1's operating point failed) |
-| pi_monotonic (project) | 1 | schematic, star | 0 (missed) | no figure (step table failed) | 1 |
-| pi_dnl (project) | 0.5 steps | schematic, star | 1.25 (missed) | no figure | 0.39 steps |
-| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 36 cases | | |
+| skew | 2 ps | schematic, star | 0.0066 ps | 0.0094 ps | 0.0049 ps |
+| skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps (lock outside the window) | 0.0043 ps |
+| spacing_error | 3 ps | schematic, mismatch, seed 1 | 9.89 ps (missed) | 6.61 ps (missed) | 4.71 ps (missed) |
+| pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 |
+| pi_dnl (project) | 0.5 steps | schematic, star | 0.49 steps | 0.25 steps | 0.36 steps |
+| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 39 cases | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
 
-The whole loop ran its 200 cycles at tt (1127 s) and ss (898 s) at a sixtieth of the period. At
+The whole loop ran its 200 cycles at tt (1144 s) and ss (974 s) at a sixtieth of the period. At
 ff the lock bench runs the specification's two stand-in runs (the model's settling run with the
 Verilated logic, and 16 input cycles on transistors from the lock point and from the displaced
 start), because the whole loop needs a hundred and twentieth of the period there
 (doc/notes/loop-whole-run.md).
 
 The four-tap star is symmetric: the lane clocks' skew stays under 0.01 ps at every corner, also
-with doubled wire loads. The spacing row is missed by a wide margin. With one seed, the worst
-spacing is 9.97 ps at tt (tap 3) and 6.46 ps at ss (tap 1), and at ff the seed's operating point
-failed. Two causes stand behind it: the pump's up and down currents, matched through a replica,
-carry their own offsets and move the lock point by several ps (review R24, doc/notes/pump-mismatch.md),
-and the tap path adds 0.82 ps sigma at tt and 1.24 ps at ss against the 0.4 ps that the budget
-leaves it (doc/notes/tap-path-matching.md). The interpolator's step table fails at tt and gave no
-figure at ss: the steps into codes 16, 32, 48 and 0, where every selector level changes, read
-short or negative in the bench, while at ff the table is monotonic with 0.39 steps of DNL
-(doc/notes/star-benches.md).
+with doubled wire loads. The interpolator is monotonic at every corner with its codes settled,
+and its DNL is within half a step, with 0.01 steps of margin at tt. At the corner crossings it
+stays monotonic, but its DNL reaches 0.67 steps at ss and -40 C (doc/notes/corner-crossings.md).
 
-With every wire load doubled, range_high at ss and 125 C falls from 5.32 to 4.31 GHz, under the
-specification's 4.8 GHz, because the off bank capacitors reach their plates' wire loads
-(doc/wire-loads.md). Every block's shortest bench holds its rows at the corner crossings, except
-the window flops' delay and the interpolator's step table (doc/notes/corner-crossings.md).
+The spacing row is missed. With one seed, the worst spacing error is 9.89 ps at tt, 6.61 ps at ss
+and 4.71 ps at ff. Two causes stand behind it. The pump's up and down currents, matched through
+a replica, carry their own offsets and move the lock point by several ps (review R24). A servo
+on the pump's own idle path brought the star deck's spacing error to 1.86 ps at tt, but the
+whole loop did not lock with it, so the design keeps the replica (doc/notes/pump-mismatch.md,
+seven attempts). The tap path adds 0.82 ps sigma at tt and 1.24 ps at ss against the 0.4 ps
+that the budget leaves it (doc/notes/tap-path-matching.md).
+
+With every wire load doubled, range_high at ss and 125 C falls from 5.35 to 4.31 GHz, under the
+specification's 4.8 GHz, because the off bank capacitors reach their plates' wire loads. The
+window flops' table fails at ss, so the model and lock benches give no figure there, and
+model_agreement at ff reads 32% (doc/wire-loads.md).
 
 The rows still missed, and the parts not yet built (ripple, noise, the logic's flow and the four
 faults), stand on the pending list, `signoff/pending`, each with its figure or reason.
 
-CI took 55.5 minutes of wall time on 8 cores and 337 CPU minutes (20116 s user and 77 s system),
-over the 45 minutes and 200 CPU minutes that it must keep to, and it ended in SIGNOFF FAIL on
-false_lock_rejected at ff, the one row that it missed off the pending list (review R28).
-doc/notes/ci-run-time.md gives where the time goes.
+CI took 38.9 minutes of wall time on 8 cores and 288 CPU minutes (17179 s user and 76 s system).
+The wall time is inside the 45 minutes. The CPU time is over the 200 minutes that would keep CI
+within 100 minutes on 2 cores, and stands on the pending list (doc/notes/ci-run-time.md).
 
 ## Logic and model
 

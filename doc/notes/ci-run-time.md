@@ -106,3 +106,26 @@ was cut instead:
 The settled step table costs more than the one it replaced: each code is held for two periods,
 so the star bench's check run simulates 8.75 ns with the interpolators in place, about three
 fifths of a star run.
+
+## Run after the cuts
+
+The clean-clone run after these cuts (`/tmp/ci8`, commit 3c0c56f, started 18:32 UTC on
+2026-12-21, alone on the machine, empty HOME) ended in SIGNOFF OPEN with exit 0, in 38.9 minutes
+of wall time and 288 CPU minutes (17179 s user, 76 s system). The wall time is inside the 45
+minutes. The CPU time is still over the 200 minutes, so on 2 cores the run would take about 144
+minutes, over CI's 120. That stands on the pending list (`ci_cpu_time`).
+
+| part | runs in CI | CPU a run, from the benches' logs |
+|---|---|---|
+| star, wscale 1 (lock search, check run with the step table) | 3 | 9.8 to 12.3 min |
+| star, wscale 2 (skew only) | 3 | 4.3 to 5.7 min |
+| mismatch, one seed | 3 | 8.8 to 9.3 min |
+| lock at tt and ss (tables, model, 200-cycle whole loop) | 2 | about 8 min of tables and 16 to 19 min of whole loop |
+
+The lock benches finished 31 minutes in, with the tables in 459 to 775 s at normal priority.
+The model and logic benches' tables, at the lower priority, took 1950 to 2209 s of wall time.
+Seven table sets (model and lock at three corners, logic at tt) and the six line runs are now
+the bulk of the CPU. What would bring the run inside its CPU, not done: a cheaper line table (its
+three vctrl points each run from their own operating point with their own warm-up edges), and a
+lock bench that measures only the band it runs in, which departs from the plan's "the same
+script" and needs the model to accept a partial table.

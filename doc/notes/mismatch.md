@@ -3,10 +3,11 @@
 The mismatch bench (`bash bench/star.sh mismatch`, circuit `bench/star.sp`) gives every
 transistor instance of the core, the lane interpolators and the lane clock loads a threshold
 offset `delvtrand={agauss(0,0.01,1)}`, that is 10 mV sigma, and runs fixed seeds at 4.8 GHz.
-The circuit without offsets is locked first, with its band chosen as the calibration chooses it.
-Every seed then starts from that lock point and its slopes and is brought to the vctrl where its
-own pump's mean current into the held vctrl node is zero, so each seed carries its own detector
-and pump offsets. The figure is the worst of the 32 adjacent spacings (eight at each tap, ph7 to
+The band is chosen as the calibration chooses it, on a small deck of the line and the far tap.
+Every seed then starts from that band's estimate and is brought to the vctrl where its own pump's
+mean current into the held vctrl node is zero, first with the interpolators' input stages alone
+and then with the interpolators in place, so each seed carries its own detector and pump offsets
+(doc/notes/star-benches.md). The figure is the worst of the 32 adjacent spacings (eight at each tap, ph7 to
 the next cycle's ph0 included) against period/8, with every code at zero, over all seeds. The
 spacings are taken at the interpolator inputs (the tap nodes), each edge paired with its own
 input cycle, and averaged over the two measured cycles.
@@ -40,6 +41,15 @@ The clean-clone CI run (`/tmp/ci6`, commit 9bf21c1, one seed, folders
 
 Seed 1's lock differs from the first tt run above because the driver, branch and monitor load
 were reworked in between (doc/notes/tap-path-matching.md), and with other netlists the same seed draws other offsets.
+
+The clean-clone CI run after the start levels of review R31 and the light and band decks
+(`/tmp/ci8`, commit 3c0c56f, one seed) gave a figure at every corner:
+
+| corner | seed 1 worst spacing error | CPU |
+|---|---|---|
+| tt | 9.89 ps | 8.9 min |
+| ss | 6.61 ps | 9.3 min |
+| ff | 4.71 ps | 8.8 min |
 
 The specification's 3 ps is missed by a wide margin, and the stretch row's 1.5 ps as well.
 
