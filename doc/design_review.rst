@@ -284,8 +284,8 @@ not yet built names that part, and the part stands on the pending list.
        periods, where s0 to s7 count two edges, so the harmonic went unseen, and the settle
        limit's rule for a band too fast at its slow end sent the search slower. A settle loss
        with three or more edges over s0 to s8 now searches faster, as a harmonic does, and the
-       slower search needs fewer than three. With the ff tables of run
-       ``build/run/cache_model_ff`` the model rejects false lock from all 16 bands (model).
+       slower search needs fewer than three. The model now rejects false lock from all 16
+       bands at tt, ss and ff (clean-clone CI run ``/tmp/ci8``, model).
      - The model's test "band 11 start at 4.8 GHz on the ff tables", which fails on the earlier
        logic, and the model bench's ``bands_rejecting_false_lock`` at ff.
    * - R29
