@@ -24,6 +24,18 @@ void report(bool good, const std::string& name, const std::string& detail)
     (good ? passed : failed)++;
 }
 
+// Start in a band as if a search had ended there, from the slow end of the window
+Scenario forced_start(int band, double f_ghz)
+{
+    Scenario start;
+    start.period_ps = 1000 / f_ghz;
+    start.start = Start::forced_once;
+    start.band = band;
+    start.vctrl_start_v = window_slow_v;
+    start.end_ps = 10e6;
+    return start;
+}
+
 Tables load(const std::string& folder, const std::string& line_file = "line.tab")
 {
     Tables tables;
@@ -129,12 +141,7 @@ int main()
     std::printf("harmonic start tests\n");
     const Tables typical = load("typical");
     for (double f_ghz : {4.8, 2.4}) {
-        Scenario start;
-        start.period_ps = 1000 / f_ghz;
-        start.start = Start::forced_once;
-        start.band = 15;
-        start.vctrl_start_v = window_slow_v;
-        start.end_ps = 10e6;
+        const Scenario start = forced_start(15, f_ghz);
         Loop loop(typical, start);
         const Outcome outcome = loop.run();
         const int band = expected_band(typical, start.period_ps);
@@ -154,13 +161,7 @@ int main()
         measured.line.load(folder + "line.tab", ff);
         measured.pump.load(folder + "pump.tab", ff);
         measured.blocks.load(folder + "blocks.txt", ff);
-        Scenario start;
-        start.period_ps = 1000 / 4.8;
-        start.start = Start::forced_once;
-        start.band = 11;
-        start.vctrl_start_v = window_slow_v;
-        start.end_ps = 10e6;
-        Loop loop(measured, start);
+        Loop loop(measured, forced_start(11, 4.8));
         const Outcome outcome = loop.run();
         char text[160];
         std::snprintf(text, sizeof text, "band %d, lock %d, cal_fail %d, error %.2f ps, searches %d", outcome.band,
