@@ -19,7 +19,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
     fi
 done
 INPUTS=("$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" "$ROOT/bench/lane.sp"
-    "$ROOT/bench/star.sp" "$ROOT/bench/star_band.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/star.sh"
+    "$ROOT/bench/star.sp" "$ROOT/bench/star_band.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/table_loads.sp" "$ROOT/bench/star.sh"
     "$ROOT/bench/draws.sh")
 for file in "${INPUTS[@]}"; do
     [ -f "$file" ] || { echo "$mode: $file is missing" >&2; exit 2; }
@@ -126,6 +126,7 @@ write_include() {
         echo ".include $line"
         echo ".include $core"
         echo ".include $lane"
+        echo ".include $ROOT/bench/table_loads.sp"
         echo ".param period=${PERIOD}p vctrl_level=$vctrl"
         echo ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
         echo ".param stop_time=${stop}p"

@@ -23,13 +23,6 @@ Ngate_up vdd node5 vdd vdd pmos_slvt l=20n nfin=12
 Ngate_down vss node5 vss vss nmos_slvt l=20n nfin=12
 .ends star_band_branches
 
-* input pairs of dll_drv as gates
-.subckt star_band_driver_gates in_p in_n vdd vss
-Ngate_n_up vdd in_n vdd vdd pmos_slvt l=20n nfin=3
-Ngate_n_down vss in_n vss vss nmos_slvt l=20n nfin=3
-Ngate_p_up vdd in_p vdd vdd pmos_slvt l=20n nfin=3
-Ngate_p_down vss in_p vss vss nmos_slvt l=20n nfin=3
-.ends star_band_driver_gates
 
 * supply
 vsupply vdd 0 {vdd}
@@ -89,13 +82,13 @@ xsampler8 rep8 vdd 0 dll_load
 xinterpolator8 rep8 vdd 0 dll_pi_load
 
 * drivers of ph1 to ph7
-xgates1 ph1_p ph1_n vdd 0 star_band_driver_gates
-xgates2 ph2_p ph2_n vdd 0 star_band_driver_gates
-xgates3 ph3_p ph3_n vdd 0 star_band_driver_gates
-xgates4 ph4_p ph4_n vdd 0 star_band_driver_gates
-xgates5 ph5_p ph5_n vdd 0 star_band_driver_gates
-xgates6 ph6_p ph6_n vdd 0 star_band_driver_gates
-xgates7 ph7_p ph7_n vdd 0 star_band_driver_gates
+xgates1 ph1_p ph1_n vdd 0 table_driver_gates
+xgates2 ph2_p ph2_n vdd 0 table_driver_gates
+xgates3 ph3_p ph3_n vdd 0 table_driver_gates
+xgates4 ph4_p ph4_n vdd 0 table_driver_gates
+xgates5 ph5_p ph5_n vdd 0 table_driver_gates
+xgates6 ph6_p ph6_n vdd 0 table_driver_gates
+xgates7 ph7_p ph7_n vdd 0 table_driver_gates
 
 * wire loads on the core's nets
 cw_ckp ck_p 0 {0.15f*cscale*wscale}
