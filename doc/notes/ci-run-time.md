@@ -129,3 +129,7 @@ the bulk of the CPU. What would bring the run inside its CPU, not done: a cheape
 three vctrl points each run from their own operating point with their own warm-up edges), and a
 lock bench that measures only the band it runs in, which departs from the plan's "the same
 script" and needs the model to accept a partial table.
+
+A second clean-clone run after two review mends that change no figure (`/tmp/ci9`, commit
+721fc89, started 19:22 UTC) ended in SIGNOFF OPEN with exit 0 and every figure equal to the run
+before, in 37.4 minutes of wall time and 275 CPU minutes (16424 s user, 70 s system).
