@@ -10,7 +10,7 @@ RUNS = build/run
 JOBS ?= 3
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
-	pfd_cp div_sample cosim star pi mismatch-short mismatch wires crossings clean
+	pfd_cp div_sample cosim logic-tables star pi mismatch-short mismatch wires crossings clean
 
 all: meas model
 
@@ -86,6 +86,11 @@ mismatch: all
 
 logic: all
 	$(SIM) logic --out $(RUNS)/logic
+
+# Measure the block tables at tt again and commit them as the logic bench's tables
+logic-tables: all
+	$(SIM) tables --corner tt --out $(RUNS)/logic_tables
+	bash tests/logic/tables.sh $(RUNS)/logic_tables/spec/tables/tt
 
 pfd_cp div_sample:
 	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)

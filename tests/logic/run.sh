@@ -16,18 +16,15 @@ if [ $# -ge 1 ]; then
     TABLES=$(cd "$1" && pwd)
     CORNER=${2:-tt}
     RUN_ID=${3:-$TABLES}
-elif [ -n "${SIGNOFF_DIR:-}" ]; then
-    # Measure the tables in this run first
-    [ "${SIGNOFF_CORNER:-}" = tt ] ||
-        { echo "logic: the bench measures its tables at tt, not at '${SIGNOFF_CORNER:-}'" >&2; exit 2; }
-    echo "logic: measuring the tables at tt in $SIGNOFF_DIR" >&2
-    bash "$ROOT/bench/loop.sh" tables
-    TABLES=$SIGNOFF_DIR
-    CORNER=$SIGNOFF_CORNER
-    RUN_ID=$SIGNOFF_DIR
 else
-    echo "usage: bash tests/logic/run.sh [TABLES_DIR [CORNER [RUN_ID]]], or through signoff" >&2
-    exit 2
+    # The committed tables at tt, since the bench checks sequencing and not a corner
+    # make logic-tables measures them again after a change to the blocks.
+    TABLES=$ROOT/tests/cases/logic
+    CORNER=tt
+    RUN_ID=tests/cases/logic
+    for table in line.tab pump.tab blocks.txt; do
+        [ -s "$TABLES/$table" ] || { echo "logic: $TABLES/$table is missing (make logic-tables)" >&2; exit 1; }
+    done
 fi
 
 # Run the Icarus reset test, whose figure this bench prints too
