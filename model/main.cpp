@@ -22,15 +22,24 @@ int usage()
 {
     std::cerr << "usage: dll_model figures --tables DIR --corner NAME --run RUN_ID --out DIR\n"
                  "       dll_model step --tables DIR --corner NAME --run RUN_ID --band B --vctrl V --freq-ghz F"
-                 " [--cycles N]\n";
+                 " [--cycles N] [--line-bands all|measured]\n"
+                 "       dll_model band --tables DIR --corner NAME --run RUN_ID --freq-ghz F\n";
     return 2;
 }
 
-Tables load_tables(const Options& options)
+Tables load_tables(const Options& options, bool measured_bands_only = false)
 {
     Tables tables;
-    tables.load(options.text("tables"), {options.text("corner"), options.text("run")});
+    tables.load(options.text("tables"), {options.text("corner"), options.text("run")}, measured_bands_only);
     return tables;
+}
+
+bool measured_bands_only(const Options& options)
+{
+    const std::string bands = options.has("line-bands") ? options.text("line-bands") : "all";
+    if (bands != "all" && bands != "measured")
+        throw std::invalid_argument("--line-bands takes all or measured, not '" + bands + "'");
+    return bands == "measured";
 }
 
 void write_trace(const std::string& path, const Outcome& outcome)
@@ -150,9 +159,39 @@ int figures(const Options& options)
     return complete ? 0 : 1;
 }
 
+// Band where a cold start at one frequency ends, on a line table that may hold only some bands.
+// A band that the search reaches and the table lacks is printed as band_needed, with exit code 3,
+// so that the bench can measure it and ask again.
+int final_band(const Options& options)
+{
+    const Tables tables = load_tables(options, true);
+    const double f_ghz = options.number("freq-ghz");
+    if (f_ghz <= 0)
+        throw std::invalid_argument("--freq-ghz must be positive");
+
+    Scenario sweep;
+    sweep.period_ps = 1000 / f_ghz;
+    sweep.end_ps = settle_end_ps;
+    sweep.keep_trace = true;
+    try {
+        Loop loop(tables, sweep);
+        const Outcome outcome = loop.run();
+        if (outcome.events_exhausted)
+            throw std::runtime_error("event bound reached before the end of the cold start");
+        if (outcome.trace.empty())
+            throw std::runtime_error("the cold start traced no clk_lg edge");
+        std::cerr << "cold start at " << f_ghz << " GHz: " << describe(outcome) << "\n";
+        std::printf("band = %d\n", outcome.trace.back().band);
+        return 0;
+    } catch (const MissingBand& missing) {
+        std::printf("band_needed = %d\n", missing.band);
+        return 3;
+    }
+}
+
 int step(const Options& options)
 {
-    const Tables tables = load_tables(options);
+    const Tables tables = load_tables(options, measured_bands_only(options));
     const double band = options.number("band");
     const double f_ghz = options.number("freq-ghz");
     const long cycles = static_cast<long>(options.number("cycles", 200));
@@ -204,7 +243,10 @@ int main(int argc, char** argv)
         if (command == "figures")
             return figures(Options(argc, argv, 2, {"tables", "corner", "run", "out"}));
         if (command == "step")
-            return step(Options(argc, argv, 2, {"tables", "corner", "run", "band", "vctrl", "freq-ghz", "cycles"}));
+            return step(Options(argc, argv, 2,
+                                {"tables", "corner", "run", "band", "vctrl", "freq-ghz", "cycles", "line-bands"}));
+        if (command == "band")
+            return final_band(Options(argc, argv, 2, {"tables", "corner", "run", "freq-ghz"}));
     } catch (const std::exception& error) {
         std::cerr << "dll_model: " << error.what() << "\n";
         return 1;

@@ -160,7 +160,7 @@ std::pair<size_t, double> locate(const std::vector<Point>& grid, double vctrl_v)
 
 }  // namespace
 
-void LineTable::load(const std::string& path, const Stamp& expected)
+void LineTable::load(const std::string& path, const Stamp& expected, bool measured_only)
 {
     const auto file = read_stamped(path, expected);
     const auto rows = read_columns(file, {"band", "vctrl_v", "delay_ps", "passes"});
@@ -179,10 +179,14 @@ void LineTable::load(const std::string& path, const Stamp& expected)
         bands_[band].push_back({row[1], passes ? row[2] : 0.0, passes});
     }
 
+    int held = 0;
     for (int band = 0; band < band_count; ++band) {
         auto& grid = bands_[band];
+        if (grid.empty() && measured_only)
+            continue;
         if (grid.empty())
             fail(path, 0, "band " + std::to_string(band) + " has no rows");
+        ++held;
         std::sort(grid.begin(), grid.end(),
                   [](const LinePoint& a, const LinePoint& b) { return a.vctrl_v < b.vctrl_v; });
         for (size_t i = 1; i < grid.size(); ++i)
@@ -190,11 +194,21 @@ void LineTable::load(const std::string& path, const Stamp& expected)
                 fail(path, 0, "band " + std::to_string(band) + " repeats a vctrl point");
         check_window(path, "band " + std::to_string(band) + " vctrl", grid.front().vctrl_v, grid.back().vctrl_v);
     }
+    if (held == 0)
+        fail(path, 0, "no band has rows");
+}
+
+const std::vector<LinePoint>& LineTable::grid(int band) const
+{
+    const auto& rows = bands_.at(band);
+    if (rows.empty())
+        throw MissingBand(band);
+    return rows;
 }
 
 bool LineTable::passes(int band, double vctrl_v) const
 {
-    const auto& grid = bands_.at(band);
+    const auto& grid = this->grid(band);
     const auto [low, weight] = locate(grid, vctrl_v);
     if (grid.size() == 1)
         return grid[0].passes;
@@ -203,7 +217,7 @@ bool LineTable::passes(int band, double vctrl_v) const
 
 double LineTable::delay(int band, double vctrl_v) const
 {
-    const auto& grid = bands_.at(band);
+    const auto& grid = this->grid(band);
     if (!passes(band, vctrl_v))
         return -1.0;
     if (grid.size() == 1)
@@ -249,7 +263,7 @@ double LineTable::delay(int band, double vctrl_v) const
 double LineTable::slope(int band, double vctrl_v) const
 {
     // Difference inside the grid, so that the ends of the table keep their full slope
-    const auto& grid = bands_.at(band);
+    const auto& grid = this->grid(band);
     const double step = 0.002;
     const double upper = std::min(vctrl_v + step, grid.back().vctrl_v);
     const double lower = std::max(vctrl_v - step, grid.front().vctrl_v);
@@ -357,9 +371,9 @@ void Blocks::load(const std::string& path, const Stamp& expected)
         fail(path, 0, "window_lo_ps must lie below window_hi_ps");
 }
 
-void Tables::load(const std::string& folder, const Stamp& expected)
+void Tables::load(const std::string& folder, const Stamp& expected, bool measured_bands_only)
 {
-    line.load(folder + "/line.tab", expected);
+    line.load(folder + "/line.tab", expected, measured_bands_only);
     pump.load(folder + "/pump.tab", expected);
     blocks.load(folder + "/blocks.txt", expected);
 }

@@ -13,6 +13,15 @@ struct TableError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// A band that a line table loaded with its measured bands alone does not hold
+struct MissingBand : std::runtime_error {
+    explicit MissingBand(int band_number)
+        : std::runtime_error("band " + std::to_string(band_number) + " is not in the line table"), band(band_number)
+    {
+    }
+    int band;
+};
+
 // Control window of the pump, in volts
 constexpr double window_slow_v = 0.25;
 constexpr double window_fast_v = 0.45;
@@ -31,7 +40,9 @@ struct LinePoint {
 
 class LineTable {
 public:
-    void load(const std::string& path, const Stamp& expected);
+    // With measured_only, bands without rows are allowed, and reading one throws MissingBand
+    void load(const std::string& path, const Stamp& expected, bool measured_only = false);
+    bool holds(int band) const { return !bands_.at(band).empty(); }
 
     // Delay ph0 to ph8 in ps, or a negative value where no edge passes
     double delay(int band, double vctrl_v) const;
@@ -42,6 +53,8 @@ public:
     const std::vector<LinePoint>& points(int band) const { return bands_.at(band); }
 
 private:
+    const std::vector<LinePoint>& grid(int band) const;
+
     std::array<std::vector<LinePoint>, band_count> bands_;
 };
 
@@ -87,7 +100,7 @@ struct Tables {
     PumpTable pump;
     Blocks blocks;
 
-    void load(const std::string& folder, const Stamp& expected);
+    void load(const std::string& folder, const Stamp& expected, bool measured_bands_only = false);
 };
 
 }  // namespace dll

@@ -201,6 +201,29 @@ int main()
         report(good, "pump currents by band", text);
     }
 
+    // Read a table that holds some bands: equal delays where it has them, MissingBand elsewhere
+    std::printf("measured band tests\n");
+    {
+        LineTable whole, some;
+        whole.load(cases + "/typical/line.tab", stamp);
+        some.load(cases + "/bad/line_missing_band.tab", stamp, true);
+        const int absent = 7;
+        bool equal = !some.holds(absent) && some.holds(6) && some.holds(8);
+        for (int band : {6, 8})
+            for (double vctrl : {0.25, 0.31, 0.35, 0.44})
+                equal = equal && some.delay(band, vctrl) == whole.delay(band, vctrl);
+        int thrown = -1;
+        try {
+            some.delay(absent, 0.35);
+        } catch (const MissingBand& missing) {
+            thrown = missing.band;
+        }
+        char text[120];
+        std::snprintf(text, sizeof text, "bands 6 and 8 equal to the whole table: %s, band %d read throws for band %d",
+                      equal ? "yes" : "no", absent, thrown);
+        report(equal && thrown == absent, "line table of measured bands", text);
+    }
+
     // Refuse garbled and missing tables
     std::printf("table tests\n");
     const std::string bad = cases + "/bad/";
@@ -220,6 +243,7 @@ int main()
     expect_refused("pump with some bands' columns", [&] { pump.load(bad + "pump_partial_bands.tab", stamp); });
     expect_refused("blocks missing a value", [&] { blocks.load(bad + "blocks_missing.txt", stamp); });
     expect_refused("blocks unparsed line", [&] { blocks.load(bad + "blocks_unparsed.txt", stamp); });
+    expect_refused("line table with no band", [&] { line.load(bad + "line_no_band.tab", stamp, true); });
     expect_refused("tables of another corner", [&] {
         Tables tables;
         tables.load(cases + "/typical", {"ss", "hand-written"});
