@@ -212,20 +212,19 @@ line_drop() {
         "$dir/unsettled" "$dir/points" > "$dir/points.kept" && mv "$dir/points.kept" "$dir/points"
 }
 
-line_table() {
-    local band timing attempt pilot status scale
-    rm -f "$TABLES/dropped" "$TABLES/step"
+# Run bands 0 and 15 first with long runs, to size the others. A run too short to settle runs
+# again 1.6 and then 2.5 times as long, since the first edges after an operating point can take
+# five cycles to settle at ss.
+declare -A SCALES=([1]=1 [2]=1.6 [3]=2.5)
+line_pilots() {
+    local attempt pilot timing
     local -A pilot_timing=([0]="208.333 1550 1600 1750" [15]="700 4100 4400 4900")
-
-    # Run bands 0 and 15 first with long runs, to size the others. A run too short to settle runs
-    # again 1.6 and then 2.5 times as long, since the first edges after an operating point can take
-    # five cycles to settle at ss.
-    local -A scales=([1]=1 [2]=1.6 [3]=2.5)
+    rm -f "$TABLES/dropped" "$TABLES/step"
     say "line table: bands 0 and 15 first"
     for attempt in 1 2 3; do
         for pilot in 0 15; do
             [ -s "$TABLES/line_band$pilot/points" ] && continue
-            timing=$(awk -v scale="${scales[$attempt]}" '{ for (i = 2; i <= NF; i++) $i = int(scale * $i); print }' <<< "${pilot_timing[$pilot]}")
+            timing=$(awk -v scale="${SCALES[$attempt]}" '{ for (i = 2; i <= NF; i++) $i = int(scale * $i); print }' <<< "${pilot_timing[$pilot]}")
             throttle
             line_run "$pilot" $timing &
         done
@@ -247,11 +246,14 @@ line_table() {
     done
     awk '$2 == 1 { n++ } END { exit !(n >= 2) }' "$TABLES/line_band0/points" "$TABLES/line_band15/points" ||
         fail "line table: band 0 or 15 passes edges at fewer than two points"
+}
 
-    # Run the other bands, three at a time, and run again for longer where needed
+# Run the given bands, JOBS at a time, and run again for longer where needed
+line_bands() {
+    local attempt scale band timing status
     for attempt in 1 2 3; do
-        scale=${scales[$attempt]}
-        for band in $(seq 1 14); do
+        scale=${SCALES[$attempt]}
+        for band in "$@"; do
             [ -s "$TABLES/line_band$band/points" ] && continue
             timing=$(line_timing "$band" "$scale")
             throttle
@@ -259,7 +261,7 @@ line_table() {
             line_run "$band" $timing &
         done
         wait || true
-        for band in $(seq 1 14); do
+        for band in "$@"; do
             [ -s "$TABLES/line_band$band/points" ] && continue
             status=0
             if [ -f "$TABLES/line_band$band/failed" ]; then
@@ -276,20 +278,65 @@ line_table() {
             fi
         done
     done
+}
 
-    # Write the table
+# Write line.tab from the bands measured so far, and the ph0 latency over their passing points
+line_write() {
+    local band
     {
         echo "$STAMP"
         [ ! -f "$TABLES/dropped" ] || cat "$TABLES/dropped"
         echo "band vctrl_v delay_ps passes"
         for band in $(seq 0 15); do
+            [ -s "$TABLES/line_band$band/points" ] || continue
             awk -v band="$band" -v grid="${GRID[*]}" 'BEGIN { split(grid, v, " ") }
                 { printf "%d %.3f %.3f %d\n", band, v[$1], $2 == 1 ? $3 : 0, $2 == 1 }' "$TABLES/line_band$band/points"
         done
     } > "$RUN/line.tab"
     awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }
         END { printf "%.3f %.3f %.3f\n", s / n, low, high }' "$TABLES"/line_band*/points > "$TABLES/latency"
+}
+
+line_table() {
+    line_pilots
+    line_bands $(seq 1 14)
+    line_write
     say "line table: $(awk 'NR > 2 && $4 == 0' "$RUN/line.tab" | wc -l) points pass no edge"
+}
+
+# Measure only the bands that the model's cold start at the lock frequency reaches, one at a time
+# as it asks for them, since the whole loop and its comparison run in the band where it ends
+line_table_lock() {
+    local needed asked=0 answer status
+    [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
+    line_pilots
+    while :; do
+        line_write
+        blocks_write
+        status=0
+        answer=$("$MODEL" band --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --freq-ghz "$LOCK_GHZ" \
+            2>> "$RUN/model.log") || status=$?
+        if (( status == 0 )); then
+            LOCK_BAND=$(awk '$1 == "band" && $2 == "=" { print $3 }' <<< "$answer")
+            [ -n "$LOCK_BAND" ] || fail "the model's band run printed no band (see $RUN/model.log)"
+            break
+        fi
+        needed=$(awk '$1 == "band_needed" && $2 == "=" { print $3 }' <<< "$answer")
+        (( status == 3 )) && [ -n "$needed" ] || fail "the model's band run failed (see $RUN/model.log)"
+        [ ! -s "$TABLES/line_band$needed/points" ] || fail "the model asked again for band $needed, which is measured"
+        (( ++asked <= 14 )) || fail "the model asked for more than fourteen bands"
+        say "line table: the cold start at $LOCK_GHZ GHz reaches band $needed"
+        line_bands "$needed"
+    done
+    say "line table: bands $(ls -d "$TABLES"/line_band* | sed 's/.*line_band//' | sort -n | paste -sd' ') measured;" \
+        "the cold start at $LOCK_GHZ GHz ends in band $LOCK_BAND"
+
+    # Give the model the lock band's own ph0 latency, which differs from the mean over the bands
+    # by up to a third of a period
+    awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }
+        END { if (!n) exit 1; printf "%.3f %.3f %.3f\n", s / n, low, high }' "$TABLES/line_band$LOCK_BAND/points" \
+        > "$TABLES/latency" || fail "band $LOCK_BAND passes no edge in the line table"
+    say "ph0 latency of band $LOCK_BAND: $(awk '{ print $1 }' "$TABLES/latency") ps, the mean of its passing points"
 }
 
 # --- pump table ---
@@ -408,6 +455,35 @@ sampler_figures() {
         }'
 }
 
+# Block figures of the short decks, kept for blocks.txt
+BLOCK_FIGURES=""
+block_figures() {
+    local detector sampler hold_level hold_tau
+    detector=$(detector_figures) || fail "detector: no zero-charge offset or pulse (see $TABLES/detector/run.log)"
+    sampler=$(sampler_figures) || fail "sampler: thresholds not found (see $TABLES/sampler)"
+    hold_level=$(awk '$1 == "hold_level" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
+    hold_tau=$(awk '$1 == "hold_tau" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
+    [ -n "$hold_level" ] && [ -n "$hold_tau" ] || fail "hold: no level or time constant (see $TABLES/hold/run.log)"
+    BLOCK_FIGURES="$detector
+$sampler
+hold_level_v = $(calc "$hold_level")
+hold_tau_ns = $(calc "$hold_tau * 1e9")
+cloop_pf = $(calc "$CLOOP_PF * $SIGNOFF_CSCALE")
+vdd_v = $VDD"
+}
+
+# Write blocks.txt with the ph0 latency of the line table written last
+blocks_write() {
+    local latency latency_low latency_high
+    read -r latency latency_low latency_high < "$TABLES/latency"
+    {
+        echo "$STAMP"
+        echo "$BLOCK_FIGURES"
+        echo "ph0_latency_ps = $latency"
+        echo "# ph0 latency $latency_low to $latency_high ps over the passing points of $([ "$mode" = lock ] && echo "band $LOCK_BAND" || echo "the line table")"
+    } > "$RUN/blocks.txt"
+}
+
 tables() {
     local started=$SECONDS
     say "tables at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, in $RUN"
@@ -425,27 +501,9 @@ tables() {
     for dir in detector sampler hold; do
         [ ! -f "$TABLES/$dir/failed" ] || fail "$dir: $(cat "$TABLES/$dir/failed") (see $TABLES/$dir/run.log)"
     done
-    line_table
-
-    # Collect the block figures
-    local detector sampler hold_level hold_tau latency
-    detector=$(detector_figures) || fail "detector: no zero-charge offset or pulse (see $TABLES/detector/run.log)"
-    sampler=$(sampler_figures) || fail "sampler: thresholds not found (see $TABLES/sampler)"
-    hold_level=$(awk '$1 == "hold_level" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
-    hold_tau=$(awk '$1 == "hold_tau" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
-    [ -n "$hold_level" ] && [ -n "$hold_tau" ] || fail "hold: no level or time constant (see $TABLES/hold/run.log)"
-    read -r latency latency_low latency_high < "$TABLES/latency"
-    {
-        echo "$STAMP"
-        echo "$detector"
-        echo "$sampler"
-        echo "ph0_latency_ps = $latency"
-        echo "# ph0 latency $latency_low to $latency_high ps over the line table's passing points"
-        echo "hold_level_v = $(calc "$hold_level")"
-        echo "hold_tau_ns = $(calc "$hold_tau * 1e9")"
-        echo "cloop_pf = $(calc "$CLOOP_PF * $SIGNOFF_CSCALE")"
-        echo "vdd_v = $VDD"
-    } > "$RUN/blocks.txt"
+    block_figures
+    if [ "$mode" = lock ]; then line_table_lock; else line_table; fi
+    blocks_write
     say "tables written in $((SECONDS - started)) s: $RUN/line.tab, pump.tab, blocks.txt"
     grep -v '^#' "$RUN/blocks.txt" >> "$LOG"
 }
@@ -490,13 +548,6 @@ PHASES="v(tap0),v(tap1),v(tap2),v(tap3),v(tap4),v(tap5),v(tap6),v(tap7),v(xcore.
 SETTLE_CYCLES=600
 REFERENCE_CYCLES=16
 REFERENCE_TRACED=10
-
-# Band of the model's cold start at 4.8 GHz, from the last row of its trace
-model_band() {
-    local trace=$RUN/model/sweep_4.80GHz.trace
-    [ -s "$trace" ] || fail "the model wrote no cold-start trace at 4.8 GHz ($trace)"
-    awk 'NR > 1 { band = $3 } END { if (band == "") exit 1; print band }' "$trace"
-}
 
 # vctrl at which the band's delay is the period plus the wanted error, from line.tab. The fast
 # side (a short delay) is taken where the band reaches it inside the grid, else the slow side.
@@ -602,7 +653,7 @@ model_compare() {
     [ -n "$first_time" ] || fail "the transistor trace has no first row ($run_dir/transistor.trace)"
     model_start=$(vctrl_at "$run_dir/loop.dat" "$(calc "$first_time - $PERIOD * 1e-12")") ||
         fail "no v(vctrl) in $run_dir/loop.dat"
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$BAND" --vctrl "$model_start" \
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --vctrl "$model_start" \
         --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
         fail "the model's step run failed (see $run_dir/model.log)"
     awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$run_dir/model_step.out" > "$run_dir/model.trace"
@@ -679,7 +730,7 @@ lock_standin() {
 
     # Settle the loop in the model from the whole loop's start
     mkdir -p "$settle"
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --band "$BAND" --vctrl "$VSTART" \
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --vctrl "$VSTART" \
         --freq-ghz "$LOCK_GHZ" --cycles "$SETTLE_CYCLES" > "$settle/step.out" 2> "$settle/model.log" ||
         fail "settling run: the model failed (see $settle/model.log)"
     model_value() { awk -v key="$1" '$1 == "#" && $2 == key && $3 == "=" { print $4; found = 1 } END { exit !found }' "$settle/step.out"; }
@@ -764,7 +815,7 @@ lock() {
     LOCK_DIR=$RUN/lock
     mkdir -p "$LOCK_DIR"
     PERIOD=$(calc "1000 / $LOCK_GHZ")
-    BAND=$(model_band) || fail "no band in the model's cold-start trace at 4.8 GHz"
+    BAND=$LOCK_BAND
     start=$(start_vctrl "$BAND" "$PERIOD") || fail "band $BAND of line.tab has no vctrl for a delay of ${PERIOD} +/- $START_ERROR ps"
     read -r VSTART VLOCK SIDE <<< "$start"
     say "band $BAND from the model's cold start, lock near ${VLOCK} V in line.tab, start at ${VSTART} V on the $SIDE side"
@@ -787,8 +838,5 @@ case $mode in
         cat "$RUN/model.figures" ;;
     lock)
         tables
-        # The whole loop needs only the model's band at 4.8 GHz, so a model that misses another
-        # figure is logged here and judged by the model bench.
-        model || say "the model's figures are incomplete (see $RUN/model.log); the whole loop goes on"
         lock ;;
 esac
