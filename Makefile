@@ -7,7 +7,7 @@ SIM = signoff sim $(CONFIG)
 WSCALE ?=
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(WSCALE),--at wscale=$(WSCALE))
 RUNS = build/run
-JOBS ?= 3
+JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 6 ? 3 : 1 )))
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
 	pfd_cp div_sample cosim logic-tables star pi mismatch-short mismatch wires crossings clean
@@ -40,10 +40,12 @@ unit: all rtl
 	$(MAKE) -C model test
 
 # Unit tests, then the sign-off, then the open items
-# signoff starts the benches in the order of the rows, which puts the lock benches, the longest,
-# last. RUNS_AT_ONCE lets every bench start at once, and every other bench runs at a lower
-# priority, so the lock benches' tables and whole loops finish first.
-RUNS_AT_ONCE ?= 24
+# signoff starts the benches in the order of the rows, which puts the lock benches, the longest
+# chain, last. Three runs a core let every bench start at once on eight cores, and every other
+# bench runs at a lower priority, so the lock benches' tables and whole loops finish first. On a
+# smaller machine the benches queue, and each bench's minutes hold for two cores.
+CORES := $(shell nproc)
+RUNS_AT_ONCE ?= $(shell echo $$((3 * $(CORES))))
 test: unit
 	signoff run -j $(RUNS_AT_ONCE) $(CONFIG)
 	@echo "Open items (signoff/pending):"

@@ -17,7 +17,7 @@ LOAD_POINTS=$POINTS
 RESOLVE_POINTS=$POINTS
 DIVIDER_GHZ="2.4 4.8"
 MAX_GHZ_STEPS="6 8 10 12 16 20 25"
-JOBS=2
+JOBS=$(( $(nproc) >= 4 ? 2 : 1 ))
 
 command -v ngspice >/dev/null || { echo "div_sample: ngspice is not on PATH" >&2; exit 2; }
 command -v python3 >/dev/null || { echo "div_sample: python3 is not on PATH" >&2; exit 2; }

@@ -39,7 +39,7 @@ LOG=$RUN/$mode.log
 FREQ_GHZ=4.8
 PERIOD=$(awk -v f=$FREQ_GHZ 'BEGIN { printf "%.3f", 1000 / f }')
 SEEDS=${SEEDS:-1}
-JOBS=${JOBS:-2}
+JOBS=${JOBS:-$(( $(nproc) >= 4 ? 2 : 1 ))}
 [[ $SEEDS =~ ^[1-9][0-9]*$ ]] || { echo "$mode: SEEDS must be a positive count, not '$SEEDS'" >&2; exit 2; }
 [[ $JOBS =~ ^[1-9][0-9]*$ ]] || { echo "$mode: JOBS must be a positive count, not '$JOBS'" >&2; exit 2; }
 : > "$LOG"
