@@ -320,3 +320,15 @@ not yet built names that part, and the part stands on the pending list.
        changed (doc/notes/mismatch-operating-point.md).
      - Mismatch bench at ff: all six seeds converge, and seed 1 gives 4.63 ps of spacing error
        (run ``build/run_ffop/mm_ff`` of the branch that found the cause).
+   * - R40
+     - The lock bench's model took ph0_latency_ps as the mean over the table points of all
+       sixteen bands (100.2 ps at tt), while the lock band's own is 70.9 ps at tt (band 1),
+       93.0 ps at ss (band 0) and 62.2 ps at ff (band 5). The model's first correction then
+       came one input cycle after the transistor loop's.
+     - Inflates model_agreement
+     - The lock bench measures the bands that its cold start visits and gives its model the
+       lock band's own latency. On the tables and whole loops of one signoff run of commit
+       5a11e8e (``/tmp/base``, started 22:15 UTC on 2026-12-21), step_err_pct falls from 12.56%
+       to 5.60% at tt and from 6.38% to 4.66% at ss (model against schematic). The model bench
+       still takes the mean over all bands, since its cases run in every band.
+     - Lock bench: ``step_err_pct`` at every corner.

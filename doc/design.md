@@ -144,8 +144,8 @@ devices carry their own offsets, so a seed can lock 20 ps from the circuit witho
 |---|---|---|
 | line | input buffer, line, drivers and branches, vctrl swept over the window in all 16 bands | f_high_ghz, f_low_ghz, overlap_pct |
 | model | block tables at the corner (line delay by band and vctrl, pump currents by band, detector, sampler, divider and hold), then the loop model | cold_lock_us, bands_rejecting_false_lock, unlocked_points, bw_min_mhz, bw_max_mhz, bw_ratio |
-| lock | the same tables and model, then the whole transistor loop at 4.8 GHz with the Verilated `dll_ctrl` in it through d_cosim, from the model's band and a vctrl preset about 20 ps from lock | locked, phase_err_ps, power_mw, logic_lock, step_err_pct |
-| logic | tables at tt, then the self-checking logic bench around the model, and the Icarus reset test | failures, reset_unknowns |
+| lock | the short block tables and the line table of the bands that the model's cold start at 4.8 GHz visits, then the whole transistor loop at 4.8 GHz with the Verilated `dll_ctrl` in it through d_cosim, from that band and a vctrl preset about 20 ps from lock | locked, phase_err_ps, power_mw, logic_lock, step_err_pct |
+| logic | the self-checking logic bench around the model on the committed tables at tt, and the Icarus reset test | failures, reset_unknowns |
 | star | line, drivers, the four-tap star with its loads and an interpolator into a lane clock input at each tap, at the pump's zero-current point at 4.8 GHz; the skew at code 0, then the 64-code step table | skew_ps, step_max_ps, step_min_ps, dnl_steps, inl_steps, monotonic |
 | mismatch | the star deck with 10 mV on every transistor, fixed seeds, each brought to its own zero-current point with its own detector and pump offsets | spacing_err_ps, seeds |
 | line_mismatch | line, drivers and taps' branches with 20 fixed seeds of 10 mV, each seed brought to its own lock point (make target, no row) | stage sigma and worst |
@@ -158,8 +158,10 @@ cycles. The branches that stand for the other three taps and the replica's dummi
 restoring inverters and dummy loads from a supply of their own, which is left out of power_mw,
 while the drivers that charge their wires stay on the main supply. step_err_pct compares the
 decay of the ph8 to ph0 error in the transistor loop with the model's from the same vctrl, as a
-share of the initial error. doc/notes/loop-tables.md and doc/notes/loop-whole-run.md give the
-decks, the time step and the run times.
+share of the initial error. The model of that comparison takes the lock band's own ph0 latency,
+the mean over that band's table points, because the mean over all bands lies up to a third of a
+period away and shifts the model's response by a cycle (review R40). doc/notes/loop-tables.md
+and doc/notes/loop-whole-run.md give the decks, the time step and the run times.
 
 ## Benches still to be built
 

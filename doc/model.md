@@ -14,11 +14,12 @@ You build the model and its unit tests with
     make -C model
     make -C model test
 
-The program is `build/model/dll_model`. Both commands take the table folder, the corner and the
+The program is `build/model/dll_model`. Every command takes the table folder, the corner and the
 run, and the model refuses tables whose first line names another corner or run.
 
     build/model/dll_model figures --tables DIR --corner tt --run RUN_ID --out DIR
     build/model/dll_model step --tables DIR --corner tt --run RUN_ID --band 3 --vctrl 0.38 --freq-ghz 4.8
+    build/model/dll_model band --tables DIR --corner tt --run RUN_ID --freq-ghz 4.8
 
 `figures` prints `name = number` lines and writes one trace a case into the `--out` folder, with
 the columns `time_ns vctrl_v band error_ps lock`, one row at every rising edge of clk_lg. `step`
@@ -26,8 +27,9 @@ starts the loop in the given band at the given vctrl with band_override held, so
 opens the detector at its first clk_lg edge, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
 `n error_ps` rows under the comment line `# n error_ps` (200 cycles unless `--cycles` says
 otherwise). The lock bench compares these
-rows with the transistor loop. After the rows, `step` gives the state at the end of the run as
-comment lines of the form `# name = value`:
+rows with the transistor loop. With `--line-bands measured`, `step` accepts a line table that
+holds only some bands, as long as the run stays in bands that it holds. After the rows, `step`
+gives the state at the end of the run as comment lines of the form `# name = value`:
 
 | name | meaning |
 |---|---|
@@ -112,13 +114,21 @@ The error inside the window (window_lo < e < window_hi, with e = ph8(n) - ph0(n+
 model calls lock to one period. If the cold start at 2.4 GHz does not lock within 10 us, or no band
 has a lock point in the range, `figures` leaves that figure out, says why and exits with 1.
 
+`band` runs the cold start at one frequency on a line table that may hold only some bands, and
+prints `band = N`, the band at its last clk_lg edge. When the search reaches a band that the table
+does not hold, it prints `band_needed = N` and exits with code 3. The lock bench measures that
+band and asks again, so it measures only the bands that the cold start at 4.8 GHz visits, and
+ends in the band that the model bench's cold start at 4.8 GHz would reach on the same rows.
+
 Every run stops at its end time or at a bound on the count of events (16 a shortest input period,
 plus 10,000), and a run that reaches the bound is an error.
 
 ## Logic bench
 
 The logic bench (`tests/logic/run.sh`) closes the model around the Verilated logic at the
-typical corner. Under `signoff` it first runs `bench/loop.sh tables` in its own run folder, and you
+typical corner. It runs on the tables committed in `tests/cases/logic`, since it checks the
+logic's sequencing and not a corner. `make logic-tables` measures them again with
+`bench/loop.sh tables` at tt and rewrites them, and should be run after a change to a block. You
 can also give it a table folder, a corner and a run:
 
     bash tests/logic/run.sh tests/cases/model/typical tt hand-written

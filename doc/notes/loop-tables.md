@@ -122,3 +122,20 @@ search of the bands above it (doc/logic.md). On the same ss tables the model the
 3.55 GHz cold start in band 1 after one failed search, and unlocked_points is 0 at ss too.
 Raising the hold level was the other fix, but a level high enough for ss (about 0.40 V) leaves
 almost no drift room at ff, where the same ratio of vdd gives 0.44 V.
+
+## Lock bench: the bands of its cold start
+
+The whole loop and its comparison run in one band, the band where the model's cold start at
+4.8 GHz ends, so the lock bench measures only the bands that this cold start visits. It runs
+bands 0 and 15 first, which size the runs of the others as before, then asks the model
+(`dll_model band`) where the cold start ends on the table measured so far. While the search
+reaches a band that the table lacks, the bench measures that band and asks again. Each band's
+rows are the ones that the whole table would hold, so the search ends in the same band.
+
+At tt the search visits bands 8, 4, 2 and 1 and ends in band 1, as on the whole table, with the
+same lock point (0.2975 V) and start (0.3595 V). The step took about 500 s of CPU with six bands
+measured (run `build/run/lazy_tt`, commit f54cf1a, on a loaded machine), where the sixteen-band
+table of the same corner took about 1100 s (lock bench at tt in the signoff run `/tmp/base` of
+commit 5a11e8e, its CPU less the whole loop's analysis).
+
+The model of the comparison takes the lock band's own ph0 latency (review R40).
