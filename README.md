@@ -124,8 +124,9 @@ Input edges, the line delay from a table of band and vctrl, the detector's pulse
 charge from a table of currents against vctrl, the loop capacitor, the divider and the sampler
 with its window are each a few equations. It reads only tables that the block benches made at
 the same corner in the same run, and refuses any other. The self-checking logic bench
-(`tests/logic/`) closes the logic's loops around the model on tables that it measures at tt in
-its own run.
+(`tests/logic/`) closes the logic's loops around the model on block tables measured at tt and
+committed in `tests/cases/logic`, since it checks sequencing and not a corner. `make
+logic-tables` measures them again after a change to a block.
 
 ## Using it
 
@@ -136,9 +137,10 @@ Verilog, Yosys, and the sign-off tool `signoff`, which the project does not cont
 signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list,
 `signoff/pending`.
 
-Run the main job, the typical lock bench, which measures the block tables, runs the model and
-closes the whole transistor loop at 4.8 GHz with the logic in it, and prints the model's and the
-transistor loop's figures:
+Run the main job, the typical lock bench, which measures the short block tables and the line
+bands that the model's cold start at 4.8 GHz visits, closes the whole transistor loop at 4.8 GHz
+in the band where that cold start ends, with the logic in it, and prints the transistor loop's
+figures and its agreement with the model:
 
     make lock
 
@@ -147,9 +149,14 @@ logic's checks, run `signoff run` on `signoff/jesspinedll.toml` and print the pe
 
     make test
 
+`make test` lets signoff run three benches a core (`nproc`), and each bench runs two simulations
+at once on four cores or more, else one. On eight cores every bench starts at once, and every
+bench but the lock bench runs at a lower priority, so the lock benches' whole loops, the longest
+chain, finish first. `RUNS_AT_ONCE=N` overrides the count.
+
 Every bench runs through `signoff sim`, so the corners come from the locked file alone:
 `make lock CORNER=ss`, `make line CORNER=ff TEMP=125`, `make model-bench CORNER=tt`,
-`make logic`, `make line-mismatch` (20 seeds at tt and ss), `make star CORNER=ss`,
+`make logic`, `make logic-tables`, `make line-mismatch` (20 seeds at tt and ss), `make star CORNER=ss`,
 `make mismatch-short CORNER=tt`, `make mismatch` (20 seeds at every corner), and the design
 benches `make pi`, `make pfd_cp` and `make div_sample`. Runs go to `build/run/`. `make wires`
 runs every analog bench with doubled wire loads and writes doc/wire-loads.md, and `make

@@ -281,7 +281,7 @@ Each script works in `build/rtl/`, or in `$SIGNOFF_DIR` when that is set.
 |---|---|---|
 | `tests/rtl/run.sh` | the sequencing check of `dll_ctrl` and the clock crossing check of `dll_logic` in Icarus | both closing lines read 0 failed |
 | `tests/reset/run.sh` | the reset test of `dll_logic` in Icarus | `reset_unknowns = 0` and the planted case is caught |
-| `tests/logic/run.sh` | the logic bench, with its dead-clock case on a Verilated `dll_logic` | `failures = 0` |
+| `tests/logic/run.sh` | the logic bench on the committed tables of `tests/cases/logic`, with its dead-clock case on a Verilated `dll_logic` | `failures = 0` |
 | `tests/rtl/cosim.sh` | the vlnggen build of `dll_ctrl_cosim` and a d_cosim deck in ngspice | every figure matches the search and lock timing |
 | `verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv` | lint | no warning |
 | `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
