@@ -263,3 +263,7 @@ figures=$(for band in $(seq 0 15); do echo "$band ${delay[$band,0]} ${delay[$ban
     }')
 [ "$(grep -c ' = ' <<< "$figures")" = 3 ] || fail "figures are missing"
 echo "$figures" | tee -a "$LOG"
+
+# Report the CPU time of every simulation and measurement of the bench
+times > "$SIGNOFF_DIR/times"
+note "CPU time of the bench's simulations: $(awk 'NR == 2 { print $1, "user,", $2, "system" }' "$SIGNOFF_DIR/times")"

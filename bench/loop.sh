@@ -841,3 +841,7 @@ case $mode in
         tables
         lock ;;
 esac
+
+# Report the CPU time of every simulation and measurement of the bench
+times > "$RUN/times"
+say "CPU time of the bench's simulations: $(awk 'NR == 2 { print $1, "user,", $2, "system" }' "$RUN/times")"

@@ -1,7 +1,9 @@
 # CI run time
 
 CI must end within 45 minutes on 8 cores and use at most 200 CPU minutes (user plus system), so
-that it still ends within 100 minutes on 2 cores. It now does, with little margin.
+that it still ends within 100 minutes on 2 cores, and the project aims at 160 CPU minutes so
+that the ripple, noise and flow benches and the faults fit beside today's benches. The CPU limit
+is not met yet (last sections).
 
 ## What failed
 
@@ -133,3 +135,65 @@ script" and needs the model to accept a partial table.
 A second clean-clone run after two review mends that change no figure (`/tmp/ci9`, commit
 721fc89, started 19:22 UTC) ended in SIGNOFF OPEN with exit 0 and every figure equal to the run
 before, in 37.4 minutes of wall time and 275 CPU minutes (16424 s user, 70 s system).
+
+## Cost of each bench
+
+A signoff run of commit 5a11e8e in a clone (`/tmp/base`, `make test`, started 22:15 UTC on
+2026-12-21, 8 cores, with a few short hand runs beside it) had each bench's command wrapped in
+`/usr/bin/time` in that clone only. It ended in SIGNOFF FAIL after 53.3 minutes and 366 CPU
+minutes (21854 s user, 119 s system), because the three star benches at wscale 1 had not
+finished after their 40 minutes, the failure that a clean-clone run of the same commit had
+shown before. The CPU of each bench, user plus system:
+
+| bench | runs | CPU a run, minutes | CPU in all, minutes |
+|---|---|---|---|
+| lock (tables, then whole loop or stand-in runs) | 3 | tt 46.1, ss 49.6, ff 29.0 | 124.7 |
+| line | 6 | 9.9 to 15.4 | 76.0 |
+| model (tables, then the model) | 3 | tt 19.8, ss 27.4, ff 23.1 | 70.3 |
+| mismatch, one seed | 3 | 12.7 to 13.3 | 39.2 |
+| star, wscale 2 | 3 | 5.6, 7.0, 7.9 | 20.5 |
+| logic (tables at tt, then the cases) | 1 | 19.8 | 19.8 |
+| star, wscale 1 | 3 | timed out | |
+| builds, unit tests and the star runs up to their time-out | | | 15.7 |
+
+The lock benches' whole loops took 1606 s of analysis at tt and 1181 s at ss, and the stand-in
+runs at ff 410 s. Their tables took most of the rest, about 1100 s at tt and 1750 s at ss, where bands
+1, 2 and 15 ran again for longer.
+
+## CPU time and load
+
+The same work costs more CPU time on a busy machine. One table deck point (band 5 at tt, 1.55 ns
+from its operating point) took 10.0 to 10.3 s of user time alone on a pinned core, 11.0 to 16.9 s
+(mean 13.9 s) with six copies on six cores, and 11.6 to 18.3 s (mean 15.4 s) with eighteen
+copies on the same six cores. The line bench at tt, -40 C took 440 s with one other core busy
+and 675 s in the run above. CPU minutes are therefore quoted with the load they were taken at,
+and a 2-core machine, whose own load is two runs, should need less CPU for the same work than
+the 8-core run with every core busy.
+
+## Cuts
+
+- The logic bench runs on block tables at tt committed in `tests/cases/logic` and written by
+  `tests/logic/tables.sh` (`make logic-tables`), from the lock bench's tables at tt of the run
+  above. Its cases pass on them as on its own tables (39 of 39). This removes one table set,
+  19.8 CPU minutes above.
+- The lock bench measures only the line bands that the model's cold start at 4.8 GHz visits,
+  six of sixteen at tt (doc/notes/loop-tables.md). Its tables step took about 500 s of CPU at tt
+  on a loaded machine against about 1100 s.
+- `make test` runs three benches a core (`signoff run -j` three times `nproc`), and each bench
+  runs two simulations at once on four cores or more, else one. Each bench's minutes are sized
+  for two cores with the rest of CI beside it: star and mismatch went from 40 and 60 to 75
+  minutes, lock from 120 to 90.
+
+## Tried and dropped
+
+- Fewer warm-up edges in the line bench. With three in place of five, the line bench at tt,
+  -40 C took 359 s against 440 s at the same load, with every delay within 0.03 ps. At ss the
+  first edges settle more slowly: at -40 C band 0 ran twice and f_high moved from 6.6786 to
+  6.6479 GHz, at 125 C band 0 failed three times with three edges, and with four edges its
+  delays moved by 0.9 and 2.1 ps (runs in `/tmp/lw`, `/tmp/lw4`). The bench keeps five.
+- Looser solver tolerances on a table deck point (abstol 1e-10 or 1e-9 with vntol 1e-5, reltol
+  3e-3, trtol 10) changed the Newton iterations by under 3%, and an 8 ps step limit took 243
+  time points but 5348 iterations against 475 and 1866. noopiter saved a quarter of the
+  operating point's iterations, about 5% of a point.
+- The star benches' band search at a sixtieth of the period took 10 to 11 s a band run against
+  16 s, about 3 CPU minutes over CI, not worth a second step setting.
