@@ -224,6 +224,39 @@ int main()
         report(equal && thrown == absent, "line table of measured bands", text);
     }
 
+    // Ask for bands as a cold start reaches them, as the lock bench does, and end where the whole
+    // table ends
+    {
+        const Tables whole = load("typical");
+        Tables some = whole;
+        for (int band = 1; band < 15; ++band)
+            some.line.points(band).clear();
+        Scenario cold;
+        cold.period_ps = 1000 / 4.8;
+        cold.end_ps = 10e6;
+        cold.keep_trace = true;
+        std::string asked;
+        int last_band = -1;
+        for (int round = 0; round < 15 && last_band < 0; ++round) {
+            try {
+                Loop loop(some, cold);
+                const Outcome outcome = loop.run();
+                last_band = outcome.trace.empty() ? -2 : outcome.trace.back().band;
+            } catch (const MissingBand& missing) {
+                some.line.points(missing.band) = whole.line.points(missing.band);
+                asked += (asked.empty() ? "" : " ") + std::to_string(missing.band);
+            }
+        }
+        Loop loop(whole, cold);
+        const Outcome reference = loop.run();
+        const int whole_band = reference.trace.empty() ? -2 : reference.trace.back().band;
+        char text[160];
+        std::snprintf(text, sizeof text, "bands asked %s, ends in band %d, on the whole table in band %d",
+                      asked.c_str(), last_band, whole_band);
+        report(last_band >= 0 && last_band == whole_band && asked == "8 4 2 1",
+               "cold start at 4.8 GHz on the bands that it reaches", text);
+    }
+
     // Refuse garbled and missing tables
     std::printf("table tests\n");
     const std::string bad = cases + "/bad/";
