@@ -337,6 +337,7 @@ line_table_lock() {
     awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }
         END { if (!n) exit 1; printf "%.3f %.3f %.3f\n", s / n, low, high }' "$TABLES/line_band$LOCK_BAND/points" \
         > "$TABLES/latency" || fail "band $LOCK_BAND passes no edge in the line table"
+    LATENCY_FROM="band $LOCK_BAND"
     say "ph0 latency of band $LOCK_BAND: $(awk '{ print $1 }' "$TABLES/latency") ps, the mean of its passing points"
 }
 
@@ -474,6 +475,7 @@ vdd_v = $VDD"
 }
 
 # Write blocks.txt with the ph0 latency of the line table written last
+LATENCY_FROM="the line table"
 blocks_write() {
     local latency latency_low latency_high
     read -r latency latency_low latency_high < "$TABLES/latency"
@@ -481,7 +483,7 @@ blocks_write() {
         echo "$STAMP"
         echo "$BLOCK_FIGURES"
         echo "ph0_latency_ps = $latency"
-        echo "# ph0 latency $latency_low to $latency_high ps over the passing points of $([ "$mode" = lock ] && echo "band $LOCK_BAND" || echo "the line table")"
+        echo "# ph0 latency $latency_low to $latency_high ps over the passing points of $LATENCY_FROM"
     } > "$RUN/blocks.txt"
 }
 
