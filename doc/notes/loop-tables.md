@@ -136,6 +136,9 @@ At tt the search visits bands 8, 4, 2 and 1 and ends in band 1, as on the whole 
 same lock point (0.2975 V) and start (0.3595 V). The step took about 500 s of CPU with six bands
 measured (run `build/run/lazy_tt`, commit f54cf1a, on a loaded machine), where the sixteen-band
 table of the same corner took about 1100 s (lock bench at tt in the signoff run `/tmp/base` of
-commit 5a11e8e, its CPU less the whole loop's analysis).
+commit 5a11e8e, its CPU less the whole loop's analysis). At ss the search visits bands 8, 4, 2, 1
+and 0 and ends in band 0, again with the lock point (0.3824 V) and start (0.4426 V) of the whole
+table, and the step took about 650 s of CPU, with band 1 run twice for longer, against about
+1750 s (run `build/run/lazy2`, commit 8e7a34a, beside the 2-core CI run).
 
 The model of the comparison takes the lock band's own ph0 latency (review R40).
