@@ -41,8 +41,8 @@ unit: all rtl
 
 # Unit tests, then the sign-off, then the open items
 # signoff starts the benches in the order of the rows, which puts the lock benches, the longest
-# chain, last. Three runs a core let every bench start at once on eight cores, and every other
-# bench runs at a lower priority, so the lock benches' tables and whole loops finish first. On a
+# chain, last. Three runs a core let every bench start at once on eight cores, and the benches
+# run at three priorities (lock, model, the rest), so the longest work finishes first. On a
 # smaller machine the benches queue, and each bench's minutes hold for two cores.
 CORES := $(shell nproc)
 RUNS_AT_ONCE ?= $(shell echo $$((3 * $(CORES))))

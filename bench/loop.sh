@@ -8,7 +8,7 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 MEAS=$ROOT/build/bin/meas
 MODEL=$ROOT/build/model/dll_model
 # Simulations at once within the bench, from the machine's cores
-JOBS=${LOOP_JOBS:-$(( $(nproc) >= 4 ? 2 : 1 ))}
+JOBS=${LOOP_JOBS:-$(( $(nproc) >= 8 ? 3 : $(nproc) >= 4 ? 2 : 1 ))}
 
 mode=${1:-}
 if [ $# -ne 1 ] || [[ ! $mode =~ ^(tables|model|lock)$ ]]; then

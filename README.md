@@ -149,10 +149,11 @@ logic's checks, run `signoff run` on `signoff/jesspinedll.toml` and print the pe
 
     make test
 
-`make test` lets signoff run three benches a core (`nproc`), and each bench runs two simulations
-at once on four cores or more, else one. On eight cores every bench starts at once, and every
-bench but the lock bench runs at a lower priority, so the lock benches' whole loops, the longest
-chain, finish first. `RUNS_AT_ONCE=N` overrides the count.
+`make test` lets signoff run three benches a core (`nproc`). The loop benches run three
+simulations at once on eight cores or more, two on four or more, else one. On eight cores every
+bench starts at once. The lock benches, whose whole loops are the longest chain, run at normal
+priority, the model benches below them, and every other bench below those, so the longest work
+finishes first. `RUNS_AT_ONCE=N` overrides the count.
 
 Every bench runs through `signoff sim`, so the corners come from the locked file alone:
 `make lock CORNER=ss`, `make line CORNER=ff TEMP=125`, `make model-bench CORNER=tt`,

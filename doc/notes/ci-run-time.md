@@ -197,3 +197,29 @@ the 8-core run with every core busy.
   operating point's iterations, about 5% of a point.
 - The star benches' band search at a sixtieth of the period took 10 to 11 s a band run against
   16 s, about 3 CPU minutes over CI, not worth a second step setting.
+
+## Run on two cores
+
+A clean clone of commit 8d10418, the first with the run counts from nproc, ran `taskset -c 0,1
+bash .ci/run` (`/tmp/c2`, started 23:11 UTC on 2026-12-21, empty HOME, CI=true, a copy of shared
+beside it), so that `nproc` read 2: signoff ran six benches at once and each bench one simulation
+at a time. Hand runs used the other six cores at times. The run was stopped by hand after 95
+minutes, before signoff had judged anything, because by then it could no longer end within
+120 minutes:
+
+| benches | started, minutes into the run | ended |
+|---|---|---|
+| line, six runs | 1 | 22 to 35 |
+| model, tt, ss, ff | 22 to 26 | 61, 90, 72 |
+| mismatch, tt, ss, ff | 26 to 35 | 52, 61, 64 |
+| star at wscale 2, tt and ss | 64, 72 | 77, 90 |
+| star at wscale 1, tt, ss, ff, and at wscale 2, ff | 52 to 77 | still running at 95 |
+| lock, tt, ss, ff | 90, 90, 95 | still in their tables at 95 |
+| logic | not started | |
+
+The lock benches start last on two cores, because signoff starts the benches in the order of the
+rows, and their whole loops alone take about 20 minutes of one core at tt and 15 at ss after
+their tables. The same work cost less CPU than on eight busy cores: each mismatch bench took 8.8
+to 9.4 minutes against 12.7 to 13.3, and the star benches at wscale 2 4.7 and 5.8 minutes
+against 5.6 and 7.0. Both cores were busy for the whole run, so it had used about 190 CPU
+minutes when it was stopped, with about a third of the work left by estimate (the lock benches' whole loops and stand-in runs, and the rest of the star benches).
