@@ -47,12 +47,13 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-21 (`/tmp/ci8`,
-started 18:32 UTC, commit 3c0c56f), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`,
+Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-22 (`/tmp/c8b`,
+started 01:36 UTC, commit ec5522d), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`,
 unless the row names another run. Schematic figures are ngspice on the ASAP7 kit's models with
 wire loads and ideal scaled passives. Model figures are the C++ loop model's on block tables that
-the same bench measured at that corner. Nothing is drawn yet. The run ended in SIGNOFF OPEN:
-every row that it missed stands on the pending list.
+the same bench measured at that corner (the lock bench: the bands that its cold start visits).
+Nothing is drawn yet. The run ended in SIGNOFF OPEN: every row that it missed stands on the
+pending list.
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -63,7 +64,7 @@ every row that it missed stands on the pending list.
 | static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.20 ps | 0.46 ps | 0.31 ps |
 | power (tt only) | 20 mW | schematic, whole loop | 4.46 mW | | |
 | logic_lock | 1 | schematic with the logic (ff: model's settling run) | 1 | 1 | 1 |
-| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 12.6% | 6.4% | 9.4% |
+| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 5.6% | 4.7% | 9.4% |
 | cold_start | 1.5 us | model | 0.18 us | 0.18 us | 0.18 us |
 | false_lock_rejected | 16 bands | model | 16 | 16 | 16 |
 | lock_sweep | 0 points | model | 0 | 0 | 0 |
@@ -78,7 +79,7 @@ every row that it missed stands on the pending list.
 | logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 39 cases | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
 
-The whole loop ran its 200 cycles at tt (1144 s) and ss (974 s) at a sixtieth of the period. At
+The whole loop ran its 200 cycles at tt (1468 s) and ss (1072 s) at a sixtieth of the period. At
 ff the lock bench runs the specification's two stand-in runs (the model's settling run with the
 Verilated logic, and 16 input cycles on transistors from the lock point and from the displaced
 start), because the whole loop needs a hundred and twentieth of the period there
@@ -105,9 +106,10 @@ model_agreement at ff reads 32% (doc/wire-loads.md).
 The rows still missed, and the parts not yet built (ripple, noise, the logic's flow and the four
 faults), stand on the pending list, `signoff/pending`, each with its figure or reason.
 
-CI took 38.9 minutes of wall time on 8 cores and 288 CPU minutes (17179 s user and 76 s system).
-The wall time is inside the 45 minutes. The CPU time is over the 200 minutes that would keep CI
-within 100 minutes on 2 cores, and stands on the pending list (doc/notes/ci-run-time.md).
+CI took 43.1 minutes of wall time on 8 cores and 313.5 CPU minutes (18720 s user and 90 s
+system). The wall time is inside the 45 minutes. The CPU time is over the 200 minutes that would
+keep CI within 100 minutes on 2 cores, and a 2-core run could not end within 120 minutes. Both
+stand on the pending list (doc/notes/ci-run-time.md).
 
 ## Logic and model
 

@@ -179,10 +179,11 @@ the 8-core run with every core busy.
 - The lock bench measures only the line bands that the model's cold start at 4.8 GHz visits,
   six of sixteen at tt (doc/notes/loop-tables.md). Its tables step took about 500 s of CPU at tt
   on a loaded machine against about 1100 s.
-- `make test` runs three benches a core (`signoff run -j` three times `nproc`), and each bench
-  runs two simulations at once on four cores or more, else one. Each bench's minutes are sized
-  for two cores with the rest of CI beside it: star and mismatch went from 40 and 60 to 75
-  minutes, lock from 120 to 90.
+- `make test` runs three benches a core (`signoff run -j` three times `nproc`). The loop benches
+  run three simulations at once on eight cores or more, two on four or more, else one, and the
+  star and divider benches two or one. Each bench's minutes are sized for two cores with the rest
+  of CI beside it: star and mismatch went from 40 and 60 to 75 minutes, lock from 120 to 90. The
+  model benches run at nice 5, between the lock benches and the rest (last section).
 
 ## Tried and dropped
 
@@ -222,4 +223,64 @@ rows, and their whole loops alone take about 20 minutes of one core at tt and 15
 their tables. The same work cost less CPU than on eight busy cores: each mismatch bench took 8.8
 to 9.4 minutes against 12.7 to 13.3, and the star benches at wscale 2 4.7 and 5.8 minutes
 against 5.6 and 7.0. Both cores were busy for the whole run, so it had used about 190 CPU
-minutes when it was stopped, with about a third of the work left by estimate (the lock benches' whole loops and stand-in runs, and the rest of the star benches).
+minutes when it was stopped, with about a third of the work left by estimate (the lock
+benches' whole loops and stand-in runs, and the rest of the star benches).
+
+## Run on eight cores after the cuts
+
+A clean-clone `.ci/run` of commit 3d2e17e (`/tmp/c8`, started 00:47 UTC on 2026-12-22, empty
+HOME, CI=true, a copy of shared beside it, alone on the machine) ended in SIGNOFF OPEN with exit
+0 after 48.3 minutes (2896 s) and 313.9 CPU minutes (18748 s user, 88 s system). Every figure
+equals the run before the cuts except model_agreement, which the lock band's own latency moved
+from 12.56% to 5.60% at tt and from 6.38% to 4.66% at ss (9.45% at ff, unchanged). The CPU of
+each bench, from the bench's own log:
+
+| bench | CPU a run, minutes | in all | before the cuts, in the loaded run above |
+|---|---|---|---|
+| lock | tt 30.9, ss 31.7, ff 16.6 | 79.2 | 124.7 |
+| line | 9.0 to 14.7 | 70.5 | 76.0 |
+| model | tt 17.7, ss 24.1, ff 19.7 | 61.5 | 70.3 |
+| star, wscale 1 | tt 16.6, ss 13.0, ff 16.2 | 45.8 | timed out |
+| mismatch | 11.5 to 11.9 | 35.1 | 39.2 |
+| star, wscale 2 | 5.1, 6.3, 7.2 | 18.6 | 20.5 |
+| logic | under 0.1 | | 19.8 |
+
+The lock benches ended 33 minutes in at tt and ss (whole loops of 1370 s and 1177 s of
+analysis), and the model benches, which ran at the lowest priority with every other bench and
+have the most work after the lock benches, ended last, 41 to 48 minutes in, with most of the
+machine idle in their last minutes. The model benches now run at a priority between the lock
+benches and the rest, and the loop benches run three simulations at once on eight cores.
+
+The clean-clone run after that change (`/tmp/c8b`, commit ec5522d, started 01:36 UTC on
+2026-12-22, empty HOME, CI=true, a copy of shared beside it, alone on the machine) ended in
+SIGNOFF OPEN with exit 0 after 43.1 minutes (2585 s) and 313.5 CPU minutes (18720 s user, 90 s
+system), with every figure equal to `/tmp/c8`. The model benches ended 28 to 38 minutes in, the
+lock benches' whole loops (1468 s and 1072 s of analysis at tt and ss) 32 and 33 minutes in, and
+the star benches at wscale 1 last, 40 to 43 minutes in. The wall time is inside the 45 minutes,
+with little margin.
+
+## Still open
+
+The CPU limit is missed, and by more than the cuts above could bring in: the last 8-core run took
+313.5 CPU minutes against the 200 that the project holds CI to and the 160 it aims at, and
+the 2-core run could not end within CI's 120 minutes. Nearly all of it is transistor simulation
+that a row reads, in the runs of the last table: the two whole loops (about 42 minutes of
+analysis), the model benches' three sixteen-band tables (about 60), the six line runs (about
+70), the star and mismatch benches (about 100) and the lock benches' own tables and the ff
+stand-in runs (about 38). On two cores the same work needs less CPU, about three quarters of
+it in the mismatch and star runs above, which would still leave a 2-core run at 120 minutes or
+more.
+
+What could still come off, not done:
+
+- The star and mismatch benches restart every lock-search run from an operating point with four
+  warm-up cycles, and the star bench's check run holds each interpolator code for two periods.
+  A search that steps the held vctrl inside one transient and resumes would save most of the
+  warm-up.
+- The lock bench still runs band 15 first, only to size the runs of the bands that its search
+  visits, which never reach band 15 at 4.8 GHz: about 2 minutes a corner.
+- The line table's points each start from their own operating point because the bias settles
+  slowly after a step of vctrl (doc/notes/loop-tables.md). A bias that settles within a few
+  hundred ps would let the three points share one transient.
+- On two cores the lock benches start last, because signoff starts the benches in the order of
+  the rows, and their whole loops then end the run.
