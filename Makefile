@@ -41,11 +41,12 @@ unit: all rtl
 
 # Unit tests, then the sign-off, then the open items
 # signoff starts the benches in the order of the rows, which puts the lock benches, the longest
-# chain, last. Three runs a core let every bench start at once on eight cores, and the benches
-# run at three priorities (lock, model, the rest), so the longest work finishes first. On a
-# smaller machine the benches queue, and each bench's minutes hold for two cores.
+# chain, behind the other eighteen runs. Every run therefore starts at once on any machine, and
+# the benches run at three priorities (lock, model, the rest), so that the lock benches take the
+# cores first and the rest fill around them. The benches' own simulations at once come from the
+# machine's cores, and each bench's minutes hold on two cores with every run started at once.
 CORES := $(shell nproc)
-RUNS_AT_ONCE ?= $(shell echo $$((3 * $(CORES))))
+RUNS_AT_ONCE ?= 24
 test: unit
 	signoff run -j $(RUNS_AT_ONCE) $(CONFIG)
 	@echo "Open items (signoff/pending):"

@@ -118,7 +118,9 @@ write_deck() {
         echo ""
         # A 10 Gohm shunt on every node keeps the operating point from ending in NaN at the
         # cold corners. It leaks at most 70 pA a node, far below anything the line measures.
-        echo ".option method=trap rshunt=1e9"
+        # The operating point by source stepping alone takes a fifth of the Newton iterations of
+        # ngspice's default, to the same solution; run_deck falls back to the default.
+        echo ".option method=trap rshunt=1e9 gminsteps=0 noopiter"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
@@ -132,11 +134,20 @@ write_deck() {
 
 # Run one band's deck and check that the transient reached its end
 run_deck() {
-    local band=$1 deck=line_band$1.sp stop end
+    local band=$1 deck=line_band$1.sp stop end status
     local log=$SIGNOFF_DIR/line_band$band.log data=$SIGNOFF_DIR/line_band$band.txt
     stop=$(awk '/^\* stop/ {print $3}' "$SIGNOFF_DIR/$deck.stimulus")
     rm -f "$data"
-    if ! (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1); then
+    status=0
+    (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || status=$?
+    if grep -qi "source stepping failed" "$log"; then
+        note "band $band: source stepping found no operating point, running again with gmin stepping"
+        sed -i 's/^\.option method=trap rshunt=1e9 gminsteps=0 noopiter$/.option method=trap rshunt=1e9/' "$SIGNOFF_DIR/$deck"
+        rm -f "$data"
+        status=0
+        (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || status=$?
+    fi
+    if (( status )); then
         echo "line: ngspice failed on band $band (see $log)" >&2; return 1
     fi
     if grep -qi 'timestep too small\|aborted' "$log"; then

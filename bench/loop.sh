@@ -89,20 +89,32 @@ WARM=3             # input edges before the measured ones
 # Run one band. A transient that collapses its time step runs again with a shorter one (4, 3,
 # then 2 ps), as the line's capacitor plates can at ff -40 C. A shorter step, once needed, stays
 # for the bands that start later.
+#
+# Each point's operating point is found by source stepping alone, about 70 Newton iterations where
+# ngspice's default (a direct attempt, then gmin stepping) took 350 to 700, a fifth of a short
+# point. Both land on the same solution: the tap8 edges of bands 1, 8 and 15 at tt, ss and ff
+# moved by 0.013 ps at most (doc/notes/ci-run-time.md). A band whose source stepping fails runs
+# again with the default.
 LINE_STEPS=(4 3 2)
+OP_SOURCE_STEPPING=".option gminsteps=0 noopiter"
 line_run() {
-    local band=$1 period=$2 dir=$TABLES/line_band$1 step
+    local band=$1 period=$2 dir=$TABLES/line_band$1 step op
     shift 2
     rm -f "$dir/unsettled" "$dir/points"
     for step in "${LINE_STEPS[@]}"; do
         [ ! -f "$TABLES/step" ] || (( step <= $(cat "$TABLES/step") )) || continue
-        write_include "$dir" table_line \
-            ".include $ROOT/spice/dll_line.sp" \
-            ".param period=${period}p max_step=${step}p" \
-            ".param stop1=${1}p stop2=${2}p stop3=${3}p" \
-            ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
-        echo "$period $*" > "$dir/timing"
-        run_deck "$dir" table_line.sp line && return 0
+        for op in "$OP_SOURCE_STEPPING" "* operating point by ngspice's default"; do
+            write_include "$dir" table_line \
+                ".include $ROOT/spice/dll_line.sp" \
+                ".param period=${period}p max_step=${step}p" \
+                ".param stop1=${1}p stop2=${2}p stop3=${3}p" \
+                ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))" \
+                "$op"
+            echo "$period $*" > "$dir/timing"
+            run_deck "$dir" table_line.sp line && return 0
+            [ "$op" = "$OP_SOURCE_STEPPING" ] && grep -qi "source stepping failed" "$dir/run.log" || break
+            say "line band $band: source stepping found no operating point, running again with gmin stepping"
+        done
         grep -q "Timestep too small" "$dir/failed" || return 1
         say "line band $band: the time step collapsed at ${step} ps, running again with a shorter one"
         [ -f "$TABLES/step" ] && (( $(cat "$TABLES/step") < step )) || echo $((step - 1)) > "$TABLES/step"
@@ -176,12 +188,12 @@ line_check() {
         END { exit bad }' dir="$dir" "$dir/points"
 }
 
-# Period and run lengths for a band, from bands 0 and 15. The period is 0.7 of the band's delay in
+# Period and run lengths for a band, from band 0 and the slow pilot. The period is 0.7 of the band's delay in
 # mid-window and never shorter than at 4.8 GHz, so that the pulses are about as wide as in use.
 # A run holds the warm-up, the two measured edges and the second one's way to tap8.
 line_timing() {
     local band=$1 scale=$2
-    paste "$TABLES/line_band0/points" "$TABLES/line_band15/points" | awk -v b="$band" -v scale="$scale" -v warm=$WARM '
+    paste "$TABLES/line_band0/points" "$TABLES/line_band$PILOT/points" | awk -v b="$band" -v pilot="$PILOT" -v scale="$scale" -v warm=$WARM '
         { fast[NR] = $2 == 1 ? $3 : 0; slow[NR] = $12 == 1 ? $13 : 0; fast_latency[NR] = $5; slow_latency[NR] = $15 }
         # A point that passes no edge takes the value of a neighbouring point, scaled by factor
         # per point toward the slow end
@@ -192,8 +204,8 @@ line_timing() {
         END {
             fill(fast, 1.15); fill(slow, 1.15); fill(fast_latency, 1); fill(slow_latency, 1)
             for (k = 1; k <= NR; k++) {
-                delay[k] = fast[k] + (slow[k] - fast[k]) * b / 15
-                transit[k] = delay[k] + fast_latency[k] + (slow_latency[k] - fast_latency[k]) * b / 15
+                delay[k] = fast[k] + (slow[k] - fast[k]) * b / pilot
+                transit[k] = delay[k] + fast_latency[k] + (slow_latency[k] - fast_latency[k]) * b / pilot
             }
             period = 0.7 * delay[2]; if (period < 208.333) period = 208.333
             printf "%.3f", period
@@ -213,24 +225,28 @@ line_drop() {
         "$dir/unsettled" "$dir/points" > "$dir/points.kept" && mv "$dir/points.kept" "$dir/points"
 }
 
-# Run bands 0 and 15 first with long runs, to size the others. A run too short to settle runs
-# again 1.6 and then 2.5 times as long, since the first edges after an operating point can take
-# five cycles to settle at ss.
+# Run band 0 and a slow pilot band first with long runs, to size the others: band 15 where every
+# band is measured, band 8 in the lock bench, whose cold start at 4.8 GHz begins there and never
+# reaches band 15. Bands between are sized from the two by a straight line in the band code, and
+# the lock bench's bands that lock at 4.8 GHz run at that period whatever the line gives, with
+# the same two last edges measured. A run too short to settle runs again 1.6 and then 2.5 times
+# as long, since the first edges after an operating point can take five cycles to settle at ss.
 declare -A SCALES=([1]=1 [2]=1.6 [3]=2.5)
+PILOT=15
 line_pilots() {
     local attempt pilot timing
-    local -A pilot_timing=([0]="208.333 1550 1600 1750" [15]="700 4100 4400 4900")
+    local -A pilot_timing=([0]="208.333 1550 1600 1750" [8]="450 3000 3050 3150" [15]="700 4100 4400 4900")
     rm -f "$TABLES/dropped" "$TABLES/step"
-    say "line table: bands 0 and 15 first"
+    say "line table: bands 0 and $PILOT first"
     for attempt in 1 2 3; do
-        for pilot in 0 15; do
+        for pilot in 0 $PILOT; do
             [ -s "$TABLES/line_band$pilot/points" ] && continue
             timing=$(awk -v scale="${SCALES[$attempt]}" '{ for (i = 2; i <= NF; i++) $i = int(scale * $i); print }' <<< "${pilot_timing[$pilot]}")
             throttle
             line_run "$pilot" $timing &
         done
         wait || true
-        for pilot in 0 15; do
+        for pilot in 0 $PILOT; do
             [ -s "$TABLES/line_band$pilot/points" ] && continue
             [ ! -f "$TABLES/line_band$pilot/failed" ] ||
                 fail "line band $pilot: $(cat "$TABLES/line_band$pilot/failed") (see $TABLES/line_band$pilot/run.log)"
@@ -245,8 +261,8 @@ line_pilots() {
             fi
         done
     done
-    awk '$2 == 1 { n++ } END { exit !(n >= 2) }' "$TABLES/line_band0/points" "$TABLES/line_band15/points" ||
-        fail "line table: band 0 or 15 passes edges at fewer than two points"
+    awk '$2 == 1 { n++ } END { exit !(n >= 2) }' "$TABLES/line_band0/points" "$TABLES/line_band$PILOT/points" ||
+        fail "line table: band 0 or $PILOT passes edges at fewer than two points"
 }
 
 # Run the given bands, JOBS at a time, and run again for longer where needed
@@ -310,6 +326,7 @@ line_table() {
 line_table_lock() {
     local needed asked=0 answer status
     [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
+    PILOT=8
     line_pilots
     while :; do
         line_write

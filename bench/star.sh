@@ -96,13 +96,40 @@ BAND_CHAIN="v(tap0),v(tap0),v(tap0),v(tap0),v(ph4_p),v(ph5_p),v(ph6_p),v(ph7_p),
 HOLD_PERIODS=2
 CODES=17
 
+# The sampler loads the far tap only through its input inverters and its ph0 and ph8 trees; its
+# sixteen sense flops and twelve output latches sit two inverters behind them and decide nothing
+# that these benches read, yet they are 440 of the star deck's 1500 transistors. The benches
+# therefore run a copy of the cells in which each sense flop is replaced by the 0.1 fF gate load
+# of its input pair on each data line, and each output latch, whose inputs are the flops' outputs,
+# is left out. dll_sample's input inverters, clock buffer and trees stay as drawn. The whole-loop
+# bench runs the sampler whole. Prints the number of instances replaced and fails unless it is 28.
+SAMPLER_FLOPS=28
+light_sampler() {
+    local out=$1 replaced
+    mkdir -p "$(dirname "$out")" || return 1
+    replaced=$(awk -v out="$out" '
+        /^\.subckt[ \t]+dll_sample[ \t]/ { inside = 1 }
+        inside && /^\.ends[ \t]+dll_sample/ { inside = 0 }
+        inside && /^[Xx]/ && $NF == "sense_flop" {
+            print "* " $0 " -- replaced by its input pair'"'"'s gate load" > out
+            printf "C%s_d %s vss 0.1f\nC%s_db %s vss 0.1f\n", $1, $2, $1, $3 > out
+            n++; next }
+        inside && /^[Xx]/ && $NF == "output_latch" { print "* " $0 " -- left out" > out; n++; next }
+        { print > out }
+        END { print n + 0 }' "$SIGNOFF_NETLIST") || return 1
+    [ "$replaced" = "$SAMPLER_FLOPS" ] || { echo "$mode: $replaced sampler flops and latches replaced, $SAMPLER_FLOPS expected" >&2; return 1; }
+    echo "$replaced"
+}
+CELLS=$RUN/cells/$(basename "$SIGNOFF_NETLIST")
+light_sampler "$CELLS" > /dev/null || fail "the sampler's load copy of $SIGNOFF_NETLIST could not be written"
+
 # Write the includes that set one run's operating point and its lane set
 # Seed 0 is the circuit without offsets. The seed option goes ahead of the corner header, since
 # ngspice takes the first that it reads. The lane set comes after the core in the deck, so the
 # core's transistors take the same draws whichever set a run uses.
 write_include() {
     local dir=$1 seed=$2 band=$3 vctrl=$4 stop=$5 deck=$6 starts=${7:-}
-    local cells=$SIGNOFF_NETLIST line=$ROOT/spice/dll_line.sp core=$ROOT/spice/dll_core.sp lane=$ROOT/bench/lane.sp
+    local cells=$CELLS line=$ROOT/spice/dll_line.sp core=$ROOT/spice/dll_core.sp lane=$ROOT/bench/lane.sp
     local start stepping=1 lanes=1 set=$ROOT/bench/star_lanes.sp
     if (( seed > 0 )); then
         cells=$RUN/drawn/$(basename "$SIGNOFF_NETLIST"); line=$RUN/drawn/dll_line.sp
@@ -577,7 +604,7 @@ seed_lock() {
 
 mismatch() {
     local devices seed
-    devices=$(draw_copies "$RUN/drawn" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
+    devices=$(draw_copies "$RUN/drawn" "$CELLS" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
         "$ROOT/bench/lane.sp") || fail "the offsets could not be drawn"
     say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
     band_search

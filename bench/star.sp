@@ -73,26 +73,10 @@ cinput_clk clk_lg 0 {2f*cscale}
 * The detector's enable latch has no reset, so start it closed as a reset would.
 .ic v(xcore.xpfd.slave)={vdd}
 
-* Start the sampler decided
-* clk_lg is high at time zero, so every sense flop evaluates with its inputs shorted and every
-* latch holds. Left free, the operating point sits on their metastable points, where Newton
-* fails at ff -40 C once offsets are drawn.
-.ic v(xcore.xsample.xsample0.sb)={vdd} v(xcore.xsample.xsample0.rb)=0 v(xcore.xsample.sample0)=0 v(xcore.xsample.sample_bar0)={vdd}
-.ic v(xcore.xsample.xsample1.sb)={vdd} v(xcore.xsample.xsample1.rb)=0 v(xcore.xsample.sample1)=0 v(xcore.xsample.sample_bar1)={vdd}
-.ic v(xcore.xsample.xsample2.sb)={vdd} v(xcore.xsample.xsample2.rb)=0 v(xcore.xsample.sample2)=0 v(xcore.xsample.sample_bar2)={vdd}
-.ic v(xcore.xsample.xsample3.sb)={vdd} v(xcore.xsample.xsample3.rb)=0 v(xcore.xsample.sample3)=0 v(xcore.xsample.sample_bar3)={vdd}
-.ic v(xcore.xsample.xsample4.sb)={vdd} v(xcore.xsample.xsample4.rb)=0 v(xcore.xsample.sample4)=0 v(xcore.xsample.sample_bar4)={vdd}
-.ic v(xcore.xsample.xsample5.sb)={vdd} v(xcore.xsample.xsample5.rb)=0 v(xcore.xsample.sample5)=0 v(xcore.xsample.sample_bar5)={vdd}
-.ic v(xcore.xsample.xsample6.sb)={vdd} v(xcore.xsample.xsample6.rb)=0 v(xcore.xsample.sample6)=0 v(xcore.xsample.sample_bar6)={vdd}
-.ic v(xcore.xsample.xsample7.sb)={vdd} v(xcore.xsample.xsample7.rb)=0 v(xcore.xsample.sample7)=0 v(xcore.xsample.sample_bar7)={vdd}
-.ic v(xcore.xsample.xsample8.sb)={vdd} v(xcore.xsample.xsample8.rb)=0 v(xcore.xsample.sample8)=0 v(xcore.xsample.sample_bar8)={vdd}
-.ic v(xcore.xsample.xearly.sb)={vdd} v(xcore.xsample.xearly.rb)=0 v(xcore.xsample.early)=0 v(xcore.xsample.early_bar)={vdd}
-.ic v(xcore.xsample.xlow.sb)={vdd} v(xcore.xsample.xlow.rb)=0 v(xcore.xsample.low)=0 v(xcore.xsample.low_bar)={vdd}
-.ic v(xcore.xsample.xhigh.sb)={vdd} v(xcore.xsample.xhigh.rb)=0 v(xcore.xsample.high)=0 v(xcore.xsample.high_bar)={vdd}
-.ic v(xcore.xsample.xspare.sb)={vdd} v(xcore.xsample.xspare.rb)=0 v(xcore.xsample.spare)=0 v(xcore.xsample.spare_bar)={vdd}
-.ic v(xcore.xsample.xretime_early.sb)={vdd} v(xcore.xsample.xretime_early.rb)=0 v(xcore.xsample.early_retimed)=0 v(xcore.xsample.early_retimed_bar)={vdd}
-.ic v(xcore.xsample.xretime_low.sb)={vdd} v(xcore.xsample.xretime_low.rb)=0 v(xcore.xsample.low_retimed)=0 v(xcore.xsample.low_retimed_bar)={vdd}
-.ic v(xcore.xsample.xretime_high.sb)={vdd} v(xcore.xsample.xretime_high.rb)=0 v(xcore.xsample.high_retimed)=0 v(xcore.xsample.high_retimed_bar)={vdd}
+* Start the sampler's outputs decided
+* The benches run dll_sample with its sense flops replaced by their input pairs' gate loads and
+* its output latches left out (bench/star.sh), so only its output nets, held by the logic's input
+* capacitors here, are given a level.
 .ic v(s0)={vdd} v(s1)={vdd} v(s2)={vdd} v(s3)={vdd} v(s4)={vdd} v(s5)={vdd} v(s6)={vdd} v(s7)={vdd} v(s8)={vdd}
 .ic v(el)={vdd} v(win_lo)={vdd} v(win_hi)={vdd} v(clk_lg)={vdd}
 

@@ -315,9 +315,10 @@ not yet built names that part, and the part stands on the pending list.
        metastable point, because clk_lg is high at time zero, and the transistor model limits
        no Newton step, so the fallback methods succeed or fail on small details.
      - Leaves spacing_error without a figure at ff
-     - The deck starts the sampler decided and the taps and lane clocks low, the levels that
-       the nominal operating point reaches, and releases them at the first time point. No cell
-       changed (doc/notes/mismatch-operating-point.md).
+     - The deck started the sampler decided and starts the taps and lane clocks low, the levels
+       that the nominal operating point reaches, and releases them at the first time point. No
+       cell changed (doc/notes/mismatch-operating-point.md). Since R41 the star decks carry the
+       sampler without its flops, so only its output nets are given a level.
      - Mismatch bench at ff: all six seeds converge, and seed 1 gives 4.63 ps of spacing error
        (run ``build/run_ffop/mm_ff`` of the branch that found the cause).
    * - R40
@@ -332,3 +333,15 @@ not yet built names that part, and the part stands on the pending list.
        to 5.60% at tt and from 6.38% to 4.66% at ss (model against schematic). The model bench
        still takes the mean over all bands, since its cases run in every band.
      - Lock bench: ``step_err_pct`` at every corner.
+   * - R41
+     - The star, interpolator and mismatch decks carried the sampler whole, though its sixteen
+       sense flops and twelve output latches sit two inverters behind the far tap and drive only
+       the logic, which these decks do not have: 440 of the light deck's 1500 transistors, about
+       a quarter of every run's device evaluations.
+     - CI time
+     - The benches read a copy of the cells in which each sense flop of dll_sample is replaced
+       by its input pair's gate load and each output latch is left out; the bench stops unless
+       28 instances were replaced. The whole-loop bench keeps the whole sampler. On the inputs
+       of one light run at tt, every far-tap edge moved by 0.001 ps at most and the pump's mean
+       current by 0.01 nA (doc/notes/star-benches.md, "Sampler load").
+     - Star bench at tt against the clean-clone run before the change (doc/notes/ci-run-time.md).

@@ -34,8 +34,9 @@ chains had not reached tap8 by the end, needs a longer run. A point whose last c
 lost its pulse is written with passes = 0.
 
 The input period of a band is 0.7 of the band's delay at 0.35 V, and never shorter than at
-4.8 GHz, so that the pulses are about as wide as in use. Bands 0 and 15 run first with long runs,
-and the run lengths of the other bands are interpolated from them. A band whose delay still moves
+4.8 GHz, so that the pulses are about as wide as in use. Band 0 and a slow pilot band run first
+with long runs, and the run lengths of the other bands are interpolated from them along the band
+code: band 15 where every band is measured, band 8 in the lock bench (below). A band whose delay still moves
 by more than 0.5% a cycle in the middle of the window, or 1% at its ends, runs again 1.6 times
 as long, then 2.5 times as long, because the first edges after an operating point can take five
 cycles to settle at ss. A point that still has no steady edge after the third run is written
@@ -131,6 +132,26 @@ bands 0 and 15 first, which size the runs of the others as before, then asks the
 (`dll_model band`) where the cold start ends on the table measured so far. While the search
 reaches a band that the table lacks, the bench measures that band and asks again. Each band's
 rows are the ones that the whole table would hold, so the search ends in the same band.
+
+The lock bench's slow pilot is band 8, where every cold start at 4.8 GHz begins, in place of
+band 15, which none reaches: band 15 took 13 ns of simulated time at tt and ff and 35 ns at ss,
+where it ran twice. Band 8 runs at a fixed period of 450 ps, and the bands between are sized
+from bands 0 and 8. A band that locks at 4.8 GHz has a delay at 0.35 V under 300 ps, so its
+period stays at the 208.333 ps floor however it is sized, and its last two chains are the same
+edges. In a lock bench at tt with band 8 as the pilot (`signoff sim` into `/tmp/v/lock_tt`,
+commit of this change), bands 0, 1 and 2 read the same to 0.001 ps as in the clean-clone run
+`/tmp/c8c`, band 4 within 0.2 ps at a period of 218.0 ps against 219.4 ps, and band 8 within
+1.6 ps at 450 ps against 333 ps; the cold start again ends in band 1, and the tables took 241 s
+against 466 s of wall time.
+
+Each table point finds its operating point by source stepping alone (`.option gminsteps=0
+noopiter`), about 70 Newton iterations where ngspice's default, a direct attempt and then gmin
+stepping, took 350 to 700. On bands 1, 8 and 15 at tt, ss and ff of the model benches of
+`/tmp/c8c`, run by hand with both, the largest difference of any node at the operating point was
+0.14 mV and every tap8 edge moved by 0.013 ps at most, while a point's Newton iterations fell by
+12% (band 15) to 24% (band 1). A point whose source stepping fails runs again with the default.
+A node set from the operating point of band 5 at 0.45 V, tried on band 12 at 0.25 V, did not help: it
+took as many iterations as none.
 
 At tt the search visits bands 8, 4, 2 and 1 and ends in band 1, as on the whole table, with the
 same lock point (0.2975 V) and start (0.3595 V). The step took about 500 s of CPU with six bands

@@ -73,6 +73,24 @@ and their lane clocks take about a third of a run. At the nominal lock points th
 differed by 0.008 uA of pump current at tt (0.03 ps) and 0.009 uA at ss. At ff the check run
 needed the 10 Mohm shunt retry and differed by -0.25 uA (0.39 ps), inside the tolerance.
 
+### Sampler load
+
+dll_sample hangs on the far tap's nine phases. The taps see only its input inverters and the
+first gates of its ph0 and ph8 trees; its sixteen sense flops and twelve output latches sit two
+inverters behind them and drive only the logic, which these benches do not have. They are 440 of
+the light deck's 1500 transistors. `bench/star.sh` therefore writes a copy of the cells in the
+run's folder in which each sense flop of dll_sample is replaced by the 0.1 fF gate load of its
+input pair on each data line and each output latch is left out, and every deck of the three
+benches (and the mismatch bench's drawn copies) reads that copy. The bench stops unless exactly
+28 instances were replaced. The deck no longer starts the flops decided (review R31), since
+they are not in it; the whole-loop bench keeps the whole sampler.
+
+The same light run as the nominal search's first (tt, band 1 at 0.298984 V, 1.61 ns, the
+inputs of run `/tmp/c8c` of commit a206875) ran with both copies of the cells, by hand with the
+corner's header: every edge of tap0, rep8, tap4 and the first lane tap's ph0 moved by 0.001 ps at
+most, and the pump's mean current by 0.01 nA (-140.88 against -140.87 nA). The run took 59 s of
+user time against 76 s, with the other simulations of this check beside it.
+
 ### Band deck
 
 The band decision needs only the far tap's span from ph0 to ph8 at the hold level, so the band
