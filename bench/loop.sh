@@ -310,8 +310,13 @@ line_write() {
                 { printf "%d %.3f %.3f %d\n", band, v[$1], $2 == 1 ? $3 : 0, $2 == 1 }' "$TABLES/line_band$band/points"
         done
     } > "$RUN/line.tab"
+    write_latency "$TABLES"/line_band*/points || fail "no band of the line table passes an edge"
+}
+
+# Write the mean, lowest and highest ph0 latency over the passing points of the given bands
+write_latency() {
     awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }
-        END { printf "%.3f %.3f %.3f\n", s / n, low, high }' "$TABLES"/line_band*/points > "$TABLES/latency"
+        END { if (!n) exit 1; printf "%.3f %.3f %.3f\n", s / n, low, high }' "$@" > "$TABLES/latency"
 }
 
 line_table() {
@@ -351,9 +356,7 @@ line_table_lock() {
 
     # Give the model the lock band's own ph0 latency, which differs from the mean over the bands
     # by up to a third of a period
-    awk '$2 == 1 { s += $5; n++; if (n == 1 || $5 < low) low = $5; if ($5 > high) high = $5 }
-        END { if (!n) exit 1; printf "%.3f %.3f %.3f\n", s / n, low, high }' "$TABLES/line_band$LOCK_BAND/points" \
-        > "$TABLES/latency" || fail "band $LOCK_BAND passes no edge in the line table"
+    write_latency "$TABLES/line_band$LOCK_BAND/points" || fail "band $LOCK_BAND passes no edge in the line table"
     LATENCY_FROM="band $LOCK_BAND"
     say "ph0 latency of band $LOCK_BAND: $(awk '{ print $1 }' "$TABLES/latency") ps, the mean of its passing points"
 }

@@ -259,6 +259,45 @@ lock benches' whole loops (1468 s and 1072 s of analysis at tt and ss) 32 and 33
 the star benches at wscale 1 last, 40 to 43 minutes in. The wall time is inside the 45 minutes,
 with little margin.
 
+## Third round of cuts
+
+Three cuts that leave the figures as they were, and a start order for small machines:
+
+- **Operating points by source stepping.** ngspice's default finds an operating point with a
+  direct Newton attempt and then dynamic gmin stepping; on the line decks that took 350 to 700
+  Newton iterations, 3 to 4 s, a fifth of a short table point. Source stepping alone
+  (`.option gminsteps=0 noopiter`) took about 70 on the same decks and lands on the same
+  solution within 0.14 mV at any node. The table decks (`bench/loop.sh`) and the line bench's
+  decks (`bench/line.sh`) use it, and fall back to the default where it fails. On bands 1, 8 and
+  15 at tt, ss and ff (the model benches' inputs of `/tmp/c8c`, run by hand), every tap8 edge
+  moved by 0.013 ps at most and a point's Newton iterations fell by 12 to 24%. Band 1 at tt, its
+  three points run with each method side by side on one core, took 26.5 s of user time against
+  36.9 s. The star decks'
+  operating points, which start from fixed tap levels, took 546 iterations against 321 with
+  source stepping, about 5% of a light run, and keep the default.
+- **The star decks without the sampler's flops** (review R41, doc/notes/star-benches.md): 440
+  of the light deck's 1500 transistors drive only the logic, which those decks do not have. One
+  light run took 59 s of user time against 76 s with every edge within 0.001 ps.
+- **Band 8 as the lock bench's slow pilot** in place of band 15, which no cold start at 4.8 GHz
+  reaches: 13 ns of simulated time at tt and ff and 35 ns at ss (doc/notes/loop-tables.md).
+- **Every run starts at once.** signoff starts the benches in the order of the rows, which puts
+  the lock benches behind the other eighteen runs, so `make test` now starts all of them at once
+  (`-j 24`) on any machine, and the three priorities (lock at nice 0, model at 5, the rest at 10)
+  give the lock benches the cores first. The benches' own simulations at once still come from
+  nproc. Each bench's minutes hold for a 2-core machine with every run started: lock 100, the
+  rest 115, logic 60. On eight cores the schedule is the one of the runs above, where `-j 24`
+  already started every run at once.
+
+Checks at one corner each, on this machine with the other checks beside them (`signoff sim`
+into `/tmp/v`, commit 5a69e90): the line bench at ss and 125 C gave f_high, f_low and
+overlap_pct equal to `/tmp/c8c` and every band delay within 0.01 ps, in 10.2 CPU minutes against
+14.0; the model bench at ss gave a line table equal to 0.001 ps and the same six model figures;
+the star bench at tt gave the same skew (0.0066 ps) and DNL (0.4900 steps), step_max_ps 3.8442
+against 3.8441 and inl_steps 0.8131 against 0.8130, in 10.5 CPU minutes against 16.2, its lock
+point 1 uV from the earlier one. The lock bench at tt wrote bands 0, 1 and 2 equal to
+`/tmp/c8c` and ended its cold start in band 1 again, so its whole loop runs from the same start;
+it was stopped in its whole loop to free the machine for the CI run below.
+
 ## Still open
 
 The CPU limit is missed, and by more than the cuts above could bring in: the last 8-core run took
