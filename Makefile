@@ -7,7 +7,8 @@ SIM = signoff sim $(CONFIG)
 WSCALE ?=
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(WSCALE),--at wscale=$(WSCALE))
 RUNS = build/run
-JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 6 ? 3 : 1 )))
+# Runs at once in the make targets, the same rule as the loop benches' own
+JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 8 ? 3 : n >= 4 ? 2 : 1 )))
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
 	pfd_cp div_sample cosim logic-tables star pi mismatch-short mismatch wires crossings clean
