@@ -102,26 +102,48 @@ CODES=17
 # therefore run a copy of the cells in which each sense flop is replaced by the 0.1 fF gate load
 # of its input pair on each data line, and each output latch, whose inputs are the flops' outputs,
 # is left out. dll_sample's input inverters, clock buffer and trees stay as drawn. The whole-loop
-# bench runs the sampler whole. Prints the number of instances replaced and fails unless it is 28.
+# bench runs the sampler whole.
+#
+# With offsets (a sigma given), the copy is made from the drawn netlist, and each replaced
+# instance keeps its place in the sequence of draws: its replacement line draws once for every
+# transistor of the replaced cell and multiplies the draws by zero, so every other transistor
+# takes the offset that it takes in the whole circuit of the same seed. Prints the number of
+# instances replaced and fails unless it is 28.
 SAMPLER_FLOPS=28
 light_sampler() {
-    local out=$1 replaced
+    local in=$1 out=$2 sigma=${3:-} replaced
     mkdir -p "$(dirname "$out")" || return 1
-    replaced=$(awk -v out="$out" '
+    replaced=$(awk -v out="$out" -v sigma="$sigma" '
+        # Transistors of each nested cell, counted on a first pass
+        FNR == NR {
+            if ($1 == ".subckt") cell = $2
+            else if ($1 == ".ends") cell = ""
+            else if (cell != "" && $0 ~ /^[Nn]/) devices[cell]++
+            next
+        }
+        function draws(cell,   k, sum) {
+            if (sigma == "") return ""
+            sum = ""
+            for (k = 1; k <= devices[cell]; k++) sum = sum (k > 1 ? "+" : "") "agauss(0," sigma ",1)"
+            return "+0*(" sum ")"
+        }
         /^\.subckt[ \t]+dll_sample[ \t]/ { inside = 1 }
         inside && /^\.ends[ \t]+dll_sample/ { inside = 0 }
         inside && /^[Xx]/ && $NF == "sense_flop" {
             print "* " $0 " -- replaced by its input pair'"'"'s gate load" > out
-            printf "C%s_d %s vss 0.1f\nC%s_db %s vss 0.1f\n", $1, $2, $1, $3 > out
+            printf "C%s_d %s vss {0.1f%s}\nC%s_db %s vss 0.1f\n", $1, $2, draws("sense_flop"), $1, $3 > out
             n++; next }
-        inside && /^[Xx]/ && $NF == "output_latch" { print "* " $0 " -- left out" > out; n++; next }
+        inside && /^[Xx]/ && $NF == "output_latch" {
+            print "* " $0 " -- left out" > out
+            if (sigma != "") printf "C%s_draws %s vss {0%s}\n", $1, $2, draws("output_latch") > out
+            n++; next }
         { print > out }
-        END { print n + 0 }' "$SIGNOFF_NETLIST") || return 1
+        END { print n + 0; if (devices["sense_flop"] < 1 || devices["output_latch"] < 1) exit 1 }' "$in" "$in") || return 1
     [ "$replaced" = "$SAMPLER_FLOPS" ] || { echo "$mode: $replaced sampler flops and latches replaced, $SAMPLER_FLOPS expected" >&2; return 1; }
     echo "$replaced"
 }
 CELLS=$RUN/cells/$(basename "$SIGNOFF_NETLIST")
-light_sampler "$CELLS" > /dev/null || fail "the sampler's load copy of $SIGNOFF_NETLIST could not be written"
+light_sampler "$SIGNOFF_NETLIST" "$CELLS" > /dev/null || fail "the sampler's load copy of $SIGNOFF_NETLIST could not be written"
 
 # Write the includes that set one run's operating point and its lane set
 # Seed 0 is the circuit without offsets. The seed option goes ahead of the corner header, since
@@ -604,8 +626,11 @@ seed_lock() {
 
 mismatch() {
     local devices seed
-    devices=$(draw_copies "$RUN/drawn" "$CELLS" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
+    devices=$(draw_copies "$RUN/drawn" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" \
         "$ROOT/bench/lane.sp") || fail "the offsets could not be drawn"
+    mv "$RUN/drawn/$(basename "$SIGNOFF_NETLIST")" "$RUN/drawn/whole_cells.spice" &&
+        light_sampler "$RUN/drawn/whole_cells.spice" "$RUN/drawn/$(basename "$SIGNOFF_NETLIST")" "$DRAW_SIGMA" > /dev/null ||
+        fail "the sampler's load copy of the drawn cells could not be written"
     say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
     band_search
     say "every seed searches in band $BAND from vctrl $START V with the light lane set, aiming at zero pump current"
