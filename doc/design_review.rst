@@ -343,5 +343,9 @@ not yet built names that part, and the part stands on the pending list.
        by its input pair's gate load and each output latch is left out; the bench stops unless
        28 instances were replaced. The whole-loop bench keeps the whole sampler. On the inputs
        of one light run at tt, every far-tap edge moved by 0.001 ps at most and the pump's mean
-       current by 0.01 nA (doc/notes/star-benches.md, "Sampler load").
-     - Star bench at tt against the clean-clone run before the change (doc/notes/ci-run-time.md).
+       current by 0.01 nA. A first copy drew the mismatch offsets on the copy, which moved every
+       later transistor's draw and gave seed 1 another circuit (15.67 ps of spacing error at tt
+       against 9.89); each replacement now draws once for every transistor that it replaces
+       (doc/notes/star-benches.md, "Sampler load").
+     - Star bench at tt, and the mismatch bench at tt (9.8889 ps, as before), against the
+       clean-clone run before the change (doc/notes/ci-run-time.md).

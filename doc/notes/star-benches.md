@@ -91,6 +91,18 @@ corner's header: every edge of tap0, rep8, tap4 and the first lane tap's ph0 mov
 most, and the pump's mean current by 0.01 nA (-140.88 against -140.87 nA). The run took 59 s of
 user time against 76 s, with the other simulations of this check beside it.
 
+The first clean-clone run with the load copy (`/tmp/c8d`, commit c13b5b5) gave every figure of the
+run before except spacing_err_ps: 15.67 ps at tt against 9.89, 13.12 at ss against 6.61 and 7.04
+at ff against 4.71. The mismatch bench drew its offsets on the load copy, and ngspice draws them
+in the order of the flattened circuit, so the 440 missing transistors moved every later
+transistor's draw: the same seed drew another circuit. The mismatch bench now draws on the whole
+netlist and makes the load copy from the drawn one, and each replacement line draws once for every
+transistor of the cell that it replaces and multiplies the draws by zero. With seed 1 at tt, the
+operating point of every node outside the sampler then agreed within 1.5 uV between the whole
+drawn circuit and the load copy (by hand, `/tmp/op/draw`), and the mismatch bench at tt (`signoff
+sim` into `/tmp/v/mm_tt`) took the same search path as before and gave 9.8889 ps again, in 6.6
+CPU minutes against 11.3 in the clean-clone run `/tmp/c8c`.
+
 ### Band deck
 
 The band decision needs only the far tap's span from ph0 to ph8 at the hold level, so the band
