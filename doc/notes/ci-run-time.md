@@ -259,6 +259,11 @@ lock benches' whole loops (1468 s and 1072 s of analysis at tt and ss) 32 and 33
 the star benches at wscale 1 last, 40 to 43 minutes in. The wall time is inside the 45 minutes,
 with little margin.
 
+A third clean-clone run of commit a206875, which changed only docs after ec5522d (`/tmp/c8c`,
+started 02:21 UTC on 2026-12-22, alone on the machine), ended in SIGNOFF OPEN with exit 0 after
+43.3 minutes (2596 s) and 309.6 CPU minutes (18493 s user, 85 s system), with every figure equal
+to `/tmp/c8b`. The checks below compare against its benches.
+
 ## Third round of cuts
 
 Three cuts that leave the figures as they were, and a start order for small machines:
@@ -298,28 +303,70 @@ point 1 uV from the earlier one. The lock bench at tt wrote bands 0, 1 and 2 equ
 `/tmp/c8c` and ended its cold start in band 1 again, so its whole loop runs from the same start;
 it was stopped in its whole loop to free the machine for the CI run below.
 
+## Run on eight cores after the third round
+
+A clean-clone `.ci/run` of commit c13b5b5 (`/tmp/c8d`, started 04:31 UTC on 2026-12-22, empty
+HOME, CI=true, a copy of shared beside it, alone on the machine) ended in SIGNOFF OPEN with exit
+0 after 34.2 minutes (2053 s) and 249.3 CPU minutes (14883 s user, 77 s system), against 43.1
+minutes and 313.5 CPU minutes in `/tmp/c8b`. Every figure in the report's values equals
+`/tmp/c8c` except spacing_err_ps, which the first sampler load copy had moved by drawing another
+circuit for seed 1 (doc/notes/star-benches.md, "Sampler load"); the commit after it draws the
+same circuit again, and the mismatch bench at tt then gave 9.8889 ps, as before. The CPU of
+each bench, from the bench's own log:
+
+| bench | CPU a run, minutes | in all | `/tmp/c8c` |
+|---|---|---|---|
+| lock | tt 28.1, ss 25.9, ff 13.6 | 67.6 | 77.9 |
+| line | 7.5 to 11.3 | 56.1 | 68.6 |
+| model | tt 13.9, ss 21.5, ff 15.4 | 50.8 | 63.1 |
+| star, wscale 1 | tt 11.7, ss 9.6, ff 11.4 | 32.7 | 43.4 |
+| mismatch | tt 6.5, ss 8.7, ff 9.5 | 24.7 | 34.6 |
+| star, wscale 2 | 4.2, 4.9, 5.5 | 14.6 | 18.4 |
+| builds, unit tests, logic | | about 2.8 | |
+
+The whole loops took 1365 s of analysis at tt and 1075 s at ss, about 41 CPU minutes of the lock
+benches' 67.6, and the ff stand-in runs 176 and 178 s. The machine was less loaded than in
+`/tmp/c8c`, since the whole run did less work, so part of each bench's fall is the lighter load
+(section "CPU time and load").
+
+## Attempts at the CPU limit
+
+| attempt | section above | clean-clone run after it | CPU minutes |
+|---|---|---|---|
+| 1 | "What was done" (three table points, two line-bench points, smooth clock) | `/tmp/ci5`, before the four-tap star | 180 |
+| 2 | "Cuts after the four-tap run" (light lane set, band deck, lumped branches, every run at once) | `/tmp/ci8` | 288 |
+| 3 | "Cuts" (logic on committed tables, the lock bench's own bands, counts from nproc) | `/tmp/c8b` | 313.5, with the star benches at wscale 1 no longer timing out |
+| 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | `/tmp/c8d` | 249.3 |
+
+The best figure is 249.3 CPU minutes on 8 cores (`/tmp/c8d`), over the project's 200 and the aim
+of 160. Nearly all of it is transistor simulation that a row reads: the two whole loops (about
+41 minutes, and the logic first sets its lock bit in cycle 189 of 200 at tt, so the run cannot be
+shorter), the model benches' three sixteen-band tables (about 48), the six line runs (56), the
+star benches (47), the mismatch benches (25) and the lock benches' own tables and the ff
+stand-in runs (about 27). Each cut still open moves a figure:
+
+- Fewer warm-up edges in the line bench moved f_high at ss by 0.5% ("Tried and dropped").
+- The line bench's seven unmeasured phase drivers as input gates, as in the table decks, would
+  take about an eighth of its transistors, but the drivers' Miller load on the line is part of
+  what the range rows measure.
+- A coarser step in the star decks collapsed at tt, and a step table with one period a code
+  misreads the interpolators (doc/notes/phase-interpolator.md).
+- Rerunning only the unsettled points of a table band would save about 4 minutes at ss, with
+  the settled points then read from the shorter run.
+
 ## Still open
 
-The CPU limit is missed, and by more than the cuts above could bring in: the last 8-core run took
-313.5 CPU minutes against the 200 that the project holds CI to and the 160 it aims at, and
-the 2-core run could not end within CI's 120 minutes. Nearly all of it is transistor simulation
-that a row reads, in the runs of the last table: the two whole loops (about 42 minutes of
-analysis), the model benches' three sixteen-band tables (about 60), the six line runs (about
-70), the star and mismatch benches (about 100) and the lock benches' own tables and the ff
-stand-in runs (about 38). On two cores the same work needs less CPU, about three quarters of
-it in the mismatch and star runs above, which would still leave a 2-core run at 120 minutes or
-more.
+The CPU limit stays missed after four recorded attempts (section above): 249.3 CPU minutes on 8
+cores against the 200 that the project holds CI to and the 160 it aims at. It stands on the
+pending list as `ci_cpu_time` with that figure.
 
-What could still come off, not done:
+What could still come off besides the cuts listed with the attempts, not done:
 
 - The star and mismatch benches restart every lock-search run from an operating point with four
-  warm-up cycles, and the star bench's check run holds each interpolator code for two periods.
-  A search that steps the held vctrl inside one transient and resumes would save most of the
-  warm-up.
-- The lock bench still runs band 15 first, only to size the runs of the bands that its search
-  visits, which never reach band 15 at 4.8 GHz: about 2 minutes a corner.
+  warm-up cycles. A search that steps the held vctrl inside one transient and resumes would save
+  part of the warm-up; the bias takes about as long to settle after a step.
 - The line table's points each start from their own operating point because the bias settles
   slowly after a step of vctrl (doc/notes/loop-tables.md). A bias that settles within a few
-  hundred ps would let the three points share one transient.
-- On two cores the lock benches start last, because signoff starts the benches in the order of
-  the rows, and their whole loops then end the run.
+  hundred ps would let the three points share one transient, but that changes the circuit.
+- The star decks' operating points keep ngspice's default method; source stepping took 41% fewer
+  of their iterations, about 5% of a light run.
