@@ -106,10 +106,10 @@ model_agreement at ff reads 32% (doc/wire-loads.md).
 The rows still missed, and the parts not yet built (ripple, noise, the logic's flow and the four
 faults), stand on the pending list, `signoff/pending`, each with its figure or reason.
 
-CI took 43.1 minutes of wall time on 8 cores and 313.5 CPU minutes (18720 s user and 90 s
-system). The wall time is inside the 45 minutes. The CPU time is over the 200 minutes that would
-keep CI within 100 minutes on 2 cores, and a 2-core run could not end within 120 minutes. Both
-stand on the pending list (doc/notes/ci-run-time.md).
+CI took 34.2 minutes of wall time on 8 cores and 249.3 CPU minutes (14883 s user and 77 s
+system) in the clean-clone run `/tmp/c8d` of commit c13b5b5. The wall time is inside the 45
+minutes. The CPU time is over the project's 200 minutes after four recorded attempts, and stands
+on the pending list (doc/notes/ci-run-time.md).
 
 ## Logic and model
 
