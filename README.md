@@ -106,10 +106,11 @@ model_agreement at ff reads 32% (doc/wire-loads.md).
 The rows still missed, and the parts not yet built (ripple, noise, the logic's flow and the four
 faults), stand on the pending list, `signoff/pending`, each with its figure or reason.
 
-CI took 34.2 minutes of wall time on 8 cores and 249.3 CPU minutes (14883 s user and 77 s
-system) in the clean-clone run `/tmp/c8d` of commit c13b5b5. The wall time is inside the 45
-minutes. The CPU time is over the project's 200 minutes after four recorded attempts, and stands
-on the pending list (doc/notes/ci-run-time.md).
+CI took 32.3 minutes of wall time on 8 cores and 235.2 CPU minutes (14039 s user and 72 s
+system) in the clean-clone run `/tmp/c8e` of commit ef2edcf, and 111.1 minutes on 2 cores
+(`taskset -c 0,1`, run `/tmp/c2b`), inside CI's 120. The wall time is inside the 45 minutes. The
+CPU time is over the project's 200 minutes after four recorded attempts, and stands on the
+pending list (doc/notes/ci-run-time.md).
 
 ## Logic and model
 

@@ -329,6 +329,38 @@ benches' 67.6, and the ff stand-in runs 176 and 178 s. The machine was less load
 `/tmp/c8c`, since the whole run did less work, so part of each bench's fall is the lighter load
 (section "CPU time and load").
 
+The clean-clone run of the last code commit, ef2edcf, after the fix of the mismatch draws
+(`/tmp/c8e`, started 07:19 UTC on 2026-12-22, alone on the machine, empty HOME, CI=true) ended
+in SIGNOFF OPEN with exit 0 after 32.3 minutes (1936 s) and 235.2 CPU minutes (14039 s user,
+72 s system). Every figure equals `/tmp/c8c` except spacing_err_ps at ss, 6.6102 ps against
+6.6096, as in the 2-core run below.
+
+## Run on two cores after the third round
+
+A clean clone of commit e9b78b9 ran `taskset -c 0,1 bash .ci/run` (`/tmp/c2b`, started 05:23
+UTC on 2026-12-22, empty HOME, CI=true, a copy of shared beside it, nothing else on the machine
+but a few file reads), so that `nproc` read 2: every run started at once and each bench ran one
+simulation at a time. It ended in SIGNOFF OPEN with exit 0 after 111.1 minutes (6668 s), inside
+CI's 120, and 220.0 CPU minutes (13123 s user, 79 s system). Every figure equals `/tmp/c8c`
+except spacing_err_ps at ss, 6.6102 ps against 6.6096, where the seed's search ended 1 uV from
+the earlier point.
+
+| bench | CPU in all, minutes | ended, minutes into the run |
+|---|---|---|
+| lock | 57.7 (tt 24.1, ss 22.8, ff 10.7) | ff 32, ss 58, tt 65 |
+| model | 43.7 | tt 77, ff 83, ss 97 |
+| line | 50.8 | 96 to 110 |
+| star | 42.8 | wscale 2 by 95, wscale 1 at 105 to 111 |
+| mismatch | 21.7 | 98 to 102 |
+
+The priorities did what they were set for: the lock benches took about a third of a core each
+from the start and ended first, and the whole loops (2998 s and 2322 s of analysis at tt and ss)
+no longer end the run. The benches took 216.7 CPU minutes against 246.5 on eight cores, a ratio
+of 0.88, where the first 2-core run, with six runs at once, had shown 0.70 to 0.75: twenty-two
+simulations time-sliced on two cores evict each other's caches, so the star benches at wscale 1
+took 8.6 to 11.3 minutes against 9.6 to 11.7 on eight busy cores. The run ended 9 minutes inside
+CI's limit, a thin margin: a slower machine or a few more minutes of benches would cross it.
+
 ## Attempts at the CPU limit
 
 | attempt | section above | clean-clone run after it | CPU minutes |
@@ -336,9 +368,9 @@ benches' 67.6, and the ff stand-in runs 176 and 178 s. The machine was less load
 | 1 | "What was done" (three table points, two line-bench points, smooth clock) | `/tmp/ci5`, before the four-tap star | 180 |
 | 2 | "Cuts after the four-tap run" (light lane set, band deck, lumped branches, every run at once) | `/tmp/ci8` | 288 |
 | 3 | "Cuts" (logic on committed tables, the lock bench's own bands, counts from nproc) | `/tmp/c8b` | 313.5, with the star benches at wscale 1 no longer timing out |
-| 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | `/tmp/c8d` | 249.3 |
+| 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | `/tmp/c8d`, `/tmp/c8e` | 249.3, 235.2 |
 
-The best figure is 249.3 CPU minutes on 8 cores (`/tmp/c8d`), over the project's 200 and the aim
+The best figure is 235.2 CPU minutes on 8 cores (`/tmp/c8e`), over the project's 200 and the aim
 of 160. Nearly all of it is transistor simulation that a row reads: the two whole loops (about
 41 minutes, and the logic first sets its lock bit in cycle 189 of 200 at tt, so the run cannot be
 shorter), the model benches' three sixteen-band tables (about 48), the six line runs (56), the
@@ -356,9 +388,10 @@ stand-in runs (about 27). Each cut still open moves a figure:
 
 ## Still open
 
-The CPU limit stays missed after four recorded attempts (section above): 249.3 CPU minutes on 8
+The CPU limit stays missed after four recorded attempts (section above): 235.2 CPU minutes on 8
 cores against the 200 that the project holds CI to and the 160 it aims at. It stands on the
-pending list as `ci_cpu_time` with that figure.
+pending list as `ci_cpu_time` with that figure. A 2-core run now ends inside CI's 120 minutes,
+with 9 minutes to spare.
 
 What could still come off besides the cuts listed with the attempts, not done:
 
@@ -370,3 +403,6 @@ What could still come off besides the cuts listed with the attempts, not done:
   hundred ps would let the three points share one transient, but that changes the circuit.
 - The star decks' operating points keep ngspice's default method; source stepping took 41% fewer
   of their iterations, about 5% of a light run.
+- On two cores every run is time-sliced with twenty-one others, which cost about 15% of CPU
+  against fewer runs at once. A machine-wide pool of simulation slots, a few a core, that the
+  benches take in turn with the lock benches first, would keep the order without the slicing.
