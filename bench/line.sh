@@ -40,6 +40,11 @@ SETTLE=500      # ps for the bias after a 0.1 V step of vctrl
 EDGE=22         # ps input edges
 LATENCY=120     # ps from the input to the ph0 tap, besides one stage
 
+# The operating point by source stepping alone takes a fifth of the Newton iterations of
+# ngspice's default, to the same solution (doc/notes/loop-tables.md); run_deck falls back to the
+# default where it fails, as the table decks do.
+OP_OPTION=".option gminsteps=0 noopiter"
+
 # Write one band's deck, with the input period of each point near the predicted lock period
 # Takes the band, the margin on the prediction, the time-step divisor and the predicted
 # ph0-to-ph8 delay in ps at each point.
@@ -118,9 +123,8 @@ write_deck() {
         echo ""
         # A 10 Gohm shunt on every node keeps the operating point from ending in NaN at the
         # cold corners. It leaks at most 70 pA a node, far below anything the line measures.
-        # The operating point by source stepping alone takes a fifth of the Newton iterations of
-        # ngspice's default, to the same solution; run_deck falls back to the default.
-        echo ".option method=trap rshunt=1e9 gminsteps=0 noopiter"
+        echo ".option method=trap rshunt=1e9"
+        echo "$OP_OPTION"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
@@ -142,7 +146,8 @@ run_deck() {
     (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || status=$?
     if grep -qi "source stepping failed" "$log"; then
         note "band $band: source stepping found no operating point, running again with gmin stepping"
-        sed -i 's/^\.option method=trap rshunt=1e9 gminsteps=0 noopiter$/.option method=trap rshunt=1e9/' "$SIGNOFF_DIR/$deck"
+        grep -qxF "$OP_OPTION" "$SIGNOFF_DIR/$deck" || { echo "line: no operating-point option in $deck" >&2; return 1; }
+        sed -i "s/^${OP_OPTION}\$/* operating point by ngspice's default/" "$SIGNOFF_DIR/$deck"
         rm -f "$data"
         status=0
         (cd "$SIGNOFF_DIR" && ngspice -b "$deck" > "$log" 2>&1) || status=$?
