@@ -40,7 +40,7 @@ WARM=6
 SPAN=2
 SLICES=5
 CHARGE=0.2          # fC a kick, spread over a fifth of the period
-MAX_RUNS=6
+MAX_RUNS=9
 SEARCH_LOW=0.15
 SEARCH_HIGH=0.55
 START_SLOPE=-340    # ps/V of far-tap span, at tt in band 1
@@ -127,6 +127,13 @@ for (( run = 1; run <= MAX_RUNS; run++ )); do
     fi
     error=$(calc "$span - $PERIOD")
     if awk -v e="$error" -v t=$TOLERANCE 'BEGIN { exit !(e * e < t * t) }'; then locked=$vctrl; break; fi
+
+    # Move one band slower when the span stays short of the period at the bottom of the range
+    if [ "$vctrl" = "$SEARCH_LOW" ] && awk -v e="$error" 'BEGIN { exit !(e < 0) }' && (( BAND < 15 )); then
+        BAND=$((BAND + 1)); vctrl=$HOLD; last_v=""; slope=$START_SLOPE
+        say "band $((BAND - 1)) is short of the period at $SEARCH_LOW V, searching band $BAND"
+        continue
+    fi
     if [ -n "$last_v" ]; then
         slope=$(awk -v a="$last_v" -v sa="$last_s" -v b="$vctrl" -v sb="$span" -v g="$slope" \
             'BEGIN { m = (b != a) ? (sb - sa) / (b - a) : 0; printf "%.4f", (m < 0) ? m : g }')
@@ -134,6 +141,7 @@ for (( run = 1; run <= MAX_RUNS; run++ )); do
     last_v=$vctrl; last_s=$span
     vctrl=$(awk -v v="$vctrl" -v e="$error" -v g="$slope" -v lo=$SEARCH_LOW -v hi=$SEARCH_HIGH \
         'BEGIN { n = v - e / g; if (n < lo) n = lo; if (n > hi) n = hi; printf "%.5f", n }')
+    awk -v n="$vctrl" -v lo=$SEARCH_LOW 'BEGIN { exit !(n <= lo) }' && vctrl=$SEARCH_LOW
 done
 [ -n "$locked" ] || fail "no lock point in $MAX_RUNS runs"
 say "lock point: band $BAND, vctrl $locked V"
