@@ -14,7 +14,7 @@
 * on-die decoupling beside it. They resonate near 710 MHz with a Q of about 2, so the 100 MHz
 * ripple reaches the pins with about 2% of gain, while the IP's 4.8 GHz current sees the
 * decoupling's 66 mohm. The source amplitude is set for 20 mV pp at the pins and is checked there.
-vsupply supply_source 0 dc {vdd} sin(0 {ripple_amplitude} {ripple_frequency} 0 0 {ripple_phase})
+vsupply supply_source 0 dc {vdd} sin({vdd} {ripple_amplitude} {ripple_frequency} 0 0 {ripple_phase})
 rsupply supply_source supply_package {0.2*rscale}
 lsupply supply_package vdd 100p
 cdecoupling vdd 0 {500p*cscale}

@@ -40,14 +40,17 @@ pins ripple of both runs.
 | ff | not run | | | | |
 
 At tt the lock search took 4 band runs and 2 light runs (13 s and 50 s of analysis each) and
-locked band 1 at vctrl 0.296783 V with 0.25 ps of residual. The two held runs were still running
-when this note was written, so the row has no figure yet and nothing is known about whether it
-passes.
+locked band 1 at vctrl 0.296783 V with 0.25 ps of residual. A first tt run was stopped because
+the supply source's sine had no offset, which took vdd to zero in the transient. A 600 ps trial
+of the corrected deck at band 1 and vctrl 0.299 V held the pins at 0.699 to 0.700 V (0.95 mV pp
+from the IP's own current, at the start of the ripple's cycle) and took 37.5 s of analysis. The
+corrected tt run had not finished when this note was written, so the row has no figure yet and
+nothing is known about whether it passes.
 
 ## Cost
 
-Each held run is about 100 periods at 200 points a cycle, so on the light lock runs' pace it
-should take about 15 to 20 minutes of CPU, and the bench as a whole about 40 minutes a corner.
+Each held run is 22.4 ns at 200 points a cycle. At the trial's pace (37.5 s for 600 ps) it
+takes about 23 minutes of CPU, and the bench as a whole about 50 minutes a corner.
 That is well above the 6 minute aim. A shorter way would compare the rippled run with the clean
 lock run's steady delay of each phase, which saves the clean held run, or run the two held runs
 on the light set with one tap's worth of phases written.
