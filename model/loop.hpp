@@ -32,6 +32,9 @@ struct Scenario {
     double vctrl_start_v = 0;
     double divider_skew_ps = 0;
 
+    // Feedback edge moved early, so that the loop holds ph8 this much after the next ph0
+    double static_error_ps = 0;
+
     // Line delay factors for supply and temperature drift
     double supply_factor = 1;
     double supply_at_ps = -1;

@@ -283,6 +283,54 @@ int main(int argc, char** argv)
                        (misses.empty() ? "" : ", misses at" + misses + " ps"));
         }
 
+        // Sweep the clk_lg skew across the gap between ph0 and ph8 at a static error of 3 ps either way
+        // The sample sees ph0 and ph8 apart only inside that gap, about 0.1 ps wide at the clean
+        // lock point, so the loop is held off it and the skew is stepped through the gap at both
+        // edges of ph0.
+        for (double static_error_ps : {3.0, -3.0}) {
+            const double period_ps = 1000 / 4.8;
+            Scenario centre = cold_start(4.8);
+            centre.static_error_ps = static_error_ps;
+            const Outcome reference = simulate(tables, centre);
+            if (!held(reference, blocks))
+                throw std::runtime_error("no lock at a static error of " + std::to_string(static_error_ps) +
+                                         " ps to place the gap: " + describe(reference));
+
+            // Skew that puts the sample on the rise of ph0
+            const double on_ph0_ps = blocks.ph0_latency_ps - blocks.divider_delay_ps - blocks.sample_delay_ps;
+            const double gap_from_ps = std::min(0.0, reference.error_ps) - 1;
+            const double gap_to_ps = std::max(0.0, reference.error_ps) + 1;
+
+            int locked = 0, total = 0, inside = 0;
+            std::string misses;
+            for (double edge_ps : {0.0, period_ps / 2})
+                for (int step = 0; gap_from_ps + 0.25 * step <= gap_to_ps; ++step, ++total) {
+                    const double place_ps = gap_from_ps + 0.25 * step;
+                    double skew_ps = std::fmod(on_ph0_ps + edge_ps + place_ps, period_ps);
+                    if (skew_ps < 0)
+                        skew_ps += period_ps;
+                    inside += place_ps > std::min(0.0, reference.error_ps) &&
+                              place_ps < std::max(0.0, reference.error_ps);
+                    Scenario scenario = centre;
+                    scenario.divider_skew_ps = skew_ps;
+                    const Outcome outcome = simulate(tables, scenario);
+                    if (held(outcome, blocks))
+                        ++locked;
+                    else if (misses.size() < 200) {
+                        char text[16];
+                        std::snprintf(text, sizeof text, " %.2f", skew_ps);
+                        misses += text;
+                    }
+                }
+            char name[120], text[160];
+            std::snprintf(name, sizeof name, "clk_lg skew across ph0 to ph8 at a static error of %+.0f ps at 4.80 GHz",
+                          static_error_ps);
+            std::snprintf(text, sizeof text,
+                          "%d of %d skews hold lock to one period (%d inside the gap), error at lock %.2f ps", locked,
+                          total, inside, reference.error_ps);
+            report(locked == total, name, text + (misses.empty() ? std::string() : ", misses at" + misses + " ps"));
+        }
+
         // Blind the slow bands
         for (int first : {8, 2}) {
             Tables blind = tables;
