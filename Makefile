@@ -107,7 +107,7 @@ pfd_cp div_sample:
 BASE ?= build/signoff/jesspinedll
 wires: all
 	JOBS=$(JOBS) bash bench/wire_loads.sh run
-	bash bench/wire_loads.sh write $(BASE)
+	bash bench/wire_loads.sh write $(BASE) "$(BASE_NAME)"
 
 # Each block's shortest bench once at the crossings of the specification's ranges, at 1x wire
 # loads; every run goes on when one fails
@@ -120,6 +120,19 @@ crossings: all
 		echo "crossings: $$bench at $$name"; \
 		$(SIM) $$bench --corner $$corner $$at -j 1 --out build/cross/$${bench}_$$name || status=1; \
 	done; done; exit $$status
+
+# Ripple bench at both temperature ends of each corner (RIPPLE_CORNERS, default tt ss ff), in the
+# band that the search picks and in the next slower band, JOBS runs at a time; every case goes on
+# when one fails, and the summary lines go to ripple_bands/figures.txt
+ripple-bands: all
+	@mkdir -p $(RUNS)/ripple_bands; status=0; \
+	for corner in $(or $(RIPPLE_CORNERS),tt ss ff); do for temp in -40 125; do echo "$$corner $$temp"; done; done | \
+	xargs -P $(JOBS) -L 1 sh -c 'echo "ripple-bands: $$0 at $$1 C"; \
+		RIPPLE_BANDS="search next" $(SIM) ripple --corner $$0 --at temp=$$1 -j 1 --out $(RUNS)/ripple_bands/$$0_$$1 \
+		> $(RUNS)/ripple_bands/$$0_$$1.out 2>&1 || \
+		{ echo "ripple-bands: $$0 at $$1 C failed (see $(RUNS)/ripple_bands/$$0_$$1.out)"; exit 1; }' || status=1; \
+	cat $(RUNS)/ripple_bands/*/spec/ripple/*/ripple.log | grep "^summary:" | tee $(RUNS)/ripple_bands/figures.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

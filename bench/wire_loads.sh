@@ -12,8 +12,9 @@ END_MARK='<!-- end of figures -->'
 usage() {
     cat >&2 <<'EOF'
 usage: bash bench/wire_loads.sh run [BENCH ...]     run benches at wscale = 2 into build/wires
-       bash bench/wire_loads.sh write BASE          write the figures into doc/wire-loads.md,
-                                                    with 1x from BASE (a signoff run's folder)
+       bash bench/wire_loads.sh write BASE [NAME]   write the figures into doc/wire-loads.md,
+                                                    with 1x from BASE (a signoff run's folder),
+                                                    named NAME in the table (default: BASE)
 JOBS (default 3) sets how many signoff sims run at once, CORNERS (default "tt ss ff") the corners.
 EOF
     exit 2
@@ -86,9 +87,17 @@ row_limits() {
          END { flush() }' "$LIMITS" "$CONFIG"
 }
 
+# Name a run folder from the project's root
+relative() {
+    case $1 in
+        "$ROOT"/*) echo "${1#"$ROOT"/}" ;;
+        *) echo "$1" ;;
+    esac
+}
+
 # Collect figures of the 2x runs and the 1x base, then write the table
 write_doc() {
-    local base=$1 values figures
+    local base=$1 name=${2:-$1} values figures
     [ -f "$base/spec/values.csv" ] || fail "$base/spec/values.csv is missing (give the folder of a signoff run)"
     [ -f "$DOC" ] || fail "$DOC is missing"
     grep -qxF "$BEGIN_MARK" "$DOC" && grep -qxF "$END_MARK" "$DOC" ||
@@ -97,11 +106,11 @@ write_doc() {
     trap 'rm -f "$values" "$figures"' RETURN
 
     # Tag every figure with its scale and run
-    tail -n +2 "$base/spec/values.csv" | sed "s|^|1x,$base,|" > "$values"
+    tail -n +2 "$base/spec/values.csv" | sed "s|^|1x,$name,|" > "$values"
     local file count=0
     for file in "$OUT"/*/spec/values.csv; do
         [ -f "$file" ] || continue
-        tail -n +2 "$file" | sed "s|^|2x,${file%/spec/values.csv},|" >> "$values"
+        tail -n +2 "$file" | sed "s|^|2x,$(relative "${file%/spec/values.csv}"),|" >> "$values"
         count=$((count + 1))
     done
     (( count > 0 )) || fail "no 2x run under $OUT (run 'bash bench/wire_loads.sh run' first)"
@@ -113,9 +122,9 @@ write_doc() {
     if [ -n "$outs" ]; then
         row_limits | awk -F'|' '{ print $7 "|" $1 }' > "$figures"
         # shellcheck disable=SC2086
-        awk -v rows="$figures" '
+        awk -v rows="$figures" -v root="$ROOT" '
             BEGIN { while ((getline line < rows) > 0) { split(line, f, "|"); split(f[1], g, "."); n = ++count[g[1]]; row[g[1], n] = f[2]; name[g[1], n] = g[2] } }
-            FNR == 1 { run = FILENAME; sub(/\.out$/, "", run) }
+            FNR == 1 { run = FILENAME; sub(/\.out$/, "", run); sub("^" root "/", "", run) }
             /^[a-z_]+ [a-z]+( [a-z_]+=[-0-9.]+)*: / {
                 head = $0; sub(/: .*/, "", head); rest = substr($0, length(head) + 3)
                 n = split(head, words, " "); bench = words[1]; where = words[2]
@@ -192,7 +201,7 @@ write_doc() {
 
 case $1 in
     run) shift; run_benches "$@" ;;
-    write) [ $# -eq 2 ] || usage; write_doc "$2" ;;
+    write) [ $# -eq 2 ] || [ $# -eq 3 ] || usage; write_doc "$2" "${3:-}" ;;
     -h|--help) usage ;;
     *) echo "wire_loads: unknown command '$1'" >&2; usage ;;
 esac
