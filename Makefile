@@ -103,8 +103,9 @@ pfd_cp div_sample:
 	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)
 
 # Every analog bench at every corner with doubled wire loads, then doc/wire-loads.md with 1x from
-# the signoff run in BASE (default: the last local signoff run)
+# the signoff run in BASE (default: the last local signoff run), named BASE_NAME in the table
 BASE ?= build/signoff/jesspinedll
+BASE_NAME ?= $(BASE)
 wires: all
 	JOBS=$(JOBS) bash bench/wire_loads.sh run
 	bash bench/wire_loads.sh write $(BASE) "$(BASE_NAME)"
