@@ -1,0 +1,26 @@
+# Calibration logic, ASAP7 stock flow
+
+export PLATFORM    = asap7
+export DESIGN_NAME = dll_logic
+export DESIGN_NICKNAME = dll_logic
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/dll_ctrl.sv $(PROJECT_ROOT)/rtl/dll_regs.sv \
+	$(PROJECT_ROOT)/rtl/dll_cdc.sv $(PROJECT_ROOT)/rtl/dll_logic.sv
+export SYNTH_HIERARCHICAL = 0
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# Synthesise at the slow corner, repair both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 25
+export SETUP_SLACK_MARGIN = 100
+
+# Floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.6
+
+export NUM_CORES ?= 2
