@@ -4,8 +4,11 @@
 
 .param edge=20p
 .param release=100p
+.param code_edge=10p
 .csparam stop={stop_time}
 .csparam max_step={max_step}
+.csparam clean_from={clean_from}
+.csparam clean_to={clean_to}
 .csparam window_from={window_from}
 .csparam window_to={window_to}
 
@@ -14,7 +17,8 @@
 * on-die decoupling beside it. They resonate near 710 MHz with a Q of about 2, so the 100 MHz
 * ripple reaches the pins with about 2% of gain, while the IP's 4.8 GHz current sees the
 * decoupling's 66 mohm. The source amplitude is set for 20 mV pp at the pins and is checked there.
-vsupply supply_source 0 dc {vdd} sin({vdd} {ripple_amplitude} {ripple_frequency} 0 0 {ripple_phase})
+* The ripple starts at ripple_on, after the clean stretch, from its zero crossing.
+vsupply supply_source 0 dc {vdd} sin({vdd} {ripple_amplitude} {ripple_frequency} {ripple_on} 0 {ripple_phase})
 rsupply supply_source supply_package {0.2*rscale}
 lsupply supply_package vdd 100p
 cdecoupling vdd 0 {500p*cscale}
@@ -77,7 +81,7 @@ cinput_win_lo win_lo 0 {0.5f*cscale}
 cinput_win_hi win_hi 0 {0.5f*cscale}
 cinput_clk clk_lg 0 {2f*cscale}
 
-* interpolator input stages on every tap phase
+* interpolators' input stages on every tap phase, or the interpolators with their lane clocks
 .include lanes.inc
 
 * start states as in the star deck
@@ -94,9 +98,13 @@ cinput_clk clk_lg 0 {2f*cscale}
 set wr_singlescale
 set wr_vecnames
 tran 1p $&stop 0 $&max_step
+meas tran clean_high max v(vdd) from=$&clean_from to=$&clean_to
+meas tran clean_low min v(vdd) from=$&clean_from to=$&clean_to
 meas tran pins_high max v(vdd) from=$&window_from to=$&window_to
 meas tran pins_low min v(vdd) from=$&window_from to=$&window_to
+let clean_pp_mv = 1000 * (clean_high - clean_low)
 let pins_pp_mv = 1000 * (pins_high - pins_low)
+print clean_pp_mv
 print pins_pp_mv
 wrdata ripple.dat v(ckin_p)
 + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
