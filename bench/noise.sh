@@ -7,11 +7,11 @@ MEAS=${MEAS:-$ROOT/build/bin/meas}
 RJITTER=${RJITTER:-$ROOT/build/bin/rjitter}
 
 # Check the corner set-up and the tools
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP; do
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CSCALE; do
     [ -n "${!name:-}" ] || { echo "noise: $name is not set; run this through signoff (signoff sim signoff/jesspinedll.toml noise --corner tt)" >&2; exit 2; }
 done
 for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/bench/noise.sp" "$ROOT/bench/noise_kicks.sp" \
-    "$ROOT/bench/noise_span.sp" "$ROOT/bench/noise_points.sp" "$ROOT/bench/table_loads.sp"; do
+    "$ROOT/bench/noise_span.sp" "$ROOT/bench/noise_devices.sp" "$ROOT/bench/noise_blocks.sp" "$ROOT/bench/table_loads.sp"; do
     [ -f "$file" ] || { echo "noise: $file is missing" >&2; exit 2; }
 done
 command -v ngspice > /dev/null || { echo "noise: ngspice is not on the PATH" >&2; exit 2; }
@@ -30,40 +30,32 @@ fail() { say "FAILED: $*"; exit 1; }
 calc() { awk "BEGIN { printf \"%.6g\\n\", ($1) }"; }
 
 # Run settings
-# The clock crosses vdd/2 rising at 30 ps and every period after. Each kick has its own input
-# cycle and the next one, since the line's nodes settle within that, and its shift is the sum of
-# both cycles' edges. The first WARM cycles give the kick-free reference.
+# The clock crosses vdd/2 rising at 30 ps and every period after. The kick-free reference is
+# taken from input cycles 16 to 18, after the falling edges have settled from the operating
+# point, and the first kick falls in cycle 20. Every kick has a free edge on either side, which
+# gives its baseline and shows whether it returned. The edges carry a few tens of fs of time-step
+# noise, so a kick that never returns is told apart by a lasting step of a quarter ps.
 CLOCK_AT=30
 SPAN_WARM=4
 SPAN_CYCLES=2
-WARM=6
-SPAN=2
-SLICES=5
-CHARGE=0.2          # fC a kick, spread over a fifth of the period
+REFERENCE_FROM=16
+REFERENCE_TO=19
+FIRST_KICK=20
+CHARGE=0.2             # fC a kick
+MIN_WIDTH=4            # ps, narrowest kick
+VCTRL_STEP=0.005       # V, for the delay's slope against vctrl
+RETURN_TOLERANCE=0.25  # ps, the free edge after a kick against the drift before it
+PUMP_PULSE=40          # ps both pump switches are on each cycle at lock, the top of the pump bench's window
 MAX_RUNS=9
 SEARCH_LOW=0.15
 SEARCH_HIGH=0.55
-START_SLOPE=-340    # ps/V of far-tap span, at tt in band 1
-TOLERANCE=0.3       # ps of span
+START_SLOPE=-340       # ps/V of far-tap span, at tt in band 1
+TOLERANCE=0.3          # ps of span
 SPAN_CHAIN="v(tap0),v(tap0),v(tap0),v(tap0),v(ph4_p),v(ph5_p),v(ph6_p),v(ph7_p),v(rep8)"
-
-# Noisy nodes: group, node, copies
-# Every stage is taken to see the far-tap edge as stage 4 does, so its nodes stand for the nine
-# stages up to ph8, both halves and both sides, with the pmos tuning nodes counted with the nmos.
-SOURCES=(
-    "stage_out xline.xstage4.mid_p 36"
-    "stage_tune xline.xstage4.xfirst.tune_n_p 72"
-    "bias_vbn vbn 1"
-    "bias_vbp vbp 1"
-    "vctrl vctrl 1"
-    "receiver ck_p 2"
-    "spine sp8 1"
-    "branch xbr8r.restore 1"
-)
 
 # Write the include that sets a run's operating point
 write_include() {
-    local dir=$1 band=$2 vctrl=$3 stop=$4
+    local dir=$1 band=$2 vctrl=$3 stop=$4 step_at=${5:-1}
     mkdir -p "$dir"
     {
         echo "* noise operating point"
@@ -74,6 +66,7 @@ write_include() {
         echo ".param period=${PERIOD}p vctrl_level=$vctrl"
         echo ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))"
         echo ".param stop_time=${stop}p max_step=$(calc "$PERIOD / 200")p"
+        echo ".param step_at=$step_at vctrl_step=$VCTRL_STEP"
         echo ".option rshunt=1e8"
         echo ".include $ROOT/bench/noise.sp"
     } > "$dir/noise.inc"
@@ -105,7 +98,7 @@ span_run() {
 }
 
 say "noise bench at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, $FREQ_GHZ GHz, in $RUN"
-say "ESTIMATE: ngspice has no periodic noise analysis, so the random jitter comes from .noise at held bias points and kick sensitivities"
+say "ESTIMATE: ngspice has no periodic noise analysis, so the random jitter comes from each device's .noise at the points of a locked cycle's trajectory and the kick sensitivities"
 
 # Choose the band as the calibration does, at the hold level
 BAND=0
@@ -146,83 +139,116 @@ done
 [ -n "$locked" ] || fail "no lock point in $MAX_RUNS runs"
 say "lock point: band $BAND, vctrl $locked V"
 
-# Write the kicks, each in its own input cycle, and two at half charge to check linearity
+TRACE=$RUN/lock$run/span.dat
+
+# Kicked nodes: node group kicks-an-edge edges flat-kicks span twin-kick timing-node
+# The p side of stage 4's first half, the receiver and the ph8 chain are kicked. The tuning nodes
+# never cross mid-supply, so the output's edges place their kicks. The single-ended driver and
+# branch are kicked on the edge that carries ph8's rising edge to the tap.
+PLAN=$RUN/plan
+mkdir -p "$PLAN"
+STAGE=xline.xstage4
+cat > "$PLAN/nodes.txt" << END
+$STAGE.mid_p stage 3 both 2 2 3 -
+$STAGE.xfirst.tune_n_p stage 2 both 0 2 - $STAGE.mid_p
+$STAGE.xfirst.tune_p_p stage 2 both 0 2 - $STAGE.mid_p
+xrx.mid_n receiver 2 both 0 2 - -
+ck_p receiver 2 both 0 2 - -
+xdrv8.sense_b driver 2 fall 0 2 - -
+xdrv8.first driver 2 rise 0 2 - -
+xdrv8.second driver 2 fall 0 2 - -
+sp8 driver 2 rise 0 2 - -
+xbr8r.restore branch 2 fall 0 2 - -
+rep8 branch 2 rise 0 2 0 -
+vbn bias 0 none 2 3 - -
+vbp bias 0 none 2 3 - -
+END
+
+# Noisy devices: name group model l_nm fins drain gate source bulk copies mirrored inject_drain inject_source
+# Stage 4's first half stands for the 18 halves up to ph8, its n side for the p side half a period
+# later. The band switch that is on is taken as if its plate were the output, which bounds it.
+switch=""
+for bit in 3 2 1 0; do
+    (( (BAND >> bit) & 1 )) && { switch=$bit; break; }
+done
+fins=(3 6 12 24)
+{
+    echo "stage_up stage pmos_slvt 20 6 $STAGE.mid_p ph3_n vdd vdd 18 yes $STAGE.mid_p -"
+    echo "stage_down stage nmos_slvt 20 6 $STAGE.mid_p ph3_n 0 0 18 yes $STAGE.mid_p -"
+    echo "stage_keep_up stage pmos_rvt 20 1 $STAGE.mid_p $STAGE.mid_n vdd vdd 18 yes $STAGE.mid_p -"
+    echo "stage_keep_down stage nmos_rvt 20 1 $STAGE.mid_p $STAGE.mid_n 0 0 18 yes $STAGE.mid_p -"
+    echo "stage_tune_n stage nmos_slvt 20 8 $STAGE.mid_p vbn $STAGE.xfirst.tune_n_p 0 18 yes $STAGE.mid_p $STAGE.xfirst.tune_n_p"
+    echo "stage_tune_p stage pmos_slvt 20 8 $STAGE.mid_p vbp $STAGE.xfirst.tune_p_p vdd 18 yes $STAGE.mid_p $STAGE.xfirst.tune_p_p"
+    [ -n "$switch" ] && echo "stage_switch stage nmos_rvt 20 ${fins[$switch]} $STAGE.xfirst.plate${switch}_p b$switch 0 0 18 yes $STAGE.mid_p -"
+    echo "rx_in_up receiver pmos_lvt 20 4 xrx.mid_n ckin_p vdd vdd 1 yes xrx.mid_n -"
+    echo "rx_in_down receiver nmos_lvt 20 4 xrx.mid_n ckin_p 0 0 1 yes xrx.mid_n -"
+    echo "rx_align_up receiver pmos_rvt 20 1 xrx.mid_n xrx.mid_p vdd vdd 1 yes xrx.mid_n -"
+    echo "rx_align_down receiver nmos_rvt 20 1 xrx.mid_n xrx.mid_p 0 0 1 yes xrx.mid_n -"
+    echo "rx_out_up receiver pmos_lvt 20 8 ck_p xrx.mid_n vdd vdd 1 yes ck_p -"
+    echo "rx_out_down receiver nmos_lvt 20 8 ck_p xrx.mid_n 0 0 1 yes ck_p -"
+    echo "drv_sense_up driver pmos_slvt 20 3 xdrv8.sense_b ph8_p vdd vdd 1 no xdrv8.sense_b -"
+    echo "drv_sense_down driver nmos_slvt 20 3 xdrv8.sense_b ph8_p 0 0 1 no xdrv8.sense_b -"
+    echo "drv_first_up driver pmos_slvt 20 6 xdrv8.first xdrv8.sense_b vdd vdd 1 no xdrv8.first -"
+    echo "drv_first_down driver nmos_slvt 20 6 xdrv8.first xdrv8.sense_b 0 0 1 no xdrv8.first -"
+    echo "drv_second_up driver pmos_slvt 20 24 xdrv8.second xdrv8.first vdd vdd 1 no xdrv8.second -"
+    echo "drv_second_down driver nmos_slvt 20 24 xdrv8.second xdrv8.first 0 0 1 no xdrv8.second -"
+    echo "drv_out_up driver pmos_slvt 20 96 sp8 xdrv8.second vdd vdd 1 no sp8 -"
+    echo "drv_out_down driver nmos_slvt 20 96 sp8 xdrv8.second 0 0 1 no sp8 -"
+    echo "br_restore_up branch pmos_slvt 20 4 xbr8r.restore xbr8r.wire5 vdd vdd 1 no xbr8r.restore -"
+    echo "br_restore_down branch nmos_slvt 20 4 xbr8r.restore xbr8r.wire5 0 0 1 no xbr8r.restore -"
+    echo "br_out_up branch pmos_slvt 20 6 rep8 xbr8r.restore vdd vdd 1 no rep8 -"
+    echo "br_out_down branch nmos_slvt 20 6 rep8 xbr8r.restore 0 0 1 no rep8 -"
+} > "$PLAN/devices.txt"
+
+# Place the kicks and the devices' points on the locked run's last cycle
+"$RJITTER" plan --wave "$TRACE" --vdd "$VDD" --period-ps "$PERIOD" --clock-at-ps $CLOCK_AT --nodes "$PLAN/nodes.txt" \
+    --devices "$PLAN/devices.txt" --first-cycle $FIRST_KICK --charge-fc $CHARGE --min-width-ps $MIN_WIDTH \
+    --grid 16 --edge-points 8 --out "$PLAN" > "$PLAN/plan.meas" 2> "$PLAN/plan.err" || fail "rjitter plan: $(cat "$PLAN/plan.err")"
+value() { awk -v k="$1" '$1 == k { print $3 }' "$PLAN/plan.meas"; }
+TAIL_FROM=$(value tail_from); TAIL_TO=$(value tail_to)
+STEP_CYCLE=$(value step_cycle); STEP_FROM=$(value step_from); STEP_TO=$(value step_to)
+[ -n "$STEP_TO" ] || fail "the plan gave no cycles"
+say "$(value kicks) kicks of $CHARGE fC from cycle $FIRST_KICK, $(value points) device points, vctrl step in cycle $STEP_CYCLE"
+
+# Run the kicks in one transient, then step vctrl
 KICKS=$RUN/kicks
 mkdir -p "$KICKS"
-: > "$KICKS/kicks.txt"; : > "$KICKS/kicks.inc"
-cycle=$WARM
-add_kick() {
-    local name=$1 group=$2 node=$3 slice=$4 charge=$5 copies=$6 twin=$7 start width
-    start=$(calc "$CLOCK_AT + ($cycle + $slice / $SLICES) * $PERIOD")
-    width=$(calc "$PERIOD / $SLICES")
-    echo "$name $group $slice $cycle $charge $copies $twin" >> "$KICKS/kicks.txt"
-    awk -v n="$name" -v node="$node" -v s="$start" -v w="$width" -v q="$charge" 'BEGIN {
-        i = q * 1e-15 / ((w - 2) * 1e-12)
-        printf "ikick_%s 0 %s pwl(0 0 %.4fp 0 %.4fp %.6g %.4fp %.6g %.4fp 0)\n", n, node, s, s + 2, i, s + w - 2, i, s + w }' \
-        >> "$KICKS/kicks.inc"
-    cycle=$((cycle + SPAN))
-}
-for source in "${SOURCES[@]}"; do
-    read -r group node copies <<< "$source"
-    for (( slice = 0; slice < SLICES; slice++ )); do
-        add_kick "${group}_$slice" "$group" "$node" "$slice" "$CHARGE" "$copies" -
-    done
-done
-add_kick stage_out_half stage_out xline.xstage4.mid_p 2 "$(calc "$CHARGE / 2")" 36 stage_out_2
-add_kick receiver_half receiver ck_p 1 "$(calc "$CHARGE / 2")" 2 receiver_1
-say "$(wc -l < "$KICKS/kicks.txt") kicks of $CHARGE fC over a fifth of the period, cycles $WARM to $((cycle - 1))"
-
-# Run the kicks in one transient
-write_include "$KICKS" "$BAND" "$locked" "$(calc "$CLOCK_AT + ($cycle + 1) * $PERIOD")"
+cp "$PLAN/kicks.inc" "$KICKS/kicks.inc"
+write_include "$KICKS" "$BAND" "$locked" "$(calc "$CLOCK_AT + ($STEP_TO + 1.2) * $PERIOD")" \
+    "$(calc "$CLOCK_AT + $STEP_CYCLE * $PERIOD")p"
 run_deck "$KICKS" noise_kicks "kick run complete" || fail "the kick run failed (see $KICKS/run.log)"
 say "kick run: $(awk '/Total analysis time/ { print $NF; exit }' "$KICKS/run.log") s"
 
-# Run .noise at the middle of every slice, the clock held at that instant's level
-POINTS=$RUN/points
-mkdir -p "$POINTS"
-write_include "$POINTS" "$BAND" "$locked" 1000
-echo "* no kicks" > "$POINTS/kicks.inc"
-for source in "${SOURCES[@]}"; do
-    read -r group node _ <<< "$source"
-    echo "iprobe_$group 0 $node dc 0 ac 1" >> "$POINTS/kicks.inc"
-done
+# Run .noise of every traced device alone at each point of its cycle
+echo ".include $SIGNOFF_HEADER" > "$PLAN/devices_header.inc"
+rm -f "$PLAN"/device_*.dat
+run_deck "$PLAN" noise_devices "devices run complete" || fail "the device .noise run failed (see $PLAN/run.log)"
+
+# Run .noise of the bias lines and the pump at the lock level
+BLOCKS=$RUN/blocks
+mkdir -p "$BLOCKS"
 {
-    echo ".control"
-    echo "set wr_singlescale"
-    for (( slice = 0; slice < SLICES; slice++ )); do
-        echo "alterparam hold_at=$(calc "($CLOCK_AT + ($slice + 0.5) / $SLICES * $PERIOD)")p"
-        echo "reset"
-        for source in "${SOURCES[@]}"; do
-            read -r group node _ <<< "$source"
-            echo "noise v($node) iprobe_$group dec 5 1e6 1e8"
-            echo "setplot noise1"
-            echo "wrdata noise_${group}_$slice.dat inoise_spectrum"
-            echo "destroy all"
-        done
-    done
-    echo "rusage time"
-    echo "echo \"points run complete\""
-    echo "quit"
-    echo ".endc"
-} > "$POINTS/points.inc"
-run_deck "$POINTS" noise_points "points run complete" || fail "the .noise run failed (see $POINTS/run.log)"
-: > "$RUN/noise_points.txt"
-for source in "${SOURCES[@]}"; do
-    read -r group _ _ <<< "$source"
-    for (( slice = 0; slice < SLICES; slice++ )); do
-        [ -s "$POINTS/noise_${group}_$slice.dat" ] || fail "no .noise result for $group at slice $slice"
-        awk -v g="$group" -v s="$slice" 'NF >= 2 && $1 + 0 > 0 { print g, s, $1, $2 }' "$POINTS/noise_${group}_$slice.dat" >> "$RUN/noise_points.txt"
-    done
-done
-say "bias points: $SLICES, noise run $(awk '/Total analysis time/ { print $NF; exit }' "$POINTS/run.log") s"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".param vctrl_level=$locked"
+    echo ".param bit0=$((BAND & 1)) bit1=$(((BAND >> 1) & 1)) bit2=$(((BAND >> 2) & 1)) bit3=$(((BAND >> 3) & 1))"
+} > "$BLOCKS/blocks.inc"
+run_deck "$BLOCKS" noise_blocks "blocks run complete" || fail "the bias and pump .noise run failed (see $BLOCKS/run.log)"
 
 # Combine the sensitivities and the sources
-"$RJITTER" --data "$KICKS/kicks.dat" --kicks "$KICKS/kicks.txt" --noise "$RUN/noise_points.txt" \
-    --period-ps "$PERIOD" --vdd "$VDD" --span $SPAN --slices $SLICES --reference-from 3 --reference-to $WARM \
-    --frequency-ghz $FREQ_GHZ --phase-noise "$RUN/phase_noise.txt" > "$RUN/rjitter.meas" || fail "rjitter failed"
+"$RJITTER" combine --data "$KICKS/kicks.dat" --kicks "$PLAN/kicks.txt" --anchors "$PLAN/anchors.txt" \
+    --points "$PLAN/points.txt" --devices "$PLAN/devices.txt" --device-noise "$PLAN" \
+    --vbn-noise "$BLOCKS/vbn_noise.dat" --vbp-noise "$BLOCKS/vbp_noise.dat" \
+    --pump-idle-noise "$BLOCKS/pump_idle_noise.dat" --pump-on-noise "$BLOCKS/pump_on_noise.dat" \
+    --pump-duty "$(calc "$PUMP_PULSE / $PERIOD")" --loop-cap-f "$(calc "0.2e-12 * $SIGNOFF_CSCALE")" \
+    --vctrl-step $VCTRL_STEP --return-tolerance-ps $RETURN_TOLERANCE \
+    --reference-from $REFERENCE_FROM --reference-to $REFERENCE_TO --tail-from "$TAIL_FROM" --tail-to "$TAIL_TO" \
+    --step-from "$STEP_FROM" --step-to "$STEP_TO" --period-ps "$PERIOD" --vdd "$VDD" --frequency-ghz $FREQ_GHZ \
+    --phase-noise "$RUN/phase_noise.txt" > "$RUN/rjitter.meas" 2> "$RUN/rjitter.err" \
+    || fail "rjitter combine: $(cat "$RUN/rjitter.err")"
 cat "$RUN/rjitter.meas" >> "$LOG"
-say "ESTIMATE: rj_rms_ps is device noise times kick sensitivities at 1 to 100 MHz, with no credit for the loop"
-grep -E '^(rj_rms_ps|share_[a-z_]+_pct) = ' "$RUN/rjitter.meas"
+say "ESTIMATE: rj_rms_ps is each device's noise along the locked cycle times its kick sensitivity, 1 to 100 MHz, with no credit for the loop"
+grep -E '^(rj_rms_ps|share_[a-z_]+_pct|flicker_share_pct) = ' "$RUN/rjitter.meas"
 
 times > "$RUN/times"
 say "CPU time: $(awk 'NR == 2 { print $1, "user,", $2, "system" }' "$RUN/times")"

@@ -29,20 +29,17 @@ vsupply vdd 0 {vdd}
 .param width={0.364*edge/period}
 .func cycle_phase(t) {(t+period-wrap)/period-floor((t+period-wrap)/period)}
 .func clock_level(x) {0.5*(tanh((x-0.25)/width)-tanh((x-0.75)/width))}
-* hold_at sets the clock's level at time zero, which .noise sees; the transient keeps it at 0
-.param hold_at=0
-bsource_p source_p 0 v={vdd}*clock_level(cycle_phase(time+hold_at))
-bsource_n source_n 0 v={vdd}*(1-clock_level(cycle_phase(time+hold_at)))
+bsource_p source_p 0 v={vdd}*clock_level(cycle_phase(time))
+bsource_n source_n 0 v={vdd}*(1-clock_level(cycle_phase(time)))
 rsource_p source_p ckin_p {100*rscale}
 rsource_n source_n ckin_n {100*rscale}
 cpad_p ckin_p 0 {5f*cscale*wscale}
 cpad_n ckin_n 0 {5f*cscale*wscale}
 
-* vctrl on the loop capacitor with the pump idle
-* The source holds the lock level through 10 Mohm, a corner far below 1 MHz, so the node is free
-* over the band of interest and the kicks and the pump's own noise reach the line.
-vcontrol vctrl_hold 0 {vctrl_level}
-rcontrol vctrl_hold vctrl {10meg*rscale}
+* vctrl held at the lock level, then stepped once to measure the delay's slope
+* The idle pump leaks tens of nA, which would pull a free loop capacitor far from the level within
+* the run, so the node is held stiff and its own noise is taken through its transfer instead.
+vcontrol vctrl 0 pwl(0 {vctrl_level} {step_at} {vctrl_level} {step_at+10p} {vctrl_level+vctrl_step})
 cloop vctrl 0 {0.2p*cscale}
 vpump_off pump_off 0 0
 vpump_on pump_on 0 {vdd}

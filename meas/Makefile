@@ -48,7 +48,7 @@ $(OBJECTS_DIR)/%.o: %.cpp
 # Run the unit tests, which also call the built tool
 test: $(BIN) $(TEST_BIN) $(RJITTER_BIN) $(RJITTER_TEST_BIN)
 	$(TEST_BIN) $(CASES) $(BIN)
-	$(RJITTER_TEST_BIN)
+	$(RJITTER_TEST_BIN) $(CASES)
 
 clean:
 	rm -rf $(OBJECTS_DIR) $(BIN) $(RJITTER_BIN)

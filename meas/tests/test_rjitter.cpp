@@ -4,7 +4,9 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <iostream>
+#include <sstream>
 
 static int failures = 0;
 
@@ -17,8 +19,13 @@ static void check(bool condition, const char* what)
 
 static bool near(double a, double b, double tolerance) { return std::abs(a - b) <= tolerance; }
 
-int main()
+int main(int argc, char** argv)
 {
+    if (argc != 2) {
+        std::cerr << "usage: test_rjitter CASES\n";
+        return 2;
+    }
+    const std::string cases = argv[1];
     const double period = 200e-12;
 
     // Pair edges and sum a kick's shift
@@ -29,10 +36,14 @@ int main()
         output.push_back(input[k] + 250e-12 + (k == 5 ? 1e-12 : 0) + (k == 6 ? 0.5e-12 : 0));
     const auto delays = cycle_delays(input, output, period);
     check(delays.count(1) && near(delays.at(1), 50e-12, 1e-15), "first output edge pairs with the latest input edge");
-    check(near(kick_shift(delays, 50e-12, 7, 2), 1.5e-12, 1e-16), "kick shift sums the edge in flight and the next");
-    check(near(kick_shift(delays, 50e-12, 8, 2), 0.5e-12, 1e-16), "a later kick sees only its own cycles");
+    check(near(kick_shift(delays, 6, 2), 1.5e-12, 1e-16), "kick shift sums the edge in flight and the next");
+    std::map<int, double> drifting;
+    for (int c = 0; c < 10; ++c)
+        drifting[c] = 50e-12 + c * 0.1e-12 + (c == 4 ? 1e-12 : 0);
+    check(near(kick_shift(drifting, 4, 2), 1e-12, 1e-16), "a kick shift is taken against the run's drift");
+    check(near(return_error(drifting, 2, 4, 2), 0, 1e-16), "a steady drift is no failure to return");
     bool thrown = false;
-    try { kick_shift(delays, 50e-12, 20, 2); } catch (const InputError&) { thrown = true; }
+    try { kick_shift(delays, 20, 2); } catch (const InputError&) { thrown = true; }
     check(thrown, "a kick past the data fails");
     thrown = false;
     try { cycle_delays(input, {1e-12}, period); } catch (const InputError&) { thrown = true; }
@@ -47,33 +58,56 @@ int main()
     try { integrate_power_law({2e6, 1e8}, {1, 1}, 1e6, 1e8); } catch (const InputError&) { thrown = true; }
     check(thrown, "a spectrum short of the band fails");
 
-    // Weight slices by their own densities, with copies adding in power
-    const double q = 0.2e-15, width = 40e-12;
-    std::vector<Kick> kicks{{"a0", "stage", 0, 3, q, 4, ""}, {"a1", "stage", 1, 5, q, 4, ""},
-                            {"b0", "bias", 0, 7, q, 1, ""}, {"h", "bias", 0, 9, q / 2, 1, "b0"}};
-    std::map<std::string, double> shifts{{"a0", 1e-12}, {"a1", -0.5e-12}, {"b0", 2e-12}, {"h", 1e-12}};
-    std::vector<NoisePoint> noise;
-    for (double f : {1e6, 1e8}) {
-        noise.push_back({"stage", 0, f, 1e-12});
-        noise.push_back({"stage", 1, f, 3e-12});
-        noise.push_back({"bias", 0, f, 1e-12});
+    // Interpolate a sensitivity around the cycle
+    const std::vector<std::pair<double, double>> points{{10e-12, 1.0}, {30e-12, 3.0}, {190e-12, -1.0}};
+    check(near(periodic_interpolate(points, 20e-12, period), 2.0, 1e-9), "sensitivity interpolates between kicks");
+    check(near(periodic_interpolate(points, 0, period), 0.0, 1e-9), "sensitivity wraps around the cycle");
+    check(near(periodic_interpolate(points, 210e-12, period), 1.0, 1e-9), "a phase past the period wraps");
+
+    // Find a node's edges and their windows
+    std::vector<double> time, value;
+    for (int i = 0; i <= 400; ++i) {
+        const double t = i * 1e-12;
+        time.push_back(t);
+        value.push_back(t < 50e-12 ? 0 : t < 60e-12 ? 0.07 * (t - 50e-12) * 1e12 : t < 150e-12 ? 0.7
+                        : t < 160e-12 ? 0.7 - 0.07 * (t - 150e-12) * 1e12 : 0);
     }
-    const auto groups = group_jitter(kicks, shifts, noise, width, 1e6, 1e8);
-    const double stage = 1e-12 / q * width * 1e-12 - 0.5e-12 / q * width * 3e-12;
-    const double bias = 2e-12 / q * width * 1e-12;
-    check(groups.size() == 2 && groups[0].group == "stage", "twin kicks make no group");
-    check(near(groups[0].jitter_psd[0], 4 * stage * stage, 1e-6 * 4 * stage * stage),
-          "slices add in amplitude, copies in power, with the sign kept");
-    check(near(groups[1].variance, bias * bias * 99e6, 1e-6 * bias * bias * 99e6), "bias group integrates");
-    noise.pop_back();
+    const auto edges = node_edges(time, value, 0, period, 0.7);
+    check(edges.size() == 2 && edges[0].rising && !edges[1].rising, "a node rises and falls once a cycle");
+    check(edges.size() == 2 && near(edges[0].middle, 55e-12, 0.01e-12) && near(edges[0].from, 49e-12, 0.01e-12) &&
+              near(edges[0].to, 61e-12, 0.01e-12),
+          "an edge window spans its 20 to 80% swing and half as much again");
+
+    // Fail a kick that does not return, from the case file
+    std::map<int, double> stuck;
+    {
+        std::ifstream file(cases + "/rjitter_no_return.txt");
+        std::string line;
+        while (std::getline(file, line)) {
+            if (line.empty() || line[0] == '#')
+                continue;
+            std::istringstream words(line);
+            int cycle;
+            double delay;
+            if (words >> cycle >> delay)
+                stuck[cycle] = delay * 1e-12;
+        }
+    }
+    check(stuck.size() == 16, "the case of a kick that does not return is read");
     thrown = false;
-    try { group_jitter(kicks, shifts, noise, width, 1e6, 1e8); } catch (const InputError&) { thrown = true; }
-    check(thrown, "a missing bias point fails");
+    try { check_return(stuck, 5, 7, 2, 0.05e-12); } catch (const InputError&) { thrown = true; }
+    check(thrown, "a kick that does not return fails");
+    std::map<int, double> settled = stuck;
+    for (int c = 9; c < 16; ++c)
+        settled[c] = settled[6];
+    thrown = false;
+    try { check_return(settled, 5, 7, 2, 0.05e-12); } catch (const InputError&) { thrown = true; }
+    check(!thrown, "a kick that returns passes");
 
     // Reject a garbled table
     const char* path = "/tmp/test_rjitter_kicks.txt";
     if (FILE* file = std::fopen(path, "w")) {
-        std::fputs("a0 stage zero 3 0.2 4 -\n", file);
+        std::fputs("k00 mid_p zero 4 7 0.2 2 -\n", file);
         std::fclose(file);
     }
     thrown = false;
