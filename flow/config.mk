@@ -9,6 +9,11 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/dll_ctrl.sv $(PROJECT_ROOT)/rtl/dll_r
 export SYNTH_HIERARCHICAL = 0
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# Offer LVT beside RVT to the repair
+# The sampler's inputs arrive half a clk_lg period late, and their edge count to hold_q needs
+# about 1 ns at the slow corner on RVT alone.
+export ASAP7_USE_VT = RVT LVT
+
 # Synthesise at the slow corner, repair both
 export CORNER = WC
 export CORNERS = slow fast

@@ -18,8 +18,10 @@ set_false_path -hold -from [get_clocks clk_lg] -to [get_clocks reg_clk]
 # Reset asserts at once and is released through each domain's own synchroniser
 set_false_path -from [get_ports rst_n]
 
-# Sampler inputs and line controls on clk_lg, register port on reg_clk
-set_input_delay 333 -clock clk_lg [get_ports {sample[*] early_late win_lo win_hi}]
+# Sampler inputs at half a period, because dll_sample's latches pass them after the falling edge
+set_input_delay 833.3 -clock clk_lg [get_ports {sample[*] early_late win_lo win_hi}]
+
+# Line controls on clk_lg, register port on reg_clk
 set_output_delay 333 -clock clk_lg [get_ports {hold en band[*]}]
 set_input_delay 1000 -clock reg_clk [get_ports {addr[*] write write_data[*]}]
 set_output_delay 1000 -clock reg_clk [get_ports {read_data[*] lane0_code[*] lane1_code[*] lane2_code[*] lane3_code[*]}]
