@@ -29,7 +29,10 @@ and the 20-seed mismatch run at tt, ss and ff with `make mismatch JOBS=2`.
 
 ## Lock point
 
-Every bench works at a lock point on transistors, with the detector and the pump in it.
+Every bench works at a lock point on transistors, with the detector and the pump in it. The runs,
+the band search and the lock search are kept in `bench/star_lock.sh`, which `bench/star.sh` and
+the ripple bench (`bench/ripple.sh`) source, so that both lock the same way. The file checks on
+loading that the bench has set its mode, its paths and signoff's corner variables.
 
 1. The band is chosen as the calibration chooses it: a binary search keeps the slowest band whose
    far-tap span (tap0 to rep8) at the hold level, 0.56 vdd, is still short of the period, or
@@ -53,7 +56,15 @@ Every bench works at a lock point on transistors, with the detector and the pump
    full-set run takes the point that the next light run would have taken.
 
 The zero-current point includes that run's own detector and pump offsets, so no static error is
-assumed. The log gives, for every run, the lane set, vctrl, the pump current, the far-tap span,
+assumed. Steps 1 to 3 are in `bench/star_lock.sh`, and step 4 is the star benches' own. The band
+search also keeps every span that it measured, so that the ripple bench can start the next slower
+band's search from that band's own span.
+
+When the lock search moved out of `bench/star.sh`, the star bench ran at tt with `--at wscale=2`
+before the move (commit ed67403, `build/run/star_lock_before`) and after it (the files of commit
+eb6cdc2, `build/run/star_lock_after`), on 2026-12-22. Every log line was the same apart from the analysis times:
+band 1 chosen 9.05 ps short of the period, one light and one full run, and the lock at 0.365387 V
+with -0.11396 uA (-0.376 ps) and a skew of 0.0054 ps. The log gives, for every run, the lane set, vctrl, the pump current, the far-tap span,
 the ph0 to ph8 error (ph8 of one cycle less ph0 of the next), the residual in ps and the run's
 analysis time.
 
@@ -78,7 +89,7 @@ needed the 10 Mohm shunt retry and differed by -0.25 uA (0.39 ps), inside the to
 dll_sample hangs on the far tap's nine phases. The taps see only its input inverters and the
 first gates of its ph0 and ph8 trees; its sixteen sense flops and twelve output latches sit two
 inverters behind them and drive only the logic, which these benches do not have. They are 440 of
-the light deck's 1500 transistors. `bench/star.sh` therefore writes a copy of the cells in the
+the light deck's 1500 transistors. `bench/star_lock.sh` therefore writes a copy of the cells in the
 run's folder in which each sense flop of dll_sample is replaced by the 0.1 fF gate load of its
 input pair on each data line and each output latch is left out, and every deck of the three
 benches (and the mismatch bench's drawn copies) reads that copy. The bench stops unless exactly
