@@ -62,7 +62,7 @@ outputs of some half adders, and the dummy loads of the clock tree. None of them
 | utilisation | 57.6% |
 | hold buffers | 194, added at the clock tree step |
 | wall and CPU time | 5.4 min, 7.3 CPU min (413 s user, 21 s system), on two cores (taskset) of the shared machine |
-| run | `build/flowcopy_clean/build/run/flow_clean`, a clean copy of commit 4a06f13, 2026-12-23 00:19 UTC |
+| run | `build/flowcopy_clean/build/run/flow_clean`, a clean copy of commit 4a06f13, 2026-12-23 00:23 UTC |
 
 The figures are the flow's own, from the routed layout with its extracted parasitics. The same
 tree in the working folder (`build/run/flow_lvt`, not pinned to two cores) gave the same
