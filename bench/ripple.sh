@@ -123,8 +123,10 @@ band_case() {
     mkdir -p "$dir"
     times > "$dir/times_start"
     say "$case: lock search in band $band from vctrl $start V with the interpolators' input stages alone"
-    result=$(lock_point 0 "$band" "$start" $START_SLOPE $START_PER_UA "$dir/lock" light 0 2> >(tee -a "$LOG" >&2)) ||
+    if ! result=$(lock_point 0 "$band" "$start" $START_SLOPE $START_PER_UA "$dir/lock" light 0 2> >(tee -a "$LOG" >&2)); then
+        say "summary: $SIGNOFF_CORNER $SIGNOFF_TEMP C, $case band $band, no lock point without ripple, no figure"
         fail "$case: band $band did not lock without ripple (see $LOG)"
+    fi
     read -r VCTRL current residual span error _ <<< "$result"
     awk -v v="$VCTRL" 'BEGIN { exit !(v < 0.25 || v > 0.45) }' &&
         say "$case: note that the lock point lies outside the control window of 0.25 to 0.45 V"
