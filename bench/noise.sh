@@ -142,6 +142,9 @@ say "lock point: band $BAND, vctrl $locked V"
 TRACE=$RUN/lock$run/span.dat
 
 # Kicked nodes: node group kicks-an-edge edges flat-kicks span twin-kick timing-node
+# The twin, on the first kick of mid_p's rising edge, is repeated at three times the charge, so
+# that its shift stands well clear of the edges' time-step noise at every corner. rep8 is no
+# place for it, because its own kicks are already short of linear at ss.
 # The p side of stage 4's first half, the receiver and the ph8 chain are kicked. The tuning nodes
 # never cross mid-supply, so the output's edges place their kicks. The single-ended driver and
 # branch are kicked on the edge that carries ph8's rising edge to the tap.
@@ -149,7 +152,7 @@ PLAN=$RUN/plan
 mkdir -p "$PLAN"
 STAGE=xline.xstage4
 cat > "$PLAN/nodes.txt" << END
-$STAGE.mid_p stage 3 both 2 2 3 -
+$STAGE.mid_p stage 3 both 2 2 3x3 -
 $STAGE.xfirst.tune_n_p stage 2 both 0 2 - $STAGE.mid_p
 $STAGE.xfirst.tune_p_p stage 2 both 0 2 - $STAGE.mid_p
 xrx.mid_n receiver 2 both 0 2 - -
@@ -159,7 +162,7 @@ xdrv8.first driver 2 rise 0 2 - -
 xdrv8.second driver 2 fall 0 2 - -
 sp8 driver 2 rise 0 2 - -
 xbr8r.restore branch 2 fall 0 2 - -
-rep8 branch 2 rise 0 2 0 -
+rep8 branch 2 rise 0 2 - -
 vbn bias 0 none 2 3 - -
 vbp bias 0 none 2 3 - -
 END

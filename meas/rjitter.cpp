@@ -149,7 +149,15 @@ std::vector<KickNode> read_kick_nodes(const std::string& path)
         node.edges = row[3];
         node.flat = static_cast<int>(number_of(row[4], "flat kicks"));
         node.span = static_cast<int>(number_of(row[5], "span"));
-        node.twin = row[6] == "-" ? -1 : static_cast<int>(number_of(row[6], "twin kick"));
+        // A twin reads as the index of the kick to halve, with an optional charge scale (0x3)
+        if (row[6] != "-") {
+            const std::size_t times = row[6].find('x');
+            node.twin = static_cast<int>(number_of(row[6].substr(0, times), "twin kick"));
+            if (times != std::string::npos)
+                node.twin_scale = number_of(row[6].substr(times + 1), "twin charge scale");
+            if (node.twin < 0 || node.twin_scale < 1)
+                throw InputError("node " + node.node + ": bad twin '" + row[6] + "'");
+        }
         node.timing = row[7] == "-" ? row[0] : row[7];
         if (node.edges != "both" && node.edges != "rise" && node.edges != "fall" && node.edges != "none")
             throw InputError("node " + node.node + ": edges must be both, rise, fall or none");
@@ -201,6 +209,9 @@ std::vector<Kick> read_kicks(const std::string& path)
         kick.charge = number_of(row[5], "charge") * 1e-15;
         kick.span = static_cast<int>(number_of(row[6], "span"));
         kick.twin = row[7] == "-" ? "" : row[7];
+        kick.linearity_only = kick.twin == "full";
+        if (kick.linearity_only)
+            kick.twin.clear();
         if (kick.charge == 0 || kick.width <= 0 || kick.span < 1)
             throw InputError("kick " + kick.name + " needs a charge, a width and a span");
         kicks.push_back(kick);
@@ -457,7 +468,7 @@ int run_plan(const Options& options, std::ostream& out)
         kicks.push_back(kick);
         cycle += span + 1;
     };
-    std::vector<std::pair<std::string, Kick>> twins;
+    std::vector<std::pair<std::string, std::pair<Kick, double>>> twins;
     for (const KickNode& node : nodes) {
         const std::size_t first_kick = kicks.size();
         if (node.edges == "none") {
@@ -497,11 +508,18 @@ int run_plan(const Options& options, std::ostream& out)
         if (node.twin >= 0) {
             if (first_kick + node.twin >= kicks.size())
                 throw InputError("node " + node.node + " has no kick " + std::to_string(node.twin) + " to halve");
-            twins.push_back({node.node, kicks[first_kick + node.twin]});
+            twins.push_back({node.node, {kicks[first_kick + node.twin], node.twin_scale}});
         }
     }
-    for (const auto& [node, full] : twins) {
-        add(node, full.phase, full.width, full.span, full.charge / 2, full.name);
+    // Repeat each twin's kick, scaled up where the plain kick is too small to check, then at half charge
+    for (const auto& [node, twin] : twins) {
+        const auto& [full, scale] = twin;
+        std::string name = full.name;
+        if (scale != 1) {
+            add(node, full.phase, full.width, full.span, full.charge * scale, "full");
+            name = kicks.back().name;
+        }
+        add(node, full.phase, full.width, full.span, full.charge * scale / 2, name);
     }
 
     // Leave a tail to check the return, then step vctrl and let the line settle
@@ -719,8 +737,8 @@ int run_combine(const Options& options, std::ostream& out)
         if (full == shifts.end())
             throw InputError("kick " + kick.name + " halves the unknown kick " + kick.twin);
         const int sense = std::abs(full->second[0]) >= std::abs(full->second[1]) ? 0 : 1;
-        if (std::abs(full->second[sense]) < 10 * run_spread[sense] || std::abs(full->second[sense]) < 0.01e-12) {
-            out << "linearity_" << kick.name << " = unchecked, the full kick is within ten times the spread\n";
+        if (std::abs(full->second[sense]) < 5 * run_spread[sense] || std::abs(full->second[sense]) < 0.01e-12) {
+            out << "linearity_" << kick.name << " = unchecked, the full kick is within five times the spread\n";
             continue;
         }
         const double ratio = shifts[kick.name][sense] / full->second[sense];
@@ -736,7 +754,7 @@ int run_combine(const Options& options, std::ostream& out)
     // Build each node's sensitivity, with zeros where it is resolved
     std::map<std::string, std::vector<std::pair<double, double>>> sensitivity[2];
     for (const Kick& kick : kicks) {
-        if (!kick.twin.empty())
+        if (!kick.twin.empty() || kick.linearity_only)
             continue;
         for (int sense = 0; sense < 2; ++sense)
             sensitivity[sense][kick.node].push_back({kick.phase, shifts[kick.name][sense] / kick.charge});

@@ -14,6 +14,7 @@ struct KickNode {
     int flat = 0;          // kicks between the edges, or across the cycle with edges none
     int span = 2;          // input cycles summed for each kick
     int twin = -1;         // index of the node's kick to repeat at half charge, or -1
+    double twin_scale = 1; // charge of the twin pair against the plain kick
     std::string timing;    // node whose edges place the kicks
 };
 
@@ -39,6 +40,7 @@ struct Kick {
     double charge = 0;     // C
     int span = 2;
     std::string twin;      // full kick that this one halves, or empty
+    bool linearity_only = false;  // a scaled full kick of a twin pair, kept out of the sensitivities
 };
 
 // One edge of a node in the traced cycle
