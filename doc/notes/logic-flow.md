@@ -25,7 +25,7 @@ and the flow's own folders land in `build/run/NAME/spec/flow/tt/orfs`.
 
 The sampler's outputs (sample, early_late, win_lo, win_hi) get an input delay of half a clk_lg
 period, 833.3 ps, because `dll_sample`'s latches pass each decision just after the falling edge
-of clk_lg (the sampler section of the logic guide). Their edge count reaches `hold_q` through
+of clk_lg (Calibration logic, section Reading the sampler). Their edge count reaches `hold_q` through
 about 1 ns of RVT logic at the slow corner, which leaves about 165 ps of negative slack, so the
 repair is allowed LVT cells. It used 204 of them. The outputs to the line (hold, en, band) have
 333 ps of output delay, and the register port 1000 ps each way of reg_clk.
@@ -83,18 +83,26 @@ layers M1 to M7 of the clean copy's run and is made by
 
 A hold margin of 50 ps asked the repair for more than 245 hold buffers, and the resizer stopped
 the clock tree step at its buffer limit (RSZ-0060). At 35% utilisation the detailed router took
-371 s of CPU time against 166 s at 45%, for the same slacks. The first constraints gave the sampler's inputs 333 ps of
-input delay, less than the half period at which they really arrive, so the edge count looked
-149 ps inside its budget where it was in fact 165 ps outside it.
+371 s of CPU time against 166 s at 45%, for the same slacks. The first constraints gave the
+sampler's inputs 333 ps of input delay, less than the half period at which they really arrive,
+so the edge count looked 149 ps inside its budget where it was in fact 165 ps outside it.
 
 ## Run time
 
-The flow takes 4 to 5 minutes of wall time with two threads and about 6 CPU minutes, most of it
-in the detailed router (175 s) and the global router with its repair (49 s). Each of the other
-fourteen steps costs 6 to 16 s, mostly in loading the twenty libraries again. The bench is started with `nice -n 10`, so beside other runs it only gets the
-CPU time they leave. If 24 other runs of equal priority share two cores with it, it gets about a
-twelfth of a core and needs about 80 minutes. That case was worked out from the CPU time and
-not run.
+The flow takes 4.7 to 5.4 minutes of wall time with two threads and 6.3 to 7.3 CPU minutes, most
+of it in the detailed router (175 s) and the global router with its repair (49 s). Each of the
+other fourteen steps costs 6 to 16 s, and an OpenROAD session takes 6.7 s of it only to read the
+twenty libraries (two corners, RVT and LVT).
+
+The bench is started with `nice -n 10`, so beside other runs it only gets the CPU time that they
+leave. A trial on two cores (taskset) beside 24 busy loops of the same niceness
+(`build/flowcopy_clean/build/run/flow_load`, 00:29 to 00:45 UTC on 2026-12-23) gave it about 5%
+of a core. In 16 minutes it finished synthesis and the floorplan steps, 54 s of their CPU time,
+each step 12 to 15 times slower than alone and the first floorplan step 44 times, and it was
+stopped there. At that rate the whole flow needs 90 minutes or more, so it does not fit the
+bench's 60 minutes in that case. To fit, it would need less than about 4.5 CPU minutes and the
+same priority as the runs beside it. Beside runs of normal priority, `nice -n 10` leaves it
+almost no CPU time until they end.
 
 ## What the flow does not check
 
