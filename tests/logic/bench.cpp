@@ -289,12 +289,16 @@ int main(int argc, char** argv)
         // edges of ph0.
         for (double static_error_ps : {3.0, -3.0}) {
             const double period_ps = 1000 / 4.8;
+            char name[120];
+            std::snprintf(name, sizeof name, "clk_lg skew across ph0 to ph8 at a static error of %+.0f ps at 4.80 GHz",
+                          static_error_ps);
             Scenario centre = cold_start(4.8);
             centre.static_error_ps = static_error_ps;
             const Outcome reference = simulate(tables, centre);
-            if (!held(reference, blocks))
-                throw std::runtime_error("no lock at a static error of " + std::to_string(static_error_ps) +
-                                         " ps to place the gap: " + describe(reference));
+            if (!held(reference, blocks)) {
+                report(false, name, "no lock at zero skew to place the gap: " + describe(reference));
+                continue;
+            }
 
             // Skew that puts the sample on the rise of ph0
             const double on_ph0_ps = blocks.ph0_latency_ps - blocks.divider_delay_ps - blocks.sample_delay_ps;
@@ -322,9 +326,7 @@ int main(int argc, char** argv)
                         misses += text;
                     }
                 }
-            char name[120], text[160];
-            std::snprintf(name, sizeof name, "clk_lg skew across ph0 to ph8 at a static error of %+.0f ps at 4.80 GHz",
-                          static_error_ps);
+            char text[160];
             std::snprintf(text, sizeof text,
                           "%d of %d skews hold lock to one period (%d inside the gap), error at lock %.2f ps", locked,
                           total, inside, reference.error_ps);
