@@ -46,8 +46,8 @@ CLEAN_FIRST=10              # first clean cycle, 2 ns in
 CLEAN_CYCLES=8
 SUPPLY_SETTLE=3000          # ps from the ripple's start to the measured period
 MEASURED_CYCLES=48
-# The largest step is a hundred and twentieth of the period. At ss and -40 C, 1/200 gave 0.04 ps
-# less and 1/80 0.06 ps less, while 1/200 took 1.6 times the CPU.
+# The largest step is a hundred and twentieth of the period. At ss and -40 C it gave 4.83 ps,
+# against 4.79 ps at 1/200 and 4.73 ps at 1/80, and 1/200 took 1.6 times the CPU.
 JITTER_DIVISOR=120
 PINS_SLACK=2                # mV of pins pp allowed either side of the ripple's own
 LIMIT=6                     # ps, for the margin in the log

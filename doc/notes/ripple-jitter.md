@@ -3,54 +3,157 @@
 ## Bench
 
 The `ripple` bench measures the jitter that a 20 mV peak-to-peak, 100 MHz ripple on vdd adds at
-every tap phase at 4.8 GHz. It runs the star deck's circuit (receiver, line, the spine with all
-four taps, the interpolators' input stages on every tap phase, the detector, the idle pump and
-the bias) with vctrl held at the lock point. You run it at one corner with:
+every tap phase at 4.8 GHz (ripple_jitter, 6 ps). It runs the star deck's circuit (receiver,
+line, the spine with all four taps, the interpolators' input stages on every tap phase, the
+detector, the idle pump and the bias) with vctrl held at the lock point. The specification runs
+the row at -40 and 125 C at every corner, so signoff runs the bench six times. You run one case
+with:
 
 ```
-signoff sim signoff/jesspinedll.toml ripple --corner tt --out build/run/ripple_tt
+signoff sim signoff/jesspinedll.toml ripple --corner ss --at temp=-40 --out build/run/ripple_ss_cold
 ```
 
-The bench finds its own lock point first. It reuses the star bench's band search and light lock
-search (to 0.5 ps of residual), which it reads from bench/star.sh at run time. The held deck
-(bench/ripple.sp) then runs twice at the same point, once with a clean supply and once with the
-ripple, with a largest step of 1/200 of the period. Each run settles for 2 ns and measures over
-20 ns, which is two ripple periods.
+The bench first finds its own lock point without ripple. It sources the star benches' runs,
+band search and lock search from `bench/star_lock.sh`, so that it picks the band as the
+calibration does and locks the same way as the star bench, with the light lane set and to
+0.5 ps of residual. The held deck (`bench/ripple.sp`) then runs once, with a largest step of a
+hundred and twentieth of the period:
+
+| stretch | input cycles | time |
+|---|---|---|
+| settling | 0 to 9 | 0 to 2.01 ns |
+| clean reference | 10 to 17 | 2.01 to 3.68 ns |
+| ripple switched on, from its zero crossing | | 3.90 ns, once ph8 of cycle 17 has arrived |
+| supply network settling | | 3 ns |
+| measured ripple period | 33 to 80 | 6.90 to 16.90 ns |
+| end of the run | | 17.03 ns |
+
+The clean stretch spans the divider's 8-cycle pattern, so it holds every delay that the divider's
+load gives each phase. 48 input cycles at 4.8 GHz are exactly one ripple period, so one period
+samples every ripple phase that a longer run would.
+
+`make ripple-bands` runs the bench at both temperature ends of every corner (or of the corners in
+`RIPPLE_CORNERS`) with `RIPPLE_BANDS="search next"`, which measures the band that the search
+picks and then the next slower band, whose lock search starts from that band's own span at the
+hold level. The summary lines go to `build/run/ripple_bands/figures.txt`. `RIPPLE_LANES=full`
+runs the held deck with the interpolators and lane clocks in place of their input stages.
 
 ## Supply
 
 The IP's vdd pins are fed through 0.2 ohm and 100 pH from the source, with 500 pF of on-die
 decoupling at the pins. The network resonates near 710 MHz with a Q of about 2, so the ripple
 reaches the pins with about 2% of gain. The source amplitude is set for 20 mV peak-to-peak at
-the pins, and the bench fails unless the measured pins ripple lies within 2 mV of that. The
-forwarded clock has its own clean supply and keeps its 100 ohm source and pad.
+the pins, and the bench fails unless the pins' ripple over the measured period lies within 2 mV
+of that. The log also gives the pins' peak-to-peak over the clean stretch, which comes from the
+IP's own current (0.34 to 1.10 mV in the runs below). The forwarded clock has its own clean
+supply and keeps its 100 ohm source and pad.
 
 ## Figure
 
 Every edge of every tap phase is paired with its own input cycle by `meas delay` (through earlier
-far-tap phases where a hop would exceed a period). A phase's added jitter is the peak-to-peak of
-its delay from its input edge in the rippled run, less the same figure in the clean run. The
-worst over all 32 phases is `jitter_pp_ps` (limit 6 ps). The log names the worst phase and the
-pins ripple of both runs.
+far-tap phases where a hop would exceed a period), and the bench fails unless each stretch holds
+exactly its 8 or 48 input edges. A phase's added jitter is the peak-to-peak of its delay over the
+measured period less the peak-to-peak of the same phase over the clean stretch. The worst over
+all 32 phases is `jitter_pp_ps`. The clean peak-to-peak was 0.02 to 0.12 ps in every run, so any
+settling left in the reference moves the figure by less than that.
 
-| corner | jitter_pp_ps | worst phase | pins pp | CPU | run folder |
-|---|---|---|---|---|---|
-| tt | no figure yet | | | | `build/run/ripple_tt` |
-| ss | not run | | | | |
-| ff | not run | | | | |
+The bench logs the lock point, the pins' ripple, every phase's figures, the margin to 6 ps and one
+`summary:` line a case with its CPU time. The CPU of a case counts its lock search, held run and
+measurements, and the band search is logged on its own line.
 
-At tt the lock search took 4 band runs and 2 light runs (13 s and 50 s of analysis each) and
-locked band 1 at vctrl 0.296783 V with 0.25 ps of residual. A first tt run was stopped because
-the supply source's sine had no offset, which took vdd to zero in the transient. A 600 ps trial
-of the corrected deck at band 1 and vctrl 0.299 V held the pins at 0.699 to 0.700 V (0.95 mV pp
-from the IP's own current, at the start of the ripple's cycle) and took 37.5 s of analysis. The
-corrected tt run had not finished when this note was written, so the row has no figure yet and
-nothing is known about whether it passes.
+## Lane set, time step and lock tolerance
+
+The held run uses the light lane set, because it gives the full set's figure well within 0.1 ps
+at less CPU. At ss and -40 C in band 0 (vctrl 0.302091 V, largest step 1/200 of the period) the
+full set gave 4.7882 ps and the light set 4.7901 ps, 0.002 ps apart, in 824 s and 645 s of
+analysis (`build/run/ripple_ss_cold_full` and `build/run/ripple_ss_cold_try`, 2026-12-22). Both
+runs took the working files ahead of commit eb6cdc2, which measured cycles 34 to 81 and stopped
+at 17.24 ns.
+
+The held run is step-limited: the 1/200 run took 16563 time points over 17.24 ns, one for every
+largest step. The same case, run by hand with that run's includes on 2026-12-22 and 23, gave:
+
+| largest step | jitter_pp_ps | analysis | folder |
+|---|---|---|---|
+| 1/200 period | 4.7901 ps | 645 s | `build/run/ripple_ss_cold_try` |
+| 1/120 period | 4.8300 ps | 393 s | `build/ripple_work/div120` |
+| 1/80 period | 4.7313 ps | 227 s | `build/ripple_work/div80` |
+
+The figure scatters by about 0.1 ps with the step and shows no trend. The bench takes 1/120, which
+lies 0.04 ps above 1/200 at 0.6 of its CPU time.
+
+The same case held 8.6 mV under the lock point (0.293493 V, 3.7 ps of residual, 1/120,
+2026-12-23) gave 4.9364 ps against 4.8300 ps (`build/ripple_work/vc2935`). The 0.5 ps tolerance
+of the lock search is about 1.2 mV there, which stands for about 0.015 ps of figure.
+
+## Results
+
+Every figure is from the schematic with wire loads (light lane set, largest step 1/120 of the
+period), run through `signoff sim` on 2026-12-23 with at most one other run of this bench and
+eight to ten simulations of other benches sharing the machine's eight cores. Run folders are under
+`build/run/`, each with `spec/ripple/CORNER_temp_T` below it. The CPU time is the bench's own
+(its log's last line). The ss cases ran through `make ripple-bands`, and their CPU is the band
+search's and the searched band's case, from their log lines.
+
+| corner | temp | jitter_pp_ps | band | vctrl | worst phase | pins pp | CPU | run folder | commit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 4.196 ps | 2 | 0.361866 V | tap7 | 20.124 mV | 8.0 min | `ripple_ci/tt_-40` | 4a06f13 |
+| tt | 125 C | 3.431 ps | 1 | 0.350135 V | tap7 | 20.103 mV | 6.9 min | `ripple_ci/tt_125` | 4a06f13 |
+| ss | -40 C | 4.830 ps | 0 | 0.302091 V | ta7 | 20.130 mV | 8.0 min | `ripple_bands/ss_-40` | 4a06f13 |
+| ss | 125 C | 3.953 ps | 0 | 0.377112 V | tap7 | 20.105 mV | 7.0 min | `ripple_bands/ss_125` | 4a06f13 |
+| ff | -40 C | 3.428 ps | 5 | 0.400463 V | ta7 | 20.137 mV | 8.4 min | `ripple_ci/ff_-40` | 4a06f13 |
+| ff | 125 C | 3.139 ps | 3 | 0.335400 V | ta7 | 20.110 mV | 7.8 min | `ripple_ci/ff_125` | 4a06f13 |
+
+Every case meets the 6 ps limit. The added jitter grows along the line, from 0.75 to 1.65 ps at
+ph0 to the figure at ph7, and the four taps agree within 0.001 ps. From ph0 to ph7 the line adds
+2.3 to 3.2 ps against the 3.3 ps that the budget gives it, the most at ss and -40 C. Cold is worse
+than hot at every corner.
+
+### Next band
+
+The next slower band was run by `make ripple-bands RIPPLE_CORNERS=ss JOBS=1` at ss, and with
+`RIPPLE_BANDS=next` alone at tt and ff (run folders `ripple_next/CORNER_T`, where signoff reports
+the row as not measured because only `jitter_next_pp_ps` is printed). Every next band locks above
+the control window (0.25 to 0.45 V) except at ss and -40 C, so the loop would reach these points
+only after a wrong band decision.
+
+| corner | temp | band | vctrl | jitter_pp_ps | worst phase | pins pp | CPU | run folder | commit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 3 | 0.519667 V | 5.546 ps | tap7 | 20.117 mV | 8.5 min | `ripple_next/tt_-40` | 4a06f13 |
+| tt | 125 C | 2 | 0.534612 V | 5.695 ps | ta7 | 20.107 mV | 7.4 min | `ripple_next/tt_125` | a15e350 |
+| ss | -40 C | 1 | 0.429423 V | 5.327 ps | tap7 | 20.130 mV | 7.4 min | `ripple_bands/ss_-40` | 4a06f13 |
+| ss | 125 C | 1 | no lock point | no figure | | | | `ripple_bands/ss_125` | 4a06f13 |
+| ff | -40 C | 6 | 0.546393 V | 4.350 ps | tap7 | 20.134 mV | 8.6 min | `ripple_next/ff_-40` | a15e350 |
+| ff | 125 C | 4 | 0.460886 V | 3.586 ps | tap7 | 20.106 mV | 7.8 min | `ripple_next/ff_125` | a15e350 |
+
+At ss and 125 C no band is short of the period at the hold level (band 0 is 1.6 ps over), and
+band 1 still drew 2.99 uA of UP current at the search's upper end of 0.55 V, so it has no lock
+point and the case has no figure. The CPU of a next-band case is its own lock search and held run,
+without the band search.
+
+## Margin
+
+The specification's 6 ps leaves less than 25% of margin (a figure above 4.5 ps) in these cases:
+
+| corner | temp | band | jitter_pp_ps | margin |
+|---|---|---|---|---|
+| ss | -40 C | 0, searched | 4.830 ps | 19.5% |
+| ss | -40 C | 1, next | 5.327 ps | 11.2% |
+| tt | -40 C | 3, next | 5.546 ps | 7.6% |
+| tt | 125 C | 2, next | 5.695 ps | 5.1% |
+
+The band that the search picks keeps 25% everywhere except at ss and -40 C. Every next band gives
+more added jitter than the searched band of its case, 0.45 to 2.26 ps more, and locks at 0.43 to
+0.55 V.
+
+The line's supply sensitivity must fall to give 25% of margin at ss and -40 C and in the next
+bands (review R44). No design change was made with this bench.
 
 ## Cost
 
-Each held run is 22.4 ns at 200 points a cycle. At the trial's pace (37.5 s for 600 ps) it
-takes about 23 minutes of CPU, and the bench as a whole about 50 minutes a corner.
-That is well above the 6 minute aim. A shorter way would compare the rippled run with the clean
-lock run's steady delay of each phase, which saves the clean held run, or run the two held runs
-on the light set with one tap's worth of phases written.
+A case takes 6.9 to 8.4 CPU minutes: 0.5 to 0.7 min for the band search, 0.6 to 2.4 min for the
+lock search (two to four light runs) and the measurements, and 5.1 to 6.2 min of analysis for the
+held run. That misses the 6 minute aim. The held run is step-limited, so its cost follows the
+largest step, and a coarser step than 1/120 moved the figure by 0.1 ps (see above). The six cases
+of a sign-off run take about 46 CPU minutes. The bench has not been run on two cores with every
+other run started at once.
