@@ -75,7 +75,7 @@ cinput_clk clk_lg 0 {2f*cscale}
 
 * Start the sampler's outputs decided
 * The benches run dll_sample with its sense flops replaced by their input pairs' gate loads and
-* its output latches left out (bench/star.sh), so only its output nets, held by the logic's input
+* its output latches left out (bench/star_lock.sh), so only its output nets, held by the logic's input
 * capacitors here, are given a level.
 .ic v(s0)={vdd} v(s1)={vdd} v(s2)={vdd} v(s3)={vdd} v(s4)={vdd} v(s5)={vdd} v(s6)={vdd} v(s7)={vdd} v(s8)={vdd}
 .ic v(el)={vdd} v(win_lo)={vdd} v(win_hi)={vdd} v(clk_lg)={vdd}
