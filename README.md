@@ -152,11 +152,11 @@ logic's checks, run `signoff run` on `signoff/jesspinedll.toml` and print the pe
 
     make test
 
-`make test` lets signoff run three benches a core (`nproc`). The loop benches run three
-simulations at once on eight cores or more, two on four or more, else one. On eight cores every
-bench starts at once. The lock benches, whose whole loops are the longest chain, run at normal
+`make test` starts every bench run at once (`signoff run -j 24`) on any machine, and
+`RUNS_AT_ONCE=N` sets another count. The loop benches run three simulations at once on eight
+cores or more, two on four or more, else one. The lock benches, whose whole loops are the longest chain, run at normal
 priority, the model benches below them, and every other bench below those, so the longest work
-finishes first. `RUNS_AT_ONCE=N` overrides the count.
+finishes first.
 
 Every bench runs through `signoff sim`, so the corners come from the locked file alone:
 `make lock CORNER=ss`, `make line CORNER=ff TEMP=125`, `make model-bench CORNER=tt`,
