@@ -13,7 +13,7 @@ deliberate test bug.
 | `logic_period_count_s8.patch` | the period edge count in `dll_ctrl` runs over s8 as well as s0 to s7 | logic_bench (logic.failures) | logic, tt only |
 | `loop_capacitor_tenth.patch` | the loop capacitor in `dll_core` is entered as 0.02 pF in place of 0.2 pF | loop_bw_max (model.bw_max_mhz) | model, every corner |
 | `pi_late_leg_half_width.patch` | the interpolator's late leg of weight 4 has 2 fins in place of 4 | pi_dnl (star.dnl_steps) | star, every corner |
-| the flow fault, see doc/notes/logic-flow.md | | | |
+| `flow_input_clock_period.patch` | clk_lg is constrained at the 4.8 GHz input clock's 208.3 ps in place of its own 1666.7 ps | flow_slack_slow (flow.slack_slow_ps) | flow, once |
 
 The entries in `signoff/jesspinedll.toml` are:
 
@@ -30,6 +30,10 @@ fails = "spec:loop_bw_max"
 [[fault]]
 patch = "tests/faults/pi_late_leg_half_width.patch"
 fails = "spec:pi_dnl"
+
+[[fault]]
+patch = "tests/faults/flow_input_clock_period.patch"
+fails = "spec:flow_slack_slow"
 ```
 
 To run a fault by hand, copy the tree and patch the copy, never the tree itself:
@@ -163,3 +167,19 @@ minutes. The model bench sizes the runs of line bands 1 to 14 by a straight line
 code between bands 0 and 15. A band far off that line (band 2 with bits 1 and 3 swapped, band 1
 with bits 0 and 2) stayed too short to settle in all three attempts. A bench that stops is no
 catch, so neither swap was kept, and the loop capacitor fault took their place.
+
+## Logic clock constrained at the input clock
+
+The logic runs on clk_lg, which the divider makes at an eighth of the input clock, so its
+constraint is 1666.7 ps at the highest input frequency. A constraint written at the input
+clock's own 208.3 ps asks the flow to close paths that clk_lg never has to. The flow still routes
+without a violation, but neither corner's timing closes, and both slack rows fail by more than a
+nanosecond.
+
+| run | tree | violations | slack_slow_ps | slack_fast_ps | CPU |
+|---|---|---|---|---|---|
+| `build/flowcopy_clean/build/run/flow_clean` | clean copy of commit 4a06f13, 2026-12-23 | 0 | 81.9 | 24.5 | 7.3 min (413 s user, 21 s system) |
+| `build/faultcopy_flow` | patched copy of commit 421341d, 2026-12-23 | 0 | -1309.7 | -1003.4 | 10.6 min (572 s user, 64 s system) |
+
+Both runs are `signoff sim signoff/jesspinedll.toml flow` (stock ORFS ASAP7 flow, routed layout
+of the logic). The flow's settings and the clean run are described in doc/notes/logic-flow.md.
