@@ -71,7 +71,7 @@ not yet built names that part, and the part stands on the pending list.
      - Every branch end carries exactly two monitor input inverters, real or ``dll_load``
        dummies, at every tap and at the replica.
      - Star bench: the lane clocks' skew at code 0 at every corner (0.0066 ps at tt, 0.0094 ps
-       at ss and 0.0049 ps at ff in the clean-clone CI run ``/tmp/ci8``, schematic), with the
+       at ss and 0.0049 ps at ff in the clean-clone CI run ci8, schematic), with the
        skew of every tap phase across the taps in its log. The skew row at doubled wire loads
        is in doc/wire-loads.md.
    * - R8
@@ -134,7 +134,7 @@ not yet built names that part, and the part stands on the pending list.
      - Mismatch bench (``bench/star.sh mismatch``): every seed is brought to the loop's own
        equilibrium with its detector and pump offsets, and the worst of the 32 spacings is
        printed. It found R24 at once: at tt seed 1 locked 21.8 ps short, a spacing error of
-       19.0 ps (``build/star/mismatch_tt``). In the clean-clone CI run ``/tmp/ci8`` seed 1
+       19.0 ps (``build/star/mismatch_tt``). In the clean-clone CI run ci8 seed 1
        gives 9.89 ps at tt, 6.61 ps at ss and 4.71 ps at ff. The row stays on the pending list.
    * - R15
      - At ss and 125 C with a 4.8 GHz input, band 7 held at the hold level swallows the input's
@@ -285,7 +285,7 @@ not yet built names that part, and the part stands on the pending list.
        limit's rule for a band too fast at its slow end sent the search slower. A settle loss
        with three or more edges over s0 to s8 now searches faster, as a harmonic does, and the
        slower search needs fewer than three. The model now rejects false lock from all 16
-       bands at tt, ss and ff (clean-clone CI run ``/tmp/ci8``, model).
+       bands at tt, ss and ff (clean-clone CI run ci8, model).
      - The model's test "band 11 start at 4.8 GHz on the ff tables", which fails on the earlier
        logic, and the model bench's ``bands_rejecting_false_lock`` at ff.
    * - R29
@@ -329,7 +329,7 @@ not yet built names that part, and the part stands on the pending list.
      - Inflates model_agreement
      - The lock bench measures the bands that its cold start visits and gives its model the
        lock band's own latency. On the tables and whole loops of one signoff run of commit
-       5a11e8e (``/tmp/base``, started 22:15 UTC on 2026-12-21), step_err_pct falls from 12.56%
+       5a11e8e (base, started 22:15 UTC on 2026-12-21), step_err_pct falls from 12.56%
        to 5.60% at tt and from 6.38% to 4.66% at ss (model against schematic). The model bench
        still takes the mean over all bands, since its cases run in every band.
      - Lock bench: ``step_err_pct`` at every corner.

@@ -7,20 +7,20 @@ is not met yet (last sections).
 
 ## What failed
 
-A clean-clone run of `.ci/run` on 2026-12-21 (`/tmp/ci3`, started 05:42) took 64 minutes of
+A clean-clone run of `.ci/run` on 2026-12-21 (ci3, started 05:42) took 64 minutes of
 wall time and 263 CPU minutes on a machine where three whole-loop runs of another worktree ran
 at the same time. Its verdict was SIGNOFF FAIL for one cause only: the ff whole loop collapsed at
 a sixtieth of the period, ran again at a hundred and twentieth and locked, but the first
 attempt's "Timestep too small" in the bench's output voided the run, so the four lock rows had
 no value at ff (doc/notes/loop-whole-run.md).
 
-The run after the fixes below (`/tmp/ci4`, commit a8a5f7f, started 06:55, alone on the machine)
+The run after the fixes below (ci4, commit a8a5f7f, started 06:55, alone on the machine)
 ended in SIGNOFF OPEN with exit 0, in 48.8 minutes of wall time and 206 CPU minutes (12304 s
 user, 59 s system). The machine was 42% busy on average: signoff started the lock bench after the
 line and model benches, and the ff lock bench then ran its tables (489 s) and its whole loop
 (1711 s) for the last 37 minutes, mostly alone.
 
-The last clean-clone run (`/tmp/ci5`, commit c6256d0, started 07:47, alone on the machine) ended
+The last clean-clone run (ci5, commit c6256d0, started 07:47, alone on the machine) ended
 in SIGNOFF OPEN with exit 0, in 44.2 minutes of wall time and 180 CPU minutes (10720 s user,
 53 s system), with the same figures as the run before. signoff started the lock bench earlier
 this time, and the ff whole loop (1637 s) again ran last.
@@ -31,7 +31,7 @@ this time, and the ff whole loop (1637 s) again ran last.
 |---|---|---|---|
 | line bench | 6 (three corners, two temperatures) | 8 to 13 min | `build/me/linett`, `build/me/liness` |
 | block tables | 7 (model and lock at three corners, logic at tt) | 10 to 17 min | `build/me/m3_tt`, `m4_ss`, `m4_ff` |
-| whole loop, tt and ss at a sixtieth | 2 | 17 to 24 min | `/tmp/ci3`, lock tt and ss |
+| whole loop, tt and ss at a sixtieth | 2 | 17 to 24 min | ci3, lock tt and ss |
 | whole loop, ff at a hundred and twentieth | 1 | about 30 min | `build/wholeloop/ff` of the whole-loop rework |
 | builds, unit tests, logic cases, model runs | 1 | a few min | |
 
@@ -63,7 +63,7 @@ alone takes about 27 minutes, and a run that starts it late ends over 45 minutes
 ## Run with the four-tap star
 
 The clean-clone run after the four-tap star, the interpolators and the mismatch bench were added
-(`/tmp/ci6`, commit 9bf21c1, started 13:00 UTC on 2026-12-21, alone on the machine) took 55.5
+(ci6, commit 9bf21c1, started 13:00 UTC on 2026-12-21, alone on the machine) took 55.5
 minutes of wall time and 337 CPU minutes (20116 s user, 77 s system), and ended in SIGNOFF FAIL
 on false_lock_rejected at ff (review R28). Both limits are missed.
 
@@ -111,7 +111,7 @@ fifths of a star run.
 
 ## Run after the cuts
 
-The clean-clone run after these cuts (`/tmp/ci8`, commit 3c0c56f, started 18:32 UTC on
+The clean-clone run after these cuts (ci8, commit 3c0c56f, started 18:32 UTC on
 2026-12-21, alone on the machine, empty HOME) ended in SIGNOFF OPEN with exit 0, in 38.9 minutes
 of wall time and 288 CPU minutes (17179 s user, 76 s system). The wall time is inside the 45
 minutes. The CPU time is still over the 200 minutes, so on 2 cores the run would take about 144
@@ -132,13 +132,13 @@ three vctrl points each run from their own operating point with their own warm-u
 lock bench that measures only the band it runs in, which departs from the plan's "the same
 script" and needs the model to accept a partial table.
 
-A second clean-clone run after two review mends that change no figure (`/tmp/ci9`, commit
+A second clean-clone run after two review mends that change no figure (ci9, commit
 721fc89, started 19:22 UTC) ended in SIGNOFF OPEN with exit 0 and every figure equal to the run
 before, in 37.4 minutes of wall time and 275 CPU minutes (16424 s user, 70 s system).
 
 ## Cost of each bench
 
-A signoff run of commit 5a11e8e in a clone (`/tmp/base`, `make test`, started 22:15 UTC on
+A signoff run of commit 5a11e8e in a clone (base, `make test`, started 22:15 UTC on
 2026-12-21, 8 cores, with a few short hand runs beside it) had each bench's command wrapped in
 `/usr/bin/time` in that clone only. It ended in SIGNOFF FAIL after 53.3 minutes and 366 CPU
 minutes (21854 s user, 119 s system), because the three star benches at wscale 1 had not
@@ -191,7 +191,7 @@ the 8-core run with every core busy.
   -40 C took 359 s against 440 s at the same load, with every delay within 0.03 ps. At ss the
   first edges settle more slowly: at -40 C band 0 ran twice and f_high moved from 6.6786 to
   6.6479 GHz, at 125 C band 0 failed three times with three edges, and with four edges its
-  delays moved by 0.9 and 2.1 ps (runs in `/tmp/lw`, `/tmp/lw4`). The bench keeps five.
+  delays moved by 0.9 and 2.1 ps (runs in lw, lw4). The bench keeps five.
 - Looser solver tolerances on a table deck point (abstol 1e-10 or 1e-9 with vntol 1e-5, reltol
   3e-3, trtol 10) changed the Newton iterations by under 3%, and an 8 ps step limit took 243
   time points but 5348 iterations against 475 and 1866. noopiter saved a quarter of the
@@ -202,7 +202,7 @@ the 8-core run with every core busy.
 ## Run on two cores
 
 A clean clone of commit 8d10418, the first with the run counts from nproc, ran `taskset -c 0,1
-bash .ci/run` (`/tmp/c2`, started 23:11 UTC on 2026-12-21, empty HOME, CI=true, a copy of shared
+bash .ci/run` (c2, started 23:11 UTC on 2026-12-21, empty HOME, CI=true, a copy of shared
 beside it), so that `nproc` read 2: signoff ran six benches at once and each bench one simulation
 at a time. Hand runs used the other six cores at times. The run was stopped by hand after 95
 minutes, before signoff had judged anything, because by then it could no longer end within
@@ -228,7 +228,7 @@ benches' whole loops and stand-in runs, and the rest of the star benches).
 
 ## Run on eight cores after the cuts
 
-A clean-clone `.ci/run` of commit 3d2e17e (`/tmp/c8`, started 00:47 UTC on 2026-12-22, empty
+A clean-clone `.ci/run` of commit 3d2e17e (c8, started 00:47 UTC on 2026-12-22, empty
 HOME, CI=true, a copy of shared beside it, alone on the machine) ended in SIGNOFF OPEN with exit
 0 after 48.3 minutes (2896 s) and 313.9 CPU minutes (18748 s user, 88 s system). Every figure
 equals the run before the cuts except model_agreement, which the lock band's own latency moved
@@ -251,18 +251,18 @@ have the most work after the lock benches, ended last, 41 to 48 minutes in, with
 machine idle in their last minutes. The model benches now run at a priority between the lock
 benches and the rest, and the loop benches run three simulations at once on eight cores.
 
-The clean-clone run after that change (`/tmp/c8b`, commit ec5522d, started 01:36 UTC on
+The clean-clone run after that change (c8b, commit ec5522d, started 01:36 UTC on
 2026-12-22, empty HOME, CI=true, a copy of shared beside it, alone on the machine) ended in
 SIGNOFF OPEN with exit 0 after 43.1 minutes (2585 s) and 313.5 CPU minutes (18720 s user, 90 s
-system), with every figure equal to `/tmp/c8`. The model benches ended 28 to 38 minutes in, the
+system), with every figure equal to c8. The model benches ended 28 to 38 minutes in, the
 lock benches' whole loops (1468 s and 1072 s of analysis at tt and ss) 32 and 33 minutes in, and
 the star benches at wscale 1 last, 40 to 43 minutes in. The wall time is inside the 45 minutes,
 with little margin.
 
-A third clean-clone run of commit a206875, which changed only docs after ec5522d (`/tmp/c8c`,
+A third clean-clone run of commit a206875, which changed only docs after ec5522d (c8c,
 started 02:21 UTC on 2026-12-22, alone on the machine), ended in SIGNOFF OPEN with exit 0 after
 43.3 minutes (2596 s) and 309.6 CPU minutes (18493 s user, 85 s system), with every figure equal
-to `/tmp/c8b`. The checks below compare against its benches.
+to c8b. The checks below compare against its benches.
 
 ## Third round of cuts
 
@@ -274,7 +274,7 @@ Three cuts that leave the figures as they were, and a start order for small mach
   (`.option gminsteps=0 noopiter`) took about 70 on the same decks and lands on the same
   solution within 0.14 mV at any node. The table decks (`bench/loop.sh`) and the line bench's
   decks (`bench/line.sh`) use it, and fall back to the default where it fails. On bands 1, 8 and
-  15 at tt, ss and ff (the model benches' inputs of `/tmp/c8c`, run by hand), every tap8 edge
+  15 at tt, ss and ff (the model benches' inputs of c8c, run by hand), every tap8 edge
   moved by 0.013 ps at most and a point's Newton iterations fell by 12 to 24%. Band 1 at tt, its
   three points run with each method side by side on one core, took 26.5 s of user time against
   36.9 s. The star decks'
@@ -294,27 +294,27 @@ Three cuts that leave the figures as they were, and a start order for small mach
   already started every run at once.
 
 Checks at one corner each, on this machine with the other checks beside them (`signoff sim`
-into `/tmp/v`, commit 5a69e90): the line bench at ss and 125 C gave f_high, f_low and
-overlap_pct equal to `/tmp/c8c` and every band delay within 0.01 ps, in 10.2 CPU minutes against
+into v, commit 5a69e90): the line bench at ss and 125 C gave f_high, f_low and
+overlap_pct equal to c8c and every band delay within 0.01 ps, in 10.2 CPU minutes against
 14.0; the model bench at ss gave a line table equal to 0.001 ps and the same six model figures;
 the star bench at tt gave the same skew (0.0066 ps) and DNL (0.4900 steps), step_max_ps 3.8442
 against 3.8441 and inl_steps 0.8131 against 0.8130, in 10.5 CPU minutes against 16.2, its lock
 point 1 uV from the earlier one. The lock bench at tt wrote bands 0, 1 and 2 equal to
-`/tmp/c8c` and ended its cold start in band 1 again, so its whole loop runs from the same start;
+c8c and ended its cold start in band 1 again, so its whole loop runs from the same start;
 it was stopped in its whole loop to free the machine for the CI run below.
 
 ## Run on eight cores after the third round
 
-A clean-clone `.ci/run` of commit c13b5b5 (`/tmp/c8d`, started 04:31 UTC on 2026-12-22, empty
+A clean-clone `.ci/run` of commit c13b5b5 (c8d, started 04:31 UTC on 2026-12-22, empty
 HOME, CI=true, a copy of shared beside it, alone on the machine) ended in SIGNOFF OPEN with exit
 0 after 34.2 minutes (2053 s) and 249.3 CPU minutes (14883 s user, 77 s system), against 43.1
-minutes and 313.5 CPU minutes in `/tmp/c8b`. Every figure in the report's values equals
-`/tmp/c8c` except spacing_err_ps, which the first sampler load copy had moved by drawing another
+minutes and 313.5 CPU minutes in c8b. Every figure in the report's values equals
+c8c except spacing_err_ps, which the first sampler load copy had moved by drawing another
 circuit for seed 1 (doc/notes/star-benches.md, "Sampler load"); the commit after it draws the
 same circuit again, and the mismatch bench at tt then gave 9.8889 ps, as before. The CPU of
 each bench, from the bench's own log:
 
-| bench | CPU a run, minutes | in all | `/tmp/c8c` |
+| bench | CPU a run, minutes | in all | c8c |
 |---|---|---|---|
 | lock | tt 28.1, ss 25.9, ff 13.6 | 67.6 | 77.9 |
 | line | 7.5 to 11.3 | 56.1 | 68.6 |
@@ -326,22 +326,22 @@ each bench, from the bench's own log:
 
 The whole loops took 1365 s of analysis at tt and 1075 s at ss, about 41 CPU minutes of the lock
 benches' 67.6, and the ff stand-in runs 176 and 178 s. The machine was less loaded than in
-`/tmp/c8c`, since the whole run did less work, so part of each bench's fall is the lighter load
+c8c, since the whole run did less work, so part of each bench's fall is the lighter load
 (section "CPU time and load").
 
 The clean-clone run of the last code commit, ef2edcf, after the fix of the mismatch draws
-(`/tmp/c8e`, started 07:19 UTC on 2026-12-22, alone on the machine, empty HOME, CI=true) ended
+(c8e, started 07:19 UTC on 2026-12-22, alone on the machine, empty HOME, CI=true) ended
 in SIGNOFF OPEN with exit 0 after 32.3 minutes (1936 s) and 235.2 CPU minutes (14039 s user,
-72 s system). Every figure equals `/tmp/c8c` except spacing_err_ps at ss, 6.6102 ps against
+72 s system). Every figure equals c8c except spacing_err_ps at ss, 6.6102 ps against
 6.6096, as in the 2-core run below.
 
 ## Run on two cores after the third round
 
-A clean clone of commit e9b78b9 ran `taskset -c 0,1 bash .ci/run` (`/tmp/c2b`, started 05:23
+A clean clone of commit e9b78b9 ran `taskset -c 0,1 bash .ci/run` (c2b, started 05:23
 UTC on 2026-12-22, empty HOME, CI=true, a copy of shared beside it, nothing else on the machine
 but a few file reads), so that `nproc` read 2: every run started at once and each bench ran one
 simulation at a time. It ended in SIGNOFF OPEN with exit 0 after 111.1 minutes (6668 s), inside
-CI's 120, and 220.0 CPU minutes (13123 s user, 79 s system). Every figure equals `/tmp/c8c`
+CI's 120, and 220.0 CPU minutes (13123 s user, 79 s system). Every figure equals c8c
 except spacing_err_ps at ss, 6.6102 ps against 6.6096, where the seed's search ended 1 uV from
 the earlier point.
 
@@ -365,12 +365,12 @@ CI's limit, a thin margin: a slower machine or a few more minutes of benches wou
 
 | attempt | section above | clean-clone run after it | CPU minutes |
 |---|---|---|---|
-| 1 | "What was done" (three table points, two line-bench points, smooth clock) | `/tmp/ci5`, before the four-tap star | 180 |
-| 2 | "Cuts after the four-tap run" (light lane set, band deck, lumped branches, every run at once) | `/tmp/ci8` | 288 |
-| 3 | "Cuts" (logic on committed tables, the lock bench's own bands, counts from nproc) | `/tmp/c8b` | 313.5, with the star benches at wscale 1 no longer timing out |
-| 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | `/tmp/c8d`, `/tmp/c8e` | 249.3, 235.2 |
+| 1 | "What was done" (three table points, two line-bench points, smooth clock) | ci5, before the four-tap star | 180 |
+| 2 | "Cuts after the four-tap run" (light lane set, band deck, lumped branches, every run at once) | ci8 | 288 |
+| 3 | "Cuts" (logic on committed tables, the lock bench's own bands, counts from nproc) | c8b | 313.5, with the star benches at wscale 1 no longer timing out |
+| 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | c8d, c8e | 249.3, 235.2 |
 
-The best figure is 235.2 CPU minutes on 8 cores (`/tmp/c8e`), over the project's 200 and the aim
+The best figure is 235.2 CPU minutes on 8 cores (c8e), over the project's 200 and the aim
 of 160. Nearly all of it is transistor simulation that a row reads: the two whole loops (about
 41 minutes, and the logic first sets its lock bit in cycle 189 of 200 at tt, so the run cannot be
 shorter), the model benches' three sixteen-band tables (about 48), the six line runs (56), the

@@ -138,16 +138,16 @@ band 15, which none reaches: band 15 took 13 ns of simulated time at tt and ff a
 where it ran twice. Band 8 runs at a fixed period of 450 ps, and the bands between are sized
 from bands 0 and 8. A band that locks at 4.8 GHz has a delay at 0.35 V under 300 ps, so its
 period stays at the 208.333 ps floor however it is sized, and its last two chains are the same
-edges. In a lock bench at tt with band 8 as the pilot (`signoff sim` into `/tmp/v/lock_tt`,
+edges. In a lock bench at tt with band 8 as the pilot (`signoff sim` into v/lock_tt,
 commit of this change), bands 0, 1 and 2 read the same to 0.001 ps as in the clean-clone run
-`/tmp/c8c`, band 4 within 0.2 ps at a period of 218.0 ps against 219.4 ps, and band 8 within
+c8c, band 4 within 0.2 ps at a period of 218.0 ps against 219.4 ps, and band 8 within
 1.6 ps at 450 ps against 333 ps; the cold start again ends in band 1, and the tables took 241 s
 against 466 s of wall time.
 
 Each table point finds its operating point by source stepping alone (`.option gminsteps=0
 noopiter`), about 70 Newton iterations where ngspice's default, a direct attempt and then gmin
 stepping, took 350 to 700. On bands 1, 8 and 15 at tt, ss and ff of the model benches of
-`/tmp/c8c`, run by hand with both, the largest difference of any node at the operating point was
+c8c, run by hand with both, the largest difference of any node at the operating point was
 0.14 mV and every tap8 edge moved by 0.013 ps at most, while a point's Newton iterations fell by
 12% (band 15) to 24% (band 1). A point whose source stepping fails runs again with the default.
 A node set from the operating point of band 5 at 0.45 V, tried on band 12 at 0.25 V, did not help: it
@@ -156,7 +156,7 @@ took as many iterations as none.
 At tt the search visits bands 8, 4, 2 and 1 and ends in band 1, as on the whole table, with the
 same lock point (0.2975 V) and start (0.3595 V). The step took about 500 s of CPU with six bands
 measured (run `build/run/lazy_tt`, commit f54cf1a, on a loaded machine), where the sixteen-band
-table of the same corner took about 1100 s (lock bench at tt in the signoff run `/tmp/base` of
+table of the same corner took about 1100 s (lock bench at tt in the signoff run base of
 commit 5a11e8e, its CPU less the whole loop's analysis). At ss the search visits bands 8, 4, 2, 1
 and 0 and ends in band 0, again with the lock point (0.3824 V) and start (0.4426 V) of the whole
 table, and the step took about 650 s of CPU, with band 1 run twice for longer, against about

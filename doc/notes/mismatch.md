@@ -30,7 +30,7 @@ Every figure comes from the schematic with wire loads, one seed in each run (`SE
 The ss run was not made, and the ff run was stopped during its nominal lock search (third run,
 folder `build/star/mismatch_ff`) to free its core for the interpolator runs.
 
-The clean-clone CI run (`/tmp/ci6`, commit 9bf21c1, one seed, folders
+The clean-clone CI run (ci6, commit 9bf21c1, one seed, folders
 `build/signoff/jesspinedll/spec/mismatch/X`) ran every corner:
 
 | corner | band | nominal lock | seed 1 lock | seed 1 far-tap error | worst spacing error | at | CPU |
@@ -43,7 +43,7 @@ Seed 1's lock differs from the first tt run above because the driver, branch and
 were reworked in between (doc/notes/tap-path-matching.md), and with other netlists the same seed draws other offsets.
 
 The clean-clone CI run after the start levels of review R31 and the light and band decks
-(`/tmp/ci8`, commit 3c0c56f, one seed) gave a figure at every corner:
+(ci8, commit 3c0c56f, one seed) gave a figure at every corner:
 
 | corner | seed 1 worst spacing error | CPU |
 |---|---|---|

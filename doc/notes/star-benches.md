@@ -97,12 +97,12 @@ benches (and the mismatch bench's drawn copies) reads that copy. The bench stops
 they are not in it; the whole-loop bench keeps the whole sampler.
 
 The same light run as the nominal search's first (tt, band 1 at 0.298984 V, 1.61 ns, the
-inputs of run `/tmp/c8c` of commit a206875) ran with both copies of the cells, by hand with the
+inputs of run c8c of commit a206875) ran with both copies of the cells, by hand with the
 corner's header: every edge of tap0, rep8, tap4 and the first lane tap's ph0 moved by 0.001 ps at
 most, and the pump's mean current by 0.01 nA (-140.88 against -140.87 nA). The run took 59 s of
 user time against 76 s, with the other simulations of this check beside it.
 
-The first clean-clone run with the load copy (`/tmp/c8d`, commit c13b5b5) gave every figure of the
+The first clean-clone run with the load copy (c8d, commit c13b5b5) gave every figure of the
 run before except spacing_err_ps: 15.67 ps at tt against 9.89, 13.12 at ss against 6.61 and 7.04
 at ff against 4.71. The mismatch bench drew its offsets on the load copy, and ngspice draws them
 in the order of the flattened circuit, so the 440 missing transistors moved every later
@@ -110,9 +110,9 @@ transistor's draw: the same seed drew another circuit. The mismatch bench now dr
 netlist and makes the load copy from the drawn one, and each replacement line draws once for every
 transistor of the cell that it replaces and multiplies the draws by zero. With seed 1 at tt, the
 operating point of every node outside the sampler then agreed within 1.5 uV between the whole
-drawn circuit and the load copy (by hand, `/tmp/op/draw`), and the mismatch bench at tt (`signoff
-sim` into `/tmp/v/mm_tt`) took the same search path as before and gave 9.8889 ps again, in 6.6
-CPU minutes against 11.3 in the clean-clone run `/tmp/c8c`.
+drawn circuit and the load copy (by hand, op/draw), and the mismatch bench at tt (`signoff
+sim` into v/mm_tt) took the same search path as before and gave 9.8889 ps again, in 6.6
+CPU minutes against 11.3 in the clean-clone run c8c.
 
 ### Band deck
 
