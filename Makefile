@@ -47,9 +47,9 @@ unit: all rtl
 # cores first and the rest fill around them. The benches' own simulations at once come from the
 # machine's cores, and each bench's minutes hold on two cores with every run started at once.
 # The count is fixed, not taken from nproc, on purpose: with three runs a core on two cores the
-# lock benches had not started after 90 minutes (run /tmp/c2 in doc/notes/ci-run-time.md), while
+# lock benches had not started after 90 minutes (run c2 in doc/notes/ci-run-time.md), while
 # with every run started the 2-core run ended in 111 minutes with no bench near its minutes
-# (run /tmp/c2b), at about 15% more CPU from the time-slicing.
+# (run c2b), at about 15% more CPU from the time-slicing.
 RUNS_AT_ONCE ?= 24
 test: unit
 	signoff run -j $(RUNS_AT_ONCE) $(CONFIG)
