@@ -349,3 +349,76 @@ not yet built names that part, and the part stands on the pending list.
        (doc/notes/star-benches.md, "Sampler load").
      - Star bench at tt, and the mismatch bench at tt (9.8889 ps, as before), against the
        clean-clone run before the change (doc/notes/ci-run-time.md).
+   * - R42
+     - The noise bench gave no figure at any corner. The idle pump's 15 to 23 nA through the
+       10 Mohm hold moved vctrl by 150 mV or more (0.44978 V set read 0.2998 V at tt, and ss
+       never reached the 0.377 V that it locks at). The reference cycles ended a cycle late, and
+       each kick on vctrl left a step that lasted 2 us and spoiled every later kick (the
+       half-charge twins read 1.0006 and 1.0019 of their full kicks).
+     - Blocks random_jitter
+     - vctrl is held by a stiff source at the lock level in every run and leaves the kick run.
+       Its noise (the pump's current density, on for the 40 ps pulse and idle for the rest of
+       the cycle) is taken through the loop capacitor's transfer, i_n/(2 pi f C), times the
+       delay's slope against vctrl from a 5 mV step in the same run. The reference cycles end
+       before the first kick, every kick has a free edge either side for its baseline and its
+       return check, and the linearity twin sits on the stage output at three times the charge
+       (doc/notes/noise-estimate.md).
+     - Noise bench at every corner: 0.685, 0.530 and 0.770 ps rms at tt, ss and ff (estimate,
+       schematic, runs ``build/run/noise_CORNER`` of commit 6a4e31f on 2026-12-23), twins 0.467
+       to 0.536. The jitter tool's test of a kick that does not return
+       (``tests/cases/meas/rjitter_no_return.txt``) must fail.
+   * - R43
+     - The noise bench's bias points held the clock at dc, so the kicked stage's drivers carried
+       8 to 72 nA against about 196 uA at their edge, the stage's density was a flat
+       4.12 pA/rtHz of triode thermal noise, and its flicker was missing. One slice held both
+       pads at 350 mV, a state that the line never visits.
+     - Estimate untrue in kind (the line's share about 1.3 times low in rms)
+     - Bias points come from the last cycle of the locked transient: each of 25 devices is run
+       alone with ``.noise`` (without KLU) at about 34 points, dense at its own edges, and 42
+       kicks across the edges give the sensitivities. Flicker adds coherently over the cycle and
+       white noise in power. The bench prints each source's share and the flicker share.
+     - Noise bench's share table (flicker 18.8, 19.3 and 10.8% at tt, ss and ff). The stage's
+       pull-down held at its mid-edge point gives 15.3, 6.3 and 4.5 pA/rtHz at 1, 10 and
+       100 MHz at tt, against 2.19, 2.08 and 2.07 weighted along the cycle
+       (doc/notes/noise-estimate.md).
+   * - R44
+     - The ripple bench ran each corner at its own temperature alone, and ss at -40 C is worse
+       (about 4.9 ps by a supply step in the band that the search keeps, 5.6 ps in the next).
+       Each corner cost two held runs of 22.4 ns.
+     - Thin margin at a temperature end that the specification requires
+     - The locked limits run ripple_jitter at -40 and 125 C at every corner. One held run a
+       case: a clean stretch of the divider's eight cycles, the ripple switched on, 3 ns for the
+       supply network, then one ripple period of 48 input cycles (17.03 ns). The ripple and
+       star benches share their lock search (``bench/star_lock.sh``). ``make ripple-bands`` also
+       runs the next slower band at both temperature ends. The line's supply sensitivity is not
+       lowered yet.
+     - Ripple bench at six cases: worst 4.83 ps at ss and -40 C (schematic, run of commit
+       4a06f13 on 2026-12-23, ``build/run/ripple_bands/ss_-40``). The margin under 25% there and
+       in the next bands (5.33 ps at ss -40 C, 5.55 ps at tt -40 C, 5.70 ps at tt 125 C) stands
+       on the pending list as ``ripple_margin`` (doc/notes/ripple-jitter.md).
+   * - R45
+     - The pump reference fault missed only at ff (158 MHz against 120), so only ``--release``
+       planted it, and the logic fault was caught by one skew of one sweep (209, 113 ps), since
+       the slip shows only when the sample falls between ph0 and ph8.
+     - Faults that CI never plants, or that a change of tables can stop catching
+     - Every fault is planted in every run. A logic-bench case holds the loop at a static error
+       of 3 ps either way and steps the clk_lg skew 0.25 ps at a time across the gap. The pump
+       reference fault is replaced by the loop capacitor entered at a tenth, which misses
+       loop_bw_max by 3.9 times or more at every corner. Two band-bit swaps, tried first, stopped
+       the model bench at ss without a figure and were not kept (doc/notes/faults.md). The
+       second circuit fault draws the interpolator's late weight-4 leg at half width, and the
+       fourth constrains the logic's clock at the input clock.
+     - The four ``[[fault]]`` entries, rerun at every corner of their rows in every signoff run:
+       logic_bench 2 failures against 0, loop_bw_max 651, 462 and 1030 MHz at tt, ss and ff,
+       pi_dnl 1.43, 0.94 and 1.18 steps, flow_slack_slow -1309.7 ps (doc/notes/faults.md).
+   * - R46
+     - On 2 cores every ripple and noise bench hit its 60 minutes unfinished, so the 2-core run
+       ended in SIGNOFF OPEN only because both rows stood on the pending list.
+     - A 2-core machine cannot land the tree once the rows leave the pending list
+     - The ripple bench runs one held run a case on the light lane set (within 0.002 ps of the
+       full set at ss -40 C) at a hundred and twentieth of the period (within 0.04 ps of a two
+       hundredth), 6.9 to 8.4 CPU minutes a case. The noise bench takes 7.5 to 8.2 CPU minutes
+       a corner. Both have 115 minutes, like the other long benches, and the flow bench runs at
+       normal priority with 100 minutes, because at nice 10 beside 24 runs on two cores it got
+       about 5% of a core.
+     - The 2-core clean-clone run in doc/notes/ci-run-time.md.
