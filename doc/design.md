@@ -163,8 +163,21 @@ the mean over that band's table points, because the mean over all bands lies up 
 period away and shifts the model's response by a cycle (review R40). doc/notes/loop-tables.md
 and doc/notes/loop-whole-run.md give the decks, the time step and the run times.
 
-## Benches still to be built
+At ff the lock bench runs the specification's two stand-in runs in place of the whole loop, and
+at tt and ss it hands over to them when the whole loop's time step collapses
+(doc/notes/loop-whole-run.md).
 
-The ripple bench and the noise estimate are not built yet. At ff the lock bench runs the
-specification's two stand-in runs in place of the whole loop, and at tt and ss it hands over to
-them when the whole loop's time step collapses (doc/notes/loop-whole-run.md).
+## Jitter
+
+Supply ripple is measured with vctrl held at the lock point, on the line, the spine with every tap,
+the idle pump and the bias, with 20 mV peak-to-peak at 100 MHz at the supply pins. The delay from
+each input edge to each tap phase grows along the line, so the last phase (ph7) sets the figure,
+and the four taps agree within 0.001 ps. The worst case is ss at -40 C, where the search keeps
+band 0 at 0.30 V (doc/notes/ripple-jitter.md).
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis. Each device's noise
+is taken with `.noise` at bias points along a locked cycle's trajectory and combined with the
+impulse sensitivities of charge kicks in one transient. vctrl is taken through its transfer, the
+pump's current noise on the loop capacitor times the delay's slope against vctrl, and it sets
+nearly all of the figure, because no credit is taken for the loop, which removes it below its
+bandwidth (doc/notes/noise-estimate.md).
