@@ -11,7 +11,7 @@ RUNS = build/run
 JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 8 ? 3 : n >= 4 ? 2 : 1 )))
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
-	pfd_cp div_sample cosim logic-tables star pi mismatch-short mismatch wires crossings clean
+	pfd_cp div_sample cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow clean
 
 all: meas model
 
@@ -80,6 +80,14 @@ line-mismatch: all
 # Star, interpolator and short mismatch benches at a corner, as CI runs them
 star pi: all
 	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)$(if $(WSCALE),_w$(WSCALE))
+
+# Jitter benches at a corner, as CI runs them
+ripple noise: all
+	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)
+
+# The logic through the stock OpenROAD flow
+flow:
+	$(SIM) flow --out $(RUNS)/flow
 
 mismatch-short: all
 	$(SIM) mismatch --corner $(CORNER) $(AT) --out $(RUNS)/mismatch_short_$(CORNER)$(TEMP)

@@ -47,13 +47,14 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the `signoff run` of CI on a clean clone on 2026-12-22 (`/tmp/c8b`,
-started 01:36 UTC, commit ec5522d), run folders under `build/signoff/jesspinedll/spec/BENCH/CORNER`,
+Every figure below is from the clean-clone CI run of commit 2831b35 on 2026-12-23 (run c6f,
+started 01:06 UTC), run folders `build/signoff/jesspinedll/spec/BENCH/CORNER` of that clone,
 unless the row names another run. Schematic figures are ngspice on the ASAP7 kit's models with
 wire loads and ideal scaled passives. Model figures are the C++ loop model's on block tables that
 the same bench measured at that corner (the lock bench: the bands that its cold start visits).
-Nothing is drawn yet. The run ended in SIGNOFF OPEN: every row that it missed stands on the
-pending list.
+The random jitter is an estimate. Nothing analog is drawn yet, and the logic's figures are from
+its routed layout. The run ended in SIGNOFF OPEN: every row that it missed stands on the pending
+list, and all four planted faults were caught.
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -62,6 +63,8 @@ pending list.
 | band_overlap, -40 / 125 C | 10% | schematic, line | 37 / 31% | 34 / 24% | 43 / 37% |
 | lock_typical, lock_corners | 1 | schematic, whole loop (ff: stand-in runs) | 1 | 1 | 1 |
 | static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.20 ps | 0.46 ps | 0.31 ps |
+| ripple_jitter, -40 / 125 C | 6 ps pp | schematic, ripple | 4.20 / 3.43 ps | 4.83 / 3.95 ps | 3.43 / 3.14 ps |
+| random_jitter | 4 ps rms | estimate, noise | 0.685 ps | 0.530 ps | 0.770 ps |
 | power (tt only) | 20 mW | schematic, whole loop | 4.46 mW | | |
 | logic_lock | 1 | schematic with the logic (ff: model's settling run) | 1 | 1 | 1 |
 | model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 5.6% | 4.7% | 9.4% |
@@ -76,14 +79,28 @@ pending list.
 | spacing_error | 3 ps | schematic, mismatch, seed 1 | 9.89 ps (missed) | 6.61 ps (missed) | 4.71 ps (missed) |
 | pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 |
 | pi_dnl (project) | 0.5 steps | schematic, star | 0.49 steps | 0.25 steps | 0.36 steps |
-| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 39 cases | | |
+| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 41 cases | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
+| flow_violations (once) | 0 | routed logic, flow | 0 | | |
+| flow_slack_slow, flow_slack_fast (once) | 0 ps | routed logic, flow | 81.9 / 24.5 ps | | |
 
-The whole loop ran its 200 cycles at tt (1468 s) and ss (1072 s) at a sixtieth of the period. At
-ff the lock bench runs the specification's two stand-in runs (the model's settling run with the
-Verilated logic, and 16 input cycles on transistors from the lock point and from the displaced
-start), because the whole loop needs a hundred and twentieth of the period there
-(doc/notes/loop-whole-run.md).
+The whole loop ran its 200 cycles at tt and ss at a sixtieth of the period. At ff the lock bench
+runs the specification's two stand-in runs (the model's settling run with the Verilated logic,
+and 16 input cycles on transistors from the lock point and from the displaced start), because
+the whole loop needs a hundred and twentieth of the period there (doc/notes/loop-whole-run.md).
+
+The ripple row runs at both temperature ends of every corner, each case in one held run with
+vctrl at the lock point: a clean stretch, then one 100 MHz ripple period measured. Every case
+is met, and ss at -40 C is the worst, with 4.83 ps. That leaves less than the 25% margin that
+the project asks for, and the next slower band reads 5.33 ps there (5.55 and 5.70 ps at tt),
+so the line's supply sensitivity must fall. The margin item stands on the pending list
+(doc/notes/ripple-jitter.md).
+
+The random jitter is an estimate, from each device's `.noise` at bias points along a locked
+cycle and the sensitivities of 42 charge kicks in one transient. vctrl sets 97 to 99.5% of it,
+because the pump's noise on the loop capacitor is taken with no credit for the loop, which
+removes it below the loop's bandwidth. The line's stages give 0.05 ps rms at tt
+(doc/notes/noise-estimate.md, and the plot doc/phase-noise.png).
 
 The four-tap star is symmetric: the lane clocks' skew stays under 0.01 ps at every corner, also
 with doubled wire loads. The interpolator is monotonic at every corner with its codes settled,
@@ -103,14 +120,33 @@ specification's 4.8 GHz, because the off bank capacitors reach their plates' wir
 window flops' table fails at ss, so the model and lock benches give no figure there, and
 model_agreement at ff reads 32% (doc/wire-loads.md).
 
-The rows still missed, and the parts not yet built (ripple, noise, the logic's flow and the four
-faults), stand on the pending list, `signoff/pending`, each with its figure or reason.
+Every run of signoff plants four faults, each a patch applied to a copy of the tree, and each
+was caught in the run above: the period edge count over s8 in the logic (logic_bench, 2
+failures), the loop capacitor entered at a tenth (loop_bw_max 651, 462 and 1030 MHz), the
+interpolator's late weight-4 leg at half width (pi_dnl 1.43, 0.94 and 1.18 steps) and the
+logic's clock constrained at the input clock (flow_slack_slow -1309.7 ps). doc/notes/faults.md
+gives each with its clean and patched runs.
 
-CI took 32.3 minutes of wall time on 8 cores and 235.2 CPU minutes (14039 s user and 72 s
-system) in the clean-clone run `/tmp/c8e` of commit ef2edcf, and 111.1 minutes on 2 cores
-(`taskset -c 0,1`, run `/tmp/c2b`), inside CI's 120. The wall time is inside the 45 minutes. The
-CPU time is over the project's 200 minutes after four recorded attempts, and stands on the
-pending list (doc/notes/ci-run-time.md).
+The rows still missed and the margin items stand on the pending list, `signoff/pending`, each
+with its figure or reason.
+
+CI took 53.8 minutes of wall time and 299.6 CPU minutes (17825 s user, 150 s system) in the run
+above, which was held to six cores (`taskset -c 2-7`) while a 2-core run used the other two:
+41.2 minutes for the rows and 11.2 minutes for the faults, which signoff runs after the rows.
+The 45 minutes were not measured on eight cores alone. The 2-core run and the time budget are in
+doc/notes/ci-run-time.md and on the pending list.
+
+## Layout of the logic
+
+The calibration logic (dll_logic) runs through the kit's stock OpenROAD flow at clk_lg's
+600 MHz, with the slow and fast corners repaired and a 5% derate, to a routed layout. It has
+1445 cells (122 tap and 153 tie cells among them, fillers aside) and 158.2 um2 of cell area in
+a 274.8 um2 core, 57.6% used, with no routing, DRC or antenna violation. The worst slack is
+81.9 ps at the slow corner and 24.5 ps at the fast corner, both hold. The flow's `make lvs`
+fails as installed on this machine (the platform sets no CDL file), so the layout has no LVS
+check (doc/notes/logic-flow.md).
+
+![Routed calibration logic](doc/logic-layout.png)
 
 ## Logic and model
 
@@ -154,14 +190,16 @@ logic's checks, run `signoff run` on `signoff/jesspinedll.toml` and print the pe
 
 `make test` starts every bench run at once (`signoff run -j 24`) on any machine, and
 `RUNS_AT_ONCE=N` sets another count. The loop benches run three simulations at once on eight
-cores or more, two on four or more, else one. The lock benches, whose whole loops are the longest chain, run at normal
-priority, the model benches below them, and every other bench below those, so the longest work
-finishes first.
+cores or more, two on four or more, else one. The lock benches, whose whole loops are the longest
+chain, and the flow run at normal priority, the model benches below them, and every other bench
+below those, so the longest work finishes first. The faults run after the rows.
 
 Every bench runs through `signoff sim`, so the corners come from the locked file alone:
 `make lock CORNER=ss`, `make line CORNER=ff TEMP=125`, `make model-bench CORNER=tt`,
 `make logic`, `make logic-tables`, `make line-mismatch` (20 seeds at tt and ss), `make star CORNER=ss`,
-`make mismatch-short CORNER=tt`, `make mismatch` (20 seeds at every corner), and the design
-benches `make pi`, `make pfd_cp` and `make div_sample`. Runs go to `build/run/`. `make wires`
+`make mismatch-short CORNER=tt`, `make mismatch` (20 seeds at every corner), `make ripple
+CORNER=ss TEMP=-40`, `make ripple-bands` (the searched and the next band at both temperature
+ends of every corner), `make noise CORNER=ff`, `make flow`, and the design benches `make pi`,
+`make pfd_cp` and `make div_sample`. Runs go to `build/run/`. `make wires`
 runs every analog bench with doubled wire loads and writes doc/wire-loads.md, and `make
 crossings` runs each block's shortest bench at the crossings of the specification's ranges.
