@@ -58,66 +58,115 @@ before a restart. The calibration logic's user guide gives the timing in full.
 | pump control window (vctrl) | 0.25 to 0.45 V |
 | tap loads | every tap phase carries the interpolator input stage (dll_pi_load), the far tap also the detector and sampler inputs, the other taps dummy copies of them |
 
+## Input clock
+
+The forwarded clock enters through the receiver's CMOS inverters (dll_rx), so it must be a
+differential clock at CMOS levels. Every bench drives it as you see below, and no other input
+has been simulated.
+
+| quantity | as simulated |
+|---|---|
+| swing | 0 to vdd on each side, the two sides in antiphase |
+| common mode | vdd/2 |
+| duty cycle | 50% |
+| edge rate | 20 ps from 10 to 90% |
+| source | 100 ohm on each side (scaled with the corner's resistors), into 5 fF of pad capacitance |
+
+A smaller swing, another common mode, a duty cycle away from 50% or a skew between the two
+sides has not been characterised. The receiver's cross-coupled pair pulls the two sides' edges
+together before the line, which is differential from its first stage.
+
 ## Lane interpolator codes
 
 Each code moves the lane clock by a 64th of the period (3.26 ps at 4.8 GHz). Code bits [5:3]
 choose the pair of adjacent phases and bits [2:0] the step between them. Code 63 wraps to 0.
 
+## Lane clocks
+
+Each lane clock comes out of the tap's interpolator through the lane's clock input stage
+(bench/lane.sp, two inverters). Its duty cycle is not 50%, because the interpolator's mixing
+node rises and falls at different rates.
+
+| corner | duty cycle at 4.8 GHz |
+|---|---|
+| tt | 54.6 to 54.8% |
+| ss | 57.4 to 57.9% |
+| ff | 53.0 to 53.1% |
+
+These are the four lanes' medians over the cycles whose period lies within 1 ps of the input's
+(so none in which the code changed), at vdd/2 of the lane clock, from the star bench's data of
+the clean-clone CI run of commit 2831b35 on 2026-12-23 (folder spec/star/CORNER/nominal/final),
+read with `meas edges`. If you use both edges of a lane clock, allow for this. The duty cycle is
+not a row of the specification and no bench checks it.
+
 ## Results
 
-Every figure is from the clean-clone CI run of commit eca69cb (SIGNOFF OPEN), run folders
-spec/BENCH/CORNER. The line rows give -40 / 125 C. Margin is the distance to the limit, negative
-where the row is missed.
+Every figure is from the clean-clone CI run of commit 2831b35 on 2026-12-23 (run c6f, SIGNOFF
+OPEN, every fault caught), folders build/signoff/jesspinedll/spec/BENCH/CORNER of that clone.
+The line and ripple rows give -40 / 125 C. Margin is the distance to the limit at the worst
+corner, negative where the row is missed. Schematic means ngspice on the kit's models with wire
+loads, model means the loop model on block tables from the same bench and corner, and estimate
+means the noise estimate from device noise and kick sensitivities.
 
-| row | limit | source | tt | ss | ff |
-|---|---|---|---|---|---|
-| range_high (-40 / 125 C) | at least 4.8 GHz | schematic, line | 8.66 / 7.11 GHz | 6.68 / 5.35 GHz | 11.13 / 9.13 GHz |
-| range_low (-40 / 125 C) | at most 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.83 GHz |
-| band_overlap (-40 / 125 C) | at least 10% | schematic, line | 37.0 / 31.1% | 34.4 / 23.7% | 43.2 / 37.2% |
-| false_lock_rejected | 16 bands | model, lock | 16 | 16 | 16 |
-| lock_sweep | 0 points | model, lock | 0 | 0 | 0 |
-| spacing_error | at most 3 ps | schematic, mismatch | 9.89 ps, missed by 6.89 | 6.61 ps, missed by 3.61 | 4.71 ps, missed by 1.71 |
-| spacing_error_stretch | at most 1.5 ps | schematic, mismatch | 9.89 ps, missed | 6.61 ps, missed | 4.71 ps, missed |
-| skew | at most 2 ps | schematic, star | 0.0066 ps | 0.0094 ps | 0.0049 ps |
-| skew_double_wire (stretch) | at most 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps | 0.0043 ps |
-| static_phase_error | at most 4 ps | schematic, lock | 0.20 ps | 0.46 ps | 0.31 ps |
-| ripple_jitter | at most 6 ps | schematic, ripple | pending | pending | pending |
-| random_jitter | at most 4 ps | estimate, noise | pending | pending | pending |
-| cold_start | at most 1.5 us | model, lock | 0.18 us | 0.18 us | 0.18 us |
-| power (tt only) | at most 20 mW | schematic, lock | 4.46 mW | | |
-| loop_bw_min | at least 30 MHz | model, lock | 51.2 MHz | 27.8 MHz, missed by 2.2 | 88.4 MHz |
-| loop_bw_max | at most 120 MHz | model, lock | 65.1 MHz | 46.3 MHz | 103.0 MHz |
-| loop_bw_ratio | at most 0.1 | model, lock | 0.025 | 0.019 | 0.041 |
-| lock_typical, lock_corners | 1 | schematic, lock (ff: stand-in runs) | 1 | 1 | 1 |
-| model_agreement | at most 20% | model against schematic, lock | 5.6% | 4.7% | 9.4% |
-| logic_lock | 1 | schematic with the logic, lock | 1 | 1 | 1 |
-| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 | | |
-| logic_reset (tt only) | 0 | Icarus | 0 | | |
-| flow_violations | 0 | routed logic, flow | pending | | |
-| flow_slack_slow | at least 0 ps | routed logic, flow | pending | | |
-| flow_slack_fast | at least 0 ps | routed logic, flow | pending | | |
-| pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 |
-| pi_dnl (project) | at most 0.5 steps | schematic, star | 0.49 steps | 0.25 steps | 0.36 steps |
+| row | limit | source | tt | ss | ff | margin |
+|---|---|---|---|---|---|---|
+| range_high (-40 / 125 C) | at least 4.8 GHz | schematic, line | 8.66 / 7.11 GHz | 6.68 / 5.35 GHz | 11.13 / 9.13 GHz | 0.55 GHz |
+| range_low (-40 / 125 C) | at most 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.83 GHz | 0.26 GHz |
+| band_overlap (-40 / 125 C) | at least 10% | schematic, line | 37.0 / 31.1% | 34.4 / 23.7% | 43.2 / 37.2% | 13.7 points |
+| false_lock_rejected | 16 bands | model, model bench | 16 | 16 | 16 | met, no slack |
+| lock_sweep | 0 points | model, model bench | 0 | 0 | 0 | met, no slack |
+| spacing_error | at most 3 ps | schematic, mismatch, seed 1 | 9.89 ps | 6.61 ps | 4.71 ps | -6.89 ps, missed |
+| spacing_error_stretch | at most 1.5 ps | schematic, mismatch, seed 1 | 9.89 ps | 6.61 ps | 4.71 ps | -8.39 ps, missed |
+| skew | at most 2 ps | schematic, star | 0.0066 ps | 0.0094 ps | 0.0049 ps | 1.99 ps |
+| skew_double_wire (stretch) | at most 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps | 0.0043 ps | 1.99 ps |
+| static_phase_error | at most 4 ps | schematic, lock | 0.20 ps | 0.46 ps | 0.31 ps | 3.54 ps |
+| ripple_jitter (-40 / 125 C) | at most 6 ps pp | schematic, ripple | 4.20 / 3.43 ps | 4.83 / 3.95 ps | 3.43 / 3.14 ps | 1.17 ps (19.5%) |
+| random_jitter | at most 4 ps rms | estimate, noise | 0.685 ps | 0.530 ps | 0.770 ps | 3.23 ps |
+| cold_start | at most 1.5 us | model, model bench | 0.18 us | 0.18 us | 0.18 us | 1.32 us |
+| power (tt only) | at most 20 mW | schematic, lock | 4.46 mW | | | 15.5 mW |
+| loop_bw_min | at least 30 MHz | model, model bench | 51.2 MHz | 27.8 MHz | 88.4 MHz | -2.2 MHz, missed at ss |
+| loop_bw_max | at most 120 MHz | model, model bench | 65.1 MHz | 46.3 MHz | 103.0 MHz | 17.0 MHz |
+| loop_bw_ratio | at most 0.1 | model, model bench | 0.025 | 0.019 | 0.041 | 0.059 |
+| lock_typical, lock_corners | 1 | schematic, lock (ff: stand-in runs) | 1 | 1 | 1 | met |
+| model_agreement | at most 20% | model against schematic, lock | 5.6% | 4.7% | 9.4% | 10.6 points |
+| logic_lock | 1 | schematic with the logic, lock | 1 | 1 | 1 | met |
+| logic_bench (once) | 0 failures | model around the Verilated logic | 0 of 41 cases | | | met |
+| logic_reset (once) | 0 | Icarus | 0 | | | met |
+| flow_violations (once) | 0 | routed logic, flow | 0 | | | met |
+| flow_slack_slow (once) | at least 0 ps | routed logic, flow | 81.9 ps | | | 81.9 ps |
+| flow_slack_fast (once) | at least 0 ps | routed logic, flow | 24.5 ps | | | 24.5 ps |
+| pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 | met |
+| pi_dnl (project) | at most 0.5 steps | schematic, star | 0.49 steps | 0.25 steps | 0.36 steps | 0.01 steps |
 
-Note that spacing_error and loop_bw_min at ss are missed and stand on the pending list.
+spacing_error and loop_bw_min at ss are missed and stand on the pending list. The ripple row is
+met with less than the 25% margin that the project asks for at ss and -40 C, and the next slower
+band there reads 5.33 ps, so the ripple margin stands on the pending list too. The random jitter
+is an estimate, and nearly all of it is the pump's noise on the loop capacitor, taken with no
+credit for the loop. The false-lock and sweep rows have no slack by their nature: every band
+and every point must pass.
 
 ## Plots
 
 ![Line tuning at tt](tuning-tt.png)
 
 Lock frequency of each band against vctrl at tt, with the control window shaded (schematic,
-line bench of the clean-clone CI run of commit eca69cb, folders line/tt_temp_-40 and
-line/tt_temp_125). The bench only runs at -40 and 125 C. The same plots at ss and ff are in
-tuning-ss.png and tuning-ff.png.
+line bench of the run above, folders line/tt_temp_-40 and line/tt_temp_125). The bench only
+runs at -40 and 125 C. The same plots at ss and ff are in tuning-ss.png and tuning-ff.png.
 
 ![Lock transient at tt](lock-tt.png)
 
 Whole transistor loop at tt and 4.8 GHz, with the loop model from the same start (schematic
-and model, lock bench of the same run, folder lock/tt/lock).
+and model, lock bench of the run above, folder lock/tt/lock).
 
 ![Interpolator steps at tt](steps-tt.png)
 
-Lane clock delay and DNL over the 64 codes at tt (schematic, star bench of the same run,
+Lane clock delay and DNL over the 64 codes at tt (schematic, star bench of the run above,
 folder star/tt).
 
-Phase noise by source: pending (phase-noise.png).
+Each of these plots is made by its script in doc/plots/ from the run's folders (the script's
+first lines give the command), and the run above gave the committed PNGs byte for byte.
+
+![Far-tap phase noise by source at tt](phase-noise.png)
+
+Far-tap phase noise at 4.8 GHz by source at tt (estimate, noise bench run of commit 6a4e31f on
+2026-12-23, folder build/run/noise_tt/spec/noise/tt), made by doc/plots/phase_noise.gp.
