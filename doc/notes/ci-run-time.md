@@ -406,3 +406,36 @@ What could still come off besides the cuts listed with the attempts, not done:
 - On two cores every run is time-sliced with twenty-one others, which cost about 15% of CPU
   against fewer runs at once. A machine-wide pool of simulation slots, a few a core, that the
   benches take in turn with the lock benches first, would keep the order without the slicing.
+
+## Run with the jitter benches, the flow and the faults
+
+The ripple bench at both temperature ends of every corner, the noise bench, the flow and the four
+planted faults were added after the runs above. A clean clone of commit 2831b35 ran `.ci/run`
+(c6f, started 01:06 UTC on 2026-12-23, empty HOME, CI=true, a copy of shared beside it) held to
+six cores with `taskset -c 2-7`, because a 2-core run of the same commit (c2f, below) used cores
+0 and 1 at the same time. `nproc` read 6 there, so the loop benches ran two simulations at once
+in place of three. It ended in SIGNOFF OPEN with exit 0 after 53.8 minutes (3227 s) and 299.6 CPU
+minutes (17825 s user, 150 s system). The rows took 2471 s and the faults 669 s, since signoff
+runs the faults after the rows. Every figure of the rows equals c8e, and every fault was caught.
+
+| bench | runs | CPU a run, minutes | in all |
+|---|---|---|---|
+| ripple | 6 (three corners, two temperatures) | 7.9 to 10.4 | 56.0 |
+| lock | 3 | tt 16.1, ss 15.1, ff 7.1 | 38.3 |
+| line | 6 | 4.4 to 8.2 | 36.2 |
+| star, wscale 1 and 2 | 6 | 6.0 to 7.9, and 2.2 to 3.1 | 29.7 |
+| model | 3 | tt 8.0, ss 12.9, ff 8.7 | 29.5 |
+| noise | 3 | 8.7 to 9.1 | 27.0 |
+| mismatch | 3 | 4.9 to 5.0 | 14.8 |
+| flow | 1 | about 7 | 7 |
+| fault, loop capacitor (model) | 3 | 7.1 to 10.6 | 25.5 |
+| fault, interpolator leg (star) | 3 | 5.6 to 7.0 | 19.4 |
+| fault, flow constraint (flow) | 1 | about 10 | 10 |
+| fault, logic | 1 | under 1 | under 1 |
+
+The CPU figures are the benches' own `times`, with a sixth of the machine's cores in use by the
+2-core run beside them. The run was not repeated on eight cores alone, so the 45 minutes on eight
+cores is not measured for this commit. On six cores the rows alone took 41.2 minutes, and the
+faults, which run after them, 11.2 minutes more; on eight cores both parts would be shorter, but
+by how much is not known. The new benches and the faults add about 143 CPU minutes to the
+235.2 of c8e, of which the ripple bench is the largest.
