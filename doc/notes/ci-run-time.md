@@ -416,7 +416,7 @@ six cores with `taskset -c 2-7`, because a 2-core run of the same commit (c2f, b
 0 and 1 at the same time. `nproc` read 6 there, so the loop benches ran two simulations at once
 in place of three. It ended in SIGNOFF OPEN with exit 0 after 53.8 minutes (3227 s) and 299.6 CPU
 minutes (17825 s user, 150 s system). The rows took 2471 s and the faults 669 s, since signoff
-runs the faults after the rows. Every figure of the rows equals c8e, and every fault was caught.
+runs the faults after the rows. Every figure of a row that c8e also ran equals it, and every fault was caught.
 
 | bench | runs | CPU a run, minutes | in all |
 |---|---|---|---|
