@@ -439,3 +439,41 @@ cores is not measured for this commit. On six cores the rows alone took 41.2 min
 faults, which run after them, 11.2 minutes more; on eight cores both parts would be shorter, but
 by how much is not known. The new benches and the faults add about 143 CPU minutes to the
 235.2 of c8e, of which the ripple bench is the largest.
+
+## Run on two cores with the jitter benches, the flow and the faults
+
+A clean clone of commit 2831b35 ran `taskset -c 0,1 bash .ci/run` (c2f, started 01:06 UTC on
+2026-12-23, empty HOME, CI=true, a copy of shared beside it) beside the six-core run c6f on the
+other cores. The rows ended after 6720 s (112.0 minutes), with the same verdict and figures as
+c6f, and no bench reached its minutes. The faults had started when the run was stopped at 115.6
+minutes to free the machine for the eight-core run below, so it has no last line. At the fault
+runs' CPU in c6f (about 55 minutes), they would have taken about 28 minutes more on two cores,
+so the whole run would end near 140 minutes: over the 110 that the project holds a 2-core run to
+and over CI's 120. This is a projection, not a measurement.
+
+| bench | CPU in all, minutes | ended, minutes into the run |
+|---|---|---|
+| lock | 41.5 (tt 17.0, ss 16.5, ff 7.9) | ff 26, ss 49, tt 50 |
+| model | 28.8 | tt 59, ff 64, ss 81 |
+| star, wscale 2 | 8.0 | 53 to 67 |
+| mismatch | 14.0 | 86 to 89 |
+| line | 32.5 | 82 to 104 |
+| star, wscale 1 | 19.6 | 95 to 104 |
+| ripple | 47.6 | 107 to 113 |
+| noise | 21.9 | 112 to 113 |
+| flow | (flow done in 892 s of wall time) | before the rows ended |
+
+The rows' benches took 213.9 CPU minutes by their own `times`. The ripple and noise benches, at
+the lowest priority, ended between 107 and 113 minutes, one to two minutes inside their 115, so a
+slower 2-core machine would time them out. What would bring a 2-core run inside 110 minutes is
+about a third less CPU: the ripple bench (48 CPU minutes) and the faults (about 55, run after
+the rows, so their time adds to the run's end) are the largest new parts.
+
+## Release run
+
+`signoff run signoff/jesspinedll.toml --release` ran once on a clone of commit e4e34f2 (started
+02:11 UTC on 2026-12-23, `-j 24`, held to six cores while c2f used the other two). It took 46.5
+minutes (2790 s) and 261.6 CPU minutes and ended in `SIGNOFF FAIL jesspinedll (not signed off):
+2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with
+exit 1. The release bars fail an open item, and the two missed rows, spacing_error and
+loop_bw_min, are open. Every other row passed, and the faults check passed 4 of 4 in 565 s.
