@@ -453,13 +453,13 @@ and over CI's 120. This is a projection, not a measurement.
 
 | bench | CPU in all, minutes | ended, minutes into the run |
 |---|---|---|
-| lock | 41.5 (tt 17.0, ss 16.5, ff 7.9) | ff 26, ss 49, tt 50 |
+| lock | 41.4 (tt 17.0, ss 16.5, ff 7.9) | ff 26, ss 49, tt 50 |
 | model | 28.8 | tt 59, ff 64, ss 81 |
-| star, wscale 2 | 8.0 | 53 to 67 |
+| star, wscale 2 | 8.1 | 53 to 67 |
 | mismatch | 14.0 | 86 to 89 |
 | line | 32.5 | 82 to 104 |
 | star, wscale 1 | 19.6 | 95 to 104 |
-| ripple | 47.6 | 107 to 113 |
+| ripple | 47.5 | 107 to 113 |
 | noise | 21.9 | 112 to 113 |
 | flow | (flow done in 892 s of wall time) | before the rows ended |
 
