@@ -421,4 +421,8 @@ not yet built names that part, and the part stands on the pending list.
        a corner. Both have 115 minutes, like the other long benches, and the flow bench runs at
        normal priority with 100 minutes, because at nice 10 beside 24 runs on two cores it got
        about 5% of a core.
-     - The 2-core clean-clone run in doc/notes/ci-run-time.md.
+     - The 2-core clean-clone run c2f of commit 2831b35 (doc/notes/ci-run-time.md): every bench
+       of the rows ended inside its minutes, the ripple and noise benches one to two minutes
+       inside their 115, and the rows took 112.0 minutes. The faults, which run after the rows,
+       would take the run to about 140 minutes, so the 2-core time stays on the pending list
+       (``ci_cpu_time``).
