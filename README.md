@@ -130,11 +130,13 @@ gives each with its clean and patched runs.
 The rows still missed and the margin items stand on the pending list, `signoff/pending`, each
 with its figure or reason.
 
-CI took 53.8 minutes of wall time and 299.6 CPU minutes (17825 s user, 150 s system) in the run
-above, which was held to six cores (`taskset -c 2-7`) while a 2-core run used the other two:
-41.2 minutes for the rows and 11.2 minutes for the faults, which signoff runs after the rows.
-The 45 minutes were not measured on eight cores alone. The 2-core run and the time budget are in
-doc/notes/ci-run-time.md and on the pending list.
+CI took 32.3 minutes of wall time on 8 cores and 227.5 CPU minutes (13542 s user, 110 s system)
+in the clean-clone run c8g of commit e4e34f2 on 2026-12-23, with the same figures as above:
+23.5 minutes for the rows and 8.0 minutes for the faults, which signoff runs after the rows. The
+wall time is inside the 45 minutes. On 2 cores (`taskset -c 0,1`, run c2f of commit 2831b35)
+the rows took 112.0 minutes with every bench inside its minutes, and the faults would take the
+run to about 140, over CI's 120, so the 2-core time stands on the pending list
+(doc/notes/ci-run-time.md).
 
 ## Layout of the logic
 

@@ -469,6 +469,18 @@ slower 2-core machine would time them out. What would bring a 2-core run inside 
 about a third less CPU: the ripple bench (48 CPU minutes) and the faults (about 55, run after
 the rows, so their time adds to the run's end) are the largest new parts.
 
+## Run on eight cores
+
+A clean clone of commit e4e34f2, which changes only docs and make targets after 2831b35, ran
+`.ci/run` alone on the eight cores (c8g, started 03:01 UTC on 2026-12-23, empty HOME, CI=true,
+a copy of shared beside it). It ended in SIGNOFF OPEN with exit 0 after 32.3 minutes (1940 s)
+and 227.5 CPU minutes (13542 s user, 110 s system): 1412 s for the rows and 477 s for the faults,
+4 of 4 caught. Every figure equals c6f. The benches' own `times` give 210.5 CPU minutes: ripple
+41.8, lock 31.1, line 27.3, star 23.7, model 22.0, noise 18.4, mismatch 12.1 and the faults' reruns
+34.1. The same benches took about a third more CPU in c6f and c2f, which ran side by side on one
+machine and shared its caches, so CPU figures from runs made side by side are not comparable
+with a run alone.
+
 ## Release run
 
 `signoff run signoff/jesspinedll.toml --release` ran once on a clone of commit e4e34f2 (started
