@@ -4,33 +4,73 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   (input  logic reg_clk, reg_rst_n,
    input  logic lg_clk, lg_rst_n,
 
-   input  logic enable, restart, band_override,
+   input  logic enable, restart, band_override, offset_override,
    input  logic [3:0] band_forced,
-   output logic lg_enable, lg_restart, lg_band_override,
+   input  logic [7:0] offset_forced,
+   output logic lg_enable, lg_restart, lg_band_override, lg_offset_override,
    output logic [3:0] lg_band_forced,
+   output logic [7:0] lg_offset_forced,
 
    input  logic lg_lock, lg_lol, lg_cal_fail,
    input  logic [1:0] lg_searches,
    input  logic [3:0] lg_band,
+   input  logic [7:0] lg_offset_code,
    output logic lock, lol, cal_fail, clock_lost,
    output logic [1:0] searches,
-   output logic [3:0] band);
+   output logic [3:0] band,
+   output logic [7:0] offset_code);
 
   localparam int TimeoutWidth = $clog2(ClockTimeout + 1);
   localparam logic [TimeoutWidth-1:0] TimeoutLast = TimeoutWidth'(ClockTimeout);
 
   // Control levels into clk_lg
-  logic [5:0] control_meta, control_sync;
+  logic [6:0] control_meta, control_sync;
   always_ff @(posedge lg_clk or negedge lg_rst_n) begin
     if (!lg_rst_n) begin
       control_meta <= '0;
       control_sync <= '0;
     end else begin
-      control_meta <= {enable, band_override, band_forced};
+      control_meta <= {enable, band_override, offset_override, band_forced};
       control_sync <= control_meta;
     end
   end
-  assign {lg_enable, lg_band_override, lg_band_forced} = control_sync;
+  assign {lg_enable, lg_band_override, lg_offset_override, lg_band_forced} = control_sync;
+
+  // Hold the forced code while it crosses into clk_lg
+  // The eight bits travel as one word under a toggle handshake, so that clk_lg never takes a
+  // code that mixes an old and a new write.
+  logic [7:0] forced_word;
+  logic forced_request, forced_done;
+  logic [1:0] forced_acknowledge;
+  always_ff @(posedge reg_clk or negedge reg_rst_n) begin
+    if (!reg_rst_n) begin
+      forced_word <= '0;
+      forced_request <= 1'b0;
+      forced_acknowledge <= '0;
+    end else begin
+      forced_acknowledge <= {forced_acknowledge[0], forced_done};
+      if (forced_request == forced_acknowledge[1] && forced_word != offset_forced) begin
+        forced_word <= offset_forced;
+        forced_request <= !forced_request;
+      end
+    end
+  end
+
+  // Capture the forced code in clk_lg
+  logic [1:0] forced_sync;
+  always_ff @(posedge lg_clk or negedge lg_rst_n) begin
+    if (!lg_rst_n) begin
+      forced_sync <= '0;
+      forced_done <= 1'b0;
+      lg_offset_forced <= '0;
+    end else begin
+      forced_sync <= {forced_sync[0], forced_request};
+      if (forced_sync[1] != forced_done) begin
+        lg_offset_forced <= forced_word;
+        forced_done <= forced_sync[1];
+      end
+    end
+  end
 
   // Restart as a toggle
   logic restart_toggle;
@@ -69,9 +109,10 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   end
 
   // Hold the status word while a transfer is open
-  // band and searches travel as one word that changes only while the handshake is idle, because
-  // a search moves the band by several bits at once and gray code would not make it safe.
-  logic [5:0] word_lg;
+  // band, searches and the offset code travel as one word that changes only while the handshake
+  // is idle, because a search moves the band and the code by several bits at once and gray code
+  // would not make it safe.
+  logic [13:0] word_lg;
   logic word_request, request_done;
   logic [1:0] acknowledge_sync;
   always_ff @(posedge lg_clk or negedge lg_rst_n) begin
@@ -81,8 +122,8 @@ module dll_cdc #(parameter int ClockTimeout = 256)
       acknowledge_sync <= '0;
     end else begin
       acknowledge_sync <= {acknowledge_sync[0], request_done};
-      if (word_request == acknowledge_sync[1] && word_lg != {lg_searches, lg_band}) begin
-        word_lg <= {lg_searches, lg_band};
+      if (word_request == acknowledge_sync[1] && word_lg != {lg_offset_code, lg_searches, lg_band}) begin
+        word_lg <= {lg_offset_code, lg_searches, lg_band};
         word_request <= !word_request;
       end
     end
@@ -90,7 +131,7 @@ module dll_cdc #(parameter int ClockTimeout = 256)
 
   // Capture the word in reg_clk
   logic [1:0] request_sync;
-  logic [5:0] word_reg;
+  logic [13:0] word_reg;
   always_ff @(posedge reg_clk or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
       request_sync <= '0;
@@ -164,6 +205,6 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   assign lock = flags_sync[2] && !clock_lost;
   assign lol = flags_sync[1];
   assign cal_fail = flags_sync[0] || clock_lost;
-  assign {searches, band} = word_reg;
+  assign {offset_code, searches, band} = word_reg;
 
 endmodule

@@ -6,9 +6,11 @@ module dll_regs
    input  logic write,
    input  logic [7:0] write_data,
    output logic [7:0] read_data,
-   output logic enable, restart, band_override,
+   output logic enable, restart, band_override, offset_override,
    output logic [3:0] band_forced,
+   output logic [7:0] offset_forced,
    input  logic [3:0] band,
+   input  logic [7:0] offset_code,
    input  logic lock, lol, cal_fail, clock_lost,
    input  logic [1:0] searches,
    output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
@@ -20,10 +22,7 @@ module dll_regs
   localparam logic [2:0] AddrLane1 = 3'd4;
   localparam logic [2:0] AddrLane2 = 3'd5;
   localparam logic [2:0] AddrLane3 = 3'd6;
-
-  // Bits 7:6 are reserved in every register
-  logic unused_write_bits;
-  assign unused_write_bits = ^write_data[7:6];
+  localparam logic [2:0] AddrOffset = 3'd7;
 
   // Write
   always_ff @(posedge clk or negedge rst_n) begin
@@ -31,7 +30,9 @@ module dll_regs
       enable <= 1'b0;
       restart <= 1'b0;
       band_override <= 1'b0;
+      offset_override <= 1'b0;
       band_forced <= '0;
+      offset_forced <= '0;
       lane0_code <= '0;
       lane1_code <= '0;
       lane2_code <= '0;
@@ -44,12 +45,14 @@ module dll_regs
             enable <= write_data[0];
             restart <= write_data[1];
             band_override <= write_data[2];
+            offset_override <= write_data[3];
           end
           AddrBand: band_forced <= write_data[3:0];
           AddrLane0: lane0_code <= write_data[5:0];
           AddrLane1: lane1_code <= write_data[5:0];
           AddrLane2: lane2_code <= write_data[5:0];
           AddrLane3: lane3_code <= write_data[5:0];
+          AddrOffset: offset_forced <= write_data;
           default: ;
         endcase
       end
@@ -62,14 +65,14 @@ module dll_regs
       read_data <= '0;
     end else begin
       case (addr)
-        AddrCtrl: read_data <= {5'd0, band_override, 1'b0, enable};
+        AddrCtrl: read_data <= {4'd0, offset_override, band_override, 1'b0, enable};
         AddrBand: read_data <= {4'd0, band};
         AddrStatus: read_data <= {2'd0, clock_lost, searches, cal_fail, lol, lock};
         AddrLane0: read_data <= {2'd0, lane0_code};
         AddrLane1: read_data <= {2'd0, lane1_code};
         AddrLane2: read_data <= {2'd0, lane2_code};
         AddrLane3: read_data <= {2'd0, lane3_code};
-        default: read_data <= '0;
+        AddrOffset: read_data <= offset_code;
       endcase
     end
   end

@@ -11,9 +11,11 @@ module reset_tb;
   logic [7:0] write_data = '0;
   logic [8:0] sample;
   logic early_late, win_lo, win_hi;
+  logic early, rail_lo, rail_hi, near_lo, near_hi;
   logic [7:0] read_data;
   logic hold, en;
   logic [3:0] band;
+  logic [6:0] trim_ref, trim_fb;
   logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code;
 
   bit clock_on = 1'b0;
@@ -27,21 +29,21 @@ module reset_tb;
   always #2.5 if (reg_clock_on) reg_clk = !reg_clk;
 
   // Count the output bits that are X or Z
-  function automatic int unknown_bits(input logic [37:0] word);
+  function automatic int unknown_bits(input logic [51:0] word);
     int count = 0;
-    for (int i = 0; i < 38; i++)
+    for (int i = 0; i < 52; i++)
       if (word[i] !== 1'b0 && word[i] !== 1'b1) count++;
     return count;
   endfunction
 
   task automatic check_outputs(input string phase);
-    logic [37:0] word;
+    logic [51:0] word;
     int count;
-    word = {read_data, hold, en, band, lane0_code, lane1_code, lane2_code, lane3_code};
+    word = {read_data, hold, en, band, trim_ref, trim_fb, lane0_code, lane1_code, lane2_code, lane3_code};
     count = unknown_bits(word);
     unknowns += count;
     if (count != 0) $display("  %s: %0d output bits unknown (%b)", phase, count, word);
-    if (word !== {8'd0, 1'b1, 1'b0, 4'd0, 24'd0}) begin
+    if (word !== {8'd0, 1'b1, 1'b0, 4'd0, 14'd0, 24'd0}) begin
       mismatches++;
       $display("  %s: outputs %b differ from the reset values", phase, word);
     end else begin
@@ -59,9 +61,9 @@ module reset_tb;
 
     // Drive the sampler inputs
     case (samples_mode)
-      "0": {sample, early_late, win_lo, win_hi} = '0;
-      "1": {sample, early_late, win_lo, win_hi} = '1;
-      "x": {sample, early_late, win_lo, win_hi} = 'x;
+      "0": {sample, early_late, win_lo, win_hi, early, rail_lo, rail_hi, near_lo, near_hi} = '0;
+      "1": {sample, early_late, win_lo, win_hi, early, rail_lo, rail_hi, near_lo, near_hi} = '1;
+      "x": {sample, early_late, win_lo, win_hi, early, rail_lo, rail_hi, near_lo, near_hi} = 'x;
       default: begin
         $display("unknown sampler mode %s", samples_mode);
         $finish;
@@ -94,8 +96,8 @@ module reset_tb;
       addr = 3'(a);
       @(negedge reg_clk);
       @(negedge reg_clk);
-      if (unknown_bits({30'd0, read_data}) != 0) begin
-        unknowns += unknown_bits({30'd0, read_data});
+      if (unknown_bits({44'd0, read_data}) != 0) begin
+        unknowns += unknown_bits({44'd0, read_data});
         $display("  address %0d reads %b", a, read_data);
       end
     end
