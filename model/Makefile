@@ -38,7 +38,7 @@ $(BUILD)/dll_model: $(ROOT)/model/main.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(V
 	$(CXX) $(CXXFLAGS) $(INCLUDES) -o $@ $(ROOT)/model/main.cpp $(MODEL_SOURCES) $(VLIBS) $(LIBS)
 
 $(BUILD)/test_model: $(ROOT)/model/tests/test_model.cpp $(MODEL_SOURCES) $(MODEL_HEADERS) $(VLIBS)
-	$(CXX) $(CXXFLAGS) $(INCLUDES) -DCASES=\"$(ROOT)/tests/cases/model\" -o $@ \
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -DCASES=\"$(ROOT)/tests/cases/model\" -DLOGIC_CASES=\"$(ROOT)/tests/cases/logic\" -o $@ \
 		$(ROOT)/model/tests/test_model.cpp $(MODEL_SOURCES) $(VLIBS) $(LIBS)
 
 $(BUILD)/logic_bench: $(wildcard $(ROOT)/tests/logic/*.cpp) $(MODEL_SOURCES) $(MODEL_HEADERS) $(VLIBS) $(VLOGIC)

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "Vdll_ctrl.h"
 #include "verilated.h"
@@ -91,6 +92,8 @@ void Loop::take_outputs()
 {
     hold_ = logic_->hold;
     band_ = logic_->band & 0xf;
+    trim_ref_ = logic_->trim_ref & 0x7f;
+    trim_fb_ = logic_->trim_fb & 0x7f;
 
     const bool en = logic_->en;
     if (en && !en_) {
@@ -133,9 +136,10 @@ void Loop::on_input()
                 edges.pop_front();
         }
         const double ph8 = ph0 + delay;
-        schedule(ph0, Kind::ref);
+        const auto& trim = tables_.trim;
+        schedule(ph0 + trim.delay(trim_ref_), Kind::ref);
         schedule(ph0 + delay / 2, Kind::en_ck);
-        schedule(ph8 + blocks.detector_offset_ps - scenario_.static_error_ps, Kind::fb);
+        schedule(ph8 + blocks.detector_offset_ps - scenario_.static_error_ps + trim.delay(trim_fb_), Kind::fb);
         schedule(ph0 + blocks.el_offset_ps, Kind::flag, flag_el);
         schedule(ph0 + blocks.window_lo_ps, Kind::flag, flag_win_lo);
         schedule(ph0 + blocks.window_hi_ps, Kind::flag, flag_win_hi);
@@ -144,6 +148,9 @@ void Loop::on_input()
         if (last_ph8_valid_) {
             outcome_.error_ps = last_ph8_ - ph0;
             outcome_.error_valid = true;
+
+            // Decide as the arbiter does, in front of the trims
+            early_ = outcome_.error_ps < scenario_.arbiter_offset_ps;
             if (scenario_.keep_errors)
                 outcome_.errors.push_back({input_count_ - 1, outcome_.error_ps});
         }
@@ -169,12 +176,19 @@ void Loop::on_clk_rise()
     logic_->early_late = latched_flags_[flag_el];
     logic_->win_lo = latched_flags_[flag_win_lo];
     logic_->win_hi = latched_flags_[flag_win_hi];
+    logic_->early = latched_early_;
+    compare_rails();
+    logic_->rail_lo = rails_[rail_lo];
+    logic_->near_lo = rails_[near_lo];
+    logic_->near_hi = rails_[near_hi];
+    logic_->rail_hi = rails_[rail_hi];
     logic_->clk = 1;
     evaluate();
     ++clk_count_;
 
     if (scenario_.start == Start::forced_once && clk_count_ == 1) {
         logic_->band_override = 0;
+        logic_->offset_override = 0;
         evaluate();
     }
 
@@ -202,6 +216,40 @@ void Loop::on_sample(double when)
             samples |= 1u << k;
     latched_samples_ = samples;
     latched_flags_ = flags_;
+    latched_early_ = early_;
+}
+
+// Compare vctrl with the four thresholds, each with its own offset and hysteresis
+void Loop::compare_rails()
+{
+    const auto& blocks = tables_.blocks;
+    const double hysteresis = blocks.rail_hysteresis_v;
+    const auto below = [&](bool& flag, double threshold) {
+        flag = flag ? vctrl_ < threshold + hysteresis : vctrl_ < threshold;
+    };
+    const auto above = [&](bool& flag, double threshold) {
+        flag = flag ? vctrl_ > threshold - hysteresis : vctrl_ > threshold;
+    };
+    below(rails_[rail_lo], blocks.rail_lo_v + scenario_.rail_lo_offset_v);
+    below(rails_[near_lo], blocks.near_lo_v + scenario_.near_lo_offset_v);
+    above(rails_[near_hi], blocks.near_hi_v + scenario_.near_hi_offset_v);
+    above(rails_[rail_hi], blocks.rail_hi_v + scenario_.rail_hi_offset_v);
+}
+
+// End the run where vctrl has left the line table's grid, since the model would extrapolate there
+// While hold is asserted the delay is still taken at the nearest grid point, because a cold start
+// begins at 0 V and hold brings vctrl to its level within a few input cycles, long before the
+// search reads the samples.
+bool Loop::refuse_off_grid()
+{
+    if (hold_ || tables_.line.covers(band_, vctrl_))
+        return false;
+    char text[120];
+    std::snprintf(text, sizeof text, "vctrl %.4f V in band %d lies beyond the line table's grid at %.3f us", vctrl_, band_,
+                  now_ * 1e-6);
+    outcome_.refused = true;
+    outcome_.refusal = text;
+    return true;
 }
 
 void Loop::on_ref()
@@ -260,6 +308,13 @@ Outcome Loop::run()
     logic_->early_late = 0;
     logic_->win_lo = 0;
     logic_->win_hi = 0;
+    logic_->early = 0;
+    logic_->rail_lo = 0;
+    logic_->near_lo = 0;
+    logic_->near_hi = 0;
+    logic_->rail_hi = 0;
+    logic_->offset_override = 0;
+    logic_->offset_forced = 0;
     logic_->eval();
     for (int pulse = 0; pulse < 2; ++pulse) {
         logic_->clk = 1;
@@ -275,6 +330,13 @@ Outcome Loop::run()
     if (scenario_.start != Start::cold) {
         logic_->band_override = 1;
         logic_->band_forced = scenario_.band & 0xf;
+    }
+    if (scenario_.offset_override) {
+        if (scenario_.offset_code < -127 || scenario_.offset_code > 127)
+            throw std::invalid_argument("offset code " + std::to_string(scenario_.offset_code) + " outside -127 to 127");
+        const int magnitude = std::abs(scenario_.offset_code);
+        logic_->offset_override = 1;
+        logic_->offset_forced = static_cast<unsigned>((scenario_.offset_code < 0 ? 0x80 : 0) | magnitude);
     }
     evaluate();
 
@@ -293,6 +355,8 @@ Outcome Loop::run()
         ++events;
         advance(event.time);
         if (event.kind == Kind::stop)
+            break;
+        if (event.kind == Kind::input && refuse_off_grid())
             break;
         switch (event.kind) {
         case Kind::input: on_input(); break;
@@ -314,6 +378,10 @@ Outcome Loop::run()
     outcome_.band = band_;
     outcome_.searches = logic_->searches;
     outcome_.vctrl_v = vctrl_;
+    const unsigned code = logic_->offset_code;
+    outcome_.offset_code = (code & 0x80) ? -static_cast<int>(code & 0x7f) : static_cast<int>(code & 0x7f);
+    outcome_.rail_lo = rails_[rail_lo];
+    outcome_.rail_hi = rails_[rail_hi];
     outcome_.end_ps = now_;
     outcome_.events = events;
     outcome_.clk_edges = clk_count_;

@@ -35,6 +35,19 @@ struct Scenario {
     // Feedback edge moved early, so that the loop holds ph8 this much after the next ph0
     double static_error_ps = 0;
 
+    // Arbiter threshold on ph8 - ph0: it reads early below this error
+    double arbiter_offset_ps = 0;
+
+    // Offsets of the rail comparators' thresholds, in volts
+    double rail_lo_offset_v = 0;
+    double near_lo_offset_v = 0;
+    double near_hi_offset_v = 0;
+    double rail_hi_offset_v = 0;
+
+    // Forced offset code, set and cleared with band_override
+    bool offset_override = false;
+    int offset_code = 0;
+
     // Line delay factors for supply and temperature drift
     double supply_factor = 1;
     double supply_at_ps = -1;
@@ -63,6 +76,8 @@ struct ErrorPoint {
 };
 
 struct Outcome {
+    bool refused = false;
+    std::string refusal;
     bool lock = false;
     bool lol = false;
     bool cal_fail = false;
@@ -74,6 +89,9 @@ struct Outcome {
     double error_ps = 0;
     bool error_valid = false;
     double vctrl_v = 0;
+    int offset_code = 0;
+    bool rail_lo = false;
+    bool rail_hi = false;
     double end_ps = 0;
     long events = 0;
     long clk_edges = 0;
@@ -85,7 +103,13 @@ struct Outcome {
     {
         return error_valid && error_ps > blocks.window_lo_ps && error_ps < blocks.window_hi_ps;
     }
-    bool locked_one_period(const Blocks& blocks) const { return lock && in_window(blocks); }
+    bool railed(const Blocks& blocks) const { return vctrl_v < blocks.rail_lo_v || vctrl_v > blocks.rail_hi_v; }
+
+    // A refusal or a railed end never counts as lock
+    bool locked_one_period(const Blocks& blocks) const
+    {
+        return lock && in_window(blocks) && !refused && !railed(blocks);
+    }
 };
 
 class Loop {
@@ -100,6 +124,7 @@ public:
 private:
     enum class Kind { input, clk_rise, clk_fall, sample, ref, fb, en_ck, pfd_reset, flag, stop };
     enum Flag { flag_el, flag_win_lo, flag_win_hi };
+    enum Rail { rail_lo, near_lo, near_hi, rail_hi };
 
     struct Event {
         double time;
@@ -136,6 +161,8 @@ private:
 
     void evaluate();
     void take_outputs();
+    void compare_rails();
+    bool refuse_off_grid();
 
     const Tables& tables_;
     Scenario scenario_;
@@ -169,6 +196,11 @@ private:
     std::array<bool, 3> flags_{};
     unsigned latched_samples_ = 0;
     std::array<bool, 3> latched_flags_{};
+    bool early_ = false;
+    bool latched_early_ = false;
+    std::array<bool, 4> rails_{};
+    int trim_ref_ = 0;
+    int trim_fb_ = 0;
     long clk_count_ = 0;
     bool lock_ = false;
 };

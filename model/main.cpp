@@ -22,7 +22,7 @@ int usage()
 {
     std::cerr << "usage: dll_model figures --tables DIR --corner NAME --run RUN_ID --out DIR\n"
                  "       dll_model step --tables DIR --corner NAME --run RUN_ID --band B --vctrl V --freq-ghz F"
-                 " [--cycles N] [--line-bands all|measured]\n"
+                 " [--cycles N] [--offset-code C] [--line-bands all|measured]\n"
                  "       dll_model band --tables DIR --corner NAME --run RUN_ID --freq-ghz F\n";
     return 2;
 }
@@ -31,6 +31,15 @@ Tables load_tables(const Options& options, bool measured_bands_only = false)
 {
     Tables tables;
     tables.load(options.text("tables"), {options.text("corner"), options.text("run")}, measured_bands_only);
+    const Blocks& blocks = tables.blocks;
+    for (const auto& name : blocks.defaulted)
+        std::cerr << "blocks.txt has no " << name << ": the model takes the default\n";
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "rail comparators at %.3f, %.3f, %.3f and %.3f V with %.1f mV of hysteresis; trim step up to %.3f ps\n",
+                  blocks.rail_lo_v, blocks.near_lo_v, blocks.near_hi_v, blocks.rail_hi_v,
+                  blocks.rail_hysteresis_v * 1e3, tables.trim.largest_step());
+    std::cerr << text;
     return tables;
 }
 
@@ -59,10 +68,10 @@ void write_trace(const std::string& path, const Outcome& outcome)
 std::string describe(const Outcome& outcome)
 {
     char text[200];
-    std::snprintf(text, sizeof text, "lock %d cal_fail %d band %d error %.2f ps vctrl %.3f V searches %d", outcome.lock,
-                  outcome.cal_fail, outcome.band, outcome.error_valid ? outcome.error_ps : NAN, outcome.vctrl_v,
-                  outcome.searches);
-    return text;
+    std::snprintf(text, sizeof text, "lock %d cal_fail %d band %d offset code %d error %.2f ps vctrl %.3f V searches %d",
+                  outcome.lock, outcome.cal_fail, outcome.band, outcome.offset_code,
+                  outcome.error_valid ? outcome.error_ps : NAN, outcome.vctrl_v, outcome.searches);
+    return outcome.refused ? std::string(text) + " (refused: " + outcome.refusal + ")" : std::string(text);
 }
 
 Outcome run_case(const Tables& tables, Scenario scenario, const std::string& trace_path)
@@ -181,7 +190,10 @@ int final_band(const Options& options)
         if (outcome.trace.empty())
             throw std::runtime_error("the cold start traced no clk_lg edge");
         std::cerr << "cold start at " << f_ghz << " GHz: " << describe(outcome) << "\n";
+        if (outcome.refused)
+            throw std::runtime_error("the cold start ended in a refusal: " + outcome.refusal);
         std::printf("band = %d\n", outcome.trace.back().band);
+        std::printf("cold_offset_code = %d\n", outcome.offset_code);
         return 0;
     } catch (const MissingBand& missing) {
         std::printf("band_needed = %d\n", missing.band);
@@ -195,16 +207,21 @@ int step(const Options& options)
     const double band = options.number("band");
     const double f_ghz = options.number("freq-ghz");
     const long cycles = static_cast<long>(options.number("cycles", 200));
+    const double offset_code = options.number("offset-code", 0);
     if (band < 0 || band > 15 || band != std::floor(band))
         throw std::invalid_argument("--band must be an integer from 0 to 15");
     if (f_ghz <= 0 || cycles <= 0)
         throw std::invalid_argument("--freq-ghz and --cycles must be positive");
+    if (offset_code < -127 || offset_code > 127 || offset_code != std::floor(offset_code))
+        throw std::invalid_argument("--offset-code must be an integer from -127 to 127");
 
     Scenario scenario;
     scenario.period_ps = 1000 / f_ghz;
     scenario.start = Start::forced_held;
     scenario.band = static_cast<int>(band);
     scenario.vctrl_start_v = options.number("vctrl");
+    scenario.offset_override = true;
+    scenario.offset_code = static_cast<int>(offset_code);
     scenario.end_ps = (cycles + 1) * scenario.period_ps;
     scenario.keep_errors = true;
 
@@ -212,6 +229,8 @@ int step(const Options& options)
     const Outcome outcome = loop.run();
     if (outcome.events_exhausted)
         throw std::runtime_error("event bound reached before the last cycle");
+    if (outcome.refused)
+        throw std::runtime_error("the run ended in a refusal: " + outcome.refusal);
     if (outcome.errors.empty())
         throw std::runtime_error("no edge reached ph8: band " + std::to_string(scenario.band) +
                                  " passes no edge at this vctrl");
@@ -244,7 +263,8 @@ int main(int argc, char** argv)
             return figures(Options(argc, argv, 2, {"tables", "corner", "run", "out"}));
         if (command == "step")
             return step(Options(argc, argv, 2,
-                                {"tables", "corner", "run", "band", "vctrl", "freq-ghz", "cycles", "line-bands"}));
+                                {"tables", "corner", "run", "band", "vctrl", "freq-ghz", "cycles", "offset-code",
+                                 "line-bands"}));
         if (command == "band")
             return final_band(Options(argc, argv, 2, {"tables", "corner", "run", "freq-ghz"}));
     } catch (const std::exception& error) {

@@ -260,6 +260,13 @@ double LineTable::delay(int band, double vctrl_v) const
     return a.delay_ps + weight * (b.delay_ps - a.delay_ps);
 }
 
+bool LineTable::covers(int band, double vctrl_v) const
+{
+    const auto& grid = this->grid(band);
+    const double tolerance = 1e-9;
+    return vctrl_v >= grid.front().vctrl_v - tolerance && vctrl_v <= grid.back().vctrl_v + tolerance;
+}
+
 double LineTable::slope(int band, double vctrl_v) const
 {
     // Difference inside the grid, so that the ends of the table keep their full slope
@@ -348,6 +355,11 @@ void Blocks::load(const std::string& path, const Stamp& expected)
         {"hold_level_v", &hold_level_v},             {"hold_tau_ns", &hold_tau_ns},
         {"cloop_pf", &cloop_pf},                     {"vdd_v", &vdd_v},
     };
+    const std::map<std::string, double*> optional = {
+        {"rail_lo_v", &rail_lo_v}, {"near_lo_v", &near_lo_v}, {"near_hi_v", &near_hi_v},
+        {"rail_hi_v", &rail_hi_v}, {"rail_hysteresis_v", &rail_hysteresis_v},
+    };
+    fields.insert(optional.begin(), optional.end());
     std::map<std::string, bool> seen;
 
     for (const auto& [number, line] : file.lines) {
@@ -361,14 +373,59 @@ void Blocks::load(const std::string& path, const Stamp& expected)
         *field->second = value;
         seen[words[0]] = true;
     }
+    defaulted.clear();
     for (const auto& [name, pointer] : fields)
-        if (!seen[name])
-            fail(path, 0, "missing " + name);
+        if (!seen[name]) {
+            if (!optional.count(name))
+                fail(path, 0, "missing " + name);
+            defaulted.push_back(name);
+        }
 
     if (reset_pulse_ps <= 0 || hold_tau_ns <= 0 || cloop_pf <= 0 || vdd_v <= 0)
         fail(path, 0, "reset_pulse_ps, hold_tau_ns, cloop_pf and vdd_v must be positive");
     if (window_lo_ps >= window_hi_ps)
         fail(path, 0, "window_lo_ps must lie below window_hi_ps");
+    if (!(rail_lo_v < near_lo_v && near_lo_v < near_hi_v && near_hi_v < rail_hi_v))
+        fail(path, 0, "the rail thresholds must rise from rail_lo_v through near_lo_v and near_hi_v to rail_hi_v");
+    if (rail_hysteresis_v < 0)
+        fail(path, 0, "rail_hysteresis_v must not be negative");
+}
+
+void TrimTable::load(const std::string& path, const Stamp& expected)
+{
+    const auto file = read_stamped(path, expected);
+    const auto rows = read_columns(file, {"code", "delay_ps"});
+    std::array<bool, code_count> seen{};
+    for (const auto& row : rows) {
+        const int code = static_cast<int>(std::lround(row[0]));
+        if (code < 0 || code >= code_count || std::fabs(row[0] - code) > 1e-9)
+            fail(path, 0, "code " + std::to_string(row[0]) + " outside 0 to 127");
+        if (seen[code])
+            fail(path, 0, "code " + std::to_string(code) + " appears twice");
+        seen[code] = true;
+        delays_[code] = row[1];
+    }
+    for (int code = 0; code < code_count; ++code)
+        if (!seen[code])
+            fail(path, 0, "code " + std::to_string(code) + " is missing");
+    loaded_ = true;
+}
+
+double TrimTable::delay(int code) const
+{
+    if (!loaded_)
+        throw TableError("the trim table is not loaded");
+    if (code < 0 || code >= code_count)
+        throw TableError("trim code " + std::to_string(code) + " outside 0 to 127");
+    return delays_[code];
+}
+
+double TrimTable::largest_step() const
+{
+    double largest = 0;
+    for (int code = 1; code < code_count; ++code)
+        largest = std::max(largest, std::fabs(delay(code) - delay(code - 1)));
+    return largest;
 }
 
 void Tables::load(const std::string& folder, const Stamp& expected, bool measured_bands_only)
@@ -376,6 +433,7 @@ void Tables::load(const std::string& folder, const Stamp& expected, bool measure
     line.load(folder + "/line.tab", expected, measured_bands_only);
     pump.load(folder + "/pump.tab", expected);
     blocks.load(folder + "/blocks.txt", expected);
+    trim.load(folder + "/trim.tab", expected);
 }
 
 }  // namespace dll

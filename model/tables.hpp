@@ -44,6 +44,9 @@ public:
     void load(const std::string& path, const Stamp& expected, bool measured_only = false);
     bool holds(int band) const { return !bands_.at(band).empty(); }
 
+    // Whether vctrl lies on the band's grid, ends included
+    bool covers(int band, double vctrl_v) const;
+
     // Delay ph0 to ph8 in ps, or a negative value where no edge passes
     double delay(int band, double vctrl_v) const;
     double slope(int band, double vctrl_v) const;
@@ -78,6 +81,36 @@ private:
     bool banded_ = false;
 };
 
+// Delay of one trim cell against its code, 0 to 127
+class TrimTable {
+public:
+    static constexpr int code_count = 128;
+
+    void load(const std::string& path, const Stamp& expected);
+    double delay(int code) const;
+    double largest_step() const;
+    bool loaded() const { return loaded_; }
+
+    void assign(const std::array<double, code_count>& delays)
+    {
+        delays_ = delays;
+        loaded_ = true;
+    }
+
+private:
+    std::array<double, code_count> delays_{};
+    bool loaded_ = false;
+};
+
+// Rail comparator thresholds that blocks.txt may leave out, with their defaults
+struct RailDefaults {
+    static constexpr double rail_lo_v = 0.20;
+    static constexpr double near_lo_v = 0.27;
+    static constexpr double near_hi_v = 0.43;
+    static constexpr double rail_hi_v = 0.50;
+    static constexpr double hysteresis_v = 0.005;
+};
+
 struct Blocks {
     double detector_offset_ps = 0;
     double reset_pulse_ps = 0;
@@ -92,6 +125,15 @@ struct Blocks {
     double cloop_pf = 0;
     double vdd_v = 0;
 
+    double rail_lo_v = RailDefaults::rail_lo_v;
+    double near_lo_v = RailDefaults::near_lo_v;
+    double near_hi_v = RailDefaults::near_hi_v;
+    double rail_hi_v = RailDefaults::rail_hi_v;
+    double rail_hysteresis_v = RailDefaults::hysteresis_v;
+
+    // Names that took their defaults because the file lacks them
+    std::vector<std::string> defaulted;
+
     void load(const std::string& path, const Stamp& expected);
 };
 
@@ -99,6 +141,7 @@ struct Tables {
     LineTable line;
     PumpTable pump;
     Blocks blocks;
+    TrimTable trim;
 
     void load(const std::string& folder, const Stamp& expected, bool measured_bands_only = false);
 };

@@ -13,6 +13,7 @@ using namespace dll;
 namespace {
 
 const std::string cases = CASES;
+const std::string logic_cases = LOGIC_CASES;
 const Stamp stamp{"tt", "hand-written"};
 int passed = 0;
 int failed = 0;
@@ -36,13 +37,74 @@ Scenario forced_start(int band, double f_ghz)
     return start;
 }
 
+// Trim of a uniform 0.4 ps step, the largest that the trim may have
+TrimTable uniform_trim()
+{
+    std::array<double, TrimTable::code_count> delays{};
+    for (int code = 0; code < TrimTable::code_count; ++code)
+        delays[code] = 0.4 * code;
+    TrimTable trim;
+    trim.assign(delays);
+    return trim;
+}
+
 Tables load(const std::string& folder, const std::string& line_file = "line.tab")
 {
     Tables tables;
     tables.line.load(cases + "/" + folder + "/" + line_file, stamp);
     tables.pump.load(cases + "/" + folder + "/pump.tab", stamp);
     tables.blocks.load(cases + "/" + folder + "/blocks.txt", stamp);
+    tables.trim = uniform_trim();
     return tables;
+}
+
+// Extend every band of a straight hand-written line to 0 V and vdd, so that a loop that rails
+// stays on the grid
+void extend_to_rails(Tables& tables)
+{
+    for (int band = 0; band < band_count; ++band) {
+        auto& grid = tables.line.points(band);
+        const LinePoint low = grid.front(), next = grid[1];
+        const LinePoint high = grid.back(), before = grid[grid.size() - 2];
+        const double slope_low = (next.delay_ps - low.delay_ps) / (next.vctrl_v - low.vctrl_v);
+        const double slope_high = (high.delay_ps - before.delay_ps) / (high.vctrl_v - before.vctrl_v);
+        grid.insert(grid.begin(), {0.0, low.delay_ps - slope_low * low.vctrl_v, low.passes});
+        const double vdd = tables.blocks.vdd_v;
+        grid.push_back({vdd, high.delay_ps + slope_high * (vdd - high.vctrl_v), high.passes});
+    }
+}
+
+// Hold every band's end delays out to 0 V and vdd, as the model did before it refused points off
+// the grid
+void hold_to_rails(Tables& tables)
+{
+    for (int band = 0; band < band_count; ++band) {
+        auto& grid = tables.line.points(band);
+        const LinePoint low = grid.front(), high = grid.back();
+        grid.insert(grid.begin(), {0.0, low.delay_ps, low.passes});
+        grid.push_back({tables.blocks.vdd_v, high.delay_ps, high.passes});
+    }
+}
+
+// Start band 0 of the typical tables at the period of its delay at lock_v
+Scenario band0_start(const Tables& tables, double lock_v, double start_v)
+{
+    Scenario scenario;
+    scenario.period_ps = tables.line.delay(0, lock_v);
+    scenario.start = Start::forced_once;
+    scenario.band = 0;
+    scenario.vctrl_start_v = start_v;
+    scenario.end_ps = 10e6;
+    return scenario;
+}
+
+std::string summary(const Outcome& outcome)
+{
+    char text[200];
+    std::snprintf(text, sizeof text, "lock %d, band %d, code %d, error %.2f ps, vctrl %.3f V, first lock %.3f us%s",
+                  outcome.lock, outcome.band, outcome.offset_code, outcome.error_ps, outcome.vctrl_v,
+                  outcome.first_lock_ps * 1e-6, outcome.refused ? ", refused" : "");
+    return text;
 }
 
 struct Decay {
@@ -69,6 +131,7 @@ Decay check_decay(const Tables& tables)
     scenario.start = Start::forced_held;
     scenario.band = 0;
     scenario.vctrl_start_v = lock_v + 0.05;
+    scenario.offset_override = true;
     scenario.end_ps = 600 * period_ps;
     scenario.keep_errors = true;
     Loop loop(tables, scenario);
@@ -140,9 +203,11 @@ int main()
     // Start in the slowest band
     std::printf("harmonic start tests\n");
     const Tables typical = load("typical");
+    Tables railing = typical;
+    extend_to_rails(railing);
     for (double f_ghz : {4.8, 2.4}) {
         const Scenario start = forced_start(15, f_ghz);
-        Loop loop(typical, start);
+        Loop loop(railing, start);
         const Outcome outcome = loop.run();
         const int band = expected_band(typical, start.period_ps);
         char text[160];
@@ -153,7 +218,8 @@ int main()
     }
 
     // Start on the harmonic that the ff tables once read as one period
-    // Band 11 rails vctrl at 1.6 periods, where the eight period samples can count two edges.
+    // Band 11 rails vctrl at 1.6 periods, where the eight period samples can count two edges. The
+    // band's end delays are held to the rails so that the run stays on the grid while it rails.
     {
         Tables measured;
         const std::string folder = cases + "/ff_measured/";
@@ -161,11 +227,14 @@ int main()
         measured.line.load(folder + "line.tab", ff);
         measured.pump.load(folder + "pump.tab", ff);
         measured.blocks.load(folder + "blocks.txt", ff);
+        measured.trim = uniform_trim();
+        hold_to_rails(measured);
         Loop loop(measured, forced_start(11, 4.8));
         const Outcome outcome = loop.run();
         char text[160];
-        std::snprintf(text, sizeof text, "band %d, lock %d, cal_fail %d, error %.2f ps, searches %d", outcome.band,
-                      outcome.lock, outcome.cal_fail, outcome.error_ps, outcome.searches);
+        std::snprintf(text, sizeof text, "band %d, lock %d, cal_fail %d, error %.2f ps, searches %d%s", outcome.band,
+                      outcome.lock, outcome.cal_fail, outcome.error_ps, outcome.searches,
+                      outcome.refused ? ", refused" : "");
         report(outcome.locked_one_period(measured.blocks) && !outcome.cal_fail,
                "band 11 start at 4.8 GHz on the ff tables ends in lock to one period", text);
     }
@@ -257,6 +326,115 @@ int main()
                "cold start at 4.8 GHz on the bands that it reaches", text);
     }
 
+    // Calibrate an offset of 8 ps less the table's detector offset, in 0.4 ps steps
+    std::printf("offset calibration tests\n");
+    const double step_ps = 0.4;
+    {
+        Scenario scenario = band0_start(typical, 0.35, 0.35);
+        scenario.static_error_ps = 8;
+        Loop loop(typical, scenario);
+        const Outcome outcome = loop.run();
+        const int expected = static_cast<int>(std::floor((8 - typical.blocks.detector_offset_ps) / step_ps));
+        report(outcome.locked_one_period(typical.blocks) && std::abs(outcome.offset_code - expected) <= 1 &&
+                   std::fabs(outcome.error_ps) <= step_ps,
+               "offset of 8 ps calibrated to code " + std::to_string(expected) + " or a neighbour", summary(outcome));
+    }
+
+    // Move the arbiter's threshold by 1 ps: the loop must settle there instead
+    {
+        Scenario scenario = band0_start(typical, 0.35, 0.35);
+        scenario.arbiter_offset_ps = 1;
+        Loop loop(typical, scenario);
+        const Outcome outcome = loop.run();
+        report(outcome.locked_one_period(typical.blocks) && std::fabs(outcome.error_ps - 1) <= step_ps,
+               "arbiter offset of 1 ps sets the lock point", summary(outcome));
+    }
+
+    // Start from a forced code
+    {
+        Scenario scenario = band0_start(typical, 0.35, 0.35);
+        scenario.static_error_ps = 8;
+        scenario.offset_override = true;
+        scenario.offset_code = 19;
+        Loop loop(typical, scenario);
+        const Outcome outcome = loop.run();
+        const double read_ps = 8 * scenario.period_ps;
+        report(outcome.locked_one_period(typical.blocks) && std::abs(outcome.offset_code - 19) <= 1 &&
+                   outcome.first_lock_ps > 0 && outcome.first_lock_ps < 30 * read_ps,
+               "forced code 19 skips the search", summary(outcome));
+    }
+
+    // Lock at 0.26 V, inside near_lo at 0.27 V: one step to band 1, and none with the threshold moved below
+    std::printf("rail comparator tests\n");
+    for (double offset_v : {0.0, -0.02}) {
+        Scenario scenario = band0_start(typical, 0.26, 0.30);
+        scenario.near_lo_offset_v = offset_v;
+        Loop loop(typical, scenario);
+        const Outcome outcome = loop.run();
+        const int expected = offset_v == 0 ? 1 : 0;
+        char name[120];
+        std::snprintf(name, sizeof name, "lock point at 0.26 V with near_lo at %.2f V ends in band %d",
+                      typical.blocks.near_lo_v + offset_v, expected);
+        report(outcome.locked_one_period(typical.blocks) && outcome.band == expected, name, summary(outcome));
+    }
+
+    // Drift the line faster after lock until vctrl passes rail_lo, moved to 0.23 V inside the grid
+    {
+        Scenario scenario = band0_start(typical, 0.35, 0.35);
+        scenario.rail_lo_offset_v = 0.03;
+        scenario.temp_factor = 0.8;
+        scenario.temp_from_ps = 2e6;
+        scenario.temp_to_ps = 4e6;
+        Loop loop(typical, scenario);
+        const Outcome outcome = loop.run();
+        report(outcome.locked_one_period(typical.blocks) && outcome.band == 1 && outcome.lock_losses == 1,
+               "rail_lo at 0.23 V steps a drifting loop to band 1", summary(outcome));
+    }
+
+    // A period beyond band 0's slowest delay takes vctrl off the grid
+    {
+        Scenario scenario = band0_start(typical, 0.35, 0.35);
+        scenario.period_ps = 400;
+        scenario.start = Start::forced_held;
+        Loop loop(typical, scenario);
+        const Outcome outcome = loop.run();
+        report(outcome.refused && !outcome.locked_one_period(typical.blocks), "vctrl beyond the grid is refused",
+               summary(outcome) + (outcome.refused ? ": " + outcome.refusal : ""));
+    }
+
+    // A lock bit with vctrl past a rail is not lock
+    {
+        Outcome railed;
+        railed.lock = true;
+        railed.error_valid = true;
+        railed.error_ps = 0;
+        railed.vctrl_v = typical.blocks.rail_lo_v - 0.01;
+        Outcome inside = railed;
+        inside.vctrl_v = 0.35;
+        report(!railed.locked_one_period(typical.blocks) && inside.locked_one_period(typical.blocks),
+               "a railed end never counts as lock", "vctrl 0.19 V refused, 0.35 V accepted");
+    }
+
+    // Read the trim table and the rail thresholds
+    {
+        TrimTable trim;
+        trim.load(logic_cases + "/trim.tab", {"tt", "tests/cases/logic"});
+        char text[80];
+        std::snprintf(text, sizeof text, "largest step %.3f ps, code 127 at %.2f ps", trim.largest_step(),
+                      trim.delay(127));
+        report(std::fabs(trim.largest_step() - 0.4) < 1e-9 && std::fabs(trim.delay(127) - 50.8) < 1e-9,
+               "trim table of the logic bench", text);
+    }
+    {
+        const Blocks& blocks = typical.blocks;
+        const bool good = blocks.defaulted.size() == 5 && blocks.rail_lo_v == RailDefaults::rail_lo_v &&
+                          blocks.near_lo_v == RailDefaults::near_lo_v && blocks.near_hi_v == RailDefaults::near_hi_v &&
+                          blocks.rail_hi_v == RailDefaults::rail_hi_v &&
+                          blocks.rail_hysteresis_v == RailDefaults::hysteresis_v;
+        report(good, "rail thresholds default where blocks.txt lacks them",
+               std::to_string(blocks.defaulted.size()) + " names defaulted");
+    }
+
     // Refuse garbled and missing tables
     std::printf("table tests\n");
     const std::string bad = cases + "/bad/";
@@ -277,6 +455,10 @@ int main()
     expect_refused("blocks missing a value", [&] { blocks.load(bad + "blocks_missing.txt", stamp); });
     expect_refused("blocks unparsed line", [&] { blocks.load(bad + "blocks_unparsed.txt", stamp); });
     expect_refused("line table with no band", [&] { line.load(bad + "line_no_band.tab", stamp, true); });
+    TrimTable trim;
+    expect_refused("trim table missing a code", [&] { trim.load(logic_cases + "/bad/trim_missing_code.tab", stamp); });
+    expect_refused("rail thresholds out of order",
+                   [&] { blocks.load(logic_cases + "/bad/blocks_rail_order.txt", stamp); });
     expect_refused("tables of another corner", [&] {
         Tables tables;
         tables.load(cases + "/typical", {"ss", "hand-written"});

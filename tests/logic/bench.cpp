@@ -28,12 +28,13 @@ void report(bool good, const std::string& name, const std::string& figures)
 
 std::string describe(const Outcome& outcome)
 {
-    char text[240];
+    char text[260];
     std::snprintf(text, sizeof text,
-                  "lock %d at %.3f us, losses %d, cal_fail %d, searches %d, band %d, error %.2f ps, vctrl %.3f V",
+                  "lock %d at %.3f us, losses %d, cal_fail %d, searches %d, band %d, code %d, error %.2f ps, vctrl %.3f V%s",
                   outcome.lock, outcome.first_lock_ps * 1e-6, outcome.lock_losses, outcome.cal_fail,
-                  outcome.searches, outcome.band, outcome.error_valid ? outcome.error_ps : NAN, outcome.vctrl_v);
-    return text;
+                  outcome.searches, outcome.band, outcome.offset_code, outcome.error_valid ? outcome.error_ps : NAN,
+                  outcome.vctrl_v, outcome.rail_lo ? ", rail_lo" : (outcome.rail_hi ? ", rail_hi" : ""));
+    return outcome.refused ? std::string(text) + ", refused: " + outcome.refusal : std::string(text);
 }
 
 std::string ghz(double f_ghz)
@@ -61,9 +62,31 @@ Scenario cold_start(double f_ghz, double end_ps = 10e6)
 }
 
 // Must end locked to one period, having locked once and stayed locked
+// locked_one_period already fails a refusal and a railed end.
 bool held(const Outcome& outcome, const Blocks& blocks)
 {
     return outcome.locked_one_period(blocks) && outcome.lock_losses == 0;
+}
+
+bool inside_window(const Outcome& outcome)
+{
+    return outcome.vctrl_v >= window_slow_v && outcome.vctrl_v <= window_fast_v;
+}
+
+// Band at the first rise of lock, from the trace
+int band_at_first_lock(const Outcome& outcome)
+{
+    for (const auto& point : outcome.trace)
+        if (point.lock)
+            return point.band;
+    return -1;
+}
+
+// Offset of one comparator, three sigma, with sigma such that rail_lo sits three sigma outside the
+// window's slow end
+double comparator_three_sigma(const Blocks& blocks)
+{
+    return window_slow_v - blocks.rail_lo_v;
 }
 
 // Delay range of the line over every band inside the window
@@ -125,6 +148,11 @@ DeadClock dead_clock()
     logic.early_late = 0;
     logic.win_lo = 0;
     logic.win_hi = 0;
+    logic.early = 0;
+    logic.rail_lo = 0;
+    logic.rail_hi = 0;
+    logic.near_lo = 0;
+    logic.near_hi = 0;
     logic.rst_n = 1;
     logic.eval();
     logic.rst_n = 0;
@@ -365,6 +393,110 @@ int main(int argc, char** argv)
                 std::snprintf(name, sizeof name, "temperature drift (delay x%.3f) after lock at ", factor);
                 report(drifted.locked_one_period(blocks), name + ghz(f_ghz), describe(drifted));
             }
+        }
+
+        // Calibrate detector offsets without noise
+        const double step_ps = tables.trim.largest_step();
+        for (double f_ghz : {2.4, 3.6, 4.8})
+            for (double offset_ps : {0.0, 4.0, -4.0, 8.0, -8.0, 12.0, -12.0, 20.0, -20.0}) {
+                Scenario scenario = cold_start(f_ghz);
+                scenario.static_error_ps = offset_ps;
+                const Outcome outcome = simulate(tables, scenario);
+                const double residual_ps = outcome.error_ps - scenario.arbiter_offset_ps;
+                char name[80], text[80];
+                std::snprintf(name, sizeof name, "detector offset of %+.0f ps at ", offset_ps);
+                std::snprintf(text, sizeof text, ", residual %.2f ps against a step of %.2f ps", residual_ps, step_ps);
+                report(held(outcome, blocks) && std::fabs(residual_ps) <= step_ps, name + ghz(f_ghz),
+                       describe(outcome) + text);
+            }
+
+        // Offsets beyond the trim's range
+        for (double offset_ps : {60.0, -60.0}) {
+            Scenario scenario = cold_start(3.6, 40e6);
+            scenario.static_error_ps = offset_ps;
+            const Outcome outcome = simulate(tables, scenario);
+            char name[80];
+            std::snprintf(name, sizeof name, "detector offset of %+.0f ps beyond the trim's range at 3.60 GHz",
+                          offset_ps);
+            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0, name, describe(outcome));
+        }
+
+        // Start from a forced band and code, as the transistor loop does
+        {
+            Scenario reference = cold_start(3.6);
+            reference.static_error_ps = 8;
+            reference.stop_on_lock = true;
+            const Outcome found = simulate(tables, reference);
+            Scenario scenario = cold_start(3.6, 2e6);
+            scenario.static_error_ps = 8;
+            scenario.start = Start::forced_once;
+            scenario.band = found.band;
+            scenario.vctrl_start_v = found.vctrl_v;
+            scenario.offset_override = true;
+            scenario.offset_code = found.offset_code;
+            const Outcome outcome = simulate(tables, scenario);
+            const double reads_ps = 8 * scenario.period_ps;
+            const bool quick = outcome.first_lock_ps >= 0 && outcome.first_lock_ps < 40 * reads_ps;
+            char text[80];
+            std::snprintf(text, sizeof text, ", started from band %d and code %d", found.band, found.offset_code);
+            report(held(outcome, blocks) && quick && std::abs(outcome.offset_code - found.offset_code) <= 1,
+                   "forced band and code skip the offset search at 3.60 GHz (offset +8 ps)", describe(outcome) + text);
+        }
+
+        // Drift the line after lock until vctrl passes a rail
+        // The factor takes the lock band's delay at the window's end 10% beyond the period, so that
+        // the loop must leave the window there.
+        for (bool toward_slow : {true, false}) {
+            const double f_ghz = 4.8;
+            Scenario reference = cold_start(f_ghz, 3e6);
+            reference.keep_trace = true;
+            const Outcome before = simulate(tables, reference);
+            const int band = band_at_first_lock(before);
+            if (band < 0) {
+                report(false, std::string("rail ") + (toward_slow ? "low" : "high") + " after lock at 4.80 GHz",
+                       "no lock before the drift: " + describe(before));
+                continue;
+            }
+            const double period_ps = 1000 / f_ghz;
+            const double factor = toward_slow ? 0.9 * period_ps / tables.line.delay(band, window_slow_v)
+                                              : 1.1 * period_ps / tables.line.delay(band, window_fast_v);
+            Scenario drift = cold_start(f_ghz, 14e6);
+            drift.temp_factor = factor;
+            drift.temp_from_ps = 3e6;
+            drift.temp_to_ps = 8e6;
+            const Outcome outcome = simulate(tables, drift);
+            const int expected = toward_slow ? band + 1 : band - 1;
+            char name[120], text[80];
+            std::snprintf(name, sizeof name, "rail %s after lock (delay x%.3f) steps the band at 4.80 GHz",
+                          toward_slow ? "low" : "high", factor);
+            std::snprintf(text, sizeof text, ", locked first in band %d", band);
+            report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome) &&
+                       outcome.last_lock_ps > drift.temp_from_ps,
+                   name, describe(outcome) + text);
+        }
+
+        // Lock 3 mV inside either end of the window with the near comparator 3 sigma against it
+        for (bool slow_end : {true, false}) {
+            const int band = 7;
+            const double lock_v = slow_end ? window_slow_v + 0.003 : window_fast_v - 0.003;
+            Scenario scenario = cold_start(1000 / tables.line.delay(band, lock_v));
+            scenario.start = Start::forced_once;
+            scenario.band = band;
+            scenario.vctrl_start_v = lock_v;
+            const double three_sigma = comparator_three_sigma(blocks);
+            if (slow_end)
+                scenario.near_lo_offset_v = -three_sigma;
+            else
+                scenario.near_hi_offset_v = three_sigma;
+            const Outcome outcome = simulate(tables, scenario);
+            const int expected = slow_end ? band + 1 : band - 1;
+            char name[160];
+            std::snprintf(name, sizeof name,
+                          "lock %.3f V in band %d with %s offset by %+.0f mV steps to band %d at %.2f GHz", lock_v, band,
+                          slow_end ? "near_lo" : "near_hi", (slow_end ? -three_sigma : three_sigma) * 1e3, expected,
+                          1e3 / scenario.period_ps);
+            report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
+                   describe(outcome));
         }
     } catch (const std::exception& error) {
         std::cerr << "logic bench: " << error.what() << "\n";
