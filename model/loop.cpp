@@ -10,6 +10,17 @@
 
 namespace dll {
 
+namespace {
+
+// Offset code from its sign-magnitude word
+int signed_code(unsigned word)
+{
+    const int magnitude = static_cast<int>(word & 0x7f);
+    return (word & 0x80) ? -magnitude : magnitude;
+}
+
+}  // namespace
+
 Loop::Loop(const Tables& tables, const Scenario& scenario)
     : tables_(tables), scenario_(scenario), context_(new VerilatedContext)
 {
@@ -194,7 +205,7 @@ void Loop::on_clk_rise()
 
     if (scenario_.keep_trace)
         outcome_.trace.push_back({now_, vctrl_, band_, outcome_.error_valid ? outcome_.error_ps : NAN,
-                                  static_cast<bool>(logic_->lock)});
+                                  static_cast<bool>(logic_->lock), signed_code(logic_->offset_code)});
 
     schedule(now_ + tables_.blocks.sample_delay_ps, Kind::sample);
     schedule(now_ + 4 * period_at(now_), Kind::clk_fall);
@@ -378,8 +389,7 @@ Outcome Loop::run()
     outcome_.band = band_;
     outcome_.searches = logic_->searches;
     outcome_.vctrl_v = vctrl_;
-    const unsigned code = logic_->offset_code;
-    outcome_.offset_code = (code & 0x80) ? -static_cast<int>(code & 0x7f) : static_cast<int>(code & 0x7f);
+    outcome_.offset_code = signed_code(logic_->offset_code);
     outcome_.rail_lo = rails_[rail_lo];
     outcome_.rail_hi = rails_[rail_hi];
     outcome_.end_ps = now_;

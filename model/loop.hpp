@@ -68,6 +68,7 @@ struct TracePoint {
     int band;
     double error_ps;
     bool lock;
+    int offset_code;
 };
 
 struct ErrorPoint {

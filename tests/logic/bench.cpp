@@ -410,6 +410,25 @@ int main(int argc, char** argv)
                        describe(outcome) + text);
             }
 
+        // Hold the code still after lock, apart from the brief tests of its neighbour
+        for (double f_ghz : {2.4, 4.8}) {
+            Scenario scenario = cold_start(f_ghz);
+            scenario.static_error_ps = 8;
+            scenario.keep_trace = true;
+            const Outcome outcome = simulate(tables, scenario);
+            int lowest = 127, highest = -127, edges = 0;
+            for (const auto& point : outcome.trace)
+                if (point.time_ps >= outcome.first_lock_ps && outcome.first_lock_ps >= 0) {
+                    lowest = std::min(lowest, point.offset_code);
+                    highest = std::max(highest, point.offset_code);
+                    ++edges;
+                }
+            char text[120];
+            std::snprintf(text, sizeof text, ", codes %d to %d over %d clk_lg edges after lock", lowest, highest, edges);
+            report(held(outcome, blocks) && edges > 0 && highest - lowest <= 1,
+                   "offset code holds after lock at " + ghz(f_ghz) + " (offset +8 ps)", describe(outcome) + text);
+        }
+
         // Offsets beyond the trim's range
         for (double offset_ps : {60.0, -60.0}) {
             Scenario scenario = cold_start(3.6, 40e6);
