@@ -22,8 +22,8 @@ else
     TABLES=$ROOT/tests/cases/logic
     CORNER=tt
     RUN_ID=tests/cases/logic
-    for table in line.tab pump.tab blocks.txt; do
-        [ -s "$TABLES/$table" ] || { echo "logic: $TABLES/$table is missing (make logic-tables)" >&2; exit 1; }
+    for table in line.tab pump.tab blocks.txt trim.tab; do
+        [ -s "$TABLES/$table" ] || { echo "logic: $TABLES/$table is missing" >&2; exit 1; }
     done
 fi
 
