@@ -150,7 +150,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   assign forced_code = from_sign_magnitude(offset_forced);
 
   // Compute the next state
-  logic loss, early_loss, settle_loss, start, rail_step, near_step, step_slower, step_faster, cal_failed;
+  logic loss, early_loss, settle_loss, gave_up, start, rail_step, near_step, step_slower, step_faster, cal_failed;
   logic [CountWidth-1:0] early_total;
   logic [3:0] lower, upper;
 
@@ -182,6 +182,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     loss = 1'b0;
     early_loss = 1'b0;
     settle_loss = 1'b0;
+    gave_up = 1'b0;
     rail_step = 1'b0;
     near_step = 1'b0;
     step_slower = 1'b0;
@@ -386,7 +387,8 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
             if (!one_period) loss = 1'b1;
             if (lock_q && !in_window && loss_count_q == LossLast) loss = 1'b1;
             settle_loss = !lock_q && !lock_d && settle_count_q == SettleLast;
-            if (settle_loss || cal_failed) loss = 1'b1;
+            gave_up = settle_loss || cal_failed;
+            if (gave_up) loss = 1'b1;
             if ((step_slower && band_q == 4'd15) || (step_faster && band_q == 4'd0)) loss = 1'b1;
             early_loss = loss && !lock_q;
             if (lock_d && !lock_q) lol_d = 1'b0;
@@ -398,15 +400,15 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
               loss_count_d = '0;
               settle_count_d = '0;
               if (!band_override) begin
-                // A line longer than one period when the settle limit runs out is a harmonic
-                // that the eight period samples can miss (up to 1.7 periods), so the search
-                // goes faster as for a harmonic
-                if ((harmonic || (settle_loss && long_line)) && band_q != 4'd0) upper = band_q - 4'd1;
-                else if (harmonic || (settle_loss && long_line)) upper = 4'd0;
+                // A line longer than one period when the settle limit or the offset search runs
+                // out is a harmonic that the eight period samples can miss (up to 1.7 periods),
+                // so the search goes faster as for a harmonic
+                if ((harmonic || (gave_up && long_line)) && band_q != 4'd0) upper = band_q - 4'd1;
+                else if (harmonic || (gave_up && long_line)) upper = 4'd0;
 
-                // A band still too fast when the settle limit runs out has its period beyond
-                // its slow end, so the search starts one band slower
-                if (settle_loss && one_period && win_lo && win_hi && !long_line)
+                // A band still too fast when the settle limit or the offset search runs out has
+                // its period beyond its slow end, so the search starts one band slower
+                if (gave_up && one_period && win_lo && win_hi && !long_line)
                   lower = (band_q == 4'd15) ? 4'd15 : band_q + 4'd1;
 
                 near_done_d = 1'b0;

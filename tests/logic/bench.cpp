@@ -462,6 +462,34 @@ int main(int argc, char** argv)
                    "forced band and code skip the offset search at 3.60 GHz (offset +8 ps)", describe(outcome) + text);
         }
 
+        // Hold low enough that the search's band is too fast at its slow end
+        // With hold at 0.30 V, a period between band b's delay at 0.25 V and band b + 1's at 0.30 V
+        // makes the search keep band b, where the loop rails before it can lock.
+        {
+            Tables low_hold = tables;
+            low_hold.blocks.hold_level_v = 0.30;
+            int band = -1;
+            double period_ps = 0;
+            for (int trial = 0; trial + 1 < band_count && band < 0; ++trial) {
+                const double fastest_ps = tables.line.delay(trial, window_slow_v);
+                const double next_ps = tables.line.delay(trial + 1, low_hold.blocks.hold_level_v);
+                period_ps = (fastest_ps + next_ps) / 2;
+                if (fastest_ps < next_ps && period_ps >= 1000 / 4.8 && period_ps <= 1000 / 2.4)
+                    band = trial;
+            }
+            if (band < 0) {
+                report(false, "band too fast at its slow end (hold at 0.30 V)", "no band pair leaves such a period");
+            } else {
+                Scenario scenario = cold_start(1000 / period_ps);
+                const Outcome outcome = simulate(low_hold, scenario);
+                char name[120];
+                std::snprintf(name, sizeof name, "band %d too fast at its slow end (hold at 0.30 V) ends in band %d at %.2f GHz",
+                              band, band + 1, 1000 / period_ps);
+                report(outcome.locked_one_period(blocks) && outcome.band == band + 1 && outcome.searches <= 1, name,
+                       describe(outcome));
+            }
+        }
+
         // Drift the line after lock until vctrl passes a rail
         // The factor takes the lock band's delay at the window's end 10% beyond the period, so that
         // the loop must leave the window there.
