@@ -411,7 +411,9 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                 if (gave_up && one_period && win_lo && win_hi && !long_line)
                   lower = (band_q == 4'd15) ? 4'd15 : band_q + 4'd1;
 
-                near_done_d = 1'b0;
+                // A search that fails after a near-end step keeps the step used, so that a step
+                // into a band that passes no edge is not repeated; a loss after lock frees it
+                if (lock_q) near_done_d = 1'b0;
                 if (early_loss && failures_q == SearchLast) begin
                   failures_d = failures_q + 1'b1;
                   cal_fail_d = 1'b1;
