@@ -76,14 +76,24 @@ write_include() {
     } > "$dir/$name.inc"
 }
 
+# Index from 1 of a level in the line table's grid
+grid_point() {
+    local k
+    for k in "${!GRID[@]}"; do
+        [ "${GRID[$k]}" = "$1" ] && { echo $((k + 1)); return 0; }
+    done
+    fail "level $1 V is not on the line table's grid"
+}
+
 # Rising edges of one signal, one time a line
 edges() { "$MEAS" edges "$1" "$2" --vdd "$VDD" "${@:3}"; }
 
 # --- line table ---
 
-# The grid, fast end first, spans the control window 0.25 to 0.45 V. The deck holds the same
-# levels.
-GRID=(0.45 0.35 0.25)
+# The grid, fast end first, spans the control window 0.25 to 0.45 V and reaches 0.1 V past each
+# end, beyond the rail comparators' thresholds, so that the model follows a loop to its rail
+# check and takes the window ends' slopes from both sides. The deck holds the same levels.
+GRID=(0.55 0.45 0.35 0.25 0.15)
 WARM=3             # input edges before the measured ones
 
 # Run one band. A transient that collapses its time step runs again with a shorter one (4, 3,
@@ -107,7 +117,7 @@ line_run() {
             write_include "$dir" table_line \
                 ".include $ROOT/spice/dll_line.sp" \
                 ".param period=${period}p max_step=${step}p" \
-                ".param stop1=${1}p stop2=${2}p stop3=${3}p" \
+                ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p stop5=${5}p" \
                 ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))" \
                 "$op"
             echo "$period $*" > "$dir/timing"
@@ -178,8 +188,9 @@ line_measure() {
 line_check() {
     local band=$1 dir=$TABLES/line_band$1
     rm -f "$dir/unsettled"
-    awk -v band="$band" -v points=${#GRID[@]} '
-        { limit = ($1 == 1 || $1 == points) ? 0.01 : 0.005 }
+    awk -v band="$band" -v grid="${GRID[*]}" '
+        BEGIN { split(grid, level, " ") }
+        { limit = (level[$1] <= 0.25 || level[$1] >= 0.45) ? 0.01 : 0.005 }
         $2 == 1 && ($4 > limit * $3 || -$4 > limit * $3) {
             printf "band %d point %d: delay still moving by %.2f ps a cycle\n", band, $1, $4; print $1 > (dir "/unsettled"); bad = 1; next }
         $2 == 2 {
@@ -193,7 +204,8 @@ line_check() {
 # A run holds the warm-up, the two measured edges and the second one's way to tap8.
 line_timing() {
     local band=$1 scale=$2
-    paste "$TABLES/line_band0/points" "$TABLES/line_band$PILOT/points" | awk -v b="$band" -v pilot="$PILOT" -v scale="$scale" -v warm=$WARM '
+    paste "$TABLES/line_band0/points" "$TABLES/line_band$PILOT/points" | awk -v b="$band" -v pilot="$PILOT" -v scale="$scale" -v warm=$WARM \
+        -v mid="$(grid_point 0.35)" '
         { fast[NR] = $2 == 1 ? $3 : 0; slow[NR] = $12 == 1 ? $13 : 0; fast_latency[NR] = $5; slow_latency[NR] = $15 }
         # A point that passes no edge takes the value of a neighbouring point, scaled by factor
         # per point toward the slow end
@@ -207,7 +219,7 @@ line_timing() {
                 delay[k] = fast[k] + (slow[k] - fast[k]) * b / pilot
                 transit[k] = delay[k] + fast_latency[k] + (slow_latency[k] - fast_latency[k]) * b / pilot
             }
-            period = 0.7 * delay[2]; if (period < 208.333) period = 208.333
+            period = 0.7 * delay[mid]; if (period < 208.333) period = 208.333
             printf "%.3f", period
             for (k = 1; k <= NR; k++) printf " %d", 20 + (warm + 1) * period + scale * (1.15 * transit[k] + 60)
             printf "\n"
@@ -235,7 +247,8 @@ declare -A SCALES=([1]=1 [2]=1.6 [3]=2.5)
 PILOT=15
 line_pilots() {
     local attempt pilot timing
-    local -A pilot_timing=([0]="208.333 1550 1600 1750" [8]="450 3000 3050 3150" [15]="700 4100 4400 4900")
+    local -A pilot_timing=([0]="208.333 1500 1550 1600 1750 2100" [8]="450 2950 3000 3050 3150 3500"
+        [15]="700 3950 4100 4400 4900 5800")
     rm -f "$TABLES/dropped" "$TABLES/step"
     say "line table: bands 0 and $PILOT first"
     for attempt in 1 2 3; do

@@ -5,11 +5,13 @@
 * Each vctrl point runs from its own operating point, so that no edge waits for the bias to settle.
 .param start=20p
 .param edge=20p
-.param vctrl_level=0.45
+.param vctrl_level=0.55
 .csparam max_step={max_step}
 .csparam stop1={stop1}
 .csparam stop2={stop2}
 .csparam stop3={stop3}
+.csparam stop4={stop4}
+.csparam stop5={stop5}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -80,18 +82,26 @@ set wr_singlescale
 set wr_vecnames
 
 * run the grid from the fast end
-alterparam vctrl_level = 0.45
+alterparam vctrl_level = 0.55
 reset
 tran 1p $&stop1 0 $&max_step
 wrdata line_1.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
-alterparam vctrl_level = 0.35
+alterparam vctrl_level = 0.45
 reset
 tran 1p $&stop2 0 $&max_step
 wrdata line_2.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
-alterparam vctrl_level = 0.25
+alterparam vctrl_level = 0.35
 reset
 tran 1p $&stop3 0 $&max_step
 wrdata line_3.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
+alterparam vctrl_level = 0.25
+reset
+tran 1p $&stop4 0 $&max_step
+wrdata line_4.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
+alterparam vctrl_level = 0.15
+reset
+tran 1p $&stop5 0 $&max_step
+wrdata line_5.dat v(ckin_p) v(ph0_p) v(ph1_p) v(ph2_p) v(ph3_p) v(ph4_p) v(ph5_p) v(ph6_p) v(ph7_p) v(ph8_p) v(tap0) v(tap8)
 rusage time
 echo "line run complete"
 quit
