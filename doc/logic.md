@@ -3,8 +3,9 @@
 The calibration logic (`dll_logic`) contains the controller (`dll_ctrl`), the register block
 (`dll_regs`) and the clock crossings between them (`dll_cdc`). The controller runs on clk_lg, the
 input clock divided by eight by `dll_div8` (300 to 600 MHz). It holds the line at its minimum
-delay after reset, finds the band by a binary search, hands the line to the loop, and watches the
-sampler for lock, loss of lock and harmonic lock. The register block runs on the host's register
+delay after reset, finds the band by a binary search, hands the line to the loop, cancels the
+detector's offset with the trims in front of the detector, and watches the sampler and the rail
+comparators for lock, loss of lock, harmonic lock and a control voltage at a rail. The register block runs on the host's register
 clock reg_clk, which must lie between 25 and 200 MHz and need not be related to clk_lg. The
 register port therefore works while the forwarded clock is absent, and a clock monitor on
 reg_clk reports a clk_lg that has stopped or never started.
@@ -28,17 +29,23 @@ clk_lg edge, so the controller stays in reset for as long as clk_lg is absent.
 | sample | in | 9 | s0 to s8 from `dll_sample`, bit k is sk |
 | early_late | in | 1 | el from `dll_sample` |
 | win_lo, win_hi | in | 1 each | window flops from `dll_sample` |
+| early | in | 1 | decision of `dll_arb`, registered on clk_lg: 1 when ph8 after the replica branch came before ph0 at the far tap |
+| rail_lo, rail_hi | in | 1 each | `dll_rail` comparators, vctrl below about 0.20 V or above about 0.50 V, asynchronous |
+| near_lo, near_hi | in | 1 each | `dll_rail` comparators, vctrl within a margin of the slow end (about 0.27 V) or the fast end (about 0.43 V), asynchronous |
 | hold | out | 1 | pulls vctrl to the hold level |
 | en | out | 1 | enables `dll_pfd`, which opens on the next rising edge of ph4 |
 | band | out | 4 | band of the line, 0 fastest |
+| trim_ref, trim_fb | out | 7 each | codes of the two `dll_trim` cells, in the ref (ph0) and fb (ph8) inputs of the detector |
 | lane0_code to lane3_code | out | 6 each | interpolator code of each lane |
 
 The register port (addr, write, write_data and read_data) is synchronous to reg_clk. The sampler
-inputs and the line outputs belong to clk_lg.
+inputs, early and the line and trim outputs belong to clk_lg. The four rail flags come from
+continuous comparators, so `dll_ctrl` takes each through two flops on clk_lg.
 
-`dll_ctrl` has the same sampler and line ports on its own clk, with enable, restart,
-band_override and band_forced as inputs and lock, lol, cal_fail and searches as outputs. The loop
-model and the d_cosim wrapper use it without the register block and the crossings.
+`dll_ctrl` has the same sampler, arbiter, rail, line and trim ports on its own clk, with enable,
+restart, band_override, band_forced, offset_override and offset_forced[7:0] as inputs and
+offset_code[7:0], lock, lol, cal_fail and searches as outputs. The loop model and the d_cosim
+wrapper use it without the register block and the crossings.
 
 `dll_logic` has one parameter of its own, ClockTimeout (see Clock monitor). The controller's
 parameters keep their defaults.
@@ -53,9 +60,18 @@ Reads have one reg_clk cycle of latency. Unused bits read 0.
 | 0 | CTRL | [0] enable | read and write | runs the calibration while set |
 | | | [1] restart | write only, reads 0 | starts a new calibration, and clears clock_lost |
 | | | [2] band_override | read and write | runs the loop in the BAND register's band with no search. Write BAND first, and leave it alone while band_override is set |
+| | | [3] offset_override | read and write | uses the OFFSET register's code, and the offset calibration neither searches nor tracks. Write OFFSET first |
 | 1 | BAND | [3:0] | read and write | a write sets band_forced, a read returns the band in use |
 | 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost | read only | calibration state |
 | 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
+| 7 | OFFSET | [6:0] magnitude, [7] sign | read and write | a write sets the forced offset code, a read returns the code in use |
+
+The offset code is sign and magnitude. A positive code c delays fb by c trim steps (trim_fb = c,
+trim_ref = 0), and a negative code delays ref by |c| steps. Codes 0x00 and 0x80 both mean no
+delay. OFFSET has seven bits of magnitude and a sign, eight bits in all, where the first plan had
+six and a sign, because a capacitor step scales about 2:1 from ss to ff while the offset scales
+with the reset pulse, so that a range of plus and minus 4 sigma of the offset at every corner
+needs eight bits or more (review R37).
 
 ## Start-up
 
@@ -65,10 +81,14 @@ Reads have one reg_clk cycle of latency. Unused bits read 0.
    write, and the band search begins on the next edge, with hold still asserted.
 3. The search tries four bands and ends 4 × TrialCycles clk_lg cycles after it began (107 ns at
    300 MHz). hold is then released and en is raised on the same edge.
-4. Poll STATUS until lock reads 1. With every read inside the window, lock is asserted
-   TrialCycles + LockReads − 1 clk_lg cycles after en rises, and STATUS shows it two or three
-   reg_clk cycles later.
-5. Write the lane codes to LANE0 to LANE3 whenever you need to.
+4. The offset calibration runs (see Offset calibration). With no offset it tries two codes, and
+   with 20 ps it tries thirteen.
+5. Poll STATUS until lock reads 1. The loop model's cold start at 2.4 GHz on the logic bench's
+   tables locks 0.34 us after enable with no offset and 0.89 us with an offset of −20 ps, and at
+   4.8 GHz 0.17 us and 0.44 us (model figures, logic bench run of commit efab417 on 2026-12-23,
+   build/logic-dev/run-efab417). STATUS shows lock two or three reg_clk cycles after the
+   controller.
+6. Write the lane codes to LANE0 to LANE3 whenever you need to.
 
 If STATUS shows cal_fail with clock_lost at 0, the line could not be brought to lock in
 MaxSearches searches. Write 3 to CTRL (enable and restart) to try again, or clear enable. If
@@ -82,11 +102,12 @@ under a handshake.
 
 | signal | direction | crossing |
 |---|---|---|
-| enable, band_override | to clk_lg | two-flop synchroniser |
+| enable, band_override, offset_override | to clk_lg | two-flop synchroniser |
 | band_forced | to clk_lg | two-flop synchroniser on each bit, safe because BAND is written before band_override is set |
+| offset_forced | to clk_lg | one eight-bit word with a toggle handshake |
 | restart | to clk_lg | toggle on reg_clk, two-flop synchroniser, then an edge detector that gives one clk_lg pulse |
 | lock, lol, cal_fail | to reg_clk | two-flop synchroniser |
-| band, searches | to reg_clk | one six-bit word with a toggle handshake |
+| band, searches, offset code | to reg_clk | one fourteen-bit word with a toggle handshake |
 | restart echo | to reg_clk | three flops, to clear clock_lost |
 | monitor probe and echo | both ways | two-flop synchronisers |
 
@@ -94,13 +115,19 @@ The four bits of band_forced are not gray coded, so a change of BAND while band_
 can present a mixed band to the controller for one clk_lg cycle. Write BAND first, then set
 band_override in CTRL, and clear band_override before you write another band.
 
-band and searches travel as one word. The clk_lg side loads the word and toggles a request only
-while the last request has been acknowledged, and the reg_clk side captures the word once the
-request change has passed its two flops. The word therefore changes only while the handshake is
-idle. Gray code would not do, because each step of the search moves the band by several bits. A
-transfer takes up to about three clk_lg and three reg_clk cycles, so BAND and searches can lag
-the controller by that much, and a band held for a shorter time may not be shown at all. BAND
-never shows a value that the controller did not hold.
+band, searches and the offset code travel as one word. The clk_lg side loads the word and
+toggles a request only while the last request has been acknowledged, and the reg_clk side
+captures the word once the request change has passed its two flops. The word therefore changes
+only while the handshake is idle. Gray code would not do, because each step of either search
+moves the band or the code by several bits. A transfer takes up to about three clk_lg and three
+reg_clk cycles, so BAND, searches and OFFSET can lag the controller by that much, and a value
+held for a shorter time may not be shown at all. They never show a value that the controller did
+not hold.
+
+The forced offset code crosses the other way in the same manner: the reg_clk side holds the
+written code in a word register and toggles a request, and clk_lg takes the whole word once the
+request has passed its two flops. offset_override crosses as a single bit and can arrive before
+the code, so write OFFSET a few reg_clk cycles before you set offset_override.
 
 Under band_override, `dll_ctrl` drives band, hold and en from its inputs without a clock edge.
 In `dll_logic` those inputs come from the synchronisers, so the forced band reaches the line two
@@ -154,14 +181,77 @@ is exact for lines of 0.5 to 2.6 periods. A line shorter than half a period can 
 instant where no phase has an edge, and it is then taken as too slow too. The search only tries
 such a band when the band above it was too slow.
 
+## Offset calibration
+
+The detector and pump leave a static offset of several ps under mismatch, more than the window
+flops' lock window of about 8 ps (review R32). The arbiter `dll_arb` compares ph0 at the far tap
+with ph8 after the replica branch where they leave the branches, in front of the trims, so it
+sees the spacing that the lanes see. The calibration moves the code until the arbiter's decision
+changes sign between two adjacent codes. With a detector offset d and a trim step s, the arbiter
+sees ph8 − ph0 = d − c s, so early = 1 means that the code is too large.
+
+1. After the band search, and after every band step, hold is released and the controller waits
+   CalWaitReads reads, whatever vctrl does, so that the loop pulls in. The rail flags are not
+   judged during the wait or the search, since an uncalibrated offset can hold vctrl at a rail.
+2. The search starts from the code in use (0 after reset). Each trial sets a code, skips
+   CodeSettleReads reads while the loop moves to the new balance point, and takes the majority
+   of early over the next CodeReads reads. From the start code it steps away by 1, 1, 2, 4, 8 and
+   so on, toward lower codes while early reads 1 and toward higher codes while it reads 0, until
+   the majority changes sign, and then halves the bracket. It ends at the first sign change
+   between adjacent codes and keeps the lower code, whose reads are late, so the residual is one
+   step at most and a noiseless loop ends too (R38).
+3. A search that reaches +127 with every majority late, or −127 with every majority early, has
+   no sign change and fails. A failure counts as a failed search like a run-out settle limit, and
+   the next band search follows the same rules (one band slower when ph8 reads early). The
+   MaxSearches-th failure raises cal_fail, never lock.
+4. Tracking follows the search. After CodeSettleReads reads the controller counts early over
+   TrackReads reads at the kept code and moves the code down when TrackMoveReads or more read
+   early. Every NeighbourRounds windows it tries the code one step up for one window: the code
+   moves up when no more than TrackReads − TrackMoveReads of those reads are early, and otherwise
+   returns. The code therefore moves only when the kept code and its neighbour stop disagreeing,
+   and it does not dither between them.
+
+With offset_override set, the forced code drives the trims at once, without a clock edge, and
+the calibration neither searches nor tracks. When offset_override is set together with
+band_override at a start, the controller skips the wait and the search and goes straight to
+tracking from the forced code once both are cleared. The lock bench starts the transistor loop
+in this way, from the band and the code of the model's cold start (cold_offset_code), because a
+search on transistors would take too long.
+
+## Rail check
+
+The rail flags and the near flags are judged only once the offset search has ended.
+
+| flag | meaning | action |
+|---|---|---|
+| rail_lo | vctrl fell below the window's slow end, the line is too fast for the band | one band slower, relock |
+| rail_hi | vctrl rose above the window's fast end, the line is too slow | one band faster, relock |
+| near_lo | the lock point lies within a margin of the slow end | one band slower, relock, before lock only |
+| near_hi | the lock point lies within a margin of the fast end | one band faster, relock, before lock only |
+
+A relock asserts hold for TrialCycles reads in the new band, releases it and runs the offset
+calibration again from the code in use. A rail after lock clears lock and sets lol. A rail step
+that would leave the bands (rail_lo in band 15, rail_hi in band 0) is a loss of lock. A near
+step is taken at most once between a start (or a loss after lock) and the next lock, so that
+the band never steps back and forth, and lock may then be declared in the new band if no rail
+flag is set. With band_override held, no band step is taken, and a rail after lock only clears
+lock and sets lol.
+
+The comparators' offsets work against the near steps. With the thresholds 3 sigma of their own
+offset outside the window (0.20 V against the slow end at 0.25 V, so a sigma of about 17 mV), a
+near_lo threshold at 0.27 V catches a lock point at 0.253 V only on parts whose comparator offset
+is below about 1 sigma. The logic bench's case of that lock point fails for this reason
+(doc/notes/offset-calibration.md).
+
 ## Lock and loss of lock
 
 After the search, and after any other band change, the controller ignores the reads until
 TrialCycles cycles have passed, because the first reads still show the samples of the previous
-band. It then judges every read. A read is good when win_lo is 0, win_hi is 1 and s0 to s7 show
-one period. One or two edges over s0 to s7 mean one period, three or more a harmonic, and none a
-line that passes no edge. s8 is left out because at lock ph8 coincides with ph0, where a sample
-may add an edge. lock is asserted on the LockReads-th good read in a row.
+band. It judges lock only once the offset search has ended. A read is good when win_lo is 0,
+win_hi is 1, s0 to s7 show one period and rail_lo and rail_hi are both low. One or two edges over
+s0 to s7 mean one period, three or more a harmonic, and none a line that passes no edge. s8 is
+left out because at lock ph8 coincides with ph0, where a sample may add an edge. lock is
+asserted on the LockReads-th good read in a row.
 
 A loss of lock clears lock and asserts lol. lol stays asserted until lock is asserted again or a
 new calibration starts. What follows the loss depends on its cause.
@@ -171,8 +261,10 @@ new calibration starts. What follows the loss depends on its cause.
 | harmonic read | any time | bands 0 to one below the failing band |
 | read with no edge over s0 to s7 | any time | all sixteen bands |
 | LossReads reads in a row outside the window | after lock | all sixteen bands |
-| SettleReads reads with no lock, the last read with ph8 early (win_lo and win_hi at 1) | before lock | one band slower than the failing band, up to band 15 |
-| SettleReads reads with no lock, any other last read | before lock | all sixteen bands |
+| SettleReads reads with no lock, or a failed offset search, the last read with ph8 early (win_lo and win_hi at 1) | before lock | one band slower than the failing band, up to band 15 |
+| SettleReads reads with no lock, or a failed offset search, the last read longer than one period (three or more edges over s0 to s8) | before lock | bands 0 to one below the failing band |
+| SettleReads reads with no lock, or a failed offset search, any other last read | before lock | all sixteen bands |
+| rail_lo or rail_hi | after lock | none, one band step toward the rail's side (see Rail check) |
 
 A band that is still too fast when the settle limit runs out has the period beyond its slow
 end. That happens where the next band is too slow at the hold level and yet reaches the period
@@ -199,7 +291,8 @@ combinationally. A bench can therefore start the loop from a preset band and vct
 before the first clk_lg edge, which comes eight input cycles later. en rises only on that edge, so
 that the detector never sees the pulses that the line loses while it starts. On the same edge
 the controller enters its run state with the band register loaded from BAND, and it reloads it
-on every edge while band_override stays set. Lock detection runs as usual, but a loss of lock only
+on every edge while band_override stays set. The offset calibration runs as after a search,
+unless offset_override is set too. Lock detection runs as usual, but a loss of lock only
 asserts lol and keeps the band. A change of band_forced while band_override is held does not restart
 the count of ignored reads, so the first read after it can still show the previous band. When
 band_override is cleared, the loop keeps running in the registered band as if a search had ended
@@ -243,11 +336,27 @@ stages later. The sampler's note on reads at coincident edges found that such a 
 | TrialCycles | 8 | cycles between a band change and the read that judges it | 27 ns |
 | LockReads | 16 | good reads in a row for lock | 53 ns |
 | LossReads | 64 | reads in a row outside the window for a loss of lock after lock | 213 ns |
-| SettleReads | 256 | reads without lock before a search counts as failed | 853 ns |
+| SettleReads | 640 | reads without lock before a search counts as failed, from the end of the band search | 2.13 us |
 | MaxSearches | 3 | failed searches before cal_fail | |
+| CalWaitReads | 16 | reads after hold is released before the offset search | 53 ns |
+| CodeSettleReads | 10 | reads skipped after each change of the offset code | 33 ns |
+| CodeReads | 5 | reads whose majority judges a trial code | 17 ns |
+| TrackReads | 16 | reads in each tracking window | 53 ns |
+| TrackMoveReads | 12 | early reads in a window that move the code down, and late reads at the neighbour that move it up | |
+| NeighbourRounds | 8 | tracking windows between tests of the neighbour code | 0.69 us |
 
 These are the parameters of `dll_ctrl`, counted in clk_lg cycles. ClockTimeout belongs to
 `dll_logic` and counts reg_clk cycles.
+
+The loop's time constant is 2 to 6 ns and a read is 1.7 to 3.3 ns. The majority of a trial is
+taken 11 to 15 reads after the code changed, which is 2.9 to 4.4 time constants in the slowest
+case (5.7 ns at 4.8 GHz, 1.7 ns reads), so a jump of 64 steps has settled to within 3.5 to
+0.8 steps there. A majority misread that close to the balance ends the search a few codes off,
+and tracking then corrects it one step per NeighbourRounds windows. The last trials move the code
+by one or two steps and settle fully. A trial takes 15 reads (50 ns at 300 MHz). The search needs two trials with no offset and fifteen at the ends of the code range,
+so the worst offset search takes 0.75 us at 2.4 GHz. SettleReads covers a band search, the offset
+search and one relock with its own search, which is why it rose from 256. The cold start must
+end within 1.5 us at 2.4 GHz (the cold_start row).
 
 ## Co-simulation
 
@@ -258,8 +367,12 @@ so its node lists read in the order below.
 
 | vector | d_cosim node order |
 |---|---|
-| din[19:0] | clk, rst_n, enable, band_override, band_forced[3] to band_forced[0], s0 to s8, el, win_lo, win_hi |
-| dout[8:0] | hold, en, band[3] to band[0], lock, lol, cal_fail |
+| din[33:0] | clk, rst_n, enable, band_override, band_forced[3] to band_forced[0], s0 to s8, el, win_lo, win_hi, offset_override, offset_forced[7] to offset_forced[0], early, rail_lo, rail_hi, near_lo, near_hi |
+| dout[22:0] | hold, en, band[3] to band[0], lock, lol, cal_fail, trim_ref[6] to trim_ref[0], trim_fb[6] to trim_fb[0] |
+
+offset_forced is the sign and magnitude word of the OFFSET register, sign first. The first twenty
+inputs and nine outputs keep the order that they had before the offset calibration, and the new
+ones follow them.
 
 vlnggen names the library after the first argument that ends in `.v`, so build it through a link
 of that name:
@@ -286,6 +399,11 @@ Each script works in `build/rtl/`, or in `$SIGNOFF_DIR` when that is set.
 | `verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv` | lint | no warning |
 | `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
 
+The sequencing check, the clock crossing check and the d_cosim check still drive the ports that
+the logic had before the offset calibration, so `tests/rtl/run.sh` and `tests/rtl/cosim.sh` do
+not compile against it until their testbenches are given the arbiter, rail, trim and offset
+ports and a scripted arbiter. The reset test and the logic bench drive every port.
+
 The clock crossing check drives reg_clk at 200 MHz and clk_lg at 312.5 MHz against a scripted
 line. It checks a forced band and a restart through the crossing (one clk_lg pulse for one
 write), lock and band as read through STATUS and BAND, and that BAND shows only bands the
@@ -296,8 +414,8 @@ clk_lg running at reg_clk of 25 MHz, at 78.125 MHz (an exact sub-multiple of clk
 case runs `dll_logic` with reg_clk only, writes enable and polls STATUS. It passes when
 cal_fail and clock_lost read 1, lock reads 0, hold is 1 and en is 0 within 300 reg_clk cycles.
 
-The reset test holds the register port idle and drives the sampler inputs to X, to 0 and to 1 in
-separate runs. Each runs with both clocks stopped during reset, again with both running, and again
+The reset test holds the register port idle and drives the sampler, arbiter and rail inputs to
+X, to 0 and to 1 in separate runs. Each runs with both clocks stopped during reset, again with both running, and again
 with reg_clk only, where clk_lg never starts. It checks every output in reset, just after release
 and 16 reg_clk cycles later, then reads all eight addresses, and it counts every output bit that is
 X or Z. Its planted case applies a patch from `tests/cases/` to a copy of `dll_regs` that leaves one
