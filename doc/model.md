@@ -18,13 +18,14 @@ The program is `build/model/dll_model`. Every command takes the table folder, th
 run, and the model refuses tables whose first line names another corner or run.
 
     build/model/dll_model figures --tables DIR --corner tt --run RUN_ID --out DIR
-    build/model/dll_model step --tables DIR --corner tt --run RUN_ID --band 3 --vctrl 0.38 --freq-ghz 4.8
+    build/model/dll_model step --tables DIR --corner tt --run RUN_ID --band 3 --vctrl 0.38 --freq-ghz 4.8 --offset-code 0
     build/model/dll_model band --tables DIR --corner tt --run RUN_ID --freq-ghz 4.8
 
 `figures` prints `name = number` lines and writes one trace a case into the `--out` folder, with
 the columns `time_ns vctrl_v band error_ps lock`, one row at every rising edge of clk_lg. `step`
-starts the loop in the given band at the given vctrl with band_override held, so that the logic
-opens the detector at its first clk_lg edge, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
+starts the loop in the given band at the given vctrl with band_override held and the offset code
+forced by offset_override (`--offset-code`, 0 unless given), so that the logic opens the detector
+at its first clk_lg edge and runs no offset search, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
 `n error_ps` rows under the comment line `# n error_ps` (200 cycles unless `--cycles` says
 otherwise). The lock bench compares these
 rows with the transistor loop. With `--line-bands measured`, `step` accepts a line table that
@@ -40,22 +41,42 @@ gives the state at the end of the run as comment lines of the form `# name = val
 | first_lock_ns | when the lock bit was first set, -1 when never |
 | lock_losses | how often the lock bit fell |
 
-At ff the lock bench takes its settling run from these lines.
+At ff the lock bench takes its settling run from these lines. A run that ends in a refusal (see
+Tables) stops `step` with an error.
 
 ## Tables
 
-The model reads three files from the table folder. Each starts with the line
+The model reads four files from the table folder. Each starts with the line
 `# corner NAME temp T run RUN_ID`, and other lines that begin with `#` are comments.
 
 | file | contents | the model refuses |
 |---|---|---|
 | line.tab | `band vctrl_v delay_ps passes`, ph0 to ph8 at the taps, bands 0 to 15 | a missing column or band, an unparsed row, a band whose grid does not cover 0.25 to 0.45 V |
 | pump.tab | `vctrl_v up_ua dn_ua`, and `up_ua_bandN dn_ua_bandN` for N = 0 to 15 where the pump follows the band | a missing column (some bands' columns without the others), an unparsed row, a grid that does not cover 0.25 to 0.45 V, a negative current |
-| blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v | a missing or unknown name, an unparsed line |
+| blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v, and optionally rail_lo_v, near_lo_v, near_hi_v, rail_hi_v, rail_hysteresis_v | a missing or unknown name, an unparsed line, rail thresholds that do not rise from rail_lo_v to rail_hi_v, a negative hysteresis |
+| trim.tab | `code delay_ps`, the delay of one `dll_trim` cell at codes 0 to 127 | a missing column, a code outside 0 to 127, a missing or repeated code, an unparsed row |
+
+Where blocks.txt lacks a rail threshold, the model takes the default below and says so on its
+error output, one line a name. Every command also prints the four thresholds, the hysteresis and
+the trim table's largest step there.
+
+| name | default |
+|---|---|
+| rail_lo_v | 0.20 V |
+| near_lo_v | 0.27 V |
+| near_hi_v | 0.43 V |
+| rail_hi_v | 0.50 V |
+| rail_hysteresis_v | 5 mV |
 
 Where pump.tab has the columns of every band, the model takes the currents of the band in use,
-else up_ua and dn_ua for every band. The control window is 0.25 V (slow end) to 0.45 V (fast end). Outside a table's grid the model
-holds the delay and the pump currents at the value of the nearest grid point.
+else up_ua and dn_ua for every band. The control window is 0.25 V (slow end) to 0.45 V (fast end).
+
+The model refuses a point beyond the line table's grid. When vctrl lies outside the grid of the
+band in use at an input edge while hold is released, the run ends at once with a refusal, and
+every caller counts a refusal as a failure, never as lock. While hold is asserted the delay is
+held at the nearest grid point instead, because a cold start begins at 0 V and hold brings vctrl
+to its level within a few input cycles, long before the search reads the samples. The pump
+currents are held at the nearest grid point of pump.tab.
 
 ## Equations
 
@@ -76,8 +97,11 @@ and each stays high for T/2. Where the nearer grid point of the band has passes 
 edge produces no phase edge. A supply step multiplies D by a given factor from a given time, and
 a temperature drift by a factor that ramps linearly between two times.
 
-**Detector.** ref is ph0 and fb is ph8 shifted by detector_offset, so that the pump delivers no
-net charge when ref leads fb by that offset. The detector opens on the first rising edge of ph4
+**Detector.** ref is ph0 delayed by the ref trim and fb is ph8 delayed by the fb trim and shifted
+by detector_offset, so that the pump delivers no net charge when ref leads fb by that offset.
+Each trim adds the delay of its code (trim_ref or trim_fb from the logic) from trim.tab. A case
+can move the fb edge earlier by a further static error, which stands for a detector offset under
+mismatch. The detector opens on the first rising edge of ph4
 after en rises and closes at once when en falls. A ref edge sets UP and an fb edge sets DN, and
 when both are set they clear together after reset_pulse.
 
@@ -96,26 +120,43 @@ take the level of ph8 at ph0 + el_offset (el), ph0 + window_lo (win_lo) and ph0 
 reads win_lo = 0, win_hi = 1 only while window_lo < ph8 - ph0 < window_hi. At each rising edge of
 clk_lg the logic reads what the latches took at the previous one.
 
+**Arbiter.** At each input edge the arbiter decides on e = ph8(n) − ph0(n+1), taken in front of
+the trims: early = 1 when e lies below the case's arbiter offset (0 unless given). The sampler's
+latches take the decision at clk_lg + sample_delay with the samples, and the logic reads it at the
+next rising edge of clk_lg.
+
+**Rail comparators.** At each rising edge of clk_lg, before the logic reads its inputs, each of
+the four comparators compares vctrl with its threshold from blocks.txt plus the case's own offset.
+rail_lo and near_lo assert below their thresholds and release above the threshold plus the
+hysteresis; near_hi and rail_hi assert above theirs and release below the threshold less the
+hysteresis.
+
 **Logic.** Before time zero `dll_ctrl` is reset by two clock pulses with rst_n low. At time zero
 rst_n is released and enable is raised, with band_override and band_forced as the case needs.
-hold, en and band act on the line, the pump and the detector as soon as the logic changes them.
+hold, en, band and the trim codes act on the line, the pump and the detector as soon as the
+logic changes them. A case can force an offset code with offset_override at enable. In a start whose
+band_override is cleared after the first clk_lg edge, offset_override is cleared with it, and
+otherwise it is held for the whole run.
 
 ## Figures
 
 | figure | how it is found |
 |---|---|
-| cold_lock_us | cold start at 2.4 GHz with vctrl at 0 V, time from enable to the rise of lock; a start that has not locked within the 10 us bound prints the bound, which misses the row |
-| bands_rejecting_false_lock | for each band, a start with band_override and band_forced = b at enable, band_override cleared after the first clk_lg edge, vctrl at 0.25 V, at 4.8 and 2.4 GHz; the band counts when both runs end after 10 us with lock set and the error inside the window |
-| unlocked_points | cold starts from 2.4 to 4.8 GHz in 50 MHz steps (49 points) that do not end after 10 us with lock set and the error inside the window |
+| cold_lock_us | cold start at 2.4 GHz with vctrl at 0 V, time from enable to the rise of lock, the offset calibration included; a start that has not locked within the 10 us bound, or ended in a refusal, prints the bound, which misses the row |
+| bands_rejecting_false_lock | for each band, a start with band_override and band_forced = b at enable, band_override cleared after the first clk_lg edge, vctrl at 0.25 V, at 4.8 and 2.4 GHz; the band counts when both runs end after 10 us with lock set, the error inside the window, vctrl between rail_lo_v and rail_hi_v and no refusal |
+| unlocked_points | cold starts from 2.4 to 4.8 GHz in 50 MHz steps (49 points) that do not end after 10 us with lock set, the error inside the window, vctrl between rail_lo_v and rail_hi_v and no refusal |
 | bw_min_mhz, bw_max_mhz | f_bw = Icp (dD/dV) / (2 pi C D) over every band and every vctrl from 0.25 to 0.45 V in 1 mV steps where 1/D lies from 2.4 to 4.8 GHz, with Icp the mean of I_up and I_dn |
 | bw_ratio | the highest f_bw / f_in over the same points, with f_in = 1/D |
 
-The error inside the window (window_lo < e < window_hi, with e = ph8(n) - ph0(n+1)) is what the
-model calls lock to one period. If the cold start at 2.4 GHz does not lock within 10 us, or no band
+The error inside the window (window_lo < e < window_hi, with e = ph8(n) - ph0(n+1)), with the lock
+bit set, vctrl between rail_lo_v and rail_hi_v and no refusal, is what the model calls lock to
+one period. A railed end or a refusal is never lock. If the cold start at 2.4 GHz does not lock within 10 us, or no band
 has a lock point in the range, `figures` leaves that figure out, says why and exits with 1.
 
 `band` runs the cold start at one frequency on a line table that may hold only some bands, and
-prints `band = N`, the band at its last clk_lg edge. When the search reaches a band that the table
+prints `band = N`, the band at its last clk_lg edge, and `cold_offset_code = N`, the offset code
+in use there, from −127 to 127. The lock bench starts the transistor loop from both. A cold start
+that ends in a refusal stops `band` with an error. When the search reaches a band that the table
 does not hold, it prints `band_needed = N` and exits with code 3. The lock bench measures that
 band and asks again, so it measures only the bands that the cold start at 4.8 GHz visits, and
 ends in the band that the model bench's cold start at 4.8 GHz would reach on the same rows.
@@ -127,14 +168,18 @@ plus 10,000), and a run that reaches the bound is an error.
 
 The logic bench (`tests/logic/run.sh`) closes the model around the Verilated logic at the
 typical corner. It runs on the tables committed in `tests/cases/logic`, since it checks the
-logic's sequencing and not a corner. `make logic-tables` measures them again with
-`bench/loop.sh tables` at tt and rewrites them, and should be run after a change to a block. You
+logic's sequencing and not a corner. `make logic-tables` measures line.tab, pump.tab and
+blocks.txt again with `bench/loop.sh tables` at tt and rewrites them, and should be run after a
+change to a block. trim.tab there is a uniform step of 0.40 ps, the largest step that the trim
+may have, written as a design input and not measured. You
 can also give it a table folder, a corner and a run:
 
     bash tests/logic/run.sh tests/cases/model/typical tt hand-written
 
 Each case prints PASS or FAIL with its figures, and the bench ends with `failures = N` and a line
 `N passed, N failed`.
+
+Every case counts a refusal and an end with vctrl beyond rail_lo_v or rail_hi_v as a failure.
 
 | case | must end with |
 |---|---|
@@ -148,13 +193,26 @@ Each case prints PASS or FAIL with its figures, and the bench ends with `failure
 | bands 8 to 15, then bands 2 to 15, pass no edge, cold start at 4.8 GHz | lock to one period (R15) |
 | delay x1.04 at 3 us (5% supply drop), at 4.8 and 2.4 GHz | lock to one period (R10) |
 | delay x1.10 and x1/1.10 ramped from 3 to 8 us (temperature drift), at 4.8 and 2.4 GHz | lock to one period (R10) |
+| detector offsets of 0, ±4, ±8, ±12 and ±20 ps, cold start at 2.4, 3.6 and 4.8 GHz, no noise | lock to one period, lock never lost, and the arbiter's view of the residual within the trim table's largest step (R32, R38) |
+| offset of +8 ps after lock at 2.4 and 4.8 GHz | lock never lost, and the offset code within one step (the kept code and its neighbour) from lock to the end (R38) |
+| offset of +60 and −60 ps at 3.6 GHz, beyond the trim's range, 40 us | cal_fail, lock never set |
+| the band and code of a cold start with +8 ps at 3.6 GHz, forced with band_override and offset_override and both cleared after the first clk_lg edge | lock within 40 reads, code within one step of the forced one |
+| hold at 0.30 V, a period between band b's delay at 0.25 V and band b + 1's at 0.30 V | lock to one period in band b + 1 after one failed search at most (R10) |
+| delay ramped from 3 to 8 us until band b's end of the window lies 10% beyond the period, toward the slow and the fast end, at 4.8 GHz | lock to one period in the next band toward the rail's side, vctrl inside the window (R35) |
+| lock point 3 mV inside the slow end (and the fast end) of band 7, near_lo (near_hi) offset by 3 sigma against it, with sigma (0.25 V − rail_lo_v) / 3 | lock to one period in band 8 (band 6), vctrl inside the window (R39) |
 
 The supply factor is a 5% drop at 0.78, the worst supply sensitivity that the first line's stage
 showed. The temperature factor is the largest move of the line bench's range figures between -40
 and 125 C at tt.
 
-The dead-clock case fails and is kept as a listed miss. clk_lg is the input divided by eight, so
-with no input edge the logic receives no clock and cannot raise cal_fail.
+The dead-clock case runs `dll_logic` with reg_clk alone and passes through the clock monitor.
+
+On the committed tables, whose grid holds 0.25, 0.35 and 0.45 V only, every case whose loop
+leaves that grid ends in a refusal and fails: 29 of the 78 cases in the run of commit efab417
+(doc/notes/offset-calibration.md lists them). A loop in a band that is too fast or too slow runs
+vctrl to 0 V or vdd within a few nanoseconds, long before the offset search ends and the rail
+flags are judged, so those cases need a line table that reaches both supply rails, not only 0.15
+and 0.55 V.
 
 ## Unit tests
 
@@ -166,9 +224,13 @@ with no input edge the logic receives no clock and cannot raise cal_fail.
 | decay | the step response from 50 mV off lock decays with the time constant that Icp, dD/dV and C give, within 5% |
 | wrong sign, zero gain | the same check rejects a line whose delay rises with vctrl, and one with no delay gain |
 | bandwidth | f_bw over the decay table's window matches the figures worked out by hand from 25 uA, 400 ps/V and 0.5 pF within 1%, lowest at the slow end and highest at the fast end |
-| harmonic start | a start in band 15 at 4.8 and 2.4 GHz ends locked in the slowest band that is too fast at the hold level |
+| harmonic start | a start in band 15 at 4.8 and 2.4 GHz ends locked in the slowest band that is too fast at the hold level; the hand-written lines are extended straight to 0 V and vdd there, and the ff table's band ends held flat, so that the railing loop stays on the grid |
 | dead clock | the logic sees no clk_lg edge and the run ends within its bound |
-| tables | wrong corner, wrong run, missing column, band or file, unparsed lines and short grids are refused |
+| offset calibration | an offset of 8 ps on the hand-written tables calibrates to code 19 or a neighbour with the residual within one step; an arbiter offset of 1 ps moves the lock point to within a step of 1 ps; a forced code 19 locks without a search |
+| rail comparators | a lock point at 0.26 V steps once to band 1 with near_lo at 0.27 V and stays in band 0 with it moved to 0.25 V; rail_lo moved to 0.23 V steps a drifting loop to band 1 |
+| refusal | a period beyond band 0's slowest delay ends in a refusal; a lock bit with vctrl past rail_lo_v is not lock |
+| trim and rail tables | the logic bench's trim table reads a 0.40 ps step; blocks.txt without rail thresholds takes the five defaults |
+| tables | wrong corner, wrong run, missing column, band or file, unparsed lines, short grids, a trim table missing a code and rail thresholds out of order are refused |
 
 The expected time constant allows for the loop's one-cycle delay. The charge of cycle n moves the
 delay of input edge n + 2, so e(n+2) = e(n+1) - g e(n) with g = Icp (dD/dV) / C, and the time
@@ -182,8 +244,12 @@ than T / g.
   charge that the switches inject is left out.
 - Phase edges cannot merge. When the band changes, an edge may overtake the one before it, and
   the sampler then reads the later of the two.
-- The flag flops and the sampler have no metastability or setup window. A flip within the
-  window_lo, window_hi or el_offset point decides on the exact time.
+- The flag flops, the sampler and the arbiter have no metastability or setup window. A flip
+  within the window_lo, window_hi or el_offset point, or at the arbiter's offset, decides on the
+  exact time.
+- The arbiter and the rail comparators are noiseless, so the majorities of the offset search and
+  tracking are only exercised by the loop's own settling. The comparators see vctrl only at the
+  rising edges of clk_lg.
 - The line has no jitter and the supply no noise. The model's static error comes only from
   detector_offset and the mismatch of I_up and I_dn.
 - The three-point grid cannot follow the delay's curvature in full. At tt the parabola through
