@@ -120,11 +120,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   endfunction
 
   function automatic logic [7:0] to_sign_magnitude(input logic signed [8:0] value);
-    logic signed [8:0] magnitude;
-    magnitude = value < 0 ? -value : value;
-    to_sign_magnitude = {value < 0, magnitude[6:0]};
-    // The code stays within plus and minus 127
-    if (magnitude[8:7] != 2'b00) to_sign_magnitude = {value < 0, 7'd127};
+    to_sign_magnitude = {value < 0, 7'(value < 0 ? -value : value)};
   endfunction
 
   // Next code of the search: double the step away from the origin until the sign changes,
