@@ -22,7 +22,7 @@ int signed_code(unsigned word)
 }  // namespace
 
 Loop::Loop(const Tables& tables, const Scenario& scenario)
-    : tables_(tables), scenario_(scenario), context_(new VerilatedContext)
+    : tables_(tables), scenario_(scenario), context_(new VerilatedContext), noise_(scenario.noise_seed)
 {
     context_->randReset(0);
     logic_.reset(new Vdll_ctrl(context_.get(), "dll_ctrl"));
@@ -161,7 +161,8 @@ void Loop::on_input()
             outcome_.error_valid = true;
 
             // Decide as the arbiter does, in front of the trims
-            early_ = outcome_.error_ps < scenario_.arbiter_offset_ps;
+            const double noise = scenario_.arbiter_noise_ps > 0 ? scenario_.arbiter_noise_ps * gauss_(noise_) : 0.0;
+            early_ = outcome_.error_ps + noise < scenario_.arbiter_offset_ps;
             if (scenario_.keep_errors)
                 outcome_.errors.push_back({input_count_ - 1, outcome_.error_ps});
         }

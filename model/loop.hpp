@@ -5,6 +5,7 @@
 #include <deque>
 #include <memory>
 #include <queue>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -37,6 +38,10 @@ struct Scenario {
 
     // Arbiter threshold on ph8 - ph0: it reads early below this error
     double arbiter_offset_ps = 0;
+
+    // Gaussian noise on each arbiter decision, rms, from a fixed seed
+    double arbiter_noise_ps = 0;
+    unsigned noise_seed = 1;
 
     // Offsets of the rail comparators' thresholds, in volts
     double rail_lo_offset_v = 0;
@@ -198,6 +203,8 @@ private:
     unsigned latched_samples_ = 0;
     std::array<bool, 3> latched_flags_{};
     bool early_ = false;
+    std::mt19937 noise_;
+    std::normal_distribution<double> gauss_{0.0, 1.0};
     bool latched_early_ = false;
     std::array<bool, 4> rails_{};
     int trim_ref_ = 0;

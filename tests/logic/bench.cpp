@@ -410,10 +410,13 @@ int main(int argc, char** argv)
                        describe(outcome) + text);
             }
 
-        // Hold the code still after lock, apart from the brief tests of its neighbour
+        // Hold the code still after lock, apart from the brief tests of its neighbour, without noise
+        // and with 0.25 ps rms on the arbiter, as much as its own offset's sigma
+        for (double noise_ps : {0.0, 0.25})
         for (double f_ghz : {2.4, 4.8}) {
             Scenario scenario = cold_start(f_ghz);
             scenario.static_error_ps = 8;
+            scenario.arbiter_noise_ps = noise_ps;
             scenario.keep_trace = true;
             const Outcome outcome = simulate(tables, scenario);
             int lowest = 127, highest = -127, edges = 0;
@@ -425,8 +428,10 @@ int main(int argc, char** argv)
                 }
             char text[120];
             std::snprintf(text, sizeof text, ", codes %d to %d over %d clk_lg edges after lock", lowest, highest, edges);
-            report(held(outcome, blocks) && edges > 0 && highest - lowest <= 1,
-                   "offset code holds after lock at " + ghz(f_ghz) + " (offset +8 ps)", describe(outcome) + text);
+            char name[120];
+            std::snprintf(name, sizeof name, "offset code holds after lock at %.2f GHz (offset +8 ps, arbiter noise %.2f ps rms)",
+                          f_ghz, noise_ps);
+            report(held(outcome, blocks) && edges > 0 && highest - lowest <= 1, name, describe(outcome) + text);
         }
 
         // Offsets beyond the trim's range
