@@ -3,7 +3,7 @@
 module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                   SettleReads = 640, MaxSearches = 3,
                   CalWaitReads = 16, CodeSettleReads = 10, CodeReads = 5,
-                  TrackReads = 16, TrackMoveReads = 12, NeighbourRounds = 8)
+                  TrackReads = 32, TrackMoveReads = 24, NeighbourRounds = 8)
   (input  logic clk, rst_n,
    input  logic enable, restart, band_override,
    input  logic [3:0] band_forced,
@@ -26,7 +26,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   localparam int SettleWidth = $clog2(SettleReads + 1);
   localparam int SearchWidth = $clog2(MaxSearches + 1);
   localparam int PhaseWidth = 8;
-  localparam int CountWidth = 5;
+  localparam int CountWidth = $clog2(TrackReads + 1);
   localparam int RoundWidth = $clog2(NeighbourRounds + 1);
 
   localparam logic [TrialWidth-1:0] TrialLast = TrialWidth'(TrialCycles - 1);
