@@ -85,8 +85,8 @@ needs eight bits or more (review R37).
    with 20 ps it tries thirteen.
 5. Poll STATUS until lock reads 1. The loop model's cold start at 2.4 GHz on the logic bench's
    tables locks 0.34 us after enable with no offset and 0.89 us with an offset of −20 ps, and at
-   4.8 GHz 0.17 us and 0.44 us (model figures, logic bench run of commit efab417 on 2026-12-23,
-   build/logic-dev/run-efab417). STATUS shows lock two or three reg_clk cycles after the
+   4.8 GHz 0.17 us and 0.44 us (model figures, logic bench run of commit 7a1f7d7 on 2026-12-23,
+   build/logic-dev/run-7a1f7d7). STATUS shows lock two or three reg_clk cycles after the
    controller.
 6. Write the lane codes to LANE0 to LANE3 whenever you need to.
 
@@ -209,7 +209,8 @@ sees ph8 − ph0 = d − c s, so early = 1 means that the code is too large.
    early. Every NeighbourRounds windows it tries the code one step up for one window: the code
    moves up when no more than TrackReads − TrackMoveReads of those reads are early, and otherwise
    returns. The code therefore moves only when the kept code and its neighbour stop disagreeing,
-   and it does not dither between them.
+   and it does not dither between them. The margin of a quarter of the reads either way keeps
+   arbiter noise at a balance close to a code from moving the code.
 
 With offset_override set, the forced code drives the trims at once, without a clock edge, and
 the calibration neither searches nor tracks. When offset_override is set together with
@@ -341,9 +342,9 @@ stages later. The sampler's note on reads at coincident edges found that such a 
 | CalWaitReads | 16 | reads after hold is released before the offset search | 53 ns |
 | CodeSettleReads | 10 | reads skipped after each change of the offset code | 33 ns |
 | CodeReads | 5 | reads whose majority judges a trial code | 17 ns |
-| TrackReads | 16 | reads in each tracking window | 53 ns |
-| TrackMoveReads | 12 | early reads in a window that move the code down, and late reads at the neighbour that move it up | |
-| NeighbourRounds | 8 | tracking windows between tests of the neighbour code | 0.69 us |
+| TrackReads | 32 | reads in each tracking window | 107 ns |
+| TrackMoveReads | 24 | early reads in a window that move the code down, and late reads at the neighbour that move it up | |
+| NeighbourRounds | 8 | tracking windows between tests of the neighbour code | 1.12 us |
 
 These are the parameters of `dll_ctrl`, counted in clk_lg cycles. ClockTimeout belongs to
 `dll_logic` and counts reg_clk cycles.

@@ -121,7 +121,8 @@ reads win_lo = 0, win_hi = 1 only while window_lo < ph8 - ph0 < window_hi. At ea
 clk_lg the logic reads what the latches took at the previous one.
 
 **Arbiter.** At each input edge the arbiter decides on e = ph8(n) − ph0(n+1), taken in front of
-the trims: early = 1 when e lies below the case's arbiter offset (0 unless given). The sampler's
+the trims: early = 1 when e plus the case's arbiter noise lies below the case's arbiter offset
+(both 0 unless given). The noise is Gaussian, drawn anew for each decision from a fixed seed. The sampler's
 latches take the decision at clk_lg + sample_delay with the samples, and the logic reads it at the
 next rising edge of clk_lg.
 
@@ -194,7 +195,8 @@ Every case counts a refusal and an end with vctrl beyond rail_lo_v or rail_hi_v 
 | delay x1.04 at 3 us (5% supply drop), at 4.8 and 2.4 GHz | lock to one period (R10) |
 | delay x1.10 and x1/1.10 ramped from 3 to 8 us (temperature drift), at 4.8 and 2.4 GHz | lock to one period (R10) |
 | detector offsets of 0, ±4, ±8, ±12 and ±20 ps, cold start at 2.4, 3.6 and 4.8 GHz, no noise | lock to one period, lock never lost, and the arbiter's view of the residual within the trim table's largest step (R32, R38) |
-| offset of +8 ps after lock at 2.4 and 4.8 GHz | lock never lost, and the offset code within one step (the kept code and its neighbour) from lock to the end (R38) |
+| offset of +8 ps after lock at 2.4 and 4.8 GHz, no noise | lock never lost, and the offset code within one step (the kept code and its neighbour) from lock to the end (R38) |
+| the same with 0.25 ps rms of noise on the arbiter | lock never lost, and the kept code never turns back after lock (a rise to the neighbour followed at once by a fall is a neighbour test) |
 | offset of +60 and −60 ps at 3.6 GHz, beyond the trim's range, 40 us | cal_fail, lock never set |
 | the band and code of a cold start with +8 ps at 3.6 GHz, forced with band_override and offset_override and both cleared after the first clk_lg edge | lock within 40 reads, code within one step of the forced one |
 | hold at 0.30 V, a period between band b's delay at 0.25 V and band b + 1's at 0.30 V | lock to one period in band b + 1 after one failed search at most (R10) |
@@ -208,7 +210,7 @@ and 125 C at tt.
 The dead-clock case runs `dll_logic` with reg_clk alone and passes through the clock monitor.
 
 On the committed tables, whose grid holds 0.25, 0.35 and 0.45 V only, every case whose loop
-leaves that grid ends in a refusal and fails: 29 of the 78 cases in the run of commit efab417
+leaves that grid ends in a refusal and fails: 29 of the 80 cases in the run of commit 7a1f7d7
 (doc/notes/offset-calibration.md lists them). A loop in a band that is too fast or too slow runs
 vctrl to 0 V or vdd within a few nanoseconds, long before the offset search ends and the rail
 flags are judged, so those cases need a line table that reaches both supply rails, not only 0.15
@@ -247,9 +249,8 @@ than T / g.
 - The flag flops, the sampler and the arbiter have no metastability or setup window. A flip
   within the window_lo, window_hi or el_offset point, or at the arbiter's offset, decides on the
   exact time.
-- The arbiter and the rail comparators are noiseless, so the majorities of the offset search and
-  tracking are only exercised by the loop's own settling. The comparators see vctrl only at the
-  rising edges of clk_lg.
+- The arbiter is noiseless unless a case gives it Gaussian noise, and the rail comparators are
+  noiseless. The comparators see vctrl only at the rising edges of clk_lg.
 - The line has no jitter and the supply no noise. The model's static error comes only from
   detector_offset and the mismatch of I_up and I_dn.
 - The three-point grid cannot follow the delay's curvature in full. At tt the parabola through

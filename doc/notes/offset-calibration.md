@@ -22,8 +22,8 @@ line table's grid.
    adjacent codes, keeping the code whose reads are late.
 3. A search that runs out of codes without a sign change is a failed search, and the next band
    search follows the rules of a run-out settle limit.
-4. Tracking moves the code down when 12 of 16 reads at the kept code are early, and every eight
-   windows tries the code above for one window, keeping it only when 12 of its 16 reads are late.
+4. Tracking moves the code down when 24 of 32 reads at the kept code are early, and every eight
+   windows tries the code above for one window, keeping it only when 24 of its 32 reads are late.
 5. The rail flags, the near flags and lock are judged only after the search. A rail steps the
    band toward its side and relocks, before or after lock. A near flag before lock does the same
    once until the next lock.
@@ -34,8 +34,8 @@ line table's grid.
 |---|---|---|
 | CalWaitReads | 16 | the CI run's cold start at 2.4 GHz locked 0.18 us after enable, which leaves about 6 reads of pull-in after the band search and the 16 lock reads |
 | CodeSettleReads, CodeReads | 10, 5 | the loop's time constant is 2 to 6 ns and a read 1.7 to 3.3 ns, so the majority falls 2.9 to 4.4 time constants after a change at worst |
-| TrackReads, TrackMoveReads | 16, 12 | a dead band of 4 reads either way keeps noise near the balance from moving the code |
-| NeighbourRounds | 8 | the neighbour is tried for one window in nine, 0.69 us apart at 2.4 GHz |
+| TrackReads, TrackMoveReads | 32, 24 | a dead band of a quarter of the reads either way keeps noise near the balance from moving the code: where a code reads early half the time, a window moves it with a chance of 0.35%, against 3.8% with 16 and 12 |
+| NeighbourRounds | 8 | the neighbour is tried for one window in nine, 1.12 us apart at 2.4 GHz |
 | SettleReads | 640 (was 256) | a band search, a worst offset search of 15 trials and one relock with its own search fit before a search counts as failed |
 
 The doubling start keeps the trims' excursion within about twice the offset, where a plain
@@ -46,8 +46,8 @@ code range, needs fifteen trials, 0.75 us at 2.4 GHz.
 ## Results
 
 Every figure below is a model figure from the logic bench's committed tables (tests/cases/logic,
-tt, with the uniform 0.40 ps trim table), commit efab417 on 2026-12-23, run folder
-build/logic-dev/run-efab417. The bench took 5.5 s of CPU and the model's figures 1.0 s.
+tt, with the uniform 0.40 ps trim table), commit 7a1f7d7 on 2026-12-23, run folder
+build/logic-dev/run-7a1f7d7. The bench took 5.9 s of CPU and the model's figures 0.9 s.
 
 | figure | value |
 |---|---|
@@ -57,15 +57,15 @@ build/logic-dev/run-efab417. The bench took 5.5 s of CPU and the model's figures
 | cold_lock_us, bands_rejecting_false_lock, unlocked_points | 0.3369, 2, 0 |
 | model unit tests | 39 passed, 0 failed |
 
-The logic bench ran 78 cases: 47 passed and 31 failed. These passed:
+The logic bench ran 80 cases: 49 passed and 31 failed. These passed:
 
 - the cold starts at 2.4, 3.6 and 4.8 GHz, and the starts in bands 3 and 10 at 3.6 GHz
 - the dead clock, the static errors of ±2 ps at 4.8 and 2.4 GHz, the clk_lg skew sweep and both
   gap sweeps, the two cases of bands that pass no edge, the supply drops and the x1.10 drifts
 - the detector offsets of 0, ±4, ±8, ±12 and −20 ps at 2.4, 3.6 and 4.8 GHz, and +20 ps at
   3.6 GHz, each with the arbiter's residual within 0.40 ps (0.06 to 0.10 ps)
-- the code holding after lock with +8 ps at 2.4 and 4.8 GHz (codes 20 and 21 only, the second
-  during the neighbour tests)
+- the code holding after lock with +8 ps at 2.4 and 4.8 GHz, with no noise and with 0.25 ps rms
+  on the arbiter (codes 20 and 21 only, the second during the neighbour tests)
 - the forced band and code of a cold start with +8 ps at 3.6 GHz, locked at 0.051 us with no
   search
 
@@ -98,8 +98,9 @@ The rail thresholds sit 3 sigma of the comparator's own offset outside the windo
 lies at 0.22 V and cannot see a lock point at 0.253 V. To catch it on such parts, near_lo must lie
 at 0.253 V plus 3 sigma, about 0.31 V, and near_hi at about 0.39 V, or the comparators' sigma must
 fall below about 6 mV. With near_lo_v = 0.31 and near_hi_v = 0.39 in blocks.txt of the table copy
-held flat to the rails (see below), all 78 cases passed. This is open until the `dll_rail` bench
-gives the thresholds and their spread.
+held flat to the rails (see below), all 80 cases passed. This is open until the `dll_rail` bench
+gives the thresholds and their spread. With the near steps, the noisy hold cases on that copy
+end with the kept code one step up from where the relock's search left it, a single move.
 
 ## Tables that reach the rails
 
@@ -114,9 +115,9 @@ They are model figures on tables that were not measured, and they check only the
 
 | copy | line table | bench | bands_rejecting_false_lock |
 |---|---|---|---|
-| wide | each band's parabola extended to 0.15 and 0.55 V | 63 passed, 15 failed | 4 |
-| rails2 | end delays held flat at 0, 0.1, 0.2 and 0.5, 0.6, 0.7 V | 76 passed, 2 failed (the near cases) | 16 |
-| rails-near | as rails2, with near_lo_v 0.31 V and near_hi_v 0.39 V | 78 passed, 0 failed | |
+| wide | each band's parabola extended to 0.15 and 0.55 V | 65 passed, 15 failed | 4 |
+| rails2 | end delays held flat at 0, 0.1, 0.2 and 0.5, 0.6, 0.7 V | 78 passed, 2 failed (the near cases) | 16 |
+| rails-near | as rails2, with near_lo_v 0.31 V and near_hi_v 0.39 V | 80 passed, 0 failed | 16 |
 
 On the wide copy the starts in bands 0, 1, 5 to 8 and 12 to 15, the 1.00 GHz case, the step to
 2.40 GHz and the −60 ps offset still left the grid, so the extension to 0.15 and 0.55 V alone
@@ -132,8 +133,8 @@ will not clear them, and false_lock_rejected will read about 4 bands.
 
 The planted fault tests/faults/logic_period_count_s8.patch still applies at its moved line, and on
 a patched copy the clk_lg skew sweep and both gap sweeps fail (34 failures against 31,
-build/logic-dev/run-efab417/bench_fault.log).
+build/logic-dev/run-7a1f7d7/bench_fault.log).
 
 Not run: the sequencing check and the d_cosim check in tests/rtl, whose testbenches still drive
-the old ports, the logic flow, any transistor bench, and any case with noise on the arbiter or the
-comparators.
+the old ports, the logic flow, any transistor bench, noise on the comparators, and arbiter noise
+in any case but the two noisy hold cases.
