@@ -190,8 +190,9 @@ sees the spacing that the lanes see. The calibration moves the code until the ar
 changes sign between two adjacent codes. With a detector offset d and a trim step s, the arbiter
 sees ph8 − ph0 = d − c s, so early = 1 means that the code is too large.
 
-1. After the band search, and after every band step, hold is released and the controller waits
-   CalWaitReads reads, whatever vctrl does, so that the loop pulls in. The rail flags are not
+1. After the band search, and after every band step, hold is released, and after the
+   TrialCycles reads that every band change skips the controller waits CalWaitReads reads,
+   whatever vctrl does, so that the loop pulls in. The rail flags are not
    judged during the wait or the search, since an uncalibrated offset can hold vctrl at a rail.
 2. The search starts from the code in use (0 after reset). Each trial sets a code, skips
    CodeSettleReads reads while the loop moves to the new balance point, and takes the majority
@@ -240,9 +241,9 @@ lock and sets lol.
 
 The comparators' offsets work against the near steps. With the thresholds 3 sigma of their own
 offset outside the window (0.20 V against the slow end at 0.25 V, so a sigma of about 17 mV), a
-near_lo threshold at 0.27 V catches a lock point at 0.253 V only on parts whose comparator offset
-is below about 1 sigma. The logic bench's case of that lock point fails for this reason
-(doc/notes/offset-calibration.md).
+near_lo threshold at 0.27 V misses a lock point at 0.253 V on every part whose comparator offset
+lies below about −1 sigma, one part in six. The logic bench's case of that lock point fails for
+this reason, as the note on the offset calibration and rail check describes.
 
 ## Lock and loss of lock
 

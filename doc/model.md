@@ -211,7 +211,7 @@ The dead-clock case runs `dll_logic` with reg_clk alone and passes through the c
 
 On the committed tables, whose grid holds 0.25, 0.35 and 0.45 V only, every case whose loop
 leaves that grid ends in a refusal and fails: 29 of the 80 cases in the run of commit 7a1f7d7
-(doc/notes/offset-calibration.md lists them). A loop in a band that is too fast or too slow runs
+(the note on the offset calibration and rail check lists them). A loop in a band that is too fast or too slow runs
 vctrl to 0 V or vdd within a few nanoseconds, long before the offset search ends and the rail
 flags are judged, so those cases need a line table that reaches both supply rails, not only 0.15
 and 0.55 V.

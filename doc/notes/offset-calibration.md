@@ -14,8 +14,8 @@ line table's grid.
 
 ## Sequence
 
-1. After the band search, hold is released and the controller waits 16 reads, whatever vctrl
-   does, so that the loop pulls in.
+1. After the band search, hold is released, and after the 8 reads that every band change skips
+   the controller waits 16 reads, whatever vctrl does, so that the loop pulls in.
 2. The offset search starts from the code in use. Each trial skips 10 reads and takes the
    majority of `early` over 5 more. It steps away from the start code by 1, 1, 2, 4, 8 and so on
    until the majority changes sign, halves the bracket, and ends at the first sign change between
@@ -32,7 +32,7 @@ line table's grid.
 
 | count | value | reason |
 |---|---|---|
-| CalWaitReads | 16 | the CI run's cold start at 2.4 GHz locked 0.18 us after enable, which leaves about 6 reads of pull-in after the band search and the 16 lock reads |
+| CalWaitReads | 16 | the CI run's cold start at 2.4 GHz locked 0.18 us after enable, 22 reads after the band search, so the loop was inside the window within the 8 skipped reads; 16 more leave room for a start farther from the lock point |
 | CodeSettleReads, CodeReads | 10, 5 | the loop's time constant is 2 to 6 ns and a read 1.7 to 3.3 ns, so the majority falls 2.9 to 4.4 time constants after a change at worst |
 | TrackReads, TrackMoveReads | 32, 24 | a dead band of a quarter of the reads either way keeps noise near the balance from moving the code: where a code reads early half the time, a window moves it with a chance of 0.35%, against 3.8% with 16 and 12 |
 | NeighbourRounds | 8 | the neighbour is tried for one window in nine, 1.12 us apart at 2.4 GHz |
