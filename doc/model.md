@@ -173,9 +173,9 @@ logic's sequencing and not a corner. `make logic-tables` measures line.tab, pump
 blocks.txt again with `bench/loop.sh tables` at tt and rewrites them, and should be run after a
 change to a block. trim.tab there is a uniform step of 0.40 ps, the largest step that the trim
 may have, written as a design input and not measured. You
-can also give it a table folder, a corner and a run:
+can also give it a folder that holds the four tables, with the corner and run that they name:
 
-    bash tests/logic/run.sh tests/cases/model/typical tt hand-written
+    bash tests/logic/run.sh DIR tt RUN_ID
 
 Each case prints PASS or FAIL with its figures, and the bench ends with `failures = N` and a line
 `N passed, N failed`.
