@@ -249,7 +249,7 @@ int main(int argc, char** argv)
         const double above_ghz = 1.25 * 1000 / shortest_ps;
         for (double f_ghz : {below_ghz, above_ghz}) {
             const Outcome outcome = simulate(tables, cold_start(f_ghz, 40e6));
-            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0,
+            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0 && !outcome.refused,
                    "calibration fails at " + ghz(f_ghz) + (f_ghz < 2.4 ? " (below the line)" : " (above the line)"),
                    describe(outcome));
         }
@@ -466,7 +466,7 @@ int main(int argc, char** argv)
             char name[80];
             std::snprintf(name, sizeof name, "detector offset of %+.0f ps beyond the trim's range at 3.60 GHz",
                           offset_ps);
-            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0, name, describe(outcome));
+            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0 && !outcome.refused, name, describe(outcome));
         }
 
         // Start from a forced band and code, as the transistor loop does
