@@ -257,8 +257,8 @@ bool Loop::refuse_off_grid()
     if (hold_ || tables_.line.covers(band_, vctrl_))
         return false;
     char text[120];
-    std::snprintf(text, sizeof text, "vctrl %.4f V in band %d lies beyond the line table's grid at %.3f us", vctrl_, band_,
-                  now_ * 1e-6);
+    std::snprintf(text, sizeof text, "vctrl %.4f V in band %d lies beyond the line table's grid at %.3f us", vctrl_,
+                  band_, now_ * 1e-6);
     outcome_.refused = true;
     outcome_.refusal = text;
     return true;
@@ -345,7 +345,8 @@ Outcome Loop::run()
     }
     if (scenario_.offset_override) {
         if (scenario_.offset_code < -127 || scenario_.offset_code > 127)
-            throw std::invalid_argument("offset code " + std::to_string(scenario_.offset_code) + " outside -127 to 127");
+            throw std::invalid_argument("offset code " + std::to_string(scenario_.offset_code) +
+                                        " outside -127 to 127");
         const int magnitude = std::abs(scenario_.offset_code);
         logic_->offset_override = 1;
         logic_->offset_forced = static_cast<unsigned>((scenario_.offset_code < 0 ? 0x80 : 0) | magnitude);

@@ -36,7 +36,8 @@ Tables load_tables(const Options& options, bool measured_bands_only = false)
         std::cerr << "blocks.txt has no " << name << ": the model takes the default\n";
     char text[200];
     std::snprintf(text, sizeof text,
-                  "rail comparators at %.3f, %.3f, %.3f and %.3f V with %.1f mV of hysteresis; trim step up to %.3f ps\n",
+                  "rail comparators at %.3f, %.3f, %.3f and %.3f V with %.1f mV of hysteresis; "
+                  "trim step up to %.3f ps\n",
                   blocks.rail_lo_v, blocks.near_lo_v, blocks.near_hi_v, blocks.rail_hi_v,
                   blocks.rail_hysteresis_v * 1e3, tables.trim.largest_step());
     std::cerr << text;
@@ -68,7 +69,8 @@ void write_trace(const std::string& path, const Outcome& outcome)
 std::string describe(const Outcome& outcome)
 {
     char text[200];
-    std::snprintf(text, sizeof text, "lock %d cal_fail %d band %d offset code %d error %.2f ps vctrl %.3f V searches %d",
+    std::snprintf(text, sizeof text,
+                  "lock %d cal_fail %d band %d offset code %d error %.2f ps vctrl %.3f V searches %d",
                   outcome.lock, outcome.cal_fail, outcome.band, outcome.offset_code,
                   outcome.error_valid ? outcome.error_ps : NAN, outcome.vctrl_v, outcome.searches);
     return outcome.refused ? std::string(text) + " (refused: " + outcome.refusal + ")" : std::string(text);

@@ -31,7 +31,8 @@ std::string describe(const Outcome& outcome)
 {
     char text[260];
     std::snprintf(text, sizeof text,
-                  "lock %d at %.3f us, losses %d, cal_fail %d, searches %d, band %d, code %d, error %.2f ps, vctrl %.3f V%s",
+                  "lock %d at %.3f us, losses %d, cal_fail %d, searches %d, band %d, code %d, error %.2f ps, "
+                  "vctrl %.3f V%s",
                   outcome.lock, outcome.first_lock_ps * 1e-6, outcome.lock_losses, outcome.cal_fail,
                   outcome.searches, outcome.band, outcome.offset_code, outcome.error_valid ? outcome.error_ps : NAN,
                   outcome.vctrl_v, outcome.rail_lo ? ", rail_lo" : (outcome.rail_hi ? ", rail_hi" : ""));
@@ -449,12 +450,13 @@ int main(int argc, char** argv)
             const bool steady = noise_ps == 0 ? highest - lowest <= 1 : (ups == 0 || downs == 0);
             char text[160];
             std::snprintf(text, sizeof text,
-                          ", codes %d to %d over %d clk_lg edges after lock, %d neighbour tests returned, kept code up %d"
-                          " and down %d",
+                          ", codes %d to %d over %d clk_lg edges after lock, %d neighbour tests returned, "
+                          "kept code up %d and down %d",
                           lowest, highest, edges, tests, ups, downs);
             char name[120];
-            std::snprintf(name, sizeof name, "offset code holds after lock at %.2f GHz (offset +8 ps, arbiter noise %.2f ps rms)",
-                          f_ghz, noise_ps);
+            std::snprintf(name, sizeof name,
+                          "offset code holds after lock at %.2f GHz (offset +8 ps, arbiter noise %.2f ps rms)", f_ghz,
+                          noise_ps);
             report(held(outcome, blocks) && edges > 0 && steady, name, describe(outcome) + text);
         }
 
@@ -466,7 +468,8 @@ int main(int argc, char** argv)
             char name[80];
             std::snprintf(name, sizeof name, "detector offset of %+.0f ps beyond the trim's range at 3.60 GHz",
                           offset_ps);
-            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0 && !outcome.refused, name, describe(outcome));
+            report(outcome.cal_fail && !outcome.lock && outcome.first_lock_ps < 0 && !outcome.refused, name,
+                   describe(outcome));
         }
 
         // Start from a forced band and code, as the transistor loop does
@@ -512,8 +515,9 @@ int main(int argc, char** argv)
                 Scenario scenario = cold_start(1000 / period_ps);
                 const Outcome outcome = simulate(low_hold, scenario);
                 char name[120];
-                std::snprintf(name, sizeof name, "band %d too fast at its slow end (hold at 0.30 V) ends in band %d at %.2f GHz",
-                              band, band + 1, 1000 / period_ps);
+                std::snprintf(name, sizeof name,
+                              "band %d too fast at its slow end (hold at 0.30 V) ends in band %d at %.2f GHz", band,
+                              band + 1, 1000 / period_ps);
                 report(outcome.locked_one_period(blocks) && outcome.band == band + 1 && outcome.searches <= 1, name,
                        describe(outcome));
             }
@@ -568,7 +572,8 @@ int main(int argc, char** argv)
             const int expected = slow_end ? band + 1 : band - 1;
             char name[160];
             std::snprintf(name, sizeof name,
-                          "lock %.3f V in band %d with %s offset by %+.0f mV steps to band %d at %.2f GHz", lock_v, band,
+                          "lock %.3f V in band %d with %s offset by %+.0f mV steps to band %d at %.2f GHz", lock_v,
+                          band,
                           slow_end ? "near_lo" : "near_hi", (slow_end ? -three_sigma : three_sigma) * 1e3, expected,
                           1e3 / scenario.period_ps);
             report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
