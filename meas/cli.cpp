@@ -115,6 +115,21 @@ const Command commands[] = {
      "  --resolution R    steps in a period, the unit of dnl and inl (default 64)\n"
      "Figures: step_0_ps and on, step_max_ps, step_min_ps, dnl_steps, inl_steps, steps, monotonic.\n",
      run_steps},
+    {"arbiter",
+     "meas arbiter FILE --ref R --fb F --ref-tap R --fb-tap F --decision D --output O --clock C --skews S1,S2,... "
+     "--period PS --from T (--level V | --vdd V)",
+     "Prints where an arbiter's decision flips over a sweep of skews, one skew a cycle from the first ref edge\n"
+     "after --from. Each cycle's skew is fb's rising edge less ref's, at the arbiter's inputs (R, F) and at the\n"
+     "taps (the edges before them), and the decision D (high: fb came first) is read 0.85 periods after the\n"
+     "earlier input edge. A decision between 10% and 90% of the supply is an error.\n"
+     "  --skews ...       the skew applied at the source in each cycle, ps\n"
+     "  --output O        the registered decision, checked 0.05 periods ahead of every rising edge of C\n"
+     "  --period PS       input period\n"
+     "  --from T          time before the first swept cycle's ref edge, s\n"
+     "Figures: source_flip_ps, tap_flip_ps, monitor_flip_ps, each with its _gap_ps, decisions, early_decisions,\n"
+     "output_reads, output_rail_margin (the output's least distance from mid-supply at those reads, as a share\n"
+     "of half the supply).\n",
+     run_arbiter},
 };
 
 void print_usage(std::ostream& out)

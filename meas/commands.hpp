@@ -14,4 +14,5 @@ void run_spacing(const std::vector<std::string>& words, std::ostream& out);
 void run_power(const std::vector<std::string>& words, std::ostream& out);
 void run_mean(const std::vector<std::string>& words, std::ostream& out);
 void run_skew(const std::vector<std::string>& words, std::ostream& out);
+void run_arbiter(const std::vector<std::string>& words, std::ostream& out);
 void run_steps(const std::vector<std::string>& words, std::ostream& out);

@@ -1033,6 +1033,74 @@ void test_steps()
     check_fails("garbled row", words(garble(wide, "steps_bad.txt"), "v(out0)", 17));
 }
 
+// Write an arbiter sweep: ref edges every period, fb edges skewed by the cycle's skew, taps 30 ps
+// ahead with fb's tap 0.2 ps late, and a decision that fb came first below an offset
+std::string write_arbiter(const std::string& name, const std::vector<double>& skews, double offset, double level)
+{
+    const int warm = 2;
+    const int cycles = warm + static_cast<int>(skews.size()) + 1;
+    const std::vector<double> time = uneven_grid(0, lock_start + cycles * lock_period + 100 * ps, 0.5 * ps);
+    std::vector<double> ref, fb, ref_tap, fb_tap, clock;
+    for (int n = 0; n < cycles; ++n) {
+        const double skew = n < warm ? skews.front() : skews[std::min<std::size_t>(n - warm, skews.size() - 1)];
+        ref.push_back(lock_start + 40 * ps + n * lock_period);
+        fb.push_back(ref.back() + skew * ps);
+        ref_tap.push_back(ref.back() - 30 * ps);
+        fb_tap.push_back(fb.back() - 29.8 * ps);
+        if (n % 3 == 0)
+            clock.push_back(lock_start + n * lock_period + 150 * ps);
+    }
+    auto decision = [&](double t) {
+        double value = 0.0;
+        for (int n = 0; n < cycles; ++n)
+            if (t >= ref[n] + 20 * ps) {
+                const double skew = fb[n] - ref[n];
+                value = skew < offset * ps ? level : 0.0;
+            }
+        return value;
+    };
+    const std::vector<std::vector<double>> columns = {
+        sample(time, [&](double t) { return pulse_train(t, ref, lock_period / 2, 10 * ps); }),
+        sample(time, [&](double t) { return pulse_train(t, fb, lock_period / 2, 10 * ps); }),
+        sample(time, [&](double t) { return pulse_train(t, ref_tap, lock_period / 2, 10 * ps); }),
+        sample(time, [&](double t) { return pulse_train(t, fb_tap, lock_period / 2, 10 * ps); }),
+        sample(time, decision),
+        sample(time, [&](double) { return vdd; }),
+        sample(time, [&](double t) { return pulse_train(t, clock, lock_period, 10 * ps); })};
+    return write_table(name, {"time", "v(ref)", "v(fb)", "v(ref_tap)", "v(fb_tap)", "v(won)", "v(early)", "v(clk)"},
+                       time, columns);
+}
+
+void test_arbiter()
+{
+    section("arbiter");
+    std::vector<double> skews;
+    std::string list;
+    for (int k = 0; k < 10; ++k) {
+        skews.push_back(-1.1 + 2.2 * k / 9);
+        list += (k ? "," : "") + format_number(skews.back());
+    }
+    auto words = [&](const std::string& path, const std::string& skew_list) {
+        return std::vector<std::string>{"arbiter", path, "--ref", "v(ref)", "--fb", "v(fb)", "--ref-tap", "v(ref_tap)",
+                                        "--fb-tap", "v(fb_tap)", "--decision", "v(won)", "--output", "v(early)",
+                                        "--clock", "v(clk)", "--skews", skew_list, "--period", "200",
+                                        "--from", "4.3e-10", "--vdd", "0.7"};
+    };
+
+    // Flip between the skews either side of the offset, at the arbiter and at the taps
+    const std::string sweep = write_arbiter("arbiter.txt", skews, 0.3, vdd);
+    check_figures("flip midway between the last early and the first late skew", meas(words(sweep, list)),
+                  {{"source_flip_ps", 0.2444}, {"monitor_flip_ps", 0.2444}, {"monitor_gap_ps", 0.2444},
+                   {"tap_flip_ps", 0.4444}, {"decisions", 10}, {"early_decisions", 6}, {"output_rail_margin", 1.0}},
+                  0.002);
+
+    // Refuse a sweep without a flip, a decision between the rails and a skew list longer than the edges
+    check_fails("every decision early", words(write_arbiter("arbiter_early.txt", skews, 5.0, vdd), list));
+    check_fails("decision between the rails", words(write_arbiter("arbiter_mid.txt", skews, 0.3, vdd / 2), list));
+    check_fails("more skews than cycles", words(sweep, list + ",1,1,1,1"));
+    check_fails("garbled skew", words(sweep, "0.1,half"));
+}
+
 void test_command_line()
 {
     section("command line");
@@ -1147,6 +1215,7 @@ int main(int argc, char** argv)
     const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,   test_delay,
                                             test_lock,   test_trace,     test_compare, test_spacing,
                                             test_power,  test_mean,      test_skew,    test_steps,
+                                            test_arbiter,
                                             test_command_line, test_binary};
     for (const auto group : groups) {
         try {

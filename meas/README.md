@@ -24,6 +24,7 @@ A cycle whose chain runs off the end of the data is left out quietly. A cycle lo
 | `mean FILE SIGNAL --from T --to T` | mean of a signal over the window, in its own unit | `mean` |
 | `skew FILE --signals S1,S2,... --input SIGNAL --period PS --cycles N` | worst spread of the signals' edges within one input cycle | `skew_ps`, `skew_rise_ps`, `skew_fall_ps` |
 | `steps FILE --outputs O1,... --input SIGNAL --period PS --start T --hold T --codes N` | interpolator step table from a code schedule | `step_0_ps` and on, `step_max_ps`, `step_min_ps`, `dnl_steps`, `inl_steps`, `steps`, `monotonic` |
+| `arbiter FILE --ref R --fb F --ref-tap R --fb-tap F --decision D --output O --clock C --skews S1,... --period PS --from T` | where an arbiter's decision flips over a sweep of skews, one a cycle | `source_flip_ps`, `tap_flip_ps`, `monitor_flip_ps`, each with `_gap_ps`, `decisions`, `early_decisions`, `output_reads`, `output_rail_margin` |
 
 Times on the command line are in seconds and periods in picoseconds.
 
@@ -78,3 +79,7 @@ The unit of `dnl_steps` and `inl_steps` is the period over `--resolution` (64 by
 ## Errors
 
 Every subcommand exits with status 1 and a message on a missing file, a missing column, a garbled row or a measurement that cannot be made, and with status 2 and the usage line on a bad or unknown option. It then prints no figures.
+
+### arbiter
+
+Each swept cycle starts at a rising edge of R after `--from`, and takes the nearest edge of F within half a period. Its skew is F's edge less R's, at the arbiter's inputs and at the taps, whose edges are the last before the inputs' edges. The decision D is read 0.85 periods after the earlier input edge, and high means that F came first. The flip is taken midway between the largest skew that reads early and the smallest that reads late, and `_gap_ps` is their distance, negative where the two overlap. A decision between 10% and 90% of the supply, a sweep in which every decision reads the same, and fewer edges than skews are errors. The registered output O is read 0.05 periods ahead of every rising edge of C after the first, and `output_rail_margin` is its least distance from mid-supply there as a share of half the supply.
