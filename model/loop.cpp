@@ -148,9 +148,9 @@ void Loop::on_input()
         }
         const double ph8 = ph0 + delay;
         const auto& trim = tables_.trim;
-        schedule(ph0 + trim.delay(trim_ref_), Kind::ref);
+        schedule(ph0 + trim.delay(trim_ref_, period), Kind::ref);
         schedule(ph0 + delay / 2, Kind::en_ck);
-        schedule(ph8 + blocks.detector_offset_ps - scenario_.static_error_ps + trim.delay(trim_fb_), Kind::fb);
+        schedule(ph8 + blocks.detector_offset_ps - scenario_.static_error_ps + trim.delay(trim_fb_, period), Kind::fb);
         schedule(ph0 + blocks.el_offset_ps, Kind::flag, flag_el);
         schedule(ph0 + blocks.window_lo_ps, Kind::flag, flag_win_lo);
         schedule(ph0 + blocks.window_hi_ps, Kind::flag, flag_win_hi);

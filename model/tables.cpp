@@ -394,7 +394,33 @@ void Blocks::load(const std::string& path, const Stamp& expected)
 void TrimTable::load(const std::string& path, const Stamp& expected)
 {
     const auto file = read_stamped(path, expected);
-    const auto rows = read_columns(file, {"code", "delay_ps"});
+    const auto header = header_of(file);
+
+    // Take delay_ps, or every delay_<f>_ps column
+    std::vector<std::string> wanted = {"code"};
+    frequencies_ghz_.clear();
+    for (const auto& name : header) {
+        if (name == "delay_ps") {
+            frequencies_ghz_.push_back(0.0);
+            wanted.push_back(name);
+        } else if (name.size() > 9 && name.rfind("delay_", 0) == 0 && name.substr(name.size() - 3) == "_ps") {
+            std::string text = name.substr(6, name.size() - 9);
+            std::replace(text.begin(), text.end(), 'p', '.');
+            double f_ghz = 0;
+            if (!parse_number(text, f_ghz) || f_ghz <= 0)
+                fail(path, file.lines.front().first, "unparsed frequency in column " + name);
+            frequencies_ghz_.push_back(f_ghz);
+            wanted.push_back(name);
+        }
+    }
+    if (frequencies_ghz_.empty())
+        fail(path, file.lines.front().first, "missing column delay_ps or delay_<f>_ps");
+    if (frequencies_ghz_.size() > 1 &&
+        std::find(frequencies_ghz_.begin(), frequencies_ghz_.end(), 0.0) != frequencies_ghz_.end())
+        fail(path, file.lines.front().first, "delay_ps cannot stand beside columns of given frequencies");
+    const auto rows = read_columns(file, wanted);
+
+    columns_.assign(frequencies_ghz_.size(), Column{});
     std::array<bool, code_count> seen{};
     for (const auto& row : rows) {
         const int code = static_cast<int>(std::lround(row[0]));
@@ -403,28 +429,63 @@ void TrimTable::load(const std::string& path, const Stamp& expected)
         if (seen[code])
             fail(path, 0, "code " + std::to_string(code) + " appears twice");
         seen[code] = true;
-        delays_[code] = row[1];
+        for (size_t column = 0; column < columns_.size(); ++column)
+            columns_[column][code] = row[column + 1];
     }
     for (int code = 0; code < code_count; ++code)
         if (!seen[code])
             fail(path, 0, "code " + std::to_string(code) + " is missing");
-    loaded_ = true;
+
+    // Order the columns by frequency
+    std::vector<size_t> order(columns_.size());
+    for (size_t i = 0; i < order.size(); ++i)
+        order[i] = i;
+    std::sort(order.begin(), order.end(),
+              [&](size_t a, size_t b) { return frequencies_ghz_[a] < frequencies_ghz_[b]; });
+    std::vector<double> frequencies;
+    std::vector<Column> columns;
+    for (size_t i : order) {
+        if (!frequencies.empty() && frequencies.back() == frequencies_ghz_[i])
+            fail(path, 0, "two columns at one frequency");
+        frequencies.push_back(frequencies_ghz_[i]);
+        columns.push_back(columns_[i]);
+    }
+    frequencies_ghz_ = frequencies;
+    columns_ = columns;
 }
 
-double TrimTable::delay(int code) const
+// Interpolate linearly in input frequency, holding the nearest column outside the measured ones
+double TrimTable::delay(int code, double period_ps) const
 {
-    if (!loaded_)
+    if (columns_.empty())
         throw TableError("the trim table is not loaded");
     if (code < 0 || code >= code_count)
         throw TableError("trim code " + std::to_string(code) + " outside 0 to 127");
-    return delays_[code];
+    if (columns_.size() == 1)
+        return columns_[0][code];
+    if (period_ps <= 0)
+        throw TableError("the trim table needs the input period");
+    const double f_ghz = 1000 / period_ps;
+    if (f_ghz <= frequencies_ghz_.front())
+        return columns_.front()[code];
+    if (f_ghz >= frequencies_ghz_.back())
+        return columns_.back()[code];
+    size_t upper = 1;
+    while (frequencies_ghz_[upper] < f_ghz)
+        ++upper;
+    const double span = frequencies_ghz_[upper] - frequencies_ghz_[upper - 1];
+    const double weight = (f_ghz - frequencies_ghz_[upper - 1]) / span;
+    return columns_[upper - 1][code] + weight * (columns_[upper][code] - columns_[upper - 1][code]);
 }
 
 double TrimTable::largest_step() const
 {
+    if (columns_.empty())
+        throw TableError("the trim table is not loaded");
     double largest = 0;
-    for (int code = 1; code < code_count; ++code)
-        largest = std::max(largest, std::fabs(delay(code) - delay(code - 1)));
+    for (const auto& column : columns_)
+        for (int code = 1; code < code_count; ++code)
+            largest = std::max(largest, std::fabs(column[code] - column[code - 1]));
     return largest;
 }
 

@@ -81,25 +81,27 @@ private:
     bool banded_ = false;
 };
 
-// Delay of one trim cell against its code, 0 to 127
+// Delay of one trim cell against its code, 0 to 127, from a delay_ps column, or from columns
+// delay_<f>_ps measured at input frequencies f (4p8 for 4.8 GHz) and interpolated in frequency
 class TrimTable {
 public:
     static constexpr int code_count = 128;
+    using Column = std::array<double, code_count>;
 
     void load(const std::string& path, const Stamp& expected);
-    double delay(int code) const;
+    double delay(int code, double period_ps) const;
     double largest_step() const;
-    bool loaded() const { return loaded_; }
+    bool loaded() const { return !columns_.empty(); }
 
-    void assign(const std::array<double, code_count>& delays)
+    void assign(const Column& delays)
     {
-        delays_ = delays;
-        loaded_ = true;
+        frequencies_ghz_.assign(1, 0.0);
+        columns_.assign(1, delays);
     }
 
 private:
-    std::array<double, code_count> delays_{};
-    bool loaded_ = false;
+    std::vector<double> frequencies_ghz_;
+    std::vector<Column> columns_;
 };
 
 // Rail comparator thresholds that blocks.txt may leave out, with their defaults

@@ -40,7 +40,7 @@ Scenario forced_start(int band, double f_ghz)
 // Trim of a uniform 0.4 ps step, the largest that the trim may have
 TrimTable uniform_trim()
 {
-    std::array<double, TrimTable::code_count> delays{};
+    TrimTable::Column delays{};
     for (int code = 0; code < TrimTable::code_count; ++code)
         delays[code] = 0.4 * code;
     TrimTable trim;
@@ -421,9 +421,21 @@ int main()
         trim.load(logic_cases + "/trim.tab", {"tt", "tests/cases/logic"});
         char text[80];
         std::snprintf(text, sizeof text, "largest step %.3f ps, code 127 at %.2f ps", trim.largest_step(),
-                      trim.delay(127));
-        report(std::fabs(trim.largest_step() - 0.4) < 1e-9 && std::fabs(trim.delay(127) - 50.8) < 1e-9,
+                      trim.delay(127, 300));
+        report(std::fabs(trim.largest_step() - 0.4) < 1e-9 && std::fabs(trim.delay(127, 300) - 50.8) < 1e-9,
                "trim table of the logic bench", text);
+    }
+    {
+        // Columns at 2.4 and 4.8 GHz, 0.3 and 0.2 ps a code: 0.25 ps a code at 3.6 GHz
+        TrimTable trim;
+        trim.load(logic_cases + "/trim_two_frequencies.tab", stamp);
+        const double middle = trim.delay(100, 1000 / 3.6), low = trim.delay(100, 1000 / 2.0);
+        char text[120];
+        std::snprintf(text, sizeof text, "code 100 at %.2f ps at 3.6 GHz and %.2f ps at 2.0 GHz, largest step %.2f ps",
+                      middle, low, trim.largest_step());
+        report(std::fabs(middle - 25) < 1e-9 && std::fabs(low - 30) < 1e-9 &&
+                   std::fabs(trim.largest_step() - 0.3) < 1e-9,
+               "trim table of two frequencies", text);
     }
     {
         const Blocks& blocks = typical.blocks;

@@ -54,7 +54,10 @@ The model reads four files from the table folder. Each starts with the line
 | line.tab | `band vctrl_v delay_ps passes`, ph0 to ph8 at the taps, bands 0 to 15 | a missing column or band, an unparsed row, a band whose grid does not cover 0.25 to 0.45 V |
 | pump.tab | `vctrl_v up_ua dn_ua`, and `up_ua_bandN dn_ua_bandN` for N = 0 to 15 where the pump follows the band | a missing column (some bands' columns without the others), an unparsed row, a grid that does not cover 0.25 to 0.45 V, a negative current |
 | blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v, and optionally rail_lo_v, near_lo_v, near_hi_v, rail_hi_v, rail_hysteresis_v | a missing or unknown name, an unparsed line, rail thresholds that do not rise from rail_lo_v to rail_hi_v, a negative hysteresis |
-| trim.tab | `code delay_ps`, the delay of one `dll_trim` cell at codes 0 to 127 | a missing column, a code outside 0 to 127, a missing or repeated code, an unparsed row |
+| trim.tab | `code delay_ps`, the delay of one `dll_trim` cell at codes 0 to 127, or `code` with one `delay_<f>_ps` column a measured input frequency (`delay_4p8_ps` for 4.8 GHz) | no delay column, delay_ps beside frequency columns, two columns at one frequency, a code outside 0 to 127, a missing or repeated code, an unparsed row |
+
+With columns at several frequencies, the model interpolates each code's delay linearly in input
+frequency, and holds the nearest column outside the measured frequencies.
 
 Where blocks.txt lacks a rail threshold, the model takes the default below and says so on its
 error output, one line a name. Every command also prints the four thresholds, the hysteresis and
@@ -231,7 +234,7 @@ and 0.55 V.
 | offset calibration | an offset of 8 ps on the hand-written tables calibrates to code 19 or a neighbour with the residual within one step; an arbiter offset of 1 ps moves the lock point to within a step of 1 ps; a forced code 19 locks without a search |
 | rail comparators | a lock point at 0.26 V steps once to band 1 with near_lo at 0.27 V and stays in band 0 with it moved to 0.25 V; rail_lo moved to 0.23 V steps a drifting loop to band 1 |
 | refusal | a period beyond band 0's slowest delay ends in a refusal; a lock bit with vctrl past rail_lo_v is not lock |
-| trim and rail tables | the logic bench's trim table reads a 0.40 ps step; blocks.txt without rail thresholds takes the five defaults |
+| trim and rail tables | the logic bench's trim table reads a 0.40 ps step; a table with columns at 2.4 and 4.8 GHz gives the delay halfway between them at 3.6 GHz and holds the 2.4 GHz column at 2.0 GHz; blocks.txt without rail thresholds takes the five defaults |
 | tables | wrong corner, wrong run, missing column, band or file, unparsed lines, short grids, a trim table missing a code and rail thresholds out of order are refused |
 
 The expected time constant allows for the loop's one-cycle delay. The charge of cycle n moves the
