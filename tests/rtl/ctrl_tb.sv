@@ -6,7 +6,17 @@ module ctrl_tb;
   localparam int TrialCycles = 8;
   localparam int LockReads = 16;
   localparam int LossReads = 64;
-  localparam int SettleReads = 256;
+  localparam int SettleReads = 640;
+  localparam int CalWaitReads = 16;
+  localparam int TrialReads = 15;
+  localparam int TrackWindow = 42;
+  localparam int NeighbourRounds = 8;
+
+  // Cycles from the end of the band search to lock, with no offset (two trial codes)
+  localparam int LockCycles = TrialCycles + CalWaitReads + 2 * TrialReads + LockReads - 1;
+
+  // Arbiter step, 0.40 ps, in units of 0.01 ps
+  localparam int TrimStep = 40;
 
   // Sample words, bit k = sk
   localparam logic [8:0] OneEdge = 9'b000001111;
@@ -22,6 +32,12 @@ module ctrl_tb;
   logic clk = 1'b0, rst_n = 1'b1;
   logic enable = 1'b0, restart = 1'b0, band_override = 1'b0;
   logic [3:0] band_forced = '0;
+  logic offset_override = 1'b0;
+  logic [7:0] offset_forced = '0;
+  logic early = 1'b0;
+  logic rail_lo = 1'b0, rail_hi = 1'b0, near_lo = 1'b0, near_hi = 1'b0;
+  logic [6:0] trim_ref, trim_fb;
+  logic [7:0] offset_code;
   logic [8:0] sample = '0;
   logic early_late = 1'b0, win_lo = 1'b0, win_hi = 1'b0;
   logic hold, en, lock, lol, cal_fail;
@@ -31,7 +47,7 @@ module ctrl_tb;
   int passed = 0, failed = 0;
   bit clock_on = 1'b1;
 
-  dll_ctrl dut (.*);
+  dll_ctrl #(.SettleReads(SettleReads)) dut (.*);
 
   always #1 if (clock_on) clk = !clk;
 
@@ -69,6 +85,21 @@ module ctrl_tb;
         default: sample <= NoEdge;
       endcase
     end
+  end
+
+  // Scripted arbiter, a flop on clk_lg: early when the trims delay fb past the detector offset
+  int detector_offset = 0;
+  int code_in_use;
+  assign code_in_use = int'(trim_fb) - int'(trim_ref);
+  always @(posedge clk) early <= code_in_use * TrimStep > detector_offset;
+
+  // Count the trial codes of the offset search and catch a lock while a rail flag is high
+  int code_trials = 0;
+  bit railed_lock = 1'b0;
+  always @(posedge clk) begin
+    if (dut.state_q == 3'd2 && dut.cal_q == 2'd1 && dut.trial_q == '0 && dut.phase_q == 8'd14)
+      code_trials <= code_trials + 1;
+    if (dut.lock_d && !dut.lock_q && (dut.railed_lo || dut.railed_hi)) railed_lock <= 1'b1;
   end
 
   // Count good reads
@@ -207,6 +238,42 @@ module ctrl_tb;
     check("harmonic read over every instant, 1.9 to 2.1 periods", wrong_harmonic == 0);
   endtask
 
+  // Record a lock and any move of the kept code
+  bit lock_seen = 1'b0;
+  int kept_low = 0, kept_high = 0;
+  int kept_code;
+  assign kept_code = code_in_use - int'(dut.neighbour_q);
+  always @(posedge clk) begin
+    if (lock) lock_seen <= 1'b1;
+    if (kept_code < kept_low) kept_low <= kept_code;
+    if (kept_code > kept_high) kept_high <= kept_code;
+  end
+
+  task automatic clear_kept;
+    @(negedge clk);
+    kept_low = kept_code;
+    kept_high = kept_code;
+  endtask
+
+  // Reset, search from code 0 against a detector offset and judge the kept code
+  task automatic offset_case(input int offset, input int expected_code, input int expected_trials);
+    int cycles, trials_before;
+    string name;
+    rst_n = 1'b0;
+    detector_offset = offset;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    wait_search(80, cycles);
+    trials_before = code_trials;
+    wait_for(LockCycles + 16 * TrialReads, cycles, Lock);
+    name = $sformatf("offset %0.2f ps: code %0d after %0d trials, lock %0d cycles after the search",
+                     offset / 100.0, code_in_use, code_trials - trials_before, cycles);
+    check(name, lock && code_in_use == expected_code
+                && code_in_use * TrimStep <= offset && (code_in_use + 1) * TrimStep > offset
+                && (expected_trials < 0 || (code_trials - trials_before == expected_trials
+                    && cycles == LockCycles + (expected_trials - 2) * TrialReads)));
+  endtask
+
   int cycles;
   int searches_before;
   bit all_found;
@@ -268,7 +335,7 @@ module ctrl_tb;
     pulse_restart();
     wait_search(80, cycles);
     check("search to band 5", band == 4'd5 && !hold && en);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock with s8 apart from s0..s7", lock && cycles > 0);
     run_pattern = Locked;
     repeat (4) @(negedge clk);
@@ -278,10 +345,9 @@ module ctrl_tb;
     target = 7;
     pulse_restart();
     wait_search(80, cycles);
-    wait_for(40, cycles, Lock);
-    check($sformatf("lock %0d cycles after the search (%0d expected)", cycles,
-                    TrialCycles + LockReads - 1),
-          lock && cycles == TrialCycles + LockReads - 1 && good_reads >= LockReads);
+    wait_for(LockCycles + 20, cycles, Lock);
+    check($sformatf("lock %0d cycles after the search (%0d expected)", cycles, LockCycles),
+          lock && cycles == LockCycles && good_reads >= LockReads);
 
     // Skip the no-edge read of the last trial band
     $display("last trial band with no edge");
@@ -294,14 +360,14 @@ module ctrl_tb;
           band == 4'd4 && trials == 4 && !lol);
     wait_for(TrialCycles + 4, cycles, Lol);
     check("no loss of lock from the reads of band 5", cycles < 0 && !lol);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check($sformatf("lock %0d cycles after entering the run state", cycles + TrialCycles + 4),
-          lock && cycles + TrialCycles + 4 == TrialCycles + LockReads - 1);
+          lock && cycles + TrialCycles + 4 == LockCycles);
     target = 7;
     slow_kind = 0;
     pulse_restart();
     wait_search(80, cycles);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
 
     // Harmonic after lock bounds the next search
     $display("harmonic after lock");
@@ -315,7 +381,7 @@ module ctrl_tb;
           first_trial == 3 && highest_trial <= 6);
     check("bounded search ends in band 2", band == 4'd2 && en);
     check("a loss after lock is no failed search", searches == 2'd0);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock again clears lol", lock && !lol);
 
     // Loss of lock from the window searches every band
@@ -330,7 +396,7 @@ module ctrl_tb;
     check($sformatf("full search after a window loss (first %0d)", first_trial),
           first_trial == 8 && band == 4'd9);
     check("searches still 0", searches == 2'd0);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
 
     // Harmonic before lock counts a failed search
     $display("harmonic before lock");
@@ -346,7 +412,7 @@ module ctrl_tb;
     check($sformatf("search bounded to bands 0..8 (first %0d, highest %0d)", first_trial, highest_trial),
           first_trial == 4 && highest_trial <= 8 && band == 4'd4);
     check("searches 1", searches == 2'd1);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock in band 4", lock && band == 4'd4);
 
     // A line with no edge after the search counts as a loss
@@ -383,7 +449,7 @@ module ctrl_tb;
     @(negedge clk);
     check("restart clears cal_fail and searches", !cal_fail && searches == 2'd0 && hold);
     wait_search(80, cycles);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock after restart", lock && band == 4'd6);
 
     // A band still too fast at its slow end moves the search one band slower
@@ -400,7 +466,7 @@ module ctrl_tb;
     wait_search(80, cycles);
     check($sformatf("search bounded to bands 6..15 (first %0d)", first_trial),
           first_trial == 11 && band == 4'd6);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock in band 6", lock && band == 4'd6 && !cal_fail);
 
     // Band 15 too fast at its slow end keeps band 15 and reaches cal_fail
@@ -428,14 +494,14 @@ module ctrl_tb;
     check("override takes band 11 and releases hold at once", band == 4'd11 && !hold);
     @(negedge clk);
     check("override raises en at the next clock edge", band == 4'd11 && !hold && en);
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock detection runs with the band forced", lock && !cal_fail);
     run_pattern = OutOfWindow;
     wait_for(LossReads + 4, cycles, Lol);
     repeat (20) @(negedge clk);
     check("loss with the band forced keeps the band", lol && !lock && band == 4'd11 && !hold && en);
     run_pattern = Locked;
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     check("lock again with the band forced", lock);
     band_override = 1'b0;
     band_forced = 4'd0;
@@ -451,10 +517,194 @@ module ctrl_tb;
 
     // Enable low
     $display("enable low");
-    wait_for(40, cycles, Lock);
+    wait_for(LockCycles + 20, cycles, Lock);
     enable = 1'b0;
     @(negedge clk);
     check("enable low: hold 1, band 0, en 0, lock 0", hold && band == 4'd0 && !en && !lock);
+
+    // Offset search to the first sign change between adjacent codes
+    $display("offset search against a scripted arbiter, step 0.40 ps");
+    enable = 1'b1;
+    target = 7;
+    slow_kind = 0;
+    fast_two = 1'b0;
+    run_pattern = Locked;
+    offset_case(0, 0, 2);
+    check("no offset: trim_ref 0, trim_fb 0", trim_ref == 7'd0 && trim_fb == 7'd0 && offset_code == 8'h00);
+    offset_case(810, 20, 11);
+    check("+8.10 ps: trim_fb 20, trim_ref 0, code word 0x14",
+          trim_fb == 7'd20 && trim_ref == 7'd0 && offset_code == 8'h14);
+    offset_case(-1990, -50, 13);
+    check("-19.90 ps: trim_ref 50, trim_fb 0, code word 0xb2",
+          trim_ref == 7'd50 && trim_fb == 7'd0 && offset_code == 8'hb2);
+    offset_case(-5, -1, -1);
+    offset_case(5070, 126, -1);
+    offset_case(-5070, -127, -1);
+
+    // Tracking after lock
+    $display("tracking after lock");
+    offset_case(810, 20, 11);
+    clear_kept();
+    lock_seen = 1'b0;
+    detector_offset = 770;
+    repeat (2 * TrackWindow + 4) @(negedge clk);
+    check($sformatf("offset 0.40 ps lower: kept code 19 (%0d)", kept_code), kept_code == 19 && lock);
+    detector_offset = 850;
+    repeat (2 * (NeighbourRounds + 1) * TrackWindow + 4) @(negedge clk);
+    check($sformatf("offset 0.80 ps higher: kept code 21 (%0d)", kept_code), kept_code == 21 && lock);
+    clear_kept();
+    repeat (3 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    check($sformatf("steady offset: kept code stays 21 (%0d to %0d) and lock holds",
+                    kept_low, kept_high),
+          kept_low == 21 && kept_high == 21 && lock && !lol);
+
+    // Search that reaches an end of the code range
+    $display("offset beyond the trim range");
+    for (int side = 0; side < 2; side++) begin
+      rst_n = 1'b0;
+      detector_offset = side == 0 ? 6000 : -6000;
+      repeat (2) @(negedge clk);
+      lock_seen = 1'b0;
+      rst_n = 1'b1;
+      wait_for(3 * (SettleReads + 100), cycles, CalFail);
+      check($sformatf("offset %0d ps: cal_fail after three failed searches, code %0d, lock never",
+                      detector_offset / 100, code_in_use),
+            cal_fail && searches == 2'd3 && hold && !en && !lock_seen
+            && code_in_use == (side == 0 ? 127 : -127));
+    end
+
+    // OFFSET override drives the trims without a clock edge
+    $display("offset_override");
+    detector_offset = -3000;
+    pulse_restart();
+    wait_search(80, cycles);
+    @(negedge clk);
+    #0.3;
+    offset_forced = 8'h85;
+    offset_override = 1'b1;
+    #0.1;
+    check("forced 0x85: trim_ref 5, trim_fb 0 before a clock edge",
+          trim_ref == 7'd5 && trim_fb == 7'd0 && offset_code == 8'h85 && !clk);
+    offset_forced = 8'h05;
+    #0.1;
+    check("forced 0x05: trim_fb 5, trim_ref 0", trim_fb == 7'd5 && trim_ref == 7'd0 && offset_code == 8'h05);
+    offset_forced = 8'h80;
+    #0.1;
+    check("forced 0x80: both trims 0", trim_fb == 7'd0 && trim_ref == 7'd0);
+    offset_forced = 8'h05;
+    pulse_restart();
+    wait_search(80, cycles);
+    searches_before = code_trials;
+    wait_for(LockCycles + 20, cycles, Lock);
+    check($sformatf("override: lock %0d cycles after the search with no trial code (%0d expected)",
+                    cycles, TrialCycles + LockReads),
+          lock && cycles == TrialCycles + LockReads && code_trials == searches_before);
+    clear_kept();
+    repeat (2 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    check($sformatf("override with every read early: code stays 5 (%0d to %0d)", kept_low, kept_high),
+          kept_low == 5 && kept_high == 5 && lock);
+    detector_offset = 210;
+    offset_override = 1'b0;
+    offset_forced = 8'h00;
+    clear_kept();
+    repeat (2 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    check($sformatf("override cleared: tracking keeps the forced code 5 with no search (%0d to %0d)",
+                    kept_low, kept_high),
+          kept_low == 5 && kept_high == 5 && lock && code_trials == searches_before);
+    detector_offset = 170;
+    repeat (2 * TrackWindow + 4) @(negedge clk);
+    check($sformatf("tracking from the forced code moves it down to 4 (%0d)", kept_code), kept_code == 4);
+
+    // Forced band and code at a start skip the wait and the search
+    $display("band_override and offset_override at a start");
+    enable = 1'b0;
+    @(negedge clk);
+    detector_offset = -390;
+    band_forced = 4'd9;
+    band_override = 1'b1;
+    offset_forced = 8'h8a;
+    offset_override = 1'b1;
+    searches_before = code_trials;
+    enable = 1'b1;
+    wait_for(TrialCycles + LockReads + 4, cycles, Lock);
+    check($sformatf("lock %0d cycles after the start in band 9 with code -10, no trial code", cycles),
+          lock && band == 4'd9 && code_in_use == -10 && code_trials == searches_before);
+    band_override = 1'b0;
+    offset_override = 1'b0;
+    clear_kept();
+    repeat ((NeighbourRounds + 1) * TrackWindow + 4) @(negedge clk);
+    check($sformatf("both cleared: band 9 and code -10 kept (%0d to %0d), lock holds", kept_low, kept_high),
+          band == 4'd9 && kept_low == -10 && kept_high == -10 && lock && code_trials == searches_before);
+
+    // Rail flag before lock, from code 0
+    $display("rail flags");
+    detector_offset = 0;
+    target = 7;
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    wait_search(80, cycles);
+    #0.3 rail_lo = 1'b1;
+    wait_for(LockCycles, cycles, Hold);
+    check($sformatf("rail_lo ignored through the wait and the offset search, then one band slower (%0d cycles)",
+                    cycles),
+          cycles == TrialCycles + CalWaitReads + 2 * TrialReads && band == 4'd8 && !lock && !lol);
+    #0.7 rail_lo = 1'b0;
+    wait_search(TrialCycles + 4, cycles);
+    check($sformatf("relock releases hold after %0d cycles in band 8", cycles),
+          cycles == TrialCycles && band == 4'd8);
+    wait_for(LockCycles + 20, cycles, Lock);
+    check("lock in band 8 after the rail step", lock && band == 4'd8 && !lol);
+
+    // Rail flag after lock
+    #0.7 rail_hi = 1'b1;
+    wait_for(4, cycles, Lol);
+    check($sformatf("rail_hi after lock: lol and one band faster after %0d cycles", cycles),
+          cycles == 3 && lol && !lock && hold && band == 4'd7);
+    rail_hi = 1'b0;
+    wait_for(LockCycles + 20, cycles, Lock);
+    check("lock again in band 7 clears lol", lock && !lol && band == 4'd7 && searches == 2'd0);
+
+    // Near flag before lock steps once, after lock never
+    near_hi = 1'b1;
+    pulse_restart();
+    wait_search(80, cycles);
+    wait_for(2 * LockCycles, cycles, Lock);
+    check("near_hi held from the start: one band faster, then lock in band 6", lock && band == 4'd6);
+    near_hi = 1'b0;
+    near_lo = 1'b1;
+    repeat (200) @(negedge clk);
+    check("near_lo after lock: no step, lock holds in band 6", lock && !lol && band == 4'd6 && !hold);
+    near_lo = 1'b0;
+
+    // Railed loop never counts as lock
+    rail_lo = 1'b1;
+    railed_lock = 1'b0;
+    pulse_restart();
+    lock_seen = 1'b0;
+    wait_for(4000, cycles, CalFail);
+    check($sformatf("rail_lo held: bands stepped to 15, cal_fail after %0d cycles, lock never", cycles),
+          cal_fail && searches == 2'd3 && !lock_seen && !railed_lock && band == 4'd15);
+    rail_lo = 1'b0;
+
+    // Rail with the band forced
+    rail_hi = 1'b1;
+    band_forced = 4'd5;
+    band_override = 1'b1;
+    lock_seen = 1'b0;
+    repeat (600) @(negedge clk);
+    check("rail_hi held with the band forced: no lock, band 5, hold 0, en 1",
+          !lock_seen && !railed_lock && band == 4'd5 && !hold && en);
+    rail_hi = 1'b0;
+    wait_for(LockCycles + 20, cycles, Lock);
+    check("rail_hi released: lock in band 5", lock && band == 4'd5);
+    #0.7 rail_lo = 1'b1;
+    wait_for(4, cycles, Lol);
+    repeat (20) @(negedge clk);
+    check("rail_lo after lock with the band forced: lol, band 5 kept, no relock",
+          lol && !lock && band == 4'd5 && !hold && en);
+    rail_lo = 1'b0;
+    band_override = 1'b0;
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
@@ -462,7 +712,7 @@ module ctrl_tb;
 
   // Stop a hung run
   initial begin
-    #100000;
+    #200000;
     $display("timeout");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;
