@@ -11,6 +11,10 @@ module logic_tb;
   localparam logic [2:0] AddrBand = 3'd1;
   localparam logic [2:0] AddrStatus = 3'd2;
   localparam logic [2:0] AddrLane2 = 3'd5;
+  localparam logic [2:0] AddrOffset = 3'd7;
+
+  // Arbiter step, 0.40 ps, in units of 0.01 ps
+  localparam int TrimStep = 40;
 
   localparam logic [8:0] OneEdge = 9'b000001111;
   localparam logic [8:0] ThreeEdges = 9'b011100011;
@@ -23,8 +27,11 @@ module logic_tb;
   logic [7:0] read_data;
   logic [8:0] sample = '0;
   logic early_late = 1'b0, win_lo = 1'b0, win_hi = 1'b0;
+  logic early = 1'b0;
+  logic rail_lo = 1'b0, rail_hi = 1'b0, near_lo = 1'b0, near_hi = 1'b0;
   logic hold, en;
   logic [3:0] band;
+  logic [6:0] trim_ref, trim_fb;
   logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code;
 
   int passed = 0, failed = 0;
@@ -59,6 +66,12 @@ module logic_tb;
       sample <= LockWord;
     end
   end
+
+  // Scripted arbiter, a flop on clk_lg: early when the trims delay fb past the detector offset
+  int detector_offset = 0;
+  int code_in_use;
+  assign code_in_use = int'(trim_fb) - int'(trim_ref);
+  always @(posedge clk) early <= code_in_use * TrimStep > detector_offset;
 
   // Count restart pulses and record the bands held
   int restart_pulses = 0;
@@ -116,6 +129,7 @@ module logic_tb;
 
   // STATUS bits
   localparam logic [7:0] Lock = 8'h01;
+  localparam logic [7:0] Lol = 8'h02;
   localparam logic [7:0] CalFail = 8'h04;
   localparam logic [7:0] ClockLost = 8'h20;
   localparam logic [7:0] Failure = CalFail | ClockLost;
@@ -246,6 +260,58 @@ module logic_tb;
     repeat (3 * ClockTimeout) @(negedge reg_clk);
     read_register(AddrStatus, data);
     check("no clock loss at the slowest clk_lg", (data & (Failure | Lock)) == Lock);
+
+    // Offset calibration through the register port
+    $display("OFFSET register and offset_override");
+    detector_offset = 810;
+    write_register(AddrCtrl, 8'h03);
+    poll_status(Lock, 8'h00, 40, cycles);
+    check($sformatf("restart clears lock (%0d reg_clk cycles)", cycles), cycles > 0);
+    poll_status(Lock, Lock, 600, cycles);
+    check($sformatf("lock with an offset of +8.10 ps (%0d reg_clk cycles)", cycles), cycles > 0);
+    read_register(AddrOffset, data);
+    check($sformatf("OFFSET reads the calibrated code 0x14 (0x%h), trim_fb 20, trim_ref 0", data),
+          data == 8'h14 && trim_fb == 7'd20 && trim_ref == 7'd0);
+    write_register(AddrOffset, 8'h93);
+    repeat (8) @(negedge reg_clk);
+    read_register(AddrOffset, data);
+    check($sformatf("a written 0x93 leaves the code in use while offset_override is clear (0x%h)", data),
+          data == 8'h14 && trim_fb == 7'd20);
+    write_register(AddrCtrl, 8'h09);
+    repeat (8) @(negedge reg_clk);
+    check("offset_override takes the written code: trim_ref 19, trim_fb 0",
+          trim_ref == 7'd19 && trim_fb == 7'd0);
+    read_register(AddrCtrl, data);
+    check($sformatf("CTRL reads enable and offset_override (0x%h)", data), data == 8'h09);
+    read_register(AddrOffset, data);
+    check($sformatf("OFFSET reads the forced code 0x93 (0x%h)", data), data == 8'h93);
+    write_register(AddrOffset, 8'h07);
+    repeat (8) @(negedge reg_clk);
+    read_register(AddrOffset, data);
+    check($sformatf("a new forced code 0x07 reaches the trims and reads back (0x%h)", data),
+          data == 8'h07 && trim_fb == 7'd7 && trim_ref == 7'd0);
+    read_register(AddrStatus, data);
+    check("lock holds under offset_override", (data & (Failure | Lock)) == Lock);
+    write_register(AddrCtrl, 8'h01);
+    repeat (8) @(negedge reg_clk);
+    read_register(AddrOffset, data);
+    check($sformatf("offset_override cleared: the forced code stays in use (0x%h)", data),
+          data == 8'h07 && trim_fb == 7'd7);
+
+    // Rail flag after lock through the synchroniser
+    $display("rail_hi after lock");
+    read_register(AddrBand, data);
+    check($sformatf("locked in band 5 (%0d)", data), data == 8'd5);
+    #0.37 rail_hi = 1'b1;
+    poll_status(Lol | Lock, Lol, 40, cycles);
+    check($sformatf("rail_hi: lol and no lock after %0d reg_clk cycles", cycles), cycles > 0);
+    rail_hi = 1'b0;
+    poll_status(Lol | Lock, Lock, 600, cycles);
+    read_register(AddrBand, data);
+    check($sformatf("lock again one band faster (band %0d, %0d reg_clk cycles)", data, cycles),
+          cycles > 0 && data == 8'd4 && band == 4'd4);
+    read_register(AddrOffset, data);
+    check($sformatf("the relock's search moves the code back to 0x14 (0x%h)", data), data == 8'h14);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
