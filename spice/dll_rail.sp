@@ -98,11 +98,13 @@ Nassert threshold flag assert vdd pmos_lvt l=20n nfin=1      $ pmos, the taps li
 Nrelease threshold flag_b release vdd pmos_lvt l=20n nfin=1
 
 * input pair
-* The rvt pair keeps its sources low enough that it has 0.14 V or more across it with vin at
-* 0.56 V. The mirror's degeneration cuts its share of the offset about fourfold.
+* The pair has the kit's highest threshold (sram), which keeps its sources low enough that it
+* has 0.2 V across it at 0.575 V in and ff -40 C. With rvt devices it had 0.12 V, and some seeds'
+* thresholds ran 70 mV high at ff. The mirror's degeneration cuts its share of the offset about
+* fourfold.
 Ntail tail nbias vss vss nmos_rvt l=80n nfin=2
-Npair_in first vin tail vss nmos_rvt l=40n nfin=4
-Npair_ref mirror threshold tail vss nmos_rvt l=40n nfin=4
+Npair_in first vin tail vss nmos_sram l=40n nfin=4
+Npair_ref mirror threshold tail vss nmos_sram l=40n nfin=4
 Nmirror mirror mirror mirror_source vdd pmos_slvt l=80n nfin=1
 Nmirror_out first mirror first_source vdd pmos_slvt l=80n nfin=1
 Rmirror vdd mirror_source {200k*rscale}
@@ -183,11 +185,11 @@ Nassert threshold flag_b assert vss nmos_lvt l=20n nfin=1     $ nmos, the taps l
 Nrelease threshold flag release vss nmos_lvt l=20n nfin=1
 
 * input pair
-* The rvt pair lifts its sources far enough above the slvt mirror that it has 0.15 V or more
-* across it with vin at 0.17 V.
+* The pair has the kit's highest threshold (sram), which lifts its sources so that it has 0.11 V
+* or more across it at 0.155 V in and ss 125 C.
 Ntail tail pbias vdd vdd pmos_rvt l=80n nfin=2
-Npair_in mirror vin tail vdd pmos_rvt l=40n nfin=4
-Npair_ref first threshold tail vdd pmos_rvt l=40n nfin=4
+Npair_in mirror vin tail vdd pmos_sram l=40n nfin=4
+Npair_ref first threshold tail vdd pmos_sram l=40n nfin=4
 Nmirror mirror mirror mirror_source vss nmos_slvt l=80n nfin=1
 Nmirror_out first mirror first_source vss nmos_slvt l=80n nfin=1
 Rmirror mirror_source vss {200k*rscale}
