@@ -9,8 +9,9 @@
 .param sched={start+warm*period-0.1*period}
 .option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17 rshunt=1e9
 
-* Start the arbiter's latches on one side: left open, the operating point fails.
-.nodeset v(xarb.ref_hold)={vdd} v(xarb.fb_hold)={vdd} v(xarb.ref_won)={vdd} v(xarb.fb_won)=0
+* Skip the operating point and start from zero with the arbiter's latches set to one side.
+* The operating point failed at tt -40 C, with the bank's floating switch nodes and the latches.
+.ic v(xarb.ref_hold)={vdd} v(xarb.fb_hold)={vdd} v(xarb.ref_won)={vdd} v(xarb.fb_won)=0
 
 * supplies
 Vdd_bench vdd 0 {vdd}
@@ -59,7 +60,7 @@ Cw_fb_mon fb_mon 0 {0.15f*cscale*wscale}
 Cw_clk_lg clk_lg 0 {0.15f*cscale*wscale}
 Cw_early early 0 {0.15f*cscale*wscale}
 
-.tran 1p {sched+codes*hold+2*step} 0 {step}
+.tran 1p {sched+codes*hold+2*step} 0 {step} uic
 
 .control
 set wr_singlescale
@@ -67,6 +68,5 @@ set wr_vecnames
 option numdgt=9
 run
 wrdata trim.dat v(tap0) v(ref) v(ref_mon) v(rep8) v(fb) v(fb_mon)
-meas tran trim_supply_current avg i(Vdd_trim) from={sched} to={sched+codes*hold}
 echo "trim_run = done"
 .endc

@@ -7,15 +7,15 @@ Ninput_p first in vdd vdd pmos_rvt l=20n nfin=2
 Ninput_n first in vss vss nmos_rvt l=20n nfin=2
 
 * arbiter copy, taken ahead of the bank
-Nmon_p mon first vdd vdd pmos_slvt l=20n nfin=3
+Nmon_p mon first vdd vdd pmos_slvt l=20n nfin=3     $ sharp edge into the arbiter, light on first
 Nmon_n mon first vss vss nmos_slvt l=20n nfin=3
 
 * buffer chain with a bank on each middle node
-Nsecond_p early_b first vdd vdd pmos_slvt l=20n nfin=2
+Nsecond_p early_b first vdd vdd pmos_slvt l=20n nfin=2   $ sets the step with the bank
 Nsecond_n early_b first vss vss nmos_slvt l=20n nfin=2
 Nthird_p late_b early_b vdd vdd pmos_slvt l=20n nfin=2
-Nthird_n late_b early_b vss vss nmos_slvt l=20n nfin=2
-Nout_p out late_b vdd vdd pmos_slvt l=20n nfin=4
+Nthird_n late_b early_b vss vss nmos_slvt l=20n nfin=2   $ sets the step with the bank
+Nout_p out late_b vdd vdd pmos_slvt l=20n nfin=4    $ sharp edge into the detector
 Nout_n out late_b vss vss nmos_slvt l=20n nfin=4
 
 * binary bank on the two middle nodes
