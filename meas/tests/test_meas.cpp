@@ -1192,6 +1192,38 @@ void test_binary()
           "status " + std::to_string(status));
 }
 
+// Write a calibration history, one trial a line
+std::string write_history(const std::string& name, const std::string& text)
+{
+    const std::string path = (folder / name).string();
+    std::ofstream file(path);
+    file << text;
+    return path;
+}
+
+void test_calibrate()
+{
+    section("calibrate");
+    const std::string first = write_history("first.txt", "# code decision error_ps\n0 0 2.1\n");
+    check_figures("a late read at code 0 predicts the code from the error and the step",
+                  meas({"calibrate", first, "--step", "0.4"}), {{"done", 0}, {"next_code", 5}}, 0);
+    const std::string slope = write_history("slope.txt", "0 0 2.1\n5 1 -0.4\n");
+    check_figures("two codes give the slope, and the next code stays inside the bracket",
+                  meas({"calibrate", slope, "--step", "0.4"}), {{"done", 0}, {"next_code", 4}}, 0);
+    const std::string near = write_history("near.txt", "0 1 -0.1\n");
+    check_figures("an early read moves at least one code down", meas({"calibrate", near, "--step", "0.4"}),
+                  {{"done", 0}, {"next_code", -1}}, 0);
+    const std::string done = write_history("done.txt", "0 0 2.1\n5 1 -0.4\n4 0 0.05\n");
+    check_figures("adjacent codes that disagree end the search at the late one",
+                  meas({"calibrate", done, "--step", "0.4"}), {{"done", 1}, {"code", 4}}, 0);
+    const std::string pinned = write_history("pinned.txt", "127 0 9.0\n");
+    check_fails("a late read at the top code is a failed search", {"calibrate", pinned, "--step", "0.4"});
+    const std::string crossed = write_history("crossed.txt", "3 1 -1.0\n5 0 1.0\n");
+    check_fails("decisions that are not monotonic are refused", {"calibrate", crossed, "--step", "0.4"});
+    const std::string junk = write_history("junk.txt", "3 early -1.0\n");
+    check_fails("an unparsed line is refused", {"calibrate", junk, "--step", "0.4"});
+}
+
 }
 
 int main(int argc, char** argv)
@@ -1215,7 +1247,7 @@ int main(int argc, char** argv)
     const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,   test_delay,
                                             test_lock,   test_trace,     test_compare, test_spacing,
                                             test_power,  test_mean,      test_skew,    test_steps,
-                                            test_arbiter,
+                                            test_arbiter, test_calibrate,
                                             test_command_line, test_binary};
     for (const auto group : groups) {
         try {
