@@ -7,6 +7,11 @@ export DESIGN_NICKNAME = dll_logic
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/dll_ctrl.sv $(PROJECT_ROOT)/rtl/dll_regs.sv \
 	$(PROJECT_ROOT)/rtl/dll_cdc.sv $(PROJECT_ROOT)/rtl/dll_logic.sv
 export SYNTH_HIERARCHICAL = 0
+
+# Leave the adders to ABC instead of the kit's half and full adder cells
+# OpenROAD's hold repair after the clock tree stops on a half adder's SN pin (ODB-1200 in
+# InsertBufferBeforeLoads, OpenROAD issue 10213), so no HAxp5 cell may reach it.
+export ADDER_MAP_FILE =
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # Offer LVT beside RVT to the repair

@@ -21,8 +21,17 @@ set_false_path -from [get_ports rst_n]
 # Sampler inputs at half a period, because dll_sample's latches pass them after the falling edge
 set_input_delay 833.3 -clock clk_lg [get_ports {sample[*] early_late win_lo win_hi}]
 
+# Arbiter input late by the sampler's half period for setup, and at the clock edge for hold
+# dll_arb ends in a flop on the rising edge of clk_lg, so early moves one clock-to-output time
+# after the edge at which dll_ctrl reads it, and the hold check must not assume half a period.
+set_input_delay -max 833.3 -clock clk_lg [get_ports early]
+set_input_delay -min 0 -clock clk_lg [get_ports early]
+
+# Rail comparators switch at any time and enter through dll_ctrl's own two-flop synchroniser
+set_false_path -from [get_ports {rail_lo rail_hi near_lo near_hi}]
+
 # Line controls on clk_lg, register port on reg_clk
-set_output_delay 333 -clock clk_lg [get_ports {hold en band[*]}]
+set_output_delay 333 -clock clk_lg [get_ports {hold en band[*] trim_ref[*] trim_fb[*]}]
 set_input_delay 1000 -clock reg_clk [get_ports {addr[*] write write_data[*]}]
 set_output_delay 1000 -clock reg_clk [get_ports {read_data[*] lane0_code[*] lane1_code[*] lane2_code[*] lane3_code[*]}]
 set_load 2 [all_outputs]
