@@ -19,7 +19,7 @@ for path in (gds, layers):
         sys.exit(f"layout_png: {path} is missing")
 
 # Draw the metal stack alone, every level of the hierarchy
-# The device layers of 1,300 small cells wash the picture out, so only M1 to M7 are drawn.
+# The device layers of 3,400 small cells wash the picture out, so only M1 to M7 are drawn.
 colours = {19: 0x606060, 20: 0x3070ff, 30: 0x30c040, 40: 0xff4040, 50: 0xffd030, 60: 0x30e0e0, 70: 0xe040e0}
 print(f"layout_png: reading {gds}")
 view = lay.LayoutView()
