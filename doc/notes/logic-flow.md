@@ -159,6 +159,8 @@ both slack rows fail.
 | clean | 0 | 81.9 ps | 24.5 ps | 7.3 min | `build/flowcopy_clean/build/run/flow_clean` |
 | patched | 0 | -1309.7 ps | -1003.4 ps | 10.6 min (572 s user, 64 s system) | `build/faultcopy_flow/build/run/flow_fault` |
 
-The patched run is a copy of commit 421341d with the patch applied, and took 7.0 minutes. The
-patch still applies to the present constraints (checked with `patch --dry-run`), but the patched
-flow has not been run on the logic with the offset calibration.
+The patched run is a copy of commit 421341d with the patch applied, and took 7.0 minutes. With the
+offset calibration, a copy of commit a9c7fa2 with the patch applied
+(`build/faultcopy_flow_cal/build/run/flow_fault`, 2026-12-23 05:36 UTC) routed with 0
+violations, and both slack rows failed at −1328.9 ps (slow) and −1014.6 ps (fast), in 18.4
+minutes and 26.4 CPU minutes (1315 s user, 267 s system), beside no other flow run.
