@@ -90,10 +90,11 @@ edges() { "$MEAS" edges "$1" "$2" --vdd "$VDD" "${@:3}"; }
 
 # --- line table ---
 
-# The grid, fast end first, spans the control window 0.25 to 0.45 V and reaches 0.1 V past each
-# end, beyond the rail comparators' thresholds, so that the model follows a loop to its rail
-# check and takes the window ends' slopes from both sides. The deck holds the same levels.
-GRID=(0.55 0.45 0.35 0.25 0.15)
+# The grid, fast end first, spans the control window 0.25 to 0.45 V and goes on to both supply
+# rails, since a loop in a wrong band reaches a rail within nanoseconds, long before the rail
+# flags are judged after the offset calibration. Points 0.1 V past each end give the window
+# ends' slopes from both sides. The deck holds the same levels.
+GRID=("$VDD" 0.55 0.45 0.35 0.25 0.15 0)
 WARM=3             # input edges before the measured ones
 
 # Run one band. A transient that collapses its time step runs again with a shorter one (4, 3,
@@ -117,7 +118,8 @@ line_run() {
             write_include "$dir" table_line \
                 ".include $ROOT/spice/dll_line.sp" \
                 ".param period=${period}p max_step=${step}p" \
-                ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p stop5=${5}p" \
+                ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p stop5=${5}p stop6=${6}p stop7=${7}p" \
+                ".param $(for k in "${!GRID[@]}"; do printf 'level%d=%s ' $((k + 1)) "${GRID[$k]}"; done)" \
                 ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))" \
                 "$op"
             echo "$period $*" > "$dir/timing"
@@ -247,8 +249,8 @@ declare -A SCALES=([1]=1 [2]=1.6 [3]=2.5)
 PILOT=15
 line_pilots() {
     local attempt pilot timing
-    local -A pilot_timing=([0]="208.333 1500 1550 1600 1750 2100" [8]="450 2950 3000 3050 3150 3500"
-        [15]="700 3950 4100 4400 4900 5800")
+    local -A pilot_timing=([0]="208.333 1450 1500 1550 1600 1750 2100 2300" [8]="450 2900 2950 3000 3050 3150 3500 3700"
+        [15]="700 3900 3950 4100 4400 4900 5800 6300")
     rm -f "$TABLES/dropped" "$TABLES/step"
     say "line table: bands 0 and $PILOT first"
     for attempt in 1 2 3; do
@@ -354,7 +356,9 @@ line_table_lock() {
             2>> "$RUN/model.log") || status=$?
         if (( status == 0 )); then
             LOCK_BAND=$(awk '$1 == "band" && $2 == "=" { print $3 }' <<< "$answer")
+            LOCK_CODE=$(awk '$1 == "cold_offset_code" && $2 == "=" { print $3 }' <<< "$answer")
             [ -n "$LOCK_BAND" ] || fail "the model's band run printed no band (see $RUN/model.log)"
+            [[ $LOCK_CODE =~ ^-?[0-9]+$ ]] || fail "the model's band run printed no offset code (see $RUN/model.log)"
             break
         fi
         needed=$(awk '$1 == "band_needed" && $2 == "=" { print $3 }' <<< "$answer")
@@ -365,7 +369,7 @@ line_table_lock() {
         line_bands "$needed"
     done
     say "line table: bands $(ls -d "$TABLES"/line_band* | sed 's/.*line_band//' | sort -n | paste -sd' ') measured;" \
-        "the cold start at $LOCK_GHZ GHz ends in band $LOCK_BAND"
+        "the cold start at $LOCK_GHZ GHz ends in band $LOCK_BAND with offset code $LOCK_CODE"
 
     # Give the model the lock band's own ph0 latency, which differs from the mean over the bands
     # by up to a third of a period
@@ -612,14 +616,7 @@ start_vctrl() {
 }
 
 build_logic() {
-    local dir=$1
-    [ -f "$ROOT/rtl/dll_ctrl_cosim.sv" ] && [ -f "$ROOT/rtl/dll_ctrl.sv" ] || fail "rtl/dll_ctrl_cosim.sv or rtl/dll_ctrl.sv is missing"
-    command -v verilator > /dev/null || fail "verilator is not on the PATH"
-    # vlnggen names the library after the first .v file it is given
-    ln -sf "$ROOT/rtl/dll_ctrl_cosim.sv" "$dir/dll_ctrl_cosim.v"
-    (cd "$dir" && rm -rf dll_ctrl_cosim.so dll_ctrl_cosim_obj_dir &&
-        ngspice vlnggen -- dll_ctrl_cosim.v "$ROOT/rtl/dll_ctrl.sv" > vlnggen.log 2>&1) || fail "vlnggen failed (see $dir/vlnggen.log)"
-    [ -f "$dir/dll_ctrl_cosim.so" ] || fail "vlnggen made no dll_ctrl_cosim.so (see $dir/vlnggen.log)"
+    bash "$ROOT/bench/cosim_build.sh" "$1" 2>> "$LOG" || fail "the d_cosim library could not be built (see $LOG)"
 }
 
 # Why a deck failed. The simulator's own words for a collapsed step are not repeated, since they
@@ -632,6 +629,11 @@ deck_failure() {
     fi
 }
 
+# The offset code of the model's cold start is forced at the start and released after the
+# second clk_lg edge, so that the logic tracks from it. A tracking window takes 42 reads, longer
+# than the run, so the code cannot move within it.
+OFFSET_RELEASE_CYCLES=20
+
 # Run the whole-loop deck in a folder for a number of input cycles from a preset vctrl, with the
 # logic library of the lock folder, and note its wall and analysis time
 loop_run() {
@@ -643,7 +645,8 @@ loop_run() {
         ".include $ROOT/spice/dll_core.sp" \
         ".param period=${PERIOD}p vctrl_start=$vctrl stop_time=$(calc "($cycles + 0.5) * $PERIOD * 1e-12")" \
         ".param max_step=$(calc "$PERIOD / $divisor")p" \
-        ".param forced3=$(((BAND >> 3) & 1)) forced2=$(((BAND >> 2) & 1)) forced1=$(((BAND >> 1) & 1)) forced0=$((BAND & 1))"
+        ".param forced3=$(((BAND >> 3) & 1)) forced2=$(((BAND >> 2) & 1)) forced1=$(((BAND >> 1) & 1)) forced0=$((BAND & 1))" \
+        ".param offset_code=$LOCK_CODE offset_release=$(calc "$OFFSET_RELEASE_CYCLES * $PERIOD")p"
     started=$SECONDS
     run_deck "$run_dir" loop.sp loop || { echo "$((SECONDS - started))" > "$run_dir/wall"; return 1; }
     echo "$((SECONDS - started)) $(awk '/Total analysis time/ { print $NF; exit }' "$run_dir/run.log")" > "$run_dir/wall"
@@ -689,7 +692,7 @@ model_compare() {
     [ -n "$first_time" ] || fail "the transistor trace has no first row ($run_dir/transistor.trace)"
     model_start=$(vctrl_at "$run_dir/loop.dat" "$(calc "$first_time - $PERIOD * 1e-12")") ||
         fail "no v(vctrl) in $run_dir/loop.dat"
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --vctrl "$model_start" \
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --offset-code "$LOCK_CODE" --vctrl "$model_start" \
         --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
         fail "the model's step run failed (see $run_dir/model.log)"
     awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$run_dir/model_step.out" > "$run_dir/model.trace"
@@ -766,7 +769,7 @@ lock_standin() {
 
     # Settle the loop in the model from the whole loop's start
     mkdir -p "$settle"
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --vctrl "$VSTART" \
+    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --offset-code "$LOCK_CODE" --vctrl "$VSTART" \
         --freq-ghz "$LOCK_GHZ" --cycles "$SETTLE_CYCLES" > "$settle/step.out" 2> "$settle/model.log" ||
         fail "settling run: the model failed (see $settle/model.log)"
     model_value() { awk -v key="$1" '$1 == "#" && $2 == key && $3 == "=" { print $4; found = 1 } END { exit !found }' "$settle/step.out"; }

@@ -26,7 +26,8 @@ for file in "${INPUTS[@]}"; do
 done
 command -v ngspice > /dev/null || { echo "$mode: ngspice is not on the PATH" >&2; exit 2; }
 [ -x "$MEAS" ] || { echo "$mode: $MEAS is missing (make meas)" >&2; exit 2; }
-for cell in dll_rx dll_stage dll_drv dll_branch dll_pfd dll_cp dll_bias dll_div8 dll_sample dll_load dll_pi dll_pi_load; do
+for cell in dll_rx dll_stage dll_drv dll_branch dll_pfd dll_cp dll_bias dll_div8 dll_sample dll_load dll_pi dll_pi_load \
+    dll_trim dll_arb dll_rail; do
     grep -qi "^\.subckt  *$cell " "$SIGNOFF_NETLIST" ||
         { echo "$mode: $cell is not in $SIGNOFF_NETLIST; list it in the bench's cells" >&2; exit 2; }
 done
@@ -212,14 +213,62 @@ steps() {
 
 # --- mismatch: spacing at every tap over fixed seeds ---
 
-# Each seed is searched with the light lane set from the band search's estimate, aiming at zero
-# pump current, and then checked, or searched further, with the interpolators in place and their
-# draws. The offset between the sets is taken as zero, since the full set's runs close the search.
+# Each seed is calibrated as the logic calibrates it. At each trial code the seed is brought to
+# its own lock point with the light lane set, aiming at zero pump current, and its own arbiter on
+# transistors reads which detector input came first there. The search ends at the first sign
+# change between adjacent codes and keeps the code that reads late, as the logic does. The full
+# lane set's runs then lock at that code, and the spacings are read there. The arbiter is read
+# at its winner latch over the last cycle of the lock window rather than through its clk_lg
+# flop, since a lock run holds fewer than eight input cycles; the flop only registers the latch.
+TRIM_STEP_GUESS=0.3     # ps a code, the first prediction; later ones take the measured slope
+MAX_TRIALS=10
+SPAN_SLOPE_GUESS=340    # ps/V that vctrl moves the far-tap span, for each trial's start
+
+# Decision of the arbiter over the lock window's last cycle: 1 when fb came first
+arbiter_decision() {
+    local dir=$1 level
+    level=$("$MEAS" mean "$dir/lock.dat" "v(xcore.xarb.fb_won)" \
+        --from "$(calc "($CLOCK_AT + ($WARM + $CYCLES - 1) * $PERIOD) * 1e-12")" \
+        --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { print $3 }')
+    [ -n "$level" ] || { echo "no arbiter latch level in $dir/lock.dat" >&2; return 1; }
+    awk -v v="$level" -v vdd="$VDD" 'BEGIN {
+        if (v > 0.9 * vdd) print 1; else if (v < 0.1 * vdd) print 0; else exit 1 }' ||
+        { echo "the arbiter's latch sat at $level V over the last cycle in $dir" >&2; return 1; }
+}
+
 seed_lock() {
-    local seed=$1 result vctrl slope per_ua
-    result=$(lock_point "$seed" "$BAND" "$START" $START_SLOPE $START_PER_UA "$RUN/seed$seed/light" light 0) || return 1
-    read -r vctrl _ _ _ _ slope per_ua _ <<< "$result"
-    lock_point "$seed" "$BAND" "$vctrl" "$slope" "$per_ua" "$RUN/seed$seed/full" full 0
+    local seed=$1 result vctrl slope per_ua error dir decision answer code=0 previous=0 trial
+    local history=$RUN/seed$seed/trials.txt
+    local -A lock_of
+    mkdir -p "$RUN/seed$seed"
+    echo "# code decision error_ps" > "$history"
+    vctrl=$START; slope=$START_SLOPE; per_ua=$START_PER_UA
+    for (( trial = 1; trial <= MAX_TRIALS; trial++ )); do
+        TRIM_CODE=$code
+        vctrl=$(calc "$vctrl + ($code - $previous) * $TRIM_STEP_GUESS / $SPAN_SLOPE_GUESS")
+        result=$(lock_point "$seed" "$BAND" "$vctrl" "$slope" "$per_ua" "$RUN/seed$seed/code$code" light 0) || return 1
+        read -r vctrl _ _ _ error slope per_ua dir <<< "$result"
+        [ "$error" != lost ] || { echo "seed $seed: the far tap lost its cycles at code $code" >&2; return 1; }
+        decision=$(arbiter_decision "$dir") || return 1
+        lock_of[$code]=$vctrl
+        echo "$code $decision $error" >> "$history"
+        echo "seed $seed code $code: lock at vctrl $vctrl V, far-tap error $error ps, arbiter reads" \
+            "$([ "$decision" = 1 ] && echo "fb first" || echo "ref first")" >&2
+        answer=$("$MEAS" calibrate "$history" --step "$TRIM_STEP_GUESS") ||
+            { echo "seed $seed: the offset search failed (see $history)" >&2; return 1; }
+        if [ "$(awk '$1 == "done" { print $3 }' <<< "$answer")" = 1 ]; then
+            code=$(awk '$1 == "code" { print $3 }' <<< "$answer")
+            echo "seed $seed: offset code $code after $trial trials" >&2
+            echo "$code $trial" > "$RUN/seed$seed/code"
+            TRIM_CODE=$code
+            lock_point "$seed" "$BAND" "${lock_of[$code]}" "$slope" "$per_ua" "$RUN/seed$seed/full" full 0
+            return
+        fi
+        previous=$code
+        code=$(awk '$1 == "next_code" { print $3 }' <<< "$answer")
+    done
+    echo "seed $seed: no sign change between adjacent codes in $MAX_TRIALS trials (see $history)" >&2
+    return 1
 }
 
 mismatch() {
@@ -231,7 +280,8 @@ mismatch() {
         fail "the sampler's load copy of the drawn cells could not be written"
     say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
     band_search
-    say "every seed searches in band $BAND from vctrl $START V with the light lane set, aiming at zero pump current"
+    say "every seed searches in band $BAND from vctrl $START V with the light lane set, aiming at zero pump current," \
+        "and calibrates its offset code on its own arbiter"
 
     # Lock every seed from the band search's estimate
     for seed in $(seq 1 "$SEEDS"); do
@@ -241,12 +291,14 @@ mismatch() {
     wait
 
     # Spacings at every tap of every seed
-    local vctrl current residual span error dir tap worst_all=0 worst_seed worst_tap worst_seed_err
-    say "seed  vctrl_v   pump_ua   residual_ps  far_error_ps  worst_ps  tap"
+    local vctrl current residual span error dir tap worst_all=0 worst_seed worst_tap worst_seed_err code trials
+    : > "$RUN/seeds.txt"
+    say "seed  code  trials  vctrl_v   pump_ua   residual_ps  far_error_ps  worst_ps  tap"
     for seed in $(seq 1 "$SEEDS"); do
         cat "$RUN/seed$seed.log" >> "$LOG"
         [ -s "$RUN/seed$seed.lock" ] || fail "seed $seed did not lock (see $RUN/seed$seed.log)"
         read -r vctrl current residual span error _ _ dir < "$RUN/seed$seed.lock"
+        read -r code trials < "$RUN/seed$seed/code"
         worst_seed_err=0; worst_tap=""
         for tap in tap ta tb tc; do
             "$MEAS" spacing "$dir/lock.dat" --phases "$(tap_phases $tap)" --period "$PERIOD" --cycles "$CYCLES" \
@@ -256,12 +308,18 @@ mismatch() {
                 worst_seed_err=$worst_tap_err; worst_tap=$tap
             fi
         done
-        say "$(printf '%4d  %.5f  %8.4f  %11.4f  %12.4f  %8.4f  %s' "$seed" "$vctrl" "$current" "$residual" "$error" "$worst_seed_err" "$worst_tap")"
+        say "$(printf '%4d  %4d  %6d  %.5f  %8.4f  %11.4f  %12.4f  %8.4f  %s' "$seed" "$code" "$trials" "$vctrl" "$current" \
+            "$residual" "$error" "$worst_seed_err" "$worst_tap")"
+        echo "$seed $code $error $worst_seed_err" >> "$RUN/seeds.txt"
         if awk -v a="$worst_seed_err" -v b="$worst_all" 'BEGIN { exit !(a > b) }'; then
             worst_all=$worst_seed_err; worst_seed=$seed
         fi
     done
     say "worst spacing error $worst_all ps, seed ${worst_seed:-none}"
+    awk '{ n++; s += $4; q += $4 * $4; e += $3 * $3; if ($3 > w || -$3 > w) w = ($3 < 0 ? -$3 : $3) }
+        END { m = s / n; v = n > 1 ? (q - n * m * m) / (n - 1) : 0; if (v < 0) v = 0
+              printf "spacing error over %d seeds: mean %.3f ps, sigma %.3f ps; far-tap static error after calibration: rms %.3f ps, worst %.3f ps\n",
+                  n, m, sqrt(v), sqrt(e / n), w }' "$RUN/seeds.txt" | while read -r line; do say "$line"; done
     echo "spacing_err_ps = $worst_all"
     echo "seeds = $SEEDS"
 }

@@ -29,7 +29,13 @@ cpad_n ckin_n 0 {5f*cscale*wscale}
 xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 vdd vdd_aux 0 dll_core
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 early rail_lo near_lo near_hi rail_hi
++ vdd vdd_aux 0 dll_core
+.include core_ports.sp
+
+* Start the arbiter's latches and flop on one side, since an operating point with them open fails.
+.ic v(xcore.xarb.ref_won)={vdd} v(xcore.xarb.fb_won)=0 v(xcore.xarb.master)=0 v(xcore.xarb.slave)={vdd}
 
 * vctrl held at the trial level; the source's current is the pump's
 vcontrol vctrl 0 {vctrl_level}
@@ -93,13 +99,13 @@ set wr_singlescale
 set wr_vecnames
 tran 1p $&stop 0 $&max_step
 if lanes
-  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(lane0) v(lane1) v(lane2) v(lane3)
+  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(xcore.xarb.fb_won) v(lane0) v(lane1) v(lane2) v(lane3)
   + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
   + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
   + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
   + v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tc6) v(tc7)
 else
-  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8)
+  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(xcore.xarb.fb_won)
   + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
   + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
   + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)

@@ -117,6 +117,10 @@ light_sampler() {
 CELLS=$RUN/cells/$(basename "$SIGNOFF_NETLIST")
 light_sampler "$SIGNOFF_NETLIST" "$CELLS" > /dev/null || fail "the sampler's load copy of $SIGNOFF_NETLIST could not be written"
 
+# Offset code of the detector's trims, sign and magnitude as the logic drives them: a positive
+# code delays fb, a negative one ref
+TRIM_CODE=0
+
 # Write the includes that set one run's operating point and its lane set
 # Seed 0 is the circuit without offsets. The seed option goes ahead of the corner header, since
 # ngspice takes the first that it reads. The lane set comes after the core in the deck, so the
@@ -153,6 +157,7 @@ write_include() {
         echo ".param stop_time=${stop}p"
         echo ".param max_step=$(calc "$PERIOD / ${DIVISORS[0]}")p"
         echo ".param lanes=$lanes stepping=$stepping hold=$(calc "$HOLD_PERIODS * $PERIOD")p"
+        echo ".param trim_ref_code=$(( TRIM_CODE < 0 ? -TRIM_CODE : 0 )) trim_fb_code=$(( TRIM_CODE > 0 ? TRIM_CODE : 0 ))"
         echo ".param code_start0=${start[0]}p code_start1=${start[1]}p code_start2=${start[2]}p code_start3=${start[3]}p"
         echo ".option rshunt=$SHUNT"
     } > "$dir/star.inc"

@@ -3,7 +3,9 @@
 .subckt dll_core ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
-+ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7 vdd vdd_aux vss
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 early rail_lo near_lo near_hi rail_hi
++ vdd vdd_aux vss
 .param cloop=0.2p
 
 * input buffer and line
@@ -62,8 +64,14 @@ xbr8a sp8 ta8 vdd_aux vss dll_branch
 xbr8b sp8 tb8 vdd_aux vss dll_branch
 xbr8c sp8 tc8 vdd_aux vss dll_branch
 
+* offset trims, arbiter and detector at the far tap and the replica
+* Each trim's input inverter is the tap's detector load, so the taps keep the loads they had.
+xtrim_ref tap0 ref_trimmed ref_mon tr0 tr1 tr2 tr3 tr4 tr5 tr6 vdd vss dll_trim
+xtrim_fb rep8 fb_trimmed fb_mon tf0 tf1 tf2 tf3 tf4 tf5 tf6 vdd vss dll_trim
+xarb ref_mon fb_mon clk_lg early vdd vss dll_arb
+xpfd ref_trimmed fb_trimmed en tap4 up upb dn dnb vdd vss dll_pfd
+
 * monitors at the far tap and the replica
-xpfd tap0 rep8 en tap4 up upb dn dnb vdd vss dll_pfd
 xsample tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 rep8 clk_lg
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi vdd vss dll_sample
 
@@ -141,6 +149,7 @@ xpil8c tc8 vdd_aux vss dll_pi_load
 * pump, loop capacitor, bias and divider
 xcp up upb dn dnb vctrl ibias vdd vss dll_cp
 cloop vctrl vss {cloop*cscale}
+xrail vctrl rail_lo near_lo near_hi rail_hi vdd vss dll_rail
 xbias vctrl hold ibias vbn vbp b0 b1 b2 b3 vdd vss dll_bias
 xdiv ck_p rstb clk_lg vdd vss dll_div8
 
@@ -155,4 +164,8 @@ cw_ibias ibias vss {0.15f*cscale*wscale}
 cw_vbn vbn vss {0.15f*cscale*wscale}
 cw_vbp vbp vss {0.15f*cscale*wscale}
 cw_clk clk_lg vss {0.15f*cscale*wscale}
+cw_ref_trimmed ref_trimmed vss {0.15f*cscale*wscale}
+cw_fb_trimmed fb_trimmed vss {0.15f*cscale*wscale}
+cw_ref_mon ref_mon vss {0.15f*cscale*wscale}
+cw_fb_mon fb_mon vss {0.15f*cscale*wscale}
 .ends dll_core
