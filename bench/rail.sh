@@ -21,8 +21,7 @@ fail() {
 command -v ngspice > /dev/null || fail "ngspice is not on the PATH"
 MEAS=${MEAS:-$ROOT/build/bin/meas}
 [ -x "$MEAS" ] || fail "the measurement tool $MEAS is missing (make meas)"
-CELL=$ROOT/spice/dll_rail.sp
-for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$CELL" "$ROOT/bench/rail.sp" "$ROOT/bench/draws.sh"; do
+for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/bench/rail.sp" "$ROOT/bench/draws.sh"; do
     [ -f "$file" ] || fail "$file is missing"
 done
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
@@ -47,6 +46,14 @@ calc() {
     awk "BEGIN { printf \"%.6g\", ($1) }"
 }
 
+# Take the cell from the library when it is listed there, and from spice/ until then
+CELL=$SIGNOFF_NETLIST
+if ! grep -qi '^\.subckt  *dll_rail ' "$SIGNOFF_NETLIST"; then
+    CELL=$ROOT/spice/dll_rail.sp
+    [ -f "$CELL" ] || fail "$CELL is missing"
+fi
+echo "rail: cell from $CELL"
+
 # Draw an offset for every transistor of the cell, the comparators' own subcircuits included
 source "$ROOT/bench/draws.sh"
 DRAW_SIGMA=$SIGMA
@@ -56,7 +63,7 @@ echo "rail: $devices transistor lines drawn at $SIGMA V sigma"
 # write one run's deck: name seed ramp ripple
 write_deck() {
     local name=$1 seed=$2 ramp=$3 ripple=$4 cell=$CELL
-    (( seed > 0 )) && cell=$SIGNOFF_DIR/drawn/dll_rail.sp
+    (( seed > 0 )) && cell=$SIGNOFF_DIR/drawn/$(basename "$CELL")
     mkdir -p "$name"
     {
         echo "* rail $name, seed $seed"
@@ -64,7 +71,7 @@ write_deck() {
         (( seed > 0 )) && echo ".option seed=$seed"
         echo ".param settle=$SETTLE ramp=$ramp vlow=$VLOW vhigh=$VHIGH ripple=$ripple ripple_freq=$RIPPLE_FREQ"
         echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
+        [ "$CELL" = "$SIGNOFF_NETLIST" ] || echo ".include $SIGNOFF_NETLIST"
         echo ".include $cell"
         echo ".include $ROOT/bench/rail.sp"
         echo ".end"
