@@ -37,3 +37,9 @@ cinput_rail_lo rail_lo 0 {0.5f*cscale}
 cinput_near_lo near_lo 0 {0.5f*cscale}
 cinput_near_hi near_hi 0 {0.5f*cscale}
 cinput_rail_hi rail_hi 0 {0.5f*cscale}
+
+* rail flags started at the levels that the held vctrl gives against the ladder's assert taps
+* The comparators' operating point is not found from nothing with vctrl held, so each flag starts
+* on its side. The taps are 0.24, 0.46, 0.54 and 0.78 of vdd.
+.ic v(rail_lo)={vctrl_level < 0.24*vdd ? vdd : 0} v(near_lo)={vctrl_level < 0.46*vdd ? vdd : 0}
+.ic v(near_hi)={vctrl_level > 0.54*vdd ? vdd : 0} v(rail_hi)={vctrl_level > 0.78*vdd ? vdd : 0}
