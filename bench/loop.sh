@@ -496,15 +496,37 @@ sampler_figures() {
 
 # Block figures of the short decks, kept for blocks.txt
 BLOCK_FIGURES=""
+# Rail thresholds from the ladder in dll_rail: each flag's assert tap and hysteresis as shares of
+# vdd. The comparators' own nominal offsets, 1 to 2 mV in the rail bench, are left out.
+rail_figures() {
+    awk -v vdd="$VDD" '
+        /^\.subckt  *dll_rail / { inside = 1; next }
+        inside && /^\.ends/ { inside = 0 }
+        inside && $1 ~ /^Rladder[0-9]+$/ {
+            value = $4; gsub(/[{}]|\*rscale/, "", value); sub(/k$/, "e3", value)
+            n = substr($1, 8) + 0; r[n] = value + 0; node[n] = $3; count++ }
+        END {
+            if (count != 9) exit 1
+            for (k = 0; k < 9; k++) total += r[k]
+            for (k = 0; k < 9; k++) { sum += r[k]; tap[node[k]] = vdd * sum / total }
+            printf "rail_lo_v = %.4f\nnear_lo_v = %.4f\nnear_hi_v = %.4f\nrail_hi_v = %.4f\nrail_hysteresis_v = %.4f\n",
+                tap["rail_lo_assert"], tap["near_lo_assert"], tap["near_hi_assert"], tap["rail_hi_assert"],
+                tap["rail_lo_release"] - tap["rail_lo_assert"]
+            printf "# rail thresholds from the ladder taps of dll_rail at vdd, without comparator offsets\n" }' \
+        "$ROOT/spice/dll_rail.sp"
+}
+
 block_figures() {
-    local detector sampler hold_level hold_tau
+    local detector sampler hold_level hold_tau rail
     detector=$(detector_figures) || fail "detector: no zero-charge offset or pulse (see $TABLES/detector/run.log)"
     sampler=$(sampler_figures) || fail "sampler: thresholds not found (see $TABLES/sampler)"
     hold_level=$(awk '$1 == "hold_level" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
     hold_tau=$(awk '$1 == "hold_tau" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
     [ -n "$hold_level" ] && [ -n "$hold_tau" ] || fail "hold: no level or time constant (see $TABLES/hold/run.log)"
+    rail=$(rail_figures) || fail "rail: the ladder of nine resistors was not found in spice/dll_rail.sp"
     BLOCK_FIGURES="$detector
 $sampler
+$rail
 hold_level_v = $(calc "$hold_level")
 hold_tau_ns = $(calc "$hold_tau * 1e9")
 cloop_pf = $(calc "$CLOOP_PF * $SIGNOFF_CSCALE")
