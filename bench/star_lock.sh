@@ -159,6 +159,7 @@ write_include() {
         echo ".param lanes=$lanes stepping=$stepping hold=$(calc "$HOLD_PERIODS * $PERIOD")p"
         echo ".param trim_ref_code=$(( TRIM_CODE < 0 ? -TRIM_CODE : 0 )) trim_fb_code=$(( TRIM_CODE > 0 ? TRIM_CODE : 0 ))"
         echo ".param code_start0=${start[0]}p code_start1=${start[1]}p code_start2=${start[2]}p code_start3=${start[3]}p"
+        echo ".param rail_flip=0"
         echo ".option rshunt=$SHUNT"
     } > "$dir/star.inc"
     [ -z "$set" ] || echo ".include $set" > "$dir/lanes.inc"
@@ -172,10 +173,17 @@ write_include() {
 # (review R31) let every run of the ff mismatch bench converge at 100 Mohm.
 run_deck() {
     local dir=$1 deck=${2:-star}
-    if ! run_steps "$dir" "$deck" && grep -qi "operating point could not" "$dir/run.log"; then
+    if ! run_steps "$dir" "$deck" && grep -qi "operating point could not" "$dir/run.log" &&
+        grep -q "core_ports" "$ROOT/bench/$deck.sp"; then
+        echo "$mode: the operating point failed in $dir, running again with the rail flag nearest vctrl started on its other side" >&2
+        echo "rail flag started on its other side: $dir" >> "$LOG"
+        sed -i "s|^\.param rail_flip=.*|.param rail_flip=1|" "$dir/star.inc"
+        run_steps "$dir" "$deck" && return 0
+    fi
+    if [ -f "$dir/failed" ] && grep -qi "operating point could not" "$dir/run.log"; then
         echo "$mode: the operating point failed in $dir at $SHUNT ohm of shunt, running again at $SHUNT_RETRY ohm" >&2
         echo "operating point at $SHUNT_RETRY ohm of shunt: $dir" >> "$LOG"
-        sed -i "s|^\.option rshunt=.*|.option rshunt=$SHUNT_RETRY|" "$dir/star.inc"
+        sed -i "s|^\.option rshunt=.*|.option rshunt=$SHUNT_RETRY|; s|^\.param rail_flip=.*|.param rail_flip=0|" "$dir/star.inc"
         run_steps "$dir" "$deck"
         return
     fi
