@@ -107,7 +107,7 @@ time on two workers in parentheses, on a machine loaded by other runs.
 |---|---|---|---|---|---|---|---|---|
 | tt -40 C | 0.269 / 0.269 | 0.103 | 24.1 / 24.2 | 1 | 23.0 | 8.9 / -0.019 | 14.8 (8.7) | `build/run/trim_tt_m40_c` |
 | tt 125 C | 0.314 / 0.314 | 0.142 | 29.3 / 29.4 | 1 | 27.1 | 10.7 / -0.035 | 12.1 (7.0) | `build/run/trim_tt_125` |
-| ss -40 C | running at the time of writing | | | | | | | |
+| ss -40 C | 0.291 / 0.292 | 0.108 | 25.8 / 26.0 | 1 | 29.2 | 11.6 / -0.023 | 13.8 (8.2) | `build/run/trim_ss_m40_c` |
 | ss 125 C | 0.350 / 0.354 | 0.153 | 32.5 / 32.5 | 1 | 34.5 | 13.9 / -0.040 | 10.1 (5.9) | `build/run/trim_ss_125_c` |
 | ff -40 C | 0.260 / 0.261 | 0.102 | 23.3 / 23.4 | 1 | 18.6 | 7.2 / -0.017 | 16.5 (9.2) | `build/run/trim_ff_m40_c` |
 | ff 125 C | not run, for lack of time | | | | | | | |
