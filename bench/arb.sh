@@ -14,7 +14,7 @@ fi
 [ $# -eq 0 ] || { echo "arb: takes no arguments; set the corner with signoff sim --corner and --at temp=T" >&2; exit 2; }
 command -v ngspice > /dev/null || { echo "arb: ngspice is not on the PATH" >&2; exit 1; }
 [ -x "$MEAS" ] || { echo "arb: $MEAS is missing; run make meas" >&2; exit 1; }
-for file in spice/dll_trim.sp spice/dll_arb.sp bench/arb.sp bench/draws.sh; do
+for file in bench/arb.sp bench/draws.sh; do
     [ -f "$ROOT/$file" ] || { echo "arb: $file is missing" >&2; exit 1; }
 done
 source "$ROOT/bench/draws.sh"
@@ -43,7 +43,7 @@ WARM=3
 STEP_DIVISOR=800
 JOBS=2
 SIGMA_LIMIT_PS=0.25
-FILES=("$SIGNOFF_NETLIST" "$ROOT/spice/dll_trim.sp" "$ROOT/spice/dll_arb.sp" "$ROOT/bench/arb.sp")
+FILES=("$SIGNOFF_NETLIST" "$ROOT/bench/arb.sp")
 
 # Evenly spaced skews, ps
 sweep() {

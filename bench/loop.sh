@@ -378,6 +378,71 @@ line_table_lock() {
     say "ph0 latency of band $LOCK_BAND: $(awk '{ print $1 }' "$TABLES/latency") ps, the mean of its passing points"
 }
 
+# --- trim table ---
+
+# The trim cell between two branches at 4.8 GHz, on the trim bench's deck, with codes 0 to 8 and
+# the four upper bits alone, each held two periods, and code 127 as a check. The table takes each
+# code's delay as that of its three lower bits plus the upper bits' own steps. At tt, ss 125 C
+# and ff -40 C that sum lay within 0.6 ps of the trim bench's every-code table at code 127, and
+# its error is logged here.
+TRIM_CODES=(0 1 2 3 4 5 6 7 8 16 32 64 127)
+trim_table() {
+    local dir=$TABLES/trim period=$PERIOD_48 slots=${#TRIM_CODES[@]} bit line slot level previous
+    mkdir -p "$dir"
+    {
+        echo "* trim table"
+        echo ".param period=${period}p hold=$(calc "2 * $period")p codes=$slots warm=6 step=$(calc "$period / 400")p"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $ROOT/bench/trim.sp"
+        for bit in 0 1 2 3 4 5 6; do
+            line="Vt$bit t$bit 0 pwl(0 0"
+            previous=0
+            for (( slot = 1; slot < slots; slot++ )); do
+                level=$(( (TRIM_CODES[slot] >> bit) & 1 ))
+                (( level == previous )) && continue
+                line+=" {sched+$slot*hold} {$previous*vdd} {sched+$slot*hold+edge} {$level*vdd}"
+                previous=$level
+            done
+            echo "$line)"
+        done
+        echo ".end"
+    } > "$dir/trim.sp"
+    (cd "$dir" && ngspice -b trim.sp > run.log 2>&1) || { echo "ngspice exited non-zero" > "$dir/failed"; return 1; }
+    grep -q "^trim_run = done" "$dir/run.log" || { echo "the run did not reach its end" > "$dir/failed"; return 1; }
+}
+
+# Write trim.tab from the run's slots and log the sum's error at code 127
+trim_write() {
+    local dir=$TABLES/trim sched hold delay0
+    sched=$(calc "(100 + 5.9 * $PERIOD_48) * 1e-12")
+    hold=$(calc "2 * $PERIOD_48 * 1e-12")
+    "$MEAS" steps "$dir/trim.dat" --outputs 'v(ref)' --input 'v(tap0)' --period "$PERIOD_48" --start "$sched" \
+        --hold "$hold" --codes ${#TRIM_CODES[@]} --vdd "$VDD" > "$dir/steps.txt" 2> "$dir/steps.err" ||
+        fail "trim: meas steps failed (see $dir/steps.err)"
+    "$MEAS" delay "$dir/trim.dat" 'v(tap0)' 'v(ref)' --vdd "$VDD" --from 0 --to "$sched" > "$dir/delay0.txt" \
+        2> "$dir/delay0.err" || fail "trim: meas delay failed (see $dir/delay0.err)"
+    delay0=$(awk '$1 == "delay_ps" { print $3 }' "$dir/delay0.txt")
+    [ -n "$delay0" ] || fail "trim: no delay at code 0 (see $dir/delay0.txt)"
+    awk -v d="$delay0" -v codes="${TRIM_CODES[*]}" -v stamp="$STAMP" -v log="$dir/check" '
+        BEGIN { n = split(codes, code, " "); slot = 1; at[code[1]] = d }
+        $1 ~ /^step_[0-9]+_ps$/ { d += $3; at[code[++slot]] = d }
+        END {
+            if (slot != n) exit 1
+            print stamp
+            print "# delay from the tap to the detector input at 4.8 GHz, ps: codes 0 to 8 and the upper bits"
+            print "# measured alone, the other codes summed from them (bench/loop.sh)"
+            print "code delay_ps"
+            for (c = 0; c < 128; c++) {
+                v = at[c % 8]
+                for (k = 3; k < 7; k++) if (int(c / 2 ^ k) % 2) v += at[2 ^ k] - at[0]
+                print c, sprintf("%.4f", v)
+                if (c == 127) printf "code 127: summed %.4f ps, measured %.4f ps\n", v, at[127] > log
+            }
+        }' "$dir/steps.txt" > "$RUN/trim.tab" || fail "trim: the steps of $dir/steps.txt do not match the codes"
+    say "trim table: $(cat "$dir/check")"
+}
+
 # --- pump table ---
 
 # The pump's reference follows the band bits, so every band is swept. up_ua and dn_ua hold band 0,
@@ -551,22 +616,23 @@ tables() {
     say "tables at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, in $RUN"
 
     # Run the short benches, then the line
-    say "pump, detector, sampler and hold decks"
+    say "pump, detector, sampler, hold and trim decks"
     local dir
     ( pump_table ) &
-    for dir in detector sampler hold; do
+    for dir in detector sampler hold trim; do
         throttle
-        ( "${dir}_run" ) &
+        if [ "$dir" = trim ]; then ( trim_table ) & else ( "${dir}_run" ) & fi
     done
     wait || true
     [ -s "$RUN/pump.tab" ] || fail "pump: no table (see $TABLES/pump/run.log)"
-    for dir in detector sampler hold; do
+    for dir in detector sampler hold trim; do
         [ ! -f "$TABLES/$dir/failed" ] || fail "$dir: $(cat "$TABLES/$dir/failed") (see $TABLES/$dir/run.log)"
     done
+    trim_write
     block_figures
     if [ "$mode" = lock ]; then line_table_lock; else line_table; fi
     blocks_write
-    say "tables written in $((SECONDS - started)) s: $RUN/line.tab, pump.tab, blocks.txt"
+    say "tables written in $((SECONDS - started)) s: $RUN/line.tab, pump.tab, trim.tab, blocks.txt"
     grep -v '^#' "$RUN/blocks.txt" >> "$LOG"
 }
 

@@ -14,8 +14,9 @@ fi
 [ $# -eq 0 ] || { echo "trim: takes no arguments; set the corner with signoff sim --corner and --at temp=T" >&2; exit 2; }
 command -v ngspice > /dev/null || { echo "trim: ngspice is not on the PATH" >&2; exit 1; }
 [ -x "$MEAS" ] || { echo "trim: $MEAS is missing; run make meas" >&2; exit 1; }
-for cell in dll_trim dll_arb; do
-    [ -f "$ROOT/spice/$cell.sp" ] || { echo "trim: spice/$cell.sp is missing" >&2; exit 1; }
+for cell in dll_trim dll_arb dll_branch dll_pfd dll_load; do
+    grep -qi "^\.subckt  *$cell " "$SIGNOFF_NETLIST" ||
+        { echo "trim: $cell is not in $SIGNOFF_NETLIST; list it in the bench's cells" >&2; exit 1; }
 done
 cd "$SIGNOFF_DIR" || { echo "trim: cannot enter $SIGNOFF_DIR" >&2; exit 1; }
 echo "trim: corner $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $SIGNOFF_VDD V, in $SIGNOFF_DIR"
@@ -50,9 +51,16 @@ for freq in $FREQUENCIES; do
 .param period=${period}p hold=$(calc "$HOLD_PERIODS*$period")p codes=$CODES warm=$WARM step=$(calc "$period/$STEP_DIVISOR")p
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/spice/dll_trim.sp
-.include $ROOT/spice/dll_arb.sp
 .include $ROOT/bench/trim.sp
+
+* code schedule on the ref trim, bit k toggling every 2^k slots
+Vt0 t0 0 pulse(0 {vdd} {sched+hold} {edge} {edge} {hold-edge} {2*hold})
+Vt1 t1 0 pulse(0 {vdd} {sched+2*hold} {edge} {edge} {2*hold-edge} {4*hold})
+Vt2 t2 0 pulse(0 {vdd} {sched+4*hold} {edge} {edge} {4*hold-edge} {8*hold})
+Vt3 t3 0 pulse(0 {vdd} {sched+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
+Vt4 t4 0 pulse(0 {vdd} {sched+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
+Vt5 t5 0 pulse(0 {vdd} {sched+32*hold} {edge} {edge} {32*hold-edge} {64*hold})
+Vt6 t6 0 pulse(0 {vdd} {sched+64*hold} {edge} {edge} {64*hold-edge} {128*hold})
 .end
 DECK
     echo "trim: running $freq GHz"

@@ -1,7 +1,7 @@
 * Offset trim bench
 
-* The wrapper deck sets period, hold, codes, warm and step, then includes the header, the cells
-* and this file. Code k is held from sched+k*hold, a tenth of a period ahead of the source's
+* The wrapper deck sets period, hold, codes, warm and step and the ref trim's code sources t0 to
+* t6, then includes the header, the cells and this file. Code k is held from sched+k*hold, a tenth of a period ahead of the source's
 * edge, so that the bits have settled before the tap's edge and the slowest output edge still
 * falls inside the slot.
 .param start=100p
@@ -36,15 +36,6 @@ Xsample_ref tap0 vdd 0 dll_load
 Xsample_fb rep8 vdd 0 dll_load
 Cw_tap0 tap0 0 {0.15f*cscale*wscale}
 Cw_rep8 rep8 0 {0.15f*cscale*wscale}
-
-* code schedule on the ref trim, bit k toggling every 2^k slots
-Vt0 t0 0 pulse(0 {vdd} {sched+hold} {edge} {edge} {hold-edge} {2*hold})
-Vt1 t1 0 pulse(0 {vdd} {sched+2*hold} {edge} {edge} {2*hold-edge} {4*hold})
-Vt2 t2 0 pulse(0 {vdd} {sched+4*hold} {edge} {edge} {4*hold-edge} {8*hold})
-Vt3 t3 0 pulse(0 {vdd} {sched+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
-Vt4 t4 0 pulse(0 {vdd} {sched+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
-Vt5 t5 0 pulse(0 {vdd} {sched+32*hold} {edge} {edge} {32*hold-edge} {64*hold})
-Vt6 t6 0 pulse(0 {vdd} {sched+64*hold} {edge} {edge} {64*hold-edge} {128*hold})
 
 * trims, arbiter and detector
 Xtrim_ref tap0 ref ref_mon t0 t1 t2 t3 t4 t5 t6 vdd_trim 0 dll_trim
