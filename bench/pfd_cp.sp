@@ -10,7 +10,7 @@
 * Give every node a 10 G path to ground and start the bias nodes near their levels: without
 * them the operating point fails at -40 C.
 .option rshunt=1e10
-.nodeset v(ibias)=0.47 v(xcp.source_bias)=0.28 v(xcp.sink_bias)=0.4 v(xcp.idle)={vstart}
+.nodeset v(ibias)=0.47 v(xcp.source_bias)=0.33 v(xcp.sink_bias)=0.4 v(xcp.idle)={vstart}
 .option method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
 
 * supplies, split to read each block's power
