@@ -5,8 +5,9 @@ any difference between the current of the source and that of the sink leaves net
 every cycle. The loop answers with a static phase error of about the mismatch share times the
 pulse width, and that error lands on the ph7 to ph0 spacing at the far tap.
 
-The pump in the design is the steered-bus servo of attempt 7. The sections before it keep the
-record of the replica pump and of the first servo, whose figures are from its own runs.
+The pump in the design is the denser replica pump of attempt 8, at the end of this note. The
+sections before it keep the record of the first replica pump and of the servos, whose figures
+are from their own runs.
 
 ## What failed
 
@@ -251,7 +252,7 @@ about three times its former gate and moved the detector's balance (the first se
 same loads gave 0.173 uA against 0.081 uA). This version left 0.265 uA at zero offset in band 1
 (1.2 ps, `dp3_b1_0`) and was not taken.
 
-## Attempt 7: a steered bus (the design)
+## Attempt 7: a steered bus
 
 The source's and the sink's idle switches are the first servo's, of the same size as the main
 switches, and meet at a bus. The bus reaches the servo's idle node through two small series
@@ -405,7 +406,7 @@ currents, while the transient gain of this pump is 1.04 times its dc current in 
 tt, ss and ff. The model's bandwidths are low by that share, which matters most for bw_max at
 ff, where the model was not run.
 
-## Still open
+## Still open after attempt 7
 
 - The worst static error under mismatch in the pump testbench is 2.26 ps at tt and 3.24 ps at
   ss, above the static phase error budget in the architecture (section Budgets: 1 ps), and the
@@ -443,3 +444,253 @@ With the replica pump the same runs lock within 0.5 ps. The star deck holds vctr
 so it never shows how the servo's idle path and dump follower load the loop capacitor while
 vctrl moves, and that is the first place to look. The servo stays on the branch `servo`
 (commit e283f0e) as attempt 7, and the design keeps the replica pump.
+
+## Attempt 8: a denser replica pump whose idle buffer cannot rail (the design)
+
+### Before, in the four-tap mismatch bench
+
+The mismatch bench (`SEEDS=8 JOBS=2 signoff sim signoff/jesspinedll.toml mismatch --corner X`,
+schematic, 4.8 GHz) ran on the replica pump of commit 01119a7 on 2026-12-23, in band 1 at tt and
+band 0 at ss. Each seed is searched for the vctrl at which the pump's mean current is zero, and
+the far tap's ph0 to ph8 error there is the static error that the offset trim must absorb.
+
+| seed | tt vctrl | tt far-tap error | ss vctrl | ss far-tap error |
+|---|---|---|---|---|
+| 1 | 0.3101 V | 9.25 ps | 0.4104 V | 4.36 ps |
+| 2 | 0.4691 V | -49.53 ps | 0.5150 V | -30.80 ps |
+| 3 | 0.2883 V | -5.81 ps | 0.3627 V | -7.01 ps |
+| 4 | 0.2334 V | 14.84 ps | 0.3091 V | 17.87 ps |
+| 5 | no lock point | | no lock point | |
+| 6 | 0.3042 V | -4.54 ps | 0.3794 V | -5.36 ps |
+| 7 | 0.3929 V | -17.07 ps | 0.4630 V | -11.45 ps |
+| 8 | no lock point | | no lock point | |
+
+Runs `build/run/pump_before_tt` and `build/run/pump_before_ss`. Over the six seeds that lock, the
+sample deviation is 23.0 ps at tt and 16.3 ps at ss, and seed 2 is the worst at both corners. Two
+seeds of eight find no lock point at either corner, and the bench stops there with no spacing
+figure.
+
+| seed, corner | pump current at the search's ends |
+|---|---|
+| 5, tt | -32.05 uA at 0.299 V (far tap -5.6 ps), -6.63 uA at 0.150 V (+37.3 ps) |
+| 8, tt | -8.77 uA at 0.299 V (-15.3 ps), -7.86 uA at 0.150 V (+35.6 ps), after coming within -0.14 uA at 0.174 V |
+| 5, ss | -4.00 uA at 0.377 V, +17.46 uA at 0.150 V, and between 0.2843 and 0.2848 V it jumps between -6.7 and +5.8 uA with the far tap near +36 ps |
+| 8, ss | -6.64 uA at 0.377 V, +8.51 uA at 0.241 V, and near 0.2573 V it jumps between -3.0 and +0.4 uA with the far tap near +42 ps |
+
+At ss both failed seeds bracket zero, but the current jumps across it within a fraction of a
+millivolt, so the loop has no point to settle at. The bench's search ended after its 14 runs.
+
+### Cause
+
+Each worst seed of the tt run was run once more in the four-tap deck (light lane set, vctrl held
+at the seed's point), with its draws kept on one group of devices alone. The other draws stay in
+the sequence but are multiplied by zero, so every device keeps the offset that it has in the seed.
+The groups are the pump (all of dll_cp), the detector, the idle buffer, the replica amplifier, and
+the output devices (the source, the sink, their replicas and the source bias pair). Scratch driver
+`build/pw/tapsplit.sh`, folders `build/pw/taps/`.
+
+| draws on | seed 2, 0.4691 V | seed 5, 0.2990 V | seed 8, 0.2990 V |
+|---|---|---|---|
+| every transistor | -0.00 uA (far tap -49.5 ps) | -32.05 uA (-5.6 ps) | -8.77 uA (-15.3 ps) |
+| none | -10.52 uA (-50.3 ps) | -0.22 uA (+1.0 ps) | -0.22 uA (+1.0 ps) |
+| pump | +0.25 uA | -14.80 uA | -5.38 uA |
+| pump and detector | not run | -14.65 uA | not run |
+| detector | -10.42 uA | +0.05 uA | -0.07 uA |
+| idle buffer | -10.45 uA | -0.18 uA | -0.25 uA |
+| replica amplifier | -11.60 uA | -10.19 uA | -0.31 uA |
+| output devices | +0.85 uA | +4.77 uA | -5.31 uA |
+
+Without the line's and taps' draws the far tap reads -50.3 ps at 0.4691 V and +1.0 ps at 0.2990 V.
+At 0.4691 V the pump without draws sinks 10.5 uA to answer -50.3 ps, and the rows with the
+detector or the buffer alone stay within 0.1 uA of that. In seed 2 the output devices alone move
+the current by +11.4 uA from there, which is all of the shift that the pump's draws make. Seed 8
+is the same case at 0.2990 V, where the output devices move the current by -5.1 uA of the pump's
+-5.2 uA. In seed 5 the replica amplifier alone moves it by -10.0 uA and the output devices by +5.0
+uA, but the pump's draws together move it by -14.6 uA, far from the sum of the groups (-4.9 uA).
+The detector's draws add nothing to that. The rest of the -32 uA comes with the line's and taps'
+draws, which put the far tap 6.6 ps earlier, so this seed's pump current changes steeply near its
+operating point.
+
+The pump testbench (pfd_cp decks, 103 uA of pump current, vctrl 0.35 V, seeds 1 to 8 of its own
+sequence, scratch driver `build/pw/split.sh`) shows the same. Draws on the pump alone give 9.62 ps
+sigma over seeds 1 to 7, against 9.49 ps over seeds 1 to 8 with every draw, and the dc deck holds
+the idle node 15 to 217 mV off vctrl, more than 40 mV in six seeds of eight, with the replica node
+up to 83 mV off. The idle buffer's tail carried half a reference (a twelfth of the pump current),
+while the dc deck's up and down currents differ by up to 83% over the seeds, so the buffer ran
+into its rail in most seeds.
+
+Two causes stand behind the spread, then:
+
+- The output devices ran near weak inversion (1.5 to 6 uA a fin at tt, gm/I of 16 to 23 per V in
+  bands 0 and 1), so each 10 mV draw moved their currents by 16 to 23%. Four devices set the match
+  (the source and the sink, and the replicas they are matched through).
+- The idle buffer could not carry the idle node's current and railed, and the replica amplifier
+  held offsets up to 83 mV, which in some seeds tips the pump into a region where its current jumps.
+
+### Change
+
+| device | before | after | reason |
+|---|---|---|---|
+| Nbias_p | pmos_rvt, 4 fins | pmos_slvt, 2 fins | keeps source_bias at 0.33 V (103 uA, tt) at the higher density |
+| Nsource, Nreplica_source | pmos_rvt, 24 fins | pmos_slvt, 12 fins | twice the density, as far as band 15 allows at vctrl 0.45 V and 0.665 V |
+| Nsink, Nreplica_sink | nmos_rvt, 24 fins | nmos_slvt, 6 fins | four times the density |
+| Nup, Nup_idle, Nreplica_up | 12 fins | 12 fins | unchanged |
+| Ndn, Ndn_idle, Nreplica_dn | 8 fins | 8 fins | unchanged |
+| Nreplica_tail | 1 fin | 4 fins | two references, for more pair transconductance against the feeds |
+| Nreplica_pair_a, _b | 4 fins | 16 fins | weak inversion, so the tail stays alive at 0.25 V |
+| Nreplica_feed_a, _b | pmos_rvt l=30n, 3 fins | pmos_slvt l=20n, 4 fins | twice the pair's current, so the fold node cannot collapse |
+| Nreplica_mirror, _load | nmos_rvt l=30n, 2 fins | nmos_slvt l=20n, 1 fin | at the sink's own density, so the mirror sits at the sink's gate voltage |
+| Nbuffer_tail | 1 fin | 6 fins | half the pump current, enough for the idle node's current under mismatch |
+| Nbuffer_pair_a, _b | 4 fins | 16 fins | weak inversion at the larger tail |
+| Nbuffer_mirror, _load | 2 fins | 4 fins | scaled with the tail |
+
+The port list and the instance order are unchanged, so every seed draws the same offsets on the
+same devices before and after. The pfd_cp bench's start level for source_bias moves from 0.28 V to
+0.33 V, the new pump's level.
+
+In the pump testbench (same seeds and scratch driver, `build/pw/A3_*` against `old_*`):
+
+| figure | before | after |
+|---|---|---|
+| sigma at 103 uA, every draw | 9.49 ps | 4.11 ps |
+| worst at 103 uA | 16.8 ps | 6.7 ps |
+| sigma with a 40 kohm reference (45 and 49 uA, about band 1) | 19.4 ps | 8.6 ps |
+| worst with a 40 kohm reference | 32.9 ps | 14.2 ps |
+| sigma with draws on the output devices alone, 103 uA | not run | 3.96 ps |
+| sigma with draws on the replica amplifier alone, 103 uA | not run | 0.71 ps |
+| sigma with draws on the detector alone, 103 uA | 0.46 ps (attempt 1) | 0.52 ps |
+| idle node off vctrl, worst | 217 mV | 64 mV (40 kohm reference) |
+
+The output devices now set almost all of what is left. The replica amplifier's offset still
+reaches 44 mV, but it acts only through the output conductance and gives 0.7 ps.
+
+### After, in the four-tap mismatch bench
+
+The same bench and seeds with the pump of commit 5d02f23 (`SEEDS=8`, JOBS=3 at tt and 2 at ss and
+ff, schematic, 4.8 GHz, 2026-12-23). The band search picks the same bands as before (1 at tt, 0 at
+ss) and band 5 at ff.
+
+| seed | tt vctrl | tt far-tap error | ss vctrl | ss far-tap error | ff vctrl | ff far-tap error |
+|---|---|---|---|---|---|---|
+| 1 | 0.3324 V | 2.22 ps | 0.4144 V | 2.88 ps | 0.4394 V | 1.80 ps |
+| 2 | 0.3595 V | -20.64 ps | 0.4312 V | -17.60 ps | 0.4851 V | -14.39 ps |
+| 3 | 0.2797 V | -2.61 ps | 0.3543 V | -3.54 ps | 0.3715 V | -1.66 ps |
+| 4 | 0.2607 V | 4.62 ps | 0.3354 V | 4.87 ps | 0.3519 V | 2.01 ps |
+| 5 | 0.3087 V | -9.23 ps | 0.3859 V | -10.77 ps | 0.4195 V | -7.40 ps |
+| 6 | 0.2959 V | -1.31 ps | 0.3707 V | -1.86 ps | 0.3923 V | -0.69 ps |
+| 7 | 0.3673 V | -8.75 ps | 0.4378 V | -4.58 ps | 0.4944 V | -7.13 ps |
+| 8 | 0.2244 V | 15.11 ps | 0.3099 V | 12.23 ps | 0.3054 V | 8.73 ps |
+
+| corner | seeds locked | mean | sigma | worst | 4 sigma | spacing_err_ps | run | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, before | 6 of 8 | -8.81 ps | 22.98 ps | -49.53 ps (seed 2) | 91.9 ps | no figure (seed 5 failed) | `build/run/pump_before_tt` | 37.0 min of analysis in the log |
+| ss, before | 6 of 8 | -5.40 ps | 16.25 ps | -30.80 ps (seed 2) | 65.0 ps | no figure (seed 5 failed) | `build/run/pump_before_ss` | 51.1 min of analysis in the log |
+| tt, after | 8 of 8 | -2.57 ps | 10.68 ps | -20.64 ps (seed 2) | 42.7 ps | 17.71 ps (seed 2, tap tb) | `build/run/pump_after_tt` | 30.2 min |
+| ss, after | 8 of 8 | -2.30 ps | 9.28 ps | -17.60 ps (seed 2) | 37.1 ps | 15.54 ps (seed 2, tap tb) | `build/run/pump_after_ss` | 24.2 min |
+| ff, after | 8 of 8 | -2.34 ps | 7.13 ps | -14.39 ps (seed 2) | 28.5 ps | 12.14 ps (seed 2, tap tb) | `build/run/pump_after_ff` | 29.6 min |
+
+Sigma is the sample deviation of the seeds that lock. The CPU times of the after runs are the
+bench's own `times`. The before runs stopped at their failed seeds before writing `times`, so
+their figure is the sum of the analysis times in the seed logs.
+
+Every seed now has a lock point, and the worst far-tap error falls from 49.5 to 20.6 ps at tt and
+from 30.8 to 17.6 ps at ss. Seed 8 at tt locks at 0.224 V, below the control window. The spread is
+still too wide for the planned trim, whose 127 steps of 0.4 ps cover plus and minus 25.4 ps. At tt
+that range is 2.4 sigma, not 4. Plus and minus 4 sigma would take 214 steps of 0.4 ps at tt, so
+the trim needs eight bits, or the pump needs the matching of a servo on its own output devices
+(attempts 1 and 7), whose whole-loop dynamics are still open.
+
+Seed 2, the worst at every corner, was split as before at its tt point of 0.3595 V (far tap -20.6
+ps without the line's and taps' draws too). Without draws the pump sinks 5.02 uA there. Draws on
+the output devices alone move it by +5.60 uA, on the replica amplifier alone by -0.54 uA and on
+the whole pump by +5.28 uA, against +5.01 uA with every draw, so the output devices still set this
+seed's error.
+
+The mismatch bench fixes its input at 4.8 GHz in `bench/star_lock.sh`, so `--at freq=2.4` would
+not reach it, and no 2.4 GHz figure was taken. At 2.4 GHz the search picks slower bands, whose
+pump currents are higher, so a smaller spread is expected there, but it was not measured.
+
+### Nominal behaviour
+
+The pfd_cp bench (`signoff sim signoff/jesspinedll.toml pfd_cp --corner X`, schematic, runs
+`build/run/pump_pfd_cp_tt`, `_ss` and `_ff`), against the replica pump's figures from the nominal
+table of the first servo above:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| static_error_ps at 0.25, 0.35, 0.45 V | | -0.27, -0.30, -0.37 | | 0.37, -0.26, -0.93 | | -0.34, -0.27, -0.23 |
+| static_error_worst_ps | 0.111 | 0.370 | 0.089 | 0.928 | 0.159 | 0.338 |
+| static_error_ok | 1 | 1 | 1 | 0 | 1 | 1 |
+| slow_static_error_ps | 0.039 | -0.295 | 0.055 | -0.257 | 0.054 | -0.267 |
+| icp_ua (fitted gain) | 103.2 | 106.1 | 75.4 | 75.0 | 143.9 | 151.1 |
+| gain_nonlinearity_pct | 0.83 | 0.81 | 0.90 | 0.91 | 0.82 | 0.65 |
+| pulse_up_ps, pulse_dn_ps | 30.80, 29.98 | 30.79, 29.98 | 37.66, 36.16 | 37.66, 36.18 | 27.37, 26.82 | 27.35, 26.82 |
+| power_cp_uw | 176.6 | 245.2 | 122.0 | 167.5 | 261.6 | 366.0 |
+
+pulse_window_ok, enable_ok and gain_sign_ok are 1 in every run. At ss and vctrl 0.45 V the replica
+amplifier holds the replica node 7.2 mV under vctrl and the idle buffer holds the idle node 10.3
+mV under it (dc deck), so the dc up and down currents differ by 1.9% and the bench reads -0.93 ps
+against its own 0.5 ps check. Both offsets are systematic, since the circuit has no draws there,
+and they were not split further. A likely cause is that the amplifier's mirror and load sit at
+different drain voltages when the denser sink's gate voltage moves with vctrl, which the
+weak-inversion sink of the replica pump hardly did. The pump's power rises by about 40%, from the
+buffer's and the amplifier's larger tails.
+
+The pump table of the lock bench's tables (dc, each band, schematic) against the CI run of commit
+e4e34f2:
+
+| corner, vctrl | band 0 up | band 1 up | band 15 up | band 15 dn against up |
+|---|---|---|---|---|
+| tt, 0.25 V | +7.7% | +7.1% | +0.5% | -10.8% |
+| tt, 0.35 V | +8.0% | +7.2% | -1.4% | -1.6% |
+| tt, 0.45 V | +7.6% | +6.4% | -5.0% | +0.1% |
+| ss, 0.25 V | +7.8% | +6.9% | -2.0% | -11.4% |
+| ss, 0.35 V | +7.2% | +5.9% | -4.2% | -2.0% |
+| ss, 0.45 V | +5.1% | +3.0% | -7.4% | +1.3% |
+
+The low bands carry about 7% more current, most likely because source_bias sits higher and the
+copy of the reference (Nbias_n) sees more drain voltage. Band 15 carries up to 7.4% less at the top of the
+window. At the bottom of the window band 15's sink falls 11% short of its source. That is about 3
+ps of nominal static error in band 15 near 0.25 V, which no bench here reads, since the four-tap
+and loop benches run bands 0, 1 and 5 at 4.8 GHz. A dc check with the pump testbench's reference
+at 7.5 kohm (135 uA at tt, scratch `build/pw/v/b15.sh`) shows the cause. At 0.25 V the replica
+amplifier drives sink_bias to 0.554 V at tt and 0.516 V at ss, its replica node then sits 24 and
+28 mV above vctrl, and the sink gives 6.3% and 7.6% less than the source. With eight fins on each
+sink the shortfall goes (dn 1.8% and 0.6% over up), but the mirror then sits off the sink's
+density, and the replica node sits 2 to 17 mV under vctrl over the window (at ss and 0.45 V the
+sink then gives 5.2% more than the source). The mirror must be rebalanced with the sink, and that
+variant was not run in any bench.
+
+### Whole loop and model
+
+| run | locked | phase_err_ps | step_err_pct | power_mw | CPU |
+|---|---|---|---|---|---|
+| lock at tt (`build/run/pump_lock_tt`) | 1 | 0.078 | 5.89 | 4.494 | 13.7 min, whole loop 696 s |
+| lock at ss (`build/run/pump_lock_ss`) | 1 | 0.280 | 3.02 | 4.451 | 11.7 min, whole loop 547 s |
+| CI run c8g, tt and ss (replica pump) | 1, 1 | 0.204, 0.456 | 5.60, 4.66 | 4.46 (tt) | |
+
+Both runs ran their 200 cycles with the Verilated logic in the loop, and logic_lock is 1.
+
+The model bench at ss (`signoff sim signoff/jesspinedll.toml model --corner ss`, model on the
+schematic's tables, `build/run/pump_model_ss`, 10.9 CPU minutes) gives bw_min_mhz 28.22 against
+27.77 in the CI run c8g, bw_max_mhz 49.87 against 46.25, bw_ratio 0.0197, cold_lock_us 0.1836, 16
+bands rejecting false lock and no unlocked point. bw_min at ss rises with the low bands' current
+and still misses the specification's 30 MHz.
+
+### Still open
+
+- The spread is still wider than the trim. Plus and minus 4 sigma of the after figures is 42.7 ps
+  at tt, 37.1 ps at ss and 28.5 ps at ff at 4.8 GHz, against 25.4 ps for 127 steps of 0.4 ps. The
+  worst seed of eight (20.6 ps) lies inside that range at every corner.
+- The output devices set almost all of the remaining spread, and their density is bounded by band
+  15 at vctrl 0.45 V and 0.665 V, so a further reduction needs a servo on the pump's own output
+  devices or a trim of more range.
+- Band 15's sink falls 11% short of its source at 0.25 V (pump table), and eight fins on each sink
+  with a rebalanced mirror were not run in a bench.
+- The pfd_cp bench's static_error_ok is 0 at ss (-0.93 ps at 0.45 V, from systematic offsets of 6
+  to 10 mV in the replica amplifier and the idle buffer).
+- The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V.
+- Not run with this pump: the mismatch bench at 2.4 GHz (the bench does not take another
+  frequency) and with 20 seeds, the star, ripple and noise benches, the model at tt and ff, and the
+  split of the after seeds by block in the four-tap deck beyond seed 2 at tt.
+
