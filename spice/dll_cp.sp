@@ -4,18 +4,19 @@
 
 * source bias from ibias
 Nbias_n source_bias ibias vss vss nmos_rvt l=20n nfin=2    $ copies the band-scaled reference, 7 to 32 uA at tt
-Nbias_p source_bias source_bias vdd vdd pmos_slvt l=20n nfin=2    $ slvt keeps source_bias near 0.3 V, so Nbias_n stays saturated in band 15
+Nbias_p source_bias source_bias vdd vdd pmos_slvt l=20n nfin=2    $ slvt holds source_bias near 0.3 V at tt, leaving Nbias_n its drain voltage
 Csource_bias source_bias vdd {20f*cscale}
 
 * pump
-* The source and the sink run at 3 to 12 uA a fin (tt), as dense as band 15 allows at vctrl 0.45 V
-* and 0.665 V, so that each device's threshold moves the current as little as the headroom allows.
-Nsource source source_bias vdd vdd pmos_slvt l=20n nfin=12  $ 6x the diode, 37 uA (band 0) to 140 uA (band 15) at tt
+* The source runs at 3 to 12 uA a fin and the sink at 6 to 24 uA a fin (tt, band 0 to band 15),
+* as dense as band 15 allows at vctrl 0.45 V and 0.665 V, so that a threshold offset moves their
+* currents as little as the headroom allows.
+Nsource source source_bias vdd vdd pmos_slvt l=20n nfin=12  $ 6x the diode, 40 uA (band 0) to 144 uA (band 15) at tt, 0.30 V
 Nup source upb vctrl vdd pmos_slvt l=20n nfin=12
 Nup_idle source up idle vdd pmos_slvt l=20n nfin=12
 Ndn vctrl dn sink vss nmos_slvt l=20n nfin=8
 Ndn_idle idle dnb sink vss nmos_slvt l=20n nfin=8
-Nsink sink sink_bias vss vss nmos_slvt l=20n nfin=6      $ denser than the source, since the amplifier can lift its gate to 0.55 V
+Nsink sink sink_bias vss vss nmos_slvt l=20n nfin=6      $ denser than the source, since no diode sets its gate
 
 * replica with both switches on
 Nreplica_source replica_source source_bias vdd vdd pmos_slvt l=20n nfin=12
@@ -24,9 +25,9 @@ Nreplica_dn replica vdd replica_sink vss nmos_slvt l=20n nfin=8
 Nreplica_sink replica_sink sink_bias vss vss nmos_slvt l=20n nfin=6
 
 * replica amplifier, sets the sink to the source current at vctrl
-* The pair folds into an nmos mirror at the sink's own density, so the mirror sits at the sink's
-* gate voltage and the amplifier has no offset of its own. Each feed carries twice the pair's
-* current, so the fold node never collapses when one side takes the whole tail.
+* The pair folds into an nmos mirror at the sink's own density, so the mirror sits near the sink's
+* gate voltage and the amplifier's own offset stays within 3 mV at tt (9 mV at ss). Each feed
+* carries the whole tail current, twice a pair device's.
 Nreplica_tail replica_tail ibias vss vss nmos_rvt l=20n nfin=4              $ twice the reference
 Nreplica_pair_a replica_fold replica replica_tail vss nmos_slvt l=20n nfin=16  $ weak inversion, tail alive at 0.25 V
 Nreplica_pair_b sink_bias vctrl replica_tail vss nmos_slvt l=20n nfin=16
@@ -37,7 +38,7 @@ Nreplica_load sink_bias replica_fold vss vss nmos_slvt l=20n nfin=1
 Csink_bias sink_bias vss {200f*cscale}   $ dominant pole of the replica loop
 
 * idle buffer, holds the idle node at vctrl
-* The idle node carries the difference of the source and the sink, up to a third of the pump
+* The idle node takes the difference of the source and the sink, tens of percent of the pump
 * current under mismatch, so the tail carries half the pump current to keep the buffer off its rails.
 Nbuffer_tail buffer_tail ibias vss vss nmos_rvt l=20n nfin=6             $ three references
 Nbuffer_pair_a buffer_mirror vctrl buffer_tail vss nmos_slvt l=20n nfin=16  $ weak inversion, tail alive at 0.25 V

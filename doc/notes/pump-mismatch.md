@@ -538,7 +538,7 @@ Two causes stand behind the spread, then:
 | Ndn, Ndn_idle, Nreplica_dn | 8 fins | 8 fins | unchanged |
 | Nreplica_tail | 1 fin | 4 fins | two references, for more pair transconductance against the feeds |
 | Nreplica_pair_a, _b | 4 fins | 16 fins | weak inversion, so the tail stays alive at 0.25 V |
-| Nreplica_feed_a, _b | pmos_rvt l=30n, 3 fins | pmos_slvt l=20n, 4 fins | twice the pair's current, so the fold node cannot collapse |
+| Nreplica_feed_a, _b | pmos_rvt l=30n, 3 fins | pmos_slvt l=20n, 4 fins | the whole tail current, twice a pair device's |
 | Nreplica_mirror, _load | nmos_rvt l=30n, 2 fins | nmos_slvt l=20n, 1 fin | at the sink's own density, so the mirror sits at the sink's gate voltage |
 | Nbuffer_tail | 1 fin | 6 fins | half the pump current, enough for the idle node's current under mismatch |
 | Nbuffer_pair_a, _b | 4 fins | 16 fins | weak inversion at the larger tail |
