@@ -671,11 +671,22 @@ variant was not run in any bench.
 
 Both runs ran their 200 cycles with the Verilated logic in the loop, and logic_lock is 1.
 
-The model bench at ss (`signoff sim signoff/jesspinedll.toml model --corner ss`, model on the
-schematic's tables, `build/run/pump_model_ss`, 10.9 CPU minutes) gives bw_min_mhz 28.22 against
-27.77 in the CI run c8g, bw_max_mhz 49.87 against 46.25, bw_ratio 0.0197, cold_lock_us 0.1836, 16
-bands rejecting false lock and no unlocked point. bw_min at ss rises with the low bands' current
-and still misses the specification's 30 MHz.
+The model bench (`signoff sim signoff/jesspinedll.toml model --corner X`, model on the
+schematic's tables, runs `build/run/pump_model_tt`, `_ss` and `_ff`) against the CI run c8g:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 51.16 | 51.35 | 27.77 | 28.22 | 88.42 | 87.87 |
+| bw_max_mhz | 65.08 | 69.23 | 46.25 | 49.87 | 102.97 | 109.16 |
+| bw_ratio | 0.0249 | 0.0261 | 0.0185 | 0.0197 | 0.0412 | 0.0412 |
+| cold_lock_us | 0.1835 | 0.1835 | 0.1836 | 0.1836 | 0.1835 | 0.1835 |
+| bands_rejecting_false_lock | 16 | 16 | 16 | 16 | 16 | 16 |
+| unlocked_points | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU | | 6.5 min | | 10.9 min | | 7.4 min |
+
+bw_min rises at tt and ss with the low bands' current and still misses the specification's 30 MHz
+at ss. It falls by 0.6% at ff, where it keeps a wide margin. bw_max at ff rises by 6% to 109.2
+MHz, inside the 120 MHz limit with 9% of margin instead of 14%.
 
 ### Still open
 
@@ -689,8 +700,9 @@ and still misses the specification's 30 MHz.
   with a rebalanced mirror were not run in a bench.
 - The pfd_cp bench's static_error_ok is 0 at ss (-0.93 ps at 0.45 V, from systematic offsets of 6
   to 10 mV in the replica amplifier and the idle buffer).
-- The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V.
+- The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V, which
+  takes bw_max at ff from 103.0 to 109.2 MHz.
 - Not run with this pump: the mismatch bench at 2.4 GHz (the bench does not take another
-  frequency) and with 20 seeds, the star, ripple and noise benches, the model at tt and ff, and the
+  frequency) and with 20 seeds, the star, ripple and noise benches, and the
   split of the after seeds by block in the four-tap deck beyond seed 2 at tt.
 
