@@ -698,11 +698,11 @@ MHz, inside the 120 MHz limit with 9% of margin instead of 14%.
   devices or a trim of more range.
 - Band 15's sink falls 11% short of its source at 0.25 V (pump table), and eight fins on each sink
   with a rebalanced mirror were not run in a bench.
-- The pfd_cp bench's static_error_ok is 0 at ss (-0.93 ps at 0.45 V, from systematic offsets of 6
-  to 10 mV in the replica amplifier and the idle buffer).
-- The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V, which
-  takes bw_max at ff from 103.0 to 109.2 MHz.
+- The pfd_cp bench's static_error_ok is 0 at ss (-0.93 ps at 0.45 V, from systematic offsets of 7
+  and 10 mV in the replica amplifier and the idle buffer).
+- The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V, and bw_max
+  at ff rises from 103.0 to 109.2 MHz.
 - Not run with this pump: the mismatch bench at 2.4 GHz (the bench does not take another
-  frequency) and with 20 seeds, the star, ripple and noise benches, and the
-  split of the after seeds by block in the four-tap deck beyond seed 2 at tt.
+  frequency) and with 20 seeds, the star, ripple and noise benches, and the split of the after
+  seeds by block in the four-tap deck beyond seed 2 at tt.
 
