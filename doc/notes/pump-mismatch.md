@@ -658,8 +658,11 @@ amplifier drives sink_bias to 0.554 V at tt and 0.516 V at ss, its replica node 
 28 mV above vctrl, and the sink gives 6.3% and 7.6% less than the source. With eight fins on each
 sink the shortfall goes (dn 1.8% and 0.6% over up), but the mirror then sits off the sink's
 density, and the replica node sits 2 to 17 mV under vctrl over the window (at ss and 0.45 V the
-sink then gives 5.2% more than the source). The mirror must be rebalanced with the sink, and that
-variant was not run in any bench.
+sink then gives 5.2% more than the source). With eight fins on each sink, a mirror and load of two
+fins at the sink's density and feeds of five fins (scratch `build/pw/v/cpA5.sp`), the sink gives
+1.8% less than the source at 0.25 V at tt and 2.7% less at ss, and 3.6% more at ss and 0.45 V,
+and the testbench's sigma with the 40 kohm reference is 9.21 ps (worst 15.4 ps) against 8.61 ps.
+That variant was not run in any bench.
 
 ### Whole loop and model
 
@@ -696,8 +699,8 @@ MHz, inside the 120 MHz limit with 9% of margin instead of 14%.
 - The output devices set almost all of the remaining spread, and their density is bounded by band
   15 at vctrl 0.45 V and 0.665 V, so a further reduction needs a servo on the pump's own output
   devices or a trim of more range.
-- Band 15's sink falls 11% short of its source at 0.25 V (pump table), and eight fins on each sink
-  with a rebalanced mirror were not run in a bench.
+- Band 15's sink falls 11% short of its source at 0.25 V (pump table). Eight fins on each sink
+  with a rebalanced mirror cut that to 2 to 3% in a dc check but were not run in a bench.
 - The pfd_cp bench's static_error_ok is 0 at ss (-0.93 ps at 0.45 V, from systematic offsets of 7
   and 10 mV in the replica amplifier and the idle buffer).
 - The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V, and bw_max
