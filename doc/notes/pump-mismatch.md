@@ -699,8 +699,9 @@ MHz, inside the 120 MHz limit with 9% of margin instead of 14%.
 - The output devices set almost all of the remaining spread, and their density is bounded by band
   15 at vctrl 0.45 V and 0.665 V, so a further reduction needs a servo on the pump's own output
   devices or a trim of more range.
-- Band 15's sink falls 11% short of its source at 0.25 V (pump table). Eight fins on each sink
-  with a rebalanced mirror cut that to 2 to 3% in a dc check but were not run in a bench.
+- Band 15's sink falls 11% short of its source at 0.25 V (pump table). In a dc check with a 135 uA
+  reference, eight fins on each sink with a rebalanced mirror cut the shortfall from 6 to 8% to 2
+  to 3%, but that variant was not run in a bench.
 - The pfd_cp bench's static_error_ok is 0 at ss (-0.93 ps at 0.45 V, from systematic offsets of 7
   and 10 mV in the replica amplifier and the idle buffer).
 - The low bands carry about 7% more pump current and band 15 up to 7.4% less at 0.45 V, and bw_max
