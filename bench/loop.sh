@@ -424,7 +424,7 @@ trim_write() {
         2> "$dir/delay0.err" || fail "trim: meas delay failed (see $dir/delay0.err)"
     delay0=$(awk '$1 == "delay_ps" { print $3 }' "$dir/delay0.txt")
     [ -n "$delay0" ] || fail "trim: no delay at code 0 (see $dir/delay0.txt)"
-    awk -v d="$delay0" -v codes="${TRIM_CODES[*]}" -v stamp="$STAMP" -v log="$dir/check" '
+    awk -v d="$delay0" -v codes="${TRIM_CODES[*]}" -v stamp="$STAMP" -v check="$dir/check" '
         BEGIN { n = split(codes, code, " "); slot = 1; at[code[1]] = d }
         $1 ~ /^step_[0-9]+_ps$/ { d += $3; at[code[++slot]] = d }
         END {
@@ -437,7 +437,7 @@ trim_write() {
                 v = at[c % 8]
                 for (k = 3; k < 7; k++) if (int(c / 2 ^ k) % 2) v += at[2 ^ k] - at[0]
                 print c, sprintf("%.4f", v)
-                if (c == 127) printf "code 127: summed %.4f ps, measured %.4f ps\n", v, at[127] > log
+                if (c == 127) printf "code 127: summed %.4f ps, measured %.4f ps\n", v, at[127] > check
             }
         }' "$dir/steps.txt" > "$RUN/trim.tab" || fail "trim: the steps of $dir/steps.txt do not match the codes"
     say "trim table: $(cat "$dir/check")"
