@@ -3,6 +3,8 @@
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
+#include <fstream>
+#include <map>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -19,12 +21,41 @@ namespace {
 
 int passed = 0;
 int failed = 0;
+int listed_misses = 0;
+std::map<std::string, std::string> misses;
 
+// Read the cases that are known to fail, one a line as "name | reason"
+void read_misses(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open the list of misses " + path);
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        const auto bar = line.find(" | ");
+        if (bar == std::string::npos || bar == 0 || bar + 3 >= line.size())
+            throw std::runtime_error(path + ": expected 'case name | reason', got '" + line + "'");
+        misses[line.substr(0, bar)] = line.substr(bar + 3);
+    }
+}
+
+// Report a case; a listed miss that fails is counted apart, and one that passes must leave the list
 void report(bool good, const std::string& name, const std::string& figures)
 {
-    std::printf("%s %s: %s\n", good ? "PASS" : "FAIL", name.c_str(), figures.c_str());
+    const auto listed = misses.find(name);
+    if (listed != misses.end() && !good) {
+        std::printf("MISS %s: %s (listed: %s)\n", name.c_str(), figures.c_str(), listed->second.c_str());
+        listed_misses++;
+    } else if (listed != misses.end()) {
+        std::printf("FAIL %s: passes, so take it off the list of misses: %s\n", name.c_str(), figures.c_str());
+        failed++;
+    } else {
+        std::printf("%s %s: %s\n", good ? "PASS" : "FAIL", name.c_str(), figures.c_str());
+        (good ? passed : failed)++;
+    }
     std::fflush(stdout);
-    (good ? passed : failed)++;
 }
 
 std::string describe(const Outcome& outcome)
@@ -90,6 +121,11 @@ double comparator_three_sigma(const Blocks& blocks)
 {
     return window_slow_v - blocks.rail_lo_v;
 }
+
+// Offset sigma of the near comparators, the largest of the rail bench's runs at every corner,
+// both temperature ends and the supply's ends (seeds 1 to 20, 2026-12-23, doc/notes/rail-check.md)
+constexpr double near_lo_sigma_v = 0.0146;
+constexpr double near_hi_sigma_v = 0.0156;
 
 // Delay range of the line over every band inside the window
 std::pair<double, double> delay_range(const Tables& tables)
@@ -194,7 +230,8 @@ DeadClock dead_clock()
 int main(int argc, char** argv)
 {
     try {
-        const Options options(argc, argv, 1, {"tables", "corner", "run", "supply-factor", "temp-factor"});
+        const Options options(argc, argv, 1, {"tables", "corner", "run", "supply-factor", "temp-factor", "misses"});
+        read_misses(options.text("misses"));
         Tables tables;
         tables.load(options.text("tables"), {options.text("corner"), options.text("run")});
         const double supply_factor = options.number("supply-factor");
@@ -579,12 +616,38 @@ int main(int argc, char** argv)
             report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
                    describe(outcome));
         }
+
+        // The same with the near comparators' own sigma from the rail bench
+        for (bool slow_end : {true, false}) {
+            const int band = 7;
+            const double lock_v = slow_end ? window_slow_v + 0.003 : window_fast_v - 0.003;
+            Scenario scenario = cold_start(1000 / tables.line.delay(band, lock_v));
+            scenario.start = Start::forced_once;
+            scenario.band = band;
+            scenario.vctrl_start_v = lock_v;
+            const double three_sigma = 3 * (slow_end ? near_lo_sigma_v : near_hi_sigma_v);
+            if (slow_end)
+                scenario.near_lo_offset_v = -three_sigma;
+            else
+                scenario.near_hi_offset_v = three_sigma;
+            const Outcome outcome = simulate(tables, scenario);
+            const int expected = slow_end ? band + 1 : band - 1;
+            char name[200];
+            std::snprintf(name, sizeof name,
+                          "lock %.3f V in band %d with %s offset by %+.0f mV, 3 sigma of the rail bench, steps to band %d "
+                          "at %.2f GHz",
+                          lock_v, band, slow_end ? "near_lo" : "near_hi", (slow_end ? -three_sigma : three_sigma) * 1e3,
+                          expected, 1e3 / scenario.period_ps);
+            report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
+                   describe(outcome));
+        }
     } catch (const std::exception& error) {
         std::cerr << "logic bench: " << error.what() << "\n";
         return 1;
     }
 
     std::printf("failures = %d\n", failed);
-    std::printf("%d passed, %d failed\n", passed, failed);
+    std::printf("listed_misses = %d\n", listed_misses);
+    std::printf("%d passed, %d failed, %d listed misses\n", passed, failed, listed_misses);
     return 0;
 }

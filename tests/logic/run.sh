@@ -46,4 +46,4 @@ make -s -C "$ROOT/model" logic >&2
 
 echo "logic: running on $TABLES (corner $CORNER, run $RUN_ID)" >&2
 exec "$BENCH" --tables "$TABLES" --corner "$CORNER" --run "$RUN_ID" \
-    --supply-factor "$SUPPLY_FACTOR" --temp-factor "$TEMP_FACTOR"
+    --supply-factor "$SUPPLY_FACTOR" --temp-factor "$TEMP_FACTOR" --misses "$ROOT/tests/cases/logic/misses.txt"
