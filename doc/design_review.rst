@@ -321,6 +321,83 @@ not yet built names that part, and the part stands on the pending list.
        sampler without its flops, so only its output nets are given a level.
      - Mismatch bench at ff: all six seeds converge, and seed 1 gives 4.63 ps of spacing error
        (run ``build/run_ffop/mm_ff`` of the branch that found the cause).
+   * - R32
+     - The pump's offset under mismatch was larger than the window flops' lock window of about
+       8 ps. The replica pump's static error had 9.5 ps sigma in its testbench, and in the
+       four-tap bench (commit 5a11e8e, tt) the far tap read +9.2, -49.5, -5.8, +14.8 and -4.5 ps
+       for seeds 1, 2, 3, 4 and 6, while seed 5 found no lock point. On the model, seed 1's 9.3
+       ps left a cold start in cal_fail and 31 of 49 sweep points unlocked.
+     - Blocks calibration on about 40% of parts, and the spacing row everywhere
+     - The pump's source and sink run at two to four times their former density, the idle
+       buffer carries half the pump current so that its offset cannot rail it, and the replica
+       amplifier is rebalanced (doc/notes/pump-mismatch.md, attempt 8). Over eight seeds every
+       seed now finds a lock point (two of eight found none before), and the static error's sigma
+       falls from 23.0 ps over the six that locked to 10.7 ps at tt (worst -20.6 ps), from 16.3
+       to 9.3 ps at ss, and reads 7.1 ps at ff. The loop then
+       cancels what is left: an arbiter (``dll_arb``) compares the two detector inputs ahead of
+       two trims (``dll_trim``, sign and seven bits of magnitude), and the logic searches the
+       code on the arbiter's majority after the loop settles and tracks it afterwards
+       (doc/notes/offset-calibration.md, doc/notes/offset-trim.md).
+     - Logic bench: detector offsets of 0, 4, 8, 12 and 20 ps of either sign at 2.4, 3.6 and
+       4.8 GHz, and one beyond the trim's range. Mismatch bench: each seed calibrated on its own
+       arbiter on transistors (seed 1 in CI, spacing_err_ps). The trim's range against 4 sigma
+       of the static error stands on the pending list (``trim_range``).
+   * - R35
+     - A railed loop counted as lock. At ff a band 15 start at 2.4 GHz ended locked with vctrl
+       at 0.735 V and was counted as rejecting false lock, and the logic bench's drift case
+       passed with vctrl at 0 V. The line table clamped the delay beyond its grid.
+     - false_lock_rejected unsupported
+     - ``dll_rail`` holds four comparators with hysteresis on a ladder from vdd (rail_lo and
+       rail_hi at 0.168 and 0.546 V at 0.7 V, near_lo and near_hi at 0.322 and 0.378 V). Lock
+       needs both rail flags low, and a rail before or after lock steps the band toward its
+       side and relocks. The line table now reaches both supply rails (0, 0.15, 0.25, 0.35,
+       0.45, 0.55 V and vdd), and the model refuses a point beyond it. A railed end or a refusal
+       counts as a failure in every model figure and logic bench case.
+     - Logic bench cases of a loop that rails low and high after lock. Model bench:
+       ``bands_rejecting_false_lock`` at every corner. Rail bench at tt, ss and ff at both
+       temperature ends and at tt at both supply ends (doc/notes/rail-check.md).
+   * - R37
+     - A capacitor bank's step scales about 2:1 from ss to ff while the offset scales with the
+       reset pulse, so a six-bit code of 0.5 ps steps at ss covers about 15 ps at ff, against
+       about 27 ps needed there.
+     - Parts left uncalibrated at ff
+     - The code has a sign and seven bits of magnitude, eight bits in all, and each trim's bank
+       is nmos switch fins whose own channel is the capacitor. The trim bench gives a largest
+       step of 0.35 ps (ss, 125 C) and a range of 23.3 ps (ff, -40 C) to 32.5 ps (ss, 125 C).
+       4 sigma of the static error after the pump's rework is 42.7, 37.1 and 28.5 ps at tt, ss
+       and ff, so the range is still short, though the worst of eight seeds (20.6 ps) fits.
+       Open: an eighth bit of magnitude would double the range.
+     - Trim bench (tt and ss at both ends, ff at -40 C; ff at 125 C not run), the pump note's
+       eight seeds, and ``trim_range`` and ``trim_ff_hot`` on the pending list.
+   * - R38
+     - Balancing the arbiter's decisions never ends in a noiseless run, since every read at one
+       code says the same. A rail check that waits for vctrl inside the window blocks the
+       calibration of the parts that settle just outside it, and a comparator with 14 mV
+       sigma at the window's end flags 41% of them.
+     - Cold start and lock_sweep fail on real parts
+     - The calibration starts a fixed count of reads after hold is released, whatever vctrl
+       does, and ends at the first sign change between adjacent codes, so the residual is one
+       step at most. The rail flags and the window are judged only after the search. The rail
+       thresholds lie outside the window by 3 sigma of their own offset, with 6 mV of
+       hysteresis, at every corner, temperature end and supply end (smallest margin 4.6 mV,
+       rail_lo at ff and 125 C).
+     - Logic bench offset cases (noiseless, and one with 0.25 ps rms of arbiter noise),
+       ctrl_tb's scripted arbiter, and the rail bench.
+   * - R39
+     - The search can leave the lock point at an end of the control window, where the three-
+       point line table took its slope from one side. A whole loop locked 1.7 mV inside the slow
+       end drifted 3.6 ps over 12 cycles.
+     - Lock and static error at the window's ends
+     - After the offset calibration a near flag steps the band toward the centre, once until
+       the next lock, and the line table takes the window ends' slopes from both sides. The near
+       zones are wide because each comparator's offset sigma is 14 to 16 mV: the clear window
+       between them is 0.313 to 0.353 V at ss, so a one-band step can land in the other near
+       zone, where the loop then stays (at tt 4.8 GHz the cold start now ends in band 2 at
+       0.424 V, where it ended in band 1 at 0.30 V). The cause of the collapsed time step in
+       that run was not looked into.
+     - Logic bench cases of a lock point 3 mV inside each end with the near comparator 3 sigma
+       against it, at the rail bench's sigma (pass) and at a third of the rail gap (listed
+       misses).
    * - R40
      - The lock bench's model took ph0_latency_ps as the mean over the table points of all
        sixteen bands (100.2 ps at tt), while the lock band's own is 70.9 ps at tt (band 1),
