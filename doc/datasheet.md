@@ -31,22 +31,41 @@ The tap inverters and dummy loads run from a supply of their own, which the powe
 | 0 | CTRL | [0] enable | read and write | runs the calibration while set |
 | | | [1] restart | write only, reads 0 | starts a new calibration and clears clock_lost |
 | | | [2] band_override | read and write | runs the loop in the BAND register's band with no search (write BAND first) |
+| | | [3] offset_override | read and write | uses the OFFSET register's code; the offset calibration neither searches nor tracks (write OFFSET first) |
 | 1 | BAND | [3:0] | read and write | a write sets the forced band, a read returns the band in use |
 | 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost | read only | calibration state |
 | 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
+| 7 | OFFSET | [6:0] magnitude, [7] sign | read and write | a write sets the forced offset code, a read returns the code in use |
+
+The offset code is sign and magnitude. A positive code delays the detector's ph8 input by that
+many trim steps, and a negative code its ph0 input. A step is 0.10 to 0.35 ps, depending on the
+code's low bits and the corner, and the 127 steps span 23 to 33 ps (trim bench, schematic).
 
 ## Start-up and calibration
 
 1. Assert rst_n. The line is held at its minimum delay in band 0.
 2. Write 1 to CTRL. A binary band search runs with vctrl at the hold level.
-3. The loop then takes over, and lock is asserted after 16 good sampler reads in a row. Poll
-   STATUS until lock reads 1. The model gives a cold start of 0.18 us at 2.4 GHz.
-4. Write the lane codes whenever you need to.
+3. The loop then takes over. A fixed count of reads later the offset calibration searches the
+   trim code on the arbiter's decisions, and it ends at the first sign change between adjacent
+   codes, so the residual is one step at most. The code is then tracked, and it moves only
+   when the arbiter's reads at the kept code and its neighbour stop disagreeing.
+4. Lock is asserted after 16 good sampler reads in a row with vctrl inside the rail
+   comparators' thresholds, judged only after the calibration's search. Poll STATUS until lock
+   reads 1. The loop model gives a cold start of 0.59 us at 2.4 GHz and 0.30 us at 4.8 GHz with
+   no detector offset, and 1.09 us and 0.55 us with 20 ps of offset (logic bench, model on the
+   committed tables at tt). Lock implies a calibrated offset.
+5. Write the lane codes whenever you need to.
 
-After lock, 64 reads in a row outside the window clear lock, assert lol and start a new search
-by themselves. If cal_fail is set with clock_lost at 0, three searches failed: write 3 to CTRL
-to try again. If clock_lost is set, clk_lg has stopped, and you must restore the input clock
-before a restart. The calibration logic's user guide gives the timing in full.
+After lock, 64 reads in a row outside the window, or vctrl at a rail, clear lock and assert lol.
+A rail steps the band toward its side and the loop relocks with a new calibration. A lock point
+near an end of the control window steps the band toward the centre once before lock. If
+cal_fail is set with clock_lost at 0, three searches failed, which an offset beyond the trim's
+range also gives: write 3 to CTRL to try again. If clock_lost is set, clk_lg has stopped, and
+you must restore the input clock before a restart. The calibration logic's user guide gives the
+timing in full.
+
+For test, write the code to OFFSET and set CTRL bit 3: the trims then take that code, and the
+calibration neither searches nor tracks. Clearing bit 3 hands the code in use to tracking.
 
 ## Operating range
 

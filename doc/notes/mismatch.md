@@ -77,6 +77,36 @@ replica loop matches devices that deliver no charge to vctrl, so up and down dif
 path cut that testbench's static error sigma from 9.5 to 0.9 ps at tt, but in this deck it moved
 the lock of the circuit without offsets to 5.5 ps early, so it is not in the design yet.
 
+## Offset calibration
+
+The bench calibrates each seed as the logic would. At each trial code the seed is locked with the
+light lane set at its own zero pump current, and its own arbiter on transistors reads which
+detector input came first there. The arbiter is read at its winner latch over the lock window's
+last cycle, because a lock run holds six input cycles, fewer than a clk_lg period, and the
+arbiter's flop only registers that latch. `meas calibrate` keeps the trials and chooses the next
+code from the last lock's far-tap error and the measured slope, inside the bracket of codes read
+so far. The search ends at the first sign change between adjacent codes and keeps the code that
+reads late, as the logic does. The full lane set then locks at that code, and the spacings are
+read there. A seed whose search runs off either end of the code range, or that finds no lock
+point, fails the bench.
+
+Seed 1 at tt with the denser pump (run `build/run/cal_mismatch_tt` of commit 197960f on
+2026-12-23, schematic, 12.3 CPU minutes):
+
+| code | far-tap error at lock, ps | arbiter |
+|---|---|---|
+| 0 | 4.698 | ref first |
+| 16 | 1.287 | ref first |
+| 22 | -0.055 | fb first |
+| 21 | 0.035 | fb first |
+| 20 | 0.330 | ref first |
+
+The search kept code 20 after five trials. At that code the far tap's static error is 0.33 ps
+and the worst of the 32 spacings is 2.03 ps (tap tc), against 3 ps. The arbiter flips between
+0.035 and 0.330 ps of far-tap error, which holds its own offset and that of the stages between
+the taps and the arbiter. Without calibration the same seed read 9.89 ps at tt with the replica
+pump before its rework.
+
 ### 20-seed runs
 
 `make mismatch` (20 seeds at tt, ss and ff) was not run. With every seed locked on transistors,
