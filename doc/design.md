@@ -59,7 +59,8 @@ cscale and the unit current with one over rscale.
 ## Control window and bands
 
 The pump is matched while vctrl lies between 0.25 V (slow end) and 0.45 V (fast end), at every
-corner. The band bits b3 to b0 switch capacitors onto both outputs of every half stage. Band 0
+corner, except that band 15's sink gives 11% less than its source at 0.25 V since the pump's
+rework (about 3 ps of nominal error there, on the pending list). The band bits b3 to b0 switch capacitors onto both outputs of every half stage. Band 0
 is the fastest and band 15 the slowest. Adjacent bands overlap by 24% or more at every corner
 and temperature end, so every period from 2.4 to 4.8 GHz lies inside some band's range within
 the window.
@@ -105,9 +106,9 @@ this way from a preset vctrl.
 ## Monitor loads
 
 Every branch end, at every tap and at the replica, carries exactly two monitor input inverters
-(pmos_rvt and nmos_rvt, l = 20 nm, two fins each). At the far tap they are real: the detector's
-ref input at ph0, its en_ck input at ph4, its fb input at the replica's ph8, and one sampler
-input on each of ph0 to ph8. Far-tap phases 1, 2, 3, 5, 6 and 7 get one `dll_load` dummy beside
+(pmos_rvt and nmos_rvt, l = 20 nm, two fins each). At the far tap they are real: the input
+inverters of the two offset trims at ph0 and at the replica's ph8, the detector's en_ck input
+at ph4, and one sampler input on each of ph0 to ph8. Far-tap phases 1, 2, 3, 5, 6 and 7 get one `dll_load` dummy beside
 their sampler input, and every other branch end gets two. This keeps the far tap from being
 slower than the others.
 
@@ -133,10 +134,26 @@ them beyond that stage (doc/notes/phase-interpolator.md). The lane's clock input
 interpolator drives in the benches is an lvt inverter of 4 fins into one of 12 fins, with 1 fF
 of route.
 
-The detector's lock point sets the ph7 to ph0 spacing, and under mismatch it is the largest term
-of the spacing error: the pump's source and sink are matched through a replica branch whose
-devices carry their own offsets, so a seed can lock 20 ps from the circuit without offsets
-(review R24, doc/notes/pump-mismatch.md).
+## Offset calibration
+
+The detector's lock point sets the ph7 to ph0 spacing, and under mismatch the pump's offset is
+the largest term of the spacing error: the pump's source and sink are matched through a replica
+branch whose devices carry their own offsets, so a seed can lock 20.6 ps from the circuit
+without offsets at tt (10.7 ps sigma over eight seeds, review R24, doc/notes/pump-mismatch.md).
+The loop therefore cancels its own offset. Each detector input passes through a trim
+(`dll_trim`): the tap's load inverter, a copy for the arbiter, and a chain of inverters with a
+binary bank of switch fins on its middle nodes, 127 steps of 0.10 to 0.35 ps. The arbiter
+(`dll_arb`), a mutual-exclusion element on the two copies with a metastability filter, a
+winner latch and a flop on clk_lg, says which tap's edge came first. The logic searches the
+code (sign and magnitude, one trim delayed and the other at zero) until adjacent codes disagree,
+and keeps tracking it. Everything behind the arbiter is inside the calibration, so what remains
+is the arbiter's own offset (0.22 ps sigma at tt, 0.33 ps at ss), the stages between tap and
+arbiter (0.27 and 0.42 ps), one step, and the two branches' mismatch
+(doc/notes/offset-trim.md, doc/notes/offset-calibration.md).
+
+The rail check (`dll_rail`) compares vctrl with four taps of a ladder on vdd: rail_lo and rail_hi
+outside the window by 3 sigma of their offsets, near_lo and near_hi inside it. A railed loop
+never counts as lock, and a rail steps the band (doc/notes/rail-check.md).
 
 ## Benches
 
