@@ -11,7 +11,7 @@ RUNS = build/run
 JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 8 ? 3 : n >= 4 ? 2 : 1 )))
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
-	pfd_cp div_sample cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow clean
+	pfd_cp div_sample trim arb rail cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow clean
 
 all: meas model
 
@@ -107,7 +107,7 @@ logic-tables: all
 	$(SIM) tables --corner tt --out $(RUNS)/logic_tables
 	bash tests/logic/tables.sh $(RUNS)/logic_tables/spec/tables/tt
 
-pfd_cp div_sample:
+pfd_cp div_sample trim arb rail: all
 	$(SIM) $@ --corner $(CORNER) $(AT) --out $(RUNS)/$@_$(CORNER)$(TEMP)
 
 # Every analog bench at every corner with doubled wire loads, then doc/wire-loads.md with 1x from

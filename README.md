@@ -14,15 +14,16 @@ lane's, so the loop sets the spacing that the lanes see. The design is pre-layou
 ckin --> RX --> S0 --ph0--> S1 ... S8 --ph8--> S9 (dummy load)     S: two capacitor-timed half stages
                  |  ^ vbn vbp (tuning), band[3:0] (bank)
                  |  |
-                 | BIAS <-- vctrl <-- CP <-- PFD <-- ph0 at the far tap (its own lane branch)
-                 |  ^ ^       |       ^ ^   ^     <-- ph8 after the replica branch
-                 |  | band  Cloop     | |   en (taken on ph4)
-                 |  hold              | band-scaled pump reference from BIAS
+                 | BIAS <-- vctrl <-- CP <-- PFD <-- TRIM <-- ph0 at the far tap (its own lane branch)
+                 |  ^ ^     |  |      ^ ^   ^   <-- TRIM <-- ph8 after the replica branch
+                 |  | band Cloop RAIL | |   en      ARB compares the two TRIM inputs' copies
+                 |  hold            | band-scaled pump reference from BIAS
                  |
                  +--> DIV8 --> clk_lg --> SAMPLE (transistor flops) --> s0..s8, el, win_lo, win_hi
+                                  |        ARB --> early, RAIL --> rail_lo, near_lo, near_hi, rail_hi
                                   |                                           |
                                   +--> dll_ctrl (clk_lg) <---------------------+
-                                          ^  | hold, en, band
+                                          ^  | hold, en, band, trim_ref, trim_fb
                                           |  v
                                    dll_regs (reg_clk) <--> register port, clk_lg monitor
 
@@ -153,10 +154,16 @@ check (doc/notes/logic-flow.md).
 ## Logic and model
 
 The calibration logic (`rtl/`) holds the line at its minimum delay after reset, runs a binary
-band search with vctrl at the hold level, hands the line to the loop, and watches the sampler
-for lock, loss of lock and harmonic lock, with retries and cal_fail. The controller runs on
-clk_lg. The register block (CTRL, BAND, STATUS and LANE0 to LANE3) runs on the host's reg_clk,
-and a monitor there reports a stopped clk_lg as cal_fail and clock_lost. The logic is checked
+band search with vctrl at the hold level, hands the line to the loop, cancels the detector's
+offset, and watches the sampler and the rail check for lock, loss of lock, harmonic lock and a
+railed vctrl, with retries and cal_fail. A fixed count of reads after the loop takes over, the
+offset calibration searches the trims' code on the arbiter's decisions until adjacent codes
+disagree, and then tracks it. Lock is judged only after that search, and needs vctrl inside the
+rail thresholds. A rail before or after lock steps the band toward its side, and a lock point
+near an end of the window steps it toward the centre once. The controller runs on clk_lg. The
+register block (CTRL, BAND, STATUS, LANE0 to LANE3 and OFFSET, whose code the calibration finds
+or a test forces) runs on the host's reg_clk, and a monitor there reports a stopped clk_lg as
+cal_fail and clock_lost. The logic is checked
 by a sequencing testbench (`tests/rtl/`), an Icarus reset test that fails on any unknown output
 and catches a planted unreset flop (`tests/reset/`), Verilator lint and Yosys synthesis.
 
@@ -202,6 +209,7 @@ Every bench runs through `signoff sim`, so the corners come from the locked file
 `make mismatch-short CORNER=tt`, `make mismatch` (20 seeds at every corner), `make ripple
 CORNER=ss TEMP=-40`, `make ripple-bands` (the searched and the next band at both temperature
 ends of every corner), `make noise CORNER=ff`, `make flow`, and the design benches `make pi`,
-`make pfd_cp` and `make div_sample`. Runs go to `build/run/`. `make wires`
+`make pfd_cp`, `make div_sample`, `make trim` (every trim code at 4.8 and 2.4 GHz), `make arb`
+(the arbiter's offset over 20 seeds) and `make rail` (the rail thresholds over 20 seeds). Runs go to `build/run/`. `make wires`
 runs every analog bench with doubled wire loads and writes doc/wire-loads.md, and `make
 crossings` runs each block's shortest bench at the crossings of the specification's ranges.
