@@ -376,17 +376,18 @@ offset_forced is the sign and magnitude word of the OFFSET register, sign first.
 inputs and nine outputs keep the order that they had before the offset calibration, and the new
 ones follow them.
 
-vlnggen names the library after the first argument that ends in `.v`, so build it through a link
-of that name:
+Build the library with
 
-    mkdir -p build/rtl && cd build/rtl
-    ln -sf ../../rtl/dll_ctrl_cosim.sv dll_ctrl_cosim.v
-    ngspice vlnggen -- -j 1 --top-module dll_ctrl_cosim dll_ctrl_cosim.v ../../rtl/dll_ctrl.sv
+    bash bench/cosim_build.sh build/rtl/cosim
 
-This writes `build/rtl/dll_ctrl_cosim.so`, which a deck loads with
-`.model ctrl d_cosim simulation="<path>/dll_ctrl_cosim.so"`. `tests/rtl/cosim.sh` builds the
-library in the same way and runs a digital deck through it that fails if the pin order is
-wrong.
+which writes `build/rtl/cosim/dll_ctrl_cosim.so`, loaded in a deck by
+`.model ctrl d_cosim simulation="<path>/dll_ctrl_cosim.so"`. The script copies ngspice's
+Verilator shim with its bit shifts widened to 64 bits, because the stock shim shifts an int and
+scrambles every input vector wider than 31 bits: with it, din's bit 31 (enable) spills into clk
+and rst_n. vlnggen takes the copy from `./src` ahead of its own, and the script fails if the
+build did not use it. vlnggen names the library after its first argument that ends in `.v`, so
+the script builds it through a link of that name. `tests/rtl/cosim.sh` and the lock bench both
+build through it, and the former runs a digital deck that fails if the pin order is wrong.
 
 ## Checks
 
@@ -401,10 +402,13 @@ Each script works in `build/rtl/`, or in `$SIGNOFF_DIR` when that is set.
 | `verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv` | lint | no warning |
 | `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
 
-The sequencing check, the clock crossing check and the d_cosim check still drive the ports that
-the logic had before the offset calibration, so `tests/rtl/run.sh` and `tests/rtl/cosim.sh` do
-not compile against it until their testbenches are given the arbiter, rail, trim and offset
-ports and a scripted arbiter. The reset test and the logic bench drive every port.
+The sequencing check drives the arbiter from a script (early when the code times 0.40 ps exceeds
+a fixed offset) and checks that the search ends at the first sign change between adjacent codes
+for offsets from -50.7 to +50.7 ps, that 60 ps either way ends in cal_fail with lock never set,
+that tracking follows a drift of one and two steps, the OFFSET override, and the rail and near
+steps before and after lock. The clock crossing check reads OFFSET back through the crossing and
+checks a forced code on both trims. The d_cosim check ties early to trim_fb[0] and checks the
+near and rail steps and a forced code on both trims.
 
 The clock crossing check drives reg_clk at 200 MHz and clk_lg at 312.5 MHz against a scripted
 line. It checks a forced band and a restart through the crossing (one clk_lg pulse for one

@@ -135,6 +135,11 @@ The planted fault tests/faults/logic_period_count_s8.patch still applies at its 
 a patched copy the clk_lg skew sweep and both gap sweeps fail (34 failures against 31,
 build/logic-dev/run-7a1f7d7/bench_fault.log).
 
-Not run: the sequencing check and the d_cosim check in tests/rtl, whose testbenches still drive
-the old ports, the logic flow, any transistor bench, noise on the comparators, and arbiter noise
-in any case but the two noisy hold cases.
+The sequencing, clock crossing and d_cosim checks in tests/rtl were brought to the new ports
+afterwards and pass, and the logic flow meets timing with the calibration (doc/logic.md,
+doc/notes/logic-flow.md). The logic bench's tables were then measured again with the line to
+both supply rails (commit 197960f): 80 cases pass, none fails, and the two near cases at a third
+of the rail gap stand as listed misses (tests/cases/logic/misses.txt), beside their twins at the
+rail bench's sigma, which pass. The whole loop on transistors at tt starts from the model's band
+and code and locks (doc/notes/loop-whole-run.md). Not run: noise on the comparators, and
+arbiter noise in any case but the two noisy hold cases.
