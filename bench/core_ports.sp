@@ -39,14 +39,19 @@ cinput_near_hi near_hi 0 {0.5f*cscale}
 cinput_rail_hi rail_hi 0 {0.5f*cscale}
 
 * rail flags started at the levels that the held vctrl gives against the ladder's assert taps
-* The comparators' operating point is not found from nothing with vctrl held, so each flag starts
-* on its side. The taps are 0.24, 0.46, 0.54 and 0.78 of vdd. Within a comparator's offset of
-* its tap the side is not known, and a start on the wrong side fails, so the include's rail_flip
-* starts the flag whose tap lies nearest vctrl on its other side for a second attempt.
+* The comparators' operating point is not found from nothing, so each comparator's output stage
+* starts on its side. The taps are 0.24, 0.46, 0.54 and 0.78 of vdd. Within a comparator's offset
+* of its tap the side is not known, and a start on the wrong side fails, so the include's
+* rail_flip starts the comparator whose tap lies nearest vctrl on its other side for a second
+* attempt.
 .param rail_d0={abs(vctrl_level-0.24*vdd)} rail_d1={abs(vctrl_level-0.46*vdd)}
 .param rail_d2={abs(vctrl_level-0.54*vdd)} rail_d3={abs(vctrl_level-0.78*vdd)}
 .param rail_dmin={min(min(rail_d0,rail_d1),min(rail_d2,rail_d3))}
-.ic v(rail_lo)={(vctrl_level < 0.24*vdd) != (rail_flip*(rail_d0 == rail_dmin)) ? vdd : 0}
-.ic v(near_lo)={(vctrl_level < 0.46*vdd) != (rail_flip*(rail_d1 == rail_dmin)) ? vdd : 0}
-.ic v(near_hi)={(vctrl_level > 0.54*vdd) != (rail_flip*(rail_d2 == rail_dmin)) ? vdd : 0}
-.ic v(rail_hi)={(vctrl_level > 0.78*vdd) != (rail_flip*(rail_d3 == rail_dmin)) ? vdd : 0}
+.param rail_s0={(vctrl_level < 0.24*vdd) != (rail_flip*(rail_d0 == rail_dmin)) ? 1 : 0}
+.param rail_s1={(vctrl_level < 0.46*vdd) != (rail_flip*(rail_d1 == rail_dmin)) ? 1 : 0}
+.param rail_s2={(vctrl_level > 0.54*vdd) != (rail_flip*(rail_d2 == rail_dmin)) ? 1 : 0}
+.param rail_s3={(vctrl_level > 0.78*vdd) != (rail_flip*(rail_d3 == rail_dmin)) ? 1 : 0}
+.ic v(rail_lo)={rail_s0*vdd} v(xcore.xrail.xrail_lo.second)={rail_s0*vdd} v(xcore.xrail.xrail_lo.flag_b)={(1-rail_s0)*vdd}
+.ic v(near_lo)={rail_s1*vdd} v(xcore.xrail.xnear_lo.second)={rail_s1*vdd} v(xcore.xrail.xnear_lo.flag_b)={(1-rail_s1)*vdd}
+.ic v(near_hi)={rail_s2*vdd} v(xcore.xrail.xnear_hi.second)={rail_s2*vdd} v(xcore.xrail.xnear_hi.flag_b)={(1-rail_s2)*vdd}
+.ic v(rail_hi)={rail_s3*vdd} v(xcore.xrail.xrail_hi.second)={rail_s3*vdd} v(xcore.xrail.xrail_hi.flag_b)={(1-rail_s3)*vdd}

@@ -37,10 +37,15 @@ xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
 * Start the arbiter's latches and flop on one side, since an operating point with them open fails.
 .ic v(xcore.xarb.ref_won)={vdd} v(xcore.xarb.fb_won)=0 v(xcore.xarb.master)=0 v(xcore.xarb.slave)={vdd}
 
-* rail flags started at the levels that vctrl's start gives against the ladder's assert taps,
-* 0.24, 0.46, 0.54 and 0.78 of vdd, since the comparators' operating point is not found from nothing
-.ic v(rail_lo)={vctrl_start < 0.24*vdd ? vdd : 0} v(near_lo)={vctrl_start < 0.46*vdd ? vdd : 0}
-.ic v(near_hi)={vctrl_start > 0.54*vdd ? vdd : 0} v(rail_hi)={vctrl_start > 0.78*vdd ? vdd : 0}
+* rail comparators' output stages started at the levels that vctrl's start gives against the
+* ladder's assert taps, 0.24, 0.46, 0.54 and 0.78 of vdd, since their operating point is not
+* found from nothing
+.param rail_s0={vctrl_start < 0.24*vdd ? 1 : 0} rail_s1={vctrl_start < 0.46*vdd ? 1 : 0}
+.param rail_s2={vctrl_start > 0.54*vdd ? 1 : 0} rail_s3={vctrl_start > 0.78*vdd ? 1 : 0}
+.ic v(rail_lo)={rail_s0*vdd} v(xcore.xrail.xrail_lo.second)={rail_s0*vdd} v(xcore.xrail.xrail_lo.flag_b)={(1-rail_s0)*vdd}
+.ic v(near_lo)={rail_s1*vdd} v(xcore.xrail.xnear_lo.second)={rail_s1*vdd} v(xcore.xrail.xnear_lo.flag_b)={(1-rail_s1)*vdd}
+.ic v(near_hi)={rail_s2*vdd} v(xcore.xrail.xnear_hi.second)={rail_s2*vdd} v(xcore.xrail.xnear_hi.flag_b)={(1-rail_s2)*vdd}
+.ic v(rail_hi)={rail_s3*vdd} v(xcore.xrail.xrail_hi.second)={rail_s3*vdd} v(xcore.xrail.xrail_hi.flag_b)={(1-rail_s3)*vdd}
 
 * The loop carries each interpolator's input stage alone, which is all that a tap sees of it.
 xinterpolator_tap0 tap0 vdd 0 dll_pi_load

@@ -224,16 +224,19 @@ TRIM_STEP_GUESS=0.3     # ps a code, the first prediction; later ones take the m
 MAX_TRIALS=10
 SPAN_SLOPE_GUESS=340    # ps/V that vctrl moves the far-tap span, for each trial's start
 
-# Decision of the arbiter over the lock window's last cycle: 1 when fb came first
+# Decision of the arbiter at the end of the lock window: 1 when fb came first. The latch holds
+# the last decision, so it is read over the last picosecond of the window, and a level between
+# the rails there is an error. Near the arbiter's flip point the latch can change from one cycle
+# to the next, as the logic's majority of reads allows for; the bench takes the last decision.
 arbiter_decision() {
-    local dir=$1 level
-    level=$("$MEAS" mean "$dir/lock.dat" "v(xcore.xarb.fb_won)" \
-        --from "$(calc "($CLOCK_AT + ($WARM + $CYCLES - 1) * $PERIOD) * 1e-12")" \
-        --to "$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")" | awk '$1 == "mean" { print $3 }')
+    local dir=$1 level end
+    end=$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")
+    level=$("$MEAS" mean "$dir/lock.dat" "v(xcore.xarb.fb_won)" --from "$(calc "$end - 1e-12")" --to "$end" |
+        awk '$1 == "mean" { print $3 }')
     [ -n "$level" ] || { echo "no arbiter latch level in $dir/lock.dat" >&2; return 1; }
     awk -v v="$level" -v vdd="$VDD" 'BEGIN {
         if (v > 0.9 * vdd) print 1; else if (v < 0.1 * vdd) print 0; else exit 1 }' ||
-        { echo "the arbiter's latch sat at $level V over the last cycle in $dir" >&2; return 1; }
+        { echo "the arbiter's latch sat at $level V at the end of the lock window in $dir" >&2; return 1; }
 }
 
 seed_lock() {

@@ -310,8 +310,11 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                     if (code_high_d - code_low_d == 9'sd1) begin
                       // A sign change between adjacent codes ends the search, unless the range
                       // ran out first
+                      // A search that ran out learnt nothing of the offset (a railed loop reads
+                      // one way at every code), so the next one starts from code 0.
                       if (code_low_d == BelowRange || code_high_d == AboveRange) begin
                         cal_failed = 1'b1;
+                        code_d = '0;
                       end else begin
                         code_d = code_low_d;
                         cal_d = Track;
@@ -366,12 +369,15 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
             if (!lock_q) settle_count_d = settle_count_q + 1'b1;
 
             // Step the band away from a rail, or once a search away from a near end
+            // A near end in the last band on that side has no band to step to, so the lock
+            // point stays, while a rail there is a loss.
             if (cal_q == Track && !band_override) begin
               if (railed_lo || railed_hi) begin
                 rail_step = 1'b1;
                 step_slower = railed_lo;
                 step_faster = !railed_lo;
-              end else if (!lock_q && !near_done_q && (is_near_lo || is_near_hi)) begin
+              end else if (!lock_q && !near_done_q &&
+                           ((is_near_lo && band_q != 4'd15) || (is_near_hi && band_q != 4'd0))) begin
                 near_step = 1'b1;
                 step_slower = is_near_lo;
                 step_faster = !is_near_lo;

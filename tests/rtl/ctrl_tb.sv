@@ -559,6 +559,7 @@ module ctrl_tb;
           kept_low == 21 && kept_high == 21 && lock && !lol);
 
     // Search that reaches an end of the code range
+    // Each failed search leaves code 0 for the next, since a search that ran out learnt nothing.
     $display("offset beyond the trim range");
     for (int side = 0; side < 2; side++) begin
       rst_n = 1'b0;
@@ -569,8 +570,7 @@ module ctrl_tb;
       wait_for(3 * (SettleReads + 100), cycles, CalFail);
       check($sformatf("offset %0d ps: cal_fail after three failed searches, code %0d, lock never",
                       detector_offset / 100, code_in_use),
-            cal_fail && searches == 2'd3 && hold && !en && !lock_seen
-            && code_in_use == (side == 0 ? 127 : -127));
+            cal_fail && searches == 2'd3 && hold && !en && !lock_seen && code_in_use == 0);
     end
 
     // OFFSET override drives the trims without a clock edge
