@@ -228,3 +228,32 @@ These short runs do not show which part sets it, since the collapse moves with a
 lock bench therefore hands a whole loop whose step collapses at tt or ss over to the stand-in
 runs of ff, and its log names the collapse and the runs behind each figure. A whole loop that
 runs to its end keeps its figures.
+
+## The loop with its offset calibration
+
+The whole loop carries the two offset trims, the arbiter and the rail check, and the Verilated
+controller in it has the new ports (34 inputs, 23 outputs). The model's cold start gives the
+band and the offset code, and both are forced at the start: the band for the whole run, the code
+until twenty input cycles, after which the logic tracks from it. A tracking window takes 42
+reads, longer than the 200-cycle run, so the code cannot move within it. ngspice's stock
+Verilator shim shifts an int and scrambled the wider input vector, so the library is built by
+bench/cosim_build.sh with a copy of the shim widened to 64 bits.
+
+In the clean-clone run c8h of commit b66cbf7 on 2026-12-23 (schematic, 8 cores), tt and ss ran
+their 200 cycles at a sixtieth of the period and locked:
+
+| corner | band, code | locked | phase_err_ps | power_mw | step_err_pct | analysis |
+|---|---|---|---|---|---|---|
+| tt | 2, 2 | 1 | 0.247 | 4.89 | 5.87 | 766 s |
+| ss | 0, 0 | 1 | 0.231 | 4.49 | 2.28 | 651 s |
+
+At tt the cold start now ends in band 2 with the lock point at 0.424 V: band 1's lock point at
+0.30 V lies under near_lo (0.322 V), so the search steps once toward the centre, and the new
+lock point lies beyond near_hi, where the loop stays.
+
+At ff the reference runs failed: the whole-loop deck's operating point did not converge from the
+table's lock point of 0.289 V. Without dll_rail it converged, and starting the four comparators'
+output stages (flag, its inverse and the gain stage's output) on the side that vctrl's start
+gives made it converge in 7.8 s. The decks of the lock, star, mismatch and ripple benches now
+start them so; the star and mismatch decks start the comparator nearest vctrl on its other side
+when a first attempt fails, since a comparator's own offset can put it either way there.
