@@ -101,6 +101,13 @@ Seed 1 at tt with the denser pump (run `build/run/cal_mismatch_tt` of commit 197
 | 21 | 0.035 | fb first |
 | 20 | 0.330 | ref first |
 
+In the clean-clone run c8h of commit b66cbf7 the same seed read 2.03 ps at tt and 2.00 ps at ff
+(code 7 after seven trials, far-tap error 0.75 ps), and ss stopped when the arbiter's latch
+changed in the last cycle of a lock window, where the bench then averaged it over that cycle.
+It now reads the latch at the window's end, and ss gives code 19 after five trials, 0.33 ps of
+far-tap error and 3.13 ps of spacing error at tap ta, just over the 3 ps (run
+`build/run/cal_mismatch_ss` of commit c759737, 8.0 CPU minutes).
+
 The search kept code 20 after five trials. At that code the far tap's static error is 0.33 ps
 and the worst of the 32 spacings is 2.03 ps (tap tc), against 3 ps. The arbiter flips between
 0.035 and 0.330 ps of far-tap error, which holds its own offset and that of the stages between
