@@ -489,3 +489,32 @@ minutes (2790 s) and 261.6 CPU minutes and ended in `SIGNOFF FAIL jesspinedll (n
 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with
 exit 1. The release bars fail an open item, and the two missed rows, spacing_error and
 loop_bw_min, are open. Every other row passed, and the faults check passed 4 of 4 in 565 s.
+
+## Run on eight cores with the offset calibration
+
+A clean clone of commit b66cbf7 ran `.ci/run` alone on the eight cores (c8h, started 06:53 UTC on
+2026-12-23, empty HOME, CI=true, a copy of shared beside it). It took 61.9 minutes (3713 s) and
+389.0 CPU minutes (22997 s user, 344 s system): 2435 s for the rows and 1215 s for the faults,
+4 of 4 caught. It ended in SIGNOFF FAIL on three faults of the bench and the logic, mended in
+the commits after it: the ss model's near step had no faster band than band 0 (false lock 0,
+lock_sweep 5), the ff reference runs' operating point failed in the rail comparators, and the ss
+mismatch bench stopped when the arbiter's latch changed inside its last cycle.
+
+The benches' own `times` (CPU minutes):
+
+| bench | c8g | c8h | why it grew |
+|---|---|---|---|
+| model, 3 corners | 22.0 | 56.8 | the line table's grid has 7 points to reach both rails, where it had 3 |
+| ripple, 6 cases | 41.8 | 54.0 | the core carries the trims, the arbiter and the rail comparators |
+| lock, tt and ss | 31.1 (3 corners) | 36.2 | the same, and 7 grid points in its bands |
+| star, 6 runs | 23.7 | 34.5 | the core's new cells |
+| mismatch, tt and ff | 12.1 (3 corners) | 29.7 | each seed is locked at four to seven trial codes |
+| line, 6 cases | 27.3 | 30.2 | |
+| noise, 3 corners | 18.4 | 22.6 | |
+| flow | about 7 | 15.5 | the logic has 3412 cells where it had 1445 |
+
+The faults' reruns took about 20 minutes of wall time, with the loop capacitor fault rerunning
+the model bench at three corners. The run is over the project's 45 minutes on eight cores, and
+its CPU time is almost twice the 200 CPU minutes. The largest parts are the model bench's seven
+grid points over sixteen bands, twice (rows and fault), and the rail comparators, whose slow
+nodes every core deck now carries. No cut has been made yet.
