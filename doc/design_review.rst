@@ -393,8 +393,9 @@ not yet built names that part, and the part stands on the pending list.
        zones are wide because each comparator's offset sigma is 14 to 16 mV: the clear window
        between them is 0.313 to 0.353 V at ss, so a one-band step can land in the other near
        zone, where the loop then stays (at tt 4.8 GHz the cold start now ends in band 2 at
-       0.424 V, where it ended in band 1 at 0.30 V). The table's error at the window's ends
-       against transistors is not recorded yet, and the cause of the collapsed time step in
+       0.424 V, where it ended in band 1 at 0.30 V). At ff the near step leaves the lock in band 4 at
+       0.289 V, and model_agreement there reads 24.6% against 20% (run c8i, on the pending
+       list). The table's error at the window's ends against transistors is not recorded yet, and the cause of the collapsed time step in
        that run was not looked into.
      - Logic bench cases of a lock point 3 mV inside each end with the near comparator 3 sigma
        against it, at the rail bench's sigma (pass) and at a third of the rail gap (listed

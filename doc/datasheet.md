@@ -120,12 +120,12 @@ not a row of the specification and no bench checks it.
 
 ## Results
 
-Every figure is from the clean-clone CI run of commit 2831b35 on 2026-12-23 (run c6f, SIGNOFF
-OPEN, every fault caught), folders build/signoff/jesspinedll/spec/BENCH/CORNER of that clone.
-The line and ripple rows give -40 / 125 C. Margin is the distance to the limit at the worst
-corner, negative where the row is missed. Schematic means ngspice on the kit's models with wire
-loads, model means the loop model on block tables from the same bench and corner, and estimate
-means the noise estimate from device noise and kick sensitivities.
+Every figure is from the clean-clone CI run c8i of commit 581b596 on 2026-12-23, folders
+build/signoff/jesspinedll/spec/BENCH/CORNER of that clone. The line and ripple rows give -40 /
+125 C. Margin is the distance to the limit at the worst corner, negative where the row is
+missed. Schematic means ngspice on the kit's models with wire loads, model means the loop model
+on block tables from the same bench and corner, and estimate means the noise estimate from
+device noise and kick sensitivities.
 
 | row | limit | source | tt | ss | ff | margin |
 |---|---|---|---|---|---|---|
@@ -134,34 +134,35 @@ means the noise estimate from device noise and kick sensitivities.
 | band_overlap (-40 / 125 C) | at least 10% | schematic, line | 37.0 / 31.1% | 34.4 / 23.7% | 43.2 / 37.2% | 13.7 points |
 | false_lock_rejected | 16 bands | model, model bench | 16 | 16 | 16 | met, no slack |
 | lock_sweep | 0 points | model, model bench | 0 | 0 | 0 | met, no slack |
-| spacing_error | at most 3 ps | schematic, mismatch, seed 1 | 9.89 ps | 6.61 ps | 4.71 ps | -6.89 ps, missed |
-| spacing_error_stretch | at most 1.5 ps | schematic, mismatch, seed 1 | 9.89 ps | 6.61 ps | 4.71 ps | -8.39 ps, missed |
-| skew | at most 2 ps | schematic, star | 0.0066 ps | 0.0094 ps | 0.0049 ps | 1.99 ps |
-| skew_double_wire (stretch) | at most 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps | 0.0043 ps | 1.99 ps |
-| static_phase_error | at most 4 ps | schematic, lock | 0.20 ps | 0.46 ps | 0.31 ps | 3.54 ps |
-| ripple_jitter (-40 / 125 C) | at most 6 ps pp | schematic, ripple | 4.20 / 3.43 ps | 4.83 / 3.95 ps | 3.43 / 3.14 ps | 1.17 ps (19.5%) |
-| random_jitter | at most 4 ps rms | estimate, noise | 0.685 ps | 0.530 ps | 0.770 ps | 3.23 ps |
-| cold_start | at most 1.5 us | model, model bench | 0.18 us | 0.18 us | 0.18 us | 1.32 us |
-| power (tt only) | at most 20 mW | schematic, lock | 4.46 mW | | | 15.5 mW |
-| loop_bw_min | at least 30 MHz | model, model bench | 51.2 MHz | 27.8 MHz | 88.4 MHz | -2.2 MHz, missed at ss |
-| loop_bw_max | at most 120 MHz | model, model bench | 65.1 MHz | 46.3 MHz | 103.0 MHz | 17.0 MHz |
-| loop_bw_ratio | at most 0.1 | model, model bench | 0.025 | 0.019 | 0.041 | 0.059 |
+| spacing_error | at most 3 ps | schematic, mismatch, seed 1, calibrated | 2.03 ps | 3.13 ps (missed) | 1.52 ps | -0.13 ps, missed at ss |
+| spacing_error_stretch | at most 1.5 ps | schematic, mismatch, seed 1, calibrated | 2.03 ps | 3.13 ps (missed) | 1.52 ps | -1.63 ps, missed |
+| skew | at most 2 ps | schematic, star | 0.016 ps | 0.024 ps | 0.014 ps | 1.98 ps |
+| skew_double_wire (stretch) | at most 2 ps | schematic, star, wscale 2 | 0.014 ps | 0.019 ps | 0.013 ps | 1.98 ps |
+| static_phase_error | at most 4 ps | schematic, lock | 0.28 ps | 0.23 ps | 0.31 ps | 3.69 ps |
+| ripple_jitter (-40 / 125 C) | at most 6 ps pp | schematic, ripple | 4.02 / 3.43 ps | 4.80 / 3.93 ps | 3.40 / 3.08 ps | 1.20 ps (20.0%) |
+| random_jitter | at most 4 ps rms | estimate, noise | 0.686 ps | 0.533 ps | 0.773 ps | 3.23 ps |
+| cold_start | at most 1.5 us | model, model bench | 0.69 us | 0.54 us | 0.59 us | 0.81 us |
+| power (tt only) | at most 20 mW | schematic, lock | 4.89 mW | | | 15.1 mW |
+| loop_bw_min | at least 30 MHz | model, model bench | 40.6 MHz | 22.6 MHz | 73.1 MHz | -7.4 MHz, missed at ss |
+| loop_bw_max | at most 120 MHz | model, model bench | 72.9 MHz | 49.9 MHz | 118.7 MHz | 1.3 MHz |
+| loop_bw_ratio | at most 0.1 | model, model bench | 0.027 | 0.018 | 0.044 | 0.056 |
 | lock_typical, lock_corners | 1 | schematic, lock (ff: stand-in runs) | 1 | 1 | 1 | met |
-| model_agreement | at most 20% | model against schematic, lock | 5.6% | 4.7% | 9.4% | 10.6 points |
+| model_agreement | at most 20% | model against schematic, lock | 6.1% | 2.3% | 24.6% (missed) | -4.6 points, missed at ff |
 | logic_lock | 1 | schematic with the logic, lock | 1 | 1 | 1 | met |
-| logic_bench (once) | 0 failures | model around the Verilated logic | 0 of 41 cases | | | met |
+| logic_bench (once) | 0 failures | model around the Verilated logic | 0 of 80 cases, 2 listed misses | | | met |
 | logic_reset (once) | 0 | Icarus | 0 | | | met |
 | flow_violations (once) | 0 | routed logic, flow | 0 | | | met |
-| flow_slack_slow (once) | at least 0 ps | routed logic, flow | 81.9 ps | | | 81.9 ps |
-| flow_slack_fast (once) | at least 0 ps | routed logic, flow | 24.5 ps | | | 24.5 ps |
+| flow_slack_slow (once) | at least 0 ps | routed logic, flow | 80.9 ps | | | 80.9 ps |
+| flow_slack_fast (once) | at least 0 ps | routed logic, flow | 24.1 ps | | | 24.1 ps |
 | pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 | met |
-| pi_dnl (project) | at most 0.5 steps | schematic, star | 0.49 steps | 0.25 steps | 0.36 steps | 0.01 steps |
+| pi_dnl (project) | at most 0.5 steps | schematic, star | 0.45 steps | 0.27 steps | 0.36 steps | 0.05 steps |
 
-spacing_error and loop_bw_min at ss are missed and stand on the pending list. The ripple row is
-met with less than the 25% margin that the project asks for at ss and -40 C, and the next slower
-band there reads 5.33 ps, so the ripple margin stands on the pending list too. The random jitter
-is an estimate, and nearly all of it is the pump's noise on the loop capacitor, taken with no
-credit for the loop. The false-lock and sweep rows have no slack by their nature: every band
+spacing_error at ss and loop_bw_min at ss are missed and stand on the pending list, and
+loop_bw_max at ff keeps only 1.3 MHz. The spacing figures are taken with the offset calibration,
+each seed on its own arbiter. The ripple row is met with less than the 25% margin that the
+project asks for at ss and -40 C, so the ripple margin stands on the pending list too. The random
+jitter is an estimate, and nearly all of it is the pump's noise on the loop capacitor, taken with
+no credit for the loop. The false-lock and sweep rows have no slack by their nature: every band
 and every point must pass.
 
 ## Plots

@@ -106,7 +106,10 @@ In the clean-clone run c8h of commit b66cbf7 the same seed read 2.03 ps at tt an
 changed in the last cycle of a lock window, where the bench then averaged it over that cycle.
 It now reads the latch at the window's end, and ss gives code 19 after five trials, 0.33 ps of
 far-tap error and 3.13 ps of spacing error at tap ta, just over the 3 ps (run
-`build/run/cal_mismatch_ss` of commit c759737, 8.0 CPU minutes).
+`build/run/cal_mismatch_ss` of commit c759737, 8.0 CPU minutes). The clean-clone run c8i of
+commit 581b596 gives the same at tt and ss, and at ff code 8 after seven trials, 0.32 ps of
+far-tap error and 1.52 ps of spacing error: its decks start the rail comparators' output
+stages, so some lock runs took another path to their points.
 
 The search kept code 20 after five trials. At that code the far tap's static error is 0.33 ps
 and the worst of the 32 spacings is 2.03 ps (tap tc), against 3 ps. The arbiter flips between
