@@ -48,14 +48,13 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 2831b35 on 2026-12-23 (run c6f,
-started 01:06 UTC), run folders `build/signoff/jesspinedll/spec/BENCH/CORNER` of that clone,
-unless the row names another run. Schematic figures are ngspice on the ASAP7 kit's models with
-wire loads and ideal scaled passives. Model figures are the C++ loop model's on block tables that
-the same bench measured at that corner (the lock bench: the bands that its cold start visits).
-The random jitter is an estimate. Nothing analog is drawn yet, and the logic's figures are from
-its routed layout. The run ended in SIGNOFF OPEN: every row that it missed stands on the pending
-list, and all four planted faults were caught.
+Every figure below is from the clean-clone CI run c8i of commit 581b596 on 2026-12-23 (started
+07:56 UTC), run folders `build/signoff/jesspinedll/spec/BENCH/CORNER` of that clone, unless the
+row names another run. Schematic figures are ngspice on the ASAP7 kit's models with wire loads
+and ideal scaled passives. Model figures are the C++ loop model's on block tables that the same
+bench measured at that corner (the lock bench: the bands that its cold start visits). The random
+jitter is an estimate. Nothing analog is drawn yet, and the logic's figures are from its routed
+layout. Every row that the run missed stands on the pending list.
 
 | row | limit | source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -63,91 +62,91 @@ list, and all four planted faults were caught.
 | range_low, -40 / 125 C | 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.83 GHz |
 | band_overlap, -40 / 125 C | 10% | schematic, line | 37 / 31% | 34 / 24% | 43 / 37% |
 | lock_typical, lock_corners | 1 | schematic, whole loop (ff: stand-in runs) | 1 | 1 | 1 |
-| static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.20 ps | 0.46 ps | 0.31 ps |
-| ripple_jitter, -40 / 125 C | 6 ps pp | schematic, ripple | 4.20 / 3.43 ps | 4.83 / 3.95 ps | 3.43 / 3.14 ps |
-| random_jitter | 4 ps rms | estimate, noise | 0.685 ps | 0.530 ps | 0.770 ps |
-| power (tt only) | 20 mW | schematic, whole loop | 4.46 mW | | |
+| static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.28 ps | 0.23 ps | 0.31 ps |
+| ripple_jitter, -40 / 125 C | 6 ps pp | schematic, ripple | 4.02 / 3.43 ps | 4.80 / 3.93 ps | 3.40 / 3.08 ps |
+| random_jitter | 4 ps rms | estimate, noise | 0.686 ps | 0.533 ps | 0.773 ps |
+| power (tt only) | 20 mW | schematic, whole loop | 4.89 mW | | |
 | logic_lock | 1 | schematic with the logic (ff: model's settling run) | 1 | 1 | 1 |
-| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 5.6% | 4.7% | 9.4% |
-| cold_start | 1.5 us | model | 0.18 us | 0.18 us | 0.18 us |
+| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 6.1% | 2.3% | 24.6% (missed) |
+| cold_start | 1.5 us | model | 0.69 us | 0.54 us | 0.59 us |
 | false_lock_rejected | 16 bands | model | 16 | 16 | 16 |
 | lock_sweep | 0 points | model | 0 | 0 | 0 |
-| loop_bw_min | 30 MHz | model | 51.2 MHz | 27.8 MHz (missed) | 88.4 MHz |
-| loop_bw_max | 120 MHz | model | 65.1 MHz | 46.3 MHz | 103.0 MHz |
-| loop_bw_ratio | 0.1 | model | 0.025 | 0.019 | 0.041 |
-| skew | 2 ps | schematic, star | 0.0066 ps | 0.0094 ps | 0.0049 ps |
-| skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.0054 ps | 0.0074 ps (lock outside the window) | 0.0043 ps |
-| spacing_error | 3 ps | schematic, mismatch, seed 1 | 9.89 ps (missed) | 6.61 ps (missed) | 4.71 ps (missed) |
+| loop_bw_min | 30 MHz | model | 40.6 MHz | 22.6 MHz (missed) | 73.1 MHz |
+| loop_bw_max | 120 MHz | model | 72.9 MHz | 49.9 MHz | 118.7 MHz |
+| loop_bw_ratio | 0.1 | model | 0.027 | 0.018 | 0.044 |
+| skew | 2 ps | schematic, star | 0.016 ps | 0.024 ps | 0.014 ps |
+| skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.014 ps | 0.019 ps | 0.013 ps |
+| spacing_error | 3 ps | schematic, mismatch, seed 1, calibrated | 2.03 ps | 3.13 ps (missed) | 1.52 ps |
 | pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 |
-| pi_dnl (project) | 0.5 steps | schematic, star | 0.49 steps | 0.25 steps | 0.36 steps |
-| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 41 cases | | |
+| pi_dnl (project) | 0.5 steps | schematic, star | 0.45 steps | 0.27 steps | 0.36 steps |
+| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 80 cases, 2 listed misses | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
 | flow_violations (once) | 0 | routed logic, flow | 0 | | |
-| flow_slack_slow, flow_slack_fast (once) | 0 ps | routed logic, flow | 81.9 / 24.5 ps | | |
+| flow_slack_slow, flow_slack_fast (once) | 0 ps | routed logic, flow | 80.9 / 24.1 ps | | |
 
-The whole loop ran its 200 cycles at tt and ss at a sixtieth of the period. At ff the lock bench
-runs the specification's two stand-in runs (the model's settling run with the Verilated logic,
-and 16 input cycles on transistors from the lock point and from the displaced start), because
-the whole loop needs a hundred and twentieth of the period there (doc/notes/loop-whole-run.md).
+The loop cancels its own detector offset. In the mismatch bench each seed is calibrated on its
+own arbiter on transistors, as the logic would calibrate it, and seed 1 then leaves 0.33 ps of
+static error at the far tap at tt and ss and 0.32 ps at ff. Without the calibration the same seed
+read 9.89 ps of spacing error at tt. The spacing row is met at tt and ff and missed at ss by
+0.13 ps, at another lane's tap, where the tap path adds 1.24 ps sigma against the 0.4 ps that the
+budget leaves it (doc/notes/mismatch.md, doc/notes/tap-path-matching.md). Before the calibration
+the pump was reworked: over eight seeds the static error's sigma fell from 23.0 to 10.7 ps at tt,
+and every seed now finds a lock point (doc/notes/pump-mismatch.md, attempt 8). The trim's range
+of 23 to 33 ps is still short of 4 sigma of that error (42.7 ps at tt), and the arbiter's own
+offset is 0.33 ps sigma at ss against 0.25 ps. Both stand on the pending list
+(doc/notes/offset-trim.md).
+
+The rail check keeps a railed loop from counting as lock, and a rail steps the band. The line
+table now reaches both supply rails, so the model follows a loop in a wrong band to its rail, and
+the model refuses any point beyond the table (doc/notes/rail-check.md,
+doc/notes/offset-calibration.md).
+
+The whole loop runs its 200 cycles at tt and ss at a sixtieth of the period, from the band and
+offset code of the model's cold start. At ff the lock bench runs the specification's two
+stand-in runs (the model's settling run with the Verilated logic, and 16 input cycles on
+transistors from the lock point and from the displaced start), because the whole loop needs a
+hundred and twentieth of the period there (doc/notes/loop-whole-run.md). There the model and
+the reference run from the displaced start now disagree by 24.6%, over the project's 20%: the
+near step leaves the ff lock in band 4 at 0.289 V, close to the window's slow end, where the
+line table and the pump's transient gain are least accurate. The row stands on the pending list.
 
 The ripple row runs at both temperature ends of every corner, each case in one held run with
-vctrl at the lock point: a clean stretch, then one 100 MHz ripple period measured. Every case
-is met, and ss at -40 C is the worst, with 4.83 ps. That leaves less than the 25% margin that
-the project asks for, and the next slower band reads 5.33 ps there (5.55 and 5.70 ps at tt),
-so the line's supply sensitivity must fall. The margin item stands on the pending list
-(doc/notes/ripple-jitter.md).
-
-The random jitter is an estimate, from each device's `.noise` at bias points along a locked
-cycle and the sensitivities of 42 charge kicks in one transient. vctrl sets 97 to 99.5% of it,
-because the pump's noise on the loop capacitor is taken with no credit for the loop, which
-removes it below the loop's bandwidth. The line's stages give 0.05 ps rms at tt
+vctrl at the lock point. Every case is met, and ss at -40 C is the worst, with 4.80 ps, less
+than the 25% margin that the project asks for (doc/notes/ripple-jitter.md). The random jitter
+is an estimate, from each device's `.noise` at bias points along a locked cycle and the
+sensitivities of 42 charge kicks in one transient, and vctrl sets almost all of it
 (doc/notes/noise-estimate.md, and the plot doc/phase-noise.png).
 
-The four-tap star is symmetric: the lane clocks' skew stays under 0.01 ps at every corner, also
-with doubled wire loads. The interpolator is monotonic at every corner with its codes settled,
-and its DNL is within half a step, with 0.01 steps of margin at tt. At the corner crossings it
-stays monotonic, but its DNL reaches 0.67 steps at ss and -40 C (doc/notes/corner-crossings.md).
+The four-tap star is symmetric: the lane clocks' skew stays under 0.03 ps at every corner, also
+with doubled wire loads. The interpolator is monotonic at every corner, and its DNL is within
+half a step. With every wire load doubled, range_high at ss and 125 C falls under 4.8 GHz
+(doc/wire-loads.md).
 
-The spacing row is missed. With one seed, the worst spacing error is 9.89 ps at tt, 6.61 ps at ss
-and 4.71 ps at ff. Two causes stand behind it. The pump's up and down currents, matched through
-a replica, carry their own offsets and move the lock point by several ps (review R24). A servo
-on the pump's own idle path brought the star deck's spacing error to 1.86 ps at tt, but the
-whole loop did not lock with it, so the design keeps the replica (doc/notes/pump-mismatch.md,
-seven attempts). The tap path adds 0.82 ps sigma at tt and 1.24 ps at ss against the 0.4 ps
-that the budget leaves it (doc/notes/tap-path-matching.md).
-
-With every wire load doubled, range_high at ss and 125 C falls from 5.35 to 4.31 GHz, under the
-specification's 4.8 GHz, because the off bank capacitors reach their plates' wire loads. The
-window flops' table fails at ss, so the model and lock benches give no figure there, and
-model_agreement at ff reads 32% (doc/wire-loads.md).
-
-Every run of signoff plants four faults, each a patch applied to a copy of the tree, and each
-was caught in the run above: the period edge count over s8 in the logic (logic_bench, 2
-failures), the loop capacitor entered at a tenth (loop_bw_max 651, 462 and 1030 MHz), the
-interpolator's late weight-4 leg at half width (pi_dnl 1.43, 0.94 and 1.18 steps) and the
-logic's clock constrained at the input clock (flow_slack_slow -1309.7 ps). doc/notes/faults.md
-gives each with its clean and patched runs.
+Every run of signoff plants four faults, each a patch applied to a copy of the tree: the period
+edge count over s8 in the logic, the loop capacitor entered at a tenth, the interpolator's late
+weight-4 leg at half width and the logic's clock constrained at the input clock
+(doc/notes/faults.md). Run c8i caught all four: the logic bench failed 2 cases, loop_bw_max read
+729, 499 and 1187 MHz, pi_dnl 1.37, 0.96 and 1.17 steps, and flow_slack_slow -1341.7 ps.
 
 The rows still missed and the margin items stand on the pending list, `signoff/pending`, each
 with its figure or reason.
 
-CI took 32.3 minutes of wall time on 8 cores and 227.5 CPU minutes (13542 s user, 110 s system)
-in the clean-clone run c8g of commit e4e34f2 on 2026-12-23, with the same figures as above:
-23.5 minutes for the rows and 8.0 minutes for the faults, which signoff runs after the rows. The
-wall time is inside the 45 minutes. On 2 cores (`taskset -c 0,1`, run c2f of commit 2831b35)
-the rows took 112.0 minutes with every bench inside its minutes, and the faults would take the
-run to about 140, over CI's 120, so the 2-core time stands on the pending list
-(doc/notes/ci-run-time.md).
+Run c8i took 56.2 minutes of wall time on 8 cores and 349.6 CPU minutes (20743 s user, 233 s
+system): 30.9 minutes for the rows and 24.3 for the faults. It ended in SIGNOFF FAIL, because
+model_agreement at ff missed, and that row was put on the pending list after it, so no clean-clone
+run of the final commit was made. The time is over the project's 45 minutes and 200 CPU minutes
+and stands on the pending list (doc/notes/ci-run-time.md).
 
 ## Layout of the logic
 
 The calibration logic (dll_logic) runs through the kit's stock OpenROAD flow at clk_lg's
-600 MHz, with the slow and fast corners repaired and a 5% derate, to a routed layout. It has
-1445 cells (122 tap and 153 tie cells among them, fillers aside) and 158.2 um2 of cell area in
-a 274.8 um2 core, 57.6% used, with no routing, DRC or antenna violation. The worst slack is
-81.9 ps at the slow corner and 24.5 ps at the fast corner, both hold. The flow's `make lvs`
-fails as installed on this machine (the platform sets no CDL file), so the layout has no LVS
-check (doc/notes/logic-flow.md).
+600 MHz, with the slow and fast corners repaired and a 5% derate, to a routed layout. With the
+offset calibration it has 3412 cells and 373.8 um2 of cell area, with no routing, DRC or antenna
+violation. The worst slack is 80.9 ps at the slow corner and 24.1 ps at the fast corner, both
+hold, and the worst setup path runs from the arbiter's early input to the offset code. The
+flow keeps the kit's half-adder cells out, because OpenROAD's hold repair stopped on one of
+their pins. The flow's `make lvs` fails as installed on this machine (the platform sets no CDL
+file), so the layout has no LVS check (doc/notes/logic-flow.md).
 
 ![Routed calibration logic](doc/logic-layout.png)
 

@@ -518,3 +518,11 @@ the model bench at three corners. The run is over the project's 45 minutes on ei
 its CPU time is almost twice the 200 CPU minutes. The largest parts are the model bench's seven
 grid points over sixteen bands, twice (rows and fault), and the rail comparators, whose slow
 nodes every core deck now carries. No cut has been made yet.
+
+A clean clone of commit 581b596, with those faults mended, ran alone on the eight cores next
+(c8i, started 07:56 UTC). It took 56.2 minutes (3370 s) and 349.6 CPU minutes (20743 s user,
+233 s system): 1855 s for the rows and 1460 s for the faults, 4 of 4 caught. It ended in
+SIGNOFF FAIL on one row that was not on the pending list, model_agreement at ff (24.6%), which
+was added to the list afterwards. The rows ran 9.7 minutes faster than c8h's because no bench
+stalled on a failed operating point, and the faults 4 minutes slower because the model bench at
+ss now runs to its end under the loop capacitor fault.
