@@ -449,7 +449,7 @@ int main(int argc, char** argv)
                        describe(outcome) + text);
             }
 
-        // Hold the code still after lock, apart from the brief tests of its neighbour
+        // Hold the code still after lock, apart from the short tests of its neighbour
         // Without noise the code must stay on the kept code and its neighbour. With 0.25 ps rms on
         // the arbiter, as much as its own offset's sigma, a search can end one code off, so the
         // kept code may move after lock but must never turn back: a rise to the neighbour followed
