@@ -593,39 +593,13 @@ int main(int argc, char** argv)
         }
 
         // Lock 3 mV inside either end of the window with the near comparator 3 sigma against it
-        for (bool slow_end : {true, false}) {
+        const auto near_case = [&](bool slow_end, double three_sigma, const char* source) {
             const int band = 7;
             const double lock_v = slow_end ? window_slow_v + 0.003 : window_fast_v - 0.003;
             Scenario scenario = cold_start(1000 / tables.line.delay(band, lock_v));
             scenario.start = Start::forced_once;
             scenario.band = band;
             scenario.vctrl_start_v = lock_v;
-            const double three_sigma = comparator_three_sigma(blocks);
-            if (slow_end)
-                scenario.near_lo_offset_v = -three_sigma;
-            else
-                scenario.near_hi_offset_v = three_sigma;
-            const Outcome outcome = simulate(tables, scenario);
-            const int expected = slow_end ? band + 1 : band - 1;
-            char name[160];
-            std::snprintf(name, sizeof name,
-                          "lock %.3f V in band %d with %s offset by %+.0f mV steps to band %d at %.2f GHz", lock_v,
-                          band,
-                          slow_end ? "near_lo" : "near_hi", (slow_end ? -three_sigma : three_sigma) * 1e3, expected,
-                          1e3 / scenario.period_ps);
-            report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
-                   describe(outcome));
-        }
-
-        // The same with the near comparators' own sigma from the rail bench
-        for (bool slow_end : {true, false}) {
-            const int band = 7;
-            const double lock_v = slow_end ? window_slow_v + 0.003 : window_fast_v - 0.003;
-            Scenario scenario = cold_start(1000 / tables.line.delay(band, lock_v));
-            scenario.start = Start::forced_once;
-            scenario.band = band;
-            scenario.vctrl_start_v = lock_v;
-            const double three_sigma = 3 * (slow_end ? near_lo_sigma_v : near_hi_sigma_v);
             if (slow_end)
                 scenario.near_lo_offset_v = -three_sigma;
             else
@@ -633,14 +607,18 @@ int main(int argc, char** argv)
             const Outcome outcome = simulate(tables, scenario);
             const int expected = slow_end ? band + 1 : band - 1;
             char name[200];
-            std::snprintf(name, sizeof name,
-                          "lock %.3f V in band %d with %s offset by %+.0f mV, 3 sigma of the rail bench, steps to band %d "
-                          "at %.2f GHz",
+            std::snprintf(name, sizeof name, "lock %.3f V in band %d with %s offset by %+.0f mV%s steps to band %d at %.2f GHz",
                           lock_v, band, slow_end ? "near_lo" : "near_hi", (slow_end ? -three_sigma : three_sigma) * 1e3,
-                          expected, 1e3 / scenario.period_ps);
+                          source, expected, 1e3 / scenario.period_ps);
             report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
                    describe(outcome));
-        }
+        };
+        for (bool slow_end : {true, false})
+            near_case(slow_end, comparator_three_sigma(blocks), "");
+
+        // The same with the near comparators' own sigma from the rail bench
+        for (bool slow_end : {true, false})
+            near_case(slow_end, 3 * (slow_end ? near_lo_sigma_v : near_hi_sigma_v), ", 3 sigma of the rail bench,");
     } catch (const std::exception& error) {
         std::cerr << "logic bench: " << error.what() << "\n";
         return 1;
