@@ -367,8 +367,9 @@ not yet built names that part, and the part stands on the pending list.
        4 sigma of the static error after the pump's rework is 42.7, 37.1 and 28.5 ps at tt, ss
        and ff, so the range is still short, though the worst of eight seeds (20.6 ps) fits.
        Open: an eighth bit of magnitude would double the range.
-     - Trim bench (tt and ss at both ends, ff at -40 C; ff at 125 C not run), the pump note's
-       eight seeds, and ``trim_range`` and ``trim_ff_hot`` on the pending list.
+     - Trim bench at tt, ss and ff at both temperature ends (ff 125 C: largest step 0.294 ps,
+       range 27.4 ps), the pump note's eight seeds, the 20-seed mismatch runs
+       (doc/notes/mismatch.md), and ``trim_range`` on the pending list.
    * - R38
      - Balancing the arbiter's decisions never ends in a noiseless run, since every read at one
        code says the same. A rail check that waits for vctrl inside the window blocks the

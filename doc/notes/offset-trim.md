@@ -99,7 +99,8 @@ with the same netlists) and at ss 125 C in `build/run/arb_ss_c` (started 05:30 U
 
 The trim bench ran on commit f6ccb2d on 2026-12-23, in the folders below, except tt 125 C,
 which ran on the same netlists before the commit and found its operating point instead of starting
-from zero. Steps and ranges are given at 4.8 / 2.4 GHz, the mon figures at 4.8 GHz. The mon shift
+from zero, and ff 125 C, which ran on commit c8a7684 (the same trim, arbiter and bench) on
+2026-12-23. Steps and ranges are given at 4.8 / 2.4 GHz, the mon figures at 4.8 GHz. The mon shift
 is how far mon moves from code 0 to code 127. CPU time is the bench's user time, with its wall
 time on two workers in parentheses, on a machine loaded by other runs.
 
@@ -110,7 +111,7 @@ time on two workers in parentheses, on a machine loaded by other runs.
 | ss -40 C | 0.291 / 0.292 | 0.108 | 25.8 / 26.0 | 1 | 29.2 | 11.6 / -0.023 | 13.8 (8.2) | `build/run/trim_ss_m40_c` |
 | ss 125 C | 0.350 / 0.354 | 0.153 | 32.5 / 32.5 | 1 | 34.5 | 13.9 / -0.040 | 10.1 (5.9) | `build/run/trim_ss_125_c` |
 | ff -40 C | 0.260 / 0.261 | 0.102 | 23.3 / 23.4 | 1 | 18.6 | 7.2 / -0.017 | 16.5 (9.2) | `build/run/trim_ff_m40_c` |
-| ff 125 C | not run, for lack of time | | | | | | | |
+| ff 125 C | 0.294 / 0.294 | 0.132 | 27.4 / 27.4 | 1 | 21.9 | 8.6 / -0.031 | 11.4 (6.6) | `build/run/trim_ff_125_c` |
 
 The step limit is 0.4 ps and the range must reach 20 ps at ff -40 C. The largest step is 0.354 ps
 at ss 125 C (2.4 GHz) and the range at ff -40 C is 23.3 ps, so both are met with about 12% to
