@@ -340,8 +340,11 @@ not yet built names that part, and the part stands on the pending list.
        (doc/notes/offset-calibration.md, doc/notes/offset-trim.md).
      - Logic bench: detector offsets of 0, 4, 8, 12 and 20 ps of either sign at 2.4, 3.6 and
        4.8 GHz, and one beyond the trim's range. Mismatch bench: each seed calibrated on its own
-       arbiter on transistors (seed 1 in CI, spacing_err_ps). The trim's range against 4 sigma
-       of the static error stands on the pending list (``trim_range``).
+       arbiter on transistors (seed 1 in CI, spacing_err_ps), and 20 seeds a corner by
+       ``make mismatch`` (doc/notes/mismatch.md: all 20 calibrate at tt and ss and 19 at ff,
+       where seed 13 failed in the bench's lock search, on the pending list as
+       ``mismatch_20_seeds``). The trim's range against 4 sigma of the static error stands on
+       the pending list (``trim_range``).
    * - R35
      - A railed loop counted as lock. At ff a band 15 start at 2.4 GHz ended locked with vctrl
        at 0.735 V and was counted as rejecting false lock, and the logic bench's drift case

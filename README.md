@@ -89,7 +89,11 @@ own arbiter on transistors, as the logic would calibrate it, and seed 1 then lea
 static error at the far tap at tt and ss and 0.32 ps at ff. Without the calibration the same seed
 read 9.89 ps of spacing error at tt. The spacing row is met at tt and ff and missed at ss by
 0.13 ps, at another lane's tap, where the tap path adds 1.24 ps sigma against the 0.4 ps that the
-budget leaves it (doc/notes/mismatch.md, doc/notes/tap-path-matching.md). Before the calibration
+budget leaves it (doc/notes/mismatch.md, doc/notes/tap-path-matching.md). Over 20 seeds a corner
+(`make mismatch`, commit c8a7684, schematic) the worst spacing is 3.73 ps at tt, 5.41 ps at ss
+and 2.61 ps at ff, and the far tap's static error after calibration is 0.32, 0.46 and 0.26 ps
+rms; at ff seed 13 failed in the bench's lock search, on two operating-point fallbacks that give
+different currents, and stands on the pending list. Before the calibration
 the pump was reworked: over eight seeds the static error's sigma fell from 23.0 to 10.7 ps at tt,
 and every seed now finds a lock point (doc/notes/pump-mismatch.md, attempt 8). The trim's range
 of 23 to 33 ps is still short of 4 sigma of that error (42.7 ps at tt), and the arbiter's own

@@ -119,6 +119,50 @@ pump before its rework.
 
 ### 20-seed runs
 
-`make mismatch` (20 seeds at tt, ss and ff) was not run. With every seed locked on transistors,
-a seed takes 3 to 8 lock runs of about 100 s each, so 20 seeds take about 100 CPU minutes a
-corner, which did not fit beside the corner runs above.
+`make mismatch` ran 20 seeds at each corner on commit c8a7684 on 2026-12-23 (schematic, 4.8 GHz;
+tt and ss six runs at a time, ff four, beside other runs on the eight cores; folders
+`build/run/mismatch_tt`, `build/run/mismatch_ss` and `build/run/mismatch_ff`). At tt and ss every
+seed found a lock point, ended its search at a sign change inside the code range and locked the
+full lane set at its code. At ff seed 13 failed, and the bench stopped there as it should; the
+other 19 ff seeds had finished, and their spacings were read afterwards from their own lock runs
+with the bench's `meas spacing` command, which gives seeds 1 to 12 exactly as the bench printed.
+
+| figure | tt 25 C | ss 125 C | ff -40 C |
+|---|---|---|---|
+| seeds that lock and calibrate | 20 of 20 | 20 of 20 | 19 of 20 (seed 13 failed) |
+| spacing error, mean / sigma | 2.10 / 0.70 ps | 3.12 / 0.99 ps | 1.54 / 0.48 ps |
+| spacing error, worst (seed, tap) | 3.73 ps (8, ta) | 5.41 ps (8, ta) | 2.61 ps (8, ta) |
+| seeds over 3 ps | 2 of 20 | 10 of 20 | 0 of 19 |
+| far-tap static error after calibration, rms / worst | 0.32 / 0.76 ps | 0.46 / 1.10 ps | 0.26 / 0.44 ps |
+| offset code, sigma / worst | 36.7 / -79 | 38.9 / 84 | 27.6 / -69 |
+| trials a seed, mean | 4.7 | 5.2 | 4.9 |
+| CPU time of the simulations | 195 min | 198 min | about 220 min (run times in the seed logs) |
+
+The worst spacing lies at another lane's tap (ta, tb or tc) in 17 of 20 seeds at tt and at ss and
+in 16 of 19 at ff; the lane whose taps the detector compares is the worst in the rest. Sigma is
+taken over the seeds with n - 1.
+
+What the runs show:
+
+- The calibration works on every seed that locks: the far tap, which is what the arbiter sees,
+  ends 0.32 ps rms from its place at tt, 0.46 ps at ss and 0.26 ps at ff. The worst seeds (1.10 ps
+  at ss, seed 10) hold the stages between tap and arbiter that the calibration cannot see (the
+  arbiter bench's front offset, 0.42 ps sigma at ss) and the arbiter's own offset.
+- The spacing row is missed over 20 seeds at tt and ss and met at ff. The part that the loop
+  leaves is small; the spacing is set by the other lanes' tap paths, whose mismatch the loop does
+  not see (doc/notes/tap-path-matching.md). Seed 1, which CI runs, is a middling seed at tt.
+- No seed ran off the code range. The codes' sigma of 37 to 39 steps at tt and ss is about 7.5 ps
+  at tt, so 4 sigma (147 to 156 steps) is over the 127 that seven bits of magnitude give, as the
+  pump bench's eight seeds said, though the worst of 60 seeds (84) fits (`trim_range`).
+
+Seed 13 at ff failed in its search at code 40: fourteen lock runs alternated between vctrl
+0.451792 V, where the pump gave +0.168 uA, and 0.451793 V, where it gave -0.120 uA, and none came
+within the bench's target current. Every run at the second level had first failed its operating
+point and run again with the rail flag nearest vctrl started on its other side and with 1e7 ohm
+of shunt in place of 1e8; every run at the first level found its operating point directly. The
+step of 0.29 uA in 1 uV comes with the bench's fallback, not with the 1 uV: the two levels differ
+in the shunt (1e7 ohm from a node at 0.45 V draws 45 nA) and in the rail flag's starting side, and
+the far tap's error moves by 0.15 ps with them. Which of the two moves the pump was not isolated.
+The lock search should step its vctrl by a few uV to a level whose operating point converges
+before it changes the shunt or the flag, and should never compare currents taken on different
+fallbacks. This is not built yet; the failure stands on the pending list (`mismatch_20_seeds`).
