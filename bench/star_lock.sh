@@ -170,7 +170,9 @@ write_include() {
 # once needed, stays for the runs that start later. An operating point that fails runs once
 # more with the shunts at 10 Mohm, and the log names each run that needed it. At ff the retry
 # moved the nominal pump current by 0.26 uA, about 0.4 ps of static error. The deck's start levels
-# (review R31) let every run of the ff mismatch bench converge at 100 Mohm.
+# (review R31) let every run of the ff mismatch bench converge at 100 Mohm before the rail
+# comparators came in; with them, seed 13 of the 20-seed run at ff fails its operating point from
+# 0.4518 V up, where its lock point lies, and its search then fails (doc/notes/mismatch.md).
 run_deck() {
     local dir=$1 deck=${2:-star}
     if ! run_steps "$dir" "$deck" && grep -qi "operating point could not" "$dir/run.log" &&

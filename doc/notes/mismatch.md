@@ -163,6 +163,10 @@ of shunt in place of 1e8; every run at the first level found its operating point
 step of 0.29 uA in 1 uV comes with the bench's fallback, not with the 1 uV: the two levels differ
 in the shunt (1e7 ohm from a node at 0.45 V draws 45 nA) and in the rail flag's starting side, and
 the far tap's error moves by 0.15 ps with them. Which of the two moves the pump was not isolated.
-The lock search should step its vctrl by a few uV to a level whose operating point converges
-before it changes the shunt or the flag, and should never compare currents taken on different
-fallbacks. This is not built yet; the failure stands on the pending list (`mismatch_20_seeds`).
+The operating point failed at both levels tried from 0.451793 V up (0.451793 and 0.453309 V),
+and at 1e8 ohm the current of +0.168 uA at 0.451792 V, on the slope of about -58 uA/V between
+runs 3 and 7, puts the lock point near 0.4547 V, inside that region. Nudging vctrl would therefore
+not help. What would: operating points that converge at 1e8 ohm there (the start levels of the
+rail comparators and the other latches at ff, as review R31 gave the earlier decks), or a search
+that takes every run of a seed on the same fallback once one run needs it. Neither is built yet;
+the failure stands on the pending list (`mismatch_20_seeds`).
