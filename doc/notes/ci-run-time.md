@@ -369,6 +369,7 @@ CI's limit, a thin margin: a slower machine or a few more minutes of benches wou
 | 2 | "Cuts after the four-tap run" (light lane set, band deck, lumped branches, every run at once) | ci8 | 288 |
 | 3 | "Cuts" (logic on committed tables, the lock bench's own bands, counts from nproc) | c8b | 313.5, with the star benches at wscale 1 no longer timing out |
 | 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | c8d, c8e | 249.3, 235.2 |
+| 5 | "Line waveforms kept for the loop capacitor fault" (below) | c8j | 297.5, against 349.6 in c8i before it, with the offset calibration's blocks in every deck |
 
 The best figure is 235.2 CPU minutes on 8 cores (c8e), over the project's 200 and the aim
 of 160. Nearly all of it is transistor simulation that a row reads: the two whole loops (about
@@ -526,3 +527,37 @@ SIGNOFF FAIL on one row that was not on the pending list, model_agreement at ff 
 was added to the list afterwards. The rows ran 9.7 minutes faster than c8h's because no bench
 stalled on a failed operating point, and the faults 4 minutes slower because the model bench at
 ss now runs to its end under the loop capacitor fault.
+
+## Line waveforms kept for the loop capacitor fault
+
+In c8i the loop capacitor fault took 24 minutes of the faults' 24: it ran the model bench again at
+three corners, and 85% of that bench is the line table, sixteen bands of seven points each,
+about 43 CPU seconds a band at tt. The loop capacitor is not in the line deck. The loop benches
+now keep each band's waveforms in `build/cache/line/KEY`, where KEY is a hash of the ngspice
+version, the deck, its loads and its include, with each included file's contents (and those of
+the files that it includes, the kit's models among them) in place of its path. A band whose key
+is already there takes those waveforms and measures them as before. A fault runs in a copy of
+the project and its build, so the loop capacitor fault measures the pump, detector, sampler,
+hold and trim tables on transistors again, with its own loop capacitor in the hold table, and
+reads the line from the rows' runs. A patch to the line, the corner, the grid or the timing
+changes the key and runs the band again. A clean clone starts with no waveforms kept, so the
+rows always measure.
+
+Checked on commit 15c8c56 at tt (build/dev/model_c1, model_c2): the second run took 51 s of wall
+time against 551 s, with the same figures and log lines. In the clean-clone run c8j below, the
+fault's run took every band from the rows' runs and read loop_bw_max 729.03, 499.32 and
+1186.58 MHz at tt, ss and ff, against 120.
+
+## Run on eight cores with the line waveforms kept
+
+A clean clone of commit 69096fd ran `.ci/run` alone on the eight cores (c8j, started 13:40 UTC
+on 2026-12-23, empty HOME, CI=true, a copy of shared beside it). It ended in SIGNOFF OPEN with
+exit 0 after 44.2 minutes (2653 s) and 297.5 CPU minutes (17652 s user, 201 s system): 1918 s
+for the rows and 672 s for the faults, 4 of 4 caught. Every row's figure equals c8i's. The loop
+capacitor fault ended 2.3 minutes after the faults started (16 bands at tt and ff and 20 at ss
+taken from the rows), against 24 minutes in c8i, so the flow's fault, which builds the logic
+again, now ends the run at 11.2 minutes. The run is inside the project's 45 minutes on eight
+cores, with 0.8 minutes to spare, and over its 200 CPU minutes. The 2-core run was not repeated
+in this session: at the CPU above it would need about 150 minutes, over CI's 120 (a projection,
+not a measurement).
+
