@@ -171,23 +171,37 @@ write_include() {
 # more with the shunts at 10 Mohm, and the log names each run that needed it. At ff the retry
 # moved the nominal pump current by 0.26 uA, about 0.4 ps of static error. The deck's start levels
 # (review R31) let every run of the ff mismatch bench converge at 100 Mohm before the rail
-# comparators came in; with them, seed 13 of the 20-seed run at ff fails its operating point from
-# 0.4518 V up, where its lock point lies, and its search then fails (doc/notes/mismatch.md).
+# comparators came in; with them, seed 13 of the 20-seed run at ff failed its operating point at
+# 100 Mohm from 0.4518 V up in its search at code 40 (doc/notes/mismatch.md).
+#
+# A fallback changes the circuit a little, so a search must not compare a run on one fallback with
+# a run on another: at ff seed 13 alternated between two levels 1 uV apart whose currents differed
+# by 0.29 uA. The fallback that a lock run needed is kept in its search's folder (the run folder's
+# parent), every later run of that search starts on it, and lock_point starts its bracket again.
+# The band runs, which no search brackets, fall back run by run as before.
 run_deck() {
-    local dir=$1 deck=${2:-star}
-    if ! run_steps "$dir" "$deck" && grep -qi "operating point could not" "$dir/run.log" &&
+    local dir=$1 deck=${2:-star} kept=""
+    [ "$deck" != star ] || kept=$(cat "$(dirname "$dir")/fallback" 2> /dev/null || true)
+    case $kept in
+        flip) sed -i "s|^\.param rail_flip=.*|.param rail_flip=1|" "$dir/star.inc" ;;
+        shunt) sed -i "s|^\.option rshunt=.*|.option rshunt=$SHUNT_RETRY|" "$dir/star.inc" ;;
+        "") ;;
+        *) echo "the search's fallback file holds '$kept'" > "$dir/failed"; return 1 ;;
+    esac
+    if ! run_steps "$dir" "$deck" && [ -z "$kept" ] && grep -qi "operating point could not" "$dir/run.log" &&
         grep -q "core_ports" "$ROOT/bench/$deck.sp"; then
         echo "$mode: the operating point failed in $dir, running again with the rail flag nearest vctrl started on its other side" >&2
         echo "rail flag started on its other side: $dir" >> "$LOG"
         sed -i "s|^\.param rail_flip=.*|.param rail_flip=1|" "$dir/star.inc"
-        run_steps "$dir" "$deck" && return 0
+        run_steps "$dir" "$deck" && { [ "$deck" != star ] || echo flip > "$(dirname "$dir")/fallback"; return 0; }
     fi
-    if [ -f "$dir/failed" ] && grep -qi "operating point could not" "$dir/run.log"; then
+    if [ -f "$dir/failed" ] && [ "$kept" != shunt ] && grep -qi "operating point could not" "$dir/run.log"; then
         echo "$mode: the operating point failed in $dir at $SHUNT ohm of shunt, running again at $SHUNT_RETRY ohm" >&2
         echo "operating point at $SHUNT_RETRY ohm of shunt: $dir" >> "$LOG"
         sed -i "s|^\.option rshunt=.*|.option rshunt=$SHUNT_RETRY|; s|^\.param rail_flip=.*|.param rail_flip=0|" "$dir/star.inc"
-        run_steps "$dir" "$deck"
-        return
+        run_steps "$dir" "$deck" || return 1
+        [ "$deck" != star ] || echo shunt > "$(dirname "$dir")/fallback"
+        return 0
     fi
     [ ! -f "$dir/failed" ]
 }
@@ -287,12 +301,23 @@ lock_point() {
     local seed=$1 band=$2 vctrl=$3 slope=$4 per_ua=$5 base=$6 deck=$7 target=$8 starts=${9:-}
     local run dir result current span error residual next offset
     local up_v="" up_i="" down_v="" down_i="" last_side="" last_v="" last_i="" last_span=""
+    local kept="" now
     for (( run = 1; run <= MAX_RUNS; run++ )); do
         dir=$base/run$run
         result=$(lock_run "$dir" "$seed" "$band" "$vctrl" "$deck" "$starts") ||
             { echo "seed $seed: $(cat "$dir/failed" 2> /dev/null) in $dir" >&2; return 1; }
         read -r current span error <<< "$result"
         offset=$(calc "$current - $target")
+
+        # A run that needed a new fallback starts the bracket again, on that fallback
+        now=$(cat "$base/fallback" 2> /dev/null || true)
+        if [ "$now" != "$kept" ]; then
+            kept=$now
+            if (( run > 1 )); then
+                echo "seed $seed $deck run $run needed the operating point's fallback ($kept), which the rest of the search keeps; its bracket starts again" >&2
+                up_v=""; up_i=""; down_v=""; down_i=""; last_side=""; last_v=""; last_i=""; last_span=""
+            fi
+        fi
 
         # Update the slopes from the last run
         # Runs closer than 1 mV or 0.25 ps of span keep the slopes, since the pump current's own

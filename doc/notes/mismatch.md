@@ -168,5 +168,15 @@ and at 1e8 ohm the current of +0.168 uA at 0.451792 V, on the slope of about -58
 runs 3 and 7, puts the lock point near 0.4547 V, inside that region. Nudging vctrl would therefore
 not help. What would: operating points that converge at 1e8 ohm there (the start levels of the
 rail comparators and the other latches at ff, as review R31 gave the earlier decks), or a search
-that takes every run of a seed on the same fallback once one run needs it. Neither is built yet;
-the failure stands on the pending list (`mismatch_20_seeds`).
+that takes every run of a seed on the same fallback once one run needs it. The second is now built in
+bench/star_lock.sh: the fallback that a lock run needed is kept for the rest of its search, and
+the search starts its bracket again on it.
+
+Seeds 1 to 13 at ff ran again with it (`build/dev/mm_ff13`, 2026-12-23, schematic, seven runs at a
+time, 118 CPU minutes). Seed 13 now calibrates: its search at code 40 stays at 1e7 ohm from its
+first run and locks at 0.450750 V, code 41 reads fb first at 1e8 ohm, and the full lane set at
+code 40 locks at 1e8 ohm at 0.45394 V with 0.285 ps of far-tap error and 1.13 ps of spacing
+error. Seeds 1 to 12 give the same codes and spacings as before, except seed 9, whose search at
+code 0 needed the rail-flag fallback at its third run and now keeps it: the same code, 18, and
+1.50 ps against 1.49 ps. Seeds 14 to 20 were not run again with the change, so the ff set of
+20 under it is not complete, and `mismatch_20_seeds` stays on the pending list until it is.
