@@ -342,8 +342,9 @@ not yet built names that part, and the part stands on the pending list.
        4.8 GHz, and one beyond the trim's range. Mismatch bench: each seed calibrated on its own
        arbiter on transistors (seed 1 in CI, spacing_err_ps), and 20 seeds a corner by
        ``make mismatch`` (doc/notes/mismatch.md: all 20 calibrate at tt and ss and 19 at ff,
-       where seed 13 failed in the bench's lock search, on the pending list as
-       ``mismatch_20_seeds``). The trim's range against 4 sigma of the static error stands on
+       where seed 13 failed in the bench's lock search; with the search keeping one
+       operating-point fallback it calibrates, but the ff set has not run again in full, so
+       ``mismatch_20_seeds`` stays on the pending list). The trim's range against 4 sigma of the static error stands on
        the pending list (``trim_range``).
    * - R35
      - A railed loop counted as lock. At ff a band 15 start at 2.4 GHz ended locked with vctrl

@@ -93,7 +93,8 @@ budget leaves it (doc/notes/mismatch.md, doc/notes/tap-path-matching.md). Over 2
 (`make mismatch`, commit c8a7684, schematic) the worst spacing is 3.73 ps at tt, 5.41 ps at ss
 and 2.61 ps at ff, and the far tap's static error after calibration is 0.32, 0.46 and 0.26 ps
 rms; at ff seed 13 failed in the bench's lock search, on two operating-point fallbacks that give
-different currents, and stands on the pending list. Before the calibration
+different currents. The search now keeps one fallback, and seed 13 then calibrates (1.13 ps), but
+the ff set has not run again in full, so it stays on the pending list. Before the calibration
 the pump was reworked: over eight seeds the static error's sigma fell from 23.0 to 10.7 ps at tt,
 and every seed now finds a lock point (doc/notes/pump-mismatch.md, attempt 8). The trim's range
 of 23 to 33 ps is still short of 4 sigma of that error (42.7 ps at tt), and the arbiter's own

@@ -161,7 +161,8 @@ spacing_error at ss and loop_bw_min at ss are missed and stand on the pending li
 loop_bw_max at ff keeps only 1.3 MHz. The spacing figures are taken with the offset calibration,
 each seed on its own arbiter. Over 20 seeds a corner (`make mismatch`, commit c8a7684 on
 2026-12-23, schematic, runs build/run/mismatch_tt, _ss and _ff) the worst spacing is 3.73 ps at
-tt, 5.41 ps at ss and 2.61 ps at ff (19 seeds: seed 13 failed in the bench's lock search), with
+tt, 5.41 ps at ss and 2.61 ps at ff (19 seeds: seed 13 failed in the bench's lock search, and calibrates at 1.13 ps since the search
+keeps one operating-point fallback; the set has not run again in full), with
 2, 10 and 0 seeds over 3 ps, nearly all at another lane's tap (doc/notes/mismatch.md). The ripple row is met with less than the 25% margin that the
 project asks for at ss and -40 C, so the ripple margin stands on the pending list too. The random
 jitter is an estimate, and nearly all of it is the pump's noise on the loop capacitor, taken with
