@@ -123,8 +123,7 @@ line_run() {
                 ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))" \
                 "$op"
             echo "$period $*" > "$dir/timing"
-            line_cached "$band" && return 0
-            run_deck "$dir" table_line.sp line && { line_store "$band"; return 0; }
+            run_deck "$dir" table_line.sp line && return 0
             [ "$op" = "$OP_SOURCE_STEPPING" ] && grep -qi "source stepping failed" "$dir/run.log" || break
             say "line band $band: source stepping found no operating point, running again with gmin stepping"
         done
@@ -133,55 +132,6 @@ line_run() {
         [ -f "$TABLES/step" ] && (( $(cat "$TABLES/step") < step )) || echo $((step - 1)) > "$TABLES/step"
     done
     return 1
-}
-
-# Waveforms of a band whose deck and every file that it reads are the same as in an earlier run in
-# this build are taken from that run. The key is a hash of the ngspice version, the deck, its
-# loads and its include, with each included file's contents (and those of the files that it
-# includes) in place of its path, so a change to the corner, the netlist, the line, the timing or
-# the grid runs the band again. A planted fault runs in a copy of the project and its build, and
-# one that changes nothing that the line deck reads (the loop capacitor) then measures every other
-# table on transistors again, but not the line.
-LINE_CACHE=$ROOT/build/cache/line
-line_key() {
-    local dir=$1 line file
-    {
-        ngspice --version 2>&1 | head -n 2
-        cat "$ROOT/bench/table_line.sp" "$ROOT/bench/table_loads.sp"
-        while IFS= read -r line; do
-            if [[ $line =~ ^\.include\ +(.+)$ ]]; then
-                file=${BASH_REMATCH[1]}
-                [ -f "$file" ] || { echo "missing $file"; continue; }
-                echo "include of $(basename "$file")"; cat "$file"
-                # and the files that it includes in turn, such as the kit's models in the header
-                awk '/^\.include / { print $2 }' "$file" | while IFS= read -r file; do
-                    [ -f "$file" ] && cat "$file" || echo "missing $file"
-                done
-            else
-                echo "$line"
-            fi
-        done < "$dir/table_line.inc"
-    } | sha256sum | awk '{ print $1 }'
-}
-
-line_cached() {
-    local band=$1 dir=$TABLES/line_band$1 key
-    key=$(line_key "$dir")
-    [ -f "$LINE_CACHE/$key/complete" ] || return 1
-    cp "$LINE_CACHE/$key"/line_*.dat "$LINE_CACHE/$key/run.log" "$dir/" || return 1
-    rm -f "$dir/failed"
-    say "line band $band: waveforms from an earlier run of the same deck and files ($LINE_CACHE/$key)"
-}
-
-line_store() {
-    local band=$1 dir=$TABLES/line_band$1 key tmp
-    key=$(line_key "$dir")
-    [ -f "$LINE_CACHE/$key/complete" ] && return 0
-    mkdir -p "$LINE_CACHE"
-    tmp=$(mktemp -d "$LINE_CACHE/.new.XXXXXX")
-    cp "$dir"/line_*.dat "$dir/run.log" "$tmp/" && touch "$tmp/complete" && mv -T "$tmp" "$LINE_CACHE/$key" 2> /dev/null ||
-        rm -rf "$tmp"
-    return 0
 }
 
 # Chain the input edges after the warm-up through every phase to both taps. Each hop is a stage,
