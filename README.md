@@ -138,15 +138,11 @@ with its figure or reason.
 
 Run c8i took 56.2 minutes of wall time on 8 cores and 349.6 CPU minutes (20743 s user, 233 s
 system): 30.9 minutes for the rows and 24.3 for the faults. It ended in SIGNOFF FAIL, because
-model_agreement at ff missed, and that row was put on the pending list after it. The loop benches
-now keep each line band's waveforms under `build/cache/line`, keyed by a hash of the deck and
-every file that it reads, so the loop capacitor fault no longer measures the line again. The
-clean-clone run c8j of commit 69096fd on 2026-12-23 then took 44.2 minutes and 297.5 CPU minutes
-(17652 s user, 201 s system): 32.0 minutes for the rows, with the same figures as c8i, and 11.2
-for the faults, 4 of 4 caught. It ended in `SIGNOFF OPEN jesspinedll (not signed off): 2 passed;
-open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, exit 0. The wall
-time is inside the project's 45 minutes; the CPU time is over its 200 CPU minutes and stands on
-the pending list (doc/notes/ci-run-time.md).
+model_agreement at ff missed, and that row was put on the pending list after it. The clean-clone
+run c8j of commit 69096fd on 2026-12-23 took 44.2 minutes and 297.5 CPU minutes, but only
+because the loop benches then kept each line band's waveforms from the rows' runs for the loop
+capacitor fault. Benches share no results and keep no store of earlier runs, so that store was
+removed, and every band is measured in its own run again (doc/notes/ci-run-time.md).
 
 ## Layout of the logic
 

@@ -561,3 +561,12 @@ cores, with 0.8 minutes to spare, and over its 200 CPU minutes. The 2-core run w
 in this session: at the CPU above it would need about 150 minutes, over CI's 120 (a projection,
 not a measurement).
 
+
+## Store of line waveforms removed
+
+The store of line waveforms broke the rule that benches share no results and keep no store of
+earlier runs: the loop capacitor fault's model bench read every line band from the rows' runs
+(review R49). It was removed in commit 6f30d10, so every band is measured in its own run again,
+and the fault measures the whole table on transistors as the rows do. Run c8j's 297.5 CPU
+minutes held only with the store; without it the fault costs about 45 CPU minutes more, as in
+c8i. The cuts that replace it are in the sections below.
