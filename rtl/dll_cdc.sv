@@ -11,11 +11,11 @@ module dll_cdc #(parameter int ClockTimeout = 256)
    output logic [3:0] lg_band_forced,
    output logic [7:0] lg_offset_forced,
 
-   input  logic lg_lock, lg_lol, lg_cal_fail,
+   input  logic lg_lock, lg_lol, lg_cal_fail, lg_near_lo, lg_near_hi,
    input  logic [1:0] lg_searches,
    input  logic [3:0] lg_band,
    input  logic [7:0] lg_offset_code,
-   output logic lock, lol, cal_fail, clock_lost,
+   output logic lock, lol, cal_fail, clock_lost, near_lo, near_hi,
    output logic [1:0] searches,
    output logic [3:0] band,
    output logic [7:0] offset_code);
@@ -97,13 +97,13 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   end
 
   // Status flags into reg_clk
-  logic [2:0] flags_meta, flags_sync;
+  logic [4:0] flags_meta, flags_sync;
   always_ff @(posedge reg_clk or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
       flags_meta <= '0;
       flags_sync <= '0;
     end else begin
-      flags_meta <= {lg_lock, lg_lol, lg_cal_fail};
+      flags_meta <= {lg_lock, lg_lol, lg_cal_fail, lg_near_lo, lg_near_hi};
       flags_sync <= flags_meta;
     end
   end
@@ -202,9 +202,10 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   end
 
   // Drive the status
-  assign lock = flags_sync[2] && !clock_lost;
-  assign lol = flags_sync[1];
-  assign cal_fail = flags_sync[0] || clock_lost;
+  assign lock = flags_sync[4] && !clock_lost;
+  assign lol = flags_sync[3];
+  assign cal_fail = flags_sync[2] || clock_lost;
+  assign {near_lo, near_hi} = flags_sync[1:0];
   assign {offset_code, searches, band} = word_reg;
 
 endmodule

@@ -18,7 +18,8 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
    output logic [6:0] trim_ref, trim_fb,
    output logic [7:0] offset_code,
    output logic lock, lol, cal_fail,
-   output logic [1:0] searches);
+   output logic [1:0] searches,
+   output logic status_near_lo, status_near_hi);
 
   localparam int TrialWidth = $clog2(TrialCycles + 1);
   localparam int LockWidth = $clog2(LockReads + 1);
@@ -61,7 +62,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   logic [SearchWidth-1:0] failures_q, failures_d;
   logic hold_q, hold_d, en_q, en_d;
   logic lock_q, lock_d, lol_q, lol_d, cal_fail_q, cal_fail_d;
-  logic near_done_q, near_done_d;
 
   // Offset calibration state
   logic signed [8:0] code_q, code_d, code_low_q, code_low_d, code_high_q, code_high_d;
@@ -85,8 +85,8 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     end
   end
 
-  logic railed_lo, railed_hi, is_near_lo, is_near_hi;
-  assign {railed_lo, railed_hi, is_near_lo, is_near_hi} = rail_sync;
+  logic railed_lo, railed_hi;
+  assign {railed_lo, railed_hi, status_near_lo, status_near_hi} = rail_sync;
 
   // Count the edges of the word
   logic [3:0] edges_line, edges_period;
@@ -146,7 +146,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   assign forced_code = from_sign_magnitude(offset_forced);
 
   // Compute the next state
-  logic loss, early_loss, settle_loss, gave_up, start, rail_step, near_step, step_slower, step_faster, cal_failed;
+  logic loss, early_loss, settle_loss, gave_up, start, rail_step, step_slower, step_faster, cal_failed;
   logic [CountWidth-1:0] early_total;
   logic [3:0] lower, upper;
 
@@ -166,7 +166,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     lock_d = lock_q;
     lol_d = lol_q;
     cal_fail_d = cal_fail_q;
-    near_done_d = near_done_q;
     code_d = code_q;
     code_low_d = code_low_q;
     code_high_d = code_high_q;
@@ -180,7 +179,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
     settle_loss = 1'b0;
     gave_up = 1'b0;
     rail_step = 1'b0;
-    near_step = 1'b0;
     step_slower = 1'b0;
     step_faster = 1'b0;
     cal_failed = 1'b0;
@@ -205,7 +203,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
       lock_count_d = '0;
       loss_count_d = '0;
       settle_count_d = '0;
-      near_done_d = 1'b0;
       phase_d = '0;
       early_count_d = '0;
       round_d = '0;
@@ -331,6 +328,10 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
 
                 Track: begin
                   // Keep the code whose reads are late while its neighbour one step up reads early
+                  // Test the neighbour only after a window in which the kept code read no early
+                  // decision, because every test moves the lock point by a step for a window. Some
+                  // early reads at the kept code put the balance within the arbiter's noise of it,
+                  // where the neighbour would only return.
                   if (phase_q >= SettleEnd) early_count_d = early_total;
                   if (phase_q == TrackEnd) begin
                     phase_d = '0;
@@ -341,12 +342,12 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                     end else if (early_total >= TrackMoveDown && code_q != CodeMin) begin
                       code_d = code_q - 9'sd1;
                       round_d = '0;
-                    end else if (round_q == RoundLast && code_q != CodeMax) begin
+                    end else if (round_q == RoundLast && early_total == '0 && code_q != CodeMax) begin
                       code_d = code_q + 9'sd1;
                       neighbour_d = 1'b1;
                       round_d = '0;
-                    end else begin
-                      round_d = (round_q == RoundLast) ? '0 : round_q + 1'b1;
+                    end else if (round_q != RoundLast) begin
+                      round_d = round_q + 1'b1;
                     end
                   end else begin
                     phase_d = phase_q + 1'b1;
@@ -368,20 +369,11 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
             else loss_count_d = '0;
             if (!lock_q) settle_count_d = settle_count_q + 1'b1;
 
-            // Step the band away from a rail, or once a search away from a near end
-            // A near end in the last band on that side has no band to step to, so the lock
-            // point stays, while a rail there is a loss.
-            if (cal_q == Track && !band_override) begin
-              if (railed_lo || railed_hi) begin
-                rail_step = 1'b1;
-                step_slower = railed_lo;
-                step_faster = !railed_lo;
-              end else if (!lock_q && !near_done_q &&
-                           ((is_near_lo && band_q != 4'd15) || (is_near_hi && band_q != 4'd0))) begin
-                near_step = 1'b1;
-                step_slower = is_near_lo;
-                step_faster = !is_near_lo;
-              end
+            // Step the band away from a rail
+            if (cal_q == Track && !band_override && (railed_lo || railed_hi)) begin
+              rail_step = 1'b1;
+              step_slower = railed_lo;
+              step_faster = !railed_lo;
             end
             if (cal_q == Track && band_override && lock_q && (railed_lo || railed_hi)) loss = 1'b1;
 
@@ -413,9 +405,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                 if (gave_up && one_period && win_lo && win_hi && !long_line)
                   lower = (band_q == 4'd15) ? 4'd15 : band_q + 4'd1;
 
-                // A search that fails after a near-end step keeps the step used, so that a step
-                // into a band that passes no edge is not repeated; a loss after lock frees it
-                if (lock_q) near_done_d = 1'b0;
                 if (early_loss && failures_q == SearchLast) begin
                   failures_d = failures_q + 1'b1;
                   cal_fail_d = 1'b1;
@@ -444,13 +433,12 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                 end
               end
 
-            end else if (rail_step || near_step) begin
+            end else if (rail_step) begin
               // Hold the line in the next band and calibrate again from the code in use
-              if (rail_step && lock_q) begin
+              if (lock_q) begin
                 lol_d = 1'b1;
                 settle_count_d = '0;
               end
-              if (near_step) near_done_d = 1'b1;
               lock_d = 1'b0;
               lock_count_d = '0;
               loss_count_d = '0;
@@ -494,7 +482,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
       lock_q <= 1'b0;
       lol_q <= 1'b0;
       cal_fail_q <= 1'b0;
-      near_done_q <= 1'b0;
       code_q <= '0;
       code_low_q <= '0;
       code_high_q <= '0;
@@ -519,7 +506,6 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
       lock_q <= lock_d;
       lol_q <= lol_d;
       cal_fail_q <= cal_fail_d;
-      near_done_q <= near_done_d;
       code_q <= code_d;
       code_low_q <= code_low_d;
       code_high_q <= code_high_d;

@@ -11,6 +11,7 @@ module dll_ctrl_cosim #(parameter int TrialCycles = 8, LockReads = 16, LossReads
   logic [8:0] sample;
   logic [1:0] searches;
   logic [7:0] offset_code;
+  logic status_near_lo, status_near_hi;
 
   // Unpack the sampler word, s0 first
   for (genvar k = 0; k < 9; k++) begin : gen_sample
@@ -26,10 +27,10 @@ module dll_ctrl_cosim #(parameter int TrialCycles = 8, LockReads = 16, LossReads
      .early(din[4]), .rail_lo(din[3]), .rail_hi(din[2]), .near_lo(din[1]), .near_hi(din[0]),
      .hold(dout[22]), .en(dout[21]), .band(dout[20:17]),
      .lock(dout[16]), .lol(dout[15]), .cal_fail(dout[14]),
-     .trim_ref(dout[13:7]), .trim_fb(dout[6:0]), .offset_code, .searches);
+     .trim_ref(dout[13:7]), .trim_fb(dout[6:0]), .offset_code, .searches, .status_near_lo, .status_near_hi);
 
-  // The search count and the code word have no pin in the analog deck
+  // The search count, the code word and the status flags have no pin in the analog deck
   logic unused_outputs;
-  assign unused_outputs = ^{searches, offset_code};
+  assign unused_outputs = ^{searches, offset_code, status_near_lo, status_near_hi};
 
 endmodule

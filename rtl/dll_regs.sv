@@ -13,6 +13,7 @@ module dll_regs
    input  logic [7:0] offset_code,
    input  logic lock, lol, cal_fail, clock_lost,
    input  logic [1:0] searches,
+   input  logic near_lo, near_hi,
    output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
 
   localparam logic [2:0] AddrCtrl = 3'd0;
@@ -67,7 +68,7 @@ module dll_regs
       case (addr)
         AddrCtrl: read_data <= {4'd0, offset_override, band_override, 1'b0, enable};
         AddrBand: read_data <= {4'd0, band};
-        AddrStatus: read_data <= {2'd0, clock_lost, searches, cal_fail, lol, lock};
+        AddrStatus: read_data <= {near_hi, near_lo, clock_lost, searches, cal_fail, lol, lock};
         AddrLane0: read_data <= {2'd0, lane0_code};
         AddrLane1: read_data <= {2'd0, lane1_code};
         AddrLane2: read_data <= {2'd0, lane2_code};

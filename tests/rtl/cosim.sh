@@ -42,23 +42,23 @@ expect() {
 
 # The clock period is 10 ns and reset is released at 22 ns, so the search starts at 30 ns and
 # ends in band 15 at 350 ns. The offset search from code 0 takes two trials against early =
-# trim_fb[0] and ends at 890 ns, where near_hi steps once to band 14. The relock locks 77 cycles
-# later. rail_hi at 2 us steps to band 13 and rail_lo at 3 us back to 14. The forced code 0x65
+# trim_fb[0] and ends at 890 ns. near_hi, held high throughout, steps nothing, and lock follows
+# 15 cycles later. rail_hi at 2 us steps to band 14 and rail_lo at 3 us back to 15. The forced code 0x65
 # reaches trim_fb from 4.0 us and trim_ref once its sign is set at 4.2 us. The word read after
 # 4.6 us has no edge over s0..s7, which must end the lock.
 expect first_trial 7.9 8.1
 expect hold_search 0.69 0.71
 expect en_rise 349e-9 352e-9
 expect band_found 14.9 15.1
-expect near_step 889e-9 892e-9
-expect band_near 13.9 14.1
-expect lock_rise 1659e-9 1662e-9
-expect band_lock 13.9 14.1
+expect hold_near -0.01 0.01
+expect band_near 14.9 15.1
+expect lock_rise 1039e-9 1042e-9
+expect band_lock 14.9 15.1
 expect code_lock -0.01 0.01
 expect lol_rail_hi 0.69 0.71
-expect band_rail_hi 12.9 13.1
+expect band_rail_hi 13.9 14.1
 expect lock_rail_hi 0.69 0.71
-expect band_rail_lo 13.9 14.1
+expect band_rail_lo 14.9 15.1
 expect lock_rail_lo 0.69 0.71
 expect fb_forced 100.9 101.1
 expect ref_forced_fb -0.01 0.01

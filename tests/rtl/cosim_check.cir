@@ -6,7 +6,7 @@ vrst rst_n 0 PULSE(0 0.7 22n 10p 10p 10u 20u)
 * at 4.6 us the word turns from s0..s3 high to s8 alone high, which has no edge over s0..s7
 vword word 0 PULSE(0.7 0 4600n 10p 10p 10u 20u)
 vlate s8 0 PULSE(0 0.7 4600n 10p 10p 10u 20u)
-* near_hi throughout, rail_hi at 2 us and rail_lo at 3 us
+* near_hi throughout, which steps nothing, rail_hi at 2 us and rail_lo at 3 us
 vrail_hi rail_hi 0 PULSE(0 0.7 2000n 10p 10p 100n 20u)
 vrail_lo rail_lo 0 PULSE(0 0.7 3000n 10p 10p 100n 20u)
 * forced code 0x65 from 4.0 to 4.4 us, with the sign set from 4.2 us
@@ -48,7 +48,7 @@ meas tran first_trial find band at=100n
 meas tran hold_search find v(hold) at=100n
 meas tran en_rise when v(en)=0.35 rise=1
 meas tran band_found find band at=400n
-meas tran near_step when v(hold)=0.35 rise=2
+meas tran hold_near find v(hold) at=1000n
 meas tran band_near find band at=1000n
 meas tran lock_rise when v(lock)=0.35 rise=1
 meas tran band_lock find band at=1900n

@@ -43,6 +43,7 @@ module ctrl_tb;
   logic hold, en, lock, lol, cal_fail;
   logic [3:0] band;
   logic [1:0] searches;
+  logic status_near_lo, status_near_hi;
 
   int passed = 0, failed = 0;
   bit clock_on = 1'b1;
@@ -88,10 +89,19 @@ module ctrl_tb;
   end
 
   // Scripted arbiter, a flop on clk_lg: early when the trims delay fb past the detector offset
+  // arbiter_noise is the rms of a Gaussian draw added to each decision, from a fixed seed.
   int detector_offset = 0;
+  int arbiter_noise = 0;
+  int noise_seed = 7;
   int code_in_use;
   assign code_in_use = int'(trim_fb) - int'(trim_ref);
-  always @(posedge clk) early <= code_in_use * TrimStep > detector_offset;
+  always @(posedge clk)
+    early <= code_in_use * TrimStep + (arbiter_noise > 0 ? $dist_normal(noise_seed, 0, arbiter_noise) : 0)
+             > detector_offset;
+
+  // Count the tests of the neighbour code
+  int neighbour_tests = 0;
+  always @(posedge clk) if (dut.neighbour_d && !dut.neighbour_q) neighbour_tests++;
 
   // Count the trial codes of the offset search and catch a lock while a rail flag is high
   int code_trials = 0;
@@ -553,10 +563,44 @@ module ctrl_tb;
     repeat (2 * (NeighbourRounds + 1) * TrackWindow + 4) @(negedge clk);
     check($sformatf("offset 0.80 ps higher: kept code 21 (%0d)", kept_code), kept_code == 21 && lock);
     clear_kept();
+    neighbour_tests = 0;
     repeat (3 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
-    check($sformatf("steady offset: kept code stays 21 (%0d to %0d) and lock holds",
-                    kept_low, kept_high),
-          kept_low == 21 && kept_high == 21 && lock && !lol);
+    check($sformatf("steady offset: kept code stays 21 (%0d to %0d), %0d neighbour tests, lock holds",
+                    kept_low, kept_high, neighbour_tests),
+          kept_low == 21 && kept_high == 21 && neighbour_tests == 3 && lock && !lol);
+
+    // Hold the offset 0.05 ps above code 21 with 0.25 ps rms on each decision
+    // Code 21 then reads some early decisions in every window, so the neighbour is never tested.
+    detector_offset = 845;
+    arbiter_noise = 25;
+    clear_kept();
+    neighbour_tests = 0;
+    repeat (3 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    check($sformatf("steady offset with arbiter noise: kept code stays 21 (%0d to %0d), %0d neighbour tests",
+                    kept_low, kept_high, neighbour_tests),
+          kept_low == 21 && kept_high == 21 && neighbour_tests == 0 && lock && !lol);
+
+    // Ramp the offset with the same noise
+    // The noise lets the kept code settle anywhere from 0.17 ps early to 0.57 ps late, where a
+    // quarter of the reads still turns the move, so the checks allow two codes at each end.
+    detector_offset = 770;
+    repeat (2 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    for (int offset = 770; offset <= 890; offset += 2) begin
+      detector_offset = offset;
+      repeat (TrackWindow) @(negedge clk);
+    end
+    repeat (2 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    check($sformatf("offset ramped up 1.20 ps with arbiter noise: kept code 21 or 22 (%0d), %0d tests",
+                    kept_code, neighbour_tests),
+          (kept_code == 21 || kept_code == 22) && lock && !lol);
+    for (int offset = 890; offset >= 770; offset -= 2) begin
+      detector_offset = offset;
+      repeat (TrackWindow) @(negedge clk);
+    end
+    repeat (2 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
+    check($sformatf("offset ramped down 1.20 ps with arbiter noise: kept code 18 or 19 (%0d)", kept_code),
+          (kept_code == 18 || kept_code == 19) && lock && !lol);
+    arbiter_noise = 0;
 
     // Search that reaches an end of the code range
     // Each failed search leaves code 0 for the next, since a search that ran out learnt nothing.
@@ -665,16 +709,21 @@ module ctrl_tb;
     wait_for(LockCycles + 20, cycles, Lock);
     check("lock again in band 7 clears lol", lock && !lol && band == 4'd7 && searches == 2'd0);
 
-    // Near flag before lock steps once, after lock never
+    // Near flags step nothing and show in the status after two clk_lg edges
     near_hi = 1'b1;
     pulse_restart();
     wait_search(80, cycles);
     wait_for(2 * LockCycles, cycles, Lock);
-    check("near_hi held from the start: one band faster, then lock in band 6", lock && band == 4'd6);
+    check($sformatf("near_hi held from the start: no step, lock in band 7 after %0d cycles", cycles),
+          lock && band == 4'd7 && cycles == LockCycles && status_near_hi && !status_near_lo);
     near_hi = 1'b0;
-    near_lo = 1'b1;
+    #0.3 near_lo = 1'b1;
+    @(negedge clk);
+    check("near_lo after lock: not in the status after one edge", !status_near_lo && status_near_hi);
+    @(negedge clk);
+    check("near_lo after lock: in the status after two edges", status_near_lo && !status_near_hi);
     repeat (200) @(negedge clk);
-    check("near_lo after lock: no step, lock holds in band 6", lock && !lol && band == 4'd6 && !hold);
+    check("near_lo after lock: no step, lock holds in band 7", lock && !lol && band == 4'd7 && !hold);
     near_lo = 1'b0;
 
     // Railed loop never counts as lock

@@ -132,6 +132,8 @@ module logic_tb;
   localparam logic [7:0] Lol = 8'h02;
   localparam logic [7:0] CalFail = 8'h04;
   localparam logic [7:0] ClockLost = 8'h20;
+  localparam logic [7:0] NearLo = 8'h40;
+  localparam logic [7:0] NearHi = 8'h80;
   localparam logic [7:0] Failure = CalFail | ClockLost;
 
   task automatic apply_reset;
@@ -141,7 +143,7 @@ module logic_tb;
     repeat (4) @(negedge reg_clk);
   endtask
 
-  logic [7:0] data;
+  logic [7:0] data, status_word;
   int cycles, pulses_before, lock_cycles;
   realtime stop_time;
 
@@ -312,6 +314,23 @@ module logic_tb;
           cycles > 0 && data == 8'd4 && band == 4'd4);
     read_register(AddrOffset, data);
     check($sformatf("the relock's search moves the code back to 0x14 (0x%h)", data), data == 8'h14);
+
+    // Near flags after lock, read through STATUS
+    $display("near flags after lock");
+    #0.37 near_lo = 1'b1;
+    poll_status(NearLo | NearHi | Lock, NearLo | Lock, 40, cycles);
+    check($sformatf("near_lo: STATUS bit 6 after %0d reg_clk cycles, lock held", cycles), cycles > 0);
+    near_lo = 1'b0;
+    #0.41 near_hi = 1'b1;
+    poll_status(NearLo | NearHi | Lock, NearHi | Lock, 40, cycles);
+    check($sformatf("near_hi: STATUS bit 7 after %0d reg_clk cycles, lock held", cycles), cycles > 0);
+    near_hi = 1'b0;
+    poll_status(NearLo | NearHi, 8'h00, 40, cycles);
+    repeat (200) @(negedge reg_clk);
+    read_register(AddrStatus, status_word);
+    read_register(AddrBand, data);
+    check($sformatf("near flags cleared: STATUS 0x%h, no band step (band %0d)", status_word, data),
+          cycles > 0 && status_word == Lock && data == 8'd4);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
