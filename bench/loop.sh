@@ -348,6 +348,12 @@ line_table_lock() {
     [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
     PILOT=8
     line_pilots
+
+    # Measure the bands of the three nominal cold starts first, so that the lock band is found on
+    # the same table as they are
+    line_write
+    blocks_write
+    start_figures
     while :; do
         line_write
         blocks_write
@@ -376,6 +382,39 @@ line_table_lock() {
     write_latency "$TABLES/line_band$LOCK_BAND/points" || fail "band $LOCK_BAND passes no edge in the line table"
     LATENCY_FROM="band $LOCK_BAND"
     say "ph0 latency of band $LOCK_BAND: $(awk '{ print $1 }' "$TABLES/latency") ps, the mean of its passing points"
+}
+
+# --- cold starts ---
+
+# Find where the nominal cold starts at 2.4, 3.6 and 4.8 GHz end, against the nominal rail
+# thresholds. A band that a start reaches and the table lacks is measured and the starts run again,
+# as for the lock band. The zone codes are -2 below rail_lo, -1 below near_lo, 0 clear, 1 above
+# near_hi and 2 above rail_hi.
+START_NAMES=(2p4 3p6 4p8)
+start_figures() {
+    local needed asked=0 status name key line
+    [ -x "$MODEL" ] || fail "the loop model $MODEL is missing (make model)"
+    while :; do
+        status=0
+        "$MODEL" starts --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" > "$RUN/starts.figures" \
+            2> "$RUN/starts.log" || status=$?
+        (( status == 0 )) && break
+        needed=$(awk '$1 == "band_needed" && $2 == "=" { print $3 }' "$RUN/starts.figures")
+        (( status == 3 )) && [ -n "$needed" ] || fail "the model's starts run failed (see $RUN/starts.log)"
+        [ ! -s "$TABLES/line_band$needed/points" ] || fail "the model asked again for band $needed, which is measured"
+        (( ++asked <= 14 )) || fail "the cold starts asked for more than fourteen bands"
+        say "line table: a nominal cold start reaches band $needed"
+        line_bands "$needed"
+        line_write
+        blocks_write
+    done
+    for name in "${START_NAMES[@]}"; do
+        for key in band vctrl_v zone; do
+            grep -q "^start_${name}_$key = -\?[0-9.]*$" "$RUN/starts.figures" ||
+                fail "the model printed no start_${name}_$key (see $RUN/starts.log)"
+        done
+    done
+    grep '^cold start at ' "$RUN/starts.log" | while read -r line; do say "$line (model, nominal thresholds)"; done
 }
 
 # --- trim table ---
@@ -961,10 +1000,14 @@ case $mode in
         tables ;;
     model)
         tables
+        start_figures
+        cat "$RUN/starts.figures" >> "$LOG"
         model || exit 1
-        cat "$RUN/model.figures" ;;
+        cat "$RUN/starts.figures" "$RUN/model.figures" ;;
     lock)
         tables
+        cat "$RUN/starts.figures" >> "$LOG"
+        cat "$RUN/starts.figures"
         lock ;;
 esac
 

@@ -64,6 +64,15 @@ double Loop::delay_factor(double time) const
     return factor;
 }
 
+double Loop::static_error_at(double time) const
+{
+    if (scenario_.static_from_ps < 0 || time < scenario_.static_from_ps)
+        return scenario_.static_error_ps;
+    const double span = scenario_.static_to_ps - scenario_.static_from_ps;
+    const double share = span > 0 ? std::min(1.0, (time - scenario_.static_from_ps) / span) : 1.0;
+    return scenario_.static_error_ps + share * (scenario_.static_error_end_ps - scenario_.static_error_ps);
+}
+
 bool Loop::level(int phase, double time) const
 {
     const auto& edges = phases_[phase];
@@ -150,7 +159,7 @@ void Loop::on_input()
         const auto& trim = tables_.trim;
         schedule(ph0 + trim.delay(trim_ref_, period), Kind::ref);
         schedule(ph0 + delay / 2, Kind::en_ck);
-        schedule(ph8 + blocks.detector_offset_ps - scenario_.static_error_ps + trim.delay(trim_fb_, period), Kind::fb);
+        schedule(ph8 + blocks.detector_offset_ps - static_error_at(now_) + trim.delay(trim_fb_, period), Kind::fb);
         schedule(ph0 + blocks.el_offset_ps, Kind::flag, flag_el);
         schedule(ph0 + blocks.window_lo_ps, Kind::flag, flag_win_lo);
         schedule(ph0 + blocks.window_hi_ps, Kind::flag, flag_win_hi);
@@ -394,6 +403,8 @@ Outcome Loop::run()
     outcome_.offset_code = signed_code(logic_->offset_code);
     outcome_.rail_lo = rails_[rail_lo];
     outcome_.rail_hi = rails_[rail_hi];
+    outcome_.status_near_lo = logic_->status_near_lo;
+    outcome_.status_near_hi = logic_->status_near_hi;
     outcome_.end_ps = now_;
     outcome_.events = events;
     outcome_.clk_edges = clk_count_;

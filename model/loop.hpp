@@ -36,6 +36,11 @@ struct Scenario {
     // Feedback edge moved early, so that the loop holds ph8 this much after the next ph0
     double static_error_ps = 0;
 
+    // Static error ramped linearly to static_error_end_ps between two times
+    double static_error_end_ps = 0;
+    double static_from_ps = -1;
+    double static_to_ps = -1;
+
     // Arbiter threshold on ph8 - ph0: it reads early below this error
     double arbiter_offset_ps = 0;
 
@@ -98,6 +103,8 @@ struct Outcome {
     int offset_code = 0;
     bool rail_lo = false;
     bool rail_hi = false;
+    bool status_near_lo = false;
+    bool status_near_hi = false;
     double end_ps = 0;
     long events = 0;
     long clk_edges = 0;
@@ -153,6 +160,7 @@ private:
     void advance(double time);
     double period_at(double time) const;
     double delay_factor(double time) const;
+    double static_error_at(double time) const;
     bool level(int phase, double time) const;
 
     void on_input();

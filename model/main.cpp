@@ -4,6 +4,8 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <utility>
+#include <vector>
 
 #include "bandwidth.hpp"
 #include "loop.hpp"
@@ -23,7 +25,8 @@ int usage()
     std::cerr << "usage: dll_model figures --tables DIR --corner NAME --run RUN_ID --out DIR\n"
                  "       dll_model step --tables DIR --corner NAME --run RUN_ID --band B --vctrl V --freq-ghz F"
                  " [--cycles N] [--offset-code C] [--line-bands all|measured]\n"
-                 "       dll_model band --tables DIR --corner NAME --run RUN_ID --freq-ghz F\n";
+                 "       dll_model band --tables DIR --corner NAME --run RUN_ID --freq-ghz F\n"
+                 "       dll_model starts --tables DIR --corner NAME --run RUN_ID\n";
     return 2;
 }
 
@@ -203,6 +206,75 @@ int final_band(const Options& options)
     }
 }
 
+// Zone of a control voltage against the nominal assert thresholds of the rail check
+// The codes run from the slow end to the fast end: -2 below rail_lo, -1 below near_lo, 0 clear,
+// 1 above near_hi, 2 above rail_hi.
+int zone_code(const Blocks& blocks, double vctrl_v)
+{
+    if (vctrl_v < blocks.rail_lo_v)
+        return -2;
+    if (vctrl_v < blocks.near_lo_v)
+        return -1;
+    if (vctrl_v <= blocks.near_hi_v)
+        return 0;
+    if (vctrl_v <= blocks.rail_hi_v)
+        return 1;
+    return 2;
+}
+
+const char* zone_name(int code)
+{
+    static const char* const names[] = {"rail_lo", "near_lo", "clear", "near_hi", "rail_hi"};
+    return names[code + 2];
+}
+
+// Where the nominal cold starts at 2.4, 3.6 and 4.8 GHz end, on a line table that may hold only
+// some bands. A band that a search reaches and the table lacks is printed as band_needed, with
+// exit code 3, as the band command does.
+int starts(const Options& options)
+{
+    const Tables tables = load_tables(options, true);
+    const Blocks& blocks = tables.blocks;
+    struct End {
+        const char* key;
+        int band;
+        double vctrl_v;
+        int zone;
+    };
+    std::vector<End> ends;
+    try {
+        for (const auto& [f_ghz, key] : {std::pair{f_low_ghz, "2p4"}, {3.6, "3p6"}, {f_high_ghz, "4p8"}}) {
+            Scenario start;
+            start.period_ps = 1000 / f_ghz;
+            start.end_ps = settle_end_ps;
+            start.keep_trace = true;
+            Loop loop(tables, start);
+            const Outcome outcome = loop.run();
+            if (outcome.events_exhausted)
+                throw std::runtime_error("event bound reached before the end of the cold start");
+            if (outcome.trace.empty())
+                throw std::runtime_error("the cold start traced no clk_lg edge");
+            if (outcome.refused)
+                throw std::runtime_error("the cold start ended in a refusal: " + outcome.refusal);
+            const int zone = zone_code(blocks, outcome.vctrl_v);
+            char text[200];
+            std::snprintf(text, sizeof text, "cold start at %.1f GHz ends in band %d at %.4f V, zone %s (%d), lock %d",
+                          f_ghz, outcome.band, outcome.vctrl_v, zone_name(zone), zone, outcome.lock ? 1 : 0);
+            std::cerr << text << "\n";
+            ends.push_back({key, outcome.band, outcome.vctrl_v, zone});
+        }
+    } catch (const MissingBand& missing) {
+        std::printf("band_needed = %d\n", missing.band);
+        return 3;
+    }
+    for (const auto& end : ends) {
+        std::printf("start_%s_band = %d\n", end.key, end.band);
+        std::printf("start_%s_vctrl_v = %.4f\n", end.key, end.vctrl_v);
+        std::printf("start_%s_zone = %d\n", end.key, end.zone);
+    }
+    return 0;
+}
+
 int step(const Options& options)
 {
     const Tables tables = load_tables(options, measured_bands_only(options));
@@ -269,6 +341,8 @@ int main(int argc, char** argv)
                                  "line-bands"}));
         if (command == "band")
             return final_band(Options(argc, argv, 2, {"tables", "corner", "run", "freq-ghz"}));
+        if (command == "starts")
+            return starts(Options(argc, argv, 2, {"tables", "corner", "run"}));
     } catch (const std::exception& error) {
         std::cerr << "dll_model: " << error.what() << "\n";
         return 1;

@@ -364,18 +364,21 @@ int main()
                "forced code 19 skips the search", summary(outcome));
     }
 
-    // Lock at 0.26 V, inside near_lo at 0.27 V: one step to band 1, and none with the threshold moved below
+    // Lock at 0.26 V, inside near_lo at 0.27 V and then with the threshold moved below it
+    // The near flag steps nothing and shows only in the status.
     std::printf("rail comparator tests\n");
     for (double offset_v : {0.0, -0.02}) {
         Scenario scenario = band0_start(typical, 0.26, 0.30);
         scenario.near_lo_offset_v = offset_v;
         Loop loop(typical, scenario);
         const Outcome outcome = loop.run();
-        const int expected = offset_v == 0 ? 1 : 0;
+        const bool flagged = offset_v == 0;
         char name[120];
-        std::snprintf(name, sizeof name, "lock point at 0.26 V with near_lo at %.2f V ends in band %d",
-                      typical.blocks.near_lo_v + offset_v, expected);
-        report(outcome.locked_one_period(typical.blocks) && outcome.band == expected, name, summary(outcome));
+        std::snprintf(name, sizeof name, "lock point at 0.26 V with near_lo at %.2f V stays in band 0, near_lo %s",
+                      typical.blocks.near_lo_v + offset_v, flagged ? "set" : "clear");
+        report(outcome.locked_one_period(typical.blocks) && outcome.band == 0 && outcome.status_near_lo == flagged &&
+                   !outcome.status_near_hi,
+               name, summary(outcome));
     }
 
     // Drift the line faster after lock until vctrl passes rail_lo, moved to 0.23 V inside the grid

@@ -593,6 +593,8 @@ int main(int argc, char** argv)
         }
 
         // Lock 3 mV inside either end of the window with the near comparator 3 sigma against it
+        // The near flags step nothing, so the loop must lock in its band and hold, and the flag
+        // must show in the status wherever the lock point lies beyond its threshold.
         const auto near_case = [&](bool slow_end, double three_sigma, const char* source) {
             const int band = 7;
             const double lock_v = slow_end ? window_slow_v + 0.003 : window_fast_v - 0.003;
@@ -600,18 +602,25 @@ int main(int argc, char** argv)
             scenario.start = Start::forced_once;
             scenario.band = band;
             scenario.vctrl_start_v = lock_v;
-            if (slow_end)
+            double threshold_v = 0;
+            if (slow_end) {
                 scenario.near_lo_offset_v = -three_sigma;
-            else
+                threshold_v = blocks.near_lo_v - three_sigma;
+            } else {
                 scenario.near_hi_offset_v = three_sigma;
+                threshold_v = blocks.near_hi_v + three_sigma;
+            }
+            const bool flagged = slow_end ? lock_v < threshold_v : lock_v > threshold_v;
             const Outcome outcome = simulate(tables, scenario);
-            const int expected = slow_end ? band + 1 : band - 1;
-            char name[200];
-            std::snprintf(name, sizeof name, "lock %.3f V in band %d with %s offset by %+.0f mV%s steps to band %d at %.2f GHz",
+            const bool status = slow_end ? outcome.status_near_lo : outcome.status_near_hi;
+            char name[200], text[80];
+            std::snprintf(name, sizeof name, "lock %.3f V in band %d with %s offset by %+.0f mV%s stays in band %d at %.2f GHz",
                           lock_v, band, slow_end ? "near_lo" : "near_hi", (slow_end ? -three_sigma : three_sigma) * 1e3,
-                          source, expected, 1e3 / scenario.period_ps);
-            report(outcome.locked_one_period(blocks) && outcome.band == expected && inside_window(outcome), name,
-                   describe(outcome));
+                          source, band, 1e3 / scenario.period_ps);
+            std::snprintf(text, sizeof text, ", %s at %.3f V reads %d, expected %d", slow_end ? "near_lo" : "near_hi",
+                          threshold_v, status, flagged);
+            report(held(outcome, blocks) && outcome.band == band && inside_window(outcome) && status == flagged, name,
+                   describe(outcome) + text);
         };
         for (bool slow_end : {true, false})
             near_case(slow_end, comparator_three_sigma(blocks), "");
@@ -619,6 +628,51 @@ int main(int argc, char** argv)
         // The same with the near comparators' own sigma from the rail bench
         for (bool slow_end : {true, false})
             near_case(slow_end, 3 * (slow_end ? near_lo_sigma_v : near_hi_sigma_v), ", 3 sigma of the rail bench,");
+
+        // Test the neighbour code only when the kept code reads no early decision
+        // With 0.25 ps rms on the arbiter the kept code at a steady offset of +20 ps reads some
+        // early decisions, so no test may move the code after lock.
+        for (double f_ghz : {4.8, 2.4}) {
+            Scenario scenario = cold_start(f_ghz);
+            scenario.static_error_ps = 20;
+            scenario.arbiter_noise_ps = 0.25;
+            scenario.keep_trace = true;
+            const Outcome outcome = simulate(tables, scenario);
+            int changes = 0, previous = 0, edges = 0;
+            for (const auto& point : outcome.trace)
+                if (outcome.first_lock_ps >= 0 && point.time_ps >= outcome.first_lock_ps) {
+                    if (edges > 0 && point.offset_code != previous)
+                        ++changes;
+                    previous = point.offset_code;
+                    ++edges;
+                }
+            char name[120], text[120];
+            std::snprintf(name, sizeof name,
+                          "no neighbour test after lock at %.2f GHz (offset +20 ps, arbiter noise 0.25 ps rms)", f_ghz);
+            std::snprintf(text, sizeof text, ", %d code changes over %d clk_lg edges after lock", changes, edges);
+            report(held(outcome, blocks) && edges > 0 && changes == 0, name, describe(outcome) + text);
+        }
+
+        // Drift the offset by 4 ps either way after lock
+        for (double noise_ps : {0.0, 0.25})
+            for (double end_ps : {24.0, 16.0}) {
+                Scenario scenario = cold_start(4.8, 20e6);
+                scenario.static_error_ps = 20;
+                scenario.static_error_end_ps = end_ps;
+                scenario.static_from_ps = 5e6;
+                scenario.static_to_ps = 12e6;
+                scenario.arbiter_noise_ps = noise_ps;
+                const Outcome outcome = simulate(tables, scenario);
+                const double residual_ps = outcome.error_ps - scenario.arbiter_offset_ps;
+                char name[160], text[80];
+                std::snprintf(name, sizeof name,
+                              "tracking follows the offset from +20 to %+.0f ps over 7 us at 4.80 GHz (arbiter noise "
+                              "%.2f ps rms)",
+                              end_ps, noise_ps);
+                std::snprintf(text, sizeof text, ", residual %.2f ps against two steps of %.2f ps", residual_ps,
+                              step_ps);
+                report(held(outcome, blocks) && std::fabs(residual_ps) <= 2 * step_ps, name, describe(outcome) + text);
+            }
     } catch (const std::exception& error) {
         std::cerr << "logic bench: " << error.what() << "\n";
         return 1;
