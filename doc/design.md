@@ -160,8 +160,8 @@ never counts as lock, and a rail steps the band (doc/notes/rail-check.md).
 | bench | circuit | figures |
 |---|---|---|
 | line | input buffer, line, drivers and branches, vctrl swept over the window in all 16 bands | f_high_ghz, f_low_ghz, overlap_pct |
-| model | block tables at the corner (line delay by band and vctrl, pump currents by band, detector, sampler, divider and hold), then the loop model | cold_lock_us, bands_rejecting_false_lock, unlocked_points, bw_min_mhz, bw_max_mhz, bw_ratio |
-| lock | the short block tables and the line table of the bands that the model's cold start at 4.8 GHz visits, then the whole transistor loop at 4.8 GHz with the Verilated `dll_ctrl` in it through d_cosim, from that band and a vctrl preset about 20 ps from lock | locked, phase_err_ps, power_mw, logic_lock, step_err_pct |
+| model | block tables at the corner (line delay by band and vctrl, pump currents by band, detector, sampler, divider and hold), then the loop model | cold_lock_us, bands_rejecting_false_lock, unlocked_points, bw_min_mhz, bw_max_mhz, bw_ratio, and the nominal cold starts' start_* figures, which no row reads |
+| lock | the short block tables and the line table of the bands that the model's nominal cold starts at 2.4, 3.6 and 4.8 GHz visit, then the whole transistor loop at 4.8 GHz with the Verilated `dll_ctrl` in it through d_cosim, from that band and a vctrl preset about 20 ps from lock | locked, phase_err_ps, power_mw, logic_lock, step_err_pct, and the start_* figures |
 | logic | the self-checking logic bench around the model on the committed tables at tt, and the Icarus reset test | failures, reset_unknowns |
 | star | line, drivers, the four-tap star with its loads and an interpolator into a lane clock input at each tap, at the pump's zero-current point at 4.8 GHz; the skew at code 0, then the 64-code step table | skew_ps, step_max_ps, step_min_ps, dnl_steps, inl_steps, monotonic |
 | mismatch | the star deck with 10 mV on every transistor, fixed seeds, each brought to its own zero-current point with its own detector and pump offsets | spacing_err_ps, seeds |

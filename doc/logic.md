@@ -30,8 +30,8 @@ clk_lg edge, so the controller stays in reset for as long as clk_lg is absent.
 | early_late | in | 1 | el from `dll_sample` |
 | win_lo, win_hi | in | 1 each | window flops from `dll_sample` |
 | early | in | 1 | decision of `dll_arb`, registered on clk_lg: 1 when ph8 after the replica branch came before ph0 at the far tap |
-| rail_lo, rail_hi | in | 1 each | `dll_rail` comparators, vctrl below about 0.20 V or above about 0.50 V, asynchronous |
-| near_lo, near_hi | in | 1 each | `dll_rail` comparators, vctrl within a margin of the slow end (about 0.27 V) or the fast end (about 0.43 V), asynchronous |
+| rail_lo, rail_hi | in | 1 each | `dll_rail` comparators, vctrl below about 0.17 V or above about 0.55 V, asynchronous |
+| near_lo, near_hi | in | 1 each | `dll_rail` comparators, vctrl within a margin of the slow end (about 0.32 V) or the fast end (about 0.38 V), asynchronous, shown in STATUS only |
 | hold | out | 1 | pulls vctrl to the hold level |
 | en | out | 1 | enables `dll_pfd`, which opens on the next rising edge of ph4 |
 | band | out | 4 | band of the line, 0 fastest |
@@ -44,8 +44,8 @@ continuous comparators, so `dll_ctrl` takes each through two flops on clk_lg.
 
 `dll_ctrl` has the same sampler, arbiter, rail, line and trim ports on its own clk, with enable,
 restart, band_override, band_forced, offset_override and offset_forced[7:0] as inputs and
-offset_code[7:0], lock, lol, cal_fail and searches as outputs. The loop model and the d_cosim
-wrapper use it without the register block and the crossings.
+offset_code[7:0], lock, lol, cal_fail, searches, status_near_lo and status_near_hi as outputs.
+The loop model and the d_cosim wrapper use it without the register block and the crossings.
 
 `dll_logic` has one parameter of its own, ClockTimeout (see Clock monitor). The controller's
 parameters keep their defaults.
@@ -62,7 +62,7 @@ Reads have one reg_clk cycle of latency. Unused bits read 0.
 | | | [2] band_override | read and write | runs the loop in the BAND register's band with no search. Write BAND first, and leave it alone while band_override is set |
 | | | [3] offset_override | read and write | uses the OFFSET register's code, and the offset calibration neither searches nor tracks. Write OFFSET first |
 | 1 | BAND | [3:0] | read and write | a write sets band_forced, a read returns the band in use |
-| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost | read only | calibration state |
+| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost, [6] near_lo, [7] near_hi | read only | calibration state, and the near flags of the rail check (see Rail check) |
 | 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
 | 7 | OFFSET | [6:0] magnitude, [7] sign | read and write | a write sets the forced offset code, a read returns the code in use |
 
@@ -106,7 +106,7 @@ under a handshake.
 | band_forced | to clk_lg | two-flop synchroniser on each bit, safe because BAND is written before band_override is set |
 | offset_forced | to clk_lg | one eight-bit word with a toggle handshake |
 | restart | to clk_lg | toggle on reg_clk, two-flop synchroniser, then an edge detector that gives one clk_lg pulse |
-| lock, lol, cal_fail | to reg_clk | two-flop synchroniser |
+| lock, lol, cal_fail, near_lo, near_hi | to reg_clk | two-flop synchroniser |
 | band, searches, offset code | to reg_clk | one fourteen-bit word with a toggle handshake |
 | restart echo | to reg_clk | three flops, to clear clock_lost |
 | monitor probe and echo | both ways | two-flop synchronisers |
@@ -207,11 +207,31 @@ sees ph8 − ph0 = d − c s, so early = 1 means that the code is too large.
    MaxSearches-th failure raises cal_fail, never lock.
 4. Tracking follows the search. After CodeSettleReads reads the controller counts early over
    TrackReads reads at the kept code and moves the code down when TrackMoveReads or more read
-   early. Every NeighbourRounds windows it tries the code one step up for one window: the code
-   moves up when no more than TrackReads − TrackMoveReads of those reads are early, and otherwise
+   early. Once NeighbourRounds windows have passed, it tries the code one step up for one window
+   after the first window in which the kept code read no early decision at all: the code moves
+   up when no more than TrackReads − TrackMoveReads of those reads are early, and otherwise
    returns. The code therefore moves only when the kept code and its neighbour stop disagreeing,
    and it does not dither between them. The margin of a quarter of the reads either way keeps
    arbiter noise at a balance close to a code from moving the code.
+
+Each test moves the lock point by one step for one window. A kept code that reads some early
+decisions lies within the arbiter's noise of the balance, where the neighbour would only return,
+so no test is made. With a noiseless arbiter the kept code never reads early, and the test is
+made every NeighbourRounds + 1 windows, which is what lets tracking follow a rising offset at
+all. A test made only when the kept code reads some early decisions would do the reverse: it
+would skip the test in a noiseless model and keep it under noise, and it would never follow a
+rising offset once the kept code reads late throughout.
+
+The table gives the logic bench's model figures on its committed tt tables (commit 2968691,
+2026-12-23, `build/dev/logic`). The design review's reading of the offset calibration found the
+code moving to its neighbour for one window every 0.63 us at 4.8 GHz and +20 ps with the test
+made every ninth window whatever the reads.
+
+| case | arbiter noise | result |
+|---|---|---|
+| +20 ps, 4.8 and 2.4 GHz | 0.25 ps rms | no change of the code after lock |
+| +8 ps, 4.8 GHz | none | 15 tests over 5764 clk_lg edges after lock, each returned |
+| +20 to +24 ps and +20 to +16 ps over 7 us, 4.8 GHz | none, and 0.25 ps rms | codes 61 and 41 at the end, residual 0.16 ps |
 
 With offset_override set, the forced code drives the trims at once, without a clock edge, and
 the calibration neither searches nor tracks. When offset_override is set together with
@@ -222,28 +242,30 @@ search on transistors would take too long.
 
 ## Rail check
 
-The rail flags and the near flags are judged only once the offset search has ended.
+The rail flags are judged only once the offset search has ended. Each of the four flags passes
+through two flops on clk_lg before the controller uses it.
 
 | flag | meaning | action |
 |---|---|---|
 | rail_lo | vctrl fell below the window's slow end, the line is too fast for the band | one band slower, relock |
 | rail_hi | vctrl rose above the window's fast end, the line is too slow | one band faster, relock |
-| near_lo | the lock point lies within a margin of the slow end | one band slower, relock, before lock only |
-| near_hi | the lock point lies within a margin of the fast end | one band faster, relock, before lock only |
+| near_lo | vctrl lies within a margin of the slow end, so the lock point has little room to drift slower | none, STATUS bit 6 |
+| near_hi | vctrl lies within a margin of the fast end, so the lock point has little room to drift faster | none, STATUS bit 7 |
 
 A relock asserts hold for TrialCycles reads in the new band, releases it and runs the offset
-calibration again from the code in use. A rail after lock clears lock and sets lol. A rail step
-that would leave the bands (rail_lo in band 15, rail_hi in band 0) is a loss of lock. A near
-step is taken at most once between a start (or a loss after lock) and the next lock, so that
-the band never steps back and forth, and lock may then be declared in the new band if no rail
-flag is set. With band_override held, no band step is taken, and a rail after lock only clears
-lock and sets lol.
+calibration again from the code in use. A rail before or after lock steps the band in the same
+way, and lock needs both rail flags low. A rail after lock clears lock and sets lol. A rail step
+that would leave the bands (rail_lo in band 15, rail_hi in band 0) is a loss of lock. With
+band_override held, no band step is taken, and a rail after lock only clears lock and sets lol.
 
-The comparators' offsets work against the near steps. With the thresholds 3 sigma of their own
-offset outside the window (0.20 V against the slow end at 0.25 V, so a sigma of about 17 mV), a
-near_lo threshold at 0.27 V misses a lock point at 0.253 V on every part whose comparator offset
-lies below about −1 sigma, one part in six. The logic bench's case of that lock point fails for
-this reason, as the note on the offset calibration and rail check describes.
+The near flags step nothing. They follow vctrl at all times, so read them once lock is set. A
+near bit at lock tells you that a drift of the supply or the temperature toward that end can
+take vctrl to the rail, which then costs a relock in the next band. A lock point between a
+window end and its rail threshold (0.168 to 0.25 V or 0.45 to 0.546 V at 0.70 V) is kept, with
+its near bit set. An earlier version stepped the band once when a lock point lay in a near zone,
+but one band step moves the lock point further than the clear zone between the near thresholds
+is wide, so the step landed in the other near zone. The note on the rail check gives the
+figures.
 
 ## Lock and loss of lock
 
@@ -402,13 +424,15 @@ Each script works in `build/rtl/`, or in `$SIGNOFF_DIR` when that is set.
 | `verilator --lint-only -Wall --top-module dll_logic rtl/dll_ctrl.sv rtl/dll_regs.sv rtl/dll_cdc.sv rtl/dll_logic.sv` | lint | no warning |
 | `yosys -p "read_verilog -sv rtl/*.sv; synth -top dll_logic"` | generic synthesis | no error |
 
-The sequencing check drives the arbiter from a script (early when the code times 0.40 ps exceeds
-a fixed offset) and checks that the search ends at the first sign change between adjacent codes
-for offsets from -50.7 to +50.7 ps, that 60 ps either way ends in cal_fail with lock never set,
-that tracking follows a drift of one and two steps, the OFFSET override, and the rail and near
-steps before and after lock. The clock crossing check reads OFFSET back through the crossing and
-checks a forced code on both trims. The d_cosim check ties early to trim_fb[0] and checks the
-near and rail steps and a forced code on both trims.
+The sequencing check drives the arbiter from a script (early when the code times 0.40 ps exceeds a
+fixed offset) and checks that the search ends at the first sign change between adjacent codes for
+offsets from -50.7 to +50.7 ps, that 60 ps either way ends in cal_fail with lock never set, that
+tracking follows a drift of one and two steps, that with 0.25 ps rms on the scripted arbiter the
+kept code calls no neighbour test and follows a ramp of 1.2 ps either way, the OFFSET override, the
+rail steps before and after lock, and that a near flag steps nothing and shows in the status after
+two clk_lg edges. The clock crossing check reads OFFSET back through the crossing and checks a
+forced code on both trims. The d_cosim check ties early to trim_fb[0] and checks that near_hi held
+high steps nothing, the rail steps and a forced code on both trims.
 
 The clock crossing check drives reg_clk at 200 MHz and clk_lg at 312.5 MHz against a scripted
 line. It checks a forced band and a restart through the crossing (one clk_lg pulse for one

@@ -20,6 +20,7 @@ run, and the model refuses tables whose first line names another corner or run.
     build/model/dll_model figures --tables DIR --corner tt --run RUN_ID --out DIR
     build/model/dll_model step --tables DIR --corner tt --run RUN_ID --band 3 --vctrl 0.38 --freq-ghz 4.8 --offset-code 0
     build/model/dll_model band --tables DIR --corner tt --run RUN_ID --freq-ghz 4.8
+    build/model/dll_model starts --tables DIR --corner tt --run RUN_ID
 
 `figures` prints `name = number` lines and writes one trace a case into the `--out` folder, with
 the columns `time_ns vctrl_v band error_ps lock`, one row at every rising edge of clk_lg. `step`
@@ -165,6 +166,24 @@ does not hold, it prints `band_needed = N` and exits with code 3. The lock bench
 band and asks again, so it measures only the bands that the cold start at 4.8 GHz visits, and
 ends in the band that the model bench's cold start at 4.8 GHz would reach on the same rows.
 
+`starts` runs the nominal cold starts at 2.4, 3.6 and 4.8 GHz for 10 us each on a line table
+that may hold only some bands, and prints where each ends as three figures, for example
+`start_4p8_band`, `start_4p8_vctrl_v` and `start_4p8_zone` (and `2p4`, `3p6` in the same way). The
+zone places vctrl against the nominal assert thresholds of blocks.txt, with no comparator
+offset.
+
+| start_*_zone | vctrl |
+|---|---|
+| -2 | below rail_lo_v |
+| -1 | from rail_lo_v to below near_lo_v |
+| 0 | from near_lo_v to near_hi_v, the clear zone |
+| 1 | above near_hi_v to rail_hi_v |
+| 2 | above rail_hi_v |
+
+It also writes one line a start to its error output, with the lock bit. A missing band is
+handled as in `band`, with `band_needed = N` and exit code 3. The model and lock benches print
+the nine figures after the tables and write them to loop.log. No row reads them.
+
 Every run stops at its end time or at a bound on the count of events (16 a shortest input period,
 plus 10,000), and a run that reaches the bound is an error.
 
@@ -200,11 +219,13 @@ Every case counts a refusal and an end with vctrl beyond rail_lo_v or rail_hi_v 
 | detector offsets of 0, ±4, ±8, ±12 and ±20 ps, cold start at 2.4, 3.6 and 4.8 GHz, no noise | lock to one period, lock never lost, and the arbiter's view of the residual within the trim table's largest step (R32, R38) |
 | offset of +8 ps after lock at 2.4 and 4.8 GHz, no noise | lock never lost, and the offset code within one step (the kept code and its neighbour) from lock to the end (R38) |
 | the same with 0.25 ps rms of noise on the arbiter | lock never lost, and the kept code never turns back after lock (a rise to the neighbour followed at once by a fall is a neighbour test) |
+| offset of +20 ps after lock at 4.8 and 2.4 GHz with 0.25 ps rms of noise on the arbiter | lock never lost, and no change of the offset code after lock (no neighbour test) |
+| offset ramped from +20 to +24 ps and to +16 ps between 5 and 12 us at 4.8 GHz, with no noise and with 0.25 ps rms | lock never lost, and the arbiter's view of the residual within two of the trim table's largest steps |
 | offset of +60 and −60 ps at 3.6 GHz, beyond the trim's range, 40 us | cal_fail, lock never set |
 | the band and code of a cold start with +8 ps at 3.6 GHz, forced with band_override and offset_override and both cleared after the first clk_lg edge | lock within 40 reads, code within one step of the forced one |
 | hold at 0.30 V, a period between band b's delay at 0.25 V and band b + 1's at 0.30 V | lock to one period in band b + 1 after one failed search at most (R10) |
 | delay ramped from 3 to 8 us until band b's end of the window lies 10% beyond the period, toward the slow and the fast end, at 4.8 GHz | lock to one period in the next band toward the rail's side, vctrl inside the window (R35) |
-| lock point 3 mV inside the slow end (and the fast end) of band 7, near_lo (near_hi) offset by 3 sigma against it, with sigma (0.25 V − rail_lo_v) / 3 | lock to one period in band 8 (band 6), vctrl inside the window (R39) |
+| lock point 3 mV inside the slow end (and the fast end) of band 7, near_lo (near_hi) offset by 3 sigma against it, with sigma (0.25 V − rail_lo_v) / 3 and with the rail bench's sigma | lock to one period in band 7 with no step and lock never lost, vctrl inside the window, and the near flag in the status exactly when the lock point lies beyond the offset threshold (R47) |
 
 The supply factor is a 5% drop at 0.78, the worst supply sensitivity that the first line's stage
 showed. The temperature factor is the largest move of the line bench's range figures between -40
@@ -232,7 +253,7 @@ and 0.55 V.
 | harmonic start | a start in band 15 at 4.8 and 2.4 GHz ends locked in the slowest band that is too fast at the hold level; the hand-written lines are extended straight to 0 V and vdd there, and the ff table's band ends held flat, so that the railing loop stays on the grid |
 | dead clock | the logic sees no clk_lg edge and the run ends within its bound |
 | offset calibration | an offset of 8 ps on the hand-written tables calibrates to code 19 or a neighbour with the residual within one step; an arbiter offset of 1 ps moves the lock point to within a step of 1 ps; a forced code 19 locks without a search |
-| rail comparators | a lock point at 0.26 V steps once to band 1 with near_lo at 0.27 V and stays in band 0 with it moved to 0.25 V; rail_lo moved to 0.23 V steps a drifting loop to band 1 |
+| rail comparators | a lock point at 0.26 V stays in band 0 with near_lo set at 0.27 V and clear with near_lo moved to 0.25 V; rail_lo moved to 0.23 V steps a drifting loop to band 1 |
 | refusal | a period beyond band 0's slowest delay ends in a refusal; a lock bit with vctrl past rail_lo_v is not lock |
 | trim and rail tables | the logic bench's trim table reads a 0.40 ps step; a table with columns at 2.4 and 4.8 GHz gives the delay halfway between them at 3.6 GHz and holds the 2.4 GHz column at 2.0 GHz; blocks.txt without rail thresholds takes the five defaults |
 | tables | wrong corner, wrong run, missing column, band or file, unparsed lines, short grids, a trim table missing a code and rail thresholds out of order are refused |

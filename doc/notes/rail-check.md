@@ -3,7 +3,8 @@
 The rail check (spice/dll_rail.sp) tells the logic where vctrl sits against the control window,
 0.25 V at the slow end to 0.45 V at the fast end. Four continuous-time comparators with
 hysteresis compare vctrl with taps of one resistor ladder on vdd, and their full-swing outputs
-are read by the logic on clk_lg. The cell loads vctrl with four gates and nothing else.
+are read by the logic on clk_lg. A rail flag steps the band, and the near flags are shown in
+the logic's STATUS register. The cell loads vctrl with four gates and nothing else.
 
 | port | direction | meaning |
 |---|---|---|
@@ -97,6 +98,70 @@ delay; no slower ramp was run to tell. It stays above the 4 mV pp of the chatter
 flag turned more than once each way. Each turn puts 0.07 mV or less on a 0.2 pF loop capacitor
 (scaled by cscale). The cell draws 5.2 to 12.3 uA, 4 to 9 uW.
 
+## Near flags and the band step
+
+The logic steps the band one band toward the rail's side whenever a rail flag is set, before or
+after lock, and lock needs both rail flags low. The near flags step nothing. The logic passes them
+through the same two flops on clk_lg as the rail flags and shows them in STATUS (bit 6 near_lo,
+bit 7 near_hi). A near bit read at lock tells you that the lock point has little room to drift
+toward that end, so a later drift of the supply or the temperature can rail the loop and cost a
+relock in the next band.
+
+An earlier logic stepped the band once before lock when a lock point lay in a near zone. Such a
+step helps only if it lands in the clear zone between the two near thresholds on every part.
+The lock point moves by one band step in vctrl, so the clear zone would have to be wider than the
+largest band step with the comparators' offsets and the supply counted.
+
+The band step was read from the logic bench's committed tt tables (the line table of commit
+197960f, through the model's interpolation). Moving a lock point one band faster lowers vctrl by
+95 to 137 mV wherever both lock points lie inside the window, and by 99 to 128 mV for a lock point
+at 0.42 V.
+
+The clear zone as built is far narrower. The table takes the assert thresholds (near_lo falling,
+near_hi rising) and their sigma from the results above.
+
+| run | near_lo assert | near_hi assert | clear zone, nominal | with 3 sigma against it on both flags |
+|---|---|---|---|---|
+| rail_tt | 320.8 mV | 379.0 mV | 58.2 mV | none, −20.4 mV |
+| rail_ss | 304.7 mV | 360.2 mV | 55.5 mV | none, −26.1 mV |
+| rail_ff | 336.2 mV | 397.7 mV | 61.5 mV | none, −15.9 mV |
+
+No placement of the near thresholds inside the window does better. Take near_lo at t_lo ≥ 0.25 V
+and near_hi at t_hi ≤ 0.45 V at 0.70 V, both as fixed shares of vdd like the ladder's taps. The
+clear zone that every part keeps is narrowest with near_lo 5% high from the supply and 3 sigma
+high from its offset, and near_hi 5% low and 3 sigma low. With a sigma of 14 mV it is
+
+    W = 0.95 t_hi − 1.05 t_lo − 6 sigma ≤ 0.95 × 0.45 V − 1.05 × 0.25 V − 84 mV = 81 mV
+
+and that bound holds only with the thresholds on the window's ends, where the near zones hold no
+lock point of a nominal part. Any near zone of useful width narrows it. The smallest band step,
+95 mV, is wider than 81 mV, so a near step can always land in the other near zone. With near_hi's
+largest sigma of 15.6 mV the bound falls to 71 mV. Thresholds referred to the window instead of
+to vdd would remove the supply term and leave 116 mV, still less than the largest step of 137 mV.
+Finer bands, a wider window or comparators with a cancelled offset would each be a larger change,
+so the near step was dropped.
+
+A lock point between a window end and its rail threshold (0.168 to 0.25 V or 0.45 to 0.546 V at
+0.70 V nominal) is now kept, with its near bit set. On the logic bench's tables a loop whose
+search keeps a band too fast at the window's slow end (hold lowered to 0.30 V) settles at 0.203 V
+in band 1 and locks there, where the near step used to move it to band 2. That case is a listed
+miss of the logic bench.
+
+Where the nominal cold starts end is printed by the model and lock benches (start_2p4_band,
+start_2p4_vctrl_v, start_2p4_zone and the same for 3p6 and 4p8), with the zone coded from −2
+(below rail_lo) through 0 (clear) to 2 (above rail_hi) against the nominal thresholds.
+
+| start | band | vctrl | zone | source |
+|---|---|---|---|---|
+| 2.4 GHz | 6 | 0.287 V | near_lo | logic bench tables (tt) |
+| 3.6 GHz | 3 | 0.337 V | clear | logic bench tables (tt) |
+| 4.8 GHz | 1 | 0.302 V | near_lo | logic bench tables (tt) |
+
+These are model figures, from `dll_model starts` on the committed tables of the logic bench at
+commit 2968691 (2026-12-23). They place the lock points against the nominal thresholds only. How
+true the line table and the pump's gain are near the window's ends is not shown here, and it is
+measured on transistors elsewhere.
+
 ## Failures and fixes
 
 The first comparators had slvt input pairs into undegenerated rvt mirrors. The pair's source
@@ -127,10 +192,7 @@ stopped only the subshell, so the bench went on with fewer seeds. The bench now 
 
 The flags are asynchronous to clk_lg and must pass through a synchroniser in the logic.
 
-The near flags' zone is wide because the offset is. At ss the clear window between near_lo and
-near_hi is about 0.313 to 0.353 V, and at ff 0.345 to 0.390 V. A band step moves the lock point
-by the band's width less the overlap, which is more than this clear window, so after one step
-toward the centre the lock point can land in the other near zone. The logic steps only once, so
-this costs a relock and no loop, but the interplay is not simulated.
+The nominal cold starts of every corner were not run here with the near step dropped, so it is
+not known at which corners the lock points lie in a near zone or beyond a window end.
 
 Sigma comes from 20 seeds, so each figure carries about 16% of its own error.
