@@ -367,7 +367,7 @@ stages later. The sampler's note on reads at coincident edges found that such a 
 | CodeReads | 5 | reads whose majority judges a trial code | 17 ns |
 | TrackReads | 32 | reads in each tracking window | 107 ns |
 | TrackMoveReads | 24 | early reads in a window that move the code down, and late reads at the neighbour that move it up | |
-| NeighbourRounds | 8 | tracking windows between tests of the neighbour code | 1.12 us |
+| NeighbourRounds | 8 | tracking windows after a test or a move before the neighbour code can be tested again | 1.12 us |
 
 These are the parameters of `dll_ctrl`, counted in clk_lg cycles. ClockTimeout belongs to
 `dll_logic` and counts reg_clk cycles.

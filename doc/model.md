@@ -233,6 +233,10 @@ and 125 C at tt.
 
 The dead-clock case runs `dll_logic` with reg_clk alone and passes through the clock monitor.
 
+On the committed tables the hold case at 0.30 V is a listed miss. Its loop settles in band b at
+0.203 V, below the window but above rail_lo_v, and locks there, since no near step moves it any
+more (the note on the rail check gives the reason).
+
 On the committed tables, whose grid holds 0.25, 0.35 and 0.45 V only, every case whose loop
 leaves that grid ends in a refusal and fails: 29 of the 80 cases in the run of commit 7a1f7d7
 (the note on the offset calibration and rail check lists them). A loop in a band that is too fast or too slow runs
