@@ -22,11 +22,12 @@ line table's grid.
    adjacent codes, keeping the code whose reads are late.
 3. A search that runs out of codes without a sign change is a failed search, and the next band
    search follows the rules of a run-out settle limit.
-4. Tracking moves the code down when 24 of 32 reads at the kept code are early, and every eight
-   windows tries the code above for one window, keeping it only when 24 of its 32 reads are late.
-5. The rail flags, the near flags and lock are judged only after the search. A rail steps the
-   band toward its side and relocks, before or after lock. A near flag before lock does the same
-   once until the next lock.
+4. Tracking moves the code down when 24 of 32 reads at the kept code are early. Once eight
+   windows have passed, it tries the code above for one window after the first window in which
+   the kept code read no early decision, keeping it only when 24 of its 32 reads are late.
+5. The rail flags and lock are judged only after the search. A rail steps the band toward its
+   side and relocks, before or after lock. The near flags step nothing and are shown in STATUS
+   (the note on the rail check gives the reason).
 
 ## Counts
 
@@ -35,7 +36,7 @@ line table's grid.
 | CalWaitReads | 16 | the CI run's cold start at 2.4 GHz locked 0.18 us after enable, 22 reads after the band search, so the loop was inside the window within the 8 skipped reads; 16 more leave room for a start farther from the lock point |
 | CodeSettleReads, CodeReads | 10, 5 | the loop's time constant is 2 to 6 ns and a read 1.7 to 3.3 ns, so the majority falls 2.9 to 4.4 time constants after a change at worst |
 | TrackReads, TrackMoveReads | 32, 24 | a dead band of a quarter of the reads either way keeps noise near the balance from moving the code: where a code reads early half the time, a window moves it with a chance of 0.35%, against 3.8% with 16 and 12 |
-| NeighbourRounds | 8 | the neighbour is tried for one window in nine, 1.12 us apart at 2.4 GHz |
+| NeighbourRounds | 8 | the neighbour is tried at most once in nine windows, 1.12 us apart at 2.4 GHz, and only after a window with no early read at the kept code |
 | SettleReads | 640 (was 256) | a band search, a worst offset search of 15 trials and one relock with its own search fit before a search counts as failed |
 
 The doubling start keeps the trims' excursion within about twice the offset, where a plain
@@ -122,6 +123,30 @@ They are model figures on tables that were not measured, and they check only the
 On the wide copy the starts in bands 0, 1, 5 to 8 and 12 to 15, the 1.00 GHz case, the step to
 2.40 GHz and the −60 ps offset still left the grid, so the extension to 0.15 and 0.55 V alone
 will not clear them, and false_lock_rejected will read about 4 bands.
+
+## Testing the neighbour code
+
+Tracking first tried the code above the kept one every ninth window whatever the reads, so with a
++20 ps offset at tt the code sat on the neighbour for one window every 0.63 us at 4.8 GHz (the
+design review's reading of the offset calibration). Two more rules were tried in the model on
+the logic bench's tt tables at 4.8 GHz over 20 us, with the offset steady at +20 ps or ramped
+from +20 to +24 or +16 ps between 5 and 12 us, with and without 0.25 ps rms on the arbiter. The runs were made on 2026-12-23 by a driver outside the repository, which
+was not kept, with `dll_ctrl` of commit 6f30d10 for the first rule, of commit e5c7e40 for the
+kept rule, and of e5c7e40 with the test's condition inverted for the second.
+
+| rule | noiseless, steady | 0.25 ps rms, steady | ramp to +24 ps | ramp to +16 ps |
+|---|---|---|---|---|
+| test every ninth window (before) | 61 code changes after lock | 61 | followed, code 62 | followed, code 41 |
+| test only after a window with some early reads at the kept code | no change | 62 | not followed, code 51, residual 4.16 ps | followed, code 41 |
+| test only after a window with no early read at the kept code (kept) | 62 | no change | followed, code 61 | followed, code 41 |
+
+A kept code that reads some early decisions lies within the noise of the balance, so its upper
+neighbour reads mostly early and the test returns. A test is worth making only where the kept
+code reads late throughout, which is also the only sign that the offset may have risen past the
+neighbour. The second rule removed the wander only where nothing makes the kept code read early,
+and it lost the offset as soon as it rose, so the third rule was kept. With a noiseless arbiter
+it tests every ninth window as before. The logic bench's cases for both rules' figures are in
+the document on the calibration logic.
 
 ## Failures met while the logic was built
 

@@ -151,16 +151,18 @@ Where the nominal cold starts end is printed by the model and lock benches (star
 start_2p4_vctrl_v, start_2p4_zone and the same for 3p6 and 4p8), with the zone coded from −2
 (below rail_lo) through 0 (clear) to 2 (above rail_hi) against the nominal thresholds.
 
-| start | band | vctrl | zone | source |
-|---|---|---|---|---|
-| 2.4 GHz | 6 | 0.287 V | near_lo | logic bench tables (tt) |
-| 3.6 GHz | 3 | 0.337 V | clear | logic bench tables (tt) |
-| 4.8 GHz | 1 | 0.302 V | near_lo | logic bench tables (tt) |
+| start | band | vctrl | zone |
+|---|---|---|---|
+| 2.4 GHz | 6 | 0.2875 V | near_lo (−1) |
+| 3.6 GHz | 3 | 0.3369 V | clear (0) |
+| 4.8 GHz | 1 | 0.3024 V | near_lo (−1) |
 
-These are model figures, from `dll_model starts` on the committed tables of the logic bench at
-commit 2968691 (2026-12-23). They place the lock points against the nominal thresholds only. How
-true the line table and the pump's gain are near the window's ends is not shown here, and it is
-measured on transistors elsewhere.
+These are model figures from the model bench at tt (`signoff sim signoff/jesspinedll.toml model
+--corner tt`, commit 2968691, 2026-12-23, `build/dev/model_tt`), on the tables that the run
+measured on the schematic. The committed tables of the logic bench give the same bands, with
+vctrl within 0.1 mV. The zones are taken against the nominal thresholds only. How true the line table and the
+pump's gain are near the window's ends is not shown here, and it is measured on transistors
+elsewhere. The other corners were not run.
 
 ## Failures and fixes
 
@@ -192,7 +194,7 @@ stopped only the subshell, so the bench went on with fewer seeds. The bench now 
 
 The flags are asynchronous to clk_lg and must pass through a synchroniser in the logic.
 
-The nominal cold starts of every corner were not run here with the near step dropped, so it is
-not known at which corners the lock points lie in a near zone or beyond a window end.
+The nominal cold starts at ss and ff were not run with the near step dropped, so it is not known
+where their lock points lie against the near zones and the window's ends.
 
 Sigma comes from 20 seeds, so each figure carries about 16% of its own error.
