@@ -163,8 +163,9 @@ prints `band = N`, the band at its last clk_lg edge, and `cold_offset_code = N`,
 in use there, from −127 to 127. The lock bench starts the transistor loop from both. A cold start
 that ends in a refusal stops `band` with an error. When the search reaches a band that the table
 does not hold, it prints `band_needed = N` and exits with code 3. The lock bench measures that
-band and asks again, so it measures only the bands that the cold start at 4.8 GHz visits, and
-ends in the band that the model bench's cold start at 4.8 GHz would reach on the same rows.
+band and asks again. It first does the same for the three nominal cold starts of `starts`, so it
+measures only the bands that they visit, and it ends in the band that the model bench's cold
+start at 4.8 GHz would reach on the same rows.
 
 `starts` runs the nominal cold starts at 2.4, 3.6 and 4.8 GHz for 10 us each on a line table
 that may hold only some bands, and prints where each ends as three figures, for example
