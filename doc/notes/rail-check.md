@@ -151,18 +151,35 @@ Where the nominal cold starts end is printed by the model and lock benches (star
 start_2p4_vctrl_v, start_2p4_zone and the same for 3p6 and 4p8), with the zone coded from −2
 (below rail_lo) through 0 (clear) to 2 (above rail_hi) against the nominal thresholds.
 
-| start | band | vctrl | zone |
-|---|---|---|---|
-| 2.4 GHz | 6 | 0.2875 V | near_lo (−1) |
-| 3.6 GHz | 3 | 0.3369 V | clear (0) |
-| 4.8 GHz | 1 | 0.3024 V | near_lo (−1) |
+| corner | start | band | vctrl | zone |
+|---|---|---|---|---|
+| tt, 0.70 V, 25 C | 2.4 GHz | 6 | 0.2875 V | near_lo (−1) |
+| tt, 0.70 V, 25 C | 3.6 GHz | 3 | 0.3369 V | clear (0) |
+| tt, 0.70 V, 25 C | 4.8 GHz | 1 | 0.3024 V | near_lo (−1) |
+| ss, 0.665 V, 125 C | 2.4 GHz | 2 | 0.2522 V | near_lo (−1) |
+| ss, 0.665 V, 125 C | 3.6 GHz | 0 | 0.2389 V | near_lo (−1), below the window |
+| ss, 0.665 V, 125 C | 4.8 GHz | 0 | 0.3799 V | near_hi (1) |
+| ff, 0.735 V, −40 C | 2.4 GHz | 14 | 0.3641 V | clear (0) |
+| ff, 0.735 V, −40 C | 3.6 GHz | 8 | 0.3774 V | clear (0) |
+| ff, 0.735 V, −40 C | 4.8 GHz | 5 | 0.4012 V | near_hi (1) |
 
-These are model figures from the model bench at tt (`signoff sim signoff/jesspinedll.toml model
---corner tt`, commit 2968691, 2026-12-23, `build/dev/model_tt`), on the tables that the run
-measured on the schematic. The committed tables of the logic bench give the same bands, with
-vctrl within 0.1 mV. The zones are taken against the nominal thresholds only. How true the line table and the
-pump's gain are near the window's ends is not shown here, and it is measured on transistors
-elsewhere. The other corners were not run.
+These are model figures from the model bench (`signoff sim signoff/jesspinedll.toml model
+--corner X`, commit 2968691, 2026-12-23, `build/dev/model_tt`, `build/dev/model_ss` and
+`build/dev/model_ff`), on the tables that each run measured on the schematic. The nominal
+thresholds of near_lo and near_hi are 0.322 and 0.378 V at tt, 0.306 and 0.359 V at ss, and
+0.338 and 0.397 V at ff. Five of the nine starts end in a near zone. At ss the start at 3.6 GHz
+locks in band 0 at 0.239 V, 11 mV below the window's slow end and above rail_lo (0.160 V), and
+the start at 2.4 GHz 2 mV inside it. The near step used to move such lock points one band over.
+
+The lock benches printed the same figures (commit 2ba9a0c, `build/dev/lock_tt` and
+`build/dev/lock_ff`). At ff the 2.4 and 3.6 GHz starts read 0.3634 and 0.3803 V there, in the
+same bands, because the ph0 latency of blocks.txt is the mean over fewer measured bands. To
+find the starts, the lock bench measured three bands more at tt (0 to 4 and 6 to 8) and five
+more at ff (0, 4 to 6, 8 to 10, 12, 14 and 15) than its cold start at 4.8 GHz alone visits. The
+committed tables of the logic bench give the same bands at tt, with vctrl within 0.1 mV.
+
+The zones are taken against the nominal thresholds only. How true the line table and the pump's
+gain are near the window's ends is not shown here, and it is measured on transistors elsewhere.
 
 ## Failures and fixes
 
@@ -194,7 +211,7 @@ stopped only the subshell, so the bench went on with fewer seeds. The bench now 
 
 The flags are asynchronous to clk_lg and must pass through a synchroniser in the logic.
 
-The nominal cold starts at ss and ff were not run with the near step dropped, so it is not known
-where their lock points lie against the near zones and the window's ends.
+With the near step dropped, two of the nominal lock points at ss lie at or beyond the window's
+slow end, where the model is least certain. They were not run on transistors.
 
 Sigma comes from 20 seeds, so each figure carries about 16% of its own error.
