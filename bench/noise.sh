@@ -103,18 +103,27 @@ say "ESTIMATE: ngspice has no periodic noise analysis, so the random jitter come
 # Choose the band as the calibration does, at the hold level
 BAND=0
 HOLD=$(calc "0.56 * $VDD")
+declare -A HOLD_SPANS
 for bit in 3 2 1 0; do
     trial=$((BAND | (1 << bit)))
     span=$(span_run "$RUN/band$trial" "$trial" "$HOLD") || fail "band $trial run failed"
+    HOLD_SPANS[$trial]=$span
     say "band $trial: span $span ps at $HOLD V"
     [ "$span" != lost ] && awk -v s="$span" -v p="$PERIOD" 'BEGIN { exit !(s < p) }' && BAND=$trial
 done
 
 # Find the vctrl at which the span is one period, secant steps
+# A point at the hold level takes the band search's own run of that band, the same deck.
 vctrl=$HOLD; slope=$START_SLOPE; last_v=""; last_s=""; locked=""
 for (( run = 1; run <= MAX_RUNS; run++ )); do
-    span=$(span_run "$RUN/lock$run" "$BAND" "$vctrl") || fail "lock run $run failed"
-    say "lock run $run: band $BAND, vctrl $vctrl V, span $span ps"
+    if [ "$vctrl" = "$HOLD" ] && [ -n "${HOLD_SPANS[$BAND]:-}" ]; then
+        dir=$RUN/band$BAND; span=${HOLD_SPANS[$BAND]}
+        say "lock run $run: band $BAND, vctrl $vctrl V, span $span ps, from the band search's run"
+    else
+        dir=$RUN/lock$run
+        span=$(span_run "$dir" "$BAND" "$vctrl") || fail "lock run $run failed"
+        say "lock run $run: band $BAND, vctrl $vctrl V, span $span ps"
+    fi
     if [ "$span" = lost ]; then
         vctrl=$(calc "$vctrl + 0.03"); continue
     fi
@@ -139,7 +148,7 @@ done
 [ -n "$locked" ] || fail "no lock point in $MAX_RUNS runs"
 say "lock point: band $BAND, vctrl $locked V"
 
-TRACE=$RUN/lock$run/span.dat
+TRACE=$dir/span.dat
 
 # Kicked nodes: node group kicks-an-edge edges flat-kicks span twin-kick timing-node
 # The twin, on the first kick of mid_p's rising edge, is repeated at three times the charge, so

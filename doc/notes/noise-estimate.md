@@ -16,7 +16,9 @@ signoff sim signoff/jesspinedll.toml noise --corner tt --out build/run/noise_tt
 
 The bench chooses the band as the calibration does, with vctrl at the hold level (0.56 vdd), and
 then searches vctrl with secant steps until the span from ph0 at the far tap to ph8 at the
-replica tap is one period within 0.3 ps. vctrl is held by a stiff source in every run. The idle
+replica tap is one period within 0.3 ps. The search starts at the hold level in the chosen band,
+which the band search has already run on the same deck, so it takes that run's span and its
+first new run is the first secant step. vctrl is held by a stiff source in every run. The idle
 pump leaks 15 to 23 nA, which pulls a free loop capacitor far from the level within a run, so the
 node must not be left to the pump. The deck holds the far-tap circuit: the receiver, the line with
 its dummy stage, the ph0 and ph8 drivers with their branches and dummy branches, the detector and
