@@ -394,6 +394,26 @@ Savings not made: a shorter hold per code, which the interpolator note rules out
 from the light to the full set ahead of the step table, which moved dnl_steps (see "Attempts that
 were dropped").
 
+### Start slope of the nominal search
+
+The nominal search's first secant step takes -129 uA/V, the pump current's slope at tt in band 1
+since the pump's rework, in place of the shared -100 uA/V that the ripple and mismatch searches
+keep. At tt and wscale 1 (`signoff sim` on 2026-12-23, commit 6f30d10 and then the same commit
+with the change in the working tree, run folders `build/dev/star_tt_before` and
+`build/dev/star_tt_after`) the search took two light runs where it took three:
+
+| run | light runs | lock vctrl | skew_ps | dnl_steps | inl_steps | monotonic | CPU | load |
+|---|---|---|---|---|---|---|---|---|
+| before | 3 | 0.300497 V | 0.0159 | 0.4469 | 0.5510 | 1 | 367 s | 2.0 to 4.6 |
+| after | 2 | 0.300493 V | 0.0159 | 0.4470 | 0.5512 | 1 | 385 s | 5.3 to 8.8 |
+
+The run that is no longer needed took 32.9 s of the 367 s. The "after" run's CPU is higher only
+because the machine was busier, since every run in it took about a fifth longer than the same run
+before. At doubled wire loads the first light run at tt already lies within 0.5 ps, so the start
+slope changes nothing there. ss and ff were not run with the new start. The bench's CPU at tt now
+goes to the band runs (8%), the light search (20%) and the full-set run with the step table
+(72%).
+
 ## Earlier runs
 
 These runs used the full lane set for every run and held each code of the step table for one
