@@ -8,9 +8,11 @@ mode=ripple
 
 # Bands and lane set of the held runs
 # RIPPLE_BANDS lists "search" (the band that the search picks, the row's figure) and "next" (the
-# next slower band). RIPPLE_LANES=full runs the held deck with the interpolators and lane clocks.
+# next slower band). RIPPLE_LANES=far keeps the far tap's branches and loads and lumps the other
+# three taps' branches as the table decks do, light keeps every tap with the interpolators' input
+# stages, and full runs the interpolators and lane clocks.
 RIPPLE_BANDS=${RIPPLE_BANDS:-search}
-RIPPLE_LANES=${RIPPLE_LANES:-light}
+RIPPLE_LANES=${RIPPLE_LANES:-far}
 
 # Check the corner set-up from signoff and the settings
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_WSCALE; do
@@ -21,9 +23,10 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
 done
 [[ $RIPPLE_BANDS =~ ^(search|next)( (search|next))*$ ]] ||
     { echo "ripple: RIPPLE_BANDS must list search and next, not '$RIPPLE_BANDS'" >&2; exit 2; }
-[[ $RIPPLE_LANES =~ ^(light|full)$ ]] || { echo "ripple: RIPPLE_LANES must be light or full, not '$RIPPLE_LANES'" >&2; exit 2; }
+[[ $RIPPLE_LANES =~ ^(far|light|full)$ ]] || { echo "ripple: RIPPLE_LANES must be far, light or full, not '$RIPPLE_LANES'" >&2; exit 2; }
 for file in "$ROOT/bench/star_lock.sh" "$ROOT/bench/star.sp" "$ROOT/bench/star_band.sp" "$ROOT/bench/star_loads.sp" \
-    "$ROOT/bench/star_lanes.sp" "$ROOT/bench/ripple.sp" "$ROOT/bench/draws.sh"; do
+    "$ROOT/bench/star_lanes.sp" "$ROOT/bench/ripple.sp" "$ROOT/bench/draws.sh" "$ROOT/bench/table_loads.sp" \
+    "$ROOT/spice/dll_core.sp"; do
     [ -f "$file" ] || { echo "ripple: $file is missing" >&2; exit 2; }
 done
 command -v ngspice > /dev/null || { echo "ripple: ngspice is not on the PATH" >&2; exit 2; }
@@ -53,6 +56,29 @@ PINS_SLACK=2                # mV of pins pp allowed either side of the ripple's 
 LIMIT=6                     # ps, for the margin in the log
 TOLERANCE=$NOMINAL_TOLERANCE
 
+# Write the far-tap core and its loads
+# Each phase's three other branches become one table_other_branches, and the other taps' monitor
+# loads and interpolator input stages are left out, so their nets keep only the shunts.
+FAR_CORE=$RUN/cells/dll_core_far.sp
+FAR_LOADS=$RUN/cells/far_loads.sp
+far_cells() {
+    local counts
+    counts=$(awk -v out="$FAR_CORE" '
+        /^xbr[0-8][abc] / { if ($1 ~ /a$/) printf "xother%s %s vss table_other_branches\n", substr($1, 4, 1), $2 > out; branches++; next }
+        /^xld[abc][0-8][ab] / || /^xpil8[abc] / { loads++; next }
+        { print > out }
+        END { print branches + 0, loads + 0 }' "$ROOT/spice/dll_core.sp") || return 1
+    [ "$counts" = "27 57" ] || { echo "$counts branches and loads replaced in dll_core, 27 and 57 expected"; return 1; }
+    grep -E '^xpil0[0-7] tap[0-7] ' "$ROOT/bench/star_loads.sp" > "$FAR_LOADS"
+    [ "$(wc -l < "$FAR_LOADS")" = 8 ] || { echo "no 8 far-tap loads in bench/star_loads.sp"; return 1; }
+}
+if [ "$RIPPLE_LANES" = far ]; then
+    reason=$(far_cells) || fail "the far-tap core could not be written: $reason"
+    TAPS="tap"
+else
+    TAPS="tap ta tb tc"
+fi
+
 say "ripple bench at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, vdd $VDD V, wscale $WSCALE, $FREQ_GHZ GHz, bands: $RIPPLE_BANDS," \
     "$RIPPLE_LANES lane set, in $RUN"
 
@@ -74,9 +100,15 @@ held_run() {
     local dir=$1 vctrl=$2 band=$3 amplitude=$4 pattern="^error|timestep too small|aborted|interrupted|no such vector|cannot open|error on line|measure.*fail"
     write_include "$dir" 0 "$band" "$vctrl" "$stop" "$RIPPLE_LANES"
     sed -i "s|^\.param max_step=.*|.param max_step=$(calc "$PERIOD / $JITTER_DIVISOR")p|" "$dir/star.inc"
+    if [ "$RIPPLE_LANES" = far ]; then
+        sed -i "s|^\.include .*/spice/dll_core\.sp\$|.include $FAR_CORE|" "$dir/star.inc"
+        grep -qxF ".include $FAR_CORE" "$dir/star.inc" || { echo "the far-tap core is not in $dir/star.inc"; return 1; }
+        echo ".include $FAR_LOADS" > "$dir/lanes.inc"
+    fi
     {
         echo ".param ripple_amplitude=$amplitude ripple_frequency=$RIPPLE_FREQUENCY ripple_phase=0 ripple_on=${ripple_on}p"
         echo ".param clean_from=${clean_from}p clean_to=${clean_to}p window_from=${pins_from}p window_to=${pins_to}p"
+        echo ".param far_only=$([ "$RIPPLE_LANES" = far ] && echo 1 || echo 0)"
     } > "$dir/ripple.inc"
     (cd "$dir" && ngspice -b "$ROOT/bench/ripple.sp" > run.log 2>&1) || { echo "ngspice exited non-zero"; return 1; }
     if grep -qi "operating point could not" "$dir/run.log"; then
@@ -146,9 +178,10 @@ band_case() {
     awk -v p="$PINS" -v t=$RIPPLE_PP -v s=$PINS_SLACK 'BEGIN { d = p - 1000 * t; exit !(d * d <= s * s) }' ||
         fail "$case: the pins' ripple is $PINS mV pp, not $(calc "1000 * $RIPPLE_PP") mV within $PINS_SLACK mV"
 
-    # Take every phase of every tap
+    # Take every phase of every tap in the deck
+    [ "$RIPPLE_LANES" != far ] || say "$case: the other taps are lumped, so the far tap's phases alone are measured"
     FIGURE=""; WORST=""
-    for tap in tap ta tb tc; do
+    for tap in $TAPS; do
         for index in 0 1 2 3 4 5 6 7; do
             signal="v($tap$index)"
             clean=$(delay_pp "$dir/held" "$signal" "$index" "$clean_from" "$clean_to" clean $CLEAN_CYCLES) ||

@@ -11,6 +11,7 @@
 .csparam clean_to={clean_to}
 .csparam window_from={window_from}
 .csparam window_to={window_to}
+.csparam far_only={far_only}
 
 * supply with its own impedance and the die's decoupling
 * 0.2 ohm and 100 pH stand for the package and board path to the IP's region, and 500 pF for the
@@ -94,6 +95,7 @@ cinput_clk clk_lg 0 {2f*cscale}
 .ic v(xcore.xpfd.slave)={vdd}
 .ic v(s0)={vdd} v(s1)={vdd} v(s2)={vdd} v(s3)={vdd} v(s4)={vdd} v(s5)={vdd} v(s6)={vdd} v(s7)={vdd} v(s8)={vdd}
 .ic v(el)={vdd} v(win_lo)={vdd} v(win_hi)={vdd} v(clk_lg)={vdd}
+* The far lane set has no nets at the other taps, and ngspice ignores their start levels with a warning.
 .ic v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
 .ic v(ta0)=0 v(ta1)=0 v(ta2)=0 v(ta3)=0 v(ta4)=0 v(ta5)=0 v(ta6)=0 v(ta7)=0
 .ic v(tb0)=0 v(tb1)=0 v(tb2)=0 v(tb3)=0 v(tb4)=0 v(tb5)=0 v(tb6)=0 v(tb7)=0
@@ -112,11 +114,15 @@ let clean_pp_mv = 1000 * (clean_high - clean_low)
 let pins_pp_mv = 1000 * (pins_high - pins_low)
 print clean_pp_mv
 print pins_pp_mv
-wrdata ripple.dat v(ckin_p)
-+ v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
-+ v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
-+ v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
-+ v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tc6) v(tc7)
+if far_only
+  wrdata ripple.dat v(ckin_p) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
+else
+  wrdata ripple.dat v(ckin_p)
+  + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
+  + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
+  + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
+  + v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tc6) v(tc7)
+end
 rusage time totiter traniter tranpoints trancuts
 echo "ripple run complete"
 quit

@@ -3,9 +3,10 @@
 ## Bench
 
 The `ripple` bench measures the jitter that a 20 mV peak-to-peak, 100 MHz ripple on vdd adds at
-every tap phase at 4.8 GHz (ripple_jitter, 6 ps). It runs the star deck's circuit (receiver,
-line, the spine with all four taps, the interpolators' input stages on every tap phase, the
-detector, the idle pump and the bias) with vctrl held at the lock point. The specification runs
+the far tap's phases at 4.8 GHz (ripple_jitter, 6 ps). It runs the star deck's circuit
+(receiver, line, spine, the interpolators' input stages on the far tap's phases, the detector,
+the idle pump and the bias) with vctrl held at the lock point, and with the three other taps'
+branches lumped as in the table decks (see "Lane set" below). The specification runs
 the row at -40 and 125 C at every corner, so signoff runs the bench six times. You run one case
 with:
 
@@ -54,7 +55,8 @@ Every edge of every tap phase is paired with its own input cycle by `meas delay`
 far-tap phases where a hop would exceed a period), and the bench fails unless each stretch holds
 exactly its 8 or 48 input edges. A phase's added jitter is the peak-to-peak of its delay over the
 measured period less the peak-to-peak of the same phase over the clean stretch. The worst over
-all 32 phases is `jitter_pp_ps`. The clean peak-to-peak was 0.02 to 0.12 ps in every run, so any
+the far tap's eight phases is `jitter_pp_ps` (over all 32 phases with `RIPPLE_LANES=light` or
+`full`). The clean peak-to-peak was 0.02 to 0.12 ps in every run, so any
 settling left in the reference moves the figure by less than that.
 
 The bench logs the lock point, the pins' ripple, every phase's figures, the margin to 6 ps and one
@@ -63,12 +65,36 @@ measurements, and the band search is logged on its own line.
 
 ## Lane set, time step and lock tolerance
 
-The held run uses the light lane set, because it gives the full set's figure well within 0.1 ps
-at less CPU. At ss and -40 C in band 0 (vctrl 0.302091 V, largest step 1/200 of the period) the
-full set gave 4.7882 ps and the light set 4.7901 ps, 0.002 ps apart, in 824 s and 645 s of
-analysis (`build/run/ripple_ss_cold_full` and `build/run/ripple_ss_cold_try`, 2026-12-22). Both
-runs took the working files ahead of commit eb6cdc2, which measured cycles 34 to 81 and stopped
-at 17.24 ns.
+The held run uses the far lane set (`RIPPLE_LANES=far`, the default). It keeps the far tap as
+drawn, with its branches, monitor loads and the interpolators' input stages. At every phase the
+three other branches become one `table_other_branches`, the lumped load of the table decks, and
+the other taps' monitor loads and input stages are left out. The bench writes that copy of
+dll_core into the run's `cells` folder and stops unless it replaced exactly 27 branches and 57
+loads. The four taps agreed within 0.001 ps on the light set, so the bench measures the far tap's
+eight phases alone. The lock search still runs on the light set.
+
+The far set was checked against the light set at the same lock point, one bench run each through
+`signoff sim` on 2026-12-23, on the working files of the commit that made it the default (based
+on 6f30d10). The held run's CPU is its analysis time, with the machine's one-minute load at the
+run's start and end beside it, because four engineers' runs shared the eight cores.
+
+| corner | temp | vctrl | light set | far set | difference | held run, light / far | load | run folders under `build/dev/` |
+|---|---|---|---|---|---|---|---|---|
+| ss | -40 C | 0.304218 V | 4.6771 ps | 4.6840 ps | +0.007 ps | 377 s / 233 s | 6.5 to 8.0 | `ripple_ss_cold_light`, `ripple_ss_cold_far` |
+| ss | 125 C | 0.381758 V | 3.9669 ps | 3.9460 ps | -0.021 ps | 326 s / 226 s | 4.8 to 6.6 | `ripple_ss_hot_light`, `ripple_ss_hot_far` |
+| tt | -40 C | 0.365058 V | 4.0216 ps | 4.0473 ps | +0.026 ps | 372 s / 272 s | 7.2 to 9.0 | `ripple_tt_cold_light`, `ripple_tt_cold_far` |
+
+Every case lies within 0.03 ps, well inside the 0.1 ps asked of a lighter deck, and the worst
+phase stays ph7. The held run took 0.62 to 0.75 of the light set's analysis time, and a whole
+case 345 to 380 s of CPU against 448 to 535 s, at loads that differed by up to 2 between runs. A variant that kept the other branches as drawn and left out only their
+tap loads gave 4.6752 ps at ss and -40 C in 282 s (`ripple_ss_cold_branches`), so the lumped
+branches cost nothing in the figure. ff was not checked.
+
+The light set gave the full set's figure well within 0.1 ps at less CPU. At ss and -40 C in band
+0 (vctrl 0.302091 V, largest step 1/200 of the period) the full set gave 4.7882 ps and the light
+set 4.7901 ps, 0.002 ps apart, in 824 s and 645 s of analysis (`build/run/ripple_ss_cold_full` and
+`build/run/ripple_ss_cold_try`, 2026-12-22). Both runs took the working files ahead of commit
+eb6cdc2, which measured cycles 34 to 81 and stopped at 17.24 ns.
 
 The held run is step-limited: the 1/200 run took 16563 time points over 17.24 ns, one for every
 largest step. The same case, run by hand with that run's includes on 2026-12-22 and 23, gave:
@@ -83,13 +109,17 @@ The figure scatters by about 0.1 ps with the step and shows no trend. The bench 
 lies 0.04 ps above 1/200 at 0.6 of its CPU time.
 
 The same case held 8.6 mV under the lock point (0.293493 V, 3.7 ps of residual, 1/120,
-2026-12-23) gave 4.9364 ps against 4.8300 ps (`build/ripple_work/vc2935`). The 0.5 ps tolerance
-of the lock search is about 1.2 mV there, which stands for about 0.015 ps of figure.
+2026-12-23) gave 4.9364 ps against 4.8300 ps (`build/ripple_work/vc2935`). A smaller move does
+not scale down with it. Two searches at ss and -40 C that started their secant steps from
+different pump slopes stopped 0.7 mV apart, both inside the 0.5 ps tolerance, and the light set
+gave 4.8011 ps at 0.303506 V and 4.6771 ps at 0.304218 V (`build/dev/ripple_ss_cold_before` and
+`ripple_ss_cold_light`). The figure therefore carries about 0.12 ps of scatter from where the
+search stops, and two lane sets or two settings are compared only at one lock point.
 
 ## Results
 
-Every figure is from the schematic with wire loads (light lane set, largest step 1/120 of the
-period), run through `signoff sim` on 2026-12-23 with at most one other run of this bench and
+These cases were run before the far lane set became the default. Every figure is from the
+schematic with wire loads (light lane set, largest step 1/120 of the period), run through `signoff sim` on 2026-12-23 with at most one other run of this bench and
 eight to ten simulations of other benches sharing the machine's eight cores. Run folders are under
 `build/run/`, each with `spec/ripple/CORNER_temp_T` below it. The CPU time is the bench's own
 (its log's last line). The ss cases ran through `make ripple-bands`, and their CPU is the band
@@ -151,9 +181,11 @@ bands (review R44). No design change was made with this bench.
 
 ## Cost
 
-A case takes 6.9 to 8.4 CPU minutes: 0.5 to 0.7 min for the band search, 0.6 to 2.4 min for the
+With the light lane set a case took 6.9 to 8.4 CPU minutes: 0.5 to 0.7 min for the band search, 0.6 to 2.4 min for the
 lock search (two to four light runs) and the measurements, and 5.1 to 6.2 min of analysis for the
 held run. That misses the 6 minute aim. The held run is step-limited, so its cost follows the
 largest step, and a coarser step than 1/120 moved the figure by 0.1 ps (see above). The six cases
-of a sign-off run take about 46 CPU minutes. The bench has not been run on two cores with every
-other run started at once.
+of a sign-off run took about 46 CPU minutes. The far lane set takes the held run to 0.62 to 0.75
+of that, so a case should take about 5.5 to 7 CPU minutes and the six cases about 33 to 42. That
+is a projection from the checks above, since no sign-off run has taken the far set yet. The bench
+has not been run on two cores with every other run started at once.
