@@ -561,3 +561,95 @@ cores, with 0.8 minutes to spare, and over its 200 CPU minutes. The 2-core run w
 in this session: at the CPU above it would need about 150 minutes, over CI's 120 (a projection,
 not a measurement).
 
+
+## Cuts in the ripple, star and noise benches
+
+The ripple, star and noise benches were measured at one corner before and after each cut, one bench
+run each through `signoff sim` on 2026-12-23, from the schematic with wire loads. The "before" runs
+took commit 6f30d10, and the "after" runs the working files that were then committed as 38662ad
+(noise), 04c4a65 (star) and c42b7da (ripple). Every run folder is under `build/dev/`. Four
+engineers' runs shared the eight cores, so the machine's one-minute load at each run's start and
+end is given, and the work removed is counted in runs and in seconds of analysis as well as in CPU
+time. Each bench still finds its own band and lock point in its own run.
+
+| bench, corner | cut | figure before | figure after | runs before / after | CPU before / after | load | run folders |
+|---|---|---|---|---|---|---|---|
+| ripple, ss -40 C | held run on the far lane set | 4.8011 ps | 4.7061 ps | 5 band, 3 light, 1 held / the same | 453 s / 462 s | 3.5 to 5.9 / 6.1 to 8.4 | `ripple_ss_cold_before`, `ripple_ss_cold_final` |
+| star, tt | first secant step at -129 uA/V | skew 0.0159 ps, DNL 0.4469 steps, monotonic | skew 0.0159 ps, DNL 0.4470 steps, monotonic | 4 band, 3 light, 1 full / 4, 2, 1 | 367 s / 385 s | 2.0 to 4.6 / 5.3 to 8.8 | `star_tt_before`, `star_tt_after` |
+| noise, tt | first lock point from the band search's run | rj_rms_ps 0.685941 | rj_rms_ps 0.685941 | 7 span, 1 kick / 6 span, 1 kick | 347 s / 407 s | 5.0 to 9.7 / 7.5 to 8.4 | `noise_tt_before`, `noise_tt_after` |
+
+The CPU of every bench rose or held in the "after" runs although they did less work, because the
+machine was busier: the same light run took 32 to 37 s of analysis before and 41 to 56 s after, and
+the same band run of the noise bench 12 s before and 15 to 26 s after. The ripple bench's held run
+took 303 s on the far set against 309 s on the light set, while its light runs took 1.5 times as
+long as in the "before" run. The runs that were removed took 32.9 s (a star light run) and 12.1 s
+(a noise span run) in the "before" runs, 9% and 3.5% of those benches.
+
+The ripple "before" run printed every figure and then exited 1, because its script was edited on
+disk while it ran and bash read the rest of the edited file. Its CPU is the user time of
+`/usr/bin/time` around `signoff sim`, as for every run in the table.
+
+### Ripple
+
+The held run takes about two thirds of a ripple case and is step-limited, so its cost follows the
+devices in the deck. The far lane set keeps the far tap as drawn and lumps each phase's three other
+branches as the table decks do (doc/notes/ripple-jitter.md). Against the light set at the same lock
+point it gave -0.095 ps and +0.007 ps at ss and -40 C (at two lock points 0.7 mV apart), -0.021 ps
+at ss and 125 C, +0.026 ps at tt and -40 C and +0.012 ps at ff and -40 C, all inside the 0.1 ps
+asked of it. Its held run took 0.62 to 0.75 of the light set's analysis time in the pairs that ran
+at similar loads, and a whole case took 345 to 437 s of CPU against 448 to 570 s. The held run took
+5.1 to 6.2 CPU minutes a case in CI, so the six cases of a CI run should lose about 8 to 14 of the
+ripple bench's 48 CPU minutes.
+
+The rest of a case was checked for waste within the rules:
+
+- Settling. The delay at ph7 of the held run still moves by 0.13 ps from input cycle 6 to cycle
+  10 at ss and -40 C (262.72 to 262.85 ps), and by about 0.06 ps over the clean stretch of cycles
+  10 to 17. A clean stretch that began earlier would widen the reference and lower the figure, so
+  the held run keeps its 10 settling cycles.
+- The 3 ns for the supply network and the one measured ripple period are the rules' own.
+- Lock search. The ripple bench keeps the shared start slope of -100 uA/V. Its searches took
+  three light runs at ss and one at tt and -40 C with either slope, and a search that stops at
+  another point inside its tolerance moves the figure by up to 0.12 ps (doc/notes/ripple-jitter.md),
+  so a change of start slope would move the row without saving a run.
+
+### Star
+
+At tt the star bench spent 28 s of analysis on its four band runs, 102 s on three light runs and
+235 s on the full-set run that checks the lock and steps the interpolator codes. The full-set run
+is the table itself and stays. The light search started its secant steps at -100 uA/V, while the
+pump current's slope at tt in band 1 is now -129 uA/V, so its second run overshot and a third was
+needed. The nominal search now starts at -129 uA/V and reached 0.1 ps in two light runs, at
+0.300493 V against 0.300497 V. skew_ps stayed at 0.0159 ps, dnl_steps moved by 0.0001 steps
+(0.4469 to 0.4470) and the table stayed monotonic. The change is in `bench/star.sh` alone and
+reaches the star and pi benches' nominal search. `bench/star_lock.sh` is unchanged, so the ripple
+and mismatch searches keep -100 uA/V. At doubled wire loads the
+first light run at tt already lies within the 0.5 ps tolerance, so the start slope changes nothing
+there (`star_tt_w2_before`, `star_tt_w2_after`). ss and ff were not run with the new start.
+
+Source stepping for the star decks' operating points was not tried. The operating point is 11%
+of a light run's Newton iterations (469 of 4261 at tt), 10% of a band run's and 3% of the full-set
+run's, so the 41% fewer iterations measured earlier would save about 8 s of the bench's 367. It
+would also add a third fallback to the shared run_deck, whose fallbacks the mismatch search tracks
+run by run.
+
+### Noise
+
+At tt the noise bench spent 49 s on its four band runs, 37 s on three lock runs and 266 s on the
+kick run. The first lock run repeated the band search's run of the chosen band at the hold level
+on the same deck, so the search now takes that run's span and starts with its first secant step.
+rj_rms_ps and every other line of the log are unchanged. The saving is one span run at tt and ff,
+where the chosen band is one of the band search's trials, and none at ss, where band 0 is chosen
+without a run of its own.
+
+The kick run is 77% of the bench. It runs 151 input cycles at a two hundredth of the period,
+because every kick needs its own cycles and a free edge on either side, and a jitter run needs
+200 steps a cycle on this kit. It was left as it is.
+
+### What is left
+
+The cuts of this section remove about 10 to 16 CPU minutes from a CI run (8 to 14 from the
+ripple bench, about one light run from each star run at tt with the fault's rerun, and a span
+run from two noise runs). That is far short of the 100 CPU minutes that the last clean-clone run
+(297.5) needs to lose. The largest shares are still the model bench's line table and the lock
+bench (review R50), which this section does not touch.

@@ -74,21 +74,34 @@ loads. The four taps agreed within 0.001 ps on the light set, so the bench measu
 eight phases alone. The lock search still runs on the light set.
 
 The far set was checked against the light set at the same lock point, one bench run each through
-`signoff sim` on 2026-12-23, on the working files of the commit that made it the default (based
-on 6f30d10). The held run's CPU is its analysis time, with the machine's one-minute load at the
-run's start and end beside it, because four engineers' runs shared the eight cores.
+`signoff sim` on 2026-12-23. The runs took the files of commit c42b7da, which made the far set the
+default, except that the first ss pair's light case took commit 6f30d10 (the "before" run in
+doc/notes/ci-run-time.md) and that the pairs at ss 0.304218 V, ss 125 C and tt started the shared
+lock search's secant steps at -129 uA/V, a setting that was not kept. Both runs of a pair took the
+same search, so each pair shares its lock point. The held run's CPU is its analysis time, with the
+machine's one-minute load at the run's start and end beside it, because four engineers' runs shared
+the eight cores.
 
 | corner | temp | vctrl | light set | far set | difference | held run, light / far | load | run folders under `build/dev/` |
 |---|---|---|---|---|---|---|---|---|
+| ss | -40 C | 0.303506 V | 4.8011 ps | 4.7061 ps | -0.095 ps | 309 s / 303 s | 3.5 to 5.9 / 6.1 to 8.4 | `ripple_ss_cold_before`, `ripple_ss_cold_final` |
 | ss | -40 C | 0.304218 V | 4.6771 ps | 4.6840 ps | +0.007 ps | 377 s / 233 s | 6.5 to 8.0 | `ripple_ss_cold_light`, `ripple_ss_cold_far` |
 | ss | 125 C | 0.381758 V | 3.9669 ps | 3.9460 ps | -0.021 ps | 326 s / 226 s | 4.8 to 6.6 | `ripple_ss_hot_light`, `ripple_ss_hot_far` |
 | tt | -40 C | 0.365058 V | 4.0216 ps | 4.0473 ps | +0.026 ps | 372 s / 272 s | 7.2 to 9.0 | `ripple_tt_cold_light`, `ripple_tt_cold_far` |
+| ff | -40 C | 0.398157 V | 3.4001 ps | 3.4120 ps | +0.012 ps | 427 s / 295 s | 5.2 to 9.2 | `ripple_ff_cold_light`, `ripple_ff_cold_far` |
 
-Every case lies within 0.03 ps, well inside the 0.1 ps asked of a lighter deck, and the worst
-phase stays ph7. The held run took 0.62 to 0.75 of the light set's analysis time, and a whole
-case 345 to 380 s of CPU against 448 to 535 s, at loads that differed by up to 2 between runs. A variant that kept the other branches as drawn and left out only their
-tap loads gave 4.6752 ps at ss and -40 C in 282 s (`ripple_ss_cold_branches`), so the lumped
-branches cost nothing in the figure. ff was not checked.
+Every case lies inside the 0.1 ps asked of a lighter deck, and the worst phase stays ph7. The
+closest to that limit is ss and -40 C at 0.303506 V, where the far set reads 0.095 ps lower. There
+the light set itself reads 0.124 ps higher than at 0.304218 V, where the far set moved by 0.022 ps
+(see the lock tolerance below), so the difference is of the size of the light set's own scatter.
+The held run took 0.62 to 0.75 of the light set's analysis time in the pairs that ran at similar
+loads, and a whole case 345 to 437 s of CPU against 448 to 570 s. In the first ss pair the load
+rose from about 5 to about 7 between the runs, and the far set's held run still took 303 s against
+309 s.
+
+A variant that kept the other branches as drawn and left out only their tap loads gave 4.6752 ps at
+ss and -40 C and 0.304218 V in 282 s (`ripple_ss_cold_branches`), so lumping the branches costs
+nothing in the figure. ff was checked at -40 C only, and tt and ff were not checked at 125 C.
 
 The light set gave the full set's figure well within 0.1 ps at less CPU. At ss and -40 C in band
 0 (vctrl 0.302091 V, largest step 1/200 of the period) the full set gave 4.7882 ps and the light
