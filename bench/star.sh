@@ -43,12 +43,6 @@ source "$ROOT/bench/star_lock.sh"
 
 # --- nominal lock ---
 
-# Pump current's slope for the nominal search's first step
-# The shared -100 uA/V predates the pump's rework. At tt in band 1 the slope is now -129 uA/V, and
-# with it the tt search reaches 0.1 ps in two light runs where it took three. The ripple and
-# mismatch searches keep the shared figure, so that their lock points do not move.
-NOMINAL_START_SLOPE=-129
-
 # and the full lane set's runs check the point or go on searching from it. At wscale 1 those
 # runs also step the codes for the step table, and the light search goes on to 0.1 ps. At
 # wscale 2 the search moves to the full set within a few ps.
@@ -70,7 +64,7 @@ nominal_measure() {
     else
         handover=$NOMINAL_HANDOVER
     fi
-    result=$(TOLERANCE=$light_tolerance HANDOVER=$handover lock_point 0 "$BAND" "$START" $NOMINAL_START_SLOPE $START_PER_UA "$folder/light" light 0 \
+    result=$(TOLERANCE=$light_tolerance HANDOVER=$handover lock_point 0 "$BAND" "$START" $START_SLOPE $START_PER_UA "$folder/light" light 0 \
         2> >(tee -a "$LOG" >&2)) || fail "the nominal circuit did not lock with the light lane set (see $LOG)"
     read -r vctrl current residual span_lock error slope per_ua light_dir <<< "$result"
 

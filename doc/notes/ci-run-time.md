@@ -566,8 +566,8 @@ not a measurement).
 
 The ripple, star and noise benches were measured at one corner before and after each cut, one bench
 run each through `signoff sim` on 2026-12-23, from the schematic with wire loads. The "before" runs
-took commit 6f30d10, and the "after" runs the working files that were then committed as 38662ad
-(noise), 04c4a65 (star) and c42b7da (ripple). Every run folder is under `build/dev/`. Four
+took commit 6f30d10, and the "after" runs the files of commits 38662ad (noise), 04c4a65 (star, a
+cut that was taken out again) and c42b7da (ripple). Every run folder is under `build/dev/`. Four
 engineers' runs shared the eight cores, so the machine's one-minute load at each run's start and
 end is given, and the work removed is counted in runs and in seconds of analysis as well as in CPU
 time. Each bench still finds its own band and lock point in its own run.
@@ -575,15 +575,16 @@ time. Each bench still finds its own band and lock point in its own run.
 | bench, corner | cut | figure before | figure after | runs before / after | CPU before / after | load | run folders |
 |---|---|---|---|---|---|---|---|
 | ripple, ss -40 C | held run on the far lane set | 4.8011 ps | 4.7061 ps | 5 band, 3 light, 1 held / the same | 453 s / 462 s | 3.5 to 5.9 / 6.1 to 8.4 | `ripple_ss_cold_before`, `ripple_ss_cold_final` |
-| star, tt | first secant step at -129 uA/V | skew 0.0159 ps, DNL 0.4469 steps, monotonic | skew 0.0159 ps, DNL 0.4470 steps, monotonic | 4 band, 3 light, 1 full / 4, 2, 1 | 367 s / 385 s | 2.0 to 4.6 / 5.3 to 8.8 | `star_tt_before`, `star_tt_after` |
+| star, tt (dropped) | first secant step at -129 uA/V | skew 0.0159 ps, DNL 0.4469 steps, monotonic | skew 0.0159 ps, DNL 0.4470 steps, monotonic | 4 band, 3 light, 1 full / 4, 2, 1 | 367 s / 385 s | 2.0 to 4.6 / 5.3 to 8.8 | `star_tt_before`, `star_tt_after` |
+| star, ss (dropped) | first secant step at -129 uA/V | skew 0.0242 ps, DNL 0.2665 steps, monotonic | skew 0.0242 ps, DNL 0.2660 steps, monotonic | 5 band, 3 light, 1 full / 5, 4, 1 | 474 s / 494 s | 3.1 to 6.8 / 3.5 to 6.5 | `star_ss_before`, `star_ss_after` |
 | noise, tt | first lock point from the band search's run | rj_rms_ps 0.685941 | rj_rms_ps 0.685941 | 7 span, 1 kick / 6 span, 1 kick | 347 s / 407 s | 5.0 to 9.7 / 7.5 to 8.4 | `noise_tt_before`, `noise_tt_after` |
 
-The CPU of every bench rose or held in the "after" runs although they did less work, because the
-machine was busier: the same light run took 32 to 37 s of analysis before and 41 to 56 s after, and
-the same band run of the noise bench 12 s before and 15 to 26 s after. The ripple bench's held run
-took 303 s on the far set against 309 s on the light set, while its light runs took 1.5 times as
-long as in the "before" run. The runs that were removed took 32.9 s (a star light run) and 12.1 s
-(a noise span run) in the "before" runs, 9% and 3.5% of those benches.
+The CPU of the ripple and noise benches rose in the "after" runs although they did less work,
+because the machine was busier: the same light run took 32 to 37 s of analysis before and 41 to 56
+s after, and the same band run of the noise bench 12 s before and 15 to 26 s after. The ripple
+bench's held run took 303 s on the far set against 309 s on the light set, while its light runs
+took 1.5 times as long as in the "before" run. The noise span run that was removed took 12.1 s in
+the "before" run, 3.5% of that bench.
 
 The ripple "before" run printed every figure and then exited 1, because its script was edited on
 disk while it ran and bash read the rest of the edited file. Its CPU is the user time of
@@ -617,15 +618,15 @@ The rest of a case was checked for waste within the rules:
 
 At tt the star bench spent 28 s of analysis on its four band runs, 102 s on three light runs and
 235 s on the full-set run that checks the lock and steps the interpolator codes. The full-set run
-is the table itself and stays. The light search started its secant steps at -100 uA/V, while the
+is the table itself and stays. The light search starts its secant steps at -100 uA/V, while the
 pump current's slope at tt in band 1 is now -129 uA/V, so its second run overshot and a third was
-needed. The nominal search now starts at -129 uA/V and reached 0.1 ps in two light runs, at
-0.300493 V against 0.300497 V. skew_ps stayed at 0.0159 ps, dnl_steps moved by 0.0001 steps
-(0.4469 to 0.4470) and the table stayed monotonic. The change is in `bench/star.sh` alone and
-reaches the star and pi benches' nominal search. `bench/star_lock.sh` is unchanged, so the ripple
-and mismatch searches keep -100 uA/V. At doubled wire loads the
-first light run at tt already lies within the 0.5 ps tolerance, so the start slope changes nothing
-there (`star_tt_w2_before`, `star_tt_w2_after`). ss and ff were not run with the new start.
+needed. A start at -129 uA/V in the nominal search reached 0.1 ps in two light runs at tt, with
+skew_ps unchanged and dnl_steps 0.0001 steps higher. At ss, where the slope is about -83 uA/V, the
+same start took four light runs in place of three and 494 s of CPU against 474 s beside it at the
+same load, and inl_steps moved by 0.018 steps. The start slope therefore stays at -100 uA/V, and
+`bench/star.sh` and `bench/star_lock.sh` are as they were (doc/notes/star-benches.md). At doubled
+wire loads the first light run at tt already lies within the 0.5 ps tolerance, so the start slope
+changes nothing there (`star_tt_w2_before`, `star_tt_w2_after`).
 
 Source stepping for the star decks' operating points was not tried. The operating point is 11%
 of a light run's Newton iterations (469 of 4261 at tt), 10% of a band run's and 3% of the full-set
@@ -648,8 +649,8 @@ because every kick needs its own cycles and a free edge on either side, and a ji
 
 ### What is left
 
-The cuts of this section remove about 10 to 16 CPU minutes from a CI run (8 to 14 from the
-ripple bench, about one light run from each star run at tt with the fault's rerun, and a span
-run from two noise runs). That is far short of the 100 CPU minutes that the last clean-clone run
-(297.5) needs to lose. The largest shares are still the model bench's line table and the lock
-bench (review R50), which this section does not touch.
+The cuts of this section remove about 8 to 14 CPU minutes from a CI run, nearly all from the ripple
+bench, and a span run from two of the three noise runs. The star bench has no cut. That is far
+short of the 100 CPU minutes that the last clean-clone run (297.5) needs to lose. The largest
+shares are still the model bench's line table and the lock bench (review R50), which this section
+does not touch, and no clean-clone run, on eight or on two cores, has been made with these cuts.

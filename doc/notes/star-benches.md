@@ -394,25 +394,28 @@ Savings not made: a shorter hold per code, which the interpolator note rules out
 from the light to the full set ahead of the step table, which moved dnl_steps (see "Attempts that
 were dropped").
 
-### Start slope of the nominal search
+### Start slope of the nominal search, tried and dropped
 
-The nominal search's first secant step takes -129 uA/V, the pump current's slope at tt in band 1
-since the pump's rework, in place of the shared -100 uA/V that the ripple and mismatch searches
-keep. At tt and wscale 1 (`signoff sim` on 2026-12-23, commit 6f30d10 and then the same commit
-with the change in the working tree, run folders `build/dev/star_tt_before` and
-`build/dev/star_tt_after`) the search took two light runs where it took three:
+The nominal search's first secant step takes the shared -100 uA/V. At tt in band 1 the pump
+current's slope is now -129 uA/V, so a start at -129 uA/V was tried in `bench/star.sh` alone. It
+saved a light run at tt and cost one at ss, where the slope is about -83 uA/V, so it was taken out
+again. Each pair below ran through `signoff sim` on 2026-12-23 at wscale 1, the "before" run on
+commit 6f30d10 and the "after" run on commit 04c4a65, which held the change. The ss pair ran side
+by side at the same load.
 
-| run | light runs | lock vctrl | skew_ps | dnl_steps | inl_steps | monotonic | CPU | load |
-|---|---|---|---|---|---|---|---|---|
-| before | 3 | 0.300497 V | 0.0159 | 0.4469 | 0.5510 | 1 | 367 s | 2.0 to 4.6 |
-| after | 2 | 0.300493 V | 0.0159 | 0.4470 | 0.5512 | 1 | 385 s | 5.3 to 8.8 |
+| corner | start | light runs | lock vctrl | skew_ps | dnl_steps | inl_steps | monotonic | CPU | load | run folder under `build/dev/` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -100 uA/V | 3 | 0.300497 V | 0.0159 | 0.4469 | 0.5510 | 1 | 367 s | 2.0 to 4.6 | `star_tt_before` |
+| tt | -129 uA/V | 2 | 0.300493 V | 0.0159 | 0.4470 | 0.5512 | 1 | 385 s | 5.3 to 8.8 | `star_tt_after` |
+| ss | -100 uA/V | 3 | 0.381504 V | 0.0242 | 0.2665 | 0.5022 | 1 | 474 s | 3.1 to 6.8 | `star_ss_before` |
+| ss | -129 uA/V | 4 | 0.381340 V | 0.0242 | 0.2660 | 0.4847 | 1 | 494 s | 3.5 to 6.5 | `star_ss_after` |
 
-The run that is no longer needed took 32.9 s of the 367 s. The "after" run's CPU is higher only
-because the machine was busier, since every run in it took about a fifth longer than the same run
-before. At doubled wire loads the first light run at tt already lies within 0.5 ps, so the start
-slope changes nothing there. ss and ff were not run with the new start. The bench's CPU at tt now
-goes to the band runs (8%), the light search (20%) and the full-set run with the step table
-(72%).
+skew_ps did not move and dnl_steps moved by 0.0005 steps at most, while inl_steps moved by 0.018
+steps at ss with the lock point 0.16 mV away. A start slope is therefore a cut only where it saves
+runs, and no single figure does that at every corner. At doubled wire loads the first light run at
+tt already lies within 0.5 ps, so the start slope changed nothing there (`star_tt_w2_before`,
+`star_tt_w2_after`). At tt the bench's CPU goes to the band runs (8%), the light search (28%) and
+the full-set run with the step table (64%).
 
 ## Earlier runs
 
