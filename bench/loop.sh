@@ -476,9 +476,14 @@ CLOOP_PF=$(awk '/^\.param  *cloop *= *[0-9.]+p/ { sub(/.*= */, ""); sub(/p.*/, "
 [ -n "$CLOOP_PF" ] || { echo "loop: no .param cloop in spice/dll_core.sp" >&2; exit 2; }
 PERIOD_48=208.333
 
+# Two measured cycles give the same charge as four to 0.1% (ff, bands 0 and 15 at 0.35 V)
+DETECTOR_CYCLES=5
+DETECTOR_MEASURED=2
+DETECTOR_LEVEL=0.35
 detector_run() {
     local dir=$TABLES/detector
-    write_include "$dir" table_detector ".param period=${PERIOD_48}p offset=0 cycles=8 measured=4 vctrl_level=0.35" \
+    write_include "$dir" table_detector \
+        ".param period=${PERIOD_48}p offset=0 cycles=$DETECTOR_CYCLES measured=$DETECTOR_MEASURED vctrl_level=$DETECTOR_LEVEL" \
         ".param bit0=0 bit1=0 bit2=0 bit3=0"
     run_deck "$dir" table_detector.sp detector
 }
@@ -500,19 +505,25 @@ hold_run() {
     run_deck "$dir" table_hold.sp hold
 }
 
-# Offset where the pump's charge per cycle crosses zero, from a line through the points
+# Offset where the pump's charge per cycle crosses zero, from a line through the points, and the
+# pump's transient gain (charge a cycle over offset) in bands 0 and 15
 detector_figures() {
     local dir=$TABLES/detector
-    awk -v measured=4 '$1 == "point" { n++; x[n] = $3 * 1e12; y[n] = $5; up[n] = $7 * 1e12; dn[n] = $9 * 1e12 }
+    awk -v measured=$DETECTOR_MEASURED -v level=$DETECTOR_LEVEL '
+        $1 == "point" { n++; x[n] = $3 * 1e12; y[n] = $5; up[n] = $7 * 1e12; dn[n] = $9 * 1e12 }
+        $1 == "gain_point" && $2 == "band" && $3 == 15 { m++; gx[m] = $5 * 1e12; gy[m] = $7 }
         END {
-            if (n < 3) exit 1
+            if (n < 3 || m != 2) exit 1
             for (i = 1; i <= n; i++) { sx += x[i]; sy += y[i]; sxx += x[i] * x[i]; sxy += x[i] * y[i] }
             slope = (n * sxy - sx * sy) / (n * sxx - sx * sx); cut = (sy - slope * sx) / n
-            if (slope <= 0) exit 2
+            top = (gy[2] - gy[1]) / (gx[2] - gx[1])
+            if (slope <= 0 || top <= 0) exit 2
             for (i = 1; i <= n; i++) if (x[i] == 0) pulse = up[i] < dn[i] ? up[i] : dn[i]
             if (pulse <= 0) exit 3
             printf "detector_offset_ps = %.3f\nreset_pulse_ps = %.3f\n", cut / slope, pulse
-            printf "# detector and pump gain %.4g uA, charge a cycle over offset\n", slope / measured * 1e18
+            printf "pump_gain_band0_ua = %.3f\npump_gain_band15_ua = %.3f\npump_gain_vctrl_v = %s\n",
+                slope / measured * 1e18, top / measured * 1e18, level
+            printf "# pump gains are charge a cycle over offset, measured by the detector deck\n"
         }' "$dir/run.log"
 }
 
@@ -583,7 +594,7 @@ rail_figures() {
 
 block_figures() {
     local detector sampler hold_level hold_tau rail
-    detector=$(detector_figures) || fail "detector: no zero-charge offset or pulse (see $TABLES/detector/run.log)"
+    detector=$(detector_figures) || fail "detector: no zero-charge offset, pulse or pump gain (see $TABLES/detector/run.log)"
     sampler=$(sampler_figures) || fail "sampler: thresholds not found (see $TABLES/sampler)"
     hold_level=$(awk '$1 == "hold_level" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
     hold_tau=$(awk '$1 == "hold_tau" && $2 == "=" { print $3; exit }' "$TABLES/hold/run.log")
@@ -774,14 +785,29 @@ loop_power() {
 # the time of its row, so that both start from the same state, and compare the two traces. A
 # start too close to lock leaves no step to compare: the row then has no figure and fails, while
 # the lock figures of the run still stand.
+#
+# The model's first clk_lg edge is placed where the transistor divider gave its first one. The
+# divider starts some input cycles after the reset, and the model's own start put its enable two
+# cycles ahead of the transistors' at ff, which alone read as a 25% gap.
 model_compare() {
-    local run_dir=$1 first_time model_start initial model_initial
+    local run_dir=$1 first_time model_start initial model_initial latency first_clock model_zero
     first_time=$(awk 'NF == 3 && $1 == 0 { print $2 * 1e-9; exit }' "$run_dir/transistor.trace")
     [ -n "$first_time" ] || fail "the transistor trace has no first row ($run_dir/transistor.trace)"
     model_start=$(vctrl_at "$run_dir/loop.dat" "$(calc "$first_time - $PERIOD * 1e-12")") ||
         fail "no v(vctrl) in $run_dir/loop.dat"
+
+    # Place the first clk_lg edge against the model's first input edge
+    latency=$(figure ph0_latency_ps "$RUN/blocks.txt") || fail "no ph0_latency_ps in $RUN/blocks.txt"
+    first_clock=$(edges "$run_dir/loop.dat" "v(clk_lg)" | awk 'NR == 1 { print $1 * 1e12; exit }')
+    [ -n "$first_clock" ] || fail "clk_lg has no rising edge in $run_dir/loop.dat"
+    model_zero=$(calc "$first_time * 1e12 - $PERIOD - $latency")
+    first_clock=$(calc "$first_clock - $model_zero")
+    awk -v t="$first_clock" -v limit="$(calc "8 * $PERIOD")" 'BEGIN { exit !(t >= 0 && t < limit) }' ||
+        fail "the first clk_lg edge lies ${first_clock} ps from the model's start, outside its first eight cycles"
+    say "model start: first clk_lg edge ${first_clock} ps after the model's first input edge, as on transistors"
+
     "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --offset-code "$LOCK_CODE" --vctrl "$model_start" \
-        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
+        --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" --first-clock-ps "$first_clock" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
         fail "the model's step run failed (see $run_dir/model.log)"
     awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$run_dir/model_step.out" > "$run_dir/model.trace"
     rm -f "$run_dir/compare.meas"

@@ -3,11 +3,12 @@
 .include bench/table_loads.sp
 
 * fb lags ref by offset; en_ck comes half a period after ref, as ph4 does in lock
+* The detector opens one cycle before the measured ones, so that its first pulses are left out.
 .param start=100p
 .param edge=20p
-.param enable_at={start+1.75*period}
+.param enable_at={start+(cycles-measured-2.25)*period}
 .param last_cycle={start+(cycles-1)*period}
-.csparam stop={start+(cycles+0.5)*period}
+.csparam stop={start+(cycles-0.5)*period}
 .csparam charge_from={start+(cycles-1-measured)*period+period/2}
 .csparam charge_to={start+(cycles-1)*period+period/2}
 .csparam last_edge={last_cycle}
@@ -17,7 +18,7 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* band bits
+* band bits, band 0 first
 vbit0 b0 vss {bit0*vdd}
 vbit1 b1 vss {bit1*vdd}
 vbit2 b2 vss {bit2*vdd}
@@ -57,6 +58,7 @@ cwire_ibias ibias vss {0.15f*cscale*wscale}
 
 .option method=trap rshunt=1e9
 .control
+* offset and pulse in band 0
 foreach shift -4e-12 0 4e-12
   alterparam offset = $shift
   reset
@@ -69,6 +71,19 @@ foreach shift -4e-12 0 4e-12
   let up_width = up_fall - up_rise
   let dn_width = dn_fall - dn_rise
   echo "point offset $shift charge $&charge up_width $&up_width dn_width $&dn_width"
+end
+
+* gain in band 15
+alterparam bit0 = 1
+alterparam bit1 = 1
+alterparam bit2 = 1
+alterparam bit3 = 1
+foreach shift -4e-12 4e-12
+  alterparam offset = $shift
+  reset
+  tran 1p $&stop 0 2p
+  meas tran charge integ i(vsense) from=$&charge_from to=$&charge_to
+  echo "gain_point band 15 offset $shift charge $&charge"
 end
 rusage time
 echo "detector run complete"

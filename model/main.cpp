@@ -22,7 +22,7 @@ int usage()
 {
     std::cerr << "usage: dll_model figures --tables DIR --corner NAME --run RUN_ID --out DIR\n"
                  "       dll_model step --tables DIR --corner NAME --run RUN_ID --band B --vctrl V --freq-ghz F"
-                 " [--cycles N] [--offset-code C] [--line-bands all|measured]\n"
+                 " [--cycles N] [--offset-code C] [--line-bands all|measured] [--first-clock-ps T]\n"
                  "       dll_model band --tables DIR --corner NAME --run RUN_ID --freq-ghz F\n";
     return 2;
 }
@@ -41,6 +41,14 @@ Tables load_tables(const Options& options, bool measured_bands_only = false)
                   blocks.rail_lo_v, blocks.near_lo_v, blocks.near_hi_v, blocks.rail_hi_v,
                   blocks.rail_hysteresis_v * 1e3, tables.trim.largest_step());
     std::cerr << text;
+    if (!tables.pump.transient()) {
+        std::cerr << "blocks.txt has no pump gains: the model takes the pump's dc currents\n";
+    } else {
+        std::snprintf(text, sizeof text, "pump transient gain %.3f of the dc current in band 0 and %.3f in band 15 at %.3f V\n",
+                      tables.pump.share(0, blocks.pump_gain_vctrl_v),
+                      tables.pump.share(band_count - 1, blocks.pump_gain_vctrl_v), blocks.pump_gain_vctrl_v);
+        std::cerr << text;
+    }
     return tables;
 }
 
@@ -227,6 +235,14 @@ int step(const Options& options)
     scenario.end_ps = (cycles + 1) * scenario.period_ps;
     scenario.keep_errors = true;
 
+    // Place the first clk_lg edge, which a transistor run takes from its own divider start-up
+    if (options.has("first-clock-ps")) {
+        const double first_clock_ps = options.number("first-clock-ps");
+        if (first_clock_ps < 0 || first_clock_ps >= 8 * scenario.period_ps)
+            throw std::invalid_argument("--first-clock-ps must lie from 0 to eight periods");
+        scenario.divider_skew_ps = first_clock_ps - tables.blocks.divider_delay_ps;
+    }
+
     Loop loop(tables, scenario);
     const Outcome outcome = loop.run();
     if (outcome.events_exhausted)
@@ -266,7 +282,7 @@ int main(int argc, char** argv)
         if (command == "step")
             return step(Options(argc, argv, 2,
                                 {"tables", "corner", "run", "band", "vctrl", "freq-ghz", "cycles", "offset-code",
-                                 "line-bands"}));
+                                 "line-bands", "first-clock-ps"}));
         if (command == "band")
             return final_band(Options(argc, argv, 2, {"tables", "corner", "run", "freq-ghz"}));
     } catch (const std::exception& error) {

@@ -326,7 +326,55 @@ void PumpTable::load(const std::string& path, const Stamp& expected)
     check_window(path, "vctrl", bands_[0].front().vctrl_v, bands_[0].back().vctrl_v);
 }
 
+void PumpTable::set_gain(double vctrl_v, double band0_ua, double band15_ua)
+{
+    if (!banded_)
+        throw TableError("the pump's transient gains need the currents of every band");
+    if (band0_ua <= 0 || band15_ua <= 0)
+        throw TableError("the pump's transient gains must be positive");
+    low_dc_ua_ = (dc_up(0, vctrl_v) + dc_dn(0, vctrl_v)) / 2;
+    high_dc_ua_ = (dc_up(band_count - 1, vctrl_v) + dc_dn(band_count - 1, vctrl_v)) / 2;
+    if (high_dc_ua_ <= low_dc_ua_)
+        throw TableError("band 15 carries no more dc current than band 0 at the gains' vctrl");
+    low_gain_ua_ = band0_ua;
+    high_gain_ua_ = band15_ua;
+    transient_ = true;
+
+    // Check the share over every band and grid point
+    for (int band = 0; band < band_count; ++band)
+        for (const auto& point : bands_[band]) {
+            const double value = share(band, point.vctrl_v);
+            if (!(value > 0.5 && value < 1.5)) {
+                std::ostringstream text;
+                text << "the pump's transient gain comes to " << value << " of its dc current in band " << band
+                     << " at " << point.vctrl_v << " V, outside 0.5 to 1.5";
+                throw TableError(text.str());
+            }
+        }
+}
+
+// Transient gain over the mean dc current, 1 without the gains
+double PumpTable::share(int band, double vctrl_v) const
+{
+    if (!transient_)
+        return 1.0;
+    const double dc_ua = (dc_up(band, vctrl_v) + dc_dn(band, vctrl_v)) / 2;
+    const double gain_ua =
+        low_gain_ua_ + (high_gain_ua_ - low_gain_ua_) * (dc_ua - low_dc_ua_) / (high_dc_ua_ - low_dc_ua_);
+    return gain_ua / dc_ua;
+}
+
 double PumpTable::up(int band, double vctrl_v) const
+{
+    return dc_up(band, vctrl_v) * share(band, vctrl_v);
+}
+
+double PumpTable::dn(int band, double vctrl_v) const
+{
+    return dc_dn(band, vctrl_v) * share(band, vctrl_v);
+}
+
+double PumpTable::dc_up(int band, double vctrl_v) const
 {
     const auto& grid = bands_.at(band);
     if (grid.size() == 1)
@@ -335,7 +383,7 @@ double PumpTable::up(int band, double vctrl_v) const
     return grid[low].up_ua + weight * (grid[low + 1].up_ua - grid[low].up_ua);
 }
 
-double PumpTable::dn(int band, double vctrl_v) const
+double PumpTable::dc_dn(int band, double vctrl_v) const
 {
     const auto& grid = bands_.at(band);
     if (grid.size() == 1)
@@ -359,7 +407,13 @@ void Blocks::load(const std::string& path, const Stamp& expected)
         {"rail_lo_v", &rail_lo_v}, {"near_lo_v", &near_lo_v}, {"near_hi_v", &near_hi_v},
         {"rail_hi_v", &rail_hi_v}, {"rail_hysteresis_v", &rail_hysteresis_v},
     };
+    const std::map<std::string, double*> pump_gain = {
+        {"pump_gain_vctrl_v", &pump_gain_vctrl_v},
+        {"pump_gain_band0_ua", &pump_gain_band0_ua},
+        {"pump_gain_band15_ua", &pump_gain_band15_ua},
+    };
     fields.insert(optional.begin(), optional.end());
+    fields.insert(pump_gain.begin(), pump_gain.end());
     std::map<std::string, bool> seen;
 
     for (const auto& [number, line] : file.lines) {
@@ -374,12 +428,21 @@ void Blocks::load(const std::string& path, const Stamp& expected)
         seen[words[0]] = true;
     }
     defaulted.clear();
-    for (const auto& [name, pointer] : fields)
+    int pump_gain_seen = 0;
+    for (const auto& [name, pointer] : fields) {
+        if (pump_gain.count(name)) {
+            pump_gain_seen += seen[name];
+            continue;
+        }
         if (!seen[name]) {
             if (!optional.count(name))
                 fail(path, 0, "missing " + name);
             defaulted.push_back(name);
         }
+    }
+    if (pump_gain_seen != 0 && pump_gain_seen != static_cast<int>(pump_gain.size()))
+        fail(path, 0, "pump_gain_vctrl_v, pump_gain_band0_ua and pump_gain_band15_ua go together");
+    pump_gain_given = pump_gain_seen > 0;
 
     if (reset_pulse_ps <= 0 || hold_tau_ns <= 0 || cloop_pf <= 0 || vdd_v <= 0)
         fail(path, 0, "reset_pulse_ps, hold_tau_ns, cloop_pf and vdd_v must be positive");
@@ -494,6 +557,13 @@ void Tables::load(const std::string& folder, const Stamp& expected, bool measure
     line.load(folder + "/line.tab", expected, measured_bands_only);
     pump.load(folder + "/pump.tab", expected);
     blocks.load(folder + "/blocks.txt", expected);
+    if (blocks.pump_gain_given) {
+        try {
+            pump.set_gain(blocks.pump_gain_vctrl_v, blocks.pump_gain_band0_ua, blocks.pump_gain_band15_ua);
+        } catch (const TableError& error) {
+            throw TableError(folder + "/blocks.txt: " + error.what());
+        }
+    }
     trim.load(folder + "/trim.tab", expected);
 }
 

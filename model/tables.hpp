@@ -68,17 +68,30 @@ struct PumpPoint {
 };
 
 // Pump currents of every band, from the up_ua_bandN and dn_ua_bandN columns where the table
-// has them, else from up_ua and dn_ua
+// has them, else from up_ua and dn_ua. Once the transient gains are set, up and dn scale the dc
+// currents to them.
 class PumpTable {
 public:
     void load(const std::string& path, const Stamp& expected);
+    void set_gain(double vctrl_v, double band0_ua, double band15_ua);
     double up(int band, double vctrl_v) const;
     double dn(int band, double vctrl_v) const;
+    double dc_up(int band, double vctrl_v) const;
+    double dc_dn(int band, double vctrl_v) const;
+    double share(int band, double vctrl_v) const;
     bool banded() const { return banded_; }
+    bool transient() const { return transient_; }
 
 private:
     std::array<std::vector<PumpPoint>, band_count> bands_;
     bool banded_ = false;
+
+    // Transient gain as a line in the mean dc current through bands 0 and 15
+    bool transient_ = false;
+    double low_dc_ua_ = 0;
+    double low_gain_ua_ = 0;
+    double high_dc_ua_ = 0;
+    double high_gain_ua_ = 0;
 };
 
 // Delay of one trim cell against its code, 0 to 127, from a delay_ps column, or from columns
@@ -135,6 +148,12 @@ struct Blocks {
 
     // Names that took their defaults because the file lacks them
     std::vector<std::string> defaulted;
+
+    // Pump's transient gain in bands 0 and 15 at one vctrl, given together or not at all
+    bool pump_gain_given = false;
+    double pump_gain_vctrl_v = 0;
+    double pump_gain_band0_ua = 0;
+    double pump_gain_band15_ua = 0;
 
     void load(const std::string& path, const Stamp& expected);
 };

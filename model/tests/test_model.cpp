@@ -270,6 +270,20 @@ int main()
         report(good, "pump currents by band", text);
     }
 
+    // Scale the dc currents to transient gains given in bands 0 and 15
+    {
+        PumpTable scaled;
+        scaled.load(cases + "/banded/pump.tab", stamp);
+        scaled.set_gain(0.3, 80, 145);
+        const double expected = (80 + 65 * (115.0 - 95) / (155 - 95)) / 115;
+        const bool good = std::fabs(scaled.share(5, 0.3) - expected) < 1e-9 &&
+                          std::fabs(scaled.up(5, 0.3) - 120 * expected) < 1e-9 && scaled.dc_up(5, 0.3) == 120 &&
+                          std::fabs(scaled.dn(0, 0.3) - 90 * 80.0 / 95) < 1e-9;
+        char text[120];
+        std::snprintf(text, sizeof text, "band 5 share %.4f, up %.2f uA", scaled.share(5, 0.3), scaled.up(5, 0.3));
+        report(good, "pump transient gain", text);
+    }
+
     // Read a table that holds some bands: equal delays where it has them, MissingBand elsewhere
     std::printf("measured band tests\n");
     {
