@@ -10,7 +10,7 @@ RUNS = build/run
 # Runs at once in the make targets, the same rule as the loop benches' own
 JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 8 ? 3 : n >= 4 ? 2 : 1 )))
 
-.PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
+.PHONY: all meas model rtl reset unit test signoff pending lock model-bench window-ends line line-mismatch logic \
 	pfd_cp div_sample trim arb rail cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow clean
 
 all: meas model
@@ -68,6 +68,10 @@ lock: all
 
 model-bench: all
 	$(SIM) model --corner $(CORNER) $(AT) --out $(RUNS)/model_$(CORNER)$(TEMP)
+
+# Reference runs with the lock point near each end of the control window, against the model
+window-ends: all
+	LOOP_JOBS=2 $(SIM) window_ends --corner $(CORNER) $(AT) --out $(RUNS)/window_ends_$(CORNER)$(TEMP)
 
 line: all
 	$(SIM) line --corner $(CORNER) $(AT) --out $(RUNS)/line_$(CORNER)$(TEMP)

@@ -11,8 +11,8 @@ MODEL=$ROOT/build/model/dll_model
 JOBS=${LOOP_JOBS:-$(( $(nproc) >= 8 ? 3 : $(nproc) >= 4 ? 2 : 1 ))}
 
 mode=${1:-}
-if [ $# -ne 1 ] || [[ ! $mode =~ ^(tables|model|lock)$ ]]; then
-    echo "usage: bash bench/loop.sh tables|model|lock, run through signoff (signoff sim signoff/jesspinedll.toml BENCH --corner tt)" >&2
+if [ $# -ne 1 ] || [[ ! $mode =~ ^(tables|model|lock|ends)$ ]]; then
+    echo "usage: bash bench/loop.sh tables|model|lock|ends, run through signoff (signoff sim signoff/jesspinedll.toml BENCH --corner tt)" >&2
     exit 2
 fi
 
@@ -641,7 +641,7 @@ tables() {
     done
     trim_write
     block_figures
-    if [ "$mode" = lock ]; then line_table_lock; else line_table; fi
+    if [ "$mode" = lock ] || [ "$mode" = ends ]; then line_table_lock; else line_table; fi
     blocks_write
     say "tables written in $((SECONDS - started)) s: $RUN/line.tab, pump.tab, trim.tab, blocks.txt"
     grep -v '^#' "$RUN/blocks.txt" >> "$LOG"
@@ -672,6 +672,7 @@ model() {
 # hundred and twentieth from the start. tt and ss at -40 C ran their first nanosecond at a
 # sixtieth without it.
 LOCK_GHZ=4.8
+MODEL_TABLES=$RUN
 LOCK_DIVISOR=60
 LOCK_DIVISOR_FF=120
 LOCK_CYCLES=${LOCK_CYCLES:-200}
@@ -797,7 +798,7 @@ model_compare() {
         fail "no v(vctrl) in $run_dir/loop.dat"
 
     # Place the first clk_lg edge against the model's first input edge
-    latency=$(figure ph0_latency_ps "$RUN/blocks.txt") || fail "no ph0_latency_ps in $RUN/blocks.txt"
+    latency=$(figure ph0_latency_ps "$MODEL_TABLES/blocks.txt") || fail "no ph0_latency_ps in $MODEL_TABLES/blocks.txt"
     first_clock=$(edges "$run_dir/loop.dat" "v(clk_lg)" | awk 'NR == 1 { print $1 * 1e12; exit }')
     [ -n "$first_clock" ] || fail "clk_lg has no rising edge in $run_dir/loop.dat"
     model_zero=$(calc "$first_time * 1e12 - $PERIOD - $latency")
@@ -806,7 +807,7 @@ model_compare() {
         fail "the first clk_lg edge lies ${first_clock} ps from the model's start, outside its first eight cycles"
     say "model start: first clk_lg edge ${first_clock} ps after the model's first input edge, as on transistors"
 
-    "$MODEL" step --tables "$RUN" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --offset-code "$LOCK_CODE" --vctrl "$model_start" \
+    "$MODEL" step --tables "$MODEL_TABLES" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$BAND" --offset-code "$LOCK_CODE" --vctrl "$model_start" \
         --freq-ghz "$LOCK_GHZ" --cycles "$LOCK_CYCLES" --first-clock-ps "$first_clock" > "$run_dir/model_step.out" 2> "$run_dir/model.log" ||
         fail "the model's step run failed (see $run_dir/model.log)"
     awk 'BEGIN { print "n error_ps" } !/^#/ { print $1, $2 }' "$run_dir/model_step.out" > "$run_dir/model.trace"
@@ -963,6 +964,161 @@ lock_standin() {
     [ ! -f "$displaced/compare.meas" ] || echo "step_err_pct = $(figure step_err_pct "$displaced/compare.meas")"
 }
 
+# --- window ends ---
+
+# The band whose lock point at 4.8 GHz lies nearest each end of the control window, the offset
+# code forced so that the model locks 20 mV inside that end, and a reference run on transistors
+# from 20 ps away on the window's inner side, against the model from the same start. The code
+# stands in for a calibrated detector offset of a few ps, which moves the lock point as a band
+# step cannot: one band moves it by about 120 mV.
+ENDS_INSIDE=0.02
+ENDS_MARGIN=0.03
+
+# Lock point of every measured band at the period, from line.tab, as "band vctrl" lines
+band_locks() {
+    awk -v period="$PERIOD" '
+        $4 == 1 { n[$1]++; v[$1, n[$1]] = $2; d[$1, n[$1]] = $3 }
+        END {
+            for (b = 0; b < 16; b++) {
+                for (i = 1; i < n[b]; i++)
+                    if ((d[b, i] - period) * (d[b, i + 1] - period) <= 0 && d[b, i] != d[b, i + 1]) {
+                        x = v[b, i] + (1 / period - 1 / d[b, i]) * (v[b, i + 1] - v[b, i]) / (1 / d[b, i + 1] - 1 / d[b, i])
+                        printf "%d %.4f\n", b, x
+                        break
+                    }
+            }
+        }' "$RUN/line.tab"
+}
+
+# Settled vctrl of the model in a band with a forced code, 600 cycles from the window's middle
+model_lock() {
+    local tables=$1 band=$2 code=$3
+    "$MODEL" step --tables "$tables" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$band" \
+        --offset-code "$code" --vctrl 0.35 --freq-ghz "$LOCK_GHZ" --cycles "$SETTLE_CYCLES" 2>> "$RUN/model.log" |
+        awk '$1 == "#" && $2 == "end_vctrl_v" { print $4; found = 1 } $1 == "#" && $2 == "lock_one_period" { locked = $4 }
+            END { exit !(found && locked == 1) }'
+}
+
+# Table folder of one end, with the band's own ph0 latency
+ends_tables() {
+    local dir=$1 band=$2
+    mkdir -p "$dir"
+    cp "$RUN/line.tab" "$RUN/pump.tab" "$RUN/trim.tab" "$dir/"
+    write_latency "$TABLES/line_band$band/points" || fail "band $band passes no edge in the line table"
+    awk -v latency="$(awk '{ print $1 }' "$TABLES/latency")" '$1 == "ph0_latency_ps" { $3 = latency } $1 != "#" || NR == 1 { print }' \
+        "$RUN/blocks.txt" > "$dir/blocks.txt"
+}
+
+# Offset code that brings the model's lock point to a target, by secant steps from the cold code
+ends_code() {
+    local tables=$1 band=$2 target=$3 code=$LOCK_CODE next vctrl previous_code="" previous_vctrl="" attempt
+    vctrl=$(model_lock "$tables" "$band" "$code") || fail "ends: the model does not lock in band $band with code $code"
+    for attempt in 1 2 3 4 5 6; do
+        awk -v v="$vctrl" -v t="$target" 'BEGIN { exit !(v - t < 0.005 && t - v < 0.005) }' && break
+        if [ -z "$previous_code" ] || [ "$previous_vctrl" = "$vctrl" ]; then
+            next=$((code + 10))
+        else
+            next=$(awk -v c0="$previous_code" -v v0="$previous_vctrl" -v c1="$code" -v v1="$vctrl" -v t="$target" \
+                'BEGIN { c = c1 + (t - v1) * (c1 - c0) / (v1 - v0); c = c < 0 ? int(c - 0.5) : int(c + 0.5)
+                    if (c > 127) c = 127; if (c < -127) c = -127; print c }')
+        fi
+        [ "$next" != "$code" ] || break
+        previous_code=$code previous_vctrl=$vctrl code=$next
+        vctrl=$(model_lock "$tables" "$band" "$code") || fail "ends: the model does not lock in band $band with code $code"
+        say "ends: band $band, code $code: the model locks at $vctrl V"
+    done
+    echo "$code $vctrl"
+}
+
+# vctrl where the band's delay is the delay at a lock point plus an error, from line.tab
+ends_start() {
+    local band=$1 lock=$2 error=$3
+    awk -v band="$band" -v lock="$lock" -v error="$error" '
+        function at(x,   i) {
+            for (i = 1; i < n; i++)
+                if (x >= v[i] && x <= v[i + 1])
+                    return 1 / (1 / delay[i] + (x - v[i]) * (1 / delay[i + 1] - 1 / delay[i]) / (v[i + 1] - v[i]))
+            return ""
+        }
+        function cross(target,   i) {
+            for (i = 1; i < n; i++)
+                if ((delay[i] - target) * (delay[i + 1] - target) <= 0 && delay[i] != delay[i + 1])
+                    return v[i] + (1 / target - 1 / delay[i]) * (v[i + 1] - v[i]) / (1 / delay[i + 1] - 1 / delay[i])
+            return ""
+        }
+        $1 == band && $4 == 1 { n++; v[n] = $2; delay[n] = $3 }
+        END {
+            for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (v[j] < v[i]) {
+                t = v[i]; v[i] = v[j]; v[j] = t; t = delay[i]; delay[i] = delay[j]; delay[j] = t }
+            d = at(lock); if (d == "") exit 1
+            x = cross(d + error); if (x == "") exit 2
+            printf "%.4f\n", x
+        }' "$RUN/line.tab"
+}
+
+ends() {
+    local locks slow_band fast_band end band target code_lock code lock start dir name side status=0
+    LOCK_DIR=$RUN/ends
+    mkdir -p "$LOCK_DIR"
+    PERIOD=$(calc "1000 / $LOCK_GHZ")
+
+    # Measure the cold start's neighbours too, so that both ends have a band
+    line_bands $(seq $((LOCK_BAND > 0 ? LOCK_BAND - 1 : 0)) $((LOCK_BAND < 15 ? LOCK_BAND + 1 : 15)))
+    line_write
+    locks=$(band_locks)
+    say "ends: lock points at $LOCK_GHZ GHz in line.tab: $(paste -sd, <<< "$locks" | sed 's/,/, /g')"
+    slow_band=$(awk '$2 >= 0.25 && (best == "" || $2 < lowest) { best = $1; lowest = $2 } END { print best }' <<< "$locks")
+    fast_band=$(awk '$2 <= 0.45 && (best == "" || $2 > highest) { best = $1; highest = $2 } END { print best }' <<< "$locks")
+    [ -n "$slow_band" ] && [ -n "$fast_band" ] || fail "ends: no measured band locks inside the control window at $LOCK_GHZ GHz"
+
+    build_logic "$LOCK_DIR"
+    local divisor=$LOCK_DIVISOR
+    [ "$SIGNOFF_CORNER" != ff ] || divisor=$LOCK_DIVISOR_FF
+    for end in slow fast; do
+        dir=$LOCK_DIR/$end
+        if [ "$end" = slow ]; then band=$slow_band target=$(calc "0.25 + $ENDS_INSIDE") side=-$START_ERROR
+        else band=$fast_band target=$(calc "0.45 - $ENDS_INSIDE") side=$START_ERROR; fi
+        ends_tables "$dir" "$band"
+        read -r code lock <<< "$(ends_code "$dir" "$band" "$target")"
+        awk -v v="$lock" -v e="$end" -v m="$ENDS_MARGIN" 'BEGIN { d = e == "slow" ? v - 0.25 : 0.45 - v; exit !(d >= 0 && d <= m) }' ||
+            fail "ends: no code brings the model's lock point in band $band within $(calc "$ENDS_MARGIN * 1000") mV of the $end end (code $code, $lock V)"
+        start=$(ends_start "$band" "$lock" "$side") || fail "ends: band $band has no vctrl $START_ERROR ps from its lock point at $lock V"
+        echo "$band $code $lock $start" > "$dir/operating_point"
+        say "ends: $end end in band $band with offset code $code, model lock point $lock V, start at $start V"
+        BAND=$band LOCK_CODE=$code
+        ( loop_run "$dir" "$start" "$REFERENCE_CYCLES" "$divisor" ) &
+        throttle
+    done
+    say "ends: reference runs (schematic, the whole-loop deck) of $REFERENCE_CYCLES input cycles with a time step up to" \
+        "$(calc "$PERIOD / $divisor") ps, both ends side by side"
+    wait || true
+
+    # Compare each end's run with the model from the same start
+    for end in slow fast; do
+        dir=$LOCK_DIR/$end
+        read -r band code lock start < "$dir/operating_point"
+        if ! grep -q "^loop run complete" "$dir/run.log" 2> /dev/null; then
+            say "ends: $end end: the reference run failed: $(deck_failure "$dir" 2> /dev/null || echo "no end mark") (see $dir/run.log)"
+            status=1; continue
+        fi
+        say "ends: $end end: reference run in $(awk '{ print $1 }' "$dir/wall") s wall, $(awk '{ print $2 }' "$dir/wall") s of analysis"
+        BAND=$band LOCK_CODE=$code MODEL_TABLES=$dir SIDE=$([ "$end" = slow ] && echo fast || echo slow)
+        loop_trace "$dir"
+        model_compare "$dir"
+        [ -f "$dir/compare.meas" ] || { status=1; continue; }
+        say "ends: $end end: transistors from $(awk 'NR == 2 { print $3 }' "$dir/transistor.trace") to" \
+            "$(awk 'END { print $3 }' "$dir/transistor.trace") ps, vctrl to $(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") c = i } END { printf "%.4f", $c }' "$dir/loop.dat") V"
+        for name in step_err_pct initial_err_ps worst_cycle; do
+            echo "${end}_$name = $(figure "$name" "$dir/compare.meas")"
+        done
+        echo "${end}_band = $band"
+        echo "${end}_offset_code = $code"
+        echo "${end}_lock_v = $lock"
+        echo "${end}_start_v = $start"
+    done
+    return $status
+}
+
 lock() {
     local start
     LOCK_DIR=$RUN/lock
@@ -992,6 +1148,9 @@ case $mode in
     lock)
         tables
         lock ;;
+    ends)
+        tables
+        ends || { times > "$RUN/times"; exit 1; } ;;
 esac
 
 # Report the CPU time of every simulation and measurement of the bench
