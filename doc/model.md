@@ -28,7 +28,10 @@ forced by offset_override (`--offset-code`, 0 unless given), so that the logic o
 at its first clk_lg edge and runs no offset search, and prints the error e(n) = ph8(n) - ph0(n+1) of every input cycle as
 `n error_ps` rows under the comment line `# n error_ps` (200 cycles unless `--cycles` says
 otherwise). The lock bench compares these
-rows with the transistor loop. With `--line-bands measured`, `step` accepts a line table that
+rows with the transistor loop. `--first-clock-ps T` places the first clk_lg edge T ps after the
+first input edge (0 to eight periods), where the lock bench found the transistor divider's first
+edge, since the divider starts some input cycles after the reset and the logic's enable follows
+it. With `--line-bands measured`, `step` accepts a line table that
 holds only some bands, as long as the run stays in bands that it holds. After the rows, `step`
 gives the state at the end of the run as comment lines of the form `# name = value`:
 
@@ -53,7 +56,7 @@ The model reads four files from the table folder. Each starts with the line
 |---|---|---|
 | line.tab | `band vctrl_v delay_ps passes`, ph0 to ph8 at the taps, bands 0 to 15 | a missing column or band, an unparsed row, a band whose grid does not cover 0.25 to 0.45 V |
 | pump.tab | `vctrl_v up_ua dn_ua`, and `up_ua_bandN dn_ua_bandN` for N = 0 to 15 where the pump follows the band | a missing column (some bands' columns without the others), an unparsed row, a grid that does not cover 0.25 to 0.45 V, a negative current |
-| blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v, and optionally rail_lo_v, near_lo_v, near_hi_v, rail_hi_v, rail_hysteresis_v | a missing or unknown name, an unparsed line, rail thresholds that do not rise from rail_lo_v to rail_hi_v, a negative hysteresis |
+| blocks.txt | `name = value` lines for detector_offset_ps, reset_pulse_ps, window_lo_ps, window_hi_ps, el_offset_ps, divider_delay_ps, sample_delay_ps, ph0_latency_ps, hold_level_v, hold_tau_ns, cloop_pf, vdd_v, optionally rail_lo_v, near_lo_v, near_hi_v, rail_hi_v, rail_hysteresis_v, and optionally the three pump gains pump_gain_vctrl_v, pump_gain_band0_ua, pump_gain_band15_ua together | a missing or unknown name, an unparsed line, rail thresholds that do not rise from rail_lo_v to rail_hi_v, a negative hysteresis, some pump gains without the others, pump gains with a pump.tab that lacks the bands' columns, a transient gain outside 0.5 to 1.5 of the dc current anywhere on the grid |
 | trim.tab | `code delay_ps`, the delay of one `dll_trim` cell at codes 0 to 127, or `code` with one `delay_<f>_ps` column a measured input frequency (`delay_4p8_ps` for 4.8 GHz) | no delay column, delay_ps beside frequency columns, two columns at one frequency, a code outside 0 to 127, a missing or repeated code, an unparsed row |
 
 With columns at several frequencies, the model interpolates each code's delay linearly in input
@@ -73,6 +76,13 @@ the trim table's largest step there.
 
 Where pump.tab has the columns of every band, the model takes the currents of the band in use,
 else up_ua and dn_ua for every band. The control window is 0.25 V (slow end) to 0.45 V (fast end).
+
+The pump's transient gain is the charge it delivers a cycle against the phase error, and it lies
+below the dc current of pump.tab (0.84 of it in band 0 and 0.94 in band 15 at ff). Where
+blocks.txt gives the gains of bands 0 and 15 at one vctrl, the model takes the transient gain of
+any band and vctrl as a straight line in the mean dc current through those two points, and scales
+I_up and I_dn by its share of the mean dc current. Every command prints that share for bands 0
+and 15. Without the gains, the model takes the dc currents and says so on its error output.
 
 The model refuses a point beyond the line table's grid. When vctrl lies outside the grid of the
 band in use at an input edge while hold is released, the run ends at once with a refusal, and
@@ -108,7 +118,8 @@ mismatch. The detector opens on the first rising edge of ph4
 after en rises and closes at once when en falls. A ref edge sets UP and an fb edge sets DN, and
 when both are set they clear together after reset_pulse.
 
-**Pump and loop capacitor.** With the currents of pump.tab at the present band and vctrl,
+**Pump and loop capacitor.** With the currents of pump.tab at the present band and vctrl, scaled
+to the transient gain where blocks.txt gives it,
 
     dvctrl/dt = (UP I_up - DN I_dn) / C
 
@@ -116,7 +127,8 @@ While hold is asserted, vctrl relaxes toward hold_level with the time constant h
 pump current shifts the level it settles to by I hold_tau / C.
 
 **Divider and sampler.** clk_lg rises divider_delay after every eighth input edge (plus a skew
-that the logic bench sweeps). At clk_lg + sample_delay the latches take s0 to s8 as the levels of
+that the logic bench sweeps, or that `step --first-clock-ps` sets so that the first clk_lg edge
+falls where a transistor run's divider gave it). At clk_lg + sample_delay the latches take s0 to s8 as the levels of
 ph0 to ph8 at that instant, and the flags as they stand. At every ph0 rising edge the flag flops
 take the level of ph8 at ph0 + el_offset (el), ph0 + window_lo (win_lo) and ph0 + window_hi
 (win_hi). el = 1 therefore means that ph8 came first and the line is too fast, and the window
@@ -245,8 +257,8 @@ than T / g.
 ## What the model leaves out
 
 - The delay of an edge is set by vctrl at its input edge, not while it travels down the line.
-- The pump currents are taken at vctrl at the start of each interval between events, and the
-  charge that the switches inject is left out.
+- The pump currents are taken at vctrl at the start of each interval between events. The
+  switches' charge enters only through the transient gain, as a share of the current.
 - Phase edges cannot merge. When the band changes, an edge may overtake the one before it, and
   the sampler then reads the later of the two.
 - The flag flops, the sampler and the arbiter have no metastability or setup window. A flip

@@ -13,7 +13,7 @@ alone at tt. You run it through signoff, for example:
 |---|---|---|
 | `bench/table_line.sp` | input buffer, line, bias, drivers and far branches on ph0 and ph8 with their monitors, three lumped branches on each, driver input gates on ph1 to ph7 | `line.tab`, `ph0_latency_ps` |
 | `bench/table_pump.sp` | two pumps with their own bias, one with up on and one with dn on, vctrl swept by a DC source, every band | `pump.tab` |
-| `bench/table_detector.sp` | ref, fb and en_ck each through a driver, branch and monitor, into dll_pfd and dll_cp with vctrl held at 0.35 V, fb at -4, 0 and +4 ps | `detector_offset_ps`, `reset_pulse_ps` |
+| `bench/table_detector.sp` | ref, fb and en_ck each through a driver, branch and monitor, into dll_pfd and dll_cp with vctrl held at 0.35 V, fb at -4, 0 and +4 ps in band 0 and at -4 and +4 ps in band 15, two cycles measured after the detector's first | `detector_offset_ps`, `reset_pulse_ps`, `pump_gain_band0_ua`, `pump_gain_band15_ua`, `pump_gain_vctrl_v` |
 | `bench/table_sampler.sp` | input buffer and divider clocking dll_sample, ph0 and ph8 each through a driver, branch and monitor, ph8 walking 2 ps a cycle from -14 ps | `window_lo_ps`, `window_hi_ps`, `el_offset_ps`, `divider_delay_ps`, `sample_delay_ps` |
 | `bench/table_hold.sp` | bias with hold asserted, idle pump, loop capacitor and the line's bias gates, from 0.20 V | `hold_level_v`, `hold_tau_ns` |
 
