@@ -789,7 +789,7 @@ loop_power() {
 #
 # The model's first clk_lg edge is placed where the transistor divider gave its first one. The
 # divider starts some input cycles after the reset, and the model's own start put its enable two
-# cycles ahead of the transistors' at ff, which alone read as a 25% gap.
+# cycles ahead of the transistors' at ff, which made most of a 25% gap.
 model_compare() {
     local run_dir=$1 first_time model_start initial model_initial latency first_clock model_zero
     first_time=$(awk 'NF == 3 && $1 == 0 { print $2 * 1e-9; exit }' "$run_dir/transistor.trace")
@@ -1011,7 +1011,7 @@ ends_tables() {
 
 # Offset code that brings the model's lock point to a target, by secant steps from the cold code
 ends_code() {
-    local tables=$1 band=$2 target=$3 code=$LOCK_CODE next vctrl previous_code="" previous_vctrl="" attempt
+    local tables=$1 band=$2 target=$3 code=$COLD_CODE next vctrl previous_code="" previous_vctrl="" attempt
     vctrl=$(model_lock "$tables" "$band" "$code") || fail "ends: the model does not lock in band $band with code $code"
     for attempt in 1 2 3 4 5 6; do
         awk -v v="$vctrl" -v t="$target" 'BEGIN { exit !(v - t < 0.005 && t - v < 0.005) }' && break
@@ -1061,6 +1061,7 @@ ends() {
     LOCK_DIR=$RUN/ends
     mkdir -p "$LOCK_DIR"
     PERIOD=$(calc "1000 / $LOCK_GHZ")
+    COLD_CODE=$LOCK_CODE
 
     # Measure the cold start's neighbours too, so that both ends have a band
     line_bands $(seq $((LOCK_BAND > 0 ? LOCK_BAND - 1 : 0)) $((LOCK_BAND < 15 ? LOCK_BAND + 1 : 15)))
