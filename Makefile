@@ -70,8 +70,9 @@ model-bench: all
 	$(SIM) model --corner $(CORNER) $(AT) --out $(RUNS)/model_$(CORNER)$(TEMP)
 
 # Reference runs with the lock point near each end of the control window, against the model
+LOOP_JOBS ?= 2
 window-ends: all
-	LOOP_JOBS=2 $(SIM) window_ends --corner $(CORNER) $(AT) --out $(RUNS)/window_ends_$(CORNER)$(TEMP)
+	LOOP_JOBS=$(LOOP_JOBS) $(SIM) window_ends --corner $(CORNER) $(AT) --out $(RUNS)/window_ends_$(CORNER)$(TEMP)
 
 line: all
 	$(SIM) line --corner $(CORNER) $(AT) --out $(RUNS)/line_$(CORNER)$(TEMP)

@@ -257,3 +257,15 @@ output stages (flag, its inverse and the gain stage's output) on the side that v
 gives made it converge in 7.8 s. The decks of the lock, star, mismatch and ripple benches now
 start them so; the star and mismatch decks start the comparator nearest vctrl on its other side
 when a first attempt fails, since a comparator's own offset can put it either way there.
+
+## Model agreement after the search's band step
+
+In the CI run of fc9257a the ff cold start locked in band 4 at 0.289 V and step_err_pct read
+24.6%. Most of it was the model's start: its logic was enabled two input cycles before the
+transistor divider gave its first clk_lg edge. The rest was the pump's transient gain, 0.88 of
+the dc current in band 4 at ff, which the model did not take. The comparison now places the
+model's first clk_lg edge where the transistor run had it, and the model scales the pump to the
+transient gain that the detector deck measures in bands 0 and 15. On the same commit's ff bench
+(`build/dev/lock_ff_fixed`, commit b1fab00, schematic against the model) step_err_pct read 3.13%.
+The causes, the hand runs behind them and the runs near both ends of the window are in the note
+"Model agreement at both ends of the control window".
