@@ -990,13 +990,18 @@ band_locks() {
         }' "$RUN/line.tab"
 }
 
-# Settled vctrl of the model in a band with a forced code, 600 cycles from the window's middle
+# Settled vctrl and error of the model in a band with a forced code, 600 cycles from the window's
+# middle. The error is taken in front of the trims, so a large code settles outside the sampler's
+# window, where the logic never asserts lock. The step runs need no lock, so only a settled error
+# is asked for: its last 20 cycles within 0.1 ps.
 model_lock() {
     local tables=$1 band=$2 code=$3
     "$MODEL" step --tables "$tables" --corner "$SIGNOFF_CORNER" --run "$RUN" --line-bands measured --band "$band" \
         --offset-code "$code" --vctrl 0.35 --freq-ghz "$LOCK_GHZ" --cycles "$SETTLE_CYCLES" 2>> "$RUN/model.log" |
-        awk '$1 == "#" && $2 == "end_vctrl_v" { print $4; found = 1 } $1 == "#" && $2 == "lock_one_period" { locked = $4 }
-            END { exit !(found && locked == 1) }'
+        awk -v cycles="$SETTLE_CYCLES" '
+            !/^#/ && $1 >= cycles - 20 { if (n++ == 0 || $2 < low) low = $2; if (n == 1 || $2 > high) high = $2; last = $2 }
+            $1 == "#" && $2 == "end_vctrl_v" { vctrl = $4 }
+            END { if (vctrl == "" || n < 20 || high - low > 0.1) exit 1; printf "%s %.3f\n", vctrl, last }'
 }
 
 # Table folder of one end, with the band's own ph0 latency
@@ -1009,10 +1014,18 @@ ends_tables() {
         "$RUN/blocks.txt" > "$dir/blocks.txt"
 }
 
-# Offset code that brings the model's lock point to a target, by secant steps from the cold code
+# Offset code that brings the model's lock point to a target, by secant steps from the cold code.
+# A lock point already within the margin of its end keeps the cold code. Prints the code, the
+# lock point and the settled error in front of the trims.
 ends_code() {
-    local tables=$1 band=$2 target=$3 code=$COLD_CODE next vctrl previous_code="" previous_vctrl="" attempt
-    vctrl=$(model_lock "$tables" "$band" "$code") || fail "ends: the model does not lock in band $band with code $code"
+    local tables=$1 band=$2 target=$3 end=$4 code=$COLD_CODE next vctrl error previous_code="" previous_vctrl="" attempt
+    read -r vctrl error <<< "$(model_lock "$tables" "$band" "$code")"
+    [ -n "$error" ] || fail "ends: the model does not settle in band $band with code $code"
+    say "ends: band $band, code $code: the model settles at $vctrl V with $error ps in front of the trims"
+    if ends_near "$vctrl" "$end"; then
+        echo "$code $vctrl $error"
+        return
+    fi
     for attempt in 1 2 3 4 5 6; do
         awk -v v="$vctrl" -v t="$target" 'BEGIN { exit !(v - t < 0.005 && t - v < 0.005) }' && break
         if [ -z "$previous_code" ] || [ "$previous_vctrl" = "$vctrl" ]; then
@@ -1024,10 +1037,16 @@ ends_code() {
         fi
         [ "$next" != "$code" ] || break
         previous_code=$code previous_vctrl=$vctrl code=$next
-        vctrl=$(model_lock "$tables" "$band" "$code") || fail "ends: the model does not lock in band $band with code $code"
-        say "ends: band $band, code $code: the model locks at $vctrl V"
+        read -r vctrl error <<< "$(model_lock "$tables" "$band" "$code")"
+        [ -n "$error" ] || fail "ends: the model does not settle in band $band with code $code"
+        say "ends: band $band, code $code: the model settles at $vctrl V with $error ps in front of the trims"
     done
-    echo "$code $vctrl"
+    echo "$code $vctrl $error"
+}
+
+# Whether a lock point lies inside the window within the margin of its end
+ends_near() {
+    awk -v v="$1" -v e="$2" -v m="$ENDS_MARGIN" 'BEGIN { d = e == "slow" ? v - 0.25 : 0.45 - v; exit !(d >= 0 && d <= m) }'
 }
 
 # vctrl where the band's delay is the delay at a lock point plus an error, from line.tab
@@ -1080,12 +1099,13 @@ ends() {
         if [ "$end" = slow ]; then band=$slow_band target=$(calc "0.25 + $ENDS_INSIDE") side=-$START_ERROR
         else band=$fast_band target=$(calc "0.45 - $ENDS_INSIDE") side=$START_ERROR; fi
         ends_tables "$dir" "$band"
-        read -r code lock <<< "$(ends_code "$dir" "$band" "$target")"
-        awk -v v="$lock" -v e="$end" -v m="$ENDS_MARGIN" 'BEGIN { d = e == "slow" ? v - 0.25 : 0.45 - v; exit !(d >= 0 && d <= m) }' ||
+        read -r code lock error <<< "$(ends_code "$dir" "$band" "$target" "$end")"
+        ends_near "$lock" "$end" ||
             fail "ends: no code brings the model's lock point in band $band within $(calc "$ENDS_MARGIN * 1000") mV of the $end end (code $code, $lock V)"
         start=$(ends_start "$band" "$lock" "$side") || fail "ends: band $band has no vctrl $START_ERROR ps from its lock point at $lock V"
-        echo "$band $code $lock $start" > "$dir/operating_point"
-        say "ends: $end end in band $band with offset code $code, model lock point $lock V, start at $start V"
+        echo "$band $code $lock $start $error" > "$dir/operating_point"
+        say "ends: $end end in band $band with offset code $code, model lock point $lock V and $error ps in front of the trims," \
+            "start at $start V"
         BAND=$band LOCK_CODE=$code
         ( loop_run "$dir" "$start" "$REFERENCE_CYCLES" "$divisor" ) &
         throttle
@@ -1097,7 +1117,7 @@ ends() {
     # Compare each end's run with the model from the same start
     for end in slow fast; do
         dir=$LOCK_DIR/$end
-        read -r band code lock start < "$dir/operating_point"
+        read -r band code lock start error < "$dir/operating_point"
         if ! grep -q "^loop run complete" "$dir/run.log" 2> /dev/null; then
             say "ends: $end end: the reference run failed: $(deck_failure "$dir" 2> /dev/null || echo "no end mark") (see $dir/run.log)"
             status=1; continue
@@ -1115,6 +1135,7 @@ ends() {
         echo "${end}_band = $band"
         echo "${end}_offset_code = $code"
         echo "${end}_lock_v = $lock"
+        echo "${end}_lock_error_ps = $error"
         echo "${end}_start_v = $start"
     done
     return $status
