@@ -1132,6 +1132,13 @@ ends() {
         for name in step_err_pct initial_err_ps worst_cycle; do
             echo "${end}_$name = $(figure "$name" "$dir/compare.meas")"
         done
+
+        # Give the worst gap also as a share of the step to the settled error, since step_err_pct
+        # divides by the first error alone and a forced code moves the settled error off zero
+        awk -v share="$(figure step_err_pct "$dir/compare.meas")" -v first="$(figure initial_err_ps "$dir/compare.meas")" \
+            -v settled="$error" -v end="$end" 'BEGIN {
+                gap = share / 100 * (first < 0 ? -first : first); step = first - settled; if (step < 0) step = -step
+                printf "%s_gap_ps = %.3f\n%s_step_ps = %.3f\n%s_gap_of_step_pct = %.3f\n", end, gap, end, step, end, 100 * gap / step }'
         echo "${end}_band = $band"
         echo "${end}_offset_code = $code"
         echo "${end}_lock_v = $lock"
