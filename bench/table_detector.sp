@@ -4,10 +4,12 @@
 
 * fb lags ref by offset; en_ck comes half a period after ref, as ph4 does in lock
 * The detector opens one cycle before the measured ones, so that its first pulses are left out.
+* The pulse widths are taken in the first measured cycle, since the run ends half a period after
+* the last ref edge, before a slow corner's pulses of that edge have fallen.
 .param start=100p
 .param edge=20p
 .param enable_at={start+(cycles-measured-2.25)*period}
-.param last_cycle={start+(cycles-1)*period}
+.param last_cycle={start+(cycles-measured)*period}
 .csparam stop={start+(cycles-0.5)*period}
 .csparam charge_from={start+(cycles-1-measured)*period+period/2}
 .csparam charge_to={start+(cycles-1)*period+period/2}
