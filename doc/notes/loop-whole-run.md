@@ -265,7 +265,7 @@ In the CI run of fc9257a the ff cold start locked in band 4 at 0.289 V and step_
 transistor divider gave its first clk_lg edge. The rest was the pump's transient gain, 0.88 of
 the dc current in band 4 at ff, which the model did not take. The comparison now places the
 model's first clk_lg edge where the transistor run had it, and the model scales the pump to the
-transient gain that the detector deck measures in bands 0 and 15. On the same commit's ff bench
-(`build/dev/lock_ff_fixed`, commit b1fab00, schematic against the model) step_err_pct read 3.13%.
+transient gain that the detector deck measures in bands 0 and 15. The ff lock bench
+(`build/dev/lock_ff_fixed`, commit 437c014, 2026-12-23, schematic against the model) step_err_pct read 3.13%.
 The causes, the hand runs behind them and the runs near both ends of the window are in the note
 "Model agreement at both ends of the control window".

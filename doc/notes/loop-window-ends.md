@@ -102,6 +102,15 @@ of the old deck, to 0.1% in bands 0 and 4 at 0.35 V (ff). The zero-charge offset
 at ff in `build/dev/lock_ff_fixed` against 4.2 s for the old three in `build/dev/lock_ff`, so the
 tables of every model and lock bench lose about 1.8 s of CPU at ff.
 
+The first shortened deck ended the run half a period after the last ref edge and took the pulse
+widths at that edge. At ss (125 C, 0.665 V) the pulses of that edge had not fallen by then, the
+width measurement failed and the bench stopped (`build/run/window_ends_ss`, commit cbf6223). The
+deck now takes the widths at the first measured ref edge. By hand on the ss tables of that run
+(folder `build/dev/check/fix_*`), the new deck gave 33.38 uA of gain in band 0 against 33.33 uA
+from the old deck, a zero-charge offset of 0.068 against 0.067 ps and the same 35.83 ps pulse,
+in 3.7 s of analysis against 5.9 s. At ff the fixed deck gave the same charges and pulse as
+before to the last digit printed.
+
 The bandwidth rows now take the transient gain as Icp, as the loop_bw budget asks.
 
 ## Window ends
@@ -110,10 +119,19 @@ The bandwidth rows now take the transient gain as Icp, as the loop_bw budget ask
 does, adds the cold start band's two neighbours to the line table, and takes the band whose lock
 point at 4.8 GHz lies lowest inside the window for the slow end and the band whose lock point
 lies highest for the fast end. One band step moves the lock point by about 120 mV, so a band
-alone rarely lands within 30 mV of an end. The bench therefore forces the offset code that brings
+alone rarely lands within 30 mV of an end. A band whose model lock point lies within 30 mV of its
+end keeps the cold start's offset code. Otherwise the bench forces the offset code that brings
 the model's settled lock point to 20 mV inside the end (0.27 and 0.43 V, found by secant steps on
 600-cycle model runs), which is what a calibrated detector offset of a few ps does. It fails when
-no code brings the lock point within 30 mV. Each end then runs the whole-loop deck for 16 input
+no code brings the lock point within 30 mV.
+
+The trims act behind the sampler, so a code moves the settled error in front of the trims by
+about the trim's delay. Where that error lies outside the sampler's window (-7 to +7 ps at ff),
+the logic would never assert lock there. The step runs need no lock bit, so the bench asks the
+model only for a settled error (its last 20 cycles within 0.1 ps) and prints that error as
+`slow_lock_error_ps` and `fast_lock_error_ps`. The ff rows below came from the first version of
+the bench (commit 437c014), which also asked for the model's lock bit. Both of its ends settled
+inside the window there, at +5.7 and -6.3 ps in the model. Each end then runs the whole-loop deck for 16 input
 cycles from 20 ps of delay away on the window's inner side, with the same code forced, and the
 model from the same start. The two reference runs go side by side. The bench prints
 `slow_step_err_pct` and `fast_step_err_pct` with the band, code, model lock point and start of
@@ -126,21 +144,70 @@ step_err_pct, which divides by the first error, reads higher than it would for a
 ## Results
 
 All figures compare the schematic (whole-loop deck with the Verilated logic) with the model. The
-runs are on commit 437c014 and its parent b1fab00, 2026-12-23.
+first row ran on commit 6f30d10, the ff rows on 437c014, the tt lock bench on 3312a05 and the tt
+window ends on 37f6ff1, all on 2026-12-23. The gap as a share of the step divides the
+worst gap by the distance from the first transistor error to the model's settled error, which a
+forced code moves off zero. The bench prints it from commit cbf6223 on, and the table gives it
+worked out from the printed figures for the earlier runs.
 
-| run | folder | band, code | model lock point | start | first error | step_err_pct | worst cycle |
-|---|---|---|---|---|---|---|---|
-| ff lock bench before the changes | build/dev/lock_ff | 4, 6 | 0.289 V (line.tab) | 0.383 V | -20.4 ps | 24.6 | 4 |
-| ff lock bench | build/dev/lock_ff_fixed | 4, 6 | 0.289 V (line.tab) | 0.383 V | -20.4 ps | 3.13 | 1 |
-| ff slow end | build/run/window_ends_ff | 4, -24 | 0.268 V | 0.361 V | -15.6 ps | 5.00 | 5 |
-| ff fast end | build/run/window_ends_ff | 5, 40 | 0.432 V | 0.337 V | 14.1 ps | 11.8 | 4 |
+| run | folder | band, code | model lock point | settled error | first error | step_err_pct | worst gap | gap of step | worst cycle |
+|---|---|---|---|---|---|---|---|---|---|
+| ff lock bench before the changes | build/dev/lock_ff | 4, 6 | 0.289 V (line.tab) | | -20.4 ps | 24.6 | 5.03 ps | | 4 |
+| ff lock bench | build/dev/lock_ff_fixed | 4, 6 | 0.289 V (line.tab) | | -20.4 ps | 3.13 | 0.64 ps | | 1 |
+| ff slow end | build/run/window_ends_ff | 4, -24 | 0.268 V | +5.7 ps | -15.6 ps | 5.00 | 0.78 ps | 3.7% | 5 |
+| ff fast end | build/run/window_ends_ff | 5, 40 | 0.432 V | -6.3 ps | 14.1 ps | 11.8 | 1.67 ps | 8.2% | 4 |
+| tt lock bench | build/dev/lock_tt_clean | 2, 2 | 0.424 V (line.tab) | | -20.2 ps | 6.07 | 1.23 ps | | 43 |
+| tt slow end | build/run/window_ends_tt | 1, -55 | 0.268 V | +12.4 ps | -7.3 ps | 21.6 | 1.57 ps | 8.0% | 9 |
+| tt fast end | build/run/window_ends_tt | 2, 2 | 0.422 V | +0.2 ps | 20.9 ps | 10.7 | 2.24 ps | 10.8% | 4 |
 
 On the ff tables of `build/dev/lock_ff`, the model alone gave 21.9% with the transient gain and
 the old start, 5.8% with the new start and dc currents, and 3.1% with both (hand runs of
-`dll_model step` against the same transistor trace).
+`dll_model step` against the same transistor trace). The tt lock bench ran its whole loop of 200
+cycles (880 s of analysis) and read 6.07%, as the last CI run's 6.1% before the changes.
 
-At the fast end the transistors moved 1.1 ps in cycle 2, a cycle before the model's first step,
-and the gap of 1.1 to 1.7 ps that follows is that lead, the in-flight effect above. At the slow
-end the same partial step (1.0 ps in cycle 4) is offset by a first error 0.5 ps larger on
-transistors than in the model, and the largest gap is 0.78 ps. The slow-end run ended at 0.288 V,
-so it did not reach the last 20 mV where the model's slope falls off.
+At tt the slow end needs code -55, whose settled error of 12.4 ps lies outside the sampler's
+window, because a code moves the lock point by only 0.58 mV there (about 370 ps/V of delay gain
+in band 1). Band 1 locks at 0.2975 V with the cold code, so no lock point within the window's
+lock condition comes closer than about 0.28 V at tt, and the slow-end row checks the loop's
+dynamics there rather than a state that the logic would call locked. Its step_err_pct divides
+a 1.57 ps gap by a first error of 7.3 ps.
+
+At the ff fast end the transistors moved 1.1 ps in cycle 2, a cycle before the model's first
+step, and the gap of 1.1 to 1.7 ps that follows is that lead. At the ff slow end the same kind of
+partial step (1.0 ps in cycle 4) is offset by a first error 0.5 ps larger on transistors than in
+the model. The ff slow-end run ended at 0.288 V, so it did not reach the last 20 mV where the
+model's slope falls off. At the tt slow end the transistors corrected about 20% more slowly than
+the model over cycles 4 to 11 (1.29 against 1.61 ps a cycle on average).
+
+## The next cause: the two sides of the pump's gain
+
+The detector deck's points on either side of zero give the gain for a late fb (up side, 0 to
++4 ps) and an early fb (dn side, -4 to 0 ps) separately (ff hand runs above).
+
+| band | vctrl | dn side | up side |
+|---|---|---|---|
+| 0 | 0.25 V | 54.9 uA | 34.7 uA |
+| 0 | 0.29 V | 48.4 uA | 41.2 uA |
+| 0 | 0.35 V | 41.1 uA | 47.8 uA |
+| 0 | 0.45 V | 38.1 uA | 44.6 uA |
+| 4 | 0.25 V | 107.3 uA | 76.4 uA |
+| 4 | 0.29 V | 97.0 uA | 86.8 uA |
+| 4 | 0.35 V | 82.3 uA | 99.3 uA |
+| 4 | 0.45 V | 72.5 uA | 95.7 uA |
+
+Near the slow end the dn side is the stronger by up to 40%, and from the middle up the up side
+is. The model takes their mean. Each end run agrees in sign with this: a positive error (up
+pulses) near the slow end was slower on transistors (tt slow end), a positive error near the fast
+end faster (ff and tt fast ends), and a negative error in the middle slower late in the run (ff
+lock bench). These are small-signal slopes within 4 ps of zero, and the ends were not measured at
+tt or ss, so this is the likely next cause rather than a shown one. Giving the model both sides
+would need the detector deck at both ends of the window as well, about four more short runs a
+table.
+
+## Left open
+
+- The model sets an edge's delay by vctrl at its input edge, while on transistors an edge in the
+  line feels the charge pumped during its flight.
+- The line table's slope below 0.27 V reads up to 20% low against transistors at ff.
+- The two sides of the pump's gain (above).
+- The ss window ends and the ss lock bench were not run with these changes (see below).
