@@ -1076,7 +1076,7 @@ ends_start() {
 }
 
 ends() {
-    local locks slow_band fast_band end band target code_lock code lock start dir name side status=0
+    local locks slow_band fast_band end band target code lock error start dir name side status=0
     LOCK_DIR=$RUN/ends
     mkdir -p "$LOCK_DIR"
     PERIOD=$(calc "1000 / $LOCK_GHZ")
@@ -1099,10 +1099,19 @@ ends() {
         if [ "$end" = slow ]; then band=$slow_band target=$(calc "0.25 + $ENDS_INSIDE") side=-$START_ERROR
         else band=$fast_band target=$(calc "0.45 - $ENDS_INSIDE") side=$START_ERROR; fi
         ends_tables "$dir" "$band"
+        rm -f "$dir/operating_point"
+
+        # Report an end that cannot be placed, and go on with the other
         read -r code lock error <<< "$(ends_code "$dir" "$band" "$target" "$end")"
-        ends_near "$lock" "$end" ||
-            fail "ends: no code brings the model's lock point in band $band within $(calc "$ENDS_MARGIN * 1000") mV of the $end end (code $code, $lock V)"
-        start=$(ends_start "$band" "$lock" "$side") || fail "ends: band $band has no vctrl $START_ERROR ps from its lock point at $lock V"
+        if [ -z "$error" ] || ! ends_near "$lock" "$end"; then
+            say "ends: $end end: no code brings the model's lock point in band $band within" \
+                "$(calc "$ENDS_MARGIN * 1000") mV of the end (last code ${code:-none}, ${lock:-no} V)"
+            status=1; continue
+        fi
+        if ! start=$(ends_start "$band" "$lock" "$side"); then
+            say "ends: $end end: band $band has no vctrl $START_ERROR ps from its lock point at $lock V"
+            status=1; continue
+        fi
         echo "$band $code $lock $start $error" > "$dir/operating_point"
         say "ends: $end end in band $band with offset code $code, model lock point $lock V and $error ps in front of the trims," \
             "start at $start V"
@@ -1117,6 +1126,7 @@ ends() {
     # Compare each end's run with the model from the same start
     for end in slow fast; do
         dir=$LOCK_DIR/$end
+        [ -f "$dir/operating_point" ] || continue
         read -r band code lock start error < "$dir/operating_point"
         if ! grep -q "^loop run complete" "$dir/run.log" 2> /dev/null; then
             say "ends: $end end: the reference run failed: $(deck_failure "$dir" 2> /dev/null || echo "no end mark") (see $dir/run.log)"
