@@ -4,8 +4,8 @@ The lock bench compares the loop model with the transistor loop on one step: the
 runs from vctrl displaced by about 20 ps of delay, the model runs in the same band from the same
 vctrl, and step_err_pct is the largest gap between the two error traces as a share of the first
 transistor error. Once the lock point may lie anywhere in the control window (0.25 to 0.45 V),
-the model must hold near both ends. This note records why the ff comparison read 24.6%, what was
-changed, and the runs that show the model near each end.
+the model must hold near both ends. At ff the comparison read 24.6% in the CI run of fc9257a,
+against the project's 20%.
 
 ## The ff miss
 
@@ -27,9 +27,8 @@ traced cycle with its first clk_lg edge a divider delay after its first input ed
 logic raises en at that edge. In the transistor run the divider gave its first clk_lg edge at
 1.026 ns, a divider delay after the fourth input edge that follows the reset's release. That is
 581.6 ps after the input edge that the model's start stands for, and 419.6 ps (two periods)
-later than the model's own. Run
-again on the same tables with its first clk_lg edge placed there, the model's trace alone gave
-5.8% against the same transistor trace.
+later than the model's own. Run again on the same tables with its first clk_lg edge placed
+there, the model's trace alone gave 5.8% against the same transistor trace.
 
 **The pump's transient gain is below its dc current.** The model took the dc currents of
 `pump.tab`, while the charge that the pump delivers a cycle against the phase error is smaller.
@@ -90,9 +89,9 @@ cycle earlier than in the model, where the delay is set by vctrl at the input ed
 
 | part | change |
 |---|---|
-| `bench/table_detector.sp` | the band 0 points as before, then fb at -4 and +4 ps in band 15; the detector opens one cycle before the measured ones, two cycles are measured and the run stops at the end of the last one |
+| `bench/table_detector.sp` | the band 0 points as before, then fb at -4 and +4 ps in band 15; five cycles a run: the detector opens one cycle before the two measured ones, the pulse widths are taken at the first measured ref edge, and the run stops at the end of the last measured cycle |
 | `bench/loop.sh` (detector) | blocks.txt gains `pump_gain_band0_ua`, `pump_gain_band15_ua` and `pump_gain_vctrl_v` |
-| `model/tables.cpp` | the pump's up and dn currents are scaled to the transient gain, a straight line in the mean dc current through bands 0 and 15 |
+| `model/tables.cpp`, `model/tables.hpp`, `model/tests/test_model.cpp` | the pump's up and dn currents are scaled to the transient gain, a straight line in the mean dc current through bands 0 and 15, with a unit test |
 | `bench/loop.sh` (model_compare) and `model/main.cpp` | the model's first clk_lg edge is placed where the transistor divider gave its first one (`step --first-clock-ps`) |
 | `bench/loop.sh` (ends), `Makefile`, `signoff/jesspinedll.toml` | the `window_ends` bench and `make window-ends` |
 
@@ -104,9 +103,9 @@ tables of every model and lock bench lose about 1.8 s of CPU at ff.
 
 The first shortened deck ended the run half a period after the last ref edge and took the pulse
 widths at that edge. At ss (125 C, 0.665 V) the pulses of that edge had not fallen by then, the
-width measurement failed and the bench stopped (`build/run/window_ends_ss`, commit cbf6223). The
-deck now takes the widths at the first measured ref edge. By hand on the ss tables of that run
-(folder `build/dev/check/fix_*`), the new deck gave 33.38 uA of gain in band 0 against 33.33 uA
+width measurement failed and the bench stopped (`make window-ends CORNER=ss` on commit cbf6223,
+whose folder the later ss runs replaced). The deck now takes the widths at the first measured ref
+edge. By hand on the ss header and netlist of that run (folder `build/dev/check/fix_*`), the new deck gave 33.38 uA of gain in band 0 against 33.33 uA
 from the old deck, a zero-charge offset of 0.068 against 0.067 ps and the same 35.83 ps pulse,
 in 3.7 s of analysis against 5.9 s. At ff the fixed deck gave the same charges and pulse as
 before to the last digit printed.
