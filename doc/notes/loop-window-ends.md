@@ -110,7 +110,12 @@ from the old deck, a zero-charge offset of 0.068 against 0.067 ps and the same 3
 in 3.7 s of analysis against 5.9 s. At ff the fixed deck gave the same charges and pulse as
 before to the last digit printed.
 
-The bandwidth rows now take the transient gain as Icp, as the loop_bw budget asks.
+The bandwidth rows now take the transient gain as Icp, as the loop_bw budget asks. On the ff
+tables of the model bench run `build/dev/model_ff` (commit 437c014, model figures), bw_min_mhz and
+bw_max_mhz read 68.13 and 108.43 MHz and bw_ratio 0.0411, where the same tables without the gains
+give 73.14, 118.66 MHz and 0.0441. That bench printed its figures but then stopped with a shell
+error, because its script was edited while it ran, so its rows were not judged. tt and ss were
+not run for the bandwidth rows.
 
 ## Window ends
 
