@@ -214,4 +214,16 @@ table.
   line feels the charge pumped during its flight.
 - The line table's slope below 0.27 V reads up to 20% low against transistors at ff.
 - The two sides of the pump's gain (above).
-- The ss window ends and the ss lock bench were not run with these changes (see below).
+- At ss the window ends give no figure, as the next section says.
+- The ss lock bench and the model benches at tt and ss were not run with these changes.
+
+## ss
+
+At ss (125 C, 0.665 V) only band 0 locks inside the window at 4.8 GHz, at 0.382 V, since no band
+is faster. `make window-ends CORNER=ss` (folder `build/run/window_ends_ss`, commit 3fbb2f4,
+schematic against the model) therefore failed. At the slow end code -127 brings the model's lock
+point only to 0.310 V. At the fast end code 76 brings it to 0.435 V, but with a settled error of
+-18.3 ps in front of the trims, so the start 20 ps away traced a first error of only 1.6 ps and
+meas compare refused the step, which it measures from zero and wants 5 ps or more. A comparison
+that measures the step from the model's settled error would judge this end. The run before it
+(`build/run/window_ends_ss_first`, commit 37f6ff1) stopped after the slow end alone.
