@@ -226,4 +226,4 @@ point only to 0.310 V. At the fast end code 76 brings it to 0.435 V, but with a 
 -18.3 ps in front of the trims, so the start 20 ps away traced a first error of only 1.6 ps and
 meas compare refused the step, which it measures from zero and wants 5 ps or more. A comparison
 that measures the step from the model's settled error would judge this end. The run before it
-(`build/run/window_ends_ss_first`, commit 37f6ff1) stopped after the slow end alone.
+(`build/run/window_ends_ss_first`, commit 1ca5690) stopped after the slow end alone.
