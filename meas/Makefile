@@ -13,7 +13,7 @@ TEST_BIN = $(OBJECTS_DIR)/test_meas
 CASES = ../tests/cases/meas
 
 LIBRARY_SOURCES = wrdata.cpp crossing.cpp cli.cpp chain.cpp edges.cpp delay.cpp lock.cpp trace.cpp compare.cpp \
-                  spacing.cpp power.cpp mean.cpp skew.cpp steps.cpp arbiter.cpp calibrate.cpp
+                  spacing.cpp power.cpp mean.cpp skew.cpp steps.cpp arbiter.cpp calibrate.cpp superpose.cpp
 LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=$(OBJECTS_DIR)/%.o)
 MAIN_OBJECT = $(OBJECTS_DIR)/main.o
 TEST_OBJECT = $(OBJECTS_DIR)/tests/test_meas.o

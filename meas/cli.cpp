@@ -142,6 +142,16 @@ const Command commands[] = {
      "  --range N         largest code magnitude (default 127)\n"
      "Figures: trials, done, and code when done or next_code when not.\n",
      run_calibrate},
+    {"superpose", "meas superpose FILE --out TABLE [--rows FILE]",
+     "Superposes every band of the 4-bit bank from bands 0, 1, 2, 4 and 8 of a line table (rows band\n"
+     "vctrl_v delay_ps passes): the delay of band b is that of band 0 plus, for each set bit, the bit\n"
+     "band's delay less band 0's, at the same vctrl. A superposed point passes where every band it is\n"
+     "built from passes. Writes the table to TABLE and compares it with every other band that FILE holds.\n"
+     "  --out TABLE       superposed line table, with the stamp line of FILE\n"
+     "  --rows FILE       every compared point as band vctrl_v measured_ps superposed_ps error_ps error_pct\n"
+     "Figures: superposition_err_ps (signed, largest magnitude), superposition_err_pct, worst_band,\n"
+     "worst_vctrl_v, compared, passes_differ.\n",
+     run_superpose},
 };
 
 void print_usage(std::ostream& out)

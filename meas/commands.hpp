@@ -17,3 +17,4 @@ void run_skew(const std::vector<std::string>& words, std::ostream& out);
 void run_arbiter(const std::vector<std::string>& words, std::ostream& out);
 void run_steps(const std::vector<std::string>& words, std::ostream& out);
 void run_calibrate(const std::vector<std::string>& words, std::ostream& out);
+void run_superpose(const std::vector<std::string>& words, std::ostream& out);

@@ -1141,7 +1141,8 @@ void test_command_line()
     const std::map<std::string, std::string> options = {
         {"edges", "--fall"},    {"delay", "--spread"}, {"lock", "--drift"},  {"trace", "--via"},
         {"compare", "--cycles"}, {"spacing", "--input"}, {"power", "--vdd"},
-        {"mean", "--snap"},     {"skew", "--via"},     {"steps", "--resolution"}};
+        {"mean", "--snap"},     {"skew", "--via"},     {"steps", "--resolution"},
+        {"superpose", "--out"}};
     for (const auto& [command, option] : options) {
         const Result result = meas({command, "--help"});
         check(command + " --help names " + option,
@@ -1190,6 +1191,67 @@ void test_binary()
                         err);
     check("unknown option exits non-zero", status != 0 && read_text(err).find("unknown option") != std::string::npos,
           "status " + std::to_string(status));
+}
+
+// Write a line table with an additive bank, plus any errors keyed by band and level index
+std::string write_line_table(const std::string& name, const std::map<std::pair<int, int>, double>& errors,
+                             const std::vector<int>& bands, int failing_band = -1)
+{
+    const std::string path = (folder / name).string();
+    std::ofstream file(path);
+    file << "# corner tt temp 25 run test\nband vctrl_v delay_ps passes\n";
+    const double levels[] = {0.45, 0.25};
+    for (const int band : bands)
+        for (int k = 0; k < 2; ++k) {
+            const auto found = errors.find({band, k});
+            const double delay = 100 + 40 * k + (10 + 2 * k) * band + (found == errors.end() ? 0.0 : found->second);
+            const bool passes = !(band == failing_band && k == 1);
+            file << band << " " << levels[k] << " " << (passes ? delay : 0.0) << " " << passes << "\n";
+        }
+    return path;
+}
+
+void test_superpose()
+{
+    section("superpose");
+    std::vector<int> every;
+    for (int band = 0; band < 16; ++band)
+        every.push_back(band);
+    const std::string out = (folder / "superposed.tab").string();
+
+    const std::string exact = write_line_table("line_exact.tab", {}, every);
+    const std::string compared = (folder / "compared.txt").string();
+    check_figures("an additive bank superposes exactly", meas({"superpose", exact, "--out", out, "--rows", compared}),
+                  {{"superposition_err_ps", 0}, {"compared", 22}, {"passes_differ", 0}}, 1e-9);
+    check("every compared point has a row", numbers(read_text(compared).substr(read_text(compared).find("pct\n") + 4)).size() == 22 * 6);
+    const std::vector<double> rows = numbers(read_text(out).substr(read_text(out).find("passes\n") + 7));
+    check("the superposed table holds every band at both levels", rows.size() == 16 * 2 * 4, std::to_string(rows.size()));
+
+    // Band 15 at 0.25 V superposes to 100 + 40 + 12 * 15 = 320 ps
+    const std::string late = write_line_table("line_late.tab", {{{7, 0}, 2.0}, {{15, 1}, -6.4}}, every);
+    check_figures("the largest error is found, signed from the measured band",
+                  meas({"superpose", late, "--out", out}),
+                  {{"superposition_err_ps", 6.4}, {"superposition_err_pct", 2.0408}, {"worst_band", 15},
+                   {"worst_vctrl_v", 0.25}},
+                  1e-3);
+    const std::string early = write_line_table("line_early.tab", {{{3, 1}, 5.0}, {{14, 0}, 1.0}}, every);
+    check_figures("the largest error wins when it comes first",
+                  meas({"superpose", early, "--out", out}),
+                  {{"superposition_err_ps", -5.0}, {"worst_band", 3}, {"worst_vctrl_v", 0.25}}, 1e-3);
+
+    // A bit band that fails takes its superposed bands with it
+    const std::string failing = write_line_table("line_failing.tab", {}, every, 2);
+    check_figures("a failing bit band fails the bands built from it",
+                  meas({"superpose", failing, "--out", out}), {{"passes_differ", 7}, {"compared", 15}}, 0);
+
+    const std::string bits = write_line_table("line_bits.tab", {}, {0, 1, 2, 4, 8});
+    check_fails("a table of bit bands alone has nothing to compare", {"superpose", bits, "--out", out});
+    const std::string no_eight = write_line_table("line_no_eight.tab", {}, {0, 1, 2, 3, 4, 5});
+    check_fails("a missing bit band is refused", {"superpose", no_eight, "--out", out});
+    std::string garbled = read_text(exact);
+    garbled.insert(garbled.find("\n15 0.45") + 6, "x");
+    check_fails("a garbled row is refused", {"superpose", write_text("line_garbled.tab", garbled), "--out", out});
+    check_fails("a missing table is refused", {"superpose", (folder / "absent.tab").string(), "--out", out});
 }
 
 // Write a calibration history, one trial a line
@@ -1247,7 +1309,7 @@ int main(int argc, char** argv)
     const std::vector<void (*)()> groups = {test_reader, test_crossings, test_edges,   test_delay,
                                             test_lock,   test_trace,     test_compare, test_spacing,
                                             test_power,  test_mean,      test_skew,    test_steps,
-                                            test_arbiter, test_calibrate,
+                                            test_arbiter, test_calibrate, test_superpose,
                                             test_command_line, test_binary};
     for (const auto group : groups) {
         try {
