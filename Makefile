@@ -11,7 +11,7 @@ RUNS = build/run
 JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 8 ? 3 : n >= 4 ? 2 : 1 )))
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench line line-mismatch logic \
-	pfd_cp div_sample trim arb rail cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow clean
+	pfd_cp div_sample trim arb rail cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow line-superposition clean
 
 all: meas model
 
@@ -68,6 +68,12 @@ lock: all
 
 model-bench: all
 	$(SIM) model --corner $(CORNER) $(AT) --out $(RUNS)/model_$(CORNER)$(TEMP)
+
+# Model bench with every band measured, then the bands superposed from bands 0, 1, 2, 4 and 8;
+# fails where a point misses its measured delay by more than the line table's settle limit
+line-superposition: all
+	LOOP_JOBS=$(JOBS) $(SIM) model --corner $(CORNER) $(AT) --out $(RUNS)/superposition_$(CORNER)$(TEMP)
+	bash bench/line_superposition.sh $(RUNS)/superposition_$(CORNER)$(TEMP)/spec/model/$(CORNER) $(CORNER)
 
 line: all
 	$(SIM) line --corner $(CORNER) $(AT) --out $(RUNS)/line_$(CORNER)$(TEMP)
