@@ -97,28 +97,29 @@ edges() { "$MEAS" edges "$1" "$2" --vdd "$VDD" "${@:3}"; }
 GRID=("$VDD" 0.55 0.45 0.35 0.25 0.15 0)
 WARM=3             # input edges before the measured ones
 
-# Run one band. A transient that collapses its time step runs again with a shorter one (4, 3,
-# then 2 ps), as the line's capacitor plates can at ff -40 C. A shorter step, once needed, stays
-# for the bands that start later.
+# Run one band, its levels one after another in one transient, each held for its own length. A
+# transient that collapses its time step runs again with a shorter one (4, 3, then 2 ps), as the
+# line's capacitor plates can at ff -40 C. A shorter step, once needed, stays for the bands that
+# start later.
 #
-# Each point's operating point is found by source stepping alone, about 70 Newton iterations where
-# ngspice's default (a direct attempt, then gmin stepping) took 350 to 700, a fifth of a short
-# point. Both land on the same solution: the tap8 edges of bands 1, 8 and 15 at tt, ss and ff
-# moved by 0.013 ps at most (doc/notes/ci-run-time.md). A band whose source stepping fails runs
-# again with the default.
+# The operating point is found by source stepping alone, about 70 Newton iterations where
+# ngspice's default (a direct attempt, then gmin stepping) took 350 to 700. Both land on the same
+# solution: the tap8 edges of bands 1, 8 and 15 at tt, ss and ff moved by 0.013 ps at most
+# (doc/notes/ci-run-time.md). A band whose source stepping fails runs again with the default.
 LINE_STEPS=(4 3 2)
 OP_SOURCE_STEPPING=".option gminsteps=0 noopiter"
 line_run() {
-    local band=$1 period=$2 dir=$TABLES/line_band$1 step op
+    local band=$1 period=$2 dir=$TABLES/line_band$1 step op stops
     shift 2
     rm -f "$dir/unsettled" "$dir/points"
+    stops=$(awk -v lengths="$*" 'BEGIN { n = split(lengths, length_of, " "); for (k = 1; k <= n; k++) { end += length_of[k]; printf "stop%d=%dp ", k, end } }')
     for step in "${LINE_STEPS[@]}"; do
         [ ! -f "$TABLES/step" ] || (( step <= $(cat "$TABLES/step") )) || continue
         for op in "$OP_SOURCE_STEPPING" "* operating point by ngspice's default"; do
             write_include "$dir" table_line \
                 ".include $ROOT/spice/dll_line.sp" \
                 ".param period=${period}p max_step=${step}p" \
-                ".param stop1=${1}p stop2=${2}p stop3=${3}p stop4=${4}p stop5=${5}p stop6=${6}p stop7=${7}p" \
+                ".param $stops" \
                 ".param $(for k in "${!GRID[@]}"; do printf 'level%d=%s ' $((k + 1)) "${GRID[$k]}"; done)" \
                 ".param bit0=$((band & 1)) bit1=$(((band >> 1) & 1)) bit2=$(((band >> 2) & 1)) bit3=$(((band >> 3) & 1))" \
                 "$op"
@@ -134,52 +135,67 @@ line_run() {
     return 1
 }
 
-# Chain the input edges after the warm-up through every phase to both taps. Each hop is a stage,
-# well under a period, so the chain stays with its own input cycle and a lost pulse shows as a hop
-# of a period or more. The last two edges that reach tap8 give the delay and its change, so a
-# longer run measures later, more settled edges. Prints point, passes, delay, change, latency to
-# tap0, worst hop in periods, and the counts of complete, unfinished and broken chains and of ph8
-# edges.
+# Chain the input edges through every phase to both taps, level by level. A level's chains start
+# after the warm-up edges at the first level and SETTLE ps after the step at the others, and end
+# before its stop. Each hop is a stage, well under a period, so the chain stays with its own input
+# cycle and a lost pulse shows as a hop of a period or more. The last two chains that reach tap8
+# give the delay and its change, so a longer level measures later, more settled edges. Prints
+# point, passes, delay, change, latency to tap0, worst hop in periods, and the counts of complete,
+# unfinished and broken chains and of ph8 edges in the level.
+SETTLE=400
 line_measure() {
-    local band=$1 dir=$TABLES/line_band$1 period point signal
-    read -r period _ < "$dir/timing"
-    for point in $(seq 1 ${#GRID[@]}); do
-        [ -s "$dir/line_$point.dat" ] || return 1
-        for signal in ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8; do
-            edges "$dir/line_$point.dat" "v($signal)" > "$dir/$point.$signal.edges" || return 1
-        done
-        LINE_DIR=$dir awk -v point="$point" -v period="$period" -v warm=$WARM '
-            function load(name, k,   n, t) { n = 0; while ((getline t < (dir point "." name ".edges")) > 0) at[k, ++n] = t * 1e12; count[k] = n }
-            function after(k, t,   i) { for (i = 1; i <= count[k]; i++) if (at[k, i] >= t) return at[k, i]; return 1e99 }
-            BEGIN {
-                dir = ENVIRON["LINE_DIR"] "/"
-                split("ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8", names, " ")
-                for (k = 1; k <= 12; k++) load(names[k], k)
-                valid = 0; broken = 0; unfinished = 0; delay = 0; change = 0; latency = 0; worst = 0; last = ""
-                for (i = warm + 1; i <= count[1]; i++) {
+    local band=$1 dir=$TABLES/line_band$1 period lengths signal
+    read -r period lengths < "$dir/timing"
+    [ -s "$dir/line.dat" ] || return 1
+    for signal in ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8; do
+        edges "$dir/line.dat" "v($signal)" > "$dir/$signal.edges" || return 1
+    done
+    LINE_DIR=$dir awk -v period="$period" -v lengths="$lengths" -v warm=$WARM -v settle=$SETTLE '
+        function load(name, k,   n, t) { n = 0; while ((getline t < (dir name ".edges")) > 0) at[k, ++n] = t * 1e12; count[k] = n }
+        function after(k, t,   i) { for (i = 1; i <= count[k]; i++) if (at[k, i] >= t) return at[k, i]; return 1e99 }
+        BEGIN {
+            dir = ENVIRON["LINE_DIR"] "/"
+            split("ckin_p ph0_p ph1_p ph2_p ph3_p ph4_p ph5_p ph6_p ph7_p ph8_p tap0 tap8", names, " ")
+            for (k = 1; k <= 12; k++) load(names[k], k)
+            points = split(lengths, length_of, " ")
+            stop = 0
+            for (point = 1; point <= points; point++) {
+                begin = stop; stop += length_of[point]
+                valid = 0; broken = 0; unfinished = 0; delay = 0; change = 0; latency = 0; worst = 0; last = ""; ph8 = 0
+                for (i = 1; i <= count[10]; i++) if (at[10, i] >= begin && at[10, i] < stop) ph8++
+                for (i = 1; i <= count[1]; i++) {
                     input = at[1, i]
-                    chain[2] = after(2, input)
-                    for (k = 3; k <= 10; k++) chain[k] = after(k, chain[k - 1])
+                    if (point == 1 ? i <= warm : input < begin + settle) continue
+                    if (input >= stop) break
+                    chain[1] = input
+                    for (k = 2; k <= 10; k++) chain[k] = after(k, chain[k - 1])
                     tap0 = after(11, chain[2]); tap8 = after(12, chain[10])
-                    hop = 0
-                    for (k = 3; k <= 10; k++) if (chain[k] < 1e98 && chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
-                    if (hop >= period || (chain[2] < 1e98 && chain[2] - input >= period) || (tap0 < 1e98 && tap0 - chain[2] >= period) ||
-                        (tap8 < 1e98 && tap8 - chain[10] >= period)) { broken++; last = "broken"; continue }
-                    if (tap8 > 1e98) { unfinished++; continue }
+                    hop = 0; lost = 0
+                    for (k = 2; k <= 12; k++) {
+                        from = k <= 10 ? chain[k - 1] : k == 11 ? chain[2] : chain[10]
+                        to = k <= 10 ? chain[k] : k == 11 ? tap0 : tap8
+                        if (from > 1e98 || to - from < period) continue
+                        # A pulse that goes missing only after the step is no fault of this level
+                        lost = from + period < stop ? 1 : -1; break
+                    }
+                    if (lost > 0) { broken++; last = "broken"; continue }
+                    if (lost < 0) continue
+                    if (tap8 >= stop) { unfinished++; continue }
+                    for (k = 3; k <= 10; k++) if (chain[k] - chain[k - 1] > hop) hop = chain[k] - chain[k - 1]
                     if (hop / period > worst) worst = hop / period
                     previous = last == "valid" ? delay : ""; delay = tap8 - tap0; latency = tap0 - input; last = "valid"; valid++
                     change = previous == "" ? "" : delay - previous
                 }
-                # passes 1: the last two complete chains arrived; 2: too few arrived yet, so the run
+                # passes 1: the last two complete chains arrived; 2: too few arrived yet, so the level
                 # must be longer; 0: the last complete chain lost its pulse, or no edge reached ph8
                 if (last == "valid" && change != "")
-                    printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", point, delay, change, latency, worst, valid, unfinished, broken, count[10]
-                else if (last == "valid" || (last == "" && unfinished > 0 && count[10] > 0))
-                    printf "%d 2 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
+                    printf "%d 1 %.3f %.3f %.3f %.3f %d %d %d %d\n", point, delay, change, latency, worst, valid, unfinished, broken, ph8
+                else if (last == "valid" || (last == "" && unfinished > 0 && ph8 > 0))
+                    printf "%d 2 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, ph8
                 else
-                    printf "%d 0 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, count[10]
-            }'
-    done > "$dir/points"
+                    printf "%d 0 0 0 0 %.3f %d %d %d %d\n", point, worst, valid, unfinished, broken, ph8
+            }
+        }' > "$dir/points"
 }
 
 # Check one band's points. A point whose last two chains had not both reached tap8 by the end of
@@ -201,13 +217,14 @@ line_check() {
         END { exit bad }' dir="$dir" "$dir/points"
 }
 
-# Period and run lengths for a band, from band 0 and the slow pilot. The period is 0.7 of the band's delay in
-# mid-window and never shorter than at 4.8 GHz, so that the pulses are about as wide as in use.
-# A run holds the warm-up, the two measured edges and the second one's way to tap8.
+# Period and level lengths for a band, from band 0 and the slow pilot. The period is 0.7 of the
+# band's delay in mid-window and never shorter than at 4.8 GHz, so that the pulses are about as
+# wide as in use. A level holds the warm-up edges (the first) or the settling after its step (the
+# others), the two measured edges and the second one's way to tap8.
 line_timing() {
     local band=$1 scale=$2
     paste "$TABLES/line_band0/points" "$TABLES/line_band$PILOT/points" | awk -v b="$band" -v pilot="$PILOT" -v scale="$scale" -v warm=$WARM \
-        -v mid="$(grid_point 0.35)" '
+        -v settle=$SETTLE -v mid="$(grid_point 0.35)" '
         { fast[NR] = $2 == 1 ? $3 : 0; slow[NR] = $12 == 1 ? $13 : 0; fast_latency[NR] = $5; slow_latency[NR] = $15 }
         # A point that passes no edge takes the value of a neighbouring point, scaled by factor
         # per point toward the slow end
@@ -223,7 +240,7 @@ line_timing() {
             }
             period = 0.7 * delay[mid]; if (period < 208.333) period = 208.333
             printf "%.3f", period
-            for (k = 1; k <= NR; k++) printf " %d", 20 + (warm + 1) * period + scale * (1.15 * transit[k] + 60)
+            for (k = 1; k <= NR; k++) printf " %d", (k == 1 ? 20 + (warm + 1) * period : settle + 2 * period) + scale * (1.15 * transit[k] + 60)
             printf "\n"
         }'
 }
@@ -239,9 +256,10 @@ line_drop() {
         "$dir/unsettled" "$dir/points" > "$dir/points.kept" && mv "$dir/points.kept" "$dir/points"
 }
 
-# Run band 0 and a slow pilot band first with long runs, to size the others: band 15 where every
+# Run band 0 and a slow pilot band first with long levels, to size the others: band 15 where every
 # band is measured, band 8 in the lock bench, whose cold start at 4.8 GHz begins there and never
-# reaches band 15. Bands between are sized from the two by a straight line in the band code, and
+# reaches band 15. The pilots' level lengths hold two settled chains at ss 125 C, the slowest
+# corner. Bands between are sized from the two by a straight line in the band code, and
 # the lock bench's bands that lock at 4.8 GHz run at that period whatever the line gives, with
 # the same two last edges measured. A run too short to settle runs again 1.6 and then 2.5 times
 # as long, since the first edges after an operating point can take five cycles to settle at ss.
@@ -249,8 +267,8 @@ declare -A SCALES=([1]=1 [2]=1.6 [3]=2.5)
 PILOT=15
 line_pilots() {
     local attempt pilot timing
-    local -A pilot_timing=([0]="208.333 1450 1500 1550 1600 1750 2100 2300" [8]="450 2900 2950 3000 3050 3150 3500 3700"
-        [15]="700 3900 3950 4100 4400 4900 5800 6300")
+    local -A pilot_timing=([0]="208.333 1450 1300 1300 1350 1450 1500 1550" [8]="450 2900 2450 2450 2500 2600 2650 2650"
+        [15]="700 4600 3600 3600 3650 3750 3800 3800")
     rm -f "$TABLES/dropped" "$TABLES/step"
     say "line table: bands 0 and $PILOT first"
     for attempt in 1 2 3; do
