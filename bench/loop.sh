@@ -142,6 +142,9 @@ line_run() {
 # give the delay and its change, so a longer level measures later, more settled edges. Prints
 # point, passes, delay, change, latency to tap0, worst hop in periods, and the counts of complete,
 # unfinished and broken chains and of ph8 edges in the level.
+#
+# SETTLE is 400 ps because chains launched 0.4 ns after a 0.15 V step read within 0.1 ps of their
+# settled delay in bands 0 and 15 at tt and bands 0 and 3 at ss 125 C.
 SETTLE=400
 line_measure() {
     local band=$1 dir=$TABLES/line_band$1 period lengths signal
