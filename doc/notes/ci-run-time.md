@@ -399,9 +399,10 @@ What could still come off besides the cuts listed with the attempts, not done:
 - The star and mismatch benches restart every lock-search run from an operating point with four
   warm-up cycles. A search that steps the held vctrl inside one transient and resumes would save
   part of the warm-up; the bias takes about as long to settle after a step.
-- The line table's points each start from their own operating point because the bias settles
-  slowly after a step of vctrl (doc/notes/loop-tables.md). A bias that settles within a few
-  hundred ps would let the three points share one transient, but that changes the circuit.
+- The line table's points each started from their own operating point because the bias settled
+  slowly after a step of vctrl. The present bias settles within 0.4 ns, so each band now steps
+  its seven levels in one transient, which cut the table's simulated time over tt, ss and ff by
+  22% (Loop benches: block tables, One transient a band).
 - The star decks' operating points keep ngspice's default method; source stepping took 41% fewer
   of their iterations, about 5% of a light run.
 - On two cores every run is time-sliced with twenty-one others, which cost about 15% of CPU
