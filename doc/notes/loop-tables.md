@@ -184,7 +184,7 @@ The runs are `build/base/build/dev/base_tt` (a copy of commit 6f30d10 in the bui
 `step_ff` after. On this machine the same deck runs up to a third slower when the load is high:
 the unchanged short decks (pump, detector, sampler, hold and trim) took 97 s of wall time in
 `full_ff` and 125 s in `step_ff`. The CPU figures therefore compare only runs made at the same
-load (below), and the simulated time is the figure that the load does not move. Over the three
+load, and the simulated time is the figure that the load does not move. Over the three
 corners it falls from 886 to 690 ns, by 22%. At ss no band ran again, where band 15 ran twice,
 band 1 three times and band 2 twice before.
 
@@ -199,7 +199,16 @@ band 1 three times and band 2 twice before.
 
 Every point of the table moved by less than its settle limit: at tt by 0.49 ps at most (0.13%,
 band 4 at 0.15 V) and at ss by 1.01 ps at most (0.19%, band 3 at 0 V), and no point changed
-whether it passes. In the lock bench at tt (`build/dev/step_lock_tt`, stopped after its
+whether it passes.
+
+To compare the CPU at one load, the bench of each commit ran at ff side by side, both started at
+21:33 UTC with 3 to 8 other simulations running beside them (load average 6 to 10). The bench
+took 1057.5 s of CPU before (`build/base/build/dev/base_ff`) and 912.4 s after
+(`build/dev/step_ff2`), 14% less, with the same six model figures as above. The first ff pair
+above, run apart, read 806.5 s and 860.0 s, so a load that changes between runs hides a cut of
+this size.
+
+In the lock bench at tt (`build/dev/step_lock_tt`, stopped after its
 tables) the cold start at 4.8 GHz visits bands 8, 4, 2 and 1 and ends in band 2 with offset
 code 2, lock near 0.4241 V, with bands 0, 1, 2, 4 and 8 measured.
 
