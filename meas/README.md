@@ -25,6 +25,7 @@ A cycle whose chain runs off the end of the data is left out quietly. A cycle lo
 | `skew FILE --signals S1,S2,... --input SIGNAL --period PS --cycles N` | worst spread of the signals' edges within one input cycle | `skew_ps`, `skew_rise_ps`, `skew_fall_ps` |
 | `steps FILE --outputs O1,... --input SIGNAL --period PS --start T --hold T --codes N` | interpolator step table from a code schedule | `step_0_ps` and on, `step_max_ps`, `step_min_ps`, `dnl_steps`, `inl_steps`, `steps`, `monotonic` |
 | `arbiter FILE --ref R --fb F --ref-tap R --fb-tap F --decision D --output O --clock C --skews S1,... --period PS --from T` | where an arbiter's decision flips over a sweep of skews, one a cycle | `source_flip_ps`, `tap_flip_ps`, `monitor_flip_ps`, each with `_gap_ps`, `decisions`, `early_decisions`, `output_reads`, `output_rail_margin` |
+| `superpose FILE --out TABLE [--rows FILE]` | line table of the band bank superposed from bands 0, 1, 2, 4 and 8, against the measured bands | `superposition_err_ps`, `superposition_err_pct`, `worst_band`, `worst_vctrl_v`, `compared`, `passes_differ` |
 
 Times on the command line are in seconds and periods in picoseconds.
 
@@ -83,3 +84,7 @@ Every subcommand exits with status 1 and a message on a missing file, a missing 
 ### arbiter
 
 Each swept cycle starts at a rising edge of R after `--from`, and takes the nearest edge of F within half a period. Its skew is F's edge less R's, at the arbiter's inputs and at the taps, whose edges are the last before the inputs' edges. The decision D is read 0.85 periods after the earlier input edge, and high means that F came first. The flip is taken midway between the largest skew that reads early and the smallest that reads late, and `_gap_ps` is their distance, negative where the two overlap. A decision between 10% and 90% of the supply, a sweep in which every decision reads the same, and fewer edges than skews are errors. The registered output O is read 0.05 periods ahead of every rising edge of C after the first, and `output_rail_margin` is its least distance from mid-supply there as a share of half the supply.
+
+### superpose
+
+FILE is a line table (a stamp line, then rows of `band vctrl_v delay_ps passes`). The delay of band b at a level is band 0's plus, for each set bit, the bit band's delay less band 0's at the same level, and the point passes where every band it is built from passes. TABLE holds every band, the bit bands as measured and the others superposed, under the stamp line of FILE. Every other band that FILE holds is compared point by point, and `--rows` writes each comparison as `band vctrl_v measured_ps superposed_ps error_ps error_pct`, the error being superposed less measured. `superposition_err_ps` is the signed error of largest magnitude, and `superposition_err_pct` the largest as a share of the measured delay. A missing bit band, a bit band on another grid and a table with no other band to compare are errors.
