@@ -11,7 +11,7 @@ RUNS = build/run
 JOBS ?= $(shell n=$$(nproc); echo $$(( n >= 8 ? 3 : n >= 4 ? 2 : 1 )))
 
 .PHONY: all meas model rtl reset unit test signoff pending lock model-bench window-ends line line-mismatch logic \
-	pfd_cp div_sample trim arb rail cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow clean
+	pfd_cp div_sample trim arb rail cosim logic-tables star pi mismatch-short mismatch wires crossings ripple noise ripple-bands flow line-superposition clean
 
 all: meas model
 
@@ -73,6 +73,15 @@ model-bench: all
 LOOP_JOBS ?= 2
 window-ends: all
 	LOOP_JOBS=$(LOOP_JOBS) $(SIM) window_ends --corner $(CORNER) $(AT) --out $(RUNS)/window_ends_$(CORNER)$(TEMP)
+
+# Model bench with every band measured, then the bands superposed from bands 0, 1, 2, 4 and 8;
+# fails where a point misses its measured delay by more than the line table's settle limit. A row
+# that the bench misses (loop_bw_min at ss) does not stop the comparison, and the script fails when
+# the bench left no tables.
+line-superposition: all
+	LOOP_JOBS=$(JOBS) $(SIM) model --corner $(CORNER) $(AT) --out $(RUNS)/superposition_$(CORNER)$(TEMP) || \
+		echo "line-superposition: the model bench missed a row or failed; its tables are checked next"
+	bash bench/line_superposition.sh $(RUNS)/superposition_$(CORNER)$(TEMP)/spec/model/$(CORNER) $(CORNER)
 
 line: all
 	$(SIM) line --corner $(CORNER) $(AT) --out $(RUNS)/line_$(CORNER)$(TEMP)
