@@ -510,3 +510,64 @@ not yet built names that part, and the part stands on the pending list.
        inside their 115, and the rows took 112.0 minutes. The faults, which run after the rows,
        would take the run to about 140 minutes, so the 2-core time stays on the pending list
        (``ci_cpu_time``).
+   * - R47
+     - The clear zone between the near flags is about 56 mV at 0.70 V and 48 mV at ss, while one
+       band step moves the lock point by 95 to 137 mV, so a near-end step landed in the other
+       near zone and stayed. At ff the lock 39 mV inside the slow end was where model_agreement
+       read 24.6%, a row met before.
+     - A met row regressed, and the near step could not do what it was built for
+     - The near step is dropped. With 14 mV sigma comparators and the 5% supply counted, no
+       thresholds inside the 0.25 to 0.45 V window leave a clear zone wider than a band step
+       (81 mV at best, 116 mV without the supply term, against 137 mV), so the logic keeps the
+       lock point wherever the calibration leaves it, and the near flags are STATUS bits 6 and 7
+       for the user (doc/notes/rail-check.md). The rail flags stay as they were. The model's
+       inputs were made true at the ends instead: the pump takes its transient gain from the
+       detector deck in bands 0 and 15, and the model's first clk_lg edge is placed where the
+       transistor divider gives it, which had made the model two cycles early
+       (doc/notes/loop-window-ends.md).
+     - model_agreement at every corner in CI. The lock and model benches print the nominal
+       cold starts at 2.4, 3.6 and 4.8 GHz with their band, vctrl and zone. ``make
+       window-ends`` runs the reference run with the lock point 20 mV inside each end at a
+       corner (ff and tt recorded; ss open on the pending list as ``window_ends_ss``). Logic
+       bench cases of a lock point 3 mV inside each end with the near comparator's offset at
+       3 sigma against it.
+   * - R48
+     - The pump reference goes as 1/rscale and the loop capacitor as cscale, so the bandwidth
+       spreads 5.25:1 over corners (22.6 MHz at ss, 118.7 MHz at ff) where 30 to 120 MHz allows
+       4:1.
+     - loop_bw_min missed at ss by 25%
+     - Not built yet. The pump current is to be referred to a capacitor of the loop capacitor's
+       kind, and the devices' and bands' spread then fitted inside 34.5 to 104 MHz. The
+       transient gain now in the model moves ff down (bw_max 108.4 MHz in a hand run on the
+       tables of ``build/dev/model_ff`` of the branch that added it).
+     - loop_bw_min on the pending list; the bandwidth work that follows the calibration
+   * - R49
+     - The loop benches kept line waveforms under ``build/cache/line``, and the loop capacitor
+       fault's model bench read every band from the rows' runs.
+     - A rule broken, and a fault's row stood partly on the clean run's measurement
+     - The store is removed (commit 6f30d10). Every band is measured in its own run, and the
+       fault measures the whole table again.
+     - CI with no ``build/cache``; the four faults caught in the clean-clone run recorded in
+       doc/notes/ci-run-time.md
+   * - R50
+     - CI spent 272 CPU minutes in simulation in the run of fc9257a, 306 in all, and about 45
+       more without the store, so a 2-core host cannot land the tree within 120 minutes.
+     - A later 2-core machine stops every landing
+     - The line table steps vctrl through its seven levels in one transient a band, with
+       400 ps of settling after each step (22% less simulated time, every point within 1.01 ps
+       and no point's passing changed). The ripple bench's held run lumps the other taps'
+       branches (within 0.1 ps of the light set at four cases). The noise bench no longer runs
+       the chosen band twice. The mismatch bench starts its trim search from the code that its
+       trim table predicts. Superposing the table from the bit bands was measured and rejected:
+       it misses the measured bands by 19 to 32 ps (3.9 to 4.9%) and moves bw_max at ff to
+       135.5 MHz (doc/notes/loop-tables.md).
+     - The clean-clone run in doc/notes/ci-run-time.md; ``ci_cpu_time`` on the pending list
+       while the 200 CPU minutes are not met
+   * - R51
+     - The spacing row is set by the tap path, which the loop cannot see: 1.24 ps of branch
+       sigma at ss against 0.4 ps, and 17 of 20 worst spacings at another lane's tap.
+     - spacing_error missed at ss, 80% over on the 20-seed worst
+     - Not built yet. Each restored phase is to be driven half from its own branch and half
+       from the next phase's, with the replica averaging ph8 with ph9.
+     - The 20-seed mismatch runs and the line mismatch bench's branch sigma, after the
+       averaging is built; spacing_error on the pending list
