@@ -38,8 +38,8 @@ Cw_rep8 rep8 0 {0.15f*cscale*wscale}
 * trims at code 0, arbiter and detector
 * clk_lg runs an eighth of a period slower than the input divided by eight, so that its edge
 * walks across the decisions of the sweep.
-Xtrim_ref tap0 ref ref_mon 0 0 0 0 0 0 0 vdd 0 dll_trim
-Xtrim_fb rep8 fb fb_mon 0 0 0 0 0 0 0 vdd 0 dll_trim
+Xtrim_ref tap0 ref ref_mon 0 0 0 0 0 0 0 0 vdd 0 dll_trim
+Xtrim_fb rep8 fb fb_mon 0 0 0 0 0 0 0 0 vdd 0 dll_trim
 Vclk_lg clk_src 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {4.0625*period-edge} {8.125*period})
 Xclk_lg clk_src clk_lg vdd 0 bench_driver
 Xarb ref_mon fb_mon clk_lg early vdd 0 dll_arb

@@ -1,7 +1,7 @@
 * offset codes and flags of the core held by the bench
 
 * trim codes through the output resistance of their drivers
-* Each bench sets trim_ref_code and trim_fb_code, 0 to 127, in its include.
+* Each bench sets trim_ref_code and trim_fb_code, 0 to 255, in its include.
 vtrim_ref0 tr0_drive 0 {vdd*(floor(trim_ref_code/1)-2*floor(trim_ref_code/2))}
 vtrim_ref1 tr1_drive 0 {vdd*(floor(trim_ref_code/2)-2*floor(trim_ref_code/4))}
 vtrim_ref2 tr2_drive 0 {vdd*(floor(trim_ref_code/4)-2*floor(trim_ref_code/8))}
@@ -9,6 +9,7 @@ vtrim_ref3 tr3_drive 0 {vdd*(floor(trim_ref_code/8)-2*floor(trim_ref_code/16))}
 vtrim_ref4 tr4_drive 0 {vdd*(floor(trim_ref_code/16)-2*floor(trim_ref_code/32))}
 vtrim_ref5 tr5_drive 0 {vdd*(floor(trim_ref_code/32)-2*floor(trim_ref_code/64))}
 vtrim_ref6 tr6_drive 0 {vdd*(floor(trim_ref_code/64)-2*floor(trim_ref_code/128))}
+vtrim_ref7 tr7_drive 0 {vdd*(floor(trim_ref_code/128)-2*floor(trim_ref_code/256))}
 rtrim_ref0 tr0_drive tr0 {1k*rscale}
 rtrim_ref1 tr1_drive tr1 {1k*rscale}
 rtrim_ref2 tr2_drive tr2 {1k*rscale}
@@ -16,6 +17,7 @@ rtrim_ref3 tr3_drive tr3 {1k*rscale}
 rtrim_ref4 tr4_drive tr4 {1k*rscale}
 rtrim_ref5 tr5_drive tr5 {1k*rscale}
 rtrim_ref6 tr6_drive tr6 {1k*rscale}
+rtrim_ref7 tr7_drive tr7 {1k*rscale}
 vtrim_fb0 tf0_drive 0 {vdd*(floor(trim_fb_code/1)-2*floor(trim_fb_code/2))}
 vtrim_fb1 tf1_drive 0 {vdd*(floor(trim_fb_code/2)-2*floor(trim_fb_code/4))}
 vtrim_fb2 tf2_drive 0 {vdd*(floor(trim_fb_code/4)-2*floor(trim_fb_code/8))}
@@ -23,6 +25,7 @@ vtrim_fb3 tf3_drive 0 {vdd*(floor(trim_fb_code/8)-2*floor(trim_fb_code/16))}
 vtrim_fb4 tf4_drive 0 {vdd*(floor(trim_fb_code/16)-2*floor(trim_fb_code/32))}
 vtrim_fb5 tf5_drive 0 {vdd*(floor(trim_fb_code/32)-2*floor(trim_fb_code/64))}
 vtrim_fb6 tf6_drive 0 {vdd*(floor(trim_fb_code/64)-2*floor(trim_fb_code/128))}
+vtrim_fb7 tf7_drive 0 {vdd*(floor(trim_fb_code/128)-2*floor(trim_fb_code/256))}
 rtrim_fb0 tf0_drive tf0 {1k*rscale}
 rtrim_fb1 tf1_drive tf1 {1k*rscale}
 rtrim_fb2 tf2_drive tf2 {1k*rscale}
@@ -30,6 +33,7 @@ rtrim_fb3 tf3_drive tf3 {1k*rscale}
 rtrim_fb4 tf4_drive tf4 {1k*rscale}
 rtrim_fb5 tf5_drive tf5 {1k*rscale}
 rtrim_fb6 tf6_drive tf6 {1k*rscale}
+rtrim_fb7 tf7_drive tf7 {1k*rscale}
 
 * flags into the logic's input gates
 cinput_early early 0 {0.5f*cscale}

@@ -31,7 +31,7 @@ xcore ckin_p ckin_n hold en rstb b0 b1 b2 b3 vctrl clk_lg
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
-+ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 early rail_lo near_lo near_hi rail_hi
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 early rail_lo near_lo near_hi rail_hi
 + vdd vdd_aux 0 dll_core
 
 * Start the arbiter's latches and flop on one side, since an operating point with them open fails.

@@ -33,16 +33,19 @@ calc() {
 # Every code is held for two periods after a warm-up of six at code 0, since the first edge after
 # a large bit turns on can read up to 0.3 ps late at 2.4 GHz. The time step is a
 # four-hundredth of the period, since steps of a few tenths of a ps are read from single edges.
-CODES=128
+CODES=256
 WARM=6
 HOLD_PERIODS=2
 STEP_DIVISOR=400
 STEP_LIMIT_PS=0.4
 RANGE_LIMIT_PS=20
 FREQUENCIES="4.8 2.4"
+JOBS=${JOBS:-2}
+[[ $JOBS =~ ^[1-9][0-9]*$ ]] || { echo "trim: JOBS must be a positive count, not '$JOBS'" >&2; exit 2; }
 
-# write and run one deck a frequency, both at once
+# write and run one deck a frequency, JOBS at once
 for freq in $FREQUENCIES; do
+    while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n; done
     tag=${freq/./p}
     period=$(calc "1000/$freq")
     mkdir -p "f$tag"
@@ -61,6 +64,7 @@ Vt3 t3 0 pulse(0 {vdd} {sched+8*hold} {edge} {edge} {8*hold-edge} {16*hold})
 Vt4 t4 0 pulse(0 {vdd} {sched+16*hold} {edge} {edge} {16*hold-edge} {32*hold})
 Vt5 t5 0 pulse(0 {vdd} {sched+32*hold} {edge} {edge} {32*hold-edge} {64*hold})
 Vt6 t6 0 pulse(0 {vdd} {sched+64*hold} {edge} {edge} {64*hold-edge} {128*hold})
+Vt7 t7 0 pulse(0 {vdd} {sched+128*hold} {edge} {edge} {128*hold-edge} {256*hold})
 .end
 DECK
     echo "trim: running $freq GHz"
@@ -78,6 +82,27 @@ for freq in $FREQUENCIES; do
     [ -s "f$tag/trim.dat" ] || fail "$freq GHz: no waveforms in $SIGNOFF_DIR/f$tag/trim.dat"
 done
 echo "trim: all runs finished"
+
+# Slowest 10 to 90% edge of a node between two times, in ps
+edge_time() {
+    awk -v name="$2" -v from="$3" -v to="$4" -v vdd="$SIGNOFF_VDD" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == name) column = i; if (!column) exit 2; next }
+        $1 < from || $1 > to { previous = ""; next }
+        {
+            v = $column
+            if (previous != "") {
+                low = 0.1 * vdd; high = 0.9 * vdd
+                if (previous < low && v >= low) rise = at(low)
+                if (previous < high && v >= high && rise != "") { keep($1 - rise); rise = "" }
+                if (previous > high && v <= high) fall = at(high)
+                if (previous > low && v <= low && fall != "") { keep($1 - fall); fall = "" }
+            }
+            previous = v; previous_time = $1
+        }
+        function at(level) { return previous_time + ($1 - previous_time) * (level - previous) / (v - previous) }
+        function keep(width) { edges++; if (width > worst) worst = width }
+        END { if (!edges) exit 1; printf "%.2f\n", worst * 1e12 }' "$1"
+}
 
 # read the step table and the code 0 delay
 steps_max=0
@@ -116,6 +141,20 @@ for freq in $FREQUENCIES; do
     mon_shift=$(awk '$1 ~ /^step_[0-9]+_ps$/ { s += $3; if ($3 > w || -$3 > w) w = ($3 > 0 ? $3 : -$3) } END { printf "%.4f %.4f", s, w }' "f$tag/mon_steps.txt")
     mon0=$(awk '$1 == "delay_ps" { print $3 }' "f$tag/mon0.txt")
     [ -n "$mon0" ] || fail "$freq GHz: no monitor delay in $SIGNOFF_DIR/f$tag/mon0.txt"
+
+    # edges of the bank's nodes and of out at code 0 and at full code
+    last=$(calc "$sched+($CODES-1)*$hold")
+    for node in early_b late_b ref; do
+        signal="v(xtrim_ref.$node)"
+        [ "$node" = ref ] && signal="v(ref)"
+        edge0=$(edge_time "f$tag/trim.dat" "$signal" "$(calc "$sched-2*$period*1e-12")" "$sched") ||
+            fail "$freq GHz: no whole edge of $signal at code 0"
+        edge_full=$(edge_time "f$tag/trim.dat" "$signal" "$last" "$(calc "$last+$hold")") ||
+            fail "$freq GHz: no whole edge of $signal at code $((CODES - 1))"
+        echo "trim: $freq GHz, slowest 10 to 90% edge of $node $edge0 ps at code 0 and $edge_full ps at code $((CODES - 1))"
+        echo "trim_edge0_ps_${node}_$tag = $edge0"
+        echo "trim_edge_full_ps_${node}_$tag = $edge_full"
+    done
 
     echo "trim_delay0_ps_$tag = $delay0"
     echo "trim_step_max_ps_$tag = $step_max"

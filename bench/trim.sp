@@ -1,7 +1,7 @@
 * Offset trim bench
 
 * The wrapper deck sets period, hold, codes, warm and step and the ref trim's code sources t0 to
-* t6, then includes the header, the cells and this file. Code k is held from sched+k*hold, a tenth of a period ahead of the source's
+* t7, then includes the header, the cells and this file. Code k is held from sched+k*hold, a tenth of a period ahead of the source's
 * edge, so that the bits have settled before the tap's edge and the slowest output edge still
 * falls inside the slot.
 .param start=100p
@@ -38,8 +38,8 @@ Cw_tap0 tap0 0 {0.15f*cscale*wscale}
 Cw_rep8 rep8 0 {0.15f*cscale*wscale}
 
 * trims, arbiter and detector
-Xtrim_ref tap0 ref ref_mon t0 t1 t2 t3 t4 t5 t6 vdd_trim 0 dll_trim
-Xtrim_fb rep8 fb fb_mon 0 0 0 0 0 0 0 vdd 0 dll_trim
+Xtrim_ref tap0 ref ref_mon t0 t1 t2 t3 t4 t5 t6 t7 vdd_trim 0 dll_trim
+Xtrim_fb rep8 fb fb_mon 0 0 0 0 0 0 0 0 vdd 0 dll_trim
 Vclk_lg clk_src 0 pulse(0 {vdd} {start+period/2} {edge} {edge} {4*period-edge} {8*period})
 Xclk_lg clk_src clk_lg vdd 0 bench_driver
 Xarb ref_mon fb_mon clk_lg early vdd 0 dll_arb
@@ -58,6 +58,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata trim.dat v(tap0) v(ref) v(ref_mon) v(rep8) v(fb) v(fb_mon)
+wrdata trim.dat v(tap0) v(ref) v(ref_mon) v(rep8) v(fb) v(fb_mon) v(xtrim_ref.early_b) v(xtrim_ref.late_b)
 echo "trim_run = done"
 .endc

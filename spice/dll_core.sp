@@ -4,7 +4,7 @@
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tc0 tc1 tc2 tc3 tc4 tc5 tc6 tc7
-+ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 early rail_lo near_lo near_hi rail_hi
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 early rail_lo near_lo near_hi rail_hi
 + vdd vdd_aux vss
 .param cloop=0.2p
 
@@ -66,8 +66,8 @@ xbr8c sp8 tc8 vdd_aux vss dll_branch
 
 * offset trims, arbiter and detector at the far tap and the replica
 * Each trim's input inverter is the tap's detector load, so the taps keep the loads they had.
-xtrim_ref tap0 ref_trimmed ref_mon tr0 tr1 tr2 tr3 tr4 tr5 tr6 vdd vss dll_trim
-xtrim_fb rep8 fb_trimmed fb_mon tf0 tf1 tf2 tf3 tf4 tf5 tf6 vdd vss dll_trim
+xtrim_ref tap0 ref_trimmed ref_mon tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 vdd vss dll_trim
+xtrim_fb rep8 fb_trimmed fb_mon tf0 tf1 tf2 tf3 tf4 tf5 tf6 tf7 vdd vss dll_trim
 xarb ref_mon fb_mon clk_lg early vdd vss dll_arb
 xpfd ref_trimmed fb_trimmed en tap4 up upb dn dnb vdd vss dll_pfd
 
