@@ -381,11 +381,10 @@ line_table_lock() {
 # --- trim table ---
 
 # The trim cell between two branches at 4.8 GHz, on the trim bench's deck, with codes 0 to 8 and
-# the four upper bits alone, each held two periods, and code 127 as a check. The table takes each
-# code's delay as that of its three lower bits plus the upper bits' own steps. At tt, ss 125 C
-# and ff -40 C that sum lay within 0.6 ps of the trim bench's every-code table at code 127, and
-# its error is logged here.
-TRIM_CODES=(0 1 2 3 4 5 6 7 8 16 32 64 127)
+# the five upper bits alone, each held two periods, and code 255 as a check. The table takes each
+# code's delay as that of its three lower bits plus the upper bits' own steps, and the sum's error
+# at code 255 against its measured delay is logged here.
+TRIM_CODES=(0 1 2 3 4 5 6 7 8 16 32 64 128 255)
 trim_table() {
     local dir=$TABLES/trim period=$PERIOD_48 slots=${#TRIM_CODES[@]} bit line slot level previous
     mkdir -p "$dir"
@@ -395,7 +394,7 @@ trim_table() {
         echo ".include $SIGNOFF_HEADER"
         echo ".include $SIGNOFF_NETLIST"
         echo ".include $ROOT/bench/trim.sp"
-        for bit in 0 1 2 3 4 5 6; do
+        for bit in 0 1 2 3 4 5 6 7; do
             line="Vt$bit t$bit 0 pwl(0 0"
             previous=0
             for (( slot = 1; slot < slots; slot++ )); do
@@ -412,7 +411,7 @@ trim_table() {
     grep -q "^trim_run = done" "$dir/run.log" || { echo "the run did not reach its end" > "$dir/failed"; return 1; }
 }
 
-# Write trim.tab from the run's slots and log the sum's error at code 127
+# Write trim.tab from the run's slots and log the sum's error at code 255
 trim_write() {
     local dir=$TABLES/trim sched hold delay0
     sched=$(calc "(100 + 5.9 * $PERIOD_48) * 1e-12")
@@ -433,11 +432,11 @@ trim_write() {
             print "# delay from the tap to the detector input at 4.8 GHz, ps: codes 0 to 8 and the upper bits"
             print "# measured alone, the other codes summed from them (bench/loop.sh)"
             print "code delay_ps"
-            for (c = 0; c < 128; c++) {
+            for (c = 0; c < 256; c++) {
                 v = at[c % 8]
-                for (k = 3; k < 7; k++) if (int(c / 2 ^ k) % 2) v += at[2 ^ k] - at[0]
+                for (k = 3; k < 8; k++) if (int(c / 2 ^ k) % 2) v += at[2 ^ k] - at[0]
                 print c, sprintf("%.4f", v)
-                if (c == 127) printf "code 127: summed %.4f ps, measured %.4f ps\n", v, at[127] > check
+                if (c == 255) printf "code 255: summed %.4f ps, measured %.4f ps, error %.4f ps\n", v, at[255], v - at[255] > check
             }
         }' "$dir/steps.txt" > "$RUN/trim.tab" || fail "trim: the steps of $dir/steps.txt do not match the codes"
     say "trim table: $(cat "$dir/check")"

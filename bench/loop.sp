@@ -97,6 +97,7 @@ vforced0 forced0 0 {forced0*vdd}
 * tracks from it; sign and magnitude of offset_code
 voffset_override offset_override 0 pwl(0 {vdd} {offset_release} {vdd} {offset_release+edge} 0)
 voffset_sign offset_sign 0 {vdd*(offset_code < 0 ? 1 : 0)}
+voffset7 offset7 0 {vdd*(floor(abs(offset_code)/128)-2*floor(abs(offset_code)/256))}
 voffset6 offset6 0 {vdd*(floor(abs(offset_code)/64)-2*floor(abs(offset_code)/128))}
 voffset5 offset5 0 {vdd*(floor(abs(offset_code)/32)-2*floor(abs(offset_code)/64))}
 voffset4 offset4 0 {vdd*(floor(abs(offset_code)/16)-2*floor(abs(offset_code)/32))}
@@ -128,21 +129,21 @@ cinput_rail_hi rail_hi 0 {0.5f*cscale}
 * The bridges and the logic get 1 ps delays: their 1 ns defaults would hold the loop open for
 * several input cycles.
 ato_logic [clk_lg rstb enable override forced3 forced2 forced1 forced0 s0 s1 s2 s3 s4 s5 s6 s7 s8 el win_lo win_hi
-+ offset_override offset_sign offset6 offset5 offset4 offset3 offset2 offset1 offset0 early rail_lo rail_hi near_lo near_hi]
++ offset_override offset_sign offset7 offset6 offset5 offset4 offset3 offset2 offset1 offset0 early rail_lo rail_hi near_lo near_hi]
 + [d_clk d_rst_n d_enable d_override d_forced3 d_forced2 d_forced1 d_forced0
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_el d_win_lo d_win_hi
-+ d_offset_override d_offset_sign d_offset6 d_offset5 d_offset4 d_offset3 d_offset2 d_offset1 d_offset0 d_early d_rail_lo d_rail_hi d_near_lo d_near_hi] to_logic
++ d_offset_override d_offset_sign d_offset7 d_offset6 d_offset5 d_offset4 d_offset3 d_offset2 d_offset1 d_offset0 d_early d_rail_lo d_rail_hi d_near_lo d_near_hi] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alogic [d_clk d_rst_n d_enable d_override d_forced3 d_forced2 d_forced1 d_forced0
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_el d_win_lo d_win_hi
-+ d_offset_override d_offset_sign d_offset6 d_offset5 d_offset4 d_offset3 d_offset2 d_offset1 d_offset0 d_early d_rail_lo d_rail_hi d_near_lo d_near_hi]
++ d_offset_override d_offset_sign d_offset7 d_offset6 d_offset5 d_offset4 d_offset3 d_offset2 d_offset1 d_offset0 d_early d_rail_lo d_rail_hi d_near_lo d_near_hi]
 + [d_hold d_en d_band3 d_band2 d_band1 d_band0 d_lock d_lol d_cal_fail
-+ d_tr6 d_tr5 d_tr4 d_tr3 d_tr2 d_tr1 d_tr0 d_tf6 d_tf5 d_tf4 d_tf3 d_tf2 d_tf1 d_tf0] logic
++ d_tr7 d_tr6 d_tr5 d_tr4 d_tr3 d_tr2 d_tr1 d_tr0 d_tf7 d_tf6 d_tf5 d_tf4 d_tf3 d_tf2 d_tf1 d_tf0] logic
 .model logic d_cosim simulation="./dll_ctrl_cosim.so" delay=1p
 afrom_logic [d_hold d_en d_band3 d_band2 d_band1 d_band0 d_lock d_lol d_cal_fail
-+ d_tr6 d_tr5 d_tr4 d_tr3 d_tr2 d_tr1 d_tr0 d_tf6 d_tf5 d_tf4 d_tf3 d_tf2 d_tf1 d_tf0]
++ d_tr7 d_tr6 d_tr5 d_tr4 d_tr3 d_tr2 d_tr1 d_tr0 d_tf7 d_tf6 d_tf5 d_tf4 d_tf3 d_tf2 d_tf1 d_tf0]
 + [hold_drive en_drive b3_drive b2_drive b1_drive b0_drive lock lol cal_fail
-+ tr6_drive tr5_drive tr4_drive tr3_drive tr2_drive tr1_drive tr0_drive tf6_drive tf5_drive tf4_drive tf3_drive tf2_drive tf1_drive tf0_drive] from_logic
++ tr7_drive tr6_drive tr5_drive tr4_drive tr3_drive tr2_drive tr1_drive tr0_drive tf7_drive tf6_drive tf5_drive tf4_drive tf3_drive tf2_drive tf1_drive tf0_drive] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 * logic outputs through the output resistance of their drivers
@@ -159,6 +160,7 @@ rtrim_ref3 tr3_drive tr3 {1k*rscale}
 rtrim_ref4 tr4_drive tr4 {1k*rscale}
 rtrim_ref5 tr5_drive tr5 {1k*rscale}
 rtrim_ref6 tr6_drive tr6 {1k*rscale}
+rtrim_ref7 tr7_drive tr7 {1k*rscale}
 rtrim_fb0 tf0_drive tf0 {1k*rscale}
 rtrim_fb1 tf1_drive tf1 {1k*rscale}
 rtrim_fb2 tf2_drive tf2 {1k*rscale}
@@ -166,6 +168,7 @@ rtrim_fb3 tf3_drive tf3 {1k*rscale}
 rtrim_fb4 tf4_drive tf4 {1k*rscale}
 rtrim_fb5 tf5_drive tf5 {1k*rscale}
 rtrim_fb6 tf6_drive tf6 {1k*rscale}
+rtrim_fb7 tf7_drive tf7 {1k*rscale}
 
 * The detector's enable latch has no reset, and en rises before the first en_ck edge here, so
 * start the latch closed as a reset would. Without it the tt run opened the detector at once and

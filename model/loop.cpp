@@ -15,8 +15,8 @@ namespace {
 // Offset code from its sign-magnitude word
 int signed_code(unsigned word)
 {
-    const int magnitude = static_cast<int>(word & 0x7f);
-    return (word & 0x80) ? -magnitude : magnitude;
+    const int magnitude = static_cast<int>(word & 0xff);
+    return (word & 0x100) ? -magnitude : magnitude;
 }
 
 }  // namespace
@@ -103,8 +103,8 @@ void Loop::take_outputs()
 {
     hold_ = logic_->hold;
     band_ = logic_->band & 0xf;
-    trim_ref_ = logic_->trim_ref & 0x7f;
-    trim_fb_ = logic_->trim_fb & 0x7f;
+    trim_ref_ = logic_->trim_ref & 0xff;
+    trim_fb_ = logic_->trim_fb & 0xff;
 
     const bool en = logic_->en;
     if (en && !en_) {
@@ -344,12 +344,12 @@ Outcome Loop::run()
         logic_->band_forced = scenario_.band & 0xf;
     }
     if (scenario_.offset_override) {
-        if (scenario_.offset_code < -127 || scenario_.offset_code > 127)
+        if (scenario_.offset_code < -255 || scenario_.offset_code > 255)
             throw std::invalid_argument("offset code " + std::to_string(scenario_.offset_code) +
-                                        " outside -127 to 127");
+                                        " outside -255 to 255");
         const int magnitude = std::abs(scenario_.offset_code);
         logic_->offset_override = 1;
-        logic_->offset_forced = static_cast<unsigned>((scenario_.offset_code < 0 ? 0x80 : 0) | magnitude);
+        logic_->offset_forced = static_cast<unsigned>((scenario_.offset_code < 0 ? 0x100 : 0) | magnitude);
     }
     evaluate();
 

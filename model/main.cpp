@@ -214,8 +214,8 @@ int step(const Options& options)
         throw std::invalid_argument("--band must be an integer from 0 to 15");
     if (f_ghz <= 0 || cycles <= 0)
         throw std::invalid_argument("--freq-ghz and --cycles must be positive");
-    if (offset_code < -127 || offset_code > 127 || offset_code != std::floor(offset_code))
-        throw std::invalid_argument("--offset-code must be an integer from -127 to 127");
+    if (offset_code < -255 || offset_code > 255 || offset_code != std::floor(offset_code))
+        throw std::invalid_argument("--offset-code must be an integer from -255 to 255");
 
     Scenario scenario;
     scenario.period_ps = 1000 / f_ghz;

@@ -425,7 +425,7 @@ void TrimTable::load(const std::string& path, const Stamp& expected)
     for (const auto& row : rows) {
         const int code = static_cast<int>(std::lround(row[0]));
         if (code < 0 || code >= code_count || std::fabs(row[0] - code) > 1e-9)
-            fail(path, 0, "code " + std::to_string(row[0]) + " outside 0 to 127");
+            fail(path, 0, "code " + std::to_string(row[0]) + " outside 0 to 255");
         if (seen[code])
             fail(path, 0, "code " + std::to_string(code) + " appears twice");
         seen[code] = true;
@@ -460,7 +460,7 @@ double TrimTable::delay(int code, double period_ps) const
     if (columns_.empty())
         throw TableError("the trim table is not loaded");
     if (code < 0 || code >= code_count)
-        throw TableError("trim code " + std::to_string(code) + " outside 0 to 127");
+        throw TableError("trim code " + std::to_string(code) + " outside 0 to 255");
     if (columns_.size() == 1)
         return columns_[0][code];
     if (period_ps <= 0)

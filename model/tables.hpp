@@ -81,11 +81,11 @@ private:
     bool banded_ = false;
 };
 
-// Delay of one trim cell against its code, 0 to 127, from a delay_ps column, or from columns
+// Delay of one trim cell against its code, 0 to 255, from a delay_ps column, or from columns
 // delay_<f>_ps measured at input frequencies f (4p8 for 4.8 GHz) and interpolated in frequency
 class TrimTable {
 public:
-    static constexpr int code_count = 128;
+    static constexpr int code_count = 256;
     using Column = std::array<double, code_count>;
 
     void load(const std::string& path, const Stamp& expected);

@@ -6,19 +6,19 @@ module dll_cdc #(parameter int ClockTimeout = 256)
 
    input  logic enable, restart, band_override, offset_override,
    input  logic [3:0] band_forced,
-   input  logic [7:0] offset_forced,
+   input  logic [8:0] offset_forced,
    output logic lg_enable, lg_restart, lg_band_override, lg_offset_override,
    output logic [3:0] lg_band_forced,
-   output logic [7:0] lg_offset_forced,
+   output logic [8:0] lg_offset_forced,
 
    input  logic lg_lock, lg_lol, lg_cal_fail,
    input  logic [1:0] lg_searches,
    input  logic [3:0] lg_band,
-   input  logic [7:0] lg_offset_code,
+   input  logic [8:0] lg_offset_code,
    output logic lock, lol, cal_fail, clock_lost,
    output logic [1:0] searches,
    output logic [3:0] band,
-   output logic [7:0] offset_code);
+   output logic [8:0] offset_code);
 
   localparam int TimeoutWidth = $clog2(ClockTimeout + 1);
   localparam logic [TimeoutWidth-1:0] TimeoutLast = TimeoutWidth'(ClockTimeout);
@@ -37,9 +37,9 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   assign {lg_enable, lg_band_override, lg_offset_override, lg_band_forced} = control_sync;
 
   // Hold the forced code while it crosses into clk_lg
-  // The eight bits travel as one word under a toggle handshake, so that clk_lg never takes a
+  // The nine bits travel as one word under a toggle handshake, so that clk_lg never takes a
   // code that mixes an old and a new write.
-  logic [7:0] forced_word;
+  logic [8:0] forced_word;
   logic forced_request, forced_done;
   logic [1:0] forced_acknowledge;
   always_ff @(posedge reg_clk or negedge reg_rst_n) begin
@@ -112,7 +112,7 @@ module dll_cdc #(parameter int ClockTimeout = 256)
   // band, searches and the offset code travel as one word that changes only while the handshake
   // is idle, because a search moves the band and the code by several bits at once and gray code
   // would not make it safe.
-  logic [13:0] word_lg;
+  logic [14:0] word_lg;
   logic word_request, request_done;
   logic [1:0] acknowledge_sync;
   always_ff @(posedge lg_clk or negedge lg_rst_n) begin
@@ -131,7 +131,7 @@ module dll_cdc #(parameter int ClockTimeout = 256)
 
   // Capture the word in reg_clk
   logic [1:0] request_sync;
-  logic [13:0] word_reg;
+  logic [14:0] word_reg;
   always_ff @(posedge reg_clk or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
       request_sync <= '0;

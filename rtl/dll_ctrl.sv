@@ -1,22 +1,22 @@
 // DLL calibration control
 
 module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
-                  SettleReads = 640, MaxSearches = 3,
+                  SettleReads = 700, MaxSearches = 3,
                   CalWaitReads = 16, CodeSettleReads = 10, CodeReads = 5,
                   TrackReads = 32, TrackMoveReads = 24, NeighbourRounds = 8)
   (input  logic clk, rst_n,
    input  logic enable, restart, band_override,
    input  logic [3:0] band_forced,
    input  logic offset_override,
-   input  logic [7:0] offset_forced,
+   input  logic [8:0] offset_forced,
    input  logic [8:0] sample,
    input  logic early_late, win_lo, win_hi,
    input  logic early,
    input  logic rail_lo, rail_hi, near_lo, near_hi,
    output logic hold, en,
    output logic [3:0] band,
-   output logic [6:0] trim_ref, trim_fb,
-   output logic [7:0] offset_code,
+   output logic [7:0] trim_ref, trim_fb,
+   output logic [8:0] offset_code,
    output logic lock, lol, cal_fail,
    output logic [1:0] searches);
 
@@ -43,10 +43,10 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   localparam logic [CountWidth-1:0] TrackMoveUp = CountWidth'(TrackReads - TrackMoveReads);
   localparam logic [RoundWidth-1:0] RoundLast = RoundWidth'(NeighbourRounds - 1);
 
-  localparam logic signed [8:0] CodeMax = 9'sd127;
-  localparam logic signed [8:0] CodeMin = -9'sd127;
-  localparam logic signed [8:0] BelowRange = -9'sd128;
-  localparam logic signed [8:0] AboveRange = 9'sd128;
+  localparam logic signed [9:0] CodeMax = 10'sd255;
+  localparam logic signed [9:0] CodeMin = -10'sd255;
+  localparam logic signed [9:0] BelowRange = -10'sd256;
+  localparam logic signed [9:0] AboveRange = 10'sd256;
 
   typedef enum logic [2:0] {Idle, Search, Run, Relock, Failed} state_t;
   typedef enum logic [1:0] {CalWait, CalSearch, Track} cal_t;
@@ -64,8 +64,8 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   logic near_done_q, near_done_d;
 
   // Offset calibration state
-  logic signed [8:0] code_q, code_d, code_low_q, code_low_d, code_high_q, code_high_d;
-  logic signed [8:0] origin_q, origin_d;
+  logic signed [9:0] code_q, code_d, code_low_q, code_low_d, code_high_q, code_high_d;
+  logic signed [9:0] origin_q, origin_d;
   logic [PhaseWidth-1:0] phase_q, phase_d;
   logic [CountWidth-1:0] early_count_q, early_count_d;
   logic [RoundWidth-1:0] round_q, round_d;
@@ -113,36 +113,36 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   endfunction
 
   // Convert between sign-magnitude and two's complement
-  function automatic logic signed [8:0] from_sign_magnitude(input logic [7:0] word);
-    logic signed [8:0] magnitude;
-    magnitude = $signed({2'b00, word[6:0]});
-    from_sign_magnitude = word[7] ? -magnitude : magnitude;
+  function automatic logic signed [9:0] from_sign_magnitude(input logic [8:0] word);
+    logic signed [9:0] magnitude;
+    magnitude = $signed({2'b00, word[7:0]});
+    from_sign_magnitude = word[8] ? -magnitude : magnitude;
   endfunction
 
-  function automatic logic [7:0] to_sign_magnitude(input logic signed [8:0] value);
-    to_sign_magnitude = {value < 0, 7'(value < 0 ? -value : value)};
+  function automatic logic [8:0] to_sign_magnitude(input logic signed [9:0] value);
+    to_sign_magnitude = {value < 0, 8'(value < 0 ? -value : value)};
   endfunction
 
   // Next code of the search: double the step away from the origin until the sign changes,
   // then halve the bracket
-  function automatic logic signed [8:0] next_trial(input logic signed [8:0] low, input logic signed [8:0] high,
-                                                   input logic signed [8:0] origin);
-    logic signed [9:0] stride, target;
+  function automatic logic signed [9:0] next_trial(input logic signed [9:0] low, input logic signed [9:0] high,
+                                                   input logic signed [9:0] origin);
+    logic signed [10:0] stride, target;
     if (high == AboveRange) begin
-      stride = (low - origin > 0) ? 10'(low - origin) : 10'sd1;
-      target = 10'(low) + stride;
-      next_trial = (target > 10'(CodeMax)) ? CodeMax : 9'(target);
+      stride = (low - origin > 0) ? 11'(low - origin) : 11'sd1;
+      target = 11'(low) + stride;
+      next_trial = (target > 11'(CodeMax)) ? CodeMax : 10'(target);
     end else if (low == BelowRange) begin
-      stride = (origin - high > 0) ? 10'(origin - high) : 10'sd1;
-      target = 10'(high) - stride;
-      next_trial = (target < 10'(CodeMin)) ? CodeMin : 9'(target);
+      stride = (origin - high > 0) ? 11'(origin - high) : 11'sd1;
+      target = 11'(high) - stride;
+      next_trial = (target < 11'(CodeMin)) ? CodeMin : 10'(target);
     end else begin
-      target = (10'(low) + 10'(high)) >>> 1;
-      next_trial = 9'(target);
+      target = (11'(low) + 11'(high)) >>> 1;
+      next_trial = 10'(target);
     end
   endfunction
 
-  logic signed [8:0] forced_code;
+  logic signed [9:0] forced_code;
   assign forced_code = from_sign_magnitude(offset_forced);
 
   // Compute the next state
@@ -307,7 +307,7 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
                     else code_low_d = code_q;
                     phase_d = '0;
                     early_count_d = '0;
-                    if (code_high_d - code_low_d == 9'sd1) begin
+                    if (code_high_d - code_low_d == 10'sd1) begin
                       // A sign change between adjacent codes ends the search, unless the range
                       // ran out first
                       // A search that ran out learnt nothing of the offset (a railed loop reads
@@ -536,13 +536,13 @@ module dll_ctrl #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
   // edge comes only after eight input cycles and a registered hold would pull vctrl meanwhile.
   // en still waits for that edge, so that the detector never sees the pulses that the line
   // loses while it starts. offset_override drives the trims in the same way.
-  logic [7:0] code_word;
+  logic [8:0] code_word;
   assign code_word = offset_override ? offset_forced : to_sign_magnitude(code_q);
   assign hold = band_override ? !enable : hold_q;
   assign en = band_override ? enable && en_q : en_q;
   assign band = band_override ? band_forced : band_q;
-  assign trim_fb = code_word[7] ? 7'd0 : code_word[6:0];
-  assign trim_ref = code_word[7] ? code_word[6:0] : 7'd0;
+  assign trim_fb = code_word[8] ? 8'd0 : code_word[7:0];
+  assign trim_ref = code_word[8] ? code_word[7:0] : 8'd0;
   assign offset_code = code_word;
   assign lock = lock_q;
   assign lol = lol_q;

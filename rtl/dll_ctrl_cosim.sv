@@ -1,32 +1,32 @@
 // dll_ctrl for d_cosim
 
 module dll_ctrl_cosim #(parameter int TrialCycles = 8, LockReads = 16, LossReads = 64,
-                        SettleReads = 640, MaxSearches = 3)
-  // d_cosim lists din[33] first: clk rst_n enable band_override band_forced[3:0] s0..s8 el win_lo win_hi
-  // offset_override offset_forced[7:0] early rail_lo rail_hi near_lo near_hi
-  (input  logic [33:0] din,
-   // d_cosim lists dout[22] first: hold en band[3:0] lock lol cal_fail trim_ref[6:0] trim_fb[6:0]
-   output logic [22:0] dout);
+                        SettleReads = 700, MaxSearches = 3)
+  // d_cosim lists din[34] first: clk rst_n enable band_override band_forced[3:0] s0..s8 el win_lo win_hi
+  // offset_override offset_forced[8:0] early rail_lo rail_hi near_lo near_hi
+  (input  logic [34:0] din,
+   // d_cosim lists dout[24] first: hold en band[3:0] lock lol cal_fail trim_ref[7:0] trim_fb[7:0]
+   output logic [24:0] dout);
 
   logic [8:0] sample;
   logic [1:0] searches;
-  logic [7:0] offset_code;
+  logic [8:0] offset_code;
 
   // Unpack the sampler word, s0 first
   for (genvar k = 0; k < 9; k++) begin : gen_sample
-    assign sample[k] = din[25-k];
+    assign sample[k] = din[26-k];
   end
 
   dll_ctrl #(.TrialCycles(TrialCycles), .LockReads(LockReads), .LossReads(LossReads),
              .SettleReads(SettleReads), .MaxSearches(MaxSearches)) ctrl
-    (.clk(din[33]), .rst_n(din[32]), .enable(din[31]), .restart(1'b0),
-     .band_override(din[30]), .band_forced(din[29:26]), .sample,
-     .early_late(din[16]), .win_lo(din[15]), .win_hi(din[14]),
-     .offset_override(din[13]), .offset_forced(din[12:5]),
+    (.clk(din[34]), .rst_n(din[33]), .enable(din[32]), .restart(1'b0),
+     .band_override(din[31]), .band_forced(din[30:27]), .sample,
+     .early_late(din[17]), .win_lo(din[16]), .win_hi(din[15]),
+     .offset_override(din[14]), .offset_forced(din[13:5]),
      .early(din[4]), .rail_lo(din[3]), .rail_hi(din[2]), .near_lo(din[1]), .near_hi(din[0]),
-     .hold(dout[22]), .en(dout[21]), .band(dout[20:17]),
-     .lock(dout[16]), .lol(dout[15]), .cal_fail(dout[14]),
-     .trim_ref(dout[13:7]), .trim_fb(dout[6:0]), .offset_code, .searches);
+     .hold(dout[24]), .en(dout[23]), .band(dout[22:19]),
+     .lock(dout[18]), .lol(dout[17]), .cal_fail(dout[16]),
+     .trim_ref(dout[15:8]), .trim_fb(dout[7:0]), .offset_code, .searches);
 
   // The search count and the code word have no pin in the analog deck
   logic unused_outputs;

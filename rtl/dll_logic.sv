@@ -12,7 +12,7 @@ module dll_logic #(parameter int ClockTimeout = 256)
    input  logic rail_lo, rail_hi, near_lo, near_hi,
    output logic hold, en,
    output logic [3:0] band,
-   output logic [6:0] trim_ref, trim_fb,
+   output logic [7:0] trim_ref, trim_fb,
    output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
 
   // Release reset in each domain
@@ -34,7 +34,7 @@ module dll_logic #(parameter int ClockTimeout = 256)
   // Register side, on reg_clk
   logic enable, restart, band_override, offset_override;
   logic [3:0] band_forced;
-  logic [7:0] offset_forced, offset_code;
+  logic [8:0] offset_forced, offset_code;
   logic lock, lol, cal_fail, clock_lost;
   logic [1:0] searches;
   logic [3:0] status_band;
@@ -48,7 +48,7 @@ module dll_logic #(parameter int ClockTimeout = 256)
   // Crossings
   logic lg_enable, lg_restart, lg_band_override, lg_offset_override;
   logic [3:0] lg_band_forced;
-  logic [7:0] lg_offset_forced, lg_offset_code;
+  logic [8:0] lg_offset_forced, lg_offset_code;
   logic lg_lock, lg_lol, lg_cal_fail;
   logic [1:0] lg_searches;
 

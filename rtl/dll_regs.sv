@@ -8,9 +8,9 @@ module dll_regs
    output logic [7:0] read_data,
    output logic enable, restart, band_override, offset_override,
    output logic [3:0] band_forced,
-   output logic [7:0] offset_forced,
+   output logic [8:0] offset_forced,
    input  logic [3:0] band,
-   input  logic [7:0] offset_code,
+   input  logic [8:0] offset_code,
    input  logic lock, lol, cal_fail, clock_lost,
    input  logic [1:0] searches,
    output logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code);
@@ -46,13 +46,14 @@ module dll_regs
             restart <= write_data[1];
             band_override <= write_data[2];
             offset_override <= write_data[3];
+            offset_forced[8] <= write_data[4];
           end
           AddrBand: band_forced <= write_data[3:0];
           AddrLane0: lane0_code <= write_data[5:0];
           AddrLane1: lane1_code <= write_data[5:0];
           AddrLane2: lane2_code <= write_data[5:0];
           AddrLane3: lane3_code <= write_data[5:0];
-          AddrOffset: offset_forced <= write_data;
+          AddrOffset: offset_forced[7:0] <= write_data;
           default: ;
         endcase
       end
@@ -65,14 +66,14 @@ module dll_regs
       read_data <= '0;
     end else begin
       case (addr)
-        AddrCtrl: read_data <= {4'd0, offset_override, band_override, 1'b0, enable};
+        AddrCtrl: read_data <= {3'd0, offset_code[8], offset_override, band_override, 1'b0, enable};
         AddrBand: read_data <= {4'd0, band};
         AddrStatus: read_data <= {2'd0, clock_lost, searches, cal_fail, lol, lock};
         AddrLane0: read_data <= {2'd0, lane0_code};
         AddrLane1: read_data <= {2'd0, lane1_code};
         AddrLane2: read_data <= {2'd0, lane2_code};
         AddrLane3: read_data <= {2'd0, lane3_code};
-        AddrOffset: read_data <= offset_code;
+        AddrOffset: read_data <= offset_code[7:0];
       endcase
     end
   end

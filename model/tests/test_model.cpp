@@ -420,9 +420,9 @@ int main()
         TrimTable trim;
         trim.load(logic_cases + "/trim.tab", {"tt", "tests/cases/logic"});
         char text[80];
-        std::snprintf(text, sizeof text, "largest step %.3f ps, code 127 at %.2f ps", trim.largest_step(),
-                      trim.delay(127, 300));
-        report(std::fabs(trim.largest_step() - 0.4) < 1e-9 && std::fabs(trim.delay(127, 300) - 50.8) < 1e-9,
+        std::snprintf(text, sizeof text, "largest step %.3f ps, code 255 at %.2f ps", trim.largest_step(),
+                      trim.delay(255, 300));
+        report(std::fabs(trim.largest_step() - 0.4) < 1e-9 && std::fabs(trim.delay(255, 300) - 102.0) < 1e-9,
                "trim table of the logic bench", text);
     }
     {

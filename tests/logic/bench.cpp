@@ -461,7 +461,7 @@ int main(int argc, char** argv)
             scenario.arbiter_noise_ps = noise_ps;
             scenario.keep_trace = true;
             const Outcome outcome = simulate(tables, scenario);
-            int lowest = 127, highest = -127, edges = 0;
+            int lowest = 255, highest = -255, edges = 0;
             std::vector<int> changes;
             int previous = 0;
             for (const auto& point : outcome.trace)
@@ -498,7 +498,7 @@ int main(int argc, char** argv)
         }
 
         // Offsets beyond the trim's range
-        for (double offset_ps : {60.0, -60.0}) {
+        for (double offset_ps : {110.0, -110.0}) {
             Scenario scenario = cold_start(3.6, 40e6);
             scenario.static_error_ps = offset_ps;
             const Outcome outcome = simulate(tables, scenario);

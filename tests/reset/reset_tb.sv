@@ -15,7 +15,7 @@ module reset_tb;
   logic [7:0] read_data;
   logic hold, en;
   logic [3:0] band;
-  logic [6:0] trim_ref, trim_fb;
+  logic [7:0] trim_ref, trim_fb;
   logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code;
 
   bit clock_on = 1'b0;
@@ -29,21 +29,21 @@ module reset_tb;
   always #2.5 if (reg_clock_on) reg_clk = !reg_clk;
 
   // Count the output bits that are X or Z
-  function automatic int unknown_bits(input logic [51:0] word);
+  function automatic int unknown_bits(input logic [53:0] word);
     int count = 0;
-    for (int i = 0; i < 52; i++)
+    for (int i = 0; i < 54; i++)
       if (word[i] !== 1'b0 && word[i] !== 1'b1) count++;
     return count;
   endfunction
 
   task automatic check_outputs(input string phase);
-    logic [51:0] word;
+    logic [53:0] word;
     int count;
     word = {read_data, hold, en, band, trim_ref, trim_fb, lane0_code, lane1_code, lane2_code, lane3_code};
     count = unknown_bits(word);
     unknowns += count;
     if (count != 0) $display("  %s: %0d output bits unknown (%b)", phase, count, word);
-    if (word !== {8'd0, 1'b1, 1'b0, 4'd0, 14'd0, 24'd0}) begin
+    if (word !== {8'd0, 1'b1, 1'b0, 4'd0, 16'd0, 24'd0}) begin
       mismatches++;
       $display("  %s: outputs %b differ from the reset values", phase, word);
     end else begin

@@ -43,7 +43,7 @@ expect() {
 # The clock period is 10 ns and reset is released at 22 ns, so the search starts at 30 ns and
 # ends in band 15 at 350 ns. The offset search from code 0 takes two trials against early =
 # trim_fb[0] and ends at 890 ns, where near_hi steps once to band 14. The relock locks 77 cycles
-# later. rail_hi at 2 us steps to band 13 and rail_lo at 3 us back to 14. The forced code 0x65
+# later. rail_hi at 2 us steps to band 13 and rail_lo at 3 us back to 14. The forced magnitude 0xe5
 # reaches trim_fb from 4.0 us and trim_ref once its sign is set at 4.2 us. The word read after
 # 4.6 us has no edge over s0..s7, which must end the lock.
 expect first_trial 7.9 8.1
@@ -60,11 +60,11 @@ expect band_rail_hi 12.9 13.1
 expect lock_rail_hi 0.69 0.71
 expect band_rail_lo 13.9 14.1
 expect lock_rail_lo 0.69 0.71
-expect fb_forced 100.9 101.1
+expect fb_forced 228.9 229.1
 expect ref_forced_fb -0.01 0.01
-expect ref_forced 100.9 101.1
+expect ref_forced 228.9 229.1
 expect fb_forced_ref -0.01 0.01
-expect ref_kept 100.9 101.1
+expect ref_kept 228.9 229.1
 expect lock_forced 0.69 0.71
 expect lock_end -0.01 0.01
 expect lol_end 0.69 0.71

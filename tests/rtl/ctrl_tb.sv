@@ -6,7 +6,7 @@ module ctrl_tb;
   localparam int TrialCycles = 8;
   localparam int LockReads = 16;
   localparam int LossReads = 64;
-  localparam int SettleReads = 640;
+  localparam int SettleReads = 700;
   localparam int CalWaitReads = 16;
   localparam int TrialReads = 15;
   localparam int TrackWindow = 42;
@@ -33,11 +33,11 @@ module ctrl_tb;
   logic enable = 1'b0, restart = 1'b0, band_override = 1'b0;
   logic [3:0] band_forced = '0;
   logic offset_override = 1'b0;
-  logic [7:0] offset_forced = '0;
+  logic [8:0] offset_forced = '0;
   logic early = 1'b0;
   logic rail_lo = 1'b0, rail_hi = 1'b0, near_lo = 1'b0, near_hi = 1'b0;
-  logic [6:0] trim_ref, trim_fb;
-  logic [7:0] offset_code;
+  logic [7:0] trim_ref, trim_fb;
+  logic [8:0] offset_code;
   logic [8:0] sample = '0;
   logic early_late = 1'b0, win_lo = 1'b0, win_hi = 1'b0;
   logic hold, en, lock, lol, cal_fail;
@@ -265,7 +265,7 @@ module ctrl_tb;
     rst_n = 1'b1;
     wait_search(80, cycles);
     trials_before = code_trials;
-    wait_for(LockCycles + 16 * TrialReads, cycles, Lock);
+    wait_for(LockCycles + 18 * TrialReads, cycles, Lock);
     name = $sformatf("offset %0.2f ps: code %0d after %0d trials, lock %0d cycles after the search",
                      offset / 100.0, code_in_use, code_trials - trials_before, cycles);
     check(name, lock && code_in_use == expected_code
@@ -530,16 +530,17 @@ module ctrl_tb;
     fast_two = 1'b0;
     run_pattern = Locked;
     offset_case(0, 0, 2);
-    check("no offset: trim_ref 0, trim_fb 0", trim_ref == 7'd0 && trim_fb == 7'd0 && offset_code == 8'h00);
+    check("no offset: trim_ref 0, trim_fb 0", trim_ref == 8'd0 && trim_fb == 8'd0 && offset_code == 9'h000);
     offset_case(810, 20, 11);
-    check("+8.10 ps: trim_fb 20, trim_ref 0, code word 0x14",
-          trim_fb == 7'd20 && trim_ref == 7'd0 && offset_code == 8'h14);
+    check("+8.10 ps: trim_fb 20, trim_ref 0, code word 0x014",
+          trim_fb == 8'd20 && trim_ref == 8'd0 && offset_code == 9'h014);
     offset_case(-1990, -50, 13);
-    check("-19.90 ps: trim_ref 50, trim_fb 0, code word 0xb2",
-          trim_ref == 7'd50 && trim_fb == 7'd0 && offset_code == 8'hb2);
+    check("-19.90 ps: trim_ref 50, trim_fb 0, code word 0x132",
+          trim_ref == 8'd50 && trim_fb == 8'd0 && offset_code == 9'h132);
     offset_case(-5, -1, -1);
-    offset_case(5070, 126, -1);
-    offset_case(-5070, -127, -1);
+    offset_case(10190, 254, 17);
+    offset_case(-10190, -255, -1);
+    check("-101.90 ps: trim_ref 255, code word 0x1ff", trim_ref == 8'd255 && trim_fb == 8'd0 && offset_code == 9'h1ff);
 
     // Tracking after lock
     $display("tracking after lock");
@@ -563,7 +564,7 @@ module ctrl_tb;
     $display("offset beyond the trim range");
     for (int side = 0; side < 2; side++) begin
       rst_n = 1'b0;
-      detector_offset = side == 0 ? 6000 : -6000;
+      detector_offset = side == 0 ? 12000 : -12000;
       repeat (2) @(negedge clk);
       lock_seen = 1'b0;
       rst_n = 1'b1;
@@ -580,18 +581,18 @@ module ctrl_tb;
     wait_search(80, cycles);
     @(negedge clk);
     #0.3;
-    offset_forced = 8'h85;
+    offset_forced = 9'h105;
     offset_override = 1'b1;
     #0.1;
-    check("forced 0x85: trim_ref 5, trim_fb 0 before a clock edge",
-          trim_ref == 7'd5 && trim_fb == 7'd0 && offset_code == 8'h85 && !clk);
-    offset_forced = 8'h05;
+    check("forced 0x105: trim_ref 5, trim_fb 0 before a clock edge",
+          trim_ref == 8'd5 && trim_fb == 8'd0 && offset_code == 9'h105 && !clk);
+    offset_forced = 9'h0c5;
     #0.1;
-    check("forced 0x05: trim_fb 5, trim_ref 0", trim_fb == 7'd5 && trim_ref == 7'd0 && offset_code == 8'h05);
-    offset_forced = 8'h80;
+    check("forced 0x0c5: trim_fb 197, trim_ref 0", trim_fb == 8'd197 && trim_ref == 8'd0 && offset_code == 9'h0c5);
+    offset_forced = 9'h100;
     #0.1;
-    check("forced 0x80: both trims 0", trim_fb == 7'd0 && trim_ref == 7'd0);
-    offset_forced = 8'h05;
+    check("forced 0x100: both trims 0", trim_fb == 8'd0 && trim_ref == 8'd0);
+    offset_forced = 9'h005;
     pulse_restart();
     wait_search(80, cycles);
     searches_before = code_trials;
@@ -605,7 +606,7 @@ module ctrl_tb;
           kept_low == 5 && kept_high == 5 && lock);
     detector_offset = 210;
     offset_override = 1'b0;
-    offset_forced = 8'h00;
+    offset_forced = 9'h000;
     clear_kept();
     repeat (2 * (NeighbourRounds + 1) * TrackWindow) @(negedge clk);
     check($sformatf("override cleared: tracking keeps the forced code 5 with no search (%0d to %0d)",
@@ -622,7 +623,7 @@ module ctrl_tb;
     detector_offset = -390;
     band_forced = 4'd9;
     band_override = 1'b1;
-    offset_forced = 8'h8a;
+    offset_forced = 9'h10a;
     offset_override = 1'b1;
     searches_before = code_trials;
     enable = 1'b1;

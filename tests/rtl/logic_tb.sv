@@ -31,7 +31,7 @@ module logic_tb;
   logic rail_lo = 1'b0, rail_hi = 1'b0, near_lo = 1'b0, near_hi = 1'b0;
   logic hold, en;
   logic [3:0] band;
-  logic [6:0] trim_ref, trim_fb;
+  logic [7:0] trim_ref, trim_fb;
   logic [5:0] lane0_code, lane1_code, lane2_code, lane3_code;
 
   int passed = 0, failed = 0;
@@ -270,33 +270,37 @@ module logic_tb;
     poll_status(Lock, Lock, 600, cycles);
     check($sformatf("lock with an offset of +8.10 ps (%0d reg_clk cycles)", cycles), cycles > 0);
     read_register(AddrOffset, data);
-    check($sformatf("OFFSET reads the calibrated code 0x14 (0x%h), trim_fb 20, trim_ref 0", data),
-          data == 8'h14 && trim_fb == 7'd20 && trim_ref == 7'd0);
+    check($sformatf("OFFSET reads the calibrated magnitude 0x14 (0x%h), trim_fb 20, trim_ref 0", data),
+          data == 8'h14 && trim_fb == 8'd20 && trim_ref == 8'd0);
     write_register(AddrOffset, 8'h93);
+    write_register(AddrCtrl, 8'h11);
     repeat (8) @(negedge reg_clk);
     read_register(AddrOffset, data);
-    check($sformatf("a written 0x93 leaves the code in use while offset_override is clear (0x%h)", data),
-          data == 8'h14 && trim_fb == 7'd20);
+    check($sformatf("a written 0x93 and sign leave the code in use while offset_override is clear (0x%h)", data),
+          data == 8'h14 && trim_fb == 8'd20);
+    read_register(AddrCtrl, data);
+    check($sformatf("CTRL reads the sign of the code in use, 0 (0x%h)", data), data == 8'h01);
+    write_register(AddrCtrl, 8'h19);
+    repeat (8) @(negedge reg_clk);
+    check("offset_override takes the written code: trim_ref 147, trim_fb 0",
+          trim_ref == 8'd147 && trim_fb == 8'd0);
+    read_register(AddrCtrl, data);
+    check($sformatf("CTRL reads enable, offset_override and the sign (0x%h)", data), data == 8'h19);
+    read_register(AddrOffset, data);
+    check($sformatf("OFFSET reads the forced magnitude 0x93 (0x%h)", data), data == 8'h93);
+    write_register(AddrOffset, 8'h07);
     write_register(AddrCtrl, 8'h09);
     repeat (8) @(negedge reg_clk);
-    check("offset_override takes the written code: trim_ref 19, trim_fb 0",
-          trim_ref == 7'd19 && trim_fb == 7'd0);
-    read_register(AddrCtrl, data);
-    check($sformatf("CTRL reads enable and offset_override (0x%h)", data), data == 8'h09);
     read_register(AddrOffset, data);
-    check($sformatf("OFFSET reads the forced code 0x93 (0x%h)", data), data == 8'h93);
-    write_register(AddrOffset, 8'h07);
-    repeat (8) @(negedge reg_clk);
-    read_register(AddrOffset, data);
-    check($sformatf("a new forced code 0x07 reaches the trims and reads back (0x%h)", data),
-          data == 8'h07 && trim_fb == 7'd7 && trim_ref == 7'd0);
+    check($sformatf("a new forced code +7 reaches the trims and reads back (0x%h)", data),
+          data == 8'h07 && trim_fb == 8'd7 && trim_ref == 8'd0);
     read_register(AddrStatus, data);
     check("lock holds under offset_override", (data & (Failure | Lock)) == Lock);
     write_register(AddrCtrl, 8'h01);
     repeat (8) @(negedge reg_clk);
     read_register(AddrOffset, data);
     check($sformatf("offset_override cleared: the forced code stays in use (0x%h)", data),
-          data == 8'h07 && trim_fb == 7'd7);
+          data == 8'h07 && trim_fb == 8'd7);
 
     // Rail flag after lock through the synchroniser
     $display("rail_hi after lock");
