@@ -380,66 +380,17 @@ line_table_lock() {
 
 # --- trim table ---
 
-# The trim cell between two branches at 4.8 GHz, on the trim bench's deck, with codes 0 to 8 and
-# the five upper bits alone, each held two periods, and code 255 as a check. The table takes each
-# code's delay as that of its three lower bits plus the upper bits' own steps, and the sum's error
-# at code 255 against its measured delay is logged here.
-TRIM_CODES=(0 1 2 3 4 5 6 7 8 16 32 64 128 255)
+# The trim table's deck and sums are shared with the mismatch bench
+source "$ROOT/bench/trim_table.sh"
+
 trim_table() {
-    local dir=$TABLES/trim period=$PERIOD_48 slots=${#TRIM_CODES[@]} bit line slot level previous
-    mkdir -p "$dir"
-    {
-        echo "* trim table"
-        echo ".param period=${period}p hold=$(calc "2 * $period")p codes=$slots warm=6 step=$(calc "$period / 400")p"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $ROOT/bench/trim.sp"
-        for bit in 0 1 2 3 4 5 6 7; do
-            line="Vt$bit t$bit 0 pwl(0 0"
-            previous=0
-            for (( slot = 1; slot < slots; slot++ )); do
-                level=$(( (TRIM_CODES[slot] >> bit) & 1 ))
-                (( level == previous )) && continue
-                line+=" {sched+$slot*hold} {$previous*vdd} {sched+$slot*hold+edge} {$level*vdd}"
-                previous=$level
-            done
-            echo "$line)"
-        done
-        echo ".end"
-    } > "$dir/trim.sp"
-    (cd "$dir" && ngspice -b trim.sp > run.log 2>&1) || { echo "ngspice exited non-zero" > "$dir/failed"; return 1; }
-    grep -q "^trim_run = done" "$dir/run.log" || { echo "the run did not reach its end" > "$dir/failed"; return 1; }
+    trim_table_run "$TABLES/trim" "$PERIOD_48"
 }
 
-# Write trim.tab from the run's slots and log the sum's error at code 255
 trim_write() {
-    local dir=$TABLES/trim sched hold delay0
-    sched=$(calc "(100 + 5.9 * $PERIOD_48) * 1e-12")
-    hold=$(calc "2 * $PERIOD_48 * 1e-12")
-    "$MEAS" steps "$dir/trim.dat" --outputs 'v(ref)' --input 'v(tap0)' --period "$PERIOD_48" --start "$sched" \
-        --hold "$hold" --codes ${#TRIM_CODES[@]} --vdd "$VDD" > "$dir/steps.txt" 2> "$dir/steps.err" ||
-        fail "trim: meas steps failed (see $dir/steps.err)"
-    "$MEAS" delay "$dir/trim.dat" 'v(tap0)' 'v(ref)' --vdd "$VDD" --from 0 --to "$sched" > "$dir/delay0.txt" \
-        2> "$dir/delay0.err" || fail "trim: meas delay failed (see $dir/delay0.err)"
-    delay0=$(awk '$1 == "delay_ps" { print $3 }' "$dir/delay0.txt")
-    [ -n "$delay0" ] || fail "trim: no delay at code 0 (see $dir/delay0.txt)"
-    awk -v d="$delay0" -v codes="${TRIM_CODES[*]}" -v stamp="$STAMP" -v check="$dir/check" '
-        BEGIN { n = split(codes, code, " "); slot = 1; at[code[1]] = d }
-        $1 ~ /^step_[0-9]+_ps$/ { d += $3; at[code[++slot]] = d }
-        END {
-            if (slot != n) exit 1
-            print stamp
-            print "# delay from the tap to the detector input at 4.8 GHz, ps: codes 0 to 8 and the upper bits"
-            print "# measured alone, the other codes summed from them (bench/loop.sh)"
-            print "code delay_ps"
-            for (c = 0; c < 256; c++) {
-                v = at[c % 8]
-                for (k = 3; k < 8; k++) if (int(c / 2 ^ k) % 2) v += at[2 ^ k] - at[0]
-                print c, sprintf("%.4f", v)
-                if (c == 255) printf "code 255: summed %.4f ps, measured %.4f ps, error %.4f ps\n", v, at[255], v - at[255] > check
-            }
-        }' "$dir/steps.txt" > "$RUN/trim.tab" || fail "trim: the steps of $dir/steps.txt do not match the codes"
-    say "trim table: $(cat "$dir/check")"
+    trim_table_write "$TABLES/trim" "$PERIOD_48" "$RUN/trim.tab" "$STAMP" ||
+        fail "trim: no table from $TABLES/trim (see $TABLES/trim/steps.err)"
+    say "trim table: $(cat "$TABLES/trim/check")"
 }
 
 # --- pump table ---

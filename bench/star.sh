@@ -20,7 +20,7 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VD
 done
 INPUTS=("$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$ROOT/spice/dll_line.sp" "$ROOT/spice/dll_core.sp" "$ROOT/bench/lane.sp"
     "$ROOT/bench/star.sp" "$ROOT/bench/star_band.sp" "$ROOT/bench/star_lanes.sp" "$ROOT/bench/star_loads.sp" "$ROOT/bench/table_loads.sp" "$ROOT/bench/star.sh"
-    "$ROOT/bench/star_lock.sh" "$ROOT/bench/draws.sh")
+    "$ROOT/bench/star_lock.sh" "$ROOT/bench/draws.sh" "$ROOT/bench/trim.sp" "$ROOT/bench/trim_table.sh")
 for file in "${INPUTS[@]}"; do
     [ -f "$file" ] || { echo "$mode: $file is missing" >&2; exit 2; }
 done
@@ -220,7 +220,8 @@ steps() {
 # lane set's runs then lock at that code, and the spacings are read there. The arbiter is read
 # at its winner latch over the last cycle of the lock window rather than through its clk_lg
 # flop, since a lock run holds fewer than eight input cycles; the flop only registers the latch.
-TRIM_STEP_GUESS=0.3     # ps a code, the first prediction; later ones take the measured slope
+# Each next code is the one whose delay in the bench's own trim table, measured on the nominal
+# cells in this run, cancels the last lock's far-tap error, so a seed needs about three trials.
 MAX_TRIALS=10
 SPAN_SLOPE_GUESS=340    # ps/V that vctrl moves the far-tap span, for each trial's start
 
@@ -240,7 +241,7 @@ arbiter_decision() {
 }
 
 seed_lock() {
-    local seed=$1 result vctrl slope per_ua error dir decision answer code=0 previous=0 trial
+    local seed=$1 result vctrl slope per_ua error dir decision answer code=0 trim_shift=0 trial
     local history=$RUN/seed$seed/trials.txt
     local -A lock_of
     mkdir -p "$RUN/seed$seed"
@@ -248,7 +249,7 @@ seed_lock() {
     vctrl=$START; slope=$START_SLOPE; per_ua=$START_PER_UA
     for (( trial = 1; trial <= MAX_TRIALS; trial++ )); do
         TRIM_CODE=$code
-        vctrl=$(calc "$vctrl + ($code - $previous) * $TRIM_STEP_GUESS / $SPAN_SLOPE_GUESS")
+        vctrl=$(calc "$vctrl + $trim_shift / $SPAN_SLOPE_GUESS")
         result=$(lock_point "$seed" "$BAND" "$vctrl" "$slope" "$per_ua" "$RUN/seed$seed/code$code" light 0) || return 1
         read -r vctrl _ _ _ error slope per_ua dir <<< "$result"
         [ "$error" != lost ] || { echo "seed $seed: the far tap lost its cycles at code $code" >&2; return 1; }
@@ -257,7 +258,7 @@ seed_lock() {
         echo "$code $decision $error" >> "$history"
         echo "seed $seed code $code: lock at vctrl $vctrl V, far-tap error $error ps, arbiter reads" \
             "$([ "$decision" = 1 ] && echo "fb first" || echo "ref first")" >&2
-        answer=$("$MEAS" calibrate "$history" --step "$TRIM_STEP_GUESS") ||
+        answer=$("$MEAS" calibrate "$history" --table "$TRIM_TABLE" --range 255) ||
             { echo "seed $seed: the offset search failed (see $history)" >&2; return 1; }
         if [ "$(awk '$1 == "done" { print $3 }' <<< "$answer")" = 1 ]; then
             code=$(awk '$1 == "code" { print $3 }' <<< "$answer")
@@ -267,8 +268,9 @@ seed_lock() {
             lock_point "$seed" "$BAND" "${lock_of[$code]}" "$slope" "$per_ua" "$RUN/seed$seed/full" full 0
             return
         fi
-        previous=$code
         code=$(awk '$1 == "next_code" { print $3 }' <<< "$answer")
+        trim_shift=$(awk '$1 == "next_shift_ps" { print $3 }' <<< "$answer")
+        [ -n "$code" ] && [ -n "$trim_shift" ] || { echo "seed $seed: no next code from meas calibrate: $answer" >&2; return 1; }
     done
     echo "seed $seed: no sign change between adjacent codes in $MAX_TRIALS trials (see $history)" >&2
     return 1
@@ -283,6 +285,16 @@ mismatch() {
         fail "the sampler's load copy of the drawn cells could not be written"
     say "$DRAW_SIGMA V sigma of threshold on $devices transistor lines, seeds 1 to $SEEDS, $JOBS runs at a time"
     band_search
+
+    # Measure the trim table on the nominal cells
+    source "$ROOT/bench/trim_table.sh"
+    TRIM_TABLE=$RUN/trim/trim.tab
+    say "trim table on the nominal cells at $FREQ_GHZ GHz"
+    trim_table_run "$RUN/trim" "$PERIOD" || fail "trim table: $(cat "$RUN/trim/failed") (see $RUN/trim/run.log)"
+    trim_table_write "$RUN/trim" "$PERIOD" "$TRIM_TABLE" "# corner $SIGNOFF_CORNER temp $SIGNOFF_TEMP run $RUN" ||
+        fail "trim table: no table from $RUN/trim (see $RUN/trim/steps.err)"
+    say "trim table: $(cat "$RUN/trim/check"), code 1 $(awk '$1 == 1 { print $2 }' "$TRIM_TABLE") ps and code 255" \
+        "$(awk '$1 == 255 { print $2 }' "$TRIM_TABLE") ps from the tap"
     say "every seed searches in band $BAND from vctrl $START V with the light lane set, aiming at zero pump current," \
         "and calibrates its offset code on its own arbiter"
 

@@ -131,16 +131,19 @@ const Command commands[] = {
      "of half the supply).\n",
      run_arbiter},
     {"calibrate",
-     "meas calibrate FILE --step PS [--range 127]",
+     "meas calibrate FILE --step PS | --table TABLE [--range 255]",
      "Chooses the next offset code of a calibration from the trials so far, one a line of FILE as\n"
      "'code decision error_ps' (decision 1: the arbiter read fb first at that code's lock point; error_ps:\n"
      "fb less the next ref at the taps there). The search ends at the first sign change between adjacent\n"
      "codes and keeps the code that reads late. A next code is predicted from the last error and the step\n"
-     "(or the slope of the last two codes), at least one code toward the other side, inside the bracket.\n"
+     "(or the slope of the last two codes), or from the table as the code whose delay cancels the last error,\n"
+     "at least one code toward the other side, inside the bracket.\n"
      "A search that needs a code beyond the range is an error.\n"
      "  --step PS         trim step, the error that one code moves\n"
-     "  --range N         largest code magnitude (default 127)\n"
-     "Figures: trials, done, and code when done or next_code when not.\n",
+     "  --table TABLE     trim delay against code, 'code delay_ps' lines for codes 0 to the range\n"
+     "  --range N         largest code magnitude (default 255)\n"
+     "Figures: trials, done, and code when done or next_code when not, with next_shift_ps, the table's shift\n"
+     "from the last code to the next, when a table is given.\n",
      run_calibrate},
 };
 

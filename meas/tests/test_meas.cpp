@@ -1216,8 +1216,22 @@ void test_calibrate()
     const std::string done = write_history("done.txt", "0 0 2.1\n5 1 -0.4\n4 0 0.05\n");
     check_figures("adjacent codes that disagree end the search at the late one",
                   meas({"calibrate", done, "--step", "0.4"}), {{"done", 1}, {"code", 4}}, 0);
-    const std::string pinned = write_history("pinned.txt", "127 0 9.0\n");
+    const std::string pinned = write_history("pinned.txt", "255 0 9.0\n");
     check_fails("a late read at the top code is a failed search", {"calibrate", pinned, "--step", "0.4"});
+    const std::string table = write_history("table.txt",
+        "# trim\ncode delay_ps\n0 20.0\n1 20.25\n2 20.5\n3 20.75\n4 21.0\n5 21.25\n6 21.5\n7 21.75\n8 22.0\n");
+    check_figures("a table predicts the code whose delay cancels the error",
+                  meas({"calibrate", first, "--table", table, "--range", "8"}),
+                  {{"done", 0}, {"next_code", 8}, {"next_shift_ps", 2.0}}, 1e-9);
+    const std::string negative = write_history("negative.txt", "0 1 -0.6\n");
+    check_figures("a table predicts a negative code on the ref side",
+                  meas({"calibrate", negative, "--table", table, "--range", "8"}),
+                  {{"done", 0}, {"next_code", -2}, {"next_shift_ps", -0.5}}, 1e-9);
+    const std::string short_table = write_history("short_table.txt", "0 20.0\n1 20.25\n");
+    check_fails("a table without every code is refused",
+                {"calibrate", negative, "--table", short_table, "--range", "8"});
+    check_fails("a step and a table together are refused",
+                {"calibrate", negative, "--step", "0.4", "--table", table, "--range", "8"});
     const std::string crossed = write_history("crossed.txt", "3 1 -1.0\n5 0 1.0\n");
     check_fails("decisions that are not monotonic are refused", {"calibrate", crossed, "--step", "0.4"});
     const std::string junk = write_history("junk.txt", "3 early -1.0\n");

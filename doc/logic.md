@@ -35,7 +35,7 @@ clk_lg edge, so the controller stays in reset for as long as clk_lg is absent.
 | hold | out | 1 | pulls vctrl to the hold level |
 | en | out | 1 | enables `dll_pfd`, which opens on the next rising edge of ph4 |
 | band | out | 4 | band of the line, 0 fastest |
-| trim_ref, trim_fb | out | 7 each | codes of the two `dll_trim` cells, in the ref (ph0) and fb (ph8) inputs of the detector |
+| trim_ref, trim_fb | out | 8 each | codes of the two `dll_trim` cells, in the ref (ph0) and fb (ph8) inputs of the detector |
 | lane0_code to lane3_code | out | 6 each | interpolator code of each lane |
 
 The register port (addr, write, write_data and read_data) is synchronous to reg_clk. The sampler
@@ -43,8 +43,8 @@ inputs, early and the line and trim outputs belong to clk_lg. The four rail flag
 continuous comparators, so `dll_ctrl` takes each through two flops on clk_lg.
 
 `dll_ctrl` has the same sampler, arbiter, rail, line and trim ports on its own clk, with enable,
-restart, band_override, band_forced, offset_override and offset_forced[7:0] as inputs and
-offset_code[7:0], lock, lol, cal_fail and searches as outputs. The loop model and the d_cosim
+restart, band_override, band_forced, offset_override and offset_forced[8:0] as inputs and
+offset_code[8:0], lock, lol, cal_fail and searches as outputs. The loop model and the d_cosim
 wrapper use it without the register block and the crossings.
 
 `dll_logic` has one parameter of its own, ClockTimeout (see Clock monitor). The controller's
@@ -60,18 +60,22 @@ Reads have one reg_clk cycle of latency. Unused bits read 0.
 | 0 | CTRL | [0] enable | read and write | runs the calibration while set |
 | | | [1] restart | write only, reads 0 | starts a new calibration, and clears clock_lost |
 | | | [2] band_override | read and write | runs the loop in the BAND register's band with no search. Write BAND first, and leave it alone while band_override is set |
-| | | [3] offset_override | read and write | uses the OFFSET register's code, and the offset calibration neither searches nor tracks. Write OFFSET first |
+| | | [3] offset_override | read and write | uses the forced offset code (OFFSET and offset_sign), and the offset calibration neither searches nor tracks. Write OFFSET and offset_sign first |
+| | | [4] offset_sign | read and write | a write sets the sign of the forced offset code, a read returns the sign of the code in use |
 | 1 | BAND | [3:0] | read and write | a write sets band_forced, a read returns the band in use |
 | 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost | read only | calibration state |
 | 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
-| 7 | OFFSET | [6:0] magnitude, [7] sign | read and write | a write sets the forced offset code, a read returns the code in use |
+| 7 | OFFSET | [7:0] magnitude | read and write | a write sets the magnitude of the forced offset code, a read returns the magnitude of the code in use |
 
-The offset code is sign and magnitude. A positive code c delays fb by c trim steps (trim_fb = c,
-trim_ref = 0), and a negative code delays ref by |c| steps. Codes 0x00 and 0x80 both mean no
-delay. OFFSET has seven bits of magnitude and a sign, eight bits in all, where the first plan had
-six and a sign, because a capacitor step scales about 2:1 from ss to ff while the offset scales
-with the reset pulse, so that a range of plus and minus 4 sigma of the offset at every corner
-needs eight bits or more (review R37).
+The offset code is sign and magnitude, nine bits in all. A positive code c delays fb by c trim
+steps (trim_fb = c, trim_ref = 0), and a negative code delays ref by |c| steps. A magnitude of 0
+means no delay whatever the sign. The magnitude has eight bits. Seven bits gave 127 steps, while
+4 sigma of the codes found over 20 seeds came to 110 to 156 steps, because a capacitor step
+scales about 2:1 from ss to ff while the offset scales with the reset pulse (review R37). The
+magnitude fills the 8-bit register bus, so the sign sits in CTRL. To force a code, write
+OFFSET, then CTRL with offset_sign and without offset_override, and then CTRL again with both.
+Keep offset_sign in every later write to CTRL while the override is in use, since each write to
+CTRL sets it.
 
 ## Start-up
 
@@ -104,10 +108,10 @@ under a handshake.
 |---|---|---|
 | enable, band_override, offset_override | to clk_lg | two-flop synchroniser |
 | band_forced | to clk_lg | two-flop synchroniser on each bit, safe because BAND is written before band_override is set |
-| offset_forced | to clk_lg | one eight-bit word with a toggle handshake |
+| offset_forced | to clk_lg | one nine-bit word with a toggle handshake |
 | restart | to clk_lg | toggle on reg_clk, two-flop synchroniser, then an edge detector that gives one clk_lg pulse |
 | lock, lol, cal_fail | to reg_clk | two-flop synchroniser |
-| band, searches, offset code | to reg_clk | one fourteen-bit word with a toggle handshake |
+| band, searches, offset code | to reg_clk | one fifteen-bit word with a toggle handshake |
 | restart echo | to reg_clk | three flops, to clear clock_lost |
 | monitor probe and echo | both ways | two-flop synchronisers |
 
@@ -201,7 +205,7 @@ sees ph8 − ph0 = d − c s, so early = 1 means that the code is too large.
    the majority changes sign, and then halves the bracket. It ends at the first sign change
    between adjacent codes and keeps the lower code, whose reads are late, so the residual is one
    step at most and a noiseless loop ends too (R38).
-3. A search that reaches +127 with every majority late, or −127 with every majority early, has
+3. A search that reaches +255 with every majority late, or −255 with every majority early, has
    no sign change and fails. A failure counts as a failed search like a run-out settle limit, and
    the next band search follows the same rules (one band slower when ph8 reads early). The
    MaxSearches-th failure raises cal_fail, never lock.
@@ -338,7 +342,7 @@ stages later. The sampler's note on reads at coincident edges found that such a 
 | TrialCycles | 8 | cycles between a band change and the read that judges it | 27 ns |
 | LockReads | 16 | good reads in a row for lock | 53 ns |
 | LossReads | 64 | reads in a row outside the window for a loss of lock after lock | 213 ns |
-| SettleReads | 640 | reads without lock before a search counts as failed, from the end of the band search | 2.13 us |
+| SettleReads | 700 | reads without lock before a search counts as failed, from the end of the band search | 2.33 us |
 | MaxSearches | 3 | failed searches before cal_fail | |
 | CalWaitReads | 16 | reads after hold is released before the offset search | 53 ns |
 | CodeSettleReads | 10 | reads skipped after each change of the offset code | 33 ns |
@@ -352,12 +356,13 @@ These are the parameters of `dll_ctrl`, counted in clk_lg cycles. ClockTimeout b
 
 The loop's time constant is 2 to 6 ns and a read is 1.7 to 3.3 ns. The majority of a trial is
 taken 11 to 15 reads after the code changed, which is 2.9 to 4.4 time constants in the slowest
-case (5.7 ns at 4.8 GHz, 1.7 ns reads), so a jump of 64 steps has settled to within 3.5 to
-0.8 steps there. A majority misread that close to the balance ends the search a few codes off,
+case (5.7 ns at 4.8 GHz, 1.7 ns reads), so a jump of 128 steps has settled to within 7 to
+1.6 steps there. A majority misread that close to the balance ends the search a few codes off,
 and tracking then corrects it one step per NeighbourRounds windows. The last trials move the code
-by one or two steps and settle fully. A trial takes 15 reads (50 ns at 300 MHz). The search needs two trials with no offset and fifteen at the ends of the code range,
-so the worst offset search takes 0.75 us at 2.4 GHz. SettleReads covers a band search, the offset
-search and one relock with its own search, which is why it rose from 256. The cold start must
+by one or two steps and settle fully. A trial takes 15 reads (50 ns at 300 MHz). The search needs two trials with no offset and seventeen at the ends of the code range,
+so the worst offset search takes 0.85 us at 2.4 GHz. SettleReads covers a band search, the offset
+search and one relock with its own search, which is why it rose from 256 to 640, and to 700 with
+the eighth bit (two more trials in each of the two searches). The cold start must
 end within 1.5 us at 2.4 GHz (the cold_start row).
 
 ## Co-simulation
