@@ -144,7 +144,7 @@ for freq in $FREQUENCIES; do
 
     # edges of the bank's nodes and of out at code 0 and at full code
     last=$(calc "$sched+($CODES-1)*$hold")
-    for node in early_b late_b ref; do
+    for node in early_b late_b upper_early upper_late ref; do
         signal="v(xtrim_ref.$node)"
         [ "$node" = ref ] && signal="v(ref)"
         edge0=$(edge_time "f$tag/trim.dat" "$signal" "$(calc "$sched-2*$period*1e-12")" "$sched") ||

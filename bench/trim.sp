@@ -58,6 +58,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata trim.dat v(tap0) v(ref) v(ref_mon) v(rep8) v(fb) v(fb_mon) v(xtrim_ref.early_b) v(xtrim_ref.late_b)
+wrdata trim.dat v(tap0) v(ref) v(ref_mon) v(rep8) v(fb) v(fb_mon) v(xtrim_ref.early_b) v(xtrim_ref.late_b) v(xtrim_ref.upper_early) v(xtrim_ref.upper_late)
 echo "trim_run = done"
 .endc
