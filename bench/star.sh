@@ -221,7 +221,7 @@ steps() {
 # at its winner latch over the last cycle of the lock window rather than through its clk_lg
 # flop, since a lock run holds fewer than eight input cycles; the flop only registers the latch.
 # Each next code is the one whose delay in the bench's own trim table, measured on the nominal
-# cells in this run, cancels the last lock's far-tap error, so a seed needs about three trials.
+# cells in this run, cancels the last lock's error at the arbiter's inputs.
 MAX_TRIALS=10
 SPAN_SLOPE_GUESS=340    # ps/V that vctrl moves the far-tap span, for each trial's start
 
@@ -240,12 +240,40 @@ arbiter_decision() {
         { echo "the arbiter's latch sat at $level V at the end of the lock window in $dir" >&2; return 1; }
 }
 
+# Time of fb less ref at the arbiter's inputs over the lock window's last two fb edges, each
+# against its nearest ref edge. The table's prediction aims at this error rather than the far
+# tap's, since the stages between the taps and the arbiter (0.27 ps sigma at tt) would otherwise
+# put the flip a few codes from the predicted code.
+arbiter_inputs() {
+    local dir=$1 end
+    end=$(calc "($CLOCK_AT + ($WARM + $CYCLES) * $PERIOD) * 1e-12")
+    awk -v end="$end" -v half="$(calc "$VDD / 2")" -v period="$(calc "$PERIOD * 1e-12")" '
+        NR == 1 { for (i = 1; i <= NF; i++) { if ($i == "v(xcore.ref_mon)") r = i; if ($i == "v(xcore.fb_mon)") f = i }
+                  if (!r || !f) exit 2; next }
+        $1 > end { exit }
+        NR > 2 {
+            if (ref_last < half && $r >= half) ref[++nr] = t + ($1 - t) * (half - ref_last) / ($r - ref_last)
+            if (fb_last < half && $f >= half) fb[++nf] = t + ($1 - t) * (half - fb_last) / ($f - fb_last)
+        }
+        { t = $1; ref_last = $r; fb_last = $f }
+        END {
+            if (nf < 3 || nr < 3) exit 1
+            for (k = nf - 1; k <= nf; k++) {
+                best = ""
+                for (j = 1; j <= nr; j++) if (best == "" || (ref[j] - fb[k])^2 < (best - fb[k])^2) best = ref[j]
+                if ((best - fb[k])^2 > (period / 2)^2) exit 1
+                sum += fb[k] - best
+            }
+            printf "%.4f\n", sum / 2 * 1e12
+        }' "$dir/lock.dat"
+}
+
 seed_lock() {
-    local seed=$1 result vctrl slope per_ua error dir decision answer code=0 trim_shift=0 trial
+    local seed=$1 result vctrl slope per_ua error dir decision inputs answer code=0 trim_shift=0 trial
     local history=$RUN/seed$seed/trials.txt
     local -A lock_of
     mkdir -p "$RUN/seed$seed"
-    echo "# code decision error_ps" > "$history"
+    echo "# code decision arbiter_inputs_ps" > "$history"
     vctrl=$START; slope=$START_SLOPE; per_ua=$START_PER_UA
     for (( trial = 1; trial <= MAX_TRIALS; trial++ )); do
         TRIM_CODE=$code
@@ -254,10 +282,11 @@ seed_lock() {
         read -r vctrl _ _ _ error slope per_ua dir <<< "$result"
         [ "$error" != lost ] || { echo "seed $seed: the far tap lost its cycles at code $code" >&2; return 1; }
         decision=$(arbiter_decision "$dir") || return 1
+        inputs=$(arbiter_inputs "$dir") || { echo "seed $seed: no edge pairs at the arbiter's inputs in $dir/lock.dat" >&2; return 1; }
         lock_of[$code]=$vctrl
-        echo "$code $decision $error" >> "$history"
-        echo "seed $seed code $code: lock at vctrl $vctrl V, far-tap error $error ps, arbiter reads" \
-            "$([ "$decision" = 1 ] && echo "fb first" || echo "ref first")" >&2
+        echo "$code $decision $inputs" >> "$history"
+        echo "seed $seed code $code: lock at vctrl $vctrl V, far-tap error $error ps, $inputs ps at the arbiter's" \
+            "inputs, arbiter reads $([ "$decision" = 1 ] && echo "fb first" || echo "ref first")" >&2
         answer=$("$MEAS" calibrate "$history" --table "$TRIM_TABLE" --range 255) ||
             { echo "seed $seed: the offset search failed (see $history)" >&2; return 1; }
         if [ "$(awk '$1 == "done" { print $3 }' <<< "$answer")" = 1 ]; then

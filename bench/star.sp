@@ -99,13 +99,13 @@ set wr_singlescale
 set wr_vecnames
 tran 1p $&stop 0 $&max_step
 if lanes
-  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(xcore.xarb.fb_won) v(lane0) v(lane1) v(lane2) v(lane3)
+  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(xcore.xarb.fb_won) v(xcore.ref_mon) v(xcore.fb_mon) v(lane0) v(lane1) v(lane2) v(lane3)
   + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
   + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
   + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
   + v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tc6) v(tc7)
 else
-  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(xcore.xarb.fb_won)
+  wrdata star.dat v(ckin_p) i(vcontrol) v(xcore.rep8) v(xcore.xarb.fb_won) v(xcore.ref_mon) v(xcore.fb_mon)
   + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7)
   + v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7)
   + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7)
