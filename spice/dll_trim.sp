@@ -22,27 +22,40 @@ Nfifth_n upper_late upper_early vss vss nmos_slvt l=20n nfin=2
 Nout_p out upper_late vdd vdd pmos_slvt l=20n nfin=4    $ sharp edge into the detector
 Nout_n out upper_late vss vss nmos_slvt l=20n nfin=4
 
-* binary bank on the middle nodes
+* binary bank on the four middle nodes
 * The switches' own channel capacitance is the bank: one fin moves the edge by about a step.
-* Bit 0 is one fin on early_b, and every higher bit is split evenly over a rising and a falling
-* node, so that each bit outweighs all lower bits together. Bit 7 sits on its own pair of
-* stages, because on early_b and late_b its 128 fins left a runt of 0.36 V at out at ss 125 C
-* and 4.8 GHz near full code.
+* Bit 0 is one fin on early_b, bit 1 one fin on each of late_b and upper_early, and every higher
+* bit is split evenly over all four nodes, so that each bit outweighs all lower bits together
+* by one fin on upper_late whatever the nodes' edges do. Every bit spans both pairs of stages
+* because bit 7 alone on the second pair moved the edge 9% less than bits 0 to 6 on the first
+* at ss 125 C, and code 128 read 3.1 ps below code 127.
 Nearly0 early_b t0 early_s0 vss nmos_slvt l=20n nfin=1
-Nearly1 early_b t1 early_s1 vss nmos_slvt l=20n nfin=1
-Nearly2 early_b t2 early_s2 vss nmos_slvt l=20n nfin=2
-Nearly3 early_b t3 early_s3 vss nmos_slvt l=20n nfin=4
-Nearly4 early_b t4 early_s4 vss nmos_slvt l=20n nfin=8
-Nearly5 early_b t5 early_s5 vss nmos_slvt l=20n nfin=16
-Nearly6 early_b t6 early_s6 vss nmos_slvt l=20n nfin=32
+Nearly2 early_b t2 early_s2 vss nmos_slvt l=20n nfin=1
+Nearly3 early_b t3 early_s3 vss nmos_slvt l=20n nfin=2
+Nearly4 early_b t4 early_s4 vss nmos_slvt l=20n nfin=4
+Nearly5 early_b t5 early_s5 vss nmos_slvt l=20n nfin=8
+Nearly6 early_b t6 early_s6 vss nmos_slvt l=20n nfin=16
+Nearly7 early_b t7 early_s7 vss nmos_slvt l=20n nfin=32
 Nlate1 late_b t1 late_s1 vss nmos_slvt l=20n nfin=1
-Nlate2 late_b t2 late_s2 vss nmos_slvt l=20n nfin=2
-Nlate3 late_b t3 late_s3 vss nmos_slvt l=20n nfin=4
-Nlate4 late_b t4 late_s4 vss nmos_slvt l=20n nfin=8
-Nlate5 late_b t5 late_s5 vss nmos_slvt l=20n nfin=16
-Nlate6 late_b t6 late_s6 vss nmos_slvt l=20n nfin=32
-Nupper_early7 upper_early t7 upper_early_s7 vss nmos_slvt l=20n nfin=64
-Nupper_late7 upper_late t7 upper_late_s7 vss nmos_slvt l=20n nfin=64
+Nlate2 late_b t2 late_s2 vss nmos_slvt l=20n nfin=1
+Nlate3 late_b t3 late_s3 vss nmos_slvt l=20n nfin=2
+Nlate4 late_b t4 late_s4 vss nmos_slvt l=20n nfin=4
+Nlate5 late_b t5 late_s5 vss nmos_slvt l=20n nfin=8
+Nlate6 late_b t6 late_s6 vss nmos_slvt l=20n nfin=16
+Nlate7 late_b t7 late_s7 vss nmos_slvt l=20n nfin=32
+Nupper_early1 upper_early t1 upper_early_s1 vss nmos_slvt l=20n nfin=1
+Nupper_early2 upper_early t2 upper_early_s2 vss nmos_slvt l=20n nfin=1
+Nupper_early3 upper_early t3 upper_early_s3 vss nmos_slvt l=20n nfin=2
+Nupper_early4 upper_early t4 upper_early_s4 vss nmos_slvt l=20n nfin=4
+Nupper_early5 upper_early t5 upper_early_s5 vss nmos_slvt l=20n nfin=8
+Nupper_early6 upper_early t6 upper_early_s6 vss nmos_slvt l=20n nfin=16
+Nupper_early7 upper_early t7 upper_early_s7 vss nmos_slvt l=20n nfin=32
+Nupper_late2 upper_late t2 upper_late_s2 vss nmos_slvt l=20n nfin=1
+Nupper_late3 upper_late t3 upper_late_s3 vss nmos_slvt l=20n nfin=2
+Nupper_late4 upper_late t4 upper_late_s4 vss nmos_slvt l=20n nfin=4
+Nupper_late5 upper_late t5 upper_late_s5 vss nmos_slvt l=20n nfin=8
+Nupper_late6 upper_late t6 upper_late_s6 vss nmos_slvt l=20n nfin=16
+Nupper_late7 upper_late t7 upper_late_s7 vss nmos_slvt l=20n nfin=32
 
 * wire loads
 Cw_first first vss {0.15f*cscale*wscale}

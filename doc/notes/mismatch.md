@@ -83,9 +83,13 @@ The bench calibrates each seed as the logic would. At each trial code the seed i
 light lane set at its own zero pump current, and its own arbiter on transistors reads which
 detector input came first there. The arbiter is read at its winner latch over the lock window's
 last cycle, because a lock run holds six input cycles, fewer than a clk_lg period, and the
-arbiter's flop only registers that latch. `meas calibrate` keeps the trials and chooses the next
-code from the last lock's far-tap error and the measured slope, inside the bracket of codes read
-so far. The search ends at the first sign change between adjacent codes and keeps the code that
+arbiter's flop only registers that latch. Before the seeds, the bench measures its own trim table
+on the nominal cells at 4.8 GHz (`bench/trim_table.sh`, about a CPU minute). `meas calibrate`
+keeps the trials and chooses the next code as the one whose delay in that table cancels the last
+lock's far-tap error, inside the bracket of codes read so far, and the next lock run starts from
+vctrl moved by the table's shift. Until commit e1129c4 it took a guessed step of 0.3 ps for the
+first prediction and the measured slope afterwards, which cost about five lock runs a seed
+(review R50). The search ends at the first sign change between adjacent codes and keeps the code that
 reads late, as the logic does. The full lane set then locks at that code, and the spacings are
 read there. A seed whose search runs off either end of the code range, or that finds no lock
 point, fails the bench.
@@ -116,6 +120,38 @@ and the worst of the 32 spacings is 2.03 ps (tap tc), against 3 ps. The arbiter 
 0.035 and 0.330 ps of far-tap error, which holds its own offset and that of the stages between
 the taps and the arbiter. Without calibration the same seed read 9.89 ps at tt with the replica
 pump before its rework.
+
+### Search started from the trim table
+
+The runs below are seed 1 at tt and 4.8 GHz as CI runs it (`signoff sim ... mismatch --corner
+tt`, one run at a time, schematic), on 2026-12-23. The runs of 6f30d10 and 24d1611 ran from
+`git archive` copies of those commits under `build/dev/base` and `build/dev/ab`. CPU time is the
+bench's own `times` line, and the user time of `/usr/bin/time` around the whole command follows
+in parentheses with the wall time.
+
+| commit | trim cell | search aimed at | code | trials | lock runs | spacing_err_ps | CPU, min | wall, min | folder |
+|---|---|---|---|---|---|---|---|---|---|
+| 6f30d10 | seven bits | far tap, 0.3 ps guessed step | 20 | 5 | 13 | 2.0281 | 8.8 (8.8) | 12.7 | `build/dev/base/build/dev/mm_before` |
+| 24d1611 | eight bits, bit 7 on the first pair | far tap, 0.3 ps guessed step | -65 | 5 | 12 | 1.8528 | 10.0 (10.0) | 10.2 | `build/dev/ab/build/dev/mm_oldsearch_24d1611` |
+| e1129c4 | as 24d1611 | far tap, from the table | -65 | 7 | 15 | 1.8595 | 13.2 (13.2) | 16.8 | `build/dev/mm_after_e1129c4` |
+| 2d881a6 | eight bits, bit 7 on the second pair | arbiter's inputs, from the table | 51 | 4 | 10 | 1.8883 | 9.9 (10.0) | 14.4 | `build/dev/mm_final_2d881a6` |
+
+Lock runs count every light and full transistor run of the seed. The codes differ between cells
+because every added transistor takes a draw, so each later transistor of seed 1 draws another
+offset. The seven-bit seed 1 read +4.70 ps at code 0, and the seed of 24d1611 and e1129c4 read
+-14.35 ps there, and the seed of 2d881a6 +12.94 ps. On the same cell and draws, the search from
+the table ends at the same code as the guessed step (-65, the first sign change between codes
+-65 and -64 on the seed's own arbiter), and its spacing_err_ps lies 0.007 ps from it.
+
+The table aimed at the far tap is accurate (code -69 read -0.04 ps), but the seed's arbiter
+flipped four codes away, at about -0.5 ps of far-tap error, and the search walked there one code
+a trial. The stages between the taps and the arbiter cause that, so the lock runs now record
+mon at both trims, and the table aims at the error between the arbiter's inputs. On the cell of
+2d881a6 that took four trials for an offset of 12.9 ps (codes 0, 54, 51 and 52), where the
+arbiter's inputs read +0.10 ps at code 51 and -0.19 ps at code 52. No run of the old search was
+made on that cell, so its saving is shown by the trial count, not by a pair of runs. The cell
+was changed again after that run (every bit now spans both pairs of stages), and the mismatch
+bench was not run on the final cell.
 
 ### 20-seed runs
 

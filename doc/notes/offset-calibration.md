@@ -36,12 +36,13 @@ line table's grid.
 | CodeSettleReads, CodeReads | 10, 5 | the loop's time constant is 2 to 6 ns and a read 1.7 to 3.3 ns, so the majority falls 2.9 to 4.4 time constants after a change at worst |
 | TrackReads, TrackMoveReads | 32, 24 | a dead band of a quarter of the reads either way keeps noise near the balance from moving the code: where a code reads early half the time, a window moves it with a chance of 0.35%, against 3.8% with 16 and 12 |
 | NeighbourRounds | 8 | the neighbour is tried for one window in nine, 1.12 us apart at 2.4 GHz |
-| SettleReads | 640 (was 256) | a band search, a worst offset search of 15 trials and one relock with its own search fit before a search counts as failed |
+| SettleReads | 700 (was 256, then 640 with seven bits) | a band search, a worst offset search of 17 trials and one relock with its own search fit before a search counts as failed |
 
 The doubling start keeps the trims' excursion within about twice the offset, where a plain
-binary search over the eight-bit code first jumps 64 steps (25.6 ps at 0.40 ps) whatever the
-offset, and it needs two trials when there is no offset. The worst case, near either end of the
-code range, needs fifteen trials, 0.75 us at 2.4 GHz.
+binary search over the nine-bit code (sign and eight bits) first jumps 128 steps (51 ps at
+0.40 ps) whatever the offset, and it needs two trials when there is no offset. The worst case,
+near either end of the code range, needs seventeen trials, 0.85 us at 2.4 GHz (fifteen and
+0.75 us with seven bits of magnitude).
 
 ## Results
 

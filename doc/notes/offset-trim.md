@@ -14,24 +14,31 @@ the arbiter are left.
 | in | input | tap (tap0 or rep8), loaded by one 2-fin rvt inverter, the detector's own monitor load |
 | out | output | to the detector's ref or fb input, in phase with in, delayed by the code |
 | mon | output | copy of in, in phase, taken ahead of the bank, to the arbiter |
-| t0 to t6 | input | binary code, t0 the least significant bit, high (vdd) adds delay |
+| t0 to t7 | input | binary code, t0 the least significant bit, high (vdd) adds delay |
 | vdd, vss | supply | |
 
 The input inverter (first) drives the arbiter's copy (a 3-fin slvt inverter to mon) and a chain
-of three slvt inverters to out. The bank is on the chain's two middle nodes, early_b (rising for
-a rising tap edge) and late_b (falling). Each bit is a set of nmos_slvt switches gated by its code
-bit, with their far ends left open, so the bank is the switches' own channel capacitance. Bit 0 is
-one fin on early_b, and bit k (k of 1 to 6) is 2^(k-1) fins on each node, 127 fins in all. Each
-bit therefore outweighs all the lower bits together, whatever the two nodes' sensitivities, and
-the code is monotonic by construction.
+of five slvt inverters to out. The bank is on the chain's four middle nodes: early_b and
+upper_early rise for a rising tap edge, and late_b and upper_late fall. Each bit is a set of
+nmos_slvt switches gated by its code bit, with their far ends left open, so the bank is the
+switches' own channel capacitance. Bit 0 is one fin on early_b, bit 1 one fin on each of late_b
+and upper_early, and bit k (k of 2 to 7) is 2^(k-2) fins on each of the four nodes, 255 fins in
+all and 64 or fewer on any node. Each bit therefore outweighs all the lower bits together by one
+fin on upper_late, whatever the nodes' sensitivities, and the code is monotonic by construction.
+
+Bit 7 was added to the seven-bit cell, whose range of 23 to 33 ps fell short of 4 sigma of the
+static error (see Range). Two attempts that put bit 7 on nodes of its own failed at ss 125 C
+(see What failed), which is why every bit now spans both pairs of stages. The input inverter and
+the mon inverter are unchanged, so the tap's load and the arbiter's copy are the same as before.
 
 | device | size | reason |
 |---|---|---|
 | Ninput | rvt, 2 fins | the load that the tap saw from the detector's monitor inverter |
 | Nmon | slvt, 3 fins | a sharp edge into the arbiter with little load on first |
 | Nsecond, Nthird | slvt, 2 fins | set the step with the bank |
+| Nfourth, Nfifth | slvt, 2 fins | the same on the second pair |
 | Nout | slvt, 4 fins | a sharp edge into the detector's input inverter |
-| bank | slvt, 1 to 32 fins | one fin is about one step |
+| bank | slvt, 1 to 32 fins a switch | one fin is about one step |
 
 A fin on early_b moves the edge about twice as far as a fin on late_b, because early_b is pulled
 up by a 2-fin pmos and late_b is pulled down by a 2-fin nmos. The steps therefore alternate
@@ -61,10 +68,16 @@ the two 3-input gates, so ref and fb see the same load.
 
 `bench/trim.sh` drives two of the project's branches from one inverter chain to tap0 and rep8,
 each loaded by a dll_load for the sampler's input. Both taps feed a trim, the trims' mon outputs
-feed a dll_arb and their outputs feed a dll_pfd held disabled. The ref trim steps through every
-code, each held for two periods after six periods at code 0, at 4.8 and 2.4 GHz in one run each.
-It prints the step and range figures, the code-0 delays of out and mon, and how far mon moves
-over the codes, and it writes `trim.tab` (code, delay in ps at each frequency) for the loop model.
+feed a dll_arb and their outputs feed a dll_pfd held disabled. The ref trim steps through all
+256 codes, each held for two periods after six periods at code 0, at 4.8 and 2.4 GHz in one run
+each (JOBS runs at once, 2 by default). It prints the step and range figures, the code-0 delays of
+out and mon, how far mon moves over the codes, and the slowest 10 to 90% edge of early_b, late_b
+and out at code 0 and at code 255, and it writes `trim.tab` (code, delay in ps at each frequency).
+
+`bench/trim_table.sh` holds the short table that the loop bench and the mismatch bench measure in
+their own runs: codes 0 to 8 and each upper bit alone on the same deck, and code 255 as a check.
+Every other code is summed from its three lower bits and its upper bits' own steps, and the
+sum's error at code 255 is logged.
 
 `bench/arb.sh` drives the two taps from their own sources and branches with the same loads, both
 trims at code 0, the arbiter and the detector. Every transistor carries a threshold offset drawn
@@ -119,6 +132,19 @@ spare. The step hardly depends on frequency, and mon moves by 0.04 ps or less ov
 
 ## What failed
 
+- The first eight-bit cell (commit 94c6d2a) put bit 7's 64 fins on each of early_b and late_b.
+  At tt 25 C (`build/dev/trim_tt`, 2026-12-23) it was monotonic with a largest step of 0.296 ps
+  and a range of 50.9 ps at 4.8 GHz, but its slowest 10 to 90% edges at code 255 were 61 ps on
+  early_b and 79 ps on late_b (20 and 24 ps at code 0) against a half period of 104 ps. At
+  ss 125 C (`build/dev/trim_ss125`) early_b rose only to 0.52 V and late_b fell only to 0.31 V
+  near code 255 at 4.8 GHz, so out gave runts of 0.32 to 0.36 V with vdd at 0.665 V, and the
+  bench found no rising edge at code 250. Bit 7 moved to its own pair of stages, so that no node
+  carries more than 64 fins, as in the seven-bit cell.
+- With bit 7 alone on the second pair (commit 6d2f0b8, ss 125 C, `build/dev/trim_ss125_b`) every
+  node swung to within 0.05 V of the rails, but bit 7 moved out by 32.6 ps where bits 0 to 6
+  together moved it by 35.8 ps, so code 128 read 3.15 ps below code 127 at 4.8 GHz. The lower
+  bits' slow edges on the first pair also slow the second pair's input, which bit 7 alone does
+  not. Every bit now spans both pairs, so that codes 127 and 128 differ by one fin.
 - The first bank had ideal capacitors of 0.05 fF a unit behind one switch fin each. The switches'
   channel capacitance was larger than the capacitors, so the step was 0.88 ps and the range
   101 ps at tt 25 C. The capacitors were removed, and the switch fins are the bank.
