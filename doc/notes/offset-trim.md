@@ -110,25 +110,43 @@ with the same netlists) and at ss 125 C in `build/run/arb_ss_c` (started 05:30 U
 | `early` margin from mid-supply at clk_lg edges | 1.00 | 1.00 | |
 | CPU time (wall on two workers) | about 35 min (19.6 min) | 40.5 min (23.1 min) | |
 
-The trim bench ran on commit f6ccb2d on 2026-12-23, in the folders below, except tt 125 C,
-which ran on the same netlists before the commit and found its operating point instead of starting
-from zero, and ff 125 C, which ran on commit c8a7684 (the same trim, arbiter and bench) on
-2026-12-23. Steps and ranges are given at 4.8 / 2.4 GHz, the mon figures at 4.8 GHz. The mon shift
-is how far mon moves from code 0 to code 127. CPU time is the bench's user time, with its wall
-time on two workers in parentheses, on a machine loaded by other runs.
+The seven-bit cell's trim bench (commit f6ccb2d and c8a7684, 2026-12-23, folders
+`build/run/trim_*`) gave largest steps of 0.260 to 0.354 ps and ranges of 23.3 to 32.5 ps at
+4.8 GHz over tt, ss and ff at both temperature ends, monotonic everywhere.
 
-| corner | largest step, ps | smallest step, ps | range, ps | monotonic | out at code 0, ps | mon at code 0 / shift, ps | CPU (wall), min | run |
-|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 0.269 / 0.269 | 0.103 | 24.1 / 24.2 | 1 | 23.0 | 8.9 / -0.019 | 14.8 (8.7) | `build/run/trim_tt_m40_c` |
-| tt 125 C | 0.314 / 0.314 | 0.142 | 29.3 / 29.4 | 1 | 27.1 | 10.7 / -0.035 | 12.1 (7.0) | `build/run/trim_tt_125` |
-| ss -40 C | 0.291 / 0.292 | 0.108 | 25.8 / 26.0 | 1 | 29.2 | 11.6 / -0.023 | 13.8 (8.2) | `build/run/trim_ss_m40_c` |
-| ss 125 C | 0.350 / 0.354 | 0.153 | 32.5 / 32.5 | 1 | 34.5 | 13.9 / -0.040 | 10.1 (5.9) | `build/run/trim_ss_125_c` |
-| ff -40 C | 0.260 / 0.261 | 0.102 | 23.3 / 23.4 | 1 | 18.6 | 7.2 / -0.017 | 16.5 (9.2) | `build/run/trim_ff_m40_c` |
-| ff 125 C | 0.294 / 0.294 | 0.132 | 27.4 / 27.4 | 1 | 21.9 | 8.6 / -0.031 | 11.4 (6.6) | `build/run/trim_ff_125_c` |
+The eight-bit cell ran on commit f6ad520 on 2026-12-23, in the folders below. Steps and ranges
+are given at 4.8 / 2.4 GHz, the other figures at 4.8 GHz. The mon shift is how far mon moves from
+code 0 to code 255. The edge columns give the slowest 10 to 90% edge of any of the four bank
+nodes and of out, at code 0 and at code 255, against a half period of 104 ps at 4.8 GHz.
 
-The step limit is 0.4 ps and the range must reach 20 ps at ff -40 C. The largest step is 0.354 ps
-at ss 125 C (2.4 GHz) and the range at ff -40 C is 23.3 ps, so both are met with about 12% to
-spare. The step hardly depends on frequency, and mon moves by 0.04 ps or less over the whole code.
+| corner | largest step, ps | smallest step, ps | range, ps | monotonic | out at code 0, ps | mon at code 0 / shift, ps | bank edge, ps | out edge, ps | run |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 125 C | 0.352 / 0.353 | 0.160 / 0.152 | 70.4 / 70.4 | 1 | 55.4 | 13.9 / -0.041 | 23 / 57 | 7.7 / 15.2 | `build/dev/trim_ss125_c` |
+| ff -40 C | not finished | | | | | | | | `build/dev/trim_ff_m40_c` (started 22:16 UTC) |
+
+The bank's two extra stages and its off switches raise the delay from tap to out at code 0 from
+34.5 to 55.4 ps at ss 125 C. Both detector inputs carry it, so the loop does not see it. The
+largest bank edge at code 255 is about half the half period at 4.8 GHz, and out's own edge stays
+under 16 ps. The arbiter's copy is taken ahead of the bank, and mon moves by 0.04 ps or less
+over the whole code.
+
+The bench did not run on the final cell at tt 25 C, ss -40 C or ff 125 C, for lack of time. The
+first eight-bit cell's tt 25 C run is under What failed.
+
+## Range
+
+The 20-seed mismatch runs of commit c8a7684 (see the mismatch note) found offset codes with a
+sigma of 36.7, 38.9 and 27.6 steps of the seven-bit cell at tt, ss 125 C and ff -40 C. The bits
+below bit 7 keep their fins, and the pump and detector are unchanged, so the static error in ps
+is taken as those sigmas times that cell's mean step at 4.8 GHz.
+
+| corner | static error sigma, ps | 4 sigma, ps | range at 4.8 GHz, ps | met |
+|---|---|---|---|---|
+| tt 25 C | about 7.5 | 30 | not run on the final cell | |
+| ss 125 C | 9.95 | 39.8 | 70.4 | yes |
+RANGE_| ff -40 C | not finished | | | | | | | | `build/dev/trim_ff_m40_c` (started 22:16 UTC) |
+
+The 20-seed runs were made at 4.8 GHz alone, so the static error at 2.4 GHz is not known.
 
 ## What failed
 
