@@ -144,7 +144,7 @@ is taken as those sigmas times that cell's mean step at 4.8 GHz.
 |---|---|---|---|---|
 | tt 25 C | about 7.5 | 30 | not run on the final cell | |
 | ss 125 C | 9.95 | 39.8 | 70.4 | yes |
-RANGE_| ff -40 C | not finished | | | | | | | | `build/dev/trim_ff_m40_c` (started 22:16 UTC) |
+| ff -40 C | 5.06 | 20.3 | not finished | |
 
 The 20-seed runs were made at 4.8 GHz alone, so the static error at 2.4 GHz is not known.
 
