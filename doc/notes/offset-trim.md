@@ -136,9 +136,9 @@ first eight-bit cell's tt 25 C run is under What failed.
 ## Range
 
 The 20-seed mismatch runs of commit c8a7684 (see the mismatch note) found offset codes with a
-sigma of 36.7, 38.9 and 27.6 steps of the seven-bit cell at tt, ss 125 C and ff -40 C. The bits
-below bit 7 keep their fins, and the pump and detector are unchanged, so the static error in ps
-is taken as those sigmas times that cell's mean step at 4.8 GHz.
+sigma of 36.7, 38.9 and 27.6 steps of the seven-bit cell at tt, ss 125 C and ff -40 C. The pump
+and detector are unchanged, so the static error in ps is taken as those sigmas times that cell's
+mean step at 4.8 GHz.
 
 | corner | static error sigma, ps | 4 sigma, ps | range at 4.8 GHz, ps | met |
 |---|---|---|---|---|
