@@ -122,7 +122,7 @@ nodes and of out, at code 0 and at code 255, against a half period of 104 ps at 
 | corner | largest step, ps | smallest step, ps | range, ps | monotonic | out at code 0, ps | mon at code 0 / shift, ps | bank edge, ps | out edge, ps | run |
 |---|---|---|---|---|---|---|---|---|---|
 | ss 125 C | 0.352 / 0.353 | 0.160 / 0.152 | 70.4 / 70.4 | 1 | 55.4 | 13.9 / -0.041 | 23 / 57 | 7.7 / 15.2 | `build/dev/trim_ss125_c` |
-| ff -40 C | not finished | | | | | | | | `build/dev/trim_ff_m40_c` (started 22:16 UTC) |
+| ff -40 C | 0.259 / stopped | 0.103 / stopped | 51.5 / stopped | 1 | | | | | `build/dev/trim_ff_m40_c` |
 
 The bank's two extra stages and its off switches raise the delay from tap to out at code 0 from
 34.5 to 55.4 ps at ss 125 C. Both detector inputs carry it, so the loop does not see it. The
@@ -130,7 +130,9 @@ largest bank edge at code 255 is about half the half period at 4.8 GHz, and out'
 under 16 ps. The arbiter's copy is taken ahead of the bank, and mon moves by 0.04 ps or less
 over the whole code.
 
-The bench did not run on the final cell at tt 25 C, ss -40 C or ff 125 C, for lack of time. The
+At ff -40 C the 4.8 GHz leg finished and its steps were read with `meas steps` as the bench
+reads them, and the 2.4 GHz leg was stopped after 24 minutes for lack of time, so the bench
+printed nothing there. The bench did not run on the final cell at tt 25 C, ss -40 C or ff 125 C. The
 first eight-bit cell's tt 25 C run is under What failed.
 
 ## Range
@@ -144,7 +146,7 @@ mean step at 4.8 GHz.
 |---|---|---|---|---|
 | tt 25 C | about 7.5 | 30 | not run on the final cell | |
 | ss 125 C | 9.95 | 39.8 | 70.4 | yes |
-| ff -40 C | 5.06 | 20.3 | not finished | |
+| ff -40 C | 5.06 | 20.3 | 51.5 | yes |
 
 The 20-seed runs were made at 4.8 GHz alone, so the static error at 2.4 GHz is not known.
 
