@@ -14,24 +14,31 @@ the arbiter are left.
 | in | input | tap (tap0 or rep8), loaded by one 2-fin rvt inverter, the detector's own monitor load |
 | out | output | to the detector's ref or fb input, in phase with in, delayed by the code |
 | mon | output | copy of in, in phase, taken ahead of the bank, to the arbiter |
-| t0 to t6 | input | binary code, t0 the least significant bit, high (vdd) adds delay |
+| t0 to t7 | input | binary code, t0 the least significant bit, high (vdd) adds delay |
 | vdd, vss | supply | |
 
 The input inverter (first) drives the arbiter's copy (a 3-fin slvt inverter to mon) and a chain
-of three slvt inverters to out. The bank is on the chain's two middle nodes, early_b (rising for
-a rising tap edge) and late_b (falling). Each bit is a set of nmos_slvt switches gated by its code
-bit, with their far ends left open, so the bank is the switches' own channel capacitance. Bit 0 is
-one fin on early_b, and bit k (k of 1 to 6) is 2^(k-1) fins on each node, 127 fins in all. Each
-bit therefore outweighs all the lower bits together, whatever the two nodes' sensitivities, and
-the code is monotonic by construction.
+of five slvt inverters to out. The bank is on the chain's four middle nodes: early_b and
+upper_early rise for a rising tap edge, and late_b and upper_late fall. Each bit is a set of
+nmos_slvt switches gated by its code bit, with their far ends left open, so the bank is the
+switches' own channel capacitance. Bit 0 is one fin on early_b, bit 1 one fin on each of late_b
+and upper_early, and bit k (k of 2 to 7) is 2^(k-2) fins on each of the four nodes, 255 fins in
+all and 64 or fewer on any node. Each bit therefore outweighs all the lower bits together by one
+fin on upper_late, whatever the nodes' sensitivities, and the code is monotonic by construction.
+
+Bit 7 was added to the seven-bit cell, whose range of 23 to 33 ps fell short of 4 sigma of the
+static error (see Range). Two attempts that put bit 7 on nodes of its own failed at ss 125 C
+(see What failed), which is why every bit now spans both pairs of stages. The input inverter and
+the mon inverter are unchanged, so the tap's load and the arbiter's copy are the same as before.
 
 | device | size | reason |
 |---|---|---|
 | Ninput | rvt, 2 fins | the load that the tap saw from the detector's monitor inverter |
 | Nmon | slvt, 3 fins | a sharp edge into the arbiter with little load on first |
 | Nsecond, Nthird | slvt, 2 fins | set the step with the bank |
+| Nfourth, Nfifth | slvt, 2 fins | the same on the second pair |
 | Nout | slvt, 4 fins | a sharp edge into the detector's input inverter |
-| bank | slvt, 1 to 32 fins | one fin is about one step |
+| bank | slvt, 1 to 32 fins a switch | one fin is about one step |
 
 A fin on early_b moves the edge about twice as far as a fin on late_b, because early_b is pulled
 up by a 2-fin pmos and late_b is pulled down by a 2-fin nmos. The steps therefore alternate
@@ -61,10 +68,16 @@ the two 3-input gates, so ref and fb see the same load.
 
 `bench/trim.sh` drives two of the project's branches from one inverter chain to tap0 and rep8,
 each loaded by a dll_load for the sampler's input. Both taps feed a trim, the trims' mon outputs
-feed a dll_arb and their outputs feed a dll_pfd held disabled. The ref trim steps through every
-code, each held for two periods after six periods at code 0, at 4.8 and 2.4 GHz in one run each.
-It prints the step and range figures, the code-0 delays of out and mon, and how far mon moves
-over the codes, and it writes `trim.tab` (code, delay in ps at each frequency) for the loop model.
+feed a dll_arb and their outputs feed a dll_pfd held disabled. The ref trim steps through all
+256 codes, each held for two periods after six periods at code 0, at 4.8 and 2.4 GHz in one run
+each (JOBS runs at once, 2 by default). It prints the step and range figures, the code-0 delays of
+out and mon, how far mon moves over the codes, and the slowest 10 to 90% edge of early_b, late_b
+and out at code 0 and at code 255, and it writes `trim.tab` (code, delay in ps at each frequency).
+
+`bench/trim_table.sh` holds the short table that the loop bench and the mismatch bench measure in
+their own runs: codes 0 to 8 and each upper bit alone on the same deck, and code 255 as a check.
+Every other code is summed from its three lower bits and its upper bits' own steps, and the
+sum's error at code 255 is logged.
 
 `bench/arb.sh` drives the two taps from their own sources and branches with the same loads, both
 trims at code 0, the arbiter and the detector. Every transistor carries a threshold offset drawn
@@ -97,28 +110,61 @@ with the same netlists) and at ss 125 C in `build/run/arb_ss_c` (started 05:30 U
 | `early` margin from mid-supply at clk_lg edges | 1.00 | 1.00 | |
 | CPU time (wall on two workers) | about 35 min (19.6 min) | 40.5 min (23.1 min) | |
 
-The trim bench ran on commit f6ccb2d on 2026-12-23, in the folders below, except tt 125 C,
-which ran on the same netlists before the commit and found its operating point instead of starting
-from zero, and ff 125 C, which ran on commit c8a7684 (the same trim, arbiter and bench) on
-2026-12-23. Steps and ranges are given at 4.8 / 2.4 GHz, the mon figures at 4.8 GHz. The mon shift
-is how far mon moves from code 0 to code 127. CPU time is the bench's user time, with its wall
-time on two workers in parentheses, on a machine loaded by other runs.
+The seven-bit cell's trim bench (commit f6ccb2d and c8a7684, 2026-12-23, folders
+`build/run/trim_*`) gave largest steps of 0.260 to 0.354 ps and ranges of 23.3 to 32.5 ps at
+4.8 GHz over tt, ss and ff at both temperature ends, monotonic everywhere.
 
-| corner | largest step, ps | smallest step, ps | range, ps | monotonic | out at code 0, ps | mon at code 0 / shift, ps | CPU (wall), min | run |
-|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 0.269 / 0.269 | 0.103 | 24.1 / 24.2 | 1 | 23.0 | 8.9 / -0.019 | 14.8 (8.7) | `build/run/trim_tt_m40_c` |
-| tt 125 C | 0.314 / 0.314 | 0.142 | 29.3 / 29.4 | 1 | 27.1 | 10.7 / -0.035 | 12.1 (7.0) | `build/run/trim_tt_125` |
-| ss -40 C | 0.291 / 0.292 | 0.108 | 25.8 / 26.0 | 1 | 29.2 | 11.6 / -0.023 | 13.8 (8.2) | `build/run/trim_ss_m40_c` |
-| ss 125 C | 0.350 / 0.354 | 0.153 | 32.5 / 32.5 | 1 | 34.5 | 13.9 / -0.040 | 10.1 (5.9) | `build/run/trim_ss_125_c` |
-| ff -40 C | 0.260 / 0.261 | 0.102 | 23.3 / 23.4 | 1 | 18.6 | 7.2 / -0.017 | 16.5 (9.2) | `build/run/trim_ff_m40_c` |
-| ff 125 C | 0.294 / 0.294 | 0.132 | 27.4 / 27.4 | 1 | 21.9 | 8.6 / -0.031 | 11.4 (6.6) | `build/run/trim_ff_125_c` |
+The eight-bit cell ran on commit f6ad520 on 2026-12-23, in the folders below. Steps and ranges
+are given at 4.8 / 2.4 GHz, the other figures at 4.8 GHz. The mon shift is how far mon moves from
+code 0 to code 255. The edge columns give the slowest 10 to 90% edge of any of the four bank
+nodes and of out, at code 0 and at code 255, against a half period of 104 ps at 4.8 GHz.
 
-The step limit is 0.4 ps and the range must reach 20 ps at ff -40 C. The largest step is 0.354 ps
-at ss 125 C (2.4 GHz) and the range at ff -40 C is 23.3 ps, so both are met with about 12% to
-spare. The step hardly depends on frequency, and mon moves by 0.04 ps or less over the whole code.
+| corner | largest step, ps | smallest step, ps | range, ps | monotonic | out at code 0, ps | mon at code 0 / shift, ps | bank edge, ps | out edge, ps | run |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 125 C | 0.352 / 0.353 | 0.160 / 0.152 | 70.4 / 70.4 | 1 | 55.4 | 13.9 / -0.041 | 23 / 57 | 7.7 / 15.2 | `build/dev/trim_ss125_c` |
+| ff -40 C | 0.259 / stopped | 0.103 / stopped | 51.5 / stopped | 1 | | | | | `build/dev/trim_ff_m40_c` |
+
+The bank's two extra stages and its off switches raise the delay from tap to out at code 0 from
+34.5 to 55.4 ps at ss 125 C. Both detector inputs carry it, so the loop does not see it. The
+largest bank edge at code 255 is about half the half period at 4.8 GHz, and out's own edge stays
+under 16 ps. The arbiter's copy is taken ahead of the bank, and mon moves by 0.04 ps or less
+over the whole code.
+
+At ff -40 C the 4.8 GHz leg finished and its steps were read with `meas steps` as the bench
+reads them, and the 2.4 GHz leg was stopped after 24 minutes for lack of time, so the bench
+printed nothing there. The bench did not run on the final cell at tt 25 C, ss -40 C or ff 125 C. The
+first eight-bit cell's tt 25 C run is under What failed.
+
+## Range
+
+The 20-seed mismatch runs of commit c8a7684 (see the mismatch note) found offset codes with a
+sigma of 36.7, 38.9 and 27.6 steps of the seven-bit cell at tt, ss 125 C and ff -40 C. The pump
+and detector are unchanged, so the static error in ps is taken as those sigmas times that cell's
+mean step at 4.8 GHz.
+
+| corner | static error sigma, ps | 4 sigma, ps | range at 4.8 GHz, ps | met |
+|---|---|---|---|---|
+| tt 25 C | about 7.5 | 30 | not run on the final cell | |
+| ss 125 C | 9.95 | 39.8 | 70.4 | yes |
+| ff -40 C | 5.06 | 20.3 | 51.5 | yes |
+
+The 20-seed runs were made at 4.8 GHz alone, so the static error at 2.4 GHz is not known.
 
 ## What failed
 
+- The first eight-bit cell (commit 94c6d2a) put bit 7's 64 fins on each of early_b and late_b.
+  At tt 25 C (`build/dev/trim_tt`, 2026-12-23) it was monotonic with a largest step of 0.296 ps
+  and a range of 50.9 ps at 4.8 GHz, but its slowest 10 to 90% edges at code 255 were 61 ps on
+  early_b and 79 ps on late_b (20 and 24 ps at code 0) against a half period of 104 ps. At
+  ss 125 C (`build/dev/trim_ss125`) early_b rose only to 0.52 V and late_b fell only to 0.31 V
+  near code 255 at 4.8 GHz, so out gave runts of 0.32 to 0.36 V with vdd at 0.665 V, and the
+  bench found no rising edge at code 250. Bit 7 moved to its own pair of stages, so that no node
+  carries more than 64 fins, as in the seven-bit cell.
+- With bit 7 alone on the second pair (commit 6d2f0b8, ss 125 C, `build/dev/trim_ss125_b`) every
+  node swung to within 0.05 V of the rails, but bit 7 moved out by 32.6 ps where bits 0 to 6
+  together moved it by 35.8 ps, so code 128 read 3.15 ps below code 127 at 4.8 GHz. The lower
+  bits' slow edges on the first pair also slow the second pair's input, which bit 7 alone does
+  not. Every bit now spans both pairs, so that codes 127 and 128 differ by one fin.
 - The first bank had ideal capacitors of 0.05 fF a unit behind one switch fin each. The switches'
   channel capacitance was larger than the capacitors, so the step was 0.88 ps and the range
   101 ps at tt 25 C. The capacitors were removed, and the switch fins are the bank.
