@@ -31,15 +31,21 @@ The tap inverters and dummy loads run from a supply of their own, which the powe
 | 0 | CTRL | [0] enable | read and write | runs the calibration while set |
 | | | [1] restart | write only, reads 0 | starts a new calibration and clears clock_lost |
 | | | [2] band_override | read and write | runs the loop in the BAND register's band with no search (write BAND first) |
-| | | [3] offset_override | read and write | uses the OFFSET register's code; the offset calibration neither searches nor tracks (write OFFSET first) |
+| | | [3] offset_override | read and write | uses the forced offset code (OFFSET and offset_sign); the offset calibration neither searches nor tracks (write OFFSET and offset_sign first) |
+| | | [4] offset_sign | read and write | a write sets the sign of the forced offset code, a read returns the sign of the code in use |
 | 1 | BAND | [3:0] | read and write | a write sets the forced band, a read returns the band in use |
-| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost | read only | calibration state |
+| 2 | STATUS | [0] lock, [1] lol, [2] cal_fail, [4:3] searches, [5] clock_lost, [6] near_lo, [7] near_hi | read only | calibration state, and whether vctrl lies near the slow or the fast end of the control window |
 | 3 to 6 | LANE0 to LANE3 | [5:0] code | read and write | phase [5:3] and step [2:0] of each lane's interpolator |
-| 7 | OFFSET | [6:0] magnitude, [7] sign | read and write | a write sets the forced offset code, a read returns the code in use |
+| 7 | OFFSET | [7:0] magnitude | read and write | a write sets the magnitude of the forced offset code, a read returns the magnitude of the code in use |
 
-The offset code is sign and magnitude. A positive code delays the detector's ph8 input by that
-many trim steps, and a negative code its ph0 input. A step is 0.10 to 0.35 ps, depending on the
-code's low bits and the corner, and the 127 steps span 23 to 33 ps (trim bench, schematic).
+The offset code is sign and magnitude, with eight bits of magnitude in OFFSET and the sign in
+CTRL. A positive code delays the detector's ph8 input by that many trim steps, and a negative
+code its ph0 input. At ss and 125 C the largest step is 0.352 ps and the 255 steps span 70.4 ps,
+and at ff and -40 C 0.259 ps and 51.5 ps (trim bench, schematic, commit f6ad520, runs
+build/dev/trim_ss125_c and build/dev/trim_ff_m40_c of 2026-12-23). The trim has not run on its
+bench at tt or at the other temperature ends yet. To force a code, write OFFSET, then CTRL with
+offset_sign and without offset_override, then CTRL again with both, and keep offset_sign in
+every later write to CTRL while the override is in use.
 
 ## Start-up and calibration
 
@@ -51,20 +57,21 @@ code's low bits and the corner, and the 127 steps span 23 to 33 ps (trim bench, 
    when the arbiter's reads at the kept code and its neighbour stop disagreeing.
 4. Lock is asserted after 16 good sampler reads in a row with vctrl inside the rail
    comparators' thresholds, judged only after the calibration's search. Poll STATUS until lock
-   reads 1. The loop model gives a cold start of 0.59 us at 2.4 GHz and 0.30 us at 4.8 GHz with
-   no detector offset, and 1.09 us and 0.55 us with 20 ps of offset (logic bench, model on the
-   committed tables at tt). Lock implies a calibrated offset.
+   reads 1. The loop model gives a cold start of 0.39 us at 2.4 GHz and 0.19 us at 4.8 GHz with
+   no detector offset, and 0.89 us and 0.44 us with 20 ps of offset (logic bench, model on the
+   committed tables at tt, commit b7deb13, run build/dev/logic of 2026-12-23). Lock implies a calibrated offset.
 5. Write the lane codes whenever you need to.
 
 After lock, 64 reads in a row outside the window, or vctrl at a rail, clear lock and assert lol.
 A rail steps the band toward its side and the loop relocks with a new calibration. A lock point
-near an end of the control window steps the band toward the centre once before lock. If
+near an end of the control window is kept, and STATUS shows it in near_lo or near_hi: such a
+part has less room for drift before a rail steps its band. If
 cal_fail is set with clock_lost at 0, three searches failed, which an offset beyond the trim's
 range also gives: write 3 to CTRL to try again. If clock_lost is set, clk_lg has stopped, and
 you must restore the input clock before a restart. The calibration logic's user guide gives the
 timing in full.
 
-For test, write the code to OFFSET and set CTRL bit 3: the trims then take that code, and the
+For test, force the code as above: the trims then take that code, and the
 calibration neither searches nor tracks. Clearing bit 3 hands the code in use to tracking.
 
 ## Operating range
