@@ -85,35 +85,41 @@ layout. Every row that the run missed stands on the pending list.
 | flow_slack_slow, flow_slack_fast (once) | 0 ps | routed logic, flow | 80.9 / 24.1 ps | | |
 
 The loop cancels its own detector offset. In the mismatch bench each seed is calibrated on its
-own arbiter on transistors, as the logic would calibrate it, and seed 1 then leaves 0.33 ps of
-static error at the far tap at tt and ss and 0.32 ps at ff. Without the calibration the same seed
-read 9.89 ps of spacing error at tt. The spacing row is met at tt and ff and missed at ss by
-0.13 ps, at another lane's tap, where the tap path adds 1.24 ps sigma against the 0.4 ps that the
-budget leaves it (doc/notes/mismatch.md, doc/notes/tap-path-matching.md). Over 20 seeds a corner
-(`make mismatch`, commit c8a7684, schematic) the worst spacing is 3.73 ps at tt, 5.41 ps at ss
-and 2.61 ps at ff, and the far tap's static error after calibration is 0.32, 0.46 and 0.26 ps
-rms; at ff seed 13 failed in the bench's lock search, on two operating-point fallbacks that give
-different currents. The search now keeps one fallback, and seed 13 then calibrates (1.13 ps), but
-the ff set has not run again in full, so it stays on the pending list. Before the calibration
-the pump was reworked: over eight seeds the static error's sigma fell from 23.0 to 10.7 ps at tt,
-and every seed now finds a lock point (doc/notes/pump-mismatch.md, attempt 8). The trim's range
-of 23 to 33 ps is still short of 4 sigma of that error (42.7 ps at tt), and the arbiter's own
-offset is 0.33 ps sigma at ss against 0.25 ps. Both stand on the pending list
-(doc/notes/offset-trim.md).
+own arbiter on transistors, as the logic would calibrate it. The trim in front of each detector
+input has a sign and eight bits of magnitude, 255 steps of at most 0.352 ps that span 70.4 ps at
+ss and 125 C and 51.5 ps at ff and -40 C (trim bench, schematic, commit f6ad520,
+doc/notes/offset-trim.md), against 4 sigma of the static error of 39.8 and 20.3 ps. The
+mismatch bench starts each seed's trim search from the code that its own trim table predicts.
+Over 20 seeds a corner on the seven-bit trim (`make mismatch`, commit c8a7684, schematic) the
+worst spacing was 3.73 ps at tt, 5.41 ps at ss and 2.61 ps at ff, and the far tap's static error
+after calibration 0.32, 0.46 and 0.26 ps rms. The spread is in the tap path, which adds 1.24 ps
+sigma at ss against the 0.4 ps that the budget leaves it (doc/notes/mismatch.md,
+doc/notes/tap-path-matching.md). The eighth bit adds devices, so every seed draws another
+circuit, and no 20-seed set has run on the eight-bit trim yet. That set, the trim's remaining
+corners and the arbiter's own offset (0.33 ps sigma at ss against 0.25 ps) stand on the pending
+list.
 
-The rail check keeps a railed loop from counting as lock, and a rail steps the band. The line
-table now reaches both supply rails, so the model follows a loop in a wrong band to its rail, and
-the model refuses any point beyond the table (doc/notes/rail-check.md,
-doc/notes/offset-calibration.md).
+The rail check keeps a railed loop from counting as lock, and a rail steps the band. The near
+flags no longer step the band. One band step moves the lock point by 95 to 137 mV, while no
+placement of the near thresholds inside the 0.25 to 0.45 V window leaves a clear zone wider than
+81 mV once the comparators' 14 mV sigma and the supply's 5% are counted, so a near step could
+land in the other near zone. The logic now keeps a lock point wherever the calibration leaves
+it, and STATUS bits 6 and 7 show whether it lies near the slow or the fast end
+(doc/notes/rail-check.md). The lock and model benches print where the nominal cold starts at
+2.4, 3.6 and 4.8 GHz end (band, vctrl and zone). The model was made true near both ends of the
+window instead: the pump takes its transient gain (charge a cycle against phase error, 0.81 to
+0.94 of its dc current at ff) from the detector deck in bands 0 and 15, and the model's first
+clk_lg edge is placed where the transistor divider gives it, which had made the model two
+cycles early. `make window-ends` runs the reference run with the lock point 20 mV inside each
+end against the model: 5.0% and 11.8% at the slow and fast ends at ff, and 21.6% and 10.7% at
+tt, where the slow end needs an offset code that leaves the loop outside the sampler's window
+(schematic against the model, doc/notes/loop-window-ends.md). ss has no such figure yet.
 
 The whole loop runs its 200 cycles at tt and ss at a sixtieth of the period, from the band and
 offset code of the model's cold start. At ff the lock bench runs the specification's two
 stand-in runs (the model's settling run with the Verilated logic, and 16 input cycles on
 transistors from the lock point and from the displaced start), because the whole loop needs a
-hundred and twentieth of the period there (doc/notes/loop-whole-run.md). There the model and
-the reference run from the displaced start now disagree by 24.6%, over the project's 20%: the
-near step leaves the ff lock in band 4 at 0.289 V, close to the window's slow end, where the
-line table and the pump's transient gain are least accurate. The row stands on the pending list.
+hundred and twentieth of the period there (doc/notes/loop-whole-run.md).
 
 The ripple row runs at both temperature ends of every corner, each case in one held run with
 vctrl at the lock point. Every case is met, and ss at -40 C is the worst, with 4.80 ps, less
