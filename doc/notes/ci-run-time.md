@@ -370,6 +370,7 @@ CI's limit, a thin margin: a slower machine or a few more minutes of benches wou
 | 3 | "Cuts" (logic on committed tables, the lock bench's own bands, counts from nproc) | c8b | 313.5, with the star benches at wscale 1 no longer timing out |
 | 4 | "Third round of cuts" (source stepping, the sampler load, band 8 as pilot) | c8d, c8e | 249.3, 235.2 |
 | 5 | "Line waveforms kept for the loop capacitor fault" (below) | c8j | 297.5, against 349.6 in c8i before it, with the offset calibration's blocks in every deck |
+| 6 | "Run on eight cores after the sixth attempt" (below: the store removed, the line table's levels in one transient, the ripple bench's far lane set, the noise bench's repeated run, the mismatch bench's predicted trim code) | c8k | 398.6, with the store gone, the eight-bit trim and the lock benches' three cold starts |
 
 The best figure is 235.2 CPU minutes on 8 cores (c8e), over the project's 200 and the aim
 of 160. Nearly all of it is transistor simulation that a row reads: the two whole loops (about
@@ -664,3 +665,52 @@ bench, and a span run from two of the three noise runs. The star bench has no cu
 short of the 100 CPU minutes that the last clean-clone run (297.5) needs to lose. The largest
 shares are still the model bench's line table and the lock bench (review R50), which this section
 does not touch, and no clean-clone run, on eight or on two cores, has been made with these cuts.
+
+## Run on eight cores after the sixth attempt
+
+A clean clone of commit d69079a ran `.ci/run` alone on the eight cores (c8k, started 22:54 UTC
+on 2026-12-23, empty HOME, CI=true, a copy of shared beside it). It took 65.8 minutes (3947 s)
+and 398.6 CPU minutes (23588 s user, 328 s system). signoff reported the rows after 2967 s and
+the faults, 4 of 4 caught, after 905 s more. It ended in `SIGNOFF FAIL jesspinedll (not signed
+off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
+exit 2 from make, for one cause only: seed 1 now meets spacing_error at ss (2.92 ps), so
+nothing failed under its pending row, which signoff requires to be removed. The row was taken
+off the list in the next commit; every other item that failed (loop_bw_min at ss, 23.38 MHz)
+stands on the pending list. The run was not repeated on that commit, so a green verdict on it
+is expected from the same figures but not measured.
+
+The CPU of each bench, user plus system from the bench's own `times`:
+
+| bench | CPU a run, minutes | in all |
+|---|---|---|
+| lock | tt 22.1, ss 19.3, ff 16.1 | 57.5 |
+| model | tt 14.5, ss 17.8, ff 16.2 | 48.5 |
+| mismatch, one seed | tt 14.5, ss 10.6, ff 24.1 | 49.2 |
+| ripple | 6.3 to 8.5 | 43.7 |
+| line | 4.6 to 7.4 | 35.0 |
+| star, wscale 1 and 2 | 7.9 to 9.7, and 2.9 to 3.8 | 35.8 |
+| noise | 7.2 to 7.3 | 21.8 |
+| fault, loop capacitor (model) | 12.5, 15.0, 13.7 | 41.2 |
+| fault, interpolator leg (star) | 6.6, 7.0, 8.5 | 22.1 |
+
+The benches' own figures add to 354.8 CPU minutes; the flow and its fault, the logic bench, the
+builds and the unit tests take the rest. Against the review's figures for the run of fc9257a
+(272 CPU minutes in simulation with the store), the cuts of this attempt did not make up for
+what was added:
+
+- The store's removal puts the whole line table back into the loop capacitor fault (41.2 CPU
+  minutes against about 25 with the store).
+- The trim's eighth bit adds two inverter stages and two more bank nodes to each of the two
+  trims in every deck that carries the core, and the mismatch bench's ff seed spent 24.1
+  minutes in 24 lock runs, many of them around a pump current that stays within 0.15 uA of zero
+  over about 4 mV of vctrl.
+- The lock benches measure the bands of the nominal cold starts at 2.4 and 3.6 GHz as well as
+  at 4.8 GHz, so that they can print where each start ends: six bands at ss, nine at ff. The
+  model benches measure every band and print the same starts, so moving the print to the model
+  bench alone would save most of that.
+
+The line table's single transient a band, the ripple bench's far lane set and the noise bench's
+cut each saved what their sections above measured, but those savings are smaller than the
+additions. The wall time is over the project's 45 minutes, and the mismatch bench at ff ended
+the rows 49 minutes in. No 2-core run was made in this session: at this CPU it would take well
+over CI's 120 minutes (a projection, not a measurement).
