@@ -48,11 +48,11 @@ design failures with their causes and fixes.
 
 ## Results
 
-Every figure below is from the clean-clone CI run c8i of commit 581b596 on 2026-12-23 (started
-07:56 UTC), run folders `build/signoff/jesspinedll/spec/BENCH/CORNER` of that clone, unless the
+Every figure below is from the clean-clone CI run c8k of commit d69079a on 2026-12-23 (started
+22:54 UTC), run folders `build/signoff/jesspinedll/spec/BENCH/CORNER` of that clone, unless the
 row names another run. Schematic figures are ngspice on the ASAP7 kit's models with wire loads
 and ideal scaled passives. Model figures are the C++ loop model's on block tables that the same
-bench measured at that corner (the lock bench: the bands that its cold start visits). The random
+bench measured at that corner (the lock bench: the bands that its cold starts visit). The random
 jitter is an estimate. Nothing analog is drawn yet, and the logic's figures are from its routed
 layout. Every row that the run missed stands on the pending list.
 
@@ -62,27 +62,27 @@ layout. Every row that the run missed stands on the pending list.
 | range_low, -40 / 125 C | 2.4 GHz | schematic, line | 1.35 / 1.15 GHz | 0.87 / 0.74 GHz | 2.14 / 1.83 GHz |
 | band_overlap, -40 / 125 C | 10% | schematic, line | 37 / 31% | 34 / 24% | 43 / 37% |
 | lock_typical, lock_corners | 1 | schematic, whole loop (ff: stand-in runs) | 1 | 1 | 1 |
-| static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.28 ps | 0.23 ps | 0.31 ps |
-| ripple_jitter, -40 / 125 C | 6 ps pp | schematic, ripple | 4.02 / 3.43 ps | 4.80 / 3.93 ps | 3.40 / 3.08 ps |
+| static_phase_error | 4 ps | schematic, whole loop (ff: reference run from lock) | 0.48 ps | 0.23 ps | 0.55 ps |
+| ripple_jitter, -40 / 125 C | 6 ps pp | schematic, ripple | 4.05 / 3.42 ps | 4.67 / 3.90 ps | 3.42 / 3.09 ps |
 | random_jitter | 4 ps rms | estimate, noise | 0.686 ps | 0.533 ps | 0.773 ps |
-| power (tt only) | 20 mW | schematic, whole loop | 4.89 mW | | |
+| power (tt only) | 20 mW | schematic, whole loop | 4.54 mW | | |
 | logic_lock | 1 | schematic with the logic (ff: model's settling run) | 1 | 1 | 1 |
-| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 6.1% | 2.3% | 24.6% (missed) |
-| cold_start | 1.5 us | model | 0.69 us | 0.54 us | 0.59 us |
+| model_agreement | 20% | model against schematic (ff: 16-cycle reference run) | 8.9% | 3.3% | 1.9% |
+| cold_start | 1.5 us | model | 0.49 us | 0.34 us | 0.59 us |
 | false_lock_rejected | 16 bands | model | 16 | 16 | 16 |
 | lock_sweep | 0 points | model | 0 | 0 | 0 |
-| loop_bw_min | 30 MHz | model | 40.6 MHz | 22.6 MHz (missed) | 73.1 MHz |
-| loop_bw_max | 120 MHz | model | 72.9 MHz | 49.9 MHz | 118.7 MHz |
-| loop_bw_ratio | 0.1 | model | 0.027 | 0.018 | 0.044 |
+| loop_bw_min | 30 MHz | model, transient gain | 43.6 MHz | 23.4 MHz (missed) | 68.1 MHz |
+| loop_bw_max | 120 MHz | model, transient gain | 79.7 MHz | 51.4 MHz | 108.4 MHz |
+| loop_bw_ratio | 0.1 | model, transient gain | 0.029 | 0.019 | 0.041 |
 | skew | 2 ps | schematic, star | 0.016 ps | 0.024 ps | 0.014 ps |
 | skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.014 ps | 0.019 ps | 0.013 ps |
-| spacing_error | 3 ps | schematic, mismatch, seed 1, calibrated | 2.03 ps | 3.13 ps (missed) | 1.52 ps |
+| spacing_error | 3 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps | 1.12 ps |
 | pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 |
-| pi_dnl (project) | 0.5 steps | schematic, star | 0.45 steps | 0.27 steps | 0.36 steps |
-| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 of 80 cases, 2 listed misses | | |
+| pi_dnl (project) | 0.5 steps | schematic, star | 0.45 steps | 0.26 steps | 0.36 steps |
+| logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 failures, 1 listed miss | | |
 | logic_reset (tt only) | 0 | Icarus | 0 | | |
 | flow_violations (once) | 0 | routed logic, flow | 0 | | |
-| flow_slack_slow, flow_slack_fast (once) | 0 ps | routed logic, flow | 80.9 / 24.1 ps | | |
+| flow_slack_slow, flow_slack_fast (once) | 0 ps | routed logic, flow | 82.8 / 23.9 ps | | |
 
 The loop cancels its own detector offset. In the mismatch bench each seed is calibrated on its
 own arbiter on transistors, as the logic would calibrate it. The trim in front of each detector
@@ -136,19 +136,21 @@ half a step. With every wire load doubled, range_high at ss and 125 C falls unde
 Every run of signoff plants four faults, each a patch applied to a copy of the tree: the period
 edge count over s8 in the logic, the loop capacitor entered at a tenth, the interpolator's late
 weight-4 leg at half width and the logic's clock constrained at the input clock
-(doc/notes/faults.md). Run c8i caught all four: the logic bench failed 2 cases, loop_bw_max read
-729, 499 and 1187 MHz, pi_dnl 1.37, 0.96 and 1.17 steps, and flow_slack_slow -1341.7 ps.
+(doc/notes/faults.md). Run c8k caught all four: the logic bench failed 2 cases, loop_bw_max read
+514 to 1084 MHz, pi_dnl 0.95 to 1.38 steps, and flow_slack_slow -1278.9 ps.
 
 The rows still missed and the margin items stand on the pending list, `signoff/pending`, each
 with its figure or reason.
 
-Run c8i took 56.2 minutes of wall time on 8 cores and 349.6 CPU minutes (20743 s user, 233 s
-system): 30.9 minutes for the rows and 24.3 for the faults. It ended in SIGNOFF FAIL, because
-model_agreement at ff missed, and that row was put on the pending list after it. The clean-clone
-run c8j of commit 69096fd on 2026-12-23 took 44.2 minutes and 297.5 CPU minutes, but only
-because the loop benches then kept each line band's waveforms from the rows' runs for the loop
-capacitor fault. Benches share no results and keep no store of earlier runs, so that store was
-removed, and every band is measured in its own run again (doc/notes/ci-run-time.md).
+Run c8k took 65.8 minutes of wall time on 8 cores and 398.6 CPU minutes (23588 s user, 328 s
+system): 49.5 minutes for the rows and 15.1 for the faults. It ended in `SIGNOFF FAIL jesspinedll
+(not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals` for one cause only: seed 1 met spacing_error at ss, so nothing failed under that
+row of the pending list, which signoff then requires to be removed. The next commit removed it;
+the run was not repeated. The store of line waveforms that earlier runs used for the loop
+capacitor fault is gone, since benches share no results and keep no store of earlier runs. The
+wall time is over the project's 45 minutes and the CPU time over its 200 minutes, and both stand
+on the pending list; no 2-core run was made (doc/notes/ci-run-time.md).
 
 ## Layout of the logic
 
