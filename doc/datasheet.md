@@ -127,7 +127,7 @@ not a row of the specification and no bench checks it.
 
 ## Results
 
-Every figure is from the clean-clone CI run c8i of commit 581b596 on 2026-12-23, folders
+Every figure is from the clean-clone CI run c8k of commit d69079a on 2026-12-23, folders
 build/signoff/jesspinedll/spec/BENCH/CORNER of that clone. The line and ripple rows give -40 /
 125 C. Margin is the distance to the limit at the worst corner, negative where the row is
 missed. Schematic means ngspice on the kit's models with wire loads, model means the loop model
@@ -141,33 +141,34 @@ device noise and kick sensitivities.
 | band_overlap (-40 / 125 C) | at least 10% | schematic, line | 37.0 / 31.1% | 34.4 / 23.7% | 43.2 / 37.2% | 13.7 points |
 | false_lock_rejected | 16 bands | model, model bench | 16 | 16 | 16 | met, no slack |
 | lock_sweep | 0 points | model, model bench | 0 | 0 | 0 | met, no slack |
-| spacing_error | at most 3 ps | schematic, mismatch, seed 1, calibrated | 2.03 ps | 3.13 ps (missed) | 1.52 ps | -0.13 ps, missed at ss |
-| spacing_error_stretch | at most 1.5 ps | schematic, mismatch, seed 1, calibrated | 2.03 ps | 3.13 ps (missed) | 1.52 ps | -1.63 ps, missed |
+| spacing_error | at most 3 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps | 1.12 ps | 0.08 ps |
+| spacing_error_stretch | at most 1.5 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps | 1.12 ps | -1.42 ps, missed |
 | skew | at most 2 ps | schematic, star | 0.016 ps | 0.024 ps | 0.014 ps | 1.98 ps |
 | skew_double_wire (stretch) | at most 2 ps | schematic, star, wscale 2 | 0.014 ps | 0.019 ps | 0.013 ps | 1.98 ps |
-| static_phase_error | at most 4 ps | schematic, lock | 0.28 ps | 0.23 ps | 0.31 ps | 3.69 ps |
-| ripple_jitter (-40 / 125 C) | at most 6 ps pp | schematic, ripple | 4.02 / 3.43 ps | 4.80 / 3.93 ps | 3.40 / 3.08 ps | 1.20 ps (20.0%) |
+| static_phase_error | at most 4 ps | schematic, lock | 0.48 ps | 0.23 ps | 0.55 ps | 3.45 ps |
+| ripple_jitter (-40 / 125 C) | at most 6 ps pp | schematic, ripple | 4.05 / 3.42 ps | 4.67 / 3.90 ps | 3.42 / 3.09 ps | 1.33 ps (22.1%) |
 | random_jitter | at most 4 ps rms | estimate, noise | 0.686 ps | 0.533 ps | 0.773 ps | 3.23 ps |
-| cold_start | at most 1.5 us | model, model bench | 0.69 us | 0.54 us | 0.59 us | 0.81 us |
-| power (tt only) | at most 20 mW | schematic, lock | 4.89 mW | | | 15.1 mW |
-| loop_bw_min | at least 30 MHz | model, model bench | 40.6 MHz | 22.6 MHz | 73.1 MHz | -7.4 MHz, missed at ss |
-| loop_bw_max | at most 120 MHz | model, model bench | 72.9 MHz | 49.9 MHz | 118.7 MHz | 1.3 MHz |
-| loop_bw_ratio | at most 0.1 | model, model bench | 0.027 | 0.018 | 0.044 | 0.056 |
+| cold_start | at most 1.5 us | model, model bench | 0.49 us | 0.34 us | 0.59 us | 0.91 us |
+| power (tt only) | at most 20 mW | schematic, lock | 4.54 mW | | | 15.5 mW |
+| loop_bw_min | at least 30 MHz | model, model bench, transient gain | 43.6 MHz | 23.4 MHz | 68.1 MHz | -6.6 MHz, missed at ss |
+| loop_bw_max | at most 120 MHz | model, model bench, transient gain | 79.7 MHz | 51.4 MHz | 108.4 MHz | 11.6 MHz |
+| loop_bw_ratio | at most 0.1 | model, model bench, transient gain | 0.029 | 0.019 | 0.041 | 0.059 |
 | lock_typical, lock_corners | 1 | schematic, lock (ff: stand-in runs) | 1 | 1 | 1 | met |
-| model_agreement | at most 20% | model against schematic, lock | 6.1% | 2.3% | 24.6% (missed) | -4.6 points, missed at ff |
+| model_agreement | at most 20% | model against schematic, lock | 8.9% | 3.3% | 1.9% | 11.1 points |
 | logic_lock | 1 | schematic with the logic, lock | 1 | 1 | 1 | met |
-| logic_bench (once) | 0 failures | model around the Verilated logic | 0 of 80 cases, 2 listed misses | | | met |
+| logic_bench (once) | 0 failures | model around the Verilated logic | 0 failures, 1 listed miss | | | met |
 | logic_reset (once) | 0 | Icarus | 0 | | | met |
 | flow_violations (once) | 0 | routed logic, flow | 0 | | | met |
-| flow_slack_slow (once) | at least 0 ps | routed logic, flow | 80.9 ps | | | 80.9 ps |
-| flow_slack_fast (once) | at least 0 ps | routed logic, flow | 24.1 ps | | | 24.1 ps |
+| flow_slack_slow (once) | at least 0 ps | routed logic, flow | 82.8 ps | | | 82.8 ps |
+| flow_slack_fast (once) | at least 0 ps | routed logic, flow | 23.9 ps | | | 23.9 ps |
 | pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 | met |
-| pi_dnl (project) | at most 0.5 steps | schematic, star | 0.45 steps | 0.27 steps | 0.36 steps | 0.05 steps |
+| pi_dnl (project) | at most 0.5 steps | schematic, star | 0.45 steps | 0.26 steps | 0.36 steps | 0.05 steps |
 
-spacing_error at ss and loop_bw_min at ss are missed and stand on the pending list, and
-loop_bw_max at ff keeps only 1.3 MHz. The spacing figures are taken with the offset calibration,
-each seed on its own arbiter. Over 20 seeds a corner (`make mismatch`, commit c8a7684 on
-2026-12-23, schematic, runs build/run/mismatch_tt, _ss and _ff) the worst spacing is 3.73 ps at
+loop_bw_min at ss is missed and stands on the pending list. The spacing row is met by seed 1 at
+every corner, with 0.08 ps to spare at ss. The spacing figures are taken with the offset
+calibration, each seed on its own arbiter. Over 20 seeds a corner on the seven-bit trim (`make
+mismatch`, commit c8a7684 on 2026-12-23, schematic, runs build/run/mismatch_tt, _ss and _ff),
+before the trim gained its eighth bit and so with other draws, the worst spacing was 3.73 ps at
 tt, 5.41 ps at ss and 2.61 ps at ff (19 seeds: seed 13 failed in the bench's lock search, and calibrates at 1.13 ps since the search
 keeps one operating-point fallback; the set has not run again in full), with
 2, 10 and 0 seeds over 3 ps, nearly all at another lane's tap (doc/notes/mismatch.md). The ripple row is met with less than the 25% margin that the
