@@ -393,18 +393,17 @@ not yet built names that part, and the part stands on the pending list.
        point line table took its slope from one side. A whole loop locked 1.7 mV inside the slow
        end drifted 3.6 ps over 12 cycles.
      - Lock and static error at the window's ends
-     - After the offset calibration a near flag steps the band toward the centre, once until
-       the next lock, and the line table takes the window ends' slopes from both sides. The near
-       zones are wide because each comparator's offset sigma is 14 to 16 mV: the clear window
-       between them is 0.313 to 0.353 V at ss, so a one-band step can land in the other near
-       zone, where the loop then stays (at tt 4.8 GHz the cold start now ends in band 2 at
-       0.424 V, where it ended in band 1 at 0.30 V). At ff the near step leaves the lock in band 4 at
-       0.289 V, and model_agreement there reads 24.6% against 20% (run c8i, on the pending
-       list). The table's error at the window's ends against transistors is not recorded yet, and the cause of the collapsed time step in
-       that run was not looked into.
-     - Logic bench cases of a lock point 3 mV inside each end with the near comparator 3 sigma
-       against it, at the rail bench's sigma (pass) and at a third of the rail gap (listed
-       misses).
+     - The line table takes the window ends' slopes from both sides. A near step toward the
+       centre was built and then dropped, because no near thresholds inside the window leave a
+       clear zone wider than a band step (R47). The model was made true near both ends instead:
+       the pump's transient gain and the transistor divider's first clk_lg edge. Near band 4's
+       slow end at ff the table's slope reads about 20% low below 0.27 V, where the parabola
+       through 0.15 V is blended in (doc/notes/loop-window-ends.md). The cause of the collapsed
+       time step in the first run was not looked into.
+     - ``make window-ends`` at ff and tt (reference runs 20 mV inside each end against the
+       model, 5.0 to 21.6%); ss stands on the pending list as ``window_ends_ss``. Logic bench
+       cases of a lock point 0.26 V inside the slow end, with near_lo set and clear, which lock
+       with no step. model_agreement at every corner in CI (run c8k: 8.9%, 3.3% and 1.9%).
    * - R40
      - The lock bench's model took ph0_latency_ps as the mean over the table points of all
        sixteen bands (100.2 ps at tt), while the lock band's own is 70.9 ps at tt (band 1),
