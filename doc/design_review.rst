@@ -402,7 +402,7 @@ not yet built names that part, and the part stands on the pending list.
        time step in the first run was not looked into.
      - ``make window-ends`` at ff and tt (reference runs 20 mV inside each end against the
        model, 5.0 to 21.6%); ss stands on the pending list as ``window_ends_ss``. Logic bench
-       cases of a lock point 0.26 V inside the slow end, with near_lo set and clear, which lock
+       cases of a lock point at 0.26 V, 10 mV inside the slow end, with near_lo set and clear, which lock
        with no step. model_agreement at every corner in CI (run c8k: 8.9%, 3.3% and 1.9%).
    * - R40
      - The lock bench's model took ph0_latency_ps as the mean over the table points of all
