@@ -570,3 +570,9 @@ not yet built names that part, and the part stands on the pending list.
        from the next phase's, with the replica averaging ph8 with ph9.
      - The 20-seed mismatch runs and the line mismatch bench's branch sigma, after the
        averaging is built; spacing_error on the pending list
+   * - R52
+     - The documents read seed 1 as spacing met at ss, where other seeds fail, and promised
+       room for any temperature drift after lock.
+     - Overstated claims
+     - Claims narrowed.
+     - ``mismatch_20_seeds`` pending; no bench drifts a locked loop across the temperature range

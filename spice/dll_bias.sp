@@ -53,7 +53,8 @@ Ninvert3_down band3_b b3 vss vss nmos_rvt l=20n nfin=1
 
 * hold level, 0.56 vdd, strong only while hold is high
 * At 0.56 vdd the level stays about 30 mV or more inside the fast end of the window at every corner,
-* which leaves the loop room for supply and temperature drift after the band search.
+* which leaves the loop some room for drift after the band search. It does not cover a drift across
+* the whole temperature range, which can rail a locked loop at tt and ff and cost a relock.
 * The weak divider keeps the level defined so that the open switch leaks little.
 Nhold_head hold_top hold_b vdd vdd pmos_lvt l=20n nfin=24
 Rhold_top hold_top hold_level {1.6k*rscale}

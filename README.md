@@ -76,7 +76,7 @@ layout. Every row that the run missed stands on the pending list.
 | loop_bw_ratio | 0.1 | model, transient gain | 0.029 | 0.019 | 0.041 |
 | skew | 2 ps | schematic, star | 0.016 ps | 0.024 ps | 0.014 ps |
 | skew_double_wire (stretch) | 2 ps | schematic, star, wscale 2 | 0.014 ps | 0.019 ps | 0.013 ps |
-| spacing_error | 3 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps | 1.12 ps |
+| spacing_error | 3 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps, met by seed 1 only | 1.12 ps |
 | pi_monotonic (project) | 1 | schematic, star | 1 | 1 | 1 |
 | pi_dnl (project) | 0.5 steps | schematic, star | 0.45 steps | 0.26 steps | 0.36 steps |
 | logic_bench (tt only) | 0 failures | model around the Verilated logic | 0 failures, 1 listed miss | | |
@@ -95,9 +95,10 @@ worst spacing was 3.73 ps at tt, 5.41 ps at ss and 2.61 ps at ff, and the far ta
 after calibration 0.32, 0.46 and 0.26 ps rms. The spread is in the tap path, which adds 1.24 ps
 sigma at ss against the 0.4 ps that the budget leaves it (doc/notes/mismatch.md,
 doc/notes/tap-path-matching.md). The eighth bit adds devices, so every seed draws another
-circuit, and no 20-seed set has run on the eight-bit trim yet. That set, the trim's remaining
-corners and the arbiter's own offset (0.33 ps sigma at ss against 0.25 ps) stand on the pending
-list.
+circuit, and no 20-seed set has run on the eight-bit trim yet. Seed 1 meets the spacing row at
+ss, but on the current circuit other seeds fail it there, so seed 1 alone is no evidence that
+the spread of parts meets the row. The 20-seed set, the trim's remaining corners and the
+arbiter's own offset (0.33 ps sigma at ss against 0.25 ps) stand on the pending list.
 
 The rail check keeps a railed loop from counting as lock, and a rail steps the band. The near
 flags no longer step the band. One band step moves the lock point by 95 to 137 mV, while no

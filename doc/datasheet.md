@@ -65,11 +65,13 @@ every later write to CTRL while the override is in use.
 After lock, 64 reads in a row outside the window, or vctrl at a rail, clear lock and assert lol.
 A rail steps the band toward its side and the loop relocks with a new calibration. A lock point
 near an end of the control window is kept, and STATUS shows it in near_lo or near_hi: such a
-part has less room for drift before a rail steps its band. If
-cal_fail is set with clock_lost at 0, three searches failed, which an offset beyond the trim's
-range also gives: write 3 to CTRL to try again. If clock_lost is set, clk_lg has stopped, and
-you must restore the input clock before a restart. The calibration logic's user guide gives the
-timing in full.
+part has less room for drift before a rail steps its band. The room does not cover every drift
+across the whole temperature range. At tt and ff, a part that locked at one temperature end can
+reach a rail before the other end, whatever its near bits showed, and then relocks in the next
+band with lol asserted. If cal_fail is set with clock_lost at 0, three searches failed, which an
+offset beyond the trim's range also gives: write 3 to CTRL to try again. If clock_lost is set,
+clk_lg has stopped, and you must restore the input clock before a restart. The calibration
+logic's user guide gives the timing in full.
 
 For test, force the code as above: the trims then take that code, and the
 calibration neither searches nor tracks. Clearing bit 3 hands the code in use to tracking.
@@ -141,7 +143,7 @@ device noise and kick sensitivities.
 | band_overlap (-40 / 125 C) | at least 10% | schematic, line | 37.0 / 31.1% | 34.4 / 23.7% | 43.2 / 37.2% | 13.7 points |
 | false_lock_rejected | 16 bands | model, model bench | 16 | 16 | 16 | met, no slack |
 | lock_sweep | 0 points | model, model bench | 0 | 0 | 0 | met, no slack |
-| spacing_error | at most 3 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps | 1.12 ps | 0.08 ps |
+| spacing_error | at most 3 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps, met by seed 1 only | 1.12 ps | 0.08 ps, seed 1 only |
 | spacing_error_stretch | at most 1.5 ps | schematic, mismatch, seed 1, calibrated | 1.90 ps | 2.92 ps | 1.12 ps | -1.42 ps, missed |
 | skew | at most 2 ps | schematic, star | 0.016 ps | 0.024 ps | 0.014 ps | 1.98 ps |
 | skew_double_wire (stretch) | at most 2 ps | schematic, star, wscale 2 | 0.014 ps | 0.019 ps | 0.013 ps | 1.98 ps |
@@ -165,17 +167,20 @@ device noise and kick sensitivities.
 | pi_dnl (project) | at most 0.5 steps | schematic, star | 0.45 steps | 0.26 steps | 0.36 steps | 0.05 steps |
 
 loop_bw_min at ss is missed and stands on the pending list. The spacing row is met by seed 1 at
-every corner, with 0.08 ps to spare at ss. The spacing figures are taken with the offset
-calibration, each seed on its own arbiter. Over 20 seeds a corner on the seven-bit trim (`make
-mismatch`, commit c8a7684 on 2026-12-23, schematic, runs build/run/mismatch_tt, _ss and _ff),
-before the trim gained its eighth bit and so with other draws, the worst spacing was 3.73 ps at
-tt, 5.41 ps at ss and 2.61 ps at ff (19 seeds: seed 13 failed in the bench's lock search, and calibrates at 1.13 ps since the search
-keeps one operating-point fallback; the set has not run again in full), with
-2, 10 and 0 seeds over 3 ps, nearly all at another lane's tap (doc/notes/mismatch.md). The ripple row is met with less than the 25% margin that the
-project asks for at ss and -40 C, so the ripple margin stands on the pending list too. The random
-jitter is an estimate, and nearly all of it is the pump's noise on the loop capacitor, taken with
-no credit for the loop. The false-lock and sweep rows have no slack by their nature: every band
-and every point must pass.
+every corner, with 0.08 ps to spare at ss. On the current circuit other seeds fail the row at
+ss, so seed 1 alone is no evidence that the spread of parts meets it, and no 20-seed set has run
+on the eight-bit trim (pending list, mismatch_20_seeds). The spacing figures are taken with the
+offset calibration, each seed on its own arbiter. Over 20 seeds a corner on the seven-bit trim
+(`make mismatch`, commit c8a7684 on 2026-12-23, schematic, runs build/run/mismatch_tt, _ss and
+_ff), before the trim gained its eighth bit and so with other draws, the worst spacing was 3.73
+ps at tt, 5.41 ps at ss and 2.61 ps at ff (19 seeds: seed 13 failed in the bench's lock search,
+and calibrates at 1.13 ps since the search keeps one operating-point fallback; the set has not
+run again in full), with 2, 10 and 0 seeds over 3 ps, nearly all at another lane's tap
+(doc/notes/mismatch.md). The ripple row is met with less than the 25% margin that the project
+asks for at ss and -40 C, so the ripple margin stands on the pending list too. The random jitter
+is an estimate, and nearly all of it is the pump's noise on the loop capacitor, taken with no
+credit for the loop. The false-lock and sweep rows have no slack by their nature: every band and
+every point must pass.
 
 ## Plots
 

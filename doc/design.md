@@ -77,11 +77,16 @@ a stopped clk_lg. doc/logic.md gives the ports, registers and clock crossings.
    samples s0 to s8 show three or more edges, or two edges with el at 0, or no edge at all, and
    too fast otherwise. A slow band at a high input frequency can swallow the input's pulses, so
    that the samples read no edge, and that band is too slow. The search keeps the slowest band
-   that is still too fast. Because the search runs inside the fast end, the loop keeps room for
-   supply and temperature drift after lock. The period lies inside the kept band only while
-   that band's slow end is slower than the next band at the hold level. At ss the deep hold
-   level breaks this between bands 0 and 1 (around 3.55 GHz, review R22), so a band that is
-   still too fast when the settle limit runs out sends the next search one band slower.
+   that is still too fast. Because the search runs inside the fast end, the loop keeps some room
+   for supply and temperature drift after lock. The room does not cover every drift across the
+   whole temperature range, over which the line's delay moves by about a fifth (at tt range_high
+   falls from 8.66 GHz at -40 C to 7.11 GHz at 125 C, in the datasheet's Results). At tt and ff,
+   a part that locked at one temperature end can reach a rail before the other end, whatever its
+   near bits showed, and then relocks in the next band with lol asserted. The period lies inside
+   the kept band only while that band's slow end is slower than the next band at the hold level.
+   At ss the deep hold level breaks this between bands 0 and 1 (around 3.55 GHz, review R22), so
+   a band that is still too fast when the settle limit runs out sends the next search one band
+   slower.
 3. hold is released and en is raised. The detector opens itself on the next rising edge of ph4,
    which lies between ph0 and ph8 of the same input edge. The first edges it sees are ph8(n) and
    then ph0(n+1), so the loop pulls the delay to one period from either side, within a pull-in

@@ -264,12 +264,14 @@ band_override held, no band step is taken, and a rail after lock only clears loc
 
 The near flags step nothing. They follow vctrl at all times, so read them once lock is set. A
 near bit at lock tells you that a drift of the supply or the temperature toward that end can
-take vctrl to the rail, which then costs a relock in the next band. A lock point between a
-window end and its rail threshold (0.168 to 0.25 V or 0.45 to 0.546 V at 0.70 V) is kept, with
-its near bit set. An earlier version stepped the band once when a lock point lay in a near zone,
-but one band step moves the lock point further than the clear zone between the near thresholds
-is wide, so the step landed in the other near zone. The note on the rail check gives the
-figures.
+take vctrl to the rail, which then costs a relock in the next band. Clear near bits do not
+promise room for every drift. At tt and ff, a part that locked at one temperature end can reach
+a rail before the other end, whatever its near bits showed, and then relocks in the next band
+with lol asserted. A lock point between a window end and its rail threshold (0.168 to 0.25 V or
+0.45 to 0.546 V at 0.70 V) is kept, with its near bit set. An earlier version stepped the band
+once when a lock point lay in a near zone, but one band step moves the lock point further than
+the clear zone between the near thresholds is wide, so the step landed in the other near zone.
+The note on the rail check gives the figures.
 
 ## Lock and loss of lock
 
